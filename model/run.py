@@ -1,0 +1,282 @@
+"""Bench command: measures the ring at signoff's corner, then closes the loop on transistors."""
+
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure, spice, tuning  # noqa: E402
+
+REFERENCE_HZ = 50e6
+RATIO = 12
+TARGET_HZ = REFERENCE_HZ * RATIO
+STEP_PS = 2500.0
+RUN_NS = 2500.0
+SEARCH_MARGIN = 1.05
+BANDS = (0, 1, 2, 3)
+
+
+def window():
+    text = (spice.ROOT / "spice" / "window.spice").read_text()
+    values = dict(re.findall(r"(vs_min|vs_max)\s*=\s*([0-9.eE+-]+)", text))
+    if set(values) != {"vs_min", "vs_max"}:
+        raise spice.SimulationError("spice/window.spice lacks vs_min or vs_max")
+    return float(values["vs_min"]), float(values["vs_max"])
+
+
+def levels(band):
+    return {"band0": band & 1, "band1": band >> 1 & 1}
+
+
+# Ring tuning at this corner
+
+def tune(at, folder):
+    """Frequency of the ring, loaded by d2s, at four swings in every band."""
+    vs_min, vs_max = window()
+    swings = np.linspace(vs_min, vs_max, 4)
+    runs = []
+    for band in BANDS:
+        for index, swing in enumerate(swings):
+            runs.append((band, index, swing))
+    body = [
+        "vdd vdd 0 {vdd}",
+        "vctrl vctrl 0 {vdd-tune_swing}",
+        "vband0 band0 0 {tune_band0*vdd}",
+        "vband1 band1 0 {tune_band1*vdd}",
+        "ven en 0 {vdd}",
+        "xvco vctrl band0 band1 en clkp clkn vbp vbn vdd 0 vco",
+        "xd2s clkp clkn clk vdd 0 d2s",
+        "xbuf clk clk_out vdd 0 outbuf",
+        ".param tune_swing=0.5 tune_band0=0 tune_band1=0",
+        ".ic v(clkp)={vdd} v(clkn)={vdd-tune_swing}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+    ]
+    for band, index, swing in runs:
+        bits = levels(band)
+        body += [
+            f"alterparam tune_swing={swing:.6f}",
+            f"alterparam tune_band0={bits['band0']}",
+            f"alterparam tune_band1={bits['band1']}",
+            "reset",
+            "tran 5p 40n 10n 10p",
+            f"wrdata tune_{band}_{index}.txt v(clkp)-v(clkn)",
+        ]
+    body += [".endc"]
+    cpu = spice.run(folder, "tune", spice.deck("ring tuning for the loop", at, "\n".join(body), top=False))
+    curves = {}
+    for band in BANDS:
+        freq = []
+        for index, swing in enumerate(swings):
+            table = spice.read_table(Path(folder) / f"tune_{band}_{index}.txt", ["diff"])
+            rising = measure.edges(table["time"], table["diff"], 0.0, rising=True)
+            freq.append(measure.frequency(rising[2:])[0])
+        params, error_pct = tuning.fit(swings, freq)
+        curves[band] = {"swing": swings, "freq": np.array(freq), "params": params, "error_pct": error_pct}
+    return curves, cpu
+
+
+def choose_band(curves, vs_min, vs_max):
+    """The lowest band whose fast end reaches the target with margin, as the band search picks."""
+    for band in BANDS:
+        params = curves[band]["params"]
+        if tuning.frequency(vs_max, *params) >= TARGET_HZ * SEARCH_MARGIN:
+            return band, tuning.swing_for(TARGET_HZ, params, vs_min, vs_max)
+    raise spice.SimulationError("no band reaches the target at the fast end of the window")
+
+
+# Transistor loop
+
+def loop_deck(at, band, swing, ref_delay, pump_on, stop, step):
+    bits = levels(band)
+    vdd = at["vdd"]
+    edge = 100e-12
+
+    def level(name, value):
+        return [f"v{name}_src {name}_src 0 {value * vdd}",
+                f"x{name}_buf {name} {name}_src vddb 0 sg13g2_buf_1"]
+
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vddb vddb 0 {vdd}",
+        f"vref_src ref_src 0 pulse(0 {vdd} {ref_delay:.4e} {edge} {edge} {10e-9 - edge:.4e} 20n)",
+        "rref ref_src ref_drive 50",
+        "xref_buf ref ref_drive vddb 0 sg13g2_buf_1",
+        f"vpump_src pump_en_src 0 pwl(0 0 {pump_on:.4e} 0 {pump_on + edge:.4e} {vdd})",
+        "xpump_buf pump_en pump_en_src vddb 0 sg13g2_buf_1",
+        f"vrstb_src rstb_src 0 pwl(0 0 2n 0 {2e-9 + edge:.4e} {vdd})",
+        "xrstb_buf rstb rstb_src vddb 0 sg13g2_buf_1",
+    ]
+    lines += level("en", 1) + level("preset", 0)
+    lines += level("band0", bits["band0"]) + level("band1", bits["band1"])
+    lines += level("sel0", 0) + level("sel1", 1)
+    lines += [
+        "xdut ref clk_out fb en preset pump_en band0 band1 sel0 sel1 rstb vdd 0 culsbpll",
+        "cload clk_out 0 250f",
+        f".ic v(xdut.vctrl)={vdd - swing:.6f} v(xdut.clkp)={vdd:.4f} v(xdut.clkn)={vdd - swing:.6f}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "save v(ref) v(fb) v(clk_out) v(pump_en) v(xdut.vctrl) v(xdut.vbp) i(vdd)",
+        f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+        "wrdata loop.txt v(ref) v(fb) v(clk_out) v(pump_en) v(xdut.vctrl) v(xdut.vbp) i(vdd)",
+        ".endc",
+    ]
+    return spice.deck("culsbpll loop on transistors", at, "\n".join(lines))
+
+
+LOOP_COLUMNS = ["ref", "fb", "clk_out", "pump_en", "vctrl", "vbp", "idd"]
+
+
+def place_reference(at, folder, band, swing, step):
+    """Runs the loop open for three reference cycles and places ref 2.5 ns ahead of an fb edge."""
+    probe_delay = 19e-9
+    cpu = spice.run(folder, "place", loop_deck(at, band, swing, probe_delay, 1.0, 70e-9, step))
+    table = spice.read_table(Path(folder) / "loop.txt", LOOP_COLUMNS)
+    half = at["vdd"] / 2
+    fb = measure.edges(table["time"], table["fb"], half, rising=True)
+    ref = measure.edges(table["time"], table["ref"], half, rising=True)
+    if len(fb) < 3 or len(ref) < 1:
+        raise spice.SimulationError("the open-loop run gave fewer than three fb edges or no ref edge in 70 ns")
+
+    # the ref buffer's own delay, so that the step is placed at the detector
+    buffer_delay = ref[0] - (probe_delay + 50e-12)
+    ref_edge = fb[2] - STEP_PS * 1e-12
+    ref_delay = (ref_edge - buffer_delay - 50e-12) % 20e-9
+    pump_on = fb[1] + 5e-9
+    if pump_on >= ref_edge - 1e-9:
+        raise spice.SimulationError("cannot enable the pumps between the second fb edge and the step")
+    return ref_delay, pump_on, cpu
+
+
+def run_loop(at, folder, curves):
+    vs_min, vs_max = window()
+    band, swing = choose_band(curves, vs_min, vs_max)
+    step = 1.0 / (TARGET_HZ * 50)
+    ref_delay, pump_on, place_cpu = place_reference(at, folder, band, swing, step)
+    started = time.time()
+    cpu = spice.run(folder, "loop", loop_deck(at, band, swing, ref_delay, pump_on, RUN_NS * 1e-9, step))
+    wall = time.time() - started
+    table = spice.read_table(Path(folder) / "loop.txt", LOOP_COLUMNS)
+    half = at["vdd"] / 2
+    ref = measure.edges(table["time"], table["ref"], half, rising=True)
+    fb = measure.edges(table["time"], table["fb"], half, rising=True)
+    out = measure.edges(table["time"], table["clk_out"], half, rising=True)
+    # the last ref edge may come before its fb edge does
+    enabled = ref[(ref > pump_on) & (ref < table["time"][-1] - 10e-9)]
+    times, errors = measure.phase_error(enabled, fb)
+    first_ps = errors[0] * 1e12
+    print(f"band = {band}")
+    print(f"start_swing_v = {swing:.4f}")
+    print(f"first_error_ps = {first_ps:.1f}")
+    if abs(first_ps - STEP_PS) > 0.1 * STEP_PS:
+        raise spice.SimulationError(f"first enabled phase error {first_ps:.0f} ps is not 2500 ps within 10 %")
+
+    settle = measure.fit_settling(times - times[0], errors)
+    is_locked, details = measure.locked(enabled, fb)
+    last = enabled[-17]
+    window_out = out[out >= last]
+    spur = measure.spur_dbc(window_out, REFERENCE_HZ)
+    mask = table["time"] >= last
+    power = -np.trapezoid(table["idd"][mask], table["time"][mask]) / (table["time"][mask][-1] - last) * at["vdd"]
+    return {
+        "locked": int(is_locked),
+        "bandwidth_mhz": settle["bandwidth"] / 1e6,
+        "damping": settle["zeta"],
+        "natural_mhz": settle["wn"] / (2 * np.pi * 1e6),
+        "spur_dbc": spur,
+        "power_mw": power * 1e3,
+        "static_error_ps": float(np.mean(errors[-16:]) * 1e12),
+        "loop_cpu_s": cpu,
+        "loop_wall_s": wall,
+        "place_cpu_s": place_cpu,
+        "time_s": table["time"],
+        "vctrl": table["vctrl"],
+        "times": times,
+        "errors": errors,
+        "fit": settle,
+        "details": details,
+    }
+
+
+def devices(netlist_paths):
+    """Transistors and passives of the loop, counted through the hierarchy."""
+    cells, body = {}, None
+    for path in netlist_paths:
+        for raw in Path(path).read_text().splitlines():
+            line = raw.strip().lower()
+            if line.startswith(".subckt"):
+                body = cells.setdefault(line.split()[1], [])
+            elif line.startswith(".ends"):
+                body = None
+            elif body is not None and line[:1] == "x":
+                body.append(line.split("=")[0].split()[-1])
+    leaves = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd")
+    kit = Path(spice.os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+    def count(cell):
+        if cell in leaves:
+            return 1
+        if cell.startswith("sg13g2_") and cell not in cells:
+            return kit_count(cell)
+        return sum(count(child) for child in cells.get(cell, []))
+
+    kit_cells = {}
+
+    def kit_count(cell):
+        if not kit_cells:
+            name = None
+            for raw in kit.read_text().splitlines():
+                line = raw.strip().lower()
+                if line.startswith(".subckt"):
+                    name = line.split()[1]
+                    kit_cells[name] = 0
+                elif line.startswith(".ends"):
+                    name = None
+                elif name and line[:1] in ("m", "x"):
+                    kit_cells[name] += 1
+        return kit_cells.get(cell, 0)
+
+    return count("culsbpll")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("loop",):
+        print("usage: run.py loop", file=sys.stderr)
+        return 2
+    at = spice.corner()
+    folder = at["dir"]
+    curves, tune_cpu = tune(at, folder / "tune")
+    for band in BANDS:
+        gain, threshold, alpha = curves[band]["params"]
+        print(f"fit_b{band}_vt = {threshold:.4f}")
+        print(f"fit_b{band}_alpha = {alpha:.4f}")
+        print(f"fit_b{band}_error_pct = {curves[band]['error_pct']:.2f}")
+    result = run_loop(at, folder / "loop", curves)
+    print(f"devices = {devices([at['netlist'], spice.ROOT / 'spice' / 'culsbpll.spice'])}")
+    for name in ("locked", "bandwidth_mhz", "damping", "natural_mhz", "spur_dbc", "power_mw",
+                 "static_error_ps", "loop_cpu_s", "loop_wall_s"):
+        value = result[name]
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"tune_cpu_s = {tune_cpu:.1f}")
+    np.savez(folder / "loop" / "loop.npz", time=result["time_s"], vctrl=result["vctrl"],
+             times=result["times"], errors=result["errors"])
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (spice.SimulationError, tuning.FitError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,81 @@
+"""ngspice runs for the bench command, around the header and cells that signoff hands over."""
+
+import os
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner signoff set for this run, as a dict of its environment."""
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+def deck(title, at, body, top=True):
+    """A deck with the corner's models and cells, the window and, if asked, the top level."""
+    lines = [
+        "* " + title,
+        f".include {at['header']}",
+        f".include {at['netlist']}",
+        f".include {ROOT / 'spice' / 'window.spice'}",
+    ]
+    if top:
+        lines.append(f".include {ROOT / 'spice' / 'culsbpll.spice'}")
+    lines.append(body.strip())
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text, minutes=40):
+    """Runs one deck in its own folder; returns the CPU seconds that ngspice took."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=minutes * 60)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    # ngspice exits 0 after many errors in batch mode, so read its log too
+    fatal = [line for line in output.splitlines()
+             if line.startswith(("Error", "ERROR")) or "aborted" in line or "Timestep too small" in line]
+    if result.returncode != 0 or fatal:
+        raise SimulationError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(fatal[:3]))
+    return cpu
+
+
+def read_table(path, names):
+    """Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    with open(path) as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if len(header) != len(names) + 1 or data.shape[1] != len(names) + 1:
+        raise SimulationError(f"{path.name}: expected columns time {' '.join(names)}, found {' '.join(header)}")
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path.name}: empty or non-finite data")
+    return {"time": data[:, 0], **{name: data[:, index + 1] for index, name in enumerate(names)}}
