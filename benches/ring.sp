@@ -1,0 +1,395 @@
+Ring oscillator over the control window: band coverage, gain and supply sensitivity
+.include spice/window.spice
+.include build/netlist/vco.spice
+.include build/netlist/d2s.spice
+
+* Each transient is one chain of up to three segments of about 13 periods,
+* with the swing or the supply stepped between segments.
+.param vs_a=0.6 vs_b=0.6 vs_c=0.6 scale_a=1 scale_b=1 scale_c=1
+.param edge_ab=1 edge_bc=2 ramp=100p
+.param band_bit0=0 band_bit1=0 probe_current=0
+.param swing_ic={0.45*vs_a} middle_ic={vdd*scale_a-vs_a/2}
+.csparam vs_low={vs_min}
+.csparam vs_high={vs_max}
+
+* supplies and inputs
+vsupply vdd 0 pwl(0 {vdd*scale_a} {edge_ab} {vdd*scale_a} {edge_ab+ramp} {vdd*scale_b}
++ {edge_bc} {vdd*scale_b} {edge_bc+ramp} {vdd*scale_c})
+vground vss 0 0
+vcontrol vctrl 0 pwl(0 {vdd*scale_a-vs_a} {edge_ab} {vdd*scale_a-vs_a} {edge_ab+ramp} {vdd*scale_b-vs_b}
++ {edge_bc} {vdd*scale_b-vs_b} {edge_bc+ramp} {vdd*scale_c-vs_c})
+venable en 0 pwl(0 {vdd*scale_a} {edge_ab} {vdd*scale_a} {edge_ab+ramp} {vdd*scale_b}
++ {edge_bc} {vdd*scale_b} {edge_bc+ramp} {vdd*scale_c})
+vband0 band0 0 pwl(0 {band_bit0*vdd*scale_a} {edge_ab} {band_bit0*vdd*scale_a} {edge_ab+ramp} {band_bit0*vdd*scale_b}
++ {edge_bc} {band_bit0*vdd*scale_b} {edge_bc+ramp} {band_bit0*vdd*scale_c})
+vband1 band1 0 pwl(0 {band_bit1*vdd*scale_a} {edge_ab} {band_bit1*vdd*scale_a} {edge_ab+ramp} {band_bit1*vdd*scale_b}
++ {edge_bc} {band_bit1*vdd*scale_b} {edge_bc+ramp} {band_bit1*vdd*scale_c})
+iprobe 0 vbp {probe_current}
+
+xdut vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
+
+* d2s load on its own supply, so that vsupply carries the oscillator alone
+vload vdd_load 0 {vdd}
+xload clkp clkn clk vdd_load vss d2s
+cclk clk vss 5f
+
+* running pattern, 45 degrees a stage
+.ic v(xdut.outp1)={middle_ic+swing_ic} v(xdut.outn1)={middle_ic-swing_ic}
+.ic v(xdut.outp2)={middle_ic+0.7*swing_ic} v(xdut.outn2)={middle_ic-0.7*swing_ic}
+.ic v(xdut.outp3)={middle_ic} v(xdut.outn3)={middle_ic}
+.ic v(clkp)={middle_ic-0.7*swing_ic} v(clkn)={middle_ic+0.7*swing_ic}
+
+.control
+set num_threads=1
+set noinit
+option method=trap
+set vslow = "$&vs_low"
+set vshigh = "$&vs_high"
+let c_mid = (vs_low + vs_high)/2
+set vsmid = "$&c_mid"
+set dvs = 0.01
+set nmeas = 10
+
+set failed = 0
+set sensitivity = 0
+set span_min = 1e9
+set overlap_min = 1e9
+set band_ratio = 1.15
+
+foreach band 3 2 1 0
+  let c_bit1 = floor($band/2)
+  let c_bit0 = $band - 2*c_bit1
+  set bit0 = "$&c_bit0"
+  set bit1 = "$&c_bit1"
+
+  foreach chain 1 2 3
+   if $failed = 0
+    * chain 1: top of the window at vdd, +1 % and -1 %
+    * chain 2: middle of the window -10 mV and +10 mV
+    * chain 3: bottom of the window at vdd, +1 % and -1 %
+    if $chain = 1
+      set nseg = 3
+      set vsa = $vshigh
+      set vsb = $vshigh
+      set vsc = $vshigh
+      set sca = 1
+      set scb = 1.01
+      set scc = 0.99
+    end
+    if $chain = 2
+      set nseg = 2
+      let c_v = $vsmid - $dvs
+      set vsa = "$&c_v"
+      let c_v = $vsmid + $dvs
+      set vsb = "$&c_v"
+      set vsc = "$&c_v"
+      set sca = 1
+      set scb = 1
+      set scc = 1
+    end
+    if $chain = 3
+      set nseg = 3
+      set vsa = $vslow
+      set vsb = $vslow
+      set vsc = $vslow
+      set sca = 1
+      set scb = 1.01
+      set scc = 0.99
+    end
+
+    * Period guesses. The top band starts from a short probe run. A lower
+    * band scales the same chain of the band above by the ratio that chain 1
+    * showed between the two, and chain 1 by the ratio of the band before.
+    * A wrong guess costs a rerun with the periods it measured.
+    if $band = 3
+      let c_g = 0.4e-9
+      if $chain = 2
+        let c_g = $shortest1*1.3
+      end
+      if $chain = 3
+        let c_g = $shortest2*1.5
+      end
+      set probe = "$&c_g"
+      set found = 0
+      repeat 4
+       if $found = 0
+        let c_tmax = $probe/20
+        let c_stop = 6*$probe
+        set tmax = "$&c_tmax"
+        set tstop = "$&c_stop"
+        alterparam vs_a = $vsb
+        alterparam scale_a = 1
+        alterparam edge_ab = 1
+        alterparam edge_bc = 2
+        alterparam band_bit0 = $bit0
+        alterparam band_bit1 = $bit1
+        alterparam probe_current = 0
+        reset
+        save clkp clkn
+        tran $tmax $tstop 0 $tmax
+        let vd = v(clkp) - v(clkn)
+        let npoint = length(time)
+        let above = vd gt 0
+        let rising = above[1,npoint-1] gt above[0,npoint-2]
+        let count = mean(rising)*(npoint - 1)
+        if count ge 3
+          meas tran t_first when vd=0 rise=2 > /dev/null
+          meas tran t_last when vd=0 rise=last > /dev/null
+          let c_g = (t_last - t_first)/(count - 2)
+          set guess = "$&c_g"
+          set found = 1
+        else
+          let c_g = 2.5*$probe
+          set probe = "$&c_g"
+        end
+        destroy all
+       end
+      end
+      let c_g = $guess*1.05
+      if $chain = 2
+        let c_g = $guess*1.2
+      end
+      set longest = "$&c_g"
+      let c_g = $guess*0.97
+      set guess = "$&c_g"
+    else
+      if $chain = 1
+        let c_g = $shortest1*$band_ratio*0.98
+        let c_l = $longest1*$band_ratio*1.04
+      end
+      if $chain = 2
+        let c_g = $shortest2*$band_ratio*0.98
+        let c_l = $longest2*$band_ratio*1.06
+      end
+      if $chain = 3
+        let c_g = $shortest3*$band_ratio*0.98
+        let c_l = $longest3*$band_ratio*1.1
+      end
+      set guess = "$&c_g"
+      set longest = "$&c_l"
+    end
+
+    set good = 0
+    repeat 3
+     if $good = 0
+      * The bias settles within about 2 ns of the start and of a supply
+      * step, and the ring within a period, so each segment waits the longer
+      * of the two before its window of 11 rising crossings.
+      let c_settle = $longest + 0.3n
+      if c_settle lt 1.9n
+        let c_settle = 1.9n
+      end
+      let c_window = 11.2*$longest
+      let c_ab = c_settle + c_window
+      let c_bc = c_ab + c_settle + c_window
+      let c_stop = c_bc
+      if $nseg = 3
+        let c_stop = c_bc + c_settle + c_window
+      else
+        let c_bc = 2*c_stop
+      end
+      let c_tmax = $guess/51
+      set settle = "$&c_settle"
+      set ab = "$&c_ab"
+      set bc = "$&c_bc"
+      set tmax = "$&c_tmax"
+      set tstop = "$&c_stop"
+      alterparam vs_a = $vsa
+      alterparam vs_b = $vsb
+      alterparam vs_c = $vsc
+      alterparam scale_a = $sca
+      alterparam scale_b = $scb
+      alterparam scale_c = $scc
+      alterparam edge_ab = $ab
+      alterparam edge_bc = $bc
+      alterparam band_bit0 = $bit0
+      alterparam band_bit1 = $bit1
+      alterparam probe_current = 0
+      reset
+      * The stage current is read from the tail devices of stage 1 by their
+      * schematic names, so these probes must follow the cell when it is drawn.
+      save clkp clkn @n.xdut.xmtail_base_1.nsg13_lv_nmos[ids] @n.xdut.xmtail_b0_1.nsg13_lv_nmos[ids] @n.xdut.xmtail_b1_1.nsg13_lv_nmos[ids]
+      tran $tmax $tstop 0 $tmax
+
+      let vd = v(clkp) - v(clkn)
+      let istage = @n.xdut.xmtail_base_1.nsg13_lv_nmos[ids] + @n.xdut.xmtail_b0_1.nsg13_lv_nmos[ids] + @n.xdut.xmtail_b1_1.nsg13_lv_nmos[ids]
+      let npoint = length(time)
+      let above = vd gt 0
+      let rising = above[1,npoint-1] gt above[0,npoint-2]
+      let tnext = time[1,npoint-1]
+      let tprev = time[0,npoint-2]
+      let dtime = tnext - tprev
+
+      * A measure that fails keeps no value, so every window is counted
+      * first and measured only when it holds 11 rising crossings. A
+      * crossing counts only when the sample before it lies in the window.
+      set good = 1
+      let per_min = 1
+      let per_max = 0
+      let seg = 0
+      while seg lt $nseg
+        let t_start = 0
+        let t_to = $ab
+        if seg eq 1
+          let t_start = $ab
+          let t_to = $bc
+        end
+        if seg eq 2
+          let t_start = $bc
+          let t_to = $tstop
+        end
+        let t_from = t_start + $settle
+        let inwin = (tprev gt t_from)*(tnext lt t_to)
+        let count = mean(rising*inwin)*(npoint - 1)
+        let inseg = (tnext gt t_start + 200p)*(tnext lt t_to)
+        let count_all = mean(rising*inseg)*(npoint - 1)
+        if count ge 11
+          set tfrom = "$&t_from"
+          meas tran t_first when vd=0 rise=1 td=$tfrom > /dev/null
+          meas tran t_last when vd=0 rise=11 td=$tfrom > /dev/null
+          let inper = (tnext gt t_first)*(tnext lt t_last)
+          let i_mean = mean(istage[1,npoint-1]*dtime*inper)/mean(dtime*inper)
+          let per = (t_last - t_first)/$nmeas
+          let fr = 1e-6/per
+          let cur = i_mean*1e6
+          if per lt 50*$tmax
+            set good = 0
+          end
+          let segno = seg + 1
+          set f$&segno = "$&fr"
+          set i$&segno = "$&cur"
+          set p$&segno = "$&per"
+        else
+          set good = 0
+          let per = 3*$longest
+          if count_all ge 3
+            set tfrom = "$&t_from"
+            let t_seg = t_start + 200p
+            set tseg0 = "$&t_seg"
+            meas tran t_first when vd=0 rise=1 td=$tseg0 > /dev/null
+            meas tran t_last when vd=0 rise=3 td=$tseg0 > /dev/null
+            let per = (t_last - t_first)/2
+          end
+        end
+        if per lt per_min
+          let per_min = per
+        end
+        if per gt per_max
+          let per_max = per
+        end
+        let seg = seg + 1
+      end
+
+      if $good = 0
+        let c_g = per_min*0.98
+        set guess = "$&c_g"
+        let c_g = per_max*1.04
+        set longest = "$&c_g"
+      else
+        set shortest$chain = "$&per_min"
+        set longest$chain = "$&per_max"
+      end
+      destroy all
+     end
+    end
+
+    if $good = 0
+      set failed = 1
+      echo "ring: band $band chain $chain gave no frequency"
+    else
+      if $chain = 1
+        if $band lt 3
+          let c_r = $p1/$period1
+          set band_ratio = "$&c_r"
+        end
+        set period1 = $p1
+      end
+      if $chain = 1
+        set f_hi = $f1
+        echo "f_hi_b$band = $f1"
+        let c_s1 = abs($f2/$f1 - 1)*100
+        let c_s2 = abs($f3/$f1 - 1)*100
+        let c_s = $sensitivity
+        if c_s1 gt c_s
+          let c_s = c_s1
+        end
+        if c_s2 gt c_s
+          let c_s = c_s2
+        end
+        set sensitivity = "$&c_s"
+      end
+      if $chain = 2
+        * C_B is taken as I_D K / (N_r f^2), the value for which the loop
+        * equations in I_D, K and C_B hold with the measured gain.
+        let c_kvco = ($f2 - $f1)/(2*$dvs)
+        let c_fmid = ($f1 + $f2)/2
+        let c_id = ($i1 + $i2)/2
+        let c_cb = c_id*1e-6*c_kvco*1e6/(4*c_fmid*c_fmid*1e12)*1e15
+        echo "kvco_mhz_per_v_b$band = $&c_kvco"
+        echo "istage_ua_b$band = $&c_id"
+        echo "cb_ff_b$band = $&c_cb"
+      end
+      if $chain = 3
+        echo "f_lo_b$band = $f1"
+        let c_span = $f_hi/$f1
+        echo "span_b$band = $&c_span"
+        if c_span lt $span_min
+          set span_min = "$&c_span"
+        end
+        let c_s1 = abs($f2/$f1 - 1)*100
+        let c_s2 = abs($f3/$f1 - 1)*100
+        let c_s = $sensitivity
+        if c_s1 gt c_s
+          let c_s = c_s1
+        end
+        if c_s2 gt c_s
+          let c_s = c_s2
+        end
+        set sensitivity = "$&c_s"
+        if $band lt 3
+          let c_ov = 100*($f_hi - $f_lo_above)/$f_lo_above
+          if c_ov lt $overlap_min
+            set overlap_min = "$&c_ov"
+          end
+        end
+        set f_lo_above = $f1
+        if $band = 3
+          set f_top = $f_hi
+        end
+        if $band = 0
+          set f_bottom = $f1
+        end
+      end
+    end
+   end
+  end
+end
+
+* bias resistance at vbp, band 2, middle of the window
+alterparam vs_a = $vsmid
+alterparam scale_a = 1
+alterparam band_bit0 = 0
+alterparam band_bit1 = 1
+alterparam probe_current = -1u
+reset
+op
+set vbp_low = "$&v(vbp)"
+destroy all
+alterparam probe_current = 1u
+reset
+op
+let c_r = (v(vbp) - $vbp_low)/2e-6/1e3
+echo "rbias_kohm = $&c_r"
+destroy all
+
+if $failed = 0
+  echo "cover_low_mhz = $f_bottom"
+  echo "cover_high_mhz = $f_top"
+  echo "band_overlap_pct = $overlap_min"
+  echo "supply_sensitivity = $sensitivity"
+  echo "min_span = $span_min"
+else
+  echo "ring: summary figures withheld, a band failed"
+end
+.endc
+.end

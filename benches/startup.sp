@@ -1,0 +1,120 @@
+culsbpll start-up from power-up with vctrl at vdd
+
+.include spice/window.spice
+.include build/netlist/vco.spice
+.include build/netlist/vpreset.spice
+.include build/netlist/d2s.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* en and preset rise together
+.param enable_on=1
+venable enable_source 0 pulse(0 {enable_on*vdd} 20n 100p 100p 10u 20u)
+vpreset preset_source 0 pulse(0 {vdd} 20n 100p 100p 10u 20u)
+xbuf_en en enable_source vdd vss sg13g2_buf_1
+xbuf_preset preset preset_source vdd vss sg13g2_buf_1
+
+* window end as a node, so the control block can read it
+vwindow vs_max_node 0 {vs_max}
+
+vband0 band0 0 0
+vband1 band1 0 0
+
+xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
+xpre preset vctrl vdd vss vpreset
+
+* C1 (17 plates, 23 pF) and C2, as in the top level
+xc1a vdd vctrl cap_cmim w=30u l=30u
+xc1b vdd vctrl cap_cmim w=30u l=30u
+xc1c vdd vctrl cap_cmim w=30u l=30u
+xc1d vdd vctrl cap_cmim w=30u l=30u
+xc1e vdd vctrl cap_cmim w=30u l=30u
+xc1f vdd vctrl cap_cmim w=30u l=30u
+xc1g vdd vctrl cap_cmim w=30u l=30u
+xc1h vdd vctrl cap_cmim w=30u l=30u
+xc1i vdd vctrl cap_cmim w=30u l=30u
+xc1j vdd vctrl cap_cmim w=30u l=30u
+xc1k vdd vctrl cap_cmim w=30u l=30u
+xc1l vdd vctrl cap_cmim w=30u l=30u
+xc1m vdd vctrl cap_cmim w=30u l=30u
+xc1n vdd vctrl cap_cmim w=30u l=30u
+xc1o vdd vctrl cap_cmim w=30u l=30u
+xc1p vdd vctrl cap_cmim w=30u l=30u
+xc1q vdd vctrl cap_cmim w=30u l=30u
+xc2 vdd vbp cap_cmim w=30u l=30u
+
+* ring load: d2s, whose output drives the divider clock and outbuf
+xd2s clkp clkn clk vdd vss d2s
+xload_divider clk_divider clk vdd vss sg13g2_inv_1
+xload_outbuf clk_outbuf clk vdd vss sg13g2_inv_1
+
+* power-up: C1 and C2 discharged
+.ic v(vctrl)={vdd} v(vbp)={vdd}
+
+.control
+set num_threads=1
+option method=trap
+
+* Run 1: the whole start-up until the ring runs. vctrl feeds only gates in
+* the vco, so run 2 finishes its settling with the ring held off, and the
+* two runs must agree on vctrl at the end of run 1.
+tran 10p 500n 0 16p
+
+let supply = v(vdd)[0]
+let half = supply / 2
+let t_enable = -1
+let t_running = -1
+let v_overlap = -1
+let ring_a = -1
+let ring_b = -1
+meas tran t_enable when v(en)=$&half rise=1
+meas tran t_running when v(clk)=$&half rise=10
+meas tran v_overlap find v(vctrl) at=499n
+meas tran ring_a when v(clk)=$&half rise=1 td=460n
+meas tran ring_b when v(clk)=$&half rise=6 td=460n
+if ring_a > 0 & ring_b > 0
+  let ring_mhz = 5e-6 / (ring_b - ring_a)
+  echo "ring at the end of run 1: $&ring_mhz MHz"
+end
+set t_enable = "$&t_enable"
+set t_running = "$&t_running"
+set v_overlap = "$&v_overlap"
+
+* Run 2: en held low, preset as before
+alterparam enable_on=0
+reset
+tran 1n 1.5u
+
+let supply = v(vdd)[0]
+let target = supply - v(vs_max_node)[0]
+let v_check = -1
+let v_final = -1
+meas tran v_check find v(vctrl) at=499n
+meas tran v_final avg v(vctrl) from=1.4u to=1.5u
+
+* last sample outside the 5 mV band around the final level
+let outside = abs(v(vctrl) - v_final) gt 0.005
+let t_settled = vecmax(outside * time)
+
+let t_enable = $t_enable
+let t_running = $t_running
+let mismatch_mv = abs(v_check - $v_overlap) * 1e3
+echo "runs differ by $&mismatch_mv mV at 499 ns"
+if t_enable > 0 & t_running > 0 & t_settled > 0 & t_settled < 1.4e-6 & v_final > 0 & v_check > 0 & mismatch_mv < 2
+  let t_end = t_settled
+  if t_running > t_end
+    let t_end = t_running
+  end
+  let startup_ns = (t_end - t_enable) * 1e9
+  let running_ns = (t_running - t_enable) * 1e9
+  let preset_error_mv = (v_final - target) * 1e3
+  echo "running_ns = $&running_ns"
+  echo "startup_ns = $&startup_ns"
+  echo "preset_error_mv = $&preset_error_mv"
+else
+  echo "startup: a measure failed or the runs disagree, no figure"
+end
+.endc
+
+.end
