@@ -1,7 +1,7 @@
 # culsbpll build and verification
 
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 CORNER ?= tt

@@ -1,5 +1,6 @@
 """Bench command: measures the ring at signoff's corner, then closes the loop on transistors."""
 
+import argparse
 import re
 import sys
 import time
@@ -15,7 +16,7 @@ REFERENCE_HZ = 50e6
 RATIO = 12
 TARGET_HZ = REFERENCE_HZ * RATIO
 STEP_PS = 2500.0
-RUN_NS = 2500.0
+RUN_NS = 1500.0
 SEARCH_MARGIN = 1.05
 BANDS = (0, 1, 2, 3)
 
@@ -34,14 +35,7 @@ def levels(band):
 
 # Ring tuning at this corner
 
-def tune(at, folder):
-    """Frequency of the ring, loaded by d2s, at four swings in every band."""
-    vs_min, vs_max = window()
-    swings = np.linspace(vs_min, vs_max, 4)
-    runs = []
-    for band in BANDS:
-        for index, swing in enumerate(swings):
-            runs.append((band, index, swing))
+def tune_deck(at, runs, tag):
     body = [
         "vdd vdd 0 {vdd}",
         "vctrl vctrl 0 {vdd-tune_swing}",
@@ -51,8 +45,10 @@ def tune(at, folder):
         "xvco vctrl band0 band1 en clkp clkn vbp vbn vdd 0 vco",
         "xd2s clkp clkn clk vdd 0 d2s",
         "xbuf clk clk_out vdd 0 outbuf",
+        "cload clk_out 0 250f",
         ".param tune_swing=0.5 tune_band0=0 tune_band1=0",
         ".ic v(clkp)={vdd} v(clkn)={vdd-tune_swing}",
+        ".options method=trap",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -66,30 +62,39 @@ def tune(at, folder):
             f"alterparam tune_band0={bits['band0']}",
             f"alterparam tune_band1={bits['band1']}",
             "reset",
-            "tran 5p 40n 10n 10p",
-            f"wrdata tune_{band}_{index}.txt v(clkp)-v(clkn)",
+            "tran 5p 25n 8n 15p",
+            f"wrdata {tag}_{band}_{index}.txt v(clkp)-v(clkn)",
         ]
     body += [".endc"]
-    cpu = spice.run(folder, "tune", spice.deck("ring tuning for the loop", at, "\n".join(body), top=False))
-    curves = {}
-    for band in BANDS:
-        freq = []
-        for index, swing in enumerate(swings):
-            table = spice.read_table(Path(folder) / f"tune_{band}_{index}.txt", ["diff"])
-            rising = measure.edges(table["time"], table["diff"], 0.0, rising=True)
-            freq.append(measure.frequency(rising[2:])[0])
-        params, error_pct = tuning.fit(swings, freq)
-        curves[band] = {"swing": swings, "freq": np.array(freq), "params": params, "error_pct": error_pct}
-    return curves, cpu
+    return spice.deck("ring tuning for the loop", at, "\n".join(body), top=False)
 
 
-def choose_band(curves, vs_min, vs_max):
-    """The lowest band whose fast end reaches the target with margin, as the band search picks."""
+def ring_frequency(folder, tag, band, index):
+    table = spice.read_table(Path(folder) / f"{tag}_{band}_{index}.txt", ["diff"])
+    rising = measure.edges(table["time"], table["diff"], 0.0, rising=True)
+    return measure.frequency(rising[1:])[0]
+
+
+def tune(at, folder):
+    """The fast end of every band, then the chosen band's curve at four swings."""
+    vs_min, vs_max = window()
+    fast_runs = [(band, 0, vs_max) for band in BANDS]
+    cpu = spice.run(folder, "fast", tune_deck(at, fast_runs, "fast"))
+    fast = {band: ring_frequency(folder, "fast", band, 0) for band in BANDS}
     for band in BANDS:
-        params = curves[band]["params"]
-        if tuning.frequency(vs_max, *params) >= TARGET_HZ * SEARCH_MARGIN:
-            return band, tuning.swing_for(TARGET_HZ, params, vs_min, vs_max)
-    raise spice.SimulationError("no band reaches the target at the fast end of the window")
+        print(f"fast_end_b{band}_mhz = {fast[band] / 1e6:.2f}")
+    reaching = [band for band in BANDS if fast[band] >= TARGET_HZ * SEARCH_MARGIN]
+    if not reaching:
+        raise spice.SimulationError("no band reaches the target at the fast end of the window")
+    band = reaching[0]
+
+    swings = np.linspace(vs_min, vs_max, 4)
+    curve_runs = [(band, index, swing) for index, swing in enumerate(swings[:-1])]
+    cpu += spice.run(folder, "curve", tune_deck(at, curve_runs, "curve"))
+    freq = [ring_frequency(folder, "curve", band, index) for index in range(3)] + [fast[band]]
+    params, error_pct = tuning.fit(swings, freq)
+    return {"band": band, "swing": swings, "freq": np.array(freq), "params": params,
+            "error_pct": error_pct}, cpu
 
 
 # Transistor loop
@@ -101,7 +106,7 @@ def loop_deck(at, band, swing, ref_delay, pump_on, stop, step):
 
     def level(name, value):
         return [f"v{name}_src {name}_src 0 {value * vdd}",
-                f"x{name}_buf {name} {name}_src vddb 0 sg13g2_buf_1"]
+                f"r{name}_src {name}_src {name} 1k"]
 
     lines = [
         "vdd vdd 0 {vdd}",
@@ -109,7 +114,7 @@ def loop_deck(at, band, swing, ref_delay, pump_on, stop, step):
         f"vref_src ref_src 0 pulse(0 {vdd} {ref_delay:.4e} {edge} {edge} {10e-9 - edge:.4e} 20n)",
         "rref ref_src ref_drive 50",
         "xref_buf ref ref_drive vddb 0 sg13g2_buf_1",
-        f"vpump_src pump_en_src 0 pwl(0 0 {pump_on:.4e} 0 {pump_on + edge:.4e} {vdd})",
+        f"vpump_src pump_en_src 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + edge:.6e} {vdd})",
         "xpump_buf pump_en pump_en_src vddb 0 sg13g2_buf_1",
         f"vrstb_src rstb_src 0 pwl(0 0 2n 0 {2e-9 + edge:.4e} {vdd})",
         "xrstb_buf rstb rstb_src vddb 0 sg13g2_buf_1",
@@ -141,7 +146,7 @@ LOOP_COLUMNS = ["ref", "fb", "clk_out", "pump_en", "vctrl", "vbp", "idd"]
 def place_reference(at, folder, band, swing, step):
     """Runs the loop open for three reference cycles and places ref 2.5 ns ahead of an fb edge."""
     probe_delay = 19e-9
-    cpu = spice.run(folder, "place", loop_deck(at, band, swing, probe_delay, 1.0, 70e-9, step))
+    cpu = spice.run(folder, "place", loop_deck(at, band, swing, probe_delay, 1e-6, 70e-9, step))
     table = spice.read_table(Path(folder) / "loop.txt", LOOP_COLUMNS)
     half = at["vdd"] / 2
     fb = measure.edges(table["time"], table["fb"], half, rising=True)
@@ -159,13 +164,14 @@ def place_reference(at, folder, band, swing, step):
     return ref_delay, pump_on, cpu
 
 
-def run_loop(at, folder, curves):
+def run_loop(at, folder, curve, run_ns):
     vs_min, vs_max = window()
-    band, swing = choose_band(curves, vs_min, vs_max)
+    band = curve["band"]
+    swing = tuning.swing_for(TARGET_HZ, curve["params"], vs_min, vs_max)
     step = 1.0 / (TARGET_HZ * 50)
     ref_delay, pump_on, place_cpu = place_reference(at, folder, band, swing, step)
     started = time.time()
-    cpu = spice.run(folder, "loop", loop_deck(at, band, swing, ref_delay, pump_on, RUN_NS * 1e-9, step))
+    cpu = spice.run(folder, "loop", loop_deck(at, band, swing, ref_delay, pump_on, run_ns * 1e-9, step))
     wall = time.time() - started
     table = spice.read_table(Path(folder) / "loop.txt", LOOP_COLUMNS)
     half = at["vdd"] / 2
@@ -220,7 +226,8 @@ def devices(netlist_paths):
             elif line.startswith(".ends"):
                 body = None
             elif body is not None and line[:1] == "x":
-                body.append(line.split("=")[0].split()[-1])
+                words = [word for word in line.split() if "=" not in word]
+                body.append(words[-1])
     leaves = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd")
     kit = Path(spice.os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -251,18 +258,18 @@ def devices(netlist_paths):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop",):
-        print("usage: run.py loop", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(description="loop bench on transistors at signoff's corner")
+    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("--run-ns", type=float, default=RUN_NS, help="length of the settling run")
+    args = parser.parse_args(argv[1:])
     at = spice.corner()
     folder = at["dir"]
-    curves, tune_cpu = tune(at, folder / "tune")
-    for band in BANDS:
-        gain, threshold, alpha = curves[band]["params"]
-        print(f"fit_b{band}_vt = {threshold:.4f}")
-        print(f"fit_b{band}_alpha = {alpha:.4f}")
-        print(f"fit_b{band}_error_pct = {curves[band]['error_pct']:.2f}")
-    result = run_loop(at, folder / "loop", curves)
+    curve, tune_cpu = tune(at, folder / "tune")
+    gain, threshold, alpha = curve["params"]
+    print(f"fit_vt = {threshold:.4f}")
+    print(f"fit_alpha = {alpha:.4f}")
+    print(f"fit_error_pct = {curve['error_pct']:.2f}")
+    result = run_loop(at, folder / "loop", curve, args.run_ns)
     print(f"devices = {devices([at['netlist'], spice.ROOT / 'spice' / 'culsbpll.spice'])}")
     for name in ("locked", "bandwidth_mhz", "damping", "natural_mhz", "spur_dbc", "power_mw",
                  "static_error_ps", "loop_cpu_s", "loop_wall_s"):

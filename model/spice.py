@@ -30,6 +30,30 @@ def corner():
     }
 
 
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def subcircuits(text):
+    """Subcircuit names defined in a netlist's text, in lower case."""
+    return {line.split()[1].lower() for line in text.splitlines() if line.lower().startswith(".subckt")}
+
+
+def kit_cells(names):
+    """The kit's SPICE of the standard cells named."""
+    wanted, kept, keep = {name.lower() for name in names}, [], False
+    for line in KIT_CELLS.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            keep = line.split()[1].lower() in wanted
+        if keep:
+            kept.append(line)
+        if line.lower().startswith(".ends"):
+            keep = False
+    found = subcircuits("\n".join(kept))
+    if found != wanted:
+        raise SimulationError("the kit has no cell " + ", ".join(sorted(wanted - found)))
+    return "\n".join(kept)
+
+
 def deck(title, at, body, top=True):
     """A deck with the corner's models and cells, the window and, if asked, the top level."""
     lines = [
@@ -40,12 +64,18 @@ def deck(title, at, body, top=True):
     ]
     if top:
         lines.append(f".include {ROOT / 'spice' / 'culsbpll.spice'}")
+
+    # bench drivers from the kit that no block instantiates
+    used = {word.lower() for word in body.split() if word.lower().startswith("sg13g2_")}
+    missing = used - subcircuits(Path(at["netlist"]).read_text())
+    if missing:
+        lines.append(kit_cells(missing))
     lines.append(body.strip())
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, text, minutes=40):
+def run(folder, name, text, minutes=80):
     """Runs one deck in its own folder; returns the CPU seconds that ngspice took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -53,8 +83,11 @@ def run(folder, name, text, minutes=40):
     path.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=minutes * 60)
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     output = (folder / f"{name}.log").read_text(errors="replace")
