@@ -24,24 +24,29 @@ vband1 band1 0 0
 xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
 xpre preset vctrl vdd vss vpreset
 
-* C1 (17 plates, 23 pF) and C2, as in the top level
-xc1a vdd vctrl cap_cmim w=30u l=30u
-xc1b vdd vctrl cap_cmim w=30u l=30u
-xc1c vdd vctrl cap_cmim w=30u l=30u
-xc1d vdd vctrl cap_cmim w=30u l=30u
-xc1e vdd vctrl cap_cmim w=30u l=30u
-xc1f vdd vctrl cap_cmim w=30u l=30u
-xc1g vdd vctrl cap_cmim w=30u l=30u
-xc1h vdd vctrl cap_cmim w=30u l=30u
-xc1i vdd vctrl cap_cmim w=30u l=30u
-xc1j vdd vctrl cap_cmim w=30u l=30u
-xc1k vdd vctrl cap_cmim w=30u l=30u
-xc1l vdd vctrl cap_cmim w=30u l=30u
-xc1m vdd vctrl cap_cmim w=30u l=30u
-xc1n vdd vctrl cap_cmim w=30u l=30u
-xc1o vdd vctrl cap_cmim w=30u l=30u
-xc1p vdd vctrl cap_cmim w=30u l=30u
-xc1q vdd vctrl cap_cmim w=30u l=30u
+* C1 (22 plates, 60 pF) and C2, as in the top level
+xc1_1 vdd vctrl cap_cmim w=30u l=60u
+xc1_2 vdd vctrl cap_cmim w=30u l=60u
+xc1_3 vdd vctrl cap_cmim w=30u l=60u
+xc1_4 vdd vctrl cap_cmim w=30u l=60u
+xc1_5 vdd vctrl cap_cmim w=30u l=60u
+xc1_6 vdd vctrl cap_cmim w=30u l=60u
+xc1_7 vdd vctrl cap_cmim w=30u l=60u
+xc1_8 vdd vctrl cap_cmim w=30u l=60u
+xc1_9 vdd vctrl cap_cmim w=30u l=60u
+xc1_10 vdd vctrl cap_cmim w=30u l=60u
+xc1_11 vdd vctrl cap_cmim w=30u l=60u
+xc1_12 vdd vctrl cap_cmim w=30u l=60u
+xc1_13 vdd vctrl cap_cmim w=30u l=60u
+xc1_14 vdd vctrl cap_cmim w=30u l=60u
+xc1_15 vdd vctrl cap_cmim w=30u l=60u
+xc1_16 vdd vctrl cap_cmim w=30u l=60u
+xc1_17 vdd vctrl cap_cmim w=30u l=60u
+xc1_18 vdd vctrl cap_cmim w=30u l=60u
+xc1_19 vdd vctrl cap_cmim w=30u l=60u
+xc1_20 vdd vctrl cap_cmim w=30u l=60u
+xc1_21 vdd vctrl cap_cmim w=30u l=60u
+xc1_22 vdd vctrl cap_cmim w=30u l=60u
 xc2 vdd vbp cap_cmim w=30u l=30u
 
 * ring load: d2s, whose output drives the divider clock and outbuf
@@ -66,17 +71,9 @@ let half = supply / 2
 let t_enable = -1
 let t_running = -1
 let v_overlap = -1
-let ring_a = -1
-let ring_b = -1
 meas tran t_enable when v(en)=$&half rise=1
 meas tran t_running when v(clk)=$&half rise=10
 meas tran v_overlap find v(vctrl) at=499n
-meas tran ring_a when v(clk)=$&half rise=1 td=460n
-meas tran ring_b when v(clk)=$&half rise=6 td=460n
-if ring_a > 0 & ring_b > 0
-  let ring_mhz = 5e-6 / (ring_b - ring_a)
-  echo "ring at the end of run 1: $&ring_mhz MHz"
-end
 set t_enable = "$&t_enable"
 set t_running = "$&t_running"
 set v_overlap = "$&v_overlap"
@@ -84,14 +81,14 @@ set v_overlap = "$&v_overlap"
 * Run 2: en held low, preset as before
 alterparam enable_on=0
 reset
-tran 1n 1.5u
+tran 1n 2.5u
 
 let supply = v(vdd)[0]
 let target = supply - v(vs_max_node)[0]
 let v_check = -1
 let v_final = -1
 meas tran v_check find v(vctrl) at=499n
-meas tran v_final avg v(vctrl) from=1.4u to=1.5u
+meas tran v_final avg v(vctrl) from=2.4u to=2.5u
 
 * last sample outside the 5 mV band around the final level
 let outside = abs(v(vctrl) - v_final) gt 0.005
@@ -101,7 +98,7 @@ let t_enable = $t_enable
 let t_running = $t_running
 let mismatch_mv = abs(v_check - $v_overlap) * 1e3
 echo "runs differ by $&mismatch_mv mV at 499 ns"
-if t_enable > 0 & t_running > 0 & t_settled > 0 & t_settled < 1.4e-6 & v_final > 0 & v_check > 0 & mismatch_mv < 2
+if t_enable > 0 & t_running > 0 & t_settled > 0 & t_settled < 2.4e-6 & v_final > 0 & v_check > 0 & mismatch_mv < 2
   let t_end = t_settled
   if t_running > t_end
     let t_end = t_running
