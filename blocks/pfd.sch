@@ -198,7 +198,7 @@ C {lab_pin.sym} 20 970 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l120 lab=up_late}
 C {lab_pin.sym} 20 1030 0 1 {name=l121 lab=up}
 C {lab_pin.sym} 20 1000 0 1 {name=l122 lab=vdd}
-T {drives nine pump units} -60 1050 0 0 0.2 0.2 {}
+T {drives the six pump units} -60 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 1000 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 970 0 1 {name=l123 lab=up}
 C {lab_pin.sym} 460 1000 0 0 {name=l124 lab=up_late}
@@ -232,11 +232,11 @@ T {wire-load estimate} -60 1250 0 0 0.2 0.2 {}
 C {capa.sym} 480 1200 0 0 {name=cw_up m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 480 1170 0 1 {name=l141 lab=up}
 C {lab_pin.sym} 480 1230 0 1 {name=l142 lab=vss}
-T {wire-load estimate, to nine pump units} 420 1250 0 0 0.2 0.2 {}
+T {wire-load estimate, to the six pump units} 420 1250 0 0 0.2 0.2 {}
 C {capa.sym} 960 1200 0 0 {name=cw_upb m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 960 1170 0 1 {name=l143 lab=upb}
 C {lab_pin.sym} 960 1230 0 1 {name=l144 lab=vss}
-T {wire-load estimate, to nine pump units} 900 1250 0 0 0.2 0.2 {}
+T {wire-load estimate, to the six pump units} 900 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1200 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 1170 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 1420 1200 0 0 {name=l146 lab=fb}
@@ -442,8 +442,8 @@ T {wire-load estimate} 420 2450 0 0 0.2 0.2 {}
 C {capa.sym} 960 2400 0 0 {name=cw_dn m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 960 2370 0 1 {name=l277 lab=dn}
 C {lab_pin.sym} 960 2430 0 1 {name=l278 lab=vss}
-T {wire-load estimate, to nine pump units} 900 2450 0 0 0.2 0.2 {}
+T {wire-load estimate, to the six pump units} 900 2450 0 0 0.2 0.2 {}
 C {capa.sym} 1440 2400 0 0 {name=cw_dnb m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1440 2370 0 1 {name=l279 lab=dnb}
 C {lab_pin.sym} 1440 2430 0 1 {name=l280 lab=vss}
-T {wire-load estimate, to nine pump units} 1380 2450 0 0 0.2 0.2 {}
+T {wire-load estimate, to the six pump units} 1380 2450 0 0 0.2 0.2 {}

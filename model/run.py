@@ -19,6 +19,8 @@ STEP_PS = 2500.0
 RUN_NS = 1500.0
 SEARCH_MARGIN = 1.05
 BANDS = (0, 1, 2, 3)
+TRANSIENT_SETUP = [".options method=trap", ".control", "set num_threads=1",
+                   "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
 
 
 def window():
@@ -48,12 +50,7 @@ def tune_deck(at, runs, tag):
         "cload clk_out 0 250f",
         ".param tune_swing=0.5 tune_band0=0 tune_band1=0",
         ".ic v(clkp)={vdd} v(clkn)={vdd-tune_swing}",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
+        *TRANSIENT_SETUP,
     ]
     for band, index, swing in runs:
         bits = levels(band)
@@ -126,12 +123,7 @@ def loop_deck(at, band, swing, ref_delay, pump_on, stop, step):
         "xdut ref clk_out fb en preset pump_en band0 band1 sel0 sel1 rstb vdd 0 culsbpll",
         "cload clk_out 0 250f",
         f".ic v(xdut.vctrl)={vdd - swing:.6f} v(xdut.clkp)={vdd:.4f} v(xdut.clkn)={vdd - swing:.6f}",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
+        *TRANSIENT_SETUP,
         "save v(ref) v(fb) v(clk_out) v(pump_en) v(xdut.vctrl) v(xdut.vbp) i(vdd)",
         f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
         "wrdata loop.txt v(ref) v(fb) v(clk_out) v(pump_en) v(xdut.vctrl) v(xdut.vbp) i(vdd)",

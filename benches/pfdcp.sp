@@ -1,0 +1,247 @@
+* pfdcp: detector and pump unit on the ring's own bias, static phase error and pump currents
+
+.include build/netlist/pfd.spice
+.include build/netlist/chargepump.spice
+.include build/netlist/vco.spice
+.include spice/window.spice
+
+* The default reltol of 1e-3 moves the reset pulse by 40 ps and the static phase error by
+* 20 ps in this deck, so it is tightened here.
+.options reltol=1e-4
+
+* supplies, control window and band: place 0, 1, 2 is vs_min, the middle and vs_max; code is the band
+vdd vdd 0 {vdd}
+vss vss 0 0
+vplace place 0 1
+bswing swing 0 v = {vs_min} + v(place)*{(vs_max-vs_min)/2}
+evctrl vctrl 0 vdd swing 1
+vcode code 0 0
+bband0 band0 0 v = {vdd}*pwl(v(code), -1,0, 0.5,0, 0.6,1, 1.5,1, 1.6,0, 2.5,0, 2.6,1, 4,1)
+bband1 band1 0 v = {vdd}*pwl(v(code), -1,0, 1.5,0, 1.6,1, 4,1)
+ven en 0 {vdd}
+vpump_en pump_en 0 {vdd}
+
+* ring and bias generator, for vbn
+* The ring's outputs are tied together so that it does not oscillate. vbn comes from the
+* replica and does not depend on the ring, and a running ring would cost ten times the CPU.
+xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
+vring_hold clkp clkn 0
+
+* reference and feedback, 50 MHz through kit buffers
+vref ref_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+vfb fb_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+xref_buffer ref ref_source vdd vss sg13g2_buf_1
+xfb_buffer fb fb_source vdd vss sg13g2_buf_1
+
+xpfd ref fb pump_en up upb dn dnb vdd vss pfd
+
+* integral pump into vctrl
+xintegral up upb dn dnb vbn band0 band1 out vdd vss chargepump
+vout out vctrl 0
+
+* proportional pump, five units as at the top level, into a stand-in for vbp at the vctrl level
+xproportional1 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
+xproportional2 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
+xproportional3 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
+xproportional4 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
+xproportional5 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
+vvbp_load vbp_load vctrl 0
+
+* static units for the DC currents: one held in up, one in dn
+xsink_unit vdd vss vss vdd vbn band0 band1 sink_out vdd vss chargepump
+vsink_out sink_out vctrl 0
+xsource_unit vss vdd vdd vss vbn band0 band1 source_out vdd vss chargepump
+vsource_out source_out vctrl 0
+
+* one ring stage's tail, copied from the vco with its switches, drain held at the replica's tail node
+etail_drain tail_drain 0 xvco.source_replica 0 1
+vtail tail_drain tail_top 0
+xtail_base tail_base vbn vss vss sg13_lv_nmos w=8u l=0.26u ng=2 m=1
+xtail_base_switch tail_top en tail_base vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+xtail_band0 tail_band0 vbn vss vss sg13_lv_nmos w=4u l=0.26u ng=1 m=1
+xtail_band0_switch tail_top band0 tail_band0 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+xtail_band1 tail_band1 vbn vss vss sg13_lv_nmos w=8u l=0.26u ng=2 m=1
+xtail_band1_switch tail_top band1 tail_band1 vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+
+.control
+set num_threads=1
+
+* pump currents over the window, one sweep over place and band
+dc vplace 0 2 1 vcode 0 3 1
+let value = v(vdd)[0]
+set supply = $&value
+let stage = i(vtail)
+let up_ratio = -i(vsink_out)/stage
+let dn_ratio = i(vsource_out)/stage
+let errors = vector(28)
+let band = 0
+while band < 4
+  let low = 3*band
+  let errors[7*band] = abs(up_ratio[low]/up_ratio[low+1] - 1)
+  let errors[7*band+1] = abs(up_ratio[low+2]/up_ratio[low+1] - 1)
+  let errors[7*band+2] = abs(dn_ratio[low]/dn_ratio[low+1] - 1)
+  let errors[7*band+3] = abs(dn_ratio[low+2]/dn_ratio[low+1] - 1)
+  let errors[7*band+4] = abs(up_ratio[low]/dn_ratio[low] - 1)
+  let errors[7*band+5] = abs(up_ratio[low+1]/dn_ratio[low+1] - 1)
+  let errors[7*band+6] = abs(up_ratio[low+2]/dn_ratio[low+2] - 1)
+  let band = band + 1
+end
+let pump_error = 100*vecmax(errors)
+let unit_ua = i(vsource_out)[1]*1e6
+let stage_ua = stage[1]*1e6
+echo "pump_unit_ua = $&unit_ua"
+echo "stage_ua = $&stage_ua"
+echo "pump_error_pct = $&pump_error"
+
+* static phase error: net charge into out over one reference cycle at three offsets 40 ps
+* apart, fb running 40 ps a cycle slower than ref; the three move on by 120 ps at a time
+* until two neighbours bracket zero charge, and the offset is interpolated between them.
+* The offset is that of fb against ref, positive when fb lags, so the charge falls as it grows.
+set worst = 0
+set worst_size = -1
+set failed = 0
+set pulse_done = 0
+
+* Two points only, band 0 at vs_max and band 3 at vs_min. Over every band at both ends and
+* the middle of the window, at tt, ss and ff, these gave the most negative and the most positive
+* error and every other point lay between them. A point is 3 band + place.
+foreach point 2 9
+  let band = floor($point/3)
+  let place = $point % 3
+  set band_text = $&band
+  set count = 0
+  foreach name lo mid hi
+    if place = $count
+      set place_text = $name
+    end
+    let next = $count + 1
+    set count = $&next
+  end
+  alter vcode dc = $&band
+  alter vplace dc = $&place
+  set first = -40e-12
+  set found = 0
+  set pass = 0
+  set direction = 0
+  set edge = 0
+  while $pass < 3
+    let t_fb = 10e-9 + $first
+    alter @vfb[pulse] = [ 0 $supply $&t_fb 100p 100p 9.9n 20.04n ]
+    tran 0.5n 60n
+    let charges = vector(3)
+    let charge = integ(i(vout))
+    let at0 = 999
+    let at1 = 999
+    let at2 = 999
+    let at3 = 999
+    meas tran at0 find charge at=0.1n
+    meas tran at1 find charge at=20n
+    meas tran at2 find charge at=40n
+    meas tran at3 find charge at=60n
+    let charges[0] = at1 - at0
+    let charges[1] = at2 - at1
+    let charges[2] = at3 - at2
+    if $pulse_done = 0
+      let half = $supply/2
+      let up_rise = 999
+      let up_fall = 999
+      let dn_rise = 999
+      let dn_fall = 999
+      meas tran up_rise when v(up)=$&half rise=1 from=20n
+      meas tran up_fall when v(up)=$&half fall=1 from=20n
+      meas tran dn_rise when v(dn)=$&half rise=1 from=20n
+      meas tran dn_fall when v(dn)=$&half fall=1 from=20n
+      let widths = vector(2)
+      let widths[0] = (up_fall - up_rise)*1e12
+      let widths[1] = (dn_fall - dn_rise)*1e12
+      let pulse = vecmax(widths)
+      if up_fall < 1
+        if dn_fall < 1
+          echo "pfd_pulse_ps = $&pulse"
+        end
+      end
+      set pulse_done = 1
+    end
+    let missing = (at0 gt 1) + (at1 gt 1) + (at2 gt 1) + (at3 gt 1)
+    if missing > 0
+      set pass = 9
+    else
+      let k = 0
+      while k < 2
+        if $found = 0
+          let upper = charges[k]
+          let lower = charges[k+1]
+          if upper >= 0
+            if lower <= 0
+              let crossing = $first + 40e-12*(k + upper/(upper - lower))
+              set found = 1
+            end
+          end
+        end
+        let k = k + 1
+      end
+      if $found = 0
+        if $direction = 1
+          let upper = $edge
+          let lower = charges[0]
+          if upper >= 0
+            if lower <= 0
+              let crossing = $first - 40e-12 + 40e-12*upper/(upper - lower)
+              set found = 1
+            end
+          end
+        end
+        if $direction = -1
+          let upper = charges[2]
+          let lower = $edge
+          if upper >= 0
+            if lower <= 0
+              let crossing = $first + 80e-12 + 40e-12*upper/(upper - lower)
+              set found = 1
+            end
+          end
+        end
+      end
+      if $found = 1
+        set pass = 9
+      else
+        if $direction = 0
+          if charges[0] < 0
+            set direction = -1
+          else
+            set direction = 1
+          end
+        end
+        if $direction = 1
+          let value = charges[2]
+          set edge = $&value
+          let value = $first + 120e-12
+        else
+          let value = charges[0]
+          set edge = $&value
+          let value = $first - 120e-12
+        end
+        set first = $&value
+        let next = $pass + 1
+        set pass = $&next
+      end
+    end
+  end
+  if $found = 0
+    set failed = 1
+  else
+    let spe = crossing*1e12
+    let size = abs(spe)
+    echo "spe_b{$band_text}_{$place_text}_ps = $&spe"
+    if size > $worst_size
+      set worst_size = $&size
+      set worst = $&spe
+    end
+  end
+end
+if $failed = 0
+  echo "static_phase_error_ps = $worst"
+end
+.endc
+
+.end

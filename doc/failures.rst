@@ -1,0 +1,46 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what fixed it. Figures are from the schematic unless a note says otherwise.
+
+Bias generator and ring
+-----------------------
+
+Opamp with both input pairs
+   The first bias-generator opamp had NMOS and PMOS input pairs in parallel. Supply sensitivity was 0.75 %/% at tt with V_s at 0.5 V. The NMOS half's mirror is referred to vdd while its output, vbn, is referred to vss, so its offset moved about 1.2 mV per 1 % of supply, and the steep current against V_s near threshold magnified it. A PMOS-only input, whose whole bias moves with vdd and vctrl, cut the drift to 0.02 to 0.05 mV per 1 %.
+
+Window top at 0.70 V
+   At ss (1.14 V, 125 C) band 3 moved 0.274 %/% on the low-supply side, because the ring tails leave saturation during transitions. The fast end of the control window was lowered to 0.65 V, which gives 0.174 %/% at ss.
+
+Clock path and preset
+---------------------
+
+Weak cross-coupled pair in d2s
+   A 0.3/0.45 um cross-coupled pair gave 40 to 45 % duty at V_s of 0.4 V, because the amplifier output was not centred on the inverter threshold. The pair is now 0.8 of the main inverters.
+
+d2s tail at minimum length
+   It drew 0.5 mW at low swing. Twice the length cut this to 0.35 mW and improved the duty cycle at 2 GHz.
+
+NMOS-only preset switch
+   It could not pass vctrl near vdd at power-up, so C1 never discharged. A transmission gate fixed it. Its PMOS at 2/0.13 um leaked 1.7 nA (tt) and 7 nA (ff) at 125 C, so it is now 0.5/0.5 um, which leaks 0.1 nA or less. A 2 um NMOS in the same gate, slowed by body effect, made the preset settle in 981 ns at tt. It is now 12 um.
+
+Preset level against the supply
+   A resistor-fed diode moved the preset level by 18 mV over 1.14 to 1.26 V, because its current followed vdd. A sink set by a Vgs/R reference brought this to 3 mV.
+
+Preset level at ss and ff (open)
+   The load copy's source-gate voltage follows the PMOS threshold, so the preset swing comes out 19 mV (ss) and 23 mV (ff) short of vs_max, against the own row's 10 mV. Three attempts were made. A resistor-fed diode with a resistor cancelling 1/g_m gave 9.7 mV over supply but +13 mV (ss) and -37 mV (ff). Adding a process-dependent NMOS to the sink gave -21 mV (ss) and -18 mV (ff) but 11 mV over supply, failing at tt. The Vgs/R sink gives 3 mV over supply and 19 to 23 mV at ss and ff. The error is on the slow side, so the band search sees each band slightly slow and picks the same band or a higher one. The row stays open.
+
+Loop bench
+----------
+
+Netlists built against another kit
+   The machine sets PDK to another kit, and the Makefile's default gave way to it, so xschem read that kit's set-up and wrote placeholders in place of every device while the subcircuit check still passed. The Makefile now fixes PDK to ihp-sg13g2.
+
+Kit driver missing from the loop deck
+   signoff hands a command bench only the cells that the blocks use, so the reference buffer (sg13g2_buf_1) was undefined. The loop bench now copies any kit cell that its own deck uses from the kit's netlist.
+
+Loop run time
+   The first transistor loop (725 devices) ran 70 ns in 150 s of CPU, which would make 2.5 us about 90 minutes. A tighter relative tolerance set for every run (reltol of 1e-4) was responsible for a factor of 1.4, and it was dropped. About 4 Newton iterations per time point remain, and device evaluation takes 88 % of the time. Static control levels now reach the loop through 1 kohm instead of kit buffers, and the settling run is 1.5 us, which is long enough for the settling seen at tt (the error is within a few ps of its final value after about 1 us). The run is still over the 20-minute budget.
+
+Loop bandwidth at tt and ff
+   The first loop (C1 23 pF, one integral and eight proportional units) locked at every corner but settled with 3.94 MHz of bandwidth at tt and 4.61 MHz at ff, over the 3.5 MHz limit (damping 0.99 and 0.86, ss 3.14 MHz and 0.87). The plan sized C1 from a stage capacitance near 120 fF with the classic symmetric-load gain, but this ring runs close to threshold, where its gain is about 6 per volt of swing at mid-window, and its stage capacitance is 170 to 240 fF because the segments stay connected. The bandwidth of a self-biased loop near critical damping follows 2 zeta w_n, which is the proportional path's gain and does not depend on C1. The proportional pump was cut to five units and C1 raised to 60 pF, which keeps the damping and lowers w_n by 0.625.
