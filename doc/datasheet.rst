@@ -14,6 +14,16 @@ The ring has four differential stages. A stage has a base of two units of tail a
 
 At start-up the logic raises en and preset together. vpreset pulls vctrl to vdd - vs_max while the start-up device lifts vbn out of the all-off state. The band search then counts fb with vctrl at the fast end of the window and takes the lowest band whose count reaches the target.
 
+Control logic
+-------------
+
+The control logic (culsbpll_ctrl, clocked by ref) is not built yet. It will run OFF, BIAS, SEARCH, ACQUIRE and LOCKED, and it must keep these rules, which came out of the review of the plan:
+
+- SEARCH accepts a band only if its count at the fast end of the window exceeds the target by the ring's drift over supply and temperature plus the count and preset errors, so that a band taken at 1.26 V still reaches 600 MHz at 1.14 V and 125 C.
+- Lock is judged on the fb-minus-ref edge count accumulated over four windows, which must stay within one count, and lock is lost when that sum drifts by two. A ring stuck 1.5 % slow then never reads as locked.
+- An accepted write of the ratio, manual_band or band while enabled drops locked at once and restarts from BIAS, with the divider held in reset while its select changes.
+- The bias wait covers the start-up time of the startup bench (881 ns at ss with the 60 pF C1) with margin: 64 reference cycles, 1280 ns.
+
 Ports
 -----
 
