@@ -44,3 +44,6 @@ Loop run time
 
 Loop bandwidth at tt and ff
    The first loop (C1 23 pF, one integral and eight proportional units) locked at every corner but settled with 3.94 MHz of bandwidth at tt and 4.61 MHz at ff, over the 3.5 MHz limit (damping 0.99 and 0.86, ss 3.14 MHz and 0.87). The plan sized C1 from a stage capacitance near 120 fF with the classic symmetric-load gain, but this ring runs close to threshold, where its gain is about 6 per volt of swing at mid-window, and its stage capacitance is 170 to 240 fF because the segments stay connected. The bandwidth of a self-biased loop near critical damping follows 2 zeta w_n, which is the proportional path's gain and does not depend on C1. The proportional pump was cut to five units and C1 raised to 60 pF, which keeps the damping and lowers w_n by 0.625.
+
+Static phase error with mismatch (open)
+   With nominal devices the detector and pump settle within 47 ps of zero at every corner, but 30 mismatch samples at tt give a 3 sigma of -217.6 ps against 150 ps. The pump unit's mirror and sink devices are a sixteenth of a ring tail (0.25 to 0.5 um wide), so their threshold mismatch moves up against down by several percent, and the reset pulse of about 190 ps turns that into offset. An earlier bench with eight proportional units on the detector read -144.7 ps, and cutting the load to five units moved it. Longer and wider mirror devices in the unit are the next attempt.

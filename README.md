@@ -36,7 +36,7 @@ All figures come from the schematic with estimated wire loads (nothing is drawn 
 | Smallest band overlap | at least 10 % | 137 | 102 | 133 | ring |
 | Supply sensitivity | at most 0.25 %/% | 0.145 | 0.174 | 0.136 | ring |
 | Smallest band span (own row) | at least 1.56 | 2.86 | 2.41 | 2.82 | ring |
-| Static phase error, 3 sigma of 30 mismatch samples | within 150 ps | -144.7 | | | pfdcp (tt only) |
+| Static phase error, 3 sigma of 30 mismatch samples | within 150 ps | **-217.6** | | | pfdcp (tt only, CI run) |
 | Static phase error, nominal devices, worst band and window end | within 150 ps | -21.9 | -44.3 | -46.8 | pfdcp |
 | Pump error over the window | at most 20 % | 6.5 | 7.7 | 2.5 | pfdcp |
 | Start-up time (own row) | at most 1280 ns | 592 | 881 | 463 | startup |
