@@ -88,6 +88,6 @@ Changes from the 130 nm original
 Results
 -------
 
-Every figure is from the schematic with estimated wire loads, run through ``signoff sim`` at tt, ss and ff. The README's results table lists each row with its run. In short, the loop on transistors locks at 600 MHz at every corner from a 45 degree step, with a bandwidth of 1.95 to 2.32 MHz, damping of 0.80 to 0.90, a reference spur of -53 to -58 dBc and 1.40 mW at tt. The ring covers 205 to 1176 MHz at tt and at least 273 to 1043 MHz at the other corners, with 0.17 %/% of supply sensitivity at worst. The lock transient at tt is ``doc/lock_transient_tt.png``, drawn by ``model/plots.py`` from the loop run.
+Every figure is from the schematic with estimated wire loads, from one whole ``signoff run`` at tt, ss and ff (the CI run of this design). The README's results table lists each row with its run. In short, the loop on transistors locks at 600 MHz at every corner from a 45 degree step, with a bandwidth of 1.95 to 2.32 MHz, damping of 0.80 to 0.90, a reference spur of -53 to -58 dBc and 1.40 mW at tt. The ring covers 205 to 1176 MHz at tt and at least 273 to 1043 MHz at the other corners, with 0.17 %/% of supply sensitivity at worst. The lock transient at tt is ``doc/lock_transient_tt.png``, drawn by ``model/plots.py`` from the loop run.
 
 The preset level misses its own 10 mV row at ss and ff by 9 and 13 mV. The static phase error with nominal devices is within 47 ps at every corner, but with mismatch its 3 sigma at tt is -218 ps, against 150 ps. Both stand in ``signoff/pending``.

@@ -18,33 +18,33 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-All figures come from the schematic with estimated wire loads (nothing is drawn yet), from `signoff sim signoff/culsbpll.toml BENCH --corner C` at the commit that carries this table. The loop figures are from the transistor loop run (`make loop CORNER=C`, 1.5 us from a 45 degree step at 600 MHz, ratio 12). Random jitter, cold start and the other ratios need the behavioural model, which is not built yet.
+All figures come from the schematic with estimated wire loads (nothing is drawn yet), from one whole `signoff run signoff/culsbpll.toml` in a fresh clone (the CI run of this design), benches as named. The loop figures are from the transistor loop run (1.5 us from a 45 degree step at 600 MHz, ratio 12). Random jitter, cold start and the other ratios need the behavioural model, which is not built yet.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Loop locked (lock_tt, lock) | 1 | 1 | 1 | 1 | loop |
-| Bandwidth | 1.5 to 3.5 MHz | 2.32 | 1.95 | 2.32 | loop |
+| Bandwidth | 1.5 to 3.5 MHz | 2.31 | 1.95 | 2.31 | loop |
 | Damping | at least 0.7 | 0.90 | 0.80 | 0.83 | loop |
-| Reference spur | at most -35 dBc (stretch -40) | -55.2 | -53.0 | -57.8 | loop |
+| Reference spur | at most -35 dBc (stretch -40) | -55.8 | -53.2 | -57.8 | loop |
 | Power in lock, 600 MHz | at most 8 mW at tt (stretch 5) | 1.40 | 1.20 | 1.69 | loop |
 | Mean phase error, last 16 cycles | (printed) | -75 ps | -77 ps | -43 ps | loop |
 | First enabled phase error | 2500 ps within 10 % | 2483 | 2493 | 2476 | loop |
 | Band used for 600 MHz | | 0 | 1 | 0 | loop |
-| CPU of the settling run (646 devices) | budget 20 min | 26.9 min | 23.2 min | 27.4 min | loop |
+| CPU of the settling run (647 devices) | budget 20 min | 25.8 min | 22.8 min | 27.6 min | loop |
 | Lowest frequency covered | at most 400 MHz | 205 | 227 | 273 | ring |
 | Highest frequency covered | at least 600 MHz | 1176 | 1043 | 1539 | ring |
 | Smallest band overlap | at least 10 % | 137 | 102 | 133 | ring |
 | Supply sensitivity | at most 0.25 %/% | 0.145 | 0.174 | 0.136 | ring |
 | Smallest band span (own row) | at least 1.56 | 2.86 | 2.41 | 2.82 | ring |
-| Static phase error, 3 sigma of 30 mismatch samples | within 150 ps | **-217.6** | | | pfdcp (tt only, CI run) |
-| Static phase error, nominal devices, worst band and window end | within 150 ps | -21.9 | -44.3 | -46.8 | pfdcp |
+| Static phase error, 3 sigma of 30 mismatch samples | within 150 ps | **-217.6** | | | pfdcp (tt only) |
+| Static phase error, nominal devices, worst band and window end | within 150 ps | -39.1 | -44.3 | -46.8 | pfdcp |
 | Pump error over the window | at most 20 % | 6.5 | 7.7 | 2.5 | pfdcp |
 | Start-up time (own row) | at most 1280 ns | 592 | 881 | 463 | startup |
 | Preset level error (own row) | within 10 mV | 0.36 | **19.1** | **22.9** | startup |
 | Search miscounts (own row) | 0 | 0 | 0 | 0 | search |
 | Fastest ring seen by the search | (printed) | 1185 MHz | 970 MHz | 1377 MHz | search |
 
-Figures in bold miss their row and stand in `signoff/pending` with the reason. The lock transient at tt is in `doc/lock_transient_tt.png`, drawn by `model/plots.py` from that loop run.
+Figures in bold miss their row and stand in `signoff/pending` with the reason. The lock transient at tt is in `doc/lock_transient_tt.png`, drawn by `model/plots.py` from the tt loop run of the same CI run.
 
 
 ## Use
