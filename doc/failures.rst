@@ -30,6 +30,24 @@ Preset level against the supply
 Preset level at ss and ff (open)
    The load copy's source-gate voltage follows the PMOS threshold, so the preset swing comes out 19 mV (ss) and 23 mV (ff) short of vs_max, against the own row's 10 mV. Three attempts were made. A resistor-fed diode with a resistor cancelling 1/g_m gave 9.7 mV over supply but +13 mV (ss) and -37 mV (ff). Adding a process-dependent NMOS to the sink gave -21 mV (ss) and -18 mV (ff) but 11 mV over supply, failing at tt. The Vgs/R sink gives 3 mV over supply and 19 to 23 mV at ss and ff. The error is on the slow side, so the band search sees each band slightly slow and picks the same band or a higher one. The row stays open.
 
+Detector and pump
+-----------------
+
+Reset pulse spread across corners
+   The first detector's reset path was made of gates alone, and gates in this kit spread about 1.9 times between ss and ff, so the in-phase pulse fell to 129 ps at ff. The reset now discharges through rppd and gate capacitance, sensed at a low threshold, with a weak pull-up on the pulse node that slows it most at ss. The spread is now 1.38 times.
+
+Two equal pump sources
+   Two separate sixteenth-size copies of the tail, one for up and one for dn, mismatched by 31 % sigma at vs_min in band 0, where they run in weak inversion. The dn current now mirrors the sink device itself, which gives 1.5 % sigma between up and dn. A double mirror tried first missed up against dn by 20 to 25 % at vs_min, and a cascode on vbn in the dn path starved the mirror at vs_max (pump error 34 to 57 %). Both were dropped.
+
+Shared node name in the pump unit
+   One node name was used by an NMOS band segment and a PMOS diode segment, which tied vdd to the mirror through the band switch, and dn stopped scaling with the band. The segment nodes were renamed.
+
+Charge measured with meas integ
+   A windowed ``meas ... integ`` was off by 0.15 fC a cycle at 0.5 ns steps. The pfdcp bench reads the cumulative ``integ()`` vector at the cycle boundaries, which agrees with 50 ps steps.
+
+Lost mismatch sample
+   The bracket search lost a sample whose zero lay exactly on a window edge, because the windows overlapped. The windows now step 120 ps and the pair across each boundary is checked too.
+
 Loop bench
 ----------
 
@@ -46,4 +64,4 @@ Loop bandwidth at tt and ff
    The first loop (C1 23 pF, one integral and eight proportional units) locked at every corner but settled with 3.94 MHz of bandwidth at tt and 4.61 MHz at ff, over the 3.5 MHz limit (damping 0.99 and 0.86, ss 3.14 MHz and 0.87). The plan sized C1 from a stage capacitance near 120 fF with the classic symmetric-load gain, but this ring runs close to threshold, where its gain is about 6 per volt of swing at mid-window, and its stage capacitance is 170 to 240 fF because the segments stay connected. The bandwidth of a self-biased loop near critical damping follows 2 zeta w_n, which is the proportional path's gain and does not depend on C1. The proportional pump was cut to five units and C1 raised to 60 pF, which keeps the damping and lowers w_n by 0.625.
 
 Static phase error with mismatch (open)
-   With nominal devices the detector and pump settle within 47 ps of zero at every corner, but 30 mismatch samples at tt give a 3 sigma of -217.6 ps against 150 ps. The pump unit's mirror and sink devices are a sixteenth of a ring tail (0.25 to 0.5 um wide), so their threshold mismatch moves up against down by several percent, and the reset pulse of about 190 ps turns that into offset. An earlier bench with eight proportional units on the detector read -144.7 ps, and cutting the load to five units moved it. Longer and wider mirror devices in the unit are the next attempt.
+   With nominal devices the detector and pump settle within 47 ps of zero at every corner, but 30 mismatch samples at tt give a 3 sigma of -217.6 ps against 150 ps. The pump unit's mirror and sink devices are a sixteenth of a ring tail (0.25 to 0.5 um wide), so their threshold mismatch moves up against down by several percent, and the reset pulse of about 190 ps turns that into offset. An earlier bench with eight proportional units on the detector read -144.7 ps, and cutting the load to five units moved it. A resize of the pump's dummy diode and a shorter reset resistor, run after this design was frozen and not yet through the loop, read -132.6 ps; it is the next attempt.
