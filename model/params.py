@@ -1,0 +1,126 @@
+"""Model parameters of one corner, as the block benches fitted them."""
+
+import json
+import math
+from pathlib import Path
+
+from model import tuning
+
+BANDS = 4
+CURVES = ("integral_up", "integral_dn", "proportional_up", "proportional_dn")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def _number(where, value, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{where} is not a finite number")
+    if positive and value <= 0:
+        raise ParameterError(f"{where} must be positive")
+    return float(value)
+
+
+def _field(table, key, where):
+    if not isinstance(table, dict) or key not in table:
+        raise ParameterError(f"{where}{key} is missing")
+    return table[key]
+
+
+def _polynomials(table, key, where):
+    rows = _field(table, key, where)
+    if not isinstance(rows, list) or len(rows) != BANDS:
+        raise ParameterError(f"{where}{key} needs one polynomial for each of {BANDS} bands")
+    out = []
+    for band, row in enumerate(rows):
+        if not isinstance(row, list) or not 1 <= len(row) <= 4:
+            raise ParameterError(f"{where}{key}[{band}] is not a list of 1 to 4 coefficients")
+        out.append([_number(f"{where}{key}[{band}]", value) for value in row])
+    return out
+
+
+class Parameters:
+    """One corner's fitted blocks, with the curves evaluated as the model needs them.
+
+    Swing is V_s = vdd - vctrl (or vdd - vbp for the ring). Pump currents are signed so that
+    an up current raises the swing and a dn current lowers it.
+    """
+
+    def __init__(self, data):
+        self.data = data
+        self.corner = str(_field(data, "corner", ""))
+        self.vdd = _number("vdd", _field(data, "vdd", ""), positive=True)
+        self.reference_hz = _number("reference_hz", _field(data, "reference_hz", ""), positive=True)
+
+        window = _field(data, "window", "")
+        self.vs_min = _number("window.vs_min", _field(window, "vs_min", "window."), positive=True)
+        self.vs_max = _number("window.vs_max", _field(window, "vs_max", "window."), positive=True)
+        if self.vs_max <= self.vs_min:
+            raise ParameterError("window.vs_max must lie above vs_min")
+        self.vs_mid = (self.vs_min + self.vs_max) / 2
+
+        bands = _field(data, "bands", "")
+        if not isinstance(bands, list) or len(bands) != BANDS:
+            raise ParameterError(f"bands needs {BANDS} entries")
+        self.bands = []
+        for band, entry in enumerate(bands):
+            where = f"bands[{band}]."
+            self.bands.append((_number(where + "gain", _field(entry, "gain", where), positive=True),
+                               _number(where + "threshold", _field(entry, "threshold", where)),
+                               _number(where + "alpha", _field(entry, "alpha", where), positive=True)))
+
+        preset = _field(data, "preset", "")
+        self.preset_swing = _number("preset.swing_v", _field(preset, "swing_v", "preset."), positive=True)
+        self.preset_tau = _number("preset.tau_s", _field(preset, "tau_s", "preset."), positive=True)
+        self.startup = _number("preset.startup_s", _field(preset, "startup_s", "preset."))
+
+        pumps = _field(data, "pumps", "")
+        self.pumps = {name: _polynomials(pumps, name, "pumps.") for name in CURVES}
+        bias = _field(data, "bias", "")
+        self.transimpedance_curve = _polynomials(bias, "transimpedance_ohm", "bias.")
+        self.pole_curve = _polynomials(bias, "pole_s", "bias.")
+
+        self.c1 = _number("c1_f", _field(data, "c1_f", ""), positive=True)
+        self.reset = _number("detector.reset_s", _field(_field(data, "detector", ""), "reset_s", "detector."))
+        self.divider_delay = _number("divider.delay_s",
+                                     _field(_field(data, "divider", ""), "delay_s", "divider."))
+        if self.reset < 0 or self.divider_delay < 0 or self.startup < 0:
+            raise ParameterError("reset, divider delay and start-up time cannot be negative")
+
+    # curves
+
+    def _poly(self, coefficients, swing):
+        offset = swing - self.vs_mid
+        return sum(value * offset**power for power, value in enumerate(coefficients))
+
+    def ring_hz(self, band, swing):
+        gain, threshold, alpha = self.bands[band]
+        if swing <= threshold:
+            return 0.0
+        return float(tuning.frequency(swing, gain, threshold, alpha))
+
+    def pump(self, name, band, swing):
+        return self._poly(self.pumps[name][band], swing)
+
+    def transimpedance(self, band, swing):
+        return self._poly(self.transimpedance_curve[band], swing)
+
+    def pole(self, band, swing):
+        # a fit can bend below zero far outside the window; the pole stays a pole
+        return max(self._poly(self.pole_curve[band], swing), 1e-12)
+
+    def swing_for(self, band, target_hz):
+        """The swing inside the window at which a band runs at target_hz."""
+        return tuning.swing_for(target_hz, self.bands[band], self.vs_min, self.vs_max)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ParameterError(f"{path} does not exist") from None
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path} is not JSON: {error}") from None
+    return Parameters(data)

@@ -1,0 +1,190 @@
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from model import measure
+from model.loop import Controls, Loop, step_response
+from model.params import ParameterError, Parameters
+
+# synthetic corner: flat pumps, so the linear loop gives the answer
+INTEGRAL = 7e-6
+PROPORTIONAL = 35e-6
+TRANSIMPEDANCE = 1000.0
+C1 = 60e-12
+
+
+def synthetic(**changes):
+    data = {
+        "generator": "tests/test_loop.py", "corner": "tt", "vdd": 1.2, "temp": 27, "reference_hz": 5e7,
+        "window": {"vs_min": 0.5, "vs_max": 0.65},
+        "bands": [{"gain": 2.05e9 * scale, "threshold": 0.40, "alpha": 1.3, "error_pct": 0.0}
+                  for scale in (1.0, 1.5, 2.2, 3.2)],
+        "preset": {"swing_v": 0.645, "tau_s": 120e-9, "startup_s": 300e-9},
+        "pumps": {"integral_up": [[INTEGRAL]] * 4, "integral_dn": [[INTEGRAL]] * 4,
+                  "proportional_up": [[PROPORTIONAL]] * 4, "proportional_dn": [[PROPORTIONAL]] * 4,
+                  "error_pct": 0.0},
+        "bias": {"transimpedance_ohm": [[TRANSIMPEDANCE]] * 4, "pole_s": [[1e-9]] * 4, "error_pct": 0.0},
+        "c1_f": C1,
+        "detector": {"reset_s": 200e-12},
+        "divider": {"delay_s": 300e-12},
+    }
+    for path, value in changes.items():
+        table = data
+        keys = path.split(".")
+        for key in keys[:-1]:
+            table = table[key]
+        table[keys[-1]] = value
+    return Parameters(data)
+
+
+def linear_loop(params, band, ratio):
+    """w_n and zeta of the continuous-time loop at the target swing."""
+    swing = params.swing_for(band, ratio * params.reference_hz)
+    gain = (params.ring_hz(band, swing + 1e-4) - params.ring_hz(band, swing - 1e-4)) / 2e-4
+    w_n = math.sqrt(gain * INTEGRAL / (ratio * C1))
+    zeta = gain * TRANSIMPEDANCE * PROPORTIONAL / ratio / (2 * w_n)
+    return w_n, zeta
+
+
+def free_running(params, band, swing, ratio_code, periods):
+    loop = Loop(params, start="running", band=band, swing=swing)
+    loop.start_divider(3.0)
+    controls = Controls(pump_en=0, band=band, ratio=ratio_code)
+    rises = []
+    for _ in range(periods):
+        rises += [time for time, level in loop.advance(controls) if level]
+    return loop, np.array(rises)
+
+
+# divider and ring
+
+@pytest.mark.parametrize("code, ratio", [(0, 8), (1, 10), (2, 12)])
+def test_divider_period(code, ratio):
+    params = synthetic()
+    swing = 0.6
+    _, rises = free_running(params, 1, swing, code, 20)
+    expected = ratio / params.ring_hz(1, swing)
+    assert np.diff(rises) == pytest.approx(expected, rel=1e-9)
+
+
+def test_divider_held_in_reset():
+    params = synthetic()
+    loop = Loop(params, start="running", band=1, swing=0.6)
+    transitions = []
+    for _ in range(5):
+        transitions += loop.advance(Controls(pump_en=0, band=1, rstb=0))
+    assert transitions == []
+
+
+def test_illegal_ratio_code():
+    loop = Loop(synthetic(), start="running", band=1, swing=0.6)
+    with pytest.raises(ValueError):
+        loop.advance(Controls(ratio=3))
+
+
+# detector
+
+def test_detector_charge_fb_late():
+    params = synthetic(**{"pumps.integral_dn": [[2 * INTEGRAL]] * 4, "bias.transimpedance_ohm": [[0.0]] * 4})
+    swing, lag, reset = 0.6, 1.5e-9, params.reset
+    loop = Loop(params, start="running", band=1, swing=swing, pump_en=True)
+    loop.start_divider(params.ring_hz(1, swing) * (lag - params.divider_delay))
+    loop.advance(Controls(pump_en=1, band=1))
+    loop.advance(Controls(pump_en=0, band=1))
+    # up from ref to fb plus the reset, dn for the reset alone
+    charge = INTEGRAL * (lag + reset) - 2 * INTEGRAL * reset
+    assert charge > 0
+    assert loop.swing - swing == pytest.approx(charge / C1, rel=0.02)
+
+
+def test_detector_charge_fb_early():
+    params = synthetic(**{"pumps.integral_dn": [[2 * INTEGRAL]] * 4, "bias.transimpedance_ohm": [[0.0]] * 4})
+    swing, lead, reset = params.swing_for(1, 600e6), 1.5e-9, params.reset
+    loop = Loop(params, start="running", band=1, swing=swing)
+    loop.start_divider(params.ring_hz(1, swing) * (20e-9 - lead - params.divider_delay))
+    loop.advance(Controls(pump_en=1, band=1))
+    loop.advance(Controls(pump_en=1, band=1))
+    # dn from fb to ref plus the reset, up for the reset, and the next fb's dn to the period's end
+    charge = INTEGRAL * reset - 2 * INTEGRAL * (lead + reset) - 2 * INTEGRAL * lead
+    assert loop.swing - swing == pytest.approx(charge / C1, rel=0.02)
+
+
+# closed loop
+
+@pytest.mark.parametrize("ratio, band", [(8, 0), (12, 1)])
+def test_step_matches_linear_loop(ratio, band):
+    params = synthetic()
+    times, errors = step_response(params, ratio, band, 2.5e-9, cycles=120)
+    assert errors[0] == pytest.approx(2.5e-9, abs=2e-12)
+    fit = measure.fit_settling(np.array(times), np.array(errors))
+    w_n, zeta = linear_loop(params, band, ratio)
+    assert fit["wn"] == pytest.approx(w_n, rel=0.12)
+    assert fit["zeta"] == pytest.approx(zeta, rel=0.12)
+    assert abs(errors[-1]) < 20e-12
+
+
+def test_step_with_frequency_error_settles():
+    params = synthetic()
+    times, errors = step_response(params, 12, 1, 1.0e-9, frequency_error=0.01, cycles=120)
+    assert abs(errors[-1]) < 20e-12
+
+
+def test_swapped_pump_runs_away():
+    flipped = {f"pumps.{name}": [[-value]] * 4 for name, value in
+               (("integral_up", INTEGRAL), ("integral_dn", INTEGRAL),
+                ("proportional_up", PROPORTIONAL), ("proportional_dn", PROPORTIONAL))}
+    params = synthetic(**flipped)
+    loop = Loop(params, start="running", band=1, swing=params.swing_for(1, 600e6))
+    loop.start_divider(params.ring_hz(1, loop.swing) * 1e-9)
+    errors = []
+    for _ in range(40):
+        loop.advance(Controls(pump_en=1, band=1))
+        errors.append(loop.phase_error_s)
+    assert None in errors or max(abs(error) for error in errors[-5:]) > 5e-9
+
+
+# power-up
+
+def test_power_up_and_preset():
+    params = synthetic()
+    loop = Loop(params)
+    assert loop.swing == 0.0
+    controls = Controls(en=1, preset=1, pump_en=0, band=3, rstb=0)
+    loop.advance(controls)
+    assert loop.phase == 0.0
+    for _ in range(60):
+        loop.advance(controls)
+    assert loop.swing == pytest.approx(params.preset_swing, abs=1e-4)
+    # the ring runs once the bias has started
+    assert loop.phase > 0
+    expected = params.preset_swing * (1 - math.exp(-20e-9 / params.preset_tau))
+    fresh = Loop(params)
+    fresh.advance(controls)
+    assert fresh.swing == pytest.approx(expected, rel=1e-3)
+
+
+# parameters
+
+def test_missing_parameter_fails():
+    params = synthetic()
+    data = copy.deepcopy(params.data)
+    del data["bias"]["pole_s"]
+    with pytest.raises(ParameterError):
+        Parameters(data)
+
+
+def test_garbled_parameter_fails():
+    data = copy.deepcopy(synthetic().data)
+    data["c1_f"] = float("nan")
+    with pytest.raises(ParameterError):
+        Parameters(data)
+    data = copy.deepcopy(synthetic().data)
+    data["bands"] = data["bands"][:3]
+    with pytest.raises(ParameterError):
+        Parameters(data)
+    data = copy.deepcopy(synthetic().data)
+    data["pumps"]["integral_up"] = [["7e-6"]] * 4
+    with pytest.raises(ParameterError):
+        Parameters(data)
