@@ -73,6 +73,14 @@ class Loop:
         self.phase_error_s = None
         self.emitted = []
 
+    @property
+    def time_s(self):
+        return self.time
+
+    @property
+    def swing_v(self):
+        return self.swing
+
     # divider
 
     def start_divider(self, first_toggle_phase):
