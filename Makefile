@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop ring pfdcp startup search test unit signoff clean
+.PHONY: all netlist venv loop ring pfdcp startup search logic test unit signoff clean
 
 all: netlist
 
@@ -37,6 +37,10 @@ $(VENV)/.done: requirements.txt
 # one bench at one corner
 loop ring pfdcp startup search: netlist venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# control logic: Yosys check, Icarus reset test and the closed-loop cases
+logic: venv
+	$(PYTHON) tb/bench.py
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

@@ -71,6 +71,7 @@ class ClosedLoop:
         self.fb_queue = deque()
         self.fb_last_ps = -1
         self.override = None
+        self.override_phase = 0.0
         self.straddle_ps = 0
         self.trace = {name: [] for name in ("time_s", "state", "swing_v", "model_band",
                                             "phase_error_s", *OUTPUTS)}
@@ -178,9 +179,11 @@ class ClosedLoop:
     # fb edges
 
     def queue_edges(self, edges):
-        start_s = self.cycle_index * REFERENCE_PERIOD_S
         if self.override is not None:
-            edges = self.override_edges(start_s)
+            ratios, only_search = self.override
+            if not only_search or state_name(self.outputs) == "SEARCH":
+                edges = self.synthetic_edges(ratios[self.outputs["band"]] if len(ratios) == 4
+                                             else ratios[0])
         for time_s, level in edges:
             time_ps = self.first_edge_ps + round(time_s * 1e12)
             if level and self.straddle_ps:
@@ -200,17 +203,16 @@ class ClosedLoop:
         side = self.random.choice((-1, 1))
         return reference_ps + side * self.random.randint(1, self.straddle_ps)
 
-    def override_edges(self, start_s):
-        # Synthetic fb from a ring stuck at a fixed ratio to ref, in place of the model's edges
-        ratio_to_ref, phase, origin_s = self.override
-        period_s = REFERENCE_PERIOD_S / ratio_to_ref
-        stop_s = start_s + REFERENCE_PERIOD_S
+    def synthetic_edges(self, ratio_to_ref):
+        # fb from a ring held at a fixed ratio to ref, in place of the model's edges
+        start_s = self.cycle_index * REFERENCE_PERIOD_S
+        old = self.override_phase
+        new = old + ratio_to_ref
         edges = []
-        first = math.floor((start_s - origin_s) / period_s * 2 - 2 * phase)
-        for half in range(first, first + 2 * math.ceil(ratio_to_ref) + 4):
-            time_s = origin_s + (half / 2 + phase) * period_s
-            if start_s < time_s <= stop_s:
-                edges.append((time_s, 1 if half % 2 == 0 else 0))
+        for boundary in range(math.floor(old * 2) + 1, math.floor(new * 2) + 1):
+            time_s = start_s + (boundary / 2 - old) / ratio_to_ref * REFERENCE_PERIOD_S
+            edges.append((time_s, 1 if boundary % 2 == 0 else 0))
+        self.override_phase = new
         return edges
 
     async def drive_fb(self):
@@ -260,8 +262,9 @@ class ClosedLoop:
             if step.get("off"):
                 self.override = None
             else:
-                self.override = (step["ratio_to_ref"], step.get("phase", 0.0),
-                                 self.cycle_index * REFERENCE_PERIOD_S)
+                ratios = step["by_band"] if "by_band" in step else [step["ratio_to_ref"]]
+                self.override = (ratios, step.get("search_only", False))
+                self.override_phase = step.get("phase", 0.0)
         elif operation == "straddle":
             self.straddle_ps = int(step["ps"])
         else:
