@@ -21,6 +21,7 @@ TARGET = WINDOW + MARGIN
 BIAS_CYCLES = 64
 ACQUIRE_WINDOWS = 24
 COLD_START_LIMIT_US = 20.0
+COLD_START_RUN_US = 25.0
 STUCK_PHASES = [index / 8 for index in range(8)]
 DEFAULT_PARAMS = "tests/cases/loop_*.json"
 
@@ -29,7 +30,8 @@ DEFAULT_PARAMS = "tests/cases/loop_*.json"
 
 def search_counts(params, ratio_code, model):
     """Count each band would give in one window, with vctrl held at the preset level."""
-    loop_type, controls_type = harness.load_model(model)
+    loop_type, controls_type, parameters = harness.load_model(model)
+    params = parameters(harness.parameter_data(params))
     counts = []
     for band in range(4):
         loop = loop_type(params, start="power_up")
@@ -125,8 +127,9 @@ def enable_steps(ratio_code, lockcfg=None, **fields):
 
 
 def cold_start_case(params, ratio_code, model, answers):
-    def run(workdir):
-        result = harness.cold_start(params, ratio_code, workdir=workdir, model=model)
+    def run(workdir, build):
+        result = harness.cold_start(params, ratio_code, run_us=COLD_START_RUN_US, workdir=workdir,
+                                    model=model, build=build)
         misses = []
         if answers == {"CAL_FAIL"}:
             if not result["cal_fail"] or result["locked"]:
@@ -143,12 +146,12 @@ def cold_start_case(params, ratio_code, model, answers):
 
 
 def search_case(params, model, by_band, answer, lockcfg=None):
-    def run(workdir):
+    def run(workdir, build):
         steps = enable_steps(2, lockcfg)
         steps.insert(0, {"op": "override", "by_band": by_band, "search_only": True})
         window = 16 << (lockcfg & 3) if lockcfg is not None else WINDOW
         steps.append({"op": "run_to", "us": 2 + 6 * window * REFERENCE_PERIOD_S * 1e6})
-        results = harness.run_scenario(params, steps, workdir, model=model)
+        results = harness.run_scenario(params, steps, workdir, model=model, build=build)
         trace = results["trace"]
         chosen = band_at_search_end(trace)
         misses = invariant_misses(trace)
@@ -159,12 +162,12 @@ def search_case(params, model, by_band, answer, lockcfg=None):
 
 
 def stuck_case(params, model, ratio_to_ref, phase):
-    def run(workdir):
+    def run(workdir, build):
         steps = enable_steps(2)
         steps += [{"op": "until", "output": "pump_en", "value": 1, "max_us": 8},
-                  {"op": "override", "ratio_to_ref": ratio_to_ref, "phase": phase},
+                  {"op": "override", "ratio_to_ref": ratio_to_ref, "phase": phase, "model": False},
                   {"op": "run", "us": ACQUIRE_WINDOWS * WINDOW * REFERENCE_PERIOD_S * 1e6 + 1}]
-        results = harness.run_scenario(params, steps, workdir, model=model)
+        results = harness.run_scenario(params, steps, workdir, model=model, build=build)
         trace = results["trace"]
         misses = invariant_misses(trace)
         if any(trace["locked"]):
@@ -180,9 +183,9 @@ def stuck_case(params, model, ratio_to_ref, phase):
 
 
 def straddle_case(params, model, straddle_ps):
-    def run(workdir):
-        result = harness.cold_start(params, 2, workdir=workdir, model=model,
-                                    steps_before=[{"op": "straddle", "ps": straddle_ps}])
+    def run(workdir, build):
+        result = harness.cold_start(params, 2, run_us=COLD_START_RUN_US, workdir=workdir, model=model,
+                                    steps_before=[{"op": "straddle", "ps": straddle_ps}], build=build)
         misses = []
         if not result["locked"] or result["cold_start_us"] > COLD_START_LIMIT_US:
             misses.append(f"cold start {result['cold_start_us']:.2f} us, locked {result['locked']}")
@@ -194,7 +197,7 @@ def ratio_pairs_case(params, model):
     # 8 to 10 to 12 to 8 to 12 to 10 to 8 writes every ordered pair once
     sequence = [1, 2, 0, 2, 1, 0]
 
-    def run(workdir):
+    def run(workdir, build):
         steps = enable_steps(0)
         steps.append({"op": "until", "output": "locked", "value": 1, "max_us": 30})
         for code in sequence:
@@ -202,7 +205,7 @@ def ratio_pairs_case(params, model):
                       {"op": "write", "address": 0, "data": ctrl_word(1, code)},
                       {"op": "until", "output": "locked", "value": 1, "max_us": 30}]
         steps.append({"op": "run", "us": 1})
-        results = harness.run_scenario(params, steps, workdir, model=model)
+        results = harness.run_scenario(params, steps, workdir, model=model, build=build)
         trace = results["trace"]
         misses = invariant_misses(trace)
         relocks = []
@@ -229,7 +232,7 @@ def ratio_pairs_case(params, model):
 
 
 def ratio_code_3_case(params, model):
-    def run(workdir):
+    def run(workdir, build):
         steps = enable_steps(2)
         steps += [{"op": "until", "output": "locked", "value": 1, "max_us": 30},
                   {"op": "run", "us": 1},
@@ -240,7 +243,7 @@ def ratio_code_3_case(params, model):
                   {"op": "write", "address": 0, "data": ctrl_word(1, 2)},
                   {"op": "run", "us": 1},
                   {"op": "read", "address": 1, "name": "after_legal"}]
-        results = harness.run_scenario(params, steps, workdir, model=model)
+        results = harness.run_scenario(params, steps, workdir, model=model, build=build)
         trace, reads = results["trace"], results["reads"]
         misses = invariant_misses(trace)
         write = results["writes"][1]["cycle"]
@@ -259,7 +262,7 @@ def ratio_code_3_case(params, model):
 
 
 def loss_case(params, model, restart_on_loss):
-    def run(workdir):
+    def run(workdir, build):
         steps = enable_steps(2, restart_on_loss=restart_on_loss)
         steps += [{"op": "until", "output": "locked", "value": 1, "max_us": 30},
                   {"op": "run", "us": 1},
@@ -271,7 +274,7 @@ def loss_case(params, model, restart_on_loss):
                   {"op": "read", "address": 1, "name": "lost"},
                   {"op": "write", "address": 1, "data": 0x04},
                   {"op": "read", "address": 1, "name": "cleared"}]
-        results = harness.run_scenario(params, steps, workdir, model=model)
+        results = harness.run_scenario(params, steps, workdir, model=model, build=build)
         trace, reads = results["trace"], results["reads"]
         misses = invariant_misses(trace)
         locked_at = first_index(trace["locked"], bool)
@@ -296,10 +299,10 @@ def loss_case(params, model, restart_on_loss):
 
 
 def manual_case(params, model, band):
-    def run(workdir):
+    def run(workdir, build):
         steps = enable_steps(2, manual_band=1, band=band)
         steps.append({"op": "run_to", "us": 30})
-        results = harness.run_scenario(params, steps, workdir, model=model)
+        results = harness.run_scenario(params, steps, workdir, model=model, build=build)
         trace = results["trace"]
         misses = invariant_misses(trace)
         if "SEARCH" in trace["state"]:
@@ -361,9 +364,9 @@ def build_cases(param_files, model):
     return cases
 
 
-def run_case(case, workdir):
+def run_case(case, workdir, build):
     try:
-        misses, detail = case.run(workdir / case.name)
+        misses, detail = case.run(workdir / case.name, build)
     except Exception as error:  # a case that can't run is a failure
         misses, detail = [f"{type(error).__name__}: {error}"], traceback.format_exc(limit=3)
     return case.name, misses, detail
@@ -407,8 +410,17 @@ def main():
         return 1
     if arguments.only:
         cases = [case for case in cases if arguments.only in case.name]
+
+    # One compiled RTL serves every case
+    build = workdir / "sim_build"
+    try:
+        harness.build_rtl(build)
+    except (RuntimeError, SystemExit, OSError) as error:
+        print(f"FAIL cases: the RTL did not compile for cocotb: {error}")
+        print(f"failures = {failures + 1}")
+        return 1
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        outcomes = list(pool.map(lambda case: run_case(case, workdir), cases))
+        outcomes = list(pool.map(lambda case: run_case(case, workdir, build), cases))
     for name, misses, detail in outcomes:
         if misses:
             failures += 1

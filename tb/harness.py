@@ -72,6 +72,7 @@ class ClosedLoop:
         self.fb_last_ps = -1
         self.override = None
         self.override_phase = 0.0
+        self.model_running = True
         self.straddle_ps = 0
         self.trace = {name: [] for name in ("time_s", "state", "swing_v", "model_band",
                                             "phase_error_s", *OUTPUTS)}
@@ -148,8 +149,12 @@ class ClosedLoop:
                 self.writes.append({"cycle": self.cycle_index + 1, "address": address, "data": data})
             self.bus = None
 
-        controls = self.controls_type(**{name: outputs[name] for name in CONTROLS})
-        edges = self.loop.advance(controls)
+        # A scenario may drop the model while synthetic fb stands in for it
+        if self.model_running:
+            controls = self.controls_type(**{name: outputs[name] for name in CONTROLS})
+            edges = self.loop.advance(controls)
+        else:
+            edges = []
         self.queue_edges(edges)
 
         self.trace["time_s"].append(self.cycle_index * REFERENCE_PERIOD_S)
@@ -265,6 +270,7 @@ class ClosedLoop:
                 ratios = step["by_band"] if "by_band" in step else [step["ratio_to_ref"]]
                 self.override = (ratios, step.get("search_only", False))
                 self.override_phase = step.get("phase", 0.0)
+                self.model_running = step.get("model", True)
         elif operation == "straddle":
             self.straddle_ps = int(step["ps"])
         else:
@@ -276,14 +282,27 @@ def cycles_of(microseconds):
 
 
 def load_model(name):
+    """The model's Loop and Controls, and what turns a case file's data into its parameters."""
     module = importlib.import_module(name)
-    return module.Loop, module.Controls
+    package = name.rpartition(".")[0]
+    parameters = getattr(module, "Parameters", None)
+    if parameters is None and package:
+        parameters = importlib.import_module(f"{package}.params").Parameters
+    return module.Loop, module.Controls, parameters or dict
+
+
+def parameter_data(params):
+    """A case file's data, from a loaded parameter set or from the data itself."""
+    return getattr(params, "data", params)
 
 
 async def simulate(dut, scenario):
     """The cocotb side: runs one scenario and returns what it recorded."""
-    loop_type, controls_type = load_model(scenario["model"])
-    loop = loop_type(scenario["params"], start=scenario.get("start", "power_up"))
+    loop_type, controls_type, parameters = load_model(scenario["model"])
+    loop = loop_type(parameters(scenario["params"]), start=scenario.get("start", "power_up"))
+    period = getattr(loop, "period", REFERENCE_PERIOD_S)
+    if abs(period - REFERENCE_PERIOD_S) > 1e-15:
+        raise HarnessError(f"the model's reference period is {period} s, the bench's {REFERENCE_PERIOD_S} s")
     bench = ClosedLoop(dut, loop, controls_type, seed=scenario.get("seed", SEED))
     await bench.start()
     reads = {}
@@ -295,16 +314,19 @@ async def simulate(dut, scenario):
 
 # Outside the simulator
 
-def run_scenario(params, steps, workdir, model="model.loop", seed=SEED, start="power_up"):
-    """Runs a scenario in a cocotb subprocess and returns its recorded results."""
+def run_scenario(params, steps, workdir, model="model.loop", seed=SEED, start="power_up", build=None):
+    """Runs a scenario in a cocotb subprocess and returns its recorded results.
+
+    build names a folder where the RTL was already compiled; without it each run compiles its own."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     scenario_path = workdir / "scenario.json"
     results_path = workdir / "results.json"
     results_path.unlink(missing_ok=True)
-    scenario_path.write_text(json.dumps({"params": params, "steps": steps, "model": model,
+    scenario_path.write_text(json.dumps({"params": parameter_data(params), "steps": steps, "model": model,
                                          "seed": seed, "start": start,
-                                         "results": str(results_path)}))
+                                         "results": str(results_path),
+                                         "build": str(Path(build).resolve()) if build else None}))
     command = [sys.executable, str(Path(__file__).resolve()), "simulate", str(scenario_path)]
     log_path = workdir / "simulation.log"
     try:
@@ -320,22 +342,38 @@ def run_scenario(params, steps, workdir, model="model.loop", seed=SEED, start="p
     return json.loads(results_path.read_text())
 
 
+def build_rtl(build_dir):
+    """Compiles the RTL for cocotb in Icarus."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    runner.build(sources=[RTL], hdl_toplevel=TOPLEVEL, build_dir=Path(build_dir).resolve(),
+                 build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
+    return runner
+
+
 def simulate_in_subprocess(scenario_path):
-    """Builds the RTL and runs the cocotb test; exits non-zero unless it passed."""
+    """Builds the RTL unless built, and runs the cocotb test; exits non-zero unless it passed."""
     from cocotb_tools.runner import get_results, get_runner
 
     scenario_path = Path(scenario_path).resolve()
     workdir = scenario_path.parent
+    build = json.loads(scenario_path.read_text()).get("build")
     for path in (str(ROOT), str(ROOT / "tb")):
         if path not in sys.path:
             sys.path.insert(0, path)
-    runner = get_runner("icarus")
     try:
-        runner.build(sources=[RTL], hdl_toplevel=TOPLEVEL, build_dir=workdir / "sim_build",
-                     build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
-        results = runner.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, test_dir=workdir,
-                              build_dir=workdir / "sim_build", seed=SEED,
-                              extra_env={SCENARIO_VARIABLE: str(scenario_path)})
+        if build:
+            runner = get_runner("icarus")
+            build_dir = Path(build)
+        else:
+            build_dir = workdir / "sim_build"
+            runner = build_rtl(build_dir)
+        results = runner.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
+                              test_dir=workdir, build_dir=build_dir, seed=SEED,
+                              extra_env={SCENARIO_VARIABLE: str(scenario_path),
+                                         # cocotb would otherwise rewrite the asserts of numpy and scipy too
+                                         "COCOTB_REWRITE_ASSERTION_FILES": f"{TEST_MODULE}.py"})
         tests, failed = get_results(results)
     except (RuntimeError, SystemExit, OSError) as error:
         print(f"cocotb run failed: {error}", file=sys.stderr)
@@ -365,11 +403,11 @@ def settled_time_s(trace, run_s):
 
 
 def cold_start(params, ratio_code, run_us=40, workdir="build/logic/cold_start", model="model.loop",
-               steps_before=()):
+               steps_before=(), build=None):
     """Cold start with the logic: power-up, enable at the given ratio, run for run_us."""
     steps = [*steps_before, {"op": "write", "address": 0, "data": ctrl_word(1, ratio_code)},
              {"op": "run_to", "us": run_us}]
-    results = run_scenario(params, steps, workdir, model=model)
+    results = run_scenario(params, steps, workdir, model=model, build=build)
     trace = results["trace"]
     run_s = results["run_s"]
     return {

@@ -54,11 +54,11 @@ Two commands do everything on a machine with the tools below. The first runs the
     make loop CORNER=tt
     make test
 
-`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest from PyPI), and runs the loop bench through `signoff sim`. `CORNER` may be tt, ss or ff. `make ring`, `make pfdcp`, `make startup` and `make search` run the other benches the same way.
+`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest and cocotb from PyPI), and runs the loop bench through `signoff sim`. `CORNER` may be tt, ss or ff. `make ring`, `make pfdcp`, `make startup` and `make search` run the other benches the same way. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/loop_*.json`.
 
 ## Tools
 
-The project needs these tools, which it does not install: the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, and `signoff`, the project's sign-off command (`signoff help`). `signoff run signoff/culsbpll.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's locked rows in `signoff/culsbpll.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, `signoff/pending`, which CI prints.
+The project needs these tools, which it does not install: the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Icarus Verilog 13, Yosys with read_slang, and `signoff`, the project's sign-off command (`signoff help`). `signoff run signoff/culsbpll.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's locked rows in `signoff/culsbpll.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, `signoff/pending`, which CI prints.
 
 ## Files
 
@@ -68,6 +68,8 @@ The project needs these tools, which it does not install: the IHP SG13G2 kit und
 | spice/ | top level (culsbpll.spice) and the control window (window.spice) |
 | benches/ | ngspice decks: ring, pfdcp, startup, search |
 | model/ | loop bench command, ring tuning fit, measurement code, plots |
+| rtl/ | control logic culsbpll_ctrl (SystemVerilog) |
+| tb/ | the logic's Yosys check, Icarus reset test and cocotb bench around the loop model |
 | signoff/ | sign-off configuration, the locked limits, the open list |
 | tests/ | unit tests, with their inputs in tests/cases/ |
 | doc/ | datasheet, design review, failure notes, plots |
