@@ -1,7 +1,6 @@
 """Bench command: measures the ring at signoff's corner, then closes the loop on transistors."""
 
 import argparse
-import re
 import sys
 import time
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import measure, spice, tuning  # noqa: E402
+from model.blocks import TRANSIENT_SETUP, levels, ring_frequency, tune_deck, window  # noqa: E402
 
 REFERENCE_HZ = 50e6
 RATIO = 12
@@ -19,58 +19,9 @@ STEP_PS = 2500.0
 RUN_NS = 1500.0
 SEARCH_MARGIN = 1.05
 BANDS = (0, 1, 2, 3)
-TRANSIENT_SETUP = [".options method=trap", ".control", "set num_threads=1",
-                   "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-
-
-def window():
-    text = (spice.ROOT / "spice" / "window.spice").read_text()
-    values = dict(re.findall(r"(vs_min|vs_max)\s*=\s*([0-9.eE+-]+)", text))
-    if set(values) != {"vs_min", "vs_max"}:
-        raise spice.SimulationError("spice/window.spice lacks vs_min or vs_max")
-    return float(values["vs_min"]), float(values["vs_max"])
-
-
-def levels(band):
-    return {"band0": band & 1, "band1": band >> 1 & 1}
 
 
 # Ring tuning at this corner
-
-def tune_deck(at, runs, tag):
-    body = [
-        "vdd vdd 0 {vdd}",
-        "vctrl vctrl 0 {vdd-tune_swing}",
-        "vband0 band0 0 {tune_band0*vdd}",
-        "vband1 band1 0 {tune_band1*vdd}",
-        "ven en 0 {vdd}",
-        "xvco vctrl band0 band1 en clkp clkn vbp vbn vdd 0 vco",
-        "xd2s clkp clkn clk vdd 0 d2s",
-        "xbuf clk clk_out vdd 0 outbuf",
-        "cload clk_out 0 250f",
-        ".param tune_swing=0.5 tune_band0=0 tune_band1=0",
-        ".ic v(clkp)={vdd} v(clkn)={vdd-tune_swing}",
-        *TRANSIENT_SETUP,
-    ]
-    for band, index, swing in runs:
-        bits = levels(band)
-        body += [
-            f"alterparam tune_swing={swing:.6f}",
-            f"alterparam tune_band0={bits['band0']}",
-            f"alterparam tune_band1={bits['band1']}",
-            "reset",
-            "tran 5p 25n 8n 15p",
-            f"wrdata {tag}_{band}_{index}.txt v(clkp)-v(clkn)",
-        ]
-    body += [".endc"]
-    return spice.deck("ring tuning for the loop", at, "\n".join(body), top=False)
-
-
-def ring_frequency(folder, tag, band, index):
-    table = spice.read_table(Path(folder) / f"{tag}_{band}_{index}.txt", ["diff"])
-    rising = measure.edges(table["time"], table["diff"], 0.0, rising=True)
-    return measure.frequency(rising[1:])[0]
-
 
 def tune(at, folder):
     """The fast end of every band, then the chosen band's curve at four swings."""

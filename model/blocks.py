@@ -1,0 +1,590 @@
+"""Block benches at signoff's corner, fitted into the behavioural loop model's parameters."""
+
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import fits, spice, tuning  # noqa: E402
+from model import measure as waveforms  # noqa: E402
+
+REFERENCE_HZ = 50e6
+DIVIDER_RATIO = 12
+BANDS = (0, 1, 2, 3)
+SWING_POINTS = 4
+PROPORTIONAL_UNITS = 5
+C1_PLATES = 22
+EDGE = 100e-12
+TRANSIENT_SETUP = [".options method=trap", ".control", "set num_threads=1",
+                   "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+
+# AC fit range: well above the loop bandwidth, below the ring's own poles
+AC_FIT_LOW, AC_FIT_HIGH = 1e6, 1e9
+C1_AT_HZ = 1e6
+
+
+def window():
+    text = (spice.ROOT / "spice" / "window.spice").read_text()
+    values = dict(re.findall(r"(vs_min|vs_max)\s*=\s*([0-9.eE+-]+)", text))
+    if set(values) != {"vs_min", "vs_max"}:
+        raise spice.SimulationError("spice/window.spice lacks vs_min or vs_max")
+    return float(values["vs_min"]), float(values["vs_max"])
+
+
+def levels(band):
+    return {"band0": band & 1, "band1": band >> 1 & 1}
+
+
+def swings():
+    vs_min, vs_max = window()
+    return np.linspace(vs_min, vs_max, SWING_POINTS)
+
+
+# Deck pieces
+
+def clocked(name, source, supply="vddb"):
+    """A bench source into a kit buffer through 50 ohm, so the block sees a real edge."""
+    return [f"v{name}_src {name}_src 0 {source}",
+            f"r{name}_src {name}_src {name}_drive 50",
+            f"x{name}_buf {name} {name}_drive {supply} 0 sg13g2_buf_1"]
+
+
+def level(name, value):
+    return [f"v{name}_src {name}_src 0 {value}", f"r{name}_src {name}_src {name} 1k"]
+
+
+def plates(top, bottom, count, prefix="xc1"):
+    return [f"{prefix}_{index} {top} {bottom} cap_cmim w=30u l=60u" for index in range(1, count + 1)]
+
+
+C2 = "xc2 vdd vbp cap_cmim w=30u l=30u"
+WIRES = ["cw_vctrl vctrl 0 20f", "cw_vbn vbn 0 20f"]
+VCO = "xvco vctrl band0 band1 en clkp clkn vbp vbn vdd 0 vco"
+
+
+def run_table(folder, name, text, files):
+    """Runs a deck and reads the tables it writes, as {file: table}."""
+    cpu = spice.run(folder, name, text)
+    return {stem: spice.read_table(Path(folder) / f"{stem}.txt", columns) for stem, columns in files.items()}, cpu
+
+
+# Ring tuning
+
+def tune_deck(at, runs, tag, timing=(8e-9, 25e-9, 15e-12)):
+    """Runs of (band, index, swing); timing is the record's start, the stop and the largest step."""
+    start, stop, step = timing
+    body = [
+        "vdd vdd 0 {vdd}",
+        "vctrl vctrl 0 {vdd-tune_swing}",
+        "vband0 band0 0 {tune_band0*vdd}",
+        "vband1 band1 0 {tune_band1*vdd}",
+        "ven en 0 {vdd}",
+        "xvco vctrl band0 band1 en clkp clkn vbp vbn vdd 0 vco",
+        "xd2s clkp clkn clk vdd 0 d2s",
+        "xbuf clk clk_out vdd 0 outbuf",
+        "cload clk_out 0 250f",
+        ".param tune_swing=0.5 tune_band0=0 tune_band1=0",
+        ".ic v(clkp)={vdd} v(clkn)={vdd-tune_swing}",
+        *TRANSIENT_SETUP,
+    ]
+    for band, index, swing in runs:
+        bits = levels(band)
+        body += [
+            f"alterparam tune_swing={swing:.6f}",
+            f"alterparam tune_band0={bits['band0']}",
+            f"alterparam tune_band1={bits['band1']}",
+            "reset",
+            f"tran 5p {stop:.4e} {start:.4e} {step:.4e}",
+            f"wrdata {tag}_{band}_{index}.txt v(clkp)-v(clkn)",
+        ]
+    body += [".endc"]
+    return spice.deck("ring tuning for the loop", at, "\n".join(body), top=False)
+
+
+def ring_frequency(folder, tag, band, index):
+    table = spice.read_table(Path(folder) / f"{tag}_{band}_{index}.txt", ["diff"])
+    rising = waveforms.edges(table["time"], table["diff"], 0.0, rising=True)
+    return waveforms.frequency(rising[1:])[0]
+
+
+def ring_run(at, folder, band, index, swing, low, high):
+    """One tuning run, sized for a frequency between low and high: 50 steps a cycle at high,
+    two and a half cycles at low to settle from the kick and four to count."""
+    deck = tune_deck(at, [(band, index, swing)], "band", (2.5 / low, 6.5 / low, 1 / (50 * high)))
+    cpu = spice.run(folder, f"band_{band}_{index}", deck)
+    return ring_frequency(folder, "band", band, index), cpu
+
+
+def bands(at, folder):
+    points = swings()
+    result, cpu, slowest = [], 0.0, None
+    for band in BANDS:
+        freq = []
+        for index, swing in enumerate(points):
+            # each run is sized from the one before, since frequency rises with band and swing
+            if freq:
+                low, high = freq[-1], 1.7 * freq[-1]
+            elif slowest:
+                low, high = slowest, 2.2 * slowest
+            else:
+                low, high = 100e6, 400e6
+            for attempt in range(3):
+                try:
+                    found, seconds = ring_run(at, folder, band, index, swing, low, high)
+                except waveforms.MeasureError:
+                    found, seconds = None, 0.0
+                    low, high = low / 3, low
+                cpu += seconds
+                if found is not None:
+                    if 0.95 * low <= found <= 1.05 * high:
+                        break
+                    low, high = 0.8 * found, 1.2 * found
+            else:
+                raise spice.SimulationError(f"band {band} at {swing:.3f} V: no run brackets the ring's frequency")
+            freq.append(found)
+        slowest = freq[0]
+        (gain, threshold, alpha), error_pct = tuning.fit(points, freq)
+        result.append({"gain": gain, "threshold": threshold, "alpha": alpha, "error_pct": error_pct,
+                       "freq": freq})
+    return result, cpu
+
+
+# Preset and start-up
+
+def preset_deck(at):
+    vdd = at["vdd"]
+    body = [
+        "vdd vdd 0 {vdd}",
+        "vddb vddb 0 {vdd}",
+        ".param enable_on=1",
+        *clocked("en", f"pulse(0 {{enable_on*vdd}} 20n {EDGE} {EDGE} 10u 20u)"),
+        *clocked("preset", f"pulse(0 {{vdd}} 20n {EDGE} {EDGE} 10u 20u)"),
+        *level("band0", 0), *level("band1", 0),
+        *level("sel0", 0), *level("sel1", vdd), *level("rstb", 0),
+        VCO,
+        "xpre preset vctrl vdd 0 vpreset",
+        *plates("vdd", "vctrl", C1_PLATES),
+        C2,
+        *WIRES,
+        "xd2s clkp clkn clk vdd 0 d2s",
+        "xdiv clk sel0 sel1 rstb fb vdd 0 divider",
+        "cw_fb fb 0 10f",
+        "xbuf clk clk_out vdd 0 outbuf",
+        "cload clk_out 0 250f",
+        ".ic v(vctrl)={vdd} v(vbp)={vdd}",
+        *TRANSIENT_SETUP,
+        # The ring needs fine steps, so this run stops 120 ns after the clock's first rising edge
+        # once en is high (d2s may idle high before that). vctrl drives gates alone, so its
+        # settling runs again with en low and must agree at the overlap.
+        "stop when time > 25n",
+        "tran 25p 1.5u 0 300p",
+        "delete all",
+        f"stop when v(clk) < {vdd / 2:.4f}",
+        "resume",
+        "delete all",
+        f"stop when v(clk) > {vdd / 2:.4f}",
+        "resume",
+        "let t_end = time[length(time) - 1] + 120n",
+        "delete all",
+        "stop when time > $&t_end",
+        "resume",
+        "wrdata preset_on.txt v(en) v(clk) v(vctrl)",
+        "alterparam enable_on=0",
+        "reset",
+        "tran 1n 2.5u 0 1n",
+        "wrdata preset_off.txt v(vctrl)",
+        ".endc",
+    ]
+    return spice.deck("power-up with vctrl at vdd, en and preset rising together", at, "\n".join(body), top=False)
+
+
+def preset(at, folder):
+    tables, cpu = run_table(folder, "preset", preset_deck(at),
+                            {"preset_on": ["en", "clk", "vctrl"], "preset_off": ["vctrl"]})
+    on, off = tables["preset_on"], tables["preset_off"]
+    vdd = at["vdd"]
+    half = vdd / 2
+
+    enabled = waveforms.edges(on["time"], on["en"], half, rising=True)
+    if enabled.size != 1:
+        raise fits.FitError(f"en crossed vdd/2 upward {enabled.size} times, once expected")
+    clock = waveforms.edges(on["time"], on["clk"], half, rising=True)
+    clock = clock[clock > enabled[0]]
+    if clock.size < 5:
+        raise fits.FitError(f"the ring gave {clock.size} clock edges after en, 5 or more expected")
+    periods = np.diff(clock)
+    if np.any(periods[1:] > 1.5 * periods[:-1]):
+        raise fits.FitError("the ring stalls after its first clock edge")
+
+    end_on = on["time"][-1]
+    overlap = abs(np.interp(end_on, off["time"], off["vctrl"]) - on["vctrl"][-1])
+    if overlap > 2e-3:
+        raise fits.FitError(f"the runs with and without the ring differ by {overlap * 1e3:.1f} mV on vctrl")
+
+    # vctrl slews before it settles, so the exponential is fitted to the whole approach from en
+    tail = off["vctrl"][off["time"] >= off["time"][-1] - 100e-9]
+    if np.ptp(tail) > 1e-3:
+        raise fits.FitError(f"vctrl still moves by {np.ptp(tail) * 1e3:.1f} mV at the end of the run")
+    settled = np.mean(tail)
+    approach = off["time"] >= enabled[0]
+    _, tau, error_pct = fits.settling(off["time"][approach], off["vctrl"][approach], final=settled)
+    return {"swing_v": vdd - settled, "tau_s": tau, "startup_s": clock[0] - enabled[0],
+            "error_pct": error_pct}, cpu
+
+
+# Pump currents
+
+def pump_deck(at):
+    points = swings()
+    vdd = at["vdd"]
+    step = points[1] - points[0]
+    on_up = "vdd 0 0 vdd"
+    on_dn = "0 vdd vdd 0"
+    body = [
+        "vdd vdd 0 {vdd}",
+        f"vctrl_src vctrl 0 {vdd - points[-1]:.6f}",
+        "vband0 band0 0 0",
+        "vband1 band1 0 0",
+        "ven en 0 {vdd}",
+        VCO,
+        # held units: up on and dn off, or the reverse; each output held at its node's level
+        f"xintegral_up {on_up} vbn band0 band1 integral_up vdd 0 chargepump",
+        "vintegral_up vctrl integral_up 0",
+        f"xintegral_dn {on_dn} vbn band0 band1 integral_dn vdd 0 chargepump",
+        "vintegral_dn vctrl integral_dn 0",
+        "evbp_level vbp_level 0 vbp 0 1",
+    ]
+    for unit in range(1, PROPORTIONAL_UNITS + 1):
+        body += [f"xproportional_up{unit} {on_up} vbn band0 band1 proportional_up vdd 0 chargepump",
+                 f"xproportional_dn{unit} {on_dn} vbn band0 band1 proportional_dn vdd 0 chargepump"]
+    body += [
+        "vproportional_up vbp_level proportional_up 0",
+        "vproportional_dn vbp_level proportional_dn 0",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+    ]
+    for band in BANDS:
+        bits = levels(band)
+        body += [
+            f"alter vband0 dc={bits['band0'] * vdd}",
+            f"alter vband1 dc={bits['band1'] * vdd}",
+            # the sweep's end is padded by a quarter step so that rounding cannot drop the last point
+            f"dc vctrl_src {vdd - points[-1]:.6f} {vdd - points[0] + step / 4:.6f} {step:.6f}",
+            f"wrdata pumps_{band}.txt v(vctrl) v(vbp) i(vintegral_up) i(vintegral_dn)"
+            " i(vproportional_up) i(vproportional_dn)",
+        ]
+    body += [".endc"]
+    return spice.deck("pump units held on, into vctrl and the vbp level", at, "\n".join(body), top=False)
+
+
+PUMP_NAMES = ("integral_up", "integral_dn", "proportional_up", "proportional_dn")
+
+
+def pumps(at, folder):
+    columns = ["vctrl", "vbp", *PUMP_NAMES]
+    tables, cpu = run_table(folder, "pumps", pump_deck(at), {f"pumps_{band}": columns for band in BANDS})
+    vs_min, vs_max = window()
+    centre = (vs_min + vs_max) / 2
+    result = {name: [] for name in PUMP_NAMES}
+    error_pct = 0.0
+    for band in BANDS:
+        table = tables[f"pumps_{band}"]
+        swing = at["vdd"] - table["vctrl"]
+        if swing.size != SWING_POINTS or np.max(np.abs(np.sort(swing) - swings())) > 1e-4:
+            raise fits.FitError(f"band {band}: the pump sweep gave swings {np.round(swing, 4)}")
+        for name in PUMP_NAMES:
+            # the held source reads the current into the pump; a dn pump sources into the node
+            current = table[name] if name.endswith("_up") else -table[name]
+            coefficients, error = fits.quadratic(swing, current, centre)
+            result[name].append(coefficients)
+            error_pct = max(error_pct, error)
+    result["error_pct"] = error_pct
+    return result, cpu
+
+
+# Bias generator's transimpedance at vbp and C1
+
+def bias_deck(at):
+    points = swings()
+    vdd = at["vdd"]
+    vs_min, vs_max = window()
+    idle = "0 vdd 0 vdd"
+    body = [
+        "vdd vdd 0 {vdd}",
+        f"vctrl_src vctrl 0 {vdd - points[0]:.6f}",
+        "vband0 band0 0 0",
+        "vband1 band1 0 0",
+        "ven en 0 {vdd}",
+        VCO,
+        C2,
+        *WIRES,
+        *[f"xproportional{unit} {idle} vbn band0 band1 vbp vdd 0 chargepump"
+          for unit in range(1, PROPORTIONAL_UNITS + 1)],
+        "xd2s clkp clkn clk vdd 0 d2s",
+        "iprobe 0 vbp dc 0 ac 1",
+        f"vc1 c1_bottom 0 dc {vdd - (vs_min + vs_max) / 2:.6f} ac 1",
+        *plates("vdd", "c1_bottom", C1_PLATES),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        # KLU gives wrong small-signal answers here, so the sparse solver is chosen
+        "option sparse",
+    ]
+    for band in BANDS:
+        bits = levels(band)
+        for index, swing in enumerate(points):
+            body += [
+                f"alter vband0 dc={bits['band0'] * vdd}",
+                f"alter vband1 dc={bits['band1'] * vdd}",
+                f"alter vctrl_src dc={vdd - swing:.6f}",
+                f"ac dec 10 {AC_FIT_LOW:.3g} {AC_FIT_HIGH:.3g}",
+                f"wrdata bias_{band}_{index}.txt real(v(vbp)) imag(v(vbp)) real(i(vc1)) imag(i(vc1))",
+            ]
+    body += [".endc"]
+    return spice.deck("vbp transimpedance of the bias generator, and C1", at, "\n".join(body), top=False)
+
+
+def bias(at, folder):
+    points = swings()
+    names = [f"bias_{band}_{index}" for band in BANDS for index in range(len(points))]
+    tables, cpu = run_table(folder, "bias", bias_deck(at), {name: ["zr", "zi", "cr", "ci"] for name in names})
+    vs_min, vs_max = window()
+    centre = (vs_min + vs_max) / 2
+    transimpedance, pole, error_pct = [], [], 0.0
+    for band in BANDS:
+        resistance, tau = [], []
+        for index in range(len(points)):
+            table = tables[f"bias_{band}_{index}"]
+            r, t, error = fits.single_pole(table["time"], table["zr"] + 1j * table["zi"])
+            resistance.append(r)
+            tau.append(t)
+            error_pct = max(error_pct, error)
+        coefficients, error = fits.quadratic(points, resistance, centre)
+        transimpedance.append(coefficients)
+        error_pct = max(error_pct, error)
+        coefficients, error = fits.quadratic(points, tau, centre)
+        pole.append(coefficients)
+        error_pct = max(error_pct, error)
+
+    # C1 from its current at one frequency, which must be that of a capacitor
+    table = tables["bias_0_0"]
+    at_c1 = np.argmin(np.abs(table["time"] - C1_AT_HZ))
+    current = table["cr"][at_c1] + 1j * table["ci"][at_c1]
+    if abs(current.real) > 0.05 * abs(current.imag):
+        raise fits.FitError(f"C1's current at {C1_AT_HZ:.3g} Hz is not that of a capacitor: {current:.3g}")
+    c1 = abs(current.imag) / (2 * np.pi * table["time"][at_c1])
+    return {"transimpedance_ohm": transimpedance, "pole_s": pole, "error_pct": error_pct}, c1, cpu
+
+
+# Detector reset pulse
+
+def detector_deck(at):
+    vdd = at["vdd"]
+    vs_min, vs_max = window()
+    edges = f"pulse(0 {{vdd}} 10n {EDGE} {EDGE} {10e-9 - EDGE:.4e} 20n)"
+    body = [
+        "vdd vdd 0 {vdd}",
+        "vddb vddb 0 {vdd}",
+        f"vctrl_src vctrl 0 {vdd - (vs_min + vs_max) / 2:.6f}",
+        *level("band0", 0), *level("band1", 0),
+        "ven en 0 {vdd}",
+        VCO,
+        # the ring is held still: vbn comes from the replica alone
+        "vring_hold clkp clkn 0",
+        C2,
+        *WIRES,
+        *clocked("ref", edges),
+        *clocked("fb", edges),
+        *clocked("pump_en", f"pwl(0 0 2n 0 {2e-9 + EDGE:.4e} {vdd})"),
+        "xpfd ref fb pump_en up upb dn dnb vdd 0 pfd",
+        "xintegral up upb dn dnb vbn band0 band1 vctrl vdd 0 chargepump",
+        *[f"xproportional{unit} up upb dn dnb vbn band0 band1 vbp vdd 0 chargepump"
+          for unit in range(1, PROPORTIONAL_UNITS + 1)],
+        *TRANSIENT_SETUP,
+        "tran 5p 32n 0 20p",
+        "wrdata detector.txt v(ref) v(fb) v(up) v(dn)",
+        ".endc",
+    ]
+    return spice.deck("detector reset pulse, ref and fb rising together", at, "\n".join(body), top=False)
+
+
+def detector(at, folder):
+    tables, cpu = run_table(folder, "detector", detector_deck(at), {"detector": ["ref", "fb", "up", "dn"]})
+    table = tables["detector"]
+    half = at["vdd"] / 2
+    crossings = {name: (waveforms.edges(table["time"], table[name], half, rising=True),
+                        waveforms.edges(table["time"], table[name], half, rising=False))
+                 for name in ("ref", "fb", "up", "dn")}
+    ref_edges, fb_edges = crossings["ref"][0], crossings["fb"][0]
+    if ref_edges.size != 2 or fb_edges.size != 2 or np.max(np.abs(ref_edges - fb_edges)) > 3e-12:
+        raise fits.FitError("ref and fb do not rise together twice")
+
+    # the second cycle, after the detector has left its power-up state
+    widths = {name: fits.pulse_width(*crossings[name], after=ref_edges[1] - 1e-9) for name in ("up", "dn")}
+    return {"up_s": widths["up"], "dn_s": widths["dn"], "reset_s": (widths["up"] + widths["dn"]) / 2}, cpu
+
+
+# Divider clock to output
+
+def divider_deck(at):
+    vdd = at["vdd"]
+    fast = 1 / (DIVIDER_RATIO * REFERENCE_HZ)
+    body = [
+        "vdd vdd 0 {vdd}",
+        "vddb vddb 0 {vdd}",
+        ".param clock_period=3n",
+        *clocked("clk", f"pulse(0 {{vdd}} 1n {EDGE} {EDGE} {{clock_period/2-{EDGE}}} {{clock_period}})"),
+        *level("sel0", 0), *level("sel1", vdd),
+        *clocked("rstb", f"pwl(0 0 3n 0 {3e-9 + EDGE:.4e} {vdd})"),
+        "xdiv clk sel0 sel1 rstb fb vdd 0 divider",
+        "xbuf clk clk_out vdd 0 outbuf",
+        "cload clk_out 0 250f",
+        "cw_fb fb 0 10f",
+        *level("ref", 0), *level("pump_en", vdd),
+        "xpfd ref fb pump_en up upb dn dnb vdd 0 pfd",
+        *TRANSIENT_SETUP,
+        # A slow clock first: its delay cannot pass a clock period, which places the fast one's.
+        "tran 10p 85n 0 100p",
+        "wrdata divider_slow.txt v(clk) v(fb)",
+        f"alterparam clock_period={fast:.6e}",
+        "reset",
+        "tran 5p 45n 0 20p",
+        "wrdata divider_fast.txt v(clk) v(fb)",
+        ".endc",
+    ]
+    return spice.deck("divider clock to output at ratio 12", at, "\n".join(body), top=False)
+
+
+def divider(at, folder):
+    tables, cpu = run_table(folder, "divider", divider_deck(at),
+                            {"divider_slow": ["clk", "fb"], "divider_fast": ["clk", "fb"]})
+    half = at["vdd"] / 2
+    found = {}
+    for name in ("slow", "fast"):
+        table = tables[f"divider_{name}"]
+        clock = waveforms.edges(table["time"], table["clk"], half, rising=True)
+        fb = waveforms.edges(table["time"], table["fb"], half, rising=True)
+        if fb.size < 2:
+            raise fits.FitError(f"{name} clock: {fb.size} fb edges, at least 2 expected")
+        period = np.median(np.diff(clock))
+        ratio = np.diff(fb) / period
+        if np.max(np.abs(ratio - DIVIDER_RATIO)) > 0.01:
+            raise fits.FitError(f"{name} clock: fb comes every {np.round(ratio, 2)} clock periods, not 12")
+        delay = fits.delays(clock, fb)
+        if np.ptp(delay) > 2e-12:
+            raise fits.FitError(f"{name} clock: the delay moves by {np.ptp(delay) * 1e12:.1f} ps between edges")
+        found[name] = (float(np.mean(delay)), period)
+    slow, (fast, period) = found["slow"][0], found["fast"]
+    fast += period * round((slow - fast) / period)
+    if abs(fast - slow) > 0.2 * period:
+        raise fits.FitError(f"the delay is {fast * 1e12:.0f} ps at 600 MHz and {slow * 1e12:.0f} ps slow")
+    return {"delay_s": fast, "slow_delay_s": slow}, cpu
+
+
+# Bench
+
+def measure_blocks(at, folder):
+    folder = Path(folder)
+    vs_min, vs_max = window()
+    cpu = {}
+    band_fits, cpu["bands"] = bands(at, folder / "bands")
+    start, cpu["preset"] = preset(at, folder / "preset")
+    pump, cpu["pumps"] = pumps(at, folder / "pumps")
+    transimpedance, c1, cpu["bias"] = bias(at, folder / "bias")
+    reset, cpu["detector"] = detector(at, folder / "detector")
+    delay, cpu["divider"] = divider(at, folder / "divider")
+    params = {
+        "generator": "model/blocks.py",
+        "corner": at["name"],
+        "vdd": at["vdd"],
+        "temp": at["temp"],
+        "reference_hz": REFERENCE_HZ,
+        "window": {"vs_min": vs_min, "vs_max": vs_max},
+        "bands": [{name: item[name] for name in ("gain", "threshold", "alpha", "error_pct")}
+                  for item in band_fits],
+        "preset": {name: start[name] for name in ("swing_v", "tau_s", "startup_s")},
+        "pumps": pump,
+        "bias": transimpedance,
+        "c1_f": c1,
+        "detector": {"reset_s": reset["reset_s"]},
+        "divider": {"delay_s": delay["delay_s"]},
+    }
+    extra = {"band_freq": [item["freq"] for item in band_fits], "preset_fit_error_pct": start["error_pct"],
+             "up_s": reset["up_s"], "dn_s": reset["dn_s"], "slow_delay_s": delay["slow_delay_s"], "cpu": cpu}
+    return params, extra
+
+
+def measure(at, folder):
+    """The loop model's parameters at one corner, measured in folder."""
+    return measure_blocks(at, folder)[0]
+
+
+def figures(params, extra):
+    vs_min, vs_max = params["window"]["vs_min"], params["window"]["vs_max"]
+    centre = (vs_min + vs_max) / 2
+    lines = []
+    for band, item in enumerate(params["bands"]):
+        lines += [(f"fit_error_band{band}_pct", item["error_pct"]),
+                  (f"band{band}_low_mhz", extra["band_freq"][band][0] / 1e6),
+                  (f"band{band}_high_mhz", extra["band_freq"][band][-1] / 1e6),
+                  (f"band{band}_alpha", item["alpha"]),
+                  (f"band{band}_threshold_v", item["threshold"])]
+    start = params["preset"]
+    lines += [("preset_swing_v", start["swing_v"]), ("preset_tau_ns", start["tau_s"] * 1e9),
+              ("preset_startup_ns", start["startup_s"] * 1e9),
+              ("preset_fit_error_pct", extra["preset_fit_error_pct"])]
+    pump = params["pumps"]
+    for band in BANDS:
+        for name in PUMP_NAMES:
+            lines.append((f"{name}_b{band}_ua", pump[name][band][0] * 1e6))
+    lines.append(("pump_fit_error_pct", pump["error_pct"]))
+    bias_fit = params["bias"]
+    for band in BANDS:
+        lines += [(f"transimpedance_b{band}_kohm", bias_fit["transimpedance_ohm"][band][0] / 1e3),
+                  (f"bias_pole_b{band}_ns", bias_fit["pole_s"][band][0] * 1e9)]
+    lines += [("bias_fit_error_pct", bias_fit["error_pct"]),
+              ("c1_pf", params["c1_f"] * 1e12),
+              ("reset_ps", params["detector"]["reset_s"] * 1e12),
+              ("reset_up_ps", extra["up_s"] * 1e12),
+              ("reset_dn_ps", extra["dn_s"] * 1e12),
+              ("divider_delay_ps", params["divider"]["delay_s"] * 1e12),
+              ("divider_delay_slow_clock_ps", extra["slow_delay_s"] * 1e12)]
+    for name, seconds in extra["cpu"].items():
+        lines.append((f"{name}_cpu_s", seconds))
+    lines.append(("blocks_cpu_s", sum(extra["cpu"].values())))
+    lines.append(("mid_window_v", centre))
+    return lines
+
+
+def main():
+    at = spice.corner()
+    started = time.process_time()
+    params, extra = measure_blocks(at, at["dir"] / "blocks")
+    values = [value for item in params["bands"] for value in item.values()]
+    values += [value for name in PUMP_NAMES for row in params["pumps"][name] for value in row]
+    values += [value for row in params["bias"]["transimpedance_ohm"] + params["bias"]["pole_s"] for value in row]
+    if not np.all(np.isfinite(values)):
+        raise fits.FitError("a fitted parameter is not finite")
+    (at["dir"] / "params.json").write_text(json.dumps(params, indent=2) + "\n")
+    extra["cpu"]["python"] = time.process_time() - started
+    for name, value in figures(params, extra):
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, tuning.FitError, fits.FitError, waveforms.MeasureError) as error:
+        print(f"blocks bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,168 @@
+"""Fits of the block benches' results for the behavioural loop model."""
+
+import numpy as np
+from scipy.optimize import least_squares
+
+
+class FitError(ValueError):
+    pass
+
+
+# Input checks
+
+def _column(name, values, least):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise FitError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise FitError(f"{name} is not a single column")
+    if array.size < least:
+        raise FitError(f"{name}: {array.size} points, at least {least} needed")
+    if not np.all(np.isfinite(array)):
+        raise FitError(f"{name} holds a non-finite value")
+    return array
+
+
+def _pairs(xname, x, yname, y, least):
+    x = _column(xname, x, least)
+    y = _column(yname, y, least)
+    if x.size != y.size:
+        raise FitError(f"{xname} has {x.size} points and {yname} {y.size}")
+    order = np.argsort(x, kind="stable")
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0):
+        raise FitError(f"{xname} repeats a value")
+    return x, y
+
+
+# Current against swing
+
+def quadratic(swing, value, centre):
+    """c0 + c1 (V_s - centre) + c2 (V_s - centre)^2 through the points, of either sign.
+
+    Returns the coefficients and the worst residual in percent of the largest value."""
+    swing, value = _pairs("swing", swing, "value", value, 3)
+    scale = np.max(np.abs(value))
+    if scale == 0:
+        raise FitError("every value is zero")
+    coefficients = np.polynomial.polynomial.polyfit(swing - centre, value, 2)
+    residual = np.polynomial.polynomial.polyval(swing - centre, coefficients) - value
+    return [float(c) for c in coefficients], float(100 * np.max(np.abs(residual)) / scale)
+
+
+def evaluate(coefficients, swing, centre):
+    return np.polynomial.polynomial.polyval(np.asarray(swing, dtype=float) - centre, coefficients)
+
+
+# Transimpedance with one pole
+
+def single_pole(freq, impedance):
+    """Fits Z = R / (1 + j w tau); returns R, tau and the worst error in percent of R."""
+    freq = _column("frequency", freq, 3)
+    impedance = np.asarray(impedance, dtype=complex)
+    if impedance.shape != freq.shape:
+        raise FitError(f"frequency has {freq.size} points and impedance {impedance.size}")
+    if not np.all(np.isfinite(impedance)):
+        raise FitError("impedance holds a non-finite value")
+    order = np.argsort(freq, kind="stable")
+    freq, impedance = freq[order], impedance[order]
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise FitError("frequencies must be positive and distinct")
+    if np.any(impedance == 0):
+        raise FitError("impedance is zero at some frequency")
+    omega = 2 * np.pi * freq
+
+    # 1/Z = 1/R + j w tau/R is linear, which gives the start
+    admittance = 1 / impedance
+    conductance = np.mean(admittance.real)
+    slope = np.sum(admittance.imag * omega) / np.sum(omega ** 2)
+    if conductance <= 0 or slope <= 0:
+        raise FitError("the impedance is not that of a resistor in parallel with a capacitor")
+    start = [np.log(1 / conductance), np.log(slope / conductance)]
+
+    def residual(params):
+        model = np.exp(params[0]) / (1 + 1j * omega * np.exp(params[1]))
+        error = (model - impedance) / np.abs(impedance)
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, start)
+    resistance, tau = float(np.exp(result.x[0])), float(np.exp(result.x[1]))
+    model = resistance / (1 + 1j * omega * tau)
+    error_pct = float(100 * np.max(np.abs(model - impedance)) / resistance)
+    pole_hz = 1 / (2 * np.pi * tau)
+    if not freq[0] < pole_hz < freq[-1]:
+        raise FitError(f"the pole at {pole_hz:.3g} Hz lies outside the sweep")
+    return resistance, tau, error_pct
+
+
+# Exponential settling
+
+def settling(time, value, final=None):
+    """Fits v = final + (v0 - final) exp(-(t - t0) / tau), with the end level free or given;
+    returns final, tau and the worst error in percent of the step."""
+    time, value = _pairs("time", time, "value", value, 8)
+    start = time[0]
+    span = time[-1] - start
+    step = value[0] - value[-1]
+    if step == 0:
+        raise FitError("the value does not move")
+
+    # the time at which the distance to the end value has fallen to 1/e, for a start
+    distance = np.abs(value - value[-1]) / abs(step)
+    below = np.nonzero(distance < np.exp(-1))[0]
+    guess = time[below[0]] - start if below.size else span / 3
+    guess = max(guess, span / 1000)
+
+    def curve(end, amplitude, log_tau):
+        return end + amplitude * np.exp(-(time - start) / np.exp(log_tau)) - value
+
+    if final is None:
+        result = least_squares(lambda p: curve(*p), [value[-1], step, np.log(guess)],
+                               x_scale=[abs(step), abs(step), 1.0])
+        final, amplitude, tau = float(result.x[0]), float(result.x[1]), float(np.exp(result.x[2]))
+    else:
+        final = float(final)
+        if not np.isfinite(final):
+            raise FitError("the given end level is not finite")
+        result = least_squares(lambda p: curve(final, *p), [value[0] - final, np.log(guess)],
+                               x_scale=[abs(step), 1.0])
+        amplitude, tau = float(result.x[0]), float(np.exp(result.x[1]))
+    if not np.isfinite(tau) or tau <= 0:
+        raise FitError("no time constant fits the record")
+    if span < 4 * tau:
+        raise FitError(f"the record lasts {span / tau:.1f} time constants, at least 4 needed")
+    error_pct = float(100 * np.max(np.abs(result.fun)) / abs(amplitude))
+    return final, tau, error_pct
+
+
+# Edge timing
+
+def _edges(name, values):
+    edges = _column(name, values, 1)
+    if np.any(np.diff(edges) <= 0):
+        raise FitError(f"{name} are not strictly increasing")
+    return edges
+
+
+def pulse_width(rising, falling, after=-np.inf):
+    """Width of the first high pulse that starts after a given time, from its edge times."""
+    rising = _edges("rising edges", rising)
+    falling = _edges("falling edges", falling)
+    starts = rising[rising > after]
+    if starts.size == 0:
+        raise FitError("no rising edge after the start time")
+    ends = falling[falling > starts[0]]
+    if ends.size == 0:
+        raise FitError("the pulse never ends")
+    return float(ends[0] - starts[0])
+
+
+def delays(cause, effect):
+    """For each effect edge, the time since the latest cause edge before it."""
+    cause = _edges("cause edges", cause)
+    effect = _edges("effect edges", effect)
+    if effect[0] <= cause[0]:
+        raise FitError("an effect edge comes before every cause edge")
+    latest = cause[np.searchsorted(cause, effect, side="left") - 1]
+    return effect - latest
