@@ -81,9 +81,12 @@ def single_pole(freq, impedance):
         raise FitError("the impedance is not that of a resistor in parallel with a capacitor")
     start = [np.log(1 / conductance), np.log(slope / conductance)]
 
+    # errors count against the low-frequency resistance, so the few ohms left above the pole
+    # do not pull the resistance that sets the proportional path's gain
+    scale = np.abs(impedance[0])
+
     def residual(params):
-        model = np.exp(params[0]) / (1 + 1j * omega * np.exp(params[1]))
-        error = (model - impedance) / np.abs(impedance)
+        error = (np.exp(params[0]) / (1 + 1j * omega * np.exp(params[1])) - impedance) / scale
         return np.concatenate([error.real, error.imag])
 
     result = least_squares(residual, start)
