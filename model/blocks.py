@@ -312,6 +312,9 @@ def pumps(at, folder):
 
 # Bias generator's transimpedance at vbp and C1
 
+# The .ac runs at the DC point with the ring still. Checked once at tt against a 10 uA step
+# into vbp with the ring running, the resistance agreed within the ring's ripple (about 5 %).
+
 def bias_deck(at):
     points = swings()
     vdd = at["vdd"]
@@ -337,7 +340,7 @@ def bias_deck(at):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        # KLU gives wrong small-signal answers here, so the sparse solver is chosen
+        # KLU is kept out of small-signal analyses, since it breaks .noise on this kit
         "option sparse",
     ]
     for band in BANDS:
@@ -530,8 +533,6 @@ def measure(at, folder):
 
 
 def figures(params, extra):
-    vs_min, vs_max = params["window"]["vs_min"], params["window"]["vs_max"]
-    centre = (vs_min + vs_max) / 2
     lines = []
     for band, item in enumerate(params["bands"]):
         lines += [(f"fit_error_band{band}_pct", item["error_pct"]),
@@ -562,7 +563,6 @@ def figures(params, extra):
     for name, seconds in extra["cpu"].items():
         lines.append((f"{name}_cpu_s", seconds))
     lines.append(("blocks_cpu_s", sum(extra["cpu"].values())))
-    lines.append(("mid_window_v", centre))
     return lines
 
 
@@ -577,7 +577,8 @@ def main():
         raise fits.FitError("a fitted parameter is not finite")
     (at["dir"] / "params.json").write_text(json.dumps(params, indent=2) + "\n")
     extra["cpu"]["python"] = time.process_time() - started
-    for name, value in figures(params, extra):
+    lines = figures(params, extra)
+    for name, value in lines:
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -73,13 +73,13 @@ def single_pole(freq, impedance):
         raise FitError("impedance is zero at some frequency")
     omega = 2 * np.pi * freq
 
-    # 1/Z = 1/R + j w tau/R is linear, which gives the start
-    admittance = 1 / impedance
-    conductance = np.mean(admittance.real)
-    slope = np.sum(admittance.imag * omega) / np.sum(omega ** 2)
-    if conductance <= 0 or slope <= 0:
+    # start from the low-frequency resistance and the -3 dB point
+    if impedance[0].real <= 0 or np.any(impedance.imag >= 0):
         raise FitError("the impedance is not that of a resistor in parallel with a capacitor")
-    start = [np.log(1 / conductance), np.log(slope / conductance)]
+    magnitude = np.abs(impedance)
+    below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2))[0]
+    corner = freq[below[0]] if below.size else np.sqrt(freq[0] * freq[-1])
+    start = [np.log(magnitude[0]), np.log(1 / (2 * np.pi * corner))]
 
     # errors count against the low-frequency resistance, so the few ohms left above the pole
     # do not pull the resistance that sets the proportional path's gain

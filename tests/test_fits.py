@@ -1,0 +1,191 @@
+import numpy as np
+import pytest
+
+from model import fits
+
+CENTRE = 0.575
+SWINGS = np.linspace(0.5, 0.65, 4)
+
+
+# Pump current against swing
+
+def current(swing, c0=4.0e-6, c1=3.8e-5, c2=1.0e-4):
+    offset = np.asarray(swing) - CENTRE
+    return c0 + c1 * offset + c2 * offset ** 2
+
+
+def test_quadratic_recovers_coefficients():
+    coefficients, error_pct = fits.quadratic(SWINGS, current(SWINGS), CENTRE)
+    assert coefficients == pytest.approx([4.0e-6, 3.8e-5, 1.0e-4], rel=1e-6)
+    assert error_pct < 1e-6
+
+
+def test_quadratic_keeps_a_negative_current():
+    coefficients, _ = fits.quadratic(SWINGS, -current(SWINGS), CENTRE)
+    assert coefficients[0] == pytest.approx(-4.0e-6, rel=1e-6)
+    assert coefficients[1] == pytest.approx(-3.8e-5, rel=1e-6)
+
+
+def test_quadratic_is_order_free():
+    order = [2, 0, 3, 1]
+    coefficients, _ = fits.quadratic(SWINGS[order], current(SWINGS)[order], CENTRE)
+    assert coefficients[0] == pytest.approx(4.0e-6, rel=1e-6)
+    assert coefficients[1] > 0
+
+
+def test_quadratic_reports_a_point_off_the_curve():
+    values = current(SWINGS)
+    values[1] *= 1.1
+    _, error_pct = fits.quadratic(SWINGS, values, CENTRE)
+    assert 1 < error_pct < 10
+
+
+def test_quadratic_evaluates_at_the_centre():
+    coefficients, _ = fits.quadratic(SWINGS, current(SWINGS), CENTRE)
+    assert fits.evaluate(coefficients, CENTRE, CENTRE) == pytest.approx(4.0e-6)
+    assert fits.evaluate(coefficients, 0.65, CENTRE) == pytest.approx(current(0.65))
+
+
+@pytest.mark.parametrize("swing, values", [
+    (SWINGS[:2], current(SWINGS[:2])),
+    (SWINGS, current(SWINGS)[:3]),
+    (SWINGS, np.where(SWINGS > 0.6, np.nan, current(SWINGS))),
+    ([0.5, 0.5, 0.6, 0.65], current(SWINGS)),
+    (SWINGS, np.zeros(4)),
+    (SWINGS, ["1e-6", "2e-6", "x", "4e-6"]),
+])
+def test_quadratic_refuses_bad_data(swing, values):
+    with pytest.raises(fits.FitError):
+        fits.quadratic(swing, values, CENTRE)
+
+
+# Transimpedance with one pole
+
+FREQ = np.logspace(6, 9, 31)
+RESISTANCE, TAU = 2200.0, 3.5e-9
+
+
+def impedance(freq, resistance=RESISTANCE, tau=TAU):
+    return resistance / (1 + 2j * np.pi * np.asarray(freq) * tau)
+
+
+def test_single_pole_recovers_resistance_and_pole():
+    resistance, tau, error_pct = fits.single_pole(FREQ, impedance(FREQ))
+    assert resistance == pytest.approx(RESISTANCE, rel=1e-4)
+    assert tau == pytest.approx(TAU, rel=1e-4)
+    assert error_pct < 0.01
+
+
+def test_single_pole_is_order_free():
+    resistance, tau, _ = fits.single_pole(FREQ[::-1], impedance(FREQ)[::-1])
+    assert resistance == pytest.approx(RESISTANCE, rel=1e-4)
+    assert tau == pytest.approx(TAU, rel=1e-4)
+
+
+def test_single_pole_reports_a_second_pole():
+    second = impedance(FREQ) / (1 + 2j * np.pi * FREQ * 0.5e-9)
+    _, _, error_pct = fits.single_pole(FREQ, second)
+    assert error_pct > 2
+
+
+@pytest.mark.parametrize("freq, values", [
+    (FREQ, -impedance(FREQ)),
+    (FREQ, np.conj(impedance(FREQ))),
+    (FREQ[:2], impedance(FREQ[:2])),
+    (FREQ, impedance(FREQ)[:-1]),
+    (FREQ, np.where(FREQ > 1e8, np.nan, impedance(FREQ))),
+    (np.full(31, 1e6), impedance(FREQ)),
+    (np.logspace(9, 10, 31), impedance(np.logspace(9, 10, 31))),
+])
+def test_single_pole_refuses_bad_data(freq, values):
+    with pytest.raises(fits.FitError):
+        fits.single_pole(freq, values)
+
+
+# Exponential settling
+
+TIME = np.linspace(0, 2e-6, 401)
+FINAL, START, SETTLE_TAU = 0.55, 1.2, 1.5e-7
+
+
+def approach(time, tau=SETTLE_TAU):
+    return FINAL + (START - FINAL) * np.exp(-np.asarray(time) / tau)
+
+
+def test_settling_recovers_level_and_time_constant():
+    final, tau, error_pct = fits.settling(TIME, approach(TIME))
+    assert final == pytest.approx(FINAL, abs=1e-6)
+    assert tau == pytest.approx(SETTLE_TAU, rel=1e-3)
+    assert error_pct < 0.01
+
+
+def test_settling_with_a_given_level():
+    final, tau, _ = fits.settling(TIME, approach(TIME), final=FINAL)
+    assert final == FINAL
+    assert tau == pytest.approx(SETTLE_TAU, rel=1e-3)
+
+
+def test_settling_rising_and_in_any_order():
+    rising = 2 * FINAL - approach(TIME)
+    final, tau, _ = fits.settling(TIME[::-1], rising[::-1])
+    assert final == pytest.approx(FINAL, abs=1e-6)
+    assert tau == pytest.approx(SETTLE_TAU, rel=1e-3)
+
+
+def test_settling_reports_a_slew():
+    slewing = np.maximum(START - 2e6 * TIME, FINAL)
+    _, _, error_pct = fits.settling(TIME, slewing)
+    assert error_pct > 5
+
+
+@pytest.mark.parametrize("time, values", [
+    (TIME[:100], approach(TIME[:100], tau=1e-6)),
+    (TIME[:5], approach(TIME[:5])),
+    (TIME, approach(TIME)[:-3]),
+    (TIME, np.where(TIME > 1e-6, np.inf, approach(TIME))),
+    (np.zeros(401), approach(TIME)),
+    (TIME, np.full(401, FINAL)),
+])
+def test_settling_refuses_bad_data(time, values):
+    with pytest.raises(fits.FitError):
+        fits.settling(time, values)
+
+
+# Edge timing
+
+RISING = np.array([10.0e-9, 30.0e-9, 50.0e-9])
+FALLING = RISING + 210e-12
+
+
+def test_pulse_width_of_the_first_pulse_after_a_time():
+    assert fits.pulse_width(RISING, FALLING) == pytest.approx(210e-12)
+    assert fits.pulse_width(RISING, FALLING + np.array([0, 5e-12, 0]), after=20e-9) == pytest.approx(215e-12)
+
+
+def test_pulse_width_with_swapped_edges_is_not_the_width():
+    # a low pulse read the other way round lasts the rest of the period
+    assert fits.pulse_width(FALLING, RISING) == pytest.approx(20e-9 - 210e-12)
+
+
+@pytest.mark.parametrize("rising, falling, after", [
+    (RISING, FALLING[:0], -np.inf),
+    (RISING, FALLING[:1], 20e-9),
+    (RISING, FALLING, 60e-9),
+    (RISING[::-1], FALLING, -np.inf),
+    (np.array([10e-9, np.nan]), FALLING, -np.inf),
+])
+def test_pulse_width_refuses_bad_edges(rising, falling, after):
+    with pytest.raises(fits.FitError):
+        fits.pulse_width(rising, falling, after=after)
+
+
+def test_delays_from_the_latest_cause():
+    clock = np.arange(0, 40e-9, 1.6667e-9)
+    effect = clock[[5, 17]] + 475e-12
+    assert fits.delays(clock, effect) == pytest.approx([475e-12, 475e-12])
+
+
+def test_delays_with_swapped_lists_fail():
+    clock = np.arange(0, 40e-9, 1.6667e-9)
+    with pytest.raises(fits.FitError):
+        fits.delays(clock[[5, 17]] + 475e-12, clock)
