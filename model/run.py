@@ -1,6 +1,7 @@
-"""Bench command: measures the ring at signoff's corner, then closes the loop on transistors."""
+"""Bench commands at signoff's corner: the transistor loop (loop) and the fitted model (model)."""
 
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -9,40 +10,23 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure, spice, tuning  # noqa: E402
-from model.blocks import TRANSIENT_SETUP, levels, ring_frequency, tune_deck, window  # noqa: E402
+from model import blocks, measure, spice  # noqa: E402
+from model import loop as loop_model  # noqa: E402
+from model.blocks import TRANSIENT_SETUP, levels  # noqa: E402
+from model.params import ParameterError, Parameters  # noqa: E402
+from tb import harness  # noqa: E402
 
 REFERENCE_HZ = 50e6
 RATIO = 12
 TARGET_HZ = REFERENCE_HZ * RATIO
 STEP_PS = 2500.0
 RUN_NS = 1500.0
-SEARCH_MARGIN = 1.05
 BANDS = (0, 1, 2, 3)
 
-
-# Ring tuning at this corner
-
-def tune(at, folder):
-    """The fast end of every band, then the chosen band's curve at four swings."""
-    vs_min, vs_max = window()
-    fast_runs = [(band, 0, vs_max) for band in BANDS]
-    cpu = spice.run(folder, "fast", tune_deck(at, fast_runs, "fast"))
-    fast = {band: ring_frequency(folder, "fast", band, 0) for band in BANDS}
-    for band in BANDS:
-        print(f"fast_end_b{band}_mhz = {fast[band] / 1e6:.2f}")
-    reaching = [band for band in BANDS if fast[band] >= TARGET_HZ * SEARCH_MARGIN]
-    if not reaching:
-        raise spice.SimulationError("no band reaches the target at the fast end of the window")
-    band = reaching[0]
-
-    swings = np.linspace(vs_min, vs_max, 4)
-    curve_runs = [(band, index, swing) for index, swing in enumerate(swings[:-1])]
-    cpu += spice.run(folder, "curve", tune_deck(at, curve_runs, "curve"))
-    freq = [ring_frequency(folder, "curve", band, index) for index in range(3)] + [fast[band]]
-    params, error_pct = tuning.fit(swings, freq)
-    return {"band": band, "swing": swings, "freq": np.array(freq), "params": params,
-            "error_pct": error_pct}, cpu
+# the logic's default search margin, 5 counts in a window of 32
+LOGIC_MARGIN = 5 / 32
+COLD_START_US = 40.0
+MODEL_CYCLES = 75
 
 
 # Transistor loop
@@ -107,10 +91,7 @@ def place_reference(at, folder, band, swing, step):
     return ref_delay, pump_on, cpu
 
 
-def run_loop(at, folder, curve, run_ns):
-    vs_min, vs_max = window()
-    band = curve["band"]
-    swing = tuning.swing_for(TARGET_HZ, curve["params"], vs_min, vs_max)
+def run_loop(at, folder, band, swing, run_ns):
     step = 1.0 / (TARGET_HZ * 50)
     ref_delay, pump_on, place_cpu = place_reference(at, folder, band, swing, step)
     started = time.time()
@@ -131,6 +112,12 @@ def run_loop(at, folder, curve, run_ns):
     if abs(first_ps - STEP_PS) > 0.1 * STEP_PS:
         raise spice.SimulationError(f"first enabled phase error {first_ps:.0f} ps is not 2500 ps within 10 %")
 
+    # the ring's own frequency before the pumps act, for the model's start
+    before = out[(out >= fb[0]) & (out <= enabled[0])]
+    start_frequency = measure.frequency(before)[0]
+    frequency_error = start_frequency / TARGET_HZ - 1
+    print(f"start_frequency_error_pct = {100 * frequency_error:.3f}")
+
     settle = measure.fit_settling(times - times[0], errors)
     is_locked, details = measure.locked(enabled, fb)
     last = enabled[-17]
@@ -146,6 +133,9 @@ def run_loop(at, folder, curve, run_ns):
         "spur_dbc": spur,
         "power_mw": power * 1e3,
         "static_error_ps": float(np.mean(errors[-16:]) * 1e12),
+        "first_error_s": float(errors[0]),
+        "frequency_error": float(frequency_error),
+        "band": band,
         "loop_cpu_s": cpu,
         "loop_wall_s": wall,
         "place_cpu_s": place_cpu,
@@ -156,6 +146,75 @@ def run_loop(at, folder, curve, run_ns):
         "fit": settle,
         "details": details,
     }
+
+
+# Model against transistors
+
+def model_settling(params, ratio, band, first_error_s, frequency_error, cycles):
+    """The model's settling from a phase step; returns the fit and the CPU seconds it took."""
+    started = time.process_time()
+    times, errors = loop_model.step_response(params, ratio, band, first_error_s, frequency_error, cycles)
+    cpu = time.process_time() - started
+    return measure.fit_settling(np.array(times), np.array(errors)), times, errors, cpu
+
+
+def compare(params, result):
+    cycles = len(result["times"])
+    fit, _, _, cpu = model_settling(params, RATIO, result["band"], result["first_error_s"],
+                                    result["frequency_error"], cycles)
+    model_bandwidth = fit["bandwidth"] / 1e6
+    print(f"model_bandwidth_mhz = {model_bandwidth:.4f}")
+    print(f"model_damping = {fit['zeta']:.4f}")
+    print(f"bandwidth_error_pct = {100 * abs(model_bandwidth / result['bandwidth_mhz'] - 1):.2f}")
+    print(f"damping_error_pct = {100 * abs(fit['zeta'] / result['damping'] - 1):.2f}")
+    print(f"model_cpu_s = {cpu:.3f}")
+    print(f"model_speedup = {result['loop_cpu_s'] / cpu:.0f}")
+
+
+# Model bench
+
+def search_band(params, ratio):
+    """The lowest band that the logic's search accepts at the preset level, or None."""
+    target = ratio * params.reference_hz * (1 + LOGIC_MARGIN)
+    for band in BANDS:
+        if params.ring_hz(band, params.preset_swing) >= target:
+            return band
+    return None
+
+
+def model_bench(at, folder):
+    data, extra = blocks.measure_blocks(at, folder / "blocks")
+    for name, value in blocks.figures(data, extra):
+        print(f"{name} = {value:.6g}")
+    (folder / "params.json").write_text(json.dumps(data, indent=2) + "\n")
+    params = Parameters(data)
+
+    # settling from the 45 degree step at each ratio
+    for ratio in (8, 10, 12):
+        band = search_band(params, ratio)
+        if band is None:
+            raise ParameterError(f"no band reaches {ratio * 50} MHz with the search margin at the preset level")
+        fit, _, _, cpu = model_settling(params, ratio, band, STEP_PS * 1e-12, 0.0, MODEL_CYCLES)
+        print(f"band_n{ratio} = {band}")
+        print(f"bandwidth_n{ratio}_mhz = {fit['bandwidth'] / 1e6:.4f}")
+        print(f"damping_n{ratio} = {fit['zeta']:.4f}")
+        print(f"settling_cpu_n{ratio}_s = {cpu:.3f}")
+
+    # cold start with the logic, worst of the three ratios
+    worst = 0.0
+    traces = {}
+    for code, ratio in loop_model.RATIOS.items():
+        started = time.time()
+        result = harness.cold_start(params, code, run_us=COLD_START_US, workdir=folder / f"cold_start_n{ratio}")
+        print(f"lock_time_n{ratio}_us = {result['cold_start_us']:.3f}")
+        print(f"cold_band_n{ratio} = {result['band']}")
+        print(f"cold_locked_n{ratio} = {int(result['locked'])}")
+        print(f"cold_wall_n{ratio}_s = {time.time() - started:.1f}")
+        worst = max(worst, result["cold_start_us"])
+        traces[ratio] = result["trace"]
+    print(f"cold_start_us = {worst:.3f}")
+    (folder / "cold_start.json").write_text(json.dumps(traces) + "\n")
+    return 0
 
 
 def devices(netlist_paths):
@@ -202,31 +261,38 @@ def devices(netlist_paths):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="loop bench on transistors at signoff's corner")
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "model"])
     parser.add_argument("--run-ns", type=float, default=RUN_NS, help="length of the settling run")
     args = parser.parse_args(argv[1:])
     at = spice.corner()
     folder = at["dir"]
-    curve, tune_cpu = tune(at, folder / "tune")
-    gain, threshold, alpha = curve["params"]
-    print(f"fit_vt = {threshold:.4f}")
-    print(f"fit_alpha = {alpha:.4f}")
-    print(f"fit_error_pct = {curve['error_pct']:.2f}")
-    result = run_loop(at, folder / "loop", curve, args.run_ns)
+    if args.bench == "model":
+        return model_bench(at, folder)
+
+    # the band as the logic's search takes it, and the swing for 600 MHz from the same fit
+    data, extra = blocks.measure_blocks(at, folder / "blocks")
+    params = Parameters(data)
+    band = search_band(params, RATIO)
+    if band is None:
+        raise ParameterError("no band reaches 600 MHz with the search margin at the preset level")
+    swing = params.swing_for(band, TARGET_HZ)
+    print(f"fit_error_pct = {max(item['error_pct'] for item in data['bands']):.2f}")
+    print(f"blocks_cpu_s = {sum(extra['cpu'].values()):.1f}")
+    result = run_loop(at, folder / "loop", band, swing, args.run_ns)
     print(f"devices = {devices([at['netlist'], spice.ROOT / 'spice' / 'culsbpll.spice'])}")
     for name in ("locked", "bandwidth_mhz", "damping", "natural_mhz", "spur_dbc", "power_mw",
                  "static_error_ps", "loop_cpu_s", "loop_wall_s"):
         value = result[name]
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"tune_cpu_s = {tune_cpu:.1f}")
     np.savez(folder / "loop" / "loop.npz", time=result["time_s"], vctrl=result["vctrl"],
              times=result["times"], errors=result["errors"])
+    compare(params, result)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
-    except (spice.SimulationError, tuning.FitError, measure.MeasureError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+    except (spice.SimulationError, harness.HarnessError, ParameterError, ValueError) as error:
+        print(f"{sys.argv[1:2]} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

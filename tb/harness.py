@@ -3,7 +3,6 @@
 import importlib
 import json
 import math
-import os
 import random
 import subprocess
 import sys

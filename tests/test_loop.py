@@ -188,3 +188,22 @@ def test_garbled_parameter_fails():
     data["pumps"]["integral_up"] = [["7e-6"]] * 4
     with pytest.raises(ParameterError):
         Parameters(data)
+
+
+# band choice of the model bench
+
+def test_search_band_takes_lowest_with_margin():
+    from model.run import LOGIC_MARGIN, search_band
+    params = synthetic()
+    preset = params.preset_swing
+    # band 1 runs just above 600 MHz times the margin at the preset level, band 0 below it
+    target = 600e6 * (1 + LOGIC_MARGIN)
+    assert params.ring_hz(0, preset) < target < params.ring_hz(1, preset)
+    assert search_band(params, 12) == 1
+    assert search_band(params, 8) == 0
+
+
+def test_search_band_none_when_top_band_short():
+    from model.run import search_band
+    params = synthetic(**{"preset.swing_v": 0.45})
+    assert search_band(params, 12) is None
