@@ -23,7 +23,7 @@ ACQUIRE_WINDOWS = 24
 COLD_START_LIMIT_US = 20.0
 COLD_START_RUN_US = 25.0
 STUCK_PHASES = [index / 8 for index in range(8)]
-DEFAULT_PARAMS = "tests/cases/loop_*.json"
+DEFAULT_PARAMS = "tests/cases/logic_*.json"
 
 
 # Reference band from the model's own curves

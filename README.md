@@ -54,7 +54,7 @@ Two commands do everything on a machine with the tools below. The first runs the
     make loop CORNER=tt
     make test
 
-`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest and cocotb from PyPI), and runs the loop bench through `signoff sim`. `CORNER` may be tt, ss or ff. `make ring`, `make pfdcp`, `make startup` and `make search` run the other benches the same way. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/loop_*.json`.
+`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest and cocotb from PyPI), and runs the loop bench through `signoff sim`. `CORNER` may be tt, ss or ff. `make ring`, `make pfdcp`, `make startup` and `make search` run the other benches the same way. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`.
 
 ## Tools
 
