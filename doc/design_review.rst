@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read, with the specification alone, by reviewers who had no part in it. Each worked concrete cases by hand and reported faults with a failing case. Nothing was simulated in the review itself. A second reading of the plan added five cases (R1 to R5 below). The table gives each finding, the fix now in the design, and the run that covers it. Where the part is not built yet, the row says so, and the case stands in ``signoff/pending``.
+The plan was read, with the specification alone, by reviewers who had no part in it. Each worked concrete cases by hand and reported faults with a failing case. Nothing was simulated in the review itself. A second reading of the plan added five cases (R1 to R5 below), and a reading of the first transistor loop and the updated plan added findings 12 to 20. The table gives each finding, the fix now in the design, and the run that covers it. Where the part is not built yet, the row says so, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 2
      - A binary search on the count at mid-window sends a 600 MHz target to a band whose top is 550 MHz, and the loop never locks.
      - high
-     - Search with vctrl preset to the fast end of the window, and take the lowest band whose count reaches the target. The loop bench picks its band the same way, with 5 % margin.
-     - Logic bench, not built yet (pending). The loop bench's band choice is printed as ``band``.
+     - Search with vctrl preset to the fast end of the window, and take the lowest band whose count reaches the target with the search margin. The loop and model benches pick their band the same way from the block fits.
+     - Logic bench cases search_band0 to search_band3 and search_top_short, and the cold starts on the generated case files, where each of bands 0 to 3 and CAL_FAIL is the right answer for some ratio.
    * - 3
      - Pumps biased from vbn without band segments lose x_i and x_p as 1/n in the upper bands, so damping falls to about 0.6 at ss.
      - high
@@ -36,7 +36,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - Swapping equal devices of a symmetric load leaves the netlist unchanged, so a planted ring fault is never caught, and after layout no schematic patch to vco reaches a bench.
      - high
      - Circuit faults go into blocks that stay schematic (pump, detector, divider, d2s).
-     - The faults are not built yet (pending).
+     - The two pump faults stay in blocks that remain schematic (tests/faults/pump_switches.patch and pump_mirror.patch) and change the netlist that their bench simulates. The layout fault is not built yet (pending).
    * - 6
      - An rppd divider makes the preset ratiometric, 15 % slow at ss and 19 % fast at ff, beyond the 10 % band overlap.
      - medium
@@ -46,12 +46,12 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - At power-up vctrl sits near vdd, the replica is told to run at zero current, and the start-up circuit releases into the off state.
      - medium
      - preset rises with en, and the bias wait covers five time constants of vpreset into C1 plus the bias start-up.
-     - Startup bench, own row startup_time at every corner. Model cold start not built yet (pending).
+     - Startup bench, own row startup_time at every corner. Model bench row cold_start, which starts with vctrl at vdd and the bias off.
    * - 8
      - In lock the fb count changes next to the ref edge that samples it, so an exact-count lock rule takes about 30 windows.
      - medium
-     - Lock after four windows within one count, loss after two windows off by two or more.
-     - Logic bench, not built yet (pending).
+     - Lock is judged on the fb-minus-ref count accumulated over eight windows, which must stay within one count, and lost when it drifts by two (finding 17 replaced the first rule of four windows).
+     - Logic bench, case straddle_100ps: fb edges placed up to 100 ps either side of ref lock within the cold-start bound.
    * - 9
      - A schematic that reaches 750 MHz at ss survives only a 20 % extraction loss, while extracted rings run at 0.45 to 0.8 of the schematic.
      - medium
@@ -70,18 +70,18 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - R1
      - A band whose fast end reaches 606 MHz at 1.26 V is accepted, and after the supply falls to 1.14 V and the die heats, 600 MHz needs a swing beyond the window.
      - medium
-     - The search must accept a band only if its count exceeds the target by the supply and temperature drift plus count and preset errors.
-     - Logic bench, not built yet (pending).
+     - The search accepts a band only if its count exceeds the target by a margin (LOCKCFG, 5 counts of 32 by default, 15.6 %) that covers the supply and temperature drift plus the count and preset errors.
+     - Logic bench cases search_inside_margin and search_top_inside_margin (a band inside the margin is refused).
    * - R2
      - A ring stuck at 591 MHz reads 31 or 32 counts in every 32-cycle window, so lock is declared and never lost while the phase slips.
      - medium
-     - Lock must be judged on the accumulated fb-minus-ref count over all four windows, and lost when it drifts by two.
-     - Logic bench, not built yet (pending).
+     - Lock is judged on the accumulated fb-minus-ref count over eight windows, and lost when it drifts by two.
+     - Logic bench cases stuck_slow (a ring 1.5 % slow at eight starting phases never locks).
    * - R3
      - A ratio written while locked keeps a band that cannot reach the new frequency.
      - medium
-     - An accepted change of ratio, manual_band or band while enabled must drop locked and restart from BIAS, with the divider held in reset while its select changes.
-     - Logic bench, every ratio pair, not built yet (pending).
+     - An accepted change of ratio, manual_band or band while enabled drops locked and restarts from BIAS, with the divider held in reset while its select changes.
+     - Logic bench case ratio_pairs (every ordered pair of ratios written while locked).
    * - R4
      - Static phase error measured at mid-window misses the fast corner at 400 MHz, where the pump current is lowest.
      - medium
@@ -92,3 +92,48 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - medium
      - Own bench search: ring, d2s and divider at the preset level in every band, at the three ratios.
      - Own row search_count at every corner.
+   * - 12
+     - The landed detector is a latch of NOR gates with a resistor-delayed reset, not the tri-state NAND detector of the block list, and its reset timing was tuned at the corners it was run at.
+     - high
+     - pfd is now a nine-NAND tri-state detector with an rppd delay into PMOS gate capacitance in its reset path.
+     - pfdcp prints the reset pulse at every corner; loop and frequency_detection rows at every corner on the new detector.
+   * - 13
+     - Nothing shows the detector working as a frequency detector, so a detector that loses an edge far from lock passes CI while only the ideal model shows cold start.
+     - high
+     - Own bench pfdfd: the detector with one pump unit, fb 20 % and 50 % above and below ref.
+     - Own row frequency_detection at every corner (mean integral current over 40 cycles pulls toward lock with at least a quarter of the pump current).
+   * - 14
+     - pfdcp drove fb through a kit buffer, so its nominal static phase error (-39 ps) missed the loop's settled error (-75 ps) by 36 ps.
+     - medium
+     - pfdcp drives fb from the divider's output flop cell with the loop's fb load.
+     - pfdcp nominal at tt against the loop's static_error_ps at tt, both printed in the same CI run.
+   * - 15
+     - The 28-minute loop bench started last in CI.
+     - medium
+     - The loop bench is listed first in ``signoff/culsbpll.toml``.
+     - CI's wall time and each corner's loop CPU, recorded in the README.
+   * - 16
+     - A drawn ring at 0.66 of the schematic passes a gate set at vs_max, but the search counts at the preset level and refuses band 3 at ss.
+     - high
+     - The layout gate is 600 x 1.126 / 970, about 0.70, before the temperature term. The model and the loop bench take the preset level measured at the same corner and pick the band as the search does.
+     - Model row cold_start at every corner. The one-stage extraction ratio comes with the layout, not built yet (pending).
+   * - 17
+     - Four lock windows declare lock on a ring stuck 1.5 % slow when its first fb edge falls near the block's start.
+     - medium
+     - Lock over eight windows of accumulated difference within one count, loss at a drift of two.
+     - Logic bench cases stuck_slow at eight starting phases.
+   * - 18
+     - A bench on one tt fit only ever steps the search down, so a search that steps the wrong way after a failing count passes.
+     - medium
+     - The logic bench runs on case files generated from the ss and ff fits and a tt fit with the ring scaled down, so that each of bands 0 to 3 and CAL_FAIL is the right answer for some ratio, and checks each band chosen against the model's own curves.
+     - Logic bench cold-start cases; the planted fault tests/faults/search_direction.patch, caught by logic_bench.
+   * - 19
+     - A cold start that ends in CAL_FAIL after the ACQUIRE timeout stops at 14.1 us, so a bench printing that time passes the 20 us row under the swapped-pump fault.
+     - medium
+     - A cold start that ends in CAL_FAIL or without lock prints the run's whole length (40 us) as its time.
+     - Model row cold_start under the planted fault tests/faults/pump_switches.patch at every corner.
+   * - 20
+     - The crossings would run before the detector and the ring are final.
+     - medium
+     - The crossings run once, last in the layout work, on the final design.
+     - Not run yet; listed in ``signoff/pending`` as crossings.
