@@ -1,7 +1,7 @@
 culsbpll datasheet
 ==================
 
-culsbpll multiplies a 50 MHz reference by 8, 10 or 12 and clocks the network-on-chip at 400, 500 or 600 MHz. It is a self-biased ring PLL after Maneatis, on IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd). This issue of the datasheet covers the schematic with estimated wire loads. Nothing is drawn yet, and the behavioural model, the jitter budget, the control logic and its flow are still to come (see the open list, ``signoff/pending``).
+culsbpll multiplies a 50 MHz reference by 8, 10 or 12 and clocks the network-on-chip at 400, 500 or 600 MHz. It is a self-biased ring PLL after Maneatis, on IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd). This issue of the datasheet covers the schematic with estimated wire loads, the control logic and the behavioural model. Nothing is drawn yet, and the jitter budget and the logic's flow are still to come (see the open list, ``signoff/pending``).
 
 Operation
 ---------
@@ -17,12 +17,85 @@ At start-up the logic raises en and preset together. vpreset pulls vctrl to vdd 
 Control logic
 -------------
 
-The control logic (culsbpll_ctrl, clocked by ref) is not built yet. It will run OFF, BIAS, SEARCH, ACQUIRE and LOCKED, and it must keep these rules, which came out of the review of the plan:
+culsbpll_ctrl (``rtl/culsbpll_ctrl.sv``) is clocked by ref and drives en, preset, pump_en, band, ratio and rstb. After enable it holds the bias with vctrl preset for 64 reference cycles (1280 ns, which covers the startup bench's worst start-up with margin), then searches the band, hands vctrl to the pumps and watches lock.
 
-- SEARCH accepts a band only if its count at the fast end of the window exceeds the target by the ring's drift over supply and temperature plus the count and preset errors, so that a band taken at 1.26 V still reaches 600 MHz at 1.14 V and 125 C.
-- Lock is judged on the fb-minus-ref edge count accumulated over four windows, which must stay within one count, and lock is lost when that sum drifts by two. A ring stuck 1.5 % slow then never reads as locked.
-- An accepted write of the ratio, manual_band or band while enabled drops locked at once and restarts from BIAS, with the divider held in reset while its select changes.
-- The bias wait covers the start-up time of the startup bench (881 ns at ss with the 60 pF C1) with margin: 64 reference cycles, 1280 ns.
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - en
+     - preset
+     - pump_en
+     - rstb
+     - Leaves when
+   * - OFF
+     - 0
+     - 0
+     - 0
+     - 0
+     - enable is written 1
+   * - BIAS
+     - 1
+     - 1
+     - 0
+     - 0
+     - 64 cycles have passed (SEARCH, or ACQUIRE with manual_band)
+   * - SEARCH
+     - 1
+     - 1
+     - 0
+     - 1
+     - the band is chosen (ACQUIRE) or band 3 is refused (CAL_FAIL)
+   * - ACQUIRE
+     - 1
+     - 0
+     - 1
+     - 1
+     - eight good windows in a row (LOCKED), or 24 windows (CAL_FAIL)
+   * - LOCKED
+     - 1
+     - 0
+     - 1
+     - 1
+     - the count drifts by two (ACQUIRE, or BIAS with restart_on_loss)
+   * - CAL_FAIL
+     - 1
+     - 1
+     - 0
+     - 0
+     - a write that changes the setup, or enable written 0
+
+The search counts fb over one window after one settling window, with vctrl at the preset level. A band is accepted when its count reaches the window length plus the margin. The margin is 5 counts of 32 by default (15.6 %), which covers 2.5 % of supply drift, the ring's drift from 27 to 125 C, one count of window error and the preset level's error. We test band 1 first and then band 0 or 2, so two counts find the lowest band that is accepted. Band 3 is counted once more when it is the answer, and CAL_FAIL follows if it is refused.
+
+fb is counted in its own clock domain by a 10-bit counter, whose Gray code crosses into ref through two flip-flops (``fb_gray_meta_sync`` and ``fb_gray_sync``). In lock the count changes next to the ref edge that samples it, so a window reads one count high or low. For that reason lock is judged on the fb-minus-ref difference accumulated over eight consecutive windows, with the counters running on across windows. Lock is declared when the difference stays within one count over all eight, and lost when it later drifts by two. A ring stuck 1.5 % slow drifts 3.8 counts in eight windows, so it never reads as locked.
+
+A write that changes the ratio, manual_band or band while enabled drops locked at once and restarts from BIAS. The ratio output only moves on a cycle after rstb has been low for a whole cycle, so the divider's select lines never change while it runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+   * - 0
+     - CTRL
+     - 0 enable, 2:1 ratio (00 for 8, 01 for 10, 10 for 12), 3 manual_band, 5:4 band, 6 restart_on_loss
+   * - 1
+     - STATUS
+     - 0 locked, 1 cal_fail, 2 lost (sticky, cleared by writing 1), 3 ratio_error, 5:4 band in use
+   * - 2
+     - COUNT
+     - last window's fb count, saturating at 255 (read only)
+   * - 3
+     - LOCKCFG
+     - 1:0 window of 16, 32, 64 or 128 cycles, 4:2 search margin in 32nds of the window, 5 lock threshold minus 1, 7:6 loss threshold minus 2; reset value 0x15
+
+A register is written at the ref edge where sel and wr are high, and rdata shows the register that addr selects one cycle after sel is high with wr low. Ratio code 3 is illegal. Writing it leaves the ratio unchanged and sets ratio_error, which the next legal write clears.
+
+Behavioural model
+-----------------
+
+The model (``model/loop.py``) is a time-domain loop fitted to block benches that the same command runs at the same corner (``model/blocks.py``). The detector and divider are event-driven. Between events it integrates the swing on C1, the proportional pump's excess swing at vbp through the bias generator's fitted transimpedance and pole, and the ring's phase at the band's alpha-power frequency. The fits are the ring's tuning in every band at four swings, the preset level and its settling, the integral and proportional pump currents against swing and band, the bias generator's transimpedance and pole, C1, the detector's reset pulse and the divider's delay. Every fit error is printed by the model bench. The cocotb bench (``tb/``) closes the RTL in Icarus around the model one reference period at a time, and the model places each fb edge where the divided phase crosses a whole cycle.
 
 Ports
 -----
