@@ -1,8 +1,10 @@
-"""Plots for the datasheet, from a loop run's saved waveforms.
+"""Plots for the datasheet, from the saved results of a loop or model bench run.
 
-Usage: plots.py RUN_FOLDER OUTPUT.png   (RUN_FOLDER holds loop/loop.npz of a loop bench run)
+Usage: plots.py lock RUN_FOLDER OUTPUT.png LABEL   (RUN_FOLDER holds loop/loop.npz of a loop bench run)
+       plots.py cold RUN_FOLDER OUTPUT.png LABEL   (RUN_FOLDER holds cold_start.json and params.json of a model bench run)
 """
 
+import json
 import sys
 from pathlib import Path
 
@@ -29,8 +31,35 @@ def lock_transient(run_folder, output, label):
     figure.savefig(output, dpi=110)
 
 
+STATES = ["OFF", "BIAS", "SEARCH", "ACQUIRE", "LOCKED", "CAL_FAIL"]
+
+
+def cold_start(run_folder, output, label, ratio="12"):
+    folder = Path(run_folder)
+    trace = json.loads((folder / "cold_start.json").read_text())[ratio]
+    vdd = json.loads((folder / "params.json").read_text())["vdd"]
+    time_us = np.array(trace["time_us"])
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5.5), sharex=True,
+                                                 gridspec_kw={"height_ratios": [2, 1, 1]})
+    top.plot(time_us, vdd - np.array(trace["swing_v"]), linewidth=0.8)
+    top.set_ylabel("vctrl (V)")
+    middle.step(time_us, trace["band"], where="post", linewidth=0.8)
+    middle.set_ylabel("band")
+    middle.set_yticks(range(4))
+    bottom.step(time_us, [STATES.index(state) for state in trace["state"]], where="post", linewidth=0.8)
+    bottom.set_yticks(range(len(STATES)))
+    bottom.set_yticklabels(STATES, fontsize=7)
+    bottom.set_xlabel("time (us)")
+    for axis in (top, middle, bottom):
+        axis.grid(True, alpha=0.3)
+    top.set_title(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        print("usage: plots.py RUN_FOLDER OUTPUT.png LABEL", file=sys.stderr)
+    plots = {"lock": lock_transient, "cold": cold_start}
+    if len(sys.argv) != 5 or sys.argv[1] not in plots:
+        print("usage: plots.py lock|cold RUN_FOLDER OUTPUT.png LABEL", file=sys.stderr)
         sys.exit(2)
-    lock_transient(sys.argv[1], sys.argv[2], sys.argv[3])
+    plots[sys.argv[1]](sys.argv[2], sys.argv[3], sys.argv[4])
