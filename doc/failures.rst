@@ -33,8 +33,11 @@ Preset level at ss and ff (open)
 Detector and pump
 -----------------
 
-Reset pulse spread across corners
-   The first detector's reset path was made of gates alone, and gates in this kit spread about 1.9 times between ss and ff, so the in-phase pulse fell to 129 ps at ff. The reset now discharges through rppd and gate capacitance, sensed at a low threshold, with a weak pull-up on the pulse node that slows it most at ss. The spread is now 1.38 times.
+NOR detector with an armed reset
+   The first detector built each side from NOR latches around an armed node that discharged through 22 squares of rppd, sensed at a low threshold, with a weak pull-up on the pulse node that slowed it most at ss. An earlier version with a reset path of gates alone gave an in-phase pulse of 129 ps at ff, because gates in this kit spread about 1.9 times between ss and ff. The NOR design brought the spread to 1.38 times and met every row at the locked corners, but it was not the tri-state NAND detector that the specification names, and its reset timing had been tuned at the corners it was run at. It was replaced by the nine-NAND detector below.
+
+Nine-NAND detector, first cut
+   The first NAND detector put a NAND with an rppd pull-up into 13.5 fF of cap_cmim in the reset path. Its in-phase pulse was 403 ps at tt, 557 ps at ss and 295 ps at ff (detector driving six pump units, run by hand), a spread of 1.89. The resistor's PMOS and the reset NAND were too weak, so gates set most of the delay, and the RC part alone spreads 1.5 times across the corners (rppd 5.8 kohm at ss against 4.7 kohm at ff for the same shape, cap_cmim 10 % each way). Three changes fixed it. The capacitor is now the gate of an inverted PMOS, which has no corner of its own, so the RC spreads only as rppd does (1.25). The resistor's PMOS is 2 um wide and the reset NAND's stacks are 1.2 um, so the resistor sets the ramp, and the ramp is sensed by an inverter with a strong NMOS. The first inverter after each output gate has a weak PMOS, so the pulse starts later by a gate delay that grows at ss, which offsets the slower reset there. The same runs then gave 207, 205 and 183 ps at tt, ss and ff.
 
 Two equal pump sources
    Two separate sixteenth-size copies of the tail, one for up and one for dn, mismatched by 31 % sigma at vs_min in band 0, where they run in weak inversion. The dn current now mirrors the sink device itself, which gives 1.5 % sigma between up and dn. A double mirror tried first missed up against dn by 20 to 25 % at vs_min, and a cascode on vbn in the dn path starved the mirror at vs_max (pump error 34 to 57 %). Both were dropped.
