@@ -27,11 +27,22 @@ vpump_en pump_en 0 {vdd}
 xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
 vring_hold clkp clkn 0
 
-* reference and feedback, 50 MHz through kit buffers
+* reference through 50 ohm and a kit buffer, as in the loop bench
 vref ref_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-vfb fb_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-xref_buffer ref ref_source vdd vss sg13g2_buf_1
-xfb_buffer fb fb_source vdd vss sg13g2_buf_1
+rref ref_source ref_drive 50
+xref_buffer ref ref_drive vdd vss sg13g2_buf_1
+
+* fb from the divider's output flop, the same kit cell with the same load as in the loop (the
+* detector, the divider's feedback gate and 10 fF of wire), so that its edge has the flop's drive.
+* The flop is clocked at 20.04 ns, so fb slips 40 ps a reference cycle, and cleared between edges.
+vclk clk_source 0 pulse(0 {vdd} 10n 100p 100p 9.92n 20.04n)
+rclk clk_source clk_drive 50
+xclk_buffer clk clk_drive vdd vss sg13g2_buf_1
+vclear clear_source 0 pulse({vdd} 0 18n 100p 100p 2n 20.04n)
+xclear_buffer clear_b clear_source vdd vss sg13g2_buf_1
+xfb_flop fb fb_b clk vdd clear_b vdd vss sg13g2_dfrbp_1
+xfb_gate feedback_load vss vss fb vdd vdd vss sg13g2_a22oi_1
+cw_fb fb vss 10f
 
 xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 
@@ -94,13 +105,30 @@ echo "stage_ua = $&stage_ua"
 echo "pump_error_pct = $&pump_error"
 
 * static phase error: net charge into out over one reference cycle at three offsets 40 ps
-* apart, fb running 40 ps a cycle slower than ref; the three move on by 120 ps at a time
-* until two neighbours bracket zero charge, and the offset is interpolated between them.
-* The offset is that of fb against ref, positive when fb lags, so the charge falls as it grows.
+* apart, as fb slips 40 ps a cycle; the three move on by 120 ps at a time until two neighbours
+* bracket zero charge, and the offset is interpolated between them. Offsets are measured at
+* the detector's inputs at half the supply, as the loop bench measures its phase error, and
+* are positive when fb lags, so the charge falls as they grow.
 set worst = 0
 set worst_size = -1
 set failed = 0
 set pulse_done = 0
+
+* fb path delay: where fb's first edge falls against ref's with the clock unshifted
+tran 0.05n 13n
+let half = $supply/2
+let ref_edge = 999
+let fb_edge = 999
+meas tran ref_edge when v(ref)=$&half rise=1
+meas tran fb_edge when v(fb)=$&half rise=1
+if ref_edge > 1
+  set failed = 1
+end
+if fb_edge > 1
+  set failed = 1
+end
+let value = fb_edge - ref_edge
+set path_delay = $&value
 
 * Two points only, band 0 at vs_max and band 3 at vs_min. Over every band at both ends and
 * the middle of the window, at tt, ss and ff, these gave the most negative and the most positive
@@ -123,12 +151,17 @@ foreach point 2 9
   set found = 0
   set pass = 0
   set direction = 0
-  set edge = 0
-  while $pass < 3
-    let t_fb = 10e-9 + $first
-    alter @vfb[pulse] = [ 0 $supply $&t_fb 100p 100p 9.9n 20.04n ]
+  set edge_charge = 0
+  set edge_offset = 0
+  while $pass < 4
+    let delay = 10e-9 + $first - $path_delay
+    let clear = delay + 8e-9
+    alter @vclk[pulse] = [ 0 $supply $&delay 100p 100p 9.92n 20.04n ]
+    alter @vclear[pulse] = [ $supply 0 $&clear 100p 100p 2n 20.04n ]
     tran 0.5n 60n
+    let half = $supply/2
     let charges = vector(3)
+    let offsets = vector(3)
     let charge = integ(i(vout))
     let at0 = 999
     let at1 = 999
@@ -141,8 +174,22 @@ foreach point 2 9
     let charges[0] = at1 - at0
     let charges[1] = at2 - at1
     let charges[2] = at3 - at2
+    let ref1 = 999
+    let ref2 = 999
+    let ref3 = 999
+    let fb1 = 999
+    let fb2 = 999
+    let fb3 = 999
+    meas tran ref1 when v(ref)=$&half rise=1
+    meas tran ref2 when v(ref)=$&half rise=2
+    meas tran ref3 when v(ref)=$&half rise=3
+    meas tran fb1 when v(fb)=$&half rise=1
+    meas tran fb2 when v(fb)=$&half rise=2
+    meas tran fb3 when v(fb)=$&half rise=3
+    let offsets[0] = fb1 - ref1
+    let offsets[1] = fb2 - ref2
+    let offsets[2] = fb3 - ref3
     if $pulse_done = 0
-      let half = $supply/2
       let up_rise = 999
       let up_fall = 999
       let dn_rise = 999
@@ -160,9 +207,12 @@ foreach point 2 9
           echo "pfd_pulse_ps = $&pulse"
         end
       end
+      let fb_delay = $path_delay*1e12
+      echo "fb_path_ps = $&fb_delay"
       set pulse_done = 1
     end
     let missing = (at0 gt 1) + (at1 gt 1) + (at2 gt 1) + (at3 gt 1)
+    let missing = missing + (ref1 gt 1) + (ref2 gt 1) + (ref3 gt 1) + (fb1 gt 1) + (fb2 gt 1) + (fb3 gt 1)
     if missing > 0
       set pass = 9
     else
@@ -173,7 +223,7 @@ foreach point 2 9
           let lower = charges[k+1]
           if upper >= 0
             if lower <= 0
-              let crossing = $first + 40e-12*(k + upper/(upper - lower))
+              let crossing = offsets[k] + (offsets[k+1] - offsets[k])*upper/(upper - lower)
               set found = 1
             end
           end
@@ -182,21 +232,21 @@ foreach point 2 9
       end
       if $found = 0
         if $direction = 1
-          let upper = $edge
+          let upper = $edge_charge
           let lower = charges[0]
           if upper >= 0
             if lower <= 0
-              let crossing = $first - 40e-12 + 40e-12*upper/(upper - lower)
+              let crossing = $edge_offset + (offsets[0] - $edge_offset)*upper/(upper - lower)
               set found = 1
             end
           end
         end
         if $direction = -1
           let upper = charges[2]
-          let lower = $edge
+          let lower = $edge_charge
           if upper >= 0
             if lower <= 0
-              let crossing = $first + 80e-12 + 40e-12*upper/(upper - lower)
+              let crossing = offsets[2] + ($edge_offset - offsets[2])*upper/(upper - lower)
               set found = 1
             end
           end
@@ -214,11 +264,15 @@ foreach point 2 9
         end
         if $direction = 1
           let value = charges[2]
-          set edge = $&value
+          set edge_charge = $&value
+          let value = offsets[2]
+          set edge_offset = $&value
           let value = $first + 120e-12
         else
           let value = charges[0]
-          set edge = $&value
+          set edge_charge = $&value
+          let value = offsets[0]
+          set edge_offset = $&value
           let value = $first - 120e-12
         end
         set first = $&value
