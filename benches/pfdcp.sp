@@ -112,7 +112,8 @@ echo "pump_error_pct = $&pump_error"
 set worst = 0
 set worst_size = -1
 set failed = 0
-set pulse_done = 0
+set pulse_max = 0
+set pulse_min = 1e9
 
 * fb path delay: where fb's first edge falls against ref's with the clock unshifted
 tran 0.05n 13n
@@ -129,6 +130,8 @@ if fb_edge > 1
 end
 let value = fb_edge - ref_edge
 set path_delay = $&value
+let value = value*1e12
+echo "fb_path_ps = $&value"
 
 * Two points only, band 0 at vs_max and band 3 at vs_min. Over every band at both ends and
 * the middle of the window, at tt, ss and ff, these gave the most negative and the most positive
@@ -189,27 +192,25 @@ foreach point 2 9
     let offsets[0] = fb1 - ref1
     let offsets[1] = fb2 - ref2
     let offsets[2] = fb3 - ref3
-    if $pulse_done = 0
+    let widths = vector(6)
+    let k = 0
+    while k < 3
+      let from = 0.1e-9 + 20e-9*k
       let up_rise = 999
       let up_fall = 999
       let dn_rise = 999
       let dn_fall = 999
-      meas tran up_rise when v(up)=$&half rise=1 from=20n
-      meas tran up_fall when v(up)=$&half fall=1 from=20n
-      meas tran dn_rise when v(dn)=$&half rise=1 from=20n
-      meas tran dn_fall when v(dn)=$&half fall=1 from=20n
-      let widths = vector(2)
-      let widths[0] = (up_fall - up_rise)*1e12
-      let widths[1] = (dn_fall - dn_rise)*1e12
-      let pulse = vecmax(widths)
-      if up_fall < 1
-        if dn_fall < 1
-          echo "pfd_pulse_ps = $&pulse"
-        end
+      meas tran up_rise when v(up)=$&half rise=1 from=$&from
+      meas tran up_fall when v(up)=$&half fall=1 from=$&from
+      meas tran dn_rise when v(dn)=$&half rise=1 from=$&from
+      meas tran dn_fall when v(dn)=$&half fall=1 from=$&from
+      let widths[2*k] = (up_fall - up_rise)*1e12
+      let widths[2*k+1] = (dn_fall - dn_rise)*1e12
+      let missing_width = (up_fall gt 1) + (dn_fall gt 1)
+      if missing_width > 0
+        let widths[2*k] = -1
       end
-      let fb_delay = $path_delay*1e12
-      echo "fb_path_ps = $&fb_delay"
-      set pulse_done = 1
+      let k = k + 1
     end
     let missing = (at0 gt 1) + (at1 gt 1) + (at2 gt 1) + (at3 gt 1)
     let missing = missing + (ref1 gt 1) + (ref2 gt 1) + (ref3 gt 1) + (fb1 gt 1) + (fb2 gt 1) + (fb3 gt 1)
@@ -224,6 +225,7 @@ foreach point 2 9
           if upper >= 0
             if lower <= 0
               let crossing = offsets[k] + (offsets[k+1] - offsets[k])*upper/(upper - lower)
+              let near = k + (upper/(upper - lower) gt 0.5)
               set found = 1
             end
           end
@@ -237,6 +239,7 @@ foreach point 2 9
           if upper >= 0
             if lower <= 0
               let crossing = $edge_offset + (offsets[0] - $edge_offset)*upper/(upper - lower)
+              let near = 0
               set found = 1
             end
           end
@@ -247,6 +250,7 @@ foreach point 2 9
           if upper >= 0
             if lower <= 0
               let crossing = offsets[2] + ($edge_offset - offsets[2])*upper/(upper - lower)
+              let near = 2
               set found = 1
             end
           end
@@ -287,6 +291,22 @@ foreach point 2 9
     let spe = crossing*1e12
     let size = abs(spe)
     echo "spe_b{$band_text}_{$place_text}_ps = $&spe"
+    let up_width = widths[2*near]
+    let dn_width = widths[2*near+1]
+    if up_width < 0
+      set failed = 1
+    else
+      echo "pulse_up_b{$band_text}_{$place_text}_ps = $&up_width"
+      echo "pulse_dn_b{$band_text}_{$place_text}_ps = $&dn_width"
+      let value = (up_width + dn_width)/2
+      echo "pulse_b{$band_text}_{$place_text}_ps = $&value"
+      if value > $pulse_max
+        set pulse_max = $&value
+      end
+      if value < $pulse_min
+        set pulse_min = $&value
+      end
+    end
     if size > $worst_size
       set worst_size = $&size
       set worst = $&spe
@@ -294,6 +314,8 @@ foreach point 2 9
   end
 end
 if $failed = 0
+  echo "pfd_pulse_ps = $pulse_max"
+  echo "pfd_pulse_min_ps = $pulse_min"
   echo "static_phase_error_ps = $worst"
 end
 .endc

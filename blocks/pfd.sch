@@ -363,10 +363,10 @@ C {lab_pin.sym} 1420 1800 0 0 {name=l230 lab=pump_en}
 C {lab_pin.sym} 1460 1830 0 1 {name=l231 lab=delay_top}
 C {lab_pin.sym} 1460 1800 0 1 {name=l232 lab=vdd}
 T {as the first PMOS; pump_en low holds the reset on} 1380 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 1800 0 0 {name=R1 w=0.5u l=13.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 1800 0 0 {name=R1 w=0.5u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 1770 0 1 {name=l233 lab=delay_top}
 C {lab_pin.sym} 1920 1830 0 1 {name=l234 lab=delay}
-T {27 squares of rppd into the gate capacitance set most of the pulse} 1860 1850 0 0 0.2 0.2 {}
+T {25 squares of rppd into the gate capacitance set most of the pulse} 1860 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=M59 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1770 0 1 {name=l235 lab=delay}
 C {lab_pin.sym} 2380 1800 0 0 {name=l236 lab=both_b}
