@@ -154,66 +154,66 @@ C {lab_pin.sym} 1900 600 0 0 {name=l90 lab=dn}
 C {lab_pin.sym} 1940 630 0 1 {name=l91 lab=dummy}
 C {lab_pin.sym} 1940 600 0 1 {name=l92 lab=vdd}
 T {as M16} 1860 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=M24 l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=M24 l=1.04u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 1 {name=l93 lab=dummy}
 C {lab_pin.sym} 2380 600 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 2420 630 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2420 600 0 1 {name=l96 lab=vss}
-T {three tail units: the dn current and half as much again} 2340 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M25 l=0.26u w=0.375u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long, for matching: its mismatch moves dummy, and the dn side's charge with it; sinks the dn current and three times as much again} 2340 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M25 l=1.04u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l97 lab=hold_b0}
 C {lab_pin.sym} -20 800 0 0 {name=l98 lab=vbn}
 C {lab_pin.sym} 20 830 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l100 lab=vss}
 T {band0 share} -60 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 800 0 0 {name=M26 l=0.13u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 800 0 0 {name=M26 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 770 0 1 {name=l101 lab=dummy}
 C {lab_pin.sym} 460 800 0 0 {name=l102 lab=band0}
 C {lab_pin.sym} 500 830 0 1 {name=l103 lab=hold_b0}
 C {lab_pin.sym} 500 800 0 1 {name=l104 lab=vss}
-T {as M3} 420 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=M27 l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as M3, wider for M25's larger share} 420 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=M27 l=1.04u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 770 0 1 {name=l105 lab=hold_b1}
 C {lab_pin.sym} 940 800 0 0 {name=l106 lab=vbn}
 C {lab_pin.sym} 980 830 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 980 800 0 1 {name=l108 lab=vss}
 T {band1 share} 900 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 800 0 0 {name=M28 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 800 0 0 {name=M28 l=0.13u w=1.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 770 0 1 {name=l109 lab=dummy}
 C {lab_pin.sym} 1420 800 0 0 {name=l110 lab=band1}
 C {lab_pin.sym} 1460 830 0 1 {name=l111 lab=hold_b1}
 C {lab_pin.sym} 1460 800 0 1 {name=l112 lab=vss}
-T {as M3} 1380 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 800 0 0 {name=M29 l=4u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M3, wider for M27's larger share} 1380 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 800 0 0 {name=M29 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 770 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 1900 800 0 0 {name=l114 lab=dummy}
 C {lab_pin.sym} 1940 830 0 1 {name=l115 lab=dummy}
 C {lab_pin.sym} 1940 800 0 1 {name=l116 lab=vdd}
-T {carries the spare half unit at the diode's W/L, so dummy sits near mirror} 1860 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=M30 l=4u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {carries the spare current; its width puts dummy about 30 mV above vctrl at vs_max (tt), which offsets part of the charge from the sink side} 1860 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=M30 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 770 0 1 {name=l117 lab=dummy_b0}
 C {lab_pin.sym} 2380 800 0 0 {name=l118 lab=dummy}
 C {lab_pin.sym} 2420 830 0 1 {name=l119 lab=dummy}
 C {lab_pin.sym} 2420 800 0 1 {name=l120 lab=vdd}
 T {band0 share} 2340 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M31 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=band0_b}
 C {lab_pin.sym} 20 1030 0 1 {name=l123 lab=dummy_b0}
 C {lab_pin.sym} 20 1000 0 1 {name=l124 lab=vdd}
-T {as M8} -60 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1000 0 0 {name=M32 l=4u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {band switch, wider for M30's current} -60 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1000 0 0 {name=M32 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 970 0 1 {name=l125 lab=dummy_b1}
 C {lab_pin.sym} 460 1000 0 0 {name=l126 lab=dummy}
 C {lab_pin.sym} 500 1030 0 1 {name=l127 lab=dummy}
 C {lab_pin.sym} 500 1000 0 1 {name=l128 lab=vdd}
 T {band1 share} 420 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=M33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=M33 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 970 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 940 1000 0 0 {name=l130 lab=band1_b}
 C {lab_pin.sym} 980 1030 0 1 {name=l131 lab=dummy_b1}
 C {lab_pin.sym} 980 1000 0 1 {name=l132 lab=vdd}
-T {as M8} 900 1050 0 0 0.2 0.2 {}
+T {as M31} 900 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1000 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 970 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 1420 1000 0 0 {name=l134 lab=band0}
