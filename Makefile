@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop ring pfdcp startup search test unit signoff clean
+.PHONY: all netlist venv loop ring pfdcp pfdfd startup search test unit signoff clean
 
 all: netlist
 
@@ -35,7 +35,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # one bench at one corner
-loop ring pfdcp startup search: netlist venv
+loop ring pfdcp pfdfd startup search: netlist venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 unit: venv
