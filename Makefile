@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop ring pfdcp startup search logic test unit signoff clean
+.PHONY: all netlist venv loop model ring pfdcp pfdfd startup search logic test unit signoff clean
 
 all: netlist
 
@@ -35,7 +35,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # one bench at one corner
-loop ring pfdcp startup search: netlist venv
+loop model ring pfdcp pfdfd startup search: netlist venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # control logic: Yosys check, Icarus reset test and the closed-loop cases
