@@ -193,9 +193,19 @@ def model_bench(at, folder):
     for ratio in (8, 10, 12):
         band = search_band(params, ratio)
         if band is None:
-            raise ParameterError(f"no band reaches {ratio * 50} MHz with the search margin at the preset level")
-        fit, _, _, cpu = model_settling(params, ratio, band, STEP_PS * 1e-12, 0.0, MODEL_CYCLES)
+            print(f"settled_n{ratio} = 0")
+            print(f"ratio {ratio}: no band reaches the target with the search margin", file=sys.stderr)
+            continue
         print(f"band_n{ratio} = {band}")
+        # A loop that runs away gives no settling to fit. Its rows then get no figure and fail,
+        # and the cold start below still runs and prints its whole length.
+        try:
+            fit, _, _, cpu = model_settling(params, ratio, band, STEP_PS * 1e-12, 0.0, MODEL_CYCLES)
+        except ValueError as error:
+            print(f"settled_n{ratio} = 0")
+            print(f"ratio {ratio}: no settling: {error}", file=sys.stderr)
+            continue
+        print(f"settled_n{ratio} = 1")
         print(f"bandwidth_n{ratio}_mhz = {fit['bandwidth'] / 1e6:.4f}")
         print(f"damping_n{ratio} = {fit['zeta']:.4f}")
         print(f"settling_cpu_n{ratio}_s = {cpu:.3f}")
