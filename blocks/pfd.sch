@@ -384,7 +384,7 @@ C {lab_pin.sym} 500 1970 0 1 {name=l243 lab=vdd}
 C {lab_pin.sym} 460 2000 0 0 {name=l244 lab=delay}
 C {lab_pin.sym} 500 2030 0 1 {name=l245 lab=vdd}
 C {lab_pin.sym} 500 2000 0 1 {name=l246 lab=vdd}
-T {gate capacitance, inverted over the whole ramp; no corner spread of its own, unlike cap_cmim} 420 2050 0 0 0.2 0.2 {}
+T {gate capacitance, inverted over the whole ramp; spreads far less across corners than cap_cmim} 420 2050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 2000 0 0 {name=M62 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1970 0 1 {name=l247 lab=vdd}
 C {lab_pin.sym} 940 2000 0 0 {name=l248 lab=delay}

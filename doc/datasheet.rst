@@ -14,6 +14,51 @@ The ring has four differential stages. A stage has a base of two units of tail a
 
 At start-up the logic raises en and preset together. vpreset pulls vctrl to vdd - vs_max while the start-up device lifts vbn out of the all-off state. The band search then counts fb with vctrl at the fast end of the window and takes the lowest band whose count reaches the target.
 
+Detector and pump
+-----------------
+
+The detector is a tri-state nine-NAND phase-frequency detector. Input inverters make it act on rising edges, so up rises with ref and dn with fb. Each side has an edge gate, a NAND latch and an output gate, and a four-input NAND (two halves with the edge inputs in swapped places, so that neither side sees the other's stack position) notices when both sides are up. Its output goes through a delay of 25 squares of rppd into the gate capacitance of an inverted PMOS, sensed by an inverter with a strong NMOS, and then resets both latches. The delay makes both outputs pulse even when ref and fb arrive together, so the detector has no dead zone. pump_en low holds the reset on, so up and dn stay low.
+
+A delay of gates alone spreads about 1.9 times between ss and ff in this kit, and rppd into cap_cmim still 1.5 times. With the PMOS gate as the capacitor the delay spreads only as rppd does. The first inverter after each output gate has a weak PMOS, so the pulse starts a little later at ss, which offsets the slower reset there. Each output is split through an inverter and an always-on pass gate of equal delay, so up and upb (and dn and dnb) switch together.
+
+The pump unit copies two ring tail units at a sixteenth of the width and the ring's length, with the same band segments, so its current follows a stage's in every band. up connects the sink to out. While up is low the sink runs into a PMOS mirror diode, and the dn source is a copy of that diode, so dn's current is a copy of up's. While dn is low the source runs into a dummy node, held by a long NMOS that sinks about four times the sink's current and a wide PMOS diode. The dummy node's voltage sets the charge that the source node brings to out when dn turns on, so the dummy sink is long and large for matching.
+
+.. list-table:: Detector and pump unit (schematic, pfdcp and pfdfd)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Reset pulse, mean of up and dn at zero charge (ps)
+     - 194 to 195
+     - 174 to 199
+     - 176 to 177
+   * - Pump unit current, band 0 at mid-window (uA)
+     - 2.22
+     - 1.95
+     - 3.48
+   * - Pump error over the window (%)
+     - 6.5
+     - 7.7
+     - 2.5
+   * - Static phase error, nominal, worst point (ps)
+     - -40.3
+     - -44.0
+     - -27.6
+   * - Static phase error, mean and 3 sigma of 30 samples (ps)
+     - -83.8
+     - -96.5
+     - -74.8
+   * - Frequency detection, smallest mean current toward lock over the unit current
+     - 0.469
+     - 0.478
+     - 0.488
+
+Near lock both outputs pulse, so there is no dead zone, but the pulse widths do not move one for one with the offset. At tt, over 80 ps around the zero-charge point, up grows by 1.1 ps and dn shrinks by 0.55 ps for each picosecond that fb lags, because the weak first inverter's ramp is cut short on the lagging side. The detector's gain near lock is then about 1.6 times that of an ideal detector, and far from lock the lagging pulse can vanish (one ss mismatch sample gave a runt dn pulse in a window well past its zero-charge point).
+
+The 3 sigma row is judged at tt. The ss and ff samples were run by hand with the same bench. Frequency detection is the integral unit's mean current over 40 reference cycles with fb 20 % and 50 % above and below ref, in the direction that pulls toward lock, divided by the unit's own current. An ideal detector gives about 0.5 at these exact ratios, and the own row asks for at least 0.25.
+
 Control logic
 -------------
 
@@ -90,4 +135,4 @@ Results
 
 Every figure is from the schematic with estimated wire loads, from one whole ``signoff run`` at tt, ss and ff (the CI run of this design). The README's results table lists each row with its run. In short, the loop on transistors locks at 600 MHz at every corner from a 45 degree step, with a bandwidth of 1.95 to 2.32 MHz, damping of 0.80 to 0.90, a reference spur of -53 to -58 dBc and 1.40 mW at tt. The ring covers 205 to 1176 MHz at tt and at least 273 to 1043 MHz at the other corners, with 0.17 %/% of supply sensitivity at worst. The lock transient at tt is ``doc/lock_transient_tt.png``, drawn by ``model/plots.py`` from the loop run.
 
-The preset level misses its own 10 mV row at ss and ff by 9 and 13 mV. The static phase error with nominal devices is within 47 ps at every corner, but with mismatch its 3 sigma at tt is -218 ps, against 150 ps. Both stand in ``signoff/pending``.
+The preset level misses its own 10 mV row at ss and ff by 9 and 13 mV and stands in ``signoff/pending``. The detector and pump were redrawn after that run. Their figures, in the section above, come from runs of pfdcp and pfdfd alone on the schematic. The loop has not been run on them yet, so the loop figures above belong to the previous detector and pump.
