@@ -76,7 +76,7 @@ Static phase error with mismatch
 
    On the NAND detector, with fb from the divider's flop and the original pump, the spread grew. 27 of the 30 samples had finished when the run was stopped, with a mean of -111 ps and a sigma of 98 ps, so the figure would have been near -400 ps. Nominal runs with one device's width raised by 10 % showed where it came from (tt, band 0 at vs_max): the dummy sink M24 moved the error by -55 ps, the sink M1 by +9 ps, the mirror devices by 2 to 4 ps and the detector's weak output PMOS by -8 ps. M24 sets the voltage of the dummy node, where the dn source sits while dn is off, and widening it by 10 % pulled that node down by 39 mV. When dn turns on, the source node jumps to out, and the charge of that jump moves the error by about 1.3 ps a millivolt.
 
-   Growing the sink devices in W and L together does not keep their current. Because of the reverse short-channel effect of this kit, an NMOS at 1.04 um carries about as much current as one of the same width at 0.26 um, so doubling W and L more than doubled the pump current. At equal current, a sink at 1.04 um missed the pump window (22 to 26 %), and a sink made of two 0.26 um devices in series missed it at tt (19 %, against 6.5 %), because neither follows the ring tail over the control window. The sink was left as it was.
+   Growing the sink devices in W and L together does not keep their current. Because of the reverse short-channel effect of this kit, an NMOS at 1.04 um carries about as much current as one of the same width at 0.26 um, so doubling W and L more than doubled the pump current. At equal current, a sink at 1.04 um missed the pump window (22 to 26 %), and a sink made of two 0.26 um devices in series came within 1 % of its limit at tt (19.1 %, against 6.5 %) with 14 % less current. Neither follows the ring tail over the control window as a single 0.26 um device does, so the sink was left as it was.
 
-   Doubling the dummy branch's current at 0.26 um (attempt B, by hand) made the nominal error -98 ps, and the same 10 % on M24 still moved it by -54 ps. The design that landed keeps the sink and puts the mismatch budget into the dummy branch, which does not need to follow the tail closely. M24 and its band shares carry about four times the sink's current at 1.04 um (2.2 um wide), which cuts their threshold mismatch to a third, and the dummy diode M29 and its shares are 16 um wide, which puts the dummy node about 30 mV above vctrl at vs_max. This gave a nominal error of -40 ps and a 3 sigma of -83.8 ps at tt, with the pump error unchanged. 30 samples run by hand at ss and ff gave -96.5 ps (mean -53.6 ps, sigma 14.3 ps) and -74.8 ps. At ss one sample's pulse-width measure found a runt dn pulse in a window far from its crossing, and the sign-off tool voided that run, so the ss figure was computed from the 30 printed values. The bench now lists those measures as allowed to fail.
+   Doubling the dummy branch's current at 0.26 um made the nominal error -98 ps, and the same 10 % on M24 still moved it by -54 ps. Four times the current at 0.26 um gave -114 ps. Neither was run with mismatch. The design that landed keeps the sink and puts the mismatch budget into the dummy branch, which does not need to follow the tail closely. M24 and its band shares carry about four times the sink's current at 1.04 um (2.2 um wide), which cuts their threshold mismatch to a third, and the dummy diode M29 and its band shares are 16, 8 and 16 um wide, which puts the dummy node about 30 mV above vctrl at vs_max. This gave a nominal error of -40 ps and a 3 sigma of -83.8 ps at tt, with the pump error unchanged. 30 samples run by hand at ss and ff gave -96.5 ps (mean -53.6 ps, sigma 14.3 ps) and -74.8 ps. At ss one sample's pulse-width measure found a runt dn pulse in a window far from its crossing, and the sign-off tool voided that run, so the ss figure was computed from the 30 printed values. The bench now lists those measures as allowed to fail.
 
