@@ -80,3 +80,15 @@ Static phase error with mismatch
 
    Doubling the dummy branch's current at 0.26 um made the nominal error -98 ps, and the same 10 % on M24 still moved it by -54 ps. Four times the current at 0.26 um gave -114 ps. Neither was run with mismatch. The design that landed keeps the sink and puts the mismatch budget into the dummy branch, which does not need to follow the tail closely. M24 and its band shares carry about four times the sink's current at 1.04 um (2.2 um wide), which cuts their threshold mismatch to a third, and the dummy diode M29 and its band shares are 16, 8 and 16 um wide, which puts the dummy node about 30 mV above vctrl at vs_max. This gave a nominal error of -40 ps and a 3 sigma of -83.8 ps at tt, with the pump error unchanged. 30 samples run by hand at ss and ff gave -96.5 ps (mean -53.6 ps, sigma 14.3 ps) and -74.8 ps. At ss one sample's pulse-width measure found a runt dn pulse in a window far from its crossing, and the sign-off tool voided that run, so the ss figure was computed from the 30 printed values. The bench now lists those measures as allowed to fail.
 
+
+Loop run time on the nine-NAND detector (open)
+   With the nine-NAND detector the loop has 669 devices, and its 1.5 us settling run at tt took 34 minutes of CPU on a loaded machine, against 25.8 minutes for the NOR detector. That is past the 30 minutes a corner after which the specification's two-run fallback applies. The fallback (behavioural oscillator and dividers fitted at the corner, plus ten cycles on transistors started in lock) is not built yet, so the full transistor run still serves and its CPU stands in the open list.
+
+Model and logic
+---------------
+
+Model bench stopped under the swapped-pump fault
+   Under the planted swap of the pump's up and dn switches the fitted pump currents change sign, and the model's loop runs away from the 45 degree step, so the step response found no fb edge near a ref edge and raised. The bench then exited before the cold start, so the fault read as a crash, which the fault check does not count as a catch. A ratio that does not settle now prints ``settled_n<ratio> = 0`` and leaves its rows without a figure, and the cold start runs on and prints the run's whole length (40 us) after CAL_FAIL.
+
+Band of the transistor loop
+   The loop bench first took its band from the fast end of the window with a 5 % margin, which put 600 MHz in band 0 at tt, while the logic's search, with its margin of 5 counts in 32 at the preset level, takes band 1. The loop and model benches now take the band as the search does, from the same block fits, so the transistor loop, the model and the cold start all run 600 MHz in the same band.
