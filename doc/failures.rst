@@ -92,3 +92,10 @@ Model bench stopped under the swapped-pump fault
 
 Band of the transistor loop
    The loop bench first took its band from the fast end of the window with a 5 % margin, which put 600 MHz in band 0 at tt, while the logic's search, with its margin of 5 counts in 32 at the preset level, takes band 1. The loop and model benches now take the band as the search does, from the same block fits, so the transistor loop, the model and the cold start all run 600 MHz in the same band.
+
+Model against the transistor loop (open)
+   The model must give the bandwidth and damping of the transistor loop's settling within 20 %. The first CI run of the model compared it with the transistor loop on the nine-NAND detector and the resized pump, in band 1 at tt and ss and band 0 at ff.
+
+   Attempt 1, ideal detector (up for the lag plus the reset pulse, dn for the reset pulse). Bandwidth was 14.7, 30.8 and 0.9 % off and damping 41.2, 44.2 and 25.9 % off at tt, ss and ff. The transistors settle with damping 0.70, 0.74 and 0.81, the model with 0.99, 1.06 and 1.01. Both have the same 2 zeta w_n, so the proportional path agrees and the transistors' integral path acts about twice as strongly. The first ten cycles of the transistor run at tt show the reason: each cycle C1 takes the pump current times the lag plus about 0.65 fC, so the pump pushes harder than the lag alone says while the error is large, and the settling overshoots more.
+
+   Attempt 2, the detector's own pulse widths. The detector bench now measures up and dn against fb's lag from -600 to 600 ps, and the model ends each pulse at the measured width. At tt the dn pulse shrinks from 196 ps in phase to 154 ps once fb lags by 300 ps, and up grows 1.1 ps for each ps of lag near lock. Bandwidth then agrees within 6.9, 3.6 and 4.3 %, but damping is still 35.3, 21.8 and 23.7 % off (0.95, 0.90 and 1.00 against 0.70, 0.74 and 0.81). The shorter dn pulse explains about 0.15 fC of the 0.65 fC a cycle. The rest is likely switch charge of the pump units, which the DC pump fits do not see. The third attempt is to measure the integral and proportional pumps' charge per cycle against lag at block level and give the model that charge. The row stays open with the figures of attempt 2.

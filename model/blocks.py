@@ -391,11 +391,16 @@ def bias(at, folder):
 
 # Detector reset pulse
 
+DETECTOR_LAGS = (-600e-12, -150e-12, -60e-12, 0.0, 60e-12, 150e-12, 600e-12)
+
+
 def detector_deck(at):
     vdd = at["vdd"]
     vs_min, vs_max = window()
     edges = f"pulse(0 {{vdd}} 10n {EDGE} {EDGE} {10e-9 - EDGE:.4e} 20n)"
+    late = f"pulse(0 {{vdd}} {{10n + lag}} {EDGE} {EDGE} {10e-9 - EDGE:.4e} 20n)"
     body = [
+        ".param lag=0",
         "vdd vdd 0 {vdd}",
         "vddb vddb 0 {vdd}",
         f"vctrl_src vctrl 0 {vdd - (vs_min + vs_max) / 2:.6f}",
@@ -407,34 +412,44 @@ def detector_deck(at):
         C2,
         *WIRES,
         *clocked("ref", edges),
-        *clocked("fb", edges),
+        *clocked("fb", late),
         *clocked("pump_en", f"pwl(0 0 2n 0 {2e-9 + EDGE:.4e} {vdd})"),
         "xpfd ref fb pump_en up upb dn dnb vdd 0 pfd",
         "xintegral up upb dn dnb vbn band0 band1 vctrl vdd 0 chargepump",
         *[f"xproportional{unit} up upb dn dnb vbn band0 band1 vbp vdd 0 chargepump"
           for unit in range(1, PROPORTIONAL_UNITS + 1)],
         *TRANSIENT_SETUP,
-        "tran 5p 32n 0 20p",
-        "wrdata detector.txt v(ref) v(fb) v(up) v(dn)",
-        ".endc",
     ]
-    return spice.deck("detector reset pulse, ref and fb rising together", at, "\n".join(body), top=False)
+    for index, lag in enumerate(DETECTOR_LAGS):
+        body += [f"alterparam lag={lag:.4e}", "reset", "tran 5p 34n 0 20p",
+                 f"wrdata detector_{index}.txt v(ref) v(fb) v(up) v(dn)"]
+    body.append(".endc")
+    return spice.deck("detector pulses against the lag of fb behind ref", at, "\n".join(body), top=False)
 
 
 def detector(at, folder):
-    tables, cpu = run_table(folder, "detector", detector_deck(at), {"detector": ["ref", "fb", "up", "dn"]})
-    table = tables["detector"]
+    """The up and dn pulse widths against fb's lag behind ref, in the second cycle."""
+    names = {f"detector_{index}": ["ref", "fb", "up", "dn"] for index in range(len(DETECTOR_LAGS))}
+    tables, cpu = run_table(folder, "detector", detector_deck(at), names)
     half = at["vdd"] / 2
-    crossings = {name: (waveforms.edges(table["time"], table[name], half, rising=True),
-                        waveforms.edges(table["time"], table[name], half, rising=False))
-                 for name in ("ref", "fb", "up", "dn")}
-    ref_edges, fb_edges = crossings["ref"][0], crossings["fb"][0]
-    if ref_edges.size != 2 or fb_edges.size != 2 or np.max(np.abs(ref_edges - fb_edges)) > 3e-12:
-        raise fits.FitError("ref and fb do not rise together twice")
-
-    # the second cycle, after the detector has left its power-up state
-    widths = {name: fits.pulse_width(*crossings[name], after=ref_edges[1] - 1e-9) for name in ("up", "dn")}
-    return {"up_s": widths["up"], "dn_s": widths["dn"], "reset_s": (widths["up"] + widths["dn"]) / 2}, cpu
+    up, dn = [], []
+    for index, lag in enumerate(DETECTOR_LAGS):
+        table = tables[f"detector_{index}"]
+        crossings = {name: (waveforms.edges(table["time"], table[name], half, rising=True),
+                            waveforms.edges(table["time"], table[name], half, rising=False))
+                     for name in ("ref", "fb", "up", "dn")}
+        ref_edges, fb_edges = crossings["ref"][0], crossings["fb"][0]
+        if ref_edges.size != 2 or fb_edges.size != 2 or abs(fb_edges[1] - ref_edges[1] - lag) > 3e-12:
+            raise fits.FitError(f"ref and fb do not rise twice {lag * 1e12:.0f} ps apart")
+        start = min(ref_edges[1], fb_edges[1]) - 0.2e-9
+        stop = max(ref_edges[1], fb_edges[1]) + 1e-9
+        up.append(fits.pulse_in_window(*crossings["up"], start, stop))
+        dn.append(fits.pulse_in_window(*crossings["dn"], start, stop))
+    middle = DETECTOR_LAGS.index(0.0)
+    if up[middle] <= 0 or dn[middle] <= 0:
+        raise fits.FitError("up and dn do not both pulse with ref and fb together")
+    return {"up_s": up[middle], "dn_s": dn[middle], "reset_s": (up[middle] + dn[middle]) / 2,
+            "lag_s": list(DETECTOR_LAGS), "up_width_s": up, "dn_width_s": dn}, cpu
 
 
 # Divider clock to output
@@ -519,7 +534,7 @@ def measure_blocks(at, folder):
         "pumps": pump,
         "bias": transimpedance,
         "c1_f": c1,
-        "detector": {"reset_s": reset["reset_s"]},
+        "detector": {name: reset[name] for name in ("reset_s", "lag_s", "up_width_s", "dn_width_s")},
         "divider": {"delay_s": delay["delay_s"]},
     }
     extra = {"band_freq": [item["freq"] for item in band_fits], "preset_fit_error_pct": start["error_pct"],

@@ -161,6 +161,21 @@ def pulse_width(rising, falling, after=-np.inf):
     return float(ends[0] - starts[0])
 
 
+def pulse_in_window(rising, falling, start, stop):
+    """Width of the first high pulse that starts between start and stop, or 0 when none does."""
+    rising = _edges("rising edges", rising) if len(rising) else np.array([])
+    falling = _edges("falling edges", falling) if len(falling) else np.array([])
+    if not stop > start:
+        raise FitError("the window must end after it starts")
+    starts = rising[(rising >= start) & (rising <= stop)]
+    if starts.size == 0:
+        return 0.0
+    ends = falling[falling > starts[0]]
+    if ends.size == 0:
+        raise FitError("the pulse never ends")
+    return float(ends[0] - starts[0])
+
+
 def delays(cause, effect):
     """For each effect edge, the time since the latest cause edge before it."""
     cause = _edges("cause edges", cause)

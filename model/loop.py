@@ -7,8 +7,9 @@ and the ring's phase in cycles:
     tau_b dx/dt = R (i_pup - i_pdn) - x
     dphi/dt = f_band(V_s + x)
 
-The detector is the tri-state one: ref sets up, fb sets dn, and both clear a reset time after
-both are set. The divider's output toggles every N/2 ring cycles and reaches the detector a
+The detector is the tri-state one: ref sets up and fb sets dn. Once both edges are in, each
+pulse ends at the width that the detector bench measured for that lag (the ideal detector
+clears both a reset time after the later edge). The divider's output toggles every N/2 ring cycles and reaches the detector a
 divider delay later.
 """
 
@@ -68,7 +69,10 @@ class Loop:
         # detector
         self.up = False
         self.dn = False
-        self.reset_at = math.inf
+        self.ref_time = None
+        self.fb_time = None
+        self.up_end = math.inf
+        self.dn_end = math.inf
         self.fb_rises = []
         self.phase_error_s = None
         self.emitted = []
@@ -121,8 +125,7 @@ class Loop:
 
         self.pump_en = bool(controls.pump_en)
         if not self.pump_en:
-            self.up = self.dn = False
-            self.reset_at = math.inf
+            self._clear_detector()
 
     # continuous part
 
@@ -184,30 +187,48 @@ class Loop:
 
     # events
 
+    def _clear_detector(self):
+        self.up = self.dn = False
+        self.ref_time = self.fb_time = None
+        self.up_end = self.dn_end = math.inf
+
+    def _pair(self):
+        # both edges are in, so the lag sets both pulse widths
+        up_width, dn_width = self.p.pulse_widths(self.fb_time - self.ref_time)
+        self.up_end = max(self.ref_time + up_width, self.time)
+        self.dn_end = max(self.fb_time + dn_width, self.time)
+
     def _fb_event(self, level):
         self.fb_level = level
         self.emitted.append((self.time, level))
         if level:
             self.fb_rises.append(self.time)
             del self.fb_rises[:-8]
-            if self.pump_en:
+            if self.pump_en and self.fb_time is None:
+                self.fb_time = self.time
                 self.dn = True
-                if self.up and self.reset_at == math.inf:
-                    self.reset_at = self.time + self.p.reset
+                if self.ref_time is not None:
+                    self._pair()
 
     def _ref_event(self):
-        if self.pump_en:
+        if self.pump_en and self.ref_time is None:
+            self.ref_time = self.time
             self.up = True
-            if self.dn and self.reset_at == math.inf:
-                self.reset_at = self.time + self.p.reset
+            if self.fb_time is not None:
+                self._pair()
 
     def _due_events(self):
         while True:
+            if self.up_end <= self.time:
+                self.up = False
+                self.up_end = math.inf
+            if self.dn_end <= self.time:
+                self.dn = False
+                self.dn_end = math.inf
+            if (self.ref_time is not None and self.fb_time is not None
+                    and not self.up and not self.dn):
+                self.ref_time = self.fb_time = None
             due = [item for item in self.pending if item[0] <= self.time]
-            if self.reset_at <= self.time:
-                self.up = self.dn = False
-                self.reset_at = math.inf
-                continue
             if not due:
                 return
             first = min(due)
@@ -215,7 +236,7 @@ class Loop:
             self._fb_event(first[1])
 
     def _next_event(self, end):
-        times = [end, self.reset_at] + [time for time, _ in self.pending]
+        times = [end, self.up_end, self.dn_end] + [time for time, _ in self.pending]
         if self.enabled and self.bias_ready > self.time:
             times.append(self.bias_ready)
         return min(times)

@@ -4,6 +4,8 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
+
 from model import tuning
 
 BANDS = 4
@@ -82,7 +84,18 @@ class Parameters:
         self.pole_curve = _polynomials(bias, "pole_s", "bias.")
 
         self.c1 = _number("c1_f", _field(data, "c1_f", ""), positive=True)
-        self.reset = _number("detector.reset_s", _field(_field(data, "detector", ""), "reset_s", "detector."))
+        detector = _field(data, "detector", "")
+        self.reset = _number("detector.reset_s", _field(detector, "reset_s", "detector."))
+        self.pulse_table = None
+        if "lag_s" in detector:
+            columns = [_field(detector, key, "detector.") for key in ("lag_s", "up_width_s", "dn_width_s")]
+            if not all(isinstance(column, list) and len(column) == len(columns[0]) >= 3 for column in columns):
+                raise ParameterError("detector.lag_s, up_width_s and dn_width_s need three or more equal entries")
+            lags, ups, dns = ([_number(f"detector[{index}]", value) for index, value in enumerate(column)]
+                              for column in columns)
+            if any(later <= earlier for earlier, later in zip(lags, lags[1:])) or min(ups + dns) < 0:
+                raise ParameterError("detector lags must rise and its widths cannot be negative")
+            self.pulse_table = (lags, ups, dns)
         self.divider_delay = _number("divider.delay_s",
                                      _field(_field(data, "divider", ""), "delay_s", "divider."))
         if self.reset < 0 or self.divider_delay < 0 or self.startup < 0:
@@ -109,6 +122,21 @@ class Parameters:
     def pole(self, band, swing):
         # a fit can bend below zero far outside the window; the pole stays a pole
         return max(self._poly(self.pole_curve[band], swing), 1e-12)
+
+    def pulse_widths(self, lag):
+        """The detector's up and dn widths for fb lagging ref by lag (negative when fb leads).
+
+        Without a measured table the detector is the ideal tri-state one. Beyond the table the
+        leading side's pulse grows one for one with the lag and the other keeps its last width.
+        """
+        if self.pulse_table is None:
+            return max(lag, 0.0) + self.reset, max(-lag, 0.0) + self.reset
+        lags, ups, dns = self.pulse_table
+        if lag > lags[-1]:
+            return ups[-1] + lag - lags[-1], dns[-1]
+        if lag < lags[0]:
+            return ups[0], dns[0] + lags[0] - lag
+        return float(np.interp(lag, lags, ups)), float(np.interp(lag, lags, dns))
 
     def swing_for(self, band, target_hz):
         """The swing inside the window at which a band runs at target_hz."""

@@ -189,3 +189,27 @@ def test_delays_with_swapped_lists_fail():
     clock = np.arange(0, 40e-9, 1.6667e-9)
     with pytest.raises(fits.FitError):
         fits.delays(clock[[5, 17]] + 475e-12, clock)
+
+
+# pulse inside a window
+
+def test_pulse_in_window_known_width():
+    rising, falling = [1e-9, 21e-9], [1.2e-9, 21.5e-9]
+    assert fits.pulse_in_window(rising, falling, 20e-9, 22e-9) == pytest.approx(0.5e-9)
+    assert fits.pulse_in_window(rising, falling, 0.5e-9, 2e-9) == pytest.approx(0.2e-9)
+
+
+def test_pulse_in_window_absent_is_zero():
+    assert fits.pulse_in_window([1e-9], [1.2e-9], 10e-9, 12e-9) == 0.0
+    assert fits.pulse_in_window([], [], 10e-9, 12e-9) == 0.0
+
+
+def test_pulse_in_window_bad_input_fails():
+    with pytest.raises(fits.FitError):
+        fits.pulse_in_window([21e-9], [1.2e-9], 20e-9, 22e-9)
+    with pytest.raises(fits.FitError):
+        fits.pulse_in_window([1e-9, 0.5e-9], [2e-9, 3e-9], 0.0, 4e-9)
+    with pytest.raises(fits.FitError):
+        fits.pulse_in_window([1e-9], [2e-9], 4e-9, 1e-9)
+    with pytest.raises(fits.FitError):
+        fits.pulse_in_window(["x"], [2e-9], 0.0, 4e-9)

@@ -207,3 +207,42 @@ def test_search_band_none_when_top_band_short():
     from model.run import search_band
     params = synthetic(**{"preset.swing_v": 0.45})
     assert search_band(params, 12) is None
+
+
+# measured detector widths
+
+def test_pulse_table_matches_ideal_detector():
+    lags = [-1e-9, -200e-12, 0.0, 200e-12, 1e-9]
+    reset = 200e-12
+    table = {"detector.lag_s": lags,
+             "detector.up_width_s": [reset, reset, reset, 200e-12 + reset, 1e-9 + reset],
+             "detector.dn_width_s": [1e-9 + reset, 200e-12 + reset, reset, reset, reset]}
+    measured, ideal = synthetic(**table), synthetic()
+    for lag in (-2e-9, -500e-12, -50e-12, 0.0, 70e-12, 800e-12, 3e-9):
+        assert measured.pulse_widths(lag) == pytest.approx(ideal.pulse_widths(lag), abs=1e-15)
+
+
+def test_vanishing_dn_pulse_adds_up_charge():
+    # dn vanishes once fb lags by 300 ps or more, so each late cycle gains a reset's worth of up charge
+    reset = 200e-12
+    table = {"detector.lag_s": [-1e-9, 0.0, 300e-12, 1e-9],
+             "detector.up_width_s": [reset, reset, 300e-12 + reset, 1e-9 + reset],
+             "detector.dn_width_s": [1e-9 + reset, reset, 0.0, 0.0],
+             "bias.transimpedance_ohm": [[0.0]] * 4}
+    params = synthetic(**table)
+    swing, lag = 0.6, 1.5e-9
+    assert params.pulse_widths(lag) == pytest.approx((lag + reset, 0.0))
+    loop = Loop(params, start="running", band=1, swing=swing, pump_en=True)
+    loop.start_divider(params.ring_hz(1, swing) * (lag - params.divider_delay))
+    loop.advance(Controls(pump_en=1, band=1))
+    loop.advance(Controls(pump_en=0, band=1))
+    assert loop.swing - swing == pytest.approx(INTEGRAL * (lag + reset) / C1, rel=0.02)
+
+
+def test_pulse_table_garbled_fails():
+    with pytest.raises(ParameterError):
+        synthetic(**{"detector.lag_s": [0.0, -1e-10, 1e-10], "detector.up_width_s": [1e-10] * 3,
+                     "detector.dn_width_s": [1e-10] * 3})
+    with pytest.raises(ParameterError):
+        synthetic(**{"detector.lag_s": [-1e-10, 0.0, 1e-10], "detector.up_width_s": [1e-10] * 2,
+                     "detector.dn_width_s": [1e-10] * 3})
