@@ -206,6 +206,8 @@ Changes from the 130 nm original
 Results
 -------
 
-Every figure is from the schematic with estimated wire loads, from one whole ``signoff run`` at tt, ss and ff (the CI run of this design). The README's results table lists each row with its run. In short, the loop on transistors locks at 600 MHz at every corner from a 45 degree step, with a bandwidth of 1.95 to 2.32 MHz, damping of 0.80 to 0.90, a reference spur of -53 to -58 dBc and 1.40 mW at tt. The ring covers 205 to 1176 MHz at tt and at least 273 to 1043 MHz at the other corners, with 0.17 %/% of supply sensitivity at worst. The lock transient at tt is ``doc/lock_transient_tt.png``, drawn by ``model/plots.py`` from the loop run.
+Every figure is from the schematic with estimated wire loads, from one whole ``signoff run`` at tt, ss and ff (the CI run of this design, commit 37dadd9). The README's results table lists each row with its run. In short, the loop on transistors, with the nine-NAND detector and the resized pump, locks at 600 MHz at every corner from a 45 degree step, with a bandwidth of 2.17 to 2.42 MHz, damping of 0.70 to 0.81, a reference spur of -50 to -65 dBc and 1.50 mW at tt. The static phase error with mismatch is -83.8 ps (mean and 3 sigma of 30 samples at tt). The ring covers 205 to 1176 MHz at tt and at least 273 to 1043 MHz at the other corners, with 0.17 %/% of supply sensitivity at worst.
 
-The preset level misses its own 10 mV row at ss and ff by 9 and 13 mV and stands in ``signoff/pending``. The detector and pump were redrawn after that run. Their figures, in the section above, come from runs of pfdcp and pfdfd alone on the schematic. The loop has not been run on them yet, so the loop figures above belong to the previous detector and pump.
+The model, fitted at each corner in the same command, gives a bandwidth of 2.11 to 2.95 MHz and damping of 0.87 to 1.17 at ratios 8 and 10. Its cold start with the control logic, from vctrl at vdd with the bias off, locks within 9.1 to 10.3 us at every ratio and corner, against 20 us. Its bandwidth agrees with the transistor loop's within 6.9 % at every corner, but its damping is 21.8 to 35.3 % too high, because the transistors' integral path acts harder than the pump's DC current says while the error is large (see the failure notes). The cold start at ss is ``doc/cold_start_ss.png``.
+
+The damping in the top band is the figure to watch. The loop runs 600 MHz in band 1 at tt and ss, where the transistors settle with damping 0.70 and 0.74, just above the limit of 0.7. The preset level misses its own 10 mV row at ss and ff by 9 and 13 mV, and the loop's CPU at ff (31.1 minutes) is past the 30 minutes after which the specification's two-run fallback applies. These stand in ``signoff/pending`` with the model's damping.

@@ -106,7 +106,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - pfdcp drove fb through a kit buffer, so its nominal static phase error (-39 ps) missed the loop's settled error (-75 ps) by 36 ps.
      - medium
      - pfdcp drives fb from the divider's output flop cell with the loop's fb load.
-     - pfdcp nominal at tt against the loop's static_error_ps at tt, both printed in the same CI run.
+     - pfdcp nominal at tt against the loop's static_error_ps at tt. At the loop's band and swing (band 1, 0.59 V) a pfdcp run by hand gives -22.5 ps against the loop's -23.8 ps. pfdcp's own figure (-40.3 ps) is its worst point, band 0 at vs_max.
    * - 15
      - The 28-minute loop bench started last in CI.
      - medium

@@ -18,34 +18,47 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-All figures come from the schematic with estimated wire loads (nothing is drawn yet), from one whole `signoff run signoff/culsbpll.toml` in a fresh clone (the CI run of this design), benches as named. The loop figures are from the transistor loop run (1.5 us from a 45 degree step at 600 MHz, ratio 12). Random jitter, cold start and the other ratios need the behavioural model, which is not built yet.
+Every figure comes from the schematic with estimated wire loads (nothing is drawn yet), from one whole `signoff run signoff/culsbpll.toml` in a fresh clone, the CI run of this design at commit 37dadd9 ("CI run" below), bench as named. "loop" is the transistor loop (1.5 us from a 45 degree step at 600 MHz, ratio 12, band as the search takes it). "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Loop locked (lock_tt, lock) | 1 | 1 | 1 | 1 | loop |
-| Bandwidth | 1.5 to 3.5 MHz | 2.31 | 1.95 | 2.31 | loop |
-| Damping | at least 0.7 | 0.90 | 0.80 | 0.83 | loop |
-| Reference spur | at most -35 dBc (stretch -40) | -55.8 | -53.2 | -57.8 | loop |
-| Power in lock, 600 MHz | at most 8 mW at tt (stretch 5) | 1.40 | 1.20 | 1.69 | loop |
-| Mean phase error, last 16 cycles | (printed) | -75 ps | -77 ps | -43 ps | loop |
-| First enabled phase error | 2500 ps within 10 % | 2483 | 2493 | 2476 | loop |
-| Band used for 600 MHz | | 0 | 1 | 0 | loop |
-| CPU of the settling run (647 devices) | budget 20 min | 25.8 min | 22.8 min | 27.6 min | loop |
+| Bandwidth | 1.5 to 3.5 MHz | 2.27 | 2.42 | 2.17 | loop |
+| Damping | at least 0.7 | 0.703 | 0.738 | 0.806 | loop |
+| Reference spur | at most -35 dBc (stretch -40) | -60.3 | -50.4 | -64.6 | loop |
+| Power in lock, 600 MHz | at most 8 mW at tt (stretch 5) | 1.50 | 1.26 | 1.78 | loop |
+| Mean phase error, last 16 cycles | (printed) | -23.8 ps | -64.1 ps | -22.6 ps | loop |
+| First enabled phase error | 2500 ps within 10 % | 2483 | 2494 | 2479 | loop |
+| Band used for 600 MHz | | 1 | 1 | 0 | loop |
+| CPU of the settling run (669 devices) | 30 min before the fallback | 29.9 min | 25.8 min | **31.1 min** | loop |
+| Model against loop, bandwidth | within 20 % (stretch 10) | 6.9 % | 3.6 % | 4.3 % | loop |
+| Model against loop, damping | within 20 % (stretch 10) | **35.3 %** | **21.8 %** | **23.7 %** | loop |
+| Model speed-up over the transistor run | stretch at least 1000 | 15992 | 15220 | 18149 | loop |
+| Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.14 | 2.95 | 2.31 | model |
+| Damping, ratio 8 | at least 0.7 | 1.10 | 0.87 | 1.17 | model |
+| Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 2.11 | 2.52 | 2.29 | model |
+| Damping, ratio 10 | at least 0.7 | 1.05 | 0.88 | 1.07 | model |
+| Cold start, worst of ratios 8, 10 and 12 (each ratio 9.1 to 10.3 us) | at most 20 us | 10.3 us | 10.3 us | 10.3 us | model with logic |
 | Lowest frequency covered | at most 400 MHz | 205 | 227 | 273 | ring |
 | Highest frequency covered | at least 600 MHz | 1176 | 1043 | 1539 | ring |
 | Smallest band overlap | at least 10 % | 137 | 102 | 133 | ring |
 | Supply sensitivity | at most 0.25 %/% | 0.145 | 0.174 | 0.136 | ring |
 | Smallest band span (own row) | at least 1.56 | 2.86 | 2.41 | 2.82 | ring |
-| Static phase error, 3 sigma of 30 mismatch samples | within 150 ps | **-217.6** | | | pfdcp (tt only) |
-| Static phase error, nominal devices, worst band and window end | within 150 ps | -39.1 | -44.3 | -46.8 | pfdcp |
+| Static phase error, mean and 3 sigma of 30 mismatch samples | within 150 ps | -83.8 | | | pfdcp (tt only) |
+| Static phase error, nominal devices, worst band and window end | within 150 ps | -40.3 | -44.0 | -27.6 | pfdcp |
 | Pump error over the window | at most 20 % | 6.5 | 7.7 | 2.5 | pfdcp |
+| Detector reset pulse at zero charge | (printed) | 195 ps | 199 ps | 177 ps | pfdcp |
+| Frequency detection (own row) | at least 0.25 | 0.469 | 0.478 | 0.488 | pfdfd |
 | Start-up time (own row) | at most 1280 ns | 592 | 881 | 463 | startup |
 | Preset level error (own row) | within 10 mV | 0.36 | **19.1** | **22.9** | startup |
 | Search miscounts (own row) | 0 | 0 | 0 | 0 | search |
-| Fastest ring seen by the search | (printed) | 1185 MHz | 970 MHz | 1377 MHz | search |
+| Fastest ring seen by the search | (printed) | 1184 MHz | 970 MHz | 1377 MHz | search |
+| Logic bench failures (33 cases and the Yosys check) | 0 | 0 | | | logic |
+| Unknown outputs after reset | 0 | 0 | | | logic |
 
-Figures in bold miss their row and stand in `signoff/pending` with the reason. The lock transient at tt is in `doc/lock_transient_tt.png`, drawn by `model/plots.py` from the tt loop run of the same CI run.
+Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The planted faults (pump switches swapped, caught by cold_start; dn source off its mirror, caught by pump_window; search stepping the wrong way, caught by logic_bench) were all caught (faults, 3 of 3). The CI run took 64 minutes 26 s of wall time on 8 cores and ended SIGNOFF OPEN, with every failing item on the open list, after 153 unit tests passed. The lock transient at tt is in `doc/lock_transient_tt.png` (from the first loop, NOR detector) and a cold start at ss in `doc/cold_start_ss.png`, drawn by `model/plots.py` from a model bench run at ss by hand on the same blocks, before the detector's pulse widths joined the fits (ideal detector).
 
+Static phase error: the loop settles to -23.8 ps at tt, and pfdcp's nominal figure, with fb from the divider's flop, is -40.3 ps. pfdcp reports its worst point, band 0 at vs_max, while the loop runs band 1 at a swing of 0.59 V. A pfdcp run at tt by hand on the same design, at band 1 with the window's middle and top (-19.8 and -33.2 ps), interpolates to -22.5 ps at 0.59 V, within 1.3 ps of the loop. The logic bench's case files were generated before the detector's pulse widths joined the fits, so the logic bench runs the model with the ideal detector.
 
 ## Use
 
@@ -54,7 +67,7 @@ Two commands do everything on a machine with the tools below. The first runs the
     make loop CORNER=tt
     make test
 
-`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest and cocotb from PyPI), and runs the loop bench through `signoff sim`. `CORNER` may be tt, ss or ff. `make ring`, `make pfdcp`, `make startup` and `make search` run the other benches the same way. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`.
+`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest and cocotb from PyPI), and runs the loop bench through `signoff sim`. `CORNER` may be tt, ss or ff. `make model`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner, fits the behavioural loop to them, and runs its settling at ratios 8, 10 and 12 and its cold start with the control logic in Icarus. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`.
 
 ## Tools
 
@@ -66,10 +79,10 @@ The project needs these tools, which it does not install: the IHP SG13G2 kit und
 |---|---|
 | blocks/ | xschem leaves: pfd, chargepump, vco, vpreset, d2s, divider, outbuf |
 | spice/ | top level (culsbpll.spice) and the control window (window.spice) |
-| benches/ | ngspice decks: ring, pfdcp, startup, search |
-| model/ | loop bench command, ring tuning fit, measurement code, plots |
+| benches/ | ngspice decks: ring, pfdcp, pfdfd, startup, search |
+| model/ | behavioural loop, block benches and their fits, the loop and model bench command, measurement code, plots |
 | rtl/ | control logic culsbpll_ctrl (SystemVerilog) |
 | tb/ | the logic's Yosys check, Icarus reset test and cocotb bench around the loop model |
 | signoff/ | sign-off configuration, the locked limits, the open list |
-| tests/ | unit tests, with their inputs in tests/cases/ |
+| tests/ | unit tests, their inputs and the generated logic case files in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review, failure notes, plots |
