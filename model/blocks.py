@@ -389,9 +389,13 @@ def bias(at, folder):
     return {"transimpedance_ohm": transimpedance, "pole_s": pole, "error_pct": error_pct}, c1, cpu
 
 
-# Detector reset pulse
+# Detector pulses and the integral pump's charge per pulse pair
 
-DETECTOR_LAGS = (-600e-12, -150e-12, -60e-12, 0.0, 60e-12, 150e-12, 600e-12)
+# Close to lock in fine steps, where the loop settles; out to the 2.5 ns of a 45 degree step
+DETECTOR_LAGS = (-2500e-12, -600e-12, -150e-12, -60e-12, -20e-12, 0.0,
+                 20e-12, 60e-12, 150e-12, 600e-12, 2500e-12)
+# The second pair of edges comes at 30 ns; its charge is counted from 20 ns to the run's end
+CHARGE_FROM = 20e-9
 
 
 def detector_deck(at):
@@ -422,19 +426,24 @@ def detector_deck(at):
     ]
     for index, lag in enumerate(DETECTOR_LAGS):
         body += [f"alterparam lag={lag:.4e}", "reset", "tran 5p 34n 0 20p",
-                 f"wrdata detector_{index}.txt v(ref) v(fb) v(up) v(dn)"]
+                 f"wrdata detector_{index}.txt v(ref) v(fb) v(up) v(dn) i(vctrl_src)"]
     body.append(".endc")
-    return spice.deck("detector pulses against the lag of fb behind ref", at, "\n".join(body), top=False)
+    return spice.deck("detector pulses and integral charge against the lag of fb behind ref", at,
+                      "\n".join(body), top=False)
 
 
-def detector(at, folder):
-    """The up and dn pulse widths against fb's lag behind ref, in the second cycle."""
-    names = {f"detector_{index}": ["ref", "fb", "up", "dn"] for index in range(len(DETECTOR_LAGS))}
+def detector(at, folder, pump):
+    """Against fb's lag behind ref, in the second cycle: the up and dn pulse widths, and the
+    integral pump's charge into vctrl (held at the middle of the window, band 0) beyond its DC
+    currents times those widths, as a time at the up current (model.fits.switching_width)."""
+    names = {f"detector_{index}": ["ref", "fb", "up", "dn", "i_vctrl"] for index in range(len(DETECTOR_LAGS))}
     tables, cpu = run_table(folder, "detector", detector_deck(at), names)
     half = at["vdd"] / 2
-    up, dn = [], []
+    up, dn, charge = [], [], []
     for index, lag in enumerate(DETECTOR_LAGS):
         table = tables[f"detector_{index}"]
+        # the source holding vctrl reads the current into the node; an up pulse draws it out
+        charge.append(-fits.charge(table["time"], table["i_vctrl"], CHARGE_FROM, table["time"][-1]))
         crossings = {name: (waveforms.edges(table["time"], table[name], half, rising=True),
                             waveforms.edges(table["time"], table[name], half, rising=False))
                      for name in ("ref", "fb", "up", "dn")}
@@ -448,8 +457,16 @@ def detector(at, folder):
     middle = DETECTOR_LAGS.index(0.0)
     if up[middle] <= 0 or dn[middle] <= 0:
         raise fits.FitError("up and dn do not both pulse with ref and fb together")
+    vs_min, vs_max = window()
+    centre = (vs_min + vs_max) / 2
+    currents = [fits.evaluate(pump[name][0], centre, centre) for name in ("integral_up", "integral_dn")]
+    lags, switching = fits.switching_width(DETECTOR_LAGS, charge, up, dn, *currents)
+    near = [DETECTOR_LAGS.index(lag) for lag in (-20e-12, 20e-12)]
+    gain = (charge[near[1]] - charge[near[0]]) / (DETECTOR_LAGS[near[1]] - DETECTOR_LAGS[near[0]]) / currents[0]
     return {"up_s": up[middle], "dn_s": dn[middle], "reset_s": (up[middle] + dn[middle]) / 2,
-            "lag_s": list(DETECTOR_LAGS), "up_width_s": up, "dn_width_s": dn}, cpu
+            "lag_s": list(lags), "up_width_s": up, "dn_width_s": dn,
+            "switching_s": [float(value) for value in switching], "charge_c": charge,
+            "near_lock_gain": float(gain)}, cpu
 
 
 # Divider clock to output
@@ -519,7 +536,7 @@ def measure_blocks(at, folder):
     start, cpu["preset"] = preset(at, folder / "preset")
     pump, cpu["pumps"] = pumps(at, folder / "pumps")
     transimpedance, c1, cpu["bias"] = bias(at, folder / "bias")
-    reset, cpu["detector"] = detector(at, folder / "detector")
+    reset, cpu["detector"] = detector(at, folder / "detector", pump)
     delay, cpu["divider"] = divider(at, folder / "divider")
     params = {
         "generator": "model/blocks.py",
@@ -534,11 +551,12 @@ def measure_blocks(at, folder):
         "pumps": pump,
         "bias": transimpedance,
         "c1_f": c1,
-        "detector": {name: reset[name] for name in ("reset_s", "lag_s", "up_width_s", "dn_width_s")},
+        "detector": {name: reset[name] for name in ("reset_s", "lag_s", "up_width_s", "dn_width_s", "switching_s")},
         "divider": {"delay_s": delay["delay_s"]},
     }
     extra = {"band_freq": [item["freq"] for item in band_fits], "preset_fit_error_pct": start["error_pct"],
-             "up_s": reset["up_s"], "dn_s": reset["dn_s"], "slow_delay_s": delay["slow_delay_s"], "cpu": cpu}
+             "up_s": reset["up_s"], "dn_s": reset["dn_s"], "near_lock_gain": reset["near_lock_gain"],
+             "slow_delay_s": delay["slow_delay_s"], "cpu": cpu}
     return params, extra
 
 
@@ -568,11 +586,15 @@ def figures(params, extra):
     for band in BANDS:
         lines += [(f"transimpedance_b{band}_kohm", bias_fit["transimpedance_ohm"][band][0] / 1e3),
                   (f"bias_pole_b{band}_ns", bias_fit["pole_s"][band][0] * 1e9)]
+    detector_table = params["detector"]
     lines += [("bias_fit_error_pct", bias_fit["error_pct"]),
               ("c1_pf", params["c1_f"] * 1e12),
               ("reset_ps", params["detector"]["reset_s"] * 1e12),
               ("reset_up_ps", extra["up_s"] * 1e12),
               ("reset_dn_ps", extra["dn_s"] * 1e12),
+              ("switching_lead_ps", detector_table["switching_s"][0] * 1e12),
+              ("switching_lag_ps", detector_table["switching_s"][-1] * 1e12),
+              ("integral_gain_near_lock", extra["near_lock_gain"]),
               ("divider_delay_ps", params["divider"]["delay_s"] * 1e12),
               ("divider_delay_slow_clock_ps", extra["slow_delay_s"] * 1e12)]
     for name, seconds in extra["cpu"].items():

@@ -176,6 +176,49 @@ def pulse_in_window(rising, falling, start, stop):
     return float(ends[0] - starts[0])
 
 
+# Charge per cycle
+
+def charge(time, current, start, stop):
+    """Charge that a sampled current carries from start to stop (trapezoids between samples)."""
+    time = _column("time", time, 2)
+    current = _column("current", current, 2)
+    if time.size != current.size:
+        raise FitError(f"time has {time.size} points and current {current.size}")
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time does not rise from sample to sample")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise FitError(f"the window {start:.4g} to {stop:.4g} s is not inside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
+
+
+def switching_width(lags, charge_c, up_width, dn_width, up_current, dn_current):
+    """The charge a pulse pair carries beyond the DC currents times the pulse widths, in seconds
+    of the up current:
+
+        t_s(lag) = (Q(lag) - I_up w_up(lag) + I_dn w_dn(lag)) / I_up
+
+    Q is signed as the up current is. Returns the lags rising and t_s at each."""
+    lags = _column("lags", lags, 3)
+    columns = [_column(name, values, 3) for name, values in
+               (("charge", charge_c), ("up widths", up_width), ("dn widths", dn_width))]
+    if any(column.size != lags.size for column in columns):
+        raise FitError("lags, charge and widths differ in length")
+    for name, value in (("up current", up_current), ("dn current", dn_current)):
+        if not np.isfinite(value) or value <= 0:
+            raise FitError(f"the {name} must be a positive number, not {value}")
+    if np.any(columns[1] < 0) or np.any(columns[2] < 0):
+        raise FitError("a pulse width is negative")
+    order = np.argsort(lags, kind="stable")
+    lags = lags[order]
+    if np.any(np.diff(lags) <= 0):
+        raise FitError("lags repeat a value")
+    q, up, dn = (column[order] for column in columns)
+    return lags, (q - up_current * up + dn_current * dn) / up_current
+
+
 def delays(cause, effect):
     """For each effect edge, the time since the latest cause edge before it."""
     cause = _edges("cause edges", cause)

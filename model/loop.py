@@ -9,8 +9,13 @@ and the ring's phase in cycles:
 
 The detector is the tri-state one: ref sets up and fb sets dn. Once both edges are in, each
 pulse ends at the width that the detector bench measured for that lag (the ideal detector
-clears both a reset time after the later edge). The divider's output toggles every N/2 ring cycles and reaches the detector a
-divider delay later.
+clears both a reset time after the later edge), and C1 takes the charge that the integral
+pump carries beyond its DC currents times those widths, which the same bench measured:
+
+    dV_s = I_int_up(band, V_s) t_s(lag) / C1                                    (each pair)
+
+The divider's output toggles every N/2 ring cycles and reaches the detector a divider delay
+later.
 """
 
 import math
@@ -194,9 +199,12 @@ class Loop:
 
     def _pair(self):
         # both edges are in, so the lag sets both pulse widths
-        up_width, dn_width = self.p.pulse_widths(self.fb_time - self.ref_time)
+        lag = self.fb_time - self.ref_time
+        up_width, dn_width = self.p.pulse_widths(lag)
         self.up_end = max(self.ref_time + up_width, self.time)
         self.dn_end = max(self.fb_time + dn_width, self.time)
+        extra = self.p.pump("integral_up", self.band, self.swing) * self.p.switching(lag)
+        self.swing = min(max(self.swing + extra / self.p.c1, 0.0), self.p.vdd)
 
     def _fb_event(self, level):
         self.fb_level = level

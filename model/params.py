@@ -96,6 +96,15 @@ class Parameters:
             if any(later <= earlier for earlier, later in zip(lags, lags[1:])) or min(ups + dns) < 0:
                 raise ParameterError("detector lags must rise and its widths cannot be negative")
             self.pulse_table = (lags, ups, dns)
+        self.switching_table = None
+        if "switching_s" in detector:
+            if self.pulse_table is None:
+                raise ParameterError("detector.switching_s needs the lags of the pulse table")
+            column = _field(detector, "switching_s", "detector.")
+            if not isinstance(column, list) or len(column) != len(self.pulse_table[0]):
+                raise ParameterError("detector.switching_s needs one entry for each lag")
+            self.switching_table = [_number(f"detector.switching_s[{index}]", value)
+                                    for index, value in enumerate(column)]
         self.divider_delay = _number("divider.delay_s",
                                      _field(_field(data, "divider", ""), "delay_s", "divider."))
         if self.reset < 0 or self.divider_delay < 0 or self.startup < 0:
@@ -137,6 +146,14 @@ class Parameters:
         if lag < lags[0]:
             return ups[0], dns[0] + lags[0] - lag
         return float(np.interp(lag, lags, ups)), float(np.interp(lag, lags, dns))
+
+    def switching(self, lag):
+        """The integral pump's charge per pulse pair beyond its DC current times the widths, as a
+        time at the up current, for fb lagging ref by lag; held at the table's ends beyond it,
+        and zero without a measured table."""
+        if self.switching_table is None:
+            return 0.0
+        return float(np.interp(lag, self.pulse_table[0], self.switching_table))
 
     def swing_for(self, band, target_hz):
         """The swing inside the window at which a band runs at target_hz."""

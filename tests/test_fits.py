@@ -213,3 +213,71 @@ def test_pulse_in_window_bad_input_fails():
         fits.pulse_in_window([1e-9], [2e-9], 4e-9, 1e-9)
     with pytest.raises(fits.FitError):
         fits.pulse_in_window(["x"], [2e-9], 0.0, 4e-9)
+
+
+# charge in a window
+
+def test_charge_of_a_known_pulse():
+    time = np.linspace(0.0, 10e-9, 1001)
+    current = np.where((time >= 2e-9) & (time < 4e-9), 3e-6, 0.0)
+    assert fits.charge(time, current, 1e-9, 9e-9) == pytest.approx(6e-15, rel=0.01)
+    assert fits.charge(time, -current, 1e-9, 9e-9) == pytest.approx(-6e-15, rel=0.01)
+    # only the part inside the window counts
+    assert fits.charge(time, current, 3e-9, 9e-9) == pytest.approx(3e-15, rel=0.01)
+
+
+def test_charge_refuses_bad_records():
+    time = np.linspace(0.0, 10e-9, 11)
+    current = np.ones(11) * 1e-6
+    with pytest.raises(fits.FitError):
+        fits.charge(time[::-1], current, 1e-9, 9e-9)
+    with pytest.raises(fits.FitError):
+        fits.charge(time, current[:-1], 1e-9, 9e-9)
+    with pytest.raises(fits.FitError):
+        fits.charge(time, current, 1e-9, 12e-9)
+    with pytest.raises(fits.FitError):
+        fits.charge(time, np.where(time > 5e-9, np.nan, 1e-6), 1e-9, 9e-9)
+
+
+# switching charge of a pulse pair
+
+LAGS = np.array([-600e-12, -60e-12, 0.0, 60e-12, 600e-12])
+UP = np.array([150e-12, 160e-12, 195e-12, 260e-12, 800e-12])
+DN = np.array([800e-12, 260e-12, 195e-12, 160e-12, 150e-12])
+KNOWN = np.array([-160e-12, -100e-12, 5e-12, 80e-12, 130e-12])
+
+
+def pair_charge(i_up=3.0e-6, i_dn=2.8e-6):
+    return i_up * UP - i_dn * DN + i_up * KNOWN
+
+
+def test_switching_width_recovers_the_extra_charge():
+    lags, extra = fits.switching_width(LAGS, pair_charge(), UP, DN, 3.0e-6, 2.8e-6)
+    assert lags == pytest.approx(LAGS)
+    assert extra == pytest.approx(KNOWN, abs=1e-15)
+
+
+def test_switching_width_is_order_free():
+    order = [3, 0, 4, 2, 1]
+    lags, extra = fits.switching_width(LAGS[order], pair_charge()[order], UP[order], DN[order], 3.0e-6, 2.8e-6)
+    assert lags == pytest.approx(LAGS)
+    assert extra == pytest.approx(KNOWN, abs=1e-15)
+
+
+def test_switching_width_sees_a_swapped_sign_or_current():
+    _, flipped = fits.switching_width(LAGS, -pair_charge(), UP, DN, 3.0e-6, 2.8e-6)
+    assert abs(flipped[-1] - KNOWN[-1]) > 500e-12
+    _, swapped = fits.switching_width(LAGS, pair_charge(), UP, DN, 2.8e-6, 3.0e-6)
+    assert abs(swapped[0] - KNOWN[0]) > 40e-12
+
+
+@pytest.mark.parametrize("lags, charge, up_current", [
+    (LAGS[:4], pair_charge(), 3.0e-6),
+    (LAGS, pair_charge(), 0.0),
+    (LAGS, pair_charge(), np.nan),
+    (np.array([0.0, 0.0, 60e-12, 1e-10, 2e-10]), pair_charge(), 3.0e-6),
+    (LAGS, list(pair_charge()[:4]) + ["x"], 3.0e-6),
+])
+def test_switching_width_refuses_bad_data(lags, charge, up_current):
+    with pytest.raises(fits.FitError):
+        fits.switching_width(lags, charge, UP, DN, up_current, 2.8e-6)

@@ -246,3 +246,49 @@ def test_pulse_table_garbled_fails():
     with pytest.raises(ParameterError):
         synthetic(**{"detector.lag_s": [-1e-10, 0.0, 1e-10], "detector.up_width_s": [1e-10] * 2,
                      "detector.dn_width_s": [1e-10] * 3})
+
+
+# measured switching charge of the integral pump
+
+IDEAL_TABLE = {"detector.lag_s": [-3e-9, 0.0, 3e-9],
+               "detector.up_width_s": [200e-12, 200e-12, 3.2e-9],
+               "detector.dn_width_s": [3.2e-9, 200e-12, 200e-12],
+               "bias.transimpedance_ohm": [[0.0]] * 4}
+
+
+def one_pair(params, lag):
+    """The swing's change over one pulse pair with fb lagging ref by lag, the ring on target."""
+    swing = params.swing_for(1, 600e6)
+    loop = Loop(params, start="running", band=1, swing=swing, pump_en=True)
+    loop.start_divider(params.ring_hz(1, swing) * (lag - params.divider_delay))
+    loop.advance(Controls(pump_en=1, band=1))
+    loop.advance(Controls(pump_en=0, band=1))
+    return loop.swing - swing
+
+
+@pytest.mark.parametrize("lag", [1.5e-9, 700e-12])
+def test_switching_charge_adds_to_each_pair(lag):
+    extra = [-150e-12, 10e-12, 120e-12]
+    plain = one_pair(synthetic(**IDEAL_TABLE), lag)
+    charged = one_pair(synthetic(**IDEAL_TABLE, **{"detector.switching_s": extra}), lag)
+    expected = INTEGRAL * float(np.interp(lag, [-3e-9, 0.0, 3e-9], extra)) / C1
+    assert charged - plain == pytest.approx(expected, rel=0.02)
+    # the opposite sign takes charge away
+    opposite = one_pair(synthetic(**IDEAL_TABLE, **{"detector.switching_s": [-value for value in extra]}), lag)
+    assert opposite - plain == pytest.approx(-expected, rel=0.02)
+
+
+def test_switching_charge_held_beyond_the_table():
+    params = synthetic(**IDEAL_TABLE, **{"detector.switching_s": [-150e-12, 10e-12, 120e-12]})
+    assert params.switching(5e-9) == pytest.approx(120e-12)
+    assert params.switching(-5e-9) == pytest.approx(-150e-12)
+    assert synthetic().switching(1e-9) == 0.0
+
+
+def test_switching_table_garbled_fails():
+    with pytest.raises(ParameterError):
+        synthetic(**{"detector.switching_s": [0.0, 0.0, 0.0]})
+    with pytest.raises(ParameterError):
+        synthetic(**IDEAL_TABLE, **{"detector.switching_s": [0.0, 0.0]})
+    with pytest.raises(ParameterError):
+        synthetic(**IDEAL_TABLE, **{"detector.switching_s": [0.0, "x", 0.0]})
