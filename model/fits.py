@@ -3,6 +3,8 @@
 import numpy as np
 from scipy.optimize import least_squares
 
+from model import measure
+
 
 class FitError(ValueError):
     pass
@@ -11,16 +13,9 @@ class FitError(ValueError):
 # Input checks
 
 def _column(name, values, least):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise FitError(f"{name} is not numeric") from None
-    if array.ndim != 1:
-        raise FitError(f"{name} is not a single column")
+    array = measure.column(name, values, FitError)
     if array.size < least:
         raise FitError(f"{name}: {array.size} points, at least {least} needed")
-    if not np.all(np.isfinite(array)):
-        raise FitError(f"{name} holds a non-finite value")
     return array
 
 

@@ -19,20 +19,23 @@ class MeasureError(ValueError):
 
 # Input checks
 
-def _series(name, values):
+def column(name, values, error=None):
+    """values as a finite numeric column, or the error (MeasureError by default) naming them."""
+    error = error or MeasureError
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not numeric") from None
+        raise error(f"{name} is not numeric") from None
     if array.ndim != 1:
-        raise MeasureError(f"{name} is not a single column")
+        raise error(f"{name} is not a single column")
     if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds a non-finite value")
+        raise error(f"{name} holds a non-finite value")
     return array
 
 
+
 def _edge_series(name, values):
-    times = _series(name, values)
+    times = column(name, values)
     if times.size < 2:
         raise MeasureError(f"{name}: {times.size} edges, at least 2 needed")
     if np.any(np.diff(times) <= 0):
@@ -71,8 +74,8 @@ def read_csv(path):
 
 def edges(t, v, level, rising=True):
     """Times at which v crosses level, interpolated linearly between samples."""
-    t = _series("time", t)
-    v = _series("signal", v)
+    t = column("time", t)
+    v = column("signal", v)
     if t.size != v.size:
         raise MeasureError(f"time has {t.size} samples and signal {v.size}")
     if t.size < 2:
@@ -160,8 +163,8 @@ def fit_settling(times, errors, limit=RESIDUAL_LIMIT):
     Returns wn (rad/s), zeta, rms (residual, in the unit of errors) and bandwidth (Hz). Fails
     when the residual rms exceeds limit times the step (the errors' peak to peak).
     """
-    t = _series("times", times)
-    e = _series("errors", errors)
+    t = column("times", times)
+    e = column("errors", errors)
     if t.size != e.size:
         raise MeasureError(f"{t.size} times and {e.size} errors")
     if t.size < MIN_SETTLING_SAMPLES:

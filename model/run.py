@@ -304,5 +304,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
     except (spice.SimulationError, harness.HarnessError, ParameterError, ValueError) as error:
-        print(f"{sys.argv[1:2]} bench failed: {error}", file=sys.stderr)
+        name = sys.argv[1] if len(sys.argv) > 1 else "run.py"
+        print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

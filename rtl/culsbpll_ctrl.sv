@@ -144,6 +144,7 @@ module culsbpll_ctrl (
 
   logic window_end;
   logic [CountBits-1:0] window_count;
+  logic [7:0] count_field;
   logic accepted, decision;
   logic [1:0] search_result;
   logic signed [11:0] error_next, error_size;
@@ -151,6 +152,7 @@ module culsbpll_ctrl (
 
   assign window_end   = {1'b0, window_timer} >= window_length - 8'd1;
   assign window_count = fb_count - fb_mark;
+  assign count_field  = window_count > 10'd255 ? 8'd255 : window_count[7:0];  // STATUS.count saturates
   assign accepted     = window_count >= {2'b00, target};
 
   // SAR bit: a band that reaches the target sends the search to the lower half
@@ -244,7 +246,7 @@ module culsbpll_ctrl (
       if (state == SEARCH && state_next == SEARCH && window_end) begin
         counting <= !counting;
         if (counting) begin
-          count_reg <= window_count > 10'd255 ? 8'd255 : window_count[7:0];
+          count_reg <= count_field;
           case (search_step)
             STEP_MSB: begin
               band        <= {decision, 1'b0};
@@ -257,13 +259,13 @@ module culsbpll_ctrl (
           endcase
         end
       end else if (state == SEARCH && window_end && counting) begin
-        count_reg <= window_count > 10'd255 ? 8'd255 : window_count[7:0];
+        count_reg <= count_field;
         if (search_step == STEP_LSB) band <= search_result;
       end
 
       // Lock detection
       if ((state == ACQUIRE || state == LOCKED) && window_end && !enter_acquire) begin
-        count_reg <= window_count > 10'd255 ? 8'd255 : window_count[7:0];
+        count_reg <= count_field;
         if (state == LOCKED) begin
           lock_error <= error_next;
         end else begin
