@@ -93,9 +93,11 @@ Model bench stopped under the swapped-pump fault
 Band of the transistor loop
    The loop bench first took its band from the fast end of the window with a 5 % margin, which put 600 MHz in band 0 at tt, while the logic's search, with its margin of 5 counts in 32 at the preset level, takes band 1. The loop and model benches now take the band as the search does, from the same block fits, so the transistor loop, the model and the cold start all run 600 MHz in the same band.
 
-Model against the transistor loop (open)
+Model against the transistor loop
    The model must give the bandwidth and damping of the transistor loop's settling within 20 %. The first CI run of the model compared it with the transistor loop on the nine-NAND detector and the resized pump, in band 1 at tt and ss and band 0 at ff.
 
    Attempt 1, ideal detector (up for the lag plus the reset pulse, dn for the reset pulse). Bandwidth was 14.7, 30.8 and 0.9 % off and damping 41.2, 44.2 and 25.9 % off at tt, ss and ff. The transistors settle with damping 0.70, 0.74 and 0.81, the model with 0.99, 1.06 and 1.01. Both have the same 2 zeta w_n, so the proportional path agrees and the transistors' integral path acts about twice as strongly. The first ten cycles of the transistor run at tt show the reason: each cycle C1 takes the pump current times the lag plus about 0.65 fC, so the pump pushes harder than the lag alone says while the error is large, and the settling overshoots more.
 
-   Attempt 2, the detector's own pulse widths. The detector bench now measures up and dn against fb's lag from -600 to 600 ps, and the model ends each pulse at the measured width. At tt the dn pulse shrinks from 196 ps in phase to 154 ps once fb lags by 300 ps, and up grows 1.1 ps for each ps of lag near lock. Bandwidth then agrees within 6.9, 3.6 and 4.3 %, but damping is still 35.3, 21.8 and 23.7 % off (0.95, 0.90 and 1.00 against 0.70, 0.74 and 0.81). The shorter dn pulse explains about 0.15 fC of the 0.65 fC a cycle. The rest is likely switch charge of the pump units, which the DC pump fits do not see. The third attempt is to measure the integral and proportional pumps' charge per cycle against lag at block level and give the model that charge. The row stays open with the figures of attempt 2.
+   Attempt 2, the detector's own pulse widths. The detector bench now measures up and dn against fb's lag from -600 to 600 ps, and the model ends each pulse at the measured width. At tt the dn pulse shrinks from 196 ps in phase to 154 ps once fb lags by 300 ps, and up grows 1.1 ps for each ps of lag near lock. Bandwidth then agrees within 6.9, 3.6 and 4.3 %, but damping is still 35.3, 21.8 and 23.7 % off (0.95, 0.90 and 1.00 against 0.70, 0.74 and 0.81). The shorter dn pulse explains about 0.15 fC of the 0.65 fC a cycle. The rest is likely switch charge of the pump units, which the DC pump fits do not see. The row stayed open with the figures of attempt 2.
+
+   Attempt 3, the integral pump's charge per pulse pair. The transistor loop at tt was read again cycle by cycle (vctrl just before each ref edge, times C1): near lock C1 takes about 11.6 uA times the lag, 3.6 times the unit current, and at 2.5 ns about 9.9 fC against 8.0 fC from the DC current. The detector bench, with the integral unit into vctrl held at the middle of the window, gives the same charge (10.0 fC at 2.5 ns in band 1, run by hand), so it is the pulse pair's charge and not the loop around it. The detector bench now also integrates the current of the source that holds vctrl over the second pair, at lags from -2.5 to 2.5 ns, and the model adds to C1 at each pair what that charge has beyond the DC currents times the pulse widths, scaled by the unit current of the loop's band and swing. At tt this extra charge is about 140 ps of unit current with fb 2.5 ns late and -170 ps with it 2.5 ns early, which the DC fits cannot see; the circuit cause inside the unit was not isolated. The transistor runs of the CI run of 37dadd9 were compared by hand with the model on the new fits (model bench at tt, ss and ff, run by hand at commits 1a34f62 and a592179): damping agrees within 16.2, 12.4 and 14.8 % and bandwidth within 1.2, 2.3 and 7.0 %, so the row is met; the CI run of this change is in the README. Adding the same extra charge to the proportional path as well was tried and dropped: bandwidth then ran 36 % high at tt, since vbp is not held as vctrl is and the transimpedance fit already carries that path.

@@ -201,9 +201,10 @@ def switching_width(lags, charge_c, up_width, dn_width, up_current, dn_current):
                (("charge", charge_c), ("up widths", up_width), ("dn widths", dn_width))]
     if any(column.size != lags.size for column in columns):
         raise FitError("lags, charge and widths differ in length")
+    # a pump with its switches swapped gives currents of the wrong sign, which still divide
     for name, value in (("up current", up_current), ("dn current", dn_current)):
-        if not np.isfinite(value) or value <= 0:
-            raise FitError(f"the {name} must be a positive number, not {value}")
+        if not np.isfinite(value) or value == 0:
+            raise FitError(f"the {name} must be a nonzero number, not {value}")
     if np.any(columns[1] < 0) or np.any(columns[2] < 0):
         raise FitError("a pulse width is negative")
     order = np.argsort(lags, kind="stable")

@@ -257,6 +257,11 @@ def test_switching_width_recovers_the_extra_charge():
     assert extra == pytest.approx(KNOWN, abs=1e-15)
 
 
+def test_switching_width_of_a_pump_of_the_wrong_sign():
+    lags, extra = fits.switching_width(LAGS, pair_charge(-3.0e-6, -2.8e-6), UP, DN, -3.0e-6, -2.8e-6)
+    assert extra == pytest.approx(KNOWN, abs=1e-15)
+
+
 def test_switching_width_is_order_free():
     order = [3, 0, 4, 2, 1]
     lags, extra = fits.switching_width(LAGS[order], pair_charge()[order], UP[order], DN[order], 3.0e-6, 2.8e-6)

@@ -56,9 +56,9 @@ Every figure comes from the schematic with estimated wire loads (nothing is draw
 | Logic bench failures (33 cases and the Yosys check) | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 
-Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The planted faults (pump switches swapped, caught by cold_start; dn source off its mirror, caught by pump_window; search stepping the wrong way, caught by logic_bench) were all caught (faults, 3 of 3). The CI run took 64 minutes 26 s of wall time on 8 cores and ended SIGNOFF OPEN, with every failing item on the open list, after 153 unit tests passed. The lock transient at tt is in `doc/lock_transient_tt.png` (from the first loop, NOR detector) and a cold start at ss in `doc/cold_start_ss.png`, drawn by `model/plots.py` from a model bench run at ss by hand on the same blocks, before the detector's pulse widths joined the fits (ideal detector).
+Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The planted faults (pump switches swapped, caught by cold_start; dn source off its mirror, caught by pump_window; search stepping the wrong way, caught by logic_bench) were all caught (faults, 3 of 3). The CI run took 64 minutes 26 s of wall time on 8 cores and ended SIGNOFF OPEN, with every failing item on the open list, after 153 unit tests passed. The lock transient at tt is in `doc/lock_transient_tt.png`, drawn by `model/plots.py` from the transistor loop of the CI run of 37dadd9 (the loop's circuit has not changed since), and a cold start at ss, ratio 12, in `doc/cold_start_ss.png`, drawn by the same script from the model with the fits of a model bench run at ss by hand at commit a592179 (with the detector's pulse widths and the integral pump's switching charge).
 
-Static phase error: the loop settles to -23.8 ps at tt, and pfdcp's nominal figure, with fb from the divider's flop, is -40.3 ps. pfdcp reports its worst point, band 0 at vs_max, while the loop runs band 1 at a swing of 0.59 V. A pfdcp run at tt by hand on the same design, at band 1 with the window's middle and top (-19.8 and -33.2 ps), interpolates to -22.5 ps at 0.59 V, within 1.3 ps of the loop. The logic bench's case files were generated before the detector's pulse widths joined the fits, so the logic bench runs the model with the ideal detector.
+Static phase error: the loop settles to -23.8 ps at tt, and pfdcp's nominal figure, with fb from the divider's flop, is -40.3 ps. pfdcp reports its worst point, band 0 at vs_max, while the loop runs band 1 at a swing of 0.59 V. A pfdcp run at tt by hand on the same design, at band 1 with the window's middle and top (-19.8 and -33.2 ps), interpolates to -22.5 ps at 0.59 V, within 1.3 ps of the loop. The logic bench's case files are generated from the fits of model bench runs by hand at tt and ff (commit 1a34f62) and ss (a592179, which differs only in the fits' input checks), so the logic bench runs the model with the detector's measured pulse widths and the integral pump's switching charge.
 
 ## Use
 
