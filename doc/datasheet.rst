@@ -208,8 +208,8 @@ Changes from the 130 nm original
 Results
 -------
 
-Every figure is from the schematic with estimated wire loads, from one whole ``signoff run`` at tt, ss and ff (the CI run of this design, commit 37dadd9). The README's results table lists each row with its run. In short, the loop on transistors, with the nine-NAND detector and the resized pump, locks at 600 MHz at every corner from a 45 degree step, with a bandwidth of 2.17 to 2.42 MHz, damping of 0.70 to 0.81, a reference spur of -50 to -65 dBc and 1.50 mW at tt. The static phase error with mismatch is -83.8 ps (mean and 3 sigma of 30 samples at tt). The ring covers 205 to 1176 MHz at tt and at least 273 to 1043 MHz at the other corners, with 0.17 %/% of supply sensitivity at worst.
+Every figure is from the schematic with estimated wire loads, from one whole ``signoff run`` at tt, ss and ff (the CI run of this design, commit 8d4fa72). The README's results table lists each row with its run. In short, the loop on transistors, with the nine-NAND detector and the resized pump, locks at 600 MHz at every corner from a 45 degree step, with a bandwidth of 2.17 to 2.42 MHz, damping of 0.70 to 0.81, a reference spur of -50 to -65 dBc and 1.50 mW at tt. The static phase error with mismatch is -83.8 ps (mean and 3 sigma of 30 samples at tt). The ring covers 205 to 1176 MHz at tt and at least 273 to 1043 MHz at the other corners, with 0.17 %/% of supply sensitivity at worst.
 
-The model, fitted at each corner in the same command, gives a bandwidth of 2.11 to 2.95 MHz and damping of 0.87 to 1.17 at ratios 8 and 10. Its cold start with the control logic, from vctrl at vdd with the bias off, locks within 9.1 to 10.3 us at every ratio and corner, against 20 us. Its bandwidth agrees with the transistor loop's within 6.9 % at every corner, but its damping is 21.8 to 35.3 % too high, because the transistors' integral path acts harder than the pump's DC current says while the error is large (see the failure notes). The cold start at ss is ``doc/cold_start_ss.png``.
+The model, fitted at each corner in the same command, gives a bandwidth of 2.29 to 2.98 MHz and damping of 0.83 to 1.08 at ratios 8 and 10. Its cold start with the control logic, from vctrl at vdd with the bias off, locks within 9.1 to 10.3 us at every ratio and corner, against 20 us. Against the transistor loop's settling at the same corner, its bandwidth agrees within 1.2, 2.3 and 7.0 % and its damping within 16.2, 12.4 and 14.8 % at tt, ss and ff (the model's damping 0.82, 0.83 and 0.93 against 0.70, 0.74 and 0.81), once the integral pump's switching charge is in the model; the stretch goal of 10 % on damping is missed. The cold start at ss is ``doc/cold_start_ss.png``.
 
-The damping in the top band is the figure to watch. The loop runs 600 MHz in band 1 at tt and ss, where the transistors settle with damping 0.70 and 0.74, just above the limit of 0.7. The preset level misses its own 10 mV row at ss and ff by 9 and 13 mV, and the loop's CPU at ff (31.1 minutes) is past the 30 minutes after which the specification's two-run fallback applies. These stand in ``signoff/pending`` with the model's damping.
+The damping in the top band is the figure to watch. The loop runs 600 MHz in band 1 at tt and ss, where the transistors settle with damping 0.70 and 0.74, just above the limit of 0.7. The preset level misses its own 10 mV row at ss and ff by 9 and 13 mV, and the loop's CPU at tt and ff (30.4 and 31.0 minutes) is past the 30 minutes after which the specification's two-run fallback applies. Both stand in ``signoff/pending``.

@@ -111,7 +111,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - The 28-minute loop bench started last in CI.
      - medium
      - The loop bench is listed first in ``signoff/culsbpll.toml``.
-     - CI's wall time and each corner's loop CPU, recorded in the README.
+     - CI's wall time and each corner's loop CPU, recorded in the README. In the CI run of 8d4fa72 signoff started the deck benches first and the commands 7 minutes later, the loop bench first among them.
    * - 16
      - A drawn ring at 0.66 of the schematic passes a gate set at vs_max, but the search counts at the preset level and refuses band 3 at ss.
      - high

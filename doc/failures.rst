@@ -82,7 +82,7 @@ Static phase error with mismatch
 
 
 Loop run time on the nine-NAND detector (open)
-   With the nine-NAND detector the loop has 669 devices, and its 1.5 us settling run at tt took 34 minutes of CPU on a loaded machine, against 25.8 minutes for the NOR detector. That is past the 30 minutes a corner after which the specification's two-run fallback applies. The fallback (behavioural oscillator and dividers fitted at the corner, plus ten cycles on transistors started in lock) is not built yet, so the full transistor run still serves and its CPU stands in the open list.
+   With the nine-NAND detector the loop has 669 devices, and its 1.5 us settling run at tt took 34 minutes of CPU on a loaded machine, against 25.8 minutes for the NOR detector. That is past the 30 minutes a corner after which the specification's two-run fallback applies. The fallback (behavioural oscillator and dividers fitted at the corner, plus ten cycles on transistors started in lock) is not built yet, so the full transistor run still serves and its CPU stands in the open list. In the CI run of 8d4fa72 the runs took 30.4, 26.0 and 31.0 minutes at tt, ss and ff.
 
 Model and logic
 ---------------
@@ -100,4 +100,4 @@ Model against the transistor loop
 
    Attempt 2, the detector's own pulse widths. The detector bench now measures up and dn against fb's lag from -600 to 600 ps, and the model ends each pulse at the measured width. At tt the dn pulse shrinks from 196 ps in phase to 154 ps once fb lags by 300 ps, and up grows 1.1 ps for each ps of lag near lock. Bandwidth then agrees within 6.9, 3.6 and 4.3 %, but damping is still 35.3, 21.8 and 23.7 % off (0.95, 0.90 and 1.00 against 0.70, 0.74 and 0.81). The shorter dn pulse explains about 0.15 fC of the 0.65 fC a cycle. The rest is likely switch charge of the pump units, which the DC pump fits do not see. The row stayed open with the figures of attempt 2.
 
-   Attempt 3, the integral pump's charge per pulse pair. The transistor loop at tt was read again cycle by cycle (vctrl just before each ref edge, times C1): near lock C1 takes about 11.6 uA times the lag, 3.6 times the unit current, and at 2.5 ns about 9.9 fC against 8.0 fC from the DC current. The detector bench, with the integral unit into vctrl held at the middle of the window, gives the same charge (10.0 fC at 2.5 ns in band 1, run by hand), so it is the pulse pair's charge and not the loop around it. The detector bench now also integrates the current of the source that holds vctrl over the second pair, at lags from -2.5 to 2.5 ns, and the model adds to C1 at each pair what that charge has beyond the DC currents times the pulse widths, scaled by the unit current of the loop's band and swing. At tt this extra charge is about 140 ps of unit current with fb 2.5 ns late and -170 ps with it 2.5 ns early, which the DC fits cannot see; the circuit cause inside the unit was not isolated. The transistor runs of the CI run of 37dadd9 were compared by hand with the model on the new fits (model bench at tt, ss and ff, run by hand at commits 1a34f62 and a592179): damping agrees within 16.2, 12.4 and 14.8 % and bandwidth within 1.2, 2.3 and 7.0 %, so the row is met; the CI run of this change is in the README. Adding the same extra charge to the proportional path as well was tried and dropped: bandwidth then ran 36 % high at tt, since vbp is not held as vctrl is and the transimpedance fit already carries that path.
+   Attempt 3, the integral pump's charge per pulse pair. The transistor loop at tt was read again cycle by cycle (vctrl just before each ref edge, times C1): near lock C1 takes about 11.6 uA times the lag, 3.6 times the unit current, and at 2.5 ns about 9.9 fC against 8.0 fC from the DC current. The detector bench, with the integral unit into vctrl held at the middle of the window, gives the same charge (10.0 fC at 2.5 ns in band 1, run by hand), so it is the pulse pair's charge and not the loop around it. The detector bench now also integrates the current of the source that holds vctrl over the second pair, at lags from -2.5 to 2.5 ns, and the model adds to C1 at each pair what that charge has beyond the DC currents times the pulse widths, scaled by the unit current of the loop's band and swing. At tt this extra charge is about 140 ps of unit current with fb 2.5 ns late and -170 ps with it 2.5 ns early, which the DC fits cannot see; the circuit cause inside the unit was not isolated. The transistor runs of the CI run of 37dadd9 were compared by hand with the model on the new fits (model bench at tt, ss and ff, run by hand at commits 1a34f62 and a592179): damping agrees within 16.2, 12.4 and 14.8 % and bandwidth within 1.2, 2.3 and 7.0 %, so the row is met. The CI run of 8d4fa72 gives the same: damping within 16.2, 12.4 and 14.8 % and bandwidth within 1.2, 2.3 and 7.0 % at tt, ss and ff. Adding the same extra charge to the proportional path as well was tried and dropped: bandwidth then ran 36 % high at tt, since vbp is not held as vctrl is and the transimpedance fit already carries that path.

@@ -18,7 +18,7 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads (nothing is drawn yet), from one whole `signoff run signoff/culsbpll.toml` in a fresh clone, the CI run of this design at commit 37dadd9 ("CI run" below), bench as named. "loop" is the transistor loop (1.5 us from a 45 degree step at 600 MHz, ratio 12, band as the search takes it). "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
+Every figure comes from the schematic with estimated wire loads (nothing is drawn yet), from one whole `signoff run signoff/culsbpll.toml` in a fresh clone, the CI run of this design at commit 8d4fa72 ("CI run" below), bench as named. "loop" is the transistor loop (1.5 us from a 45 degree step at 600 MHz, ratio 12, band as the search takes it). "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -30,14 +30,14 @@ Every figure comes from the schematic with estimated wire loads (nothing is draw
 | Mean phase error, last 16 cycles | (printed) | -23.8 ps | -64.1 ps | -22.6 ps | loop |
 | First enabled phase error | 2500 ps within 10 % | 2483 | 2494 | 2479 | loop |
 | Band used for 600 MHz | | 1 | 1 | 0 | loop |
-| CPU of the settling run (669 devices) | 30 min before the fallback | 29.9 min | 25.8 min | **31.1 min** | loop |
-| Model against loop, bandwidth | within 20 % (stretch 10) | 6.9 % | 3.6 % | 4.3 % | loop |
-| Model against loop, damping | within 20 % (stretch 10) | **35.3 %** | **21.8 %** | **23.7 %** | loop |
-| Model speed-up over the transistor run | stretch at least 1000 | 15992 | 15220 | 18149 | loop |
-| Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.14 | 2.95 | 2.31 | model |
-| Damping, ratio 8 | at least 0.7 | 1.10 | 0.87 | 1.17 | model |
-| Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 2.11 | 2.52 | 2.29 | model |
-| Damping, ratio 10 | at least 0.7 | 1.05 | 0.88 | 1.07 | model |
+| CPU of the settling run (669 devices) | 30 min before the fallback | **30.4 min** | 26.0 min | **31.0 min** | loop |
+| Model against loop, bandwidth | within 20 % (stretch 10) | 1.2 % | 2.3 % | 7.0 % | loop |
+| Model against loop, damping | within 20 % (stretch 10 missed) | 16.2 % | 12.4 % | 14.8 % | loop |
+| Model speed-up over the transistor run | stretch at least 1000 | 10441 | 12539 | 17903 | loop |
+| Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.29 | 2.98 | 2.36 | model |
+| Damping, ratio 8 | at least 0.7 | 0.96 | 0.85 | 1.08 | model |
+| Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 2.29 | 2.63 | 2.35 | model |
+| Damping, ratio 10 | at least 0.7 | 0.90 | 0.83 | 0.99 | model |
 | Cold start, worst of ratios 8, 10 and 12 (each ratio 9.1 to 10.3 us) | at most 20 us | 10.3 us | 10.3 us | 10.3 us | model with logic |
 | Lowest frequency covered | at most 400 MHz | 205 | 227 | 273 | ring |
 | Highest frequency covered | at least 600 MHz | 1176 | 1043 | 1539 | ring |
@@ -56,7 +56,7 @@ Every figure comes from the schematic with estimated wire loads (nothing is draw
 | Logic bench failures (33 cases and the Yosys check) | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 
-Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The planted faults (pump switches swapped, caught by cold_start; dn source off its mirror, caught by pump_window; search stepping the wrong way, caught by logic_bench) were all caught (faults, 3 of 3). The CI run took 64 minutes 26 s of wall time on 8 cores and ended SIGNOFF OPEN, with every failing item on the open list, after 153 unit tests passed. The lock transient at tt is in `doc/lock_transient_tt.png`, drawn by `model/plots.py` from the transistor loop of the CI run of 37dadd9 (the loop's circuit has not changed since), and a cold start at ss, ratio 12, in `doc/cold_start_ss.png`, drawn by the same script from the model with the fits of a model bench run at ss by hand at commit a592179 (with the detector's pulse widths and the integral pump's switching charge).
+Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The planted faults (pump switches swapped, caught by cold_start; dn source off its mirror, caught by pump_window; search stepping the wrong way, caught by logic_bench) were all caught (faults, 3 of 3). The CI run took 70 minutes 10 s of wall time on 8 cores (signoff started the deck benches first and the project's commands 7 minutes later, the loop bench first among them as it is listed first; the faults took 19.5 minutes of the total) and ended SIGNOFF OPEN, with every failing item on the open list, after 168 unit tests passed. The lock transient at tt is in `doc/lock_transient_tt.png`, drawn by `model/plots.py` from the transistor loop of the CI run of 37dadd9 (the loop's circuit has not changed since, and the CI run of 8d4fa72 gives the same figures), and a cold start at ss, ratio 12, in `doc/cold_start_ss.png`, drawn by the same script from the model with the fits of a model bench run at ss by hand at commit a592179 (with the detector's pulse widths and the integral pump's switching charge).
 
 Static phase error: the loop settles to -23.8 ps at tt, and pfdcp's nominal figure, with fb from the divider's flop, is -40.3 ps. pfdcp reports its worst point, band 0 at vs_max, while the loop runs band 1 at a swing of 0.59 V. A pfdcp run at tt by hand on the same design, at band 1 with the window's middle and top (-19.8 and -33.2 ps), interpolates to -22.5 ps at 0.59 V, within 1.3 ps of the loop. The logic bench's case files are generated from the fits of model bench runs by hand at tt and ff (commit 1a34f62) and ss (a592179, which differs only in the fits' input checks), so the logic bench runs the model with the detector's measured pulse widths and the integral pump's switching charge.
 
