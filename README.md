@@ -56,7 +56,7 @@ Every figure comes from the schematic with estimated wire loads (nothing is draw
 | Logic bench failures (33 cases and the Yosys check) | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 
-Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The planted faults (pump switches swapped, caught by cold_start; dn source off its mirror, caught by pump_window; search stepping the wrong way, caught by logic_bench) were all caught (faults, 3 of 3). The CI run took 70 minutes 10 s of wall time on 8 cores (signoff started the deck benches first and the project's commands 7 minutes later, the loop bench first among them as it is listed first; the faults took 19.5 minutes of the total) and ended SIGNOFF OPEN, with every failing item on the open list, after 168 unit tests passed. A second CI run, of 3636b70 (which changed only these documents), gave every row the same figure and took 72 minutes 16 s; its CPU figures show how much they move from run to run: the transistor loop took 29.6, 25.2 and 30.4 minutes at tt, ss and ff, the model 0.13, 0.15 and 0.14 s for the same settling (speed-up 13371, 10314 and 13328), and the model bench's block benches 9.6, 9.2 and 10.1 minutes, after which each settling of the model takes 0.11 to 0.17 s. The lock transient at tt is in `doc/lock_transient_tt.png`, drawn by `model/plots.py` from the transistor loop of the CI run of 37dadd9 (the loop's circuit has not changed since, and the CI run of 8d4fa72 gives the same figures), and a cold start at ss, ratio 12, in `doc/cold_start_ss.png`, drawn by the same script from the model with the fits of a model bench run at ss by hand at commit a592179 (with the detector's pulse widths and the integral pump's switching charge).
+Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The planted faults (pump switches swapped, caught by cold_start; dn source off its mirror, caught by pump_window; search stepping the wrong way, caught by logic_bench) were all caught (faults, 3 of 3). The CI run took 70 minutes 10 s of wall time on 8 cores (signoff started the deck benches first and the project's commands 7 minutes later, the loop bench first among them as it is listed first; the faults took 19.5 minutes of the total) and ended SIGNOFF OPEN, with every failing item on the open list, after 168 unit tests passed. A second CI run, of 3636b70 (which changed only these documents), gave every row the same figure and took 72 minutes 16 s; its CPU figures show how much they move from run to run: the transistor loop took 29.6, 25.2 and 30.4 minutes at tt, ss and ff, the model 0.13, 0.15 and 0.14 s for the same settling (speed-up 13371, 10314 and 13328), and the model bench's block benches 9.6, 9.2 and 10.1 minutes, after which the model's settling at ratio 12 takes 0.11 to 0.17 s. The lock transient at tt is in `doc/lock_transient_tt.png`, drawn by `model/plots.py` from the transistor loop of the CI run of 37dadd9 (the loop's circuit has not changed since, and the CI run of 8d4fa72 gives the same figures), and a cold start at ss, ratio 12, in `doc/cold_start_ss.png`, drawn by the same script from the model with the fits of a model bench run at ss by hand at commit a592179 (with the detector's pulse widths and the integral pump's switching charge).
 
 Static phase error: the loop settles to -23.8 ps at tt, and pfdcp's nominal figure, with fb from the divider's flop, is -40.3 ps. pfdcp reports its worst point, band 0 at vs_max, while the loop runs band 1 at a swing of 0.59 V. A pfdcp run at tt by hand on the same design, at band 1 with the window's middle and top (-19.8 and -33.2 ps), interpolates to -22.5 ps at 0.59 V, within 1.3 ps of the loop. The logic bench's case files are generated from the fits of model bench runs by hand at tt and ff (commit 1a34f62) and ss (a592179, which differs only in the fits' input checks), so the logic bench runs the model with the detector's measured pulse widths and the integral pump's switching charge.
 
