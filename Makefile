@@ -57,11 +57,11 @@ layout: netlist venv
 	  open("build/layout/vco_ring_ref.spice", "w").write(ratio.ring_reference(open("build/netlist/vco.spice").read()))'
 	cd build/layout && netgen -batch lvs "vco_ring_lvs.spice vco_ring" "vco_ring_ref.spice vco_ring" \
 	  $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl lvs.out > netgen.log 2>&1
-	@grep -q 'Circuits match uniquely' build/layout/lvs.out || { grep -i 'final' build/layout/lvs.out; exit 1; }
+	@grep -q 'Final result: Circuits match uniquely' build/layout/lvs.out || { grep -i 'final' build/layout/lvs.out; exit 1; }
+	@! grep -q 'Property errors were found' build/layout/lvs.out || { echo "vco_ring: LVS sizes differ"; exit 1; }
 	@echo "vco_ring: netgen LVS matched"
 	@grep -q 'vco: Magic DRC errors 0$$' build/layout/magic.log
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/vco.gds
-	grep -v '^cw_' build/netlist/vco.spice > build/layout/vco_schematic.spice
 
 # The drawn ring's frequency over the bare schematic's at each corner, and the search's gate
 ratio: layout

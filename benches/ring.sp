@@ -206,13 +206,15 @@ foreach band 3 2 1 0
       alterparam band_bit1 = $bit1
       alterparam probe_current = 0
       reset
-      * The stage current is read from the tail devices of stage 1 by their
-      * schematic names, so these probes must follow the cell when it is drawn.
-      save clkp clkn @n.xdut.xmtail_base_1.nsg13_lv_nmos[ids] @n.xdut.xmtail_b0_1.nsg13_lv_nmos[ids] @n.xdut.xmtail_b1_1.nsg13_lv_nmos[ids]
+      * The stage current is the oscillator's supply current shared by the six
+      * tails (four stages and two replicas), since the drawn cell's devices
+      * have no schematic names to probe; the opamp and its reference, about
+      * 70 uA at tt, are counted in with it.
+      save clkp clkn vsupply#branch
       tran $tmax $tstop 0 $tmax
 
       let vd = v(clkp) - v(clkn)
-      let istage = @n.xdut.xmtail_base_1.nsg13_lv_nmos[ids] + @n.xdut.xmtail_b0_1.nsg13_lv_nmos[ids] + @n.xdut.xmtail_b1_1.nsg13_lv_nmos[ids]
+      let istage = -vsupply#branch/6
       let npoint = length(time)
       let above = vd gt 0
       let rising = above[1,npoint-1] gt above[0,npoint-2]

@@ -149,7 +149,7 @@ set STACKS(ring) {
     {chan SDN  {source tbase tb0 tb1}}
     {row  N1   4.8 top GN SDN}
     {chan GN   {vbn en band0 band1 outp outn gn gp}}
-    {row  N2   2.4 bottom GN MID}
+    {row  N2   3.0 bottom GN MID}
     {chan MID  {source outp outn lb0 lb1 outp@P1 outn@P1} well}
     {row  P1   2.6 top GP MID}
     {chan GP   {vbp@P1 vbp band0_b band1_b}}
@@ -395,32 +395,32 @@ proc connect {ch net x y spanvar row {stk ring}} {
 # pair_p and pair_n), outputs outp and outn. Sizes are the schematic's, per finger. The
 # outp side is drawn on the left and the outn side on the right, so each output's tracks
 # span half the slice. Each pair's drain takes the odd stripes (two of six), so the output
-# carries less junction; the loads' outputs take the middle stripe for the same reason.
+# carries less junction.
 set STAGE {
-    {N1 dummy_p    nmos 1.5 0.13 2 outp vss vss}
-    {N1 tail_base  nmos 4.0 0.26 2 vbn vss tbase}
-    {N1 sw_base    nmos 2.5 0.13 2 en source tbase}
-    {N1 tail_b0    nmos 4.0 0.26 1 vbn vss tb0}
-    {N1 sw_b0      nmos 2.5 0.13 1 band0 source tb0}
-    {N1 tail_b1    nmos 4.0 0.26 2 vbn vss tb1}
-    {N1 sw_b1      nmos 2.5 0.13 2 band1 source tb1}
-    {N1 dummy_n    nmos 1.5 0.13 2 outn vss vss}
-    {N2 pair_n     nmos 1.5 0.13 5 gn source outp}
-    {N2 pair_p     nmos 1.5 0.13 5 gp source outn}
-    {P1 diode_b1_p pmos 1.9 0.26 2 diode lb1 outp}
-    {P1 load_b1_p  pmos 1.9 0.26 2 vbp lb1 outp}
-    {P1 diode_b0_p pmos 1.9 0.26 1 diode lb0 outp}
-    {P1 load_b0_p  pmos 1.9 0.26 1 vbp lb0 outp}
-    {P1 load_b0_n  pmos 1.9 0.26 1 vbp lb0 outn}
-    {P1 diode_b0_n pmos 1.9 0.26 1 diode lb0 outn}
-    {P1 load_b1_n  pmos 1.9 0.26 2 vbp lb1 outn}
-    {P1 diode_b1_n pmos 1.9 0.26 2 diode lb1 outn}
-    {P2 diode_p    pmos 1.9 0.26 2 diode vdd outp}
-    {P2 load_p     pmos 1.9 0.26 2 vbp vdd outp}
-    {P2 sw_load_b0 pmos 3.0 0.13 1 band0_b vdd lb0}
-    {P2 sw_load_b1 pmos 3.0 0.13 2 band1_b vdd lb1}
-    {P2 load_n     pmos 1.9 0.26 2 vbp vdd outn}
-    {P2 diode_n    pmos 1.9 0.26 2 diode vdd outn}
+    {N1 dummy_p    nmos 1.5   0.13 2 outp vss vss}
+    {N1 tail_base  nmos 4.0   0.26 3 vbn vss tbase}
+    {N1 sw_base    nmos 2.5   0.13 3 en source tbase}
+    {N1 tail_b0    nmos 3.0   0.26 2 vbn vss tb0}
+    {N1 sw_b0      nmos 3.75  0.13 1 band0 source tb0}
+    {N1 tail_b1    nmos 4.0   0.26 3 vbn vss tb1}
+    {N1 sw_b1      nmos 2.5   0.13 3 band1 source tb1}
+    {N1 dummy_n    nmos 1.5   0.13 2 outn vss vss}
+    {N2 pair_n     nmos 2.25  0.13 5 gn source outp}
+    {N2 pair_p     nmos 2.25  0.13 5 gp source outn}
+    {P1 diode_b1_p pmos 1.9   0.26 3 diode lb1 outp}
+    {P1 load_b1_p  pmos 1.9   0.26 3 vbp lb1 outp}
+    {P1 diode_b0_p pmos 1.425 0.26 2 diode lb0 outp}
+    {P1 load_b0_p  pmos 1.425 0.26 2 vbp lb0 outp}
+    {P1 load_b0_n  pmos 1.425 0.26 2 vbp lb0 outn}
+    {P1 diode_b0_n pmos 1.425 0.26 2 diode lb0 outn}
+    {P1 load_b1_n  pmos 1.9   0.26 3 vbp lb1 outn}
+    {P1 diode_b1_n pmos 1.9   0.26 3 diode lb1 outn}
+    {P2 diode_p    pmos 1.9   0.26 3 diode vdd outp}
+    {P2 load_p     pmos 1.9   0.26 3 vbp vdd outp}
+    {P2 sw_load_b0 pmos 2.25  0.13 2 band0_b vdd lb0}
+    {P2 sw_load_b1 pmos 3.0   0.13 3 band1_b vdd lb1}
+    {P2 load_n     pmos 1.9   0.26 3 vbp vdd outn}
+    {P2 diode_n    pmos 1.9   0.26 3 diode vdd outn}
 }
 set STAGE_TRUNKS {vbp load_b0_p 0  outp pair_n -1.0  source sw_b0 -0.2  lb0 load_p -0.5  lb1 load_n 0.5  outn pair_p 1.0}
 set GLOBAL {vbn en band0 band1 vbp band0_b band1_b}
