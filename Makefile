@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop model ring pfdcp pfdfd startup search logic layout ratio test unit signoff clean
+.PHONY: all netlist venv loop model ring pfdcp pfdfd startup search logic draw layout ratio test unit signoff clean
 
 all: netlist
 
@@ -42,17 +42,18 @@ loop model ring pfdcp pfdfd startup search: netlist venv
 logic: venv
 	$(PYTHON) tb/bench.py
 
-# Drawn layout of vco (layout/vco.tcl): Magic's DRC of the ring and the whole cell, netgen's LVS
-# of the ring against the schematic's stage devices and the ring's capacitance-only extraction
-# (for make ratio); the kit's DRC and LVS of the whole cell are signoff's (signoff/vco.toml)
+# Drawn vco (layout/vco.tcl): Magic's DRC of the ring and the whole cell, netgen's LVS of the
+# ring against the schematic's stage devices, and the ring's capacitance-only extraction for
+# make ratio; the GDS then gets the rppd layers that Magic leaves out
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON)
-layout: netlist venv
+draw: netlist venv
 	@mkdir -p build/layout
 	VCO_OUT=$(CURDIR)/build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl \
 	  < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@grep 'vco_ring:' build/layout/magic.log
+	@grep 'vco_ring:\|vco:' build/layout/magic.log
 	@grep -q 'vco_ring: Magic DRC errors 0$$' build/layout/magic.log
+	@grep -q 'vco: Magic DRC errors 0$$' build/layout/magic.log
 	$(PYTHON) -c 'import sys; sys.path.insert(0, "layout"); import ratio; \
 	  open("build/layout/vco_ring_ref.spice", "w").write(ratio.ring_reference(open("build/netlist/vco.spice").read()))'
 	cd build/layout && netgen -batch lvs "vco_ring_lvs.spice vco_ring" "vco_ring_ref.spice vco_ring" \
@@ -60,18 +61,22 @@ layout: netlist venv
 	@grep -q 'Final result: Circuits match uniquely' build/layout/lvs.out || { grep -i 'final' build/layout/lvs.out; exit 1; }
 	@! grep -q 'Property errors were found' build/layout/lvs.out || { echo "vco_ring: LVS sizes differ"; exit 1; }
 	@echo "vco_ring: netgen LVS matched"
-	@grep -q 'vco: Magic DRC errors 0$$' build/layout/magic.log
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/vco.gds
 
+# The drawn vco with the kit's DRC and LVS and the extraction, through signoff, and its picture
+layout: draw
+	signoff run signoff/vco.toml --only drc,lvs,pex
+	$(KLAYOUT_PYTHON) layout/png.py build/layout/vco.gds doc/vco_layout.png
+
 # The drawn ring's frequency over the bare schematic's at each corner, and the search's gate
-ratio: layout
+ratio: draw
 	$(PYTHON) layout/ratio.py
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: netlist venv layout
+signoff: netlist venv draw
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

@@ -50,12 +50,14 @@ xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 xintegral up upb dn dnb vbn band0 band1 out vdd vss chargepump
 vout out vctrl 0
 
-* proportional pump, five units as at the top level, into a stand-in for vbp at the vctrl level
+* proportional pump, seven units as at the top level, into a stand-in for vbp at the vctrl level
 xproportional1 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
 xproportional2 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
 xproportional3 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
 xproportional4 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
 xproportional5 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
+xproportional6 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
+xproportional7 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
 vvbp_load vbp_load vctrl 0
 
 * static units for the DC currents: one held in up, one in dn
@@ -67,12 +69,12 @@ vsource_out source_out vctrl 0
 * one ring stage's tail, copied from the vco with its switches, drain held at the replica's tail node
 etail_drain tail_drain 0 xvco.source_replica 0 1
 vtail tail_drain tail_top 0
-xtail_base tail_base vbn vss vss sg13_lv_nmos w=8u l=0.26u ng=2 m=1
-xtail_base_switch tail_top en tail_base vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1
-xtail_band0 tail_band0 vbn vss vss sg13_lv_nmos w=4u l=0.26u ng=1 m=1
-xtail_band0_switch tail_top band0 tail_band0 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
-xtail_band1 tail_band1 vbn vss vss sg13_lv_nmos w=8u l=0.26u ng=2 m=1
-xtail_band1_switch tail_top band1 tail_band1 vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+xtail_base tail_base vbn vss vss sg13_lv_nmos w=12u l=0.26u ng=3 m=1
+xtail_base_switch tail_top en tail_base vss sg13_lv_nmos w=7.5u l=0.13u ng=3 m=1
+xtail_band0 tail_band0 vbn vss vss sg13_lv_nmos w=6u l=0.26u ng=2 m=1
+xtail_band0_switch tail_top band0 tail_band0 vss sg13_lv_nmos w=3.75u l=0.13u ng=1 m=1
+xtail_band1 tail_band1 vbn vss vss sg13_lv_nmos w=12u l=0.26u ng=3 m=1
+xtail_band1_switch tail_top band1 tail_band1 vss sg13_lv_nmos w=7.5u l=0.13u ng=3 m=1
 
 .control
 set num_threads=1

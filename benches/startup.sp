@@ -24,7 +24,7 @@ vband1 band1 0 0
 xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
 xpre preset vctrl vdd vss vpreset
 
-* C1 (22 plates, 60 pF) and C2, as in the top level
+* C1 (33 plates, 90 pF) and C2, as in the top level
 xc1_1 vdd vctrl cap_cmim w=30u l=60u
 xc1_2 vdd vctrl cap_cmim w=30u l=60u
 xc1_3 vdd vctrl cap_cmim w=30u l=60u
@@ -47,6 +47,17 @@ xc1_19 vdd vctrl cap_cmim w=30u l=60u
 xc1_20 vdd vctrl cap_cmim w=30u l=60u
 xc1_21 vdd vctrl cap_cmim w=30u l=60u
 xc1_22 vdd vctrl cap_cmim w=30u l=60u
+xc1_23 vdd vctrl cap_cmim w=30u l=60u
+xc1_24 vdd vctrl cap_cmim w=30u l=60u
+xc1_25 vdd vctrl cap_cmim w=30u l=60u
+xc1_26 vdd vctrl cap_cmim w=30u l=60u
+xc1_27 vdd vctrl cap_cmim w=30u l=60u
+xc1_28 vdd vctrl cap_cmim w=30u l=60u
+xc1_29 vdd vctrl cap_cmim w=30u l=60u
+xc1_30 vdd vctrl cap_cmim w=30u l=60u
+xc1_31 vdd vctrl cap_cmim w=30u l=60u
+xc1_32 vdd vctrl cap_cmim w=30u l=60u
+xc1_33 vdd vctrl cap_cmim w=30u l=60u
 xc2 vdd vbp cap_cmim w=30u l=30u
 
 * ring load: d2s, whose output drives the divider clock and outbuf

@@ -12,6 +12,27 @@ Opamp with both input pairs
 Window top at 0.70 V
    At ss (1.14 V, 125 C) band 3 moved 0.274 %/% on the low-supply side, because the ring tails leave saturation during transitions. The fast end of the control window was lowered to 0.65 V, which gives 0.174 %/% at ss.
 
+Layout of the vco
+-----------------
+
+Output tracks across the whole stage
+   The first drawing of one delay stage ran every output track the full width of the slice, in six channels, with outp beside outn. Extracted alone (Magic, capacitance only, run by hand), outp carried 46.7 fF of wiring, 15.9 fF of it to outn, which switches the other way and so counts twice. Four such stages in a ring, with their input tracks running the slice's width, ran at 0.607 of the bare schematic at tt in band 3. The stage is now drawn with the outp side on the left and the outn side on the right, the rows on either side of a channel share it, and each diode load's gate is strapped to its drain beside the device. That brought outp to 9.8 fF with almost nothing to outn.
+
+Drawn ring too slow for the band search at ss
+   The ring of those stages ran at 0.642 to 0.659 of the bare schematic (``layout/ratio.py``, run by hand on the drawing of 491910e). The search counts with vctrl at the preset level, 19 mV short of the window's top at ss, and needs 600 MHz plus its 12.6 % margin, 675.6 MHz. The drawn ring gave 660.8 MHz there in band 3, so the search would have refused every band at ss and ended in CAL_FAIL. Every ring stage and both replicas were made 1.5 times wider, with the dummies kept at the size of the d2s input that they stand for, since the wiring then weighs less against the devices. The drawn ring now runs at 0.645 to 0.668 of its bare schematic and gives 710.0 MHz at the same point (``make ratio`` at 217eafc).
+
+Narrow, long device from the generator
+   The kit's Magic generator puts a contact row along the whole gate, and on startup_load (0.15/2 um PMOS) that row came 0.145 um from the source and drain pads, under the 0.18 um of M1.b, in both Magic's check and the kit's DRC deck. The script draws that device without the generator's gate contact and puts one contact on a poly tab at the middle of the gate's end.
+
+Shared tracks of the bias block in the ring
+   The script first ran the track of every shared net through every channel of that name, in either row stack, so the bias block's enable and band tracks were drawn through the ring's stages as well and joined each stage's local nets. netgen read the ring's ports as one net. Each channel now belongs to one stack.
+
+rppd in Magic's GDS
+   Magic writes an rppd's body as the PolyRes marker alone, with GatPoly only at its heads, and without the pSD and EXTBlock that its own output rules grow over the resistor. The kit's DRC deck then found the heads too narrow (Rppd.a, Rppd.b, Rppd.e, pSD.n) and its extraction found no resistor. ``layout/extblock.py`` adds GatPoly under the body and pSD and EXTBlock 0.18 um around the whole resistor.
+
+Sizes that netgen passed
+   After the ring was widened, the layout script still drew the old sizes, and netgen's last line read "Circuits match uniquely" over a list of property errors. ``make draw`` now fails when netgen reports property errors, and signoff's LVS compares every size in any case.
+
 Clock path and preset
 ---------------------
 

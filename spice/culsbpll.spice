@@ -8,12 +8,14 @@ xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 * integral pump, one unit into C1
 xcpi up upb dn dnb vbn band0 band1 vctrl vdd vss chargepump
 
-* proportional pump, five units into vbp
+* proportional pump, seven units into vbp
 xcpp1 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp2 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp3 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp4 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp5 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
+xcpp6 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
+xcpp7 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 
 * oscillator and preset
 xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
@@ -24,7 +26,7 @@ xd2s clkp clkn clk vdd vss d2s
 xdiv clk sel0 sel1 rstb fb vdd vss divider
 xbuf clk clk_out vdd vss outbuf
 
-* C1, 22 plates of 30 um by 60 um (60 pF) from vctrl to vdd
+* C1, 33 plates of 30 um by 60 um (90 pF) from vctrl to vdd
 xc1_1 vdd vctrl cap_cmim w=30u l=60u
 xc1_2 vdd vctrl cap_cmim w=30u l=60u
 xc1_3 vdd vctrl cap_cmim w=30u l=60u
@@ -47,6 +49,17 @@ xc1_19 vdd vctrl cap_cmim w=30u l=60u
 xc1_20 vdd vctrl cap_cmim w=30u l=60u
 xc1_21 vdd vctrl cap_cmim w=30u l=60u
 xc1_22 vdd vctrl cap_cmim w=30u l=60u
+xc1_23 vdd vctrl cap_cmim w=30u l=60u
+xc1_24 vdd vctrl cap_cmim w=30u l=60u
+xc1_25 vdd vctrl cap_cmim w=30u l=60u
+xc1_26 vdd vctrl cap_cmim w=30u l=60u
+xc1_27 vdd vctrl cap_cmim w=30u l=60u
+xc1_28 vdd vctrl cap_cmim w=30u l=60u
+xc1_29 vdd vctrl cap_cmim w=30u l=60u
+xc1_30 vdd vctrl cap_cmim w=30u l=60u
+xc1_31 vdd vctrl cap_cmim w=30u l=60u
+xc1_32 vdd vctrl cap_cmim w=30u l=60u
+xc1_33 vdd vctrl cap_cmim w=30u l=60u
 
 * C2 on vbp, 1.4 pF against the pump pulses
 xc2 vdd vbp cap_cmim w=30u l=30u
