@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop model ring pfdcp pfdfd startup search logic draw layout ratio test unit signoff clean
+.PHONY: all netlist venv loop model ring pfdcp pfdfd startup search logic draw layout ratio crossings test unit signoff clean
 
 all: netlist
 
@@ -71,6 +71,20 @@ layout: draw
 # The drawn ring's frequency over the bare schematic's at each corner, and the search's gate
 ratio: draw
 	$(PYTHON) layout/ratio.py
+
+# Each block's shortest bench once at the crossings of the specification's ranges, outside
+# CI; one log a bench in build/crossings
+CROSSINGS := signoff/crossings/culsbpll.toml
+CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
+crossings: draw
+	@mkdir -p build/crossings
+	for bench in ring pfdfd pfdcp startup search; do \
+	  ( for corner in $(CROSSING_CORNERS); do \
+	      echo "== $$bench at $$corner"; \
+	      signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || echo "== $$bench at $$corner failed"; \
+	    done > build/crossings/$$bench.log 2>&1 ) & \
+	done; wait
+	cat build/crossings/*.log
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

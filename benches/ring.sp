@@ -311,6 +311,8 @@ foreach band 3 2 1 0
         echo "f_hi_b$band = $f1"
         let c_s1 = abs($f2/$f1 - 1)*100
         let c_s2 = abs($f3/$f1 - 1)*100
+        echo "sensitivity_up_top_b$band = $&c_s1"
+        echo "sensitivity_down_top_b$band = $&c_s2"
         let c_s = $sensitivity
         if c_s1 gt c_s
           let c_s = c_s1
@@ -340,6 +342,8 @@ foreach band 3 2 1 0
         end
         let c_s1 = abs($f2/$f1 - 1)*100
         let c_s2 = abs($f3/$f1 - 1)*100
+        echo "sensitivity_up_bottom_b$band = $&c_s1"
+        echo "sensitivity_down_bottom_b$band = $&c_s2"
         let c_s = $sensitivity
         if c_s1 gt c_s
           let c_s = c_s1

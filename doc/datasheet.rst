@@ -1,16 +1,16 @@
 culsbpll datasheet
 ==================
 
-culsbpll multiplies a 50 MHz reference by 8, 10 or 12 and clocks the network-on-chip at 400, 500 or 600 MHz. It is a self-biased ring PLL after Maneatis, on IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd). This issue of the datasheet covers the schematic with estimated wire loads, the control logic and the behavioural model. Nothing is drawn yet, and the jitter budget and the logic's flow are still to come (see the open list, ``signoff/pending``).
+culsbpll multiplies a 50 MHz reference by 8, 10 or 12 and clocks the network-on-chip at 400, 500 or 600 MHz. It is a self-biased ring PLL after Maneatis, on IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd). This issue of the datasheet covers the drawn vco, simulated from its extraction, with the other blocks as schematics with estimated wire loads, the control logic and the behavioural model. The jitter budget and the logic's flow are still to come (see the open list, ``signoff/pending``).
 
 Operation
 ---------
 
-The detector compares ref with the divided clock fb and drives two charge pumps. The integral pump, one unit, charges C1 (60 pF of cap_cmim between vdd and vctrl). The bias generator's opamp sets vbn so that a half-buffer replica of a ring stage has its output at vctrl, and a second replica, with diode-connected loads, turns vctrl into vbp, the gate bias of every symmetric load. The proportional pump, five units, injects its current into vbp, where the second replica's output resistance (1/g_m, about 1.25 kohm at tt) takes the place of a loop-filter resistor, and C2 (1.35 pF) smooths the pulses. Because the pump units are scaled copies of a ring stage's tail, their currents follow the ring current in every band, and the loop's damping and bandwidth follow ratios.
+The detector compares ref with the divided clock fb and drives two charge pumps. The integral pump, one unit, charges C1 (90 pF of cap_cmim between vdd and vctrl). The bias generator's opamp sets vbn so that a half-buffer replica of a ring stage has its output at vctrl, and a second replica, with diode-connected loads, turns vctrl into vbp, the gate bias of every symmetric load. The proportional pump, seven units, injects its current into vbp, where the second replica's output resistance (1/g_m, about 1.25 kohm at tt) takes the place of a loop-filter resistor, and C2 (1.35 pF) smooths the pulses. Because the pump units are scaled copies of a ring stage's tail, their currents follow the ring current in every band, and the loop's damping and bandwidth follow ratios.
 
 The control voltage is referred to vdd. The swing V_s = vdd - vctrl is the ring's output swing, and the ring gets faster as vctrl falls, so up (ref leads) sinks current from the pump outputs. The control window is V_s from 0.50 V to 0.65 V. Its top is set by the tail's headroom at 1.14 V and 125 C.
 
-The ring has four differential stages. A stage has a base of two units of tail and load, and band0 and band1 add one and two units, so bands 0 to 3 run 2, 3, 4 and 5 units. The pair and the loads stay connected in every band, so the stage capacitance is nearly the same in each band and the frequency scales with the units that conduct. The replicas and the pump units carry the same segments.
+The ring has four differential stages. A stage has a base of three units of tail and load, and band0 and band1 add one and a half and three units, so bands 0 to 3 run 3, 4.5, 6 and 7.5 units. The pair and the loads stay connected in every band, so the stage capacitance is nearly the same in each band and the frequency scales with the units that conduct. The replicas and the pump units carry the same segments.
 
 At start-up the logic raises en and preset together. vpreset pulls vctrl to vdd - vs_max while the start-up device lifts vbn out of the all-off state. The band search then counts fb with vctrl at the fast end of the window and takes the lowest band whose count reaches the target.
 
@@ -21,7 +21,7 @@ The detector is a tri-state nine-NAND phase-frequency detector. Input inverters 
 
 A delay of gates alone spreads about 1.9 times between ss and ff in this kit, and rppd into cap_cmim still 1.5 times. With the PMOS gate as the capacitor the delay spreads only as rppd does. The first inverter after each output gate has a weak PMOS, so the pulse starts a little later at ss, which offsets the slower reset there. Each output is split through an inverter and an always-on pass gate of equal delay, so up and upb (and dn and dnb) switch together.
 
-The pump unit copies two ring tail units at a sixteenth of the width and the ring's length, with the same band segments, so its current follows a stage's in every band. up connects the sink to out. While up is low the sink runs into a PMOS mirror diode, and the dn source is a copy of that diode, so dn's current is a copy of up's. While dn is low the source runs into a dummy node, held by a long NMOS that sinks about four times the sink's current and a wide PMOS diode. The dummy node's voltage sets the charge that the source node brings to out when dn turns on, so the dummy sink is long and large for matching.
+The pump unit copies the first ring's two tail units at a sixteenth of the width and the ring's length (a twenty-fourth of today's three-unit base), with the same band segments, so its current follows a stage's in every band. up connects the sink to out. While up is low the sink runs into a PMOS mirror diode, and the dn source is a copy of that diode, so dn's current is a copy of up's. While dn is low the source runs into a dummy node, held by a long NMOS that sinks about four times the sink's current and a wide PMOS diode. The dummy node's voltage sets the charge that the source node brings to out when dn turns on, so the dummy sink is long and large for matching.
 
 .. list-table:: Detector and pump unit (schematic, pfdcp and pfdfd)
    :header-rows: 1
@@ -143,6 +143,43 @@ Behavioural model
 The model (``model/loop.py``) is a time-domain loop fitted to block benches that the same command runs at the same corner (``model/blocks.py``). The detector and divider are event-driven. Between events it integrates the swing on C1, the proportional pump's excess swing at vbp through the bias generator's fitted transimpedance and pole, and the ring's phase at the band's alpha-power frequency. The fits are the ring's tuning in every band at four swings, the preset level and its settling, the integral and proportional pump currents against swing and band, the bias generator's transimpedance and pole, C1, the detector's pulse widths against the lag of fb behind ref, the integral pump's charge per pulse pair against the same lag, and the divider's delay. Every fit error is printed by the model bench. The cocotb bench (``tb/``) closes the RTL in Icarus around the model one reference period at a time, and the model places each fb edge where the divided phase crosses a whole cycle.
 
 The integral pump delivers more charge per pulse pair than its DC current times the pulse widths. The detector bench measures it with the unit's output held at the middle of the window: at tt the extra is about 140 ps of unit current once fb lags by 2.5 ns and -170 ps once it leads by as much, and near lock (fb 20 ps either side) the charge grows 3.8, 1.4 and 2.6 times as fast with lag at tt, ss and ff as the unit current alone would give, the detector's own gain included (model bench figures integral_gain_near_lock, switching_lag_ps and switching_lead_ps, run by hand at commit 1a34f62 at tt and ff and a592179 at ss). The model adds that extra charge to C1 at each pulse pair, scaled by the unit current in the loop's band and at its swing; without it the model's damping was 22 to 35 % above the transistor loop's (Design failures, Model against the transistor loop).
+
+Layout
+------
+
+The vco is the one drawn block. ``layout/vco.tcl`` draws it in Magic with the kit's device generators, and ``make layout`` draws it, runs the kit's DRC and LVS and the extraction through signoff (``signoff/vco.toml``), and writes ``doc/vco_layout.png``. The cell is 182.5 um by 36.4 um (6642 um2). From left to right it holds the bias block (opamp, reference with its 40 um rppd, start-up and band inverters), the replica, the vbp replica, a dummy column, the four ring stages and a second dummy column.
+
+.. image:: vco_layout.png
+
+Every column of the row is a slice of the same height. It has four rows of devices (tails and switches, the pair, the band loads, the base loads and load switches) with a channel of horizontal Metal2 tracks between each pair of rows and at the rails. A device's source and drain stripes run straight to the track of their net in Metal1, and a net that lies in more than one channel is joined by a vertical Metal3 trunk. The shared nets (vbn, en, band0, band1, vbp, band0_b, band1_b) run the full width of every slice at the same height, so slices that abut join them. A stage draws its outp side on the left and its outn side on the right, so each output's tracks span only half the slice and hardly run beside each other, and a diode load's gate is strapped to its drain beside the device. Stage i feeds stage i+1 through a Metal4 line from its output's trunk to the next pair's gate track, and the two lines back from stage 4 to stage 1 lie 3.6 um apart.
+
+The drawn ring is slower than its bare schematic because of its wiring and real junctions. ``make ratio`` runs the vco with its four drawn stages (extracted, capacitance only) against the bare schematic, with the d2s load, at the top of the window at tt and ff and at the preset level at ss (run at commit 217eafc, extracted layout against schematic):
+
+.. list-table:: Drawn ring against its bare schematic
+   :header-rows: 1
+
+   * - Corner, V_s
+     - Band 3 bare / drawn (MHz)
+     - Ratio
+     - Band 0 bare / drawn (MHz)
+     - Ratio
+   * - tt, 0.65 V
+     - 1338.4 / 881.1
+     - 0.658
+     - 767.0 / 498.0
+     - 0.649
+   * - ss, 0.631 V (preset level)
+     - 1086.5 / 710.0
+     - 0.654
+     - 636.1 / 410.4
+     - 0.645
+   * - ff, 0.65 V
+     - 1747.7 / 1167.8
+     - 0.668
+     - 1001.5 / 659.6
+     - 0.659
+
+The band search counts at the preset level and needs 600 MHz plus its margin of 12.6 % before the temperature term, 675.6 MHz. The first drawing of the ring, with the stage sizes of the first schematic, ran at 0.642 to 0.659 of its schematic and gave 660.8 MHz at ss in band 3, so the stages and replicas were made 1.5 times wider before the loop was sized again (Design failures, Drawn ring too slow for the band search at ss). The first drawing of a single stage, with its outputs across the whole slice, had run at 0.607 at tt as a ring of four.
 
 Ports
 -----

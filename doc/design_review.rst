@@ -55,8 +55,8 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 9
      - A schematic that reaches 750 MHz at ss survives only a 20 % extraction loss, while extracted rings run at 0.45 to 0.8 of the schematic.
      - medium
-     - The layout starts with one extracted stage, and the schematic's ss target is reset from the measured ratio. Until then the ring aims at 700 MHz or more at ss.
-     - Layout not built yet (pending).
+     - The layout started with one extracted stage, and the ring was made 1.5 times wider once the drawn ring's ratio (0.642 at ss) was known. The schematic no longer carries wire-load estimates, and every bench simulates the extraction.
+     - ``make ratio`` (drawn ring at 0.645 to 0.668 of the bare schematic at commit 217eafc); ring rows range_high in ``signoff/culsbpll.toml`` and drawn_range_high in ``signoff/vco.toml`` on the extracted vco at every corner.
    * - 10
      - Switched load segments raise C_B, so damping falls from 1.02 at tt to 0.67 in the ss top band.
      - medium
@@ -116,7 +116,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - A drawn ring at 0.66 of the schematic passes a gate set at vs_max, but the search counts at the preset level and refuses band 3 at ss.
      - high
      - The layout gate is 600 x 1.126 / 970, about 0.70, before the temperature term. The model and the loop bench take the preset level measured at the same corner and pick the band as the search does.
-     - Model row cold_start at every corner. The one-stage extraction ratio comes with the layout, not built yet (pending).
+     - ``make ratio`` prints the gate against the ss top band at the preset level: 710.0 MHz against 675.6 MHz at commit 217eafc (660.8 MHz before the ring was widened). Model row cold_start at every corner, on the fits of the extracted vco.
    * - 17
      - Four lock windows declare lock on a ring stuck 1.5 % slow when its first fb edge falls near the block's start.
      - medium
