@@ -399,11 +399,11 @@ proc connect {ch net x y spanvar row {stk ring}} {
 set STAGE {
     {N1 dummy_p    nmos 1.5   0.13 2 outp vss vss}
     {N1 tail_base  nmos 4.0   0.26 3 vbn vss tbase}
-    {N1 sw_base    nmos 2.5   0.13 3 en source tbase}
+    {N1 sw_base    nmos 3.75  0.13 4 en source tbase}
     {N1 tail_b0    nmos 3.0   0.26 2 vbn vss tb0}
-    {N1 sw_b0      nmos 3.75  0.13 1 band0 source tb0}
+    {N1 sw_b0      nmos 3.75  0.13 2 band0 source tb0}
     {N1 tail_b1    nmos 4.0   0.26 3 vbn vss tb1}
-    {N1 sw_b1      nmos 2.5   0.13 3 band1 source tb1}
+    {N1 sw_b1      nmos 3.75  0.13 4 band1 source tb1}
     {N1 dummy_n    nmos 1.5   0.13 2 outn vss vss}
     {N2 pair_n     nmos 2.25  0.13 5 gn source outp}
     {N2 pair_p     nmos 2.25  0.13 5 gp source outn}
