@@ -21,6 +21,9 @@ Output tracks across the whole stage
 Drawn ring too slow for the band search at ss
    The ring of those stages ran at 0.642 to 0.659 of the bare schematic (``layout/ratio.py``, run by hand on the drawing of 491910e). The search counts with vctrl at the preset level, 19 mV short of the window's top at ss, and needs 600 MHz plus its 12.6 % margin, 675.6 MHz. The drawn ring gave 660.8 MHz there in band 3, so the search would have refused every band at ss and ended in CAL_FAIL. Every ring stage and both replicas were made 1.5 times wider, with the dummies kept at the size of the d2s input that they stand for, since the wiring then weighs less against the devices. The drawn ring now runs at 0.645 to 0.668 of its bare schematic and gives 710.0 MHz at the same point (``make ratio`` at 217eafc).
 
+Supply sensitivity at ss on the drawn ring
+   On the extraction of the widened ring the supply sensitivity at ss reached 0.250 %/% against the limit of 0.25, in band 3 at the window's top with the supply 1 % low (ring bench at ss, run by hand on commit 68fffa6), where it had been 0.174 %/% on the schematic. There the tails run closest to the edge of saturation, and their series switches took about 40 mV. The tail switches of every stage and both replicas were made twice as wide, which halves that drop, and the same bench gave 0.220 %/% (run by hand on the change, commit 332a351).
+
 Narrow, long device from the generator
    The kit's Magic generator puts a contact row along the whole gate, and on startup_load (0.15/2 um PMOS) that row came 0.145 um from the source and drain pads, under the 0.18 um of M1.b, in both Magic's check and the kit's DRC deck. The script draws that device without the generator's gate contact and puts one contact on a poly tab at the middle of the gate's end.
 
