@@ -147,13 +147,13 @@ The integral pump delivers more charge per pulse pair than its DC current times 
 Layout
 ------
 
-The vco is the one drawn block. ``layout/vco.tcl`` draws it in Magic with the kit's device generators, and ``make layout`` draws it, runs the kit's DRC and LVS and the extraction through signoff (``signoff/vco.toml``), and writes ``doc/vco_layout.png``. The cell is 182.5 um by 36.4 um (6642 um2). From left to right it holds the bias block (opamp, reference with its 40 um rppd, start-up and band inverters), the replica, the vbp replica, a dummy column, the four ring stages and a second dummy column.
+The vco is the one drawn block. ``layout/vco.tcl`` draws it in Magic with the kit's device generators, and ``make layout`` draws it, runs the kit's DRC and LVS and the extraction through signoff (``signoff/vco.toml``), and writes ``doc/vco_layout.png``. The cell is 185.5 um by 36.4 um (6753 um2, signoff's vco.area_um2 from ``make layout`` at commit 332a351). From left to right it holds the bias block (opamp, reference with its 40 um rppd, start-up and band inverters), the replica, the vbp replica, a dummy column, the four ring stages and a second dummy column.
 
 .. image:: vco_layout.png
 
 Every column of the row is a slice of the same height. It has four rows of devices (tails and switches, the pair, the band loads, the base loads and load switches) with a channel of horizontal Metal2 tracks between each pair of rows and at the rails. A device's source and drain stripes run straight to the track of their net in Metal1, and a net that lies in more than one channel is joined by a vertical Metal3 trunk. The shared nets (vbn, en, band0, band1, vbp, band0_b, band1_b) run the full width of every slice at the same height, so slices that abut join them. A stage draws its outp side on the left and its outn side on the right, so each output's tracks span only half the slice and hardly run beside each other, and a diode load's gate is strapped to its drain beside the device. Stage i feeds stage i+1 through a Metal4 line from its output's trunk to the next pair's gate track, and the two lines back from stage 4 to stage 1 lie 3.6 um apart.
 
-The drawn ring is slower than its bare schematic because of its wiring and real junctions. ``make ratio`` runs the vco with its four drawn stages (extracted, capacitance only) against the bare schematic, with the d2s load, at the top of the window at tt and ff and at the preset level at ss (run at commit 217eafc, extracted layout against schematic):
+The drawn ring is slower than its bare schematic because of its wiring and real junctions. ``make ratio`` runs the vco with its four drawn stages (extracted, capacitance only) against the bare schematic, with the d2s load, at the top of the window at tt and ff and at the preset level at ss (run at commit 332a351, extracted layout against schematic):
 
 .. list-table:: Drawn ring against its bare schematic
    :header-rows: 1
@@ -164,19 +164,19 @@ The drawn ring is slower than its bare schematic because of its wiring and real 
      - Band 0 bare / drawn (MHz)
      - Ratio
    * - tt, 0.65 V
-     - 1338.4 / 881.1
-     - 0.658
-     - 767.0 / 498.0
-     - 0.649
+     - 1326.0 / 881.6
+     - 0.665
+     - 793.5 / 515.4
+     - 0.650
    * - ss, 0.631 V (preset level)
-     - 1086.5 / 710.0
-     - 0.654
-     - 636.1 / 410.4
-     - 0.645
+     - 1080.2 / 712.0
+     - 0.659
+     - 655.5 / 423.2
+     - 0.646
    * - ff, 0.65 V
-     - 1747.7 / 1167.8
-     - 0.668
-     - 1001.5 / 659.6
+     - 1728.4 / 1165.6
+     - 0.674
+     - 1034.3 / 681.3
      - 0.659
 
 The band search counts at the preset level and needs 600 MHz plus its margin of 12.6 % before the temperature term, 675.6 MHz. The first drawing of the ring, with the stage sizes of the first schematic, ran at 0.642 to 0.659 of its schematic and gave 660.8 MHz at ss in band 3, so the stages and replicas were made 1.5 times wider before the loop was sized again (Design failures, Drawn ring too slow for the band search at ss). The first drawing of a single stage, with its outputs across the whole slice, had run at 0.607 at tt as a ring of four.

@@ -7,7 +7,7 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
  ref ------>| pfd |------->| cp integral |---+--->|  vco                      |
       +---->|     |---+    +-------------+   |    |  bias generator: opamp,   |
       |     +-----+   |    +-------------+  C1    |  replica, start-up        |
-      |               +--->| cp prop. x5 |------->|  ring: 4 symmetric-load   |
+      |               +--->| cp prop. x7 |------->|  ring: 4 symmetric-load   |
       |                    +-------------+  vbp   |  stages, band<1:0>        |
       |                                           +------------+--------------+
       |    +---------+        +-----+                 clkp/clkn|
@@ -67,17 +67,18 @@ Two commands do everything on a machine with the tools below. The first runs the
     make loop CORNER=tt
     make test
 
-`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest and cocotb from PyPI), and runs the loop bench through `signoff sim`. `CORNER` may be tt, ss or ff. `make model`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner, fits the behavioural loop to them, and runs its settling at ratios 8, 10 and 12 and its cold start with the control logic in Icarus. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`.
+`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest, cocotb and klayout from PyPI), draws the vco in Magic, and runs the loop bench through `signoff sim`, which simulates the vco from its extraction. `CORNER` may be tt, ss or ff. `make model`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner, fits the behavioural loop to them, and runs its settling at ratios 8, 10 and 12 and its cold start with the control logic in Icarus. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`. `make draw` draws the vco (`layout/vco.tcl`) with Magic's DRC and netgen's LVS of the ring; `make layout` adds the kit's DRC and LVS and the extraction through `signoff run signoff/vco.toml` and writes `doc/vco_layout.png`; `make ratio` runs the drawn ring against its bare schematic; `make crossings` runs each block's shortest bench at the crossings of the ranges.
 
 ## Tools
 
-The project needs these tools, which it does not install: the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Icarus Verilog 13, Yosys with read_slang, and `signoff`, the project's sign-off command (`signoff help`). `signoff run signoff/culsbpll.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's locked rows in `signoff/culsbpll.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, `signoff/pending`, which CI prints.
+The project needs these tools, which it does not install: the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, Netgen, Icarus Verilog 13, Yosys with read_slang, and `signoff`, the project's sign-off command (`signoff help`). `signoff run signoff/culsbpll.toml` runs every bench at the typical, slow and fast corners on the extracted vco and holds each figure to the specification's locked rows in `signoff/culsbpll.limits.toml`. `signoff run signoff/vco.toml` judges the drawn vco alone (the kit's DRC and LVS, the extraction and the ring bench, against `signoff/vco.limits.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, `signoff/pending`, which CI prints.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | blocks/ | xschem leaves: pfd, chargepump, vco, vpreset, d2s, divider, outbuf |
+| layout/ | the vco's Magic script, the rppd completion of its GDS, its picture, the extraction ratio script |
 | spice/ | top level (culsbpll.spice) and the control window (window.spice) |
 | benches/ | ngspice decks: ring, pfdcp, pfdfd, startup, search |
 | model/ | behavioural loop, block benches and their fits, the loop and model bench command, measurement code, plots |
