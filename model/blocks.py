@@ -178,8 +178,9 @@ def preset_deck(at):
         "cload clk_out 0 250f",
         ".ic v(vctrl)={vdd} v(vbp)={vdd}",
         *TRANSIENT_SETUP,
-        # The ring needs fine steps, so this run stops 120 ns after the clock's first rising edge
-        # once en is high (d2s may idle high before that). vctrl drives gates alone, so its
+        # The ring needs fine steps, so this run stops 250 ns after the clock's first rising edge
+        # once en is high (d2s may idle high before that). At ss with C1 of 90 pF the ring is
+        # still slow then, and 120 ns held only four edges. vctrl drives gates alone, so its
         # settling runs again with en low and must agree at the overlap.
         "stop when time > 25n",
         "tran 25p 1.5u 0 300p",
@@ -189,7 +190,7 @@ def preset_deck(at):
         "delete all",
         f"stop when v(clk) > {vdd / 2:.4f}",
         "resume",
-        "let t_end = time[length(time) - 1] + 120n",
+        "let t_end = time[length(time) - 1] + 250n",
         "delete all",
         "stop when time > $&t_end",
         "resume",
