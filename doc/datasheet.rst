@@ -241,6 +241,12 @@ Changes from the 130 nm original
      - 1.14 V at 125 C leaves the tail too little headroom above 0.65 V.
    * - 50 MHz reference, ratios 8, 10 and 12, output 400 to 600 MHz
      - The network-on-chip clock, against 900 MHz in the original.
+   * - Ring stages sized for their drawn wiring (base of three tail units, pair of 11.25 um)
+     - The drawn ring runs at about two thirds of its bare schematic, and the band search at ss needs 675.6 MHz at the preset level. Wider stages make the wiring weigh less against the devices.
+   * - Tail switches at about 20 mV drop
+     - At ss and 1.14 V the ring's tails sit at the edge of saturation at the window's top, and the drawn ring's supply sensitivity reached the limit there with 40 mV switches.
+   * - C1 of 90 pF and seven proportional units, sized from the drawn ring's measured gain
+     - The drawn ring has about two thirds of the schematic's gain, which lowered the damping to 0.59 to 0.65 at ratio 10 with five units and 60 pF (model on the extraction).
 
 Results
 -------

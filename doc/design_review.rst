@@ -60,8 +60,8 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 10
      - Switched load segments raise C_B, so damping falls from 1.02 at tt to 0.67 in the ss top band.
      - medium
-     - The loop is sized with C_B measured per band, for damping of at least 0.8 in the top band at ss.
-     - Ring bench prints C_B per band; loop row damping at ss.
+     - The loop is sized with C_B measured per band, for damping of at least 0.8 in the top band at ss. On the drawn ring the loop has seven proportional units and C1 of 90 pF, sized from the model fitted to the extraction. The transistor loop's damping came out 0.759 at tt and 0.717 at ff, below the model's by 14 to 24 %, so the sizing is not closed (open list).
+     - Ring bench prints C_B per band; loop row damping at every corner, and the model rows damping_n8 and damping_n10, on the extracted vco.
    * - 11
      - A loop run started from .ic on vctrl alone starts with a cycle or more of phase error, not a clean 45 degree step.
      - medium
@@ -136,4 +136,4 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - The crossings would run before the detector and the ring are final.
      - medium
      - The crossings run once, last in the layout work, on the final design.
-     - Not run yet; listed in ``signoff/pending`` as crossings.
+     - ``make crossings`` (``signoff/crossings/culsbpll.toml``) runs them. Not run yet, since the loop's sizing on the drawn ring is still open; listed in ``signoff/pending`` as crossings.

@@ -218,8 +218,7 @@ def preset(at, folder):
     clock = clock[clock > enabled[0]]
     if clock.size < 5:
         raise fits.FitError(f"the ring gave {clock.size} clock edges after en, 5 or more expected")
-    periods = np.diff(clock)
-    if np.any(periods[1:] > 1.5 * periods[:-1]):
+    if fits.stalls(clock):
         raise fits.FitError("the ring stalls after its first clock edge")
 
     end_on = on["time"][-1]

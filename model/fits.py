@@ -143,6 +143,19 @@ def _edges(name, values):
     return edges
 
 
+def stalls(edges, ratio=1.5):
+    """True when a clock period is over ratio times the one before it.
+
+    The first interval is left out: d2s starts from its idle level, so its first edge after the
+    ring starts comes early and the first period reads short.
+    """
+    edges = _edges("clock edges", edges)
+    if edges.size < 4:
+        raise FitError(f"clock edges: {edges.size} edges, at least 4 needed")
+    periods = np.diff(edges)[1:]
+    return bool(np.any(periods[1:] > ratio * periods[:-1]))
+
+
 def pulse_width(rising, falling, after=-np.inf):
     """Width of the first high pulse that starts after a given time, from its edge times."""
     rising = _edges("rising edges", rising)

@@ -286,3 +286,26 @@ def test_switching_width_sees_a_swapped_sign_or_current():
 def test_switching_width_refuses_bad_data(lags, charge, up_current):
     with pytest.raises(fits.FitError):
         fits.switching_width(lags, charge, UP, DN, up_current, 2.8e-6)
+
+
+# Clock stall check
+
+def test_stalls_passes_a_ring_that_speeds_up_after_a_short_first_period():
+    # the ff preset run of the CI run of a38c8b4: 9.54 ns, then about 14 ns and falling
+    edges = np.cumsum([69.3, 9.54, 14.54, 14.26, 14.13, 13.79, 13.4, 12.7]) * 1e-9
+    assert not fits.stalls(edges)
+
+
+def test_stalls_catches_a_period_that_doubles():
+    edges = np.cumsum([50.0, 9.0, 14.0, 14.0, 28.5, 14.0]) * 1e-9
+    assert fits.stalls(edges)
+
+
+def test_stalls_refuses_unsorted_short_or_garbled_edges():
+    edges = np.cumsum([50.0, 9.0, 14.0, 14.0, 28.5, 14.0]) * 1e-9
+    with pytest.raises(fits.FitError):
+        fits.stalls(edges[::-1])
+    with pytest.raises(fits.FitError):
+        fits.stalls(edges[:3])
+    with pytest.raises(fits.FitError):
+        fits.stalls([1e-9, float("nan"), 3e-9, 4e-9, 5e-9])

@@ -18,47 +18,35 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads (nothing is drawn yet), from one whole `signoff run signoff/culsbpll.toml` in a fresh clone, the CI run of this design at commit 8d4fa72 ("CI run" below), bench as named. "loop" is the transistor loop (1.5 us from a 45 degree step at 600 MHz, ratio 12, band as the search takes it). "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
+The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from one whole `signoff run signoff/culsbpll.toml` in a fresh clone, the CI run of commit a38c8b4 ("CI run" below), bench as named, except where a row names another run. "loop" is the transistor loop (1.5 us from a 45 degree step at 600 MHz, ratio 12, band as the search takes it). "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
+
+The drawn vco passes the kit's DRC and LVS through signoff (`make layout`, by hand at commit 332a351), the planted missing via between the replica and the opamp fails its LVS as it must (`signoff run signoff/vco.toml`, by hand on the drawing of commit 217eafc), and the ring bench on the extraction covers up to 889 MHz at ss (drawn_range_high asks for 600 MHz; ring bench of the CI run). The cell is 185.5 by 36.4 um (6753 um2). The drawn ring runs at 0.646 to 0.674 of its bare schematic (`make ratio` at commit 332a351), and 712.0 MHz at ss in band 3 at the preset level, against the 675.6 MHz that the band search needs.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Loop locked (lock_tt, lock) | 1 | 1 | 1 | 1 | loop |
-| Bandwidth | 1.5 to 3.5 MHz | 2.27 | 2.42 | 2.17 | loop |
-| Damping | at least 0.7 | 0.703 | 0.738 | 0.806 | loop |
-| Reference spur | at most -35 dBc (stretch -40) | -60.3 | -50.4 | -64.6 | loop |
-| Power in lock, 600 MHz | at most 8 mW at tt (stretch 5) | 1.50 | 1.26 | 1.78 | loop |
-| Mean phase error, last 16 cycles | (printed) | -23.8 ps | -64.1 ps | -22.6 ps | loop |
-| First enabled phase error | 2500 ps within 10 % | 2483 | 2494 | 2479 | loop |
-| Band used for 600 MHz | | 1 | 1 | 0 | loop |
-| CPU of the settling run (669 devices) | 30 min before the fallback | **30.4 min** | 26.0 min | **31.0 min** | loop |
-| Model against loop, bandwidth | within 20 % (stretch 10) | 1.2 % | 2.3 % | 7.0 % | loop |
-| Model against loop, damping | within 20 % (stretch 10 missed) | 16.2 % | 12.4 % | 14.8 % | loop |
-| Model speed-up over the transistor run | stretch at least 1000 | 10441 | 12539 | 17903 | loop |
-| Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.29 | 2.98 | 2.36 | model |
-| Damping, ratio 8 | at least 0.7 | 0.96 | 0.85 | 1.08 | model |
-| Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 2.29 | 2.63 | 2.35 | model |
-| Damping, ratio 10 | at least 0.7 | 0.90 | 0.83 | 0.99 | model |
-| Cold start, worst of ratios 8, 10 and 12 (each ratio 9.1 to 10.3 us) | at most 20 us | 10.3 us | 10.3 us | 10.3 us | model with logic |
-| Lowest frequency covered | at most 400 MHz | 205 | 227 | 273 | ring |
-| Highest frequency covered | at least 600 MHz | 1176 | 1043 | 1539 | ring |
-| Smallest band overlap | at least 10 % | 137 | 102 | 133 | ring |
-| Supply sensitivity | at most 0.25 %/% | 0.145 | 0.174 | 0.136 | ring |
-| Smallest band span (own row) | at least 1.56 | 2.86 | 2.41 | 2.82 | ring |
-| Static phase error, mean and 3 sigma of 30 mismatch samples | within 150 ps | -83.8 | | | pfdcp (tt only) |
-| Static phase error, nominal devices, worst band and window end | within 150 ps | -40.3 | -44.0 | -27.6 | pfdcp |
-| Pump error over the window | at most 20 % | 6.5 | 7.7 | 2.5 | pfdcp |
-| Detector reset pulse at zero charge | (printed) | 195 ps | 199 ps | 177 ps | pfdcp |
-| Frequency detection (own row) | at least 0.25 | 0.469 | 0.478 | 0.488 | pfdfd |
-| Start-up time (own row) | at most 1280 ns | 592 | 881 | 463 | startup |
+LOOPROWS
+| Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.21 | **4.16** | FFBW8 | model |
+| Damping, ratio 8 | at least 0.7 | 0.94 | 0.83 | FFZ8 | model |
+| Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 2.18 | **3.81** | FFBW10 | model |
+| Damping, ratio 10 | at least 0.7 | 0.91 | 0.80 | FFZ10 | model |
+| Cold start, worst of ratios 8, 10 and 12 | at most 20 us | 10.3 us | 9.1 us | FFCOLD | model with logic |
+| Lowest frequency covered | at most 400 MHz | 182 | 197 | 247 | ring |
+| Highest frequency covered | at least 600 MHz | 1016 | 889 | 1354 | ring |
+| Smallest band overlap | at least 10 % | 141 | 105 | 137 | ring |
+| Supply sensitivity | at most 0.25 %/% | 0.148 | 0.220 | 0.119 | ring |
+| Smallest band span (own row) | at least 1.56 | 2.90 | 2.44 | 2.87 | ring |
+| Static phase error, nominal devices, worst band and window end | within 150 ps | -36.7 | -41.4 | -27.6 | pfdcp |
+| Pump error over the window | at most 20 % | 6.3 | 7.4 | 2.5 | pfdcp |
+| Frequency detection (own row) | at least 0.25 | 0.470 | 0.476 | 0.488 | pfdfd |
+| Start-up time (own row) | at most 1280 ns | 888 | **1320** | 694 | startup |
 | Preset level error (own row) | within 10 mV | 0.36 | **19.1** | **22.9** | startup |
 | Search miscounts (own row) | 0 | 0 | 0 | 0 | search |
-| Fastest ring seen by the search | (printed) | 1184 MHz | 970 MHz | 1377 MHz | search |
 | Logic bench failures (33 cases and the Yosys check) | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 
-Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The planted faults (pump switches swapped, caught by cold_start; dn source off its mirror, caught by pump_window; search stepping the wrong way, caught by logic_bench) were all caught (faults, 3 of 3). The CI run took 70 minutes 10 s of wall time on 8 cores (signoff started the deck benches first and the project's commands 7 minutes later, the loop bench first among them as it is listed first; the faults took 19.5 minutes of the total) and ended SIGNOFF OPEN, with every failing item on the open list, after 168 unit tests passed. A second CI run, of 3636b70 (which changed only these documents), gave every row the same figure and took 72 minutes 16 s; its CPU figures show how much they move from run to run: the transistor loop took 29.6, 25.2 and 30.4 minutes at tt, ss and ff, the model 0.13, 0.15 and 0.14 s for the same settling (speed-up 13371, 10314 and 13328), and the model bench's block benches 9.6, 9.2 and 10.1 minutes, after which the model's settling at ratio 12 takes 0.11 to 0.17 s. The lock transient at tt is in `doc/lock_transient_tt.png`, drawn by `model/plots.py` from the transistor loop of the CI run of 37dadd9 (the loop's circuit has not changed since, and the CI run of 8d4fa72 gives the same figures), and a cold start at ss, ratio 12, in `doc/cold_start_ss.png`, drawn by the same script from the model with the fits of a model bench run at ss by hand at commit a592179 (with the detector's pulse widths and the integral pump's switching charge).
+Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. CIRESULT
 
-Static phase error: the loop settles to -23.8 ps at tt, and pfdcp's nominal figure, with fb from the divider's flop, is -40.3 ps. pfdcp reports its worst point, band 0 at vs_max, while the loop runs band 1 at a swing of 0.59 V. A pfdcp run at tt by hand on the same design, at band 1 with the window's middle and top (-19.8 and -33.2 ps), interpolates to -22.5 ps at 0.59 V, within 1.3 ps of the loop. The logic bench's case files are generated from the fits of model bench runs by hand at tt and ff (commit 1a34f62) and ss (a592179, which differs only in the fits' input checks), so the logic bench runs the model with the detector's measured pulse widths and the integral pump's switching charge.
+The loop's sizing on the drawn ring is the open design work. The ring lost a third of its gain to the wiring, so the proportional pump went from five units to seven and C1 from 60 to 90 pF, sized from the model fitted to the extraction with its pump currents scaled by hand. The transistor loop then settled with damping near the 0.7 limit, the model's damping ran up to 24 % above the transistors', its settling at ss at ratios 8 and 10 came out over 3.5 MHz, and the larger C1 made the start-up at ss 40 ns longer than the bias wait. `doc/failures.rst` (Loop on the drawn ring) gives the figures and the next step. The lock transient in `doc/lock_transient_tt.png` is still the schematic loop's (CI run of 37dadd9), and `doc/cold_start_ss.png` the schematic fits' (commit a592179).
 
 ## Use
 
