@@ -35,7 +35,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # one bench at one corner
-loop model ring pfdcp pfdfd startup search: netlist venv
+loop model ring pfdcp pfdfd startup search: netlist venv draw
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # control logic: Yosys check, Icarus reset test and the closed-loop cases

@@ -23,7 +23,7 @@ A delay of gates alone spreads about 1.9 times between ss and ff in this kit, an
 
 The pump unit copies the first ring's two tail units at a sixteenth of the width and the ring's length (a twenty-fourth of today's three-unit base), with the same band segments, so its current follows a stage's in every band. up connects the sink to out. While up is low the sink runs into a PMOS mirror diode, and the dn source is a copy of that diode, so dn's current is a copy of up's. While dn is low the source runs into a dummy node, held by a long NMOS that sinks about four times the sink's current and a wide PMOS diode. The dummy node's voltage sets the charge that the source node brings to out when dn turns on, so the dummy sink is long and large for matching.
 
-.. list-table:: Detector and pump unit (schematic, pfdcp and pfdfd)
+.. list-table:: Detector and pump unit (pfdcp and pfdfd of the CI run of a38c8b4, drawn vco)
    :header-rows: 1
 
    * - Figure
@@ -31,33 +31,35 @@ The pump unit copies the first ring's two tail units at a sixteenth of the width
      - ss
      - ff
    * - Reset pulse, mean of up and dn at zero charge (ps)
-     - 194 to 195
-     - 174 to 199
-     - 176 to 177
+     - 177 to 179
+     - 136 to 141
+     - 170 to 172
    * - Pump unit current, band 0 at mid-window (uA)
-     - 2.22
-     - 1.95
-     - 3.48
+     - 2.18
+     - 1.91
+     - 3.43
    * - Pump error over the window (%)
-     - 6.5
-     - 7.7
+     - 6.3
+     - 7.4
      - 2.5
    * - Static phase error, nominal, worst point (ps)
-     - -40.3
-     - -44.0
+     - -36.7
+     - -41.4
      - -27.6
    * - Static phase error, mean and 3 sigma of 30 samples (ps)
-     - -83.8
-     - -96.5
-     - -74.8
+     - -70.5 (mean -36.4)
+     -
+     -
    * - Frequency detection, smallest mean current toward lock over the unit current
-     - 0.469
-     - 0.478
+     - 0.470
+     - 0.476
      - 0.488
+
+The 3 sigma figure is computed from the 30 printed sample values of that run (sigma 11.3 ps).
 
 Near lock both outputs pulse, so there is no dead zone, but the pulse widths do not move one for one with the offset. At tt, over 80 ps around the zero-charge point, up grows by 1.1 ps and dn shrinks by 0.55 ps for each picosecond that fb lags, because the weak first inverter's ramp is cut short on the lagging side. The detector's gain near lock is then about 1.6 times that of an ideal detector, and far from lock the lagging pulse can vanish (one ss mismatch sample gave a runt dn pulse in a window well past its zero-charge point).
 
-The 3 sigma row is judged at tt. The ss and ff samples were run by hand with the same bench. Frequency detection is the integral unit's mean current over 40 reference cycles with fb 20 % and 50 % above and below ref, in the direction that pulls toward lock, divided by the unit's own current. An ideal detector gives about 0.5 at these exact ratios, and the own row asks for at least 0.25.
+The 3 sigma row is judged at tt. Frequency detection is the integral unit's mean current over 40 reference cycles with fb 20 % and 50 % above and below ref, in the direction that pulls toward lock, divided by the unit's own current. An ideal detector gives about 0.5 at these exact ratios, and the own row asks for at least 0.25.
 
 Control logic
 -------------
@@ -251,8 +253,6 @@ Changes from the 130 nm original
 Results
 -------
 
-Every figure is from the schematic with estimated wire loads, from one whole ``signoff run`` at tt, ss and ff (the CI run of this design, commit 8d4fa72). The README's results table lists each row with its run. In short, the loop on transistors, with the nine-NAND detector and the resized pump, locks at 600 MHz at every corner from a 45 degree step, with a bandwidth of 2.17 to 2.42 MHz, damping of 0.70 to 0.81, a reference spur of -50 to -65 dBc and 1.50 mW at tt. The static phase error with mismatch is -83.8 ps (mean and 3 sigma of 30 samples at tt). The ring covers 205 to 1176 MHz at tt and at least 273 to 1043 MHz at the other corners, with 0.17 %/% of supply sensitivity at worst.
+The vco figures are from its extraction and the other blocks are schematics with estimated wire loads. They come from the CI run of commit a38c8b4 unless a figure names another run, and the README's results table lists each row with its run. The ring covers 182 to 1016 MHz at tt and at least 247 to 889 MHz at the other corners, with 0.22 %/% of supply sensitivity at worst (ss). The detector and pump rows hold at every corner (pump error 7.4 % at worst, nominal static phase error -41.4 ps at worst, frequency detection 0.470 at worst). The search counts correctly in every case, and the model's cold start with the control logic locks within 9.1 to 10.3 us at tt and ss.
 
-The model, fitted at each corner in the same command, gives a bandwidth of 2.29 to 2.98 MHz and damping of 0.83 to 1.08 at ratios 8 and 10. Its cold start with the control logic, from vctrl at vdd with the bias off, locks within 9.1 to 10.3 us at every ratio and corner, against 20 us. Against the transistor loop's settling at the same corner, its bandwidth agrees within 1.2, 2.3 and 7.0 % and its damping within 16.2, 12.4 and 14.8 % at tt, ss and ff (the model's damping 0.82, 0.83 and 0.93 against 0.70, 0.74 and 0.81), once the integral pump's switching charge is in the model; the stretch goal of 10 % on damping is missed. The cold start at ss is ``doc/cold_start_ss.png``.
-
-The damping in the top band is the figure to watch. The loop runs 600 MHz in band 1 at tt and ss, where the transistors settle with damping 0.70 and 0.74, just above the limit of 0.7. The preset level misses its own 10 mV row at ss and ff by 9 and 13 mV, and the loop's CPU at tt and ff (30.4 and 31.0 minutes) is past the 30 minutes after which the specification's two-run fallback applies. Both stand in ``signoff/pending``.
+The loop is not closed on the drawn ring yet. With seven proportional units and 90 pF the transistor loop locked at tt and ff with bandwidth 2.18 and 2.17 MHz, damping 0.759 and 0.717, spur -52.6 and -77.3 dBc and 2.03 mW at tt (run by hand at commit c66d1b7, before the tail switches were widened). The model's damping was 14.3 and 24.1 % above the transistors', and in the CI run its settling at ss came out at 4.16 MHz at ratio 8 and 3.81 MHz at ratio 10, over the 3.5 MHz limit. The larger C1 also made the start-up at ss 1320 ns, past the 1280 ns bias wait. These rows stand in ``signoff/pending`` with the preset level at ss and ff (19.1 and 22.9 mV against 10 mV), and the transistor loop's CPU on the drawn vco (40.1 and 44.4 minutes at tt and ff) is past the 30 minutes after which the specification's two-run fallback applies.

@@ -18,18 +18,18 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from one whole `signoff run signoff/culsbpll.toml` in a fresh clone, the CI run of commit a38c8b4 ("CI run" below), bench as named, except where a row names another run. "loop" is the transistor loop (1.5 us from a 45 degree step at 600 MHz, ratio 12, band as the search takes it). "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
+The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from one whole `signoff run signoff/culsbpll.toml` in a fresh clone, the CI run of commit a38c8b4 ("CI run" below), bench as named, except where a row names another run. In that run the model and loop benches stopped at ff, on a check of the preset bench that read d2s's first, short clock period as a stall; with the check mended (commit 22f6132) the model bench at ff was run by hand, and its figures stand in the ff column of the model rows. "loop" is the transistor loop (1.5 us from a 45 degree step at 600 MHz, ratio 12, band as the search takes it). "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
 
 The drawn vco passes the kit's DRC and LVS through signoff (`make layout`, by hand at commit 332a351), the planted missing via between the replica and the opamp fails its LVS as it must (`signoff run signoff/vco.toml`, by hand on the drawing of commit 217eafc), and the ring bench on the extraction covers up to 889 MHz at ss (drawn_range_high asks for 600 MHz; ring bench of the CI run). The cell is 185.5 by 36.4 um (6753 um2). The drawn ring runs at 0.646 to 0.674 of its bare schematic (`make ratio` at commit 332a351), and 712.0 MHz at ss in band 3 at the preset level, against the 675.6 MHz that the band search needs.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 LOOPROWS
-| Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.21 | **4.16** | FFBW8 | model |
-| Damping, ratio 8 | at least 0.7 | 0.94 | 0.83 | FFZ8 | model |
-| Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 2.18 | **3.81** | FFBW10 | model |
-| Damping, ratio 10 | at least 0.7 | 0.91 | 0.80 | FFZ10 | model |
-| Cold start, worst of ratios 8, 10 and 12 | at most 20 us | 10.3 us | 9.1 us | FFCOLD | model with logic |
+| Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.21 | **4.16** | 2.22 | model |
+| Damping, ratio 8 | at least 0.7 | 0.94 | 0.83 | 1.03 | model |
+| Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 2.18 | **3.81** | 2.19 | model |
+| Damping, ratio 10 | at least 0.7 | 0.91 | 0.80 | 0.96 | model |
+| Cold start, worst of ratios 8, 10 and 12 | at most 20 us | 10.3 us | 9.1 us | 10.3 us | model with logic |
 | Lowest frequency covered | at most 400 MHz | 182 | 197 | 247 | ring |
 | Highest frequency covered | at least 600 MHz | 1016 | 889 | 1354 | ring |
 | Smallest band overlap | at least 10 % | 141 | 105 | 137 | ring |
