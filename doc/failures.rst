@@ -109,7 +109,7 @@ Loop run time on the nine-NAND detector (open)
    With the nine-NAND detector the loop has 669 devices, and its 1.5 us settling run at tt took 34 minutes of CPU on a loaded machine, against 25.8 minutes for the NOR detector. That is past the 30 minutes a corner after which the specification's two-run fallback applies. The fallback (behavioural oscillator and dividers fitted at the corner, plus ten cycles on transistors started in lock) is not built yet, so the full transistor run still serves and its CPU stands in the open list. In the CI run of 8d4fa72 the runs took 30.4, 26.0 and 31.0 minutes at tt, ss and ff. On the drawn vco, whose extraction gives every finger its own device (988 devices in all), they took 40.1 minutes at tt and 44.4 at ff (run by hand at commit c66d1b7). The fallback is not in the loop bench yet.
 
 Loop on the drawn ring (open)
-   The drawn ring has about two thirds of the schematic's gain, and the model fitted to its extraction gave damping of 0.67 to 0.72 at ratio 8 and 0.59 to 0.65 at ratio 10 with the landed loop (five proportional units, C1 60 pF; model bench at tt, ss and ff, run by hand at commit 217eafc with the vco drawn). The model, with its pump currents and C1 scaled by hand, put damping at ratio 12 near 0.74 to 0.80 for seven units and 0.86, 0.81 and 0.96 at tt, ss and ff with C1 at 90 pF as well, so the loop now has seven proportional units and 33 plates of C1. The transistor loop on the drawn vco then settled with damping 0.759 at tt and 0.717 at ff, bandwidth 2.18 and 2.17 MHz, and 40.1 and 44.4 minutes of CPU (run by hand at commit c66d1b7, before the tail switches were widened). The model's damping came out 14.3 % above the transistor loop's at tt and 24.1 % at ff, past the 20 % of its row. The proportional pump moves vbp alone, and the ring's gain for vbp moved alone is about 0.72 of its gain for vctrl moved (bench of the loop's two-run fallback, at tt on the schematic), while the model applies the whole gain to vbp's excess, so it overstates the proportional path and the damping. In the CI run of a38c8b4 the model fitted to the resized loop's own benches settled at ss with 4.16 MHz at ratio 8 and 3.81 MHz at ratio 10, over the 3.5 MHz limit, where the estimate with scaled pump currents had given 2.62 and 2.46 MHz; tt stayed at 2.21 and 2.18 MHz. The next step is to fit the vbp gain at each corner, find why the ss settling at ratios 8 and 10 came out that fast, and size the proportional units and C1 again. The larger C1 also slows the preset: start-up at ss took 1319.8 ns against the 1280 ns bias wait (startup bench, run by hand at commit 6537cdf). Both stand in the open list.
+   The drawn ring has about two thirds of the schematic's gain, and the model fitted to its extraction gave damping of 0.67 to 0.72 at ratio 8 and 0.59 to 0.65 at ratio 10 with the landed loop (five proportional units, C1 60 pF; model bench at tt, ss and ff, run by hand at commit 217eafc with the vco drawn). The model, with its pump currents and C1 scaled by hand, put damping at ratio 12 near 0.74 to 0.80 for seven units and 0.86, 0.81 and 0.96 at tt, ss and ff with C1 at 90 pF as well, so the loop now has seven proportional units and 33 plates of C1. The transistor loop on the drawn vco then settled with damping 0.759 at tt and 0.717 at ff, bandwidth 2.18 and 2.17 MHz, and 40.1 and 44.4 minutes of CPU (run by hand at commit c66d1b7, before the tail switches were widened). The model's damping came out 14.3 % above the transistor loop's at tt and 24.1 % at ff, past the 20 % of its row. The proportional pump moves vbp alone, and the ring's gain for vbp moved alone is about 0.72 of its gain for vctrl moved (bench of the loop's two-run fallback, at tt on the schematic), while the model applies the whole gain to vbp's excess, so it overstates the proportional path and the damping. In the CI run of a38c8b4 the transistor loop at ss locked in band 2 with damping 0.730 and bandwidth 2.11 MHz, while the model fitted to the resized loop's own benches settled there at 3.37 MHz (60 % off), with 4.16 MHz at ratio 8 and 3.81 MHz at ratio 10, over the 3.5 MHz limit, where the estimate with scaled pump currents had given 2.62 and 2.46 MHz; tt stayed at 2.21 and 2.18 MHz. The next step is to fit the vbp gain at each corner, find why the ss settling at ratios 8 and 10 came out that fast, and size the proportional units and C1 again. The larger C1 also slows the preset: start-up at ss took 1319.8 ns against the 1280 ns bias wait (startup bench, run by hand at commit 6537cdf). Both stand in the open list.
 
 Preset bench on the larger C1
    The preset block bench stops 120 ns after the ring's first clock edge and needs five edges in that time. With C1 at 90 pF the ring at ss is still slow then, and it gave four, so the model and loop benches stopped at ss. The bench now runs 250 ns past the first edge.
