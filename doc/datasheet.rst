@@ -255,4 +255,4 @@ Results
 
 The vco figures are from its extraction and the other blocks are schematics with estimated wire loads. They come from the CI run of commit a38c8b4 unless a figure names another run, and the README's results table lists each row with its run. The ring covers 182 to 1016 MHz at tt and at least 247 to 889 MHz at the other corners, with 0.22 %/% of supply sensitivity at worst (ss). The detector and pump rows hold at every corner (pump error 7.4 % at worst, nominal static phase error -41.4 ps at worst, frequency detection 0.470 at worst). The search counts correctly in every case, and the model's cold start with the control logic locks within 9.1 to 10.3 us at tt and ss.
 
-The loop is not closed on the drawn ring yet. With seven proportional units and 90 pF the transistor loop locked at tt and ff with bandwidth 2.18 and 2.17 MHz, damping 0.759 and 0.717, spur -52.6 and -77.3 dBc and 2.03 mW at tt (run by hand at commit c66d1b7, before the tail switches were widened), and at ss in band 2 with 2.11 MHz, damping 0.730 and -46.6 dBc (CI run of a38c8b4). The model's damping was 14.3 and 24.1 % above the transistors' at tt and ff, and at ss its settling came out at 3.37 MHz against the transistors' 2.11 MHz, and at 4.16 MHz at ratio 8 and 3.81 MHz at ratio 10, over the 3.5 MHz limit (CI run). The larger C1 also made the start-up at ss 1320 ns, past the 1280 ns bias wait. These rows stand in ``signoff/pending`` with the preset level at ss and ff (19.1 and 22.9 mV against 10 mV), and the transistor loop's CPU on the drawn vco (40.1 and 44.4 minutes at tt and ff) is past the 30 minutes after which the specification's two-run fallback applies.
+The loop is not closed on the drawn ring yet. With seven proportional units and 90 pF the transistor loop locked at tt with bandwidth 2.37 MHz, damping 0.794, spur -49.3 dBc and 2.00 mW, and at ss in band 2 with 2.11 MHz, damping 0.730 and -46.6 dBc (CI run of a38c8b4), and at ff with 2.17 MHz, damping 0.717 and -77.3 dBc (run by hand at commit c66d1b7, before the tail switches were widened). The model's damping was 8.0 % above the transistors' at tt and 24.1 % at ff, and at ss its settling came out at 3.37 MHz against the transistors' 2.11 MHz, and at 4.16 MHz at ratio 8 and 3.81 MHz at ratio 10, over the 3.5 MHz limit (CI run). The larger C1 also made the start-up at ss 1320 ns, past the 1280 ns bias wait. These rows stand in ``signoff/pending`` with the preset level at ss and ff (19.1 and 22.9 mV against 10 mV), and the transistor loop's CPU on the drawn vco (47.3, 44.1 and 44.4 minutes at tt, ss and ff) is past the 30 minutes after which the specification's two-run fallback applies.

@@ -18,24 +18,24 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from one whole `signoff run signoff/culsbpll.toml` in a fresh clone, the CI run of commit a38c8b4 ("CI run" below), bench as named, except where a row names another run. In that run the model and loop benches stopped at ff, on a check of the preset bench that read d2s's first, short clock period as a stall; with the check mended (commit 22f6132) the model bench at ff was run by hand, and its figures stand in the ff column of the model rows. "loop" is the transistor loop (1.5 us from a 45 degree step at 600 MHz, ratio 12, band as the search takes it); its ss column is the CI run's, and its tt and ff columns come from runs by hand of the same bench at commit c66d1b7, which differs from a38c8b4 only in the tail switches (half as wide) and the preset bench, since the CI run's loop stopped at ff on the preset bench's check and its tt run had not ended when these figures were written. "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
+The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from one whole `signoff run signoff/culsbpll.toml` in a fresh clone, the CI run of commit a38c8b4 ("CI run" below), bench as named, except where a row names another run. In that run the model and loop benches stopped at ff, on a check of the preset bench that read d2s's first, short clock period as a stall; with the check mended (commit 22f6132) the model bench at ff was run by hand, and its figures stand in the ff column of the model rows. "loop" is the transistor loop (1.5 us from a 45 degree step at 600 MHz, ratio 12, band as the search takes it); its tt and ss columns are the CI run's, and its ff column comes from a run by hand of the same bench at commit c66d1b7, which differs from a38c8b4 only in the tail switches (half as wide) and the preset bench, since the CI run's loop stopped at ff on the preset bench's check. "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
 
 The drawn vco passes the kit's DRC and LVS through signoff (`make layout`, by hand at commit 332a351), the planted missing via between the replica and the opamp fails its LVS as it must (`signoff run signoff/vco.toml`, by hand on the drawing of commit 217eafc), and the ring bench on the extraction covers up to 889 MHz at ss (drawn_range_high asks for 600 MHz; ring bench of the CI run). The cell is 185.5 by 36.4 um (6753 um2). The drawn ring runs at 0.646 to 0.674 of its bare schematic (`make ratio` at commit 332a351), and 712.0 MHz at ss in band 3 at the preset level, against the 675.6 MHz that the band search needs.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Loop locked (lock_tt, lock) | 1 | 1 | 1 | 1 | loop |
-| Bandwidth | 1.5 to 3.5 MHz | 2.18 | 2.11 | 2.17 | loop |
-| Damping | at least 0.7 | 0.759 | 0.730 | 0.717 | loop |
-| Reference spur | at most -35 dBc (stretch -40) | -52.6 | -46.6 | -77.3 | loop |
-| Power in lock, 600 MHz | at most 8 mW at tt (stretch 5) | 2.03 | 1.79 | 2.34 | loop |
-| Mean phase error, last 16 cycles | (printed) | -31.6 ps | -101.1 ps | -12.0 ps | loop |
-| First enabled phase error | 2500 ps within 10 % | 2476 | 2489 | 2456 | loop |
+| Bandwidth | 1.5 to 3.5 MHz | 2.37 | 2.11 | 2.17 | loop |
+| Damping | at least 0.7 | 0.794 | 0.730 | 0.717 | loop |
+| Reference spur | at most -35 dBc (stretch -40) | -49.3 | -46.6 | -77.3 | loop |
+| Power in lock, 600 MHz | at most 8 mW at tt (stretch 5) | 2.00 | 1.79 | 2.34 | loop |
+| Mean phase error, last 16 cycles | (printed) | -34.9 ps | -101.1 ps | -12.0 ps | loop |
+| First enabled phase error | 2500 ps within 10 % | 2472 | 2489 | 2456 | loop |
 | Band used for 600 MHz | | 1 | 2 | 1 | loop |
-| CPU of the settling run (988 to 1006 devices) | 30 min before the fallback | **40.1 min** | **44.1 min** | **44.4 min** | loop |
-| Model against loop, bandwidth | within 20 % (stretch 10) | 1.9 % | **60.0 %** | 14.9 % | loop |
-| Model against loop, damping | within 20 % (stretch 10) | 14.3 % | 5.3 % | **24.1 %** | loop |
-| Model speed-up over the transistor run | stretch at least 1000 | 11325 | 14468 | 12974 | loop |
+| CPU of the settling run (988 to 1006 devices) | 30 min before the fallback | **47.3 min** | **44.1 min** | **44.4 min** | loop |
+| Model against loop, bandwidth | within 20 % (stretch 10) | 7.7 % | **60.0 %** | 14.9 % | loop |
+| Model against loop, damping | within 20 % (stretch 10) | 8.0 % | 5.3 % | **24.1 %** | loop |
+| Model speed-up over the transistor run | stretch at least 1000 | 15863 | 14468 | 12974 | loop |
 | Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.21 | **4.16** | 2.22 | model |
 | Damping, ratio 8 | at least 0.7 | 0.94 | 0.83 | 1.03 | model |
 | Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 2.18 | **3.81** | 2.19 | model |
