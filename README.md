@@ -35,7 +35,7 @@ The drawn vco passes the kit's DRC and LVS through signoff (`make layout`, by ha
 | CPU of the settling run (988 to 1006 devices) | 30 min before the fallback | **47.3 min** | **44.1 min** | **44.4 min** | loop |
 | Model against loop, bandwidth | within 20 % (stretch 10) | 7.7 % | **60.0 %** | 14.9 % | loop |
 | Model against loop, damping | within 20 % (stretch 10) | 8.0 % | 5.3 % | **24.1 %** | loop |
-| Model speed-up over the transistor run | stretch at least 1000 | 15863 | 14468 | 12974 | loop |
+| Model speed-up over the transistor run | stretch at least 1000 | 15906 | 14468 | 12974 | loop |
 | Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.21 | **4.16** | 2.22 | model |
 | Damping, ratio 8 | at least 0.7 | 0.94 | 0.83 | 1.03 | model |
 | Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 2.18 | **3.81** | 2.19 | model |
