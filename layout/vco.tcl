@@ -439,6 +439,16 @@ proc metal4 {y x1 x2} {
     rect metal4 [expr {min($x1,$x2)-0.2}] [expr {$y-$TW/2}] [expr {max($x1,$x2)+0.2}] [expr {$y+$TW/2}]
 }
 
+# A Metal4 line at y from an output's trunk at x1 to a Metal3 stub at x2 that comes down to a
+# gate's track at yt.
+proc gate_line {x1 x2 y yt} {
+    via via3 $x1 $y
+    metal4 $y $x1 $x2
+    via via3 $x2 $y
+    via via2 $x2 $yt
+    trunk $x2 $y $yt
+}
+
 # --- The ring ----------------------------------------------------------------------------
 
 # Four stages in a row, left to right. Stage i+1's pair_p gate takes stage i's outp and its
@@ -471,33 +481,14 @@ proc ring {cell} {
     # stage i to stage i+1
     foreach i {1 2 3} {
         set j [expr {$i+1}]
-        set ya [expr {$i == 2 ? $TRACK(GN,outn) : $ygp}]
-        via via3 $xo($i) $ya
-        metal4 $ya $xo($i) $xgp($j)
-        via via3 $xgp($j) $ya
-        via via2 $xgp($j) $ygp
-        trunk $xgp($j) $ya $ygp
-        set yb $TRACK(MID,lb0)
-        via via3 $xn($i) $yb
-        metal4 $yb $xn($i) $xgn($j)
-        via via3 $xgn($j) $yb
-        via via2 $xgn($j) $ygn
-        trunk $xgn($j) $yb $ygn
+        gate_line $xo($i) $xgp($j) [expr {$i == 2 ? $TRACK(GN,outn) : $ygp}] $ygp
+        gate_line $xn($i) $xgn($j) $TRACK(MID,lb0) $ygn
     }
     # stage 4 back to stage 1: clkn to pair_p, clkp to pair_n
     set yw1 $TRACK(MID,source)
-    set yw2 $TRACK(MID,outn@P1)
     trunk $xn(4) $yw1 $TRACK(MID,outn)
-    via via3 $xn(4) $yw1
-    metal4 $yw1 $xn(4) $xgp(1)
-    via via3 $xgp(1) $yw1
-    via via2 $xgp(1) $ygp
-    trunk $xgp(1) $yw1 $ygp
-    via via3 $xo(4) $yw2
-    metal4 $yw2 $xo(4) $xgn(1)
-    via via3 $xgn(1) $yw2
-    via via2 $xgn(1) $ygn
-    trunk $xgn(1) $yw2 $ygn
+    gate_line $xn(4) $xgp(1) $yw1 $ygp
+    gate_line $xo(4) $xgn(1) $TRACK(MID,outn@P1) $ygn
     return [dict create width [expr {4*$w}] stage $s xo [array get xo] xn [array get xn]]
 }
 
