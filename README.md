@@ -55,7 +55,7 @@ The drawn vco passes the kit's DRC and LVS through signoff (`make layout`, by ha
 | Logic bench failures (33 cases and the Yosys check) | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 
-Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The CI run of a38c8b4 did not pass. Besides the rows already on the open list, its model and loop benches stopped at ff on the preset bench's stall check (mended in 22f6132), and the model's bandwidth at ss at ratios 8 and 10 and its agreement with the loop's bandwidth at ss missed their rows. Those rows went on the open list after the run, and the head that carries these changes has not been through CI.
+Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The CI run of a38c8b4 did not pass. Besides the rows already on the open list, its model and loop benches stopped at ff on the preset bench's stall check (mended in 22f6132), and the model's bandwidth at ss at ratios 8 and 10 and its agreement with the loop's bandwidth at ss missed their rows. Those rows went on the open list after the run, and the head that carries these changes has not been through CI. That run's spec check took 5312 s (89 minutes) of wall time on 8 cores, most of it the transistor loop at 44 to 47 minutes of CPU a corner; its faults and signoff/vco.toml were still running, past 95 minutes in all, when these figures were written, so its whole wall time is not recorded.
 
 The loop's sizing on the drawn ring is the open design work. The ring lost a third of its gain to the wiring, so the proportional pump went from five units to seven and C1 from 60 to 90 pF, sized from the model fitted to the extraction with its pump currents scaled by hand. The transistor loop then settled with damping near the 0.7 limit, the model's damping ran up to 24 % above the transistors', its settling at ss at ratios 8 and 10 came out over 3.5 MHz, and the larger C1 made the start-up at ss 40 ns longer than the bias wait. `doc/failures.rst` (Loop on the drawn ring) gives the figures and the next step. The lock transient in `doc/lock_transient_tt.png` is still the schematic loop's (CI run of 37dadd9), and `doc/cold_start_ss.png` the schematic fits' (commit a592179).
 
