@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import blocks, measure, spice  # noqa: E402
+from model import blocks, fallback, measure, spice  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model.blocks import TRANSIENT_SETUP, levels  # noqa: E402
 from model.params import ParameterError, Parameters  # noqa: E402
@@ -31,7 +31,9 @@ MODEL_CYCLES = 75
 
 # Transistor loop
 
-def loop_deck(at, band, swing, ref_delay, pump_on, stop, step):
+def loop_deck(at, band, swing, ref_delay, pump_on, stop, step, cell=None):
+    """The loop bench's deck. cell holds the fallback's subcircuits, whose top culsbpll_fallback
+    has no clk_out, so the clock column is then the ring's phase."""
     bits = levels(band)
     vdd = at["vdd"]
     edge = 100e-12
@@ -54,26 +56,42 @@ def loop_deck(at, band, swing, ref_delay, pump_on, stop, step):
     lines += level("en", 1) + level("preset", 0)
     lines += level("band0", bits["band0"]) + level("band1", bits["band1"])
     lines += level("sel0", 0) + level("sel1", 1)
+    if cell is None:
+        title = "culsbpll loop on transistors"
+        lines += ["xdut ref clk_out fb en preset pump_en band0 band1 sel0 sel1 rstb vdd 0 culsbpll",
+                  "cload clk_out 0 250f",
+                  f".ic v(xdut.vctrl)={vdd - swing:.6f} v(xdut.clkp)={vdd:.4f} v(xdut.clkn)={vdd - swing:.6f}"]
+        clock = "v(clk_out)"
+    else:
+        title = "culsbpll loop with the behavioural ring, d2s and divider"
+        lines.insert(0, cell)
+        lines += ["xdut ref fb en preset pump_en band0 band1 sel0 sel1 rstb vdd 0 culsbpll_fallback",
+                  f".ic v(xdut.vctrl)={vdd - swing:.6f} v(xdut.phase)=0"]
+        clock = "v(xdut.phase)"
+    probes = f"v(ref) v(fb) {clock} v(pump_en) v(xdut.vctrl) v(xdut.vbp) i(vdd)"
     lines += [
-        "xdut ref clk_out fb en preset pump_en band0 band1 sel0 sel1 rstb vdd 0 culsbpll",
-        "cload clk_out 0 250f",
-        f".ic v(xdut.vctrl)={vdd - swing:.6f} v(xdut.clkp)={vdd:.4f} v(xdut.clkn)={vdd - swing:.6f}",
         *TRANSIENT_SETUP,
-        "save v(ref) v(fb) v(clk_out) v(pump_en) v(xdut.vctrl) v(xdut.vbp) i(vdd)",
+        f"save {probes}",
         f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-        "wrdata loop.txt v(ref) v(fb) v(clk_out) v(pump_en) v(xdut.vctrl) v(xdut.vbp) i(vdd)",
+        f"wrdata loop.txt {probes}",
         ".endc",
     ]
-    return spice.deck("culsbpll loop on transistors", at, "\n".join(lines))
+    return spice.deck(title, at, "\n".join(lines), top=cell is None)
 
 
-LOOP_COLUMNS = ["ref", "fb", "clk_out", "pump_en", "vctrl", "vbp", "idd"]
+LOOP_COLUMNS = ["ref", "fb", "clock", "pump_en", "vctrl", "vbp", "idd"]
 
 
-def place_reference(at, folder, band, swing, step):
-    """Runs the loop open for three reference cycles and places ref 2.5 ns ahead of an fb edge."""
+def clock_edges(table, vdd, behavioural):
+    if behavioural:
+        return fallback.phase_edges(table["time"], table["clock"])
+    return measure.edges(table["time"], table["clock"], vdd / 2, rising=True)
+
+
+def place_reference(at, folder, band, swing, step, lag=STEP_PS * 1e-12, cell=None):
+    """Runs the loop open for three reference cycles and places ref lag ahead of an fb edge."""
     probe_delay = 19e-9
-    cpu = spice.run(folder, "place", loop_deck(at, band, swing, probe_delay, 1e-6, 70e-9, step))
+    cpu = spice.run(folder, "place", loop_deck(at, band, swing, probe_delay, 1e-6, 70e-9, step, cell))
     table = spice.read_table(Path(folder) / "loop.txt", LOOP_COLUMNS)
     half = at["vdd"] / 2
     fb = measure.edges(table["time"], table["fb"], half, rising=True)
@@ -83,7 +101,7 @@ def place_reference(at, folder, band, swing, step):
 
     # the ref buffer's own delay, so that the step is placed at the detector
     buffer_delay = ref[0] - (probe_delay + 50e-12)
-    ref_edge = fb[2] - STEP_PS * 1e-12
+    ref_edge = fb[2] - lag
     ref_delay = (ref_edge - buffer_delay - 50e-12) % 20e-9
     pump_on = fb[1] + 5e-9
     if pump_on >= ref_edge - 1e-9:
@@ -91,17 +109,17 @@ def place_reference(at, folder, band, swing, step):
     return ref_delay, pump_on, cpu
 
 
-def run_loop(at, folder, band, swing, run_ns):
+def run_loop(at, folder, band, swing, run_ns, cell=None):
     step = 1.0 / (TARGET_HZ * 50)
-    ref_delay, pump_on, place_cpu = place_reference(at, folder, band, swing, step)
+    ref_delay, pump_on, place_cpu = place_reference(at, folder, band, swing, step, cell=cell)
     started = time.time()
-    cpu = spice.run(folder, "loop", loop_deck(at, band, swing, ref_delay, pump_on, run_ns * 1e-9, step))
+    cpu = spice.run(folder, "loop", loop_deck(at, band, swing, ref_delay, pump_on, run_ns * 1e-9, step, cell))
     wall = time.time() - started
     table = spice.read_table(Path(folder) / "loop.txt", LOOP_COLUMNS)
     half = at["vdd"] / 2
     ref = measure.edges(table["time"], table["ref"], half, rising=True)
     fb = measure.edges(table["time"], table["fb"], half, rising=True)
-    out = measure.edges(table["time"], table["clk_out"], half, rising=True)
+    out = clock_edges(table, at["vdd"], cell is not None)
     # the last ref edge may come before its fb edge does
     enabled = ref[(ref > pump_on) & (ref < table["time"][-1] - 10e-9)]
     times, errors = measure.phase_error(enabled, fb)
@@ -146,6 +164,63 @@ def run_loop(at, folder, band, swing, run_ns):
         "fit": settle,
         "details": details,
     }
+
+
+# Fallback: behavioural settling run and lock check on transistors
+
+def lock_check(at, folder, band, swing):
+    """Ten reference cycles of the transistor loop, started in lock with fb a little late."""
+    step = 1.0 / (TARGET_HZ * 50)
+    ref_delay, pump_on, place_cpu = place_reference(at, folder, band, swing, step, lag=fallback.LOCK_LAG)
+    period = 1 / REFERENCE_HZ
+    first = ref_delay + period * np.ceil((pump_on - ref_delay) / period)
+    stop = first + (fallback.LOCK_CYCLES + 0.5) * period
+    cpu = spice.run(folder, "lock", loop_deck(at, band, swing, ref_delay, pump_on, stop, step))
+    table = spice.read_table(Path(folder) / "loop.txt", LOOP_COLUMNS)
+    half = at["vdd"] / 2
+    ref = measure.edges(table["time"], table["ref"], half, rising=True)
+    fb = measure.edges(table["time"], table["fb"], half, rising=True)
+    out = clock_edges(table, at["vdd"], False)
+    enabled = ref[ref > pump_on]
+    if enabled.size != fallback.LOCK_CYCLES + 1:
+        raise spice.SimulationError(f"the lock check holds {enabled.size} enabled ref edges, "
+                                    f"not {fallback.LOCK_CYCLES + 1}")
+    found = fallback.correction(enabled, fb, table["time"], table["vctrl"])
+    first_ps = found["errors"][0] * 1e12
+    if abs(first_ps - fallback.LOCK_LAG * 1e12) > 50:
+        raise spice.SimulationError(f"the lock check starts with fb {first_ps:.0f} ps late, "
+                                    f"not {fallback.LOCK_LAG * 1e12:.0f} ps")
+    window = fb[(fb >= enabled[0] - period / 2) & (fb <= enabled[-1] + period / 2)]
+    counts = fallback.cycles_between(window, out)
+
+    # the whole top level in lock, output buffer loaded, over the ten cycles
+    mask = (table["time"] >= enabled[0]) & (table["time"] <= enabled[-1])
+    power = -np.trapezoid(table["idd"][mask], table["time"][mask]) / (enabled[-1] - enabled[0]) * at["vdd"]
+    return {"count": fallback.worst_count(counts), "intervals": counts.size, "correction": found,
+            "first_error_ps": first_ps, "last_error_ps": found["errors"][-1] * 1e12,
+            "power_mw": power * 1e3, "cpu_s": place_cpu + cpu}
+
+
+def fallback_bench(at, folder, params, band, swing, run_ns):
+    """The settling run on the behavioural ring, d2s and divider, then the lock check."""
+    netlist = Path(at["netlist"]).read_text()
+    bias = fallback.vco_bias(netlist)
+    bench, bench_cpu = fallback.measure_loads(at, folder / "loads", band, swing, bias)
+    bench["ratio"], cpu = fallback.measure_ratio(at, folder / "sensitivity", band, swing, bench["offset"])
+    bench_cpu += cpu
+    print(f"stage_load_vbp_ff = {bench['vbp'] * 1e15:.2f}")
+    print(f"stage_load_vbn_ff = {bench['vbn'] * 1e15:.2f}")
+    print(f"vbp_offset_mv = {bench['offset'] * 1e3:.3f}")
+    print(f"vbp_ratio = {bench['ratio']:.4f}")
+    print(f"ring_bench_cpu_s = {bench_cpu:.1f}")
+    cell = fallback.settling_cell(params, band, netlist, (spice.ROOT / "spice" / "culsbpll.spice").read_text(), bench)
+    result = run_loop(at, folder / "settling", band, swing, run_ns, cell)
+    check = lock_check(at, folder / "lock", band, swing)
+
+    # The behavioural ring draws no supply current, so power comes from the lock check, with the
+    # whole top level on transistors.
+    result["power_mw"] = check["power_mw"]
+    return result, check
 
 
 # Model against transistors
@@ -273,6 +348,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description="loop bench on transistors at signoff's corner")
     parser.add_argument("bench", choices=["loop", "model"])
     parser.add_argument("--run-ns", type=float, default=RUN_NS, help="length of the settling run")
+    parser.add_argument("--fallback", action="store_true",
+                        help="settle on the behavioural ring, d2s and divider, and check lock on transistors")
     args = parser.parse_args(argv[1:])
     at = spice.corner()
     folder = at["dir"]
@@ -288,7 +365,21 @@ def main(argv):
     swing = params.swing_for(band, TARGET_HZ)
     print(f"fit_error_pct = {max(item['error_pct'] for item in data['bands']):.2f}")
     print(f"blocks_cpu_s = {sum(extra['cpu'].values()):.1f}")
-    result = run_loop(at, folder / "loop", band, swing, args.run_ns)
+    if args.fallback:
+        print("settling_run = behavioural_oscillator")
+        print("power_run = transistors")
+        result, check = fallback_bench(at, folder / "loop", params, band, swing, args.run_ns)
+        print("lock_check_run = transistors")
+        print(f"lock_count_cycles = {check['count']}")
+        print(f"lock_count_intervals = {check['intervals']}")
+        print(f"lock_first_error_ps = {check['first_error_ps']:.1f}")
+        print(f"lock_last_error_ps = {check['last_error_ps']:.1f}")
+        print(f"lock_vctrl_move_uv = {check['correction']['vctrl_move'] * 1e6:.2f}")
+        print(f"lock_correction_ok = {int(check['correction']['ok'])}")
+        print(f"lock_cpu_s = {check['cpu_s']:.1f}")
+    else:
+        print("settling_run = transistors")
+        result = run_loop(at, folder / "loop", band, swing, args.run_ns)
     print(f"devices = {devices([at['netlist'], spice.ROOT / 'spice' / 'culsbpll.spice'])}")
     for name in ("locked", "bandwidth_mhz", "damping", "natural_mhz", "spur_dbc", "power_mw",
                  "static_error_ps", "loop_cpu_s", "loop_wall_s"):
@@ -303,7 +394,7 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
-    except (spice.SimulationError, harness.HarnessError, ParameterError, ValueError) as error:
+    except (spice.SimulationError, harness.HarnessError, ParameterError, ValueError, fallback.FallbackError) as error:
         name = sys.argv[1] if len(sys.argv) > 1 else "run.py"
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
