@@ -377,6 +377,7 @@ def main(argv):
         print(f"lock_vctrl_move_uv = {check['correction']['vctrl_move'] * 1e6:.2f}")
         print(f"lock_correction_ok = {int(check['correction']['ok'])}")
         print(f"lock_cpu_s = {check['cpu_s']:.1f}")
+        print(f"settling_place_cpu_s = {result['place_cpu_s']:.1f}")
     else:
         print("settling_run = transistors")
         result = run_loop(at, folder / "loop", band, swing, args.run_ns)
