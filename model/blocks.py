@@ -444,16 +444,15 @@ def detector(at, folder, pump):
         table = tables[f"detector_{index}"]
         # the source holding vctrl reads the current into the node; an up pulse draws it out
         charge.append(-fits.charge(table["time"], table["i_vctrl"], CHARGE_FROM, table["time"][-1]))
-        crossings = {name: (waveforms.edges(table["time"], table[name], half, rising=True),
-                            waveforms.edges(table["time"], table[name], half, rising=False))
-                     for name in ("ref", "fb", "up", "dn")}
-        ref_edges, fb_edges = crossings["ref"][0], crossings["fb"][0]
+        ref_edges, fb_edges = (waveforms.edges(table["time"], table[name], half, rising=True) for name in ("ref", "fb"))
         if ref_edges.size != 2 or fb_edges.size != 2 or abs(fb_edges[1] - ref_edges[1] - lag) > 3e-12:
             raise fits.FitError(f"ref and fb do not rise twice {lag * 1e12:.0f} ps apart")
         start = min(ref_edges[1], fb_edges[1]) - 0.2e-9
         stop = max(ref_edges[1], fb_edges[1]) + 1e-9
-        up.append(fits.pulse_in_window(*crossings["up"], start, stop))
-        dn.append(fits.pulse_in_window(*crossings["dn"], start, stop))
+        # At ss the late side's reset pulse is a runt that stays under half level yet still
+        # switches its pump partly on, so widths are taken from the pulse's area.
+        up.append(fits.pulse_width(table["time"], table["up"], at["vdd"], start, stop))
+        dn.append(fits.pulse_width(table["time"], table["dn"], at["vdd"], start, stop))
     middle = DETECTOR_LAGS.index(0.0)
     if up[middle] <= 0 or dn[middle] <= 0:
         raise fits.FitError("up and dn do not both pulse with ref and fb together")

@@ -156,32 +156,14 @@ def stalls(edges, ratio=1.5):
     return bool(np.any(periods[1:] > ratio * periods[:-1]))
 
 
-def pulse_width(rising, falling, after=-np.inf):
-    """Width of the first high pulse that starts after a given time, from its edge times."""
-    rising = _edges("rising edges", rising)
-    falling = _edges("falling edges", falling)
-    starts = rising[rising > after]
-    if starts.size == 0:
-        raise FitError("no rising edge after the start time")
-    ends = falling[falling > starts[0]]
-    if ends.size == 0:
-        raise FitError("the pulse never ends")
-    return float(ends[0] - starts[0])
+def pulse_width(time, level, high, start, stop):
+    """Width of the pulse between start and stop as its area over the full level.
 
-
-def pulse_in_window(rising, falling, start, stop):
-    """Width of the first high pulse that starts between start and stop, or 0 when none does."""
-    rising = _edges("rising edges", rising) if len(rising) else np.array([])
-    falling = _edges("falling edges", falling) if len(falling) else np.array([])
-    if not stop > start:
-        raise FitError("the window must end after it starts")
-    starts = rising[(rising >= start) & (rising <= stop)]
-    if starts.size == 0:
-        return 0.0
-    ends = falling[falling > starts[0]]
-    if ends.size == 0:
-        raise FitError("the pulse never ends")
-    return float(ends[0] - starts[0])
+    A full pulse gives its width at half level, and a runt that never reaches half level counts
+    in proportion to its height, as the pump switch that it drives conducts."""
+    if not np.isfinite(high) or high <= 0:
+        raise FitError(f"the full level must be a positive number, not {high}")
+    return charge(time, level, start, stop) / high
 
 
 # Charge per cycle

@@ -153,32 +153,6 @@ def test_settling_refuses_bad_data(time, values):
 
 # Edge timing
 
-RISING = np.array([10.0e-9, 30.0e-9, 50.0e-9])
-FALLING = RISING + 210e-12
-
-
-def test_pulse_width_of_the_first_pulse_after_a_time():
-    assert fits.pulse_width(RISING, FALLING) == pytest.approx(210e-12)
-    assert fits.pulse_width(RISING, FALLING + np.array([0, 5e-12, 0]), after=20e-9) == pytest.approx(215e-12)
-
-
-def test_pulse_width_with_swapped_edges_is_not_the_width():
-    # a low pulse read the other way round lasts the rest of the period
-    assert fits.pulse_width(FALLING, RISING) == pytest.approx(20e-9 - 210e-12)
-
-
-@pytest.mark.parametrize("rising, falling, after", [
-    (RISING, FALLING[:0], -np.inf),
-    (RISING, FALLING[:1], 20e-9),
-    (RISING, FALLING, 60e-9),
-    (RISING[::-1], FALLING, -np.inf),
-    (np.array([10e-9, np.nan]), FALLING, -np.inf),
-])
-def test_pulse_width_refuses_bad_edges(rising, falling, after):
-    with pytest.raises(fits.FitError):
-        fits.pulse_width(rising, falling, after=after)
-
-
 def test_delays_from_the_latest_cause():
     clock = np.arange(0, 40e-9, 1.6667e-9)
     effect = clock[[5, 17]] + 475e-12
@@ -191,28 +165,44 @@ def test_delays_with_swapped_lists_fail():
         fits.delays(clock[[5, 17]] + 475e-12, clock)
 
 
-# pulse inside a window
+# pulse width from its area
 
-def test_pulse_in_window_known_width():
-    rising, falling = [1e-9, 21e-9], [1.2e-9, 21.5e-9]
-    assert fits.pulse_in_window(rising, falling, 20e-9, 22e-9) == pytest.approx(0.5e-9)
-    assert fits.pulse_in_window(rising, falling, 0.5e-9, 2e-9) == pytest.approx(0.2e-9)
-
-
-def test_pulse_in_window_absent_is_zero():
-    assert fits.pulse_in_window([1e-9], [1.2e-9], 10e-9, 12e-9) == 0.0
-    assert fits.pulse_in_window([], [], 10e-9, 12e-9) == 0.0
+def trapezoid(time, rise_at, width, edge, height):
+    """A pulse of the given width at half height, with linear edges."""
+    up = np.clip((time - (rise_at - edge / 2)) / edge, 0, 1)
+    down = np.clip((time - (rise_at + width - edge / 2)) / edge, 0, 1)
+    return height * (up - down)
 
 
-def test_pulse_in_window_bad_input_fails():
+def test_pulse_width_of_a_full_pulse_is_its_width_at_half_level():
+    time = np.linspace(0.0, 4e-9, 4001)
+    level = trapezoid(time, 1e-9, 350e-12, 50e-12, 1.2)
+    assert fits.pulse_width(time, level, 1.2, 0.5e-9, 3e-9) == pytest.approx(350e-12, rel=0.01)
+    # the level's own height, so a half-height pulse reads half as wide
+    assert fits.pulse_width(time, level / 2, 1.2, 0.5e-9, 3e-9) == pytest.approx(175e-12, rel=0.01)
+
+
+def test_pulse_width_counts_a_runt_in_proportion():
+    time = np.linspace(0.0, 4e-9, 4001)
+    runt = trapezoid(time, 1e-9, 100e-12, 50e-12, 0.4 * 1.2)
+    assert fits.pulse_width(time, runt, 1.2, 0.5e-9, 3e-9) == pytest.approx(40e-12, rel=0.02)
+    # outside the window nothing counts
+    assert fits.pulse_width(time, runt, 1.2, 2e-9, 3e-9) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_pulse_width_bad_input_fails():
+    time = np.linspace(0.0, 4e-9, 401)
+    level = trapezoid(time, 1e-9, 350e-12, 50e-12, 1.2)
     with pytest.raises(fits.FitError):
-        fits.pulse_in_window([21e-9], [1.2e-9], 20e-9, 22e-9)
+        fits.pulse_width(time, level, 0.0, 0.5e-9, 3e-9)
     with pytest.raises(fits.FitError):
-        fits.pulse_in_window([1e-9, 0.5e-9], [2e-9, 3e-9], 0.0, 4e-9)
+        fits.pulse_width(time, level, 1.2, 0.5e-9, 5e-9)
     with pytest.raises(fits.FitError):
-        fits.pulse_in_window([1e-9], [2e-9], 4e-9, 1e-9)
+        fits.pulse_width(time, level, 1.2, 3e-9, 1e-9)
     with pytest.raises(fits.FitError):
-        fits.pulse_in_window(["x"], [2e-9], 0.0, 4e-9)
+        fits.pulse_width(time, level[:-1], 1.2, 0.5e-9, 3e-9)
+    with pytest.raises(fits.FitError):
+        fits.pulse_width(["x"] * 401, level, 1.2, 0.5e-9, 3e-9)
 
 
 # charge in a window
