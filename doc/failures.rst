@@ -54,6 +54,9 @@ Preset level against the supply
 Preset level at ss and ff (open)
    The load copy's source-gate voltage follows the PMOS threshold, so the preset swing comes out 19 mV (ss) and 23 mV (ff) short of vs_max, against the own row's 10 mV. Three attempts were made. A resistor-fed diode with a resistor cancelling 1/g_m gave 9.7 mV over supply but +13 mV (ss) and -37 mV (ff). Adding a process-dependent NMOS to the sink gave -21 mV (ss) and -18 mV (ff) but 11 mV over supply, failing at tt. The Vgs/R sink gives 3 mV over supply and 19 to 23 mV at ss and ff. The error is on the slow side, so the band search sees each band slightly slow and picks the same band or a higher one. The row stays open.
 
+Start-up at ss on the larger C1
+   When C1 grew from 60 to 90 pF for the drawn ring, power-up to within 5 mV of the preset level took 1319.8 ns at ss (startup bench, run by hand at commit 6537cdf), past the 64-cycle bias wait of 1280 ns. The last part of that time is the exponential approach through 1/g_m of the load copy M1, so we raised the sink current by 1.5 with a third copy of the reference resistor and widened M1 and the sink M2 by the same factor, which keeps the current density and so the level. Widening M1 and M2 alone by 1.25 was tried first (startup bench at ss, run by hand on the uncommitted change): the current is Vgs(M3) over the resistor and did not change, M1 sat at a lower density, and the level moved 30 mV further off (48.8 mV at ss, startup 1470.6 ns). With the three resistors the startup bench at ss gives 1022.6 ns and the preset error is unchanged at 19.07 mV (run by hand at commit a7ba446).
+
 Detector and pump
 -----------------
 
@@ -113,6 +116,9 @@ Loop on the drawn ring (open)
 
 Preset bench on the larger C1
    The preset block bench stops 120 ns after the ring's first clock edge and needs five edges in that time. With C1 at 90 pF the ring at ss is still slow then, and it gave four, so the model and loop benches stopped at ss. The bench now runs 250 ns past the first edge.
+
+Late reset pulse at ss read as no pulse
+   With the loop resized for the drawn ring the model settled at ss with 3.37 MHz against the transistor loop's 2.11 MHz (CI run of a38c8b4), and with 4.16 and 3.81 MHz at ratios 8 and 10, over the 3.5 MHz limit, while tt agreed. The model's settling was rerun in Python on that run's ss and tt fits with one parameter group swapped at a time (ring, pumps, bias transimpedance and pole, C1, switching charge, divider, preset, detector widths), and only the detector's widths moved ss to tt's figures (1.93 MHz with tt's widths, 3.24 MHz at tt with ss's). The detector bench read each pulse's width between its crossings of half the supply. At ss the late side's reset pulse is a runt that stays under half level once the lag passes about 150 ps, so it was recorded as zero, and the proportional path, which takes the widths as they are, got about 227 ps more drive every cycle in the direction of the error, against 65 ps at tt. The widths are now each pulse's area over the supply, which gives the same width for a full pulse and counts a runt in proportion. On the same records this gives 97 ps for the late pulse at ss, and the model at ss settles with 2.24 MHz in band 2, and with 2.76 and 2.44 MHz at ratios 8 and 10, while tt moves from 2.19 to 2.17 MHz.
 
 Model and logic
 ---------------

@@ -8,7 +8,7 @@ xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 * integral pump, one unit into C1
 xcpi up upb dn dnb vbn band0 band1 vctrl vdd vss chargepump
 
-* proportional pump, seven units into vbp
+* proportional pump, eight units into vbp
 xcpp1 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp2 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp3 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
@@ -16,6 +16,7 @@ xcpp4 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp5 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp6 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp7 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
+xcpp8 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 
 * oscillator and preset
 xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
