@@ -146,6 +146,15 @@ The model (``model/loop.py``) is a time-domain loop fitted to block benches that
 
 The integral pump delivers more charge per pulse pair than its DC current times the pulse widths. The detector bench measures it with the unit's output held at the middle of the window: at tt the extra is about 140 ps of unit current once fb lags by 2.5 ns and -170 ps once it leads by as much, and near lock (fb 20 ps either side) the charge grows 3.8, 1.4 and 2.6 times as fast with lag at tt, ss and ff as the unit current alone would give, the detector's own gain included (model bench figures integral_gain_near_lock, switching_lag_ps and switching_lead_ps, run by hand at commit 1a34f62 at tt and ff and a592179 at ss). The model adds that extra charge to C1 at each pulse pair, scaled by the unit current in the loop's band and at its swing; without it the model's damping was 22 to 35 % above the transistor loop's (Design failures, Model against the transistor loop).
 
+Loop bench
+----------
+
+On the drawn vco the whole loop on transistors took 44 to 47 minutes of CPU a corner for its 1.5 us settling run (CI run of a38c8b4, 988 to 1006 devices), past the 30 minutes after which the specification lets two runs serve in its place. The loop bench (``model/run.py loop --fallback``) therefore makes two runs at each corner, and its figure lines name them (settling_run, lock_check_run, power_run).
+
+The settling run keeps the detector, the pumps, C1, vpreset and the vco's bias part (replicas, opamp, start-up and band inverters, taken from the schematic) on transistors, and replaces the ring, d2s and divider with a behavioural ring and divider (``model/fallback.py``). The ring's frequency follows the band's fit against V_s from the extracted ring at that corner. vbp's excess over its DC level is weighted by the extracted ring's gain for vbp moved alone over its gain for vctrl moved, which a short bench measures at the loop's band and swing (vbp_ratio, 0.787 at tt). The stages' load on vbp and vbn is the difference in admittance at 10 MHz between the extracted vco and its bias part, and is placed on those nodes (123 fF and 345 fF at tt). Bandwidth, damping, spur and the phase error come from this run, so they are the fallback's figures and not those of a whole transistor run.
+
+The lock check runs the whole top level on transistors, with the extracted vco, for ten reference cycles from lock with fb 200 ps late. It must count twelve ring cycles between fb edges, and vctrl must move to speed the ring up while the error shrinks (own rows lock_check_count and lock_check_correction). Power is taken from this run, since the behavioural ring draws no current.
+
 Layout
 ------
 

@@ -136,4 +136,4 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - The crossings would run before the detector and the ring are final.
      - medium
      - The crossings run once, last in the layout work, on the final design.
-     - ``make crossings`` (``signoff/crossings/culsbpll.toml``) runs them. Not run yet, since the loop's sizing on the drawn ring is still open; listed in ``signoff/pending`` as crossings.
+     - ``make crossings`` (``signoff/crossings/culsbpll.toml``) ran the ring, pfdfd, pfdcp and search benches at commit 613401b and the startup bench at a7ba446, with the drawn vco (Crossings). Band 0 bottoms out at 510.9 MHz at ff, 1.14 V and 125 C, the detector and pump fail their rows at ss, 1.14 V and -40 C, and the preset error reaches +143.6 mV. These cases are not mended and stand in ``signoff/pending`` as crossings.

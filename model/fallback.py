@@ -18,7 +18,10 @@ LOCK_LAG = 200e-12
 LOCK_CYCLES = 10
 # the ring's phase at which the behavioural divider first rises, so that fb starts low
 DIVIDER_START = 3
-LOAD_HZ = 10e6
+# vbp sits on about 900 ohm from its half-buffer, which swamps a few hundred fF below 100 MHz,
+# and there the extracted vco against the schematic bias part gave -160 fF at ss. At 3 GHz the
+# capacitance carries the admittance.
+LOAD_HZ = 3e9
 SENSITIVITY_STEP = 3e-3
 
 

@@ -97,7 +97,7 @@ def test_edge_sharpness_gives_the_edge_asked_for():
 # Stage loads
 
 def admittance_table(stage, base=0.5e-12, conductance=1e-3):
-    frequency = np.array([1e6, 1e7, 1e8])
+    frequency = fallback.LOAD_HZ * np.array([0.1, 1.0, 10.0])
     table = {"time": frequency}
     for node, extra in (("vbp", stage), ("vbn", 2 * stage)):
         for variant, capacitance in (("full", base + extra), ("bias", base)):

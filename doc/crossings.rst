@@ -1,0 +1,129 @@
+Crossings
+=========
+
+The sign-off corners pair slow devices with low supply and heat, and fast devices with high supply and cold. A near-threshold ring does not sit at the edge of its range at those pairings, so we also ran each block's shortest bench at four crossings of the ranges, with the drawn vco extracted (capacitance only) and the other blocks as schematics. ``make crossings`` runs them outside CI from ``signoff/crossings/culsbpll.toml``, and signoff's own figure lines are kept in ``build/crossings/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold
+     - ss
+     - 1.14 V
+     - -40 C
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 1.14 V
+     - 125 C
+     - bcs
+   * - ss_fast_passives
+     - ss
+     - 1.14 V
+     - 125 C
+     - bcs
+   * - ff_slow_passives
+     - ff
+     - 1.26 V
+     - -40 C
+     - wcs
+
+The ring, pfdfd, pfdcp and search benches ran at commit 613401b (seven proportional units in the pfdcp bench, which sets neither the pump window nor the detection ratio). The startup bench ran again at commit a7ba446 after vpreset's sink current was raised, and its figures below are from that run. pfdcp ran without its mismatch samples.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_fast_passives
+     - ff_slow_passives
+   * - Lowest frequency covered (MHz)
+     - at most 400
+     - 47.4
+     - **510.9**
+     - 197.4
+     - 246.3
+   * - Highest frequency covered (MHz)
+     - at least 600
+     - 632.8
+     - 1608.7
+     - 890.5
+     - 1352.3
+   * - Smallest band overlap (%)
+     - at least 10
+     - 429.4
+     - 55.4
+     - 104.9
+     - 137.4
+   * - Supply sensitivity (%/%)
+     - at most 0.25
+     - 0.177
+     - 0.178
+     - 0.211
+     - 0.120
+   * - Smallest band span
+     - at least 1.56
+     - 6.41
+     - 1.84
+     - 2.44
+     - 2.87
+   * - Pump error over the window (%)
+     - at most 20
+     - **21.5**
+     - 6.2
+     - 7.4
+     - 2.5
+   * - Static phase error, nominal (ps)
+     - within 150
+     - **not printed**
+     - -37.3
+     - -38.4
+     - -25.6
+   * - Frequency detection
+     - at least 0.25
+     - **0.066**
+     - 0.482
+     - 0.479
+     - **run failed**
+   * - Start-up time (ns)
+     - at most 1280
+     - 636.7
+     - 890.5
+     - 684.7
+     - 804.4
+   * - Preset level error (mV)
+     - within 10
+     - **-76.8**
+     - **143.6**
+     - **-14.3**
+     - **49.4**
+   * - Search miscounts
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Findings
+--------
+
+The passive crossings change little. The ring runs within 0.2 % of its figures at ss and ff, because its tuning is set by devices and wiring capacitance, which the capacitor corner does not reach.
+
+At ff, 1.14 V and 125 C the lowest band bottoms out at 510.9 MHz with the swing at the window's low end, so ratio 8 (400 MHz) cannot lock there. The near-threshold ring runs faster hot, and at ff the fastest devices add to it. The range would need a lower bottom in band 0, either a wider control window at the low end or a weaker base segment.
+
+At ss, 1.14 V and -40 C the bias generator runs a pump unit at 0.09 uA, an eighth of its current at ss, so the frequency detector's ratio falls to 0.066 in the fast direction (the slow direction still gives 0.57 to 0.64), the pump error over the window reaches 21.5 %, and the pfdcp case of band 3 at the low end of the window printed no static phase error, so that row has no figure there (band 0 at the top end gave -40.4 ps). Its run log was overwritten by the next crossing and was not read. The ring still spans 47 to 633 MHz there.
+
+vpreset's level follows the PMOS threshold across temperature as well as process, so its error ranges from -76.8 mV (ss, cold) to +143.6 mV (ff, hot). At ff, 1.14 V and 125 C the preset stands 144 mV short of the window's top, where the search sees every band slow by several percent and may pick a higher one. The start-up itself completes within the bias wait at every crossing. Before vpreset's sink current was raised (commit 613401b) the start-up at ss_cold did not reach a running ring within the bench's run, and with the new sink it completed in 636.7 ns.
+
+pfdfd at ff, 1.26 V and -40 C stopped with a time step too small on a tail node of the vco's third stage (xvco.tb1_3) at 670 ns, so that crossing has no detection figure.
+
+None of these cases is mended yet, and they stand in ``signoff/pending`` under crossings.
