@@ -4,6 +4,7 @@ import json
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -531,12 +532,20 @@ def measure_blocks(at, folder):
     folder = Path(folder)
     vs_min, vs_max = window()
     cpu = {}
-    band_fits, cpu["bands"] = bands(at, folder / "bands")
-    start, cpu["preset"] = preset(at, folder / "preset")
-    pump, cpu["pumps"] = pumps(at, folder / "pumps")
-    transimpedance, c1, cpu["bias"] = bias(at, folder / "bias")
-    reset, cpu["detector"] = detector(at, folder / "detector", pump)
-    delay, cpu["divider"] = divider(at, folder / "divider")
+
+    # three streams of runs, each run in its own folder
+    def pump_and_detector():
+        pump, pump_cpu = pumps(at, folder / "pumps")
+        return pump, pump_cpu, detector(at, folder / "detector", pump)
+
+    def bias_block():
+        return preset(at, folder / "preset"), bias(at, folder / "bias"), divider(at, folder / "divider")
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        streams = [pool.submit(bands, at, folder / "bands"), pool.submit(pump_and_detector), pool.submit(bias_block)]
+        (band_fits, cpu["bands"]), pumped, biased = [stream.result() for stream in streams]
+    pump, cpu["pumps"], (reset, cpu["detector"]) = pumped
+    (start, cpu["preset"]), (transimpedance, c1, cpu["bias"]), (delay, cpu["divider"]) = biased
     params = {
         "generator": "model/blocks.py",
         "corner": at["name"],

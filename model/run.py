@@ -4,6 +4,7 @@ import argparse
 import json
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -212,6 +213,21 @@ def fallback_bench(at, folder, params, band, swing, run_ns):
         raise fallback.FallbackError(f"{schematic} is missing; make netlist writes it")
     netlist = schematic.read_text()
     bias = fallback.vco_bias(netlist)
+
+    # the lock check needs only the band and swing, so it runs beside the settling run's chain
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        locking = pool.submit(lock_check, at, folder / "lock", band, swing)
+        result = settling_chain(at, folder, params, band, swing, run_ns, netlist, bias)
+        check = locking.result()
+
+    # The behavioural ring draws no supply current, so power comes from the lock check, with the
+    # whole top level on transistors.
+    result["power_mw"] = check["power_mw"]
+    return result, check
+
+
+def settling_chain(at, folder, params, band, swing, run_ns, netlist, bias):
+    """The stage loads, vbp's share of the ring's gain, and the settling run on them."""
     bench, bench_cpu = fallback.measure_loads(at, folder / "loads", band, swing, bias)
     bench["ratio"], cpu = fallback.measure_ratio(at, folder / "sensitivity", band, swing, bench["offset"])
     bench_cpu += cpu
@@ -221,13 +237,7 @@ def fallback_bench(at, folder, params, band, swing, run_ns):
     print(f"vbp_ratio = {bench['ratio']:.4f}")
     print(f"ring_bench_cpu_s = {bench_cpu:.1f}")
     cell = fallback.settling_cell(params, band, netlist, (spice.ROOT / "spice" / "culsbpll.spice").read_text(), bench)
-    result = run_loop(at, folder / "settling", band, swing, run_ns, cell)
-    check = lock_check(at, folder / "lock", band, swing)
-
-    # The behavioural ring draws no supply current, so power comes from the lock check, with the
-    # whole top level on transistors.
-    result["power_mw"] = check["power_mw"]
-    return result, check
+    return run_loop(at, folder / "settling", band, swing, run_ns, cell)
 
 
 # Model against transistors

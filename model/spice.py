@@ -1,8 +1,8 @@
 """ngspice runs for the bench command, around the header and cells that signoff hands over."""
 
 import os
-import resource
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -76,26 +76,38 @@ def deck(title, at, body, top=True):
 
 
 def run(folder, name, text, minutes=80):
-    """Runs one deck in its own folder; returns the CPU seconds that ngspice took."""
+    """Runs one deck in its own folder; returns the CPU seconds that ngspice took.
+
+    The CPU is read from this run's own process, so runs in parallel threads do not count
+    each other's time."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        expired = threading.Event()
+
+        def expire():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, expire)
+        timer.start()
         try:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+    cpu = usage.ru_utime + usage.ru_stime
     output = (folder / f"{name}.log").read_text(errors="replace")
     # ngspice exits 0 after many errors in batch mode, so read its log too
     fatal = [line for line in output.splitlines()
              if line.startswith(("Error", "ERROR")) or "aborted" in line or "Timestep too small" in line]
-    if result.returncode != 0 or fatal:
-        raise SimulationError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(fatal[:3]))
+    if process.returncode != 0 or fatal:
+        raise SimulationError(f"{name}: ngspice failed ({process.returncode}): " + "; ".join(fatal[:3]))
     return cpu
 
 
