@@ -6,7 +6,7 @@ culsbpll multiplies a 50 MHz reference by 8, 10 or 12 and clocks the network-on-
 Operation
 ---------
 
-The detector compares ref with the divided clock fb and drives two charge pumps. The integral pump, one unit, charges C1 (90 pF of cap_cmim between vdd and vctrl). The bias generator's opamp sets vbn so that a half-buffer replica of a ring stage has its output at vctrl, and a second replica, with diode-connected loads, turns vctrl into vbp, the gate bias of every symmetric load. The proportional pump, seven units, injects its current into vbp, where the second replica's output resistance (1/g_m, about 1.25 kohm at tt) takes the place of a loop-filter resistor, and C2 (1.35 pF) smooths the pulses. Because the pump units are scaled copies of a ring stage's tail, their currents follow the ring current in every band, and the loop's damping and bandwidth follow ratios.
+The detector compares ref with the divided clock fb and drives two charge pumps. The integral pump, one unit, charges C1 (90 pF of cap_cmim between vdd and vctrl). The bias generator's opamp sets vbn so that a half-buffer replica of a ring stage has its output at vctrl, and a second replica, with diode-connected loads, turns vctrl into vbp, the gate bias of every symmetric load. The proportional pump, eight units, injects its current into vbp, where the second replica's output resistance (1/g_m, about 1.25 kohm at tt) takes the place of a loop-filter resistor, and C2 (1.35 pF) smooths the pulses. Because the pump units are scaled copies of a ring stage's tail, their currents follow the ring current in every band, and the loop's damping and bandwidth follow ratios.
 
 The control voltage is referred to vdd. The swing V_s = vdd - vctrl is the ring's output swing, and the ring gets faster as vctrl falls, so up (ref leads) sinks current from the pump outputs. The control window is V_s from 0.50 V to 0.65 V. Its top is set by the tail's headroom at 1.14 V and 125 C.
 
@@ -142,7 +142,7 @@ A register is written at the ref edge where sel and wr are high, and rdata shows
 Behavioural model
 -----------------
 
-The model (``model/loop.py``) is a time-domain loop fitted to block benches that the same command runs at the same corner (``model/blocks.py``). The detector and divider are event-driven. Between events it integrates the swing on C1, the proportional pump's excess swing at vbp through the bias generator's fitted transimpedance and pole, and the ring's phase at the band's alpha-power frequency. The fits are the ring's tuning in every band at four swings, the preset level and its settling, the integral and proportional pump currents against swing and band, the bias generator's transimpedance and pole, C1, the detector's pulse widths against the lag of fb behind ref, the integral pump's charge per pulse pair against the same lag, and the divider's delay. Every fit error is printed by the model bench. The cocotb bench (``tb/``) closes the RTL in Icarus around the model one reference period at a time, and the model places each fb edge where the divided phase crosses a whole cycle.
+The model (``model/loop.py``) is a time-domain loop fitted to block benches that the same command runs at the same corner (``model/blocks.py``). The detector and divider are event-driven. Between events it integrates the swing on C1, the proportional pump's excess swing at vbp through the bias generator's fitted transimpedance and pole, and the ring's phase at the band's alpha-power frequency. The fits are the ring's tuning in every band at four swings, the preset level and its settling, the integral and proportional pump currents against swing and band, the bias generator's transimpedance and pole, C1, the detector's pulse widths (each pulse's area over the supply, so that a runt counts in proportion) against the lag of fb behind ref, the integral pump's charge per pulse pair against the same lag, and the divider's delay. Every fit error is printed by the model bench. The cocotb bench (``tb/``) closes the RTL in Icarus around the model one reference period at a time, and the model places each fb edge where the divided phase crosses a whole cycle.
 
 The integral pump delivers more charge per pulse pair than its DC current times the pulse widths. The detector bench measures it with the unit's output held at the middle of the window: at tt the extra is about 140 ps of unit current once fb lags by 2.5 ns and -170 ps once it leads by as much, and near lock (fb 20 ps either side) the charge grows 3.8, 1.4 and 2.6 times as fast with lag at tt, ss and ff as the unit current alone would give, the detector's own gain included (model bench figures integral_gain_near_lock, switching_lag_ps and switching_lead_ps, run by hand at commit 1a34f62 at tt and ff and a592179 at ss). The model adds that extra charge to C1 at each pulse pair, scaled by the unit current in the loop's band and at its swing; without it the model's damping was 22 to 35 % above the transistor loop's (Design failures, Model against the transistor loop).
 
@@ -151,7 +151,7 @@ Loop bench
 
 On the drawn vco the whole loop on transistors took 44 to 47 minutes of CPU a corner for its 1.5 us settling run (CI run of a38c8b4, 988 to 1006 devices), past the 30 minutes after which the specification lets two runs serve in its place. The loop bench (``model/run.py loop --fallback``) therefore makes two runs at each corner, and its figure lines name them (settling_run, lock_check_run, power_run).
 
-The settling run keeps the detector, the pumps, C1, vpreset and the vco's bias part (replicas, opamp, start-up and band inverters, taken from the schematic) on transistors, and replaces the ring, d2s and divider with a behavioural ring and divider (``model/fallback.py``). The ring's frequency follows the band's fit against V_s from the extracted ring at that corner. vbp's excess over its DC level is weighted by the extracted ring's gain for vbp moved alone over its gain for vctrl moved, which a short bench measures at the loop's band and swing (vbp_ratio, 0.787 at tt). The stages' load on vbp and vbn is the difference in admittance at 10 MHz between the extracted vco and its bias part, and is placed on those nodes (123 fF and 345 fF at tt). Bandwidth, damping, spur and the phase error come from this run, so they are the fallback's figures and not those of a whole transistor run.
+The settling run keeps the detector, the pumps, C1, vpreset and the vco's bias part (replicas, opamp, start-up and band inverters, taken from the schematic) on transistors, and replaces the ring, d2s and divider with a behavioural ring and divider (``model/fallback.py``). The ring's frequency follows the band's fit against V_s from the extracted ring at that corner. vbp's excess over its DC level is weighted by the extracted ring's gain for vbp moved alone over its gain for vctrl moved, which a short bench measures at the loop's band and swing (vbp_ratio, 0.787 at tt). The stages' load on vbp and vbn is the difference in admittance at 10 MHz between the extracted vco and its bias part, and is placed on those nodes (238 fF and 318 fF at tt). It is read at 3 GHz, because below 100 MHz vbp's 900 ohm from its half-buffer swamps it. Bandwidth, damping, spur and the phase error come from this run, so they are the fallback's figures and not those of a whole transistor run.
 
 The lock check runs the whole top level on transistors, with the extracted vco, for ten reference cycles from lock with fb 200 ps late. It must count twelve ring cycles between fb edges, and vctrl must move to speed the ring up while the error shrinks (own rows lock_check_count and lock_check_correction). Power is taken from this run, since the behavioural ring draws no current.
 
@@ -256,12 +256,12 @@ Changes from the 130 nm original
      - The drawn ring runs at about two thirds of its bare schematic, and the band search at ss needs 675.6 MHz at the preset level. Wider stages make the wiring weigh less against the devices.
    * - Tail switches at about 20 mV drop
      - At ss and 1.14 V the ring's tails sit at the edge of saturation at the window's top, and the drawn ring's supply sensitivity reached the limit there with 40 mV switches.
-   * - C1 of 90 pF and seven proportional units, sized from the drawn ring's measured gain
-     - The drawn ring has about two thirds of the schematic's gain, which lowered the damping to 0.59 to 0.65 at ratio 10 with five units and 60 pF (model on the extraction).
+   * - C1 of 90 pF and eight proportional units, sized from the drawn ring's measured gain
+     - The drawn ring has about two thirds of the schematic's gain, which lowered the damping to 0.59 to 0.65 at ratio 10 with five units and 60 pF (model on the extraction). With seven units the loop bench's settling run gave 0.714 at tt, so an eighth unit was added for margin.
 
 Results
 -------
 
 The vco figures are from its extraction and the other blocks are schematics with estimated wire loads. They come from the CI run of commit a38c8b4 unless a figure names another run, and the README's results table lists each row with its run. The ring covers 182 to 1016 MHz at tt and at least 247 to 889 MHz at the other corners, with 0.22 %/% of supply sensitivity at worst (ss). The detector and pump rows hold at every corner (pump error 7.4 % at worst, nominal static phase error -41.4 ps at worst, frequency detection 0.470 at worst). The search counts correctly in every case, and the model's cold start with the control logic locks within 9.1 to 10.3 us at tt and ss.
 
-The loop is not closed on the drawn ring yet. With seven proportional units and 90 pF the transistor loop locked at tt with bandwidth 2.37 MHz, damping 0.794, spur -49.3 dBc and 2.00 mW, and at ss in band 2 with 2.11 MHz, damping 0.730 and -46.6 dBc (CI run of a38c8b4), and at ff with 2.17 MHz, damping 0.717 and -77.3 dBc (run by hand at commit c66d1b7, before the tail switches were widened). The model's damping was 8.0 % above the transistors' at tt and 24.1 % at ff, and at ss its settling came out at 3.37 MHz against the transistors' 2.11 MHz, and at 4.16 MHz at ratio 8 and 3.81 MHz at ratio 10, over the 3.5 MHz limit (CI run). The larger C1 also made the start-up at ss 1320 ns, past the 1280 ns bias wait. These rows stand in ``signoff/pending`` with the preset level at ss and ff (19.1 and 22.9 mV against 10 mV), and the transistor loop's CPU on the drawn vco (47.3, 44.1 and 44.4 minutes at tt, ss and ff) is past the 30 minutes after which the specification's two-run fallback applies.
+In the loop bench's two runs the loop on the drawn ring locks at every corner. With eight proportional units and 90 pF the loop bench's settling run gives bandwidth 2.88, 2.50 and 2.65 MHz and damping 0.746, 0.731 and 0.755 at tt, ss and ff, with the spur at -46.2, -44.3 and -51.8 dBc, and its lock check on transistors draws 2.03 mW at tt and counts twelve ring cycles between fb edges with a correction of the right sign at every corner (loop bench run by hand at commit ebb0755). The start-up at ss takes 1022.6 ns inside the 1280 ns bias wait (startup bench run by hand at commit a7ba446). The model agrees with the settling run within 11.7 % in bandwidth, but its damping runs 21.4 % and 24.3 % above it at tt and ff, and at ss it settles with 3.69 MHz at ratio 8 (model bench run by hand at commit 7dc94d0). These rows stand in ``signoff/pending`` with the preset level at ss and ff (19.1 and 22.9 mV against 10 mV) and the crossings (Crossings).

@@ -7,7 +7,7 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
  ref ------>| pfd |------->| cp integral |---+--->|  vco                      |
       +---->|     |---+    +-------------+   |    |  bias generator: opamp,   |
       |     +-----+   |    +-------------+  C1    |  replica, start-up        |
-      |               +--->| cp prop. x7 |------->|  ring: 4 symmetric-load   |
+      |               +--->| cp prop. x8 |------->|  ring: 4 symmetric-load   |
       |                    +-------------+  vbp   |  stages, band<1:0>        |
       |                                           +------------+--------------+
       |    +---------+        +-----+                 clkp/clkn|
@@ -18,28 +18,28 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from one whole `signoff run signoff/culsbpll.toml` in a fresh clone, the CI run of commit a38c8b4 ("CI run" below), bench as named, except where a row names another run. In that run the model and loop benches stopped at ff, on a check of the preset bench that read d2s's first, short clock period as a stall; with the check mended (commit 22f6132) the model bench at ff was run by hand, and its figures stand in the ff column of the model rows. "loop" is the transistor loop (1.5 us from a 45 degree step at 600 MHz, ratio 12, band as the search takes it); its tt and ss columns are the CI run's, and its ff column comes from a run by hand of the same bench at commit c66d1b7, which differs from a38c8b4 only in the tail switches (half as wide) and the preset bench, since the CI run's loop stopped at ff on the preset bench's check. "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
-
-The drawn vco passes the kit's DRC and LVS through signoff (`make layout`, by hand at commit 332a351), the planted missing via between the replica and the opamp fails its LVS as it must (`signoff run signoff/vco.toml`, by hand on the drawing of commit 217eafc), and the ring bench on the extraction covers up to 889 MHz at ss (drawn_range_high asks for 600 MHz; ring bench of the CI run). The cell is 185.5 by 36.4 um (6753 um2). The drawn ring runs at 0.646 to 0.674 of its bare schematic (`make ratio` at commit 332a351), and 712.0 MHz at ss in band 3 at the preset level, against the 675.6 MHz that the band search needs.
+The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The table gives each row at each corner with the run that made it. "loop" is the loop bench with the two runs of the fallback (datasheet, Loop bench): the settling run from a 45 degree step at 600 MHz (ratio 12, band as the search takes it) with a behavioural ring and divider fitted at that corner, and ten reference cycles on transistors started in lock, which give the lock check and the power. Its figures are from `make loop`'s bench run by hand at all three corners at commit ebb0755. "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start, run by hand at commit 7dc94d0 (ss, ff) and ebb0755 (tt), whose model code gives the same figures. The ring, detector, pump and search rows are from the CI run of commit a38c8b4, since those blocks are unchanged, except that the pump bench then had seven proportional units. The start-up rows are from that CI run at tt and ff, with vpreset's earlier, weaker sink, and from a run by hand at commit a7ba446 at ss. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Loop locked (lock_tt, lock) | 1 | 1 | 1 | 1 | loop |
-| Bandwidth | 1.5 to 3.5 MHz | 2.37 | 2.11 | 2.17 | loop |
-| Damping | at least 0.7 | 0.794 | 0.730 | 0.717 | loop |
-| Reference spur | at most -35 dBc (stretch -40) | -49.3 | -46.6 | -77.3 | loop |
-| Power in lock, 600 MHz | at most 8 mW at tt (stretch 5) | 2.00 | 1.79 | 2.34 | loop |
-| Mean phase error, last 16 cycles | (printed) | -34.9 ps | -101.1 ps | -12.0 ps | loop |
-| First enabled phase error | 2500 ps within 10 % | 2472 | 2489 | 2456 | loop |
+| Loop locked (lock_tt, lock) | 1 | 1 | 1 | 1 | loop, settling run |
+| Bandwidth | 1.5 to 3.5 MHz | 2.88 | 2.50 | 2.65 | loop, settling run |
+| Damping | at least 0.7 | 0.746 | 0.731 | 0.755 | loop, settling run |
+| Reference spur | at most -35 dBc (stretch -40) | -46.2 | -44.3 | -51.8 | loop, settling run |
+| Power in lock, 600 MHz | at most 8 mW at tt (stretch 5) | 2.03 | 1.81 | 2.35 | loop, lock check |
+| Mean phase error, last 16 cycles | (printed) | -30.3 ps | -89.9 ps | -6.1 ps | loop, settling run |
+| First enabled phase error | 2500 ps within 10 % | 2376 | 2418 | 2324 | loop, settling run |
 | Band used for 600 MHz | | 1 | 2 | 1 | loop |
-| CPU of the settling run (988 to 1006 devices) | 30 min before the fallback | **47.3 min** | **44.1 min** | **44.4 min** | loop |
-| Model against loop, bandwidth | within 20 % (stretch 10) | 7.7 % | **60.0 %** | 14.9 % | loop |
-| Model against loop, damping | within 20 % (stretch 10) | 8.0 % | 5.3 % | **24.1 %** | loop |
-| Model speed-up over the transistor run | stretch at least 1000 | 15906 | 14468 | 12974 | loop |
-| Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.21 | **4.16** | 2.22 | model |
-| Damping, ratio 8 | at least 0.7 | 0.94 | 0.83 | 1.03 | model |
-| Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 2.18 | **3.81** | 2.19 | model |
-| Damping, ratio 10 | at least 0.7 | 0.91 | 0.80 | 0.96 | model |
+| Cycles between fb edges in the lock check (own row) | 12 | 12 | 12 | 12 | loop, lock check |
+| Correction of the right sign in the lock check (own row) | 1 | 1 | 1 | 1 | loop, lock check |
+| CPU of the settling run and of the lock check | | 7.8 and 9.0 min | 8.3 and 8.4 min | 8.1 and 10.0 min | loop |
+| Model against loop, bandwidth | within 20 % (stretch 10) | 9.6 % | 11.7 % | 7.7 % | loop |
+| Model against loop, damping | within 20 % (stretch 10) | **21.4 %** | 17.2 % | **24.3 %** | loop |
+| Model speed-up over the settling run | stretch at least 1000 | 4128 | 3920 | 4515 | loop |
+| Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.61 | **3.69** | 2.61 | model |
+| Damping, ratio 8 | at least 0.7 | 0.97 | 0.86 | 1.07 | model |
+| Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 2.54 | 3.12 | 2.53 | model |
+| Damping, ratio 10 | at least 0.7 | 0.95 | 0.86 | 1.01 | model |
 | Cold start, worst of ratios 8, 10 and 12 | at most 20 us | 10.3 us | 9.1 us | 10.3 us | model with logic |
 | Lowest frequency covered | at most 400 MHz | 182 | 197 | 247 | ring |
 | Highest frequency covered | at least 600 MHz | 1016 | 889 | 1354 | ring |
@@ -49,15 +49,17 @@ The drawn vco passes the kit's DRC and LVS through signoff (`make layout`, by ha
 | Static phase error, nominal devices, worst band and window end | within 150 ps | -36.7 | -41.4 | -27.6 | pfdcp |
 | Pump error over the window | at most 20 % | 6.3 | 7.4 | 2.5 | pfdcp |
 | Frequency detection (own row) | at least 0.25 | 0.470 | 0.476 | 0.488 | pfdfd |
-| Start-up time (own row) | at most 1280 ns | 888 | **1320** | 694 | startup |
+| Start-up time (own row) | at most 1280 ns | 888 | 1023 | 694 | startup |
 | Preset level error (own row) | within 10 mV | 0.36 | **19.1** | **22.9** | startup |
 | Search miscounts (own row) | 0 | 0 | 0 | 0 | search |
 | Logic bench failures (33 cases and the Yosys check) | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 
-Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The CI run of a38c8b4 did not pass. Besides the rows already on the open list, its model and loop benches stopped at ff on the preset bench's stall check (mended in 22f6132), and the model's bandwidth at ss at ratios 8 and 10 and its agreement with the loop's bandwidth at ss missed their rows. Those rows went on the open list after the run, and the head that carries these changes has not been through CI. That run's spec check took 5312 s (89 minutes) of wall time on 8 cores, most of it the transistor loop at 44 to 47 minutes of CPU a corner; its faults and signoff/vco.toml were still running, past 95 minutes in all, when these figures were written, so its whole wall time is not recorded.
+Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The 30 mismatch samples of the static phase error at tt gave a mean of -36.4 ps and a mean less three sigma of -70.5 ps against 150 ps (CI run of a38c8b4). The whole transistor loop on the drawn vco took 47.3 and 44.1 minutes of CPU for its 1.5 us settling run at tt and ss (CI run of a38c8b4), past the 30 minutes after which the two runs serve in its place.
 
-The loop's sizing on the drawn ring is the open design work. The ring lost a third of its gain to the wiring, so the proportional pump went from five units to seven and C1 from 60 to 90 pF, sized from the model fitted to the extraction with its pump currents scaled by hand. The transistor loop then settled with damping near the 0.7 limit, the model's damping ran up to 24 % above the transistors', its settling at ss at ratios 8 and 10 came out over 3.5 MHz, and the larger C1 made the start-up at ss 40 ns longer than the bias wait. `doc/failures.rst` (Loop on the drawn ring) gives the figures and the next step. The lock transient in `doc/lock_transient_tt.png` is still the schematic loop's (CI run of 37dadd9), and `doc/cold_start_ss.png` the schematic fits' (commit a592179).
+The drawn vco passes through `signoff run signoff/vco.toml` with SIGNOFF PASS (the kit's DRC and LVS, the extraction, drawn_range_high on the ring bench at tt, ss and ff, and the planted missing via between the replica and the opamp failing LVS; run by hand at commit 7dc94d0). The cell is 185.5 by 36.4 um (6753 um2). The drawn ring runs at 0.646 to 0.674 of its bare schematic (`make ratio` at commit 332a351), and 712.0 MHz at ss in band 3 at the preset level, against the 675.6 MHz that the band search needs. The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`; band 0 does not reach 400 MHz at ff, 1.14 V and 125 C, and the detector and pump miss their rows at ss, 1.14 V and -40 C.
+
+The lock transient in `doc/lock_transient_tt.png` is still the schematic loop's (CI run of 37dadd9), and `doc/cold_start_ss.png` the schematic fits' (commit a592179).
 
 ## Use
 
