@@ -63,7 +63,7 @@ The lock transient in `doc/lock_transient_tt.png` is still the schematic loop's 
 
 ## Use
 
-Two commands do everything on a machine with the tools below. The first runs the main job, the closed loop on transistors at the typical corner; the second runs the unit tests and then the whole sign-off.
+Two commands do everything on a machine with the tools below. The first runs the main job, the loop bench at the typical corner (its settling run with a behavioural ring and divider, and ten reference cycles of the whole loop on transistors); the second runs the unit tests and then the whole sign-off.
 
     make loop CORNER=tt
     make test
