@@ -82,9 +82,9 @@ The project needs these tools, which it does not install: the IHP SG13G2 kit und
 | layout/ | the vco's Magic script, the rppd completion of its GDS, its picture, the extraction ratio script |
 | spice/ | top level (culsbpll.spice) and the control window (window.spice) |
 | benches/ | ngspice decks: ring, pfdcp, pfdfd, startup, search |
-| model/ | behavioural loop, block benches and their fits, the loop and model bench command, measurement code, plots |
+| model/ | behavioural loop, block benches and their fits, the loop and model bench command with the fallback's behavioural ring and divider, measurement code, plots |
 | rtl/ | control logic culsbpll_ctrl (SystemVerilog) |
 | tb/ | the logic's Yosys check, Icarus reset test and cocotb bench around the loop model |
 | signoff/ | sign-off configuration, the locked limits, the open list |
 | tests/ | unit tests, their inputs and the generated logic case files in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet, design review, failure notes, plots |
+| doc/ | datasheet, design review, failure notes, crossings, plots |
