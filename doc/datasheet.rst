@@ -190,7 +190,7 @@ The drawn ring is slower than its bare schematic because of its wiring and real 
      - 1034.3 / 681.3
      - 0.659
 
-The band search counts at the preset level and needs 600 MHz plus its margin of 12.6 % before the temperature term, 675.6 MHz. The first drawing of the ring, with the stage sizes of the first schematic, ran at 0.642 to 0.659 of its schematic and gave 660.8 MHz at ss in band 3, so the stages and replicas were made 1.5 times wider before the loop was sized again (Design failures, Drawn ring too slow for the band search at ss). The first drawing of a single stage, with its outputs across the whole slice, had run at 0.607 at tt as a ring of four.
+The band search counts at the preset level and needs 600 MHz plus its margin of 12.6 % before the temperature term, 675.6 MHz. The first drawing of the ring, with the stage sizes of the first schematic, ran at 0.642 to 0.659 of its schematic and gave 660.8 MHz at ss in band 3, so the stages and replicas were made 1.5 times wider before the loop was sized again (Design failures, Drawn ring too slow for the band search at ss). The first drawing of a single stage, with its outputs across the whole slice, had run at 0.607 at tt as a ring of four. The final stage was not extracted and measured on its own; its ratio is known only through the ring of four drawn stages above.
 
 Ports
 -----
