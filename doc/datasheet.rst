@@ -23,7 +23,7 @@ A delay of gates alone spreads about 1.9 times between ss and ff in this kit, an
 
 The pump unit copies the first ring's two tail units at a sixteenth of the width and the ring's length (a twenty-fourth of today's three-unit base), with the same band segments, so its current follows a stage's in every band. up connects the sink to out. While up is low the sink runs into a PMOS mirror diode, and the dn source is a copy of that diode, so dn's current is a copy of up's. While dn is low the source runs into a dummy node, held by a long NMOS that sinks about four times the sink's current and a wide PMOS diode. The dummy node's voltage sets the charge that the source node brings to out when dn turns on, so the dummy sink is long and large for matching.
 
-.. list-table:: Detector and pump unit (pfdcp and pfdfd of the CI run of a38c8b4, drawn vco)
+.. list-table:: Detector and pump unit (pfdcp and pfdfd of the CI run of f8408ce, drawn vco, eight proportional units)
    :header-rows: 1
 
    * - Figure
@@ -31,9 +31,9 @@ The pump unit copies the first ring's two tail units at a sixteenth of the width
      - ss
      - ff
    * - Reset pulse, mean of up and dn at zero charge (ps)
-     - 177 to 179
-     - 136 to 141
-     - 170 to 172
+     - 167 to 169
+     - 113 to 119
+     - 167 to 168
    * - Pump unit current, band 0 at mid-window (uA)
      - 2.18
      - 1.91
@@ -43,11 +43,11 @@ The pump unit copies the first ring's two tail units at a sixteenth of the width
      - 7.4
      - 2.5
    * - Static phase error, nominal, worst point (ps)
-     - -36.7
-     - -41.4
-     - -27.6
+     - -36.5
+     - -40.8
+     - -27.5
    * - Static phase error, mean and 3 sigma of 30 samples (ps)
-     - -70.5 (mean -36.4)
+     - -66.7 (mean -36.0)
      -
      -
    * - Frequency detection, smallest mean current toward lock over the unit current
@@ -55,7 +55,7 @@ The pump unit copies the first ring's two tail units at a sixteenth of the width
      - 0.476
      - 0.488
 
-The 3 sigma figure is computed from the 30 printed sample values of that run (sigma 11.3 ps).
+signoff gives the mean less and plus three sigma, -66.7 and -5.2 ps, so sigma is 10.3 ps. The reset pulses are shorter than with seven proportional units (177 to 179 ps at tt in the CI run of a38c8b4), and the eighth unit on the detector's outputs is the only change to that bench.
 
 Near lock both outputs pulse, so there is no dead zone, but the pulse widths do not move one for one with the offset. At tt, over 80 ps around the zero-charge point, up grows by 1.1 ps and dn shrinks by 0.55 ps for each picosecond that fb lags, because the weak first inverter's ramp is cut short on the lagging side. The detector's gain near lock is then about 1.6 times that of an ideal detector, and far from lock the lagging pulse can vanish (one ss mismatch sample gave a runt dn pulse in a window well past its zero-charge point).
 
@@ -262,6 +262,6 @@ Changes from the 130 nm original
 Results
 -------
 
-The vco figures are from its extraction and the other blocks are schematics with estimated wire loads. They come from the CI run of commit a38c8b4 unless a figure names another run, and the README's results table lists each row with its run. The ring covers 182 to 1016 MHz at tt and at least 247 to 889 MHz at the other corners, with 0.22 %/% of supply sensitivity at worst (ss). The detector and pump rows hold at every corner (pump error 7.4 % at worst, nominal static phase error -41.4 ps at worst, frequency detection 0.470 at worst). The search counts correctly in every case, and the model's cold start with the control logic locks within 9.1 to 10.3 us at tt and ss.
+The vco figures are from its extraction and the other blocks are schematics with estimated wire loads. They come from the CI run of commit f8408ce unless a figure names another run, and the README's results table lists each row with its run. The ring covers 182 to 1016 MHz at tt and at least 247 to 889 MHz at the other corners, with 0.22 %/% of supply sensitivity at worst (ss). The detector and pump rows hold at every corner (pump error 7.4 % at worst, nominal static phase error -40.8 ps at worst, frequency detection 0.470 at worst). The search counts correctly in every case, and the model's cold start with the control logic locks within 9.1 to 10.3 us at tt and ss.
 
 In the loop bench's two runs the loop on the drawn ring locks at every corner. With eight proportional units and 90 pF the loop bench's settling run gives bandwidth 2.88, 2.50 and 2.65 MHz and damping 0.746, 0.731 and 0.755 at tt, ss and ff, with the spur at -46.2, -44.3 and -51.8 dBc, and its lock check on transistors draws 2.03 mW at tt and counts twelve ring cycles between fb edges with a correction of the right sign at every corner (loop bench run by hand at commit ebb0755). The start-up at ss takes 1022.6 ns inside the 1280 ns bias wait (startup bench run by hand at commit a7ba446). The model agrees with the settling run within 11.7 % in bandwidth, but its damping runs 21.4 % and 24.3 % above it at tt and ff, and at ss it settles with 3.69 MHz at ratio 8 (model bench run by hand at commit 7dc94d0). These rows stand in ``signoff/pending`` with the preset level at ss and ff (19.1 and 22.9 mV against 10 mV) and the crossings (Crossings).

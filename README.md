@@ -18,7 +18,7 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The table gives each row at each corner with the run that made it. "loop" is the loop bench with the two runs of the fallback (datasheet, Loop bench): the settling run from a 45 degree step at 600 MHz (ratio 12, band as the search takes it) with a behavioural ring and divider fitted at that corner, and ten reference cycles on transistors started in lock, which give the lock check and the power. Its figures are from `make loop`'s bench run by hand at all three corners at commit ebb0755. "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start, run by hand at commit 7dc94d0 (ss, ff) and ebb0755 (tt), whose model code gives the same figures. The ring, detector, pump and search rows are from the CI run of commit a38c8b4, since those blocks are unchanged, except that the pump bench then had seven proportional units. The start-up rows are from that CI run at tt and ff, with vpreset's earlier, weaker sink, and from a run by hand at commit a7ba446 at ss. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
+The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME, the CI run of commit f8408ce, bench as named. "loop" is the loop bench with the two runs of the fallback (datasheet, Loop bench): the settling run from a 45 degree step at 600 MHz (ratio 12, band as the search takes it) with a behavioural ring and divider fitted at that corner, and ten reference cycles on transistors started in lock, which give the lock check and the power. Runs of the same benches by hand at commits ebb0755 (loop) and 7dc94d0 (model at ss and ff) gave the same figures. "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -32,10 +32,10 @@ The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every b
 | Band used for 600 MHz | | 1 | 2 | 1 | loop |
 | Cycles between fb edges in the lock check (own row) | 12 | 12 | 12 | 12 | loop, lock check |
 | Correction of the right sign in the lock check (own row) | 1 | 1 | 1 | 1 | loop, lock check |
-| CPU of the settling run and of the lock check | | 7.8 and 9.0 min | 8.3 and 8.4 min | 8.1 and 10.0 min | loop |
+| CPU of the settling run and of the lock check | | 10.3 and 12.2 min | 10.9 and 11.2 min | 10.7 and 12.9 min | loop |
 | Model against loop, bandwidth | within 20 % (stretch 10) | 9.6 % | 11.7 % | 7.7 % | loop |
 | Model against loop, damping | within 20 % (stretch 10) | **21.4 %** | 17.2 % | **24.3 %** | loop |
-| Model speed-up over the settling run | stretch at least 1000 | 4128 | 3920 | 4515 | loop |
+| Model speed-up over the settling run | stretch at least 1000 | 4073 | 2804 | 4155 | loop |
 | Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.61 | **3.69** | 2.61 | model |
 | Damping, ratio 8 | at least 0.7 | 0.97 | 0.86 | 1.07 | model |
 | Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 2.54 | 3.12 | 2.53 | model |
@@ -46,16 +46,16 @@ The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every b
 | Smallest band overlap | at least 10 % | 141 | 105 | 137 | ring |
 | Supply sensitivity | at most 0.25 %/% | 0.148 | 0.220 | 0.119 | ring |
 | Smallest band span (own row) | at least 1.56 | 2.90 | 2.44 | 2.87 | ring |
-| Static phase error, nominal devices, worst band and window end | within 150 ps | -36.7 | -41.4 | -27.6 | pfdcp |
+| Static phase error, nominal devices, worst band and window end | within 150 ps | -36.5 | -40.8 | -27.5 | pfdcp |
 | Pump error over the window | at most 20 % | 6.3 | 7.4 | 2.5 | pfdcp |
 | Frequency detection (own row) | at least 0.25 | 0.470 | 0.476 | 0.488 | pfdfd |
-| Start-up time (own row) | at most 1280 ns | 888 | 1023 | 694 | startup |
+| Start-up time (own row) | at most 1280 ns | 684 | 1023 | 544 | startup |
 | Preset level error (own row) | within 10 mV | 0.36 | **19.1** | **22.9** | startup |
 | Search miscounts (own row) | 0 | 0 | 0 | 0 | search |
 | Logic bench failures (33 cases and the Yosys check) | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 
-Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The 30 mismatch samples of the static phase error at tt gave a mean of -36.4 ps and a mean less three sigma of -70.5 ps against 150 ps (CI run of a38c8b4). The whole transistor loop on the drawn vco took 47.3 and 44.1 minutes of CPU for its 1.5 us settling run at tt and ss (CI run of a38c8b4), past the 30 minutes after which the two runs serve in its place.
+Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. In that CI run `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN (everything that failed is on the open list; its spec check took 3259 s and its three faults 1134 s, all caught), `signoff run signoff/vco.toml` ended SIGNOFF PASS, and the whole of `.ci/run` took 4984 s (83 minutes) of wall time on 8 cores. Over the 30 mismatch samples of the static phase error at tt, the mean less and plus three sigma are -66.7 and -5.2 ps, against 150 ps. The whole transistor loop on the drawn vco took 47.3 and 44.1 minutes of CPU for its 1.5 us settling run at tt and ss (CI run of a38c8b4), past the 30 minutes after which the two runs serve in its place.
 
 The drawn vco passes through `signoff run signoff/vco.toml` with SIGNOFF PASS (the kit's DRC and LVS, the extraction, drawn_range_high on the ring bench at tt, ss and ff, and the planted missing via between the replica and the opamp failing LVS; run by hand at commit 7dc94d0). The cell is 185.5 by 36.4 um (6753 um2). The drawn ring runs at 0.646 to 0.674 of its bare schematic (`make ratio` at commit 332a351), and 712.0 MHz at ss in band 3 at the preset level, against the 675.6 MHz that the band search needs. The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`; band 0 does not reach 400 MHz at ff, 1.14 V and 125 C, and the detector and pump miss their rows at ss, 1.14 V and -40 C.
 
