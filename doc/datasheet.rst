@@ -164,33 +164,41 @@ The vco is the one drawn block. ``layout/vco.tcl`` draws it in Magic with the ki
 
 Every column of the row is a slice of the same height. It has four rows of devices (tails and switches, the pair, the band loads, the base loads and load switches) with a channel of horizontal Metal2 tracks between each pair of rows and at the rails. A device's source and drain stripes run straight to the track of their net in Metal1, and a net that lies in more than one channel is joined by a vertical Metal3 trunk. The shared nets (vbn, en, band0, band1, vbp, band0_b, band1_b) run the full width of every slice at the same height, so slices that abut join them. A stage draws its outp side on the left and its outn side on the right, so each output's tracks span only half the slice and hardly run beside each other, and a diode load's gate is strapped to its drain beside the device. Stage i feeds stage i+1 through a Metal4 line from its output's trunk to the next pair's gate track, and the two lines back from stage 4 to stage 1 lie 3.6 um apart.
 
-The drawn ring is slower than its bare schematic because of its wiring and real junctions. ``make ratio`` runs the vco with its four drawn stages (extracted, capacitance only) against the bare schematic, with the d2s load, at the top of the window at tt and ff and at the preset level at ss (run at commit 332a351, extracted layout against schematic):
+The drawn ring is slower than its bare schematic because of its wiring and real junctions. ``make ratio`` runs the vco with its four drawn stages (extracted, capacitance only) against the bare schematic, with the d2s load, at the top of the window at tt and ff and at the preset level at ss. It also runs the four drawn stages, each as extracted in its own cell, joined by ideal wires in place of the ring cell's own wiring, which gives the stage's own ratio (run by hand at commit 332a351 for the ring and at the commit that added the stage case for both, with the same figures for the ring; extracted layout against schematic):
 
 .. list-table:: Drawn ring against its bare schematic
    :header-rows: 1
 
    * - Corner, V_s
      - Band 3 bare / drawn (MHz)
-     - Ratio
+     - Ring ratio
+     - Stage ratio
      - Band 0 bare / drawn (MHz)
-     - Ratio
+     - Ring ratio
+     - Stage ratio
    * - tt, 0.65 V
      - 1326.0 / 881.6
      - 0.665
+     - 0.684
      - 793.5 / 515.4
      - 0.650
+     - 0.672
    * - ss, 0.631 V (preset level)
      - 1080.2 / 712.0
      - 0.659
+     - 0.678
      - 655.5 / 423.2
      - 0.646
+     - 0.668
    * - ff, 0.65 V
      - 1728.4 / 1165.6
      - 0.674
+     - 0.692
      - 1034.3 / 681.3
      - 0.659
+     - 0.681
 
-The band search counts at the preset level and needs 600 MHz plus its margin of 12.6 % before the temperature term, 675.6 MHz. The first drawing of the ring, with the stage sizes of the first schematic, ran at 0.642 to 0.659 of its schematic and gave 660.8 MHz at ss in band 3, so the stages and replicas were made 1.5 times wider before the loop was sized again (Design failures, Drawn ring too slow for the band search at ss). The first drawing of a single stage, with its outputs across the whole slice, had run at 0.607 at tt as a ring of four. The final stage was not extracted and measured on its own; its ratio is known only through the ring of four drawn stages above.
+The band search counts at the preset level and needs 600 MHz plus its margin of 12.6 % before the temperature term, 675.6 MHz. The first drawing of the ring, with the stage sizes of the first schematic, ran at 0.642 to 0.659 of its schematic and gave 660.8 MHz at ss in band 3, so the stages and replicas were made 1.5 times wider before the loop was sized again (Design failures, Drawn ring too slow for the band search at ss). The first drawing of a single stage, with its outputs across the whole slice, had run at 0.607 at tt as a ring of four. The final stage alone runs at 0.668 to 0.692 of the schematic, so the ring cell's own wiring between stages costs about 3 % more and the rest is each stage's wiring and junctions.
 
 Ports
 -----

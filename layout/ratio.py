@@ -82,6 +82,25 @@ def drawn_vco(text, pex):
     return pex + "\n" + "\n".join(rest) + "\n"
 
 
+def stages_only(pex):
+    """The extracted ring without the capacitance of the ring cell's own wiring, so that the
+    four drawn stages, each as extracted, are joined by ideal wires."""
+    kept, inside, dropped = [], False, 0
+    for line in pex.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "vco_ring"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] in "Cc":
+            dropped += 1
+            continue
+        kept.append(line)
+    if dropped == 0:
+        raise RatioError("the extracted ring holds no wiring capacitance of its own")
+    return "\n".join(kept) + "\n"
+
+
 def bare_vco(text):
     """The schematic's vco without its wire-load capacitors."""
     split_vco(text)
@@ -148,7 +167,7 @@ def cases():
     for corner in CORNERS:
         vs = VS_PRESET_SS if corner == "ss" else VS_MAX
         for band in (3, 0):
-            for variant in ("bare", "drawn"):
+            for variant in ("bare", "drawn", "stages"):
                 yield corner, band, vs, variant
 
 
@@ -174,6 +193,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "vco_bare.spice").write_text(bare_vco(netlist))
     (folder / "vco_drawn.spice").write_text(drawn_vco(netlist, pex))
+    (folder / "vco_stages.spice").write_text(drawn_vco(netlist, stages_only(pex)))
     jobs = list(cases())
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         found = dict(pool.map(lambda job: run_case(folder, *job), jobs))
@@ -182,7 +202,9 @@ def main():
         vs = VS_PRESET_SS if corner == "ss" else VS_MAX
         for band in (3, 0):
             bare, drawn = found[f"{corner}_b{band}_bare"], found[f"{corner}_b{band}_drawn"]
-            print(f"{corner} band {band} V_s {vs}: bare {bare:.1f} MHz, drawn {drawn:.1f} MHz, ratio {drawn / bare:.3f}")
+            stages = found[f"{corner}_b{band}_stages"]
+            print(f"{corner} band {band} V_s {vs}: bare {bare:.1f} MHz, drawn {drawn:.1f} MHz, ratio {drawn / bare:.3f}; "
+                  f"drawn stages alone {stages:.1f} MHz, ratio {stages / bare:.3f}")
     need = TARGET_MHZ * (1 + SEARCH_MARGIN)
     top = found["ss_b3_drawn"]
     gate = need / found["ss_b3_bare"]

@@ -77,3 +77,17 @@ def test_frequency_known_answer():
 def test_frequency_fails_on_a_missing_or_garbled_figure(log):
     with pytest.raises(ratio.RatioError):
         ratio.frequency(log)
+
+
+def test_stages_only_drops_the_ring_cell_wiring_alone():
+    pex = (".subckt vco_stage a b\nC0 a b 1f\nM1 a b 0 0 sg13_lv_nmos\n.ends\n"
+           f".subckt vco_ring {ratio.RING_PORTS}\nXstage1 outp1 outn1 vco_stage\nC0 outp1 outn1 2f\nc1 outp1 vss 3f\n.ends\n")
+    text = ratio.stages_only(pex)
+    assert "C0 a b 1f" in text
+    assert "C0 outp1 outn1 2f" not in text and "c1 outp1 vss 3f" not in text
+    assert "Xstage1 outp1 outn1 vco_stage" in text
+
+
+def test_stages_only_fails_without_ring_wiring():
+    with pytest.raises(ratio.RatioError):
+        ratio.stages_only(f".subckt vco_ring {ratio.RING_PORTS}\nXstage1 a b vco_stage\n.ends\n")
