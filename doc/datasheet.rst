@@ -164,7 +164,7 @@ The vco is the one drawn block. ``layout/vco.tcl`` draws it in Magic with the ki
 
 Every column of the row is a slice of the same height. It has four rows of devices (tails and switches, the pair, the band loads, the base loads and load switches) with a channel of horizontal Metal2 tracks between each pair of rows and at the rails. A device's source and drain stripes run straight to the track of their net in Metal1, and a net that lies in more than one channel is joined by a vertical Metal3 trunk. The shared nets (vbn, en, band0, band1, vbp, band0_b, band1_b) run the full width of every slice at the same height, so slices that abut join them. A stage draws its outp side on the left and its outn side on the right, so each output's tracks span only half the slice and hardly run beside each other, and a diode load's gate is strapped to its drain beside the device. Stage i feeds stage i+1 through a Metal4 line from its output's trunk to the next pair's gate track, and the two lines back from stage 4 to stage 1 lie 3.6 um apart.
 
-The drawn ring is slower than its bare schematic because of its wiring and real junctions. ``make ratio`` runs the vco with its four drawn stages (extracted, capacitance only) against the bare schematic, with the d2s load, at the top of the window at tt and ff and at the preset level at ss. It also runs the four drawn stages, each as extracted in its own cell, joined by ideal wires in place of the ring cell's own wiring, which gives the stage's own ratio (run by hand at commit 332a351 for the ring and at the commit that added the stage case for both, with the same figures for the ring; extracted layout against schematic):
+The drawn ring is slower than its bare schematic because of its wiring and real junctions. ``make ratio`` runs the vco with its four drawn stages (extracted, capacitance only) against the bare schematic, with the d2s load, at the top of the window at tt and ff and at the preset level at ss. It also runs the four drawn stages, each as extracted in its own cell, joined by ideal wires in place of the ring cell's own wiring, which gives the stage's own ratio (``make ratio`` run by hand at commit caacd00, whose ring figures are those of commit 332a351; extracted layout against schematic):
 
 .. list-table:: Drawn ring against its bare schematic
    :header-rows: 1
