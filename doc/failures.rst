@@ -111,7 +111,7 @@ Static phase error with mismatch
 Loop run time on the nine-NAND detector
    With the nine-NAND detector the loop has 669 devices, and its 1.5 us settling run at tt took 34 minutes of CPU on a loaded machine, against 25.8 minutes for the NOR detector. That is past the 30 minutes a corner after which the specification's two-run fallback applies. The fallback (behavioural oscillator and dividers fitted at the corner, plus ten cycles on transistors started in lock) is not built yet, so the full transistor run still serves and its CPU stands in the open list. In the CI run of 8d4fa72 the runs took 30.4, 26.0 and 31.0 minutes at tt, ss and ff. On the drawn vco, whose extraction gives every finger its own device (988 devices in all), they took 40.1 minutes at tt and 44.4 at ff (run by hand at commit c66d1b7), and 47.3 and 44.1 minutes at tt and ss in the CI run of a38c8b4. The loop bench now makes the fallback's two runs (Loop bench in the datasheet): the settling run with a behavioural ring and divider took 10.5 minutes at tt, and the ten cycles on transistors 10.2 minutes (run by hand at commit 7dc94d0). Its first run at ss stopped because the stages' load on vbp, read at 10 MHz as the extracted vco's admittance less that of the schematic bias part, came out at -160 fF. vbp sits on about 900 ohm from its half-buffer there, so a few hundred fF is under 1 % of the admittance, and the small differences between the extracted and schematic half-buffers swamp it. At 3 GHz, where the capacitance carries the admittance, the same difference gives 238 fF at tt and 250 fF at ss, so the load is read there.
 
-Loop on the drawn ring
+Loop on the drawn ring (open)
    The drawn ring has about two thirds of the schematic's gain, and the model fitted to its extraction gave damping of 0.67 to 0.72 at ratio 8 and 0.59 to 0.65 at ratio 10 with the landed loop (five proportional units, C1 60 pF; model bench at tt, ss and ff, run by hand at commit 217eafc with the vco drawn). The model, with its pump currents and C1 scaled by hand, put damping at ratio 12 near 0.74 to 0.80 for seven units and 0.86, 0.81 and 0.96 at tt, ss and ff with C1 at 90 pF as well, so the loop now has seven proportional units and 33 plates of C1. The transistor loop on the drawn vco then settled with damping 0.759 at tt and 0.717 at ff, bandwidth 2.18 and 2.17 MHz, and 40.1 and 44.4 minutes of CPU (run by hand at commit c66d1b7, before the tail switches were widened). The model's damping came out 14.3 % above the transistor loop's at tt and 24.1 % at ff, past the 20 % of its row. The proportional pump moves vbp alone, and the ring's gain for vbp moved alone is about 0.72 of its gain for vctrl moved (bench of the loop's two-run fallback, at tt on the schematic), while the model applies the whole gain to vbp's excess, so it overstates the proportional path and the damping. In the CI run of a38c8b4 the transistor loop at ss locked in band 2 with damping 0.730 and bandwidth 2.11 MHz, while the model fitted to the resized loop's own benches settled there at 3.37 MHz (60 % off), with 4.16 MHz at ratio 8 and 3.81 MHz at ratio 10, over the 3.5 MHz limit, where the estimate with scaled pump currents had given 2.62 and 2.46 MHz; tt stayed at 2.21 and 2.18 MHz. The fast settling at ss came from the detector's width table (Late reset pulse at ss read as no pulse), and the slow start-up from the larger C1 (Start-up at ss on the larger C1).
 
    With the two-run fallback in the loop bench (Loop run time on the nine-NAND detector), the settling run at tt with seven units gave damping 0.714 against the whole transistor run's 0.794 (run by hand at commit 613401b). The behavioural ring takes vbp's share of the gain from its own bench (0.787 at tt), which the whole transistor run has in full, so the fallback reads the damping about 10 % lower. Seven units left no margin there, so the proportional pump now has eight. The loop bench then gives bandwidth 2.88, 2.50 and 2.65 MHz and damping 0.746, 0.731 and 0.755 at tt, ss and ff, with the spur at -46.2, -44.3 and -51.8 dBc and 2.03 mW at tt, and the lock check counts twelve cycles with the right correction at every corner (run by hand at commit ebb0755). The model's damping is then 21.4, 17.2 and 24.3 % above the settling run's, past the 20 % of its row at tt and ff. The model applies the ring's whole vctrl gain to vbp's excess. Carrying the measured share (0.787) in the model was tried in Python on the tt fits of the same commit: the model's damping came to 0.792 against the settling run's 0.746 (6 % above), but its bandwidth fell to 2.08 MHz against 2.88 MHz (28 % below), so the miss would only move from the damping row to the bandwidth row, and it was not adopted. Something in the integral path or the bias generator's response is still missing from the model, and the row stands in the open list.
