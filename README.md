@@ -59,7 +59,7 @@ Figures in bold miss their row and stand in `signoff/pending` with the reason an
 
 The drawn vco passes through `signoff run signoff/vco.toml` with SIGNOFF PASS (the kit's DRC and LVS, the extraction, drawn_range_high on the ring bench at tt, ss and ff, and the planted missing via between the replica and the opamp failing LVS; CI run of f8408ce, and by hand at commit 7dc94d0). The cell is 185.5 by 36.4 um (6753 um2). The drawn ring runs at 0.646 to 0.674 of its bare schematic and one drawn stage, in a ring of four joined by ideal wires, at 0.668 to 0.692 (`make ratio` at commit caacd00), and 712.0 MHz at ss in band 3 at the preset level, against the 675.6 MHz that the band search needs. The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`; band 0 does not reach 400 MHz at ff, 1.14 V and 125 C, and the detector and pump miss their rows at ss, 1.14 V and -40 C.
 
-The lock transient in `doc/lock_transient_tt.png` is still the schematic loop's (CI run of 37dadd9), and `doc/cold_start_ss.png` the schematic fits' (commit a592179).
+`doc/lock_transient_tt.png` shows the loop bench's settling run at tt and `doc/cold_start_ss.png` the model's cold start at ss with the control logic, both from the CI run of f8408ce (drawn with `model/plots.py` from that run's saved results).
 
 ## Use
 
