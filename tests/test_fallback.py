@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import fallback, spice
-from model.blocks import C1_PLATES
+from model.blocks import C1_PLATES, PROPORTIONAL_UNITS
 from model.measure import MeasureError
 
 T_REF = 20e-9
@@ -297,3 +297,10 @@ def test_vbp_offset_read_from_the_log():
 def test_vbp_offset_fails_on_a_missing_or_garbled_figure(log):
     with pytest.raises(fallback.FallbackError):
         fallback.vbp_offset(log)
+
+
+def test_proportional_units_agree_between_top_level_pump_bench_and_model():
+    top = (spice.ROOT / "spice" / "culsbpll.spice").read_text().splitlines()
+    bench = (spice.ROOT / "benches" / "pfdcp.sp").read_text().splitlines()
+    assert sum(line.startswith("xcpp") for line in top) == PROPORTIONAL_UNITS
+    assert sum(line.startswith("xproportional") for line in bench) == PROPORTIONAL_UNITS
