@@ -125,6 +125,9 @@ Preset bench on the larger C1
 Late reset pulse at ss read as no pulse
    With the loop resized for the drawn ring the model settled at ss with 3.37 MHz against the transistor loop's 2.11 MHz (CI run of a38c8b4), and with 4.16 and 3.81 MHz at ratios 8 and 10, over the 3.5 MHz limit, while tt agreed. The model's settling was rerun in Python on that run's ss and tt fits with one parameter group swapped at a time (ring, pumps, bias transimpedance and pole, C1, switching charge, divider, preset, detector widths), and only the detector's widths moved ss to tt's figures (1.93 MHz with tt's widths, 3.24 MHz at tt with ss's). The detector bench read each pulse's width between its crossings of half the supply. At ss the late side's reset pulse is a runt that stays under half level once the lag passes about 150 ps, so it was recorded as zero, and the proportional path, which takes the widths as they are, got about 227 ps more drive every cycle in the direction of the error, against 65 ps at tt. The widths are now each pulse's area over the supply, which gives the same width for a full pulse and counts a runt in proportion. On the same records this gives 97 ps for the late pulse at ss, and the model at ss settles with 2.24 MHz in band 2, and with 2.76 and 2.44 MHz at ratios 8 and 10, while tt moves from 2.19 to 2.17 MHz.
 
+Crossings of the ranges (open)
+   The crossings (``make crossings``, Crossings) found four cases that no sign-off corner shows. At ff, 1.14 V and 125 C the near-threshold ring runs fast hot, and band 0 bottoms out at 510.9 MHz, so ratio 8 cannot lock. At ss, 1.14 V and -40 C the bias generator gives a pump unit 0.09 uA, and the frequency detector (0.066) and pump window (21.5 %) miss their rows. The preset level follows the PMOS threshold over temperature too (-76.8 to +143.6 mV). pfdfd at ff, 1.26 V and -40 C stopped on a time step too small in a tail node of the third stage. None is fixed yet, and they stand in the open list.
+
 Model and logic
 ---------------
 
