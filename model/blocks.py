@@ -29,20 +29,21 @@ AC_FIT_LOW, AC_FIT_HIGH = 1e6, 1e9
 C1_AT_HZ = 1e6
 
 
-def window():
+def window(vdd):
+    """The control window's ends in V_s at supply vdd; the top is a fixed share of vdd."""
     text = (spice.ROOT / "spice" / "window.spice").read_text()
-    values = dict(re.findall(r"(vs_min|vs_max)\s*=\s*([0-9.eE+-]+)", text))
-    if set(values) != {"vs_min", "vs_max"}:
-        raise spice.SimulationError("spice/window.spice lacks vs_min or vs_max")
-    return float(values["vs_min"]), float(values["vs_max"])
+    values = dict(re.findall(r"(vs_min|vs_top_share)\s*=\s*([0-9.eE+-]+)", text))
+    if set(values) != {"vs_min", "vs_top_share"}:
+        raise spice.SimulationError("spice/window.spice lacks vs_min or vs_top_share")
+    return float(values["vs_min"]), float(values["vs_top_share"]) * vdd
 
 
 def levels(band):
     return {"band0": band & 1, "band1": band >> 1 & 1}
 
 
-def swings():
-    vs_min, vs_max = window()
+def swings(vdd):
+    vs_min, vs_max = window(vdd)
     return np.linspace(vs_min, vs_max, SWING_POINTS)
 
 
@@ -122,7 +123,7 @@ def ring_run(at, folder, band, index, swing, low, high):
 
 
 def bands(at, folder):
-    points = swings()
+    points = swings(at["vdd"])
     result, cpu, slowest = [], 0.0, None
     for band in BANDS:
         freq = []
@@ -241,7 +242,7 @@ def preset(at, folder):
 # Pump currents
 
 def pump_deck(at):
-    points = swings()
+    points = swings(at["vdd"])
     vdd = at["vdd"]
     step = points[1] - points[0]
     on_up = "vdd 0 0 vdd"
@@ -292,14 +293,14 @@ PUMP_NAMES = ("integral_up", "integral_dn", "proportional_up", "proportional_dn"
 def pumps(at, folder):
     columns = ["vctrl", "vbp", *PUMP_NAMES]
     tables, cpu = run_table(folder, "pumps", pump_deck(at), {f"pumps_{band}": columns for band in BANDS})
-    vs_min, vs_max = window()
+    vs_min, vs_max = window(at["vdd"])
     centre = (vs_min + vs_max) / 2
     result = {name: [] for name in PUMP_NAMES}
     error_pct = 0.0
     for band in BANDS:
         table = tables[f"pumps_{band}"]
         swing = at["vdd"] - table["vctrl"]
-        if swing.size != SWING_POINTS or np.max(np.abs(np.sort(swing) - swings())) > 1e-4:
+        if swing.size != SWING_POINTS or np.max(np.abs(np.sort(swing) - swings(at["vdd"]))) > 1e-4:
             raise fits.FitError(f"band {band}: the pump sweep gave swings {np.round(swing, 4)}")
         for name in PUMP_NAMES:
             # the held source reads the current into the pump; a dn pump sources into the node
@@ -317,9 +318,9 @@ def pumps(at, folder):
 # into vbp with the ring running, the resistance agreed within the ring's ripple (about 5 %).
 
 def bias_deck(at):
-    points = swings()
+    points = swings(at["vdd"])
     vdd = at["vdd"]
-    vs_min, vs_max = window()
+    vs_min, vs_max = window(at["vdd"])
     idle = "0 vdd 0 vdd"
     body = [
         "vdd vdd 0 {vdd}",
@@ -359,10 +360,10 @@ def bias_deck(at):
 
 
 def bias(at, folder):
-    points = swings()
+    points = swings(at["vdd"])
     names = [f"bias_{band}_{index}" for band in BANDS for index in range(len(points))]
     tables, cpu = run_table(folder, "bias", bias_deck(at), {name: ["zr", "zi", "cr", "ci"] for name in names})
-    vs_min, vs_max = window()
+    vs_min, vs_max = window(at["vdd"])
     centre = (vs_min + vs_max) / 2
     transimpedance, pole, error_pct = [], [], 0.0
     for band in BANDS:
@@ -401,7 +402,7 @@ CHARGE_FROM = 20e-9
 
 def detector_deck(at):
     vdd = at["vdd"]
-    vs_min, vs_max = window()
+    vs_min, vs_max = window(at["vdd"])
     edges = f"pulse(0 {{vdd}} 10n {EDGE} {EDGE} {10e-9 - EDGE:.4e} 20n)"
     late = f"pulse(0 {{vdd}} {{10n + lag}} {EDGE} {EDGE} {10e-9 - EDGE:.4e} 20n)"
     body = [
@@ -457,7 +458,7 @@ def detector(at, folder, pump):
     middle = DETECTOR_LAGS.index(0.0)
     if up[middle] <= 0 or dn[middle] <= 0:
         raise fits.FitError("up and dn do not both pulse with ref and fb together")
-    vs_min, vs_max = window()
+    vs_min, vs_max = window(at["vdd"])
     centre = (vs_min + vs_max) / 2
     currents = [fits.evaluate(pump[name][0], centre, centre) for name in ("integral_up", "integral_dn")]
     lags, switching = fits.switching_width(DETECTOR_LAGS, charge, up, dn, *currents)
@@ -530,7 +531,7 @@ def divider(at, folder):
 
 def measure_blocks(at, folder):
     folder = Path(folder)
-    vs_min, vs_max = window()
+    vs_min, vs_max = window(at["vdd"])
     cpu = {}
 
     # three streams of runs, each run in its own folder
