@@ -117,7 +117,11 @@ class Parameters:
         return sum(value * offset**power for power, value in enumerate(coefficients))
 
     def ring_hz(self, band, swing):
+        """The band's frequency at swing. Beyond the window the ring is held at the window's end,
+        because the tails run out of headroom above vs_max and the fit was never measured
+        outside, so a lock that needs a swing outside the window does not happen here."""
         gain, threshold, alpha = self.bands[band]
+        swing = min(max(swing, self.vs_min), self.vs_max)
         if swing <= threshold:
             return 0.0
         return float(tuning.frequency(swing, gain, threshold, alpha))

@@ -145,6 +145,35 @@ def test_swapped_pump_runs_away():
     assert None in errors or max(abs(error) for error in errors[-5:]) > 5e-9
 
 
+# window ends
+
+def test_ring_held_at_window_ends():
+    params = synthetic()
+    for band in range(4):
+        top, bottom = params.ring_hz(band, 0.65), params.ring_hz(band, 0.5)
+        assert params.ring_hz(band, 0.70) == top
+        assert params.ring_hz(band, 0.45) == bottom
+        assert params.ring_hz(band, 0.60) < top
+        assert params.ring_hz(band, 0.55) > bottom
+
+
+def test_no_lock_beyond_window_top():
+    # band 0 tops out 3 % under the target, so the loop drifts instead of locking past vs_max
+    params = synthetic()
+    top = params.ring_hz(0, params.vs_max)
+    loop = Loop(params, start="running", band=0, swing=params.vs_max)
+    loop.start_divider(0.5)
+    ratio = 12
+    params.reference_hz = top * 1.03 / ratio
+    errors = []
+    for _ in range(200):
+        loop.advance(Controls(pump_en=1, band=0, ratio=2))
+        if loop.phase_error_s is not None:
+            errors.append(loop.phase_error_s)
+    assert loop.swing > params.vs_max
+    assert max(abs(error) for error in errors[-10:]) > 1e-9
+
+
 # power-up
 
 def test_power_up_and_preset():
