@@ -1,6 +1,7 @@
 """Logic bench: Yosys check, Icarus reset test and the closed-loop cases of culsbpll_ctrl."""
 
 import argparse
+import copy
 import glob
 import json
 import sys
@@ -12,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import harness  # noqa: E402
+from model import tuning  # noqa: E402
 import reset  # noqa: E402
 from harness import REFERENCE_PERIOD_S, ctrl_word  # noqa: E402
 
@@ -193,6 +195,40 @@ def straddle_case(params, model, straddle_ps):
     return run
 
 
+def gap_params(params):
+    """The fit with bands re-scaled so that 600 MHz falls between band 0's reach less the margin
+    and band 1's bottom: band 0 reaches 1.10 of the target at the preset swing and band 1 runs
+    1.04 of it at vs_min."""
+    data = copy.deepcopy(params)
+    target = 12 * data["reference_hz"]
+    swing_top, swing_bottom = data["preset"]["swing_v"], data["window"]["vs_min"]
+
+    def scaled(band, swing, frequency):
+        item = data["bands"][band]
+        item["gain"] *= frequency / float(tuning.frequency(swing, item["gain"], item["threshold"], item["alpha"]))
+
+    scaled(0, swing_top, 1.10 * target)
+    for band, share in ((1, 1.04), (2, 1.04 * 1.3), (3, 1.04 * 1.7)):
+        scaled(band, swing_bottom, share * target)
+    return data
+
+
+def gap_case(params, model):
+    def run(workdir, build):
+        steps = [{"op": "write", "address": 0, "data": ctrl_word(1, 2)}, {"op": "run_to", "us": 24}]
+        trace = harness.run_scenario(gap_params(params), steps, workdir, model=model, build=build)["trace"]
+        misses = invariant_misses(trace)
+        chosen = band_at_search_end(trace)
+        if chosen != 1:
+            misses.append(f"search gave {chosen}, expected 1")
+        if any(trace["locked"]):
+            misses.append("locked went high below the window")
+        if not trace["cal_fail"][-1]:
+            misses.append("no CAL_FAIL")
+        return misses, f"search gave {chosen}, cal_fail {trace['cal_fail'][-1]}"
+    return run
+
+
 def ratio_pairs_case(params, model):
     # 8 to 10 to 12 to 8 to 12 to 10 to 8 writes every ordered pair once
     sequence = [1, 2, 0, 2, 1, 0]
@@ -356,6 +392,7 @@ def build_cases(param_files, model):
     cases.append(Case("acquire_timeout_fast", stuck_case(params, model, 1.30, 0.0)))
     cases.append(Case("acquire_timeout_dead", stuck_case(params, model, 0.0, 0.0)))
     cases.append(Case("straddle_100ps", straddle_case(params, model, 100)))
+    cases.append(Case("band_gap", gap_case(params, model)))
     cases.append(Case("ratio_pairs", ratio_pairs_case(params, model)))
     cases.append(Case("ratio_code_3", ratio_code_3_case(params, model)))
     cases.append(Case("loss_restart", loss_case(params, model, 1)))
