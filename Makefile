@@ -72,13 +72,13 @@ layout: draw
 ratio: draw
 	$(PYTHON) layout/ratio.py
 
-# Each block's shortest bench once at the crossings of the specification's ranges, outside
-# CI; one log a bench in build/crossings
+# Each block's shortest bench once at the crossings of the specification's ranges, and the
+# model bench with its cold start, outside CI; one log a bench in build/crossings
 CROSSINGS := signoff/crossings/culsbpll.toml
 CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
 crossings: draw
 	@mkdir -p build/crossings
-	for bench in ring pfdfd pfdcp startup search; do \
+	for bench in ring pfdfd pfdcp startup search model; do \
 	  ( for corner in $(CROSSING_CORNERS); do \
 	      echo "== $$bench at $$corner"; \
 	      signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || echo "== $$bench at $$corner failed"; \
