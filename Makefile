@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop model ring pfdcp pfdfd startup search logic draw layout ratio crossings test unit signoff clean
+.PHONY: all netlist venv loop model ring pfdcp pfdfd startup search logic flow draw layout ratio crossings test unit signoff clean
 
 all: netlist
 
@@ -41,6 +41,10 @@ loop model ring pfdcp pfdfd startup search: netlist venv draw
 # control logic: Yosys check, Icarus reset test and the closed-loop cases
 logic: venv
 	$(PYTHON) tb/bench.py
+
+# control logic through the stock ORFS flow into build/flow, with its slack and router figures
+flow:
+	tclsh flow/flow.tcl
 
 # Drawn vco (layout/vco.tcl): Magic's DRC of the ring and the whole cell, netgen's LVS of the
 # ring against the schematic's stage devices, and the ring's capacitance-only extraction for

@@ -1,0 +1,28 @@
+# culsbpll_ctrl constraints
+
+current_design culsbpll_ctrl
+
+# Clocks
+create_clock -name ref -period 20.0 [get_ports clk]
+# fb: the fastest band at the count point over ratio 8, taken as 2.0 GHz (ff, 1.14 V, 125 C gives 1.6 to 1.8 GHz, with room for the ring's resize)
+create_clock -name fb -period 4.0 [get_ports fb]
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# fb reaches ref only as the Gray count into its two-flop synchroniser, and ref reaches fb only
+# through the counter's asynchronous reset, which is released while fb is stopped
+set_clock_groups -asynchronous -group [get_clocks ref] -group [get_clocks fb]
+
+# Derate at both corners
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Ports
+set inputs [delete_from_list [all_inputs] [get_ports {clk fb}]]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+set_input_delay -clock ref -max 4.0 $inputs
+set_input_delay -clock ref -min 0.2 $inputs
+set_output_delay -clock ref -max 4.0 [all_outputs]
+set_output_delay -clock ref -min 0.0 [all_outputs]
