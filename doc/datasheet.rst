@@ -1,7 +1,7 @@
 culsbpll datasheet
 ==================
 
-culsbpll multiplies a 50 MHz reference by 8, 10 or 12 and clocks the network-on-chip at 400, 500 or 600 MHz. It is a self-biased ring PLL after Maneatis, on IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd). This issue of the datasheet covers the drawn vco, simulated from its extraction, with the other blocks as schematics with estimated wire loads, the control logic and the behavioural model. The jitter budget and the logic's flow are still to come (see the open list, ``signoff/pending``).
+culsbpll multiplies a 50 MHz reference by 8, 10 or 12 and clocks the network-on-chip at 400, 500 or 600 MHz. It is a self-biased ring PLL after Maneatis, on IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd). This issue of the datasheet covers the drawn vco, simulated from its extraction, with the other blocks as schematics with estimated wire loads, the control logic and the behavioural model. The jitter budget is still to come (see the open list, ``signoff/pending``).
 
 Operation
 ---------
