@@ -51,11 +51,44 @@ NMOS-only preset switch
 Preset level against the supply
    A resistor-fed diode moved the preset level by 18 mV over 1.14 to 1.26 V, because its current followed vdd. A sink set by a Vgs/R reference brought this to 3 mV.
 
-Preset level at ss and ff (open)
-   The load copy's source-gate voltage follows the PMOS threshold, so the preset swing comes out 19 mV (ss) and 23 mV (ff) short of vs_max, against the own row's 10 mV. Three attempts were made. A resistor-fed diode with a resistor cancelling 1/g_m gave 9.7 mV over supply but +13 mV (ss) and -37 mV (ff). Adding a process-dependent NMOS to the sink gave -21 mV (ss) and -18 mV (ff) but 11 mV over supply, failing at tt. The Vgs/R sink gives 3 mV over supply and 19 to 23 mV at ss and ff. The error is on the slow side, so the band search sees each band slightly slow and picks the same band or a higher one. The row stays open.
+Preset level at ss and ff
+   The first vpreset was a diode-connected copy of the ring's load PMOS fed by a sink, so its swing followed the PMOS threshold. Three designs of that kind were tried. A resistor-fed diode with a resistor cancelling 1/g_m gave 9.7 mV over supply but +13 mV (ss) and -37 mV (ff). Adding a process-dependent NMOS to the sink gave -21 mV (ss) and -18 mV (ff) but 11 mV over supply, failing at tt. The Vgs/R sink gave 3 mV over supply and +19 mV (ss) and +23 mV (ff), and over temperature the error ran from -76.8 mV at ss, 1.14 V, -40 C to +143.6 mV at ff, 1.14 V, 125 C (crossings, startup bench at commit a7ba446). A drop set by a threshold cannot hold 10 mV over process and temperature together.
+
+   The window's top is now 0.57 of the supply (commit 6cc0495), and vpreset is a divider of twelve equal rppd units (2 by 2.3 um) from vdd to an NMOS foot switch, seven above the tap and five below. Units of one type and shape track over process and temperature, so only the switch moves the ratio. Its 90 ohm are counted in the ratio, and its drift between -40 and 125 C moves the level by about 4 mV, which is why it is 8 um wide and not narrower. The tap drives vctrl through the same kind of pass gate, whose n side grew from 24 to 288 um, because with the tap near 0.49 V it has only about 0.1 V of overdrive at ss, -40 C. At 48 um the start-up there took 1.52 us (sizing deck by hand, with a 1 by 3 um unit). The startup bench gives the figures below (schematic vpreset with the extracted vco, run by hand at commit e6460af).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Supply (V)
+        - Temperature (C)
+        - preset_error_mv
+        - startup_ns
+      * - tt
+        - 1.2
+        - -40 / 27 / 125
+        - -3.45 / -2.20 / +0.64
+        - 557.1 / 527.9 / 504.2
+      * - ss
+        - 1.14
+        - -40 / 125
+        - -2.60 / +1.20
+        - 780.7 / 643.9
+      * - ff
+        - 1.26
+        - -40 / 125
+        - -3.37 / +1.40
+        - 422.7 / 400.9
+      * - ff_hot_low
+        - 1.14
+        - 125
+        - +3.05
+        - 401.6
+
+   ss at -40 C is the crossing ss_cold. With preset high vpreset draws 257 uA at ss, -40 C, 294 uA at tt and 340 uA at ff, -40 C (operating point of the vpreset netlist alone, run by hand at commit e6460af, which also gives the leakage below). The same deck with more C1 plates shows that 54 plates (about 147 pF) still settle within 1280 ns at ss, -40 C (1273 ns, sizing deck with the same sizes and C1 alone). With preset low the foot switch's subthreshold leakage remains (see the open list), and vctrl sees 0.15 nA (tt) and 0.63 nA (ff) at 125 C through the pass gate's small PMOS, whose source the divider pulls to vdd.
 
 Start-up at ss on the larger C1
-   When C1 grew from 60 to 90 pF for the drawn ring, power-up to within 5 mV of the preset level took 1319.8 ns at ss (startup bench, run by hand at commit 6537cdf), past the 64-cycle bias wait of 1280 ns. The last part of that time is the exponential approach through 1/g_m of the load copy M1, so we raised the sink current by 1.5 with a third copy of the reference resistor and widened M1 and the sink M2 by the same factor, which keeps the current density and so the level. Widening M1 and M2 alone by 1.25 was tried first (startup bench at ss, run by hand on the uncommitted change): the current is Vgs(M3) over the resistor and did not change, M1 sat at a lower density, and the level moved 30 mV further off (48.8 mV at ss, startup 1470.6 ns). With the three resistors the startup bench at ss gives 1022.6 ns and the preset error is unchanged at 19.07 mV (run by hand at commit a7ba446).
+   When C1 grew from 60 to 90 pF for the drawn ring, power-up to within 5 mV of the preset level took 1319.8 ns at ss (startup bench, run by hand at commit 6537cdf), past the 64-cycle bias wait of 1280 ns. The last part of that time is the exponential approach through 1/g_m of the load copy M1, so we raised the sink current by 1.5 with a third copy of the reference resistor and widened M1 and the sink M2 by the same factor, which keeps the current density and so the level. Widening M1 and M2 alone by 1.25 was tried first (startup bench at ss, run by hand on the uncommitted change): the current is Vgs(M3) over the resistor and did not change, M1 sat at a lower density, and the level moved 30 mV further off (48.8 mV at ss, startup 1470.6 ns). With the three resistors the startup bench at ss gives 1022.6 ns and the preset error is unchanged at 19.07 mV (run by hand at commit a7ba446). The load copy and its sink have since been replaced by the divider (Preset level at ss and ff).
 
 Detector and pump
 -----------------
