@@ -32,7 +32,7 @@ The sign-off corners pair slow devices with low supply and heat, and fast device
      - -40 C
      - wcs
 
-The ring, pfdfd, pfdcp and search benches ran at commit 613401b (seven proportional units in the pfdcp bench, which sets neither the pump window nor the detection ratio). The startup bench ran again at commit a7ba446 after vpreset's sink current was raised, and its figures below are from that run. pfdcp ran without its mismatch samples.
+The ring, pfdfd, pfdcp and search benches ran at commit 613401b (seven proportional units in the pfdcp bench, which sets neither the pump window nor the detection ratio). The startup bench ran again at commit e6460af, where vpreset became an rppd divider, and its figures below are from that run. pfdcp ran without its mismatch samples.
 
 Results
 -------
@@ -96,16 +96,16 @@ Results
      - **run failed**
    * - Start-up time (ns)
      - at most 1280
-     - 636.7
-     - 890.5
-     - 684.7
-     - 804.4
+     - 780.7
+     - 401.6
+     - 450.4
+     - 607.9
    * - Preset level error (mV)
      - within 10
-     - **-76.8**
-     - **143.6**
-     - **-14.3**
-     - **49.4**
+     - -2.60
+     - 3.05
+     - 4.49
+     - -5.55
    * - Search miscounts
      - 0
      - 0
@@ -122,8 +122,8 @@ At ff, 1.14 V and 125 C the lowest band bottoms out at 510.9 MHz with the swing 
 
 At ss, 1.14 V and -40 C the bias generator runs a pump unit at 0.09 uA, an eighth of its current at ss, so the frequency detector's ratio falls to 0.066 in the fast direction (the slow direction still gives 0.57 to 0.64), the pump error over the window reaches 21.5 %, and the pfdcp case of band 3 at the low end of the window printed no static phase error, so that row has no figure there (band 0 at the top end gave -40.4 ps). Its run log was overwritten by the next crossing and was not read. The ring still spans 47 to 633 MHz there.
 
-vpreset's level follows the PMOS threshold across temperature as well as process, so its error ranges from -76.8 mV (ss, cold) to +143.6 mV (ff, hot). At ff, 1.14 V and 125 C the preset stands 144 mV short of the window's top, where the search sees every band slow by several percent and may pick a higher one. The start-up itself completes within the bias wait at every crossing. Before vpreset's sink current was raised (commit 613401b) the start-up at ss_cold did not reach a running ring within the bench's run, and with the new sink it completed in 636.7 ns.
+vpreset's load copy followed the PMOS threshold, and its error ran from -76.8 mV (ss, cold) to +143.6 mV (ff, hot) at commit a7ba446. The divider that replaced it holds the level within 3.1 mV at the two device crossings. The passive crossings pull furthest (+4.49 and -5.55 mV), because there the foot switch and the rppd units move in opposite directions and the switch's share of the ratio changes. Start-up completes within the bias wait at every crossing, slowest at ss_cold (780.7 ns), where the pass gate's n side has the least overdrive. The model's preset bench (``model/blocks.py``), which had stopped at ff_hot_low because the ring stalled after its first edge at a swing of 0.506 V, now runs at both device crossings: it reads a swing of 0.6524 V and a settling constant of 252 ns at ss_cold, and 0.6468 V and 97.7 ns at ff_hot_low (called alone by hand at commit e6460af on the startup bench's model header, from the schematic vpreset with the extracted vco).
 
 pfdfd at ff, 1.26 V and -40 C stopped with a time step too small on a tail node of the vco's third stage (xvco.tb1_3) at 670 ns, so that crossing has no detection figure.
 
-None of these cases is mended yet, and they stand in ``signoff/pending`` under crossings.
+Apart from the preset level, none of these cases is mended yet, and they stand in ``signoff/pending`` under crossings.

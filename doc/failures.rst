@@ -85,7 +85,7 @@ Preset level at ss and ff
         - +3.05
         - 401.6
 
-   ss at -40 C is the crossing ss_cold. With preset high vpreset draws 257 uA at ss, -40 C, 294 uA at tt and 340 uA at ff, -40 C (operating point of the vpreset netlist alone, run by hand at commit e6460af, which also gives the leakage below). The same deck with more C1 plates shows that 54 plates (about 147 pF) still settle within 1280 ns at ss, -40 C (1273 ns, sizing deck with the same sizes and C1 alone). With preset low the foot switch's subthreshold leakage remains (see the open list), and vctrl sees 0.15 nA (tt) and 0.63 nA (ff) at 125 C through the pass gate's small PMOS, whose source the divider pulls to vdd.
+   ss at -40 C is the crossing ss_cold. The passive crossings pull furthest, +4.49 mV with fast rppd at ss, 125 C and -5.55 mV with slow rppd at ff, 1.26 V, -40 C (same commit), because the switch's share of the ratio follows the devices and not the resistors. With preset high vpreset draws 257 uA at ss, -40 C, 294 uA at tt and 340 uA at ff, -40 C (operating point of the vpreset netlist alone, run by hand at commit e6460af, which also gives the leakage below). The same deck with more C1 plates shows that 54 plates (about 147 pF) still settle within 1280 ns at ss, -40 C (1273 ns, sizing deck with the same sizes and C1 alone). With preset low the foot switch's subthreshold leakage remains (see the open list), and vctrl sees 0.15 nA (tt) and 0.63 nA (ff) at 125 C through the pass gate's small PMOS, whose source the divider pulls to vdd.
 
 Start-up at ss on the larger C1
    When C1 grew from 60 to 90 pF for the drawn ring, power-up to within 5 mV of the preset level took 1319.8 ns at ss (startup bench, run by hand at commit 6537cdf), past the 64-cycle bias wait of 1280 ns. The last part of that time is the exponential approach through 1/g_m of the load copy M1, so we raised the sink current by 1.5 with a third copy of the reference resistor and widened M1 and the sink M2 by the same factor, which keeps the current density and so the level. Widening M1 and M2 alone by 1.25 was tried first (startup bench at ss, run by hand on the uncommitted change): the current is Vgs(M3) over the resistor and did not change, M1 sat at a lower density, and the level moved 30 mV further off (48.8 mV at ss, startup 1470.6 ns). With the three resistors the startup bench at ss gives 1022.6 ns and the preset error is unchanged at 19.07 mV (run by hand at commit a7ba446). The load copy and its sink have since been replaced by the divider (Preset level at ss and ff).
