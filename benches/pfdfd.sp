@@ -8,7 +8,7 @@
 * supplies, band 0 at the middle of the control window
 vdd vdd 0 {vdd}
 vss vss 0 0
-evctrl vctrl 0 vdd 0 {(vs_min+vs_max)/2}
+vswing vdd vctrl {(vs_min+vs_max)/2}
 vband0 band0 0 0
 vband1 band1 0 0
 ven en 0 {vdd}
@@ -77,6 +77,8 @@ echo "dn_unit_ua = $dn_unit"
 
 * Mean current into out over 40 reference cycles, from 5 ns to 805 ns. Positive toward lock
 * means up (sinking) when fb is slow and dn (sourcing) when fb is fast.
+* fb starts 0.4 ns after ref, so that no fb edge lands on a ref edge at any of the four periods.
+* A ref rise on an fb fall stopped the run at ff, 1.26 V, -40 C with a time step too small.
 set worst = 1e9
 set names = ( slow50 slow20 fast20 fast50 )
 set index = 1
@@ -86,7 +88,7 @@ foreach factor 0.5 0.8 1.2 1.5
   set index = $&next
   let period = 20n/$factor
   let width = period/2 - 100p
-  alter @vfb[pulse] = [ 0 $supply 10n 100p 100p $&width $&period ]
+  alter @vfb[pulse] = [ 0 $supply 10.4n 100p 100p $&width $&period ]
   tran 1n 806n
   let charge = integ(i(vout))
   let start = 999
