@@ -26,6 +26,12 @@ vfb fb_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 rfb fb_source fb_drive 50
 xfb_buffer fb fb_drive vdd vss sg13g2_buf_1
 
+* wire loads as at the top level
+* Without them fb rang from step to step under trap after each edge, and the run stopped on a
+* time step too small at ff, 1.26 V, -40 C and at ff, 1.14 V, 125 C.
+cw_fb fb vss 10f
+cw_vbn vbn vss 20f
+
 xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 
 * integral unit into vctrl
@@ -77,8 +83,6 @@ echo "dn_unit_ua = $dn_unit"
 
 * Mean current into out over 40 reference cycles, from 5 ns to 805 ns. Positive toward lock
 * means up (sinking) when fb is slow and dn (sourcing) when fb is fast.
-* fb starts 0.4 ns after ref, so that no fb edge lands on a ref edge at any of the four periods.
-* A ref rise on an fb fall stopped the run at ff, 1.26 V, -40 C with a time step too small.
 set worst = 1e9
 set names = ( slow50 slow20 fast20 fast50 )
 set index = 1
@@ -88,7 +92,7 @@ foreach factor 0.5 0.8 1.2 1.5
   set index = $&next
   let period = 20n/$factor
   let width = period/2 - 100p
-  alter @vfb[pulse] = [ 0 $supply 10.4n 100p 100p $&width $&period ]
+  alter @vfb[pulse] = [ 0 $supply 10n 100p 100p $&width $&period ]
   tran 1n 806n
   let charge = integ(i(vout))
   let start = 999
