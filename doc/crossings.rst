@@ -32,7 +32,7 @@ The sign-off corners pair slow devices with low supply and heat, and fast device
      - -40 C
      - wcs
 
-The ring, pfdfd, pfdcp and search benches ran at commit 613401b (seven proportional units in the pfdcp bench, which sets neither the pump window nor the detection ratio). The startup bench ran again at commit a7ba446 after vpreset's sink current was raised, and its figures below are from that run. pfdcp ran without its mismatch samples.
+The ring, pfdfd, pfdcp and search benches ran at commit 613401b (seven proportional units in the pfdcp bench, which sets neither the pump window nor the detection ratio). The startup bench ran again at commit a7ba446 after vpreset's sink current was raised, and its figures below are from that run. pfdcp ran without its mismatch samples. pfdfd ran again at commit 5524793 after its bench was mended (Design failures, Detection bench stopped at ff, 1.26 V, -40 C), and its row below is from that run.
 
 Results
 -------
@@ -90,10 +90,10 @@ Results
      - -25.6
    * - Frequency detection
      - at least 0.25
-     - **0.066**
-     - 0.482
-     - 0.479
-     - **run failed**
+     - 0.377
+     - 0.491
+     - 0.490
+     - 0.489
    * - Start-up time (ns)
      - at most 1280
      - 636.7
@@ -120,10 +120,10 @@ The passive crossings change little. The ring runs within 0.2 % of its figures a
 
 At ff, 1.14 V and 125 C the lowest band bottoms out at 510.9 MHz with the swing at the window's low end, so ratio 8 (400 MHz) cannot lock there. The near-threshold ring runs faster hot, and at ff the fastest devices add to it. The range would need a lower bottom in band 0, either a wider control window at the low end or a weaker base segment.
 
-At ss, 1.14 V and -40 C the bias generator runs a pump unit at 0.09 uA, an eighth of its current at ss, so the frequency detector's ratio falls to 0.066 in the fast direction (the slow direction still gives 0.57 to 0.64), the pump error over the window reaches 21.5 %, and the pfdcp case of band 3 at the low end of the window printed no static phase error, so that row has no figure there (band 0 at the top end gave -40.4 ps). Its run log was overwritten by the next crossing and was not read. The ring still spans 47 to 633 MHz there.
+At ss, 1.14 V and -40 C the bias generator runs a pump unit at 0.09 uA, an eighth of its current at ss. The pump error over the window reaches 21.5 %, and the pfdcp case of band 3 at the low end of the window printed no static phase error, so that row has no figure there (band 0 at the top end gave -40.4 ps). Its run log was overwritten by the next crossing and was not read. The ring still spans 47 to 633 MHz there.
 
 vpreset's level follows the PMOS threshold across temperature as well as process, so its error ranges from -76.8 mV (ss, cold) to +143.6 mV (ff, hot). At ff, 1.14 V and 125 C the preset stands 144 mV short of the window's top, where the search sees every band slow by several percent and may pick a higher one. The start-up itself completes within the bias wait at every crossing. Before vpreset's sink current was raised (commit 613401b) the start-up at ss_cold did not reach a running ring within the bench's run, and with the new sink it completed in 636.7 ns.
 
-pfdfd at ff, 1.26 V and -40 C stopped with a time step too small on a tail node of the vco's third stage (xvco.tb1_3) at 670 ns, so that crossing has no detection figure.
+The first pfdfd run gave 0.066 at ss, 1.14 V and -40 C and stopped with a time step too small at ff, 1.26 V and -40 C. Both came from the bench, which put vctrl below the window's bottom at 1.14 V and left fb without its wire load, and the mended bench meets the row at every crossing.
 
 None of these cases is mended yet, and they stand in ``signoff/pending`` under crossings.

@@ -81,6 +81,31 @@ Charge measured with meas integ
 Lost mismatch sample
    The bracket search lost a sample whose zero lay exactly on a window edge, because the windows overlapped. The windows now step 120 ps and the pair across each boundary is checked too.
 
+Detection bench stopped at ff, 1.26 V, -40 C
+   pfdfd at the ff_slow_passives crossing stopped 670 ns into the case with fb 50 % fast, with a time step too small on xvco.tb1_3 (run at commit 613401b). That node sits between band 1's switch, which is off, and its tail in the third stage, but it is not floating. The tail holds it at 0.07 uV in deep triode, with 0.3 mS per finger at that corner, and a lone tail device swept through zero drain bias there shows no step in current or charge. ngspice names the first node that fails its Newton test, and a node at 0 V has only the 1 uV absolute tolerance, so a tail node was named.
+
+   The same deck, rerun with the window before commit 6cc0495, stopped again at 670.45 ns, just as the up pulse started after a ref rise that began together with an fb fall. In the steps before it the buffer outputs on ref and fb swung by up to 10 mV from one step to the next, which is trap's ringing on a node whose time constant is far below the step. fb was a bare kit buffer output into the detector's gates. The deck ran through with fb 1 ps later, with gear integration and with the new window, so the stop is numerical and not in the circuit (decks run by hand at commit 6cc0495). We first moved fb 0.4 ns off ref's edges, but the bench then stopped at ff_hot_low on vbn at 211 ns, where the edges were apart and fb and the detector's outputs rang in the same way after the reset. The bench now carries the top level's wire loads (10 fF on fb and 20 fF on vbn), which cut fb's ringing there from 8.5 to 2 mV, and both failing decks run through.
+
+   The bench also set vctrl to 0.584 of vdd (a gain on vdd where a drop from it was meant), so the swing sat at 0.52 V at 1.26 V and 0.47 V at 1.14 V rather than in the middle of the window. vctrl is now vdd less the middle swing. At ss_cold the unit current is now 0.43 uA and the detection ratio 0.377, where the bench at commit 613401b gave 0.066. With both changes the bench gives these ratios (run at commit 5524793, drawn vco extracted, other blocks as schematics):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - tt
+        - ss
+        - ff
+        - ss_cold
+        - ff_hot_low
+        - ss_fast_passives
+        - ff_slow_passives
+      * - 0.483
+        - 0.481
+        - 0.488
+        - 0.377
+        - 0.491
+        - 0.490
+        - 0.489
+
 Loop bench
 ----------
 
@@ -126,7 +151,7 @@ Late reset pulse at ss read as no pulse
    With the loop resized for the drawn ring the model settled at ss with 3.37 MHz against the transistor loop's 2.11 MHz (CI run of a38c8b4), and with 4.16 and 3.81 MHz at ratios 8 and 10, over the 3.5 MHz limit, while tt agreed. The model's settling was rerun in Python on that run's ss and tt fits with one parameter group swapped at a time (ring, pumps, bias transimpedance and pole, C1, switching charge, divider, preset, detector widths), and only the detector's widths moved ss to tt's figures (1.93 MHz with tt's widths, 3.24 MHz at tt with ss's). The detector bench read each pulse's width between its crossings of half the supply. At ss the late side's reset pulse is a runt that stays under half level once the lag passes about 150 ps, so it was recorded as zero, and the proportional path, which takes the widths as they are, got about 227 ps more drive every cycle in the direction of the error, against 65 ps at tt. The widths are now each pulse's area over the supply, which gives the same width for a full pulse and counts a runt in proportion. On the same records this gives 97 ps for the late pulse at ss, and the model at ss settles with 2.24 MHz in band 2, and with 2.76 and 2.44 MHz at ratios 8 and 10, while tt moves from 2.19 to 2.17 MHz.
 
 Crossings of the ranges (open)
-   The crossings (``make crossings``, Crossings) found four cases that no sign-off corner shows. At ff, 1.14 V and 125 C the near-threshold ring runs fast hot, and band 0 bottoms out at 510.9 MHz, so ratio 8 cannot lock. At ss, 1.14 V and -40 C the bias generator gives a pump unit 0.09 uA, and the frequency detector (0.066) and pump window (21.5 %) miss their rows. The preset level follows the PMOS threshold over temperature too (-76.8 to +143.6 mV). pfdfd at ff, 1.26 V and -40 C stopped on a time step too small in a tail node of the third stage. None is fixed yet, and they stand in the open list.
+   The crossings (``make crossings``, Crossings) found four cases that no sign-off corner shows. At ff, 1.14 V and 125 C the near-threshold ring runs fast hot, and band 0 bottoms out at 510.9 MHz, so ratio 8 cannot lock. At ss, 1.14 V and -40 C the bias generator gives a pump unit 0.09 uA, and the pump window (21.5 %) misses its row. The frequency detector's miss there (0.066) came from its bench, which put vctrl below the window's bottom. The preset level follows the PMOS threshold over temperature too (-76.8 to +143.6 mV). pfdfd at ff, 1.26 V and -40 C stopped on a time step too small in a tail node of the third stage, which was also a fault of the bench (Detection bench stopped at ff, 1.26 V, -40 C). The other cases are not fixed yet, and they stand in the open list.
 
 Model and logic
 ---------------
