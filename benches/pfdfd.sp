@@ -8,7 +8,7 @@
 * supplies, band 0 at the middle of the control window
 vdd vdd 0 {vdd}
 vss vss 0 0
-evctrl vctrl 0 vdd 0 {(vs_min+vs_max)/2}
+vswing vdd vctrl {(vs_min+vs_max)/2}
 vband0 band0 0 0
 vband1 band1 0 0
 ven en 0 {vdd}
@@ -25,6 +25,12 @@ xref_buffer ref ref_drive vdd vss sg13g2_buf_1
 vfb fb_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 rfb fb_source fb_drive 50
 xfb_buffer fb fb_drive vdd vss sg13g2_buf_1
+
+* wire loads as at the top level
+* Without them fb rang from step to step under trap after each edge, and the run stopped on a
+* time step too small at ff, 1.26 V, -40 C and at ff, 1.14 V, 125 C.
+cw_fb fb vss 10f
+cw_vbn vbn vss 20f
 
 xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 
