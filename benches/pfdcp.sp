@@ -74,8 +74,8 @@ xtail_base tail_base vbn vss vss sg13_lv_nmos w=12u l=0.26u ng=3 m=1
 xtail_base_switch tail_top en tail_base vss sg13_lv_nmos w=15u l=0.13u ng=4 m=1
 xtail_band0 tail_band0 vbn vss vss sg13_lv_nmos w=6u l=0.26u ng=2 m=1
 xtail_band0_switch tail_top band0 tail_band0 vss sg13_lv_nmos w=7.5u l=0.13u ng=2 m=1
-xtail_band1 tail_band1 vbn vss vss sg13_lv_nmos w=12u l=0.26u ng=3 m=1
-xtail_band1_switch tail_top band1 tail_band1 vss sg13_lv_nmos w=15u l=0.13u ng=4 m=1
+xtail_band1 tail_band1 vbn vss vss sg13_lv_nmos w=24u l=0.26u ng=8 m=1
+xtail_band1_switch tail_top band1 tail_band1 vss sg13_lv_nmos w=30u l=0.13u ng=8 m=1
 
 .control
 set num_threads=1

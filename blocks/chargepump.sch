@@ -34,13 +34,13 @@ C {lab_pin.sym} 940 0 0 0 {name=l10 lab=band0}
 C {lab_pin.sym} 980 30 0 1 {name=l11 lab=sink_b0}
 C {lab_pin.sym} 980 0 0 1 {name=l12 lab=vss}
 T {the ring's band switch at 1/16} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l13 lab=sink_b1}
 C {lab_pin.sym} 1420 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1460 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1460 0 0 1 {name=l16 lab=vss}
-T {band1 segment, two units} 1380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band1 segment, four units} 1380 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l17 lab=sink}
 C {lab_pin.sym} 1900 0 0 0 {name=l18 lab=band1}
 C {lab_pin.sym} 1940 30 0 1 {name=l19 lab=sink_b1}
@@ -64,13 +64,13 @@ C {lab_pin.sym} 460 200 0 0 {name=l30 lab=band0_b}
 C {lab_pin.sym} 500 230 0 1 {name=l31 lab=diode_b0}
 C {lab_pin.sym} 500 200 0 1 {name=l32 lab=vdd}
 T {band switch, a few mV of drop} 420 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M9 l=4u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M9 l=4u w=7.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=l33 lab=diode_b1}
 C {lab_pin.sym} 940 200 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} 980 230 0 1 {name=l35 lab=mirror}
 C {lab_pin.sym} 980 200 0 1 {name=l36 lab=vdd}
-T {band1 segment, as M6} 900 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 200 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {band1 segment, twice M6} 900 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 200 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1420 200 0 0 {name=l38 lab=band1_b}
 C {lab_pin.sym} 1460 230 0 1 {name=l39 lab=diode_b1}
@@ -94,13 +94,13 @@ C {lab_pin.sym} -20 400 0 0 {name=l50 lab=band0_b}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=source_b0}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vdd}
 T {as M8} -60 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=M14 l=4u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=M14 l=4u w=7.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 370 0 1 {name=l53 lab=source_b1}
 C {lab_pin.sym} 460 400 0 0 {name=l54 lab=mirror}
 C {lab_pin.sym} 500 430 0 1 {name=l55 lab=source}
 C {lab_pin.sym} 500 400 0 1 {name=l56 lab=vdd}
 T {as M9} 420 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 370 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 940 400 0 0 {name=l58 lab=band1_b}
 C {lab_pin.sym} 980 430 0 1 {name=l59 lab=source_b1}
@@ -172,13 +172,13 @@ C {lab_pin.sym} 460 800 0 0 {name=l102 lab=band0}
 C {lab_pin.sym} 500 830 0 1 {name=l103 lab=hold_b0}
 C {lab_pin.sym} 500 800 0 1 {name=l104 lab=vss}
 T {as M3, wider for M25's larger share} 420 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=M27 l=1.04u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=M27 l=1.04u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 770 0 1 {name=l105 lab=hold_b1}
 C {lab_pin.sym} 940 800 0 0 {name=l106 lab=vbn}
 C {lab_pin.sym} 980 830 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 980 800 0 1 {name=l108 lab=vss}
 T {band1 share} 900 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 800 0 0 {name=M28 l=0.13u w=1.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 800 0 0 {name=M28 l=0.13u w=2.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 770 0 1 {name=l109 lab=dummy}
 C {lab_pin.sym} 1420 800 0 0 {name=l110 lab=band1}
 C {lab_pin.sym} 1460 830 0 1 {name=l111 lab=hold_b1}
@@ -202,13 +202,13 @@ C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=band0_b}
 C {lab_pin.sym} 20 1030 0 1 {name=l123 lab=dummy_b0}
 C {lab_pin.sym} 20 1000 0 1 {name=l124 lab=vdd}
 T {band switch, wider for M30's current} -60 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1000 0 0 {name=M32 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1000 0 0 {name=M32 l=4u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 970 0 1 {name=l125 lab=dummy_b1}
 C {lab_pin.sym} 460 1000 0 0 {name=l126 lab=dummy}
 C {lab_pin.sym} 500 1030 0 1 {name=l127 lab=dummy}
 C {lab_pin.sym} 500 1000 0 1 {name=l128 lab=vdd}
 T {band1 share} 420 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=M33 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=M33 l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 970 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 940 1000 0 0 {name=l130 lab=band1_b}
 C {lab_pin.sym} 980 1030 0 1 {name=l131 lab=dummy_b1}
