@@ -172,12 +172,14 @@ foreach band 3 2 1 0
     set good = 0
     repeat 3
      if $good = 0
-      * The bias settles within about 2 ns of the start and of a supply
-      * step, and the ring within a period, so each segment waits the longer
-      * of the two before its window of 11 rising crossings.
+      * Each segment waits the longer of the bias and the ring before its
+      * window of 11 rising crossings. The ring settles within a period. The
+      * bias needs about 4 ns after the 2 % supply step between chain 1's
+      * last two segments, because the opamp drives every tail gate on vbn,
+      * and a shorter wait reads that recovery as supply sensitivity.
       let c_settle = $longest + 0.3n
-      if c_settle lt 1.9n
-        let c_settle = 1.9n
+      if c_settle lt 5n
+        let c_settle = 5n
       end
       let c_window = 11.2*$longest
       let c_ab = c_settle + c_window
