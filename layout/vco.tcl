@@ -151,7 +151,7 @@ set STACKS(ring) {
     {chan GN   {vbn en band0 band1 outp outn gn gp}}
     {row  N2   3.0 bottom GN MID}
     {chan MID  {source outp outn lb0 lb1 outp@P1 outn@P1} well}
-    {row  P1   2.6 top GP MID}
+    {row  P1   3.55 top GP MID}
     {chan GP   {vbp@P1 vbp band0_b band1_b}}
     {row  P2   3.8 bottom GP SDP}
     {chan SDP  {lb0 lb1 outp outn}}
@@ -402,27 +402,27 @@ set STAGE {
     {N1 sw_base    nmos 3.75  0.13 4 en source tbase}
     {N1 tail_b0    nmos 3.0   0.26 2 vbn vss tb0}
     {N1 sw_b0      nmos 3.75  0.13 2 band0 source tb0}
-    {N1 tail_b1    nmos 4.0   0.26 3 vbn vss tb1}
-    {N1 sw_b1      nmos 3.75  0.13 4 band1 source tb1}
+    {N1 tail_b1    nmos 3.0   0.26 8 vbn vss tb1}
+    {N1 sw_b1      nmos 3.75  0.13 8 band1 source tb1}
     {N1 dummy_n    nmos 1.5   0.13 2 outn vss vss}
     {N2 pair_n     nmos 2.25  0.13 5 gn source outp}
     {N2 pair_p     nmos 2.25  0.13 5 gp source outn}
-    {P1 diode_b1_p pmos 1.9   0.26 3 diode lb1 outp}
-    {P1 load_b1_p  pmos 1.9   0.26 3 vbp lb1 outp}
+    {P1 diode_b1_p pmos 2.85  0.26 4 diode lb1 outp}
+    {P1 load_b1_p  pmos 2.85  0.26 4 vbp lb1 outp}
     {P1 diode_b0_p pmos 1.425 0.26 2 diode lb0 outp}
     {P1 load_b0_p  pmos 1.425 0.26 2 vbp lb0 outp}
     {P1 load_b0_n  pmos 1.425 0.26 2 vbp lb0 outn}
     {P1 diode_b0_n pmos 1.425 0.26 2 diode lb0 outn}
-    {P1 load_b1_n  pmos 1.9   0.26 3 vbp lb1 outn}
-    {P1 diode_b1_n pmos 1.9   0.26 3 diode lb1 outn}
+    {P1 load_b1_n  pmos 2.85  0.26 4 vbp lb1 outn}
+    {P1 diode_b1_n pmos 2.85  0.26 4 diode lb1 outn}
     {P2 diode_p    pmos 1.9   0.26 3 diode vdd outp}
     {P2 load_p     pmos 1.9   0.26 3 vbp vdd outp}
     {P2 sw_load_b0 pmos 2.25  0.13 2 band0_b vdd lb0}
-    {P2 sw_load_b1 pmos 3.0   0.13 3 band1_b vdd lb1}
+    {P2 sw_load_b1 pmos 3.0   0.13 6 band1_b vdd lb1}
     {P2 load_n     pmos 1.9   0.26 3 vbp vdd outn}
     {P2 diode_n    pmos 1.9   0.26 3 diode vdd outn}
 }
-set STAGE_TRUNKS {vbp load_b0_p 0  outp pair_n -1.0  source sw_b0 -0.2  lb0 load_p -0.5  lb1 load_n 0.5  outn pair_p 1.0}
+set STAGE_TRUNKS {vbp load_b0_p 0  outp pair_n -1.0  source pair_p -1.0  lb0 load_p -0.5  lb1 load_n 0.5  outn pair_p 1.0}
 set GLOBAL {vbn en band0 band1 vbp band0_b band1_b}
 
 # A port: a label on a pad of the given metal at x y, made a port of the current cell. The
@@ -508,8 +508,9 @@ proc replica_devices {diodes} {
     }
     return $out
 }
-set REPLICA_TRUNKS {vbp load_b0_p 0  outp pair_n -1.0  source sw_b0 0.2  lb0 diode_p 0  lb1 sw_load_b1 -1.0}
-set VBP_TRUNKS {outp pair_n -1.0  source sw_b0 0.2  lb0 diode_p 0  lb1 sw_load_b1 -1.0}
+# The pair's gate is tied up to vdd at pair_n's middle (vco), so the source trunk keeps 0.8 um clear of it.
+set REPLICA_TRUNKS {vbp load_b0_p 0  outp pair_n -1.0  source pair_n 0.8  lb0 diode_p 0  lb1 sw_load_b1 -1.0}
+set VBP_TRUNKS {outp pair_n -1.0  source pair_n 0.8  lb0 diode_p 0  lb1 sw_load_b1 -1.0}
 
 # A Metal3 tie from a track at x y up to the vdd rail (Via1 and Via2 on the rail).
 proc vdd_tie {x y {stk ring}} {
