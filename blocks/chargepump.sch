@@ -172,13 +172,13 @@ C {lab_pin.sym} 460 800 0 0 {name=l102 lab=band0}
 C {lab_pin.sym} 500 830 0 1 {name=l103 lab=hold_b0}
 C {lab_pin.sym} 500 800 0 1 {name=l104 lab=vss}
 T {as M3, wider for M25's larger share} 420 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=M27 l=1.04u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=M27 l=1.04u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 770 0 1 {name=l105 lab=hold_b1}
 C {lab_pin.sym} 940 800 0 0 {name=l106 lab=vbn}
 C {lab_pin.sym} 980 830 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 980 800 0 1 {name=l108 lab=vss}
-T {band1 share} 900 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 800 0 0 {name=M28 l=0.13u w=2.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band1 share, left at two units: scaled with the band1 segment it held dummy 55 mV under vctrl in band 3 at vs_min and moved the static phase error to -310 ps at tt} 900 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 800 0 0 {name=M28 l=0.13u w=1.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 770 0 1 {name=l109 lab=dummy}
 C {lab_pin.sym} 1420 800 0 0 {name=l110 lab=band1}
 C {lab_pin.sym} 1460 830 0 1 {name=l111 lab=hold_b1}
@@ -202,13 +202,13 @@ C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=band0_b}
 C {lab_pin.sym} 20 1030 0 1 {name=l123 lab=dummy_b0}
 C {lab_pin.sym} 20 1000 0 1 {name=l124 lab=vdd}
 T {band switch, wider for M30's current} -60 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1000 0 0 {name=M32 l=4u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1000 0 0 {name=M32 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 970 0 1 {name=l125 lab=dummy_b1}
 C {lab_pin.sym} 460 1000 0 0 {name=l126 lab=dummy}
 C {lab_pin.sym} 500 1030 0 1 {name=l127 lab=dummy}
 C {lab_pin.sym} 500 1000 0 1 {name=l128 lab=vdd}
 T {band1 share} 420 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=M33 l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=M33 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 970 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 940 1000 0 0 {name=l130 lab=band1_b}
 C {lab_pin.sym} 980 1030 0 1 {name=l131 lab=dummy_b1}
