@@ -5,9 +5,10 @@ only) against the bare schematic (no wire-load capacitors), everything else the 
 
 Each case is one transient of the vco with its d2s load, at one corner, band and V_s, measured
 over five periods of the d2s output. The ratio is the drawn ring's frequency over the bare
-schematic's. The search counts at the preset level, so the gate is the top band at the preset
-level at ss (the startup bench's preset level) against the target plus the search margin.
-Runs go in build/layout/ratio/, one folder a case, one ngspice thread each.
+schematic's. The search counts at the preset level, which lands on the top of the control
+window, so the gate is the top band at vs_max at ss against the target plus the search margin.
+Runs go in build/layout/ratio/, one folder a case, one ngspice thread each, RATIO_JOBS at a time
+(all cores by default).
 """
 
 import os
@@ -27,12 +28,11 @@ CORNERS = {
     "ss": ("mos_ss", "res_wcs", "cap_wcs", 125, 1.14),
     "ff": ("mos_ff", "res_bcs", "cap_bcs", -40, 1.26),
 }
-# V_s at the top of the control window (spice/window.spice), and at ss the preset level that the
-# startup bench measured (vs_max less its 19.1 mV error; Results, README)
-VS_MAX = 0.65
-VS_PRESET_SS = 0.631
+# The top of the control window is a share of the supply (spice/window.spice), and the preset
+# lands on it, so the search counts there at every corner (0.6498 V at ss)
+VS_TOP_SHARE = 0.57
 TARGET_MHZ = 600.0
-SEARCH_MARGIN = 0.126  # supply 2.5 %, one count of 32 3.1 %, preset error 7 %, before temperature
+SEARCH_MARGIN = 5 / 32  # five counts of a 32-cycle window: supply, temperature drift, one count, preset error
 
 # the devices of the four stages in the schematic's netlist of vco
 STAGE_DEVICE = re.compile(
@@ -163,9 +163,16 @@ def frequency(log):
     return value
 
 
+def vs_max(corner):
+    """V_s at the top of the control window at a corner's supply."""
+    if corner not in CORNERS:
+        raise RatioError(f"unknown corner {corner!r}")
+    return round(VS_TOP_SHARE * CORNERS[corner][4], 4)
+
+
 def cases():
     for corner in CORNERS:
-        vs = VS_PRESET_SS if corner == "ss" else VS_MAX
+        vs = vs_max(corner)
         for band in (3, 0):
             for variant in ("bare", "drawn", "stages"):
                 yield corner, band, vs, variant
@@ -195,11 +202,12 @@ def main():
     (folder / "vco_drawn.spice").write_text(drawn_vco(netlist, pex))
     (folder / "vco_stages.spice").write_text(drawn_vco(netlist, stages_only(pex)))
     jobs = list(cases())
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    jobs_at_once = int(os.environ.get("RATIO_JOBS", os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=jobs_at_once) as pool:
         found = dict(pool.map(lambda job: run_case(folder, *job), jobs))
     failed = 0
     for corner in CORNERS:
-        vs = VS_PRESET_SS if corner == "ss" else VS_MAX
+        vs = vs_max(corner)
         for band in (3, 0):
             bare, drawn = found[f"{corner}_b{band}_bare"], found[f"{corner}_b{band}_drawn"]
             stages = found[f"{corner}_b{band}_stages"]
@@ -211,7 +219,7 @@ def main():
     verdict = "met" if top >= need else "missed"
     if top < need:
         failed = 1
-    print(f"gate: ss top band at the preset level {top:.1f} MHz against {need:.1f} MHz "
+    print(f"gate: ss top band at vs_max {top:.1f} MHz against {need:.1f} MHz "
           f"(ratio {top / found['ss_b3_bare']:.3f} against {gate:.3f}): {verdict}")
     return failed
 

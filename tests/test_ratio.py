@@ -91,3 +91,18 @@ def test_stages_only_drops_the_ring_cell_wiring_alone():
 def test_stages_only_fails_without_ring_wiring():
     with pytest.raises(ratio.RatioError):
         ratio.stages_only(f".subckt vco_ring {ratio.RING_PORTS}\nXstage1 a b vco_stage\n.ends\n")
+
+
+def test_window_top_follows_each_corner_supply():
+    assert ratio.vs_max("ss") == pytest.approx(0.6498)
+    assert ratio.vs_max("ff") == pytest.approx(0.7182)
+    assert ratio.vs_max("tt") < ratio.vs_max("ff")
+
+
+def test_window_top_fails_on_an_unknown_corner():
+    with pytest.raises(ratio.RatioError):
+        ratio.vs_max("nokit_corner")
+
+
+def test_search_need_at_ratio_12_is_five_counts_over_the_target():
+    assert ratio.TARGET_MHZ * (1 + ratio.SEARCH_MARGIN) == pytest.approx(693.75)
