@@ -10,7 +10,7 @@ The detector compares ref with the divided clock fb and drives two charge pumps.
 
 The control voltage is referred to vdd. The swing V_s = vdd - vctrl is the ring's output swing, and the ring gets faster as vctrl falls, so up (ref leads) sinks current from the pump outputs. The control window is V_s from 0.50 V to 0.65 V. Its top is set by the tail's headroom at 1.14 V and 125 C.
 
-The ring has four differential stages. A stage has a base of three units of tail and load, and band0 and band1 add one and a half and three units, so bands 0 to 3 run 3, 4.5, 6 and 7.5 units. The pair and the loads stay connected in every band, so the stage capacitance is nearly the same in each band and the frequency scales with the units that conduct. The replicas and the pump units carry the same segments.
+The ring has four differential stages. A stage has a base of three units of tail and load, and band0 and band1 add one and a half and six units, so bands 0 to 3 run 3, 4.5, 9 and 10.5 units. The pair and the loads stay connected in every band, so the stage capacitance is nearly the same in each band and the frequency scales with the units that conduct. The replicas and the pump units carry the same segments.
 
 At start-up the logic raises en and preset together. vpreset pulls vctrl to vdd - vs_max while the start-up device lifts vbn out of the all-off state. The band search then counts fb with vctrl at the fast end of the window and takes the lowest band whose count reaches the target.
 
@@ -158,7 +158,7 @@ The lock check runs the whole top level on transistors, with the extracted vco, 
 Layout
 ------
 
-The vco is the one drawn block. ``layout/vco.tcl`` draws it in Magic with the kit's device generators, and ``make layout`` draws it, runs the kit's DRC and LVS and the extraction through signoff (``signoff/vco.toml``), and writes ``doc/vco_layout.png``. The cell is 185.5 um by 36.4 um (6753 um2, signoff's vco.area_um2 from ``make layout`` at commit 332a351). From left to right it holds the bias block (opamp, reference with its 40 um rppd, start-up and band inverters), the replica, the vbp replica, a dummy column, the four ring stages and a second dummy column.
+The vco is the one drawn block. ``layout/vco.tcl`` draws it in Magic with the kit's device generators, and ``make layout`` draws it, runs the kit's DRC and LVS and the extraction through signoff (``signoff/vco.toml``), and writes ``doc/vco_layout.png``. The cell is 206.2 um by 36.4 um (7507 um2, signoff's vco.area_um2 from ``make layout`` at commit 5a580c2). From left to right it holds the bias block (opamp, reference with its 40 um rppd, start-up and band inverters), the replica, the vbp replica, a dummy column, the four ring stages and a second dummy column.
 
 .. image:: vco_layout.png
 

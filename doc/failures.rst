@@ -12,6 +12,24 @@ Opamp with both input pairs
 Window top at 0.70 V
    At ss (1.14 V, 125 C) band 3 moved 0.274 %/% on the low-supply side, because the ring tails leave saturation during transitions. The fast end of the control window was lowered to 0.65 V, which gives 0.174 %/% at ss.
 
+Range at the temperature ends
+   The ring runs near threshold, so it is slowest cold and fastest hot, while the locked ss corner is hot and the locked ff corner cold. On the drawn ring of 3, 4.5, 6 and 7.5 units and the window of 0.50 to 0.65 V, band 3 at ss, 1.14 V, -40 C topped at 632.9 MHz at vs_max against the 693.75 MHz that the search needs at ratio 12 (600 MHz and five counts of 32), and band 0 at ff, 1.14 V, 125 C bottomed at 510.9 MHz. Lowering vs_min to 0.45 V (6cc0495) brought band 0 there to 375.2 MHz (one transient of the extracted vco, run by hand at 6cc0495), but band 3 at ss cold still gave 631.8 MHz (ring bench at ss_cold, run by hand at 6cc0495, extracted layout). We enlarged the band1 segment only, in the stages, both replicas and the pump unit. Its loads stay on the outputs in every band, so each unit added also slows bands 0 and 1, and the slice width adds wiring on top. The attempts, as band 3 at ss cold at vs_max on signoff's extraction of each drawing (one transient each, run by hand before c91434f):
+
+   ===========================================================  ============  ===========
+   band1 segment and drawing                                    cell width    band 3
+   ===========================================================  ============  ===========
+   3 units (landed)                                             185.5 um      632.2 MHz
+   4.5 units, loads in five 1.71 um fingers                     210.6 um      675.1 MHz
+   4.5 units, loads in three 2.85 um fingers, taller P1 row     190.1 um      679.7 MHz
+   5 units, loads in four 2.375 um fingers                      202.4 um      697.9 MHz
+   6 units, loads in four 2.85 um fingers                       206.2 um      727.6 MHz
+   ===========================================================  ============  ===========
+
+   Five units cleared the row by 0.6 %, less than a few mV of preset error is worth at that point, so the segment is six units and the bands are 3, 4.5, 9 and 10.5 units. The ring bench on the drawing of 9a4ec43 (extracted layout) gives band 3 at 727.8 MHz at ss, -40 C and band 0 at 354.3 MHz at ff, 1.14 V, 125 C, with overlaps of 69.4 % or more. Band 1 at ss cold went from 456.8 to 424.1 MHz at vs_max, so the lower bands carry about 8 % more stage capacitance than before.
+
+Supply sensitivity read during the bias recovery
+   With the six-unit segment the ring bench at ss gave 0.345 %/% (band 3, top of the window, supply 1 % low), where runs held at each supply gave 0.184 %/% (extracted layout, run by hand on 9a4ec43). The bench steps the supply by 2 % between the last two segments of a chain and waited 1.9 ns. The larger tails on vbn slow the bias loop, and on the schematic the ring still ran 0.55 % slow 1 ns after such a step and settled after about 4 ns. The bench now waits at least 5 ns, and reads 0.208 %/% at ss (``signoff run signoff/vco.toml`` at 9a4ec43). Once, with the 1.9 ns wait, the bench at ss, -40 C stopped in band 0 at vs_min with a time step too small at vbp. The cause was not found, and the same bench has run there since.
+
 Layout of the vco
 -----------------
 
@@ -71,6 +89,9 @@ fb from a kit buffer in pfdcp
 
 Two equal pump sources
    Two separate sixteenth-size copies of the tail, one for up and one for dn, mismatched by 31 % sigma at vs_min in band 0, where they run in weak inversion. The dn current now mirrors the sink device itself, which gives 1.5 % sigma between up and dn. A double mirror tried first missed up against dn by 20 to 25 % at vs_min, and a cascode on vbn in the dn path starved the mirror at vs_max (pump error 34 to 57 %). Both were dropped.
+
+Band1 share of the dummy branch
+   When the pump unit's band1 segment went from two units to four, the dummy branch's band1 share (M27, M28, M32, M33) was first doubled with it. In band 3 at vs_min that held dummy 55 mV under vctrl, against 10 to 16 mV in the other cases, and pfdcp at tt read a static phase error of -310.2 ps there (extracted vco of 9a4ec43, pump of c91434f, run by hand). With the share left at two units pfdcp gives -46.3, -40.7 and -38.6 ps at tt, ss and ff, and pump errors of 10.8, 11.0 and 5.0 % (run by hand at e4be999). Doubling only the PMOS half (M32, M33) gave -55.3 ps at tt.
 
 Shared node name in the pump unit
    One node name was used by an NMOS band segment and a PMOS diode segment, which tied vdd to the mirror through the band switch, and dn stopped scaling with the band. The segment nodes were renamed.

@@ -57,7 +57,7 @@ The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every b
 
 Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. In that CI run `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN (everything that failed is on the open list; its spec check took 3259 s and its three faults 1134 s, all caught), `signoff run signoff/vco.toml` ended SIGNOFF PASS, and the whole of `.ci/run` took 4984 s (83 minutes) of wall time on 8 cores. The commits after f8408ce change only documents, the open list's reasons, and the stage case of `make ratio` with its test; the unit tests and `make draw` were run again on them in a fresh clone, the whole CI was not. Over the 30 mismatch samples of the static phase error at tt, the mean less and plus three sigma are -66.7 and -5.2 ps, against 150 ps. The whole transistor loop on the drawn vco took 47.3 and 44.1 minutes of CPU for its 1.5 us settling run at tt and ss (CI run of a38c8b4) and 44.4 minutes at ff (run by hand at commit c66d1b7), past the 30 minutes after which the two runs serve in its place.
 
-The drawn vco passes through `signoff run signoff/vco.toml` with SIGNOFF PASS (the kit's DRC and LVS, the extraction, drawn_range_high on the ring bench at tt, ss and ff, and the planted missing via between the replica and the opamp failing LVS; CI run of f8408ce, and by hand at commit 7dc94d0). The cell is 185.5 by 36.4 um (6753 um2). The drawn ring runs at 0.646 to 0.674 of its bare schematic and one drawn stage, in a ring of four joined by ideal wires, at 0.668 to 0.692 (`make ratio` at commit caacd00), and 712.0 MHz at ss in band 3 at the preset level, against the 675.6 MHz that the band search needs. The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`; band 0 does not reach 400 MHz at ff, 1.14 V and 125 C, and the detector and pump miss their rows at ss, 1.14 V and -40 C.
+The drawn vco passes through `signoff run signoff/vco.toml` with SIGNOFF PASS (the kit's DRC and LVS, the extraction, drawn_range_high on the ring bench at tt, ss and ff, and the planted missing via between the replica and the opamp failing LVS; CI run of f8408ce, and by hand at commit 7dc94d0). With the band1 segment of six units the cell is 206.2 by 36.4 um (7507 um2, `signoff run signoff/vco.toml` at 9a4ec43, SIGNOFF PASS). The drawn ring runs at 0.658 to 0.694 of its bare schematic and one drawn stage, in a ring of four joined by ideal wires, at 0.680 to 0.708 (`make ratio` at 1e3a9b9), and 864.3 MHz at ss in band 3 at vs_max, against the 693.75 MHz that the band search needs. The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`, recorded before the band1 segment grew. Since then the ring bench gives band 0 at 354.3 MHz at vs_min at ff, 1.14 V and 125 C, and band 3 at 727.8 MHz at vs_max at ss, 1.14 V and -40 C (extracted layout of 9a4ec43). The detector and pump missed their rows at ss, 1.14 V and -40 C.
 
 `doc/lock_transient_tt.png` shows the loop bench's settling run at tt and `doc/cold_start_ss.png` the model's cold start at ss with the control logic, both from the CI run of f8408ce (drawn with `model/plots.py` from that run's saved results).
 
