@@ -50,9 +50,13 @@ def swings(vdd):
 # Deck pieces
 
 def clocked(name, source, supply="vddb"):
-    """A bench source into a kit buffer through 50 ohm, so the block sees a real edge."""
+    """A bench source into a kit buffer through 50 ohm, so the block sees a real edge.
+
+    The drive node gets the few fF of a real source's wiring: a bare 50 ohm into one gate rang
+    from step to step under trap and stopped the preset bench at tt."""
     return [f"v{name}_src {name}_src 0 {source}",
             f"r{name}_src {name}_src {name}_drive 50",
+            f"c{name}_drive {name}_drive 0 5f",
             f"x{name}_buf {name} {name}_drive {supply} 0 sg13g2_buf_1"]
 
 

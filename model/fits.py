@@ -52,6 +52,9 @@ def evaluate(coefficients, swing, centre):
 
 # Transimpedance with one pole
 
+LEAD_LIMIT = 0.01
+
+
 def single_pole(freq, impedance):
     """Fits Z = R / (1 + j w tau); returns R, tau and the worst error in percent of R."""
     freq = _column("frequency", freq, 3)
@@ -69,7 +72,9 @@ def single_pole(freq, impedance):
     omega = 2 * np.pi * freq
 
     # start from the low-frequency resistance and the -3 dB point
-    if impedance[0].real <= 0 or np.any(impedance.imag >= 0):
+    # The bias loop's own zero can lead the phase by a tenth of a degree below its peaking, so
+    # a lead up to 1 % of the magnitude passes and the fit error shows the peaking.
+    if impedance[0].real <= 0 or np.any(impedance.imag > LEAD_LIMIT * np.abs(impedance)):
         raise FitError("the impedance is not that of a resistor in parallel with a capacitor")
     magnitude = np.abs(impedance)
     below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2))[0]

@@ -88,6 +88,20 @@ def test_single_pole_reports_a_second_pole():
     assert error_pct > 2
 
 
+def test_single_pole_takes_a_slight_lead_and_reports_the_peaking():
+    # zero at 100 MHz under a pole pair at 150 MHz (Q 0.7): a lead of 0.34 degree, 30 % peaking
+    peaked = RESISTANCE * (1 + 1j * FREQ / 100e6) / (1 + 1j * FREQ / (0.7 * 150e6) - (FREQ / 150e6) ** 2)
+    assert 0 < np.max(np.angle(peaked)) < np.radians(0.5)
+    _, _, error_pct = fits.single_pole(FREQ, peaked)
+    assert error_pct > 5
+
+
+def test_single_pole_refuses_a_clear_lead():
+    led = impedance(FREQ) * np.exp(2j * np.pi / 180)
+    with pytest.raises(fits.FitError):
+        fits.single_pole(FREQ, led)
+
+
 @pytest.mark.parametrize("freq, values", [
     (FREQ, -impedance(FREQ)),
     (FREQ, np.conj(impedance(FREQ))),
