@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read, with the specification alone, by reviewers who had no part in it. Each worked concrete cases by hand and reported faults with a failing case. Nothing was simulated in the review itself. A second reading of the plan added five cases (R1 to R5 below), and a reading of the first transistor loop and the updated plan added findings 12 to 20. The table gives each finding, the fix now in the design, and the run that covers it. Where the part is not built yet, the row says so, and the case stands in ``signoff/pending``.
+The plan was read, with the specification alone, by reviewers who had no part in it. Each worked concrete cases by hand and reported faults with a failing case. Nothing was simulated in the review itself. A second reading of the plan added five cases (R1 to R5 below), a reading of the first transistor loop and the updated plan added findings 12 to 20, and a reading of the drawn loop, the crossings and two whole transistor runs added findings 21 to 34. The table gives each finding, the fix now in the design, and the run that covers it. Where the part is not built yet, the row says so, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,73 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - medium
      - The crossings run once, last in the layout work, on the final design.
      - ``make crossings`` (``signoff/crossings/culsbpll.toml``) ran the ring, pfdfd, pfdcp and search benches at commit 613401b and the startup bench at a7ba446, with the drawn vco (Crossings). Band 0 bottoms out at 510.9 MHz at ff, 1.14 V and 125 C, the detector and pump fail their rows at ss, 1.14 V and -40 C, and the preset error reaches +143.6 mV. These cases are not mended and stand in ``signoff/pending`` as crossings.
+   * - 21
+     - The preset follows the PMOS threshold over temperature, from 77 mV beyond the window's top at ss, 1.14 V, -40 C to 144 mV short of it at ff, 1.14 V, 125 C, so the search counts outside the window and the model bench stops at ff hot.
+     - high
+     - The window's top is 0.57 of the supply (``spice/window.spice``), and vpreset is a divider of twelve equal rppd units with its foot switch counted in the ratio, so the level follows neither threshold nor temperature.
+     - Startup bench, own rows preset_level at every corner and preset_level_temperature and startup_time_temperature at -40 and 125 C; the crossings (Crossings).
+   * - 22
+     - Band 3 at ss, 1.14 V, -40 C tops at 632.9 MHz against the 693.75 MHz that the search needs at ratio 12, and band 0 at ff, 1.14 V, 125 C bottoms at 510.9 MHz.
+     - high
+     - The window's bottom is 0.45 V, and the band1 segment of every stage, replica and pump unit is twice its old size (bands of 3, 4.5, 9 and 10.5 units).
+     - Ring bench, own rows range_low_temperature, search_reach and search_reach_temperature; ``signoff run signoff/vco.toml`` on the redrawn cell; the crossings.
+   * - 23
+     - At ratio 8 the loop settles at 4.0 MHz at ss on transistors.
+     - high
+     - Not mended yet. The loop's gain does not follow the ratio.
+     - Row bandwidth_n8 stands in ``signoff/pending``.
+   * - 24
+     - The integral path's charge per unit of lag near lock is 3.83, 1.38 and 2.58 times the unit current at tt, ss and ff and 0.0018 times at ss, 1.14 V, -40 C.
+     - high
+     - Not mended yet.
+     - No row yet; the detector bench prints the figure at every corner.
+   * - 25
+     - The model is judged against the fallback's settling run, whose damping is itself 10 to 13 % under the whole transistor loop.
+     - medium
+     - Not mended yet.
+     - Row model_damping stands in ``signoff/pending``.
+   * - 26
+     - A loop calibrated hot loses its band as the die cools, since band 3 at ss runs 29 % slower at -40 C than at 125 C.
+     - medium
+     - Two band bits cannot cover the drift, so the drift that the loop follows inside the window is to be stated from the model (finding 32).
+     - Not run yet.
+   * - 27
+     - CI takes 83 minutes.
+     - medium
+     - Not mended yet.
+     - CI's wall time in the README.
+   * - 28
+     - pfdfd stopped with a time step too small at ff, 1.26 V, -40 C.
+     - medium
+     - The bench put vctrl at 0.584 of the supply rather than mid-window, and left fb without the top level's wire load, so it rang from step to step under trap. Both are mended in the bench (Design failures, Detection bench stopped at ff, 1.26 V, -40 C).
+     - Own row frequency_detection at every corner; the crossings.
+   * - 29
+     - A ratiometric preset against a fixed window misses the 10 mV row by 22.5 mV at 1.14 and 1.26 V.
+     - high
+     - The window's top is defined in proportion to the supply (finding 21).
+     - As finding 21.
+   * - 30
+     - Proportional units selected by the ratio cannot bring ratio 8 into the bandwidth row.
+     - medium
+     - Not mended yet.
+     - Row bandwidth_n8 stands in ``signoff/pending``.
+   * - 31
+     - Bands that overlap by 10 % leave targets between band k's reach less the margin and band k+1's bottom, which lock below the window.
+     - medium
+     - Adjacent bands overlap by at least the search margin and one count (18.75 %), and the model holds its curves at the window's ends, so such a target ends in CAL_FAIL rather than a lock below the window.
+     - Own rows search_overlap and search_overlap_temperature; logic bench case band_gap.
+   * - 32
+     - A model that extrapolates its tuning curves reports a lock beyond the window as held.
+     - high
+     - The model's ring holds its window-end frequency beyond the window. The drift figure and the datasheet's statement of what happens beyond the window are not written yet.
+     - Unit tests test_ring_held_at_window_ends and test_no_lock_beyond_window_top; logic bench case band_gap.
+   * - 33
+     - The whole transistor loop at ss settles at -120.2 ps, where pfdcp reads -40.8 ps.
+     - high
+     - Not mended yet.
+     - Not run yet on the present design.
+   * - 34
+     - At ratio 8 at tt the transistors settle at 3.70 MHz and the model at 2.48 MHz.
+     - high
+     - Not mended yet.
+     - Not run yet on the present design.
