@@ -314,6 +314,20 @@ def settling_cell(params, band, netlist, top, bench):
 
 # Lock check on transistors
 
+def start_trim(fb_edges, reference_period, gain):
+    """The ring's frequency error from open-loop fb edges, and the swing change that removes it.
+
+    gain is the ring's d(ln f)/d(V_s) at the start swing, from the block fits; one step of it
+    leaves the fit's slope error, a small part of the fit's offset."""
+    fb = measure.column("fb edges", fb_edges)
+    if fb.size < 3 or np.any(np.diff(fb) <= 0):
+        raise measure.MeasureError("three increasing fb edges are needed")
+    if not gain > 0:
+        raise measure.MeasureError("the ring's gain must be positive")
+    error = reference_period / (fb[-1] - fb[-2]) - 1
+    return float(error), float(-error / gain)
+
+
 def cycles_between(fb_edges, clock_edges):
     """Clock rising edges in each interval between consecutive fb rising edges."""
     fb = measure.column("fb edges", fb_edges)

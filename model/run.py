@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,6 +22,7 @@ REFERENCE_HZ = 50e6
 RATIO = 12
 TARGET_HZ = REFERENCE_HZ * RATIO
 STEP_PS = 2500.0
+LOCK_START_PPM = 50
 RUN_NS = 1500.0
 BANDS = (0, 1, 2, 3)
 
@@ -107,12 +109,12 @@ def place_reference(at, folder, band, swing, step, lag=STEP_PS * 1e-12, cell=Non
     pump_on = fb[1] + 5e-9
     if pump_on >= ref_edge - 1e-9:
         raise spice.SimulationError("cannot enable the pumps between the second fb edge and the step")
-    return ref_delay, pump_on, cpu
+    return ref_delay, pump_on, cpu, fb
 
 
 def run_loop(at, folder, band, swing, run_ns, cell=None):
     step = 1.0 / (TARGET_HZ * 50)
-    ref_delay, pump_on, place_cpu = place_reference(at, folder, band, swing, step, cell=cell)
+    ref_delay, pump_on, place_cpu, _ = place_reference(at, folder, band, swing, step, cell=cell)
     started = time.time()
     cpu = spice.run(folder, "loop", loop_deck(at, band, swing, ref_delay, pump_on, run_ns * 1e-9, step, cell))
     wall = time.time() - started
@@ -169,11 +171,23 @@ def run_loop(at, folder, band, swing, run_ns, cell=None):
 
 # Fallback: behavioural settling run and lock check on transistors
 
-def lock_check(at, folder, band, swing):
-    """Ten reference cycles of the transistor loop, started in lock with fb a little late."""
+def lock_check(at, folder, band, swing, gain):
+    """Ten reference cycles of the transistor loop, started in lock with fb a little late.
+
+    The fitted swing leaves the transistor ring off by up to the fit's error, a few hundred ppm,
+    which over ten cycles drifts as far as the 200 ps lag. The open run that places ref also
+    gives the ring's frequency, so the swing is trimmed once from it and ref placed again."""
     step = 1.0 / (TARGET_HZ * 50)
-    ref_delay, pump_on, place_cpu = place_reference(at, folder, band, swing, step, lag=fallback.LOCK_LAG)
     period = 1 / REFERENCE_HZ
+    ref_delay, pump_on, place_cpu, fb = place_reference(at, folder, band, swing, step, lag=fallback.LOCK_LAG)
+    error, change = fallback.start_trim(fb[:3], period, gain)
+    print(f"lock_start_error_ppm = {error * 1e6:.0f}")
+    if abs(error) > LOCK_START_PPM * 1e-6:
+        swing += change
+        ref_delay, pump_on, cpu, fb = place_reference(at, folder, band, swing, step, lag=fallback.LOCK_LAG)
+        place_cpu += cpu
+        error, _ = fallback.start_trim(fb[:3], period, gain)
+        print(f"lock_trimmed_error_ppm = {error * 1e6:.0f}")
     first = ref_delay + period * np.ceil((pump_on - ref_delay) / period)
     stop = first + (fallback.LOCK_CYCLES + 0.5) * period
     cpu = spice.run(folder, "lock", loop_deck(at, band, swing, ref_delay, pump_on, stop, step))
@@ -216,7 +230,8 @@ def fallback_bench(at, folder, params, band, swing, run_ns):
 
     # the lock check needs only the band and swing, so it runs beside the settling run's chain
     with ThreadPoolExecutor(max_workers=1) as pool:
-        locking = pool.submit(lock_check, at, folder / "lock", band, swing)
+        gain = (math.log(params.ring_hz(band, swing + 1e-3)) - math.log(params.ring_hz(band, swing - 1e-3))) / 2e-3
+        locking = pool.submit(lock_check, at, folder / "lock", band, swing, gain)
         result = settling_chain(at, folder, params, band, swing, run_ns, netlist, bias)
         check = locking.result()
 

@@ -304,3 +304,30 @@ def test_proportional_units_agree_between_top_level_pump_bench_and_model():
     bench = (spice.ROOT / "benches" / "pfdcp.sp").read_text().splitlines()
     assert sum(line.startswith("xcpp") for line in top) == PROPORTIONAL_UNITS
     assert sum(line.startswith("xproportional") for line in bench) == PROPORTIONAL_UNITS
+
+
+# Start of the lock check
+
+def test_start_trim_fast_ring_lowers_swing():
+    # fb every 19.97 ns against 20 ns: the ring runs 1502 ppm fast
+    error, change = fallback.start_trim([11e-9, 30.97e-9, 50.94e-9], 20e-9, 6.0)
+    assert error == pytest.approx(20 / 19.97 - 1, rel=1e-9)
+    assert change == pytest.approx(-error / 6.0, rel=1e-9)
+    assert change < 0
+
+
+def test_start_trim_slow_ring_raises_swing():
+    error, change = fallback.start_trim([11e-9, 31.04e-9, 51.08e-9], 20e-9, 3.0)
+    assert error < 0 and change > 0
+    assert change == pytest.approx((1 - 20 / 20.04) / 3.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges, gain", [
+    ([11e-9, 31e-9], 6.0),
+    ([11e-9, 31e-9, 31e-9], 6.0),
+    ([11e-9, 31e-9, float("nan")], 6.0),
+    ([11e-9, 31e-9, 51e-9], 0.0),
+])
+def test_start_trim_refuses_bad_input(edges, gain):
+    with pytest.raises(MeasureError):
+        fallback.start_trim(edges, 20e-9, gain)
