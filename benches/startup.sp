@@ -58,7 +58,8 @@ xc1_30 vdd vctrl cap_cmim w=30u l=60u
 xc1_31 vdd vctrl cap_cmim w=30u l=60u
 xc1_32 vdd vctrl cap_cmim w=30u l=60u
 xc1_33 vdd vctrl cap_cmim w=30u l=60u
-xc2 vdd vbp cap_cmim w=30u l=30u
+xc2_1 vdd vbp cap_cmim w=30u l=30u
+xc2_2 vdd vbp cap_cmim w=30u l=30u
 
 * ring load: d2s, whose output drives the divider clock and outbuf
 xd2s clkp clkn clk vdd vss d2s

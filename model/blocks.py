@@ -68,7 +68,7 @@ def plates(top, bottom, count, prefix="xc1"):
     return [f"{prefix}_{index} {top} {bottom} cap_cmim w=30u l=60u" for index in range(1, count + 1)]
 
 
-C2 = "xc2 vdd vbp cap_cmim w=30u l=30u"
+C2 = "xc2_1 vdd vbp cap_cmim w=30u l=30u\nxc2_2 vdd vbp cap_cmim w=30u l=30u"
 WIRES = ["cw_vctrl vctrl 0 20f", "cw_vbn vbn 0 20f"]
 VCO = "xvco vctrl band0 band1 en clkp clkn vbp vbn vdd 0 vco"
 
@@ -177,6 +177,10 @@ def preset_deck(at):
         *plates("vdd", "vctrl", C1_PLATES),
         C2,
         *WIRES,
+        # en and preset run from the logic across the block; without their wire the en
+        # buffer's inner node rang under trap and stopped the run at ff
+        "cw_en en 0 10f",
+        "cw_preset preset 0 10f",
         "xd2s clkp clkn clk vdd 0 d2s",
         "xdiv clk sel0 sel1 rstb fb vdd 0 divider",
         "cw_fb fb 0 10f",

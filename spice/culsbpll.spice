@@ -62,8 +62,9 @@ xc1_31 vdd vctrl cap_cmim w=30u l=60u
 xc1_32 vdd vctrl cap_cmim w=30u l=60u
 xc1_33 vdd vctrl cap_cmim w=30u l=60u
 
-* C2 on vbp, 1.4 pF against the pump pulses
-xc2 vdd vbp cap_cmim w=30u l=30u
+* C2 on vbp, 2.7 pF against the pump pulses and the bias loop's peaking in band 3
+xc2_1 vdd vbp cap_cmim w=30u l=30u
+xc2_2 vdd vbp cap_cmim w=30u l=30u
 
 * wire-load estimates on the long top-level nets
 cw_fb fb vss 10f

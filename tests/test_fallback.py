@@ -75,7 +75,7 @@ def test_top_level_swaps_the_ring_d2s_divider_and_outbuf():
     assert "xdiv phase fb vdd vss divider_model" in lines
     assert not any(line.split()[-1:] in (["d2s"], ["divider"], ["vco"], ["outbuf"]) for line in lines if line[:1] == "x")
     assert sum(line.startswith("xc1_") for line in lines) == C1_PLATES
-    assert "xc2 vdd vbp cap_cmim w=30u l=30u" in lines
+    assert sum(line == f"xc2_{plate} vdd vbp cap_cmim w=30u l=30u" for plate in (1, 2) for line in lines) == 2
 
 
 def test_top_level_fails_without_the_divider():
