@@ -30,6 +30,9 @@ Range at the temperature ends
 Supply sensitivity read during the bias recovery
    With the six-unit segment the ring bench at ss gave 0.345 %/% (band 3, top of the window, supply 1 % low), where runs held at each supply gave 0.184 %/% (extracted layout, run by hand on 9a4ec43). The bench steps the supply by 2 % between the last two segments of a chain and waited 1.9 ns. The larger tails on vbn slow the bias loop, and on the schematic the ring still ran 0.55 % slow 1 ns after such a step and settled after about 4 ns. The bench now waits at least 5 ns, and reads 0.208 %/% at ss (``signoff run signoff/vco.toml`` at 9a4ec43). Once, with the 1.9 ns wait, the bench at ss, -40 C stopped in band 0 at vs_min with a time step too small at vbp. The cause was not found, and the same bench has run there since.
 
+Bias loop peaking in band 3
+   With the six-unit band1 segment the vbp transimpedance of the bias generator peaked 24 % above its low-frequency value near 100 MHz in band 3 at tt, and led by 0.6 degree below the peak (model bench's bias deck, run by hand at eea7b95). The wider tails raise the replica's loop gain, and the single-pole fit refused the impedance. A second C2 plate (2.7 pF in all) cuts the peaking to 14.6 % and moves the -3 dB point from 79 to 50 MHz, still well above the loop and a fifth of the reference period in time constant (the same deck with one, two and four plates). The fit now also takes a lead of up to 1 % of the magnitude, since the opamp's zero leads by a fraction of a degree at ff in bands 2 and 3 even with two plates, and it reports the peaking as its fit error.
+
 Layout of the vco
 -----------------
 
@@ -168,6 +171,9 @@ Netlists built against another kit
 
 Kit driver missing from the loop deck
    signoff hands a command bench only the cells that the blocks use, so the reference buffer (sg13g2_buf_1) was undefined. The loop bench now copies any kit cell that its own deck uses from the kit's netlist.
+
+Lock check started off lock at ss
+   On the six-unit band1 segment the fallback's lock check at ss began with fb 260.7 ps late and drifting 30 ps a cycle before the pumps were enabled, because the swing from the fitted tuning curve left the transistor ring 1863 ppm fast. Over the ten cycles the loop pulled the lag through zero to -163.3 ps and vctrl ended 4.1 uV above its start, so the correction read as the wrong sign (loop bench at ss, run by hand at eea7b95). The open run that places ref also gives fb's period, so the lock check now trims the swing once by the fitted ring gain and places ref again. The same check then started 6 ppm off and the lag fell from 199.3 to -20.7 ps with vctrl moving the right way (lock check alone at ss, run by hand at 3c5f72c).
 
 Loop run time
    The first transistor loop (725 devices) ran 70 ns in 150 s of CPU, which would make 2.5 us about 90 minutes. A tighter relative tolerance set for every run (reltol of 1e-4) was responsible for a factor of 1.4, and it was dropped. About 4 Newton iterations per time point remain, and device evaluation takes 88 % of the time. Static control levels now reach the loop through 1 kohm instead of kit buffers, and the settling run is 1.5 us, which is long enough for the settling seen at tt (the error is within a few ps of its final value after about 1 us). The run is still over the 20-minute budget.
