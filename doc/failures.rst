@@ -207,6 +207,9 @@ Model bandwidth at ratio 8 at ss (open)
 Preset bench on the larger C1
    The preset block bench stops 120 ns after the ring's first clock edge and needs five edges in that time. With C1 at 90 pF the ring at ss is still slow then, and it gave four, so the model and loop benches stopped at ss. The bench now runs 250 ns past the first edge.
 
+Preset block bench stopped at tt and ff
+   On the divider preset the model's preset block bench stopped with a time step too small, at 399 ns on en's 50 ohm drive node at tt and at 233 ns inside en's kit buffer at ff (loop bench, run by hand at eea7b95 and d8a6ee5). Nothing switched on en at those times. Its nets carried no wiring, so the bare source resistor and the buffer's small inner node rang from step to step under trap while the ring and C1 moved. Every bench source's drive node now has 5 fF, and en and preset have the 10 fF of their route from the logic. The deck that stopped at ff then ran through, as it did with a 100 ps step limit or with trap damped (xmu of 0.45), neither of which we kept.
+
 Late reset pulse at ss read as no pulse
    With the loop resized for the drawn ring the model settled at ss with 3.37 MHz against the transistor loop's 2.11 MHz (CI run of a38c8b4), and with 4.16 and 3.81 MHz at ratios 8 and 10, over the 3.5 MHz limit, while tt agreed. The model's settling was rerun in Python on that run's ss and tt fits with one parameter group swapped at a time (ring, pumps, bias transimpedance and pole, C1, switching charge, divider, preset, detector widths), and only the detector's widths moved ss to tt's figures (1.93 MHz with tt's widths, 3.24 MHz at tt with ss's). The detector bench read each pulse's width between its crossings of half the supply. At ss the late side's reset pulse is a runt that stays under half level once the lag passes about 150 ps, so it was recorded as zero, and the proportional path, which takes the widths as they are, got about 227 ps more drive every cycle in the direction of the error, against 65 ps at tt. The widths are now each pulse's area over the supply, which gives the same width for a full pulse and counts a runt in proportion. On the same records this gives 97 ps for the late pulse at ss, and the model at ss settles with 2.24 MHz in band 2, and with 2.76 and 2.44 MHz at ratios 8 and 10, while tt moves from 2.19 to 2.17 MHz.
 
