@@ -4,8 +4,9 @@ current_design culsbpll_ctrl
 
 # Clocks
 create_clock -name ref -period 20.0 [get_ports clk]
-# fb: the fastest band at the count point over ratio 8, taken as 2.0 GHz (ff, 1.14 V, 125 C gives 1.6 to 1.8 GHz, with room for the ring's resize)
-create_clock -name fb -period 4.0 [get_ports fb]
+# fb: the fastest band at the count point over ratio 8, band 3 at vs_max at ff, 1.26 V, 125 C
+# (2218 MHz on the extracted ring), rounded up to 2.29 GHz
+create_clock -name fb -period 3.5 [get_ports fb]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
