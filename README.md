@@ -68,7 +68,7 @@ Two commands do everything on a machine with the tools below. The first runs the
     make loop CORNER=tt
     make test
 
-`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest, cocotb and klayout from PyPI), draws the vco in Magic, and runs the loop bench through `signoff sim`, which simulates the vco from its extraction. `CORNER` may be tt, ss or ff. `make model`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner, fits the behavioural loop to them, and runs its settling at ratios 8, 10 and 12 and its cold start with the control logic in Icarus. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`. `make draw` draws the vco (`layout/vco.tcl`) with Magic's DRC and netgen's LVS of the ring; `make layout` adds the kit's DRC and LVS and the extraction through `signoff run signoff/vco.toml` and writes `doc/vco_layout.png`; `make ratio` runs the drawn ring against its bare schematic; `make crossings` runs each block's shortest bench at the crossings of the ranges. `make flow` takes the control logic through the stock OpenROAD flow (ORFS) into `build/flow/` and prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, and the detailed router's violation count; run by hand at commit bad0afd through `signoff sim signoff/culsbpll.toml flow`, it gave 1.64 ns of setup slack, 0.11 ns of hold slack and no violation, in 2.2 minutes of wall time and 3.3 minutes of CPU.
+`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest, cocotb and klayout from PyPI), draws the vco in Magic, and runs the loop bench through `signoff sim`, which simulates the vco from its extraction. `CORNER` may be tt, ss or ff. `make model`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner, fits the behavioural loop to them, and runs its settling at ratios 8, 10 and 12 and its cold start with the control logic in Icarus. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`. `make draw` draws the vco (`layout/vco.tcl`) with Magic's DRC and netgen's LVS of the ring; `make layout` adds the kit's DRC and LVS and the extraction through `signoff run signoff/vco.toml` and writes `doc/vco_layout.png`; `make ratio` runs the drawn ring against its bare schematic; `make crossings` runs each block's shortest bench at the crossings of the ranges. `make flow` takes the control logic through the stock OpenROAD flow (ORFS) into `build/flow/` and prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, and the detailed router's violation count; with fb constrained at 3.5 ns (band 3 at the window's top at ff, 1.26 V, 125 C on the extracted ring, 2218 MHz, divided by 8) and run by hand at commit 56a0b67, it gave 1.13 ns of setup slack, 0.10 ns of hold slack and no violation, in 4.9 minutes of wall time. The Gray-code bus from the fb domain into its two-flop synchroniser is declared as an asynchronous crossing, so the flow times neither it nor the skew between its bits; that skew has not been measured on the routed netlist.
 
 ## Tools
 
