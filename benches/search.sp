@@ -67,12 +67,20 @@ set duty_max = 0
 alterparam band0_on = 0
 alterparam band1_on = 0
 reset
-tran 10p 12n 0 16p
+* 30 ns holds three cycles after 5 ns down to 100 MHz; band 0 at the window's
+* top is near 300 MHz at ss, 1.14 V, -40 C
+tran 10p 30n 0 16p
 let probe_a = -1
 let probe_b = -1
 meas tran probe_a when v(clkp)=v(clkn) rise=1 td=5n
 meas tran probe_b when v(clkp)=v(clkn) rise=3 td=5n
-let probe_period = (probe_b - probe_a) / 2
+let probe_period = 1e-9
+if probe_a > 0 & probe_b > probe_a
+  let probe_period = (probe_b - probe_a) / 2
+else
+  set failures = 1
+  echo "probe: band 0 gives no three ring cycles within 30 ns"
+end
 let probe_length = 5e-9 + 22 * probe_period
 let probe_step = probe_period / 60
 set run_length = "$&probe_length"
