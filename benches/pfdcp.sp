@@ -53,7 +53,7 @@ xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 xintegral up upb dn dnb vbn band0 band1 out vdd vss chargepump
 vout out vctrl 0
 
-* proportional pump, eight units as at the top level, into a stand-in for vbp at the vctrl level
+* proportional pump, seven units as at the top level, into a stand-in for vbp at the vctrl level
 xproportional1 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
 xproportional2 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
 xproportional3 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
@@ -61,7 +61,6 @@ xproportional4 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
 xproportional5 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
 xproportional6 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
 xproportional7 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
-xproportional8 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
 vvbp_load vbp_load vctrl 0
 
 * static units for the DC currents: one held in up, one in dn

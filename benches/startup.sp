@@ -24,7 +24,7 @@ vband1 band1 0 0
 xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
 xpre preset vctrl vdd vss vpreset
 
-* C1 (33 plates, 90 pF) and C2, as in the top level
+* C1 (44 plates, 120 pF) and C2, as in the top level
 xc1_1 vdd vctrl cap_cmim w=30u l=60u
 xc1_2 vdd vctrl cap_cmim w=30u l=60u
 xc1_3 vdd vctrl cap_cmim w=30u l=60u
@@ -58,6 +58,17 @@ xc1_30 vdd vctrl cap_cmim w=30u l=60u
 xc1_31 vdd vctrl cap_cmim w=30u l=60u
 xc1_32 vdd vctrl cap_cmim w=30u l=60u
 xc1_33 vdd vctrl cap_cmim w=30u l=60u
+xc1_34 vdd vctrl cap_cmim w=30u l=60u
+xc1_35 vdd vctrl cap_cmim w=30u l=60u
+xc1_36 vdd vctrl cap_cmim w=30u l=60u
+xc1_37 vdd vctrl cap_cmim w=30u l=60u
+xc1_38 vdd vctrl cap_cmim w=30u l=60u
+xc1_39 vdd vctrl cap_cmim w=30u l=60u
+xc1_40 vdd vctrl cap_cmim w=30u l=60u
+xc1_41 vdd vctrl cap_cmim w=30u l=60u
+xc1_42 vdd vctrl cap_cmim w=30u l=60u
+xc1_43 vdd vctrl cap_cmim w=30u l=60u
+xc1_44 vdd vctrl cap_cmim w=30u l=60u
 xc2_1 vdd vbp cap_cmim w=30u l=30u
 xc2_2 vdd vbp cap_cmim w=30u l=30u
 

@@ -18,8 +18,8 @@ REFERENCE_HZ = 50e6
 DIVIDER_RATIO = 12
 BANDS = (0, 1, 2, 3)
 SWING_POINTS = 4
-PROPORTIONAL_UNITS = 8
-C1_PLATES = 33
+PROPORTIONAL_UNITS = 7
+C1_PLATES = 44
 EDGE = 100e-12
 TRANSIENT_SETUP = [".options method=trap", ".control", "set num_threads=1",
                    "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]

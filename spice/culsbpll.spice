@@ -8,7 +8,8 @@ xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 * integral pump, one unit into C1
 xcpi up upb dn dnb vbn band0 band1 vctrl vdd vss chargepump
 
-* proportional pump, eight units into vbp
+* proportional pump, seven units into vbp: eight settled at 3.97 MHz at ff in band 0, and the
+* bandwidth follows the proportional current
 xcpp1 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp2 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp3 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
@@ -16,7 +17,6 @@ xcpp4 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp5 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp6 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 xcpp7 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
-xcpp8 up upb dn dnb vbn band0 band1 vbp vdd vss chargepump
 
 * oscillator and preset
 xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
@@ -27,7 +27,8 @@ xd2s clkp clkn clk vdd vss d2s
 xdiv clk sel0 sel1 rstb fb vdd vss divider
 xbuf clk clk_out vdd vss outbuf
 
-* C1, 33 plates of 30 um by 60 um (90 pF) from vctrl to vdd
+* C1, 44 plates of 30 um by 60 um (120 pF) from vctrl to vdd: damping goes as the proportional
+* current times sqrt(C1), so a third more C1 keeps it at 0.72 at ss with seven units
 xc1_1 vdd vctrl cap_cmim w=30u l=60u
 xc1_2 vdd vctrl cap_cmim w=30u l=60u
 xc1_3 vdd vctrl cap_cmim w=30u l=60u
@@ -61,6 +62,17 @@ xc1_30 vdd vctrl cap_cmim w=30u l=60u
 xc1_31 vdd vctrl cap_cmim w=30u l=60u
 xc1_32 vdd vctrl cap_cmim w=30u l=60u
 xc1_33 vdd vctrl cap_cmim w=30u l=60u
+xc1_34 vdd vctrl cap_cmim w=30u l=60u
+xc1_35 vdd vctrl cap_cmim w=30u l=60u
+xc1_36 vdd vctrl cap_cmim w=30u l=60u
+xc1_37 vdd vctrl cap_cmim w=30u l=60u
+xc1_38 vdd vctrl cap_cmim w=30u l=60u
+xc1_39 vdd vctrl cap_cmim w=30u l=60u
+xc1_40 vdd vctrl cap_cmim w=30u l=60u
+xc1_41 vdd vctrl cap_cmim w=30u l=60u
+xc1_42 vdd vctrl cap_cmim w=30u l=60u
+xc1_43 vdd vctrl cap_cmim w=30u l=60u
+xc1_44 vdd vctrl cap_cmim w=30u l=60u
 
 * C2 on vbp, 2.7 pF against the pump pulses and the bias loop's peaking in band 3
 xc2_1 vdd vbp cap_cmim w=30u l=30u
