@@ -63,12 +63,14 @@ set duty_max = 0
 
 * A short run of band 0 sets its length and step. Each higher band is
 * faster, so it takes both from the band below, and every run is checked
-* for 50 steps a ring cycle.
+* for 50 steps a ring cycle. The step is the band below's period over 120:
+* over 75, band 1 at 433 MHz left band 2 fewer than 50 steps a cycle at ss,
+* 1.14 V, -40 C, where the band1 segment doubles the tail from band 1 to 2.
 alterparam band0_on = 0
 alterparam band1_on = 0
 reset
 * 30 ns holds three cycles after 5 ns down to 100 MHz; band 0 at the window's
-* top is near 300 MHz at ss, 1.14 V, -40 C
+* top is near 330 MHz at ss, 1.14 V, -40 C
 tran 10p 30n 0 16p
 let probe_a = -1
 let probe_b = -1
@@ -185,7 +187,7 @@ foreach band 0 1 2 3
     end
 
     let next_length = 5e-9 + 20 * ring_period
-    let next_step = ring_period / 75
+    let next_step = ring_period / 120
     set run_length = "$&next_length"
     set step = "$&next_step"
   end
