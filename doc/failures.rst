@@ -111,6 +111,9 @@ Preset level at ss and ff
 Start-up at ss on the larger C1
    When C1 grew from 60 to 90 pF for the drawn ring, power-up to within 5 mV of the preset level took 1319.8 ns at ss (startup bench, run by hand at commit 6537cdf), past the 64-cycle bias wait of 1280 ns. The last part of that time is the exponential approach through 1/g_m of the load copy M1, so we raised the sink current by 1.5 with a third copy of the reference resistor and widened M1 and the sink M2 by the same factor, which keeps the current density and so the level. Widening M1 and M2 alone by 1.25 was tried first (startup bench at ss, run by hand on the uncommitted change): the current is Vgs(M3) over the resistor and did not change, M1 sat at a lower density, and the level moved 30 mV further off (48.8 mV at ss, startup 1470.6 ns). With the three resistors the startup bench at ss gives 1022.6 ns and the preset error is unchanged at 19.07 mV (run by hand at commit a7ba446). The load copy and its sink have since been replaced by the divider (Preset level at ss and ff).
 
+Start-up bench too short at ss, 1.14 V, -40 C
+   With C2 at two plates and the band1 segment at six units, the ring in the startup bench at ss, 1.14 V, -40 C gave its tenth clock edge 528 ns into the first run, which lasted 500 ns, so the bench printed no start-up time and no preset level there, at the crossing ss_cold and at CI's ss corner at -40 C (crossings run at commit 025ce04; the same deck run by hand for 1.5 us). The first run now lasts 1.3 us, the start-up row's 1280 ns after en, so a start that slow would read as a miss of that row rather than as no figure.
+
 Detector and pump
 -----------------
 
@@ -163,6 +166,12 @@ Detection bench stopped at ff, 1.26 V, -40 C
         - 0.490
         - 0.489
 
+Pump bench without an operating point at ss, 1.14 V, -40 C
+   The pfdcp bench's DC sweep found no operating point at its first point (band 0 at vs_min) at ss, 1.14 V, -40 C: dynamic gmin stepping and source stepping both failed, with trouble named at the replica's load node, and the bench gave no figure (crossings run at commit 025ce04). The pump unit there runs near 0.1 uA. Raising the iteration limit to 1000 finds it. Asking also for 100 gmin and source steps switched ngspice to its fixed gmin stepping, which then lost the operating point at ss, 1.14 V, 125 C with fast passives, so only the limit is raised. With it the DC part of the deck gives the same pump error at tt, ss and ff as before (10.79, 11.02 and 4.97 %) and 28.95 % at ss, 1.14 V, -40 C, where the row's 20 % is missed (decks cut after the DC part, run by hand at commit 7d1f8b2's bench).
+
+Search bench at ss, 1.14 V, -40 C
+   The search bench takes its first run's length and step from a 12 ns probe of band 0. At ss, 1.14 V, -40 C band 0 runs at 332 MHz at the window's top, the probe held fewer than three cycles after its 5 ns start, and the length came out negative, so ngspice refused the run (crossings run at commit 025ce04). The probe now lasts 30 ns and fails plainly when it finds no three cycles. Each band then took its step from the band below's period over 75, which assumed at most 1.5 times the speed from band to band; with the band1 segment at six units band 2 runs faster than that over band 1 (433 MHz), so band 2 and 3 had fewer than 50 steps a cycle and the bench gave no figure. The divisor is now 120, and the bench counts every ratio right there (crossing run by hand on commit 7d1f8b2's benches).
+
 Loop bench
 ----------
 
@@ -201,8 +210,11 @@ Loop on the drawn ring (open)
 
    With the two-run fallback in the loop bench (Loop run time on the nine-NAND detector), the settling run at tt with seven units gave damping 0.714 against the whole transistor run's 0.794 (run by hand at commit 613401b). The behavioural ring takes vbp's share of the gain from its own bench (0.787 at tt), which the whole transistor run has in full, so the fallback reads the damping about 10 % lower. Seven units left no margin there, so the proportional pump now has eight. The loop bench then gives bandwidth 2.88, 2.50 and 2.65 MHz and damping 0.746, 0.731 and 0.755 at tt, ss and ff, with the spur at -46.2, -44.3 and -51.8 dBc and 2.03 mW at tt, and the lock check counts twelve cycles with the right correction at every corner (run by hand at commit ebb0755). The model's damping is then 21.4, 17.2 and 24.3 % above the settling run's, past the 20 % of its row at tt and ff. The model applies the ring's whole vctrl gain to vbp's excess. Carrying the measured share (0.787) in the model was tried in Python on the tt fits of the same commit: the model's damping came to 0.792 against the settling run's 0.746 (6 % above), but its bandwidth fell to 2.08 MHz against 2.88 MHz (28 % below), so the miss would only move from the damping row to the bandwidth row, and it was not adopted. Something in the integral path or the bias generator's response is still missing from the model, and the row stands in the open list.
 
-Model bandwidth at ratio 8 at ss (open)
-   The row asks for 1.5 to 3.5 MHz from the model at each corner. Three attempts are recorded. With seven proportional units and the detector's widths read at half level the model gave 4.16 MHz at ss (CI run of a38c8b4). With the widths read from the pulses' area it gave 2.65 MHz (model bench at ss, run by hand at commit 2ebd049 with vpreset's first, dropped resize, which moves only the preset fits), but the loop's damping at tt fell to 0.714 in the fallback. With eight units it gives 3.69 MHz, and 3.12 MHz at ratio 10 (model bench at ss, run by hand at commit 7dc94d0), while tt and ff stay at 2.61 MHz. On the same ss fits the model's bandwidth at ratio 8 goes 2.20, 2.89 and 3.69 MHz for six, seven and eight units while its damping stays at 0.86, which a linear loop would not do (bandwidth should follow the proportional current and damping with it). The integral pump's charge per pulse pair at ss is almost nothing within 20 ps of lock (0.4 ps of unit current with fb 20 ps late, against 53 ps at tt, in the detector bench of the CI run of a38c8b4), so the settling tail there runs on the proportional path alone, and the fitted bandwidth reads that tail. The transistor loop was never run at ratio 8, so which figure holds there is not known. The row stays open with 3.69 MHz.
+Loop bandwidth at ff in band 0
+   With the band1 segment at six units the search takes band 0 for 600 MHz at ff, where it took band 1, and the loop bench's settling run there gave 3.97 MHz with damping 0.778, past the 3.5 MHz limit; tt gave 3.43 MHz and 0.771 in band 1 and ss 2.60 MHz and 0.732 in band 2 (eight proportional units, C1 of 90 pF; loop bench run by hand at commit 56a0b67). The fallback's sensitivity bench puts vbp's share of the ring's gain at 0.954 in band 0 at ff, 0.886 in band 1 at tt and 0.731 in band 2 at ss, so the proportional path is about a third stronger in band 0 than in band 2. The model, which applies the whole gain to vbp, reads 2.40 MHz at ff and misses this (finding 34 of the design review; model_bandwidth in the open list). The closed-loop bandwidth follows the proportional current and the damping goes as that current times the square root of C1, so the proportional pump went to seven units and C1 to 44 plates (120 pF), a third more, to hold the damping at ss. The settling run then gives 3.21, 2.37 and 3.22 MHz with damping 0.762, 0.723 and 0.804 at tt, ss and ff (loop bench run by hand at commit 7d1f8b2). The start-up at ss, 1.14 V, -40 C grows to 1038.9 ns with the larger C1, inside the 1280 ns bias wait (startup bench, same commit). Ratio 8 and 10 on transistors were not run.
+
+Model bandwidth at ratio 8 at ss
+   The row asks for 1.5 to 3.5 MHz from the model at each corner. Three attempts are recorded. With seven proportional units and the detector's widths read at half level the model gave 4.16 MHz at ss (CI run of a38c8b4). With the widths read from the pulses' area it gave 2.65 MHz (model bench at ss, run by hand at commit 2ebd049 with vpreset's first, dropped resize, which moves only the preset fits), but the loop's damping at tt fell to 0.714 in the fallback. With eight units it gives 3.69 MHz, and 3.12 MHz at ratio 10 (model bench at ss, run by hand at commit 7dc94d0), while tt and ff stay at 2.61 MHz. On the same ss fits the model's bandwidth at ratio 8 goes 2.20, 2.89 and 3.69 MHz for six, seven and eight units while its damping stays at 0.86, which a linear loop would not do (bandwidth should follow the proportional current and damping with it). The integral pump's charge per pulse pair at ss is almost nothing within 20 ps of lock (0.4 ps of unit current with fb 20 ps late, against 53 ps at tt, in the detector bench of the CI run of a38c8b4), so the settling tail there runs on the proportional path alone, and the fitted bandwidth reads that tail. The transistor loop was never run at ratio 8, so which figure holds there is not known. The row stayed open with 3.69 MHz. With seven units and C1 of 120 pF (Loop bandwidth at ff in band 0) the model gives 2.06, 2.97 and 2.28 MHz at ratio 8 at tt, ss and ff with damping 0.97, 0.86 and 1.12 (model bench run by hand at commit 7d1f8b2), inside the row, which has left the open list; the transistor loop at ratio 8 has still not been run on the present design.
 
 Preset bench on the larger C1
    The preset block bench stops 120 ns after the ring's first clock edge and needs five edges in that time. With C1 at 90 pF the ring at ss is still slow then, and it gave four, so the model and loop benches stopped at ss. The bench now runs 250 ns past the first edge.

@@ -7,7 +7,7 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
  ref ------>| pfd |------->| cp integral |---+--->|  vco                      |
       +---->|     |---+    +-------------+   |    |  bias generator: opamp,   |
       |     +-----+   |    +-------------+  C1    |  replica, start-up        |
-      |               +--->| cp prop. x8 |------->|  ring: 4 symmetric-load   |
+      |               +--->| cp prop. x7 |------->|  ring: 4 symmetric-load   |
       |                    +-------------+  vbp   |  stages, band<1:0>        |
       |                                           +------------+--------------+
       |    +---------+        +-----+                 clkp/clkn|
