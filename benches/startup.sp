@@ -86,10 +86,23 @@ option method=trap
 
 * Run 1: the whole start-up until the ring runs. vctrl feeds only gates in
 * the vco, so run 2 finishes its settling with the ring held off, and the
-* two runs must agree on vctrl at the end of run 1. Run 1 lasts as long as the
-* start-up row allows (1280 ns after en), so a slow start reads as a miss of that
-* row rather than as no figure; at ss, 1.14 V, -40 C the ring first ran 528 ns in.
-tran 10p 1.3u 0 16p
+* two runs must agree on vctrl at the end of run 1. Run 1 lasts 500 ns; if the
+* ring has not given ten cycles by then it runs again for 1.3 us, the start-up
+* row's 1280 ns after en, so a slow start reads as a miss of that row rather
+* than as no figure (at ss, 1.14 V, -40 C the ring first ran 528 ns in). A
+* single 1.3 us run costs 2.6 times the CPU at every corner.
+set overlap_at = 499n
+tran 10p 500n 0 16p
+let supply = v(vdd)[0]
+let half = supply / 2
+let t_probe = -1
+meas tran t_probe when v(clk)=$&half rise=10
+if t_probe < 0
+  echo "run 1: no ten ring cycles in 500 ns, run again for 1.3 us"
+  set overlap_at = 1299n
+  reset
+  tran 10p 1.3u 0 16p
+end
 
 let supply = v(vdd)[0]
 let half = supply / 2
@@ -98,7 +111,7 @@ let t_running = -1
 let v_overlap = -1
 meas tran t_enable when v(en)=$&half rise=1
 meas tran t_running when v(clk)=$&half rise=10
-meas tran v_overlap find v(vctrl) at=1299n
+meas tran v_overlap find v(vctrl) at=$overlap_at
 set t_enable = "$&t_enable"
 set t_running = "$&t_running"
 set v_overlap = "$&v_overlap"
@@ -112,7 +125,7 @@ let supply = v(vdd)[0]
 let target = supply - v(vs_max_node)[0]
 let v_check = -1
 let v_final = -1
-meas tran v_check find v(vctrl) at=1299n
+meas tran v_check find v(vctrl) at=$overlap_at
 meas tran v_final avg v(vctrl) from=2.4u to=2.5u
 
 * last sample outside the 5 mV band around the final level
@@ -122,7 +135,7 @@ let t_settled = vecmax(outside * time)
 let t_enable = $t_enable
 let t_running = $t_running
 let mismatch_mv = abs(v_check - $v_overlap) * 1e3
-echo "runs differ by $&mismatch_mv mV at 1299 ns"
+echo "runs differ by $&mismatch_mv mV at $overlap_at"
 if t_enable > 0 & t_running > 0 & t_settled > 0 & t_settled < 2.4e-6 & v_final > 0 & v_check > 0 & mismatch_mv < 2
   let t_end = t_settled
   if t_running > t_end
