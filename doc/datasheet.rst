@@ -6,7 +6,7 @@ culsbpll multiplies a 50 MHz reference by 8, 10 or 12 and clocks the network-on-
 Operation
 ---------
 
-The detector compares ref with the divided clock fb and drives two charge pumps. The integral pump, one unit, charges C1 (90 pF of cap_cmim between vdd and vctrl). The bias generator's opamp sets vbn so that a half-buffer replica of a ring stage has its output at vctrl, and a second replica, with diode-connected loads, turns vctrl into vbp, the gate bias of every symmetric load. The proportional pump, eight units, injects its current into vbp, where the second replica's output resistance (1/g_m, about 1.25 kohm at tt) takes the place of a loop-filter resistor, and C2 (1.35 pF) smooths the pulses. Because the pump units are scaled copies of a ring stage's tail, their currents follow the ring current in every band, and the loop's damping and bandwidth follow ratios.
+The detector compares ref with the divided clock fb and drives two charge pumps. The integral pump, one unit, charges C1 (120 pF of cap_cmim between vdd and vctrl). The bias generator's opamp sets vbn so that a half-buffer replica of a ring stage has its output at vctrl, and a second replica, with diode-connected loads, turns vctrl into vbp, the gate bias of every symmetric load. The proportional pump, seven units, injects its current into vbp, where the second replica's output resistance (1/g_m, about 1.25 kohm at tt) takes the place of a loop-filter resistor, and C2 (2.7 pF) smooths the pulses. Because the pump units are scaled copies of a ring stage's tail, their currents follow the ring current in every band, and the loop's damping and bandwidth follow ratios.
 
 The control voltage is referred to vdd. The swing V_s = vdd - vctrl is the ring's output swing, and the ring gets faster as vctrl falls, so up (ref leads) sinks current from the pump outputs. The control window is V_s from 0.50 V to 0.65 V. Its top is set by the tail's headroom at 1.14 V and 125 C.
 
@@ -264,12 +264,12 @@ Changes from the 130 nm original
      - The drawn ring runs at about two thirds of its bare schematic, and the band search at ss needs 675.6 MHz at the preset level. Wider stages make the wiring weigh less against the devices.
    * - Tail switches at about 20 mV drop
      - At ss and 1.14 V the ring's tails sit at the edge of saturation at the window's top, and the drawn ring's supply sensitivity reached the limit there with 40 mV switches.
-   * - C1 of 90 pF and eight proportional units, sized from the drawn ring's measured gain
-     - The drawn ring has about two thirds of the schematic's gain, which lowered the damping to 0.59 to 0.65 at ratio 10 with five units and 60 pF (model on the extraction). With seven units the loop bench's settling run gave 0.714 at tt, so an eighth unit was added for margin.
+   * - C1 of 120 pF and seven proportional units, sized from the drawn ring's measured gain
+     - The drawn ring has about two thirds of the schematic's gain, which lowered the damping to 0.59 to 0.65 at ratio 10 with five units and 60 pF (model on the extraction). Eight units with 90 pF held the damping, but with the six-unit band1 segment ff takes band 0 at ratio 12, where vbp carries more of the ring's gain, and the settling run gave 3.97 MHz there. Seven units give the bandwidth, and a third more C1 gives back the damping at ss.
 
 Results
 -------
 
-The vco figures are from its extraction and the other blocks are schematics with estimated wire loads. They come from the CI run of commit f8408ce unless a figure names another run, and the README's results table lists each row with its run. The ring covers 182 to 1016 MHz at tt and at least 247 to 889 MHz at the other corners, with 0.22 %/% of supply sensitivity at worst (ss). The detector and pump rows hold at every corner (pump error 7.4 % at worst, nominal static phase error -40.8 ps at worst, frequency detection 0.470 at worst). The search counts correctly in every case, and the model's cold start with the control logic locks within 9.1 to 10.3 us at tt and ss.
+The vco figures are from its extraction and the other blocks are schematics with estimated wire loads. They come from runs by hand of each bench at one corner at a time (loop, model and pfdcp at commit 7d1f8b2, ring, search and pfdfd at 277b31e), and the README's results table lists each row with its run; figures that name the CI run of commit f8408ce come from the design before the band1 segment doubled and the loop was resized. The ring covers 90.5 to 1357 MHz at tt and at least 120 to 1009 MHz at the other corners inside the control window, with 0.208 %/% of supply sensitivity at worst (ss), and at both temperature ends of every corner band 0 starts below 400 MHz and band 3 reaches the 693.75 MHz that the search needs at ratio 12. The detector and pump rows hold at every corner (pump error 11.0 % at worst, nominal static phase error -54.0 ps at worst, frequency detection 0.482 at worst). The search counts correctly in every case, and the model's cold start with the control logic locks within 10.3 to 12.3 us.
 
-In the loop bench's two runs the loop on the drawn ring locks at every corner. With eight proportional units and 90 pF the loop bench's settling run gives bandwidth 2.88, 2.50 and 2.65 MHz and damping 0.746, 0.731 and 0.755 at tt, ss and ff, with the spur at -46.2, -44.3 and -51.8 dBc, and its lock check on transistors draws 2.03 mW at tt and counts twelve ring cycles between fb edges with a correction of the right sign at every corner (loop bench run by hand at commit ebb0755). The start-up at ss takes 1022.6 ns inside the 1280 ns bias wait (startup bench run by hand at commit a7ba446). The model agrees with the settling run within 11.7 % in bandwidth, but its damping runs 21.4 % and 24.3 % above it at tt and ff, and at ss it settles with 3.69 MHz at ratio 8 (model bench run by hand at commit 7dc94d0). These rows stand in ``signoff/pending`` with the preset level at ss and ff (19.1 and 22.9 mV against 10 mV) and the crossings (Crossings).
+In the loop bench's two runs the loop on the drawn ring locks at every corner. With seven proportional units and 120 pF the settling run gives bandwidth 3.21, 2.37 and 3.22 MHz and damping 0.762, 0.723 and 0.804 at tt, ss and ff, in bands 1, 2 and 0, with the spur at -45.2, -46.3 and -45.5 dBc, and its lock check on transistors draws 2.10 mW at tt and counts twelve ring cycles between fb edges with a correction of the right sign at every corner (loop bench run by hand at commit 7d1f8b2). The model agrees with the settling run within 18.7 % in damping, but its bandwidth runs 36.1 and 37.6 % low at tt and ff, in bands 1 and 0, where vbp carries more of the ring's gain; that row stands in ``signoff/pending``, with the crossings (Crossings).

@@ -136,7 +136,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - The crossings would run before the detector and the ring are final.
      - medium
      - The crossings run once, last in the layout work, on the final design.
-     - ``make crossings`` (``signoff/crossings/culsbpll.toml``) ran the ring, pfdfd, pfdcp and search benches at commit 613401b and the startup bench at a7ba446, with the drawn vco (Crossings). Band 0 bottoms out at 510.9 MHz at ff, 1.14 V and 125 C, the detector and pump fail their rows at ss, 1.14 V and -40 C, and the preset error reaches +143.6 mV. These cases are not mended and stand in ``signoff/pending`` as crossings.
+     - ``make crossings`` (``signoff/crossings/culsbpll.toml``) ran every block's shortest bench and the model bench at the four crossings on the present design (Crossings). The range, search and preset rows hold at all four. At ss, 1.14 V, -40 C the pump error (28.95 %), the ring's supply sensitivity in band 0 at vs_min (4.74 %/%), the pfdcp case of band 3 at vs_min and the model's bandwidth and cold start miss, and at ss, 1.14 V, -40 C with fast passives the ring bench stops on vbp; these stand in ``signoff/pending`` as crossings.
    * - 21
      - The preset follows the PMOS threshold over temperature, from 77 mV beyond the window's top at ss, 1.14 V, -40 C to 144 mV short of it at ff, 1.14 V, 125 C, so the search counts outside the window and the model bench stops at ff hot.
      - high
@@ -150,8 +150,8 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 23
      - At ratio 8 the loop settles at 4.0 MHz at ss on transistors.
      - high
-     - Not mended yet. The loop's gain does not follow the ratio.
-     - Row bandwidth_n8 stands in ``signoff/pending``.
+     - Not mended yet. The loop's gain does not follow the ratio. With seven proportional units and C1 of 120 pF the model settles at ratio 8 with 2.06, 2.97 and 2.28 MHz at tt, ss and ff (model bench run by hand at commit 7d1f8b2), but the model reads 36 to 38 % low against the settling run in bands 0 and 1 (finding 34).
+     - Row bandwidth_n8 on the model at every corner; ratio 8 on transistors is not run on the present design.
    * - 24
      - The integral path's charge per unit of lag near lock is 3.83, 1.38 and 2.58 times the unit current at tt, ss and ff and 0.0018 times at ss, 1.14 V, -40 C.
      - high
@@ -161,7 +161,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - The model is judged against the fallback's settling run, whose damping is itself 10 to 13 % under the whole transistor loop.
      - medium
      - Not mended yet.
-     - Row model_damping stands in ``signoff/pending``.
+     - Rows model_damping (met, 14.6, 18.7 and 14.9 % at tt, ss and ff) and model_bandwidth (in ``signoff/pending``) against the settling run; the whole transistor loop is not run on the present design.
    * - 26
      - A loop calibrated hot loses its band as the die cools, since band 3 at ss runs 29 % slower at -40 C than at 125 C.
      - medium
@@ -205,5 +205,5 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 34
      - At ratio 8 at tt the transistors settle at 3.70 MHz and the model at 2.48 MHz.
      - high
-     - Not mended yet.
-     - Not run yet on the present design.
+     - Not mended in the model. With the band1 segment at six units ff takes band 0 at ratio 12 as well, where the settling run gave 3.97 MHz with eight proportional units; seven units and C1 of 120 pF bring it to 3.22 MHz, with damping 0.723 at ss (Design failures, Loop bandwidth at ff in band 0). The model still reads 36 to 38 % low in bands 0 and 1.
+     - Loop bench at ratio 12 in CI, in band 0 at ff; row model_bandwidth stands in ``signoff/pending``. Ratio 8 on transistors is not run on the present design.

@@ -112,7 +112,7 @@ Start-up at ss on the larger C1
    When C1 grew from 60 to 90 pF for the drawn ring, power-up to within 5 mV of the preset level took 1319.8 ns at ss (startup bench, run by hand at commit 6537cdf), past the 64-cycle bias wait of 1280 ns. The last part of that time is the exponential approach through 1/g_m of the load copy M1, so we raised the sink current by 1.5 with a third copy of the reference resistor and widened M1 and the sink M2 by the same factor, which keeps the current density and so the level. Widening M1 and M2 alone by 1.25 was tried first (startup bench at ss, run by hand on the uncommitted change): the current is Vgs(M3) over the resistor and did not change, M1 sat at a lower density, and the level moved 30 mV further off (48.8 mV at ss, startup 1470.6 ns). With the three resistors the startup bench at ss gives 1022.6 ns and the preset error is unchanged at 19.07 mV (run by hand at commit a7ba446). The load copy and its sink have since been replaced by the divider (Preset level at ss and ff).
 
 Start-up bench too short at ss, 1.14 V, -40 C
-   With C2 at two plates and the band1 segment at six units, the ring in the startup bench at ss, 1.14 V, -40 C gave its tenth clock edge 528 ns into the first run, which lasted 500 ns, so the bench printed no start-up time and no preset level there, at the crossing ss_cold and at CI's ss corner at -40 C (crossings run at commit 025ce04; the same deck run by hand for 1.5 us). The first run now lasts 1.3 us, the start-up row's 1280 ns after en, so a start that slow would read as a miss of that row rather than as no figure.
+   With C2 at two plates and the band1 segment at six units, the ring in the startup bench at ss, 1.14 V, -40 C gave its tenth clock edge 528 ns into the first run, which lasted 500 ns, so the bench printed no start-up time and no preset level there, at the crossing ss_cold and at CI's ss corner at -40 C (crossings run at commit 025ce04; the same deck run by hand for 1.5 us). A first run of 1.3 us, the start-up row's 1280 ns after en, was tried at every corner, but with its 16 ps steps the run at tt had not finished after 30 minutes beside the other benches (startup bench at tt, run by hand at commit fcf68a9). The first run now lasts 500 ns as before, and only when the ring has not given ten cycles by then does it run again for 1.3 us, so a start that slow reads as a miss of the row rather than as no figure, and the bench's time limit is 60 minutes.
 
 Detector and pump
 -----------------

@@ -18,48 +18,50 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME, the CI run of commit f8408ce, bench as named. "loop" is the loop bench with the two runs of the fallback (datasheet, Loop bench): the settling run from a 45 degree step at 600 MHz (ratio 12, band as the search takes it) with a behavioural ring and divider fitted at that corner, and ten reference cycles on transistors started in lock, which give the lock check and the power. Runs of the same benches by hand at commits ebb0755 (loop) and 7dc94d0 (model at ss and ff) gave the same figures. "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` and has no corner.
+The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from runs by hand of each bench through `signoff sim` at one corner at a time: the loop, model and pfdcp benches at commit 7d1f8b2 (seven proportional units, C1 of 120 pF; the loop bench at ss and ff on that change before its commit, with the same netlists and benches), the startup bench at commit 0a88556, and the ring, search and pfdfd benches at commit 277b31e, whose ring, detector and their benches are those of the present design. "loop" is the loop bench with the two runs of the fallback (datasheet, Loop bench): the settling run from a 45 degree step at 600 MHz (ratio 12, band as the search takes it) with a behavioural ring and divider fitted at that corner, and ten reference cycles on transistors started in lock, which give the lock check and the power. "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` (from the model bench at 7d1f8b2) and has no corner. pfdcp ran without its mismatch samples. Rows marked "at -40 and 125 C" run the same bench at both temperature ends at that corner's devices and supply and give the worse end; where a cell holds two figures, the first is the corner's own and the second the worse temperature end.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Loop locked (lock_tt, lock) | 1 | 1 | 1 | 1 | loop, settling run |
-| Bandwidth | 1.5 to 3.5 MHz | 2.88 | 2.50 | 2.65 | loop, settling run |
-| Damping | at least 0.7 | 0.746 | 0.731 | 0.755 | loop, settling run |
-| Reference spur | at most -35 dBc (stretch -40) | -46.2 | -44.3 | -51.8 | loop, settling run |
-| Power in lock, 600 MHz | at most 8 mW at tt (stretch 5) | 2.03 | 1.81 | 2.35 | loop, lock check |
-| Mean phase error, last 16 cycles | (printed) | -30.3 ps | -89.9 ps | -6.1 ps | loop, settling run |
-| First enabled phase error | 2500 ps within 10 % | 2376 | 2418 | 2324 | loop, settling run |
-| Band used for 600 MHz | | 1 | 2 | 1 | loop |
+| Bandwidth | 1.5 to 3.5 MHz | 3.21 | 2.37 | 3.22 | loop, settling run |
+| Damping | at least 0.7 | 0.762 | 0.723 | 0.804 | loop, settling run |
+| Reference spur | at most -35 dBc (stretch -40) | -45.2 | -46.3 | -45.5 | loop, settling run |
+| Power in lock, 600 MHz | at most 8 mW at tt (stretch 5) | 2.10 | 1.92 | 2.35 | loop, lock check |
+| Mean phase error, last 16 cycles | (printed) | -33.5 ps | -60.1 ps | -25.6 ps | loop, settling run |
+| First enabled phase error | 2500 ps within 10 % | 2414 | 2437 | 2380 | loop, settling run |
+| Band used for 600 MHz | | 1 | 2 | 0 | loop |
 | Cycles between fb edges in the lock check (own row) | 12 | 12 | 12 | 12 | loop, lock check |
 | Correction of the right sign in the lock check (own row) | 1 | 1 | 1 | 1 | loop, lock check |
-| CPU of the settling run and of the lock check | | 10.3 and 12.2 min | 10.9 and 11.2 min | 10.7 and 12.9 min | loop |
-| Model against loop, bandwidth | within 20 % (stretch 10) | 9.6 % | 11.7 % | 7.7 % | loop |
-| Model against loop, damping | within 20 % (stretch 10) | **21.4 %** | 17.2 % | **24.3 %** | loop |
-| Model speed-up over the settling run | stretch at least 1000 | 4073 | 2804 | 4155 | loop |
-| Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.61 | **3.69** | 2.61 | model |
-| Damping, ratio 8 | at least 0.7 | 0.97 | 0.86 | 1.07 | model |
-| Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 2.54 | 3.12 | 2.53 | model |
-| Damping, ratio 10 | at least 0.7 | 0.95 | 0.86 | 1.01 | model |
-| Cold start, worst of ratios 8, 10 and 12 | at most 20 us | 10.3 us | 9.1 us | 10.3 us | model with logic |
-| Lowest frequency covered | at most 400 MHz | 182 | 197 | 247 | ring |
-| Highest frequency covered | at least 600 MHz | 1016 | 889 | 1354 | ring |
-| Smallest band overlap | at least 10 % | 141 | 105 | 137 | ring |
-| Supply sensitivity | at most 0.25 %/% | 0.148 | 0.220 | 0.119 | ring |
-| Smallest band span (own row) | at least 1.56 | 2.90 | 2.44 | 2.87 | ring |
-| Static phase error, nominal devices, worst band and window end | within 150 ps | -36.5 | -40.8 | -27.5 | pfdcp |
-| Pump error over the window | at most 20 % | 6.3 | 7.4 | 2.5 | pfdcp |
-| Frequency detection (own row) | at least 0.25 | 0.470 | 0.476 | 0.488 | pfdfd |
-| Start-up time (own row) | at most 1280 ns | 684 | 1023 | 544 | startup |
-| Preset level error (own row) | within 10 mV | 0.36 | **19.1** | **22.9** | startup |
+| CPU of the settling run and of the lock check | | 6.4 and 10.4 min | 4.7 and 7.7 min | 4.8 and 8.7 min | loop |
+| Model against loop, bandwidth | within 20 % (stretch 10) | **36.1 %** | 10.6 % | **37.6 %** | loop |
+| Model against loop, damping | within 20 % (stretch 10) | 14.6 % | 18.7 % | 14.9 % | loop |
+| Model speed-up over the settling run | stretch at least 1000 | 5495 | 2699 | 2973 | loop |
+| Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.06 | 2.97 | 2.28 | model |
+| Damping, ratio 8 | at least 0.7 | 0.97 | 0.86 | 1.12 | model |
+| Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 1.97 | 2.57 | 2.11 | model |
+| Damping, ratio 10 | at least 0.7 | 0.94 | 0.86 | 1.02 | model |
+| Cold start, worst of ratios 8, 10 and 12 | at most 20 us | 11.6 us | 10.3 us | 12.3 us | model with logic |
+| Lowest frequency covered | at most 400 MHz | 90.5 | 114.0 | 120.2 | ring |
+| Lowest frequency covered at -40 and 125 C (own row) | at most 400 MHz | 209.0 | 114.0 | 356.7 | ring |
+| Highest frequency covered | at least 600 MHz | 1357 | 1009 | 2067 | ring |
+| Band 3 at the count point, at -40 and 125 C (own row) | at least 693.75 MHz | 1299 | 727.8 | 2067 | ring |
+| Smallest band overlap | at least 10 % (own row at -40 and 125 C: 18.75) | 302.9 and 128.8 | 152.9 and 152.9 | 371.3 and 109.7 | ring |
+| Supply sensitivity | at most 0.25 %/% | 0.194 | 0.208 | 0.155 | ring |
+| Smallest band span (own row) | at least 1.56 | 5.85 | 3.67 | 6.76 | ring |
+| Static phase error, nominal devices, worst band and window end | within 150 ps | -54.0 | -41.4 | -36.3 | pfdcp |
+| Pump error over the window | at most 20 % | 10.8 | 11.0 | 5.0 | pfdcp |
+| Frequency detection (own row) | at least 0.25 | 0.483 | 0.482 | 0.488 | pfdfd |
+| Start-up time, and at -40 and 125 C (own rows) | at most 1280 ns | 703 and 741 | 856 and 1039 | 562 and 562 | startup |
+| Preset level error, and at -40 and 125 C (own rows) | within 10 mV | -2.20 and -3.45 | +1.20 and -2.60 | -3.37 and -3.37 | startup |
 | Search miscounts (own row) | 0 | 0 | 0 | 0 | search |
-| Logic bench failures (33 cases and the Yosys check) | 0 | 0 | | | logic |
+| Logic bench failures (35 checks and the Yosys check) | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 
-Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. Since that run vpreset has become an rppd divider for the window's top at 0.57 of the supply: the startup bench at commit e6460af, run by hand on the schematic vpreset with the extracted vco, gives a preset error of -2.20, +1.20 and -3.37 mV and a start-up of 528, 644 and 423 ns at tt, ss and ff, and within 3.5 mV and 781 ns at both temperature ends of each (Design failures, Preset level at ss and ff). In that CI run `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN (everything that failed is on the open list; its spec check took 3259 s and its three faults 1134 s, all caught), `signoff run signoff/vco.toml` ended SIGNOFF PASS, and the whole of `.ci/run` took 4984 s (83 minutes) of wall time on 8 cores. The commits after f8408ce change only documents, the open list's reasons, and the stage case of `make ratio` with its test; the unit tests and `make draw` were run again on them in a fresh clone, the whole CI was not. Over the 30 mismatch samples of the static phase error at tt, the mean less and plus three sigma are -66.7 and -5.2 ps, against 150 ps. The whole transistor loop on the drawn vco took 47.3 and 44.1 minutes of CPU for its 1.5 us settling run at tt and ss (CI run of a38c8b4) and 44.4 minutes at ff (run by hand at commit c66d1b7), past the 30 minutes after which the two runs serve in its place.
+Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. With eight proportional units and C1 of 90 pF the settling run had given 3.97 MHz at ff, where the search now takes band 0 (Design failures, Loop bandwidth at ff in band 0). The last whole CI run before these changes was that of commit f8408ce: `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN (everything that failed was on the open list; its spec check took 3259 s and its three faults 1134 s, all caught), `signoff run signoff/vco.toml` ended SIGNOFF PASS, and the whole of `.ci/run` took 4984 s (83 minutes) of wall time on 8 cores. Over the 30 mismatch samples of the static phase error at tt, the mean less and plus three sigma were -66.7 and -5.2 ps in that run, against 150 ps; they were not run again with seven units. The whole transistor loop on the drawn vco took 47.3 and 44.1 minutes of CPU for its 1.5 us settling run at tt and ss (CI run of a38c8b4) and 44.4 minutes at ff (run by hand at commit c66d1b7), past the 30 minutes after which the two runs serve in its place.
 
-The drawn vco passes through `signoff run signoff/vco.toml` with SIGNOFF PASS (the kit's DRC and LVS, the extraction, drawn_range_high on the ring bench at tt, ss and ff, and the planted missing via between the replica and the opamp failing LVS; CI run of f8408ce, and by hand at commit 7dc94d0). With the band1 segment of six units the cell is 206.2 by 36.4 um (7507 um2, `signoff run signoff/vco.toml` at 9a4ec43, SIGNOFF PASS). The drawn ring runs at 0.658 to 0.694 of its bare schematic and one drawn stage, in a ring of four joined by ideal wires, at 0.680 to 0.708 (`make ratio` at 1e3a9b9), and 864.3 MHz at ss in band 3 at vs_max, against the 693.75 MHz that the band search needs. The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`, recorded before the band1 segment grew. Since then the ring bench gives band 0 at 354.3 MHz at vs_min at ff, 1.14 V and 125 C, and band 3 at 727.8 MHz at vs_max at ss, 1.14 V and -40 C (extracted layout of 9a4ec43). The detector and pump missed their rows at ss, 1.14 V and -40 C.
+The drawn vco passes through `signoff run signoff/vco.toml` with SIGNOFF PASS (the kit's DRC and LVS, the extraction, drawn_range_high on the ring bench at tt, ss and ff, and the planted missing via between the replica and the opamp failing LVS). With the band1 segment of six units the cell is 206.2 by 36.4 um (7507 um2, `signoff run signoff/vco.toml` at 9a4ec43, SIGNOFF PASS). The drawn ring runs at 0.658 to 0.694 of its bare schematic (`make ratio` at 1e3a9b9). The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`, run on the present design: the range and search rows hold at all four, and at ss, 1.14 V, -40 C the pump error (28.95 %), the ring's supply sensitivity in band 0 at the window's bottom (4.74 %/%) and the model's bandwidth and cold start miss their rows; these stand in the open list.
 
-`doc/lock_transient_tt.png` shows the loop bench's settling run at tt and `doc/cold_start_ss.png` the model's cold start at ss with the control logic, both from the CI run of f8408ce (drawn with `model/plots.py` from that run's saved results).
+`doc/lock_transient_tt.png` shows the loop bench's settling run at tt and `doc/cold_start_ss.png` the model's cold start at ss with the control logic, both from the CI run of f8408ce (drawn with `model/plots.py` from that run's saved results), with eight proportional units and C1 of 90 pF.
 
 ## Use
 
