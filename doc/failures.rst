@@ -228,6 +228,8 @@ Late reset pulse at ss read as no pulse
 Crossings of the ranges (open)
    The crossings (``make crossings``, Crossings) found four cases that no sign-off corner shows. At ff, 1.14 V and 125 C the near-threshold ring runs fast hot, and band 0 bottoms out at 510.9 MHz, so ratio 8 cannot lock. At ss, 1.14 V and -40 C the bias generator gives a pump unit 0.09 uA, and the pump window (21.5 %) misses its row. The frequency detector's miss there (0.066) came from its bench, which put vctrl below the window's bottom. The preset level follows the PMOS threshold over temperature too (-76.8 to +143.6 mV). pfdfd at ff, 1.26 V and -40 C stopped on a time step too small in a tail node of the third stage, which was also a fault of the bench (Detection bench stopped at ff, 1.26 V, -40 C). The other cases are not fixed yet, and they stand in the open list.
 
+   On the present design (window bottom at 0.45 V, six-unit band1 segment, divider preset, seven proportional units and C1 of 120 pF) the range, search, preset and start-up rows hold at all four crossings. What remains is at ss, 1.14 V, -40 C: the pump error (28.95 %) and the model's settling and cold start, which wait on the pump unit's switching charge (finding 24 of the design review), and the ring's supply sensitivity in band 0 at the window's bottom (4.74 %/%); and at ss, 1.14 V, -40 C with fast passives the ring bench's stop on vbp, where C2 added to the bench did not help (Crossings).
+
 Model and logic
 ---------------
 
