@@ -170,7 +170,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 27
      - CI takes 83 minutes.
      - medium
-     - Not mended yet.
+     - Not mended yet. The temperature ends on the ring and startup benches and the startup bench's second run at ss at -40 C took the CI run of commit 1f8a809 to 90 minutes.
      - CI's wall time in the README.
    * - 28
      - pfdfd stopped with a time step too small at ff, 1.26 V, -40 C.
