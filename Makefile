@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop model ring pfdcp pfdfd startup search logic flow draw layout ratio crossings test unit signoff clean
+.PHONY: all netlist venv loop model detector ring pfdcp pfdfd startup search logic flow draw layout ratio crossings test unit signoff clean
 
 all: netlist
 
@@ -35,7 +35,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # one bench at one corner
-loop model ring pfdcp pfdfd startup search: netlist venv draw
+loop model detector ring pfdcp pfdfd startup search: netlist venv draw
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # control logic: Yosys check, Icarus reset test and the closed-loop cases
@@ -82,7 +82,7 @@ CROSSINGS := signoff/crossings/culsbpll.toml
 CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
 crossings: draw
 	@mkdir -p build/crossings
-	for bench in ring pfdfd pfdcp startup search model; do \
+	for bench in ring pfdfd pfdcp startup search detector model; do \
 	  ( for corner in $(CROSSING_CORNERS); do \
 	      echo "== $$bench at $$corner"; \
 	      signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || echo "== $$bench at $$corner failed"; \

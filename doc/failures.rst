@@ -172,6 +172,19 @@ Pump bench without an operating point at ss, 1.14 V, -40 C
 Search bench at ss, 1.14 V, -40 C
    The search bench takes its first run's length and step from a 12 ns probe of band 0. At ss, 1.14 V, -40 C band 0 runs at 332 MHz at the window's top, the probe held fewer than three cycles after its 5 ns start, and the length came out negative, so ngspice refused the run (crossings run at commit 025ce04). The probe now lasts 30 ns and fails plainly when it finds no three cycles. Each band then took its step from the band below's period over 75, which assumed at most 1.5 times the speed from band to band; with the band1 segment at six units band 2 runs faster than that over band 1 (433 MHz), so band 2 and 3 had fewer than 50 steps a cycle and the bench gave no figure. The divisor is now 120, and the bench counts every ratio right there (crossing run by hand on commit 7d1f8b2's benches).
 
+Integral gain near lock (open)
+   The integral pump's charge per ps of lag with fb 20 ps either side of ref, over its DC current at the middle of the window in band 0, must lie between 0.5 and 2 at every corner and at both ends of the temperature range (rows integral_gain_near_lock and integral_gain_near_lock_temperature on the detector bench). The present detector gives 2.70, 0.18 and 3.77 at tt, ss and ff (model bench of the CI run of 1f8a809). All figures below are from the detector's deck, run by hand with the drawn vco extracted and the other blocks as schematics, on the design of commit 2219b28 with only the detector changed; the gain there is read against the slope of the charge between 600 ps and 2.5 ns of lag, which gave 2.70 at tt on the present detector, as the model bench does.
+
+   The present detector's pulses do not reach the supply. At tt with ref and fb together up and dn peak at 1.00 and 1.02 V for some 170 ps, and the last inverter (PMOS 1.2 um) takes about 100 ps to drive the switch gates of eight pump units; at ss they peak at 0.74 V. The leading pulse grows in height with the lag and the lagging one shrinks, so the charge grows faster than the lag at tt and ff, while at ss and at ss, 1.14 V, -40 C the pump's switches barely turn on near lock.
+
+   Attempt 1, stronger drivers. The last inverters were made three times as wide (PMOS 3.6 um, NMOS 1.8 um) and the stages before them twice as wide. The pulses then reach the supply with ref and fb together, but the lagging pulse is shorter than the in-phase one and is still a runt (0.93 V at 600 ps of lead at tt): the gain rose to 3.33 at tt and fell to -0.80 at ss, 1.14 V, -40 C.
+
+   Attempt 2, the same drivers with a longer reset. With 60 squares of rppd in the reset path in place of 25 every pulse reaches the supply, and the gain was 1.33, 1.44 and 1.21 at tt, ss and ff, 1.31 at ff, 1.14 V, 125 C and 0.30 at ss, 1.14 V, -40 C; with 100 squares 1.27, 1.26, 1.16, 1.17 and 0.88. The detector bench through signoff at tt gave 1.355, and 1.25 and 1.40 at -40 and 125 C, with 60 squares. But pfdcp at tt then gave +61.5 ps in band 0 at vs_max and -70.9 ps in band 3 at vs_min, and its 30 mismatch samples a 3 sigma of -314.5 to +261.1 ps against 150 ps (pfdcp through signoff at tt). The up and dn currents of a unit differ by 10.8 % at the window's ends, and over a reset of some 465 ps in which both run that is about 50 ps, of opposite sign at the two ends, so the worse end changes from sample to sample. The present detector's runts hide most of that overlap (both ends -44.2 and -54.0 ps at tt).
+
+   Attempt 3, a reset between the two. With 36 and 44 squares the gain at tt was 1.66 and 1.45, but -0.07 and 0.12 at ss, 1.14 V, -40 C; pfdcp at tt with 36 squares gave +7.5 and -92.4 ps at the two ends and a 3 sigma of -218.6 to +32.8 ps over the 30 samples, so the static phase error's locked row would fail.
+
+   Cause. At ss, 1.14 V, -40 C the unit runs 0.4 uA at the middle of the window in band 0. While up is off the sink sits at the mirror diode, 47 mV above vctrl, and while it is on, 31 mV below vctrl across the switches; the unit current slews that node's few fF by 57 mV in about 1 ns, longer than the reset, so the charge near lock is a fraction of the current times the lag. A longer reset gives the current time to settle but lets the up and dn currents' difference act for longer. The mend lies in the pump unit, not the detector: a park node for the sink and the dn source that follows the unit's output at every corner (a scaled copy of the ring's load at its own length, or a buffer from the output), switches that stay on at mid-supply at ss, -40 C, and up and dn currents matched to a few per cent at the window's ends, after which the stronger drivers and the longer reset of attempt 2 can stand. The detector was left as it is, and both rows stand in the open list with the figures of the CI run.
+
 Loop bench
 ----------
 

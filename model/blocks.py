@@ -470,8 +470,7 @@ def detector(at, folder, pump):
     centre = (vs_min + vs_max) / 2
     currents = [fits.evaluate(pump[name][0], centre, centre) for name in ("integral_up", "integral_dn")]
     lags, switching = fits.switching_width(DETECTOR_LAGS, charge, up, dn, *currents)
-    near = [DETECTOR_LAGS.index(lag) for lag in (-20e-12, 20e-12)]
-    gain = (charge[near[1]] - charge[near[0]]) / (DETECTOR_LAGS[near[1]] - DETECTOR_LAGS[near[0]]) / currents[0]
+    gain = fits.near_lock_gain(DETECTOR_LAGS, charge, currents[0], 20e-12)
     return {"up_s": up[middle], "dn_s": dn[middle], "reset_s": (up[middle] + dn[middle]) / 2,
             "lag_s": list(lags), "up_width_s": up, "dn_width_s": dn,
             "switching_s": [float(value) for value in switching], "charge_c": charge,

@@ -215,6 +215,22 @@ def switching_width(lags, charge_c, up_width, dn_width, up_current, dn_current):
     return lags, (q - up_current * up + dn_current * dn) / up_current
 
 
+def near_lock_gain(lags, charge_c, up_current, near=20e-12):
+    """The integral pump's charge per second of lag between the lags -near and +near, over its
+    DC up current: 1 for an ideal detector and pump, whose charge is I_up times the lag.
+
+        g = (Q(+near) - Q(-near)) / (2 near I_up)"""
+    lags, charge = _pairs("lags", lags, "charge", charge_c, 2)
+    if not np.isfinite(up_current) or up_current == 0:
+        raise FitError(f"the up current must be a nonzero number, not {up_current}")
+    if not np.isfinite(near) or near <= 0:
+        raise FitError(f"the lag either side of lock must be positive, not {near}")
+    found = [np.flatnonzero(np.isclose(lags, lag, rtol=0, atol=1e-15)) for lag in (-near, near)]
+    if any(index.size != 1 for index in found):
+        raise FitError(f"the lags lack {near * 1e12:g} ps on one side of lock")
+    return float((charge[found[1][0]] - charge[found[0][0]]) / (2 * near) / up_current)
+
+
 def delays(cause, effect):
     """For each effect edge, the time since the latest cause edge before it."""
     cause = _edges("cause edges", cause)

@@ -1,4 +1,5 @@
-"""Bench commands at signoff's corner: the transistor loop (loop) and the fitted model (model)."""
+"""Bench commands at signoff's corner: the transistor loop (loop), the fitted model (model) and
+the detector with its pump units (detector)."""
 
 import argparse
 import json
@@ -376,9 +377,25 @@ def devices(netlist_paths):
     return count("culsbpll")
 
 
+def detector_bench(at, folder):
+    """The detector and pump units alone: the integral pump's charge against fb's lag, and its
+    gain near lock over the unit's DC current, as in the model bench's fit."""
+    pump, pump_cpu = blocks.pumps(at, folder / "pumps")
+    reset, detector_cpu = blocks.detector(at, folder / "detector", pump)
+    print(f"integral_gain_near_lock = {reset['near_lock_gain']:.6g}")
+    print(f"reset_up_ps = {reset['up_s'] * 1e12:.6g}")
+    print(f"reset_dn_ps = {reset['dn_s'] * 1e12:.6g}")
+    print(f"switching_lead_ps = {reset['switching_s'][0] * 1e12:.6g}")
+    print(f"switching_lag_ps = {reset['switching_s'][-1] * 1e12:.6g}")
+    for lag, charge in zip(blocks.DETECTOR_LAGS, reset["charge_c"]):
+        print(f"charge_{'lead' if lag < 0 else 'lag'}{abs(lag) * 1e12:.0f}_fc = {charge * 1e15:.6g}")
+    print(f"detector_cpu_s = {pump_cpu + detector_cpu:.1f}")
+    return 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="loop bench on transistors at signoff's corner")
-    parser.add_argument("bench", choices=["loop", "model"])
+    parser.add_argument("bench", choices=["loop", "model", "detector"])
     parser.add_argument("--run-ns", type=float, default=RUN_NS, help="length of the settling run")
     parser.add_argument("--fallback", action="store_true",
                         help="settle on the behavioural ring, d2s and divider, and check lock on transistors")
@@ -387,6 +404,8 @@ def main(argv):
     folder = at["dir"]
     if args.bench == "model":
         return model_bench(at, folder)
+    if args.bench == "detector":
+        return detector_bench(at, folder)
 
     # the band as the logic's search takes it, and the swing for 600 MHz from the same fit
     data, extra = blocks.measure_blocks(at, folder / "blocks")

@@ -292,6 +292,46 @@ def test_switching_width_refuses_bad_data(lags, charge, up_current):
         fits.switching_width(lags, charge, UP, DN, up_current, 2.8e-6)
 
 
+# Integral gain near lock
+
+GAIN_LAGS = np.array([-600e-12, -20e-12, 0.0, 20e-12, 600e-12])
+
+
+def gain_charge(gain, current=2.0e-6, offset=-0.1e-15):
+    """A pump whose charge grows gain times as fast with lag as its current alone would give
+    near lock, and at the current's own rate far from it."""
+    near = np.clip(GAIN_LAGS, -20e-12, 20e-12)
+    return offset + current * (gain * near + (GAIN_LAGS - near))
+
+
+def test_near_lock_gain_of_an_ideal_and_a_steep_pump():
+    assert fits.near_lock_gain(GAIN_LAGS, gain_charge(1.0), 2.0e-6) == pytest.approx(1.0, rel=1e-9)
+    assert fits.near_lock_gain(GAIN_LAGS, gain_charge(2.7), 2.0e-6) == pytest.approx(2.7, rel=1e-9)
+
+
+def test_near_lock_gain_is_order_free():
+    order = [4, 1, 3, 0, 2]
+    assert fits.near_lock_gain(GAIN_LAGS[order], gain_charge(0.3)[order], 2.0e-6) == pytest.approx(0.3, rel=1e-9)
+
+
+def test_near_lock_gain_sees_a_swapped_sign_or_a_doubled_current():
+    assert fits.near_lock_gain(GAIN_LAGS, -gain_charge(1.2), 2.0e-6) == pytest.approx(-1.2, rel=1e-9)
+    assert fits.near_lock_gain(GAIN_LAGS, gain_charge(1.2), 4.0e-6) == pytest.approx(0.6, rel=1e-9)
+
+
+@pytest.mark.parametrize("lags, charge, current", [
+    (GAIN_LAGS[[0, 2, 3, 4]], gain_charge(1.0)[[0, 2, 3, 4]], 2.0e-6),
+    (GAIN_LAGS, gain_charge(1.0)[:4], 2.0e-6),
+    (GAIN_LAGS, gain_charge(1.0), 0.0),
+    (GAIN_LAGS, gain_charge(1.0), np.nan),
+    (GAIN_LAGS, list(gain_charge(1.0)[:4]) + ["x"], 2.0e-6),
+    (np.array([-20e-12, -20e-12, 0.0, 20e-12, 600e-12]), gain_charge(1.0), 2.0e-6),
+])
+def test_near_lock_gain_refuses_bad_data(lags, charge, current):
+    with pytest.raises(fits.FitError):
+        fits.near_lock_gain(lags, charge, current)
+
+
 # Clock stall check
 
 def test_stalls_passes_a_ring_that_speeds_up_after_a_short_first_period():
