@@ -183,7 +183,7 @@ Integral gain near lock (open)
 
    Attempt 3, a reset between the two. With 36 and 44 squares the gain at tt was 1.66 and 1.45, but -0.07 and 0.12 at ss, 1.14 V, -40 C; pfdcp at tt with 36 squares gave +7.5 and -92.4 ps at the two ends and a 3 sigma of -218.6 to +32.8 ps over the 30 samples, so the static phase error's locked row would fail.
 
-   Cause. At ss, 1.14 V, -40 C the unit runs 0.4 uA at the middle of the window in band 0. While up is off the sink sits at the mirror diode, 47 mV above vctrl, and while it is on, 31 mV below vctrl across the switches; the unit current slews that node's few fF by 57 mV in about 1 ns, longer than the reset, so the charge near lock is a fraction of the current times the lag. A longer reset gives the current time to settle but lets the up and dn currents' difference act for longer. The mend lies in the pump unit, not the detector: a park node for the sink and the dn source that follows the unit's output at every corner (a scaled copy of the ring's load at its own length, or a buffer from the output), switches that stay on at mid-supply at ss, -40 C, and up and dn currents matched to a few per cent at the window's ends, after which the stronger drivers and the longer reset of attempt 2 can stand. The detector was left as it is, and both rows stand in the open list with the figures of the CI run.
+   Cause. At ss, 1.14 V, -40 C the unit runs 0.4 uA at the middle of the window in band 0. While up is off the sink sits at the mirror diode, 47 mV above vctrl, and while it is on, 31 mV below vctrl across the switches; the unit current slews that node's few fF by 57 mV in about 1 ns, longer than the reset, so the charge near lock is a fraction of the current times the lag. A longer reset gives the current time to settle but lets the up and dn currents' difference act for longer. Widening the unit's eight switches from 1 to 3 um with the drivers and reset of attempt 2 made it worse there (-1.62), as their own charge grew with them. The mend lies in the pump unit, not the detector: a park node for the sink and the dn source that follows the unit's output at every corner (a scaled copy of the ring's load at its own length, or a buffer from the output), switches that stay on at mid-supply at ss, -40 C, and up and dn currents matched to a few per cent at the window's ends, after which the stronger drivers and the longer reset of attempt 2 can stand. The detector was left as it is, and both rows stand in the open list with the figures of the CI run.
 
 Loop bench
 ----------
