@@ -144,7 +144,7 @@ Behavioural model
 
 The model (``model/loop.py``) is a time-domain loop fitted to block benches that the same command runs at the same corner (``model/blocks.py``). The detector and divider are event-driven. Between events it integrates the swing on C1, the proportional pump's excess swing at vbp through the bias generator's fitted transimpedance and pole, and the ring's phase at the band's alpha-power frequency. The fits are the ring's tuning in every band at four swings, the preset level and its settling, the integral and proportional pump currents against swing and band, the bias generator's transimpedance and pole, C1, the detector's pulse widths (each pulse's area over the supply, so that a runt counts in proportion) against the lag of fb behind ref, the integral pump's charge per pulse pair against the same lag, and the divider's delay. Every fit error is printed by the model bench. The cocotb bench (``tb/``) closes the RTL in Icarus around the model one reference period at a time, and the model places each fb edge where the divided phase crosses a whole cycle.
 
-The integral pump delivers more charge per pulse pair than its DC current times the pulse widths. The detector bench measures it with the unit's output held at the middle of the window: at tt the extra is about 140 ps of unit current once fb lags by 2.5 ns and -170 ps once it leads by as much, and near lock (fb 20 ps either side) the charge grows 2.70, 0.18 and 3.77 times as fast with lag at tt, ss and ff as the unit current alone would give, the detector's own gain included, and 1.60 and 2.91 (tt), 0.0031 and 0.18 (ss) and 3.77 and 5.63 (ff) at -40 and 125 C (detector bench, run by hand through signoff on the design of commit 2219b28; the switching figures are the model bench's switching_lag_ps and switching_lead_ps, run by hand at commit 1a34f62 at tt and ff and a592179 at ss). The rows ask for 0.5 to 2 and stand in the open list. The detector's pulses do not reach the supply near lock (1.00 V at tt and 0.74 V at ss with ref and fb together, deck run by hand), so the charge follows their height, and at ss, -40 C the unit's 0.4 uA slews its sink node for about 1 ns, longer than the pulse (Design failures, Integral gain near lock (open)). The model adds that extra charge to C1 at each pulse pair, scaled by the unit current in the loop's band and at its swing; without it the model's damping was 22 to 35 % above the transistor loop's (Design failures, Model against the transistor loop).
+The integral pump delivers more charge per pulse pair than its DC current times the pulse widths. The detector bench measures it with the unit's output held at the middle of the window: at tt the extra is about 140 ps of unit current once fb lags by 2.5 ns and -170 ps once it leads by as much, and near lock (fb 20 ps either side) the charge grows 2.70, 0.18 and 3.77 times as fast with lag at tt, ss and ff as the unit current alone would give, the detector's own gain included, and 1.60 and 2.91 (tt), 0.0031 and 0.18 (ss) and 3.77 and 5.63 (ff) at -40 and 125 C (detector bench in the CI run of commit 6f27030, and the same run by hand on the circuits of 2219b28; the switching figures are the model bench's switching_lag_ps and switching_lead_ps, run by hand at commit 1a34f62 at tt and ff and a592179 at ss). The rows ask for 0.5 to 2 and stand in the open list. The detector's pulses do not reach the supply near lock (1.00 V at tt and 0.74 V at ss with ref and fb together, deck run by hand), so the charge follows their height, and at ss, -40 C the unit's 0.4 uA slews its sink node for about 1 ns, longer than the pulse (Design failures, Integral gain near lock (open)). The model adds that extra charge to C1 at each pulse pair, scaled by the unit current in the loop's band and at its swing; without it the model's damping was 22 to 35 % above the transistor loop's (Design failures, Model against the transistor loop).
 
 Loop bench
 ----------
