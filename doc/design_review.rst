@@ -155,7 +155,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 24
      - The integral path's charge per unit of lag near lock is 3.83, 1.38 and 2.58 times the unit current at tt, ss and ff and 0.0018 times at ss, 1.14 V, -40 C.
      - high
-     - Not mended. The detector's pulses do not reach the supply, so the charge follows their height; stronger drivers with a longer reset met the gain at every corner but spread the static phase error past its row, because the pump's up and dn currents differ by 10.8 % at the window's ends. The mend lies in the pump unit (Design failures, Integral gain near lock (open)).
+     - Not mended. The detector's pulses do not reach the supply, so the charge follows their height; stronger drivers with a longer reset met the gain at tt, ss and ff (0.30 to 0.88 at ss, 1.14 V, -40 C, with 60 to 100 squares of reset) but spread the static phase error past its row, because the pump's up and dn currents differ by 10.8 % at the window's ends. The mend lies in the pump unit (Design failures, Integral gain near lock (open)).
      - Rows integral_gain_near_lock and integral_gain_near_lock_temperature on the detector bench (open list).
    * - 25
      - The model is judged against the fallback's settling run, whose damping is itself 10 to 13 % under the whole transistor loop.

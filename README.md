@@ -58,7 +58,7 @@ The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every b
 | Logic bench failures (35 checks and the Yosys check) | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 
-Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. With eight proportional units and C1 of 90 pF the settling run had given 3.97 MHz at ff, where the search now takes band 0 (Design failures, Loop bandwidth at ff in band 0). The whole `.ci/run` of commit 6f27030 in a fresh clone with an empty HOME gave the table's worst figures for the loop, model, ring, pfdcp, pfdfd, startup, search, logic and flow rows (compared row by row with its table of values) and exited 0: `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN with 38 of its 42 spec items met and the four others, model_bandwidth (37.6 % at ff), integral_gain_near_lock (3.77 at ff), integral_gain_near_lock_temperature (5.63 at ff, 125 C) and jitter (no budget bench yet), on the open list; its spec check took 2959 s and its three planted faults 586 s, all caught; `signoff run signoff/vco.toml` ended SIGNOFF PASS with its planted fault caught; and the whole run took 3967 s (66 minutes) of wall time on 8 cores, against 5398 s for the CI run of 1f8a809, which had every bench but the detector; the cause of the shorter time was not looked for. The detector bench's figures in that run are those of the table. The commits after 6f27030 change only this README, the datasheet's text and the open list's wording; a whole `.ci/run` of the last of them in a fresh clone also exited 0. Over the 30 mismatch samples of the static phase error at tt, the mean less and plus three sigma were -102.0 and -4.5 ps in that run, against 150 ps (the CI run of 1f8a809 had given -66.7 and -5.2 ps on the same circuits and bench; the cause of the difference was not looked for). The whole transistor loop on the drawn vco took 47.3 and 44.1 minutes of CPU for its 1.5 us settling run at tt and ss (CI run of a38c8b4) and 44.4 minutes at ff (run by hand at commit c66d1b7), past the 30 minutes after which the two runs serve in its place.
+Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. With eight proportional units and C1 of 90 pF the settling run had given 3.97 MHz at ff, where the search now takes band 0 (Design failures, Loop bandwidth at ff in band 0). The whole `.ci/run` of commit 6f27030 in a fresh clone with an empty HOME gave the table's worst figures for the loop, model, ring, pfdcp, pfdfd, startup, search, logic and flow rows (compared row by row with its table of values) and exited 0: `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN with 38 of its 42 spec items met and the four others, model_bandwidth (37.6 % at ff), integral_gain_near_lock (3.77 at ff), integral_gain_near_lock_temperature (5.63 at ff, 125 C) and jitter (no budget bench yet), on the open list; its spec check took 2959 s and its three planted faults 586 s, all caught; `signoff run signoff/vco.toml` ended SIGNOFF PASS with its planted fault caught; and the whole run took 3967 s (66 minutes) of wall time on 8 cores, against 5398 s for the CI run of 1f8a809, which had every bench but the detector; the cause of the shorter time was not looked for. The detector bench's figures in that run are those of the table. The commits after 6f27030 change only this README, the datasheet's and the design review's text and the open list's wording; a whole `.ci/run` of d96dbdb, one of them, in a fresh clone also exited 0 with the same verdicts, in 4744 s (79 minutes) of wall time. Over the 30 mismatch samples of the static phase error at tt, the mean less and plus three sigma were -102.0 and -4.5 ps in that run, against 150 ps (the CI run of 1f8a809 had given -66.7 and -5.2 ps on the same circuits and bench; the cause of the difference was not looked for). The whole transistor loop on the drawn vco took 47.3 and 44.1 minutes of CPU for its 1.5 us settling run at tt and ss (CI run of a38c8b4) and 44.4 minutes at ff (run by hand at commit c66d1b7), past the 30 minutes after which the two runs serve in its place.
 
 The drawn vco passes through `signoff run signoff/vco.toml` with SIGNOFF PASS (the kit's DRC and LVS, the extraction, drawn_range_high on the ring bench at tt, ss and ff, and the planted missing via between the replica and the opamp failing LVS). With the band1 segment of six units the cell is 206.2 by 36.4 um (7507 um2, `signoff run signoff/vco.toml` at 9a4ec43, SIGNOFF PASS). The drawn ring runs at 0.658 to 0.694 of its bare schematic (`make ratio` at 1e3a9b9). The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`, run on the present design: the range and search rows hold at all four, and at ss, 1.14 V, -40 C the pump error (28.95 %), the ring's supply sensitivity in band 0 at the window's bottom (4.74 %/%) and the model's bandwidth and cold start miss their rows; these stand in the open list.
 
