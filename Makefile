@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop model detector ring pfdcp pfdfd startup search logic flow draw layout ratio crossings test unit signoff clean
+.PHONY: all netlist venv loop model detector ring pfdcp pfdfd startup search whole logic flow draw layout ratio crossings test unit signoff clean
 
 all: netlist
 
@@ -37,6 +37,10 @@ $(VENV)/.done: requirements.txt
 # one bench at one corner
 loop model detector ring pfdcp pfdfd startup search: netlist venv draw
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the whole transistor loop without the two-run fallback, at one corner, outside CI (45 to 55 CPU-minutes)
+whole: netlist venv draw
+	signoff sim signoff/whole/culsbpll.toml loop_whole --corner $(CORNER)
 
 # control logic: Yosys check, Icarus reset test and the closed-loop cases
 logic: venv
