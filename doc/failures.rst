@@ -185,6 +185,8 @@ Integral gain near lock (open)
 
    Cause. At ss, 1.14 V, -40 C the unit runs 0.4 uA at the middle of the window in band 0. While up is off the sink sits at the mirror diode, 47 mV above vctrl, and while it is on, 31 mV below vctrl across the switches; the unit current slews that node's few fF by 57 mV in about 1 ns, longer than the reset, so the charge near lock is a fraction of the current times the lag. A longer reset gives the current time to settle but lets the up and dn currents' difference act for longer. Widening the unit's eight switches from 1 to 3 um with the drivers and reset of attempt 2 made it worse there (-1.62), as their own charge grew with them. The mend lies in the pump unit, not the detector: a park node for the sink and the dn source that follows the unit's output at every corner (a scaled copy of the ring's load at its own length, or a buffer from the output), switches that stay on at mid-supply at ss, -40 C, and up and dn currents matched to a few per cent at the window's ends, after which the stronger drivers and the longer reset of attempt 2 can stand. The detector was left as it is, and both rows stand in the open list with the figures of the CI run.
 
+   Attempt 4, a park node for the sink that follows the output. The mirror diode where the sink parks (M6, M7, M9) was made a symmetric load like the ring's: a diode half of half the old width (1.8, 0.9 and 3.6 um at 4 um) and an equal half whose gate is the unit's output, so the node sits where that load carries the sink current with its gate at the output; the dn source (M11, M12, M14) stayed as it was, twice the diode half. Run on the detector's deck with the drivers and the 100-square reset of attempt 2 (design of commit f76079b with only the pump unit and the detector changed, run by hand), the gain was 1.22 at tt, against 1.27 for attempt 2 alone, but -0.42 at ss, 1.14 V, -40 C, against 0.88. There the new node sat 133 mV above vctrl (0.723 against 0.590 V) and the dummy node 44 mV below it, so the sink's node fell 128 mV after up turned on and was still falling near the end of the 755 ps pulse, at 0.25 uA. The pump's load is 4 um long and the ring's 0.26 um, and in weak inversion at -40 C the two lengths do not carry currents in the same ratio, so a long-device copy of the load does not follow vctrl. A copy at the ring's own length would follow it, but at a twenty-fourth of the ring's load its devices are 0.12 to 0.48 um wide, and the dn source mirrors the diode half, so the up and dn currents would mismatch by tens of per cent. Two first cuts kept the old diode and added a gated half, with the dn source doubled: the dn current came out at 0.28 (gated half 3.6 um at 4 um) and 0.23 (0.9 um at 1 um) of up at tt, because a gated half that size carries more than the sink's current by itself and lifts the node off the diode. The park nodes need a buffer that holds them at the output within a few millivolts at every corner, which the unit does not have, and the rows stay open.
+
 Loop bench
 ----------
 
