@@ -38,9 +38,10 @@ $(VENV)/.done: requirements.txt
 loop model detector ring pfdcp pfdfd startup search: netlist venv draw
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the whole transistor loop without the two-run fallback, at one corner, outside CI (45 to 55 CPU-minutes)
+# the whole transistor loop without the two-run fallback, at one corner and ratio, outside CI
+RATIO ?= 12
 whole: netlist venv draw
-	signoff sim signoff/whole/culsbpll.toml loop_whole --corner $(CORNER)
+	signoff sim signoff/whole/culsbpll.toml loop_whole_n$(RATIO) --corner $(CORNER)
 
 # control logic: Yosys check, Icarus reset test and the closed-loop cases
 logic: venv

@@ -155,13 +155,13 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 24
      - The integral path's charge per unit of lag near lock is 3.83, 1.38 and 2.58 times the unit current at tt, ss and ff and 0.0018 times at ss, 1.14 V, -40 C.
      - high
-     - Not mended. The detector's pulses do not reach the supply, so the charge follows their height; stronger drivers with a longer reset met the gain at tt, ss and ff (0.30 to 0.88 at ss, 1.14 V, -40 C, with 60 to 100 squares of reset) but spread the static phase error past its row, because the pump's up and dn currents differ by 10.8 % at the window's ends. The mend lies in the pump unit (Design failures, Integral gain near lock (open)).
+     - Not mended. The detector's pulses do not reach the supply, so the charge follows their height; stronger drivers with a longer reset met the gain at tt, ss and ff (0.30 to 0.88 at ss, 1.14 V, -40 C, with 60 to 100 squares of reset) but spread the static phase error past its row, because the pump's up and dn currents differ by 10.8 % at the window's ends. Parking the pump's sink on a symmetric load gated by the output (attempt 4) gave 1.22 at tt and -0.42 at ss, 1.14 V, -40 C, where the long-device load sat 133 mV above vctrl. The park nodes need a buffer from the output (Design failures, Integral gain near lock (open)).
      - Rows integral_gain_near_lock and integral_gain_near_lock_temperature on the detector bench (open list).
    * - 25
      - The model is judged against the fallback's settling run, whose damping is itself 10 to 13 % under the whole transistor loop.
      - medium
      - Not mended yet.
-     - Rows model_damping (met, 14.6, 18.7 and 14.9 % at tt, ss and ff) and model_bandwidth (in ``signoff/pending``) against the settling run; the whole transistor loop is not run on the present design.
+     - Rows model_damping (met, 14.6, 18.7 and 14.9 % at tt, ss and ff) and model_bandwidth (in ``signoff/pending``) against the settling run. ``make whole`` runs the whole transistor loop at one corner. On the present design it gives 2.37, 2.09 and 2.46 MHz and damping 1.00, 0.787 and 1.16 at tt, ss and ff, so the settling run reads the bandwidth 13 to 35 % high and the damping 8 to 31 % low, further off than the model (Design failures, Fallback against the whole transistor loop (open)). Not mended.
    * - 26
      - A loop calibrated hot loses its band as the die cools, since band 3 at ss runs 29 % slower at -40 C than at 125 C.
      - medium
@@ -200,8 +200,8 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 33
      - The whole transistor loop at ss settles at -120.2 ps, where pfdcp reads -40.8 ps.
      - high
-     - Not mended yet.
-     - Not run yet on the present design.
+     - Not mended yet. On the present design the whole transistor loop settles at -63.0, -96.1 and -40.9 ps at tt, ss and ff, and pfdcp at the loop's own band and swing reads -28.9, -31.6 and -24.0 ps, 17 to 64 ps apart against 15 ps; the fallback's settling run at tt reads -33.5 ps, so the extra lag comes with the transistor ring, d2s and divider (Design failures, Fallback against the whole transistor loop (open)).
+     - ``make whole`` at tt, ss and ff, recorded; own row static_phase_error_ss (30 mismatch samples of pfdcp at ss, -78.3 to -8.5 ps run by hand).
    * - 34
      - At ratio 8 at tt the transistors settle at 3.70 MHz and the model at 2.48 MHz.
      - high

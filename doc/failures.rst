@@ -245,6 +245,37 @@ Crossings of the ranges (open)
 
    On the present design (window bottom at 0.45 V, six-unit band1 segment, divider preset, seven proportional units and C1 of 120 pF) the range, search, preset and start-up rows hold at all four crossings. What remains is at ss, 1.14 V, -40 C: the pump error (28.95 %) and the model's settling and cold start, which wait on the pump unit's switching charge (finding 24 of the design review), and the ring's supply sensitivity in band 0 at the window's bottom (4.74 %/%); and at ss, 1.14 V, -40 C with fast passives the ring bench's stop on vbp, where C2 added to the bench did not help (Crossings).
 
+Fallback against the whole transistor loop (open)
+   The whole transistor loop (``make whole``, the loop bench without its fallback, at ratio 12 on the circuits of commit f76079b, run by hand through ``signoff sim`` at commit 9fb62a3) settles in bands 1, 2 and 0 at tt, ss and ff with the figures below. Each run took 26 to 30 minutes of CPU for its 1.5 us (1117 devices). The fallback's settling run is that of the loop bench on the same circuits (run by hand at tt at commit 9fb62a3, the same figures as in the CI run of d96dbdb at every corner), and the model's figures are those that the whole run printed from the same step.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Whole loop, bandwidth and damping
+        - Fallback's settling run
+        - Model
+        - Whole loop, static error
+      * - tt
+        - 2.37 MHz, 1.00
+        - 3.21 MHz, 0.762
+        - 1.81 MHz, 0.961
+        - -63.0 ps
+      * - ss
+        - 2.09 MHz, 0.787
+        - 2.37 MHz, 0.723
+        - 2.26 MHz, 0.929
+        - -96.1 ps
+      * - ff
+        - 2.46 MHz, 1.16
+        - 3.22 MHz, 0.804
+        - 1.83 MHz, 1.02
+        - -40.9 ps
+
+   The fallback reads the bandwidth 35, 13 and 31 % high and the damping 24, 8 and 31 % low, so it is not a reference within 5 %, and it is further from the whole loop than the model is (23.5 and 3.9 % at tt, 8.2 and 18.1 % at ss, 25.4 and 11.6 % at ff). The fallback's natural frequency is about 1.6 times the whole loop's at tt, which points at the integral path's gain and not at vbp's share of the ring's gain, since that share enters the proportional path. The cause is not found yet. The rows model_bandwidth and model_damping in CI still compare the model with the fallback's settling run, and model_bandwidth stands in the open list.
+
+   pfdcp run at the whole loop's own band and swing (pfdcp's deck with its two points replaced by that one, run by hand at commit 9fb62a3) gives -28.9, -31.6 and -24.0 ps at tt, ss and ff, so the whole loop settles 34, 64 and 17 ps later than the detector and pump alone predict, against 15 ps. The fallback's settling run at tt gives -33.5 ps, near pfdcp, so the extra lag comes with the transistor ring, d2s and divider, not with the pumps' charge. It is not mended.
+
 Model and logic
 ---------------
 

@@ -149,16 +149,16 @@ def ring_model(params, band, bench):
     ]) + "\n"
 
 
-def divider_model(params):
-    """d2s and the divider: fb rises every twelve ring cycles, a divider delay after the ring's
+def divider_model(params, ratio=RATIO):
+    """d2s and the divider: fb rises every ratio ring cycles, a divider delay after the ring's
     phase passes a whole cycle (where d2s's output would rise)."""
-    target = RATIO * params.reference_hz
-    # A delay line would need fine steps at every edge, so the delay is taken as a phase at 600 MHz.
+    target = ratio * params.reference_hz
+    # A delay line would need fine steps at every edge, so the delay is taken as a phase at the target.
     start = DIVIDER_START + params.divider_delay * target
     return "\n".join([
         ".subckt divider_model phase fb vdd vss",
-        f"bfb fb vss v = 0.5 * v(vdd) * (1 + tanh({RATIO * sharpness(target):.6g} * "
-        f"sin(2 * pi * (v(phase) - {start:.6f}) / {RATIO})))",
+        f"bfb fb vss v = 0.5 * v(vdd) * (1 + tanh({ratio * sharpness(target):.6g} * "
+        f"sin(2 * pi * (v(phase) - {start:.6f}) / {ratio})))",
         ".ends divider_model",
     ]) + "\n"
 
@@ -307,9 +307,10 @@ def measure_ratio(at, folder, band, swing, offset):
     return vbp_ratio(frequencies), cpu
 
 
-def settling_cell(params, band, netlist, top, bench):
+def settling_cell(params, band, netlist, top, bench, ratio=RATIO):
     """The subcircuits of the settling run, with culsbpll_fallback on top."""
-    return "\n".join([vco_bias(netlist), ring_model(params, band, bench), divider_model(params), fallback_top(top)])
+    return "\n".join([vco_bias(netlist), ring_model(params, band, bench), divider_model(params, ratio),
+                      fallback_top(top)])
 
 
 # Lock check on transistors

@@ -2,9 +2,11 @@
 the detector with its pump units (detector)."""
 
 import argparse
+import builtins
 import json
 import math
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,11 +23,22 @@ from tb import harness  # noqa: E402
 
 REFERENCE_HZ = 50e6
 RATIO = 12
+LOW_RATIO = 8
 TARGET_HZ = REFERENCE_HZ * RATIO
 STEP_PS = 2500.0
 LOCK_START_PPM = 50
 RUN_NS = 1500.0
 BANDS = (0, 1, 2, 3)
+
+# The settling runs and the lock check print from their own threads, and print writes a line's
+# text and its end separately, so each line is written under one lock.
+PRINT_LOCK = threading.Lock()
+
+
+def print(*args, **kwargs):
+    with PRINT_LOCK:
+        builtins.print(*args, **kwargs)
+
 
 # the logic's default search margin, 5 counts in a window of 32
 LOGIC_MARGIN = 5 / 32
@@ -35,7 +48,7 @@ MODEL_CYCLES = 75
 
 # Transistor loop
 
-def loop_deck(at, band, swing, ref_delay, pump_on, stop, step, cell=None):
+def loop_deck(at, band, swing, ref_delay, pump_on, stop, step, cell=None, ratio=RATIO):
     """The loop bench's deck. cell holds the fallback's subcircuits, whose top culsbpll_fallback
     has no clk_out, so the clock column is then the ring's phase."""
     bits = levels(band)
@@ -59,7 +72,8 @@ def loop_deck(at, band, swing, ref_delay, pump_on, stop, step, cell=None):
     ]
     lines += level("en", 1) + level("preset", 0)
     lines += level("band0", bits["band0"]) + level("band1", bits["band1"])
-    lines += level("sel0", 0) + level("sel1", 1)
+    code = loop_model.CODES[ratio]
+    lines += level("sel0", code & 1) + level("sel1", code >> 1)
     if cell is None:
         title = "culsbpll loop on transistors"
         lines += ["xdut ref clk_out fb en preset pump_en band0 band1 sel0 sel1 rstb vdd 0 culsbpll",
@@ -92,10 +106,10 @@ def clock_edges(table, vdd, behavioural):
     return measure.edges(table["time"], table["clock"], vdd / 2, rising=True)
 
 
-def place_reference(at, folder, band, swing, step, lag=STEP_PS * 1e-12, cell=None):
+def place_reference(at, folder, band, swing, step, lag=STEP_PS * 1e-12, cell=None, ratio=RATIO):
     """Runs the loop open for three reference cycles and places ref lag ahead of an fb edge."""
     probe_delay = 19e-9
-    cpu = spice.run(folder, "place", loop_deck(at, band, swing, probe_delay, 1e-6, 70e-9, step, cell))
+    cpu = spice.run(folder, "place", loop_deck(at, band, swing, probe_delay, 1e-6, 70e-9, step, cell, ratio))
     table = spice.read_table(Path(folder) / "loop.txt", LOOP_COLUMNS)
     half = at["vdd"] / 2
     fb = measure.edges(table["time"], table["fb"], half, rising=True)
@@ -113,11 +127,12 @@ def place_reference(at, folder, band, swing, step, lag=STEP_PS * 1e-12, cell=Non
     return ref_delay, pump_on, cpu, fb
 
 
-def run_loop(at, folder, band, swing, run_ns, cell=None):
-    step = 1.0 / (TARGET_HZ * 50)
-    ref_delay, pump_on, place_cpu, _ = place_reference(at, folder, band, swing, step, cell=cell)
+def run_loop(at, folder, band, swing, run_ns, cell=None, ratio=RATIO, suffix=""):
+    target = ratio * REFERENCE_HZ
+    step = 1.0 / (target * 50)
+    ref_delay, pump_on, place_cpu, _ = place_reference(at, folder, band, swing, step, cell=cell, ratio=ratio)
     started = time.time()
-    cpu = spice.run(folder, "loop", loop_deck(at, band, swing, ref_delay, pump_on, run_ns * 1e-9, step, cell))
+    cpu = spice.run(folder, "loop", loop_deck(at, band, swing, ref_delay, pump_on, run_ns * 1e-9, step, cell, ratio))
     wall = time.time() - started
     table = spice.read_table(Path(folder) / "loop.txt", LOOP_COLUMNS)
     half = at["vdd"] / 2
@@ -128,17 +143,17 @@ def run_loop(at, folder, band, swing, run_ns, cell=None):
     enabled = ref[(ref > pump_on) & (ref < table["time"][-1] - 10e-9)]
     times, errors = measure.phase_error(enabled, fb)
     first_ps = errors[0] * 1e12
-    print(f"band = {band}")
-    print(f"start_swing_v = {swing:.4f}")
-    print(f"first_error_ps = {first_ps:.1f}")
+    print(f"band{suffix} = {band}")
+    print(f"start_swing{suffix}_v = {swing:.4f}")
+    print(f"first_error{suffix}_ps = {first_ps:.1f}")
     if abs(first_ps - STEP_PS) > 0.1 * STEP_PS:
         raise spice.SimulationError(f"first enabled phase error {first_ps:.0f} ps is not 2500 ps within 10 %")
 
     # the ring's own frequency before the pumps act, for the model's start
     before = out[(out >= fb[0]) & (out <= enabled[0])]
     start_frequency = measure.frequency(before)[0]
-    frequency_error = start_frequency / TARGET_HZ - 1
-    print(f"start_frequency_error_pct = {100 * frequency_error:.3f}")
+    frequency_error = start_frequency / target - 1
+    print(f"start_frequency_error{suffix}_pct = {100 * frequency_error:.3f}")
 
     settle = measure.fit_settling(times - times[0], errors)
     is_locked, details = measure.locked(enabled, fb)
@@ -158,6 +173,7 @@ def run_loop(at, folder, band, swing, run_ns, cell=None):
         "first_error_s": float(errors[0]),
         "frequency_error": float(frequency_error),
         "band": band,
+        "ratio": ratio,
         "loop_cpu_s": cpu,
         "loop_wall_s": wall,
         "place_cpu_s": place_cpu,
@@ -217,8 +233,10 @@ def lock_check(at, folder, band, swing, gain):
             "power_mw": power * 1e3, "cpu_s": place_cpu + cpu}
 
 
-def fallback_bench(at, folder, params, band, swing, run_ns):
-    """The settling run on the behavioural ring, d2s and divider, then the lock check."""
+def fallback_bench(at, folder, params, band, swing, run_ns, low=None):
+    """The settling run on the behavioural ring, d2s and divider, and the lock check.
+
+    low is (band, swing) at ratio 8, whose own settling run goes beside the other two."""
     # The bias part (replicas, opamp, start-up, band inverters) comes from the schematic, whose
     # stage devices can be taken out by name; signoff's netlist holds the extracted vco, whose
     # devices are renumbered. The load bench measures what the extracted vco adds on vbp and vbn
@@ -230,30 +248,36 @@ def fallback_bench(at, folder, params, band, swing, run_ns):
     bias = fallback.vco_bias(netlist)
 
     # the lock check needs only the band and swing, so it runs beside the settling run's chain
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         gain = (math.log(params.ring_hz(band, swing + 1e-3)) - math.log(params.ring_hz(band, swing - 1e-3))) / 2e-3
         locking = pool.submit(lock_check, at, folder / "lock", band, swing, gain)
+        settling_low = None
+        if low is not None:
+            settling_low = pool.submit(settling_chain, at, folder / "n8", params, low[0], low[1], run_ns,
+                                       netlist, bias, LOW_RATIO, "_n8")
         result = settling_chain(at, folder, params, band, swing, run_ns, netlist, bias)
         check = locking.result()
+        result_low = settling_low.result() if settling_low is not None else None
 
     # The behavioural ring draws no supply current, so power comes from the lock check, with the
     # whole top level on transistors.
     result["power_mw"] = check["power_mw"]
-    return result, check
+    return result, check, result_low
 
 
-def settling_chain(at, folder, params, band, swing, run_ns, netlist, bias):
+def settling_chain(at, folder, params, band, swing, run_ns, netlist, bias, ratio=RATIO, suffix=""):
     """The stage loads, vbp's share of the ring's gain, and the settling run on them."""
     bench, bench_cpu = fallback.measure_loads(at, folder / "loads", band, swing, bias)
     bench["ratio"], cpu = fallback.measure_ratio(at, folder / "sensitivity", band, swing, bench["offset"])
     bench_cpu += cpu
-    print(f"stage_load_vbp_ff = {bench['vbp'] * 1e15:.2f}")
-    print(f"stage_load_vbn_ff = {bench['vbn'] * 1e15:.2f}")
-    print(f"vbp_offset_mv = {bench['offset'] * 1e3:.3f}")
-    print(f"vbp_ratio = {bench['ratio']:.4f}")
-    print(f"ring_bench_cpu_s = {bench_cpu:.1f}")
-    cell = fallback.settling_cell(params, band, netlist, (spice.ROOT / "spice" / "culsbpll.spice").read_text(), bench)
-    return run_loop(at, folder / "settling", band, swing, run_ns, cell)
+    print(f"stage_load_vbp{suffix}_ff = {bench['vbp'] * 1e15:.2f}")
+    print(f"stage_load_vbn{suffix}_ff = {bench['vbn'] * 1e15:.2f}")
+    print(f"vbp_offset{suffix}_mv = {bench['offset'] * 1e3:.3f}")
+    print(f"vbp_ratio{suffix} = {bench['ratio']:.4f}")
+    print(f"ring_bench_cpu{suffix}_s = {bench_cpu:.1f}")
+    top = (spice.ROOT / "spice" / "culsbpll.spice").read_text()
+    cell = fallback.settling_cell(params, band, netlist, top, bench, ratio)
+    return run_loop(at, folder / "settling", band, swing, run_ns, cell, ratio, suffix)
 
 
 # Model against transistors
@@ -266,17 +290,17 @@ def model_settling(params, ratio, band, first_error_s, frequency_error, cycles):
     return measure.fit_settling(np.array(times), np.array(errors)), times, errors, cpu
 
 
-def compare(params, result):
+def compare(params, result, suffix=""):
     cycles = len(result["times"])
-    fit, _, _, cpu = model_settling(params, RATIO, result["band"], result["first_error_s"],
+    fit, _, _, cpu = model_settling(params, result["ratio"], result["band"], result["first_error_s"],
                                     result["frequency_error"], cycles)
     model_bandwidth = fit["bandwidth"] / 1e6
-    print(f"model_bandwidth_mhz = {model_bandwidth:.4f}")
-    print(f"model_damping = {fit['zeta']:.4f}")
-    print(f"bandwidth_error_pct = {100 * abs(model_bandwidth / result['bandwidth_mhz'] - 1):.2f}")
-    print(f"damping_error_pct = {100 * abs(fit['zeta'] / result['damping'] - 1):.2f}")
-    print(f"model_cpu_s = {cpu:.3f}")
-    print(f"model_speedup = {result['loop_cpu_s'] / cpu:.0f}")
+    print(f"model_bandwidth{suffix}_mhz = {model_bandwidth:.4f}")
+    print(f"model_damping{suffix} = {fit['zeta']:.4f}")
+    print(f"bandwidth_error{suffix}_pct = {100 * abs(model_bandwidth / result['bandwidth_mhz'] - 1):.2f}")
+    print(f"damping_error{suffix}_pct = {100 * abs(fit['zeta'] / result['damping'] - 1):.2f}")
+    print(f"model_cpu{suffix}_s = {cpu:.3f}")
+    print(f"model_speedup{suffix} = {result['loop_cpu_s'] / cpu:.0f}")
 
 
 # Model bench
@@ -398,7 +422,10 @@ def main(argv):
     parser.add_argument("bench", choices=["loop", "model", "detector"])
     parser.add_argument("--run-ns", type=float, default=RUN_NS, help="length of the settling run")
     parser.add_argument("--fallback", action="store_true",
-                        help="settle on the behavioural ring, d2s and divider, and check lock on transistors")
+                        help="settle on the behavioural ring, d2s and divider at ratios 12 and 8, and check lock "
+                             "on transistors at ratio 12")
+    parser.add_argument("--ratio", type=int, choices=sorted(loop_model.CODES), default=RATIO,
+                        help="ratio of the whole transistor loop (without --fallback)")
     args = parser.parse_args(argv[1:])
     at = spice.corner()
     folder = at["dir"]
@@ -407,19 +434,27 @@ def main(argv):
     if args.bench == "detector":
         return detector_bench(at, folder)
 
-    # the band as the logic's search takes it, and the swing for 600 MHz from the same fit
+    if args.fallback and args.ratio != RATIO:
+        raise ParameterError(f"the fallback runs at ratio {RATIO}, with its own settling run at {LOW_RATIO}")
+
+    # the band as the logic's search takes it, and the swing for the target from the same fit
     data, extra = blocks.measure_blocks(at, folder / "blocks")
     params = Parameters(data)
-    band = search_band(params, RATIO)
-    if band is None:
-        raise ParameterError("no band reaches 600 MHz with the search margin at the preset level")
-    swing = params.swing_for(band, TARGET_HZ)
+
+    def operating_point(ratio):
+        band = search_band(params, ratio)
+        if band is None:
+            raise ParameterError(f"no band reaches ratio {ratio} with the search margin at the preset level")
+        return band, params.swing_for(band, ratio * REFERENCE_HZ)
+
+    band, swing = operating_point(args.ratio)
     print(f"fit_error_pct = {max(item['error_pct'] for item in data['bands']):.2f}")
     print(f"blocks_cpu_s = {sum(extra['cpu'].values()):.1f}")
     if args.fallback:
         print("settling_run = behavioural_oscillator")
         print("power_run = transistors")
-        result, check = fallback_bench(at, folder / "loop", params, band, swing, args.run_ns)
+        result, check, result_low = fallback_bench(at, folder / "loop", params, band, swing, args.run_ns,
+                                                   operating_point(LOW_RATIO))
         print("lock_check_run = transistors")
         print(f"lock_count_cycles = {check['count']}")
         print(f"lock_count_intervals = {check['intervals']}")
@@ -431,7 +466,9 @@ def main(argv):
         print(f"settling_place_cpu_s = {result['place_cpu_s']:.1f}")
     else:
         print("settling_run = transistors")
-        result = run_loop(at, folder / "loop", band, swing, args.run_ns)
+        print(f"ratio = {args.ratio}")
+        result_low = None
+        result = run_loop(at, folder / "loop", band, swing, args.run_ns, ratio=args.ratio)
     print(f"devices = {devices([at['netlist'], spice.ROOT / 'spice' / 'culsbpll.spice'])}")
     for name in ("locked", "bandwidth_mhz", "damping", "natural_mhz", "spur_dbc", "power_mw",
                  "static_error_ps", "loop_cpu_s", "loop_wall_s"):
@@ -440,6 +477,13 @@ def main(argv):
     np.savez(folder / "loop" / "loop.npz", time=result["time_s"], vctrl=result["vctrl"],
              times=result["times"], errors=result["errors"])
     compare(params, result)
+
+    # ratio 8 beside, settling run only
+    if result_low is not None:
+        for name, unit in (("locked", ""), ("bandwidth", "_mhz"), ("damping", ""), ("natural", "_mhz"),
+                           ("static_error", "_ps"), ("loop_cpu", "_s")):
+            print(f"{name}_n{LOW_RATIO}{unit} = {result_low[name + unit]:.6g}")
+        compare(params, result_low, f"_n{LOW_RATIO}")
     return 0
 
 

@@ -331,3 +331,24 @@ def test_start_trim_slow_ring_raises_swing():
 def test_start_trim_refuses_bad_input(edges, gain):
     with pytest.raises(MeasureError):
         fallback.start_trim(edges, 20e-9, gain)
+
+
+# Ratio of the settling run
+
+class DividerParams:
+    reference_hz = 50e6
+    divider_delay = 300e-12
+
+
+@pytest.mark.parametrize("ratio", [8, 10, 12])
+def test_divider_model_divides_by_the_ratio(ratio):
+    line = fallback.divider_model(DividerParams(), ratio).splitlines()[1]
+    assert line.endswith(f"/ {ratio})))")
+    # the edge's sharpness is the same at every ratio, since the ring runs ratio times faster
+    assert f"tanh({12 * fallback.sharpness(600e6):.6g} *" in line
+    start = fallback.DIVIDER_START + 300e-12 * ratio * 50e6
+    assert f"(v(phase) - {start:.6f})" in line
+
+
+def test_divider_model_defaults_to_ratio_12():
+    assert fallback.divider_model(DividerParams()) == fallback.divider_model(DividerParams(), 12)
