@@ -246,7 +246,7 @@ Crossings of the ranges (open)
    On the present design (window bottom at 0.45 V, six-unit band1 segment, divider preset, seven proportional units and C1 of 120 pF) the range, search, preset and start-up rows hold at all four crossings. What remains is at ss, 1.14 V, -40 C: the pump error (28.95 %) and the model's settling and cold start, which wait on the pump unit's switching charge (finding 24 of the design review), and the ring's supply sensitivity in band 0 at the window's bottom (4.74 %/%); and at ss, 1.14 V, -40 C with fast passives the ring bench's stop on vbp, where C2 added to the bench did not help (Crossings).
 
 Fallback against the whole transistor loop (open)
-   The whole transistor loop (``make whole``, the loop bench without its fallback, at ratio 12 on the circuits of commit f76079b, run by hand through ``signoff sim`` at commit 9fb62a3) settles in bands 1, 2 and 0 at tt, ss and ff with the figures below. Each run took 26 to 30 minutes of CPU for its 1.5 us (1117 devices). The fallback's settling run is that of the loop bench on the same circuits (run by hand at tt at commit 9fb62a3, the same figures as in the CI run of d96dbdb at every corner), and the model's figures are those that the whole run printed from the same step.
+   The whole transistor loop (``make whole``, the loop bench without its fallback, at ratio 12 on the circuits of commit f76079b, run by hand through ``signoff sim`` at commit 9fb62a3) settles in bands 1, 2 and 0 at tt, ss and ff with the figures below. Each run took 26 to 30 minutes of CPU for its 1.5 us (1117 devices). The fallback's settling run is that of the loop bench on the same circuits (run by hand at commit dba3260, the same figures as in the CI run of d96dbdb), and the model's figures are those that the whole run printed from the same step.
 
    .. list-table::
       :header-rows: 1
