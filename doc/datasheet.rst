@@ -155,6 +155,10 @@ The settling run keeps the detector, the pumps, C1, vpreset and the vco's bias p
 
 The lock check runs the whole top level on transistors, with the extracted vco, for ten reference cycles from lock with fb 200 ps late. It must count twelve ring cycles between fb edges, and vctrl must move to speed the ring up while the error shrinks (own rows lock_check_count and lock_check_correction). Power is taken from this run, since the behavioural ring draws no current.
 
+A second settling run goes beside the first at ratio 8 (400 MHz), with the divider model dividing by eight and the select lines at 00, in the band that the search takes there (band 0 at every corner). Its figures carry the suffix _n8. It gave 4.52, 4.61 and 3.51 MHz with damping 0.816, 0.867 and 0.810 at tt, ss and ff, past the 3.5 MHz of the bandwidth row (loop bench run by hand at commit dba3260). The whole loop at ratio 8 gives 2.75 MHz at tt, inside the row, and 4.63 MHz at ss, outside it (``make whole RATIO=8`` at the same commit), so the loop's gain does not yet follow the ratio at ss, and the settling run's error changes with the corner.
+
+``make whole`` runs the loop bench without the fallback, the whole loop on transistors for 1.5 us at one corner and ratio. At ratio 12 it gave 2.37, 2.09 and 2.46 MHz with damping 1.00, 0.787 and 1.16 at tt, ss and ff, 26 to 30 minutes of CPU a corner (run by hand at commit 9fb62a3). Against it the settling run reads the bandwidth 13 to 35 % high and the damping 8 to 31 % low, so the fallback's figures are not yet within 5 % of the whole loop, and the model, at 23.5, 8.2 and 25.4 % in bandwidth, is nearer (Design failures, Fallback against the whole transistor loop).
+
 Layout
 ------
 

@@ -274,6 +274,8 @@ Fallback against the whole transistor loop (open)
 
    The fallback reads the bandwidth 35, 13 and 31 % high and the damping 24, 8 and 31 % low, so it is not a reference within 5 %, and it is further from the whole loop than the model is (23.5 and 3.9 % at tt, 8.2 and 18.1 % at ss, 25.4 and 11.6 % at ff). The fallback's natural frequency is about 1.6 times the whole loop's at tt, which points at the integral path's gain and not at vbp's share of the ring's gain, since that share enters the proportional path. The cause is not found yet. The rows model_bandwidth and model_damping in CI still compare the model with the fallback's settling run, and model_bandwidth stands in the open list.
 
+   At ratio 8, in band 0, the whole loop gives 2.75 MHz with damping 1.14 and -91.2 ps at tt and 4.63 MHz with 0.845 and -144.2 ps at ss (``make whole RATIO=8``, run by hand at commit dba3260; ff not run), where the settling run gives 4.52 MHz and 0.816 at tt and 4.61 MHz and 0.867 at ss. The settling run agrees with the whole loop within 0.5 and 2.6 % at ss but reads 64 % high in bandwidth at tt, so its error changes with the corner and the band, and the row loop_bandwidth_n8, which it judges, misses at tt where the whole loop meets it. At ss the whole loop misses that row as well.
+
    pfdcp run at the whole loop's own band and swing (pfdcp's deck with its two points replaced by that one, run by hand at commit 9fb62a3) gives -28.9, -31.6 and -24.0 ps at tt, ss and ff, so the whole loop settles 34, 64 and 17 ps later than the detector and pump alone predict, against 15 ps. The fallback's settling run at tt gives -33.5 ps, near pfdcp, so the extra lag comes with the transistor ring, d2s and divider, not with the pumps' charge. It is not mended.
 
 Model and logic

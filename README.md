@@ -18,7 +18,7 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from runs by hand of each bench through `signoff sim` at one corner at a time: the loop, model and pfdcp benches at commit 7d1f8b2 (seven proportional units, C1 of 120 pF; the loop bench at ss and ff on that change before its commit, with the same netlists and benches), the startup bench at commit 0a88556, and the ring, search and pfdfd benches at commit 277b31e, whose ring, detector and their benches are those of the present design. "loop" is the loop bench with the two runs of the fallback (datasheet, Loop bench): the settling run from a 45 degree step at 600 MHz (ratio 12, band as the search takes it) with a behavioural ring and divider fitted at that corner, and ten reference cycles on transistors started in lock, which give the lock check and the power. "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` (from the model bench at 7d1f8b2) and has no corner. pfdcp ran without its mismatch samples. The detector bench (the detector driving one integral and seven proportional pump units, with the integral unit's output held at the middle of the window in band 0) ran through `signoff sim` at tt, ss and ff on the circuits of commit 2219b28. Rows marked "at -40 and 125 C" run the same bench at both temperature ends at that corner's devices and supply and give the worse end; where a cell holds two figures, the first is the corner's own and the second the worse temperature end.
+The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from runs by hand of each bench through `signoff sim` at one corner at a time: the loop, model and pfdcp benches at commit 7d1f8b2 (seven proportional units, C1 of 120 pF; the loop bench at ss and ff on that change before its commit, with the same netlists and benches), the loop bench's settling run at ratio 8 at commit dba3260 (whose ratio-12 figures are those of 7d1f8b2), pfdcp's 30 mismatch samples at ss and the whole transistor loop (`make whole`, the loop bench without its fallback) at ratio 12 on the circuits of commit f76079b at commit 9fb62a3 and at ratio 8 at commit dba3260 (ff not run), the startup bench at commit 0a88556, and the ring, search and pfdfd benches at commit 277b31e, whose ring, detector and their benches are those of the present design. "loop" is the loop bench with the two runs of the fallback (datasheet, Loop bench): the settling run from a 45 degree step at 600 MHz (ratio 12, band as the search takes it) with a behavioural ring and divider fitted at that corner, and ten reference cycles on transistors started in lock, which give the lock check and the power. "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` (from the model bench at 7d1f8b2) and has no corner. pfdcp ran without its mismatch samples, except at ss. The detector bench (the detector driving one integral and seven proportional pump units, with the integral unit's output held at the middle of the window in band 0) ran through `signoff sim` at tt, ss and ff on the circuits of commit 2219b28. Rows marked "at -40 and 125 C" run the same bench at both temperature ends at that corner's devices and supply and give the worse end; where a cell holds two figures, the first is the corner's own and the second the worse temperature end.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -36,6 +36,12 @@ The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every b
 | Model against loop, bandwidth | within 20 % (stretch 10) | **36.1 %** | 10.6 % | **37.6 %** | loop |
 | Model against loop, damping | within 20 % (stretch 10) | 14.6 % | 18.7 % | 14.9 % | loop |
 | Model speed-up over the settling run | stretch at least 1000 | 5495 | 2699 | 2973 | loop |
+| Bandwidth at ratio 8, band 0 (own row) | 1.5 to 3.5 MHz | **4.52** | **4.61** | **3.51** | loop, settling run at ratio 8 |
+| Damping at ratio 8 (own row) | at least 0.7 | 0.816 | 0.867 | 0.810 | loop, settling run at ratio 8 |
+| Model against loop at ratio 8, bandwidth (own row) | within 20 % | **53.8 %** | **34.5 %** | **34.5 %** | loop, settling run at ratio 8 |
+| Model against loop at ratio 8, damping (own row) | within 20 % | 17.5 % | 0.75 % | **37.1 %** | loop, settling run at ratio 8 |
+| Whole transistor loop, ratio 12: bandwidth, damping, static error | (reference) | 2.37 MHz, 1.00, -63.0 ps | 2.09 MHz, 0.787, -96.1 ps | 2.46 MHz, 1.16, -40.9 ps | make whole |
+| Whole transistor loop, ratio 8, band 0: bandwidth, damping, static error | (reference) | 2.75 MHz, 1.14, -91.2 ps | 4.63 MHz, 0.845, -144.2 ps | | make whole RATIO=8 |
 | Bandwidth, ratio 8 | 1.5 to 3.5 MHz | 2.06 | 2.97 | 2.28 | model |
 | Damping, ratio 8 | at least 0.7 | 0.97 | 0.86 | 1.12 | model |
 | Bandwidth, ratio 10 | 1.5 to 3.5 MHz | 1.97 | 2.57 | 2.11 | model |
@@ -49,6 +55,7 @@ The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every b
 | Supply sensitivity | at most 0.25 %/% | 0.194 | 0.208 | 0.155 | ring |
 | Smallest band span (own row) | at least 1.56 | 5.85 | 3.67 | 6.76 | ring |
 | Static phase error, nominal devices, worst band and window end | within 150 ps | -54.0 | -41.4 | -36.3 | pfdcp |
+| Static phase error, 30 mismatch samples, mean less and plus 3 sigma (own row at ss) | within 150 ps | -102.0 and -4.5 | -78.3 and -8.5 | | pfdcp |
 | Pump error over the window | at most 20 % | 10.8 | 11.0 | 5.0 | pfdcp |
 | Frequency detection (own row) | at least 0.25 | 0.483 | 0.482 | 0.488 | pfdfd |
 | Integral gain near lock, and at -40 and 125 C (own rows) | 0.5 to 2 | **2.70**, 1.60 and **2.91** | **0.18**, **0.0031 and 0.18** | **3.77**, **3.77 and 5.63** | detector |
@@ -71,7 +78,7 @@ Two commands do everything on a machine with the tools below. The first runs the
     make loop CORNER=tt
     make test
 
-`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest, cocotb and klayout from PyPI), draws the vco in Magic, and runs the loop bench through `signoff sim`, which simulates the vco from its extraction. `CORNER` may be tt, ss or ff. `make model`, `make detector`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner, fits the behavioural loop to them, and runs its settling at ratios 8, 10 and 12 and its cold start with the control logic in Icarus. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`. `make draw` draws the vco (`layout/vco.tcl`) with Magic's DRC and netgen's LVS of the ring; `make layout` adds the kit's DRC and LVS and the extraction through `signoff run signoff/vco.toml` and writes `doc/vco_layout.png`; `make ratio` runs the drawn ring against its bare schematic; `make crossings` runs each block's shortest bench at the crossings of the ranges. `make flow` takes the control logic through the stock OpenROAD flow (ORFS) into `build/flow/` and prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, and the detailed router's violation count; with fb constrained at 3.5 ns (band 3 at the window's top at ff, 1.26 V, 125 C on the extracted ring, 2218 MHz, divided by 8) and run by hand at commit 56a0b67, it gave 1.13 ns of setup slack, 0.10 ns of hold slack and no violation, in 4.9 minutes of wall time. The Gray-code bus from the fb domain into its two-flop synchroniser is declared as an asynchronous crossing, so the flow times neither it nor the skew between its bits; that skew has not been measured on the routed netlist.
+`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest, cocotb and klayout from PyPI), draws the vco in Magic, and runs the loop bench through `signoff sim`, which simulates the vco from its extraction. The loop bench's settling run goes at ratio 12 and, beside it, at ratio 8. `CORNER` may be tt, ss or ff. `make model`, `make detector`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner, fits the behavioural loop to them, and runs its settling at ratios 8, 10 and 12 and its cold start with the control logic in Icarus. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`. `make draw` draws the vco (`layout/vco.tcl`) with Magic's DRC and netgen's LVS of the ring; `make layout` adds the kit's DRC and LVS and the extraction through `signoff run signoff/vco.toml` and writes `doc/vco_layout.png`; `make ratio` runs the drawn ring against its bare schematic; `make crossings` runs each block's shortest bench at the crossings of the ranges. `make whole CORNER=tt RATIO=12` runs the whole loop on transistors, without the fallback, at one corner and ratio (8, 10 or 12), outside CI; it took 26 to 30 minutes of CPU a corner at ratio 12. `make flow` takes the control logic through the stock OpenROAD flow (ORFS) into `build/flow/` and prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, and the detailed router's violation count; with fb constrained at 3.5 ns (band 3 at the window's top at ff, 1.26 V, 125 C on the extracted ring, 2218 MHz, divided by 8) and run by hand at commit 56a0b67, it gave 1.13 ns of setup slack, 0.10 ns of hold slack and no violation, in 4.9 minutes of wall time. The Gray-code bus from the fb domain into its two-flop synchroniser is declared as an asynchronous crossing, so the flow times neither it nor the skew between its bits; that skew has not been measured on the routed netlist.
 
 ## Tools
 
