@@ -151,7 +151,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - At ratio 8 the loop settles at 4.0 MHz at ss on transistors.
      - high
      - Not mended yet. The loop's gain does not follow the ratio. With seven proportional units and C1 of 120 pF the model settles at ratio 8 with 2.06, 2.97 and 2.28 MHz at tt, ss and ff (model bench run by hand at commit 7d1f8b2), but the model reads 36 to 38 % low against the settling run in bands 0 and 1 (finding 34).
-     - Row bandwidth_n8 on the model at every corner; ratio 8 on transistors is not run on the present design.
+     - Row bandwidth_n8 on the model at every corner, and own rows loop_bandwidth_n8, loop_damping_n8, model_bandwidth_n8 and model_damping_n8 on the loop bench's settling run at ratio 8 (4.52, 4.61 and 3.51 MHz at tt, ss and ff, in ``signoff/pending``). The whole transistor loop at ratio 8 gives 2.75 MHz at tt and 4.63 MHz at ss (``make whole RATIO=8``, run by hand at commit dba3260).
    * - 24
      - The integral path's charge per unit of lag near lock is 3.83, 1.38 and 2.58 times the unit current at tt, ss and ff and 0.0018 times at ss, 1.14 V, -40 C.
      - high
@@ -206,4 +206,4 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - At ratio 8 at tt the transistors settle at 3.70 MHz and the model at 2.48 MHz.
      - high
      - Not mended in the model. With the band1 segment at six units ff takes band 0 at ratio 12 as well, where the settling run gave 3.97 MHz with eight proportional units; seven units and C1 of 120 pF bring it to 3.22 MHz, with damping 0.723 at ss (Design failures, Loop bandwidth at ff in band 0). The model still reads 36 to 38 % low in bands 0 and 1.
-     - Loop bench at ratio 12 in CI, in band 0 at ff; row model_bandwidth stands in ``signoff/pending``. Ratio 8 on transistors is not run on the present design.
+     - Loop bench at ratio 12 in CI, in band 0 at ff, and its settling run at ratio 8 in band 0 at every corner; rows model_bandwidth and model_bandwidth_n8 stand in ``signoff/pending``. Against the whole transistor loop at ratio 8 the model reads 39.3 % low at tt and 58.3 % low at ss (``make whole RATIO=8``, run by hand at commit dba3260).
