@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop model detector ring pfdcp pfdfd startup search logic flow draw layout ratio crossings test unit signoff clean
+.PHONY: all netlist venv loop model detector ring pfdcp pfdfd startup search logic flow draw layout ratio crossings drift drift_fits test unit signoff clean
 
 all: netlist
 
@@ -89,6 +89,29 @@ crossings: draw
 	    done > build/crossings/$$bench.log 2>&1 ) & \
 	done; wait
 	cat build/crossings/*.log
+
+# Temperature drift after calibration on the loop model, outside CI. make drift reads the ring's
+# recorded fits (tests/cases/ring_ends_CORNER.json) and the other blocks' fits at 27 C.
+DRIFT_CORNERS ?= tt
+drift: venv
+	$(PYTHON) model/drift.py run $(foreach corner,$(DRIFT_CORNERS),\
+	  --ring tests/cases/ring_ends_$(corner).json --blocks tests/cases/blocks_$(corner).json)
+
+# The ring's fits and the startup bench's preset level at each temperature, two ngspice runs at a
+# time, recorded for make drift; about 15 minutes at tt
+DRIFT_TEMPS := -40 27 125
+drift_fits: netlist venv draw
+	@mkdir -p build/drift
+	for temp in $(DRIFT_TEMPS); do \
+	  signoff sim model/drift.toml ring_fit --corner $(CORNER) --at temp=$$temp --samples 0 \
+	    > build/drift/fit_$(CORNER)_$$temp.log 2>&1 & fit=$$!; \
+	  signoff sim $(CONFIG) startup --corner $(CORNER) --at temp=$$temp --samples 0 \
+	    > build/drift/startup_$(CORNER)_$$temp.log 2>&1 || { tail -3 build/drift/startup_$(CORNER)_$$temp.log; wait $$fit; exit 1; }; \
+	  wait $$fit || { tail -3 build/drift/fit_$(CORNER)_$$temp.log; exit 1; }; \
+	  cp build/signoff/drift.sim.ring_fit/spec/ring_fit/$(CORNER)_temp_$$temp.0/ring.json build/drift/ring_$(CORNER)_$$temp.json; \
+	done
+	$(PYTHON) model/drift.py record --corner $(CORNER) --out tests/cases/ring_ends_$(CORNER).json \
+	  $(foreach temp,$(DRIFT_TEMPS),--fit build/drift/ring_$(CORNER)_$(temp).json --startup build/drift/startup_$(CORNER)_$(temp).log)
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

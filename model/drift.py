@@ -26,12 +26,13 @@ SEARCH_MARGIN = 5 / 32
 # A phase error beyond this is a slip, not tracking: a loop that holds its phase stays far below.
 SLIP_LIMIT_S = 1e-9
 
-# A few MHz of loop bandwidth settles in well under a microsecond, so a leg of 100 us (1.65 C/us)
-# is quasi-static for the swing, which lags the ramp by a small fraction of a degree. The type-2
-# loop still carries a phase error in proportion to the ramp rate (near 100 ps at 1.65 C/us), so
-# lock here is judged against a slip and not against the logic's 150 ps lock window.
+# A few MHz of loop bandwidth settles in well under a microsecond, so the swing follows a ramp
+# over hundreds of microseconds within a fraction of a degree. The type-2 loop still lags in
+# phase in proportion to the ramp rate: at tt, ratio 8, legs of 100 us (1.65 C/us) slipped past
+# 1 ns and legs of 400 us held it within about 210 ps. A die warms far more slowly, so lock is
+# judged here against a slip and not against the logic's 150 ps lock window.
 HOLD_US = 4.0
-LEG_US = 100.0
+LEG_US = 400.0
 STEP_C = 0.5
 
 
@@ -69,7 +70,13 @@ def _end(entry, index):
         if values[0] <= 0 or values[2] <= 0:
             raise DriftError(f"{where}.bands[{band}]: gain and alpha must be positive")
         fits.append(tuple(values))
-    return {"temp": _number(f"{where}.temp", entry["temp"]), "bands": fits,
+    measured = [item.get("freq") for item in bands]
+    for band, points in enumerate(measured):
+        if points is not None and (not isinstance(points, list) or len(points) < 2):
+            raise DriftError(f"{where}.bands[{band}].freq is not a list of measured frequencies")
+        for point in points or []:
+            _number(f"{where}.bands[{band}].freq", point)
+    return {"temp": _number(f"{where}.temp", entry["temp"]), "bands": fits, "freq": measured,
             "preset_swing_v": _number(f"{where}.preset_swing_v", entry["preset_swing_v"])}
 
 
@@ -264,44 +271,55 @@ def lock_record(rows, hold, leg, vs_min, vs_max, limit=SLIP_LIMIT_S):
 
 # Report
 
-def case(data, ring, ratio, start, stop, leg_us):
+def case(data, ring, ratio, start, stop, leg_us=None):
+    """One start temperature and ratio: the band taken, the quasi-static range and, with leg_us,
+    the time-domain ramp."""
     reference_hz = data["reference_hz"]
     target = ratio * reference_hz
     band = calibration_band(ring, ratio, start, reference_hz)
+    result = {"ratio": ratio, "start": start, "stop": stop, "band": band, "target": target}
     if band is None:
-        return {"ratio": ratio, "start": start, "band": None}
-    static = follow(ring, band, target, start, stop)
-    params = DriftParameters(data, ring, start)
-    rows, hold, leg = ramp(params, band, ratio, start, stop, leg_us=leg_us)
-    timed = lock_record(rows, hold, leg, ring.vs_min, ring.vs_max)
-    edge_hz = ring.hz(band, ring.vs_max if static["beyond"] == "slow" else ring.vs_min, stop)
-    return {"ratio": ratio, "start": start, "stop": stop, "band": band, "static": static, "timed": timed,
-            "held_hz": edge_hz, "target": target}
+        return result
+    result["static"] = follow(ring, band, target, start, stop)
+    result["far_reach"] = ring.reach(band, stop)
+    result["far_measured"] = next((end["freq"][band] for end in ring.ends if end["temp"] == stop), None)
+    if leg_us:
+        params = DriftParameters(data, ring, start)
+        rows, hold, leg = ramp(params, band, ratio, start, stop, leg_us=leg_us)
+        result["timed"] = lock_record(rows, hold, leg, ring.vs_min, ring.vs_max)
+    return result
 
 
 def report(result, corner):
-    ratio, start = result["ratio"], result["start"]
+    ratio, start, stop = result["ratio"], result["start"], result["stop"]
     name = f"{corner} n{ratio} from {start:g} C"
     if result["band"] is None:
         print(f"{name}: no band passes the search at the preset level (CAL_FAIL)")
         return
-    static, timed = result["static"], result["timed"]
+    static = result["static"]
     print(f"{name}: band {result['band']}")
     print(f"  quasi-static: locked from {start:g} to {static['last_temp']:.1f} C, "
           f"V_s {static['start_swing']:.4f} to {static['last_swing']:.4f} V")
+    low, high = result["far_reach"]
+    reach = f"the band spans {low / 1e6:.1f} to {high / 1e6:.1f} MHz over the window at {stop:g} C"
+    measured = result["far_measured"]
+    if measured:
+        reach += f" (measured {measured[0] / 1e6:.1f} to {measured[-1] / 1e6:.1f} MHz)"
     if static["edge"] is None:
-        print(f"  the window holds {result['target'] / 1e6:.0f} MHz over the whole ramp to {result['stop']:g} C")
+        print(f"  the window holds {result['target'] / 1e6:.0f} MHz over the whole ramp, {reach}")
     else:
-        print(f"  beyond {static['last_temp']:.1f} C V_s needs more than {static['edge']} and the ring holds its "
-              f"window-end frequency ({result['held_hz'] / 1e6:.1f} MHz at {result['stop']:g} C), so the loop "
-              f"loses lock and runs {static['beyond']}")
+        print(f"  beyond {static['last_temp']:.1f} C V_s would pass {static['edge']}, where the ring holds its "
+              f"window-end frequency, so the loop loses lock and runs {static['beyond']}; {reach}")
+    timed = result.get("timed")
+    if timed is None:
+        return
     print(f"  time domain: phase error within {timed['worst_error_s'] * 1e12:.0f} ps while locked on the way out")
     if timed["lost"] is None:
-        print(f"  time domain: locked over the whole ramp, V_s {timed['far_swing']:.4f} V at {result['stop']:g} C")
+        print(f"  time domain: locked over the whole ramp, V_s {timed['far_swing']:.4f} V at {stop:g} C")
     else:
         regained = "not regained" if timed["regained"] is None else f"regained at {timed['regained']:.1f} C"
         print(f"  time domain: lock lost at {timed['lost']:.1f} C on the way out, {regained} on the way back, "
-              f"V_s {timed['far_swing']:.3f} V at {result['stop']:g} C")
+              f"V_s {timed['far_swing']:.3f} V at {stop:g} C")
 
 
 def record(fits, startups, corner):
@@ -323,7 +341,7 @@ def record(fits, startups, corner):
             raise DriftError(f"{startup_path} is at {temp:g} C, the fit at {fit['temp']:g} C")
         window, vdd = fit["window"], fit["vdd"]
         ends.append({"temp": fit["temp"], "preset_swing_v": window["vs_max"] - error_mv / 1e3,
-                     "bands": [{key: item[key] for key in ("gain", "threshold", "alpha", "error_pct")}
+                     "bands": [{key: item[key] for key in ("gain", "threshold", "alpha", "error_pct", "freq")}
                                for item in fit["bands"]]})
     if len(ends) < 2:
         raise DriftError("a record needs fits at two temperatures or more")
@@ -337,6 +355,8 @@ def main(argv):
     run.add_argument("--ring", action="append", required=True, help="ring record of a corner")
     run.add_argument("--blocks", action="append", required=True, help="the same corner's block fits, in order")
     run.add_argument("--ratio", type=int, action="append", choices=RATIOS)
+    run.add_argument("--timed-ratio", type=int, action="append", choices=RATIOS,
+                     help="ratios that also get the time-domain ramp (default 12)")
     run.add_argument("--leg-us", type=float, default=LEG_US)
     write = commands.add_parser("record")
     write.add_argument("--corner", required=True)
@@ -361,10 +381,11 @@ def main(argv):
         temps = ", ".join(f"{end['temp']:g}" for end in ring.ends)
         print(f"corner {ring.corner}: ring fitted at {temps} C, "
               f"the other blocks at {params.data.get('temp', 'an unrecorded temperature')} C, "
-              f"window {ring.vs_min:.3f} to {ring.vs_max:.3f} V, legs of {args.leg_us:g} us")
+              f"window {ring.vs_min:.3f} to {ring.vs_max:.3f} V, ramp legs of {args.leg_us:g} us")
         for start, stop in ((ring.low, ring.high), (ring.high, ring.low)):
             for ratio in args.ratio or RATIOS:
-                report(case(params.data, ring, ratio, start, stop, args.leg_us), ring.corner)
+                leg_us = args.leg_us if ratio in (args.timed_ratio or [12]) else None
+                report(case(params.data, ring, ratio, start, stop, leg_us), ring.corner)
     return 0
 
 
