@@ -52,7 +52,7 @@ def _end(entry, index):
     where = f"ends[{index}]"
     if not isinstance(entry, dict):
         raise DriftError(f"{where} is not a table")
-    for key in ("temp", "bands", "preset_swing_v"):
+    for key in ("temp", "bands"):
         if key not in entry:
             raise DriftError(f"{where}.{key} is missing")
     bands = entry["bands"]
@@ -76,8 +76,9 @@ def _end(entry, index):
             raise DriftError(f"{where}.bands[{band}].freq is not a list of measured frequencies")
         for point in points or []:
             _number(f"{where}.bands[{band}].freq", point)
+    preset = entry.get("preset_swing_v")
     return {"temp": _number(f"{where}.temp", entry["temp"]), "bands": fits, "freq": measured,
-            "preset_swing_v": _number(f"{where}.preset_swing_v", entry["preset_swing_v"])}
+            "preset_swing_v": None if preset is None else _number(f"{where}.preset_swing_v", preset)}
 
 
 class Ring:
@@ -106,6 +107,11 @@ class Ring:
         if any(later <= earlier for earlier, later in zip(temps, temps[1:])):
             raise DriftError("two fits share a temperature")
         self.low, self.high = temps[0], temps[-1]
+
+        # a loop starts only at the ends of the range, so only they need the preset level
+        for end in (self.ends[0], self.ends[-1]):
+            if end["preset_swing_v"] is None:
+                raise DriftError(f"the fit at {end['temp']:g} C lacks preset_swing_v")
 
     def end(self, temp):
         for end in self.ends:
@@ -322,29 +328,34 @@ def report(result, corner):
               f"V_s {timed['far_swing']:.3f} V at {stop:g} C")
 
 
-def record(fits, startups, corner):
-    """The ring record from the fit bench's ring.json files and the startup bench's logs."""
+def record(fits, startups, corner, fits_only=()):
+    """The ring record from the fit bench's ring.json files and the startup bench's logs; the
+    fits in fits_only get no preset level."""
     ends = []
     window = None
     vdd = None
-    for fit_path, startup_path in zip(fits, startups):
+    for fit_path, startup_path in [*zip(fits, startups), *((path, None) for path in fits_only)]:
         fit = json.loads(Path(fit_path).read_text())
         if fit.get("corner") != corner:
             raise DriftError(f"{fit_path} is not at corner {corner}")
-        text = Path(startup_path).read_text()
-        found = re.findall(r"startup " + re.escape(corner) + r" temp=([-0-9.]+):.*?preset_error_mv=([-+0-9.eE]+)",
-                           text)
-        if len(found) != 1:
-            raise DriftError(f"{startup_path} holds no single preset_error_mv at corner {corner}")
-        temp, error_mv = float(found[0][0]), float(found[0][1])
-        if temp != fit["temp"]:
-            raise DriftError(f"{startup_path} is at {temp:g} C, the fit at {fit['temp']:g} C")
         window, vdd = fit["window"], fit["vdd"]
-        ends.append({"temp": fit["temp"], "preset_swing_v": window["vs_max"] - error_mv / 1e3,
-                     "bands": [{key: item[key] for key in ("gain", "threshold", "alpha", "error_pct", "freq")}
-                               for item in fit["bands"]]})
+        end = {"temp": fit["temp"],
+               "bands": [{key: item[key] for key in ("gain", "threshold", "alpha", "error_pct", "freq")}
+                         for item in fit["bands"]]}
+        if startup_path is not None:
+            text = Path(startup_path).read_text()
+            found = re.findall(r"startup " + re.escape(corner) + r" temp=([-0-9.]+):.*?preset_error_mv=([-+0-9.eE]+)(?=,|\s|$)",
+                               text)
+            if len(found) != 1:
+                raise DriftError(f"{startup_path} holds no single preset_error_mv at corner {corner}")
+            temp, error_mv = float(found[0][0]), float(found[0][1])
+            if temp != fit["temp"]:
+                raise DriftError(f"{startup_path} is at {temp:g} C, the fit at {fit['temp']:g} C")
+            end["preset_swing_v"] = window["vs_max"] - error_mv / 1e3
+        ends.append(end)
     if len(ends) < 2:
         raise DriftError("a record needs fits at two temperatures or more")
+    ends.sort(key=lambda end: end["temp"])
     return {"generator": "model/drift.py record", "corner": corner, "vdd": vdd, "window": window, "ends": ends}
 
 
@@ -362,13 +373,14 @@ def main(argv):
     write.add_argument("--corner", required=True)
     write.add_argument("--fit", action="append", required=True)
     write.add_argument("--startup", action="append", required=True)
+    write.add_argument("--fit-only", action="append", default=[], help="a fit inside the range, without a preset level")
     write.add_argument("--out", required=True)
     args = parser.parse_args(argv[1:])
 
     if args.command == "record":
         if len(args.fit) != len(args.startup):
             raise DriftError("give one startup log for each fit")
-        Path(args.out).write_text(json.dumps(record(args.fit, args.startup, args.corner), indent=2) + "\n")
+        Path(args.out).write_text(json.dumps(record(args.fit, args.startup, args.corner, args.fit_only), indent=2) + "\n")
         return 0
 
     if len(args.ring) != len(args.blocks):

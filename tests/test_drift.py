@@ -139,6 +139,36 @@ def test_bad_records_raise(name):
         drift.load_ring(CASES / name)
 
 
+def test_record_from_bench_files():
+    fits = [CASES / "drift_fit_100.json", CASES / "drift_fit_0.json"]
+    logs = [CASES / "drift_startup_100.log", CASES / "drift_startup_0.log"]
+    data = drift.record(fits, logs, "tt")
+    assert [end["temp"] for end in data["ends"]] == [0.0, 100.0]
+    assert data["ends"][0]["preset_swing_v"] == pytest.approx(0.684 + 2.5e-3)
+    ring = drift.Ring(data)
+    assert ring.hz(1, ring.vs_max, 50.0) == pytest.approx(600e6, rel=1e-9)
+    with pytest.raises(drift.DriftError):
+        drift.record(fits, [logs[1], logs[1]], "tt")
+    with pytest.raises(drift.DriftError):
+        drift.record(fits, [CASES / "drift_startup_garbled.log", logs[1]], "tt")
+    with pytest.raises(drift.DriftError):
+        drift.record(fits, logs, "nokit")
+
+
+def test_middle_fit_without_preset():
+    data = record()
+    middle = json.loads(json.dumps(data["ends"][0]))
+    middle["temp"] = 50.0
+    del middle["preset_swing_v"]
+    for band in middle["bands"]:
+        band["gain"] *= 700 / 720
+    data["ends"].insert(1, middle)
+    ring = drift.Ring(data)
+    assert ring.hz(1, ring.vs_max, 25.0) == pytest.approx(710e6, rel=1e-9)
+    assert ring.hz(1, ring.vs_max, 75.0) == pytest.approx(590e6, rel=1e-9)
+    assert drift.follow(ring, 1, TARGET, 0.0, 100.0)["last_temp"] == pytest.approx(50.0 + 50.0 * 100 / 220, abs=1e-3)
+
+
 def test_one_end_or_shared_temperature_raises():
     data = record()
     data["ends"] = data["ends"][:1]

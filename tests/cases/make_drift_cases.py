@@ -34,6 +34,19 @@ def main():
     # cut inside the second end, as a run stopped while writing
     (HERE / "drift_truncated.json").write_text(text[:text.index('"alpha"', len(text) // 2) + 9])
 
+    # the fit bench's files and the startup bench's summary lines, as make drift_fits reads them
+    for item in record["ends"]:
+        temp = item["temp"]
+        fit = {"generator": "model/drift_fit.py", "corner": "tt", "vdd": 1.2, "temp": temp,
+               "window": record["window"],
+               "bands": [{**band, "error_pct": 0.1, "freq": [1e8, 2e8, 3e8, 4e8]} for band in item["bands"]]}
+        (HERE / f"drift_fit_{temp:.0f}.json").write_text(json.dumps(fit, indent=2) + "\n")
+        (HERE / f"drift_startup_{temp:.0f}.log").write_text(
+            f"startup tt temp={temp:.1f}: t_probe=2.4e-07, startup_ns=671.06, preset_error_mv=-2.5\n"
+            f"Not a sign-off.\n")
+    (HERE / "drift_startup_garbled.log").write_text(
+        "startup tt temp=100.0: t_probe=2.4e-07, startup_ns=671.06, preset_error_mv=-2.x5\n")
+
 
 if __name__ == "__main__":
     main()
