@@ -17,7 +17,6 @@ from model.loop import CODES, Controls, Loop  # noqa: E402
 from model.params import BANDS, ParameterError, Parameters  # noqa: E402
 from model.params import load as load_parameters  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 RATIOS = (8, 10, 12)
 
 # the logic's search margin, 5 counts in a window of 32, as in the model bench
@@ -198,7 +197,6 @@ def follow(ring, band, target, start, stop, step=STEP_C):
     first = ring.swing_for(band, target, start)
     if first is None:
         raise DriftError(f"band {band} cannot reach {target / 1e6:.1f} MHz at the start, {start:g} C")
-    direction = 1.0 if stop >= start else -1.0
     count = max(1, int(math.ceil(abs(stop - start) / step)))
     temps = np.linspace(start, stop, count + 1)
     previous = start
@@ -211,9 +209,9 @@ def follow(ring, band, target, start, stop, step=STEP_C):
         swing = ring.vs_max if edge == "vs_max" else ring.vs_min
         lost = brentq(lambda t: ring.hz(band, swing, t) - target, previous, temp, xtol=1e-4)
         return {"start_swing": first, "last_temp": lost, "last_swing": swing, "edge": edge,
-                "beyond": "slow" if edge == "vs_max" else "fast", "direction": direction}
+                "beyond": "slow" if edge == "vs_max" else "fast"}
     return {"start_swing": first, "last_temp": stop, "last_swing": ring.swing_for(band, target, stop),
-            "edge": None, "beyond": None, "direction": direction}
+            "edge": None, "beyond": None}
 
 
 # Time domain
