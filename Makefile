@@ -93,13 +93,16 @@ crossings: draw
 # Temperature drift after calibration on the loop model, outside CI. make drift reads the ring's
 # recorded fits (tests/cases/ring_ends_CORNER.json) and the other blocks' fits at 27 C.
 DRIFT_CORNERS ?= tt
+DRIFT_TIMED ?= 12
 drift: venv
-	$(PYTHON) model/drift.py run $(foreach corner,$(DRIFT_CORNERS),\
-	  --ring tests/cases/ring_ends_$(corner).json --blocks tests/cases/blocks_$(corner).json)
+	$(PYTHON) model/drift.py run $(foreach ratio,$(DRIFT_TIMED),--timed-ratio $(ratio)) \
+	  $(foreach corner,$(DRIFT_CORNERS),--ring tests/cases/ring_ends_$(corner).json --blocks tests/cases/blocks_$(corner).json)
 
 # The ring's fits and the startup bench's preset level at each temperature, two ngspice runs at a
-# time, recorded for make drift; about 15 minutes at tt
+# time, recorded for make drift; about 15 minutes at tt, and the startup bench alone takes over
+# 20 minutes at ss, -40 C. DRIFT_INNER adds fits inside the range, which need no preset level.
 DRIFT_TEMPS := -40 27 125
+DRIFT_INNER ?=
 drift_fits: netlist venv draw
 	@mkdir -p build/drift
 	for temp in $(DRIFT_TEMPS); do \
@@ -110,8 +113,14 @@ drift_fits: netlist venv draw
 	  wait $$fit || { tail -3 build/drift/fit_$(CORNER)_$$temp.log; exit 1; }; \
 	  cp build/signoff/drift.sim.ring_fit/spec/ring_fit/$(CORNER)_temp_$$temp.0/ring.json build/drift/ring_$(CORNER)_$$temp.json; \
 	done
+	for temp in $(DRIFT_INNER); do \
+	  signoff sim model/drift.toml ring_fit --corner $(CORNER) --at temp=$$temp --samples 0 \
+	    > build/drift/fit_$(CORNER)_$$temp.log 2>&1 || { tail -3 build/drift/fit_$(CORNER)_$$temp.log; exit 1; }; \
+	  cp build/signoff/drift.sim.ring_fit/spec/ring_fit/$(CORNER)_temp_$$temp.0/ring.json build/drift/ring_$(CORNER)_$$temp.json; \
+	done
 	$(PYTHON) model/drift.py record --corner $(CORNER) --out tests/cases/ring_ends_$(CORNER).json \
-	  $(foreach temp,$(DRIFT_TEMPS),--fit build/drift/ring_$(CORNER)_$(temp).json --startup build/drift/startup_$(CORNER)_$(temp).log)
+	  $(foreach temp,$(DRIFT_TEMPS),--fit build/drift/ring_$(CORNER)_$(temp).json --startup build/drift/startup_$(CORNER)_$(temp).log) \
+	  $(foreach temp,$(DRIFT_INNER),--fit-only build/drift/ring_$(CORNER)_$(temp).json)
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
