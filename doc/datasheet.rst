@@ -155,6 +155,160 @@ The settling run keeps the detector, the pumps, C1, vpreset and the vco's bias p
 
 The lock check runs the whole top level on transistors, with the extracted vco, for ten reference cycles from lock with fb 200 ps late. It must count twelve ring cycles between fb edges, and vctrl must move to speed the ring up while the error shrinks (own rows lock_check_count and lock_check_correction). Power is taken from this run, since the behavioural ring draws no current.
 
+Temperature drift after calibration
+-----------------------------------
+
+The band search runs once, at start-up, and from then on the loop follows the die's temperature with V_s alone. The ring speeds up as it warms (band 0 at the top of the window runs at 617.0 MHz at -40 C and 801.7 MHz at 125 C at tt), so a loop calibrated cold lowers V_s as it warms, and one calibrated hot raises V_s as it cools. It keeps lock as long as the swing it needs stays inside the control window.
+
+We check this on the behavioural model with ``make drift`` (``model/drift.py``). The ring's tuning curves are fitted at -40, 27 and 125 C (and 45 C at ss), and between two fitted temperatures the frequency at each swing is interpolated linearly in temperature. The other blocks keep the model bench's fits at the corner's own temperature (27 C at tt, 125 C at ss, -40 C at ff, from the model bench run by hand at commit 7d1f8b2). The band is the one the logic's search takes at the start temperature, at that temperature's preset level. The lock range comes from the swing that meets the target at each temperature, in steps of 0.5 C with the window's end found exactly. A time-domain run of the model then holds the start temperature for 4 us, ramps to the other end over 400 us and comes back over 400 us, at ratio 12 at tt and at every ratio at ss and ff. The loop settles in well under a microsecond, so the swing follows this ramp within a fraction of a degree, and V_s at the far end came within 0.4 mV of the table in every run that held lock. The phase, however, lags in proportion to the ramp rate (55 to 485 ps over these runs at 0.41 C/us, the most at ff at ratio 8). With legs of 100 us (1.65 C/us) ratio 8 at tt slipped past 1 ns (``model/drift.py run --ratio 8 --timed-ratio 8 --leg-us 100``). Lock in these runs therefore means a phase error below 1 ns with V_s inside the window, and not the logic's 150 ps. A die warms far more slowly than this.
+
+.. list-table:: Lock range after calibration (model, ``make drift`` at commits cb093ca for tt and ss and 311752d for ff)
+   :header-rows: 1
+
+   * - Corner
+     - Start
+     - Ratio
+     - Band taken
+     - V_s at start (V)
+     - Locked to
+     - V_s there (V)
+   * - tt
+     - -40 C
+     - 8
+     - 0
+     - 0.6218
+     - 125 C
+     - 0.5405
+   * - tt
+     - -40 C
+     - 10
+     - 0
+     - 0.6518
+     - 125 C
+     - 0.5803
+   * - tt
+     - -40 C
+     - 12
+     - 1
+     - 0.6413
+     - 125 C
+     - 0.5707
+   * - tt
+     - 125 C
+     - 8
+     - 0
+     - 0.5405
+     - -40 C
+     - 0.6218
+   * - tt
+     - 125 C
+     - 10
+     - 0
+     - 0.5803
+     - -40 C
+     - 0.6518
+   * - tt
+     - 125 C
+     - 12
+     - 0
+     - 0.6168
+     - -40 C
+     - 0.6788
+   * - ss
+     - -40 C
+     - 8
+     - 2
+     - 0.5965
+     - 125 C
+     - 0.5055
+   * - ss
+     - -40 C
+     - 10
+     - 2
+     - 0.6182
+     - 125 C
+     - 0.5371
+   * - ss
+     - -40 C
+     - 12
+     - 3
+     - 0.6267
+     - 125 C
+     - 0.5504
+   * - ss
+     - 125 C
+     - 8
+     - 0
+     - 0.6090
+     - 49.8 C
+     - 0.6498 (vs_max)
+   * - ss
+     - 125 C
+     - 10
+     - 1
+     - 0.6066
+     - 41.4 C
+     - 0.6498 (vs_max)
+   * - ss
+     - 125 C
+     - 12
+     - 2
+     - 0.5663
+     - -40 C
+     - 0.6372
+   * - ff
+     - -40 C
+     - 8
+     - 0
+     - 0.5599
+     - 125 C
+     - 0.4674
+   * - ff
+     - -40 C
+     - 10
+     - 0
+     - 0.5897
+     - 125 C
+     - 0.5050
+   * - ff
+     - -40 C
+     - 12
+     - 0
+     - 0.6169
+     - 125 C
+     - 0.5399
+   * - ff
+     - 125 C
+     - 8
+     - 0
+     - 0.4674
+     - -40 C
+     - 0.5599
+   * - ff
+     - 125 C
+     - 10
+     - 0
+     - 0.5050
+     - -40 C
+     - 0.5897
+   * - ff
+     - 125 C
+     - 12
+     - 0
+     - 0.5399
+     - -40 C
+     - 0.6169
+
+At tt and ff the loop follows the whole range at every ratio from either end. The closest case at tt is ratio 12 calibrated at 125 C, where the search takes band 0 and the loop needs 0.6788 V at -40 C, 5 mV below vs_max (0.684 V). Band 0 tops out there at 617.0 MHz (measured, the fit gives 620.6 MHz), 2.8 % above 600 MHz. At ff the closest is ratio 8 calibrated at -40 C, which needs 0.4674 V at 125 C, 17 mV above vs_min, where band 0 bottoms out at 356.7 MHz.
+
+At ss (window 0.450 to 0.650 V) a loop calibrated cold follows the whole range, but one calibrated hot at ratio 8 or 10 does not. At 125 C the search takes band 0 for 400 MHz and band 1 for 500 MHz, and as the die cools the ring slows until V_s meets vs_max at 49.8 C and 41.4 C. At -40 C those bands reach only 325.1 and 424.3 MHz at vs_max (measured). In the time-domain runs lock was lost at 49.7 and 41.3 C, vctrl then ran to ground (V_s 1.14 V) with the ring held at its window-end frequency, and on the way back the loop locked again at 57.8 and 48.4 C, once V_s had slewed back into the window. At ratio 12 the search takes band 2, which still reaches 660.6 MHz at -40 C, so that loop follows the whole range. The two edges come from the four fits. With the fit at 45 C left out they lay 3.4 and 2.7 C lower, so they hold to a few degrees.
+
+Beyond the window the model holds the ring at its window-end frequency, because the tails run out of headroom above vs_max and the ring was not measured outside the window. When the temperature carries the lock point past vs_max, the loop loses lock and runs slow, and the integral pump drives vctrl toward ground. Past vs_min the loop would run fast in the same way, with vctrl driven toward vdd, but no case here reaches vs_min. The logic sees the lost lock as a drifting count and goes back to ACQUIRE in the same band, or with restart_on_loss to BIAS and a new search at the new temperature. Neither was simulated here with the logic.
+
+The ring's fit errors are 0.1 to 0.7 % except at -40 C at tt (1.0 to 1.2 %) and at ss (4.2 to 7.9 %), where the alpha-power law fits the cold ring less well. The swings in those rows of the table are therefore good to a few mV at tt and about 10 mV at ss, and ratio 12 at ss calibrated hot, which needs 0.6372 V at -40 C, has less margin than the table shows (the fit gives 673.3 MHz at vs_max, the bench 660.6 MHz).
+
+The ring fits come from the ring_fit bench of ``model/drift.toml`` (``make drift_fits``, run by hand as its separate signoff sim commands at commit 7609626 and at later commits that left the benches unchanged). It runs the model bench's ring tuning runs (four swings in every band) through signoff at each corner and temperature, on the vco extracted from its layout by Magic (wiring capacitance only), with d2s and outbuf as schematics. The preset level comes from the startup bench at -40, 27 and 125 C at tt and ss, and at -40 and 125 C at ff. The figures are the model's, fitted to those benches. No transistor loop was run across temperature, and the pump, bias, detector and divider fits were not measured at the other temperatures.
+
 Layout
 ------
 
