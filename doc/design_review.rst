@@ -165,8 +165,8 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 26
      - A loop calibrated hot loses its band as the die cools, since band 3 at ss runs 29 % slower at -40 C than at 125 C.
      - medium
-     - Two band bits cannot cover the drift, so the drift that the loop follows inside the window is to be stated from the model (finding 32).
-     - Not run yet.
+     - Two band bits cannot cover the drift, so the drift that the loop follows inside the window is stated from the model. At tt and ff the loop follows -40 to 125 C at every ratio from either end; at ss a loop calibrated at 125 C at ratio 8 or 10 loses lock as the die cools past 49.8 and 41.4 C (datasheet, Temperature drift after calibration).
+     - ``make drift`` on the ring's fits at -40, 27 and 125 C (and 45 C at ss), run by hand; tests/test_drift.py in CI.
    * - 27
      - CI takes 83 minutes.
      - medium
@@ -195,7 +195,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 32
      - A model that extrapolates its tuning curves reports a lock beyond the window as held.
      - high
-     - The model's ring holds its window-end frequency beyond the window. The drift figure and the datasheet's statement of what happens beyond the window are not written yet.
+     - The model's ring holds its window-end frequency beyond the window. The drift figures and what happens beyond the window are in the datasheet (Temperature drift after calibration).
      - Unit tests test_ring_held_at_window_ends and test_no_lock_beyond_window_top; logic bench case band_gap.
    * - 33
      - The whole transistor loop at ss settles at -120.2 ps, where pfdcp reads -40.8 ps.
