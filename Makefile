@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop model detector ring pfdcp pfdfd startup search whole logic flow draw layout ratio crossings drift drift_fits test unit signoff clean
+.PHONY: all netlist venv loop model detector ring pfdcp pfdfd startup search whole kick logic flow draw layout ratio crossings drift drift_fits test unit signoff clean
 
 all: netlist
 
@@ -42,6 +42,10 @@ loop model detector ring pfdcp pfdfd startup search: netlist venv draw
 RATIO ?= 12
 whole: netlist venv draw
 	signoff sim signoff/whole/culsbpll.toml loop_whole_n$(RATIO) --corner $(CORNER)
+
+# charge kicks on vctrl and vbp of the drawn vco at the loop's bands, outside CI
+kick: netlist venv draw
+	signoff sim signoff/whole/culsbpll.toml kick --corner $(CORNER)
 
 # control logic: Yosys check, Icarus reset test and the closed-loop cases
 logic: venv
