@@ -28,6 +28,8 @@ PROPORTIONAL_CHARGE = 13.5e-15
 # the integral kick's frequency step is read from the phase's slope after the bias has settled
 SLOPE_FROM = 200e-9
 CASES = ("base", "integral", "proportional")
+# up, upb, dn and dnb of a pump unit with both switches off
+PARKED = "0 vdd 0 vdd"
 COLUMNS = ["diff", "vctrl", "vbp"]
 
 
@@ -47,6 +49,10 @@ def kick_deck(at, band, swing, target_hz):
         *plates("vdd", "vctrl", blocks.C1_PLATES),
         C2,
         *WIRES,
+        # the pump units, parked, load vctrl and vbp as in the loop
+        f"xintegral {PARKED} vbn band0 band1 vctrl vdd 0 chargepump",
+        *[f"xproportional{unit} {PARKED} vbn band0 band1 vbp vdd 0 chargepump"
+          for unit in range(1, blocks.PROPORTIONAL_UNITS + 1)],
         # both kicks pull charge to ground, which speeds the ring up
         f"ikick_integral vctrl 0 pulse(0 {{charge_integral/{KICK_WIDTH:g}}} {KICK_AT:g} 20p 20p {KICK_WIDTH:g} 1)",
         f"ikick_proportional vbp 0 pulse(0 {{charge_proportional/{KICK_WIDTH:g}}} {KICK_AT:g} 20p 20p "
