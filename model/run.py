@@ -1,5 +1,5 @@
-"""Bench commands at signoff's corner: the transistor loop (loop), the fitted model (model) and
-the detector with its pump units (detector)."""
+"""Bench commands at signoff's corner: the transistor loop (loop), the fitted model (model), the
+detector with its pump units (detector) and the random jitter estimate (budget)."""
 
 import argparse
 import builtins
@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import blocks, fallback, measure, spice  # noqa: E402
+from model import blocks, budget, fallback, measure, spice  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model.blocks import TRANSIENT_SETUP, levels  # noqa: E402
 from model.params import ParameterError, Parameters  # noqa: E402
@@ -417,9 +417,53 @@ def detector_bench(at, folder):
     return 0
 
 
+def budget_bench(at, folder):
+    """Random jitter at ratio 12 in the band and swing that the loop locks at, as an estimate."""
+    started = time.process_time()
+    data, extra = blocks.measure_blocks(at, folder / "blocks")
+    (folder / "params.json").write_text(json.dumps(data, indent=2) + "\n")
+    params = Parameters(data)
+    band = search_band(params, RATIO)
+    if band is None:
+        raise ParameterError(f"no band reaches ratio {RATIO} with the search margin at the preset level")
+    swing = params.swing_for(band, TARGET_HZ)
+
+    # both pumps conduct for the detector's reset pulse in every reference cycle at lock
+    duty = params.reset * params.reference_hz
+    result = budget.estimate(at, folder / "budget", params, band, swing, duty, RATIO)
+
+    print("estimate = ISF and .noise, not a noisy transient")
+    print(f"band = {band}")
+    print(f"swing_v = {swing:.4f}")
+    print(f"ring_mhz = {result['f_out'] / 1e6:.3f}")
+    print(f"rj_ps = {result['total'] * 1e12:.4g}")
+    for name in ("ring", "pump", "bias"):
+        value = result["jitter"][name]
+        print(f"rj_{name}_ps = {value * 1e12:.4g}")
+        print(f"rj_{name}_share_pct = {100 * value**2 / result['total']**2:.1f}")
+    print(f"isf_rms = {result['isf_rms']:.4f}")
+    print(f"isf_dc = {result['isf_dc']:.4f}")
+    print(f"isf_kicks = {result['kicks']}")
+    print(f"isf_halving_pct = {100 * result['linearity']:.1f}")
+    print(f"clkp_capacitance_ff = {result['capacitance'] * 1e15:.2f}")
+    print(f"clkp_swing_v = {result['swing']:.4f}")
+    print(f"q_max_fc = {result['q_max'] * 1e15:.2f}")
+    loop = result["loop"]
+    print(f"ring_gain_mhz_per_v = {loop.ring_gain / 1e6:.1f}")
+    print(f"pump_duty = {duty:.5f}")
+    print(f"noise_loop_bandwidth_mhz = {result['bandwidth'] / 1e6:.3f}")
+    print(f"noise_loop_natural_mhz = {result['natural'] / 1e6:.3f}")
+    print(f"noise_loop_damping = {result['damping']:.3f}")
+    for name, seconds in result["cpu"].items():
+        print(f"{name}_cpu_s = {seconds:.1f}")
+    print(f"blocks_cpu_s = {sum(extra['cpu'].values()):.1f}")
+    print(f"budget_cpu_s = {sum(extra['cpu'].values()) + sum(result['cpu'].values()) + time.process_time() - started:.1f}")
+    return 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="loop bench on transistors at signoff's corner")
-    parser.add_argument("bench", choices=["loop", "model", "detector"])
+    parser.add_argument("bench", choices=["loop", "model", "detector", "budget"])
     parser.add_argument("--run-ns", type=float, default=RUN_NS, help="length of the settling run")
     parser.add_argument("--fallback", action="store_true",
                         help="settle on the behavioural ring, d2s and divider at ratios 12 and 8, and check lock "
@@ -433,6 +477,8 @@ def main(argv):
         return model_bench(at, folder)
     if args.bench == "detector":
         return detector_bench(at, folder)
+    if args.bench == "budget":
+        return budget_bench(at, folder)
 
     if args.fallback and args.ratio != RATIO:
         raise ParameterError(f"the fallback runs at ratio {RATIO}, with its own settling run at {LOW_RATIO}")

@@ -1,0 +1,533 @@
+"""Random jitter estimate from the ring's impulse sensitivity function and the blocks' .noise.
+
+The method is that of Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
+Oscillators", IEEE Journal of Solid-State Circuits, vol. 33, no. 2, February 1998. Each source
+is shaped by the linear loop fitted at the corner and integrated over the offsets of the
+specification's row.
+"""
+
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure, spice  # noqa: E402
+from model.blocks import C2, PROPORTIONAL_UNITS, TRANSIENT_SETUP, WIRES, levels  # noqa: E402
+
+LOW_HZ, HIGH_HZ = 10e3, 25e6
+GRID_PER_DECADE = 200
+
+# Charge kicks into clkp: the full ones give Gamma and the halved ones after them check that the
+# full ones stay linear. Each kick comes a fraction of a cycle later in the cycle than the one
+# before, so that the kicks sweep the cycle whatever the ring's exact period turns out to be.
+KICKS = 24
+HALF_KICKS = 8
+KICK_CHARGE = 4e-15
+KICK_RISE = 5e-12
+KICK_FLAT = 10e-12
+KICK_SPACING_CYCLES = 3
+SETTLE_CYCLES = 14
+STEPS_PER_CYCLE = 200
+# after a kick the ring's amplitude settles for this long before its phase is read
+RECOVERY_CYCLES = 1.5
+LINEARITY_LIMIT = 0.2
+
+# .noise at bias points of the cycle
+BIAS_POINTS = 8
+NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e10, 20
+# every single-ended ring node carries the kicked node's Gamma, shifted in phase
+RING_NODES = 8
+CAPACITANCE_AT_HZ = 1e9
+# Above this the pump's and bias generator's spectra are taken as white
+WHITE_FROM_HZ = 1e9
+
+# nodes forced at each bias point: stage 4's outputs and inputs, and the bias lines
+FORCED = {"clkp": "clkp", "clkn": "clkn", "outp3": "xvco.outp3", "outn3": "xvco.outn3",
+          "vbp": "vbp", "vbn": "vbn"}
+
+
+class BudgetError(ValueError):
+    pass
+
+
+def _column(name, values):
+    return measure.column(name, values, BudgetError)
+
+
+# Integration
+
+def log_grid(low=LOW_HZ, high=HIGH_HZ, per_decade=GRID_PER_DECADE):
+    count = int(round(math.log10(high / low) * per_decade)) + 1
+    return np.logspace(math.log10(low), math.log10(high), count)
+
+
+def on_grid(freq, density, grid):
+    """A positive spectrum interpolated in log-log onto grid, which it must cover."""
+    freq, density = _column("frequency", freq), _column("density", density)
+    if freq.size != density.size or freq.size < 2:
+        raise BudgetError(f"{freq.size} frequencies against {density.size} densities")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise BudgetError("frequencies must be positive and rise")
+    if np.any(density < 0):
+        raise BudgetError("a noise density is negative")
+    if freq[0] > grid[0] * (1 + 1e-9) or freq[-1] < grid[-1] * (1 - 1e-9):
+        raise BudgetError(f"the spectrum spans {freq[0]:.3g} to {freq[-1]:.3g} Hz, "
+                          f"not {grid[0]:.3g} to {grid[-1]:.3g} Hz")
+    floor = np.finfo(float).tiny
+    logs = np.interp(np.log(grid), np.log(freq), np.log(np.maximum(density, floor)))
+    return np.exp(logs)
+
+
+def rms_jitter(freq, ssb, f_out, low=LOW_HZ, high=HIGH_HZ):
+    """rms jitter in seconds of single-sideband phase noise L(f) (linear, per Hz):
+
+        sigma = sqrt(2 * integral of L(f) df from low to high) / (2 pi f_out)
+    """
+    grid = log_grid(low, high)
+    density = on_grid(freq, ssb, grid)
+    power = np.trapezoid(density * grid, np.log(grid))
+    return math.sqrt(2 * power) / (2 * math.pi * f_out)
+
+
+# Impulse sensitivity function
+
+def cycle_mean(phases, values):
+    """Mean over one cycle of a periodic function sampled at rising phases in [0, 2 pi)."""
+    phases, values = _column("phases", phases), np.asarray(values, dtype=float)
+    if values.shape[0] != phases.size or phases.size < 4:
+        raise BudgetError(f"{phases.size} phases against {values.shape[0]} values")
+    if np.any(np.diff(phases) <= 0) or phases[0] < 0 or phases[-1] >= 2 * math.pi:
+        raise BudgetError("phases must rise inside one cycle")
+    closed = np.concatenate([phases, [phases[0] + 2 * math.pi]])
+    looped = np.concatenate([values, values[:1]], axis=0)
+    return np.trapezoid(looped, closed, axis=0) / (2 * math.pi)
+
+
+def isf(phases, shifts, charge, q_max):
+    """Gamma at each kick's phase, sorted by phase: Gamma(x) = q_max dphi(x) / dq."""
+    phases, shifts = _column("kick phases", phases), _column("phase shifts", shifts)
+    if phases.size != shifts.size:
+        raise BudgetError(f"{phases.size} kick phases against {shifts.size} phase shifts")
+    if charge <= 0 or q_max <= 0:
+        raise BudgetError("the kick's charge and q_max must be positive")
+    phases = np.mod(phases, 2 * math.pi)
+    order = np.argsort(phases)
+    return phases[order], shifts[order] * q_max / charge
+
+
+def isf_moments(phases, gamma):
+    """Gamma's rms and dc over the cycle."""
+    return float(math.sqrt(cycle_mean(phases, np.square(gamma)))), float(cycle_mean(phases, gamma))
+
+
+def periodic(phases, points, values):
+    """values, given at points of the cycle, interpolated at phases; values may carry a second axis."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim == 1:
+        return np.interp(phases, points, values, period=2 * math.pi)
+    return np.stack([np.interp(phases, points, column, period=2 * math.pi) for column in values.T], axis=1)
+
+
+def ring_phase_noise(freq, phases, gamma, q_max, points, white, flicker, nodes=RING_NODES):
+    """The free-running ring's L(f) from noise currents at its nodes that follow the cycle:
+
+        L(f) = nodes [ mean(Gamma^2 S_w) + mean(Gamma sqrt(S_fl(f)))^2 ] / (8 pi^2 q_max^2 f^2)
+
+    white is S_w at each bias point (A^2/Hz) and flicker S_fl as (bias points, freq)."""
+    freq = _column("frequency", freq)
+    white_term = cycle_mean(phases, np.square(gamma) * periodic(phases, points, white))
+    root = periodic(phases, points, np.sqrt(np.maximum(flicker, 0.0)))
+    flicker_term = np.square(cycle_mean(phases, gamma[:, None] * root))
+    return nodes * (white_term + flicker_term) / (8 * math.pi**2 * q_max**2 * freq**2)
+
+
+def split_spectrum(freq, density, white_at, grid):
+    """A current spectrum's white level at white_at and its excess over it on grid."""
+    white = float(on_grid(freq, density, np.array([white_at]))[0])
+    return white, np.maximum(on_grid(freq, density, grid) - white, 0.0)
+
+
+# Loop
+
+@dataclass
+class Loop:
+    """The linear loop at the locked point, phase in radians:
+
+        G(s) = K_v (I_i / (s C1) + I_p R / (1 + s tau)) / (s N)
+    """
+    ring_gain: float          # Hz per volt of swing
+    integral: float           # A
+    c1: float                 # F
+    proportional: float       # A, every proportional unit
+    transimpedance: float     # ohm, vbp over the current into it
+    pole: float               # s
+    ratio: int
+
+    def _s(self, freq):
+        return 2j * math.pi * np.asarray(freq, dtype=float)
+
+    def integral_impedance(self, freq):
+        return 1 / (self._s(freq) * self.c1)
+
+    def proportional_impedance(self, freq):
+        return self.transimpedance / (1 + self._s(freq) * self.pole)
+
+    def open_gain(self, freq):
+        s = self._s(freq)
+        drive = self.integral * self.integral_impedance(freq) + self.proportional * self.proportional_impedance(freq)
+        return self.ring_gain * drive / (s * self.ratio)
+
+    def high_pass(self, freq):
+        return 1 / (1 + self.open_gain(freq))
+
+    def bandwidth(self):
+        """-3 dB frequency of the closed loop G / (1 + G)."""
+        grid = np.logspace(3, 9, 6001)
+        closed = np.abs(self.open_gain(grid) * self.high_pass(grid))
+        below = np.flatnonzero(closed < 1 / math.sqrt(2))
+        if below.size == 0:
+            raise BudgetError("the closed loop does not fall 3 dB below 1 GHz")
+        return float(grid[below[0]])
+
+    def natural(self):
+        """f_n and damping, with the proportional path taken at DC:
+
+            w_n^2 = K_v I_i / (C1 N),   2 zeta w_n = K_v I_p R / N
+        """
+        w_n = math.sqrt(self.ring_gain * self.integral / (self.c1 * self.ratio))
+        zeta = self.ring_gain * self.proportional * self.transimpedance / self.ratio / (2 * w_n)
+        return w_n / (2 * math.pi), zeta
+
+
+def ring_closed(freq, loop, ssb):
+    """The ring's own noise, high-passed by the loop."""
+    return ssb * np.abs(loop.high_pass(freq)) ** 2
+
+
+def pump_phase_noise(freq, loop, current_psd, path):
+    """L(f) of a pump's current noise (A^2/Hz, one-sided) into C1 (integral) or vbp (proportional):
+
+        phi_out / i_n = 2 pi K_v Z(s) / (s (1 + G(s)))
+    """
+    impedance = {"integral": loop.integral_impedance, "proportional": loop.proportional_impedance}[path](freq)
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    transfer = 2 * math.pi * loop.ring_gain * impedance / s * loop.high_pass(freq)
+    return np.abs(transfer) ** 2 * current_psd / 2
+
+
+def bias_phase_noise(freq, loop, voltage_psd):
+    """L(f) of noise on vbp (V^2/Hz, one-sided), which moves the ring's frequency by K_v."""
+    freq = np.asarray(freq, dtype=float)
+    return (loop.ring_gain / freq) ** 2 * voltage_psd * np.abs(loop.high_pass(freq)) ** 2 / 2
+
+
+def switched(white, excess, duty):
+    """A pump's noise averaged over the reference cycle when it conducts for duty of it: white
+    noise keeps duty of its power, and flicker noise, slow against the pulses, duty squared."""
+    return duty * white + duty**2 * excess
+
+
+# Decks
+
+def _ring_lines(at, band, swing):
+    bits = levels(band)
+    vdd = at["vdd"]
+    return [
+        "vdd vdd 0 {vdd}",
+        f"vctrl vctrl 0 {vdd - swing:.6f}",
+        f"vband0 band0 0 {bits['band0'] * vdd}",
+        f"vband1 band1 0 {bits['band1'] * vdd}",
+        "ven en 0 {vdd}",
+        "xvco vctrl band0 band1 en clkp clkn vbp vbn vdd 0 vco",
+        "xd2s clkp clkn clk vdd 0 d2s",
+    ]
+
+
+def kick_times(period):
+    full = SETTLE_CYCLES + np.arange(KICKS) * (KICK_SPACING_CYCLES + 1 / KICKS)
+    half = full[-1] + (np.arange(HALF_KICKS) + 1) * (KICK_SPACING_CYCLES + 1 / HALF_KICKS)
+    return np.concatenate([full, half]) * period
+
+
+def kick_charges():
+    return np.array([KICK_CHARGE] * KICKS + [KICK_CHARGE / 2] * HALF_KICKS)
+
+
+def kick_wave(times, charges):
+    points = ["0 0"]
+    for center, charge in zip(times, charges):
+        amplitude = charge / (KICK_FLAT + KICK_RISE)
+        start = center - KICK_FLAT / 2 - KICK_RISE
+        points += [f"{start:.6e} 0", f"{start + KICK_RISE:.6e} {amplitude:.6e}",
+                   f"{start + KICK_RISE + KICK_FLAT:.6e} {amplitude:.6e}",
+                   f"{start + 2 * KICK_RISE + KICK_FLAT:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def kick_deck(at, band, swing, period):
+    """The ring at its locked band and swing with charge kicks into clkp."""
+    times = kick_times(period)
+    stop = times[-1] + (KICK_SPACING_CYCLES + 2) * period
+    step = period / STEPS_PER_CYCLE
+    body = [
+        *_ring_lines(at, band, swing),
+        f"ikick 0 clkp {kick_wave(times, kick_charges())}",
+        f".ic v(clkp)={{vdd}} v(clkn)={at['vdd'] - swing:.6f}",
+        *TRANSIENT_SETUP,
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        "wrdata kick.txt v(clkp) v(clkn) v(xvco.outp3) v(xvco.outn3) v(vbp) v(vbn)",
+        ".endc",
+    ]
+    return spice.deck("charge kicks into clkp at the locked band and swing", at, "\n".join(body), top=False)
+
+
+KICK_COLUMNS = ["clkp", "clkn", "outp3", "outn3", "vbp", "vbn"]
+
+
+def _noise_setup():
+    # The noise input is a source of its own on a resistor, since .noise refers to an input
+    # with an AC value. KLU is kept out of .noise, which it breaks on this kit.
+    return ["vnoise_ref noise_ref 0 dc 0 ac 1", "rnoise_ref noise_ref 0 1k", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=9", "option sparse"]
+
+
+def _noise(output, name, index):
+    """One .noise run and its spectrum; the k-th .noise leaves its spectrum in plot noise(2k-1)."""
+    return [f"noise {output} vnoise_ref dec {NOISE_PER_DECADE} {NOISE_START:.3g} {NOISE_STOP:.3g}",
+            f"setplot noise{2 * index - 1}",
+            f"wrdata {name}.txt onoise_spectrum"]
+
+
+def ring_noise_deck(at, band, swing, bias):
+    """Stage 4 held at each bias point of the cycle: the current noise into clkp, and at the first
+    point clkp's capacitance. bias holds the forced nodes' voltages, one row a point."""
+    body = [*_ring_lines(at, band, swing)]
+    for name, node in FORCED.items():
+        extra = " ac 1" if name == "clkp" else ""
+        body.append(f"vforce_{name} {node} 0 dc {bias[name][0]:.6f}{extra}")
+    body += ["hprobe probe 0 vforce_clkp 1", *_noise_setup()]
+    for point in range(len(bias["clkp"])):
+        body += [f"alter vforce_{name} dc={bias[name][point]:.6f}" for name in FORCED]
+        body += _noise("v(probe)", f"ring_noise_{point}", point + 1)
+    body += [f"alter vforce_{name} dc={bias[name][0]:.6f}" for name in FORCED]
+    body += [f"ac dec 10 {CAPACITANCE_AT_HZ:.4g} {2 * CAPACITANCE_AT_HZ:.4g}",
+             "wrdata clkp_admittance.txt real(i(vforce_clkp)) imag(i(vforce_clkp))", ".endc"]
+    return spice.deck("stage 4's current noise into clkp at bias points of the cycle", at, "\n".join(body), top=False)
+
+
+def supply_noise_deck(at, band, swing):
+    """Pump units with up and dn both on, their outputs held at vctrl and at vbp's level, and the
+    bias generator's noise on vbp, with the ring held still and vctrl held at the locked swing."""
+    bits = levels(band)
+    vdd = at["vdd"]
+    both_on = "vdd 0 vdd 0"
+    body = [
+        "vdd vdd 0 {vdd}",
+        f"vctrl_src vctrl 0 {vdd - swing:.6f}",
+        f"vband0 band0 0 {bits['band0'] * vdd}",
+        f"vband1 band1 0 {bits['band1'] * vdd}",
+        "ven en 0 {vdd}",
+        "xvco vctrl band0 band1 en clkp clkn vbp vbn vdd 0 vco",
+        "vring_hold clkp clkn 0",
+        "xd2s clkp clkn clk vdd 0 d2s",
+        C2,
+        *WIRES,
+        f"xintegral {both_on} vbn band0 band1 integral_out vdd 0 chargepump",
+        "vintegral vctrl integral_out 0",
+        "evbp_level vbp_level 0 vbp 0 1",
+        *[f"xproportional{unit} {both_on} vbn band0 band1 proportional_out vdd 0 chargepump"
+          for unit in range(1, PROPORTIONAL_UNITS + 1)],
+        "vproportional vbp_level proportional_out 0",
+        "hintegral probe_integral 0 vintegral 1",
+        "hproportional probe_proportional 0 vproportional 1",
+        *_noise_setup(),
+        *_noise("v(probe_integral)", "integral_noise", 1),
+        *_noise("v(probe_proportional)", "proportional_noise", 2),
+        *_noise("v(vbp)", "vbp_noise", 3),
+        ".endc",
+    ]
+    return spice.deck("pump and bias generator noise at the locked swing", at, "\n".join(body), top=False)
+
+
+# Reading
+
+def read_spectrum(path):
+    """An ngspice .noise spectrum written by wrdata: frequency and density, squared to per Hz."""
+    path = Path(path)
+    if not path.exists():
+        raise BudgetError(f"{path.name} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["frequency", "onoise_spectrum"]:
+        raise BudgetError(f"{path.name}: no header 'frequency onoise_spectrum'")
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise BudgetError(f"{path.name}: a row is not numeric") from None
+    expected = int(round(math.log10(NOISE_STOP / NOISE_START) * NOISE_PER_DECADE)) + 1
+    if rows.ndim != 2 or rows.shape != (expected, 2):
+        raise BudgetError(f"{path.name}: {len(lines) - 1} rows of {expected} two-column rows")
+    freq, density = rows[:, 0], rows[:, 1]
+    if not np.all(np.isfinite(rows)) or np.any(density < 0) or np.any(np.diff(freq) <= 0):
+        raise BudgetError(f"{path.name}: frequencies must rise and densities be finite and non-negative")
+    return freq, density**2
+
+
+def crossings(time, diff):
+    """Zero crossings of the differential clock, rising ones first in time order with falling ones."""
+    rising = measure.edges(time, diff, 0.0, rising=True)
+    falling = measure.edges(time, diff, 0.0, rising=False)
+    return rising, np.sort(np.concatenate([rising, falling]))
+
+
+def steady_edges(edges, start, stop):
+    """The period and first edge of a steady run of edges between start and stop, by least squares."""
+    steady = edges[(edges > start) & (edges < stop)]
+    if steady.size < 4:
+        raise BudgetError(f"{steady.size} steady crossings before the first kick, 4 needed")
+    period, first = np.polyfit(np.arange(steady.size), steady, 1)
+    return period, first, steady
+
+
+def kick_steps(table, times, expected):
+    """Each kick's phase (rad, from the last rising crossing of clkp - clkn before it) and the
+    phase it added (rad, positive when the ring leads).
+
+    The steady run before the first kick sets the ideal crossings. The lead over them is read
+    between one kick's recovery and the next kick, so the step at each kick is the lead after
+    it less the lead before it. A kick that lands on a crossing can cross back and forth while
+    it lasts, so the crossings inside a kick are never counted."""
+    diff = table["clkp"] - table["clkn"]
+    start = times[0] - SETTLE_CYCLES * expected / 2
+    stops = np.concatenate([times, [times[-1] + (KICK_SPACING_CYCLES + 1) * expected]])
+    starts = np.concatenate([[start], times])
+    found, rising = [], None
+    for direction in (True, False):
+        edges = measure.edges(table["time"], diff, 0.0, rising=direction)
+        period, first, _ = steady_edges(edges, start, times[0])
+        if direction:
+            rising, ideal = edges, period
+        for low, high in zip(starts, stops):
+            window = edges[(edges > low + RECOVERY_CYCLES * period) & (edges < high - period / 4)]
+            lead = first - window + period * np.round((window - first) / period)
+            found += [(edge, value, low) for edge, value in zip(window, lead)]
+    found.sort()
+    edges = np.array([item[0] for item in found])
+    lead = np.unwrap(np.array([item[1] for item in found]), period=ideal)
+    owner = np.array([item[2] for item in found])
+
+    settled = []
+    for low in starts:
+        mine = owner == low
+        if np.count_nonzero(mine) < 2:
+            raise BudgetError(f"{np.count_nonzero(mine)} crossings between kicks at {low:.4e} s, 2 needed")
+        settled.append(np.mean(lead[mine]))
+    steps = np.diff(settled) * 2 * math.pi / ideal
+
+    last = np.searchsorted(rising, times - KICK_FLAT / 2 - KICK_RISE) - 1
+    if np.any(last < 0):
+        raise BudgetError("a kick comes before the ring's first rising crossing")
+    phases = 2 * math.pi * (times - rising[last]) / ideal
+    return np.mod(phases, 2 * math.pi), steps, ideal
+
+
+def bias_points(table, period, start, count=BIAS_POINTS):
+    """The forced nodes' voltages at count phases of one cycle after start, phase 0 at a rising
+    crossing of clkp - clkn."""
+    rising, _ = crossings(table["time"], table["clkp"] - table["clkn"])
+    rising = rising[rising > start]
+    if rising.size < 2:
+        raise BudgetError("no whole cycle before the first kick to take bias points from")
+    phases = 2 * math.pi * np.arange(count) / count
+    moments = rising[0] + phases / (2 * math.pi) * (rising[1] - rising[0])
+    return phases, {name: np.interp(moments, table["time"], table[name]) for name in FORCED}
+
+
+def swing_of(table, start, stop):
+    window = (table["time"] >= start) & (table["time"] <= stop)
+    if np.count_nonzero(window) < 10:
+        raise BudgetError("too few samples to read clkp's swing")
+    return float(np.ptp(table["clkp"][window]))
+
+
+# Estimate
+
+def estimate(at, folder, params, band, swing, duty, ratio):
+    """Every source's L(f) at the locked point and the rms jitter that each gives."""
+    folder = Path(folder)
+    cpu = {}
+    expected = 1 / params.ring_hz(band, swing)
+    cpu["kicks"] = spice.run(folder / "kicks", "kicks", kick_deck(at, band, swing, expected))
+    table = spice.read_table(folder / "kicks" / "kick.txt", KICK_COLUMNS)
+    times = kick_times(expected)
+    phases, steps, period = kick_steps(table, times, expected)
+    swing_clkp = swing_of(table, times[0] - 4 * period, times[0] - period)
+
+    # bias points and the noise of stage 4, the pumps and the bias generator
+    points, bias = bias_points(table, period, times[0] - 4 * period)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring_job = pool.submit(spice.run, folder / "ring_noise", "ring_noise",
+                               ring_noise_deck(at, band, swing, bias))
+        supply_job = pool.submit(spice.run, folder / "supply_noise", "supply_noise",
+                                 supply_noise_deck(at, band, swing))
+        cpu["ring_noise"], cpu["supply_noise"] = ring_job.result(), supply_job.result()
+    admittance = spice.read_table(folder / "ring_noise" / "clkp_admittance.txt", ["real", "imag"])
+    # the source's current flows into its positive node, so the circuit's admittance is its negative
+    capacitance = float(-admittance["imag"][0] / (2 * math.pi * admittance["time"][0]))
+    if not capacitance > 0:
+        raise BudgetError(f"clkp's admittance at {CAPACITANCE_AT_HZ:.3g} Hz is not capacitive")
+    q_max = capacitance * swing_clkp
+
+    # Gamma from the full kicks, checked against the halved ones at their own phases
+    charges = kick_charges()
+    full = charges == KICK_CHARGE
+    half_phases, half_gamma = isf(phases[~full], steps[~full], KICK_CHARGE / 2, q_max)
+    phases, gamma = isf(phases[full], steps[full], KICK_CHARGE, q_max)
+    linearity = float(np.max(np.abs(half_gamma - periodic(half_phases, phases, gamma))) / np.max(np.abs(gamma)))
+    if linearity > LINEARITY_LIMIT:
+        raise BudgetError(f"halved kicks give a Gamma {100 * linearity:.1f} % of its peak away from the full kicks")
+    isf_rms, isf_dc = isf_moments(phases, gamma)
+
+    # the ring's noise currents, white at the carrier and flicker below it
+    freq = log_grid()
+    white, flicker = [], []
+    for point in range(len(points)):
+        noise_freq, density = read_spectrum(folder / "ring_noise" / f"ring_noise_{point}.txt")
+        level, excess = split_spectrum(noise_freq, density, 1 / period, freq)
+        white.append(level)
+        flicker.append(excess)
+    ring_open = ring_phase_noise(freq, phases, gamma, q_max, points, np.array(white), np.array(flicker))
+
+    # the loop at the locked point
+    gain = (params.ring_hz(band, swing + 1e-3) - params.ring_hz(band, swing - 1e-3)) / 2e-3
+    loop = Loop(ring_gain=gain,
+                integral=(params.pump("integral_up", band, swing) + params.pump("integral_dn", band, swing)) / 2,
+                c1=params.c1,
+                proportional=(params.pump("proportional_up", band, swing)
+                              + params.pump("proportional_dn", band, swing)) / 2,
+                transimpedance=params.transimpedance(band, swing), pole=params.pole(band, swing), ratio=ratio)
+
+    sources = {"ring": ring_closed(freq, loop, ring_open)}
+    pumps = np.zeros_like(freq)
+    for path in ("integral", "proportional"):
+        white_level, excess = split_spectrum(*read_spectrum(folder / "supply_noise" / f"{path}_noise.txt"),
+                                             WHITE_FROM_HZ, freq)
+        pumps += pump_phase_noise(freq, loop, switched(white_level, excess, duty), path)
+    sources["pump"] = pumps
+    vbp_freq, vbp_density = read_spectrum(folder / "supply_noise" / "vbp_noise.txt")
+    sources["bias"] = bias_phase_noise(freq, loop, on_grid(vbp_freq, vbp_density, freq))
+
+    f_out = 1 / period
+    jitter = {name: rms_jitter(freq, ssb, f_out) for name, ssb in sources.items()}
+    total = rms_jitter(freq, sum(sources.values()), f_out)
+    natural, damping = loop.natural()
+    np.savez(folder / "phase_noise.npz", frequency=freq, ring_open=ring_open, **sources,
+             isf_phase=phases, isf=gamma, half_phase=half_phases, isf_half=half_gamma)
+    return {"total": total, "jitter": jitter, "isf_rms": isf_rms, "isf_dc": isf_dc, "linearity": linearity,
+            "q_max": q_max, "capacitance": capacitance, "swing": swing_clkp, "f_out": f_out,
+            "white": white, "loop": loop, "bandwidth": loop.bandwidth(), "natural": natural,
+            "damping": damping, "cpu": cpu, "kicks": len(phases)}

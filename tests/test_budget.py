@@ -1,0 +1,266 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import budget, measure, spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# Integration
+
+def test_phase_noise_of_a_over_f_squared_gives_its_jitter():
+    a, f_out = 1e2, 600e6
+    freq = np.logspace(3, 9, 61)
+    expected = math.sqrt(2 * a * (1 / budget.LOW_HZ - 1 / budget.HIGH_HZ)) / (2 * math.pi * f_out)
+    assert budget.rms_jitter(freq, a / freq**2, f_out) == pytest.approx(expected, rel=1e-4)
+
+
+def test_jitter_follows_the_output_frequency_and_the_band():
+    freq = np.logspace(3, 9, 61)
+    ssb = 1e-10 * np.ones_like(freq)
+    wide = budget.rms_jitter(freq, ssb, 600e6)
+    assert budget.rms_jitter(freq, ssb, 300e6) == pytest.approx(2 * wide, rel=1e-6)
+    narrow = budget.rms_jitter(freq, ssb, 600e6, low=1e6, high=25e6)
+    assert narrow == pytest.approx(wide * math.sqrt((25e6 - 1e6) / (25e6 - 10e3)), rel=1e-3)
+
+
+def test_spectrum_short_of_the_band_or_negative_raises():
+    freq = np.logspace(5, 9, 41)
+    with pytest.raises(budget.BudgetError, match="spans"):
+        budget.rms_jitter(freq, 1 / freq**2, 600e6)
+    freq = np.logspace(3, 9, 61)
+    ssb = 1 / freq**2
+    ssb[10] = -1e-20
+    with pytest.raises(budget.BudgetError, match="negative"):
+        budget.rms_jitter(freq, ssb, 600e6)
+    with pytest.raises(budget.BudgetError, match="rise"):
+        budget.rms_jitter(freq[::-1], 1 / freq[::-1] ** 2, 600e6)
+
+
+# Impulse sensitivity function
+
+def gamma_of(phase):
+    return 0.2 + 0.5 * np.sin(phase) + 0.1 * np.cos(3 * phase)
+
+
+GAMMA_DC = 0.2
+GAMMA_RMS = math.sqrt(0.2**2 + 0.5**2 / 2 + 0.1**2 / 2)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling", "shuffled"])
+def test_kicks_of_a_known_gamma_give_its_rms_and_dc(order):
+    phases = 2 * np.pi * (np.arange(40) + 0.3) / 40
+    if order == "falling":
+        phases = phases[::-1]
+    elif order == "shuffled":
+        phases = np.random.default_rng(7).permutation(phases)
+    charge, q_max = 4e-15, 40e-15
+    sorted_phases, gamma = budget.isf(phases, gamma_of(phases) * charge / q_max, charge, q_max)
+    assert np.all(np.diff(sorted_phases) > 0)
+    rms, dc = budget.isf_moments(sorted_phases, gamma)
+    assert rms == pytest.approx(GAMMA_RMS, rel=1e-3)
+    assert dc == pytest.approx(GAMMA_DC, rel=1e-3)
+
+
+def test_uneven_kick_phases_are_weighted_by_their_spacing():
+    phases = np.sort(np.concatenate([np.linspace(0, 1, 30, endpoint=False), np.linspace(1, 2 * np.pi, 10, endpoint=False)]))
+    rms, dc = budget.isf_moments(*budget.isf(phases, gamma_of(phases), 1.0, 1.0))
+    assert dc == pytest.approx(GAMMA_DC, abs=0.02)
+    assert rms == pytest.approx(GAMMA_RMS, rel=0.05)
+
+
+def test_a_sign_flip_shows_in_the_dc():
+    phases = 2 * np.pi * np.arange(32) / 32
+    _, dc = budget.isf_moments(*budget.isf(phases, -gamma_of(phases), 1.0, 1.0))
+    assert dc == pytest.approx(-GAMMA_DC, rel=1e-3)
+
+
+def test_cycle_mean_refuses_unsorted_or_short_phases():
+    with pytest.raises(budget.BudgetError):
+        budget.cycle_mean(np.array([0.0, 2.0, 1.0, 3.0]), np.ones(4))
+    with pytest.raises(budget.BudgetError):
+        budget.cycle_mean(np.array([0.0, 1.0]), np.ones(2))
+    with pytest.raises(budget.BudgetError):
+        budget.isf(np.arange(5.0), np.arange(4.0), 1.0, 1.0)
+
+
+def ring_table(period, times, steps, swap=False):
+    """A differential clock whose phase steps at each kick time."""
+    time = np.arange(0, times[-1] + (budget.KICK_SPACING_CYCLES + 2) * period, period / 200)
+    phase = 2 * np.pi * time / period + 0.4
+    for moment, step in zip(times, steps):
+        phase = phase + step * (time >= moment)
+    diff = 0.3 * np.sin(phase)
+    clkp, clkn = 0.9 + diff, 0.9 - diff
+    if swap:
+        clkp, clkn = clkn, clkp
+    return {"time": time, "clkp": clkp, "clkn": clkn}
+
+
+def test_kick_steps_read_back_known_steps_and_phases():
+    period = 1 / 600e6
+    times = budget.kick_times(period)
+    steps = 0.05 * np.sin(np.arange(times.size))
+    phases, found, measured = budget.kick_steps(ring_table(period, times, steps), times, period)
+    assert measured == pytest.approx(period, rel=1e-6)
+    assert found == pytest.approx(steps, abs=2e-4)
+    expected = np.mod(2 * np.pi * times / period + 0.4 + np.concatenate([[0], np.cumsum(steps)[:-1]]), 2 * np.pi)
+    assert np.allclose(np.angle(np.exp(1j * (phases - expected))), 0, atol=2e-3)
+
+
+def test_swapped_clock_lines_move_every_kick_by_half_a_cycle():
+    period = 1 / 600e6
+    times = budget.kick_times(period)
+    steps = 0.03 * np.ones(times.size)
+    straight, _, _ = budget.kick_steps(ring_table(period, times, steps), times, period)
+    swapped, swapped_steps, _ = budget.kick_steps(ring_table(period, times, steps, swap=True), times, period)
+    assert np.allclose(np.abs(np.angle(np.exp(1j * (swapped - straight)))), np.pi, atol=2e-3)
+    assert swapped_steps == pytest.approx(steps, abs=2e-4)
+
+
+def test_a_stopped_ring_raises():
+    period = 1 / 600e6
+    times = budget.kick_times(period)
+    table = ring_table(period, times, np.zeros(times.size))
+    table["clkp"] = np.where(table["time"] > times[5], 1.2, table["clkp"])
+    with pytest.raises(budget.BudgetError, match="crossings between kicks"):
+        budget.kick_steps(table, times, period)
+
+
+# Ring's phase noise
+
+def test_constant_gamma_and_white_noise_give_hajimiri_lee():
+    freq = np.logspace(4, 7, 31)
+    phases = 2 * np.pi * np.arange(24) / 24
+    points = 2 * np.pi * np.arange(8) / 8
+    gamma, q_max, white = 0.3 * np.ones(24), 40e-15, 1e-23
+    flicker = np.zeros((8, freq.size))
+    ssb = budget.ring_phase_noise(freq, phases, gamma, q_max, points, white * np.ones(8), flicker, nodes=8)
+    assert ssb == pytest.approx(8 * 0.3**2 * white / (8 * np.pi**2 * q_max**2 * freq**2), rel=1e-9)
+
+
+def test_flicker_goes_with_gamma_dc_and_white_with_gamma_rms():
+    freq = np.logspace(4, 7, 31)
+    phases = 2 * np.pi * np.arange(64) / 64
+    points = 2 * np.pi * np.arange(16) / 16
+    gamma = 0.5 * np.sin(phases)
+    flicker = np.outer(np.ones(16), 1e-17 / freq)
+    only_flicker = budget.ring_phase_noise(freq, phases, gamma, 1.0, points, np.zeros(16), flicker, nodes=1)
+    assert np.max(only_flicker * freq**3) < 1e-6 * 1e-17 / (8 * np.pi**2)
+    shifted = gamma + 0.1
+    ssb = budget.ring_phase_noise(freq, phases, shifted, 1.0, points, np.zeros(16), flicker, nodes=1)
+    assert ssb == pytest.approx(0.1**2 * 1e-17 / freq / (8 * np.pi**2 * freq**2), rel=1e-3)
+
+
+def test_noise_where_gamma_is_zero_costs_nothing():
+    freq = np.array([1e5, 1e6])
+    phases = 2 * np.pi * np.arange(64) / 64
+    points = phases.copy()
+    gamma = np.where(phases < np.pi, 0.4, 0.0)
+    quiet_half = np.where(points < np.pi, 0.0, 1e-22)
+    loud_half = np.where(points < np.pi, 1e-22, 0.0)
+    flicker = np.zeros((64, 2))
+    quiet = budget.ring_phase_noise(freq, phases, gamma, 1.0, points, quiet_half, flicker, nodes=1)
+    loud = budget.ring_phase_noise(freq, phases, gamma, 1.0, points, loud_half, flicker, nodes=1)
+    assert np.all(quiet < 0.05 * loud)
+
+
+def test_spectrum_splits_into_white_and_excess():
+    freq = np.logspace(3, 10, 141)
+    density = 1e-24 * (1 + 1e6 / freq)
+    grid = budget.log_grid()
+    white, excess = budget.split_spectrum(freq, density, 1e9, grid)
+    assert white == pytest.approx(1e-24 * (1 + 1e-3), rel=1e-6)
+    assert excess == pytest.approx(1e-24 * 1e6 / grid - 1e-27, rel=1e-3)
+
+
+def test_a_switched_pump_keeps_duty_of_white_and_duty_squared_of_flicker():
+    assert budget.switched(1.0, 0.0, 0.01) == pytest.approx(0.01)
+    assert budget.switched(0.0, 1.0, 0.01) == pytest.approx(1e-4)
+
+
+# Loop
+
+LOOP = budget.Loop(ring_gain=3e9, integral=5e-6, c1=100e-12, proportional=35e-6,
+                   transimpedance=800.0, pole=1e-13, ratio=12)
+
+
+def test_loop_bandwidth_follows_its_natural_frequency_and_damping():
+    natural, zeta = LOOP.natural()
+    assert natural == pytest.approx(math.sqrt(3e9 * 5e-6 / (100e-12 * 12)) / (2 * math.pi), rel=1e-9)
+    assert zeta == pytest.approx(3e9 * 35e-6 * 800 / 12 / (2 * 2 * math.pi * natural), rel=1e-9)
+    expected = measure.closed_loop_bandwidth(2 * math.pi * natural, zeta)
+    assert LOOP.bandwidth() == pytest.approx(expected, rel=0.01)
+
+
+def test_pump_noise_inside_the_loop_is_two_pi_n_over_the_current():
+    freq = np.array([100.0])
+    ssb = budget.pump_phase_noise(freq, LOOP, 1e-24, "integral")
+    assert ssb[0] == pytest.approx((2 * math.pi * 12 / 5e-6) ** 2 * 1e-24 / 2, rel=1e-3)
+    assert budget.pump_phase_noise(np.array([1e9]), LOOP, 1e-24, "integral")[0] < 1e-6 * ssb[0]
+
+
+def test_ring_and_bias_noise_pass_only_above_the_bandwidth():
+    high, low = np.array([1e9]), np.array([1e3])
+    assert budget.bias_phase_noise(high, LOOP, 1e-16)[0] == pytest.approx((3e9 / 1e9) ** 2 * 1e-16 / 2, rel=1e-3)
+    assert budget.ring_closed(high, LOOP, 1.0)[0] == pytest.approx(1.0, rel=1e-3)
+    assert budget.ring_closed(low, LOOP, 1.0)[0] < 1e-4
+
+
+# Reading ngspice's output
+
+def test_noise_spectrum_is_read_and_squared():
+    freq, density = budget.read_spectrum(CASES / "budget_noise.txt")
+    assert freq.size == 141
+    assert freq[0] == pytest.approx(1e3)
+    assert density[-1] == pytest.approx(1e-24 * (1 + 1e-4), rel=1e-6)
+
+
+@pytest.mark.parametrize("name, match", [
+    ("budget_noise_truncated.txt", "rows"),
+    ("budget_noise_garbled.txt", "not numeric"),
+    ("budget_noise_header.txt", "header"),
+    ("budget_noise_missing.txt", "not written"),
+])
+def test_bad_noise_spectra_raise(name, match):
+    with pytest.raises(budget.BudgetError, match=match):
+        budget.read_spectrum(CASES / name)
+
+
+def test_kick_table_short_of_a_column_raises(tmp_path):
+    path = tmp_path / "kick.txt"
+    path.write_text(" time v(clkp) v(clkn)\n 0 1 2\n 1e-12 1 2\n")
+    with pytest.raises(spice.SimulationError, match="expected columns"):
+        spice.read_table(path, budget.KICK_COLUMNS)
+
+
+# Decks
+
+def corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco vctrl band0 band1 en clkp clkn vbp vbn vdd vss\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    return {"header": header, "netlist": netlist, "vdd": 1.2}
+
+
+def test_noise_decks_keep_klu_out_and_read_each_spectrum_from_its_own_plot(tmp_path):
+    text = budget.supply_noise_deck(corner(tmp_path), 2, 0.6)
+    assert "option sparse" in text
+    assert "set num_threads=1" in text
+    plots = [line for line in text.splitlines() if line.startswith("setplot")]
+    assert plots == ["setplot noise1", "setplot noise3", "setplot noise5"]
+    assert "vband1 band1 0 1.2" in text and "vband0 band0 0 0" in text
+
+
+def test_kicks_carry_their_charge(tmp_path):
+    text = budget.kick_deck(corner(tmp_path), 1, 0.6, 1 / 600e6)
+    wave = next(line for line in text.splitlines() if line.startswith("ikick"))
+    values = [float(word) for word in wave.split("(")[1].rstrip(")").split()]
+    time, current = np.array(values[0::2]), np.array(values[1::2])
+    charge = np.trapezoid(current, time)
+    expected = budget.KICK_CHARGE * (budget.KICKS + budget.HALF_KICKS / 2)
+    assert charge == pytest.approx(expected, rel=1e-3)
