@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop model detector ring pfdcp pfdfd startup search whole logic flow draw layout ratio crossings drift drift_fits test unit signoff clean
+.PHONY: all netlist venv loop model detector budget phase_noise ring pfdcp pfdfd startup search whole logic flow draw layout ratio crossings drift drift_fits test unit signoff clean
 
 all: netlist
 
@@ -35,8 +35,13 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # one bench at one corner
-loop model detector ring pfdcp pfdfd startup search: netlist venv draw
+loop model detector budget ring pfdcp pfdfd startup search: netlist venv draw
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# phase noise by source from the last make budget at CORNER, for the datasheet
+phase_noise: venv
+	$(PYTHON) model/plots.py noise build/signoff/culsbpll.sim.budget/spec/budget/$(CORNER) \
+	  doc/phase_noise_$(CORNER).png "phase noise by source at $(CORNER), ratio 12 (estimate)"
 
 # the whole transistor loop without the two-run fallback, at one corner and ratio, outside CI
 RATIO ?= 12

@@ -2,6 +2,7 @@
 
 Usage: plots.py lock RUN_FOLDER OUTPUT.png LABEL   (RUN_FOLDER holds loop/loop.npz of a loop bench run)
        plots.py cold RUN_FOLDER OUTPUT.png LABEL   (RUN_FOLDER holds cold_start.json and params.json of a model bench run)
+       plots.py noise RUN_FOLDER OUTPUT.png LABEL  (RUN_FOLDER holds budget/phase_noise.npz of a budget bench run)
 """
 
 import json
@@ -57,9 +58,27 @@ def cold_start(run_folder, output, label, ratio="12"):
     figure.savefig(output, dpi=110)
 
 
+def phase_noise(run_folder, output, label):
+    data = np.load(Path(run_folder) / "budget" / "phase_noise.npz")
+    freq = data["frequency"]
+    figure, axis = plt.subplots(figsize=(6, 4))
+    total = sum(data[name] for name in ("ring", "pump", "bias"))
+    for name, title in (("ring", "ring"), ("pump", "pumps"), ("bias", "bias generator")):
+        axis.semilogx(freq, 10 * np.log10(data[name]), linewidth=0.9, label=title)
+    axis.semilogx(freq, 10 * np.log10(data["ring_open"]), ":", linewidth=0.8, label="ring, free-running")
+    axis.semilogx(freq, 10 * np.log10(total), "k", linewidth=1.2, label="total")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+
+
 if __name__ == "__main__":
-    plots = {"lock": lock_transient, "cold": cold_start}
+    plots = {"lock": lock_transient, "cold": cold_start, "noise": phase_noise}
     if len(sys.argv) != 5 or sys.argv[1] not in plots:
-        print("usage: plots.py lock|cold RUN_FOLDER OUTPUT.png LABEL", file=sys.stderr)
+        print("usage: plots.py lock|cold|noise RUN_FOLDER OUTPUT.png LABEL", file=sys.stderr)
         sys.exit(2)
     plots[sys.argv[1]](sys.argv[2], sys.argv[3], sys.argv[4])
