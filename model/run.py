@@ -432,7 +432,8 @@ def budget_bench(at, folder):
     duty = params.reset * params.reference_hz
     result = budget.estimate(at, folder / "budget", params, band, swing, duty, RATIO)
 
-    print("estimate = ISF and .noise, not a noisy transient")
+    # a line without a value, so that signoff reads no figure from it
+    print("estimate: rj_ps comes from the ISF and .noise, not from a noisy transient")
     print(f"band = {band}")
     print(f"swing_v = {swing:.4f}")
     print(f"ring_mhz = {result['f_out'] / 1e6:.3f}")
@@ -454,7 +455,7 @@ def budget_bench(at, folder):
     print(f"noise_loop_bandwidth_mhz = {result['bandwidth'] / 1e6:.3f}")
     print(f"noise_loop_natural_mhz = {result['natural'] / 1e6:.3f}")
     print(f"noise_loop_damping = {result['damping']:.3f}")
-    for name, seconds in result["cpu"].items():
+    for name, seconds in list(extra["cpu"].items()) + list(result["cpu"].items()):
         print(f"{name}_cpu_s = {seconds:.1f}")
     print(f"blocks_cpu_s = {sum(extra['cpu'].values()):.1f}")
     print(f"budget_cpu_s = {sum(extra['cpu'].values()) + sum(result['cpu'].values()) + time.process_time() - started:.1f}")
