@@ -377,20 +377,13 @@ def read_spectrum(path):
     return freq, density**2
 
 
-def crossings(time, diff):
-    """Zero crossings of the differential clock, rising ones first in time order with falling ones."""
-    rising = measure.edges(time, diff, 0.0, rising=True)
-    falling = measure.edges(time, diff, 0.0, rising=False)
-    return rising, np.sort(np.concatenate([rising, falling]))
-
-
 def steady_edges(edges, start, stop):
     """The period and first edge of a steady run of edges between start and stop, by least squares."""
     steady = edges[(edges > start) & (edges < stop)]
     if steady.size < 4:
         raise BudgetError(f"{steady.size} steady crossings before the first kick, 4 needed")
     period, first = np.polyfit(np.arange(steady.size), steady, 1)
-    return period, first, steady
+    return period, first
 
 
 def kick_steps(table, times, expected):
@@ -408,7 +401,7 @@ def kick_steps(table, times, expected):
     found, rising = [], None
     for direction in (True, False):
         edges = measure.edges(table["time"], diff, 0.0, rising=direction)
-        period, first, _ = steady_edges(edges, start, times[0])
+        period, first = steady_edges(edges, start, times[0])
         if direction:
             rising, ideal = edges, period
         for low, high in zip(starts, stops):
@@ -416,7 +409,6 @@ def kick_steps(table, times, expected):
             lead = first - window + period * np.round((window - first) / period)
             found += [(edge, value, low) for edge, value in zip(window, lead)]
     found.sort()
-    edges = np.array([item[0] for item in found])
     lead = np.unwrap(np.array([item[1] for item in found]), period=ideal)
     owner = np.array([item[2] for item in found])
 
@@ -438,7 +430,7 @@ def kick_steps(table, times, expected):
 def bias_points(table, period, start, count=BIAS_POINTS):
     """The forced nodes' voltages at count phases of one cycle after start, phase 0 at a rising
     crossing of clkp - clkn."""
-    rising, _ = crossings(table["time"], table["clkp"] - table["clkn"])
+    rising = measure.edges(table["time"], table["clkp"] - table["clkn"], 0.0, rising=True)
     rising = rising[rising > start]
     if rising.size < 2:
         raise BudgetError("no whole cycle before the first kick to take bias points from")
