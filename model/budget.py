@@ -512,6 +512,8 @@ def estimate(at, folder, params, band, swing, duty, ratio):
     sources["pump"] = pumps
     vbp_freq, vbp_density = read_spectrum(folder / "supply_noise" / "vbp_noise.txt")
     sources["bias"] = bias_phase_noise(freq, loop, on_grid(vbp_freq, vbp_density, freq))
+    spot = np.array([100e3, 1e6, 10e6])
+    vbp_spot = dict(zip(spot, np.sqrt(on_grid(vbp_freq, vbp_density, spot))))
 
     f_out = 1 / period
     jitter = {name: rms_jitter(freq, ssb, f_out) for name, ssb in sources.items()}
@@ -522,4 +524,4 @@ def estimate(at, folder, params, band, swing, duty, ratio):
     return {"total": total, "jitter": jitter, "isf_rms": isf_rms, "isf_dc": isf_dc, "linearity": linearity,
             "q_max": q_max, "capacitance": capacitance, "swing": swing_clkp, "f_out": f_out,
             "white": white, "loop": loop, "bandwidth": loop.bandwidth(), "natural": natural,
-            "damping": damping, "cpu": cpu, "kicks": len(phases)}
+            "damping": damping, "cpu": cpu, "kicks": len(phases), "vbp_spot": vbp_spot}

@@ -449,6 +449,8 @@ def budget_bench(at, folder):
     print(f"clkp_capacitance_ff = {result['capacitance'] * 1e15:.2f}")
     print(f"clkp_swing_v = {result['swing']:.4f}")
     print(f"q_max_fc = {result['q_max'] * 1e15:.2f}")
+    for offset, density in result["vbp_spot"].items():
+        print(f"vbp_noise_{offset / 1e3:.0f}khz_nv = {density * 1e9:.4g}")
     loop = result["loop"]
     print(f"ring_gain_mhz_per_v = {loop.ring_gain / 1e6:.1f}")
     print(f"pump_duty = {duty:.5f}")
