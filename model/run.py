@@ -321,6 +321,12 @@ def model_bench(at, folder):
     (folder / "params.json").write_text(json.dumps(data, indent=2) + "\n")
     params = Parameters(data)
 
+    # the ring's tuning points beside their fits, for the datasheet's curves
+    points = {"generator": "model/run.py model", "corner": data["corner"], "vdd": data["vdd"], "temp": data["temp"],
+              "swing_v": [float(swing) for swing in blocks.swings(at["vdd"])],
+              "freq_hz": [[float(value) for value in row] for row in extra["band_freq"]]}
+    (folder / "tuning.json").write_text(json.dumps(points, indent=2) + "\n")
+
     # settling from the 45 degree step at each ratio
     for ratio in (8, 10, 12):
         band = search_band(params, ratio)
