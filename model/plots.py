@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def lock_transient(run_folder, output, label):
+def lock_transient(run_folder, output, label, dpi=110):
     data = np.load(Path(run_folder) / "loop" / "loop.npz")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     top.plot(data["time"] * 1e6, data["vctrl"], linewidth=0.8)
@@ -28,7 +28,8 @@ def lock_transient(run_folder, output, label):
     bottom.grid(True, alpha=0.3)
     top.set_title(label, fontsize=9)
     figure.tight_layout()
-    figure.savefig(output, dpi=110)
+    figure.savefig(output, dpi=dpi)
+    plt.close(figure)
 
 
 STATES = ["OFF", "BIAS", "SEARCH", "ACQUIRE", "LOCKED", "CAL_FAIL"]
