@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop model detector ring pfdcp pfdfd startup search whole logic flow draw layout ratio crossings drift drift_fits test unit signoff clean
+.PHONY: all netlist venv loop model detector ring pfdcp pfdfd startup search whole logic flow draw layout ratio crossings drift drift_fits datasheet test unit signoff clean
 
 all: netlist
 
@@ -76,6 +76,16 @@ draw: netlist venv
 layout: draw
 	signoff run signoff/vco.toml --only drc,lvs,pex
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/vco.gds doc/vco_layout.png
+
+# The datasheet's results section and plots from one signoff run, which LABEL names in the
+# datasheet. Without the jitter budget's curves in the run it fails, unless
+# DATASHEET_FLAGS=--allow-missing-budget.
+RUN ?= build/signoff/culsbpll
+LABEL ?=
+DATASHEET_FLAGS ?=
+datasheet: draw
+	@test -n "$(LABEL)" || { echo 'make datasheet needs LABEL, e.g. LABEL="CI run of commit abc1234"'; exit 1; }
+	$(PYTHON) model/datasheet.py $(RUN) "$(LABEL)" --layout build/layout/vco.gds $(DATASHEET_FLAGS)
 
 # The drawn ring's frequency over the bare schematic's at each corner, and the search's gate
 ratio: draw

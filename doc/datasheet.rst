@@ -316,9 +316,7 @@ The ring fits come from the ring_fit bench of ``model/drift.toml`` (``make drift
 Layout
 ------
 
-The vco is the one drawn block. ``layout/vco.tcl`` draws it in Magic with the kit's device generators, and ``make layout`` draws it, runs the kit's DRC and LVS and the extraction through signoff (``signoff/vco.toml``), and writes ``doc/vco_layout.png``. The cell is 206.2 um by 36.4 um (7507 um2, signoff's vco.area_um2 from ``make layout`` at commit 5a580c2). From left to right it holds the bias block (opamp, reference with its 40 um rppd, start-up and band inverters), the replica, the vbp replica, a dummy column, the four ring stages and a second dummy column.
-
-.. image:: vco_layout.png
+The vco is the one drawn block. ``layout/vco.tcl`` draws it in Magic with the kit's device generators, and ``make layout`` draws it, runs the kit's DRC and LVS and the extraction through signoff (``signoff/vco.toml``), and writes ``doc/vco_layout.png``, which stands at the end of Results with the run that drew it. The cell is 206.2 um by 36.4 um (7507 um2, signoff's vco.area_um2 from ``make layout`` at commit 5a580c2). From left to right it holds the bias block (opamp, reference with its 40 um rppd, start-up and band inverters), the replica, the vbp replica, a dummy column, the four ring stages and a second dummy column.
 
 Every column of the row is a slice of the same height. It has four rows of devices (tails and switches, the pair, the band loads, the base loads and load switches) with a channel of horizontal Metal2 tracks between each pair of rows and at the rails. A device's source and drain stripes run straight to the track of their net in Metal1, and a net that lies in more than one channel is joined by a vertical Metal3 trunk. The shared nets (vbn, en, band0, band1, vbp, band0_b, band1_b) run the full width of every slice at the same height, so slices that abut join them. A stage draws its outp side on the left and its outn side on the right, so each output's tracks span only half the slice and hardly run beside each other, and a diode load's gate is strapped to its drain beside the device. Stage i feeds stage i+1 through a Metal4 line from its output's trunk to the next pair's gate track, and the two lines back from stage 4 to stage 1 lie 3.6 um apart.
 
@@ -431,3 +429,10 @@ Results
 The vco figures are from its extraction and the other blocks are schematics with estimated wire loads. They come from runs by hand of each bench at one corner at a time (loop, model and pfdcp at commit 7d1f8b2, ring, search and pfdfd at 277b31e), and the README's results table lists each row with its run; figures that name the CI run of commit f8408ce come from the design before the band1 segment doubled and the loop was resized. The ring covers 90.5 to 1357 MHz at tt and at least 120 to 1009 MHz at the other corners inside the control window, with 0.208 %/% of supply sensitivity at worst (ss), and at both temperature ends of every corner band 0 starts below 400 MHz and band 3 reaches the 693.75 MHz that the search needs at ratio 12. The detector and pump rows hold at every corner (pump error 11.0 % at worst, nominal static phase error -54.0 ps at worst, frequency detection 0.482 at worst). The search counts correctly in every case, and the model's cold start with the control logic locks within 10.3 to 12.3 us.
 
 In the loop bench's two runs the loop on the drawn ring locks at every corner. With seven proportional units and 120 pF the settling run gives bandwidth 3.21, 2.37 and 3.22 MHz and damping 0.762, 0.723 and 0.804 at tt, ss and ff, in bands 1, 2 and 0, with the spur at -45.2, -46.3 and -45.5 dBc, and its lock check on transistors draws 2.10 mW at tt and counts twelve ring cycles between fb edges with a correction of the right sign at every corner (loop bench run by hand at commit 7d1f8b2). The model agrees with the settling run within 18.7 % in damping, but its bandwidth runs 36.1 and 37.6 % low at tt and ff, in bands 1 and 0, where vbp carries more of the ring's gain; that row stands in ``signoff/pending``, with the crossings (Crossings).
+
+.. generated results begin
+.. Written by model/datasheet.py, which make datasheet runs on one signoff run.
+
+``make datasheet`` writes the results table of one signoff run here, with the figure of merit at every corner and the plots drawn from the same run. It has not yet been run on a run of the present design.
+
+.. generated results end
