@@ -35,6 +35,7 @@ SOURCES = {
 }
 LAYOUT_SOURCE = "extracted vco"
 SCHEMATIC_SOURCE = "schematic"
+NO_BENCH = "no bench yet"
 
 
 class DatasheetError(RuntimeError):
@@ -75,7 +76,7 @@ def source(bench_name, benches):
     if bench_name in SOURCES:
         return SOURCES[bench_name]
     if bench_name not in benches:
-        raise DatasheetError(f"bench {bench_name} is not in the configuration")
+        return NO_BENCH
     return LAYOUT_SOURCE if "vco" in bench_cells(benches[bench_name]) else SCHEMATIC_SOURCE
 
 

@@ -64,6 +64,14 @@ def test_table_rows_and_corners(run):
     assert rows["cold_start"]["source"] == "model"
 
 
+def test_row_without_a_bench_is_listed(run, tmp_path):
+    config = tmp_path / "culsbpll.toml"
+    config.write_text(CONFIG.read_text().replace('name = "budget"', 'name = "budget_elsewhere"'))
+    entries, _ = datasheet.results(run, config)
+    jitter = next(entry for entry in entries if entry["name"] == "jitter")
+    assert jitter["source"] == "no bench yet"
+
+
 def test_corners_in_either_order_give_the_same_table(run):
     before = generated(run)
     header, *lines = values_lines(run)
