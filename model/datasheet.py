@@ -13,11 +13,15 @@ import sys
 import tomllib
 from pathlib import Path
 
+import matplotlib
 import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import tuning  # noqa: E402
+from model import plots, tuning  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -52,11 +56,11 @@ def load_config(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"{path}: {error}") from error
     rows, benches = [], {}
-    for included in data.get("include", []) if isinstance(data.get("include"), list) else [data.get("include")]:
-        if included:
-            more_rows, more_benches = load_config(ROOT / included)
-            rows += more_rows
-            benches.update(more_benches)
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_rows, more_benches = load_config(ROOT / name)
+        rows += more_rows
+        benches.update(more_benches)
     rows += data.get("spec", [])
     benches.update({bench["name"]: bench for bench in data.get("bench", [])})
     return rows, benches
@@ -128,7 +132,9 @@ def corner_of(where):
 
 def qualifier(where):
     text = where[len(corner_of(where)):].lstrip(", ")
-    return re.sub(r"vdd=(\S+)", r"\1 V", re.sub(r"temp=(\S+)", r"\1 C", text))
+    for pattern, replacement in ((r"temp=(\S+)", r"\1 C"), (r"vdd=(\S+)", r"\1 V"), (r"sample \d+", "samples")):
+        text = re.sub(pattern, replacement, text)
+    return text
 
 
 # Results table
@@ -152,9 +158,9 @@ def corner_cell(found):
     for key in sorted(groups, key=order):
         group = groups[key]
         if len(group) > 4:
-            text = f"{number(min(group))} to {number(max(group))} ({len(group)} values)"
-        else:
-            text = " and ".join(number(value) for value in group)
+            parts.append(f"{number(min(group))} to {number(max(group))} ({len(group)} {key or 'values'})")
+            continue
+        text = " and ".join(number(value) for value in group)
         parts.append(f"{text} ({key})" if key else text)
     return ", ".join(parts)
 
@@ -222,11 +228,8 @@ def merits(values, config=ROOT / "signoff" / "culsbpll.toml", corners=CORNERS):
 
 # reStructuredText
 
-def list_table(title, header, body, widths=None):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1"]
-    if widths:
-        lines.append("   :widths: " + " ".join(str(width) for width in widths))
-    lines.append("")
+def list_table(title, header, body):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for row in [header, *body]:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
@@ -240,10 +243,10 @@ def section(run, label, entries, merit_rows, figures, corners=CORNERS):
         "",
         f"The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of "
         f"the {label}. Every row gives signoff's limit and status. Where a corner holds more than one figure, "
-        f"those at the temperature ends or over the mismatch samples follow in their own group. The source column "
-        f"says what was simulated: the extracted vco means the vco from its layout's extraction with the other "
-        f"blocks as schematics (the loop bench's settling run uses a behavioural ring fitted to it), and model "
-        f"means the behavioural loop fitted to that corner's block benches.",
+        f"those at the temperature ends or over the mismatch samples follow in their own group. In the source "
+        f"column, extracted vco means the vco simulated from its layout's extraction with the other blocks as "
+        f"schematics (the loop bench's settling run uses a behavioural ring fitted to it), and model means the "
+        f"behavioural loop fitted to that corner's block benches.",
         "",
     ]
     header = ["Row", "Limit", *corners, "Status", "Source"]
@@ -285,10 +288,6 @@ def bench_folder(run, bench, corner):
 
 
 def tuning_curves(run, output, label, corners=CORNERS):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     figure, axes = plt.subplots(1, len(corners), figsize=(7, 3.6), sharey=True, squeeze=False)
     for axis, corner in zip(axes[0], corners):
         folder = bench_folder(run, "model", corner)
@@ -318,8 +317,6 @@ def tuning_curves(run, output, label, corners=CORNERS):
 
 
 def lock_transient(run, output, label):
-    from model import plots
-
     folder = bench_folder(run, "loop", "tt")
     if not (folder / "loop" / "loop.npz").is_file():
         raise DatasheetError(f"{folder / 'loop' / 'loop.npz'} is missing; the loop bench at tt writes it")
@@ -350,10 +347,6 @@ def budget_curves(run, corner="tt"):
 
 
 def phase_noise(run, output, label, corner="tt"):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     found = budget_curves(run, corner)
     if found is None:
         return False
@@ -409,15 +402,16 @@ def main(argv):
     lock_transient(run, doc / "lock_transient_tt.png", args.label)
     figures.append(("lock_transient_tt.png", f"The loop bench's settling run at tt, with the behavioural ring "
                     f"fitted to the extracted vco ({args.label})."))
+    # hook for the jitter budget's curves
     has_budget = phase_noise(run, doc / "phase_noise_tt.png", args.label)
     if has_budget:
         figures.append(("phase_noise_tt.png", f"Phase noise by source at tt, from the jitter budget ({args.label})."))
     else:
         print(f"phase noise by source: the budget's curves are missing from {bench_folder(run, 'budget', 'tt')}, "
-              f"so doc/phase_noise_tt.png was not drawn")
+              f"so {doc / 'phase_noise_tt.png'} was not drawn")
     vco_layout(args.layout, doc / "vco_layout.png")
-    figures.append(("vco_layout.png", f"The drawn vco ({args.layout} at the {args.label}), the layout "
-                    f"that the benches simulate from its extraction."))
+    figures.append(("vco_layout.png", f"The drawn vco, from {args.layout} as make draw left it when the datasheet "
+                    f"was written from the {args.label}. The benches simulate it from its extraction."))
 
     text = section(run, args.label, entries, merit_rows, figures, corners)
     Path(args.datasheet).write_text(replace_section(document, text))

@@ -72,6 +72,13 @@ def test_row_without_a_bench_is_listed(run, tmp_path):
     assert jitter["source"] == "no bench yet"
 
 
+def test_samples_and_temperatures_are_grouped():
+    found = [(f"tt sample {seed}", float(seed)) for seed in range(1, 31)] + [("tt temp=125", 5.0), ("tt temp=27", 4.0)]
+    assert datasheet.corner_cell(found) == "4 (27 C), 5 (125 C), 1 to 30 (30 samples)"
+    assert datasheet.corner_cell([("ss, 3sigma of 30 samples", -78.3), ("ss, 3sigma of 30 samples", -8.5)]) == \
+        "-78.3 and -8.5 (3sigma of 30 samples)"
+
+
 def test_corners_in_either_order_give_the_same_table(run):
     before = generated(run)
     header, *lines = values_lines(run)
