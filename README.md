@@ -69,7 +69,7 @@ Figures in bold miss their row and stand in `signoff/pending` with the reason an
 
 The drawn vco passes through `signoff run signoff/vco.toml` with SIGNOFF PASS (the kit's DRC and LVS, the extraction, drawn_range_high on the ring bench at tt, ss and ff, and the planted missing via between the replica and the opamp failing LVS). With the band1 segment of six units the cell is 206.2 by 36.4 um (7507 um2, `signoff run signoff/vco.toml` at 9a4ec43, SIGNOFF PASS). The drawn ring runs at 0.658 to 0.694 of its bare schematic (`make ratio` at 1e3a9b9). The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`, run on the present design: the range and search rows hold at all four, and at ss, 1.14 V, -40 C the pump error (28.95 %), the ring's supply sensitivity in band 0 at the window's bottom (4.74 %/%) and the model's bandwidth and cold start miss their rows; these stand in the open list.
 
-`doc/lock_transient_tt.png` shows the loop bench's settling run at tt and `doc/cold_start_ss.png` the model's cold start at ss with the control logic, both from the CI run of f8408ce (drawn with `model/plots.py` from that run's saved results), with eight proportional units and C1 of 90 pF.
+`doc/lock_transient_tt.png` shows the loop bench's settling run at tt and `doc/cold_start_ss.png` the model's cold start at ss with the control logic, both from the CI run of f8408ce (drawn with `model/plots.py` from that run's saved results), with eight proportional units and C1 of 90 pF. `make datasheet` redraws the lock transient from the run that it names.
 
 ## Use
 
