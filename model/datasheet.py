@@ -310,7 +310,7 @@ def tuning_curves(run, output, label, corners=CORNERS):
         axis.grid(True, alpha=0.3)
     axes[0][0].set_ylabel("ring frequency (MHz)", fontsize=8)
     axes[0][0].legend(fontsize=6, loc="upper left")
-    figure.suptitle(f"Ring tuning, model bench points (extracted vco) and fits, {label}", fontsize=8)
+    figure.suptitle(f"Ring tuning, model bench points (extracted vco) and fits\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
     plt.close(figure)
@@ -321,7 +321,7 @@ def lock_transient(run, output, label):
     if not (folder / "loop" / "loop.npz").is_file():
         raise DatasheetError(f"{folder / 'loop' / 'loop.npz'} is missing; the loop bench at tt writes it")
     plots.lock_transient(folder, output, f"Loop bench settling run at tt, behavioural ring fitted to the "
-                                         f"extracted vco, {label}", dpi=DPI)
+                                         f"extracted vco\n{label}", dpi=DPI)
 
 
 def budget_curves(run, corner="tt"):
@@ -358,7 +358,7 @@ def phase_noise(run, output, label, corner="tt"):
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
-    axis.set_title(f"Phase noise by source at {corner}, jitter budget, {label}", fontsize=8)
+    axis.set_title(f"Phase noise by source at {corner}, jitter budget\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
     plt.close(figure)
