@@ -324,25 +324,29 @@ def lock_transient(run, output, label):
                                          f"extracted vco\n{label}", dpi=DPI)
 
 
+BUDGET_SOURCES = {"ring": "ring", "pump": "pumps", "bias": "bias generator"}
+
+
 def budget_curves(run, corner="tt"):
     """The jitter budget's phase noise by source: (offset in Hz, {source: dBc/Hz}), or None.
 
-    The budget bench leaves phase_noise.npz (or .json) in its run folder, with offset_hz and one array
-    of dBc/Hz for each source."""
-    folder = bench_folder(run, "budget", corner)
-    if (folder / "phase_noise.npz").is_file():
-        data = dict(np.load(folder / "phase_noise.npz"))
-    elif (folder / "phase_noise.json").is_file():
-        data = json.loads((folder / "phase_noise.json").read_text())
-    else:
+    The budget bench leaves budget/phase_noise.npz in its run folder, with the offsets in frequency
+    and each source's single-sideband noise (ring, pump, bias) as a plain ratio per hertz."""
+    path = bench_folder(run, "budget", corner) / "budget" / "phase_noise.npz"
+    if not path.is_file():
         return None
-    if "offset_hz" not in data or len(data) < 2:
-        raise DatasheetError(f"the budget's curves in {folder} need offset_hz and at least one source")
-    offset = np.asarray(data.pop("offset_hz"), dtype=float)
-    curves = {name: np.asarray(curve, dtype=float) for name, curve in data.items()}
-    for name, curve in curves.items():
-        if curve.shape != offset.shape:
-            raise DatasheetError(f"the budget's {name} curve has {curve.size} points against {offset.size} offsets")
+    data = dict(np.load(path))
+    missing = [name for name in ("frequency", *BUDGET_SOURCES) if name not in data]
+    if missing:
+        raise DatasheetError(f"{path} lacks " + ", ".join(missing))
+    offset = np.asarray(data["frequency"], dtype=float)
+    curves = {}
+    for name, title in BUDGET_SOURCES.items():
+        curve = np.asarray(data[name], dtype=float)
+        if curve.shape != offset.shape or not np.all(np.isfinite(curve)) or np.any(curve <= 0):
+            raise DatasheetError(f"the budget's {name} curve is not {offset.size} positive values")
+        curves[title] = 10 * np.log10(curve)
+    curves["total"] = 10 * np.log10(sum(10 ** (curve / 10) for curve in curves.values()))
     return offset, curves
 
 

@@ -195,11 +195,10 @@ def test_command_writes_section_and_plots(whole):
 def test_command_draws_the_budget_curves(whole):
     argv, doc, _ = whole
     offset = np.logspace(4, 7.4, 30)
-    folder = argv[1] + "/spec/budget/tt"
-    Path(folder).mkdir(parents=True)
-    Path(folder, "phase_noise.json").write_text(json.dumps(
-        {"offset_hz": offset.tolist(), "ring": (-80 - 20 * np.log10(offset / 1e4)).tolist(),
-         "total": (-79 - 20 * np.log10(offset / 1e4)).tolist()}))
+    folder = Path(argv[1], "spec", "budget", "tt", "budget")
+    folder.mkdir(parents=True)
+    ring = 10 ** ((-80 - 20 * np.log10(offset / 1e4)) / 10)
+    np.savez(folder / "phase_noise.npz", frequency=offset, ring=ring, pump=ring / 100, bias=ring * 10)
     assert datasheet.main(argv) == 0
     assert 0 < (doc / "phase_noise_tt.png").stat().st_size < 150_000
     assert ".. figure:: phase_noise_tt.png" in (doc / "datasheet.rst").read_text()
@@ -210,3 +209,25 @@ def test_missing_tuning_points_fail(whole):
     (Path(argv[1]) / "spec" / "model" / "ss" / "tuning.json").unlink()
     with pytest.raises(datasheet.DatasheetError, match="tuning.json"):
         datasheet.main(argv + ["--allow-missing-budget"])
+
+
+def test_budget_curves_add_to_the_total(whole):
+    argv, _, _ = whole
+    offset = np.logspace(4, 7.4, 30)
+    folder = Path(argv[1], "spec", "budget", "tt", "budget")
+    folder.mkdir(parents=True)
+    ring = np.full(offset.size, 1e-9)
+    np.savez(folder / "phase_noise.npz", frequency=offset, ring=ring, pump=ring * 2, bias=ring * 7)
+    _, curves = datasheet.budget_curves(argv[1])
+    assert curves["ring"] == pytest.approx(np.full(offset.size, -90.0))
+    assert curves["total"] == pytest.approx(np.full(offset.size, -80.0))
+
+
+def test_budget_curves_missing_a_source_fail(whole):
+    argv, _, _ = whole
+    folder = Path(argv[1], "spec", "budget", "tt", "budget")
+    folder.mkdir(parents=True)
+    offset = np.logspace(4, 7.4, 30)
+    np.savez(folder / "phase_noise.npz", frequency=offset, ring=np.ones(30), pump=np.ones(30))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.budget_curves(argv[1])
