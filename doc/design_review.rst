@@ -161,7 +161,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - The model is judged against the fallback's settling run, whose damping is itself 10 to 13 % under the whole transistor loop.
      - medium
      - Not mended yet.
-     - Rows model_damping (met, 14.6, 18.7 and 14.9 % at tt, ss and ff) and model_bandwidth (in ``signoff/pending``) against the settling run. ``make whole`` runs the whole transistor loop at one corner. On the present design it gives 2.37, 2.09 and 2.46 MHz and damping 1.00, 0.787 and 1.16 at tt, ss and ff, so the settling run reads the bandwidth 13 to 35 % high and the damping 8 to 31 % low, further off than the model (Design failures, Fallback against the whole transistor loop (open)). Not mended.
+     - Rows model_damping (met, 14.6, 18.7 and 14.9 % at tt, ss and ff) and model_bandwidth (in ``signoff/pending``) against the settling run. ``make whole`` runs the whole transistor loop at one corner. On the present design it gives 2.37, 2.09 and 2.46 MHz and damping 1.00, 0.787 and 1.16 at tt, ss and ff, so the settling run reads the bandwidth 13 to 35 % high and the damping 8 to 31 % low, further off than the model (Design failures, Fallback against the whole transistor loop (open)). ``make kick`` puts a proportional pulse's charge on vbp and a step on C1 of the extracted vco: vbp's share at the pulses' time scale agrees with the hold bench within 4 % and the integral step with the band's fit within 2 % at tt, ss and ff, so the cause is not the ring's gain in either path. Not mended.
    * - 26
      - A loop calibrated hot loses its band as the die cools, since band 3 at ss runs 29 % slower at -40 C than at 125 C.
      - medium

@@ -276,6 +276,8 @@ Fallback against the whole transistor loop (open)
 
    At ratio 8, in band 0, the whole loop gives 2.75 MHz with damping 1.14 and -91.2 ps at tt and 4.63 MHz with 0.845 and -144.2 ps at ss (``make whole RATIO=8``, run by hand at commit dba3260; ff not run), where the settling run gives 4.52 MHz and 0.816 at tt and 4.61 MHz and 0.867 at ss. The settling run agrees with the whole loop within 0.5 and 2.6 % at ss but reads 64 % high in bandwidth at tt, so its error changes with the corner and the band, and the row loop_bandwidth_n8, which it judges, misses at tt where the whole loop meets it. At ss the whole loop misses that row as well.
 
+   Attempt 1, vbp's share at the pulses' time scale. The settling run's ring takes vbp's share of the gain from a bench that holds vbp for 40 ns, long enough, it was thought, for the bias generator's opamp to move vbn. The kick bench (``make kick``, ``model/kick.py``) instead puts a proportional pulse's worth of charge (13.5 fC in 1 ns) on vbp of the extracted vco, with C1, C2 and the parked pump units in place, and reads the phase that the ring gains over the next 340 ns against an unkicked run; a kick of 240 fC on C1 checks the integral path the same way. Run through ``signoff sim`` at commit 6cae495, it gives vbp's share as 0.892, 0.734 and 0.988 at ratio 12 (bands 1, 2 and 0 at tt, ss and ff) and 1.037, 1.180 and 0.949 at ratio 8 (band 0), against 0.886 (band 1) and 1.015 (band 0) from the hold bench at tt (loop bench, run by hand on the same circuits) and 0.731 (band 2) and 0.954 (band 0) from it at ss and ff (loop bench run by hand at commit 7d1f8b2). The share agrees within 4 % wherever both were read, so the opamp does not move vbn on that time scale, and the settling run's proportional path is right. The integral kick's frequency step is 0.98 to 0.99 of what the band's fit gives for the measured step on vctrl at every corner and ratio, and at tt vbp follows vctrl within 10 ns of the kick. The ring's small-signal response is therefore carried correctly by the settling run in both paths, and the whole loop's lower natural frequency must come from the pumps' charge with the transistor ring running (the ring's edges kick vbn, which biases the pump units, at a fixed phase to fb) or from the detector and divider, not from the ring's gain. Not mended.
+
    pfdcp run at the whole loop's own band and swing (pfdcp's deck with its two points replaced by that one, run by hand at commit 9fb62a3) gives -28.9, -31.6 and -24.0 ps at tt, ss and ff, so the whole loop settles 34, 64 and 17 ps later than the detector and pump alone predict, against 15 ps. The fallback's settling run at tt gives -33.5 ps, near pfdcp, so the extra lag comes with the transistor ring, d2s and divider, not with the pumps' charge. It is not mended.
 
 Model and logic
