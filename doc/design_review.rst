@@ -200,7 +200,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 33
      - The whole transistor loop at ss settles at -120.2 ps, where pfdcp reads -40.8 ps.
      - high
-     - Not mended yet. On the present design the whole transistor loop settles at -63.0, -96.1 and -40.9 ps at tt, ss and ff, and pfdcp at the loop's own band and swing reads -28.9, -31.6 and -24.0 ps, 17 to 64 ps apart against 15 ps; the fallback's settling run at tt reads -33.5 ps, so the extra lag comes with the transistor ring, d2s and divider (Design failures, Fallback against the whole transistor loop (open)).
+     - Not mended yet. On the present design the whole transistor loop settles at -63.0, -96.1 and -40.9 ps at tt, ss and ff, and pfdcp at the loop's own band and swing reads -28.9, -31.6 and -24.0 ps, 17 to 64 ps apart against 15 ps; the fallback's settling run at tt reads -33.5 ps, so the extra lag comes with the transistor ring, d2s and divider; a deck run by hand at tt with the ring running and held finds the running ring adds about 0.3 fC a cycle to the integral unit's charge near lock, 15 to 27 ps of lag (Design failures, Fallback against the whole transistor loop (open)).
      - ``make whole`` at tt, ss and ff, recorded; own row static_phase_error_ss (30 mismatch samples of pfdcp at ss, -78.3 to -8.5 ps run by hand).
    * - 34
      - At ratio 8 at tt the transistors settle at 3.70 MHz and the model at 2.48 MHz.

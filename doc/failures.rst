@@ -278,7 +278,7 @@ Fallback against the whole transistor loop (open)
 
    Attempt 1, vbp's share at the pulses' time scale. The settling run's ring takes vbp's share of the gain from a bench that holds vbp for 40 ns, long enough, it was thought, for the bias generator's opamp to move vbn. The kick bench (``make kick``, ``model/kick.py``) instead puts a proportional pulse's worth of charge (13.5 fC in 1 ns) on vbp of the extracted vco, with C1, C2 and the parked pump units in place, and reads the phase that the ring gains over the next 340 ns against an unkicked run; a kick of 240 fC on C1 checks the integral path the same way. Run through ``signoff sim`` at commit 6cae495, it gives vbp's share as 0.892, 0.734 and 0.988 at ratio 12 (bands 1, 2 and 0 at tt, ss and ff) and 1.037, 1.180 and 0.949 at ratio 8 (band 0), against 0.886 (band 1) and 1.015 (band 0) from the hold bench at tt (loop bench, run by hand on the same circuits) and 0.731 (band 2) and 0.954 (band 0) from it at ss and ff (loop bench run by hand at commit 7d1f8b2). The share agrees within 4 % wherever both were read, so the opamp does not move vbn on that time scale, and the settling run's proportional path is right. The integral kick's frequency step is 0.98 to 0.99 of what the band's fit gives for the measured step on vctrl at every corner and ratio, and at tt vbp follows vctrl within 10 ns of the kick. The ring's small-signal response is therefore carried correctly by the settling run in both paths, and the whole loop's lower natural frequency must come from the pumps' charge with the transistor ring running (the ring's edges kick vbn, which biases the pump units, at a fixed phase to fb) or from the detector and divider, not from the ring's gain. Not mended.
 
-   pfdcp run at the whole loop's own band and swing (pfdcp's deck with its two points replaced by that one, run by hand at commit 9fb62a3) gives -28.9, -31.6 and -24.0 ps at tt, ss and ff, so the whole loop settles 34, 64 and 17 ps later than the detector and pump alone predict, against 15 ps. The fallback's settling run at tt gives -33.5 ps, near pfdcp, so the extra lag comes with the transistor ring, d2s and divider, not with the pumps' charge. It is not mended.
+   pfdcp run at the whole loop's own band and swing (pfdcp's deck with its two points replaced by that one, run by hand at commit 9fb62a3) gives -28.9, -31.6 and -24.0 ps at tt, ss and ff, so the whole loop settles 34, 64 and 17 ps later than the detector and pump alone predict, against 15 ps. The fallback's settling run at tt gives -33.5 ps, near pfdcp, so the extra lag comes with the transistor ring, d2s and divider, not with the pumps' charge. A deck run by hand at tt shows where (not kept in the project): the detector, the integral unit into vctrl held by a source, and the seven proportional units into vbp, with the extracted vco either running in band 1 at the loop's swing (0.6231 V) and dividing through d2s and the divider, or held still with fb from a source, and ref's period 15 ps longer than fb's so that the lag moves from cycle to cycle. With the ring held, the unit's charge per reference cycle crosses zero at a lag of about -2 ps and rises 0.0175 fC per ps near lock (-0.80 fC at -56.8 ps). With the ring running, the proportional units pull fb into step with ref at a lag of -56.8 ps, where the integral unit takes -0.53 fC a cycle, 0.27 fC more than with the ring held, and over the cycles before that the offset was 0.3 to 0.47 fC at the same slope. The running ring therefore adds about 0.3 fC a cycle to the integral unit's charge near lock, which moves its zero by 15 to 27 ps toward fb early, the size of the gap between the whole loop and pfdcp at tt (34 ps). The ring's edges come at a fixed phase to fb, so their kicks on vbn, which biases the pump units, and on the supply do not average out over a pulse; which of them carries the charge was not isolated. The slope is the same in both runs, so this offset does not explain the whole loop's lower natural frequency. It is not mended.
 
 Random jitter over the limit (open)
    The budget bench (``model/budget.py``, run by hand through ``signoff sim`` at commits e73b872 to 985b14f, which differ only in what it prints) estimates 33.69, 32.07 and 31.69 ps rms from 10 kHz to 25 MHz at tt, ss and ff at ratio 12, and 34.70 and 33.89 ps at ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, against 15 ps. The ring alone gives 6.3 to 12.5 ps and the pumps under 1 ps, close to the plan's 8 and 3 ps, but the bias generator's noise on vbp gives 30.3 to 34.1 ps, 86 to 97 % of the power, against the plan's 3 ps. vbp carries 84, 28 and 13 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at ff, and the ring turns it into frequency noise at 3.5 to 3.8 GHz/V, which the loop removes only below its bandwidth. A .noise run by hand at ff, 1.14 V, 125 C, with each device's share, puts 36 and 29 % of it at 100 kHz and 10 MHz in the main replica, 26 and 41 % in the opamp, 26 and 19 % in the vbp half-buffer's loads and 12 % in its pair and tail, flicker below 1 MHz and thermal above. The budget's loop is the linear one from the DC pump currents (1.55 to 1.72 MHz), below the settling run's bandwidth, but with the integral gain 2.7 times larger (2.58 MHz) the bias generator still gives 20.8 ps at tt (the same curves recomputed by hand). The bias generator was sized for headroom and speed, and its devices run near threshold on a few microamperes, so the mend is larger devices and current in the replicas and the opamp, or more filtering at vbp above the loop's bandwidth, which the proportional path also passes through. No attempt is made yet; the row stands in the open list with its best figure, 31.69 ps at ff.
