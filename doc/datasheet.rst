@@ -412,8 +412,14 @@ Changes from the 130 nm original
      - At power-up C1 holds vctrl at vdd, where the replica is told to run at zero current. The preset also holds the ring at the fast end of the window for the band search.
    * - PMOS-only opamp input
      - An opamp with NMOS and PMOS pairs in parallel moved vbn with the supply and gave 0.75 %/% of supply sensitivity.
-   * - Control window set by headroom, V_s from 0.50 to 0.65 V
-     - 1.14 V at 125 C leaves the tail too little headroom above 0.65 V.
+   * - Control voltage referred to vdd, with a window set by headroom, V_s from 0.45 V to 0.57 of the supply
+     - The symmetric loads hang from vdd, so the swing is what sets the ring's speed. 1.14 V at 125 C leaves the tail too little headroom above 0.65 V, and the top follows the supply because the headroom grows with it.
+   * - Preset level from a ratiometric rppd divider at 0.57 of the supply
+     - A level that tracks the PMOS threshold moved from 77 mV beyond the window's top at ss, 1.14 V, -40 C to 144 mV short of it at ff, 1.14 V, 125 C, so the search counted outside the window. The divider follows the window's top within the preset row's 10 mV at every corner and at both temperature ends.
+   * - Bands of 3, 4.5, 9 and 10.5 tail and load units
+     - The near-threshold ring runs fastest hot, so band 0 must reach below 400 MHz at 125 C and band 3 above the search's 693.75 MHz at -40 C at the count point, with adjacent bands overlapping by the search margin plus one count (18.75 %).
+   * - Nine-NAND detector with an rppd delay into a PMOS gate in its reset path
+     - A delay of gates alone spreads about 1.9 times between ss and ff in this kit; the PMOS gate as the capacitor leaves the spread of rppd alone, and both outputs pulse near lock, so there is no dead zone.
    * - 50 MHz reference, ratios 8, 10 and 12, output 400 to 600 MHz
      - The network-on-chip clock, against 900 MHz in the original.
    * - Ring stages sized for their drawn wiring (base of three tail units, pair of 11.25 um)
@@ -422,6 +428,10 @@ Changes from the 130 nm original
      - At ss and 1.14 V the ring's tails sit at the edge of saturation at the window's top, and the drawn ring's supply sensitivity reached the limit there with 40 mV switches.
    * - C1 of 120 pF and seven proportional units, sized from the drawn ring's measured gain
      - The drawn ring has about two thirds of the schematic's gain, which lowered the damping to 0.59 to 0.65 at ratio 10 with five units and 60 pF (model on the extraction). Eight units with 90 pF held the damping, but with the six-unit band1 segment ff takes band 0 at ratio 12, where vbp carries more of the ring's gain, and the settling run gave 3.97 MHz there. Seven units give the bandwidth, and a third more C1 gives back the damping at ss.
+   * - A loop gain that follows the ratio (not built)
+     - At ratio 8, in band 0, the loop settles at 4.5 to 4.6 MHz at tt and ss in the settling run and 4.63 MHz at ss in the whole transistor loop, above the 3.5 MHz of the bandwidth row, because the integral path cannot weaken with the ratio while it is one unit. Switching C1 or an integral path of several units on the divider's select lines is the planned mend, and the open list holds the rows it affects.
+   * - Behaviour beyond the window after calibration
+     - The band is chosen once, at start-up. When the die's temperature carries the lock point past the window, the loop loses lock and the logic sees it (Temperature drift after calibration).
 
 Results
 -------
