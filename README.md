@@ -93,7 +93,7 @@ The project needs these tools, which it does not install: the IHP SG13G2 kit und
 | layout/ | the vco's Magic script, the rppd completion of its GDS, its picture, the extraction ratio script |
 | spice/ | top level (culsbpll.spice) and the control window (window.spice) |
 | benches/ | ngspice decks: ring, pfdcp, pfdfd, startup, search |
-| model/ | behavioural loop, block benches and their fits, the loop and model bench command with the fallback's behavioural ring and divider, the drift case, measurement code, plots, the datasheet's generator |
+| model/ | behavioural loop, block benches and their fits, the loop and model bench command with the fallback's behavioural ring and divider, the drift case, the random jitter budget, the kick bench, measurement code, plots, the datasheet's generator |
 | rtl/ | control logic culsbpll_ctrl (SystemVerilog) |
 | flow/ | ORFS configuration, constraints and the flow script (Tcl) of the control logic |
 | tb/ | the logic's Yosys check, Icarus reset test and cocotb bench around the loop model |
