@@ -232,7 +232,7 @@ Model bandwidth at ratio 8 at ss
    The row asks for 1.5 to 3.5 MHz from the model at each corner. Three attempts are recorded. With seven proportional units and the detector's widths read at half level the model gave 4.16 MHz at ss (CI run of a38c8b4). With the widths read from the pulses' area it gave 2.65 MHz (model bench at ss, run by hand at commit 2ebd049 with vpreset's first, dropped resize, which moves only the preset fits), but the loop's damping at tt fell to 0.714 in the fallback. With eight units it gives 3.69 MHz, and 3.12 MHz at ratio 10 (model bench at ss, run by hand at commit 7dc94d0), while tt and ff stay at 2.61 MHz. On the same ss fits the model's bandwidth at ratio 8 goes 2.20, 2.89 and 3.69 MHz for six, seven and eight units while its damping stays at 0.86, which a linear loop would not do (bandwidth should follow the proportional current and damping with it). The integral pump's charge per pulse pair at ss is almost nothing within 20 ps of lock (0.4 ps of unit current with fb 20 ps late, against 53 ps at tt, in the detector bench of the CI run of a38c8b4), so the settling tail there runs on the proportional path alone, and the fitted bandwidth reads that tail. The transistor loop was never run at ratio 8, so which figure holds there is not known. The row stayed open with 3.69 MHz. With seven units and C1 of 120 pF (Loop bandwidth at ff in band 0) the model gives 2.06, 2.97 and 2.28 MHz at ratio 8 at tt, ss and ff with damping 0.97, 0.86 and 1.12 (model bench run by hand at commit 7d1f8b2), inside the row, which has left the open list; the transistor loop at ratio 8 has still not been run on the present design.
 
 Loop bandwidth at ratio 8 (open)
-   At ratio 8 the search takes band 0 at every corner, and the settling run gives 4.52, 4.61 and 3.51 MHz with damping 0.816, 0.867 and 0.810 at tt, ss and ff (loop bench run by hand at commit dba3260), past the row's 3.5 MHz at tt and ss. The model gives 2.06, 2.97 and 2.28 MHz at the same corners and meets the locked bandwidth_n8 row. vbp's share of the ring's gain is 1.04, 1.18 and 0.95 in band 0 against 0.89, 0.73 and 0.99 in the bands that ratio 12 takes (``make kick``), which is much of why band 0 runs faster. No resize has been simulated yet. Analysis only, from a second-order loop in which the bandwidth at fixed damping goes as the natural frequency, the natural frequency as one over the square root of C1, and the damping as the proportional current times the square root of C1: five of the seven proportional units with C1 doubled at ratio 8 would bring the settling run to about 3.20, 3.27 and 2.49 MHz with damping 0.82 to 0.88, but the model to 1.47 MHz at tt, under the locked row's 1.5 MHz. Because the model reads 0.46 to 0.65 of the settling run at ratio 8, one scale that satisfies both must lie between 0.73 and 0.77 of today's bandwidth, too narrow to aim at, so the model's band-0 term (finding 34) and the settling run's error against the whole loop come first. The whole loop itself gives 2.75 MHz at tt and 4.63 MHz at ss, so at ss the design misses on transistors as well.
+   At ratio 8 the search takes band 0 at every corner, and the settling run gives 4.52, 4.61 and 3.51 MHz with damping 0.816, 0.867 and 0.810 at tt, ss and ff (loop bench run by hand at commit dba3260), past the row's 3.5 MHz at tt and ss. The model gives 2.06, 2.97 and 2.28 MHz at the same corners and meets the locked bandwidth_n8 row. vbp's share of the ring's gain is 1.04, 1.18 and 0.95 in band 0 against 0.89, 0.73 and 0.99 in the bands that ratio 12 takes (``make kick``), which is much of why band 0 runs faster. No resize has been simulated yet. Analysis only, from a second-order loop in which the bandwidth at fixed damping goes as the natural frequency, the natural frequency as one over the square root of C1, and the damping as the proportional current times the square root of C1: five of the seven proportional units with C1 doubled at ratio 8 would bring the settling run to about 3.20, 3.27 and 2.49 MHz with damping 0.82 to 0.88, but the model to 1.47 MHz at tt, under the locked row's 1.5 MHz. Because the model reads 0.46 to 0.65 of the settling run at ratio 8, one scale that satisfies both must lie between 0.73 and 0.76 of today's bandwidth, too narrow to aim at, so the model's band-0 term (finding 34) and the settling run's error against the whole loop come first. The whole loop itself gives 2.75 MHz at tt and 4.63 MHz at ss, so at ss the design misses on transistors as well.
 
 Preset bench on the larger C1
    The preset block bench stops 120 ns after the ring's first clock edge and needs five edges in that time. With C1 at 90 pF the ring at ss is still slow then, and it gave four, so the model and loop benches stopped at ss. The bench now runs 250 ns past the first edge.
