@@ -441,8 +441,428 @@ The vco figures are from its extraction and the other blocks are schematics with
 In the loop bench's two runs the loop on the drawn ring locks at every corner. With seven proportional units and 120 pF the settling run gives bandwidth 3.21, 2.37 and 3.22 MHz and damping 0.762, 0.723 and 0.804 at tt, ss and ff, in bands 1, 2 and 0, with the spur at -45.2, -46.3 and -45.5 dBc, and its lock check on transistors draws 2.10 mW at tt and counts twelve ring cycles between fb edges with a correction of the right sign at every corner (loop bench run by hand at commit 7d1f8b2). The model agrees with the settling run within 18.7 % in damping, but its bandwidth runs 36.1 and 37.6 % low at tt and ff, in bands 1 and 0, where vbp carries more of the ring's gain; that row stands in ``signoff/pending``, with the crossings (Crossings).
 
 .. generated results begin
-.. Written by model/datasheet.py, which make datasheet runs on one signoff run.
+.. Written by model/datasheet.py from the CI run of commit 3853f50; make datasheet rewrites it.
 
-``make datasheet`` writes the results table of one signoff run here, with the figure of merit at every corner and the plots drawn from the same run. It has not yet been run on a run of the present design.
+The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of the CI run of commit 3853f50. Every row gives signoff's limit and status. Where a corner holds more than one figure, those at the temperature ends or over the mismatch samples follow in their own group. In the source column, extracted vco means the vco simulated from its layout's extraction with the other blocks as schematics (the loop bench's settling run uses a behavioural ring fitted to it), and model means the behavioural loop fitted to that corner's block benches.
+
+.. list-table:: Results of the CI run of commit 3853f50
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Status
+     - Source
+   * - ``range_low``
+     - at most 400 MHz
+     - 90.53
+     - 114
+     - 120.2
+     - met on the schematic
+     - extracted vco
+   * - ``range_high``
+     - at least 600 MHz
+     - 1357
+     - 1009
+     - 2067
+     - met on the schematic
+     - extracted vco
+   * - ``band_overlap``
+     - at least 10 %
+     - 302.9
+     - 152.9
+     - 371.3
+     - met on the schematic
+     - extracted vco
+   * - ``supply_sensitivity``
+     - at most 0.25 %/%
+     - 0.1936
+     - 0.2082
+     - 0.1547
+     - met on the schematic
+     - extracted vco
+   * - ``static_phase_error``
+     - at least -150, at most 150 ps
+     - -102 and -4.511 (3sigma of 30 samples)
+     - not run
+     - not run
+     - met on the schematic
+     - extracted vco
+   * - ``static_phase_error_corners``
+     - at least -150, at most 150 ps
+     - -54.01
+     - -41.36
+     - -36.34
+     - met on the schematic
+     - extracted vco
+   * - ``pump_window``
+     - at most 20 %
+     - 10.79
+     - 11.02
+     - 4.966
+     - met on the schematic
+     - extracted vco
+   * - ``lock_tt``
+     - at least 1
+     - 1
+     - not run
+     - not run
+     - met on the schematic
+     - extracted vco
+   * - ``lock``
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - met on the schematic
+     - extracted vco
+   * - ``bandwidth``
+     - at least 1.5, at most 3.5 MHz
+     - 3.211
+     - 2.367
+     - 3.224
+     - met on the schematic
+     - extracted vco
+   * - ``damping``
+     - at least 0.7
+     - 0.7618
+     - 0.7231
+     - 0.8037
+     - met on the schematic
+     - extracted vco
+   * - ``spur``
+     - at most -35 dBc
+     - -45.17
+     - -46.34
+     - -45.47
+     - met on the schematic
+     - extracted vco
+   * - ``spur_stretch``
+     - at most -40 dBc
+     - -45.17
+     - -46.34
+     - -45.47
+     - met on the schematic (stretch)
+     - extracted vco
+   * - ``power``
+     - at most 8 mW
+     - 2.104
+     - not run
+     - not run
+     - met on the schematic
+     - extracted vco
+   * - ``power_stretch``
+     - at most 5 mW
+     - 2.104
+     - not run
+     - not run
+     - met on the schematic (stretch)
+     - extracted vco
+   * - ``model_bandwidth``
+     - at most 20 %
+     - 36.08
+     - 10.58
+     - 37.61
+     - missed on the schematic
+     - extracted vco
+   * - ``model_damping``
+     - at most 20 %
+     - 14.61
+     - 18.73
+     - 14.88
+     - met on the schematic
+     - extracted vco
+   * - ``model_bandwidth_stretch``
+     - at most 10 %
+     - 36.08
+     - 10.58
+     - 37.61
+     - missed on the schematic (stretch)
+     - extracted vco
+   * - ``model_damping_stretch``
+     - at most 10 %
+     - 14.61
+     - 18.73
+     - 14.88
+     - missed on the schematic (stretch)
+     - extracted vco
+   * - ``model_speedup``
+     - at least 1000
+     - 5613
+     - 4404
+     - 5890
+     - met on the schematic (stretch)
+     - extracted vco
+   * - ``bandwidth_n8``
+     - at least 1.5, at most 3.5 MHz
+     - 2.058
+     - 2.972
+     - 2.278
+     - met on the schematic
+     - model
+   * - ``damping_n8``
+     - at least 0.7
+     - 0.9669
+     - 0.8623
+     - 1.117
+     - met on the schematic
+     - model
+   * - ``bandwidth_n10``
+     - at least 1.5, at most 3.5 MHz
+     - 1.974
+     - 2.567
+     - 2.109
+     - met on the schematic
+     - model
+   * - ``damping_n10``
+     - at least 0.7
+     - 0.9368
+     - 0.8587
+     - 1.023
+     - met on the schematic
+     - model
+   * - ``cold_start``
+     - at most 20 us
+     - 11.62
+     - 10.34
+     - 12.26
+     - met on the schematic
+     - model
+   * - ``jitter``
+     - at most 15 ps
+     - 33.69
+     - 32.07
+     - 31.69
+     - missed on the schematic
+     - extracted vco
+   * - ``logic_bench``
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - met
+     - RTL on the model
+   * - ``logic_reset``
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - met
+     - RTL on the model
+   * - ``setup_slack``
+     - at least 0 ns
+     - 1.13
+     - not run
+     - not run
+     - met
+     - routed logic
+   * - ``hold_slack``
+     - at least 0 ns
+     - 0.1
+     - not run
+     - not run
+     - met
+     - routed logic
+   * - ``route_violations``
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - met
+     - routed logic
+   * - ``band_span``
+     - at least 1.56
+     - 5.852
+     - 3.667
+     - 6.761
+     - met on the schematic
+     - extracted vco
+   * - ``range_low_temperature``
+     - at most 400 MHz
+     - 49.24 (-40 C), 209 (125 C)
+     - 19.84 (-40 C), 114 (125 C)
+     - 120.2 (-40 C), 356.7 (125 C)
+     - met on the schematic
+     - extracted vco
+   * - ``search_reach``
+     - at least 693.75 MHz
+     - 1357
+     - 1009
+     - 2067
+     - met on the schematic
+     - extracted vco
+   * - ``search_reach_temperature``
+     - at least 693.75 MHz
+     - 1299 (-40 C), 1540 (125 C)
+     - 727.8 (-40 C), 1009 (125 C)
+     - 2067 (-40 C), 2218 (125 C)
+     - met on the schematic
+     - extracted vco
+   * - ``search_overlap``
+     - at least 18.75 %
+     - 302.9
+     - 152.9
+     - 371.3
+     - met on the schematic
+     - extracted vco
+   * - ``search_overlap_temperature``
+     - at least 18.75 %
+     - 582.4 (-40 C), 128.8 (125 C)
+     - 819.8 (-40 C), 152.9 (125 C)
+     - 371.3 (-40 C), 109.7 (125 C)
+     - met on the schematic
+     - extracted vco
+   * - ``integral_gain_near_lock``
+     - at least 0.5, at most 2
+     - 2.696
+     - 0.1777
+     - 3.774
+     - missed on the schematic
+     - extracted vco
+   * - ``integral_gain_near_lock_temperature``
+     - at least 0.5, at most 2
+     - 1.599 (-40 C), 2.913 (125 C)
+     - 0.003108 (-40 C), 0.1777 (125 C)
+     - 3.774 (-40 C), 5.625 (125 C)
+     - missed on the schematic
+     - extracted vco
+   * - ``static_phase_error_ss``
+     - at least -150, at most 150 ps
+     - not run
+     - -78.32 and -8.502 (3sigma of 30 samples)
+     - not run
+     - met on the schematic
+     - extracted vco
+   * - ``frequency_detection``
+     - at least 0.25
+     - 0.4826
+     - 0.4824
+     - 0.4877
+     - met on the schematic
+     - extracted vco
+   * - ``startup_time``
+     - at most 1280 ns
+     - 703
+     - 856.2
+     - 562.1
+     - met on the schematic
+     - extracted vco
+   * - ``preset_level``
+     - at least -10, at most 10 mV
+     - -2.196
+     - 1.203
+     - -3.37
+     - met on the schematic
+     - extracted vco
+   * - ``preset_level_temperature``
+     - at least -10, at most 10 mV
+     - -3.447 (-40 C), 0.6417 (125 C)
+     - -2.604 (-40 C), 1.203 (125 C)
+     - -3.37 (-40 C), 1.396 (125 C)
+     - met on the schematic
+     - extracted vco
+   * - ``startup_time_temperature``
+     - at most 1280 ns
+     - 741.1 (-40 C), 671.1 (125 C)
+     - 1039 (-40 C), 856.2 (125 C)
+     - 562.1 (-40 C), 533.6 (125 C)
+     - met on the schematic
+     - extracted vco
+   * - ``loop_bandwidth_n8``
+     - at least 1.5, at most 3.5 MHz
+     - 4.516
+     - 4.614
+     - 3.505
+     - missed on the schematic
+     - extracted vco
+   * - ``loop_damping_n8``
+     - at least 0.7
+     - 0.8159
+     - 0.8673
+     - 0.8098
+     - met on the schematic
+     - extracted vco
+   * - ``model_bandwidth_n8``
+     - at most 20 %
+     - 53.83
+     - 34.45
+     - 34.5
+     - missed on the schematic
+     - extracted vco
+   * - ``model_damping_n8``
+     - at most 20 %
+     - 17.47
+     - 0.75
+     - 37.14
+     - missed on the schematic
+     - extracted vco
+   * - ``lock_check_count``
+     - at least 12, at most 12
+     - 12
+     - 12
+     - 12
+     - met on the schematic
+     - extracted vco
+   * - ``lock_check_correction``
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - met on the schematic
+     - extracted vco
+   * - ``search_count``
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+     - extracted vco
+   * - ``power_corners``
+     - at most 8 mW
+     - 2.104
+     - 1.917
+     - 2.347
+     - met on the schematic (stretch)
+     - extracted vco
+
+The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power in mW, from the rows on budget.rj_ps and loop.power_mw at each corner's own conditions. A figure that the run lacks is printed as missing.
+
+.. list-table:: Figure of merit, CI run of commit 3853f50
+   :header-rows: 1
+
+   * - Corner
+     - Jitter (ps)
+     - Power (mW)
+     - FOM (dB)
+   * - tt
+     - 33.69
+     - 2.104
+     - -206.22
+   * - ss
+     - 32.07
+     - 1.917
+     - -207.05
+   * - ff
+     - 31.69
+     - 2.347
+     - -206.28
+
+.. figure:: tuning_curves.png
+
+   Ring tuning of every band at tt, ss, ff: the model bench's points on the extracted vco and its alpha-power fits (CI run of commit 3853f50).
+
+.. figure:: lock_transient_tt.png
+
+   The loop bench's settling run at tt, with the behavioural ring fitted to the extracted vco (CI run of commit 3853f50).
+
+.. figure:: phase_noise_tt.png
+
+   Phase noise by source at tt, from the jitter budget (CI run of commit 3853f50).
+
+.. figure:: vco_layout.png
+
+   The drawn vco, from build/layout/vco.gds as make draw left it when the datasheet was written from the CI run of commit 3853f50. The benches simulate it from its extraction.
 
 .. generated results end

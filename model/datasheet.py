@@ -188,7 +188,8 @@ def results(run, config=ROOT / "signoff" / "culsbpll.toml", corners=CORNERS):
             here = [(where, value) for where, value in found if corner_of(where) == corner]
             if here:
                 cells[corner] = corner_cell(here)
-            elif "corners" in row and corner not in row["corners"]:
+            elif corner not in row.get("corners", ["tt"] if "samples" in row else corners):
+                # mismatch samples run at the typical corner unless the row names others
                 cells[corner] = "not run"
             else:
                 cells[corner] = MISSING
@@ -239,7 +240,7 @@ def list_table(title, header, body):
 def section(run, label, entries, merit_rows, figures, corners=CORNERS):
     lines = [
         BEGIN,
-        f".. Written by model/datasheet.py from {label} ({run}); make datasheet rewrites it.",
+        f".. Written by model/datasheet.py from the {label}; make datasheet rewrites it.",
         "",
         f"The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of "
         f"the {label}. Every row gives signoff's limit and status. Where a corner holds more than one figure, "
