@@ -66,7 +66,25 @@ The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every b
 | Logic bench failures (35 checks and the Yosys check) | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 
-Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. With eight proportional units and C1 of 90 pF the settling run had given 3.97 MHz at ff, where the search now takes band 0 (Design failures, Loop bandwidth at ff in band 0). The whole `.ci/run` of commit 6f27030 in a fresh clone with an empty HOME gave the table's worst figures for the loop, model, ring, pfdcp, pfdfd, startup, search, logic and flow rows (compared row by row with its table of values) and exited 0: `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN with 38 of its 42 spec items met and the four others, model_bandwidth (37.6 % at ff), integral_gain_near_lock (3.77 at ff), integral_gain_near_lock_temperature (5.63 at ff, 125 C) and jitter (no budget bench yet), on the open list; its spec check took 2959 s and its three planted faults 586 s, all caught; `signoff run signoff/vco.toml` ended SIGNOFF PASS with its planted fault caught; and the whole run took 3967 s (66 minutes) of wall time on 8 cores, against 5398 s for the CI run of 1f8a809, which had every bench but the detector; the cause of the shorter time was not looked for. The detector bench's figures in that run are those of the table. The commits after 6f27030 change only this README, the datasheet's and the design review's text and the open list's wording; a whole `.ci/run` of d96dbdb, one of them, in a fresh clone also exited 0 with the same verdicts, in 4744 s (79 minutes) of wall time. Over the 30 mismatch samples of the static phase error at tt, the mean less and plus three sigma were -102.0 and -4.5 ps in that run, against 150 ps (the CI run of 1f8a809 had given -66.7 and -5.2 ps on the same circuits and bench; the cause of the difference was not looked for). The whole transistor loop on the drawn vco took 47.3 and 44.1 minutes of CPU for its 1.5 us settling run at tt and ss (CI run of a38c8b4) and 44.4 minutes at ff (run by hand at commit c66d1b7), past the 30 minutes after which the two runs serve in its place.
+Figures in bold miss their row and stand in `signoff/pending` with the reason and the attempts made. The whole `.ci/run` of commit 3853f50 in a fresh clone with an empty HOME gave the table's figures for the loop, model, budget, ring, pfdcp, pfdfd, detector, startup, search, logic and flow rows and exited 0 after 5509 s (92 minutes) of wall time on 8 cores, against the 60 minutes that the plan aims at: `signoff run signoff/vco.toml` ended SIGNOFF PASS with its planted fault caught, and `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN with 40 of its 47 spec items met and the seven others on the open list: model_bandwidth (37.6 % at ff), jitter (33.69 ps at tt, estimate), integral_gain_near_lock (3.77 at ff), integral_gain_near_lock_temperature (5.63 at ff, 125 C), loop_bandwidth_n8 (4.61 MHz at ss), model_bandwidth_n8 (53.8 % at tt) and model_damping_n8 (37.1 % at ff). Its spec check took 4358 s and its three planted faults 670 s, all caught. The commits after 3853f50 change the documents, the open list's wording and the datasheet generator's handling of mismatch rows away from their corner, whose unit tests pass. The whole transistor loop on the drawn vco took 47.3 and 44.1 minutes of CPU for its 1.5 us settling run at tt and ss (CI run of a38c8b4) and 44.4 minutes at ff (run by hand at commit c66d1b7), past the 30 minutes after which the two runs serve in its place.
+
+### Where CI's time goes
+
+Wall minutes of each run in the CI run of 3853f50, from the time its command file was written to the time its log was closed, on 8 cores shared by every bench, so a run's minutes include waiting for the cores it shares. The loop, model and budget benches run up to three simulations at once, and the loop and budget benches each measure every block again, as the model bench does, before their own runs (finding 27 of the design review). The other runs are the -40 and 125 C runs and pfdcp's 60 mismatch samples (30 at tt and 30 at ss). The runs add up to 528 minutes against the spec check's 73 minutes of wall time on 8 cores, so the check is limited by the total work and not by one bench.
+
+| Bench | Runs | tt (min) | ss (min) | ff (min) | Other runs (count, min) | Sum of runs (min) |
+|---|---|---|---|---|---|---|
+| loop | 3 | 29.1 | 27.6 | 27.7 |  | 84 |
+| model | 3 | 14.9 | 12.2 | 12.8 |  | 40 |
+| budget | 3 | 21.8 | 19.0 | 16.5 |  | 57 |
+| detector | 9 | 6.1 | 5.6 | 5.4 | 6, 5.0 to 8.0 | 51 |
+| ring | 9 | 8.2 | 7.7 | 8.5 | 6, 7.8 to 13.3 | 82 |
+| pfdcp | 63 | 4.7 | 1.9 | 1.8 | 60, 1.2 to 3.5 | 136 |
+| pfdfd | 3 | 3.9 | 3.7 | 3.7 |  | 11 |
+| startup | 9 | 3.8 | 3.5 | 4.4 | 6, 3.6 to 12.2 | 44 |
+| search | 3 | 4.6 | 4.2 | 5.0 |  | 14 |
+| logic | 1 | 1.5 (no corner) |  |  |  | 2 |
+| flow | 1 | 6.2 (no corner) |  |  |  | 6 |
 
 The drawn vco passes through `signoff run signoff/vco.toml` with SIGNOFF PASS (the kit's DRC and LVS, the extraction, drawn_range_high on the ring bench at tt, ss and ff, and the planted missing via between the replica and the opamp failing LVS). With the band1 segment of six units the cell is 206.2 by 36.4 um (7507 um2, `signoff run signoff/vco.toml` at 9a4ec43, SIGNOFF PASS). The drawn ring runs at 0.658 to 0.694 of its bare schematic (`make ratio` at 1e3a9b9). The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`, run on the present design: the range and search rows hold at all four, and at ss, 1.14 V, -40 C the pump error (28.95 %), the ring's supply sensitivity in band 0 at the window's bottom (4.74 %/%) and the model's bandwidth and cold start miss their rows; these stand in the open list.
 
