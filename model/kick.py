@@ -75,12 +75,10 @@ def kick_deck(at, band, swing, target_hz):
 def phase_gained(base_edges, kicked_edges, frequency_hz, start):
     """Cycles that the kicked ring gains on the unkicked one at each of the latter's edges after
     start, from edges paired by count."""
-    base = measure.column("base edges", base_edges)
-    kicked = measure.column("kicked edges", kicked_edges)
+    base = measure._edge_series("base edges", base_edges)
+    kicked = measure._edge_series("kicked edges", kicked_edges)
     if base.size < 3 or kicked.size < 3:
         raise measure.MeasureError("at least three edges are needed in each run")
-    if np.any(np.diff(base) <= 0) or np.any(np.diff(kicked) <= 0):
-        raise measure.MeasureError("edge times are not strictly increasing")
     if not frequency_hz > 0:
         raise measure.MeasureError("the frequency must be positive")
     count = min(base.size, kicked.size)
