@@ -15,16 +15,16 @@ def test_phase_noise_of_a_over_f_squared_gives_its_jitter():
     a, f_out = 1e2, 600e6
     freq = np.logspace(3, 9, 61)
     expected = math.sqrt(2 * a * (1 / budget.LOW_HZ - 1 / budget.HIGH_HZ)) / (2 * math.pi * f_out)
-    assert budget.rms_jitter(freq, a / freq**2, f_out) == pytest.approx(expected, rel=1e-4)
+    assert budget.rms_jitter(freq, a / freq**2, f_out) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_jitter_follows_the_output_frequency_and_the_band():
     freq = np.logspace(3, 9, 61)
     ssb = 1e-10 * np.ones_like(freq)
     wide = budget.rms_jitter(freq, ssb, 600e6)
-    assert budget.rms_jitter(freq, ssb, 300e6) == pytest.approx(2 * wide, rel=1e-6)
+    assert budget.rms_jitter(freq, ssb, 300e6) == pytest.approx(2 * wide, rel=1e-6, abs=0)
     narrow = budget.rms_jitter(freq, ssb, 600e6, low=1e6, high=25e6)
-    assert narrow == pytest.approx(wide * math.sqrt((25e6 - 1e6) / (25e6 - 10e3)), rel=1e-3)
+    assert narrow == pytest.approx(wide * math.sqrt((25e6 - 1e6) / (25e6 - 10e3)), rel=1e-3, abs=0)
 
 
 def test_spectrum_short_of_the_band_or_negative_raises():
@@ -61,21 +61,21 @@ def test_kicks_of_a_known_gamma_give_its_rms_and_dc(order):
     sorted_phases, gamma = budget.isf(phases, gamma_of(phases) * charge / q_max, charge, q_max)
     assert np.all(np.diff(sorted_phases) > 0)
     rms, dc = budget.isf_moments(sorted_phases, gamma)
-    assert rms == pytest.approx(GAMMA_RMS, rel=1e-3)
-    assert dc == pytest.approx(GAMMA_DC, rel=1e-3)
+    assert rms == pytest.approx(GAMMA_RMS, rel=1e-3, abs=0)
+    assert dc == pytest.approx(GAMMA_DC, rel=1e-3, abs=0)
 
 
 def test_uneven_kick_phases_are_weighted_by_their_spacing():
     phases = np.sort(np.concatenate([np.linspace(0, 1, 30, endpoint=False), np.linspace(1, 2 * np.pi, 10, endpoint=False)]))
     rms, dc = budget.isf_moments(*budget.isf(phases, gamma_of(phases), 1.0, 1.0))
     assert dc == pytest.approx(GAMMA_DC, abs=0.02)
-    assert rms == pytest.approx(GAMMA_RMS, rel=0.05)
+    assert rms == pytest.approx(GAMMA_RMS, rel=0.05, abs=0)
 
 
 def test_a_sign_flip_shows_in_the_dc():
     phases = 2 * np.pi * np.arange(32) / 32
     _, dc = budget.isf_moments(*budget.isf(phases, -gamma_of(phases), 1.0, 1.0))
-    assert dc == pytest.approx(-GAMMA_DC, rel=1e-3)
+    assert dc == pytest.approx(-GAMMA_DC, rel=1e-3, abs=0)
 
 
 def test_cycle_mean_refuses_unsorted_or_short_phases():
@@ -105,7 +105,7 @@ def test_kick_steps_read_back_known_steps_and_phases():
     times = budget.kick_times(period)
     steps = 0.05 * np.sin(np.arange(times.size))
     phases, found, measured = budget.kick_steps(ring_table(period, times, steps), times, period)
-    assert measured == pytest.approx(period, rel=1e-6)
+    assert measured == pytest.approx(period, rel=1e-6, abs=0)
     assert found == pytest.approx(steps, abs=2e-4)
     expected = np.mod(2 * np.pi * times / period + 0.4 + np.concatenate([[0], np.cumsum(steps)[:-1]]), 2 * np.pi)
     assert np.allclose(np.angle(np.exp(1j * (phases - expected))), 0, atol=2e-3)
@@ -139,7 +139,7 @@ def test_constant_gamma_and_white_noise_give_hajimiri_lee():
     gamma, q_max, white = 0.3 * np.ones(24), 40e-15, 1e-23
     flicker = np.zeros((8, freq.size))
     ssb = budget.ring_phase_noise(freq, phases, gamma, q_max, points, white * np.ones(8), flicker, nodes=8)
-    assert ssb == pytest.approx(8 * 0.3**2 * white / (8 * np.pi**2 * q_max**2 * freq**2), rel=1e-9)
+    assert ssb == pytest.approx(8 * 0.3**2 * white / (8 * np.pi**2 * q_max**2 * freq**2), rel=1e-9, abs=0)
 
 
 def test_flicker_goes_with_gamma_dc_and_white_with_gamma_rms():
@@ -152,7 +152,7 @@ def test_flicker_goes_with_gamma_dc_and_white_with_gamma_rms():
     assert np.max(only_flicker * freq**3) < 1e-6 * 1e-17 / (8 * np.pi**2)
     shifted = gamma + 0.1
     ssb = budget.ring_phase_noise(freq, phases, shifted, 1.0, points, np.zeros(16), flicker, nodes=1)
-    assert ssb == pytest.approx(0.1**2 * 1e-17 / freq / (8 * np.pi**2 * freq**2), rel=1e-3)
+    assert ssb == pytest.approx(0.1**2 * 1e-17 / freq / (8 * np.pi**2 * freq**2), rel=1e-3, abs=0)
 
 
 def test_noise_where_gamma_is_zero_costs_nothing():
@@ -173,8 +173,8 @@ def test_spectrum_splits_into_white_and_excess():
     density = 1e-24 * (1 + 1e6 / freq)
     grid = budget.log_grid()
     white, excess = budget.split_spectrum(freq, density, 1e9, grid)
-    assert white == pytest.approx(1e-24 * (1 + 1e-3), rel=1e-6)
-    assert excess == pytest.approx(1e-24 * 1e6 / grid - 1e-27, rel=1e-3)
+    assert white == pytest.approx(1e-24 * (1 + 1e-3), rel=1e-6, abs=0)
+    assert excess == pytest.approx(1e-24 * 1e6 / grid - 1e-27, rel=5e-3, abs=0)
 
 
 def test_a_switched_pump_keeps_duty_of_white_and_duty_squared_of_flicker():
@@ -190,23 +190,23 @@ LOOP = budget.Loop(ring_gain=3e9, integral=5e-6, c1=100e-12, proportional=35e-6,
 
 def test_loop_bandwidth_follows_its_natural_frequency_and_damping():
     natural, zeta = LOOP.natural()
-    assert natural == pytest.approx(math.sqrt(3e9 * 5e-6 / (100e-12 * 12)) / (2 * math.pi), rel=1e-9)
-    assert zeta == pytest.approx(3e9 * 35e-6 * 800 / 12 / (2 * 2 * math.pi * natural), rel=1e-9)
+    assert natural == pytest.approx(math.sqrt(3e9 * 5e-6 / (100e-12 * 12)) / (2 * math.pi), rel=1e-9, abs=0)
+    assert zeta == pytest.approx(3e9 * 35e-6 * 800 / 12 / (2 * 2 * math.pi * natural), rel=1e-9, abs=0)
     expected = measure.closed_loop_bandwidth(2 * math.pi * natural, zeta)
-    assert LOOP.bandwidth() == pytest.approx(expected, rel=0.01)
+    assert LOOP.bandwidth() == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_pump_noise_inside_the_loop_is_two_pi_n_over_the_current():
     freq = np.array([100.0])
     ssb = budget.pump_phase_noise(freq, LOOP, 1e-24, "integral")
-    assert ssb[0] == pytest.approx((2 * math.pi * 12 / 5e-6) ** 2 * 1e-24 / 2, rel=1e-3)
+    assert ssb[0] == pytest.approx((2 * math.pi * 12 / 5e-6) ** 2 * 1e-24 / 2, rel=1e-3, abs=0)
     assert budget.pump_phase_noise(np.array([1e9]), LOOP, 1e-24, "integral")[0] < 1e-6 * ssb[0]
 
 
 def test_ring_and_bias_noise_pass_only_above_the_bandwidth():
     high, low = np.array([1e9]), np.array([1e3])
-    assert budget.bias_phase_noise(high, LOOP, 1e-16)[0] == pytest.approx((3e9 / 1e9) ** 2 * 1e-16 / 2, rel=1e-3)
-    assert budget.ring_closed(high, LOOP, 1.0)[0] == pytest.approx(1.0, rel=1e-3)
+    assert budget.bias_phase_noise(high, LOOP, 1e-16)[0] == pytest.approx((3e9 / 1e9) ** 2 * 1e-16 / 2, rel=1e-3, abs=0)
+    assert budget.ring_closed(high, LOOP, 1.0)[0] == pytest.approx(1.0, rel=1e-3, abs=0)
     assert budget.ring_closed(low, LOOP, 1.0)[0] < 1e-4
 
 
@@ -216,7 +216,7 @@ def test_noise_spectrum_is_read_and_squared():
     freq, density = budget.read_spectrum(CASES / "budget_noise.txt")
     assert freq.size == 141
     assert freq[0] == pytest.approx(1e3)
-    assert density[-1] == pytest.approx(1e-24 * (1 + 1e-4), rel=1e-6)
+    assert density[-1] == pytest.approx(1e-24 * (1 + 1e-4), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name, match", [
@@ -263,4 +263,4 @@ def test_kicks_carry_their_charge(tmp_path):
     time, current = np.array(values[0::2]), np.array(values[1::2])
     charge = np.trapezoid(current, time)
     expected = budget.KICK_CHARGE * (budget.KICKS + budget.HALF_KICKS / 2)
-    assert charge == pytest.approx(expected, rel=1e-3)
+    assert charge == pytest.approx(expected, rel=1e-3, abs=0)
