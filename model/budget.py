@@ -2,14 +2,14 @@
 
 The method is that of Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
 Oscillators", IEEE Journal of Solid-State Circuits, vol. 33, no. 2, February 1998. Each source
-is shaped by the linear loop fitted at the corner and integrated over the offsets of the
-specification's row.
+is shaped by a linear loop with the natural frequency and damping that the loop model settles
+with at the corner, and integrated over the offsets of the specification's row.
 """
 
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -199,9 +199,36 @@ class Loop:
 
             w_n^2 = K_v I_i / (C1 N),   2 zeta w_n = K_v I_p R / N
         """
+        values = (self.ring_gain, self.integral, self.c1, self.proportional, self.transimpedance, self.ratio)
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise BudgetError("the loop's gain, currents, C1, transimpedance and ratio must be positive")
         w_n = math.sqrt(self.ring_gain * self.integral / (self.c1 * self.ratio))
         zeta = self.ring_gain * self.proportional * self.transimpedance / self.ratio / (2 * w_n)
         return w_n / (2 * math.pi), zeta
+
+
+def dc_loop(params, band, swing, ratio):
+    """The loop from the pumps' DC currents and the bias generator's fit at the locked point."""
+    def mean(name):
+        return (params.pump(f"{name}_up", band, swing) + params.pump(f"{name}_dn", band, swing)) / 2
+
+    gain = (params.ring_hz(band, swing + 1e-3) - params.ring_hz(band, swing - 1e-3)) / 2e-3
+    return Loop(ring_gain=gain, integral=mean("integral"), c1=params.c1, proportional=mean("proportional"),
+                transimpedance=params.transimpedance(band, swing), pole=params.pole(band, swing), ratio=ratio)
+
+
+def matched_loop(loop, natural_hz, damping):
+    """loop with its integral and proportional currents scaled to the given f_n and damping.
+
+    The model's loop settles faster than its DC currents say, because the detector's pulses
+    and the switching charge near lock give more charge per unit of lag. Only the currents
+    that set the loop's gain change, while the ring's gain and the impedances that the pumps'
+    and bias generator's noise drive stay those of the circuit."""
+    if not (math.isfinite(natural_hz) and natural_hz > 0 and math.isfinite(damping) and damping > 0):
+        raise BudgetError(f"the model's settling gives f_n {natural_hz!r} Hz and damping {damping!r}")
+    natural, zeta = loop.natural()
+    return replace(loop, integral=loop.integral * (natural_hz / natural) ** 2,
+                   proportional=loop.proportional * damping * natural_hz / (zeta * natural))
 
 
 def ring_closed(freq, loop, ssb):
@@ -448,8 +475,8 @@ def swing_of(table, start, stop):
 
 # Estimate
 
-def estimate(at, folder, params, band, swing, duty, ratio):
-    """Every source's L(f) at the locked point and the rms jitter that each gives."""
+def estimate(at, folder, params, band, swing, duty, loop):
+    """Every source's L(f) at the locked point, shaped by loop, and the rms jitter that each gives."""
     folder = Path(folder)
     cpu = {}
     expected = 1 / params.ring_hz(band, swing)
@@ -493,15 +520,6 @@ def estimate(at, folder, params, band, swing, duty, ratio):
         white.append(level)
         flicker.append(excess)
     ring_open = ring_phase_noise(freq, phases, gamma, q_max, points, np.array(white), np.array(flicker))
-
-    # the loop at the locked point
-    gain = (params.ring_hz(band, swing + 1e-3) - params.ring_hz(band, swing - 1e-3)) / 2e-3
-    loop = Loop(ring_gain=gain,
-                integral=(params.pump("integral_up", band, swing) + params.pump("integral_dn", band, swing)) / 2,
-                c1=params.c1,
-                proportional=(params.pump("proportional_up", band, swing)
-                              + params.pump("proportional_dn", band, swing)) / 2,
-                transimpedance=params.transimpedance(band, swing), pole=params.pole(band, swing), ratio=ratio)
 
     sources = {"ring": ring_closed(freq, loop, ring_open)}
     pumps = np.zeros_like(freq)

@@ -434,9 +434,15 @@ def budget_bench(at, folder):
         raise ParameterError(f"no band reaches ratio {RATIO} with the search margin at the preset level")
     swing = params.swing_for(band, TARGET_HZ)
 
+    # The noise is shaped by the loop that the model settles with from the 45 degree step, whose
+    # detector and switching charge near lock give more gain than the pumps' DC currents.
+    fit, _, _, model_cpu = model_settling(params, RATIO, band, STEP_PS * 1e-12, 0.0, MODEL_CYCLES)
+    dc = budget.dc_loop(params, band, swing, RATIO)
+    loop = budget.matched_loop(dc, fit["wn"] / (2 * math.pi), fit["zeta"])
+
     # both pumps conduct for the detector's reset pulse in every reference cycle at lock
     duty = params.reset * params.reference_hz
-    result = budget.estimate(at, folder / "budget", params, band, swing, duty, RATIO)
+    result = budget.estimate(at, folder / "budget", params, band, swing, duty, loop)
 
     # a line without a value, so that signoff reads no figure from it
     print("estimate: rj_ps comes from the ISF and .noise, not from a noisy transient")
@@ -457,12 +463,21 @@ def budget_bench(at, folder):
     print(f"q_max_fc = {result['q_max'] * 1e15:.2f}")
     for offset, density in result["vbp_spot"].items():
         print(f"vbp_noise_{offset / 1e3:.0f}khz_nv = {density * 1e9:.4g}")
-    loop = result["loop"]
     print(f"ring_gain_mhz_per_v = {loop.ring_gain / 1e6:.1f}")
     print(f"pump_duty = {duty:.5f}")
+    dc_natural, dc_damping = dc.natural()
+    print(f"dc_loop_bandwidth_mhz = {dc.bandwidth() / 1e6:.3f}")
+    print(f"dc_loop_natural_mhz = {dc_natural / 1e6:.3f}")
+    print(f"dc_loop_damping = {dc_damping:.3f}")
+    print(f"noise_loop_integral_scale = {loop.integral / dc.integral:.3f}")
+    print(f"noise_loop_proportional_scale = {loop.proportional / dc.proportional:.3f}")
     print(f"noise_loop_bandwidth_mhz = {result['bandwidth'] / 1e6:.3f}")
     print(f"noise_loop_natural_mhz = {result['natural'] / 1e6:.3f}")
     print(f"noise_loop_damping = {result['damping']:.3f}")
+    print(f"model_bandwidth_mhz = {fit['bandwidth'] / 1e6:.3f}")
+    print(f"model_natural_mhz = {fit['wn'] / (2 * math.pi) / 1e6:.3f}")
+    print(f"model_damping = {fit['zeta']:.3f}")
+    print(f"model_cpu_s = {model_cpu:.3f}")
     for name, seconds in list(extra["cpu"].items()) + list(result["cpu"].items()):
         print(f"{name}_cpu_s = {seconds:.1f}")
     print(f"blocks_cpu_s = {sum(extra['cpu'].values()):.1f}")

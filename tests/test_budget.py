@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 
 from model import budget, measure, spice
+from model import loop as loop_model
+from model.params import load as load_parameters
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -208,6 +210,45 @@ def test_ring_and_bias_noise_pass_only_above_the_bandwidth():
     assert budget.bias_phase_noise(high, LOOP, 1e-16)[0] == pytest.approx((3e9 / 1e9) ** 2 * 1e-16 / 2, rel=1e-3, abs=0)
     assert budget.ring_closed(high, LOOP, 1.0)[0] == pytest.approx(1.0, rel=1e-3, abs=0)
     assert budget.ring_closed(low, LOOP, 1.0)[0] < 1e-4
+
+
+def test_matched_loop_takes_the_models_natural_frequency_and_damping():
+    natural, zeta = LOOP.natural()
+    matched = budget.matched_loop(LOOP, 2 * natural, 0.8)
+    assert matched.natural() == pytest.approx((2 * natural, 0.8), rel=1e-9, abs=0)
+    # w_n^2 goes with the integral current and 2 zeta w_n with the proportional one
+    assert matched.integral == pytest.approx(4 * LOOP.integral, rel=1e-9, abs=0)
+    assert matched.proportional == pytest.approx(LOOP.proportional * 2 * 0.8 / zeta, rel=1e-9, abs=0)
+    assert (matched.ring_gain, matched.c1, matched.transimpedance, matched.pole) == \
+        (LOOP.ring_gain, LOOP.c1, LOOP.transimpedance, LOOP.pole)
+    expected = measure.closed_loop_bandwidth(2 * math.pi * 2 * natural, 0.8)
+    assert matched.bandwidth() == pytest.approx(expected, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("natural, damping", [(0.0, 0.8), (-1e6, 0.8), (1e6, -0.8), (math.nan, 0.8), (1e6, math.inf)])
+def test_matched_loop_refuses_a_bad_fit(natural, damping):
+    with pytest.raises(budget.BudgetError, match="settling"):
+        budget.matched_loop(LOOP, natural, damping)
+
+
+def test_a_loop_with_a_current_of_the_wrong_sign_raises():
+    with pytest.raises(budget.BudgetError, match="positive"):
+        budget.matched_loop(budget.Loop(**{**LOOP.__dict__, "integral": -5e-6}), 1e6, 0.8)
+
+
+def test_noise_loop_settles_as_the_model_at_tt():
+    params = load_parameters(CASES / "blocks_tt.json")
+    band, ratio = 1, 12
+    swing = params.swing_for(band, ratio * params.reference_hz)
+    times, errors = loop_model.step_response(params, ratio, band, 2.5e-9, 0.0, 75)
+    fit = measure.fit_settling(np.array(times), np.array(errors))
+    dc = budget.dc_loop(params, band, swing, ratio)
+    matched = budget.matched_loop(dc, fit["wn"] / (2 * math.pi), fit["zeta"])
+    # the detector and switching charge near lock give the model a wider loop than the DC currents
+    assert fit["bandwidth"] > 1.2 * dc.bandwidth()
+    assert matched.natural() == pytest.approx((fit["wn"] / (2 * math.pi), fit["zeta"]), rel=1e-9, abs=0)
+    # vbp's pole, which the fit leaves out, widens the noise loop a little
+    assert matched.bandwidth() == pytest.approx(fit["bandwidth"], rel=0.05, abs=0)
 
 
 # Reading ngspice's output
