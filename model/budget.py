@@ -6,7 +6,9 @@ is shaped by a linear loop with the natural frequency and damping that the loop 
 with at the corner, and integrated over the offsets of the specification's row.
 """
 
+import fnmatch
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -16,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure, spice  # noqa: E402
+from model import fallback, measure, spice  # noqa: E402
 from model.blocks import C2, PROPORTIONAL_UNITS, TRANSIENT_SETUP, WIRES, levels  # noqa: E402
 
 LOW_HZ, HIGH_HZ = 10e3, 25e6
@@ -49,6 +51,20 @@ WHITE_FROM_HZ = 1e9
 # nodes forced at each bias point: stage 4's outputs and inputs, and the bias lines
 FORCED = {"clkp": "clkp", "clkn": "clkn", "outp3": "xvco.outp3", "outn3": "xvco.outn3",
           "vbp": "vbp", "vbn": "vbn"}
+
+
+# vbp's noise by device group, matched in this order on the schematic's device names
+VBP_GROUPS = {
+    "opamp_tail_reference": ("ota_p_tail", "reference", "reference_*"),
+    "opamp_pair": ("ota_p_*",),
+    "opamp_mirror": ("mirror_n_*",),
+    "replica": ("*_replica",),
+    "half_buffer": ("*_vbp",),
+}
+OTHER = "other"
+HALF_BUFFER = "half_buffer"
+SPOT_HZ = (100e3, 1e6, 10e6)
+NOISE_PLOT = "Noise Spectral Density Curves"
 
 
 class BudgetError(ValueError):
@@ -253,6 +269,19 @@ def bias_phase_noise(freq, loop, voltage_psd):
     return (loop.ring_gain / freq) ** 2 * voltage_psd * np.abs(loop.high_pass(freq)) ** 2 / 2
 
 
+def bias_sources(freq, loop, vbp_freq, power, share):
+    """L(f) of vbp's noise by group powers (V^2/Hz on vbp_freq): the half-buffer's own noise moves
+    vbp alone, where the ring's gain is share of the whole, and the rest moves vbn and vbp
+    together and sees the whole gain."""
+    if set(power) != {*VBP_GROUPS, OTHER}:
+        raise BudgetError("vbp's noise needs the power of every group: " + ", ".join((*VBP_GROUPS, OTHER)))
+    if not (math.isfinite(share) and 0 < share <= 2):
+        raise BudgetError(f"vbp's share of the ring's gain is {share!r}")
+    common = sum(value for group, value in power.items() if group != HALF_BUFFER)
+    return {"bias_common": bias_phase_noise(freq, loop, on_grid(vbp_freq, common, freq)),
+            "bias_half_buffer": share**2 * bias_phase_noise(freq, loop, on_grid(vbp_freq, power[HALF_BUFFER], freq))}
+
+
 def switched(white, excess, duty):
     """A pump's noise averaged over the reference cycle when it conducts for duty of it: white
     noise keeps duty of its power, and flicker noise, slow against the pulses, duty squared."""
@@ -323,11 +352,15 @@ def _noise_setup():
             "option numdgt=9", "option sparse"]
 
 
-def _noise(output, name, index):
-    """One .noise run and its spectrum; the k-th .noise leaves its spectrum in plot noise(2k-1)."""
-    return [f"noise {output} vnoise_ref dec {NOISE_PER_DECADE} {NOISE_START:.3g} {NOISE_STOP:.3g}",
-            f"setplot noise{2 * index - 1}",
-            f"wrdata {name}.txt onoise_spectrum"]
+def _noise(output, name, index, devices=False):
+    """One .noise run and its spectrum; the k-th .noise leaves its spectrum in plot noise(2k-1).
+
+    With devices, every device's share is kept too and the whole plot goes to an ascii raw
+    file, since the vectors of some devices' sources have spaces in their names."""
+    run = f"noise {output} vnoise_ref dec {NOISE_PER_DECADE} {NOISE_START:.3g} {NOISE_STOP:.3g}"
+    if devices:
+        return [run + " 1", f"setplot noise{2 * index - 1}", "set filetype=ascii", f"write {name}.raw"]
+    return [run, f"setplot noise{2 * index - 1}", f"wrdata {name}.txt onoise_spectrum"]
 
 
 def ring_noise_deck(at, band, swing, bias):
@@ -375,7 +408,7 @@ def supply_noise_deck(at, band, swing):
         *_noise_setup(),
         *_noise("v(probe_integral)", "integral_noise", 1),
         *_noise("v(probe_proportional)", "proportional_noise", 2),
-        *_noise("v(vbp)", "vbp_noise", 3),
+        *_noise("v(vbp)", "vbp_devices", 3, devices=True),
         ".endc",
     ]
     return spice.deck("pump and bias generator noise at the locked swing", at, "\n".join(body), top=False)
@@ -402,6 +435,197 @@ def read_spectrum(path):
     if not np.all(np.isfinite(rows)) or np.any(density < 0) or np.any(np.diff(freq) <= 0):
         raise BudgetError(f"{path.name}: frequencies must rise and densities be finite and non-negative")
     return freq, density**2
+
+
+def read_raw(path, plot=NOISE_PLOT):
+    """An ngspice ascii raw file of one real plot: its vector names, in order, and its values as
+    (points, vectors). Names may repeat, as some devices' source names do."""
+    path = Path(path)
+    if not path.exists():
+        raise BudgetError(f"{path.name} was not written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        start = lines.index("Variables:")
+        values_at = lines.index("Values:")
+    except ValueError:
+        raise BudgetError(f"{path.name}: no Variables or Values section") from None
+    header = dict(line.split(":", 1) for line in lines[:start] if ":" in line)
+    header = {key.strip(): value.strip() for key, value in header.items()}
+    if header.get("Plotname") != plot or header.get("Flags") != "real":
+        raise BudgetError(f"{path.name}: plot {header.get('Plotname')!r} with flags {header.get('Flags')!r}, "
+                          f"not a real {plot!r}")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise BudgetError(f"{path.name}: no readable vector and point counts") from None
+
+    names = []
+    for index, line in enumerate(lines[start + 1:values_at]):
+        fields = line.strip("\t ").split("\t")
+        if len(fields) < 3 or fields[0] != str(index):
+            raise BudgetError(f"{path.name}: vector line {index} is garbled: {line!r}")
+        names.append(fields[1])
+    if len(names) != count or count < 2 or names[0] != "frequency":
+        raise BudgetError(f"{path.name}: {len(names)} vectors listed of {count}, frequency first")
+
+    words = " ".join(lines[values_at + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise BudgetError(f"{path.name}: {len(words)} values for {points} points of {count} vectors")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise BudgetError(f"{path.name}: a value is not numeric") from None
+    if not np.array_equal(table[:, 0], np.arange(points)) or not np.all(np.isfinite(table)):
+        raise BudgetError(f"{path.name}: points out of order or values not finite")
+    return names, table[:, 1:]
+
+
+def device_totals(names, table):
+    """Each device's total output noise density (V/rtHz) in a .noise plot written with its
+    devices, by the device's name, and the plot's frequency and spectrum.
+
+    A device's total is the vector whose name no other vector's name extends with '_'; the
+    vectors that do are its sources. Both sums are checked: the sources in power to their
+    device's total, and the totals to the spectrum."""
+    column = {}
+    for index, name in enumerate(names):
+        column.setdefault(name, []).append(index)
+    for name in ("frequency", "onoise_spectrum"):
+        if len(column.get(name, [])) != 1:
+            raise BudgetError(f"the noise plot holds {len(column.get(name, []))} vectors {name}, not one")
+    unknown = [name for name in column if not name.startswith("onoise_") and name not in ("frequency", "inoise_spectrum")]
+    if unknown:
+        raise BudgetError(f"unknown vector {unknown[0]!r} in the noise plot")
+
+    candidates = {name for name in column if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals, sources = {}, {}
+    for name in candidates:
+        owner = next((name[:index] for index in range(len("onoise_") + 1, len(name))
+                      if name[index] == "_" and name[:index] in candidates), None)
+        if owner is None:
+            if len(column[name]) != 1:
+                raise BudgetError(f"device {name} is listed {len(column[name])} times")
+            totals[name[len("onoise_"):]] = table[:, column[name][0]]
+        else:
+            sources.setdefault(owner[len("onoise_"):], []).extend(column[name])
+    if not totals:
+        raise BudgetError("the noise plot holds no device's noise")
+
+    floor = 1e-30
+    for device, indices in sources.items():
+        power = np.sum(np.square(table[:, indices]), axis=1)
+        total = np.square(totals[device])
+        if np.any(np.abs(power - total) > 1e-6 * total + floor):
+            raise BudgetError(f"the sources of {device} do not add up to its total")
+    freq = table[:, column["frequency"][0]]
+    if freq.size < 2 or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise BudgetError("the noise plot's frequencies must be positive and rise")
+    spectrum = table[:, column["onoise_spectrum"][0]]
+    power = sum(np.square(density) for density in totals.values())
+    if np.any(np.abs(power - np.square(spectrum)) > 1e-6 * np.square(spectrum) + floor):
+        raise BudgetError("the devices' noise does not add up to the spectrum")
+    return freq, spectrum, totals
+
+
+def subcircuit_devices(text, cell):
+    """The elements of one subcircuit in a netlist's text, continuation lines joined: their
+    names in lower case and their other words without parameters, in lower case."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    inside, found, devices = False, 0, {}
+    for line in lines:
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found += inside
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and not words[0].startswith("."):
+            devices[words[0]] = [word for word in words[1:] if "=" not in word]
+    if found != 1:
+        raise BudgetError(f"the netlist holds {found} subcircuits {cell}, not one")
+    return devices
+
+
+def _signature(words):
+    # a MOS device is known by its gate, bulk and model and the pair of its drain and source
+    nets, model = words[:-1], words[-1]
+    if len(nets) == 4:
+        return model, nets[1], nets[3], frozenset((nets[0], nets[2]))
+    return model, frozenset(nets)
+
+
+def schematic_group(name):
+    """The group of a schematic device, from its name without the xm or xr prefix."""
+    match = re.fullmatch(r"x[mr](\w+)", name)
+    if match is None:
+        raise BudgetError(f"schematic device {name} is not named xm... or xr...")
+    for group, patterns in VBP_GROUPS.items():
+        if any(fnmatch.fnmatchcase(match.group(1), pattern) for pattern in patterns):
+            return group
+    return OTHER
+
+
+def device_groups(simulated, schematic, cell="vco"):
+    """The group of every noisy element of the simulated cell (which may be the extraction, whose
+    devices are renumbered), from the schematic devices on the same nets.
+
+    Every group must hold a device. A device whose terminals are all on one net is a shorted
+    dummy and goes to the other devices, and so does an element that is no subcircuit (the
+    extraction's tie on a floating net)."""
+    known = {}
+    for name, words in subcircuit_devices(schematic, cell).items():
+        if name.startswith("x"):
+            known.setdefault(_signature(words), set()).add(schematic_group(name))
+    groups = {}
+    for name, words in subcircuit_devices(simulated, cell).items():
+        if name.startswith("c"):
+            continue
+        if not name.startswith("x") or len(set(words[:-1])) == 1:
+            groups[name] = OTHER
+            continue
+        found = known.get(_signature(words))
+        if found is None:
+            raise BudgetError(f"{cell} device {name} ({' '.join(words)}) matches no schematic device")
+        if len(found) > 1:
+            raise BudgetError(f"{cell} device {name} matches schematic devices of groups {', '.join(sorted(found))}")
+        groups[name] = next(iter(found))
+    empty = [group for group in (*VBP_GROUPS, OTHER) if group not in groups.values()]
+    if empty:
+        raise BudgetError(f"no {cell} device in group {', '.join(empty)}")
+    return groups
+
+
+def group_power(totals, groups, instance="xvco"):
+    """Each group's noise power (V^2/Hz) from the devices' totals by name. A device inside the
+    cell's instance takes its element's group and every other device goes to the others."""
+    power = {group: 0.0 for group in (*VBP_GROUPS, OTHER)}
+    counts = dict.fromkeys(power, 0)
+    for device, density in totals.items():
+        parts = device.split(".")
+        if len(parts) == 1 and re.fullmatch(r"\w+", device):
+            group = OTHER
+        elif len(parts) >= 3 and re.fullmatch(r"[a-z]", parts[0]) and all(re.fullmatch(r"\w+", part) for part in parts[1:]):
+            if parts[1] != instance:
+                group = OTHER
+            elif parts[2] in groups:
+                group = groups[parts[2]]
+            else:
+                raise BudgetError(f"noise of {device}: {instance} has no element {parts[2]}")
+        else:
+            raise BudgetError(f"noise vector of {device!r} is not of a device")
+        power[group] = power[group] + np.square(density)
+        counts[group] += 1
+    empty = [group for group, count in counts.items() if count == 0]
+    if empty:
+        raise BudgetError(f"no device's noise in group {', '.join(empty)}")
+    return power
 
 
 def steady_edges(edges, start, stop):
@@ -475,25 +699,42 @@ def swing_of(table, start, stop):
 
 # Estimate
 
+def vbp_share(at, folder, band, swing, schematic):
+    """vbp's share of the ring's gain when vbp moves alone, as the loop bench's fallback measures it."""
+    loads, cpu = fallback.measure_loads(at, Path(folder) / "loads", band, swing, fallback.vco_bias(schematic))
+    share, sensitivity_cpu = fallback.measure_ratio(at, Path(folder) / "sensitivity", band, swing, loads["offset"])
+    return share, {"loads": cpu, "sensitivity": sensitivity_cpu}
+
+
 def estimate(at, folder, params, band, swing, duty, loop):
     """Every source's L(f) at the locked point, shaped by loop, and the rms jitter that each gives."""
     folder = Path(folder)
     cpu = {}
-    expected = 1 / params.ring_hz(band, swing)
-    cpu["kicks"] = spice.run(folder / "kicks", "kicks", kick_deck(at, band, swing, expected))
-    table = spice.read_table(folder / "kicks" / "kick.txt", KICK_COLUMNS)
-    times = kick_times(expected)
-    phases, steps, period = kick_steps(table, times, expected)
-    swing_clkp = swing_of(table, times[0] - 4 * period, times[0] - period)
+    schematic_path = spice.ROOT / "build" / "netlist" / "vco.spice"
+    if not schematic_path.exists():
+        raise BudgetError(f"{schematic_path} is missing; make netlist writes it")
+    schematic = schematic_path.read_text()
+    groups = device_groups(Path(at["netlist"]).read_text(), schematic)
 
-    # bias points and the noise of stage 4, the pumps and the bias generator
-    points, bias = bias_points(table, period, times[0] - 4 * period)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        share_job = pool.submit(vbp_share, at, folder, band, swing, schematic)
+
+        expected = 1 / params.ring_hz(band, swing)
+        cpu["kicks"] = spice.run(folder / "kicks", "kicks", kick_deck(at, band, swing, expected))
+        table = spice.read_table(folder / "kicks" / "kick.txt", KICK_COLUMNS)
+        times = kick_times(expected)
+        phases, steps, period = kick_steps(table, times, expected)
+        swing_clkp = swing_of(table, times[0] - 4 * period, times[0] - period)
+
+        # bias points and the noise of stage 4, the pumps and the bias generator
+        points, bias = bias_points(table, period, times[0] - 4 * period)
         ring_job = pool.submit(spice.run, folder / "ring_noise", "ring_noise",
                                ring_noise_deck(at, band, swing, bias))
         supply_job = pool.submit(spice.run, folder / "supply_noise", "supply_noise",
                                  supply_noise_deck(at, band, swing))
         cpu["ring_noise"], cpu["supply_noise"] = ring_job.result(), supply_job.result()
+        share, share_cpu = share_job.result()
+        cpu.update(share_cpu)
     admittance = spice.read_table(folder / "ring_noise" / "clkp_admittance.txt", ["real", "imag"])
     # the source's current flows into its positive node, so the circuit's admittance is its negative
     capacitance = float(-admittance["imag"][0] / (2 * math.pi * admittance["time"][0]))
@@ -528,18 +769,25 @@ def estimate(at, folder, params, band, swing, duty, loop):
                                              WHITE_FROM_HZ, freq)
         pumps += pump_phase_noise(freq, loop, switched(white_level, excess, duty), path)
     sources["pump"] = pumps
-    vbp_freq, vbp_density = read_spectrum(folder / "supply_noise" / "vbp_noise.txt")
-    sources["bias"] = bias_phase_noise(freq, loop, on_grid(vbp_freq, vbp_density, freq))
-    spot = np.array([100e3, 1e6, 10e6])
-    vbp_spot = dict(zip(spot, np.sqrt(on_grid(vbp_freq, vbp_density, spot))))
+    # vbp's noise by device group
+    vbp_freq, vbp_density, totals = device_totals(*read_raw(folder / "supply_noise" / "vbp_devices.raw"))
+    vbp_power = np.square(vbp_density)
+    power = group_power(totals, groups)
+    bias_parts = bias_sources(freq, loop, vbp_freq, power, share)
+    sources["bias"] = sum(bias_parts.values())
+    spot = np.array(SPOT_HZ)
+    total_spot = on_grid(vbp_freq, vbp_power, spot)
+    vbp_spot = dict(zip(SPOT_HZ, np.sqrt(total_spot)))
+    group_spot = {group: dict(zip(SPOT_HZ, on_grid(vbp_freq, value, spot) / total_spot)) for group, value in power.items()}
 
     f_out = 1 / period
-    jitter = {name: rms_jitter(freq, ssb, f_out) for name, ssb in sources.items()}
+    jitter = {name: rms_jitter(freq, ssb, f_out) for name, ssb in {**sources, **bias_parts}.items()}
     total = rms_jitter(freq, sum(sources.values()), f_out)
     natural, damping = loop.natural()
-    np.savez(folder / "phase_noise.npz", frequency=freq, ring_open=ring_open, **sources,
+    np.savez(folder / "phase_noise.npz", frequency=freq, ring_open=ring_open, **sources, **bias_parts,
              isf_phase=phases, isf=gamma, half_phase=half_phases, isf_half=half_gamma)
     return {"total": total, "jitter": jitter, "isf_rms": isf_rms, "isf_dc": isf_dc, "linearity": linearity,
             "q_max": q_max, "capacitance": capacitance, "swing": swing_clkp, "f_out": f_out,
             "white": white, "loop": loop, "bandwidth": loop.bandwidth(), "natural": natural,
-            "damping": damping, "cpu": cpu, "kicks": len(phases), "vbp_spot": vbp_spot}
+            "damping": damping, "cpu": cpu, "kicks": len(phases), "vbp_spot": vbp_spot,
+            "vbp_groups": group_spot, "vbp_share": share}

@@ -450,7 +450,7 @@ def budget_bench(at, folder):
     print(f"swing_v = {swing:.4f}")
     print(f"ring_mhz = {result['f_out'] / 1e6:.3f}")
     print(f"rj_ps = {result['total'] * 1e12:.4g}")
-    for name in ("ring", "pump", "bias"):
+    for name in ("ring", "pump", "bias", "bias_common", "bias_half_buffer"):
         value = result["jitter"][name]
         print(f"rj_{name}_ps = {value * 1e12:.4g}")
         print(f"rj_{name}_share_pct = {100 * value**2 / result['total']**2:.1f}")
@@ -463,6 +463,10 @@ def budget_bench(at, folder):
     print(f"q_max_fc = {result['q_max'] * 1e15:.2f}")
     for offset, density in result["vbp_spot"].items():
         print(f"vbp_noise_{offset / 1e3:.0f}khz_nv = {density * 1e9:.4g}")
+    for group, shares in result["vbp_groups"].items():
+        for offset, share in shares.items():
+            print(f"vbp_power_{group}_{offset / 1e3:.0f}khz_pct = {100 * share:.1f}")
+    print(f"vbp_share = {result['vbp_share']:.4f}")
     print(f"ring_gain_mhz_per_v = {loop.ring_gain / 1e6:.1f}")
     print(f"pump_duty = {duty:.5f}")
     dc_natural, dc_damping = dc.natural()

@@ -251,6 +251,30 @@ def test_noise_loop_settles_as_the_model_at_tt():
     assert matched.bandwidth() == pytest.approx(fit["bandwidth"], rel=0.05, abs=0)
 
 
+def test_half_buffer_noise_sees_vbp_share_of_the_gain():
+    freq = np.array([1e9])
+    vbp_freq = np.logspace(3, 10, 15)
+    power = {group: np.zeros(15) for group in (*budget.VBP_GROUPS, budget.OTHER)}
+    power["opamp_pair"] = np.full(15, 1e-16)
+    power["half_buffer"] = np.full(15, 3e-16)
+    parts = budget.bias_sources(freq, LOOP, vbp_freq, power, 0.8)
+    assert parts["bias_common"][0] == pytest.approx((3e9 / 1e9) ** 2 * 1e-16 / 2, rel=1e-3, abs=0)
+    assert parts["bias_half_buffer"][0] == pytest.approx(0.8**2 * (3e9 / 1e9) ** 2 * 3e-16 / 2, rel=1e-3, abs=0)
+    whole = budget.bias_phase_noise(freq, LOOP, 4e-16)[0]
+    assert sum(parts.values())[0] == pytest.approx(whole - 0.36 * 0.75 * whole, rel=1e-3, abs=0)
+
+
+def test_bias_split_refuses_a_missing_group_or_share():
+    vbp_freq = np.logspace(3, 10, 15)
+    power = {group: np.full(15, 1e-16) for group in budget.VBP_GROUPS}
+    with pytest.raises(budget.BudgetError, match="every group"):
+        budget.bias_sources(np.array([1e6]), LOOP, vbp_freq, power, 0.8)
+    power[budget.OTHER] = np.zeros(15)
+    for share in (0.0, -0.8, math.nan):
+        with pytest.raises(budget.BudgetError, match="share"):
+            budget.bias_sources(np.array([1e6]), LOOP, vbp_freq, power, share)
+
+
 # Reading ngspice's output
 
 def test_noise_spectrum_is_read_and_squared():
@@ -278,6 +302,81 @@ def test_kick_table_short_of_a_column_raises(tmp_path):
         spice.read_table(path, budget.KICK_COLUMNS)
 
 
+def test_noise_plot_by_device_gives_each_device_total():
+    freq, spectrum, totals = budget.device_totals(*budget.read_raw(CASES / "budget_devices.raw"))
+    assert freq == pytest.approx(np.logspace(3, 7, 5))
+    assert len(totals) == 11
+    assert totals["n.xvco.x1.nsg13_lv_nmos"] == pytest.approx(np.full(5, math.sqrt(13e-18)), rel=1e-9, abs=0)
+    assert totals["n.xvco.x6.nr1"] == pytest.approx(np.full(5, 1e-9), rel=1e-9, abs=0)
+    assert spectrum**2 == pytest.approx(np.full(5, 45e-18 + 2e-24), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("name, match", [
+    ("budget_devices_truncated.raw", "values for"),
+    ("budget_devices_garbled.raw", "not numeric"),
+    ("budget_devices_missing.raw", "not written"),
+    ("budget_noise.txt", "Variables"),
+])
+def test_bad_noise_plots_raise(name, match):
+    with pytest.raises(budget.BudgetError, match=match):
+        budget.read_raw(CASES / name)
+
+
+def test_noise_plot_whose_devices_miss_the_spectrum_raises():
+    with pytest.raises(budget.BudgetError, match="add up to the spectrum"):
+        budget.device_totals(*budget.read_raw(CASES / "budget_devices_spectrum.raw"))
+
+
+def extracted_groups():
+    return budget.device_groups((CASES / "budget_vco_extracted.spice").read_text(),
+                                (CASES / "budget_vco_schematic.spice").read_text())
+
+
+def test_extracted_devices_take_the_group_of_the_schematic_device_on_their_nets():
+    groups = extracted_groups()
+    assert groups == {"x1": "half_buffer", "x2": "replica", "x3": "opamp_pair", "x4": "opamp_mirror",
+                      "x5": "opamp_tail_reference", "x6": "opamp_tail_reference", "x7": "other", "x8": "other",
+                      "x9": "opamp_pair", "x10": "other", "rfloat0": "other"}
+
+
+def test_group_power_sums_each_group_of_the_noise_plot():
+    _, spectrum, totals = budget.device_totals(*budget.read_raw(CASES / "budget_devices.raw"))
+    power = budget.group_power(totals, extracted_groups())
+    expected = {"half_buffer": 13e-18, "replica": 18e-18, "opamp_pair": 8e-18, "opamp_mirror": 2e-18,
+                "opamp_tail_reference": 1e-18, "other": 3e-18 + 2e-24}
+    for group, value in expected.items():
+        assert power[group] == pytest.approx(np.full(5, value), rel=1e-9, abs=0), group
+    assert sum(power.values()) == pytest.approx(spectrum**2, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("name, match", [
+    ("budget_devices_unknown.raw", "has no element x99"),
+    ("budget_devices_unparsed.raw", "not of a device"),
+])
+def test_noise_vector_of_no_known_device_raises(name, match):
+    _, _, totals = budget.device_totals(*budget.read_raw(CASES / name))
+    with pytest.raises(budget.BudgetError, match=match):
+        budget.group_power(totals, extracted_groups())
+
+
+def test_group_without_noise_raises():
+    _, _, totals = budget.device_totals(*budget.read_raw(CASES / "budget_devices.raw"))
+    del totals["n.xvco.x4.nsg13_lv_nmos"]
+    with pytest.raises(budget.BudgetError, match="opamp_mirror"):
+        budget.group_power(totals, extracted_groups())
+
+
+def test_device_of_no_schematic_device_or_group_of_no_device_raises():
+    schematic = (CASES / "budget_vco_schematic.spice").read_text()
+    with pytest.raises(budget.BudgetError, match="x8 .* matches no schematic device"):
+        budget.device_groups((CASES / "budget_vco_orphan.spice").read_text(), schematic)
+    without = (CASES / "budget_vco_no_mirror.spice").read_text()
+    with pytest.raises(budget.BudgetError, match="no vco device in group opamp_mirror"):
+        budget.device_groups(without, without)
+    with pytest.raises(budget.BudgetError, match="0 subcircuits vco"):
+        budget.device_groups("* empty\n", schematic)
+
+
 # Decks
 
 def corner(tmp_path):
@@ -294,6 +393,10 @@ def test_noise_decks_keep_klu_out_and_read_each_spectrum_from_its_own_plot(tmp_p
     assert "set num_threads=1" in text
     plots = [line for line in text.splitlines() if line.startswith("setplot")]
     assert plots == ["setplot noise1", "setplot noise3", "setplot noise5"]
+    # vbp's run keeps every device's share and writes its whole plot
+    assert "noise v(vbp) vnoise_ref dec 20 1e+03 1e+10 1" in text
+    lines = text.splitlines()
+    assert lines[lines.index("setplot noise5") + 1:][:2] == ["set filetype=ascii", "write vbp_devices.raw"]
     assert "vband1 band1 0 1.2" in text and "vband0 band0 0 0" in text
 
 
