@@ -42,8 +42,9 @@ LINEARITY_LIMIT = 0.2
 # .noise at bias points of the cycle
 BIAS_POINTS = 8
 NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e10, 20
-# every single-ended ring node carries the kicked node's Gamma, shifted in phase
-RING_NODES = 8
+# every stage carries stage 4's noise, with the kicked node's Gamma shifted in phase
+RING_STAGES = 4
+STAGE_OUTPUTS = {"clkp": "v(probe_clkp)", "clkn": "v(probe_clkn)", "difference": "v(probe_clkp, probe_clkn)"}
 CAPACITANCE_AT_HZ = 1e9
 # Above this the pump's and bias generator's spectra are taken as white
 WHITE_FROM_HZ = 1e9
@@ -149,17 +150,78 @@ def periodic(phases, points, values):
     return np.stack([np.interp(phases, points, column, period=2 * math.pi) for column in values.T], axis=1)
 
 
-def ring_phase_noise(freq, phases, gamma, q_max, points, white, flicker, nodes=RING_NODES):
-    """The free-running ring's L(f) from noise currents at its nodes that follow the cycle:
+def ring_phase_noise(freq, phases, gamma, q_max, points, white, flicker, stages=RING_STAGES):
+    """The free-running ring's L(f) from the noise currents into clkp and clkn of each stage.
 
-        L(f) = nodes [ mean(Gamma^2 S_w) + mean(Gamma sqrt(S_fl(f)))^2 ] / (8 pi^2 q_max^2 f^2)
+    white and flicker hold the spectra of the currents into clkp and clkn and of their
+    difference at each bias point, white as (points,) in A^2/Hz and flicker as (points, freq).
+    The current pair into clkp and clkn of one stage is correlated, since the pair's noise
+    leaves one output as it enters the other and the tail's enters both, so each stage adds
+    its phase noise from the pair with their correlation, and the four stages add as
+    independent sources:
 
-    white is S_w at each bias point (A^2/Hz) and flicker S_fl as (bias points, freq)."""
+        phi' ~ Gamma_p i_p + Gamma_n i_n,   Gamma_n(x) = Gamma_p(x + pi)
+        L(f) = stages [ mean(Gamma_p^2 S_p + Gamma_n^2 S_n + 2 Gamma_p Gamma_n S_pn)
+                        + mean(Gamma_p a + Gamma_n b)^2 + mean(Gamma_n c)^2 ] / (8 pi^2 q_max^2 f^2)
+
+    with S_pn = (S_p + S_n - S_p-n) / 2 and (a, 0; b, c) the Cholesky factor of the flicker
+    covariance at each point, whose columns are taken as coherent over the cycle."""
     freq = _column("frequency", freq)
-    white_term = cycle_mean(phases, np.square(gamma) * periodic(phases, points, white))
-    root = periodic(phases, points, np.sqrt(np.maximum(flicker, 0.0)))
-    flicker_term = np.square(cycle_mean(phases, gamma[:, None] * root))
-    return nodes * (white_term + flicker_term) / (8 * math.pi**2 * q_max**2 * freq**2)
+    white = _stage_parts("white", white, (len(points),))
+    flicker = _stage_parts("flicker", flicker, (len(points), freq.size))
+
+    # clkn's Gamma is clkp's half a cycle on, since the stage is symmetric
+    gamma_n = periodic(np.mod(phases + math.pi, 2 * math.pi), phases, gamma)
+
+    p, n, pn = (periodic(phases, points, value) for value in _covariance(white))
+    white_term = cycle_mean(phases, np.square(gamma) * p + np.square(gamma_n) * n + 2 * gamma * gamma_n * pn)
+    if white_term < 0:
+        raise BudgetError("the stage's white noise gives a negative phase noise")
+
+    p, n, pn = _covariance(flicker)
+    first = np.sqrt(p)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        lower = np.where(first > 0, pn / first, 0.0)
+    lower = np.sign(lower) * np.minimum(np.abs(lower), np.sqrt(n))
+    rest = np.sqrt(np.maximum(n - np.square(lower), 0.0))
+    coherent = cycle_mean(phases, gamma[:, None] * periodic(phases, points, first)
+                          + gamma_n[:, None] * periodic(phases, points, lower))
+    remainder = cycle_mean(phases, gamma_n[:, None] * periodic(phases, points, rest))
+    flicker_term = np.square(coherent) + np.square(remainder)
+    return stages * (white_term + flicker_term) / (8 * math.pi**2 * q_max**2 * freq**2)
+
+
+def _stage_parts(kind, parts, shape):
+    if not isinstance(parts, dict) or set(parts) != set(STAGE_OUTPUTS):
+        raise BudgetError(f"the stage's {kind} noise needs " + ", ".join(STAGE_OUTPUTS))
+    values = {}
+    for name in STAGE_OUTPUTS:
+        value = np.asarray(parts[name], dtype=float)
+        if value.shape != shape or not np.all(np.isfinite(value)) or np.any(value < 0):
+            raise BudgetError(f"the stage's {kind} noise of {name} is not {shape} finite non-negative values")
+        values[name] = value
+    return values
+
+
+def _covariance(parts):
+    """S_p, S_n and their cross spectrum from the spectra of clkp, clkn and their difference."""
+    p, n = parts["clkp"], parts["clkn"]
+    return p, n, (p + n - parts["difference"]) / 2
+
+
+def check_difference(clkp, clkn, difference, tolerance=0.01):
+    """The difference's spectrum must lie between (sqrt S_p - sqrt S_n)^2 and (sqrt S_p + sqrt S_n)^2,
+    or the three spectra do not come from one pair of currents."""
+    clkp, clkn, difference = (np.asarray(value, dtype=float) for value in (clkp, clkn, difference))
+    if not clkp.shape == clkn.shape == difference.shape:
+        raise BudgetError("the spectra of clkp, clkn and their difference differ in length")
+    low = np.square(np.sqrt(clkp) - np.sqrt(clkn))
+    high = np.square(np.sqrt(clkp) + np.sqrt(clkn))
+    outside = (difference < low * (1 - tolerance)) | (difference > high * (1 + tolerance))
+    if np.any(outside):
+        index = int(np.flatnonzero(outside)[0])
+        raise BudgetError(f"the difference's noise {difference[index]:.3g} A^2/Hz lies outside "
+                          f"{low[index]:.3g} to {high[index]:.3g} A^2/Hz of clkp's and clkn's")
 
 
 def split_spectrum(freq, density, white_at, grid):
@@ -363,21 +425,25 @@ def _noise(output, name, index, devices=False):
     return [run, f"setplot noise{2 * index - 1}", f"wrdata {name}.txt onoise_spectrum"]
 
 
-def ring_noise_deck(at, band, swing, bias):
-    """Stage 4 held at each bias point of the cycle: the current noise into clkp, and at the first
-    point clkp's capacitance. bias holds the forced nodes' voltages, one row a point."""
+def ring_noise_deck(at, band, swing, bias, output):
+    """Stage 4 held at each bias point of the cycle: the current noise into clkp, into clkn or
+    into their difference, and with clkp's also clkp's capacitance at the first point. bias holds
+    the forced nodes' voltages, one row a point."""
     body = [*_ring_lines(at, band, swing)]
     for name, node in FORCED.items():
         extra = " ac 1" if name == "clkp" else ""
         body.append(f"vforce_{name} {node} 0 dc {bias[name][0]:.6f}{extra}")
-    body += ["hprobe probe 0 vforce_clkp 1", *_noise_setup()]
+    body += ["hprobe_clkp probe_clkp 0 vforce_clkp 1", "hprobe_clkn probe_clkn 0 vforce_clkn 1", *_noise_setup()]
     for point in range(len(bias["clkp"])):
         body += [f"alter vforce_{name} dc={bias[name][point]:.6f}" for name in FORCED]
-        body += _noise("v(probe)", f"ring_noise_{point}", point + 1)
-    body += [f"alter vforce_{name} dc={bias[name][0]:.6f}" for name in FORCED]
-    body += [f"ac dec 10 {CAPACITANCE_AT_HZ:.4g} {2 * CAPACITANCE_AT_HZ:.4g}",
-             "wrdata clkp_admittance.txt real(i(vforce_clkp)) imag(i(vforce_clkp))", ".endc"]
-    return spice.deck("stage 4's current noise into clkp at bias points of the cycle", at, "\n".join(body), top=False)
+        body += _noise(STAGE_OUTPUTS[output], f"ring_{output}_{point}", point + 1)
+    if output == "clkp":
+        body += [f"alter vforce_{name} dc={bias[name][0]:.6f}" for name in FORCED]
+        body += [f"ac dec 10 {CAPACITANCE_AT_HZ:.4g} {2 * CAPACITANCE_AT_HZ:.4g}",
+                 "wrdata clkp_admittance.txt real(i(vforce_clkp)) imag(i(vforce_clkp))"]
+    body.append(".endc")
+    return spice.deck(f"stage 4's current noise into {output} at bias points of the cycle", at, "\n".join(body),
+                      top=False)
 
 
 def supply_noise_deck(at, band, swing):
@@ -716,7 +782,7 @@ def estimate(at, folder, params, band, swing, duty, loop):
     schematic = schematic_path.read_text()
     groups = device_groups(Path(at["netlist"]).read_text(), schematic)
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         share_job = pool.submit(vbp_share, at, folder, band, swing, schematic)
 
         expected = 1 / params.ring_hz(band, swing)
@@ -728,13 +794,15 @@ def estimate(at, folder, params, band, swing, duty, loop):
 
         # bias points and the noise of stage 4, the pumps and the bias generator
         points, bias = bias_points(table, period, times[0] - 4 * period)
-        ring_job = pool.submit(spice.run, folder / "ring_noise", "ring_noise",
-                               ring_noise_deck(at, band, swing, bias))
-        supply_job = pool.submit(spice.run, folder / "supply_noise", "supply_noise",
-                                 supply_noise_deck(at, band, swing))
-        cpu["ring_noise"], cpu["supply_noise"] = ring_job.result(), supply_job.result()
+        jobs = {f"ring_noise_{output}": pool.submit(spice.run, folder / "ring_noise", f"ring_{output}",
+                                                    ring_noise_deck(at, band, swing, bias, output))
+                for output in STAGE_OUTPUTS}
+        jobs["supply_noise"] = pool.submit(spice.run, folder / "supply_noise", "supply_noise",
+                                           supply_noise_deck(at, band, swing))
+        cpu.update({name: job.result() for name, job in jobs.items()})
         share, share_cpu = share_job.result()
         cpu.update(share_cpu)
+
     admittance = spice.read_table(folder / "ring_noise" / "clkp_admittance.txt", ["real", "imag"])
     # the source's current flows into its positive node, so the circuit's admittance is its negative
     capacitance = float(-admittance["imag"][0] / (2 * math.pi * admittance["time"][0]))
@@ -752,15 +820,23 @@ def estimate(at, folder, params, band, swing, duty, loop):
         raise BudgetError(f"halved kicks give a Gamma {100 * linearity:.1f} % of its peak away from the full kicks")
     isf_rms, isf_dc = isf_moments(phases, gamma)
 
-    # the ring's noise currents, white at the carrier and flicker below it
+    # stage 4's noise currents, white at the carrier and flicker below it
     freq = log_grid()
-    white, flicker = [], []
+    white = {output: [] for output in STAGE_OUTPUTS}
+    flicker = {output: [] for output in STAGE_OUTPUTS}
     for point in range(len(points)):
-        noise_freq, density = read_spectrum(folder / "ring_noise" / f"ring_noise_{point}.txt")
-        level, excess = split_spectrum(noise_freq, density, 1 / period, freq)
-        white.append(level)
-        flicker.append(excess)
-    ring_open = ring_phase_noise(freq, phases, gamma, q_max, points, np.array(white), np.array(flicker))
+        spectra = {output: read_spectrum(folder / "ring_noise" / f"ring_{output}_{point}.txt")
+                   for output in STAGE_OUTPUTS}
+        if any(not np.array_equal(spectra["clkp"][0], value[0]) for value in spectra.values()):
+            raise BudgetError(f"the stage's spectra at bias point {point} differ in frequency")
+        check_difference(*(spectra[output][1] for output in STAGE_OUTPUTS))
+        for output, (noise_freq, density) in spectra.items():
+            level, excess = split_spectrum(noise_freq, density, 1 / period, freq)
+            white[output].append(level)
+            flicker[output].append(excess)
+    ring_open = ring_phase_noise(freq, phases, gamma, q_max, points,
+                                 {name: np.array(value) for name, value in white.items()},
+                                 {name: np.array(value) for name, value in flicker.items()})
 
     sources = {"ring": ring_closed(freq, loop, ring_open)}
     pumps = np.zeros_like(freq)
@@ -769,6 +845,7 @@ def estimate(at, folder, params, band, swing, duty, loop):
                                              WHITE_FROM_HZ, freq)
         pumps += pump_phase_noise(freq, loop, switched(white_level, excess, duty), path)
     sources["pump"] = pumps
+
     # vbp's noise by device group
     vbp_freq, vbp_density, totals = device_totals(*read_raw(folder / "supply_noise" / "vbp_devices.raw"))
     vbp_power = np.square(vbp_density)

@@ -134,27 +134,67 @@ def test_a_stopped_ring_raises():
 
 # Ring's phase noise
 
-def test_constant_gamma_and_white_noise_give_hajimiri_lee():
+def stage(points, clkp, clkn, difference):
+    return {"clkp": clkp * np.ones(points), "clkn": clkn * np.ones(points), "difference": difference * np.ones(points)}
+
+
+def stage_flicker(points, freq, clkp, clkn, difference):
+    shape = np.outer(np.ones(points), 1e6 / freq)
+    return {"clkp": clkp * shape, "clkn": clkn * shape, "difference": difference * shape}
+
+
+def quiet(points, freq):
+    return stage_flicker(points, freq, 0.0, 0.0, 0.0)
+
+
+def test_independent_outputs_with_constant_gamma_give_hajimiri_lee():
     freq = np.logspace(4, 7, 31)
     phases = 2 * np.pi * np.arange(24) / 24
     points = 2 * np.pi * np.arange(8) / 8
     gamma, q_max, white = 0.3 * np.ones(24), 40e-15, 1e-23
-    flicker = np.zeros((8, freq.size))
-    ssb = budget.ring_phase_noise(freq, phases, gamma, q_max, points, white * np.ones(8), flicker, nodes=8)
+    ssb = budget.ring_phase_noise(freq, phases, gamma, q_max, points, stage(8, white, white, 2 * white),
+                                  quiet(8, freq))
+    # four stages of two independent outputs each
     assert ssb == pytest.approx(8 * 0.3**2 * white / (8 * np.pi**2 * q_max**2 * freq**2), rel=1e-9, abs=0)
 
 
-def test_flicker_goes_with_gamma_dc_and_white_with_gamma_rms():
+def test_pair_noise_adds_in_amplitude_and_tail_noise_cancels_in_the_difference():
+    freq = np.array([1e5, 1e6])
+    phases = 2 * np.pi * np.arange(64) / 64
+    points = 2 * np.pi * np.arange(8) / 8
+    gamma = 0.5 * np.sin(phases)
+    white = 1e-22
+    scale = 8 * np.pi**2 * freq**2
+
+    # the pair's current leaves one output as it enters the other, so clkp - clkn carries four times
+    # either's power and the two outputs' phase add in amplitude, to twice the power of independent ones
+    pair = budget.ring_phase_noise(freq, phases, gamma, 1.0, points, stage(8, white, white, 4 * white), quiet(8, freq))
+    assert pair == pytest.approx(4 * 4 * 0.125 * white / scale, rel=1e-3, abs=0)
+    independent = budget.ring_phase_noise(freq, phases, gamma, 1.0, points, stage(8, white, white, 2 * white),
+                                          quiet(8, freq))
+    assert pair == pytest.approx(2 * independent, rel=1e-3, abs=0)
+
+    # the tail's enters both, and a Gamma of odd harmonics sees nothing of it
+    tail = budget.ring_phase_noise(freq, phases, gamma, 1.0, points, stage(8, white, white, 0.0), quiet(8, freq))
+    assert np.all(tail < 1e-6 * pair)
+
+
+def test_tail_flicker_goes_with_gamma_dc_and_pair_flicker_cancels():
     freq = np.logspace(4, 7, 31)
     phases = 2 * np.pi * np.arange(64) / 64
     points = 2 * np.pi * np.arange(16) / 16
-    gamma = 0.5 * np.sin(phases)
-    flicker = np.outer(np.ones(16), 1e-17 / freq)
-    only_flicker = budget.ring_phase_noise(freq, phases, gamma, 1.0, points, np.zeros(16), flicker, nodes=1)
-    assert np.max(only_flicker * freq**3) < 1e-6 * 1e-17 / (8 * np.pi**2)
-    shifted = gamma + 0.1
-    ssb = budget.ring_phase_noise(freq, phases, shifted, 1.0, points, np.zeros(16), flicker, nodes=1)
-    assert ssb == pytest.approx(0.1**2 * 1e-17 / freq / (8 * np.pi**2 * freq**2), rel=1e-3, abs=0)
+    gamma = 0.2 + 0.5 * np.sin(phases)
+    level = 1e-20
+    zero = stage(16, 0.0, 0.0, 0.0)
+
+    # the tail's slow current enters clkp and clkn alike: phi' = (Gamma_p + Gamma_n) i, whose mean is 0.4
+    tail = budget.ring_phase_noise(freq, phases, gamma, 1.0, points, zero, stage_flicker(16, freq, level, level, 0.0))
+    assert tail == pytest.approx(4 * 0.4**2 * level * 1e6 / freq / (8 * np.pi**2 * freq**2), rel=1e-3, abs=0)
+
+    # the pair's leaves one as it enters the other, and its mean over the cycle is zero
+    pair = budget.ring_phase_noise(freq, phases, gamma, 1.0, points, zero,
+                                   stage_flicker(16, freq, level, level, 4 * level))
+    assert np.all(pair < 1e-6 * tail)
 
 
 def test_noise_where_gamma_is_zero_costs_nothing():
@@ -164,10 +204,32 @@ def test_noise_where_gamma_is_zero_costs_nothing():
     gamma = np.where(phases < np.pi, 0.4, 0.0)
     quiet_half = np.where(points < np.pi, 0.0, 1e-22)
     loud_half = np.where(points < np.pi, 1e-22, 0.0)
-    flicker = np.zeros((64, 2))
-    quiet = budget.ring_phase_noise(freq, phases, gamma, 1.0, points, quiet_half, flicker, nodes=1)
-    loud = budget.ring_phase_noise(freq, phases, gamma, 1.0, points, loud_half, flicker, nodes=1)
-    assert np.all(quiet < 0.05 * loud)
+    silent = np.zeros(64)
+    flicker = quiet(64, freq)
+    only_quiet = {"clkp": quiet_half, "clkn": silent, "difference": quiet_half}
+    only_loud = {"clkp": loud_half, "clkn": silent, "difference": loud_half}
+    assert np.all(budget.ring_phase_noise(freq, phases, gamma, 1.0, points, only_quiet, flicker)
+                  < 0.05 * budget.ring_phase_noise(freq, phases, gamma, 1.0, points, only_loud, flicker))
+
+
+def test_stage_noise_short_of_an_output_or_of_a_point_raises():
+    freq = np.array([1e5, 1e6])
+    phases = 2 * np.pi * np.arange(24) / 24
+    points = 2 * np.pi * np.arange(8) / 8
+    white = stage(8, 1e-22, 1e-22, 2e-22)
+    del white["difference"]
+    with pytest.raises(budget.BudgetError, match="needs clkp, clkn, difference"):
+        budget.ring_phase_noise(freq, phases, np.ones(24), 1.0, points, white, quiet(8, freq))
+    with pytest.raises(budget.BudgetError, match="not"):
+        budget.ring_phase_noise(freq, phases, np.ones(24), 1.0, points, stage(7, 1e-22, 1e-22, 2e-22), quiet(8, freq))
+
+
+def test_difference_beyond_its_outputs_raises():
+    budget.check_difference(np.array([1.0, 4.0]), np.array([1.0, 1.0]), np.array([4.0, 1.0]))
+    with pytest.raises(budget.BudgetError, match="outside"):
+        budget.check_difference(np.array([1.0]), np.array([1.0]), np.array([4.5]))
+    with pytest.raises(budget.BudgetError, match="outside"):
+        budget.check_difference(np.array([4.0]), np.array([1.0]), np.array([0.5]))
 
 
 def test_spectrum_splits_into_white_and_excess():
@@ -398,6 +460,17 @@ def test_noise_decks_keep_klu_out_and_read_each_spectrum_from_its_own_plot(tmp_p
     lines = text.splitlines()
     assert lines[lines.index("setplot noise5") + 1:][:2] == ["set filetype=ascii", "write vbp_devices.raw"]
     assert "vband1 band1 0 1.2" in text and "vband0 band0 0 0" in text
+
+
+@pytest.mark.parametrize("output, probe", [("clkp", "v(probe_clkp)"), ("clkn", "v(probe_clkn)"),
+                                           ("difference", "v(probe_clkp, probe_clkn)")])
+def test_ring_noise_deck_reads_its_output_at_every_bias_point(tmp_path, output, probe):
+    bias = {name: np.linspace(0.5, 0.9, 8) for name in budget.FORCED}
+    text = budget.ring_noise_deck(corner(tmp_path), 1, 0.6, bias, output)
+    runs = [line for line in text.splitlines() if line.startswith("noise ")]
+    assert len(runs) == 8 and all(line.startswith(f"noise {probe} vnoise_ref") for line in runs)
+    assert "hprobe_clkp probe_clkp 0 vforce_clkp 1" in text and "hprobe_clkn probe_clkn 0 vforce_clkn 1" in text
+    assert ("clkp_admittance.txt" in text) == (output == "clkp")
 
 
 def test_kicks_carry_their_charge(tmp_path):
