@@ -628,10 +628,11 @@ def _signature(words):
 
 
 def schematic_group(name):
-    """The group of a schematic device, from its name without the xm or xr prefix."""
-    match = re.fullmatch(r"x[mr](\w+)", name)
+    """The group of a schematic device, from its name without the x and the device's letter
+    (xmpair_vbp is pair_vbp)."""
+    match = re.fullmatch(r"x[a-z](\w+)", name)
     if match is None:
-        raise BudgetError(f"schematic device {name} is not named xm... or xr...")
+        raise BudgetError(f"schematic device {name} is not named x, a device letter and a name")
     for group, patterns in VBP_GROUPS.items():
         if any(fnmatch.fnmatchcase(match.group(1), pattern) for pattern in patterns):
             return group

@@ -465,7 +465,7 @@ def budget_bench(at, folder):
         print(f"vbp_noise_{offset / 1e3:.0f}khz_nv = {density * 1e9:.4g}")
     for group, shares in result["vbp_groups"].items():
         for offset, share in shares.items():
-            print(f"vbp_power_{group}_{offset / 1e3:.0f}khz_pct = {100 * share:.1f}")
+            print(f"vbp_power_{group}_{offset / 1e3:.0f}khz_pct = {100 * share:.3g}")
     print(f"vbp_share = {result['vbp_share']:.4f}")
     print(f"ring_gain_mhz_per_v = {loop.ring_gain / 1e6:.1f}")
     print(f"pump_duty = {duty:.5f}")

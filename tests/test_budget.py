@@ -389,6 +389,22 @@ def test_noise_plot_whose_devices_miss_the_spectrum_raises():
         budget.device_totals(*budget.read_raw(CASES / "budget_devices_spectrum.raw"))
 
 
+@pytest.mark.parametrize("name, group", [
+    ("xmota_p_tail", "opamp_tail_reference"), ("xrreference", "opamp_tail_reference"),
+    ("xmreference_diode", "opamp_tail_reference"), ("xmota_p_replica", "opamp_pair"),
+    ("xmmirror_n_in", "opamp_mirror"), ("xmtail_b0_replica", "replica"), ("xmswitch_load_b1_vbp", "half_buffer"),
+    ("xmpair_n4", "other"), ("xcfilter_vbn", "other"),
+])
+def test_schematic_devices_fall_in_the_first_group_that_names_them(name, group):
+    assert budget.schematic_group(name) == group
+
+
+@pytest.mark.parametrize("name", ["mpair_vbp", "xm", "xmpair.vbp"])
+def test_schematic_device_of_another_name_raises(name):
+    with pytest.raises(budget.BudgetError, match="not named"):
+        budget.schematic_group(name)
+
+
 def extracted_groups():
     return budget.device_groups((CASES / "budget_vco_extracted.spice").read_text(),
                                 (CASES / "budget_vco_schematic.spice").read_text())
