@@ -207,3 +207,18 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - high
      - Not mended in the model. With the band1 segment at six units ff takes band 0 at ratio 12 as well, where the settling run gave 3.97 MHz with eight proportional units; seven units and C1 of 120 pF bring it to 3.22 MHz, with damping 0.723 at ss (Design failures, Loop bandwidth at ff in band 0). The model still reads 36 to 38 % low in bands 0 and 1.
      - Loop bench at ratio 12 in CI, in band 0 at ff, and its settling run at ratio 8 in band 0 at every corner; rows model_bandwidth and model_bandwidth_n8 stand in ``signoff/pending``. Against the whole transistor loop at ratio 8 the model reads 39.3 % low at tt and 58.3 % low at ss (``make whole RATIO=8``, run by hand at commit dba3260).
+   * - 35
+     - The budget shaped every source with the loop of the pumps' DC currents and an ideal detector, 1.55 to 1.72 MHz, where the transistors settle at 2.1 to 2.5 MHz, which overstated the bias generator's term.
+     - medium
+     - The budget's linear loop takes the natural frequency and damping of the model's own settling from the 45 degree step at ratio 12, so it carries the detector's gain near lock and the switching charge. The bench prints the noise loop's bandwidth beside the model's (2.09 and 2.03 MHz at tt, run by hand at commit 7fe54d3).
+     - Unit tests of the matched loop in ``tests/test_budget.py``; the budget bench at every corner.
+   * - 36
+     - The vbp half-buffer's own noise moves vbp alone, yet the budget gave it the ring's whole gain.
+     - low
+     - vbp's noise is read by device from .noise, the half-buffer's part (its devices found in the extraction by their nets) is taken at vbp's share of the ring's gain as the fallback measures it, and the rest at the whole gain. The bench prints each device group's share of vbp's power at 100 kHz, 1 MHz and 10 MHz.
+     - Unit tests of the split and of the grouping; the budget bench.
+   * - 37
+     - The ring's eight nodes were summed as independent sources, although pair noise lands on clkp and clkn with opposite signs and tail noise with the same sign.
+     - low
+     - Stage 4's noise is read into clkp, clkn and their difference, and each stage's two outputs are summed with their correlation. The correlation is weak on this ring (about -0.03 to -0.17), so the ring's term moved by well under 1 %.
+     - Unit tests on correlated pair and tail sources; the budget bench.
