@@ -1,3 +1,4 @@
+* written by tests/cases/make_budget_cases.py
 * vco, extracted
 .subckt vco vctrl band0 band1 en clkp clkn vbp vbn vdd vss
 X1 source_vbp vdd vbp vss sg13_lv_nmos ad=0.4p w=2.25u l=0.13u

@@ -1,3 +1,4 @@
+* written by tests/cases/make_budget_cases.py
 .subckt vco vctrl band0 band1 en clkp clkn vbp vbn vdd vss
 XMpair_vbp vbp vdd source_vbp vss sg13_lv_nmos w=2.25u l=0.13u
 XMload_base_replica replica vctrl vdd vdd sg13_lv_pmos w=1.9u l=0.26u

@@ -51,7 +51,7 @@ def raw(name, devices=DEVICES, points=POINTS, extra=(), scale_spectrum=1.0, cut=
     vectors += [(vector, "voltage-density", np.full(points, 1e-9)) for vector in extra]
     total += len(extra) * 1e-18
     vectors.append(("onoise_spectrum", "voltage-density", scale_spectrum * np.sqrt(total)))
-    lines = ["Title: * noise plot by device", "Date: Thu Jan  1 00:00:00  1970", "Command: ngspice-45",
+    lines = ["Title: * noise plot by device, written by tests/cases/make_budget_cases.py", "Date: Thu Jan  1 00:00:00  1970", "Command: ngspice-45",
              "Plotname: Noise Spectral Density Curves", "Flags: real", f"No. Variables: {len(vectors)}",
              f"No. Points: {points}", "Variables:"]
     lines += [f"\t{index}\t{vector}\t{kind}" for index, (vector, kind, _) in enumerate(vectors)]
@@ -100,13 +100,16 @@ Rfloat0 net_1 0 1e15
 """
 
 
+GENERATED = "* written by tests/cases/make_budget_cases.py\n"
+
+
 def netlists():
-    (HERE / "budget_vco_schematic.spice").write_text(SCHEMATIC)
-    (HERE / "budget_vco_extracted.spice").write_text(EXTRACTED)
+    (HERE / "budget_vco_schematic.spice").write_text(GENERATED + SCHEMATIC)
+    (HERE / "budget_vco_extracted.spice").write_text(GENERATED + EXTRACTED)
     # a device that no schematic device matches, and a schematic without the opamp's mirror
-    (HERE / "budget_vco_orphan.spice").write_text(EXTRACTED.replace("X8 startup vbn vss", "X8 startup vbp vss"))
+    (HERE / "budget_vco_orphan.spice").write_text(GENERATED + EXTRACTED.replace("X8 startup vbn vss", "X8 startup vbp vss"))
     (HERE / "budget_vco_no_mirror.spice").write_text(
-        "".join(line + "\n" for line in SCHEMATIC.splitlines() if "mirror" not in line))
+        GENERATED + "".join(line + "\n" for line in SCHEMATIC.splitlines() if "mirror" not in line))
 
 
 def main():
