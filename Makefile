@@ -5,7 +5,7 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 CORNER ?= tt
-CELLS := pfd chargepump vco vpreset d2s divider outbuf
+CELLS := pfd chargepump proportionalpump vco vpreset d2s divider outbuf
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 VENV := build/venv
 PYTHON3 ?= /usr/bin/python3

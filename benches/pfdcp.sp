@@ -2,6 +2,7 @@
 
 .include build/netlist/pfd.spice
 .include build/netlist/chargepump.spice
+.include build/netlist/proportionalpump.spice
 .include build/netlist/vco.spice
 .include spice/window.spice
 
@@ -53,14 +54,8 @@ xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 xintegral up upb dn dnb vbn band0 band1 out vdd vss chargepump
 vout out vctrl 0
 
-* proportional pump, seven units as at the top level, into a stand-in for vbp at the vctrl level
-xproportional1 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
-xproportional2 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
-xproportional3 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
-xproportional4 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
-xproportional5 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
-xproportional6 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
-xproportional7 up upb dn dnb vbn band0 band1 vbp_load vdd vss chargepump
+* proportional pump as at the top level, into a stand-in for vbp at the vctrl level
+xproportional up upb dn dnb vbn band0 band1 vbp_load vdd vss proportionalpump
 vvbp_load vbp_load vctrl 0
 
 * static units for the DC currents: one held in up, one in dn

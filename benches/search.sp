@@ -21,8 +21,14 @@ vhigh high 0 {vdd}
 * without C1 the level is reached in nanoseconds instead of half a microsecond.
 xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
 xpre preset vctrl vdd vss vpreset
-xc2_1 vdd vbp cap_cmim w=30u l=30u
-xc2_2 vdd vbp cap_cmim w=30u l=30u
+xc2_1 vdd vbp cap_cmim w=30u l=60u
+xc2_2 vdd vbp cap_cmim w=30u l=60u
+xc2_3 vdd vbp cap_cmim w=30u l=60u
+xc2_4 vdd vbp cap_cmim w=30u l=60u
+xc2_5 vdd vbp cap_cmim w=30u l=60u
+xc2_6 vdd vbp cap_cmim w=30u l=60u
+xc2_7 vdd vbp cap_cmim w=30u l=60u
+xc2_8 vdd vbp cap_cmim w=30u l=60u
 
 * one converter feeding the three ratios and the output buffer
 xd2s clkp clkn clk vdd vss d2s

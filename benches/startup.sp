@@ -69,8 +69,14 @@ xc1_41 vdd vctrl cap_cmim w=30u l=60u
 xc1_42 vdd vctrl cap_cmim w=30u l=60u
 xc1_43 vdd vctrl cap_cmim w=30u l=60u
 xc1_44 vdd vctrl cap_cmim w=30u l=60u
-xc2_1 vdd vbp cap_cmim w=30u l=30u
-xc2_2 vdd vbp cap_cmim w=30u l=30u
+xc2_1 vdd vbp cap_cmim w=30u l=60u
+xc2_2 vdd vbp cap_cmim w=30u l=60u
+xc2_3 vdd vbp cap_cmim w=30u l=60u
+xc2_4 vdd vbp cap_cmim w=30u l=60u
+xc2_5 vdd vbp cap_cmim w=30u l=60u
+xc2_6 vdd vbp cap_cmim w=30u l=60u
+xc2_7 vdd vbp cap_cmim w=30u l=60u
+xc2_8 vdd vbp cap_cmim w=30u l=60u
 
 * ring load: d2s, whose output drives the divider clock and outbuf
 xd2s clkp clkn clk vdd vss d2s

@@ -18,7 +18,8 @@ REFERENCE_HZ = 50e6
 DIVIDER_RATIO = 12
 BANDS = (0, 1, 2, 3)
 SWING_POINTS = 4
-PROPORTIONAL_UNITS = 7
+PROPORTIONAL = "proportionalpump"
+C2_PLATES = 8
 C1_PLATES = 44
 EDGE = 100e-12
 TRANSIENT_SETUP = [".options method=trap", ".control", "set num_threads=1",
@@ -68,7 +69,7 @@ def plates(top, bottom, count, prefix="xc1"):
     return [f"{prefix}_{index} {top} {bottom} cap_cmim w=30u l=60u" for index in range(1, count + 1)]
 
 
-C2 = "xc2_1 vdd vbp cap_cmim w=30u l=30u\nxc2_2 vdd vbp cap_cmim w=30u l=30u"
+C2 = "\n".join(plates("vdd", "vbp", C2_PLATES, prefix="xc2"))
 WIRES = ["cw_vctrl vctrl 0 20f", "cw_vbn vbn 0 20f"]
 VCO = "xvco vctrl band0 band1 en clkp clkn vbp vbn vdd 0 vco"
 
@@ -269,9 +270,8 @@ def pump_deck(at):
         "vintegral_dn vctrl integral_dn 0",
         "evbp_level vbp_level 0 vbp 0 1",
     ]
-    for unit in range(1, PROPORTIONAL_UNITS + 1):
-        body += [f"xproportional_up{unit} {on_up} vbn band0 band1 proportional_up vdd 0 chargepump",
-                 f"xproportional_dn{unit} {on_dn} vbn band0 band1 proportional_dn vdd 0 chargepump"]
+    body += [f"xproportional_up {on_up} vbn band0 band1 proportional_up vdd 0 {PROPORTIONAL}",
+             f"xproportional_dn {on_dn} vbn band0 band1 proportional_dn vdd 0 {PROPORTIONAL}"]
     body += [
         "vproportional_up vbp_level proportional_up 0",
         "vproportional_dn vbp_level proportional_dn 0",
@@ -339,8 +339,7 @@ def bias_deck(at):
         VCO,
         C2,
         *WIRES,
-        *[f"xproportional{unit} {idle} vbn band0 band1 vbp vdd 0 chargepump"
-          for unit in range(1, PROPORTIONAL_UNITS + 1)],
+        f"xproportional {idle} vbn band0 band1 vbp vdd 0 {PROPORTIONAL}",
         "xd2s clkp clkn clk vdd 0 d2s",
         "iprobe 0 vbp dc 0 ac 1",
         f"vc1 c1_bottom 0 dc {vdd - (vs_min + vs_max) / 2:.6f} ac 1",
@@ -430,8 +429,7 @@ def detector_deck(at):
         *clocked("pump_en", f"pwl(0 0 2n 0 {2e-9 + EDGE:.4e} {vdd})"),
         "xpfd ref fb pump_en up upb dn dnb vdd 0 pfd",
         "xintegral up upb dn dnb vbn band0 band1 vctrl vdd 0 chargepump",
-        *[f"xproportional{unit} up upb dn dnb vbn band0 band1 vbp vdd 0 chargepump"
-          for unit in range(1, PROPORTIONAL_UNITS + 1)],
+        f"xproportional up upb dn dnb vbn band0 band1 vbp vdd 0 {PROPORTIONAL}",
         *TRANSIENT_SETUP,
     ]
     for index, lag in enumerate(DETECTOR_LAGS):

@@ -19,7 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import fallback, measure, spice  # noqa: E402
-from model.blocks import C2, PROPORTIONAL_UNITS, TRANSIENT_SETUP, WIRES, levels  # noqa: E402
+from model.blocks import C2, PROPORTIONAL, TRANSIENT_SETUP, WIRES, levels  # noqa: E402
 
 LOW_HZ, HIGH_HZ = 10e3, 25e6
 GRID_PER_DECADE = 200
@@ -466,8 +466,7 @@ def supply_noise_deck(at, band, swing):
         f"xintegral {both_on} vbn band0 band1 integral_out vdd 0 chargepump",
         "vintegral vctrl integral_out 0",
         "evbp_level vbp_level 0 vbp 0 1",
-        *[f"xproportional{unit} {both_on} vbn band0 band1 proportional_out vdd 0 chargepump"
-          for unit in range(1, PROPORTIONAL_UNITS + 1)],
+        f"xproportional {both_on} vbn band0 band1 proportional_out vdd 0 {PROPORTIONAL}",
         "vproportional vbp_level proportional_out 0",
         "hintegral probe_integral 0 vintegral 1",
         "hproportional probe_proportional 0 vproportional 1",

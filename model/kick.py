@@ -51,8 +51,7 @@ def kick_deck(at, band, swing, target_hz):
         *WIRES,
         # the pump units, parked, load vctrl and vbp as in the loop
         f"xintegral {PARKED} vbn band0 band1 vctrl vdd 0 chargepump",
-        *[f"xproportional{unit} {PARKED} vbn band0 band1 vbp vdd 0 chargepump"
-          for unit in range(1, blocks.PROPORTIONAL_UNITS + 1)],
+        f"xproportional {PARKED} vbn band0 band1 vbp vdd 0 {blocks.PROPORTIONAL}",
         # both kicks pull charge to ground, which speeds the ring up
         f"ikick_integral vctrl 0 pulse(0 {{charge_integral/{KICK_WIDTH:g}}} {KICK_AT:g} 20p 20p {KICK_WIDTH:g} 1)",
         f"ikick_proportional vbp 0 pulse(0 {{charge_proportional/{KICK_WIDTH:g}}} {KICK_AT:g} 20p 20p "

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import fallback, spice
-from model.blocks import C1_PLATES, PROPORTIONAL_UNITS
+from model.blocks import C1_PLATES, C2_PLATES, PROPORTIONAL
 from model.measure import MeasureError
 
 T_REF = 20e-9
@@ -75,7 +75,8 @@ def test_top_level_swaps_the_ring_d2s_divider_and_outbuf():
     assert "xdiv phase fb vdd vss divider_model" in lines
     assert not any(line.split()[-1:] in (["d2s"], ["divider"], ["vco"], ["outbuf"]) for line in lines if line[:1] == "x")
     assert sum(line.startswith("xc1_") for line in lines) == C1_PLATES
-    assert sum(line == f"xc2_{plate} vdd vbp cap_cmim w=30u l=30u" for plate in (1, 2) for line in lines) == 2
+    assert sum(line == f"xc2_{plate} vdd vbp cap_cmim w=30u l=60u"
+               for plate in range(1, C2_PLATES + 1) for line in lines) == C2_PLATES
 
 
 def test_top_level_fails_without_the_divider():
@@ -299,11 +300,13 @@ def test_vbp_offset_fails_on_a_missing_or_garbled_figure(log):
         fallback.vbp_offset(log)
 
 
-def test_proportional_units_agree_between_top_level_pump_bench_and_model():
+def test_proportional_pump_agrees_between_top_level_pump_bench_and_model():
     top = (spice.ROOT / "spice" / "culsbpll.spice").read_text().splitlines()
     bench = (spice.ROOT / "benches" / "pfdcp.sp").read_text().splitlines()
-    assert sum(line.startswith("xcpp") for line in top) == PROPORTIONAL_UNITS
-    assert sum(line.startswith("xproportional") for line in bench) == PROPORTIONAL_UNITS
+    for lines in (top, bench):
+        pumps = [line for line in lines if line.startswith(("xcpp", "xproportional"))]
+        assert len(pumps) == 1
+        assert pumps[0].split()[-1] == PROPORTIONAL
 
 
 # Start of the lock check
