@@ -28,6 +28,7 @@ TRANSIENT_SETUP = [".options method=trap", ".control", "set num_threads=1",
 # AC fit range: well above the loop bandwidth, below the ring's own poles
 AC_FIT_LOW, AC_FIT_HIGH = 1e6, 1e9
 C1_AT_HZ = 1e6
+BIAS_LOOP_LOW, BIAS_LOOP_HIGH = 1e5, 3e9
 
 
 def window(vdd):
@@ -362,6 +363,18 @@ def bias_deck(at):
                 f"ac dec 10 {AC_FIT_LOW:.3g} {AC_FIT_HIGH:.3g}",
                 f"wrdata bias_{band}_{index}.txt real(v(vbp)) imag(v(vbp)) real(i(vc1)) imag(i(vc1))",
             ]
+
+    # vbp's response to vctrl at the window's middle: the bias loop's pole and peaking
+    body += ["alter @iprobe[acmag]=0", "alter @vctrl_src[acmag]=1",
+             f"alter vctrl_src dc={vdd - (vs_min + vs_max) / 2:.6f}"]
+    for band in BANDS:
+        bits = levels(band)
+        body += [
+            f"alter vband0 dc={bits['band0'] * vdd}",
+            f"alter vband1 dc={bits['band1'] * vdd}",
+            f"ac dec 20 {BIAS_LOOP_LOW:.3g} {BIAS_LOOP_HIGH:.3g}",
+            f"wrdata bias_loop_{band}.txt real(v(vbp)) imag(v(vbp))",
+        ]
     body += [".endc"]
     return spice.deck("vbp transimpedance of the bias generator, and C1", at, "\n".join(body), top=False)
 
@@ -369,7 +382,9 @@ def bias_deck(at):
 def bias(at, folder):
     points = swings(at["vdd"])
     names = [f"bias_{band}_{index}" for band in BANDS for index in range(len(points))]
-    tables, cpu = run_table(folder, "bias", bias_deck(at), {name: ["zr", "zi", "cr", "ci"] for name in names})
+    files = {name: ["zr", "zi", "cr", "ci"] for name in names}
+    files.update({f"bias_loop_{band}": ["gr", "gi"] for band in BANDS})
+    tables, cpu = run_table(folder, "bias", bias_deck(at), files)
     vs_min, vs_max = window(at["vdd"])
     centre = (vs_min + vs_max) / 2
     transimpedance, pole, error_pct = [], [], 0.0
@@ -395,7 +410,11 @@ def bias(at, folder):
     if abs(current.real) > 0.05 * abs(current.imag):
         raise fits.FitError(f"C1's current at {C1_AT_HZ:.3g} Hz is not that of a capacitor: {current:.3g}")
     c1 = abs(current.imag) / (2 * np.pi * table["time"][at_c1])
-    return {"transimpedance_ohm": transimpedance, "pole_s": pole, "error_pct": error_pct}, c1, cpu
+    loop = [fits.bias_loop(tables[f"bias_loop_{band}"]["time"],
+                           tables[f"bias_loop_{band}"]["gr"] + 1j * tables[f"bias_loop_{band}"]["gi"])
+            for band in BANDS]
+    return {"transimpedance_ohm": transimpedance, "pole_s": pole, "error_pct": error_pct,
+            "loop_pole_hz": [item[0] for item in loop], "loop_peaking_pct": [item[1] for item in loop]}, c1, cpu
 
 
 # Detector pulses and the integral pump's charge per pulse pair
@@ -600,6 +619,11 @@ def figures(params, extra):
     for band in BANDS:
         lines += [(f"transimpedance_b{band}_kohm", bias_fit["transimpedance_ohm"][band][0] / 1e3),
                   (f"bias_pole_b{band}_ns", bias_fit["pole_s"][band][0] * 1e9)]
+    for band in BANDS:
+        lines += [(f"bias_loop_pole_b{band}_mhz", bias_fit["loop_pole_hz"][band] / 1e6),
+                  (f"bias_loop_peaking_b{band}_pct", bias_fit["loop_peaking_pct"][band])]
+    lines += [("bias_loop_pole_mhz", min(bias_fit["loop_pole_hz"]) / 1e6),
+              ("bias_loop_peaking_pct", max(bias_fit["loop_peaking_pct"]))]
     detector_table = params["detector"]
     lines += [("bias_fit_error_pct", bias_fit["error_pct"]),
               ("c1_pf", params["c1_f"] * 1e12),

@@ -99,6 +99,37 @@ def single_pole(freq, impedance):
     return resistance, tau, error_pct
 
 
+def bias_loop(freq, gain):
+    """The -3 dB point and the peaking in percent of vbp's response to vctrl, from its AC sweep.
+
+    The response is taken against its value at the lowest frequency, which must be near one,
+    since the replica and the half-buffer copy vctrl to vbp."""
+    freq = _column("frequency", freq, 3)
+    gain = np.asarray(gain, dtype=complex)
+    if gain.shape != freq.shape:
+        raise FitError(f"frequency has {freq.size} points and gain {gain.size}")
+    if not np.all(np.isfinite(gain)):
+        raise FitError("gain holds a non-finite value")
+    order = np.argsort(freq, kind="stable")
+    freq, gain = freq[order], gain[order]
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise FitError("frequencies must be positive and distinct")
+    if not 0.5 < gain[0].real < 2:
+        raise FitError(f"vbp does not follow vctrl at {freq[0]:.3g} Hz (gain {gain[0]:.3g})")
+    magnitude = np.abs(gain) / abs(gain[0])
+    below = np.nonzero(magnitude < 1 / np.sqrt(2))[0]
+    if not below.size:
+        raise FitError("the response does not fall 3 dB within the sweep")
+
+    # log-log between the points either side of the -3 dB level
+    k = below[0]
+    x0, x1 = np.log(freq[k - 1]), np.log(freq[k])
+    y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
+    pole = float(np.exp(x0 + (np.log(1 / np.sqrt(2)) - y0) * (x1 - x0) / (y1 - y0)))
+    peaking = float(100 * (np.max(magnitude[:k]) - 1))
+    return pole, max(peaking, 0.0)
+
+
 # Exponential settling
 
 def settling(time, value, final=None):

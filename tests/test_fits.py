@@ -353,3 +353,49 @@ def test_stalls_refuses_unsorted_short_or_garbled_edges():
         fits.stalls(edges[:3])
     with pytest.raises(fits.FitError):
         fits.stalls([1e-9, float("nan"), 3e-9, 4e-9, 5e-9])
+
+
+# Bias loop: vbp's response to vctrl
+
+def _second_order(freq, pole_hz, q):
+    s = 1j * freq / pole_hz
+    return 1 / (s * s + s / q + 1)
+
+
+def test_bias_loop_reads_a_single_pole():
+    freq = np.logspace(5, 9.5, 91)
+    pole, peaking = fits.bias_loop(freq, 1 / (1 + 1j * freq / 50e6))
+    assert pole == pytest.approx(50e6, rel=0.01)
+    assert peaking == 0.0
+
+
+def test_bias_loop_reads_the_peaking_of_a_second_order_loop():
+    freq = np.logspace(5, 9.5, 451)
+    # Q of 1: a peak of Q / sqrt(1 - 1 / (4 Q^2)) = 1.1547, and -3 dB at 1.2720 times the natural frequency
+    pole, peaking = fits.bias_loop(freq, _second_order(freq, 80e6, 1.0))
+    assert peaking == pytest.approx(15.47, abs=0.1)
+    assert pole == pytest.approx(1.2720 * 80e6, rel=0.01)
+
+
+def test_bias_loop_takes_the_points_in_either_order():
+    freq = np.logspace(5, 9.5, 91)
+    gain = 1 / (1 + 1j * freq / 30e6)
+    assert fits.bias_loop(freq[::-1], gain[::-1]) == pytest.approx(fits.bias_loop(freq, gain))
+
+
+@pytest.mark.parametrize("case", ["inverted", "no_fall", "nan", "short", "mismatch"])
+def test_bias_loop_refuses_a_bad_sweep(case):
+    freq = np.logspace(5, 9.5, 91)
+    gain = 1 / (1 + 1j * freq / 30e6)
+    if case == "inverted":
+        gain = -gain
+    elif case == "no_fall":
+        gain = 1 / (1 + 1j * freq / 30e12)
+    elif case == "nan":
+        gain[5] = np.nan
+    elif case == "short":
+        freq, gain = freq[:2], gain[:2]
+    elif case == "mismatch":
+        gain = gain[:-1]
+    with pytest.raises(fits.FitError):
+        fits.bias_loop(freq, gain)
