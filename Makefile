@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop model detector budget phase_noise ring pfdcp pfdfd startup search whole kick logic flow draw layout ratio crossings drift drift_fits datasheet test unit signoff clean
+.PHONY: all netlist venv loop model detector budget phase_noise ring pfdcp pfdfd startup search whole kick logic flow draw pex layout ratio crossings drift drift_fits datasheet test unit signoff clean
 
 all: netlist
 
@@ -35,7 +35,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # one bench at one corner
-loop model detector budget ring pfdcp pfdfd startup search: netlist venv draw
+loop model detector budget ring pfdcp pfdfd startup search: netlist venv pex
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # phase noise by source from the last make budget at CORNER, for the datasheet
@@ -45,11 +45,11 @@ phase_noise: venv
 
 # the whole transistor loop without the two-run fallback, at one corner and ratio, outside CI
 RATIO ?= 12
-whole: netlist venv draw
+whole: netlist venv pex
 	signoff sim signoff/whole/culsbpll.toml loop_whole_n$(RATIO) --corner $(CORNER)
 
 # charge kicks on vctrl and vbp of the drawn vco at the loop's bands, outside CI
-kick: netlist venv draw
+kick: netlist venv pex
 	signoff sim signoff/whole/culsbpll.toml kick --corner $(CORNER)
 
 # control logic: Yosys check, Icarus reset test and the closed-loop cases
@@ -81,6 +81,13 @@ draw: netlist venv
 	@echo "vco_ring: netgen LVS matched"
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/vco.gds
 
+# The drawn vco as the culsbpll benches simulate it: signoff's own extraction with the schematic's
+# net names, its exact parallel fingers merged into one device each (layout/merge.py), since the
+# replicas' 700 fingers would slow every bench several times over
+pex: draw
+	signoff extract signoff/vco.toml vco
+	$(PYTHON) layout/merge.py build/extracted/vco.spice build/layout/vco_merged.spice
+
 # The drawn vco with the kit's DRC and LVS and the extraction, through signoff, and its picture
 layout: draw
 	signoff run signoff/vco.toml --only drc,lvs,pex
@@ -104,7 +111,7 @@ ratio: draw
 # model bench with its cold start, outside CI; one log a bench in build/crossings
 CROSSINGS := signoff/crossings/culsbpll.toml
 CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
-crossings: draw
+crossings: pex
 	@mkdir -p build/crossings
 	for bench in ring pfdfd pfdcp startup search detector model; do \
 	  ( for corner in $(CROSSING_CORNERS); do \
@@ -127,7 +134,7 @@ drift: venv
 # 20 minutes at ss, -40 C. DRIFT_INNER adds fits inside the range, which need no preset level.
 DRIFT_TEMPS := -40 27 125
 DRIFT_INNER ?=
-drift_fits: netlist venv draw
+drift_fits: netlist venv pex
 	@mkdir -p build/drift
 	for temp in $(DRIFT_TEMPS); do \
 	  signoff sim model/drift.toml ring_fit --corner $(CORNER) --at temp=$$temp --samples 0 \
@@ -150,7 +157,7 @@ unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: netlist venv draw
+signoff: netlist venv pex
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

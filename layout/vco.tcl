@@ -19,6 +19,7 @@ cd $out
 foreach f [glob -nocomplain *.mag *.ext] { file delete $f }
 drc off
 snap internal
+set DEVICES 0
 
 # --- Drawing primitives -------------------------------------------------------------------
 
@@ -68,6 +69,11 @@ proc mos {name type w l nf x y gate} {
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf conn_gates 1 \
         topc [expr {$topc && !$own}] botc [expr {!$topc && !$own}] viasrc 0 viadrn 0 viagate 0
+    # The generator names its cell from a hash of the parameters, and two of the replicas'
+    # devices (4 um by 24 fingers and 3 um by 64) drew the same name, so the second replaced
+    # the first. Every device gets a cell of its own name.
+    set def [instance list celldef $name]
+    cellname rename $def device[incr ::DEVICES]_$def
     select cell $name
     set bb [box values]
     select clear
@@ -168,9 +174,9 @@ set STACKS(bias) {
     {chan BGN  {mirror_n en_b vbn en band0 band1 startup}}
     {row  BN2  1.8 bottom BGN BMID}
     {chan BMID {vdd vbn@BN2 mirror_n tail_p vbn} well}
-    {row  BP1  2.8 top BGP BMID}
+    {row  BP1  4.8 top BGP BMID}
     {chan BGP  {replica vctrl bias_p en en_b band0 band1}}
-    {row  BP2  3.2 bottom BGP BSDP}
+    {row  BP2  4.8 bottom BGP BSDP}
     {chan BSDP {tail_p bias_p startup en_b band0_b band1_b}}
     {rail vdd  1.0}
 }
@@ -260,7 +266,8 @@ proc slice {cell devices global trunks {minwidth 0} {stk ring}} {
     foreach d $devices {
         lassign $d row name
         set dx [expr {round(($rowend + 0.5 - $x($row)) / 2.0 / 0.005) * 0.005}]
-        if {$dx > 0} {
+        if {[info exists ::ROWSHIFT($row)]} { set dx [expr {$dx + $::ROWSHIFT($row)}] }
+        if {$dx != 0} {
             select cell $name
             move e [um $dx]
             select clear
@@ -494,9 +501,10 @@ proc ring {cell} {
 
 # --- The replicas, the bias block and the end dummies -------------------------------------
 
-# The half-buffer replicas: one side of a stage, its pair's gate at vdd. In the replica the
-# loads' gates take vctrl on the tracks that carry vbp elsewhere; in the vbp replica every
-# load is a diode and its output is vbp.
+# The half-buffer replicas: one side of a stage, its pair's gate at vdd, eight times over in
+# fingers of the stage's own width, so that they run at the stage's current density. In the
+# replica the loads' gates take vctrl on the tracks that carry vbp elsewhere; in the vbp
+# replica every load is a diode and its output is vbp.
 proc replica_devices {diodes} {
     global STAGE
     set out {}
@@ -504,6 +512,7 @@ proc replica_devices {diodes} {
         lassign $d row name
         if {[string match dummy* $name] || $name eq "pair_p" || ([string match *_n $name] && $name ne "pair_n")} { continue }
         if {$diodes && [string match load* $name]} { lset d 6 diode }
+        lset d 5 [expr {[lindex $d 5] * 8}]
         lappend out $d
     }
     return $out
@@ -524,12 +533,11 @@ proc vdd_tie {x y {stk ring}} {
     via via2 $x $yr
 }
 
-# The bias block's devices: sizes are the schematic's; a device of one finger wider than
-# 2 um is drawn as fingers of 2 um, which LVS merges back.
+# The bias block's devices: sizes and fingers are the schematic's.
 set BIAS {
     {BR  reference          rppd 0.5  40.0 1 -       bias_p reference_low}
-    {BN1 mirror_n_in        nmos 1.0  0.5  1 diode   vss mirror_n}
-    {BN1 mirror_n_out       nmos 1.0  0.5  1 mirror_n vss vbn}
+    {BN1 mirror_n_in        nmos 2.0  1.0  12 diode  vss mirror_n}
+    {BN1 mirror_n_out       nmos 2.0  1.0  12 mirror_n vss vbn}
     {BN1 vbn_off            nmos 0.5  0.13 1 en_b    vss vbn}
     {BN1 startup_sense      nmos 2.0  0.26 2 vbn     vss startup}
     {BN1 startup_off        nmos 0.15 0.13 1 en_b    vss startup}
@@ -538,9 +546,9 @@ set BIAS {
     {BN1 inverter_n_band0   nmos 0.15 0.13 1 band0   vss band0_b}
     {BN1 inverter_n_band1   nmos 0.15 0.13 1 band1   vss band1_b}
     {BN2 startup_pull       nmos 0.5  0.13 1 startup vdd vbn}
-    {BP1 ota_p_replica      pmos 2.0  0.26 4 replica tail_p mirror_n}
-    {BP1 ota_p_vctrl        pmos 2.0  0.26 4 vctrl   tail_p vbn}
-    {BP2 ota_p_tail         pmos 2.0  0.5  2 bias_p  vdd tail_p}
+    {BP1 ota_p_replica      pmos 4.0  1.0  32 replica tail_p mirror_n}
+    {BP1 ota_p_vctrl        pmos 4.0  1.0  32 vctrl   tail_p vbn}
+    {BP2 ota_p_tail         pmos 4.0  0.5  10 bias_p  vdd tail_p}
     {BP2 reference_diode    pmos 2.0  0.5  1 diode   vdd bias_p}
     {BP2 reference_off      pmos 0.3  0.13 1 en      vdd bias_p}
     {BP2 startup_load       pmos 0.15 2.0  1 en_b    vdd startup}
@@ -548,6 +556,10 @@ set BIAS {
     {BP2 inverter_p_band0   pmos 0.3  0.13 1 band0   vdd band0_b}
     {BP2 inverter_p_band1   pmos 0.3  0.13 1 band1   vdd band1_b}
 }
+# The vss drops of the row above pass over the resistor's row to the rail, so its heads are
+# moved clear of them.
+set ROWSHIFT(BR) 2.35
+
 # local trunks over the devices, then the nets that leave the block, at its right end
 set BIAS_TRUNKS {
     mirror_n mirror_n_out 0.7  startup startup_off 0  en_b inverter_n_en 0
