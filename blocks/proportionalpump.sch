@@ -159,7 +159,7 @@ C {lab_pin.sym} 2420 570 0 1 {name=l93 lab=dummy}
 C {lab_pin.sym} 2380 600 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 2420 630 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2420 600 0 1 {name=l96 lab=vss}
-T {28 units' width, half the sink's: it sinks the dn current and as much again, which cut the cell's standing current from 0.99 to 0.59 mA at tt; long, for matching} 2340 650 0 0 0.2 0.2 {}
+T {28 units' width, half the sink's: it sinks the dn current and as much again, which cut the cell's standing current from 0.99 to about 0.55 mA at tt; long, for matching} 2340 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M25 l=1.04u w=30.8u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l97 lab=hold_b0}
 C {lab_pin.sym} -20 800 0 0 {name=l98 lab=vbn}

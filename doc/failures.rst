@@ -283,10 +283,12 @@ Fallback against the whole transistor loop (open)
 
    pfdcp run at the whole loop's own band and swing (pfdcp's deck with its two points replaced by that one, run by hand at commit 9fb62a3) gives -28.9, -31.6 and -24.0 ps at tt, ss and ff, so the whole loop settles 34, 64 and 17 ps later than the detector and pump alone predict, against 15 ps. The fallback's settling run at tt gives -33.5 ps, near pfdcp, so the extra lag comes with the transistor ring, d2s and divider, not with the pumps' charge. A deck run by hand at tt shows where (not kept in the project): the detector, the integral unit into vctrl held by a source, and the seven proportional units into vbp, with the extracted vco either running in band 1 at the loop's swing (0.6231 V) and dividing through d2s and the divider, or held still with fb from a source, and ref's period 15 ps longer than fb's so that the lag moves from cycle to cycle. With the ring held, the unit's charge per reference cycle crosses zero at a lag of about -2 ps and rises 0.0175 fC per ps near lock (-0.80 fC at -56.8 ps). With the ring running, the proportional units pull fb into step with ref at a lag of -56.8 ps, where the integral unit takes -0.53 fC a cycle, 0.27 fC more than with the ring held, and over the cycles before that the offset was 0.3 to 0.47 fC at the same slope. The running ring therefore adds about 0.3 fC a cycle to the integral unit's charge near lock, which moves its zero by 15 to 27 ps toward fb early, the size of the gap between the whole loop and pfdcp at tt (34 ps). The ring's edges come at a fixed phase to fb, so their kicks on vbn, which biases the pump units, and on the supply do not average out over a pulse; which of them carries the charge was not isolated. The slope is the same in both runs, so this offset does not explain the whole loop's lower natural frequency. It is not mended.
 
-Random jitter over the limit (open)
-   The budget bench (``model/budget.py``, run by hand through ``signoff sim`` at commits e73b872 to 985b14f, which differ only in what it prints) estimates 33.69, 32.07 and 31.69 ps rms from 10 kHz to 25 MHz at tt, ss and ff at ratio 12, and 34.70 and 33.89 ps at ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, against 15 ps. The ring alone gives 6.3 to 12.5 ps and the pumps under 1 ps, close to the plan's 8 and 3 ps, but the bias generator's noise on vbp gives 30.3 to 34.1 ps, 86 to 97 % of the power, against the plan's 3 ps. vbp carries 84, 28 and 13 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at ff, and the ring turns it into frequency noise at 3.5 to 3.8 GHz/V, which the loop removes only below its bandwidth. A .noise run by hand at ff, 1.14 V, 125 C, with each device's share, puts 36 and 29 % of it at 100 kHz and 10 MHz in the main replica, 26 and 41 % in the opamp, 26 and 19 % in the vbp half-buffer's loads and 12 % in its pair and tail, flicker below 1 MHz and thermal above. Those runs shaped the noise with the linear loop of the pumps' DC currents (1.55 to 1.72 MHz), narrower than the loop that the model and the transistors settle with. The budget now builds its loop with the natural frequency and damping of the model's own settling from the 45 degree step (0.887 MHz and 0.876 at tt, 2.09 MHz), takes the vbp half-buffer's own noise at vbp's share of the ring's gain (0.886 at tt) and sums each ring stage's two outputs with their correlation. At tt (commit 7fe54d3) it gives 25.51 ps, of which the bias generator gives 24.36 ps (20.83 ps from the opamp and the main replica, 12.64 ps from the half-buffer) and the ring 7.57 ps. The correlation of the stage's outputs is weak (about -0.03 to -0.17), so it moves the ring's term by well under 1 %. The bias generator was sized for headroom and speed, and its devices run near threshold on a few microamperes, so the mend is larger devices and current in the replicas and the opamp, or more filtering at vbp above the loop's bandwidth, which the proportional path also passes through. The row stands in the open list with its best figure, 25.51 ps at tt.
+Random jitter over the limit
+   The budget bench (``model/budget.py``, run by hand through ``signoff sim`` at commits e73b872 to 985b14f, which differ only in what it prints) estimates 33.69, 32.07 and 31.69 ps rms from 10 kHz to 25 MHz at tt, ss and ff at ratio 12, and 34.70 and 33.89 ps at ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, against 15 ps. The ring alone gives 6.3 to 12.5 ps and the pumps under 1 ps, close to the plan's 8 and 3 ps, but the bias generator's noise on vbp gives 30.3 to 34.1 ps, 86 to 97 % of the power, against the plan's 3 ps. vbp carries 84, 28 and 13 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at ff, and the ring turns it into frequency noise at 3.5 to 3.8 GHz/V, which the loop removes only below its bandwidth. A .noise run by hand at ff, 1.14 V, 125 C, with each device's share, puts 36 and 29 % of it at 100 kHz and 10 MHz in the main replica, 26 and 41 % in the opamp, 26 and 19 % in the vbp half-buffer's loads and 12 % in its pair and tail, flicker below 1 MHz and thermal above. Those runs shaped the noise with the linear loop of the pumps' DC currents (1.55 to 1.72 MHz), narrower than the loop that the model and the transistors settle with. The budget now builds its loop with the natural frequency and damping of the model's own settling from the 45 degree step (0.887 MHz and 0.876 at tt, 2.09 MHz), takes the vbp half-buffer's own noise at vbp's share of the ring's gain (0.886 at tt) and sums each ring stage's two outputs with their correlation. At tt (commit 7fe54d3) it gives 25.51 ps, of which the bias generator gives 24.36 ps (20.83 ps from the opamp and the main replica, 12.64 ps from the half-buffer) and the ring 7.57 ps. The correlation of the stage's outputs is weak (about -0.03 to -0.17), so it moves the ring's term by well under 1 %. The bias generator was sized for headroom and speed, and its devices run near threshold on a few microamperes, so the mend is larger devices and current in the replicas and the opamp, or more filtering at vbp above the loop's bandwidth, which the proportional path also passes through. The row stood in the open list at 25.51 ps at tt until attempt 2 below.
 
-   Attempt 1, a quiet bias generator (not landed). Both replicas were made eight stage halves wide, the opamp's pair 128/1 um at about 95 uA a side on a 24/1 um mirror, the proportional pump one cell of 56 units' width with switches of seven units, and C2 eight plates (about 21 pF). On the schematic at tt in band 1 vbp carried 25, 9.3 and 5.6 nV/rtHz at 100 kHz, 1 MHz and 10 MHz against 82, 29 and 15, which on a loop of 1.8 MHz gives a bias term near 8.7 ps (.noise with the old budget's formulas, run by hand). The bias loop from vctrl to vbp had its -3 dB point at 55 to 111 MHz with at most 8.6 % of peaking, and the loop bench on the schematics at tt locked at 2.45 MHz with damping 0.861, -53.1 dBc and 4.64 mW (run by hand). The drawn cell passed the kit's DRC and LVS at 476.7 by 38.4 um. Three faults showed on the way. The first mirror of 8/4 um rose to 1 V at 125 C and took the pair out of saturation, so vbn ran to 0.9 V at the window's top. The proportional cell first scaled the unit's hold path with the rest and drew 0.99 mA standing. The model's preset block bench stopped on a time step too small once the ring ran, at tt and at ff, 1.14 V, 125 C, and ran under Gear. It was not landed because the extraction gives each drawn finger its own device, so the vco's extracted netlist grew from 488 to 1396 devices. Every bench that simulates the vco then ran about three times as long (the detector deck in the model's block fits over 11 minutes of CPU against 4.4), which would take CI well past its limit. The replicas must be drawn with fewer, wider fingers in taller rows before the design can land, and the integral unit's charge near lock, which rose from 2.91 to 10.3 times its DC current at tt, 125 C on the schematics (detector bench, run by hand), must be looked at with the near-lock path.
+   Attempt 1, a quiet bias generator (not landed). Both replicas were made eight stage halves wide, the opamp's pair 128/1 um at about 95 uA a side on a 24/1 um mirror, the proportional pump one cell of 56 units' width with switches of seven units, and C2 eight plates (about 21 pF). On the schematic at tt in band 1 vbp carried 25, 9.3 and 5.6 nV/rtHz at 100 kHz, 1 MHz and 10 MHz against 82, 29 and 15, which on a loop of 1.8 MHz gives a bias term near 8.7 ps (.noise with the old budget's formulas, run by hand). The bias loop from vctrl to vbp had its -3 dB point at 55 to 111 MHz with at most 8.6 % of peaking, and the loop bench on the schematics at tt locked at 2.45 MHz with damping 0.861, -53.1 dBc and 4.64 mW (run by hand). The drawn cell passed the kit's DRC and LVS at 476.7 by 38.4 um. Three faults showed on the way. The first mirror of 8/4 um rose to 1 V at 125 C and took the pair out of saturation, so vbn ran to 0.9 V at the window's top. The proportional cell first scaled the unit's hold path with the rest and drew 0.99 mA standing. The model's preset block bench stopped on a time step too small once the ring ran, at tt and at ff, 1.14 V, 125 C, and ran under Gear. It was not landed because the extraction gives each drawn finger its own device, so the vco's extracted netlist grew from 488 to 1396 devices. Every bench that simulates the vco then ran about three times as long (the detector deck in the model's block fits over 11 minutes of CPU against 4.4), which would take CI well past its limit. The integral unit's charge near lock, which rose from 2.91 to 10.3 times its DC current at tt, 125 C on the schematics (detector bench, run by hand), is left to the near-lock path.
+
+   Attempt 2, the same bias generator with the extraction's fingers merged (landed, commits 69cefca to 40faf68). Drawing the replicas in fewer, wider fingers was tried first: twice the stage's fingers at four times their width. On the schematic the ring then stopped in band 0 at the window's bottom at tt, because vbn sat 34 mV low (0.281 against 0.315 V). In weak inversion a 16 um finger of the tail device carries 2.2 times the current per um of a 4 um one (operating point of one device each, run by hand), so the wide replica no longer ran at the stage's current density. The replicas therefore keep the stage's own finger width, eight times the fingers, and the simulation cost is taken out of the netlist instead. ``make pex`` takes signoff's own extraction of the drawn vco, with the schematic's net names, and merges devices whose terminals, model and every parameter agree into one device with m (``layout/merge.py``). A PSP device is symmetric, so fingers drawn source-drain and drain-source are put in one order first. On the drawing before this change the merged netlist gave the same ring frequency as the unmerged one to nine digits (band 0 at the window's bottom, tt), and on the new drawing 1385 extracted devices become 271 lines against 488 before. ``signoff/culsbpll.toml`` simulates the merged netlist through its ``extracted`` key, and ``signoff/vco.toml`` still judges the layout on Magic's own extraction. The drawing showed one more fault. Magic's device generator names a cell from a hash of its parameters, and the replicas' base tail (24 fingers of 4 um) and band1 tail (64 fingers of 3 um) drew the same name, so the second replaced the first and overlapped its neighbours (4061 Magic DRC errors). Every device now gets a cell of its own name. On the drawn vco the budget bench gives 11.93, 9.98 and 12.51 ps at tt, ss and ff (signoff sim budget, run by hand at commit 40faf68), so the row is met at every corner. The bias generator gives 8.66, 7.34 and 8.98 ps and the ring 8.20, 6.76 and 8.70 ps, and vbp carries 26.3, 9.5 and 5.4 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at tt in band 1. At ff the total is 0.5 ps over the plan's 12 ps, with the ring 0.7 ps over its 8 ps share.
 
 Model and logic
 ---------------

@@ -189,7 +189,10 @@ def preset_deck(at):
         "xbuf clk clk_out vdd 0 outbuf",
         "cload clk_out 0 250f",
         ".ic v(vctrl)={vdd} v(vbp)={vdd}",
-        *TRANSIENT_SETUP,
+        # Gear, since trap stopped on a time step too small on en_drive once the ring ran, at
+        # ff, 1.14 V, 125 C and at tt, 125 C
+        ".options method=gear",
+        *TRANSIENT_SETUP[1:],
         # The ring needs fine steps, so this run stops 250 ns after the clock's first rising edge
         # once en is high (d2s may idle high before that). At ss with C1 of 90 pF the ring is
         # still slow then, and 120 ns held only four edges. vctrl drives gates alone, so its
