@@ -27,8 +27,6 @@ xc2_3 vdd vbp cap_cmim w=30u l=60u
 xc2_4 vdd vbp cap_cmim w=30u l=60u
 xc2_5 vdd vbp cap_cmim w=30u l=60u
 xc2_6 vdd vbp cap_cmim w=30u l=60u
-xc2_7 vdd vbp cap_cmim w=30u l=60u
-xc2_8 vdd vbp cap_cmim w=30u l=60u
 
 * one converter feeding the three ratios and the output buffer
 xd2s clkp clkn clk vdd vss d2s

@@ -75,8 +75,6 @@ xc2_3 vdd vbp cap_cmim w=30u l=60u
 xc2_4 vdd vbp cap_cmim w=30u l=60u
 xc2_5 vdd vbp cap_cmim w=30u l=60u
 xc2_6 vdd vbp cap_cmim w=30u l=60u
-xc2_7 vdd vbp cap_cmim w=30u l=60u
-xc2_8 vdd vbp cap_cmim w=30u l=60u
 
 * ring load: d2s, whose output drives the divider clock and outbuf
 xd2s clkp clkn clk vdd vss d2s

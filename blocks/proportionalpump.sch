@@ -14,93 +14,93 @@ C {ipin.sym} -400 -360 0 0 {name=p7 lab=band1}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=out}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=vss}
-T {proportional pump: the pump unit with 56 units' current in one cell's devices (never more instances: each adds 37 devices to the loop benches), into vbp; up sinks current from out and dn sources it into out} -600 -700 0 0 0.25 0.25 {}
+T {proportional pump: the pump unit with 42 units' current in one cell's devices (never more instances: each adds 37 devices to the loop benches), into vbp; up sinks current from out and dn sources it into out} -600 -700 0 0 0.25 0.25 {}
 T {while up is low the sink runs into the mirror diode, so the dn current is a copy of the up current itself} -600 -740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.26u w=28u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.26u w=21u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=sink}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {56 pump units' sink in one device (seven units for each of the eight stage halves that the vbp half-buffer now holds), 0.5u fingers as the unit's} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.26u w=14u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {42 pump units' sink in one device (seven units for each of the six stage halves that the vbp half-buffer holds), 0.5u fingers as the unit's} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.26u w=10.5u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l5 lab=sink_b0}
 C {lab_pin.sym} 460 0 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 500 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l8 lab=vss}
 T {band0 segment, one unit} 420 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M3 l=0.13u w=8.96u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M3 l=0.13u w=6.72u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l9 lab=sink}
 C {lab_pin.sym} 940 0 0 0 {name=l10 lab=band0}
 C {lab_pin.sym} 980 30 0 1 {name=l11 lab=sink_b0}
 C {lab_pin.sym} 980 0 0 1 {name=l12 lab=vss}
 T {the ring's band switch at 1/16} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=56u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=42u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l13 lab=sink_b1}
 C {lab_pin.sym} 1420 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1460 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1460 0 0 1 {name=l16 lab=vss}
 T {band1 segment, four units} 1380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=35.84u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=26.88u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l17 lab=sink}
 C {lab_pin.sym} 1900 0 0 0 {name=l18 lab=band1}
 C {lab_pin.sym} 1940 30 0 1 {name=l19 lab=sink_b1}
 C {lab_pin.sym} 1940 0 0 1 {name=l20 lab=vss}
 T {as M3} 1860 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M6 l=4u w=201.6u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M6 l=4u w=151.2u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 2380 0 0 0 {name=l22 lab=mirror}
 C {lab_pin.sym} 2420 30 0 1 {name=l23 lab=mirror}
 C {lab_pin.sym} 2420 0 0 1 {name=l24 lab=vdd}
 T {diode, long for matching; its W/L puts mirror within 40 mV of vctrl, and its gate capacitance holds mirror through an up pulse} 2340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M7 l=4u w=100.8u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M7 l=4u w=75.6u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=diode_b0}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=mirror}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=mirror}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
 T {band0 segment, as M6} -60 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 200 0 0 {name=M8 l=0.13u w=56u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 200 0 0 {name=M8 l=0.13u w=42u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 170 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 460 200 0 0 {name=l30 lab=band0_b}
 C {lab_pin.sym} 500 230 0 1 {name=l31 lab=diode_b0}
 C {lab_pin.sym} 500 200 0 1 {name=l32 lab=vdd}
 T {band switch, a few mV of drop} 420 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M9 l=4u w=403.2u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M9 l=4u w=302.4u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=l33 lab=diode_b1}
 C {lab_pin.sym} 940 200 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} 980 230 0 1 {name=l35 lab=mirror}
 C {lab_pin.sym} 980 200 0 1 {name=l36 lab=vdd}
 T {band1 segment, twice M6} 900 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 200 0 0 {name=M10 l=0.13u w=224u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 200 0 0 {name=M10 l=0.13u w=168u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1420 200 0 0 {name=l38 lab=band1_b}
 C {lab_pin.sym} 1460 230 0 1 {name=l39 lab=diode_b1}
 C {lab_pin.sym} 1460 200 0 1 {name=l40 lab=vdd}
 T {as M8} 1380 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=M11 l=4u w=201.6u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=M11 l=4u w=151.2u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 170 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1900 200 0 0 {name=l42 lab=mirror}
 C {lab_pin.sym} 1940 230 0 1 {name=l43 lab=source}
 C {lab_pin.sym} 1940 200 0 1 {name=l44 lab=vdd}
 T {as M6, sources the dn current} 1860 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=M12 l=4u w=100.8u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=M12 l=4u w=75.6u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 1 {name=l45 lab=source_b0}
 C {lab_pin.sym} 2380 200 0 0 {name=l46 lab=mirror}
 C {lab_pin.sym} 2420 230 0 1 {name=l47 lab=source}
 C {lab_pin.sym} 2420 200 0 1 {name=l48 lab=vdd}
 T {as M7} 2340 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M13 l=0.13u w=56u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M13 l=0.13u w=42u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=band0_b}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=source_b0}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vdd}
 T {as M8} -60 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=M14 l=4u w=403.2u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=M14 l=4u w=302.4u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 370 0 1 {name=l53 lab=source_b1}
 C {lab_pin.sym} 460 400 0 0 {name=l54 lab=mirror}
 C {lab_pin.sym} 500 430 0 1 {name=l55 lab=source}
 C {lab_pin.sym} 500 400 0 1 {name=l56 lab=vdd}
 T {as M9} 420 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=M15 l=0.13u w=224u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=M15 l=0.13u w=168u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 370 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 940 400 0 0 {name=l58 lab=band1_b}
 C {lab_pin.sym} 980 430 0 1 {name=l59 lab=source_b1}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1460 370 0 1 {name=l61 lab=out}
 C {lab_pin.sym} 1420 400 0 0 {name=l62 lab=up}
 C {lab_pin.sym} 1460 430 0 1 {name=l63 lab=sink}
 C {lab_pin.sym} 1460 400 0 1 {name=l64 lab=vss}
-T {pass gates of seven units' width: the detector sees the load of the seven units that this cell replaces, and 8 times the unit current drops a few mV more} 1380 450 0 0 0.2 0.2 {}
+T {pass gates of seven units' width: the detector sees the load of the seven units that this cell replaces} 1380 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 400 0 0 {name=M17 l=0.13u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 370 0 1 {name=l65 lab=sink}
 C {lab_pin.sym} 1900 400 0 0 {name=l66 lab=upb}
@@ -154,61 +154,61 @@ C {lab_pin.sym} 1900 600 0 0 {name=l90 lab=dn}
 C {lab_pin.sym} 1940 630 0 1 {name=l91 lab=dummy}
 C {lab_pin.sym} 1940 600 0 1 {name=l92 lab=vdd}
 T {as M16} 1860 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=M24 l=1.04u w=61.6u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=M24 l=1.04u w=46.2u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 1 {name=l93 lab=dummy}
 C {lab_pin.sym} 2380 600 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 2420 630 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2420 600 0 1 {name=l96 lab=vss}
-T {28 units' width, half the sink's: it sinks the dn current and as much again, which cut the cell's standing current from 0.99 to about 0.55 mA at tt; long, for matching} 2340 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M25 l=1.04u w=30.8u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {21 units' width, half the sink's, so it sinks the dn current and as much again (the unit sinks three times as much again); long, for matching} 2340 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M25 l=1.04u w=23.1u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l97 lab=hold_b0}
 C {lab_pin.sym} -20 800 0 0 {name=l98 lab=vbn}
 C {lab_pin.sym} 20 830 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l100 lab=vss}
 T {band0 share} -60 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 800 0 0 {name=M26 l=0.13u w=17.92u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 800 0 0 {name=M26 l=0.13u w=13.44u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 770 0 1 {name=l101 lab=dummy}
 C {lab_pin.sym} 460 800 0 0 {name=l102 lab=band0}
 C {lab_pin.sym} 500 830 0 1 {name=l103 lab=hold_b0}
 C {lab_pin.sym} 500 800 0 1 {name=l104 lab=vss}
 T {as M3, wider for M25's larger share} 420 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=M27 l=1.04u w=61.6u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=M27 l=1.04u w=46.2u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 770 0 1 {name=l105 lab=hold_b1}
 C {lab_pin.sym} 940 800 0 0 {name=l106 lab=vbn}
 C {lab_pin.sym} 980 830 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 980 800 0 1 {name=l108 lab=vss}
 T {band1 share, left at two units: scaled with the band1 segment it held dummy 55 mV under vctrl in band 3 at vs_min and moved the static phase error to -310 ps at tt} 900 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 800 0 0 {name=M28 l=0.13u w=35.84u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 800 0 0 {name=M28 l=0.13u w=26.88u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 770 0 1 {name=l109 lab=dummy}
 C {lab_pin.sym} 1420 800 0 0 {name=l110 lab=band1}
 C {lab_pin.sym} 1460 830 0 1 {name=l111 lab=hold_b1}
 C {lab_pin.sym} 1460 800 0 1 {name=l112 lab=vss}
 T {as M3, wider for M27's larger share} 1380 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 800 0 0 {name=M29 l=4u w=304u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 800 0 0 {name=M29 l=4u w=224u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 770 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 1900 800 0 0 {name=l114 lab=dummy}
 C {lab_pin.sym} 1940 830 0 1 {name=l115 lab=dummy}
 C {lab_pin.sym} 1940 800 0 1 {name=l116 lab=vdd}
-T {carries the spare current, a third of the 56-unit figure, so 19 units' width keeps dummy at the same level} 1860 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=M30 l=4u w=152u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {carries the spare current, a third of the 42-unit figure, so 14 units' width keeps dummy at the unit's level} 1860 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=M30 l=4u w=112u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 770 0 1 {name=l117 lab=dummy_b0}
 C {lab_pin.sym} 2380 800 0 0 {name=l118 lab=dummy}
 C {lab_pin.sym} 2420 830 0 1 {name=l119 lab=dummy}
 C {lab_pin.sym} 2420 800 0 1 {name=l120 lab=vdd}
 T {band0 share} 2340 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M31 l=0.13u w=114u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M31 l=0.13u w=84u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=band0_b}
 C {lab_pin.sym} 20 1030 0 1 {name=l123 lab=dummy_b0}
 C {lab_pin.sym} 20 1000 0 1 {name=l124 lab=vdd}
 T {band switch, wider for M30's current} -60 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1000 0 0 {name=M32 l=4u w=304u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1000 0 0 {name=M32 l=4u w=224u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 970 0 1 {name=l125 lab=dummy_b1}
 C {lab_pin.sym} 460 1000 0 0 {name=l126 lab=dummy}
 C {lab_pin.sym} 500 1030 0 1 {name=l127 lab=dummy}
 C {lab_pin.sym} 500 1000 0 1 {name=l128 lab=vdd}
 T {band1 share} 420 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=M33 l=0.13u w=228u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=M33 l=0.13u w=168u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 970 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 940 1000 0 0 {name=l130 lab=band1_b}
 C {lab_pin.sym} 980 1030 0 1 {name=l131 lab=dummy_b1}

@@ -501,7 +501,7 @@ proc ring {cell} {
 
 # --- The replicas, the bias block and the end dummies -------------------------------------
 
-# The half-buffer replicas: one side of a stage, its pair's gate at vdd, eight times over in
+# The half-buffer replicas: one side of a stage, its pair's gate at vdd, six times over in
 # fingers of the stage's own width, so that they run at the stage's current density. In the
 # replica the loads' gates take vctrl on the tracks that carry vbp elsewhere; in the vbp
 # replica every load is a diode and its output is vbp.
@@ -512,7 +512,7 @@ proc replica_devices {diodes} {
         lassign $d row name
         if {[string match dummy* $name] || $name eq "pair_p" || ([string match *_n $name] && $name ne "pair_n")} { continue }
         if {$diodes && [string match load* $name]} { lset d 6 diode }
-        lset d 5 [expr {[lindex $d 5] * 8}]
+        lset d 5 [expr {[lindex $d 5] * 6}]
         lappend out $d
     }
     return $out

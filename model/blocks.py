@@ -19,7 +19,7 @@ DIVIDER_RATIO = 12
 BANDS = (0, 1, 2, 3)
 SWING_POINTS = 4
 PROPORTIONAL = "proportionalpump"
-C2_PLATES = 8
+C2_PLATES = 6
 C1_PLATES = 44
 EDGE = 100e-12
 TRANSIENT_SETUP = [".options method=trap", ".control", "set num_threads=1",

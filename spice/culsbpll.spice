@@ -8,9 +8,9 @@ xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 * integral pump, one unit into C1
 xcpi up upb dn dnb vbn band0 band1 vctrl vdd vss chargepump
 
-* proportional pump into vbp: one cell with 56 units' current (seven for each of the eight
-* stage halves that the vbp half-buffer holds), so that its current times the half-buffer's 1/g_m
-* stays as it was with seven units on a one-half buffer
+* proportional pump into vbp: one cell with 42 units' current (seven for each of the six stage
+* halves that the vbp half-buffer holds), so that its current times the half-buffer's 1/g_m stays
+* as it was with seven units on a one-half buffer
 xcpp up upb dn dnb vbn band0 band1 vbp vdd vss proportionalpump
 
 * oscillator and preset
@@ -69,17 +69,14 @@ xc1_42 vdd vctrl cap_cmim w=30u l=60u
 xc1_43 vdd vctrl cap_cmim w=30u l=60u
 xc1_44 vdd vctrl cap_cmim w=30u l=60u
 
-* C2 on vbp, 8 plates of 30 um by 60 um (about 21 pF): eight times the old 2.7 pF, so that its pole
-* against the eightfold half-buffer's g_m stays where it was, against the pump pulses and the bias
-* loop's peaking
+* C2 on vbp, 6 plates of 30 um by 60 um (about 16 pF): six times the old 2.7 pF, so that its pole
+* against the sixfold half-buffer's g_m stays where it was
 xc2_1 vdd vbp cap_cmim w=30u l=60u
 xc2_2 vdd vbp cap_cmim w=30u l=60u
 xc2_3 vdd vbp cap_cmim w=30u l=60u
 xc2_4 vdd vbp cap_cmim w=30u l=60u
 xc2_5 vdd vbp cap_cmim w=30u l=60u
 xc2_6 vdd vbp cap_cmim w=30u l=60u
-xc2_7 vdd vbp cap_cmim w=30u l=60u
-xc2_8 vdd vbp cap_cmim w=30u l=60u
 
 * wire-load estimates on the long top-level nets
 cw_fb fb vss 10f
