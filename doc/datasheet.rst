@@ -1,12 +1,14 @@
 culsbpll datasheet
 ==================
 
-culsbpll multiplies a 50 MHz reference by 8, 10 or 12 and clocks the network-on-chip at 400, 500 or 600 MHz. It is a self-biased ring PLL after Maneatis, on IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd). This issue of the datasheet covers the drawn vco, simulated from its extraction, with the other blocks as schematics with estimated wire loads, the control logic and the behavioural model. The jitter budget is still to come (see the open list, ``signoff/pending``).
+culsbpll multiplies a 50 MHz reference by 8, 10 or 12 and clocks the network-on-chip at 400, 500 or 600 MHz. It is a self-biased ring PLL after Maneatis, on IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd). This issue of the datasheet covers the drawn vco, simulated from its extraction, with the other blocks as schematics with estimated wire loads, the control logic, the behavioural model and the random jitter estimate.
 
 Operation
 ---------
 
-The detector compares ref with the divided clock fb and drives two charge pumps. The integral pump, one unit, charges C1 (120 pF of cap_cmim between vdd and vctrl). The bias generator's opamp sets vbn so that a half-buffer replica of a ring stage has its output at vctrl, and a second replica, with diode-connected loads, turns vctrl into vbp, the gate bias of every symmetric load. The proportional pump, seven units, injects its current into vbp, where the second replica's output resistance (1/g_m, about 1.25 kohm at tt) takes the place of a loop-filter resistor, and C2 (2.7 pF) smooths the pulses. Because the pump units are scaled copies of a ring stage's tail, their currents follow the ring current in every band, and the loop's damping and bandwidth follow ratios.
+The detector compares ref with the divided clock fb and drives two charge pumps. The integral pump, one unit, charges C1 (120 pF of cap_cmim between vdd and vctrl). The bias generator's opamp sets vbn so that a half-buffer replica of a ring stage has its output at vctrl, and a second replica, with diode-connected loads, turns vctrl into vbp, the gate bias of every symmetric load. The proportional pump, one cell with the current of 42 units, injects its current into vbp, where the second replica's output resistance (1/g_m, about 0.18 kohm at tt in band 1) takes the place of a loop-filter resistor, and C2 (six plates, about 16 pF) smooths the pulses. Because the pump units are scaled copies of a ring stage's tail, their currents follow the ring current in every band, and the loop's damping and bandwidth follow ratios.
+
+The bias generator is sized for noise, since its noise on vbp reaches the ring at the ring's whole gain above the loop's bandwidth. Both replicas are six stage halves wide, in fingers of the stage's own width so that they run at the stage's current density. This cuts their noise power six times and makes the second replica's 1/g_m a sixth, so the proportional pump carries six times the seven units' current that one half needed. The opamp's PMOS pair is 128/1 um, sixteen times the gate area of the first design, at about 96 uA a side, on a 24/1 um mirror and a 40/0.5 um tail that mirrors twenty times the reference current, because near threshold only current lowers its thermal noise. vbp then carries 30.0, 10.6 and 5.8 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at tt in band 1 against 82, 29 and 15 before, and the bias loop's pole from vctrl to vbp stays at 26 MHz or more in every band and corner with no peaking (budget bench and the model bench's bias deck, run by hand at commit 33c92bc, extracted vco). The replicas, the opamp and the proportional cell draw about 2.7 mA of the 3.9 mA in lock at tt (4.70 mW, loop bench run by hand at commit 33c92bc; operating point of the schematic for the split).
 
 The control voltage is referred to vdd. The swing V_s = vdd - vctrl is the ring's output swing, and the ring gets faster as vctrl falls, so up (ref leads) sinks current from the pump outputs. The control window is V_s from 0.45 V to 0.57 of the supply (0.684 V at 1.2 V and 0.650 V at 1.14 V). Its top is set by the tail's headroom at 1.14 V and 125 C.
 
@@ -316,7 +318,7 @@ The ring fits come from the ring_fit bench of ``model/drift.toml`` (``make drift
 Layout
 ------
 
-The vco is the one drawn block. ``layout/vco.tcl`` draws it in Magic with the kit's device generators, and ``make layout`` draws it, runs the kit's DRC and LVS and the extraction through signoff (``signoff/vco.toml``), and writes ``doc/vco_layout.png``, which stands at the end of Results with the run that drew it. The cell is 206.2 um by 36.4 um (7507 um2, signoff's vco.area_um2 from ``make layout`` at commit 5a580c2). From left to right it holds the bias block (opamp, reference with its 40 um rppd, start-up and band inverters), the replica, the vbp replica, a dummy column, the four ring stages and a second dummy column.
+The vco is the one drawn block. ``layout/vco.tcl`` draws it in Magic with the kit's device generators, and ``make layout`` draws it, runs the kit's DRC and LVS and the extraction through signoff (``signoff/vco.toml``), and writes ``doc/vco_layout.png``, which stands at the end of Results with the run that drew it. The cell is 410.64 um by 40.00 um (16426 um2, signoff's vco.area_um2 from ``signoff run signoff/vco.toml`` at commit 33c92bc). From left to right it holds the bias block (opamp, reference with its 40 um rppd, start-up and band inverters), the replica, the vbp replica, a dummy column, the four ring stages and a second dummy column. Each replica is one side of a stage with six times its fingers, so it is about three stages long. Magic extracts each finger as its own device, 1153 in all, and ``make pex`` merges the exact parallel copies of signoff's extraction into 271 devices with m for the culsbpll benches (``layout/merge.py``). Fingers at a device's ends keep their own lines, because their diffusion areas differ.
 
 Every column of the row is a slice of the same height. It has four rows of devices (tails and switches, the pair, the band loads, the base loads and load switches) with a channel of horizontal Metal2 tracks between each pair of rows and at the rails. A device's source and drain stripes run straight to the track of their net in Metal1, and a net that lies in more than one channel is joined by a vertical Metal3 trunk. The shared nets (vbn, en, band0, band1, vbp, band0_b, band1_b) run the full width of every slice at the same height, so slices that abut join them. A stage draws its outp side on the left and its outn side on the right, so each output's tracks span only half the slice and hardly run beside each other, and a diode load's gate is strapped to its drain beside the device. Stage i feeds stage i+1 through a Metal4 line from its output's trunk to the next pair's gate track, and the two lines back from stage 4 to stage 1 lie 3.6 um apart.
 

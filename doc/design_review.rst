@@ -225,20 +225,20 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 38
      - The bias generator's noise on vbp alone put the jitter estimate over 15 ps: vbp carried 82, 29 and 15 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at tt, from an opamp near threshold at 11 uA and replicas of one stage half.
      - high
-     - Both replicas are eight stage halves wide in the stage's own fingers, the opamp's pair is 128/1 um at about 96 uA a side, and the proportional pump is one cell of 56 units' current, so its gain on the eightfold half-buffer's 1/g_m stays; C2 is eight plates (about 21 pF). On the drawn vco vbp carries 26.3, 9.5 and 5.4 nV/rtHz at tt in band 1, and the estimate is 11.93, 9.98 and 12.51 ps at tt, ss and ff (budget bench, run by hand at commit 40faf68).
+     - Both replicas are six stage halves wide in the stage's own fingers, the opamp's pair is 128/1 um at about 96 uA a side, and the proportional pump is one cell of 42 units' current, so its gain on the sixfold half-buffer's 1/g_m stays; C2 is six plates (about 16 pF). On the drawn vco vbp carries 30.0, 10.6 and 5.8 nV/rtHz at tt in band 1, and the estimate is 12.49, 10.14 and 13.26 ps at tt, ss and ff (budget bench, run by hand at commit 33c92bc). Eight halves gave 11.93 to 12.51 ps but 5.66 mW at tt (Design failures, Random jitter over the limit).
      - The jitter row at every corner; the budget bench prints vbp's density at the three frequencies and each device group's share; the budget at both crossings is recorded in Design failures, Random jitter over the limit.
    * - 45
      - A larger opamp alone does not cut vbp's thermal noise at 10 MHz, which near threshold goes as n U_T / I whatever the size.
      - medium
-     - The opamp's tail mirrors twenty times the reference current (about 190 uA at tt) besides the sixteenfold gate area. At 10 MHz the opamp's pair and mirror now hold 32 and 17 % of vbp's power at tt, and the replica and half-buffer 25 and 26 %.
-     - vbp's densities and each group's share from the budget bench; the jitter row; power at tt from the loop bench.
+     - The opamp's tail mirrors twenty times the reference current (about 0.19 mA at tt) besides the sixteenfold gate area. At 10 MHz the opamp's pair and mirror now hold 27 and 14 % of vbp's power at tt, and the replica and half-buffer 29 and 30 %.
+     - vbp's densities and each group's share from the budget bench; the jitter row; power at tt from the loop bench (4.70 mW, run by hand at commit 33c92bc).
    * - 47
-     - The eightfold replicas and the larger proportional cell load vbn several times over, which could pull the bias loop's pole under ten times the loop's bandwidth.
+     - The larger replicas and proportional cell load vbn several times over, which could pull the bias loop's pole under ten times the loop's bandwidth.
      - medium
-     - The opamp's larger current carries the load. On the drawn vco vbp's response to vctrl at the window's middle falls 3 dB at 38.5 to 119 MHz at tt, 25.9 to 79.0 MHz at ss and 65.5 to 196 MHz at ff from band 0 to band 3, with no peaking (the model bench's bias deck, run by hand at commit 40faf68).
+     - The opamp's larger current carries the load. On the drawn vco vbp's response to vctrl at the window's middle falls 3 dB at 39.0 to 148 MHz at tt, 26.2 to 95.1 MHz at ss and 66.9 to 258 MHz at ff from band 0 to band 3, with no peaking (the model bench's bias deck, run by hand at commit 33c92bc).
      - The model bench prints the pole and peaking in every band at every corner (``fits.bias_loop``, with unit tests); own rows bias_loop_pole (at least 25 MHz) and bias_loop_peaking (at most 20 %).
    * - 48
      - Scaling the proportional path with repeated pump units would add 37 devices a unit to the detector, loop and budget benches and take CI to about 150 minutes.
      - medium
-     - The proportional pump is one cell, ``proportionalpump``, with 56 units' width in fingers, switches of seven units' width so that the detector's load stays, and a hold path of half the width, which sinks the dn current and as much again (0.55 mA standing at tt in band 1 at the window's middle, operating point run by hand). The replicas' 700 extra fingers would have tripled the extracted vco, so ``make pex`` merges exact parallel fingers of signoff's extraction before the culsbpll benches simulate it (1385 devices in 271 lines).
+     - The proportional pump is one cell, ``proportionalpump``, with 42 units' width in fingers, switches of seven units' width so that the detector's load stays, and a hold path of half the width, which sinks the dn current and as much again (0.61 mA standing at tt in band 1 at the window's middle, operating point run by hand). The replicas' extra fingers would have more than doubled the extracted vco, so ``make pex`` merges exact parallel fingers of signoff's extraction before the culsbpll benches simulate it (1153 devices in 271 lines).
      - Unit tests of ``layout/merge.py``; test_proportional_pump_agrees_between_top_level_pump_bench_and_model; CI's wall time and the README's table of each bench's CPU.

@@ -240,6 +240,8 @@ Preset bench on the larger C1
 Preset block bench stopped at tt and ff
    On the divider preset the model's preset block bench stopped with a time step too small, at 399 ns on en's 50 ohm drive node at tt and at 233 ns inside en's kit buffer at ff (loop bench, run by hand at eea7b95 and d8a6ee5). Nothing switched on en at those times. Its nets carried no wiring, so the bare source resistor and the buffer's small inner node rang from step to step under trap while the ring and C1 moved. Every bench source's drive node now has 5 fF, and en and preset have the 10 fF of their route from the logic. The deck that stopped at ff then ran through, as it did with a 100 ps step limit or with trap damped (xmu of 0.45), neither of which we kept.
 
+   With the quiet bias generator the same bench stopped again under trap on en_drive, at 346 ns at ff, 1.14 V, 125 C (budget bench at commit 40faf68), and it had stopped at tt, 125 C before that change. The preset deck now runs under Gear, and it runs through at ff, 1.14 V, 125 C (commit 40faf68) and at tt, 125 C (commit 33c92bc), both run by hand through the bench's own function.
+
 Late reset pulse at ss read as no pulse
    With the loop resized for the drawn ring the model settled at ss with 3.37 MHz against the transistor loop's 2.11 MHz (CI run of a38c8b4), and with 4.16 and 3.81 MHz at ratios 8 and 10, over the 3.5 MHz limit, while tt agreed. The model's settling was rerun in Python on that run's ss and tt fits with one parameter group swapped at a time (ring, pumps, bias transimpedance and pole, C1, switching charge, divider, preset, detector widths), and only the detector's widths moved ss to tt's figures (1.93 MHz with tt's widths, 3.24 MHz at tt with ss's). The detector bench read each pulse's width between its crossings of half the supply. At ss the late side's reset pulse is a runt that stays under half level once the lag passes about 150 ps, so it was recorded as zero, and the proportional path, which takes the widths as they are, got about 227 ps more drive every cycle in the direction of the error, against 65 ps at tt. The widths are now each pulse's area over the supply, which gives the same width for a full pulse and counts a runt in proportion. On the same records this gives 97 ps for the late pulse at ss, and the model at ss settles with 2.24 MHz in band 2, and with 2.76 and 2.44 MHz at ratios 8 and 10, while tt moves from 2.19 to 2.17 MHz.
 
@@ -288,7 +290,9 @@ Random jitter over the limit
 
    Attempt 1, a quiet bias generator (not landed). Both replicas were made eight stage halves wide, the opamp's pair 128/1 um at about 95 uA a side on a 24/1 um mirror, the proportional pump one cell of 56 units' width with switches of seven units, and C2 eight plates (about 21 pF). On the schematic at tt in band 1 vbp carried 25, 9.3 and 5.6 nV/rtHz at 100 kHz, 1 MHz and 10 MHz against 82, 29 and 15, which on a loop of 1.8 MHz gives a bias term near 8.7 ps (.noise with the old budget's formulas, run by hand). The bias loop from vctrl to vbp had its -3 dB point at 55 to 111 MHz with at most 8.6 % of peaking, and the loop bench on the schematics at tt locked at 2.45 MHz with damping 0.861, -53.1 dBc and 4.64 mW (run by hand). The drawn cell passed the kit's DRC and LVS at 476.7 by 38.4 um. Three faults showed on the way. The first mirror of 8/4 um rose to 1 V at 125 C and took the pair out of saturation, so vbn ran to 0.9 V at the window's top. The proportional cell first scaled the unit's hold path with the rest and drew 0.99 mA standing. The model's preset block bench stopped on a time step too small once the ring ran, at tt and at ff, 1.14 V, 125 C, and ran under Gear. It was not landed because the extraction gives each drawn finger its own device, so the vco's extracted netlist grew from 488 to 1396 devices. Every bench that simulates the vco then ran about three times as long (the detector deck in the model's block fits over 11 minutes of CPU against 4.4), which would take CI well past its limit. The integral unit's charge near lock, which rose from 2.91 to 10.3 times its DC current at tt, 125 C on the schematics (detector bench, run by hand), is left to the near-lock path.
 
-   Attempt 2, the same bias generator with the extraction's fingers merged (landed, commits 69cefca to 40faf68). Drawing the replicas in fewer, wider fingers was tried first: twice the stage's fingers at four times their width. On the schematic the ring then stopped in band 0 at the window's bottom at tt, because vbn sat 34 mV low (0.281 against 0.315 V). In weak inversion a 16 um finger of the tail device carries 2.2 times the current per um of a 4 um one (operating point of one device each, run by hand), so the wide replica no longer ran at the stage's current density. The replicas therefore keep the stage's own finger width, eight times the fingers, and the simulation cost is taken out of the netlist instead. ``make pex`` takes signoff's own extraction of the drawn vco, with the schematic's net names, and merges devices whose terminals, model and every parameter agree into one device with m (``layout/merge.py``). A PSP device is symmetric, so fingers drawn source-drain and drain-source are put in one order first. On the drawing before this change the merged netlist gave the same ring frequency as the unmerged one to nine digits (band 0 at the window's bottom, tt), and on the new drawing 1385 extracted devices become 271 lines against 488 before. ``signoff/culsbpll.toml`` simulates the merged netlist through its ``extracted`` key, and ``signoff/vco.toml`` still judges the layout on Magic's own extraction. The drawing showed one more fault. Magic's device generator names a cell from a hash of its parameters, and the replicas' base tail (24 fingers of 4 um) and band1 tail (64 fingers of 3 um) drew the same name, so the second replaced the first and overlapped its neighbours (4061 Magic DRC errors). Every device now gets a cell of its own name. On the drawn vco the budget bench gives 11.93, 9.98 and 12.51 ps at tt, ss and ff (signoff sim budget, run by hand at commit 40faf68), so the row is met at every corner. The bias generator gives 8.66, 7.34 and 8.98 ps and the ring 8.20, 6.76 and 8.70 ps, and vbp carries 26.3, 9.5 and 5.4 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at tt in band 1. At ff the total is 0.5 ps over the plan's 12 ps, with the ring 0.7 ps over its 8 ps share.
+   Attempt 2, the same bias generator with the extraction's fingers merged (landed at six stage halves, commits 69cefca to 33c92bc). Drawing the replicas in fewer, wider fingers was tried first: twice the stage's fingers at four times their width. On the schematic the ring then stopped in band 0 at the window's bottom at tt, because vbn sat 34 mV low (0.281 against 0.315 V). In weak inversion a 16 um finger of the tail device carries 2.2 times the current per um of a 4 um one (operating point of one device each, run by hand), so the wide replica no longer ran at the stage's current density. The replicas therefore keep the stage's own finger width and many fingers, and the simulation cost is taken out of the netlist instead. ``make pex`` takes signoff's own extraction of the drawn vco, with the schematic's net names, and merges devices whose terminals, model and every parameter agree into one device with m (``layout/merge.py``). A PSP device is symmetric, so fingers drawn source-drain and drain-source are put in one order first. On the drawing before this change the merged netlist gave the same ring frequency as the unmerged one to nine digits (band 0 at the window's bottom, tt). ``signoff/culsbpll.toml`` simulates the merged netlist through its ``extracted`` key, and ``signoff/vco.toml`` still judges the layout on Magic's own extraction. The drawing showed one more fault. Magic's device generator names a cell from a hash of its parameters, and the replicas' base tail (24 fingers of 4 um) and band1 tail (64 fingers of 3 um) drew the same name, so the second replaced the first and overlapped its neighbours (4061 Magic DRC errors). Every device now gets a cell of its own name.
+
+   At eight stage halves the drawn vco gave 11.93, 9.98 and 12.51 ps at tt, ss and ff and 5.57 ps at ss, 1.14 V, -40 C (budget bench, run by hand at commit 40faf68), but the loop bench's lock check drew 5.66 mW at tt against the 5 mW stretch row (run by hand at 40faf68). The replicas alone drew 2.4 mA there (operating point of the schematic at tt in band 1), and the proportional cell 0.82 mA. The design landed at six stage halves, with the proportional cell at 42 units and C2 at six plates. It draws 4.70 mW at tt, and the estimate is 12.49, 10.14 and 13.26 ps at tt, ss and ff (budget and loop benches, run by hand at commit 33c92bc), so the row is met at every corner. The bias generator gives 9.53, 7.71 and 10.05 ps and the ring 8.07, 6.59 and 8.64 ps, and vbp carries 30.0, 10.6 and 5.8 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at tt in band 1. The plan's 12 ps, which leaves room below the limit, is missed by 0.5 ps at tt and 1.3 ps at ff. Eight halves would give it back at tt only, at 0.7 mW more than the stretch row allows, so the rest must come from the ring's share (8.6 ps at ff against its 8 ps) or a wider loop, which the near-lock path's resizing sets.
 
 Model and logic
 ---------------
