@@ -54,11 +54,12 @@ def swings(vdd):
 def clocked(name, source, supply="vddb"):
     """A bench source into a kit buffer through 50 ohm, so the block sees a real edge.
 
-    The drive node gets the few fF of a real source's wiring: a bare 50 ohm into one gate rang
-    from step to step under trap and stopped the preset bench at tt."""
+    The drive node gets the 20 fF of a real source's wiring: a bare 50 ohm into one gate rang
+    from step to step under trap and stopped the preset bench at tt, and with 5 fF the preset
+    bench still stopped on en_drive at tt under Gear once the quiet bias generator landed."""
     return [f"v{name}_src {name}_src 0 {source}",
             f"r{name}_src {name}_src {name}_drive 50",
-            f"c{name}_drive {name}_drive 0 5f",
+            f"c{name}_drive {name}_drive 0 20f",
             f"x{name}_buf {name} {name}_drive {supply} 0 sg13g2_buf_1"]
 
 
@@ -198,12 +199,17 @@ def preset_deck(at):
         # still slow then, and 120 ns held only four edges. vctrl drives gates alone, so its
         # settling runs again with en low and must agree at the overlap.
         "stop when time > 25n",
-        "tran 25p 1.5u 0 300p",
+        "tran 25p 1.5u 0 100p",
         "delete all",
         f"stop when v(clk) < {vdd / 2:.4f}",
         "resume",
         "delete all",
         f"stop when v(clk) > {vdd / 2:.4f}",
+        "resume",
+        # a fall as well, since d2s may rise once as en comes up while the ring is still off
+        # (at ss, 1.14 V, -40 C it started after 320 ns)
+        "delete all",
+        f"stop when v(clk) < {vdd / 2:.4f}",
         "resume",
         "let t_end = time[length(time) - 1] + 250n",
         "delete all",
