@@ -24,7 +24,7 @@ vband1 band1 0 0
 xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
 xpre preset vctrl vdd vss vpreset
 
-* C1 (44 plates, 120 pF) and C2, as in the top level
+* C1 (50 plates, 136 pF) and C2, as in the top level
 xc1_1 vdd vctrl cap_cmim w=30u l=60u
 xc1_2 vdd vctrl cap_cmim w=30u l=60u
 xc1_3 vdd vctrl cap_cmim w=30u l=60u
@@ -69,6 +69,12 @@ xc1_41 vdd vctrl cap_cmim w=30u l=60u
 xc1_42 vdd vctrl cap_cmim w=30u l=60u
 xc1_43 vdd vctrl cap_cmim w=30u l=60u
 xc1_44 vdd vctrl cap_cmim w=30u l=60u
+xc1_45 vdd vctrl cap_cmim w=30u l=60u
+xc1_46 vdd vctrl cap_cmim w=30u l=60u
+xc1_47 vdd vctrl cap_cmim w=30u l=60u
+xc1_48 vdd vctrl cap_cmim w=30u l=60u
+xc1_49 vdd vctrl cap_cmim w=30u l=60u
+xc1_50 vdd vctrl cap_cmim w=30u l=60u
 xc2_1 vdd vbp cap_cmim w=30u l=60u
 xc2_2 vdd vbp cap_cmim w=30u l=60u
 xc2_3 vdd vbp cap_cmim w=30u l=60u

@@ -240,7 +240,7 @@ Preset bench on the larger C1
 Preset block bench stopped at tt and ff
    On the divider preset the model's preset block bench stopped with a time step too small, at 399 ns on en's 50 ohm drive node at tt and at 233 ns inside en's kit buffer at ff (loop bench, run by hand at eea7b95 and d8a6ee5). Nothing switched on en at those times. Its nets carried no wiring, so the bare source resistor and the buffer's small inner node rang from step to step under trap while the ring and C1 moved. Every bench source's drive node now has 5 fF, and en and preset have the 10 fF of their route from the logic. The deck that stopped at ff then ran through, as it did with a 100 ps step limit or with trap damped (xmu of 0.45), neither of which we kept.
 
-   With the quiet bias generator the same bench stopped again under trap on en_drive, at 346 ns at ff, 1.14 V, 125 C (budget bench at commit 40faf68), and it had stopped at tt, 125 C before that change. The preset deck now runs under Gear, and it runs through at ff, 1.14 V, 125 C (commit 40faf68) and at tt, 125 C (commit 33c92bc), both run by hand through the bench's own function. At ss, 1.14 V, -40 C it then stopped too early instead: d2s rose once as en came up, while the ring was still off, and the run ended 250 ns after that edge with one clock edge in it. The run now waits for a fall as well, and once it ran on past the ring's start it stopped on en_drive again at tt, ss and ff, 1.14 V, 125 C, with 5 fF and with 20 fF on the drive node. With the drive node at 20 fF and the step held to 100 ps it runs through at tt, ss, ff and both crossings (run by hand through the bench's own function, 46 to 190 s of CPU).
+   With the quiet bias generator the same bench stopped again under trap on en_drive, at 346 ns at ff, 1.14 V, 125 C (budget bench at commit 40faf68), and it had stopped at tt, 125 C before that change. The preset deck now runs under Gear, and it runs through at ff, 1.14 V, 125 C (commit 40faf68) and at tt, 125 C (commit 33c92bc), both run by hand through the bench's own function. At ss, 1.14 V, -40 C it then stopped too early instead: d2s rose once as en came up, while the ring was still off, and the run ended 250 ns after that edge with one clock edge in it. The run now waits for a fall as well, and once it ran on past the ring's start it stopped on en_drive again at tt, ss and ff, 1.14 V, 125 C, with 5 fF and with 20 fF on the drive node. With en's and preset's drive nodes at 20 fF and the step held to 100 ps it runs through at tt, ss, ff and both crossings (run by hand through the bench's own function, 109 to 170 s of CPU).
 
 Late reset pulse at ss read as no pulse
    With the loop resized for the drawn ring the model settled at ss with 3.37 MHz against the transistor loop's 2.11 MHz (CI run of a38c8b4), and with 4.16 and 3.81 MHz at ratios 8 and 10, over the 3.5 MHz limit, while tt agreed. The model's settling was rerun in Python on that run's ss and tt fits with one parameter group swapped at a time (ring, pumps, bias transimpedance and pole, C1, switching charge, divider, preset, detector widths), and only the detector's widths moved ss to tt's figures (1.93 MHz with tt's widths, 3.24 MHz at tt with ss's). The detector bench read each pulse's width between its crossings of half the supply. At ss the late side's reset pulse is a runt that stays under half level once the lag passes about 150 ps, so it was recorded as zero, and the proportional path, which takes the widths as they are, got about 227 ps more drive every cycle in the direction of the error, against 65 ps at tt. The widths are now each pulse's area over the supply, which gives the same width for a full pulse and counts a runt in proportion. On the same records this gives 97 ps for the late pulse at ss, and the model at ss settles with 2.24 MHz in band 2, and with 2.76 and 2.44 MHz at ratios 8 and 10, while tt moves from 2.19 to 2.17 MHz.

@@ -20,7 +20,7 @@ BANDS = (0, 1, 2, 3)
 SWING_POINTS = 4
 PROPORTIONAL = "proportionalpump"
 C2_PLATES = 6
-C1_PLATES = 44
+C1_PLATES = 50
 EDGE = 100e-12
 TRANSIENT_SETUP = [".options method=trap", ".control", "set num_threads=1",
                    "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
@@ -51,15 +51,14 @@ def swings(vdd):
 
 # Deck pieces
 
-def clocked(name, source, supply="vddb"):
+def clocked(name, source, supply="vddb", drive="5f"):
     """A bench source into a kit buffer through 50 ohm, so the block sees a real edge.
 
-    The drive node gets the 20 fF of a real source's wiring: a bare 50 ohm into one gate rang
-    from step to step under trap and stopped the preset bench at tt, and with 5 fF the preset
-    bench still stopped on en_drive at tt under Gear once the quiet bias generator landed."""
+    The drive node gets the few fF of a real source's wiring: a bare 50 ohm into one gate rang
+    from step to step under trap and stopped the preset bench at tt."""
     return [f"v{name}_src {name}_src 0 {source}",
             f"r{name}_src {name}_src {name}_drive 50",
-            f"c{name}_drive {name}_drive 0 20f",
+            f"c{name}_drive {name}_drive 0 {drive}",
             f"x{name}_buf {name} {name}_drive {supply} 0 sg13g2_buf_1"]
 
 
@@ -171,8 +170,9 @@ def preset_deck(at):
         "vdd vdd 0 {vdd}",
         "vddb vddb 0 {vdd}",
         ".param enable_on=1",
-        *clocked("en", f"pulse(0 {{enable_on*vdd}} 20n {EDGE} {EDGE} 10u 20u)"),
-        *clocked("preset", f"pulse(0 {{vdd}} 20n {EDGE} {EDGE} 10u 20u)"),
+        # 20 fF on the drive nodes: with 5 fF the run stopped on en_drive once the ring ran
+        *clocked("en", f"pulse(0 {{enable_on*vdd}} 20n {EDGE} {EDGE} 10u 20u)", drive="20f"),
+        *clocked("preset", f"pulse(0 {{vdd}} 20n {EDGE} {EDGE} 10u 20u)", drive="20f"),
         *level("band0", 0), *level("band1", 0),
         *level("sel0", 0), *level("sel1", vdd), *level("rstb", 0),
         VCO,

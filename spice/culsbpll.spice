@@ -22,8 +22,8 @@ xd2s clkp clkn clk vdd vss d2s
 xdiv clk sel0 sel1 rstb fb vdd vss divider
 xbuf clk clk_out vdd vss outbuf
 
-* C1, 44 plates of 30 um by 60 um (120 pF) from vctrl to vdd: damping goes as the proportional
-* current times sqrt(C1), so a third more C1 keeps it at 0.72 at ss with seven units
+* C1, 50 plates of 30 um by 60 um (136 pF) from vctrl to vdd: damping goes as the proportional
+* current times sqrt(C1), and with the six-half bias generator 44 plates gave 0.688 at ss
 xc1_1 vdd vctrl cap_cmim w=30u l=60u
 xc1_2 vdd vctrl cap_cmim w=30u l=60u
 xc1_3 vdd vctrl cap_cmim w=30u l=60u
@@ -68,6 +68,12 @@ xc1_41 vdd vctrl cap_cmim w=30u l=60u
 xc1_42 vdd vctrl cap_cmim w=30u l=60u
 xc1_43 vdd vctrl cap_cmim w=30u l=60u
 xc1_44 vdd vctrl cap_cmim w=30u l=60u
+xc1_45 vdd vctrl cap_cmim w=30u l=60u
+xc1_46 vdd vctrl cap_cmim w=30u l=60u
+xc1_47 vdd vctrl cap_cmim w=30u l=60u
+xc1_48 vdd vctrl cap_cmim w=30u l=60u
+xc1_49 vdd vctrl cap_cmim w=30u l=60u
+xc1_50 vdd vctrl cap_cmim w=30u l=60u
 
 * C2 on vbp, 6 plates of 30 um by 60 um (about 16 pF): six times the old 2.7 pF, so that its pole
 * against the sixfold half-buffer's g_m stays where it was
