@@ -40,7 +40,7 @@ def test_plates_reads_a_known_count_and_refuses_a_garbled_line():
 C2_LINE = re.compile(r"^xc2_(\d+)\s+vdd\s+vbp\s+cap_cmim\s+w=30u\s+l=60u\s*$", re.IGNORECASE)
 
 
-@pytest.mark.parametrize("deck", ["benches/startup.sp", "benches/search.sp", "spice/culsbpll.spice"])
+@pytest.mark.parametrize("deck", ["benches/startup.sp", "benches/search.sp", "benches/ring.sp", "spice/culsbpll.spice"])
 def test_deck_holds_the_model_c2(deck):
     lines = [line.strip() for line in (ROOT / deck).read_text().splitlines() if line.lower().startswith("xc2_")]
     assert all(C2_LINE.match(line) for line in lines)
