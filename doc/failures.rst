@@ -292,7 +292,7 @@ Random jitter over the limit
 
    Attempt 2, the same bias generator with the extraction's fingers merged (landed at six stage halves, commits 69cefca to 33c92bc). Drawing the replicas in fewer, wider fingers was tried first: twice the stage's fingers at four times their width. On the schematic the ring then stopped in band 0 at the window's bottom at tt, because vbn sat 34 mV low (0.281 against 0.315 V). In weak inversion a 16 um finger of the tail device carries 2.2 times the current per um of a 4 um one (operating point of one device each, run by hand), so the wide replica no longer ran at the stage's current density. The replicas therefore keep the stage's own finger width and many fingers, and the simulation cost is taken out of the netlist instead. ``make pex`` takes signoff's own extraction of the drawn vco, with the schematic's net names, and merges devices whose terminals, model and every parameter agree into one device with m (``layout/merge.py``). A PSP device is symmetric, so fingers drawn source-drain and drain-source are put in one order first. On the drawing before this change the merged netlist gave the same ring frequency as the unmerged one to nine digits (band 0 at the window's bottom, tt). ``signoff/culsbpll.toml`` simulates the merged netlist through its ``extracted`` key, and ``signoff/vco.toml`` still judges the layout on Magic's own extraction. The drawing showed one more fault. Magic's device generator names a cell from a hash of its parameters, and the replicas' base tail (24 fingers of 4 um) and band1 tail (64 fingers of 3 um) drew the same name, so the second replaced the first and overlapped its neighbours (4061 Magic DRC errors). Every device now gets a cell of its own name.
 
-   At eight stage halves the drawn vco gave 11.93, 9.98 and 12.51 ps at tt, ss and ff and 5.57 ps at ss, 1.14 V, -40 C (budget bench, run by hand at commit 40faf68), but the loop bench's lock check drew 5.66 mW at tt against the 5 mW stretch row (run by hand at 40faf68). The replicas alone drew 2.4 mA there (operating point of the schematic at tt in band 1), and the proportional cell 0.82 mA. The design landed at six stage halves, with the proportional cell at 42 units and C2 at six plates. It draws 4.70 mW at tt, and the estimate is 12.49, 10.14 and 13.26 ps at tt, ss and ff (budget and loop benches, run by hand at commit 33c92bc), so the row is met at every corner. The bias generator gives 9.53, 7.71 and 10.05 ps and the ring 8.07, 6.59 and 8.64 ps, and vbp carries 30.0, 10.6 and 5.8 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at tt in band 1. The plan's 12 ps, which leaves room below the limit, is missed by 0.5 ps at tt and 1.3 ps at ff. Eight halves would give it back at tt only, at 0.7 mW more than the stretch row allows, so the rest must come from the ring's share (8.6 ps at ff against its 8 ps) or a wider loop, which the near-lock path's resizing sets. At the crossings the estimate is 13.06 ps at ff, 1.14 V, 125 C (budget through ``signoff/crossings/culsbpll.toml``, run by hand at commit 126f73a). At ss, 1.14 V, -40 C the bench gives no figure: its halved ISF kicks give a Gamma 20.7 % of its peak away from the full kicks, so the ring's response is not linear enough there for the ISF, and the bench stops. Eight halves had given 5.57 ps there. Smaller kicks at that crossing were not tried.
+   At eight stage halves the drawn vco gave 11.93, 9.98 and 12.51 ps at tt, ss and ff and 5.57 ps at ss, 1.14 V, -40 C (budget bench, run by hand at commit 40faf68), but the loop bench's lock check drew 5.66 mW at tt against the 5 mW stretch row (run by hand at 40faf68). The replicas alone drew 2.4 mA there (operating point of the schematic at tt in band 1), and the proportional cell 0.82 mA. The design landed at six stage halves, with the proportional cell at 42 units and C2 at six plates. It draws 4.70 mW at tt, and the estimate is 12.49, 10.14 and 13.26 ps at tt, ss and ff (budget and loop benches, run by hand at commit 33c92bc), so the row is met at every corner. The bias generator gives 9.53, 7.71 and 10.05 ps and the ring 8.07, 6.59 and 8.64 ps, and vbp carries 30.0, 10.6 and 5.8 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at tt in band 1. The plan's 12 ps, which leaves room below the limit, is missed by 0.5 ps at tt and 1.3 ps at ff. Eight halves would give it back at tt only, at 0.7 mW more than the stretch row allows, so the rest must come from the ring's share (8.6 ps at ff against its 8 ps) or a wider loop, which the near-lock path's resizing sets. At the crossings the estimate is 13.06 ps at ff, 1.14 V, 125 C (budget through ``signoff/crossings/culsbpll.toml``, run by hand at commit 126f73a). At ss, 1.14 V, -40 C the bench gives no figure: its halved ISF kicks give a Gamma 20.7 % of its peak away from the full kicks, so the ring's response is not linear enough there for the ISF, and the bench stops. Eight halves had given 5.57 ps there. Smaller kicks at that crossing were not tried. The whole transistor loop at tt on the six-half design with C1 of 120 pF (``make whole``, run by hand at commit 711c4d1) settles at 1.96 MHz with damping 0.952, a static error of -43.1 ps and 4.70 mW, in 14.1 minutes of CPU for its settling run against 44 to 47 before the merged extraction and the single proportional cell; the fallback's settling run on the same circuits reads 2.22 MHz and 0.792 (13 % high and 17 % low) and the model 1.68 MHz (14 % low).
 
 Model and logic
 ---------------

@@ -29,7 +29,7 @@ The bias generator was redesigned for noise at commits 69cefca to 3d4712c: both 
 | Bandwidth, damping, spur at ratio 12 | 1.5 to 3.5 MHz, 0.7, -35 dBc | 2.22, 0.792, -71.1 | 1.87, 0.709, -51.3 | 2.19, 0.928, -64.8 | loop at 33c92bc (tt), 3eaf70d (ss), 711c4d1 (ff, C1 120 pF) |
 | Power in lock | at most 8 mW at tt (stretch 5) | 4.70 | 4.39 | 5.01 | loop, as above |
 | Model against loop, bandwidth and damping | within 20 % | 15.9, 6.7 % | 19.9, 17.0 % | 14.9, 0.5 % | loop, as above |
-| Whole transistor loop, ratio 12 | (reference) | 1.91 MHz, 0.946, -41.0 ps (eight halves, 40faf68) | | | make whole |
+| Whole transistor loop, ratio 12: bandwidth, damping, static error, power | (reference) | 1.96 MHz, 0.952, -43.1 ps, 4.70 mW | | | make whole at 711c4d1 (six halves, C1 120 pF; 14.1 CPU-minutes for the loop run) |
 
 A signoff run of `signoff/culsbpll.toml` by hand at 711c4d1 (six halves, C1 120 pF) met every row but damping at ss (0.688, since mended with C1 of 136 pF) and the ring bench at ff, which stopped on vbp (since mended with C2 in the ring bench), apart from the rows of the open list. The jitter row leaves the open list. The table below comes from earlier designs, with their runs named, and the CI run at the end of this work gives every row on the present one.
 
