@@ -861,10 +861,10 @@ The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt, from the jitter budget (CI run of commit 3853f50).
+   Phase noise by source at tt, from the jitter budget on the extracted vco with the six-half bias generator (``signoff sim budget`` run by hand at commit 33c92bc, redrawn by hand with ``model/plots.py``).
 
 .. figure:: vco_layout.png
 
-   The drawn vco, from build/layout/vco.gds as make draw left it when the datasheet was written from the CI run of commit 3853f50. The benches simulate it from its extraction.
+   The drawn vco with the six-half bias generator, from build/layout/vco.gds as ``make draw`` left it at commit 3eaf70d (redrawn by hand with ``layout/png.py``). The benches simulate it from its merged extraction.
 
 .. generated results end
