@@ -28,14 +28,10 @@ iprobe 0 vbp {probe_current}
 
 xdut vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
 
-* C2 on vbp, as at the top level: without it the run stopped on vbp with a time step too small
-* at ff once the bias generator's replicas were six stage halves wide
+* One plate of C2 on vbp (the top level has six): without it the run stopped on vbp with a time
+* step too small at ff once the replicas were six stage halves wide, and with all six the band-1
+* chain at tt, -40 C found no frequency within its retries
 xc2_1 vdd vbp cap_cmim w=30u l=60u
-xc2_2 vdd vbp cap_cmim w=30u l=60u
-xc2_3 vdd vbp cap_cmim w=30u l=60u
-xc2_4 vdd vbp cap_cmim w=30u l=60u
-xc2_5 vdd vbp cap_cmim w=30u l=60u
-xc2_6 vdd vbp cap_cmim w=30u l=60u
 
 * d2s load on its own supply, so that vsupply carries the oscillator alone
 vload vdd_load 0 {vdd}

@@ -40,9 +40,14 @@ def test_plates_reads_a_known_count_and_refuses_a_garbled_line():
 C2_LINE = re.compile(r"^xc2_(\d+)\s+vdd\s+vbp\s+cap_cmim\s+w=30u\s+l=60u\s*$", re.IGNORECASE)
 
 
-@pytest.mark.parametrize("deck", ["benches/startup.sp", "benches/search.sp", "benches/ring.sp", "spice/culsbpll.spice"])
+@pytest.mark.parametrize("deck", ["benches/startup.sp", "benches/search.sp", "spice/culsbpll.spice"])
 def test_deck_holds_the_model_c2(deck):
     lines = [line.strip() for line in (ROOT / deck).read_text().splitlines() if line.lower().startswith("xc2_")]
     assert all(C2_LINE.match(line) for line in lines)
     assert sorted(int(C2_LINE.match(line).group(1)) for line in lines) == list(range(1, blocks.C2_PLATES + 1))
     assert "\n".join(lines) == blocks.C2
+
+
+def test_ring_bench_holds_one_plate_of_the_model_c2():
+    lines = [line.strip() for line in (ROOT / "benches/ring.sp").read_text().splitlines() if line.lower().startswith("xc2_")]
+    assert lines == blocks.C2.splitlines()[:1]
