@@ -18,20 +18,21 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-The bias generator was redesigned for noise at commits 69cefca to 3d4712c: both replicas are six stage halves wide, the opamp's pair is 128/1 um at about 96 uA a side, the proportional pump is one cell of 42 units' current (`blocks/proportionalpump.sch`), C2 is six plates and C1 is 50 plates (136 pF). The culsbpll benches simulate the drawn vco from signoff's extraction with exact parallel fingers merged (`make pex`, 1153 devices in 271 lines). On that design, from runs by hand through `signoff sim` on the extracted vco:
+The bias generator was redesigned for noise at commits 69cefca to 3d4712c: both replicas are six stage halves wide, the opamp's pair is 128/1 um at about 96 uA a side, the proportional pump is one cell of 42 units' current (`blocks/proportionalpump.sch`), C2 is six plates and C1 is 50 plates (136 pF). The culsbpll benches simulate the drawn vco from signoff's extraction with exact parallel fingers merged (`make pex`, 1153 devices in 271 lines). The `.ci/run` of commit c9138b8 in a fresh clone with an empty HOME gave these figures on the extracted vco:
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Random jitter, estimate (bias generator, ring) | at most 15 ps | 12.49 (9.53, 8.07) | 10.14 (7.71, 6.59) | 13.26 (10.05, 8.64) | budget at 33c92bc |
-| Random jitter at ss, 1.14 V, -40 C and ff, 1.14 V, 125 C | at most 15 ps | | see the failure notes | 13.06 (ff, 1.14 V, 125 C) | budget at 126f73a |
-| vbp noise at 100 kHz, 1 MHz, 10 MHz, band of the lock | (plan 32, 11, 5 nV/rtHz) | 30.0, 10.6, 5.8 | 25.4, 10.0, 6.8 | 30.9, 10.6, 5.2 | budget at 33c92bc |
-| Bias loop pole, lowest band, and peaking (own rows) | at least 25 MHz, at most 20 % | 39.0, 0 | 26.2, 0 | 66.9, 0 | bias deck by hand at 33c92bc; model at 3eaf70d (ss) |
-| Bandwidth, damping, spur at ratio 12 | 1.5 to 3.5 MHz, 0.7, -35 dBc | 2.22, 0.792, -71.1 | 1.87, 0.709, -51.3 | 2.19, 0.928, -64.8 | loop at 33c92bc (tt), 3eaf70d (ss), 711c4d1 (ff, C1 120 pF) |
-| Power in lock | at most 8 mW at tt (stretch 5) | 4.70 | 4.39 | 5.01 | loop, as above |
-| Model against loop, bandwidth and damping | within 20 % | 15.9, 6.7 % | 19.9, 17.0 % | 14.9, 0.5 % | loop, as above |
-| Whole transistor loop, ratio 12: bandwidth, damping, static error, power | (reference) | 1.96 MHz, 0.952, -43.1 ps, 4.70 mW | | | make whole at 711c4d1 (six halves, C1 120 pF; 14.1 CPU-minutes for the loop run) |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Random jitter, estimate (bias generator, ring) | at most 15 ps | 12.53 (9.58, 8.08) | 10.03 (7.62, 6.52) | 13.40 (10.19, 8.70) |
+| vbp noise at 100 kHz, 1 MHz, 10 MHz (nV/rtHz), band of the lock | (plan 32, 11, 5) | 30.0, 10.6, 5.8 | 25.4, 10.0, 6.8 | 30.9, 10.6, 5.2 |
+| Bias loop pole, lowest band (own row), no peaking | at least 25 MHz | 39.0 | 26.2 | 66.9 |
+| Bandwidth, damping, spur at ratio 12 | 1.5 to 3.5 MHz, 0.7, -35 dBc | 2.23, 0.813, -63.0 | 1.87, 0.709, -51.3 | 2.18, 0.956, -55.7 |
+| Power in lock | at most 8 mW at tt (stretch 5) | 4.70 | 4.39 | 5.01 |
+| Model against loop, bandwidth and damping | within 20 % | 17.2, 8.6 % | 19.9, 17.0 % | 16.3, 3.0 % |
+| Static phase error, 30 mismatch samples, worst of mean less and plus 3 sigma | within 150 ps | -121.2 | -79.3 | |
+| Start-up time, worst temperature end | at most 1280 ns | | 1182.2 (-40 C) | |
+| Cold start, worst ratio | at most 20 us | | | 12.9 |
 
-A signoff run of `signoff/culsbpll.toml` by hand at 711c4d1 (six halves, C1 120 pF) met every row but damping at ss (0.688, since mended with C1 of 136 pF) and the ring bench at ff, which stopped on vbp (since mended with C2 in the ring bench), apart from the rows of the open list. The jitter row leaves the open list. The table below comes from earlier designs, with their runs named, and the CI run at the end of this work gives every row on the present one.
+That run exited 1: `signoff run signoff/culsbpll.toml` ended SIGNOFF FAIL with 41 of 49 spec items met and its three planted faults caught. Five of the misses stand in the open list (integral_gain_near_lock 3.28 at tt, integral_gain_near_lock_temperature 6.53 at ff, 125 C, loop_bandwidth_n8 4.11 MHz at ss, model_bandwidth_n8 36.5 % at tt, model_damping_n8 27.1 % at ff). The other three, range_low_temperature, search_reach_temperature and search_overlap_temperature, gave no figure at tt, -40 C, because the ring bench, which then carried six plates of C2 on vbp, found no frequency for band 1 within its retries. The ring bench now carries one plate (commit d250397), and the ring bench alone was run by hand at every corner and both temperature ends on that commit (Design failures, Ring bench with the quiet bias generator); CI was not run again on it. The whole transistor loop at tt on the six-half design with C1 of 120 pF (`make whole` at 711c4d1) settles at 1.96 MHz with damping 0.952, -43.1 ps of static error and 4.70 mW, in 14.1 CPU-minutes. The jitter row left the open list, and the drawn cell is 410.64 by 40.00 um (16426 um2). The table below comes from earlier designs, with their runs named.
 
 The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from runs by hand of each bench through `signoff sim` at one corner at a time: the loop, model and pfdcp benches at commit 7d1f8b2 (seven proportional units, C1 of 120 pF; the loop bench at ss and ff on that change before its commit, with the same netlists and benches), the loop bench's settling run at ratio 8 at commit dba3260 (whose ratio-12 figures are those of 7d1f8b2), pfdcp's 30 mismatch samples at ss and the whole transistor loop (`make whole`, the loop bench without its fallback) at ratio 12 on the circuits of commit f76079b at commit 9fb62a3 and at ratio 8 at commit dba3260 (ff not run), the startup bench at commit 0a88556, and the ring, search and pfdfd benches at commit 277b31e, whose ring, detector and their benches are those of the present design. "loop" is the loop bench with the two runs of the fallback (datasheet, Loop bench): the settling run from a 45 degree step at 600 MHz (ratio 12, band as the search takes it) with a behavioural ring and divider fitted at that corner, and ten reference cycles on transistors started in lock, which give the lock check and the power. "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` (from the model bench at 7d1f8b2) and has no corner. pfdcp ran without its mismatch samples, except at ss. The detector bench (the detector driving one integral and seven proportional pump units, with the integral unit's output held at the middle of the window in band 0) ran through `signoff sim` at tt, ss and ff on the circuits of commit 2219b28. Rows marked "at -40 and 125 C" run the same bench at both temperature ends at that corner's devices and supply and give the worse end; where a cell holds two figures, the first is the corner's own and the second the worse temperature end.
 
