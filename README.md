@@ -32,7 +32,7 @@ The bias generator was redesigned for noise at commits 69cefca to 3d4712c: both 
 | Start-up time, worst temperature end | at most 1280 ns | | 1182.2 (-40 C) | |
 | Cold start, worst ratio | at most 20 us | | | 12.9 |
 
-That run exited 1: `signoff run signoff/culsbpll.toml` ended SIGNOFF FAIL with 41 of 49 spec items met and its three planted faults caught. Five of the misses stand in the open list (integral_gain_near_lock 3.28 at tt, integral_gain_near_lock_temperature 6.53 at ff, 125 C, loop_bandwidth_n8 4.11 MHz at ss, model_bandwidth_n8 36.5 % at tt, model_damping_n8 27.1 % at ff). The other three, range_low_temperature, search_reach_temperature and search_overlap_temperature, gave no figure at tt, -40 C, because the ring bench, which then carried six plates of C2 on vbp, found no frequency for band 1 within its retries. The ring bench now carries one plate (commit d250397), and the ring bench alone was run by hand at every corner and both temperature ends on that commit (Design failures, Ring bench with the quiet bias generator); CI was not run again on it. The whole transistor loop at tt on the six-half design with C1 of 120 pF (`make whole` at 711c4d1) settles at 1.96 MHz with damping 0.952, -43.1 ps of static error and 4.70 mW, in 14.1 CPU-minutes. The jitter row left the open list, and the drawn cell is 410.64 by 40.00 um (16426 um2). The table below comes from earlier designs, with their runs named.
+That run exited 1 after 82.0 minutes of wall time on 8 cores (448 CPU-minutes, against 5657 s for the CI run before this work): `signoff run signoff/vco.toml` ended SIGNOFF PASS with its planted fault caught, and `signoff run signoff/culsbpll.toml` ended SIGNOFF FAIL with 41 of 49 spec items met in 2892 s and its three planted faults caught. Five of the misses stand in the open list (integral_gain_near_lock 3.28 at tt, integral_gain_near_lock_temperature 6.53 at ff, 125 C, loop_bandwidth_n8 4.11 MHz at ss, model_bandwidth_n8 36.5 % at tt, model_damping_n8 27.1 % at ff). The other three, range_low_temperature, search_reach_temperature and search_overlap_temperature, gave no figure at tt, -40 C, because the ring bench, which then carried six plates of C2 on vbp, found no frequency for band 1 within its retries. The ring bench now carries one plate (commit d250397), and the ring bench alone was run by hand at every corner and both temperature ends on that commit (Design failures, Ring bench with the quiet bias generator); CI was not run again on it. The whole transistor loop at tt on the six-half design with C1 of 120 pF (`make whole` at 711c4d1) settles at 1.96 MHz with damping 0.952, -43.1 ps of static error and 4.70 mW, in 14.1 CPU-minutes. The jitter row left the open list, and the drawn cell is 410.64 by 40.00 um (16426 um2). The table below comes from earlier designs, with their runs named.
 
 The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from runs by hand of each bench through `signoff sim` at one corner at a time: the loop, model and pfdcp benches at commit 7d1f8b2 (seven proportional units, C1 of 120 pF; the loop bench at ss and ff on that change before its commit, with the same netlists and benches), the loop bench's settling run at ratio 8 at commit dba3260 (whose ratio-12 figures are those of 7d1f8b2), pfdcp's 30 mismatch samples at ss and the whole transistor loop (`make whole`, the loop bench without its fallback) at ratio 12 on the circuits of commit f76079b at commit 9fb62a3 and at ratio 8 at commit dba3260 (ff not run), the startup bench at commit 0a88556, and the ring, search and pfdfd benches at commit 277b31e, whose ring, detector and their benches are those of the present design. "loop" is the loop bench with the two runs of the fallback (datasheet, Loop bench): the settling run from a 45 degree step at 600 MHz (ratio 12, band as the search takes it) with a behavioural ring and divider fitted at that corner, and ten reference cycles on transistors started in lock, which give the lock check and the power. "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` (from the model bench at 7d1f8b2) and has no corner. pfdcp ran without its mismatch samples, except at ss. The detector bench (the detector driving one integral and seven proportional pump units, with the integral unit's output held at the middle of the window in band 0) ran through `signoff sim` at tt, ss and ff on the circuits of commit 2219b28. Rows marked "at -40 and 125 C" run the same bench at both temperature ends at that corner's devices and supply and give the worse end; where a cell holds two figures, the first is the corner's own and the second the worse temperature end.
 
