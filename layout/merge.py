@@ -49,7 +49,10 @@ def canonical(nets, params):
     for param in params:
         key, _, value = param.partition("=")
         values[SWAPPED.get(key.lower(), key.lower())] = value
-    result = [f"{param.partition('=')[0]}={values[param.partition('=')[0].lower()]}" for param in params]
+    result = []
+    for param in params:
+        key = param.partition("=")[0]
+        result.append(f"{key}={values[key.lower()]}")
     return (source, gate, drain, body), result
 
 
@@ -61,7 +64,7 @@ def merge(text):
     if any(line.startswith("+") for line in lines):
         raise MergeError("continuation lines are not read")
 
-    groups, order, out, before = {}, [], [], 0
+    groups, out, before = {}, [], 0
     for line in lines:
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
@@ -87,7 +90,6 @@ def merge(text):
         key = (nets, model.lower(), tuple(kept))
         if key not in groups:
             groups[key] = [name, 0.0]
-            order.append(key)
             out.append(key)
         groups[key][1] += multiplier
         before += multiplier
@@ -103,7 +105,7 @@ def merge(text):
             text_out.append(" ".join(words))
         else:
             text_out.append(item)
-    return "\n".join(text_out) + "\n", before, len(order)
+    return "\n".join(text_out) + "\n", before, len(groups)
 
 
 def main(source, target):
