@@ -213,15 +213,15 @@ foreach band 3 2 1 0
       alterparam band_bit1 = $bit1
       alterparam probe_current = 0
       reset
-      * The stage current is the oscillator's supply current shared by twenty
-      * tails (four stages and two replicas of eight stage halves each), since
+      * The stage current is the oscillator's supply current shared by sixteen
+      * tails (four stages and two replicas of six stage halves each), since
       * the drawn cell's devices have no schematic names to probe; the opamp and
       * its reference, about 0.27 mA at tt, are counted in with it.
       save clkp clkn vsupply#branch
       tran $tmax $tstop 0 $tmax
 
       let vd = v(clkp) - v(clkn)
-      let istage = -vsupply#branch/20
+      let istage = -vsupply#branch/16
       let npoint = length(time)
       let above = vd gt 0
       let rising = above[1,npoint-1] gt above[0,npoint-2]

@@ -194,7 +194,7 @@ def preset_deck(at):
         # ff, 1.14 V, 125 C and at tt, 125 C
         ".options method=gear",
         *TRANSIENT_SETUP[1:],
-        # The ring needs fine steps, so this run stops 250 ns after the clock's first rising edge
+        # The ring needs fine steps, so this run stops 250 ns after the clock's first rise and fall
         # once en is high (d2s may idle high before that). At ss with C1 of 90 pF the ring is
         # still slow then, and 120 ns held only four edges. vctrl drives gates alone, so its
         # settling runs again with en low and must agree at the overlap.
