@@ -294,6 +294,8 @@ Random jitter over the limit
 
    At eight stage halves the drawn vco gave 11.93, 9.98 and 12.51 ps at tt, ss and ff and 5.57 ps at ss, 1.14 V, -40 C (budget bench, run by hand at commit 40faf68), but the loop bench's lock check drew 5.66 mW at tt against the 5 mW stretch row (run by hand at 40faf68). The replicas alone drew 2.4 mA there (operating point of the schematic at tt in band 1), and the proportional cell 0.82 mA. The design landed at six stage halves, with the proportional cell at 42 units and C2 at six plates. It draws 4.70 mW at tt, and the estimate is 12.49, 10.14 and 13.26 ps at tt, ss and ff (budget and loop benches, run by hand at commit 33c92bc), so the row is met at every corner. The bias generator gives 9.53, 7.71 and 10.05 ps and the ring 8.07, 6.59 and 8.64 ps, and vbp carries 30.0, 10.6 and 5.8 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at tt in band 1. The plan's 12 ps, which leaves room below the limit, is missed by 0.5 ps at tt and 1.3 ps at ff. Eight halves would give it back at tt only, at 0.7 mW more than the stretch row allows, so the rest must come from the ring's share (8.6 ps at ff against its 8 ps) or a wider loop, which the near-lock path's resizing sets. At the crossings the estimate is 13.06 ps at ff, 1.14 V, 125 C (budget through ``signoff/crossings/culsbpll.toml``, run by hand at commit 126f73a). At ss, 1.14 V, -40 C the bench gives no figure: its halved ISF kicks give a Gamma 20.7 % of its peak away from the full kicks, so the ring's response is not linear enough there for the ISF, and the bench stops. Eight halves had given 5.57 ps there. Smaller kicks at that crossing were not tried. The whole transistor loop at tt on the six-half design with C1 of 120 pF (``make whole``, run by hand at commit 711c4d1) settles at 1.96 MHz with damping 0.952, a static error of -43.1 ps and 4.70 mW, in 14.1 minutes of CPU for its settling run against 44 to 47 before the merged extraction and the single proportional cell; the fallback's settling run on the same circuits reads 2.22 MHz and 0.792 (13 % high and 17 % low) and the model 1.68 MHz (14 % low).
 
+   Attempt 3, the ring's own share (analysis, nothing changed). The ring gives 8.08, 6.52 and 8.70 ps at tt, ss and ff (CI run of c9138b8), over its planned 8 ps at tt and ff. Its loads and tails already run at twice the minimum length (0.26 um), and only the pairs are at 0.13 um. Longer pairs would slow the ring, and band 3 at vs_max reaches 719.7 MHz at ss, -40 C (ring bench, run by hand at d250397) against the 693.75 MHz that the search needs, so there is no speed to give. Lighter starving means more stage current at the same frequency, and both replicas and the proportional cell grow with it, so the ring's noise power falls as 1/I while the bias generator's current grows with I. A 30 % cut in the ring's noise power would take some 30 % more current in the ring, its replicas and the proportional cell, which draw well over 3 mA at tt (the replicas about 1.8 mA, scaled from the 2.4 mA of eight halves, and the proportional cell 0.61 mA), so about 1 mW more where 0.30 mW is left under the 5 mW stretch row. The ring's share is therefore left as it is. Both the bias generator's and the ring's noise are frequency noise that the loop removes below its bandwidth, so the jitter falls about as the square root of the bandwidth. By that scaling (not run) 12 ps needs about 2.4 MHz at tt and 2.7 MHz at ff at ratio 12, against 2.23 and 2.18 MHz now, inside the 1.5 to 3.5 MHz row. The loop's bandwidth is sized again with the near-lock path and the ratio (Loop bandwidth at ratio 8), and the plan's 12 ps is left to that sizing.
+
 Ring bench with the quiet bias generator
    With the six-half bias generator the ring bench stopped at ff on vbp with a time step too small, at 158 ns in the run after band 0's bottom sensitivity (signoff run by hand at 711c4d1). Trap with xmu of 0.45 and Gear stopped at the same instant, so it was not the integrator's ringing. Six plates of C2 on vbp, as at the top level, let that run through, but in the CI run of c9138b8 the band-1 chain at tt, -40 C then found no frequency within its retries, and range_low_temperature, search_reach_temperature and search_overlap_temperature gave no figure there. With one plate the bench runs through at tt, ss and ff and at both temperature ends, and every ring row is met (``signoff sim signoff/culsbpll.toml ring``, run by hand at commit d250397): cover_low 88.7, 111.6 and 118.2 MHz, cover_high 1346.6, 999.0 and 2054.6 MHz, supply sensitivity 0.201, 0.203 and 0.153 %/% at tt, ss and ff, and at -40 C 45.0 MHz and 1288.4 MHz at tt and 13.9 MHz and 719.7 MHz at ss. Why six plates stall the band-1 chain at tt, -40 C was not looked into.
 
