@@ -55,18 +55,24 @@ def evaluate(coefficients, swing, centre):
 LEAD_LIMIT = 0.01
 
 
-def single_pole(freq, impedance):
-    """Fits Z = R / (1 + j w tau); returns R, tau and the worst error in percent of R."""
+def _sweep(freq, response, name):
+    """An AC sweep's frequencies and complex response, checked and sorted by frequency."""
     freq = _column("frequency", freq, 3)
-    impedance = np.asarray(impedance, dtype=complex)
-    if impedance.shape != freq.shape:
-        raise FitError(f"frequency has {freq.size} points and impedance {impedance.size}")
-    if not np.all(np.isfinite(impedance)):
-        raise FitError("impedance holds a non-finite value")
+    response = np.asarray(response, dtype=complex)
+    if response.shape != freq.shape:
+        raise FitError(f"frequency has {freq.size} points and {name} {response.size}")
+    if not np.all(np.isfinite(response)):
+        raise FitError(f"{name} holds a non-finite value")
     order = np.argsort(freq, kind="stable")
-    freq, impedance = freq[order], impedance[order]
+    freq, response = freq[order], response[order]
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise FitError("frequencies must be positive and distinct")
+    return freq, response
+
+
+def single_pole(freq, impedance):
+    """Fits Z = R / (1 + j w tau); returns R, tau and the worst error in percent of R."""
+    freq, impedance = _sweep(freq, impedance, "impedance")
     if np.any(impedance == 0):
         raise FitError("impedance is zero at some frequency")
     omega = 2 * np.pi * freq
@@ -104,16 +110,7 @@ def bias_loop(freq, gain):
 
     The response is taken against its value at the lowest frequency, which must be near one,
     since the replica and the half-buffer copy vctrl to vbp."""
-    freq = _column("frequency", freq, 3)
-    gain = np.asarray(gain, dtype=complex)
-    if gain.shape != freq.shape:
-        raise FitError(f"frequency has {freq.size} points and gain {gain.size}")
-    if not np.all(np.isfinite(gain)):
-        raise FitError("gain holds a non-finite value")
-    order = np.argsort(freq, kind="stable")
-    freq, gain = freq[order], gain[order]
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise FitError("frequencies must be positive and distinct")
+    freq, gain = _sweep(freq, gain, "gain")
     if not 0.5 < gain[0].real < 2:
         raise FitError(f"vbp does not follow vctrl at {freq[0]:.3g} Hz (gain {gain[0]:.3g})")
     magnitude = np.abs(gain) / abs(gain[0])
