@@ -22,8 +22,8 @@ PROPORTIONAL = "proportionalpump"
 C2_PLATES = 6
 C1_PLATES = 50
 EDGE = 100e-12
-TRANSIENT_SETUP = [".options method=trap", ".control", "set num_threads=1",
-                   "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+CONTROL_SETUP = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+TRANSIENT_SETUP = [".options method=trap", *CONTROL_SETUP]
 
 # AC fit range: well above the loop bandwidth, below the ring's own poles
 AC_FIT_LOW, AC_FIT_HIGH = 1e6, 1e9
@@ -193,7 +193,7 @@ def preset_deck(at):
         # Gear, since trap stopped on a time step too small on en_drive once the ring ran, at
         # ff, 1.14 V, 125 C and at tt, 125 C
         ".options method=gear",
-        *TRANSIENT_SETUP[1:],
+        *CONTROL_SETUP,
         # The ring needs fine steps, so this run stops 250 ns after the clock's first rise and fall
         # once en is high (d2s may idle high before that). At ss with C1 of 90 pF the ring is
         # still slow then, and 120 ns held only four edges. vctrl drives gates alone, so its
@@ -285,11 +285,7 @@ def pump_deck(at):
     body += [
         "vproportional_up vbp_level proportional_up 0",
         "vproportional_dn vbp_level proportional_dn 0",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
+        *CONTROL_SETUP,
     ]
     for band in BANDS:
         bits = levels(band)
@@ -354,11 +350,7 @@ def bias_deck(at):
         "iprobe 0 vbp dc 0 ac 1",
         f"vc1 c1_bottom 0 dc {vdd - (vs_min + vs_max) / 2:.6f} ac 1",
         *plates("vdd", "c1_bottom", C1_PLATES),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
+        *CONTROL_SETUP,
         # KLU is kept out of small-signal analyses, since it breaks .noise on this kit
         "option sparse",
     ]

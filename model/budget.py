@@ -19,7 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import fallback, measure, spice  # noqa: E402
-from model.blocks import C2, PROPORTIONAL, TRANSIENT_SETUP, WIRES, levels  # noqa: E402
+from model.blocks import C2, CONTROL_SETUP, PROPORTIONAL, TRANSIENT_SETUP, WIRES, levels  # noqa: E402
 
 LOW_HZ, HIGH_HZ = 10e3, 25e6
 GRID_PER_DECADE = 200
@@ -410,8 +410,7 @@ KICK_COLUMNS = ["clkp", "clkn", "outp3", "outn3", "vbp", "vbn"]
 def _noise_setup():
     # The noise input is a source of its own on a resistor, since .noise refers to an input
     # with an AC value. KLU is kept out of .noise, which it breaks on this kit.
-    return ["vnoise_ref noise_ref 0 dc 0 ac 1", "rnoise_ref noise_ref 0 1k", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=9", "option sparse"]
+    return ["vnoise_ref noise_ref 0 dc 0 ac 1", "rnoise_ref noise_ref 0 1k", *CONTROL_SETUP, "option sparse"]
 
 
 def _noise(output, name, index, devices=False):

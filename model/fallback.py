@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from layout.ratio import STAGE_DEVICE, STAGE_DEVICES  # noqa: E402
 from model import measure, spice  # noqa: E402
-from model.blocks import TRANSIENT_SETUP, levels  # noqa: E402
+from model.blocks import CONTROL_SETUP, TRANSIENT_SETUP, levels  # noqa: E402
 
 RATIO = 12
 EDGE = 50e-12
@@ -195,8 +195,7 @@ def load_deck(at, band, swing, bias):
                  f"iprobe_bias_{node} 0 {node}_bias_{node} dc 0 ac 1"]
     columns = [f"{part}(v({node}_{variant}_{node}))" for node in ("vbp", "vbn")
                for variant in ("full", "bias") for part in ("real", "imag")]
-    body += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-             "option sparse", "op", "let offset = v(vctrl) - v(vbp_bias_vbp)", "echo vbp_offset $&offset",
+    body += [*CONTROL_SETUP, "option sparse", "op", "let offset = v(vctrl) - v(vbp_bias_vbp)", "echo vbp_offset $&offset",
              f"ac dec 10 {LOAD_HZ / 10:.3g} {LOAD_HZ * 10:.3g}",
              "wrdata loads.txt " + " ".join(columns), ".endc"]
     return spice.deck("ring stage load on vbp and vbn", at, "\n".join(body), top=False)
