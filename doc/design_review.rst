@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read, with the specification alone, by reviewers who had no part in it. Each worked concrete cases by hand and reported faults with a failing case. Nothing was simulated in the review itself. A second reading of the plan added five cases (R1 to R5 below), a reading of the first transistor loop and the updated plan added findings 12 to 20, and a reading of the drawn loop, the crossings and two whole transistor runs added findings 21 to 34. The table gives each finding, the fix now in the design, and the run that covers it. Where the part is not built yet, the row says so, and the case stands in ``signoff/pending``.
+The plan was read, with the specification alone, by reviewers who had no part in it. Each worked concrete cases by hand and reported faults with a failing case. Nothing was simulated in the review itself. A second reading of the plan added five cases (R1 to R5 below), a reading of the first transistor loop and the updated plan added findings 12 to 20, and a reading of the drawn loop, the crossings and two whole transistor runs added findings 21 to 34, and a reading of the jitter budget, the detector bench and whole transistor runs at the crossings added findings 35 to 51 (43 and 44, which concern CI and the logic's timing, are not listed yet). The table gives each finding, the fix now in the design, and the run that covers it. Where the part is not built yet, the row says so, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 33
      - The whole transistor loop at ss settles at -120.2 ps, where pfdcp reads -40.8 ps.
      - high
-     - Not mended yet. On the present design the whole transistor loop settles at -63.0, -96.1 and -40.9 ps at tt, ss and ff, and pfdcp at the loop's own band and swing reads -28.9, -31.6 and -24.0 ps, 17 to 64 ps apart against 15 ps; the fallback's settling run at tt reads -33.5 ps, so the extra lag comes with the transistor ring, d2s and divider; a deck run by hand at tt with the ring running and held finds the running ring adds about 0.3 fC a cycle to the integral unit's charge near lock, 15 to 27 ps of lag (Design failures, Fallback against the whole transistor loop (open)).
+     - Not mended yet. On the present design the whole transistor loop settles at -63.0, -96.1 and -40.9 ps at tt, ss and ff, and pfdcp at the loop's own band and swing reads -28.9, -31.6 and -24.0 ps, 17 to 64 ps apart against 15 ps; the fallback's settling run at tt reads -33.5 ps, so the extra lag comes with the transistor ring, d2s and divider; a deck run by hand at tt with the ring running and held seemed to show the running ring adding about 0.3 fC a cycle to the integral unit's charge near lock, but the same comparison repeated with fb from the divider's flop in both runs finds no such charge, and the earlier offset fits a fast fb in the held run (finding 46; Design failures, Fallback against the whole transistor loop (open)).
      - ``make whole`` at tt, ss and ff, recorded; own row static_phase_error_ss (30 mismatch samples of pfdcp at ss, -78.3 to -8.5 ps run by hand).
    * - 34
      - At ratio 8 at tt the transistors settle at 3.70 MHz and the model at 2.48 MHz.
@@ -227,11 +227,36 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - high
      - Both replicas are six stage halves wide in the stage's own fingers, the opamp's pair is 128/1 um at about 96 uA a side, and the proportional pump is one cell of 42 units' current, so its gain on the sixfold half-buffer's 1/g_m stays; C2 is six plates (about 16 pF). On the drawn vco vbp carries 30.0, 10.6 and 5.8 nV/rtHz at tt in band 1, and the estimate is 12.49, 10.14 and 13.26 ps at tt, ss and ff (budget bench, run by hand at commit 33c92bc). Eight halves gave 11.93 to 12.51 ps but 5.66 mW at tt (Design failures, Random jitter over the limit).
      - The jitter row at every corner; the budget bench prints vbp's density at the three frequencies and each device group's share; the budget at both crossings is recorded in Design failures, Random jitter over the limit.
+   * - 39
+     - With ref and fb together the detector's up and dn reach 1.00 V at tt and 0.74 V at ss, so the integral charge per ps of lag near lock is 0.18 times the unit's DC current at ss (0.0031 at ss, -40 C) and 2.7 to 3.8 times elsewhere.
+     - high
+     - Not mended. Drivers tapered for the switches' 28 fF with a 12-square reset give full swing at every corner and both temperature ends (attempt 5), but the difference of the pulse widths still grows 1.4 to 1.9 times as fast as the lag, and that detector lost lock at ff in the loop bench; a reset gate that does not depend on which edge came first (attempt 6) stretched the in-phase pulse at ss (Design failures, Integral gain near lock (open)).
+     - Own rows pulse_height and pulse_height_temperature (at least 90 %, in the open list), integral_gain_near_lock and integral_gain_near_lock_temperature (in the open list); the detector bench prints width_slope_near_lock; ``fits.pulse_height`` and ``fits.width_slope_near_lock`` with unit tests.
+   * - 40
+     - A 100-square reset with three-times drivers met the integral-gain row but spread pfdcp's 30 mismatch samples at tt to -314.5 and +261.1 ps.
+     - high
+     - Not mended. pfdcp now prints up against dn alone, which is 1.70, 1.62 and 2.45 % at tt, ss and ff on the present unit, so the spread comes from mismatch and not from a systematic difference. Series copies of the sink at the tail's length do not track the ring's tail (35.6 % pump error at tt), so a sixteenfold sink was not built; an integral unit that copies its parked sink through held park nodes (attempt 7) met the gain row at all nine points with attempt 2's detector but spread the samples to -165.6 and +229.7 ps at tt.
+     - static_phase_error and static_phase_error_ss with 30 samples; own row pump_matching (3 %, met) with its unit test on the deck's own computation.
+   * - 41
+     - The model gives each pulse pair's switching charge to C1 alone, while the proportional path carries DC current times width.
+     - medium
+     - Not mended yet.
+     - model_bandwidth and model_damping against the settling run; the row pair at ratio 8 stands in the open list.
+   * - 42
+     - The fallback's settling run reads the whole loop's bandwidth 13 to 35 % high.
+     - high
+     - Not mended yet. With attempt 5's full-swing detector the model came within 8.8 to 10.5 % of the settling run at ratio 12 (run by hand), which was not landed.
+     - ``make whole`` against the fallback and the model, recorded in Design failures, Fallback against the whole transistor loop (open).
    * - 45
      - A larger opamp alone does not cut vbp's thermal noise at 10 MHz, which near threshold goes as n U_T / I whatever the size.
      - medium
      - The opamp's tail mirrors twenty times the reference current (about 0.19 mA at tt) besides the sixteenfold gate area. At 10 MHz the opamp's pair and mirror now hold 27 and 14 % of vbp's power at tt, and the replica and half-buffer 29 and 30 %.
      - vbp's densities and each group's share from the budget bench; the jitter row; power at tt from the loop bench (4.70 mW, run by hand at commit 33c92bc).
+   * - 46
+     - A longer overlap and a weaker near-lock slope push the static phase error past 150 ps; the running ring was thought to add 0.3 fC a cycle to the integral unit.
+     - high
+     - The overlap was kept at the present reset's width in every attempt. The 0.3 fC was looked for again and is not there: on the six-half design and on the design that recorded it, the running ring moves the unit's charge by 0.004 fC or less through vbn, vbp or the supply, and the recorded offset fits fb's edge from the divider's flop (110 ps) against a fast bench edge (Design failures, Fallback against the whole transistor loop (open)).
+     - static_phase_error, static_phase_error_ss and pump_matching; decks run by hand, not kept.
    * - 47
      - The larger replicas and proportional cell load vbn several times over, which could pull the bias loop's pole under ten times the loop's bandwidth.
      - medium
@@ -242,3 +267,18 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - medium
      - The proportional pump is one cell, ``proportionalpump``, with 42 units' width in fingers, switches of seven units' width so that the detector's load stays, and a hold path of half the width, which sinks the dn current and as much again (0.61 mA standing at tt in band 1 at the window's middle, operating point run by hand). The replicas' extra fingers would have more than doubled the extracted vco, so ``make pex`` merges exact parallel fingers of signoff's extraction before the culsbpll benches simulate it (1153 devices in 271 lines).
      - Unit tests of ``layout/merge.py``; test_proportional_pump_agrees_between_top_level_pump_bench_and_model; CI's wall time and the README's table of each bench's CPU.
+   * - 49
+     - Adding the held-output proportional charge at vbp repeats a recorded failure.
+     - medium
+     - Not built, so not repeated. The proportional path's near-lock charge on the real half-buffer is not measured yet.
+     - model_bandwidth and model_damping.
+   * - 50
+     - At ss, 1.14 V, -40 C the whole transistor loop settles with damping 0.68.
+     - high
+     - Not mended; waits for the near-lock path and the loop's sizing.
+     - Whole transistor run at that crossing, to be recorded.
+   * - 51
+     - At ff, 1.14 V, 125 C the whole transistor loop settles at 6.26 MHz, and at ff at ratio 8 at 3.99 MHz.
+     - high
+     - Not mended; waits for the near-lock path and the loop's sizing against the ratio.
+     - Whole transistor runs at that crossing and at ff at ratio 8, to be recorded; loop_bandwidth_n8 in the open list.

@@ -187,6 +187,108 @@ Integral gain near lock (open)
 
    Attempt 4, a park node for the sink that follows the output. The mirror diode where the sink parks (M6, M7, M9) was made a symmetric load like the ring's: a diode half of half the old width (1.8, 0.9 and 3.6 um at 4 um) and an equal half whose gate is the unit's output, so the node sits where that load carries the sink current with its gate at the output; the dn source (M11, M12, M14) stayed as it was, twice the diode half. Run on the detector's deck with the drivers and the 100-square reset of attempt 2 (design of commit f76079b with only the pump unit and the detector changed, run by hand), the gain was 1.22 at tt, against 1.27 for attempt 2 alone, but -0.42 at ss, 1.14 V, -40 C, against 0.88. There the new node sat 133 mV above vctrl (0.723 against 0.590 V) and the dummy node 44 mV below it, so the sink's node fell 128 mV after up turned on and was still falling near the end of the 755 ps pulse, at 0.25 uA. The pump's load is 4 um long and the ring's 0.26 um, and in weak inversion at -40 C the two lengths do not carry currents in the same ratio, so a long-device copy of the load does not follow vctrl. A copy at the ring's own length would follow it, but at a twenty-fourth of the ring's load its devices are 0.12 to 0.48 um wide, and the dn source mirrors the diode half, so the up and dn currents would mismatch by tens of per cent. Two first cuts kept the old diode and added a gated half, with the dn source doubled: the dn current came out at 0.28 (gated half 3.6 um at 4 um) and 0.23 (0.9 um at 1 um) of up at tt, because a gated half that size carries more than the sink's current by itself and lifts the node off the diode. The park nodes need a buffer that holds them at the output within a few millivolts at every corner, which the unit does not have, and the rows stay open.
 
+   Attempt 5, drivers tapered for the switches' load and the shortest full-swing reset. Each of up, upb, dn and dnb carries about 28 fF of switch gates. The chain after each output gate now tapers to a 3.6/1.8 um inverter through stages of 0.7/0.4 and 2/1 um, with 1.8/0.9 um for the upb inverter and 1.4/0.8 um for the pass gate, so that up and upb cross within 9 ps. No stage is skewed any more, so the output pulse keeps the output gate's width. The reset was then cut from 25 squares while the in-phase pulse kept some margin at ff, 1.26 V, 125 C, where the pulse is shortest. With 11, 12 and 13 squares the lowest of the four outputs there reached 97.5, 98.2 and 99.3 % of the supply, and the lagging pulse at 20 ps of lag 92.5, 94.6 and 96.8 % (the detector's deck at three lags, run by hand). This design (commit 5fa14a7) was run through the loop bench as well, below, and was not landed.
+
+   .. list-table:: Detector bench through signoff, run by hand with the drawn vco extracted, the earlier detector (commit cf4bbba) against attempt 5 (commit 5fa14a7)
+      :header-rows: 1
+
+      * - Corner
+        - Pulse height (%)
+        - In-phase pulse, up and dn (ps)
+        - Integral gain near lock
+      * - tt
+        - 89.5, 101.6
+        - 183 and 188, 178 and 178
+        - 3.28, 2.39
+      * - tt, -40 C
+        - 94.1, 102.0
+        - 201 and 205, 181 and 181
+        - 1.73, 1.40
+      * - tt, 125 C
+        - 78.4, 99.7
+        - 151 and 156, 167 and 166
+        - 4.74, 3.81
+      * - ss (125 C)
+        - 71.3, 100.4
+        - 164 and 175, 215 and 215
+        - 1.17, 3.58
+      * - ss, -40 C
+        - 81.3, 102.2
+        - 197 and 203, 217 and 217
+        - 0.15, -0.84
+      * - ff (-40 C)
+        - 97.0, 101.7
+        - 169 and 169, 142 and 142
+        - 3.04, 1.91
+      * - ff, 125 C
+        - 82.3, 98.2
+        - 129 and 129, 125 and 124
+        - 6.53, 4.36
+
+   The pulse height rows (own rows on the detector bench) are met everywhere on it, at the same in-phase width as before within 40 ps. pfdcp at tt gave -72.9 ps nominal (band 3 at vs_min) and -138.7 to -14.9 ps over 10 mismatch samples, against -65.2 and -115.9 to -20.2 ps for the earlier detector (pfdcp through signoff with 10 samples, run by hand on both commits), with the pump error at 10.8 % on both. At ss the same runs gave -34.1 ps nominal and -81.3 to -4.1 ps, against -41.6 and -83.0 to -15.8 ps. With the row's full 30 samples at tt attempt 5 gives -139.8 to -9.9 ps (pfdcp through signoff at commit 5fa14a7, run by hand), against -121.2 ps for the earlier detector in the CI run of commit c9138b8, so the locked row holds with about 10 ps to spare. The full-swing pulses show the overlap that the runts hid, so the spread of the static error grew by about 30 % at tt and 15 % at ss at nearly the same width.
+
+   Two causes keep the gain above 2. First, the lagging pulse shrinks as the lag grows, by 14 ps for 20 ps of lag at tt. The four-input reset NAND and the rppd ramp answer about 10 ps sooner after a lone lagging edge than after two edges that arrive together, so the width difference alone grows 1.65 times as fast as the lag at tt and 1.9 times at ss. Widening the edge gates' PMOS from 0.3 to 1 um made it worse at ss (4.57). Second, the switches' own charge over a pulse shorter than the sink node's settling adds the rest. A longer reset eases both. On the same drivers with 18 and 25 squares the gain was 1.81 and 1.55 at tt and 2.22 and 1.80 at ss, and with 25 squares 1.80 at tt, 125 C, 1.74 at ff, 125 C, 1.38 at ff and 0.12 at ss, -40 C (three-lag deck by hand), with in-phase pulses of 259 ps at tt and 273 ps at ss, -40 C. But pfdcp at tt with 25 squares gave -210.6 to +115.4 ps over the same 10 samples, past the 150 ps row. The overlap has to come first (finding 46 of the design review), so the short reset was kept, and the gain waits for the pump unit.
+
+   Attempt 6, a reset gate whose delay does not depend on which edge came first. The detector bench now prints the slope of the up width less the dn width against the lag between -20 and +20 ps (width_slope_near_lock), which is 1 for a detector that clears both pulses a fixed time after the later edge. On attempt 5 it is 1.607, 1.563 and 1.820 at tt, tt, -40 C and tt, 125 C (detector bench through signoff at commit 8460b5f, run by hand), and the widths recorded by the runs of attempt 5 at ss and ff give 1.910 at ss (125 C), 1.753 at ss, -40 C, 1.437 at ff (-40 C) and 1.812 at ff, 125 C.
+
+   A delay common to both pulses cancels in their difference, so the excess comes from what happens to one side and not the other. On the detector's deck at tt with fb 20 ps late (half-level crossings of the inner nodes against ref and fb together, run by hand), the four-input NAND answers 10 ps sooner after the lone later edge, as attempt 5 found, but that moves both pulses' ends alike. What moves the difference is its load on the edge nodes. The leading side's path to its output gate switches 2.2 ps sooner, and the lagging side's edge gate rises 3.3 ps later, than with both edges together. A lone lagging edge drives its devices in the reset stack with the other side's devices already on, so it sees more gate charge. up_out_b and dn_out_b then differ by 25.5 ps where ref and fb differ by 20.8 ps. The chain after the output gate, about 200 ps long at tt, adds 6 ps more, because its stages end a short pulse sooner than a long one, most of it in the stage from up_slow to up_pulse_b.
+
+   The four-input NAND and the rppd delay were replaced by one AOI gate on up_slow and dn_slow (reset_b low while both are high or pump_en is low), whose NMOS pull-down is two half stacks in opposite order, with up_slow and dn_slow doubled to 1.4/0.8 um to drive it. That is 74 devices and no resistor, against 87 and one. With the edge nodes unloaded the output gates start their pulses within 0.4 ps of the inputs' lag, and the latch is set about 90 ps before reset_b rises again at tt. The leading output gate still ends 2.2 ps after the lagging one, and the chain still adds 6 ps, so the deck gave a slope of 1.47 with 171 ps in phase. The detector bench through signoff on that schematic (working tree at commit 8460b5f, run by hand, not committed) gave these figures.
+
+   .. list-table:: Attempt 5 (commit 5fa14a7, and 8460b5f at tt) against the AOI reset (working tree at 8460b5f), detector bench through signoff, run by hand
+      :header-rows: 1
+
+      * - Corner
+        - Width slope near lock
+        - In-phase pulse, up (ps)
+        - Pulse height (%)
+        - Integral gain near lock
+      * - tt
+        - 1.607, 1.518
+        - 178.3, 170.2
+        - 101.6, 101.5
+        - 2.39, 2.29
+      * - tt, -40 C
+        - 1.563, 1.497
+        - 180.7, 168.0
+        - 102.0, 101.6
+        - 1.40, 1.32
+      * - tt, 125 C
+        - 1.820, 1.561
+        - 166.5, 171.9
+        - 99.7, 100.3
+        - 3.81, 3.05
+      * - ss (125 C)
+        - 1.910, 1.435
+        - 214.6, 234.2
+        - 100.4, 101.3
+        - 3.58, 2.38
+      * - ss, -40 C
+        - 1.753, 1.332
+        - 216.6, 231.5
+        - 102.2, 102.8
+        - -0.84, -0.31
+      * - ff (-40 C)
+        - 1.437, 1.498
+        - 141.7, 122.5
+        - 101.7, 100.8
+        - 1.91, 2.25
+      * - ff, 125 C
+        - 1.812, 1.607
+        - 125.3, 127.6
+        - 98.2, 99.2
+        - 4.36, 3.61
+
+   pfdcp at tt on the AOI reset gave -77.4 ps nominal in band 3 at vs_min and -20.3 ps in band 0 at vs_max, against -72.9 and -17.5 ps for attempt 5 (pfdcp through signoff without mismatch samples, run by hand on both). The slope fell by 0.07 to 0.09 at tt and tt, -40 C, and by 0.2 to 0.5 at tt, 125 C, at both ss ends and at ff, 125 C, but rose by 0.06 at ff, and the in-phase pulse at ss grew past attempt 5's 215 ps, because a reset made of gates alone spreads more across corners than the rppd ramp (datasheet, Detector). A shorter pulse does not help, since the chain's share grows as the pulse shrinks. On the deck at tt, with the AOI's half stacks at 1.6 um the pulse was 142 ps with a slope of 2.06 (half-level crossings), with the output gates' devices at 1.2 um it was 181 ps and 1.33, and with the up_pulse_b inverter at 3/1.5 um as well 199 ps and 1.20. A two-input NAND of up_slow and dn_slow ahead of the old delay stage with one square of rppd gave output gates whose pulses followed the inputs' lag within 1 ps and a slope of 1.25 at the outputs, but a pulse of 222 ps. The reset must therefore be equal after one edge and after two, and the chain must keep the width of a 170 ps pulse, both at a reset that spreads no more than rppd. The detector was left as attempt 5 has it.
+
+   The input inverters (M1 to M4, 0.5/0.3 um) trip at 0.609 V at tt, 0.610 and 0.611 V at -40 and 125 C, 0.582 and 0.576 V at ss (1.14 V) at 125 and -40 C, and 0.639 and 0.642 V at ff (1.26 V) at -40 and 125 C (DC sweep of the inverter alone on the kit's corner models, by hand), so 12 mV above half the supply at most. fb's edge from the divider's flop rises in 110 ps from 10 to 90 %, about 9 mV a picosecond, so the trip point accounts for about 1 ps of the 29 ps by which that edge moves the detector's zero (-28.5 ps, against +0.8 ps with fb from an ideal 20 ps edge, on pfdcp's deck run by hand). A 0.45 um PMOS would bring tt to 0.603 V, which is not worth a change. The rest comes from the inverter's delay growing with its input's transition time, which sizing for the trip point does not remove. The input stage was left as it is, and pfdcp at tt stays at -72.9 ps nominal (the run above).
+
+   Attempt 7, an integral unit whose dn current copies the parked sink through held park nodes (commit c589604, not landed). The sink keeps the ring tail's geometry (M1 to M5, 0.5 um at 0.26 um with its band segments) under a cascode M6 whose gate is the output, so its drain voltage is the same parked and on. While up is low the sink runs through park_up and M9 into the diode M7, and the dn source M8 (32 by 2 um, as M7) copies that current. An amplifier with a PMOS pair (M18 to M24) holds park_up at the output through M9, and a second one (M27 to M31) holds park_dn, where the parked dn current goes, through a fixed sink of ten units (M25) and a return (M26). Miller capacitors of 20 by 20 um across M9 and M26 set both loops' crossover below the second pole on the park nodes. The unit has 33 transistors and two capacitors against 37 transistors before, and draws about 1.5 uA in band 0 at the window's middle at tt. With the stand-in detector of attempt 2 (drivers three times as wide, 60 squares of reset, not committed) the detector bench through signoff gave 1.256, 1.238 and 1.208 at tt, ss and ff and 1.157 to 1.295 over the six temperature ends (1.157 at ss, 1.14 V, -40 C), and pfdcp's nominal static phase error was -35.4, -77.3 and -21.7 ps at tt, ss and ff, with a pump error of 11.9, 10.1 and 12.3 % and up against dn within 1.35, 1.10 and 1.78 % (own row pump_matching, 3 %). The same detector with the unit of commit 952f090 gave +127.5 ps at tt (pfdcp, nominal).
+   Three findings shaped it. Series copies of the sink at 0.26 um do not follow the ring's tail over the window: four in series with sixteen times the sink's area at its W/L gave a pump error of 35.6 % at tt, and two or four in series moved 25 to 68 % against the stage current between the window's ends at ss, -40 C, while one 4 um finger at 0.26 um, the ring's own, stayed within 3.3 % (operating points of each candidate against one stage tail, run by hand). So the sink keeps its size, and its mismatch drops out of the up and dn match because dn copies the sink itself. The kit's lv NMOS carries 6 to 37 % more current at a drain of 0.75 V than at 0.3 V even at 1 to 8 um long in weak inversion, so a sink that parks at another voltage than the output, or an NMOS mirror whose diode sits at its gate voltage, mismatches up and dn by tens of per cent; hence the cascode and the PMOS copy. Every millivolt between a park node and the output moves the switched node's 10 to 25 fF once a pulse, which with the first amplifiers (an NMOS pair, gain near 20) gave 0.1 to 0.3 fC a cycle and 100 ps or more at 1 uA; the PMOS pair with 4 um NMOS loads holds park_dn within 3.5 mV and park_up within 13 mV of the output at tt, ss and ff and both temperature ends, the most at the window's top where the unit's current is least, and up against dn within 1.8 % in the unit itself (operating points of an idle unit, run by hand).
+   What is still open. A 10 mV step on the output with the unit idle and vbn held leaves both park nodes within 1.5 mV of their levels before the step after 400 ns at tt and at ff, 1.26 V, 125 C, and park_dn at ss, 1.14 V, -40 C, but park_up ends 19 mV away there, so that loop is slow at the coldest corner (transients run by hand). The mismatch samples spread the static phase error well past 150 ps: ten samples through signoff gave -165.6 to +229.7 ps at tt (mean less and plus 3 sigma, with a sigma of 41.2 ps in band 3 at vs_min and 20.6 ps in band 0 at vs_max) and -197.3 to +87.7 ps at ss, and the 30-sample runs were not made. The planted fault pump_mirror gives a pump error of 61.7 % at tt on this unit (pfdcp on a patched copy, run by hand). The charge per switching event from a park node a few millivolts off and the amplifiers' own offsets carry most of that spread, so the park loops need more gain and less offset, or the switched nodes less capacitance, before the locked rows can be met. The rows on static phase error with mismatch stay as they are.
+
+   Attempt 5's detector in the loop. The loop and model benches through signoff at tt, ss and ff on the design of commit cdeb21b (attempt 5's detector on the present pump unit, run by hand) show why it was not landed: the loop bench's settling run at ff did not hold lock (locked 0, the spur -45.5 dBc against -55.7 dBc before), and the damping at ss fell to 0.698 against the row's 0.7 (0.709 before). The agreement improved: the model's bandwidth error at ratio 12 fell to 9.66, 8.8 and 10.49 % at tt, ss and ff (17.24, 19.87 and 16.33 % before), and at ratio 8 at tt to 17.82 % (36.45 %). The settling run gave 1.87, 1.98 and 1.94 MHz at ratio 12 with damping 0.886, 0.698 and 1.059, and 2.14, 3.91 and 2.03 MHz at ratio 8. On the same commit with attempt 7's pump unit (commit 480074c, detector bench at tt through signoff, run by hand) the integral gain near lock was 1.82 at tt, 1.69 at tt, -40 C and 2.16 at tt, 125 C, against 2.39, 1.40 and 3.81 with the present unit, but attempt 7's mismatch samples already spread the static error past 150 ps. pfdcp's new figure on the present pump unit puts up against dn within 1.70, 1.62 and 2.45 % at tt, ss and ff (pfdcp without mismatch samples through signoff at commit 4bda2e6, run by hand), so the row pump_matching (3 %) is met, and the 10.8 % named under attempt 2 is the pump error, which also holds the unit's current against the stage current over the window, not the difference of up and dn; the spread of attempt 2's samples therefore comes from mismatch, not from a systematic difference. Neither the detector nor the pump unit of these attempts is landed. Both are kept in the history (commits 5fa14a7 and c589604), and the figures they add to the benches (pulse_height_pct and width_slope_near_lock on the detector bench, updn_error_pct on pfdcp) and the rows pulse_height, pulse_height_temperature and pump_matching are landed; the two pulse height rows stand in the open list on the present detector.
+
 Loop bench
 ----------
 
