@@ -462,7 +462,7 @@ def detector_deck(at):
     ]
     for index, lag in enumerate(DETECTOR_LAGS):
         body += [f"alterparam lag={lag:.4e}", "reset", "tran 5p 34n 0 20p",
-                 f"wrdata detector_{index}.txt v(ref) v(fb) v(up) v(dn) i(vctrl_src)"]
+                 f"wrdata detector_{index}.txt v(ref) v(fb) v(up) v(dn) v(upb) v(dnb) i(vctrl_src)"]
     body.append(".endc")
     return spice.deck("detector pulses and integral charge against the lag of fb behind ref", at,
                       "\n".join(body), top=False)
@@ -472,7 +472,8 @@ def detector(at, folder, pump):
     """Against fb's lag behind ref, in the second cycle: the up and dn pulse widths, and the
     integral pump's charge into vctrl (held at the middle of the window, band 0) beyond its DC
     currents times those widths, as a time at the up current (model.fits.switching_width)."""
-    names = {f"detector_{index}": ["ref", "fb", "up", "dn", "i_vctrl"] for index in range(len(DETECTOR_LAGS))}
+    names = {f"detector_{index}": ["ref", "fb", "up", "dn", "upb", "dnb", "i_vctrl"]
+             for index in range(len(DETECTOR_LAGS))}
     tables, cpu = run_table(folder, "detector", detector_deck(at), names)
     half = at["vdd"] / 2
     up, dn, charge = [], [], []
@@ -489,6 +490,11 @@ def detector(at, folder, pump):
         # switches its pump partly on, so widths are taken from the pulse's area.
         up.append(fits.pulse_width(table["time"], table["up"], at["vdd"], start, stop))
         dn.append(fits.pulse_width(table["time"], table["dn"], at["vdd"], start, stop))
+        if lag == 0.0:
+            # the pass gates need both polarities, so the lowest of the four sets the swing
+            height = min(fits.pulse_height(table["time"], table[name], at["vdd"], start, stop,
+                                           low_going=name.endswith("b"))
+                         for name in ("up", "dn", "upb", "dnb"))
     middle = DETECTOR_LAGS.index(0.0)
     if up[middle] <= 0 or dn[middle] <= 0:
         raise fits.FitError("up and dn do not both pulse with ref and fb together")
@@ -500,7 +506,7 @@ def detector(at, folder, pump):
     return {"up_s": up[middle], "dn_s": dn[middle], "reset_s": (up[middle] + dn[middle]) / 2,
             "lag_s": list(lags), "up_width_s": up, "dn_width_s": dn,
             "switching_s": [float(value) for value in switching], "charge_c": charge,
-            "near_lock_gain": float(gain)}, cpu
+            "near_lock_gain": float(gain), "pulse_height_pct": height}, cpu
 
 
 # Divider clock to output

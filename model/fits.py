@@ -202,6 +202,25 @@ def pulse_width(time, level, high, start, stop):
     return charge(time, level, start, stop) / high
 
 
+def pulse_height(time, level, high, start, stop, low_going=False):
+    """Peak of the pulse between start and stop in per cent of the full level. A pulse that goes
+    low (a switch's complement) reads its depth below the full level."""
+    time = _column("time", time, 2)
+    level = _column("level", level, 2)
+    if time.size != level.size:
+        raise FitError(f"time has {time.size} points and level {level.size}")
+    if not np.isfinite(high) or high <= 0:
+        raise FitError(f"the full level must be a positive number, not {high}")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise FitError(f"the window {start:.4g} to {stop:.4g} s is not inside the record")
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise FitError(f"no sample between {start:.4g} and {stop:.4g} s")
+    if low_going:
+        return float(100 * (1 - np.min(level[inside]) / high))
+    return float(100 * np.max(level[inside]) / high)
+
+
 # Charge per cycle
 
 def charge(time, current, start, stop):

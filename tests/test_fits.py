@@ -219,6 +219,47 @@ def test_pulse_width_bad_input_fails():
         fits.pulse_width(["x"] * 401, level, 1.2, 0.5e-9, 3e-9)
 
 
+def test_pulse_height_of_a_full_and_a_runt_pulse():
+    time = np.linspace(0.0, 4e-9, 4001)
+    full = trapezoid(time, 1e-9, 350e-12, 50e-12, 1.2)
+    assert fits.pulse_height(time, full, 1.2, 0.5e-9, 3e-9) == pytest.approx(100.0, abs=0.1)
+    runt = trapezoid(time, 1e-9, 100e-12, 50e-12, 0.45 * 1.2)
+    assert fits.pulse_height(time, runt, 1.2, 0.5e-9, 3e-9) == pytest.approx(45.0, abs=0.1)
+    # a runt peaks within one edge, so a short window still finds it
+    assert fits.pulse_height(time, runt, 1.2, 1.0e-9, 1.1e-9) == pytest.approx(45.0, abs=0.1)
+    assert fits.pulse_height(time, runt, 1.2, 2e-9, 3e-9) == pytest.approx(0.0, abs=0.1)
+
+
+def test_pulse_height_of_a_low_going_pulse():
+    time = np.linspace(0.0, 4e-9, 4001)
+    trough = 1.2 - trapezoid(time, 1e-9, 350e-12, 50e-12, 0.8 * 1.2)
+    assert fits.pulse_height(time, trough, 1.2, 0.5e-9, 3e-9, low_going=True) == pytest.approx(80.0, abs=0.1)
+    # read the wrong way up it is the idle level, not the pulse
+    assert fits.pulse_height(time, trough, 1.2, 0.5e-9, 3e-9) == pytest.approx(100.0, abs=0.1)
+
+
+def test_pulse_height_bad_input_fails():
+    time = np.linspace(0.0, 4e-9, 401)
+    level = trapezoid(time, 1e-9, 350e-12, 50e-12, 1.2)
+    with pytest.raises(fits.FitError):
+        fits.pulse_height(time, [], 1.2, 0.5e-9, 3e-9)
+    with pytest.raises(fits.FitError):
+        fits.pulse_height(time, None, 1.2, 0.5e-9, 3e-9)
+    with pytest.raises(fits.FitError):
+        fits.pulse_height(time, level[:-1], 1.2, 0.5e-9, 3e-9)
+    with pytest.raises(fits.FitError):
+        fits.pulse_height(time, level, 0.0, 0.5e-9, 3e-9)
+    with pytest.raises(fits.FitError):
+        fits.pulse_height(time, level, 1.2, 3e-9, 1e-9)
+    with pytest.raises(fits.FitError):
+        fits.pulse_height(time, level, 1.2, 0.5e-9, 5e-9)
+    # a window between two samples holds no sample
+    with pytest.raises(fits.FitError):
+        fits.pulse_height(time, level, 1.2, 1.001e-9, 1.002e-9)
+    with pytest.raises(fits.FitError):
+        fits.pulse_height(["x"] * 401, level, 1.2, 0.5e-9, 3e-9)
+
+
 # charge in a window
 
 def test_charge_of_a_known_pulse():
