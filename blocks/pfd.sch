@@ -363,10 +363,10 @@ C {lab_pin.sym} 1420 1800 0 0 {name=l230 lab=pump_en}
 C {lab_pin.sym} 1460 1830 0 1 {name=l231 lab=delay_top}
 C {lab_pin.sym} 1460 1800 0 1 {name=l232 lab=vdd}
 T {as the first PMOS; pump_en low holds the reset on} 1380 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 1800 0 0 {name=R1 w=0.5u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 1800 0 0 {name=R1 w=0.5u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 1770 0 1 {name=l233 lab=delay_top}
 C {lab_pin.sym} 1920 1830 0 1 {name=l234 lab=delay}
-T {25 squares of rppd into the gate capacitance set most of the pulse} 1860 1850 0 0 0.2 0.2 {}
+T {12 squares of rppd into the gate capacitance, the shortest reset that keeps full swing at ff, 125 C} 1860 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=M59 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1770 0 1 {name=l235 lab=delay}
 C {lab_pin.sym} 2380 1800 0 0 {name=l236 lab=both_b}
@@ -397,145 +397,145 @@ C {lab_pin.sym} 1420 2000 0 0 {name=l252 lab=delay}
 C {lab_pin.sym} 1460 2030 0 1 {name=l253 lab=vss}
 C {lab_pin.sym} 1460 2000 0 1 {name=l254 lab=vss}
 T {strong, so it switches early on the ramp and drives eight gates} 1380 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2000 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2000 0 0 {name=M64 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 1970 0 1 {name=l255 lab=vdd}
 C {lab_pin.sym} 1900 2000 0 0 {name=l256 lab=up_out_b}
 C {lab_pin.sym} 1940 2030 0 1 {name=l257 lab=up_slow}
 C {lab_pin.sym} 1940 2000 0 1 {name=l258 lab=vdd}
-T {weak, delays the pulse's start more at ss} 1860 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2000 0 0 {name=M65 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first stage of the taper, even, so the pulse keeps the width of the NAND's} 1860 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2000 0 0 {name=M65 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1970 0 1 {name=l259 lab=up_slow}
 C {lab_pin.sym} 2380 2000 0 0 {name=l260 lab=up_out_b}
 C {lab_pin.sym} 2420 2030 0 1 {name=l261 lab=vss}
 C {lab_pin.sym} 2420 2000 0 1 {name=l262 lab=vss}
-T {strong, ends the pulse fast} 2340 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=M66 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half the PMOS} 2340 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=M66 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 1 {name=l263 lab=vdd}
 C {lab_pin.sym} -20 2200 0 0 {name=l264 lab=up_slow}
 C {lab_pin.sym} 20 2230 0 1 {name=l265 lab=up_pulse_b}
 C {lab_pin.sym} 20 2200 0 1 {name=l266 lab=vdd}
-T {restores the edge before the split} -60 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2200 0 0 {name=M67 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about three times the first stage, drives the split} -60 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2200 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 2170 0 1 {name=l267 lab=up_pulse_b}
 C {lab_pin.sym} 460 2200 0 0 {name=l268 lab=up_slow}
 C {lab_pin.sym} 500 2230 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 500 2200 0 1 {name=l270 lab=vss}
 T {half the PMOS} 420 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2200 0 0 {name=M68 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2200 0 0 {name=M68 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2170 0 1 {name=l271 lab=vdd}
 C {lab_pin.sym} 940 2200 0 0 {name=l272 lab=up_pulse_b}
 C {lab_pin.sym} 980 2230 0 1 {name=l273 lab=up_early}
 C {lab_pin.sym} 980 2200 0 1 {name=l274 lab=vdd}
-T {matches the pass gate's delay on both edges} 900 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2200 0 0 {name=M69 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fanout near 2 into the upb driver, so its delay matches the pass gate's} 900 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2200 0 0 {name=M69 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 2170 0 1 {name=l275 lab=up_early}
 C {lab_pin.sym} 1420 2200 0 0 {name=l276 lab=up_pulse_b}
 C {lab_pin.sym} 1460 2230 0 1 {name=l277 lab=vss}
 C {lab_pin.sym} 1460 2200 0 1 {name=l278 lab=vss}
-T {a third of the PMOS} 1380 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2200 0 0 {name=M70 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half the PMOS} 1380 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2200 0 0 {name=M70 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 2170 0 1 {name=l279 lab=up_pulse_b}
 C {lab_pin.sym} 1900 2200 0 0 {name=l280 lab=vss}
 C {lab_pin.sym} 1940 2230 0 1 {name=l281 lab=up_late}
 C {lab_pin.sym} 1940 2200 0 1 {name=l282 lab=vdd}
-T {always on, matches the inverter's delay} 1860 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2200 0 0 {name=M71 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {always on, sized so up_late moves with up_early on both edges} 1860 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2200 0 0 {name=M71 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 2170 0 1 {name=l283 lab=up_late}
 C {lab_pin.sym} 2380 2200 0 0 {name=l284 lab=vdd}
 C {lab_pin.sym} 2420 2230 0 1 {name=l285 lab=up_pulse_b}
 C {lab_pin.sym} 2420 2200 0 1 {name=l286 lab=vss}
-T {always on} 2340 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=M72 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {always on, with the PMOS} 2340 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=M72 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l287 lab=vdd}
 C {lab_pin.sym} -20 2400 0 0 {name=l288 lab=up_late}
 C {lab_pin.sym} 20 2430 0 1 {name=l289 lab=up}
 C {lab_pin.sym} 20 2400 0 1 {name=l290 lab=vdd}
-T {drives the six pump units} -60 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2400 0 0 {name=M73 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fanout near 3.5 into about 28 fF of switch gates} -60 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2400 0 0 {name=M73 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 2370 0 1 {name=l291 lab=up}
 C {lab_pin.sym} 460 2400 0 0 {name=l292 lab=up_late}
 C {lab_pin.sym} 500 2430 0 1 {name=l293 lab=vss}
 C {lab_pin.sym} 500 2400 0 1 {name=l294 lab=vss}
 T {half the PMOS} 420 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2400 0 0 {name=M74 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2400 0 0 {name=M74 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2370 0 1 {name=l295 lab=vdd}
 C {lab_pin.sym} 940 2400 0 0 {name=l296 lab=up_early}
 C {lab_pin.sym} 980 2430 0 1 {name=l297 lab=upb}
 C {lab_pin.sym} 980 2400 0 1 {name=l298 lab=vdd}
-T {as the other output} 900 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2400 0 0 {name=M75 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as the up driver, so upb crosses with up} 900 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2400 0 0 {name=M75 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 2370 0 1 {name=l299 lab=upb}
 C {lab_pin.sym} 1420 2400 0 0 {name=l300 lab=up_early}
 C {lab_pin.sym} 1460 2430 0 1 {name=l301 lab=vss}
 C {lab_pin.sym} 1460 2400 0 1 {name=l302 lab=vss}
-T {as the other output} 1380 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2400 0 0 {name=M76 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half the PMOS} 1380 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2400 0 0 {name=M76 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 2370 0 1 {name=l303 lab=vdd}
 C {lab_pin.sym} 1900 2400 0 0 {name=l304 lab=dn_out_b}
 C {lab_pin.sym} 1940 2430 0 1 {name=l305 lab=dn_slow}
 C {lab_pin.sym} 1940 2400 0 1 {name=l306 lab=vdd}
 T {as on the up side} 1860 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2400 0 0 {name=M77 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2400 0 0 {name=M77 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 2370 0 1 {name=l307 lab=dn_slow}
 C {lab_pin.sym} 2380 2400 0 0 {name=l308 lab=dn_out_b}
 C {lab_pin.sym} 2420 2430 0 1 {name=l309 lab=vss}
 C {lab_pin.sym} 2420 2400 0 1 {name=l310 lab=vss}
 T {as on the up side} 2340 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=M78 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=M78 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 1 {name=l311 lab=vdd}
 C {lab_pin.sym} -20 2600 0 0 {name=l312 lab=dn_slow}
 C {lab_pin.sym} 20 2630 0 1 {name=l313 lab=dn_pulse_b}
 C {lab_pin.sym} 20 2600 0 1 {name=l314 lab=vdd}
 T {as on the up side} -60 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2600 0 0 {name=M79 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2600 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 2570 0 1 {name=l315 lab=dn_pulse_b}
 C {lab_pin.sym} 460 2600 0 0 {name=l316 lab=dn_slow}
 C {lab_pin.sym} 500 2630 0 1 {name=l317 lab=vss}
 C {lab_pin.sym} 500 2600 0 1 {name=l318 lab=vss}
 T {as on the up side} 420 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2600 0 0 {name=M80 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2600 0 0 {name=M80 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2570 0 1 {name=l319 lab=vdd}
 C {lab_pin.sym} 940 2600 0 0 {name=l320 lab=dn_pulse_b}
 C {lab_pin.sym} 980 2630 0 1 {name=l321 lab=dn_early}
 C {lab_pin.sym} 980 2600 0 1 {name=l322 lab=vdd}
 T {as on the up side} 900 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2600 0 0 {name=M81 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2600 0 0 {name=M81 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 2570 0 1 {name=l323 lab=dn_early}
 C {lab_pin.sym} 1420 2600 0 0 {name=l324 lab=dn_pulse_b}
 C {lab_pin.sym} 1460 2630 0 1 {name=l325 lab=vss}
 C {lab_pin.sym} 1460 2600 0 1 {name=l326 lab=vss}
 T {as on the up side} 1380 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2600 0 0 {name=M82 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2600 0 0 {name=M82 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 2570 0 1 {name=l327 lab=dn_pulse_b}
 C {lab_pin.sym} 1900 2600 0 0 {name=l328 lab=vss}
 C {lab_pin.sym} 1940 2630 0 1 {name=l329 lab=dn_late}
 C {lab_pin.sym} 1940 2600 0 1 {name=l330 lab=vdd}
 T {as on the up side} 1860 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2600 0 0 {name=M83 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2600 0 0 {name=M83 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 2570 0 1 {name=l331 lab=dn_late}
 C {lab_pin.sym} 2380 2600 0 0 {name=l332 lab=vdd}
 C {lab_pin.sym} 2420 2630 0 1 {name=l333 lab=dn_pulse_b}
 C {lab_pin.sym} 2420 2600 0 1 {name=l334 lab=vss}
 T {as on the up side} 2340 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=M84 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=M84 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 1 {name=l335 lab=vdd}
 C {lab_pin.sym} -20 2800 0 0 {name=l336 lab=dn_late}
 C {lab_pin.sym} 20 2830 0 1 {name=l337 lab=dn}
 C {lab_pin.sym} 20 2800 0 1 {name=l338 lab=vdd}
 T {as on the up side} -60 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2800 0 0 {name=M85 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2800 0 0 {name=M85 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 2770 0 1 {name=l339 lab=dn}
 C {lab_pin.sym} 460 2800 0 0 {name=l340 lab=dn_late}
 C {lab_pin.sym} 500 2830 0 1 {name=l341 lab=vss}
 C {lab_pin.sym} 500 2800 0 1 {name=l342 lab=vss}
 T {as on the up side} 420 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2800 0 0 {name=M86 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2800 0 0 {name=M86 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2770 0 1 {name=l343 lab=vdd}
 C {lab_pin.sym} 940 2800 0 0 {name=l344 lab=dn_early}
 C {lab_pin.sym} 980 2830 0 1 {name=l345 lab=dnb}
 C {lab_pin.sym} 980 2800 0 1 {name=l346 lab=vdd}
 T {as on the up side} 900 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2800 0 0 {name=M87 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2800 0 0 {name=M87 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 2770 0 1 {name=l347 lab=dnb}
 C {lab_pin.sym} 1420 2800 0 0 {name=l348 lab=dn_early}
 C {lab_pin.sym} 1460 2830 0 1 {name=l349 lab=vss}
