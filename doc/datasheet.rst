@@ -19,9 +19,9 @@ At start-up the logic raises en and preset together. vpreset pulls vctrl to vdd 
 Detector and pump
 -----------------
 
-The detector is a tri-state nine-NAND phase-frequency detector. Input inverters make it act on rising edges, so up rises with ref and dn with fb. Each side has an edge gate, a NAND latch and an output gate, and a four-input NAND (two halves with the edge inputs in swapped places, so that neither side sees the other's stack position) notices when both sides are up. Its output goes through a delay of 25 squares of rppd into the gate capacitance of an inverted PMOS, sensed by an inverter with a strong NMOS, and then resets both latches. The delay makes both outputs pulse even when ref and fb arrive together, so the detector has no dead zone. pump_en low holds the reset on, so up and dn stay low.
+The detector is a tri-state nine-NAND phase-frequency detector. Input inverters make it act on rising edges, so up rises with ref and dn with fb. Each side has an edge gate, a NAND latch and an output gate, and a four-input NAND (two halves with the edge inputs in swapped places, so that neither side sees the other's stack position) notices when both sides are up. Its output goes through a delay of 12 squares of rppd into the gate capacitance of an inverted PMOS, sensed by an inverter with a strong NMOS, and then resets both latches. The delay makes both outputs pulse even when ref and fb arrive together, so the detector has no dead zone. pump_en low holds the reset on, so up and dn stay low.
 
-A delay of gates alone spreads about 1.9 times between ss and ff in this kit, and rppd into cap_cmim still 1.5 times. With the PMOS gate as the capacitor the delay spreads only as rppd does. The first inverter after each output gate has a weak PMOS, so the pulse starts a little later at ss, which offsets the slower reset there. Each output is split through an inverter and an always-on pass gate of equal delay, so up and upb (and dn and dnb) switch together.
+A delay of gates alone spreads about 1.9 times between ss and ff in this kit, and rppd into cap_cmim still 1.5 times. With the PMOS gate as the capacitor the delay spreads only as rppd does. Each of up, upb, dn and dnb carries about 28 fF, the gates of the integral unit's 1 um switches and the proportional cell's 7 um switches. The chain after each output gate tapers to a 3.6/1.8 um inverter at a fanout of two to three and a half a stage, and every stage is balanced, so the output pulse is as wide as the output gate's. That lets a 12-square reset give full-swing pulses at every corner and both temperature ends. Each output is split through an inverter and an always-on pass gate of equal delay, so up and upb (and dn and dnb) cross within 9 ps of each other.
 
 The pump unit copies the first ring's two tail units at a sixteenth of the width and the ring's length (a twenty-fourth of today's three-unit base), with the same band segments, so its current follows a stage's in every band. up connects the sink to out. While up is low the sink runs into a PMOS mirror diode, and the dn source is a copy of that diode, so dn's current is a copy of up's. While dn is low the source runs into a dummy node, held by a long NMOS that sinks about four times the sink's current and a wide PMOS diode. The dummy node's voltage sets the charge that the source node brings to out when dn turns on, so the dummy sink is long and large for matching.
 
@@ -59,7 +59,7 @@ The pump unit copies the first ring's two tail units at a sixteenth of the width
 
 signoff gives the mean less and plus three sigma, -66.7 and -5.2 ps, so sigma is 10.3 ps. The reset pulses are shorter than with seven proportional units (177 to 179 ps at tt in the CI run of a38c8b4), and the eighth unit on the detector's outputs is the only change to that bench.
 
-Near lock both outputs pulse, so there is no dead zone, but the pulse widths do not move one for one with the offset. At tt, over 80 ps around the zero-charge point, up grows by 1.1 ps and dn shrinks by 0.55 ps for each picosecond that fb lags, because the weak first inverter's ramp is cut short on the lagging side. The detector's gain near lock is then about 1.6 times that of an ideal detector, and far from lock the lagging pulse can vanish (one ss mismatch sample gave a runt dn pulse in a window well past its zero-charge point).
+Near lock both outputs pulse, so there is no dead zone, but the pulse widths do not move one for one with the offset. With fb 20 ps late at tt, up grows by 19 ps and dn shrinks by 14 ps (at ss by 20 and 18 ps), because the four-input reset NAND and the rppd ramp answer about 10 ps sooner after a lone lagging edge than after two edges that arrive together. The width difference then grows 1.65 times as fast as the lag at tt and 1.9 times at ss. The lagging pulse stays above 89 % of the supply out to 60 ps of lag at every corner and temperature end, and far from lock it falls to 72 % at ss, 125 C (detector bench at commit 5fa14a7, run by hand).
 
 The 3 sigma row is judged at tt. Frequency detection is the integral unit's mean current over 40 reference cycles with fb 20 % and 50 % above and below ref, in the direction that pulls toward lock, divided by the unit's own current. An ideal detector gives about 0.5 at these exact ratios, and the own row asks for at least 0.25.
 

@@ -187,6 +187,48 @@ Integral gain near lock (open)
 
    Attempt 4, a park node for the sink that follows the output. The mirror diode where the sink parks (M6, M7, M9) was made a symmetric load like the ring's: a diode half of half the old width (1.8, 0.9 and 3.6 um at 4 um) and an equal half whose gate is the unit's output, so the node sits where that load carries the sink current with its gate at the output; the dn source (M11, M12, M14) stayed as it was, twice the diode half. Run on the detector's deck with the drivers and the 100-square reset of attempt 2 (design of commit f76079b with only the pump unit and the detector changed, run by hand), the gain was 1.22 at tt, against 1.27 for attempt 2 alone, but -0.42 at ss, 1.14 V, -40 C, against 0.88. There the new node sat 133 mV above vctrl (0.723 against 0.590 V) and the dummy node 44 mV below it, so the sink's node fell 128 mV after up turned on and was still falling near the end of the 755 ps pulse, at 0.25 uA. The pump's load is 4 um long and the ring's 0.26 um, and in weak inversion at -40 C the two lengths do not carry currents in the same ratio, so a long-device copy of the load does not follow vctrl. A copy at the ring's own length would follow it, but at a twenty-fourth of the ring's load its devices are 0.12 to 0.48 um wide, and the dn source mirrors the diode half, so the up and dn currents would mismatch by tens of per cent. Two first cuts kept the old diode and added a gated half, with the dn source doubled: the dn current came out at 0.28 (gated half 3.6 um at 4 um) and 0.23 (0.9 um at 1 um) of up at tt, because a gated half that size carries more than the sink's current by itself and lifts the node off the diode. The park nodes need a buffer that holds them at the output within a few millivolts at every corner, which the unit does not have, and the rows stay open.
 
+   Attempt 5, drivers tapered for the switches' load and the shortest full-swing reset. Each of up, upb, dn and dnb carries about 28 fF of switch gates. The chain after each output gate now tapers to a 3.6/1.8 um inverter through stages of 0.7/0.4 and 2/1 um, with 1.8/0.9 um for the upb inverter and 1.4/0.8 um for the pass gate, so that up and upb cross within 9 ps. No stage is skewed any more, so the output pulse keeps the output gate's width. The reset was then cut from 25 squares while the in-phase pulse kept some margin at ff, 1.26 V, 125 C, where the pulse is shortest. With 11, 12 and 13 squares the lowest of the four outputs there reached 97.5, 98.2 and 99.3 % of the supply, and the lagging pulse at 20 ps of lag 92.5, 94.6 and 96.8 % (the detector's deck at three lags, run by hand). The 12-square design landed.
+
+   .. list-table:: Detector bench through signoff, run by hand with the drawn vco extracted, today's detector (commit cf4bbba) against attempt 5 (commit 5fa14a7)
+      :header-rows: 1
+
+      * - Corner
+        - Pulse height (%)
+        - In-phase pulse, up and dn (ps)
+        - Integral gain near lock
+      * - tt
+        - 89.5, 101.6
+        - 183 and 188, 178 and 178
+        - 3.28, 2.39
+      * - tt, -40 C
+        - 94.1, 102.0
+        - 201 and 205, 181 and 181
+        - 1.73, 1.40
+      * - tt, 125 C
+        - 78.4, 99.7
+        - 151 and 156, 167 and 166
+        - 4.74, 3.81
+      * - ss (125 C)
+        - 71.3, 100.4
+        - 164 and 175, 215 and 215
+        - 1.17, 3.58
+      * - ss, -40 C
+        - 81.3, 102.2
+        - 197 and 203, 217 and 217
+        - 0.15, -0.84
+      * - ff (-40 C)
+        - 97.0, 101.7
+        - 169 and 169, 142 and 142
+        - 3.04, 1.91
+      * - ff, 125 C
+        - 82.3, 98.2
+        - 129 and 129, 125 and 124
+        - 6.53, 4.36
+
+   The pulse height rows are met everywhere, at the same in-phase width as before within 40 ps. pfdcp at tt gave -72.9 ps nominal (band 3 at vs_min) and -138.7 to -14.9 ps over 10 mismatch samples, against -65.2 and -115.9 to -20.2 ps for today's detector (pfdcp through signoff with 10 samples, run by hand on both commits), with the pump error at 10.8 % on both. The full-swing pulses show the overlap that the runts hid, so the spread of the static error grew by about 30 % at nearly the same width.
+
+   Two causes keep the gain above 2. First, the lagging pulse shrinks as the lag grows, by 14 ps for 20 ps of lag at tt. The four-input reset NAND and the rppd ramp answer about 10 ps sooner after a lone lagging edge than after two edges that arrive together, so the width difference alone grows 1.65 times as fast as the lag at tt and 1.9 times at ss. Widening the edge gates' PMOS from 0.3 to 1 um made it worse at ss (4.57). Second, the switches' own charge over a pulse shorter than the sink node's settling adds the rest. A longer reset eases both. On the same drivers with 18 and 25 squares the gain was 1.81 and 1.55 at tt and 2.22 and 1.80 at ss, and with 25 squares 1.80 at tt, 125 C, 1.74 at ff, 125 C, 1.38 at ff and 0.12 at ss, -40 C (three-lag deck by hand), with in-phase pulses of 259 ps at tt and 273 ps at ss, -40 C. But pfdcp at tt with 25 squares gave -210.6 to +115.4 ps over the same 10 samples, past the 150 ps row. The overlap has to come first (finding 46 of the design review), so the short reset stands, and the gain waits for the pump unit's mend above.
+
 Loop bench
 ----------
 
