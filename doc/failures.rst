@@ -189,7 +189,7 @@ Integral gain near lock (open)
 
    Attempt 5, drivers tapered for the switches' load and the shortest full-swing reset. Each of up, upb, dn and dnb carries about 28 fF of switch gates. The chain after each output gate now tapers to a 3.6/1.8 um inverter through stages of 0.7/0.4 and 2/1 um, with 1.8/0.9 um for the upb inverter and 1.4/0.8 um for the pass gate, so that up and upb cross within 9 ps. No stage is skewed any more, so the output pulse keeps the output gate's width. The reset was then cut from 25 squares while the in-phase pulse kept some margin at ff, 1.26 V, 125 C, where the pulse is shortest. With 11, 12 and 13 squares the lowest of the four outputs there reached 97.5, 98.2 and 99.3 % of the supply, and the lagging pulse at 20 ps of lag 92.5, 94.6 and 96.8 % (the detector's deck at three lags, run by hand). The 12-square design landed.
 
-   .. list-table:: Detector bench through signoff, run by hand with the drawn vco extracted, today's detector (commit cf4bbba) against attempt 5 (commit 5fa14a7)
+   .. list-table:: Detector bench through signoff, run by hand with the drawn vco extracted, the earlier detector (commit cf4bbba) against attempt 5 (commit 5fa14a7)
       :header-rows: 1
 
       * - Corner
@@ -225,7 +225,7 @@ Integral gain near lock (open)
         - 129 and 129, 125 and 124
         - 6.53, 4.36
 
-   The pulse height rows are met everywhere, at the same in-phase width as before within 40 ps. pfdcp at tt gave -72.9 ps nominal (band 3 at vs_min) and -138.7 to -14.9 ps over 10 mismatch samples, against -65.2 and -115.9 to -20.2 ps for today's detector (pfdcp through signoff with 10 samples, run by hand on both commits), with the pump error at 10.8 % on both. The full-swing pulses show the overlap that the runts hid, so the spread of the static error grew by about 30 % at nearly the same width.
+   The pulse height rows are met everywhere, at the same in-phase width as before within 40 ps. pfdcp at tt gave -72.9 ps nominal (band 3 at vs_min) and -138.7 to -14.9 ps over 10 mismatch samples, against -65.2 and -115.9 to -20.2 ps for the earlier detector (pfdcp through signoff with 10 samples, run by hand on both commits), with the pump error at 10.8 % on both. At ss the same runs gave -34.1 ps nominal and -81.3 to -4.1 ps, against -41.6 and -83.0 to -15.8 ps. The full-swing pulses show the overlap that the runts hid, so the spread of the static error grew by about 30 % at tt and 15 % at ss at nearly the same width.
 
    Two causes keep the gain above 2. First, the lagging pulse shrinks as the lag grows, by 14 ps for 20 ps of lag at tt. The four-input reset NAND and the rppd ramp answer about 10 ps sooner after a lone lagging edge than after two edges that arrive together, so the width difference alone grows 1.65 times as fast as the lag at tt and 1.9 times at ss. Widening the edge gates' PMOS from 0.3 to 1 um made it worse at ss (4.57). Second, the switches' own charge over a pulse shorter than the sink node's settling adds the rest. A longer reset eases both. On the same drivers with 18 and 25 squares the gain was 1.81 and 1.55 at tt and 2.22 and 1.80 at ss, and with 25 squares 1.80 at tt, 125 C, 1.74 at ff, 125 C, 1.38 at ff and 0.12 at ss, -40 C (three-lag deck by hand), with in-phase pulses of 259 ps at tt and 273 ps at ss, -40 C. But pfdcp at tt with 25 squares gave -210.6 to +115.4 ps over the same 10 samples, past the 150 ps row. The overlap has to come first (finding 46 of the design review), so the short reset stands, and the gain waits for the pump unit's mend above.
 
