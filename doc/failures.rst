@@ -225,7 +225,7 @@ Integral gain near lock (open)
         - 129 and 129, 125 and 124
         - 6.53, 4.36
 
-   The pulse height rows are met everywhere, at the same in-phase width as before within 40 ps. pfdcp at tt gave -72.9 ps nominal (band 3 at vs_min) and -138.7 to -14.9 ps over 10 mismatch samples, against -65.2 and -115.9 to -20.2 ps for the earlier detector (pfdcp through signoff with 10 samples, run by hand on both commits), with the pump error at 10.8 % on both. At ss the same runs gave -34.1 ps nominal and -81.3 to -4.1 ps, against -41.6 and -83.0 to -15.8 ps. The full-swing pulses show the overlap that the runts hid, so the spread of the static error grew by about 30 % at tt and 15 % at ss at nearly the same width.
+   The pulse height rows are met everywhere, at the same in-phase width as before within 40 ps. pfdcp at tt gave -72.9 ps nominal (band 3 at vs_min) and -138.7 to -14.9 ps over 10 mismatch samples, against -65.2 and -115.9 to -20.2 ps for the earlier detector (pfdcp through signoff with 10 samples, run by hand on both commits), with the pump error at 10.8 % on both. At ss the same runs gave -34.1 ps nominal and -81.3 to -4.1 ps, against -41.6 and -83.0 to -15.8 ps. With the row's full 30 samples at tt attempt 5 gives -139.8 to -9.9 ps (pfdcp through signoff at commit 5fa14a7, run by hand), against -121.2 ps for the earlier detector in the CI run of commit c9138b8, so the locked row holds with about 10 ps to spare. The full-swing pulses show the overlap that the runts hid, so the spread of the static error grew by about 30 % at tt and 15 % at ss at nearly the same width.
 
    Two causes keep the gain above 2. First, the lagging pulse shrinks as the lag grows, by 14 ps for 20 ps of lag at tt. The four-input reset NAND and the rppd ramp answer about 10 ps sooner after a lone lagging edge than after two edges that arrive together, so the width difference alone grows 1.65 times as fast as the lag at tt and 1.9 times at ss. Widening the edge gates' PMOS from 0.3 to 1 um made it worse at ss (4.57). Second, the switches' own charge over a pulse shorter than the sink node's settling adds the rest. A longer reset eases both. On the same drivers with 18 and 25 squares the gain was 1.81 and 1.55 at tt and 2.22 and 1.80 at ss, and with 25 squares 1.80 at tt, 125 C, 1.74 at ff, 125 C, 1.38 at ff and 0.12 at ss, -40 C (three-lag deck by hand), with in-phase pulses of 259 ps at tt and 273 ps at ss, -40 C. But pfdcp at tt with 25 squares gave -210.6 to +115.4 ps over the same 10 samples, past the 150 ps row. The overlap has to come first (finding 46 of the design review), so the short reset stands, and the gain waits for the pump unit's mend above.
 
