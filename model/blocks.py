@@ -503,10 +503,11 @@ def detector(at, folder, pump):
     currents = [fits.evaluate(pump[name][0], centre, centre) for name in ("integral_up", "integral_dn")]
     lags, switching = fits.switching_width(DETECTOR_LAGS, charge, up, dn, *currents)
     gain = fits.near_lock_gain(DETECTOR_LAGS, charge, currents[0], 20e-12)
+    slope = fits.width_slope_near_lock(DETECTOR_LAGS, up, dn, 20e-12)
     return {"up_s": up[middle], "dn_s": dn[middle], "reset_s": (up[middle] + dn[middle]) / 2,
             "lag_s": list(lags), "up_width_s": up, "dn_width_s": dn,
             "switching_s": [float(value) for value in switching], "charge_c": charge,
-            "near_lock_gain": float(gain), "pulse_height_pct": height}, cpu
+            "near_lock_gain": float(gain), "width_slope": slope, "pulse_height_pct": height}, cpu
 
 
 # Divider clock to output

@@ -281,6 +281,22 @@ def near_lock_gain(lags, charge_c, up_current, near=20e-12):
     return float((charge[found[1][0]] - charge[found[0][0]]) / (2 * near) / up_current)
 
 
+def width_slope_near_lock(lags, up_width, dn_width, near=20e-12):
+    """The slope of the up width less the dn width against the lag, between the lags -near and
+    +near: 1 for a detector that clears both pulses a fixed time after the later edge."""
+    lags = _column("lags", lags, 2)
+    columns = [_column(name, values, 2) for name, values in (("up widths", up_width), ("dn widths", dn_width))]
+    if any(column.size != lags.size for column in columns):
+        raise FitError("lags and widths differ in length")
+    if not np.isfinite(near) or near <= 0:
+        raise FitError(f"the lag either side of lock must be positive, not {near}")
+    found = [np.flatnonzero(np.isclose(lags, lag, rtol=0, atol=1e-15)) for lag in (-near, near)]
+    if any(index.size != 1 for index in found):
+        raise FitError(f"the lags lack {near * 1e12:g} ps on one side of lock, or repeat it")
+    difference = columns[0] - columns[1]
+    return float((difference[found[1][0]] - difference[found[0][0]]) / (2 * near))
+
+
 def delays(cause, effect):
     """For each effect edge, the time since the latest cause edge before it."""
     cause = _edges("cause edges", cause)

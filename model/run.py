@@ -416,6 +416,7 @@ def detector_bench(at, folder):
     print(f"reset_up_ps = {reset['up_s'] * 1e12:.6g}")
     print(f"reset_dn_ps = {reset['dn_s'] * 1e12:.6g}")
     print(f"pulse_height_pct = {reset['pulse_height_pct']:.6g}")
+    print(f"width_slope_near_lock = {reset['width_slope']:.6g}")
     print(f"switching_lead_ps = {reset['switching_s'][0] * 1e12:.6g}")
     print(f"switching_lag_ps = {reset['switching_s'][-1] * 1e12:.6g}")
     for lag, charge in zip(blocks.DETECTOR_LAGS, reset["charge_c"]):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -371,6 +373,44 @@ def test_near_lock_gain_sees_a_swapped_sign_or_a_doubled_current():
 def test_near_lock_gain_refuses_bad_data(lags, charge, current):
     with pytest.raises(fits.FitError):
         fits.near_lock_gain(lags, charge, current)
+
+
+# Width slope near lock
+
+CASES = Path(__file__).parent / "cases"
+
+
+def width_table(name):
+    table = np.loadtxt(CASES / name, delimiter=",", skiprows=1)
+    return table[:, 0] * 1e-12, table[:, 1] * 1e-12, table[:, 2] * 1e-12
+
+
+def test_width_slope_of_a_table_with_a_known_slope():
+    # 185 - 152 ps either side, so 66 ps over 40 ps of lag
+    lags, up, dn = width_table("detector_widths.csv")
+    assert fits.width_slope_near_lock(lags, up, dn) == pytest.approx(1.65, rel=1e-9)
+    assert fits.width_slope_near_lock(lags, dn, up) == pytest.approx(-1.65, rel=1e-9)
+
+
+def test_width_slope_of_an_ideal_detector_is_one():
+    lags = GAIN_LAGS
+    assert fits.width_slope_near_lock(lags, 170e-12 + np.maximum(lags, 0), 170e-12 - np.minimum(lags, 0)) == \
+        pytest.approx(1.0, rel=1e-9)
+
+
+def test_width_slope_refuses_a_table_without_the_lags_near_lock():
+    with pytest.raises(fits.FitError):
+        fits.width_slope_near_lock(*width_table("detector_widths_no_lock.csv"))
+
+
+@pytest.mark.parametrize("lags, up, dn", [
+    (GAIN_LAGS, GAIN_LAGS[:4], GAIN_LAGS),
+    (GAIN_LAGS, GAIN_LAGS, list(GAIN_LAGS[:4]) + ["x"]),
+    (np.array([-20e-12, -20e-12, 0.0, 20e-12, 600e-12]), GAIN_LAGS, GAIN_LAGS),
+])
+def test_width_slope_refuses_bad_data(lags, up, dn):
+    with pytest.raises(fits.FitError):
+        fits.width_slope_near_lock(lags, up, dn)
 
 
 # Clock stall check
