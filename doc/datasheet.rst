@@ -59,7 +59,7 @@ The pump unit copies the first ring's two tail units at a sixteenth of the width
 
 signoff gives the mean less and plus three sigma, -66.7 and -5.2 ps, so sigma is 10.3 ps. The reset pulses are shorter than with seven proportional units (177 to 179 ps at tt in the CI run of a38c8b4), and the eighth unit on the detector's outputs is the only change to that bench.
 
-Near lock both outputs pulse, so there is no dead zone, but the pulse widths do not move one for one with the offset. With fb 20 ps late at tt, up grows by 19 ps and dn shrinks by 14 ps (at ss by 20 and 18 ps), because the four-input reset NAND and the rppd ramp answer about 10 ps sooner after a lone lagging edge than after two edges that arrive together. The width difference then grows 1.65 times as fast as the lag at tt and 1.9 times at ss. The lagging pulse stays above 89 % of the supply out to 60 ps of lag at every corner and temperature end, and far from lock it falls to 72 % at ss, 125 C (detector bench at commit 5fa14a7, run by hand).
+Near lock both outputs pulse, so there is no dead zone, but the pulse widths do not move one for one with the offset. With fb 20 ps late at tt, up grows by 19 ps and dn shrinks by 14 ps (at ss by 20 and 18 ps), because the four-input reset NAND loads each edge node according to the other side's state, and the chain after each output gate ends a short pulse sooner than a long one (Design failures, Integral gain near lock (open)). The detector bench prints the slope of the width difference against the lag between -20 and +20 ps as width_slope_near_lock. It is 1.61, 1.91 and 1.44 at tt, ss and ff, and 1.56 to 1.82 at the temperature ends (detector bench through signoff, run by hand at commit 8460b5f at tt and on the records of the runs at commit 5fa14a7 at ss and ff). The lagging pulse stays above 89 % of the supply out to 60 ps of lag at every corner and temperature end, and far from lock it falls to 72 % at ss, 125 C (detector bench at commit 5fa14a7, run by hand).
 
 The 3 sigma row is judged at tt. Frequency detection is the integral unit's mean current over 40 reference cycles with fb 20 % and 50 % above and below ref, in the direction that pulls toward lock, divided by the unit's own current. An ideal detector gives about 0.5 at these exact ratios, and the own row asks for at least 0.25.
 

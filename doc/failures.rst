@@ -229,6 +229,60 @@ Integral gain near lock (open)
 
    Two causes keep the gain above 2. First, the lagging pulse shrinks as the lag grows, by 14 ps for 20 ps of lag at tt. The four-input reset NAND and the rppd ramp answer about 10 ps sooner after a lone lagging edge than after two edges that arrive together, so the width difference alone grows 1.65 times as fast as the lag at tt and 1.9 times at ss. Widening the edge gates' PMOS from 0.3 to 1 um made it worse at ss (4.57). Second, the switches' own charge over a pulse shorter than the sink node's settling adds the rest. A longer reset eases both. On the same drivers with 18 and 25 squares the gain was 1.81 and 1.55 at tt and 2.22 and 1.80 at ss, and with 25 squares 1.80 at tt, 125 C, 1.74 at ff, 125 C, 1.38 at ff and 0.12 at ss, -40 C (three-lag deck by hand), with in-phase pulses of 259 ps at tt and 273 ps at ss, -40 C. But pfdcp at tt with 25 squares gave -210.6 to +115.4 ps over the same 10 samples, past the 150 ps row. The overlap has to come first (finding 46 of the design review), so the short reset stands, and the gain waits for the pump unit's mend above.
 
+   Attempt 6, a reset gate whose delay does not depend on which edge came first. The detector bench now prints the slope of the up width less the dn width against the lag between -20 and +20 ps (width_slope_near_lock), which is 1 for a detector that clears both pulses a fixed time after the later edge. On attempt 5 it is 1.607, 1.563 and 1.820 at tt, tt, -40 C and tt, 125 C (detector bench through signoff at commit 8460b5f, run by hand), and the widths recorded by the runs of attempt 5 at ss and ff give 1.910 at ss (125 C), 1.753 at ss, -40 C, 1.437 at ff (-40 C) and 1.812 at ff, 125 C.
+
+   A delay common to both pulses cancels in their difference, so the excess comes from what happens to one side and not the other. On the detector's deck at tt with fb 20 ps late (half-level crossings of the inner nodes against ref and fb together, run by hand), the four-input NAND answers 10 ps sooner after the lone later edge, as attempt 5 found, but that moves both pulses' ends alike. What moves the difference is its load on the edge nodes. The leading side's path to its output gate switches 2.2 ps sooner, and the lagging side's edge gate rises 3.3 ps later, than with both edges together. A lone lagging edge drives its devices in the reset stack with the other side's devices already on, so it sees more gate charge. up_out_b and dn_out_b then differ by 25.5 ps where ref and fb differ by 20.8 ps. The chain after the output gate, about 200 ps long at tt, adds 6 ps more, because its stages end a short pulse sooner than a long one, most of it in the stage from up_slow to up_pulse_b.
+
+   The four-input NAND and the rppd delay were replaced by one AOI gate on up_slow and dn_slow (reset_b low while both are high or pump_en is low), whose NMOS pull-down is two half stacks in opposite order, with up_slow and dn_slow doubled to 1.4/0.8 um to drive it. That is 74 devices and no resistor, against 87 and one. With the edge nodes unloaded the output gates start their pulses within 0.4 ps of the inputs' lag, and the latch is set about 90 ps before reset_b rises again at tt. The leading output gate still ends 2.2 ps after the lagging one, and the chain still adds 6 ps, so the deck gave a slope of 1.47 with 171 ps in phase. The detector bench through signoff on that schematic (working tree at commit 8460b5f, run by hand, not committed) gave these figures.
+
+   .. list-table:: Attempt 5 (commit 5fa14a7, and 8460b5f at tt) against the AOI reset (working tree at 8460b5f), detector bench through signoff, run by hand
+      :header-rows: 1
+
+      * - Corner
+        - Width slope near lock
+        - In-phase pulse, up (ps)
+        - Pulse height (%)
+        - Integral gain near lock
+      * - tt
+        - 1.607, 1.518
+        - 178.3, 170.2
+        - 101.6, 101.5
+        - 2.39, 2.29
+      * - tt, -40 C
+        - 1.563, 1.497
+        - 180.7, 168.0
+        - 102.0, 101.6
+        - 1.40, 1.32
+      * - tt, 125 C
+        - 1.820, 1.561
+        - 166.5, 171.9
+        - 99.7, 100.3
+        - 3.81, 3.05
+      * - ss (125 C)
+        - 1.910, 1.435
+        - 214.6, 234.2
+        - 100.4, 101.3
+        - 3.58, 2.38
+      * - ss, -40 C
+        - 1.753, 1.332
+        - 216.6, 231.5
+        - 102.2, 102.8
+        - -0.84, -0.31
+      * - ff (-40 C)
+        - 1.437, 1.498
+        - 141.7, 122.5
+        - 101.7, 100.8
+        - 1.91, 2.25
+      * - ff, 125 C
+        - 1.812, 1.607
+        - 125.3, 127.6
+        - 98.2, 99.2
+        - 4.36, 3.61
+
+   pfdcp at tt on the AOI reset gave -77.4 ps nominal in band 3 at vs_min and -20.3 ps in band 0 at vs_max, against -72.9 and -17.5 ps for attempt 5 (pfdcp through signoff without mismatch samples, run by hand on both). The slope fell by 0.07 to 0.09 at tt and tt, -40 C, and by 0.2 to 0.5 at tt, 125 C, at both ss ends and at ff, 125 C, but rose by 0.06 at ff, and the in-phase pulse at ss grew past attempt 5's 215 ps, because a reset made of gates alone spreads more across corners than the rppd ramp (datasheet, Detector). A shorter pulse does not help, since the chain's share grows as the pulse shrinks. On the deck at tt, with the AOI's half stacks at 1.6 um the pulse was 142 ps with a slope of 2.06 (half-level crossings), with the output gates' devices at 1.2 um it was 181 ps and 1.33, and with the up_pulse_b inverter at 3/1.5 um as well 199 ps and 1.20. A two-input NAND of up_slow and dn_slow ahead of the old delay stage with one square of rppd gave output gates whose pulses followed the inputs' lag within 1 ps and a slope of 1.25 at the outputs, but a pulse of 222 ps. The reset must therefore be equal after one edge and after two, and the chain must keep the width of a 170 ps pulse, both at a reset that spreads no more than rppd. The detector was left as attempt 5 has it.
+
+   The input inverters (M1 to M4, 0.5/0.3 um) trip at 0.609 V at tt, 0.610 and 0.611 V at -40 and 125 C, 0.582 and 0.576 V at ss (1.14 V) at 125 and -40 C, and 0.639 and 0.642 V at ff (1.26 V) at -40 and 125 C (DC sweep of the inverter alone on the kit's corner models, by hand), so 12 mV above half the supply at most. fb's edge from the divider's flop rises in 110 ps from 10 to 90 %, about 9 mV a picosecond, so the trip point accounts for about 1 ps of the 29 ps by which that edge moves the detector's zero (-28.5 ps, against +0.8 ps with fb from an ideal 20 ps edge, on pfdcp's deck run by hand). A 0.45 um PMOS would bring tt to 0.603 V, which is not worth a change. The rest comes from the inverter's delay growing with its input's transition time, which sizing for the trip point does not remove. The input stage was left as it is, and pfdcp at tt stays at -72.9 ps nominal (the run above).
+
 Loop bench
 ----------
 
