@@ -98,11 +98,23 @@ while band < 4
   let band = band + 1
 end
 let pump_error = 100*vecmax(errors)
+
+* up against dn alone, at both ends and the middle of the window in every band
+let matching = vector(12)
+let band = 0
+while band < 4
+  let matching[3*band] = errors[7*band+4]
+  let matching[3*band+1] = errors[7*band+5]
+  let matching[3*band+2] = errors[7*band+6]
+  let band = band + 1
+end
+let updn_error = 100*vecmax(matching)
 let unit_ua = i(vsource_out)[1]*1e6
 let stage_ua = stage[1]*1e6
 echo "pump_unit_ua = $&unit_ua"
 echo "stage_ua = $&stage_ua"
 echo "pump_error_pct = $&pump_error"
+echo "updn_error_pct = $&updn_error"
 
 * static phase error: net charge into out over one reference cycle at three offsets 40 ps
 * apart, as fb slips 40 ps a cycle; the three move on by 120 ps at a time until two neighbours
