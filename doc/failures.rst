@@ -187,6 +187,12 @@ Integral gain near lock (open)
 
    Attempt 4, a park node for the sink that follows the output. The mirror diode where the sink parks (M6, M7, M9) was made a symmetric load like the ring's: a diode half of half the old width (1.8, 0.9 and 3.6 um at 4 um) and an equal half whose gate is the unit's output, so the node sits where that load carries the sink current with its gate at the output; the dn source (M11, M12, M14) stayed as it was, twice the diode half. Run on the detector's deck with the drivers and the 100-square reset of attempt 2 (design of commit f76079b with only the pump unit and the detector changed, run by hand), the gain was 1.22 at tt, against 1.27 for attempt 2 alone, but -0.42 at ss, 1.14 V, -40 C, against 0.88. There the new node sat 133 mV above vctrl (0.723 against 0.590 V) and the dummy node 44 mV below it, so the sink's node fell 128 mV after up turned on and was still falling near the end of the 755 ps pulse, at 0.25 uA. The pump's load is 4 um long and the ring's 0.26 um, and in weak inversion at -40 C the two lengths do not carry currents in the same ratio, so a long-device copy of the load does not follow vctrl. A copy at the ring's own length would follow it, but at a twenty-fourth of the ring's load its devices are 0.12 to 0.48 um wide, and the dn source mirrors the diode half, so the up and dn currents would mismatch by tens of per cent. Two first cuts kept the old diode and added a gated half, with the dn source doubled: the dn current came out at 0.28 (gated half 3.6 um at 4 um) and 0.23 (0.9 um at 1 um) of up at tt, because a gated half that size carries more than the sink's current by itself and lifts the node off the diode. The park nodes need a buffer that holds them at the output within a few millivolts at every corner, which the unit does not have, and the rows stay open.
 
+   Attempt 5, a unit whose dn current copies the parked sink through held park nodes. The sink keeps the ring tail's geometry (M1 to M5, 0.5 um at 0.26 um with its band segments) under a cascode M6 whose gate is the output, so its drain voltage is the same parked and on. While up is low the sink runs through park_up and M9 into the diode M7, and the dn source M8 (32 by 2 um, as M7) copies that current. An amplifier with a PMOS pair (M18 to M24) holds park_up at the output through M9, and a second one (M27 to M31) holds park_dn, where the parked dn current goes, through a fixed sink of ten units (M25) and a return (M26). Miller capacitors of 20 by 20 um across M9 and M26 set both loops' crossover below the second pole on the park nodes. The unit has 33 transistors and two capacitors against 37 transistors before, and draws about 1.5 uA in band 0 at the window's middle at tt. With the stand-in detector of attempt 2 (drivers three times as wide, 60 squares of reset, not committed) the detector bench through signoff gave 1.256, 1.238 and 1.208 at tt, ss and ff and 1.157 to 1.295 over the six temperature ends (1.157 at ss, 1.14 V, -40 C), and pfdcp's nominal static phase error was -35.4, -77.3 and -21.7 ps at tt, ss and ff, with a pump error of 11.9, 10.1 and 12.3 % and up against dn within 1.35, 1.10 and 1.78 % (own row pump_matching, 3 %). The same detector with the unit of commit 952f090 gave +127.5 ps at tt (pfdcp, nominal).
+
+   Three findings shaped it. Series copies of the sink at 0.26 um do not follow the ring's tail over the window: four in series with sixteen times the sink's area at its W/L gave a pump error of 35.6 % at tt, and two or four in series moved 25 to 68 % against the stage current between the window's ends at ss, -40 C, while one 4 um finger at 0.26 um, the ring's own, stayed within 3.3 % (operating points of each candidate against one stage tail, run by hand). So the sink keeps its size, and its mismatch drops out of the up and dn match because dn copies the sink itself. The kit's lv NMOS carries 6 to 37 % more current at a drain of 0.75 V than at 0.3 V even at 1 to 8 um long in weak inversion, so a sink that parks at another voltage than the output, or an NMOS mirror whose diode sits at its gate voltage, mismatches up and dn by tens of per cent; hence the cascode and the PMOS copy. Every millivolt between a park node and the output moves the switched node's 10 to 25 fF once a pulse, which with the first amplifiers (an NMOS pair, gain near 20) gave 0.1 to 0.3 fC a cycle and 100 ps or more at 1 uA; the PMOS pair with 4 um NMOS loads holds park_dn within 3.5 mV and park_up within 13 mV of the output at tt, ss and ff and both temperature ends, the most at the window's top where the unit's current is least, and up against dn within 1.8 % in the unit itself (operating points of an idle unit, run by hand).
+
+   What is still open. A 10 mV step on the output with the unit idle and vbn held leaves both park nodes within 1.5 mV of their levels before the step after 400 ns at tt and at ff, 1.26 V, 125 C, and park_dn at ss, 1.14 V, -40 C, but park_up ends 19 mV away there, so that loop is slow at the coldest corner (transients run by hand). The mismatch samples spread the static phase error well past 150 ps: ten samples through signoff gave -165.6 to +229.7 ps at tt (mean less and plus 3 sigma, with a sigma of 41.2 ps in band 3 at vs_min and 20.6 ps in band 0 at vs_max) and -197.3 to +87.7 ps at ss, and the 30-sample runs were not made. The planted fault pump_mirror gives a pump error of 61.7 % at tt on this unit (pfdcp on a patched copy, run by hand). The charge per switching event from a park node a few millivolts off and the amplifiers' own offsets carry most of that spread, so the park loops need more gain and less offset, or the switched nodes less capacitance, before the locked rows can be met. The rows on static phase error with mismatch stay as they are.
+
 Loop bench
 ----------
 
