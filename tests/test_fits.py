@@ -206,19 +206,33 @@ def test_pulse_width_counts_a_runt_in_proportion():
     assert fits.pulse_width(time, runt, 1.2, 2e-9, 3e-9) == pytest.approx(0.0, abs=1e-15)
 
 
-def test_pulse_width_bad_input_fails():
+def bad_pulse_inputs():
+    """A pulse record and the bad calls of a pulse measure on it, as (time, level, high, start, stop)."""
+    time = np.linspace(0.0, 4e-9, 401)
+    level = trapezoid(time, 1e-9, 350e-12, 50e-12, 1.2)
+    return [
+        (time, level, 0.0, 0.5e-9, 3e-9),
+        (time, level, 1.2, 0.5e-9, 5e-9),
+        (time, level, 1.2, 3e-9, 1e-9),
+        (time, level[:-1], 1.2, 0.5e-9, 3e-9),
+        (["x"] * 401, level, 1.2, 0.5e-9, 3e-9),
+        (time, [], 1.2, 0.5e-9, 3e-9),
+        (time, None, 1.2, 0.5e-9, 3e-9),
+    ]
+
+
+@pytest.mark.parametrize("measure", [fits.pulse_width, fits.pulse_height])
+def test_pulse_measure_bad_input_fails(measure):
+    for arguments in bad_pulse_inputs():
+        with pytest.raises(fits.FitError):
+            measure(*arguments)
+
+
+def test_pulse_height_window_without_a_sample_fails():
     time = np.linspace(0.0, 4e-9, 401)
     level = trapezoid(time, 1e-9, 350e-12, 50e-12, 1.2)
     with pytest.raises(fits.FitError):
-        fits.pulse_width(time, level, 0.0, 0.5e-9, 3e-9)
-    with pytest.raises(fits.FitError):
-        fits.pulse_width(time, level, 1.2, 0.5e-9, 5e-9)
-    with pytest.raises(fits.FitError):
-        fits.pulse_width(time, level, 1.2, 3e-9, 1e-9)
-    with pytest.raises(fits.FitError):
-        fits.pulse_width(time, level[:-1], 1.2, 0.5e-9, 3e-9)
-    with pytest.raises(fits.FitError):
-        fits.pulse_width(["x"] * 401, level, 1.2, 0.5e-9, 3e-9)
+        fits.pulse_height(time, level, 1.2, 1.001e-9, 1.002e-9)
 
 
 def test_pulse_height_of_a_full_and_a_runt_pulse():
@@ -238,28 +252,6 @@ def test_pulse_height_of_a_low_going_pulse():
     assert fits.pulse_height(time, trough, 1.2, 0.5e-9, 3e-9, low_going=True) == pytest.approx(80.0, abs=0.1)
     # read the wrong way up it is the idle level, not the pulse
     assert fits.pulse_height(time, trough, 1.2, 0.5e-9, 3e-9) == pytest.approx(100.0, abs=0.1)
-
-
-def test_pulse_height_bad_input_fails():
-    time = np.linspace(0.0, 4e-9, 401)
-    level = trapezoid(time, 1e-9, 350e-12, 50e-12, 1.2)
-    with pytest.raises(fits.FitError):
-        fits.pulse_height(time, [], 1.2, 0.5e-9, 3e-9)
-    with pytest.raises(fits.FitError):
-        fits.pulse_height(time, None, 1.2, 0.5e-9, 3e-9)
-    with pytest.raises(fits.FitError):
-        fits.pulse_height(time, level[:-1], 1.2, 0.5e-9, 3e-9)
-    with pytest.raises(fits.FitError):
-        fits.pulse_height(time, level, 0.0, 0.5e-9, 3e-9)
-    with pytest.raises(fits.FitError):
-        fits.pulse_height(time, level, 1.2, 3e-9, 1e-9)
-    with pytest.raises(fits.FitError):
-        fits.pulse_height(time, level, 1.2, 0.5e-9, 5e-9)
-    # a window between two samples holds no sample
-    with pytest.raises(fits.FitError):
-        fits.pulse_height(time, level, 1.2, 1.001e-9, 1.002e-9)
-    with pytest.raises(fits.FitError):
-        fits.pulse_height(["x"] * 401, level, 1.2, 0.5e-9, 3e-9)
 
 
 # charge in a window
