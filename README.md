@@ -18,7 +18,7 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-The bias generator was redesigned for noise at commits 69cefca to 3d4712c: both replicas are six stage halves wide, the opamp's pair is 128/1 um at about 96 uA a side, the proportional pump is one cell of 42 units' current (`blocks/proportionalpump.sch`), C2 is six plates and C1 is 50 plates (136 pF). The culsbpll benches simulate the drawn vco from signoff's extraction with exact parallel fingers merged (`make pex`, 1153 devices in 271 lines). The `.ci/run` of commit c9138b8 in a fresh clone with an empty HOME gave these figures on the extracted vco:
+The bias generator was redesigned for noise at commits 69cefca to 3d4712c: both replicas are six stage halves wide, the opamp's pair is 128/1 um at about 96 uA a side, the proportional pump is one cell of 42 units' current (`blocks/proportionalpump.sch`), C2 is six plates and C1 is 50 plates (136 pF). The culsbpll benches simulate the drawn vco from signoff's extraction with exact parallel fingers merged (`make pex`, 1153 devices in 271 lines). The `.ci/run` of commit 8926780 in a fresh clone with an empty HOME gave these figures on the extracted vco (the circuits are those of commit c9138b8, whose CI run gave the same figures, with one plate of C2 in the ring bench):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -29,10 +29,14 @@ The bias generator was redesigned for noise at commits 69cefca to 3d4712c: both 
 | Power in lock | at most 8 mW at tt (stretch 5) | 4.70 | 4.39 | 5.01 |
 | Model against loop, bandwidth and damping | within 20 % | 17.2, 8.6 % | 19.9, 17.0 % | 16.3, 3.0 % |
 | Static phase error, 30 mismatch samples, worst of mean less and plus 3 sigma | within 150 ps | -121.2 | -79.3 | |
+| Up against dn of the integral unit over the window (own row pump_matching) | at most 3 % | 1.70 | 1.62 | 2.45 |
+| Detector's pulses with ref and fb together, lowest of up, dn, upb, dnb (own row pulse_height; worst temperature end) | at least 90 % | **89.5** (**78.4**, 125 C) | **71.3** (**81.3**, -40 C) | 97.0 (**82.3**, 125 C) |
+| Integral gain near lock (own row; worst temperature end) | 0.5 to 2 | **3.28** (**4.74**, 125 C) | 1.17 (**0.151**, -40 C) | **3.04** (**6.53**, 125 C) |
+| Slope of the pulse-width difference against the lag near lock (printed, no row) | 1 for an ideal detector | 1.93 | 2.15 | 1.51 |
 | Start-up time, worst temperature end | at most 1280 ns | | 1182.2 (-40 C) | |
 | Cold start, worst ratio | at most 20 us | | | 12.9 |
 
-That run exited 1 after 82.0 minutes of wall time on 8 cores (448 CPU-minutes, against 5657 s for the CI run before this work): `signoff run signoff/vco.toml` ended SIGNOFF PASS with its planted fault caught, and `signoff run signoff/culsbpll.toml` ended SIGNOFF FAIL with 41 of 49 spec items met in 2892 s and its three planted faults caught. Five of the misses stand in the open list (integral_gain_near_lock 3.28 at tt, integral_gain_near_lock_temperature 6.53 at ff, 125 C, loop_bandwidth_n8 4.11 MHz at ss, model_bandwidth_n8 36.5 % at tt, model_damping_n8 27.1 % at ff). The other three, range_low_temperature, search_reach_temperature and search_overlap_temperature, gave no figure at tt, -40 C, because the ring bench, which then carried six plates of C2 on vbp, found no frequency for band 1 within its retries. The ring bench now carries one plate (commit d250397), and the ring bench alone was run by hand at every corner and both temperature ends on that commit (Design failures, Ring bench with the quiet bias generator); CI was not run again on it. The whole transistor loop at tt on the six-half design with C1 of 120 pF (`make whole` at 711c4d1) settles at 1.96 MHz with damping 0.952, -43.1 ps of static error and 4.70 mW, in 14.1 CPU-minutes. The jitter row left the open list, and the drawn cell is 410.64 by 40.00 um (16426 um2). The table below comes from earlier designs, with their runs named.
+That run exited 0 after 70.7 minutes of wall time on 8 cores (400 CPU-minutes, against 82.0 minutes and 448 CPU-minutes for the CI run of c9138b8) with 451 unit tests passed: `signoff run signoff/vco.toml` ended SIGNOFF PASS with its planted fault caught, and `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN with 45 of 52 spec items met in 2645 s, its three planted faults caught in 370 s and the locked limits compared equal. Figures in bold miss their row, and all seven misses stand in the open list with their reasons: integral_gain_near_lock, integral_gain_near_lock_temperature, pulse_height, pulse_height_temperature, loop_bandwidth_n8 (4.11 MHz at ss), model_bandwidth_n8 (36.45 % at tt) and model_damping_n8 (27.05 % at ff). Three attempts on the near-lock path (full-swing detector drivers, a reset gate that does not depend on which edge comes first, and an integral unit whose dn current copies its parked sink through held park nodes) met the pulse height or the integral gain rows in runs by hand, but each broke a locked row (lock at ff and damping at ss in the loop bench, or the static phase error's mismatch samples), so none is landed (Design failures, Integral gain near lock (open)). The whole transistor loop at tt on the six-half design with C1 of 120 pF (`make whole` at 711c4d1) settles at 1.96 MHz with damping 0.952, -43.1 ps of static error and 4.70 mW, in 14.1 CPU-minutes. The drawn cell is 410.64 by 40.00 um (16426 um2). The table below comes from earlier designs, with their runs named.
 
 The vco is drawn (`layout/vco.tcl`, picture in `doc/vco_layout.png`) and every bench simulates its extraction (Magic, capacitance only), with the other blocks as schematics with estimated wire loads. The figures below come from runs by hand of each bench through `signoff sim` at one corner at a time: the loop, model and pfdcp benches at commit 7d1f8b2 (seven proportional units, C1 of 120 pF; the loop bench at ss and ff on that change before its commit, with the same netlists and benches), the loop bench's settling run at ratio 8 at commit dba3260 (whose ratio-12 figures are those of 7d1f8b2), pfdcp's 30 mismatch samples at ss and the whole transistor loop (`make whole`, the loop bench without its fallback) at ratio 12 on the circuits of commit f76079b at commit 9fb62a3 and at ratio 8 at commit dba3260 (ff not run), the startup bench at commit 0a88556, and the ring, search and pfdfd benches at commit 277b31e, whose ring, detector and their benches are those of the present design. "loop" is the loop bench with the two runs of the fallback (datasheet, Loop bench): the settling run from a 45 degree step at 600 MHz (ratio 12, band as the search takes it) with a behavioural ring and divider fitted at that corner, and ten reference cycles on transistors started in lock, which give the lock check and the power. "model" is the behavioural loop fitted to that corner's block benches in the same command, with the control logic in Icarus for the cold start. "logic" runs the RTL around the model on the recorded fits in `tests/cases/` (from the model bench at 7d1f8b2) and has no corner. pfdcp ran without its mismatch samples, except at ss. The detector bench (the detector driving one integral and seven proportional pump units, with the integral unit's output held at the middle of the window in band 0) ran through `signoff sim` at tt, ss and ff on the circuits of commit 2219b28. Rows marked "at -40 and 125 C" run the same bench at both temperature ends at that corner's devices and supply and give the worse end; where a cell holds two figures, the first is the corner's own and the second the worse temperature end.
 
