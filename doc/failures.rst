@@ -289,6 +289,8 @@ Integral gain near lock (open)
 
    Attempt 5's detector in the loop. The loop and model benches through signoff at tt, ss and ff on the design of commit cdeb21b (attempt 5's detector on the present pump unit, run by hand) show why it was not landed: the loop bench's settling run at ff did not hold lock (locked 0, the spur -45.5 dBc against -55.7 dBc before), and the damping at ss fell to 0.698 against the row's 0.7 (0.709 before). The agreement improved: the model's bandwidth error at ratio 12 fell to 9.66, 8.8 and 10.49 % at tt, ss and ff (17.24, 19.87 and 16.33 % before), and at ratio 8 at tt to 17.82 % (36.45 %). The settling run gave 1.87, 1.98 and 1.94 MHz at ratio 12 with damping 0.886, 0.698 and 1.059, and 2.14, 3.91 and 2.03 MHz at ratio 8. On the same commit with attempt 7's pump unit (commit 480074c, detector bench at tt through signoff, run by hand) the integral gain near lock was 1.82 at tt, 1.69 at tt, -40 C and 2.16 at tt, 125 C, against 2.39, 1.40 and 3.81 with the present unit, but attempt 7's mismatch samples already spread the static error past 150 ps. pfdcp's new figure on the present pump unit puts up against dn within 1.70, 1.62 and 2.45 % at tt, ss and ff (pfdcp without mismatch samples through signoff at commit 4bda2e6, run by hand), so the row pump_matching (3 %) is met, and the 10.8 % named under attempt 2 is the pump error, which also holds the unit's current against the stage current over the window, not the difference of up and dn; the spread of attempt 2's samples therefore comes from mismatch, not from a systematic difference. Neither the detector nor the pump unit of these attempts is landed. Both are kept in the history (commits 5fa14a7 and c589604), and the figures they add to the benches (pulse_height_pct and width_slope_near_lock on the detector bench, updn_error_pct on pfdcp) and the rows pulse_height, pulse_height_temperature and pump_matching are landed; the two pulse height rows stand in the open list on the present detector.
 
+   Attempts 5 and 7 together (commit 480074c, loop bench at ss and ff and pfdcp at tt with 10 mismatch samples through signoff, run by hand after the CI run of 8926780) come closer. pfdcp at tt gave -38.6 ps nominal and -93.9 to +25.4 ps over the 10 samples, with up against dn within 1.35 %, so the short reset keeps attempt 7's unit inside the static error row where attempt 2's 60 squares did not. The loop bench at ss settled at 2.00 MHz with damping 0.756 and a spur of -41.5 dBc, and the model came within 16.3 and 16.9 %. At ff the settling run again did not hold lock, and its phase error shows why: over its last 20 reference cycles it was still moving from -110 to -64 ps, 2 to 3 ps a cycle, so the period error stayed above the lock check's 100 ppm (the CI run's settling ended within 1 ps a cycle at -26 ps). The lower near-lock gain slows the loop's slow pole at ff, so this is a sizing matter (C1, or the run's length) and not a failure to lock; it was not looked into further. The ratio-8 bandwidth at ss stays at 4.06 MHz.
+
 Loop bench
 ----------
 
