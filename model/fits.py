@@ -189,6 +189,19 @@ def stalls(edges, ratio=1.5):
     return bool(np.any(periods[1:] > ratio * periods[:-1]))
 
 
+def _window(time, name, values, start, stop):
+    """A sampled record as arrays, checked, with the window start to stop inside it."""
+    time = _column("time", time, 2)
+    values = _column(name, values, 2)
+    if time.size != values.size:
+        raise FitError(f"time has {time.size} points and {name} {values.size}")
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time does not rise from sample to sample")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise FitError(f"the window {start:.4g} to {stop:.4g} s is not inside the record")
+    return time, values
+
+
 def pulse_width(time, level, high, start, stop):
     """Width of the pulse between start and stop as its area over the full level.
 
@@ -202,14 +215,9 @@ def pulse_width(time, level, high, start, stop):
 def pulse_height(time, level, high, start, stop, low_going=False):
     """Peak of the pulse between start and stop in per cent of the full level. A pulse that goes
     low (a switch's complement) reads its depth below the full level."""
-    time = _column("time", time, 2)
-    level = _column("level", level, 2)
-    if time.size != level.size:
-        raise FitError(f"time has {time.size} points and level {level.size}")
     if not np.isfinite(high) or high <= 0:
         raise FitError(f"the full level must be a positive number, not {high}")
-    if not (time[0] <= start < stop <= time[-1]):
-        raise FitError(f"the window {start:.4g} to {stop:.4g} s is not inside the record")
+    time, level = _window(time, "level", level, start, stop)
     inside = (time >= start) & (time <= stop)
     if not np.any(inside):
         raise FitError(f"no sample between {start:.4g} and {stop:.4g} s")
@@ -222,14 +230,7 @@ def pulse_height(time, level, high, start, stop, low_going=False):
 
 def charge(time, current, start, stop):
     """Charge that a sampled current carries from start to stop (trapezoids between samples)."""
-    time = _column("time", time, 2)
-    current = _column("current", current, 2)
-    if time.size != current.size:
-        raise FitError(f"time has {time.size} points and current {current.size}")
-    if np.any(np.diff(time) <= 0):
-        raise FitError("time does not rise from sample to sample")
-    if not (time[0] <= start < stop <= time[-1]):
-        raise FitError(f"the window {start:.4g} to {stop:.4g} s is not inside the record")
+    time, current = _window(time, "current", current, start, stop)
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
@@ -262,6 +263,14 @@ def switching_width(lags, charge_c, up_width, dn_width, up_current, dn_current):
     return lags, (q - up_current * up + dn_current * dn) / up_current
 
 
+def _slope_across_lock(lags, values, near):
+    """The slope of values against the lag between the lags -near and +near, each found once."""
+    found = [np.flatnonzero(np.isclose(lags, lag, rtol=0, atol=1e-15)) for lag in (-near, near)]
+    if any(index.size != 1 for index in found):
+        raise FitError(f"the lags lack {near * 1e12:g} ps on one side of lock, or repeat it")
+    return float((values[found[1][0]] - values[found[0][0]]) / (2 * near))
+
+
 def near_lock_gain(lags, charge_c, up_current, near=20e-12):
     """The integral pump's charge per second of lag between the lags -near and +near, over its
     DC up current: 1 for an ideal detector and pump, whose charge is I_up times the lag.
@@ -272,10 +281,7 @@ def near_lock_gain(lags, charge_c, up_current, near=20e-12):
         raise FitError(f"the up current must be a nonzero number, not {up_current}")
     if not np.isfinite(near) or near <= 0:
         raise FitError(f"the lag either side of lock must be positive, not {near}")
-    found = [np.flatnonzero(np.isclose(lags, lag, rtol=0, atol=1e-15)) for lag in (-near, near)]
-    if any(index.size != 1 for index in found):
-        raise FitError(f"the lags lack {near * 1e12:g} ps on one side of lock")
-    return float((charge[found[1][0]] - charge[found[0][0]]) / (2 * near) / up_current)
+    return _slope_across_lock(lags, charge, near) / up_current
 
 
 def width_slope_near_lock(lags, up_width, dn_width, near=20e-12):
@@ -287,11 +293,7 @@ def width_slope_near_lock(lags, up_width, dn_width, near=20e-12):
         raise FitError("lags and widths differ in length")
     if not np.isfinite(near) or near <= 0:
         raise FitError(f"the lag either side of lock must be positive, not {near}")
-    found = [np.flatnonzero(np.isclose(lags, lag, rtol=0, atol=1e-15)) for lag in (-near, near)]
-    if any(index.size != 1 for index in found):
-        raise FitError(f"the lags lack {near * 1e12:g} ps on one side of lock, or repeat it")
-    difference = columns[0] - columns[1]
-    return float((difference[found[1][0]] - difference[found[0][0]]) / (2 * near))
+    return _slope_across_lock(lags, columns[0] - columns[1], near)
 
 
 def delays(cause, effect):
