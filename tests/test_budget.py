@@ -1,3 +1,4 @@
+import importlib.util
 import math
 from pathlib import Path
 
@@ -9,6 +10,17 @@ from model import loop as loop_model
 from model.params import load as load_parameters
 
 CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def plots(tmp_path_factory):
+    """The noise plots by device, written by tests/cases/make_budget_cases.py for this run."""
+    spec = importlib.util.spec_from_file_location("make_budget_cases", CASES / "make_budget_cases.py")
+    cases = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cases)
+    folder = tmp_path_factory.mktemp("noise_plots")
+    cases.noise_plots(folder)
+    return folder
 
 
 # Integration
@@ -364,8 +376,8 @@ def test_kick_table_short_of_a_column_raises(tmp_path):
         spice.read_table(path, budget.KICK_COLUMNS)
 
 
-def test_noise_plot_by_device_gives_each_device_total():
-    freq, spectrum, totals = budget.device_totals(*budget.read_raw(CASES / "budget_devices.raw"))
+def test_noise_plot_by_device_gives_each_device_total(plots):
+    freq, spectrum, totals = budget.device_totals(*budget.read_raw(plots / "budget_devices.raw"))
     assert freq == pytest.approx(np.logspace(3, 7, 5))
     assert len(totals) == 11
     assert totals["n.xvco.x1.nsg13_lv_nmos"] == pytest.approx(np.full(5, math.sqrt(13e-18)), rel=1e-9, abs=0)
@@ -377,16 +389,20 @@ def test_noise_plot_by_device_gives_each_device_total():
     ("budget_devices_truncated.raw", "values for"),
     ("budget_devices_garbled.raw", "not numeric"),
     ("budget_devices_missing.raw", "not written"),
-    ("budget_noise.txt", "Variables"),
 ])
-def test_bad_noise_plots_raise(name, match):
+def test_bad_noise_plots_raise(plots, name, match):
     with pytest.raises(budget.BudgetError, match=match):
-        budget.read_raw(CASES / name)
+        budget.read_raw(plots / name)
 
 
-def test_noise_plot_whose_devices_miss_the_spectrum_raises():
+def test_noise_spectrum_read_as_a_noise_plot_raises():
+    with pytest.raises(budget.BudgetError, match="Variables"):
+        budget.read_raw(CASES / "budget_noise.txt")
+
+
+def test_noise_plot_whose_devices_miss_the_spectrum_raises(plots):
     with pytest.raises(budget.BudgetError, match="add up to the spectrum"):
-        budget.device_totals(*budget.read_raw(CASES / "budget_devices_spectrum.raw"))
+        budget.device_totals(*budget.read_raw(plots / "budget_devices_spectrum.raw"))
 
 
 @pytest.mark.parametrize("name, group", [
@@ -417,8 +433,8 @@ def test_extracted_devices_take_the_group_of_the_schematic_device_on_their_nets(
                       "x9": "opamp_pair", "x10": "other", "rfloat0": "other"}
 
 
-def test_group_power_sums_each_group_of_the_noise_plot():
-    _, spectrum, totals = budget.device_totals(*budget.read_raw(CASES / "budget_devices.raw"))
+def test_group_power_sums_each_group_of_the_noise_plot(plots):
+    _, spectrum, totals = budget.device_totals(*budget.read_raw(plots / "budget_devices.raw"))
     power = budget.group_power(totals, extracted_groups())
     expected = {"half_buffer": 13e-18, "replica": 18e-18, "opamp_pair": 8e-18, "opamp_mirror": 2e-18,
                 "opamp_tail_reference": 1e-18, "other": 3e-18 + 2e-24}
@@ -431,14 +447,14 @@ def test_group_power_sums_each_group_of_the_noise_plot():
     ("budget_devices_unknown.raw", "has no element x99"),
     ("budget_devices_unparsed.raw", "not of a device"),
 ])
-def test_noise_vector_of_no_known_device_raises(name, match):
-    _, _, totals = budget.device_totals(*budget.read_raw(CASES / name))
+def test_noise_vector_of_no_known_device_raises(plots, name, match):
+    _, _, totals = budget.device_totals(*budget.read_raw(plots / name))
     with pytest.raises(budget.BudgetError, match=match):
         budget.group_power(totals, extracted_groups())
 
 
-def test_group_without_noise_raises():
-    _, _, totals = budget.device_totals(*budget.read_raw(CASES / "budget_devices.raw"))
+def test_group_without_noise_raises(plots):
+    _, _, totals = budget.device_totals(*budget.read_raw(plots / "budget_devices.raw"))
     del totals["n.xvco.x4.nsg13_lv_nmos"]
     with pytest.raises(budget.BudgetError, match="opamp_mirror"):
         budget.group_power(totals, extracted_groups())

@@ -1,5 +1,5 @@
-"""Writes the budget's .noise spectra, noise plots by device and vco netlists in this folder,
-never edited by hand."""
+"""Writes the budget's .noise spectra and vco netlists in this folder, never edited by hand, and
+its noise plots by device (ngspice raw files) into a folder that the tests give at run time."""
 
 from pathlib import Path
 
@@ -37,7 +37,7 @@ DEVICES = {
 POINTS = 5
 
 
-def raw(name, devices=DEVICES, points=POINTS, extra=(), scale_spectrum=1.0, cut=0):
+def raw(folder, name, devices=DEVICES, points=POINTS, extra=(), scale_spectrum=1.0, cut=0):
     vectors = [("frequency", "frequency grid=3", np.logspace(3, 7, points)),
                ("inoise_spectrum", "voltage-density", np.full(points, 1e3))]
     total = np.zeros(points)
@@ -62,7 +62,7 @@ def raw(name, devices=DEVICES, points=POINTS, extra=(), scale_spectrum=1.0, cut=
         lines += [f"\t{value}" for value in values[1:]]
     if cut:
         lines = lines[:-cut]
-    (HERE / name).write_text("\n".join(lines) + "\n")
+    (folder / name).write_text("\n".join(lines) + "\n")
 
 
 # A vco with one device or more in each group, as the schematic names them, and its extraction
@@ -122,15 +122,20 @@ def main():
         " frequency        onoise_spectrum \n" + "".join(f" {a}  {b} \n" for a, b in garbled))
     write("budget_noise_header.txt", rows, header="frequency        inoise_spectrum")
 
-    raw("budget_devices.raw")
-    raw("budget_devices_truncated.raw", cut=3)
-    raw("budget_devices_unknown.raw", extra=["onoise_n.xvco.x99.nsg13_lv_nmos"])
-    raw("budget_devices_unparsed.raw", extra=["onoise_n.xvco"])
-    raw("budget_devices_spectrum.raw", scale_spectrum=2.0)
-    text = (HERE / "budget_devices.raw").read_text().splitlines()
-    text[-2] = "\t1.0e-9x"
-    (HERE / "budget_devices_garbled.raw").write_text("\n".join(text) + "\n")
     netlists()
+
+
+def noise_plots(folder):
+    """The noise plots by device, written into folder."""
+    folder = Path(folder)
+    raw(folder, "budget_devices.raw")
+    raw(folder, "budget_devices_truncated.raw", cut=3)
+    raw(folder, "budget_devices_unknown.raw", extra=["onoise_n.xvco.x99.nsg13_lv_nmos"])
+    raw(folder, "budget_devices_unparsed.raw", extra=["onoise_n.xvco"])
+    raw(folder, "budget_devices_spectrum.raw", scale_spectrum=2.0)
+    text = (folder / "budget_devices.raw").read_text().splitlines()
+    text[-2] = "\t1.0e-9x"
+    (folder / "budget_devices_garbled.raw").write_text("\n".join(text) + "\n")
 
 
 if __name__ == "__main__":
