@@ -35,6 +35,7 @@ The bias generator was redesigned for noise at commits 69cefca to 3d4712c: both 
 | Slope of the pulse-width difference against the lag near lock (printed, no row) | 1 for an ideal detector | 1.93 | 2.15 | 1.51 |
 | Start-up time, worst temperature end | at most 1280 ns | | 1182.2 (-40 C) | |
 | Cold start, worst ratio | at most 20 us | | | 12.9 |
+| CPU of the loop bench: block fits, settling runs at ratios 12 and 8, lock check on transistors (s) | (fallback past 30 min a corner) | 455, 139 and 101, 272 | 392, 137 and 100, 231 | 521, 141 and 101, 288 |
 
 That run exited 0 after 70.7 minutes of wall time on 8 cores (400 CPU-minutes, against 82.0 minutes and 448 CPU-minutes for the CI run of c9138b8) with 451 unit tests passed: `signoff run signoff/vco.toml` ended SIGNOFF PASS with its planted fault caught, and `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN with 45 of 52 spec items met in 2645 s, its three planted faults caught in 370 s and the locked limits compared equal. Figures in bold miss their row, and all seven misses stand in the open list with their reasons: integral_gain_near_lock, integral_gain_near_lock_temperature, pulse_height, pulse_height_temperature, loop_bandwidth_n8 (4.11 MHz at ss), model_bandwidth_n8 (36.45 % at tt) and model_damping_n8 (27.05 % at ff). Three attempts on the near-lock path (full-swing detector drivers, a reset gate that does not depend on which edge comes first, and an integral unit whose dn current copies its parked sink through held park nodes) met the pulse height or the integral gain rows in runs by hand, but each broke a locked row (lock at ff and damping at ss in the loop bench, or the static phase error's mismatch samples), so none is landed (Design failures, Integral gain near lock (open)). The whole transistor loop at tt on the six-half design with C1 of 120 pF (`make whole` at 711c4d1) settles at 1.96 MHz with damping 0.952, -43.1 ps of static error and 4.70 mW, in 14.1 CPU-minutes. The drawn cell is 410.64 by 40.00 um (16426 um2). The table below comes from earlier designs, with their runs named.
 
