@@ -43,7 +43,7 @@ phase_noise: venv
 	$(PYTHON) model/plots.py noise build/signoff/culsbpll.sim.budget/spec/budget/$(CORNER) \
 	  doc/phase_noise_$(CORNER).png "phase noise by source at $(CORNER), ratio 12 (estimate)"
 
-# the whole transistor loop without the two-run fallback, at one corner and ratio, outside CI
+# the loop bench at one corner and one ratio (8, 10 or 12), outside CI
 RATIO ?= 12
 whole: netlist venv pex
 	signoff sim signoff/whole/culsbpll.toml loop_whole_n$(RATIO) --corner $(CORNER)

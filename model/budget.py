@@ -18,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import fallback, measure, spice  # noqa: E402
+from model import measure, spice, vbpshare  # noqa: E402
 from model.blocks import C2, CONTROL_SETUP, PROPORTIONAL, TRANSIENT_SETUP, WIRES, levels  # noqa: E402
 
 LOW_HZ, HIGH_HZ = 10e3, 25e6
@@ -765,9 +765,9 @@ def swing_of(table, start, stop):
 # Estimate
 
 def vbp_share(at, folder, band, swing, schematic):
-    """vbp's share of the ring's gain when vbp moves alone, as the loop bench's fallback measures it."""
-    loads, cpu = fallback.measure_loads(at, Path(folder) / "loads", band, swing, fallback.vco_bias(schematic))
-    share, sensitivity_cpu = fallback.measure_ratio(at, Path(folder) / "sensitivity", band, swing, loads["offset"])
+    """vbp's share of the ring's gain when vbp moves alone."""
+    loads, cpu = vbpshare.measure_loads(at, Path(folder) / "loads", band, swing, vbpshare.vco_bias(schematic))
+    share, sensitivity_cpu = vbpshare.measure_ratio(at, Path(folder) / "sensitivity", band, swing, loads["offset"])
     return share, {"loads": cpu, "sensitivity": sensitivity_cpu}
 
 

@@ -246,7 +246,7 @@ def section(run, label, entries, merit_rows, figures, corners=CORNERS):
         f"the {label}. Every row gives signoff's limit and status. Where a corner holds more than one figure, "
         f"those at the temperature ends or over the mismatch samples follow in their own group. In the source "
         f"column, extracted vco means the vco simulated from its layout's extraction with the other blocks as "
-        f"schematics (the loop bench's settling run uses a behavioural ring fitted to it), and model means the "
+        f"schematics (the loop bench runs the whole loop on transistors), and model means the "
         f"behavioural loop fitted to that corner's block benches.",
         "",
     ]
@@ -321,8 +321,8 @@ def lock_transient(run, output, label):
     folder = bench_folder(run, "loop", "tt")
     if not (folder / "loop" / "loop.npz").is_file():
         raise DatasheetError(f"{folder / 'loop' / 'loop.npz'} is missing; the loop bench at tt writes it")
-    plots.lock_transient(folder, output, f"Loop bench settling run at tt, behavioural ring fitted to the "
-                                         f"extracted vco\n{label}", dpi=DPI)
+    plots.lock_transient(folder, output, f"Whole transistor loop at tt, ratio 12, on the extracted vco\n{label}",
+                         dpi=DPI)
 
 
 BUDGET_SOURCES = {"ring": "ring", "pump": "pumps", "bias": "bias generator"}
@@ -405,8 +405,8 @@ def main(argv):
     figures.append(("tuning_curves.png", f"Ring tuning of every band at {', '.join(corners)}: the model bench's "
                     f"points on the extracted vco and its alpha-power fits ({args.label})."))
     lock_transient(run, doc / "lock_transient_tt.png", args.label)
-    figures.append(("lock_transient_tt.png", f"The loop bench's settling run at tt, with the behavioural ring "
-                    f"fitted to the extracted vco ({args.label})."))
+    figures.append(("lock_transient_tt.png", f"The whole transistor loop's settling at tt, ratio 12, on the "
+                    f"extracted vco ({args.label})."))
     # hook for the jitter budget's curves
     has_budget = phase_noise(run, doc / "phase_noise_tt.png", args.label)
     if has_budget:

@@ -158,10 +158,11 @@ def closed_loop_bandwidth(w_n, zeta):
 
 
 def fit_settling(times, errors, limit=RESIDUAL_LIMIT):
-    """Fits a second-order settling with free offset and initial state.
+    """Fits a second-order settling with free final value and initial state.
 
-    Returns wn (rad/s), zeta, rms (residual, in the unit of errors) and bandwidth (Hz). Fails
-    when the residual rms exceeds limit times the step (the errors' peak to peak).
+    Returns wn (rad/s), zeta, rms (residual, in the unit of errors), final (the value that the
+    fitted response settles to, in the unit of errors) and bandwidth (Hz). Fails when the
+    residual rms exceeds limit times the step (the errors' peak to peak).
     """
     t = column("times", times)
     e = column("errors", errors)
@@ -207,7 +208,11 @@ def fit_settling(times, errors, limit=RESIDUAL_LIMIT):
     rms = np.sqrt(np.mean(best.fun**2)) * step
     if rms > limit * step:
         raise MeasureError(f"settling fit residual {rms:.3e} exceeds {limit:g} of the step {step:.3e}")
-    return {"wn": float(w_n), "zeta": float(zeta), "rms": float(rms),
+
+    # the constant column is where the fitted response settles
+    coefficients = np.linalg.lstsq(_settling_basis(t, w_n, zeta), scaled, rcond=None)[0]
+    final = e.mean() + coefficients[0] * step
+    return {"wn": float(w_n), "zeta": float(zeta), "rms": float(rms), "final": float(final),
             "bandwidth": float(closed_loop_bandwidth(w_n, zeta))}
 
 

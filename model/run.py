@@ -1,4 +1,4 @@
-"""Bench commands at signoff's corner: the transistor loop (loop), the fitted model (model), the
+"""Bench commands at signoff's corner: the whole transistor loop (loop), the fitted model (model), the
 detector with its pump units (detector) and the random jitter estimate (budget)."""
 
 import argparse
@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import blocks, budget, fallback, measure, spice  # noqa: E402
+from model import blocks, budget, measure, spice, vbpshare  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model.blocks import TRANSIENT_SETUP, levels  # noqa: E402
 from model.params import ParameterError, Parameters  # noqa: E402
@@ -26,11 +26,10 @@ RATIO = 12
 LOW_RATIO = 8
 TARGET_HZ = REFERENCE_HZ * RATIO
 STEP_PS = 2500.0
-LOCK_START_PPM = 50
 RUN_NS = 1500.0
 BANDS = (0, 1, 2, 3)
 
-# The settling runs and the lock check print from their own threads, and print writes a line's
+# The whole-loop runs print from their own threads, and print writes a line's
 # text and its end separately, so each line is written under one lock.
 PRINT_LOCK = threading.Lock()
 
@@ -48,9 +47,7 @@ MODEL_CYCLES = 75
 
 # Transistor loop
 
-def loop_deck(at, band, swing, ref_delay, pump_on, stop, step, cell=None, ratio=RATIO):
-    """The loop bench's deck. cell holds the fallback's subcircuits, whose top culsbpll_fallback
-    has no clk_out, so the clock column is then the ring's phase."""
+def loop_deck(at, band, swing, ref_delay, pump_on, stop, step, ratio=RATIO):
     bits = levels(band)
     vdd = at["vdd"]
     edge = 100e-12
@@ -74,19 +71,10 @@ def loop_deck(at, band, swing, ref_delay, pump_on, stop, step, cell=None, ratio=
     lines += level("band0", bits["band0"]) + level("band1", bits["band1"])
     code = loop_model.CODES[ratio]
     lines += level("sel0", code & 1) + level("sel1", code >> 1)
-    if cell is None:
-        title = "culsbpll loop on transistors"
-        lines += ["xdut ref clk_out fb en preset pump_en band0 band1 sel0 sel1 rstb vdd 0 culsbpll",
-                  "cload clk_out 0 250f",
-                  f".ic v(xdut.vctrl)={vdd - swing:.6f} v(xdut.clkp)={vdd:.4f} v(xdut.clkn)={vdd - swing:.6f}"]
-        clock = "v(clk_out)"
-    else:
-        title = "culsbpll loop with the behavioural ring, d2s and divider"
-        lines.insert(0, cell)
-        lines += ["xdut ref fb en preset pump_en band0 band1 sel0 sel1 rstb vdd 0 culsbpll_fallback",
-                  f".ic v(xdut.vctrl)={vdd - swing:.6f} v(xdut.phase)=0"]
-        clock = "v(xdut.phase)"
-    probes = f"v(ref) v(fb) {clock} v(pump_en) v(xdut.vctrl) v(xdut.vbp) i(vdd)"
+    lines += ["xdut ref clk_out fb en preset pump_en band0 band1 sel0 sel1 rstb vdd 0 culsbpll",
+              "cload clk_out 0 250f",
+              f".ic v(xdut.vctrl)={vdd - swing:.6f} v(xdut.clkp)={vdd:.4f} v(xdut.clkn)={vdd - swing:.6f}"]
+    probes = "v(ref) v(fb) v(clk_out) v(pump_en) v(xdut.vctrl) v(xdut.vbp) i(vdd)"
     lines += [
         *TRANSIENT_SETUP,
         f"save {probes}",
@@ -94,22 +82,16 @@ def loop_deck(at, band, swing, ref_delay, pump_on, stop, step, cell=None, ratio=
         f"wrdata loop.txt {probes}",
         ".endc",
     ]
-    return spice.deck(title, at, "\n".join(lines), top=cell is None)
+    return spice.deck("culsbpll loop on transistors", at, "\n".join(lines))
 
 
 LOOP_COLUMNS = ["ref", "fb", "clock", "pump_en", "vctrl", "vbp", "idd"]
 
 
-def clock_edges(table, vdd, behavioural):
-    if behavioural:
-        return fallback.phase_edges(table["time"], table["clock"])
-    return measure.edges(table["time"], table["clock"], vdd / 2, rising=True)
-
-
-def place_reference(at, folder, band, swing, step, lag=STEP_PS * 1e-12, cell=None, ratio=RATIO):
+def place_reference(at, folder, band, swing, step, lag=STEP_PS * 1e-12, ratio=RATIO):
     """Runs the loop open for three reference cycles and places ref lag ahead of an fb edge."""
     probe_delay = 19e-9
-    cpu = spice.run(folder, "place", loop_deck(at, band, swing, probe_delay, 1e-6, 70e-9, step, cell, ratio))
+    cpu = spice.run(folder, "place", loop_deck(at, band, swing, probe_delay, 1e-6, 70e-9, step, ratio))
     table = spice.read_table(Path(folder) / "loop.txt", LOOP_COLUMNS)
     half = at["vdd"] / 2
     fb = measure.edges(table["time"], table["fb"], half, rising=True)
@@ -124,21 +106,22 @@ def place_reference(at, folder, band, swing, step, lag=STEP_PS * 1e-12, cell=Non
     pump_on = fb[1] + 5e-9
     if pump_on >= ref_edge - 1e-9:
         raise spice.SimulationError("cannot enable the pumps between the second fb edge and the step")
-    return ref_delay, pump_on, cpu, fb
+    return ref_delay, pump_on, cpu
 
 
-def run_loop(at, folder, band, swing, run_ns, cell=None, ratio=RATIO, suffix=""):
+def run_loop(at, folder, band, swing, run_ns, ratio=RATIO, suffix=""):
+    """The whole loop on transistors from the preset swing and the 45 degree step."""
     target = ratio * REFERENCE_HZ
     step = 1.0 / (target * 50)
-    ref_delay, pump_on, place_cpu, _ = place_reference(at, folder, band, swing, step, cell=cell, ratio=ratio)
+    ref_delay, pump_on, place_cpu = place_reference(at, folder, band, swing, step, ratio=ratio)
     started = time.time()
-    cpu = spice.run(folder, "loop", loop_deck(at, band, swing, ref_delay, pump_on, run_ns * 1e-9, step, cell, ratio))
+    cpu = spice.run(folder, "loop", loop_deck(at, band, swing, ref_delay, pump_on, run_ns * 1e-9, step, ratio))
     wall = time.time() - started
     table = spice.read_table(Path(folder) / "loop.txt", LOOP_COLUMNS)
     half = at["vdd"] / 2
     ref = measure.edges(table["time"], table["ref"], half, rising=True)
     fb = measure.edges(table["time"], table["fb"], half, rising=True)
-    out = clock_edges(table, at["vdd"], cell is not None)
+    out = measure.edges(table["time"], table["clock"], half, rising=True)
     # the last ref edge may come before its fb edge does
     enabled = ref[(ref > pump_on) & (ref < table["time"][-1] - 10e-9)]
     times, errors = measure.phase_error(enabled, fb)
@@ -169,7 +152,11 @@ def run_loop(at, folder, band, swing, run_ns, cell=None, ratio=RATIO, suffix="")
         "natural_mhz": settle["wn"] / (2 * np.pi * 1e6),
         "spur_dbc": spur,
         "power_mw": power * 1e3,
-        "static_error_ps": float(np.mean(errors[-16:]) * 1e12),
+        "static_error_ps": settle["final"] * 1e12,
+        "tail_mean_ps": float(np.mean(errors[-16:]) * 1e12),
+        "tail_period_ppm": details["period_error_ppm"],
+        "tail_wander_ps": details["wander"] * 1e12,
+        "fit_rms_ps": settle["rms"] * 1e12,
         "first_error_s": float(errors[0]),
         "frequency_error": float(frequency_error),
         "band": band,
@@ -181,103 +168,7 @@ def run_loop(at, folder, band, swing, run_ns, cell=None, ratio=RATIO, suffix="")
         "vctrl": table["vctrl"],
         "times": times,
         "errors": errors,
-        "fit": settle,
-        "details": details,
     }
-
-
-# Fallback: behavioural settling run and lock check on transistors
-
-def lock_check(at, folder, band, swing, gain):
-    """Ten reference cycles of the transistor loop, started in lock with fb a little late.
-
-    The fitted swing leaves the transistor ring off by up to the fit's error, a few hundred ppm,
-    which over ten cycles drifts as far as the 200 ps lag. The open run that places ref also
-    gives the ring's frequency, so the swing is trimmed once from it and ref placed again."""
-    step = 1.0 / (TARGET_HZ * 50)
-    period = 1 / REFERENCE_HZ
-    ref_delay, pump_on, place_cpu, fb = place_reference(at, folder, band, swing, step, lag=fallback.LOCK_LAG)
-    error, change = fallback.start_trim(fb[:3], period, gain)
-    print(f"lock_start_error_ppm = {error * 1e6:.0f}")
-    if abs(error) > LOCK_START_PPM * 1e-6:
-        swing += change
-        ref_delay, pump_on, cpu, fb = place_reference(at, folder, band, swing, step, lag=fallback.LOCK_LAG)
-        place_cpu += cpu
-        error, _ = fallback.start_trim(fb[:3], period, gain)
-        print(f"lock_trimmed_error_ppm = {error * 1e6:.0f}")
-    first = ref_delay + period * np.ceil((pump_on - ref_delay) / period)
-    stop = first + (fallback.LOCK_CYCLES + 0.5) * period
-    cpu = spice.run(folder, "lock", loop_deck(at, band, swing, ref_delay, pump_on, stop, step))
-    table = spice.read_table(Path(folder) / "loop.txt", LOOP_COLUMNS)
-    half = at["vdd"] / 2
-    ref = measure.edges(table["time"], table["ref"], half, rising=True)
-    fb = measure.edges(table["time"], table["fb"], half, rising=True)
-    out = clock_edges(table, at["vdd"], False)
-    enabled = ref[ref > pump_on]
-    if enabled.size != fallback.LOCK_CYCLES + 1:
-        raise spice.SimulationError(f"the lock check holds {enabled.size} enabled ref edges, "
-                                    f"not {fallback.LOCK_CYCLES + 1}")
-    found = fallback.correction(enabled, fb, table["time"], table["vctrl"])
-    first_ps = found["errors"][0] * 1e12
-    if abs(first_ps - fallback.LOCK_LAG * 1e12) > 50:
-        raise spice.SimulationError(f"the lock check starts with fb {first_ps:.0f} ps late, "
-                                    f"not {fallback.LOCK_LAG * 1e12:.0f} ps")
-    window = fb[(fb >= enabled[0] - period / 2) & (fb <= enabled[-1] + period / 2)]
-    counts = fallback.cycles_between(window, out)
-
-    # the whole top level in lock, output buffer loaded, over the ten cycles
-    mask = (table["time"] >= enabled[0]) & (table["time"] <= enabled[-1])
-    power = -np.trapezoid(table["idd"][mask], table["time"][mask]) / (enabled[-1] - enabled[0]) * at["vdd"]
-    return {"count": fallback.worst_count(counts), "intervals": counts.size, "correction": found,
-            "first_error_ps": first_ps, "last_error_ps": found["errors"][-1] * 1e12,
-            "power_mw": power * 1e3, "cpu_s": place_cpu + cpu}
-
-
-def fallback_bench(at, folder, params, band, swing, run_ns, low=None):
-    """The settling run on the behavioural ring, d2s and divider, and the lock check.
-
-    low is (band, swing) at ratio 8, whose own settling run goes beside the other two."""
-    # The bias part (replicas, opamp, start-up, band inverters) comes from the schematic, whose
-    # stage devices can be taken out by name; signoff's netlist holds the extracted vco, whose
-    # devices are renumbered. The load bench measures what the extracted vco adds on vbp and vbn
-    # over that bias part, wiring included, and the ring model carries it.
-    schematic = spice.ROOT / "build" / "netlist" / "vco.spice"
-    if not schematic.exists():
-        raise fallback.FallbackError(f"{schematic} is missing; make netlist writes it")
-    netlist = schematic.read_text()
-    bias = fallback.vco_bias(netlist)
-
-    # the lock check needs only the band and swing, so it runs beside the settling run's chain
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        gain = (math.log(params.ring_hz(band, swing + 1e-3)) - math.log(params.ring_hz(band, swing - 1e-3))) / 2e-3
-        locking = pool.submit(lock_check, at, folder / "lock", band, swing, gain)
-        settling_low = None
-        if low is not None:
-            settling_low = pool.submit(settling_chain, at, folder / "n8", params, low[0], low[1], run_ns,
-                                       netlist, bias, LOW_RATIO, "_n8")
-        result = settling_chain(at, folder, params, band, swing, run_ns, netlist, bias)
-        check = locking.result()
-        result_low = settling_low.result() if settling_low is not None else None
-
-    # The behavioural ring draws no supply current, so power comes from the lock check, with the
-    # whole top level on transistors.
-    result["power_mw"] = check["power_mw"]
-    return result, check, result_low
-
-
-def settling_chain(at, folder, params, band, swing, run_ns, netlist, bias, ratio=RATIO, suffix=""):
-    """The stage loads, vbp's share of the ring's gain, and the settling run on them."""
-    bench, bench_cpu = fallback.measure_loads(at, folder / "loads", band, swing, bias)
-    bench["ratio"], cpu = fallback.measure_ratio(at, folder / "sensitivity", band, swing, bench["offset"])
-    bench_cpu += cpu
-    print(f"stage_load_vbp{suffix}_ff = {bench['vbp'] * 1e15:.2f}")
-    print(f"stage_load_vbn{suffix}_ff = {bench['vbn'] * 1e15:.2f}")
-    print(f"vbp_offset{suffix}_mv = {bench['offset'] * 1e3:.3f}")
-    print(f"vbp_ratio{suffix} = {bench['ratio']:.4f}")
-    print(f"ring_bench_cpu{suffix}_s = {bench_cpu:.1f}")
-    top = (spice.ROOT / "spice" / "culsbpll.spice").read_text()
-    cell = fallback.settling_cell(params, band, netlist, top, bench, ratio)
-    return run_loop(at, folder / "settling", band, swing, run_ns, cell, ratio, suffix)
 
 
 # Model against transistors
@@ -491,15 +382,62 @@ def budget_bench(at, folder):
     return 0
 
 
+LOOP_FIGURES = [("locked", ""), ("bandwidth", "_mhz"), ("damping", ""), ("natural", "_mhz"), ("spur", "_dbc"),
+                ("power", "_mw"), ("static_error", "_ps"), ("tail_mean", "_ps"), ("tail_period", "_ppm"),
+                ("tail_wander", "_ps"), ("fit_rms", "_ps"), ("loop_cpu", "_s"), ("loop_wall", "_s"),
+                ("place_cpu", "_s")]
+
+
+def loop_bench(at, folder, ratios, run_ns):
+    """The whole loop on transistors at each ratio side by side, after the block fits, with the
+    model from the same step. The first ratio's figures and folder carry plain names, the others _nN."""
+    data, extra = blocks.measure_blocks(at, folder / "blocks")
+    params = Parameters(data)
+    print(f"fit_error_pct = {max(item['error_pct'] for item in data['bands']):.2f}")
+    print(f"blocks_cpu_s = {sum(extra['cpu'].values()):.1f}")
+    print(f"devices = {devices([at['netlist'], spice.ROOT / 'spice' / 'culsbpll.spice'])}")
+
+    # the band as the logic's search takes it, and the swing for the target from the same fit
+    points = {}
+    for ratio in ratios:
+        band = search_band(params, ratio)
+        if band is None:
+            raise ParameterError(f"no band reaches ratio {ratio} with the search margin at the preset level")
+        points[ratio] = band, params.swing_for(band, ratio * REFERENCE_HZ)
+    suffixes = {ratio: "" if ratio == ratios[0] else f"_n{ratio}" for ratio in ratios}
+    folders = {ratio: folder / f"loop{suffixes[ratio]}" for ratio in ratios}
+
+    with ThreadPoolExecutor(max_workers=len(ratios)) as pool:
+        runs = {ratio: pool.submit(run_loop, at, folders[ratio], *points[ratio], run_ns, ratio,
+                                   suffixes[ratio]) for ratio in ratios}
+    failure = None
+    for ratio in ratios:
+        try:
+            result = runs[ratio].result()
+        except (spice.SimulationError, measure.MeasureError) as error:
+            print(f"ratio {ratio}: {error}", file=sys.stderr)
+            failure = failure or error
+            continue
+        suffix = suffixes[ratio]
+        print(f"settling_run{suffix} = transistors")
+        print(f"ratio{suffix} = {ratio}")
+        for name, unit in LOOP_FIGURES:
+            value = result[name + unit]
+            print(f"{name}{suffix}{unit} = {value:.6g}" if isinstance(value, float) else f"{name}{suffix}{unit} = {value}")
+        np.savez(folders[ratio] / "loop.npz", time=result["time_s"], vctrl=result["vctrl"],
+                 times=result["times"], errors=result["errors"])
+        compare(params, result, suffix)
+    if failure is not None:
+        raise failure
+    return 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="loop bench on transistors at signoff's corner")
     parser.add_argument("bench", choices=["loop", "model", "detector", "budget"])
     parser.add_argument("--run-ns", type=float, default=RUN_NS, help="length of the settling run")
-    parser.add_argument("--fallback", action="store_true",
-                        help="settle on the behavioural ring, d2s and divider at ratios 12 and 8, and check lock "
-                             "on transistors at ratio 12")
-    parser.add_argument("--ratio", type=int, choices=sorted(loop_model.CODES), default=RATIO,
-                        help="ratio of the whole transistor loop (without --fallback)")
+    parser.add_argument("--ratios", type=int, nargs="+", choices=sorted(loop_model.CODES), default=[RATIO, LOW_RATIO],
+                        help="ratios of the whole transistor loop, run side by side; the first gives the plain figures")
     args = parser.parse_args(argv[1:])
     at = spice.corner()
     folder = at["dir"]
@@ -509,64 +447,15 @@ def main(argv):
         return detector_bench(at, folder)
     if args.bench == "budget":
         return budget_bench(at, folder)
-
-    if args.fallback and args.ratio != RATIO:
-        raise ParameterError(f"the fallback runs at ratio {RATIO}, with its own settling run at {LOW_RATIO}")
-
-    # the band as the logic's search takes it, and the swing for the target from the same fit
-    data, extra = blocks.measure_blocks(at, folder / "blocks")
-    params = Parameters(data)
-
-    def operating_point(ratio):
-        band = search_band(params, ratio)
-        if band is None:
-            raise ParameterError(f"no band reaches ratio {ratio} with the search margin at the preset level")
-        return band, params.swing_for(band, ratio * REFERENCE_HZ)
-
-    band, swing = operating_point(args.ratio)
-    print(f"fit_error_pct = {max(item['error_pct'] for item in data['bands']):.2f}")
-    print(f"blocks_cpu_s = {sum(extra['cpu'].values()):.1f}")
-    if args.fallback:
-        print("settling_run = behavioural_oscillator")
-        print("power_run = transistors")
-        result, check, result_low = fallback_bench(at, folder / "loop", params, band, swing, args.run_ns,
-                                                   operating_point(LOW_RATIO))
-        print("lock_check_run = transistors")
-        print(f"lock_count_cycles = {check['count']}")
-        print(f"lock_count_intervals = {check['intervals']}")
-        print(f"lock_first_error_ps = {check['first_error_ps']:.1f}")
-        print(f"lock_last_error_ps = {check['last_error_ps']:.1f}")
-        print(f"lock_vctrl_move_uv = {check['correction']['vctrl_move'] * 1e6:.2f}")
-        print(f"lock_correction_ok = {int(check['correction']['ok'])}")
-        print(f"lock_cpu_s = {check['cpu_s']:.1f}")
-        print(f"settling_place_cpu_s = {result['place_cpu_s']:.1f}")
-    else:
-        print("settling_run = transistors")
-        print(f"ratio = {args.ratio}")
-        result_low = None
-        result = run_loop(at, folder / "loop", band, swing, args.run_ns, ratio=args.ratio)
-    print(f"devices = {devices([at['netlist'], spice.ROOT / 'spice' / 'culsbpll.spice'])}")
-    for name in ("locked", "bandwidth_mhz", "damping", "natural_mhz", "spur_dbc", "power_mw",
-                 "static_error_ps", "loop_cpu_s", "loop_wall_s"):
-        value = result[name]
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    np.savez(folder / "loop" / "loop.npz", time=result["time_s"], vctrl=result["vctrl"],
-             times=result["times"], errors=result["errors"])
-    compare(params, result)
-
-    # ratio 8 beside, settling run only
-    if result_low is not None:
-        for name, unit in (("locked", ""), ("bandwidth", "_mhz"), ("damping", ""), ("natural", "_mhz"),
-                           ("static_error", "_ps"), ("loop_cpu", "_s")):
-            print(f"{name}_n{LOW_RATIO}{unit} = {result_low[name + unit]:.6g}")
-        compare(params, result_low, f"_n{LOW_RATIO}")
-    return 0
+    if len(set(args.ratios)) != len(args.ratios):
+        raise ParameterError("a ratio is given twice")
+    return loop_bench(at, folder, args.ratios, args.run_ns)
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
-    except (spice.SimulationError, harness.HarnessError, ParameterError, ValueError, fallback.FallbackError) as error:
+    except (spice.SimulationError, harness.HarnessError, ParameterError, ValueError, vbpshare.ShareError) as error:
         name = sys.argv[1] if len(sys.argv) > 1 else "run.py"
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -141,13 +141,47 @@ def test_fit_settling_recovers_loop(f_n, zeta):
     w_n = 2 * np.pi * f_n
     step = 2.5e-9 * rng.choice([-1, 1])
     slope = -2 * zeta * w_n * step + rng.uniform(-0.5, 0.5) * w_n * abs(step)
-    t, e = settling(f_n, zeta, step, slope, rng.uniform(-100e-12, 100e-12))
+    offset = rng.uniform(-100e-12, 100e-12)
+    t, e = settling(f_n, zeta, step, slope, offset)
     e = e + rng.normal(0.0, 2.5e-12, e.size)
 
     fit = measure.fit_settling(1.2e-6 + t, e)
     assert fit["zeta"] == pytest.approx(zeta, rel=0.05)
     assert fit["wn"] == pytest.approx(w_n, rel=0.05)
     assert fit["rms"] == pytest.approx(2.5e-12, rel=0.3)
+    assert fit["final"] == pytest.approx(offset, abs=3e-12)
+
+
+def slow_tail(offset, count=75):
+    """ref and fb edges of a loop with damping 1.33 whose tail still moves when the record ends."""
+    w_n = 2 * np.pi * 0.67e6
+    _, lags = settling(0.67e6, 1.33, 2.5e-9, -2 * 1.33 * w_n * 2.5e-9, offset, count=count)
+    ref = 0.3e-6 + np.arange(count) * T_REF
+    return ref, ref + lags
+
+
+@pytest.mark.parametrize("offset", [-60e-12, 45e-12])
+def test_fit_settling_final_value_of_a_moving_tail(offset):
+    ref, fb = slow_tail(offset)
+    times, errors = measure.phase_error(ref, fb)
+    fit = measure.fit_settling(times, errors)
+    assert fit["final"] == pytest.approx(offset, abs=2e-12)
+    # the mean of the last 16 cycles still sits well away from it
+    assert abs(np.mean(errors[-16:]) - offset) > 10e-12
+
+
+def test_fit_settling_final_value_with_swapped_edges():
+    ref, fb = slow_tail(-60e-12)
+    times, errors = measure.phase_error(fb, ref)
+    # fb's edges move with the lag, so the samples fall up to 2.5 ns off the reference grid
+    assert measure.fit_settling(times, errors)["final"] == pytest.approx(60e-12, abs=6e-12)
+
+
+def test_fit_settling_final_value_of_a_truncated_record_fails():
+    ref, fb = slow_tail(-60e-12)
+    times, errors = measure.phase_error(ref[:12], fb[:12])
+    with pytest.raises(MeasureError):
+        measure.fit_settling(times, errors)
 
 
 def test_bandwidth_is_minus_3_db():

@@ -2,7 +2,7 @@
 
 [[bench]]
 name = "loop"
-command = "build/venv/bin/python model/run.py loop --fallback"
+command = "build/venv/bin/python model/run.py loop --ratios 12 8"
 cell = ["pfd", "chargepump", "vco", "vpreset", "d2s", "divider", "outbuf"]
 
 [[bench]]
