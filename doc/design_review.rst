@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read, with the specification alone, by reviewers who had no part in it. Each worked concrete cases by hand and reported faults with a failing case. Nothing was simulated in the review itself. A second reading of the plan added five cases (R1 to R5 below), a reading of the first transistor loop and the updated plan added findings 12 to 20, and a reading of the drawn loop, the crossings and two whole transistor runs added findings 21 to 34, and a reading of the jitter budget, the detector bench and whole transistor runs at the crossings added findings 35 to 51 (43 and 44, which concern CI and the logic's timing, are not listed yet). The table gives each finding, the fix now in the design, and the run that covers it. Where the part is not built yet, the row says so, and the case stands in ``signoff/pending``.
+The plan was read, with the specification alone, by reviewers who had no part in it. Each worked concrete cases by hand and reported faults with a failing case. Nothing was simulated in the review itself. A second reading of the plan added five cases (R1 to R5 below), a reading of the first transistor loop and the updated plan added findings 12 to 20, a reading of the drawn loop, the crossings and two whole transistor runs added findings 21 to 34, a reading of the jitter budget, the detector bench and whole transistor runs at the crossings added findings 35 to 51, and whole transistor runs on the landed design added findings 52 to 62, of which those on the loop bench are listed (43, which concerns the logic's timing, is not listed yet). The table gives each finding, the fix now in the design, and the run that covers it. Where the part is not built yet, the row says so, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - The model is judged against the fallback's settling run, whose damping is itself 10 to 13 % under the whole transistor loop.
      - medium
      - Not mended yet.
-     - Rows model_damping (met, 14.6, 18.7 and 14.9 % at tt, ss and ff) and model_bandwidth (in ``signoff/pending``) against the settling run. ``make whole`` runs the whole transistor loop at one corner. On the present design it gives 2.37, 2.09 and 2.46 MHz and damping 1.00, 0.787 and 1.16 at tt, ss and ff, so the settling run reads the bandwidth 13 to 35 % high and the damping 8 to 31 % low, further off than the model (Design failures, Fallback against the whole transistor loop (open)). ``make kick`` puts a proportional pulse's charge on vbp and a step on C1 of the extracted vco: vbp's share at the pulses' time scale agrees with the hold bench within 4 % and the integral step with the band's fit within 2 % at tt, ss and ff, so the cause is not the ring's gain in either path. Not mended.
+     - Rows model_damping (met, 14.6, 18.7 and 14.9 % at tt, ss and ff) and model_bandwidth (in ``signoff/pending``) against the settling run. ``make whole`` runs the whole transistor loop at one corner. On the present design it gives 2.37, 2.09 and 2.46 MHz and damping 1.00, 0.787 and 1.16 at tt, ss and ff, so the settling run reads the bandwidth 13 to 35 % high and the damping 8 to 31 % low, further off than the model (Design failures, Fallback against the whole transistor loop). ``make kick`` puts a proportional pulse's charge on vbp and a step on C1 of the extracted vco: vbp's share at the pulses' time scale agrees with the hold bench within 4 % and the integral step with the band's fit within 2 % at tt, ss and ff, so the cause is not the ring's gain in either path. Not mended.
    * - 26
      - A loop calibrated hot loses its band as the die cools, since band 3 at ss runs 29 % slower at -40 C than at 125 C.
      - medium
@@ -200,7 +200,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 33
      - The whole transistor loop at ss settles at -120.2 ps, where pfdcp reads -40.8 ps.
      - high
-     - Not mended yet. On the present design the whole transistor loop settles at -63.0, -96.1 and -40.9 ps at tt, ss and ff, and pfdcp at the loop's own band and swing reads -28.9, -31.6 and -24.0 ps, 17 to 64 ps apart against 15 ps; the fallback's settling run at tt reads -33.5 ps, so the extra lag comes with the transistor ring, d2s and divider; a deck run by hand at tt with the ring running and held seemed to show the running ring adding about 0.3 fC a cycle to the integral unit's charge near lock, but the same comparison repeated with fb from the divider's flop in both runs finds no such charge, and the earlier offset fits a fast fb in the held run (finding 46; Design failures, Fallback against the whole transistor loop (open)).
+     - Not mended yet. On the present design the whole transistor loop settles at -63.0, -96.1 and -40.9 ps at tt, ss and ff, and pfdcp at the loop's own band and swing reads -28.9, -31.6 and -24.0 ps, 17 to 64 ps apart against 15 ps; the fallback's settling run at tt reads -33.5 ps, so the extra lag comes with the transistor ring, d2s and divider; a deck run by hand at tt with the ring running and held seemed to show the running ring adding about 0.3 fC a cycle to the integral unit's charge near lock, but the same comparison repeated with fb from the divider's flop in both runs finds no such charge, and the earlier offset fits a fast fb in the held run (finding 46; Design failures, Fallback against the whole transistor loop).
      - ``make whole`` at tt, ss and ff, recorded; own row static_phase_error_ss (30 mismatch samples of pfdcp at ss, -78.3 to -8.5 ps run by hand).
    * - 34
      - At ratio 8 at tt the transistors settle at 3.70 MHz and the model at 2.48 MHz.
@@ -246,7 +246,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - The fallback's settling run reads the whole loop's bandwidth 13 to 35 % high.
      - high
      - Not mended yet. With attempt 5's full-swing detector the model came within 8.8 to 10.5 % of the settling run at ratio 12 (run by hand), which was not landed.
-     - ``make whole`` against the fallback and the model, recorded in Design failures, Fallback against the whole transistor loop (open).
+     - ``make whole`` against the fallback and the model, recorded in Design failures, Fallback against the whole transistor loop.
    * - 45
      - A larger opamp alone does not cut vbp's thermal noise at 10 MHz, which near threshold goes as n U_T / I whatever the size.
      - medium
@@ -255,7 +255,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 46
      - A longer overlap and a weaker near-lock slope push the static phase error past 150 ps; the running ring was thought to add 0.3 fC a cycle to the integral unit.
      - high
-     - The overlap was kept at the present reset's width in every attempt. The 0.3 fC was looked for again and is not there: on the six-half design and on the design that recorded it, the running ring moves the unit's charge by 0.004 fC or less through vbn, vbp or the supply, and the recorded offset fits fb's edge from the divider's flop (110 ps) against a fast bench edge (Design failures, Fallback against the whole transistor loop (open)).
+     - The overlap was kept at the present reset's width in every attempt. The 0.3 fC was looked for again and is not there: on the six-half design and on the design that recorded it, the running ring moves the unit's charge by 0.004 fC or less through vbn, vbp or the supply, and the recorded offset fits fb's edge from the divider's flop (110 ps) against a fast bench edge (Design failures, Fallback against the whole transistor loop).
      - static_phase_error, static_phase_error_ss and pump_matching; decks run by hand, not kept.
    * - 47
      - The larger replicas and proportional cell load vbn several times over, which could pull the bias loop's pole under ten times the loop's bandwidth.
@@ -282,3 +282,33 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - high
      - Not mended; waits for the near-lock path and the loop's sizing against the ratio.
      - Whole transistor runs at that crossing and at ff at ratio 8, to be recorded; loop_bandwidth_n8 in the open list.
+   * - 44
+     - CI takes 92 minutes: the loop, model and budget benches each repeat the block fits, and pfdcp's 60 mismatch samples take 136 run-minutes.
+     - medium
+     - Partly mended. The whole loop's two ratios share one set of fits in the loop bench and its deck solves with KLU; the other steps are in finding 59.
+     - CI's wall time and CPU in the README's table.
+   * - 52
+     - At ff the whole transistor loop does not lock within its 1.5 us run, while CI's fallback says locked.
+     - high
+     - The fallback is retired and CI judges lock on the whole loop, so the miss shows. Sizing the loop for settling (damping 0.75 to 1.0 at every corner) is not done yet.
+     - lock and lock_tt on the whole loop at tt, ss and ff; lock stands in ``signoff/pending`` while ff misses.
+   * - 53
+     - The whole transistor loop takes 15 to 19 CPU-minutes a corner, under the 30 past which the specification allows the fallback.
+     - high
+     - The loop bench runs the whole loop at ratios 12 and 8 after its block fits, with the model from the same steps; the behavioural ring and divider, the lock check and their rows and tests are removed (Design failures, Two-run fallback retired).
+     - Every loop row in CI; the loop bench's log names settling_run = transistors and prints loop_cpu_s for each ratio.
+   * - 56
+     - The static error is read as the mean of the last 16 cycles, which sits (drift a second) times the tail's time constant from the settled value.
+     - high
+     - The settling fit's free final value is the static error (loop.static_error_ps), with the mean printed beside it (tail_mean_ps).
+     - Unit tests of ``measure.fit_settling``: a moving tail of known final value (-60 and +45 ps, within 2 ps, with its last 16 cycles' mean over 10 ps away), the same with ref and fb swapped (sign flips) and a record of 12 cycles, which must fail.
+   * - 57
+     - Retiring the fallback would leave ratio 8 judged only by the model.
+     - high
+     - The loop bench runs the whole loop at ratio 8 beside ratio 12 at every corner, and the own rows loop_bandwidth_n8, loop_damping_n8, model_bandwidth_n8 and model_damping_n8 read it.
+     - Those own rows in CI.
+   * - 59
+     - The CI budget counted the block fits once, though they run in the loop, model and budget benches and in the pump fault's rerun of the model bench.
+     - medium
+     - The README's CPU table counts every bench as run, fault reruns included, from one CI run.
+     - The README's table against the CI log.

@@ -354,7 +354,7 @@ Crossings of the ranges (open)
 
    On the present design (window bottom at 0.45 V, six-unit band1 segment, divider preset, seven proportional units and C1 of 120 pF) the range, search, preset and start-up rows hold at all four crossings. What remains is at ss, 1.14 V, -40 C: the pump error (28.95 %) and the model's settling and cold start, which wait on the pump unit's switching charge (finding 24 of the design review), and the ring's supply sensitivity in band 0 at the window's bottom (4.74 %/%); and at ss, 1.14 V, -40 C with fast passives the ring bench's stop on vbp, where C2 added to the bench did not help (Crossings).
 
-Fallback against the whole transistor loop (open)
+Fallback against the whole transistor loop
    The whole transistor loop (``make whole``, the loop bench without its fallback, at ratio 12 on the circuits of commit f76079b, run by hand through ``signoff sim`` at commit 9fb62a3) settles in bands 1, 2 and 0 at tt, ss and ff with the figures below. Each run took 26 to 30 minutes of CPU for its 1.5 us (1117 devices). The fallback's settling run is that of the loop bench on the same circuits (run by hand at commit dba3260, the same figures as in the CI run of d96dbdb), and the model's figures are those that the whole run printed from the same step.
 
    .. list-table::
@@ -390,6 +390,49 @@ Fallback against the whole transistor loop (open)
    pfdcp run at the whole loop's own band and swing (pfdcp's deck with its two points replaced by that one, run by hand at commit 9fb62a3) gives -28.9, -31.6 and -24.0 ps at tt, ss and ff, so the whole loop settles 34, 64 and 17 ps later than the detector and pump alone predict, against 15 ps. The fallback's settling run at tt gives -33.5 ps, near pfdcp, so the extra lag comes with the transistor ring, d2s and divider, not with the pumps' charge. A deck run by hand at tt shows where (not kept in the project): the detector, the integral unit into vctrl held by a source, and the seven proportional units into vbp, with the extracted vco either running in band 1 at the loop's swing (0.6231 V) and dividing through d2s and the divider, or held still with fb from a source, and ref's period 15 ps longer than fb's so that the lag moves from cycle to cycle. With the ring held, the unit's charge per reference cycle crosses zero at a lag of about -2 ps and rises 0.0175 fC per ps near lock (-0.80 fC at -56.8 ps). With the ring running, the proportional units pull fb into step with ref at a lag of -56.8 ps, where the integral unit takes -0.53 fC a cycle, 0.27 fC more than with the ring held, and over the cycles before that the offset was 0.3 to 0.47 fC at the same slope. The running ring therefore adds about 0.3 fC a cycle to the integral unit's charge near lock, which moves its zero by 15 to 27 ps toward fb early, the size of the gap between the whole loop and pfdcp at tt (34 ps). The ring's edges come at a fixed phase to fb, so their kicks on vbn, which biases the pump units, and on the supply do not average out over a pulse; which of them carries the charge was not isolated. The slope is the same in both runs, so this offset does not explain the whole loop's lower natural frequency. It is not mended.
 
    The same comparison was made again on the six-half design at tt (decks run by hand at commit 952f090, not kept in the project): the extracted vco in band 1 at V_s of 0.6231 V (596.2 MHz) with C2, the preset block, d2s, the divider and the output buffer in place, vctrl held against the chip's own vdd, the integral unit into its own held level, ref through 50 ohm and a kit buffer with its period 15 ps longer than fb's, and fb from the divider's flop whether the ring ran or was held (the held ring's divider was clocked from a bench buffer). It finds no such charge. With the ring held the unit's charge crosses zero at -28.5 ps and rises 0.0175 fC per ps (-0.544 fC at -56.8 ps), and with the ring running it differs by -0.003 to +0.004 fC a cycle at the same lag, within the scatter from cycle to cycle (0.03 fC), whether the proportional cell drives vbp or a held level, with the unit's vbn from a source at vbn's mean, or with vdd through 1 ohm and 1 nH (162 mV of supply ripple, -0.017 fC). The same held and running runs on the schematic design of commit 462c97d, where the 0.3 fC was recorded, also differ by 0.001 fC. vbn carries 35 uV peak to peak from the ring and 1.2 to 1.8 mV from the pumps' own switching, which moves the unit's current by 5 to 6 nA during the pulses, the same with the ring held or running. What reproduces the recorded figures is fb's edge. The divider's flop gives fb a 110 ps rise (10 to 90 %) against 26 ps for ref's buffer, and with fb from a bench source instead the held ring's zero moves to -23.4 ps (50 ohm and a kit buffer), -20.4 ps (an ideal 100 ps edge), -5.3 ps (40 ps) and +0.8 ps (20 ps). How the earlier deck fed fb was not recorded, but its held figures (-2 ps, -0.80 fC) lie in this range and its running figure (-0.53 fC) matches every run with fb from the flop, so the 0.3 fC fits a difference of fb's edges, not the ring. About 29 ps of the detector's static error therefore comes from the difference of ref's and fb's edge rates at the detector's input stage; pfdcp, the loop bench and the whole loop all drive fb from the same flop with the same load, so they carry it alike. An RC of 25.8 kohm and 1.36 pF in the unit's vbn changed the charge by 0.004 fC and was not kept. The gap of 14.6 ps between the whole loop at tt (-43.1 ps at commit 711c4d1) and these held runs (-28.5 ps, at a V_s that is not the loop's own) is not explained.
+
+Two-run fallback retired
+   Once the extraction's parallel fingers were merged (689 devices), the whole transistor loop's 1.5 us run took 15 to 19 minutes of CPU a corner, under the 30 minutes past which the specification lets the fallback's two runs stand in for it. CI still judged the loop on the fallback, and the fallback read the loop as locked at ff where the whole loop was not. Clean clones of 7ab1bc9 gave the figures below, the whole loop through the loop bench without its fallback and the fallback from the CI run of the same commit (cores shared between the two, so the CPU figures are inflated).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run at 7ab1bc9
+        - tt
+        - ss
+        - ff
+      * - Fallback, locked, bandwidth, damping
+        - 1, 2.23 MHz, 0.813
+        - 1, 1.87 MHz, 0.709
+        - 1, 2.18 MHz, 0.956
+      * - Fallback's CPU: block fits, settling runs, lock check (s)
+        - 574, 157, 311
+        - 510, 156, 264
+        - 654, 155, 309
+      * - Whole loop, ratio 12, locked, bandwidth, damping
+        - 1, 1.92 MHz, 1.02
+        - 1, 1.72 MHz, 0.78
+        - 0, 2.02 MHz, 1.33
+      * - Whole loop, spur and power
+        - -50.9 dBc, 4.70 mW
+        - -51.8 dBc, 4.39 mW
+        - -46.0 dBc, 5.01 mW
+      * - Model against the whole loop, bandwidth and damping
+        - 15.2, 2.6 %
+        - 13.5, 13.9 %
+        - 16.5, 17.5 %
+      * - Whole loop's phase error over its last 20 cycles
+        - -90 to -43 ps
+        - -91 to -51 ps
+        - -112 to -43 ps
+      * - CPU of the whole loop's 1.5 us run (s)
+        - 1117
+        - 963
+        - 1121
+
+   At ff the tail still moves 3.5 ps a cycle (175 ppm) when the run ends, so the loop is not locked by the lock rule, and at tt and ss it moves 2.4 and 2.1 ps a cycle. Run to 3 us at ff it locks (2.08 MHz, damping 1.19, 1718 s of CPU). The damping of 1.33 leaves a slow pole with a time constant near 0.5 us, which the loop's resizing must shorten. The mean of the last 16 cycles, which the bench printed as the static error, sits (drift a second) times that time constant away from the settled value, 30 ps or more on such a tail.
+
+   The loop bench now makes the block fits once and then runs the whole transistor loop at ratios 12 and 8 side by side, each from its preset swing and the 45 degree step, with the model settling from the same measured steps. The specification's loop rows read the ratio-12 run and the own rows on ratio 8 the ratio-8 run. The behavioural ring and divider, the lock check started in lock and its two own rows (lock_check_count and lock_check_correction) are gone with their tests. The measure of vbp's share of the ring's gain, which the budget uses, moved to ``model/vbpshare.py``. The settling fit's constant term, a free final value beside the free initial phase and frequency, is now the static error, and the mean of the last 16 cycles is printed beside it. The loop deck solves with KLU, which took 17 % less CPU than the default solver on 100 ns of the loop at tt with the same waveforms. Lock at ff stays open until the loop is resized for settling.
 
 Random jitter over the limit
    The budget bench (``model/budget.py``, run by hand through ``signoff sim`` at commits e73b872 to 985b14f, which differ only in what it prints) estimates 33.69, 32.07 and 31.69 ps rms from 10 kHz to 25 MHz at tt, ss and ff at ratio 12, and 34.70 and 33.89 ps at ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, against 15 ps. The ring alone gives 6.3 to 12.5 ps and the pumps under 1 ps, close to the plan's 8 and 3 ps, but the bias generator's noise on vbp gives 30.3 to 34.1 ps, 86 to 97 % of the power, against the plan's 3 ps. vbp carries 84, 28 and 13 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at ff, and the ring turns it into frequency noise at 3.5 to 3.8 GHz/V, which the loop removes only below its bandwidth. A .noise run by hand at ff, 1.14 V, 125 C, with each device's share, puts 36 and 29 % of it at 100 kHz and 10 MHz in the main replica, 26 and 41 % in the opamp, 26 and 19 % in the vbp half-buffer's loads and 12 % in its pair and tail, flicker below 1 MHz and thermal above. Those runs shaped the noise with the linear loop of the pumps' DC currents (1.55 to 1.72 MHz), narrower than the loop that the model and the transistors settle with. The budget now builds its loop with the natural frequency and damping of the model's own settling from the 45 degree step (0.887 MHz and 0.876 at tt, 2.09 MHz), takes the vbp half-buffer's own noise at vbp's share of the ring's gain (0.886 at tt) and sums each ring stage's two outputs with their correlation. At tt (commit 7fe54d3) it gives 25.51 ps, of which the bias generator gives 24.36 ps (20.83 ps from the opamp and the main replica, 12.64 ps from the half-buffer) and the ring 7.57 ps. The correlation of the stage's outputs is weak (about -0.03 to -0.17), so it moves the ring's term by well under 1 %. The bias generator was sized for headroom and speed, and its devices run near threshold on a few microamperes, so the mend is larger devices and current in the replicas and the opamp, or more filtering at vbp above the loop's bandwidth, which the proportional path also passes through. The row stood in the open list at 25.51 ps at tt until attempt 2 below.
