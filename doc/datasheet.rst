@@ -151,15 +151,11 @@ The integral pump delivers more charge per pulse pair than its DC current times 
 Loop bench
 ----------
 
-On the drawn vco the whole loop on transistors took 44 to 47 minutes of CPU a corner for its 1.5 us settling run (CI run of a38c8b4, 988 to 1006 devices), past the 30 minutes after which the specification lets two runs serve in its place. The loop bench (``model/run.py loop --fallback``) therefore makes two runs at each corner, and its figure lines name them (settling_run, lock_check_run, power_run).
+The loop bench (``model/run.py loop``) measures the blocks once at its corner and then runs the whole top level on transistors, with the extracted vco, at ratios 12 and 8 side by side. Each run starts with vctrl at the swing that the band's fit gives for the target, in the band that the search takes, and the ring nodes in a running pattern. An open run of 70 ns places ref so that the first enabled phase error is 2500 ps (45 degrees at 50 MHz), and the run fails unless it is within 10 %. The loop then runs for 1.5 us under trap with 50 steps a VCO cycle, solved with KLU. The figures of ratio 12 carry plain names and those of ratio 8 the suffix _n8.
 
-The settling run keeps the detector, the pumps, C1, vpreset and the vco's bias part (replicas, opamp, start-up and band inverters, taken from the schematic) on transistors, and replaces the ring, d2s and divider with a behavioural ring and divider (``model/fallback.py``). The ring's frequency follows the band's fit against V_s from the extracted ring at that corner. vbp's excess over its DC level is weighted by the extracted ring's gain for vbp moved alone over its gain for vctrl moved, which a short bench measures at the loop's band and swing (vbp_ratio, 0.787 at tt). The stages' load on vbp and vbn is the difference in admittance at 10 MHz between the extracted vco and its bias part, and is placed on those nodes (238 fF and 318 fF at tt). It is read at 3 GHz, because below 100 MHz vbp's 900 ohm from its half-buffer swamps it. Bandwidth, damping, spur and the phase error come from this run, so they are the fallback's figures and not those of a whole transistor run.
+From the run's ref and fb edges the bench fits the settling with a second-order response whose natural frequency, damping, initial phase and frequency and final value are free. Bandwidth is the -3 dB point of that response, and the final value is the loop's static phase error. The mean of the last 16 cycles is printed beside it (tail_mean_ps), because on a tail that still moves it sits (drift a second) times the tail's time constant away from the settled value. locked is 1 when, over the last 16 reference cycles, fb's mean period is within 100 ppm of the reference's and the phase error moves less than 50 ps. The spur is read from clk_out's edges and the power from the supply over the same cycles. The model settles from the run's own first phase error and frequency error, and its bandwidth and damping are compared with the fit.
 
-The lock check runs the whole top level on transistors, with the extracted vco, for ten reference cycles from lock with fb 200 ps late. It must count twelve ring cycles between fb edges, and vctrl must move to speed the ring up while the error shrinks (own rows lock_check_count and lock_check_correction). Power is taken from this run, since the behavioural ring draws no current.
-
-A second settling run goes beside the first at ratio 8 (400 MHz), with the divider model dividing by eight and the select lines at 00, in the band that the search takes there (band 0 at every corner). Its figures carry the suffix _n8. It gave 4.52, 4.61 and 3.51 MHz with damping 0.816, 0.867 and 0.810 at tt, ss and ff, past the 3.5 MHz of the bandwidth row (loop bench run by hand at commit dba3260). The whole loop at ratio 8 gives 2.75 MHz at tt, inside the row, and 4.63 MHz at ss, outside it (``make whole RATIO=8`` at the same commit), so the loop's gain does not yet follow the ratio at ss, and the settling run's error changes with the corner.
-
-``make whole`` runs the loop bench without the fallback, the whole loop on transistors for 1.5 us at one corner and ratio. At ratio 12 it gave 2.37, 2.09 and 2.46 MHz with damping 1.00, 0.787 and 1.16 at tt, ss and ff, 26 to 30 minutes of CPU a corner (run by hand at commit 9fb62a3). Against it the settling run reads the bandwidth 13 to 35 % high and the damping 8 to 31 % low, so the fallback's figures are not yet within 5 % of the whole loop, and the model, at 23.5, 8.2 and 25.4 % in bandwidth, is nearer (Design failures, Fallback against the whole transistor loop).
+At commit be9cd6f (loop bench through ``signoff sim`` at each corner, on a machine shared with other runs) ratio 12 settled at 1.92, 1.72 and 2.02 MHz with damping 1.02, 0.778 and 1.33 at tt, ss and ff, in bands 1, 2 and 0, and ratio 8 in band 0 at 2.11, 3.02 and 2.81 MHz with damping 1.40, 0.957 and 0.987. At ff the ratio-12 tail still moved 185 ppm over its last 16 cycles, so the loop had not locked when the run ended (Design failures, Two-run fallback retired), and at tt the ratio-8 tail moved 125 ppm. Each run took 10 to 15 minutes of CPU and the block fits 6 to 7.5 minutes. ``make whole CORNER=ss RATIO=10`` runs the same bench at one ratio.
 
 Temperature drift after calibration
 -----------------------------------
@@ -440,7 +436,7 @@ Results
 
 The vco figures are from its extraction and the other blocks are schematics with estimated wire loads. They come from runs by hand of each bench at one corner at a time (loop, model and pfdcp at commit 7d1f8b2, ring, search and pfdfd at 277b31e), and the README's results table lists each row with its run; figures that name the CI run of commit f8408ce come from the design before the band1 segment doubled and the loop was resized. The ring covers 90.5 to 1357 MHz at tt and at least 120 to 1009 MHz at the other corners inside the control window, with 0.208 %/% of supply sensitivity at worst (ss), and at both temperature ends of every corner band 0 starts below 400 MHz and band 3 reaches the 693.75 MHz that the search needs at ratio 12. The detector and pump rows hold at every corner (pump error 11.0 % at worst, nominal static phase error -54.0 ps at worst, frequency detection 0.482 at worst). The search counts correctly in every case, and the model's cold start with the control logic locks within 10.3 to 12.3 us.
 
-In the loop bench's two runs the loop on the drawn ring locks at every corner. With seven proportional units and 120 pF the settling run gives bandwidth 3.21, 2.37 and 3.22 MHz and damping 0.762, 0.723 and 0.804 at tt, ss and ff, in bands 1, 2 and 0, with the spur at -45.2, -46.3 and -45.5 dBc, and its lock check on transistors draws 2.10 mW at tt and counts twelve ring cycles between fb edges with a correction of the right sign at every corner (loop bench run by hand at commit 7d1f8b2). The model agrees with the settling run within 18.7 % in damping, but its bandwidth runs 36.1 and 37.6 % low at tt and ff, in bands 1 and 0, where vbp carries more of the ring's gain; that row stands in ``signoff/pending``, with the crossings (Crossings).
+The whole transistor loop at ratio 12 locks at tt and ss and has not locked at ff when its 1.5 us run ends. It settles at 1.92, 1.72 and 2.02 MHz with damping 1.02, 0.778 and 1.33 at tt, ss and ff, with the spur at -50.9, -51.8 and -46.0 dBc and 4.70 mW at tt, and the model agrees within 16.5 % in bandwidth and 17.5 % in damping (loop bench at commit be9cd6f). At ratio 8 the model's bandwidth runs 20 to 39 % low, and that row stands in ``signoff/pending`` with lock at ff and the crossings (Crossings).
 
 .. generated results begin
 .. Written by model/datasheet.py from the CI run of commit 3853f50; make datasheet rewrites it.
