@@ -74,13 +74,54 @@ xtail_band0_switch tail_top band0 tail_band0 vss sg13_lv_nmos w=7.5u l=0.13u ng=
 xtail_band1 tail_band1 vbn vss vss sg13_lv_nmos w=24u l=0.26u ng=8 m=1
 xtail_band1_switch tail_top band1 tail_band1 vss sg13_lv_nmos w=30u l=0.13u ng=8 m=1
 
+* mismatch probe: two equal devices carry equal currents in the nominal run and differ in a
+* mismatch sample, where the pump sweep is skipped because no sampled row reads it
+vprobe_gate probe_gate 0 0.6
+vprobe_a vdd probe_drain_a 0
+vprobe_b vdd probe_drain_b 0
+xprobe_a probe_drain_a probe_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xprobe_b probe_drain_b probe_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
 .control
 set num_threads=1
 
-* pump currents over the window, one sweep over place and band
-dc vplace 0 2 1 vcode 0 3 1
+* static phase error: net charge into out over one reference cycle at three offsets 40 ps
+* apart, as fb slips 40 ps a cycle; the three move on by 120 ps at a time until two neighbours
+* bracket zero charge, and the offset is interpolated between them. Offsets are measured at
+* the detector's inputs at half the supply, as the loop bench measures its phase error, and
+* are positive when fb lags, so the charge falls as they grow.
+set worst = 0
+set worst_size = -1
+set failed = 0
+set pulse_max = 0
+set pulse_min = 1e9
+
+* fb path delay: where fb's first edge falls against ref's with the clock unshifted
+tran 0.05n 13n
 let value = v(vdd)[0]
 set supply = $&value
+let probe_a = i(vprobe_a)[0]
+let probe_b = i(vprobe_b)[0]
+let sampled = abs(probe_a - probe_b) gt 1e-9*abs(probe_a)
+let half = $supply/2
+let ref_edge = 999
+let fb_edge = 999
+meas tran ref_edge when v(ref)=$&half rise=1
+meas tran fb_edge when v(fb)=$&half rise=1
+if ref_edge > 1
+  set failed = 1
+end
+if fb_edge > 1
+  set failed = 1
+end
+let value = fb_edge - ref_edge
+set path_delay = $&value
+let value = value*1e12
+echo "fb_path_ps = $&value"
+
+* pump currents over the window, one sweep over place and band
+if sampled = 0
+dc vplace 0 2 1 vcode 0 3 1
 let stage = i(vtail)
 let up_ratio = -i(vsink_out)/stage
 let dn_ratio = i(vsource_out)/stage
@@ -115,35 +156,7 @@ echo "pump_unit_ua = $&unit_ua"
 echo "stage_ua = $&stage_ua"
 echo "pump_error_pct = $&pump_error"
 echo "updn_error_pct = $&updn_error"
-
-* static phase error: net charge into out over one reference cycle at three offsets 40 ps
-* apart, as fb slips 40 ps a cycle; the three move on by 120 ps at a time until two neighbours
-* bracket zero charge, and the offset is interpolated between them. Offsets are measured at
-* the detector's inputs at half the supply, as the loop bench measures its phase error, and
-* are positive when fb lags, so the charge falls as they grow.
-set worst = 0
-set worst_size = -1
-set failed = 0
-set pulse_max = 0
-set pulse_min = 1e9
-
-* fb path delay: where fb's first edge falls against ref's with the clock unshifted
-tran 0.05n 13n
-let half = $supply/2
-let ref_edge = 999
-let fb_edge = 999
-meas tran ref_edge when v(ref)=$&half rise=1
-meas tran fb_edge when v(fb)=$&half rise=1
-if ref_edge > 1
-  set failed = 1
 end
-if fb_edge > 1
-  set failed = 1
-end
-let value = fb_edge - ref_edge
-set path_delay = $&value
-let value = value*1e12
-echo "fb_path_ps = $&value"
 
 * Two points only, band 0 at vs_max and band 3 at vs_min. Over every band at both ends and
 * the middle of the window, at tt, ss and ff, these gave the most negative and the most positive
