@@ -1,10 +1,10 @@
-Ring oscillator over the control window: band coverage, gain and supply sensitivity
+Ring oscillator over the control window: band coverage, span and supply sensitivity
 .include spice/window.spice
 .include build/netlist/vco.spice
 .include build/netlist/d2s.spice
 
-* Each transient is one chain of up to three segments of about 13 periods,
-* with the swing or the supply stepped between segments.
+* Each transient is one chain of three segments of about 13 periods, with the
+* supply stepped between segments.
 .param vs_a=0.6 vs_b=0.6 vs_c=0.6 scale_a=1 scale_b=1 scale_c=1
 .param edge_ab=1 edge_bc=2 ramp=100p
 .param band_bit0=0 band_bit1=0 probe_current=0
@@ -52,7 +52,6 @@ set vslow = "$&vs_low"
 set vshigh = "$&vs_high"
 let c_mid = (vs_low + vs_high)/2
 set vsmid = "$&c_mid"
-set dvs = 0.01
 set nmeas = 10
 
 set failed = 0
@@ -67,13 +66,11 @@ foreach band 3 2 1 0
   set bit0 = "$&c_bit0"
   set bit1 = "$&c_bit1"
 
-  foreach chain 1 2 3
+  foreach chain 1 2
    if $failed = 0
     * chain 1: top of the window at vdd, +1 % and -1 %
-    * chain 2: middle of the window -10 mV and +10 mV
-    * chain 3: bottom of the window at vdd, +1 % and -1 %
+    * chain 2: bottom of the window at vdd, +1 % and -1 %
     if $chain = 1
-      set nseg = 3
       set vsa = $vshigh
       set vsb = $vshigh
       set vsc = $vshigh
@@ -82,18 +79,6 @@ foreach band 3 2 1 0
       set scc = 0.99
     end
     if $chain = 2
-      set nseg = 2
-      let c_v = $vsmid - $dvs
-      set vsa = "$&c_v"
-      let c_v = $vsmid + $dvs
-      set vsb = "$&c_v"
-      set vsc = "$&c_v"
-      set sca = 1
-      set scb = 1
-      set scc = 1
-    end
-    if $chain = 3
-      set nseg = 3
       set vsa = $vslow
       set vsb = $vslow
       set vsc = $vslow
@@ -102,17 +87,25 @@ foreach band 3 2 1 0
       set scc = 0.99
     end
 
-    * Period guesses. The top band starts from a short probe run. A lower
-    * band scales the same chain of the band above by the ratio that chain 1
-    * showed between the two, and chain 1 by the ratio of the band before.
-    * A wrong guess costs a rerun with the periods it measured.
+    * Period guesses. Chain 1 of every band and chain 2 of the top band start
+    * from a short probe run. Chain 2 of a lower band scales that of the band
+    * above by the ratio that chain 1 showed between the two. A wrong guess
+    * costs a rerun with the periods it measured, and the ratio from one band
+    * to the next varies too much (1.1 to 1.5) for chain 1 to be scaled.
+    set probing = 0
     if $band = 3
+      set probing = 1
+    end
+    if $chain = 1
+      set probing = 1
+    end
+    if $probing = 1
       let c_g = 0.4e-9
-      if $chain = 2
+      if $band lt 3
         let c_g = $shortest1*1.3
       end
-      if $chain = 3
-        let c_g = $shortest2*1.5
+      if $chain = 2
+        let c_g = $shortest1*3
       end
       set probe = "$&c_g"
       set found = 0
@@ -151,25 +144,12 @@ foreach band 3 2 1 0
        end
       end
       let c_g = $guess*1.05
-      if $chain = 2
-        let c_g = $guess*1.2
-      end
       set longest = "$&c_g"
       let c_g = $guess*0.97
       set guess = "$&c_g"
     else
-      if $chain = 1
-        let c_g = $shortest1*$band_ratio*0.98
-        let c_l = $longest1*$band_ratio*1.04
-      end
-      if $chain = 2
-        let c_g = $shortest2*$band_ratio*0.98
-        let c_l = $longest2*$band_ratio*1.06
-      end
-      if $chain = 3
-        let c_g = $shortest3*$band_ratio*0.98
-        let c_l = $longest3*$band_ratio*1.1
-      end
+      let c_g = $shortest2*$band_ratio*0.98
+      let c_l = $longest2*$band_ratio*1.1
       set guess = "$&c_g"
       set longest = "$&c_l"
     end
@@ -189,12 +169,7 @@ foreach band 3 2 1 0
       let c_window = 11.2*$longest
       let c_ab = c_settle + c_window
       let c_bc = c_ab + c_settle + c_window
-      let c_stop = c_bc
-      if $nseg = 3
-        let c_stop = c_bc + c_settle + c_window
-      else
-        let c_bc = 2*c_stop
-      end
+      let c_stop = c_bc + c_settle + c_window
       let c_tmax = $guess/51
       set settle = "$&c_settle"
       set ab = "$&c_ab"
@@ -213,21 +188,15 @@ foreach band 3 2 1 0
       alterparam band_bit1 = $bit1
       alterparam probe_current = 0
       reset
-      * The stage current is the oscillator's supply current shared by sixteen
-      * tails (four stages and two replicas of six stage halves each), since
-      * the drawn cell's devices have no schematic names to probe; the opamp and
-      * its reference, about 0.27 mA at tt, are counted in with it.
-      save clkp clkn vsupply#branch
+      save clkp clkn
       tran $tmax $tstop 0 $tmax
 
       let vd = v(clkp) - v(clkn)
-      let istage = -vsupply#branch/16
       let npoint = length(time)
       let above = vd gt 0
       let rising = above[1,npoint-1] gt above[0,npoint-2]
       let tnext = time[1,npoint-1]
       let tprev = time[0,npoint-2]
-      let dtime = tnext - tprev
 
       * A measure that fails keeps no value, so every window is counted
       * first and measured only when it holds 11 rising crossings. A
@@ -236,7 +205,7 @@ foreach band 3 2 1 0
       let per_min = 1
       let per_max = 0
       let seg = 0
-      while seg lt $nseg
+      while seg lt 3
         let t_start = 0
         let t_to = $ab
         if seg eq 1
@@ -256,17 +225,13 @@ foreach band 3 2 1 0
           set tfrom = "$&t_from"
           meas tran t_first when vd=0 rise=1 td=$tfrom > /dev/null
           meas tran t_last when vd=0 rise=11 td=$tfrom > /dev/null
-          let inper = (tnext gt t_first)*(tnext lt t_last)
-          let i_mean = mean(istage[1,npoint-1]*dtime*inper)/mean(dtime*inper)
           let per = (t_last - t_first)/$nmeas
           let fr = 1e-6/per
-          let cur = i_mean*1e6
           if per lt 50*$tmax
             set good = 0
           end
           let segno = seg + 1
           set f$&segno = "$&fr"
-          set i$&segno = "$&cur"
           set p$&segno = "$&per"
         else
           set good = 0
@@ -330,17 +295,6 @@ foreach band 3 2 1 0
         set sensitivity = "$&c_s"
       end
       if $chain = 2
-        * C_B is taken as I_D K / (N_r f^2), the value for which the loop
-        * equations in I_D, K and C_B hold with the measured gain.
-        let c_kvco = ($f2 - $f1)/(2*$dvs)
-        let c_fmid = ($f1 + $f2)/2
-        let c_id = ($i1 + $i2)/2
-        let c_cb = c_id*1e-6*c_kvco*1e6/(4*c_fmid*c_fmid*1e12)*1e15
-        echo "kvco_mhz_per_v_b$band = $&c_kvco"
-        echo "istage_ua_b$band = $&c_id"
-        echo "cb_ff_b$band = $&c_cb"
-      end
-      if $chain = 3
         echo "f_lo_b$band = $f1"
         let c_span = $f_hi/$f1
         echo "span_b$band = $&c_span"
