@@ -125,40 +125,89 @@ def ring_run(at, folder, band, index, swing, low, high):
     two and a half cycles at low to settle from the kick and four to count."""
     deck = tune_deck(at, [(band, index, swing)], "band", (2.5 / low, 6.5 / low, 1 / (50 * high)))
     cpu = spice.run(folder, f"band_{band}_{index}", deck)
-    return ring_frequency(folder, "band", band, index), cpu
+    try:
+        return ring_frequency(folder, "band", band, index), cpu
+    except waveforms.MeasureError:
+        return None, cpu
+
+
+def ring_probe(at, folder, swing, low, high):
+    """A short run at 20 steps a cycle that finds the frequency to about a percent, to size the
+    first tuning run."""
+    deck = tune_deck(at, [(0, 0, swing)], "probe", (1 / low, 5 / low, 1 / (20 * high)))
+    cpu = spice.run(folder, "probe", deck)
+    try:
+        return ring_frequency(folder, "probe", 0, 0), cpu
+    except waveforms.MeasureError:
+        return None, cpu
+
+
+# First guesses for the tuning runs. Every guess is checked by the run that it sizes, and a run
+# that misses its range is run again around the frequency it found.
+PROBE_RANGE = (40e6, 250e6)
+# band 0's second point, from its first along a typical curve
+TYPICAL_THRESHOLD, TYPICAL_ALPHA = 0.3, 2.5
+# each band over the one below at the window's bottom (tt at -40, 27 and 125 C within 5 %)
+BAND_STEPS = (1.36, 1.64, 1.115)
+GUESS_MARGIN, TYPICAL_MARGIN = 1.1, 1.3
+
+
+def ring_guess(points, freq, band, index):
+    """The frequency expected at band and swing index from those measured before it (freq holds
+    a list a band, bands and swings in order) and the factor it may be off by either way."""
+    if index >= len(points) or len(freq) != band + 1 or len(freq[band]) != index:
+        raise spice.SimulationError(f"band {band}, point {index}: the tuning runs before it are missing")
+    if band == 0 and index == 0:
+        raise spice.SimulationError("the first tuning run has nothing to be guessed from")
+    if index == 0:
+        return freq[band - 1][0] * BAND_STEPS[band - 1], GUESS_MARGIN
+    if band > 0:
+        # the same step in swing as in the band below
+        below = freq[band - 1]
+        return freq[band][index - 1] * below[index] / below[index - 1], GUESS_MARGIN
+    own = freq[0]
+    if index == 1:
+        threshold, margin = TYPICAL_THRESHOLD, TYPICAL_MARGIN
+    else:
+        threshold = tuning.threshold_through((points[index - 2], own[index - 2]),
+                                             (points[index - 1], own[index - 1]), TYPICAL_ALPHA)
+        margin = GUESS_MARGIN
+    step = (tuning.frequency(points[index], 1.0, threshold, TYPICAL_ALPHA)
+            / tuning.frequency(points[index - 1], 1.0, threshold, TYPICAL_ALPHA))
+    return own[index - 1] * float(step), margin
 
 
 def bands(at, folder):
     points = swings(at["vdd"])
-    result, cpu, slowest = [], 0.0, None
+    result, cpu, freq = [], 0.0, []
     for band in BANDS:
-        freq = []
+        freq.append([])
         for index, swing in enumerate(points):
-            # each run is sized from the one before, since frequency rises with band and swing
-            if freq:
-                low, high = freq[-1], 1.7 * freq[-1]
-            elif slowest:
-                low, high = slowest, 2.2 * slowest
-            else:
-                low, high = 100e6, 400e6
-            for attempt in range(3):
-                try:
-                    found, seconds = ring_run(at, folder, band, index, swing, low, high)
-                except waveforms.MeasureError:
-                    found, seconds = None, 0.0
-                    low, high = low / 3, low
+            if band == 0 and index == 0:
+                low, high = PROBE_RANGE
+                guess, seconds = ring_probe(at, folder, swing, low, high)
                 cpu += seconds
-                if found is not None:
-                    if 0.95 * low <= found <= 1.05 * high:
-                        break
-                    low, high = 0.8 * found, 1.2 * found
+                if guess is not None:
+                    low, high = guess / GUESS_MARGIN, guess * GUESS_MARGIN
+            else:
+                guess, margin = ring_guess(points, freq, band, index)
+                low, high = guess / margin, guess * margin
+            for attempt in range(3):
+                found, seconds = ring_run(at, folder, band, index, swing, low, high)
+                cpu += seconds
+                if found is None:
+                    low, high = low / 3, low
+                    continue
+                # at most high, so that every cycle holds 50 steps
+                if 0.95 * low <= found <= high:
+                    break
+                low, high = found / GUESS_MARGIN, found * GUESS_MARGIN
             else:
                 raise spice.SimulationError(f"band {band} at {swing:.3f} V: no run brackets the ring's frequency")
-            freq.append(found)
-        slowest = freq[0]
-        (gain, threshold, alpha), error_pct = tuning.fit(points, freq)
+            freq[band].append(found)
+        (gain, threshold, alpha), error_pct = tuning.fit(points, freq[band])
         result.append({"gain": gain, "threshold": threshold, "alpha": alpha, "error_pct": error_pct,
-                       "freq": freq})
+                       "freq": freq[band]})
     return result, cpu
 
 

@@ -51,3 +51,19 @@ def swing_for(target, params, low, high):
     if not f_low <= target <= f_high:
         raise FitError(f"{target / 1e6:.1f} MHz lies outside {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz")
     return brentq(lambda swing: frequency(swing, *params) - target, low, high, xtol=1e-6)
+
+
+def threshold_through(low, high, alpha):
+    """The threshold of the curve with the given alpha through two points (swing, frequency)."""
+    (swing_low, freq_low), (swing_high, freq_high) = low, high
+    values = np.array([swing_low, freq_low, swing_high, freq_high, alpha], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise FitError("two points of positive swing and frequency and a positive alpha are needed")
+    if swing_high <= swing_low:
+        raise FitError("the second point must lie at the higher swing")
+
+    # (V_s2 - V_T) / (V_s1 - V_T) = ((f2 V_s2) / (f1 V_s1))^(1/alpha)
+    ratio = (freq_high * swing_high / (freq_low * swing_low)) ** (1 / alpha)
+    if ratio <= 1:
+        raise FitError("the frequency does not rise faster than the swing between the points")
+    return float((ratio * swing_low - swing_high) / (ratio - 1))

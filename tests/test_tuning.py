@@ -47,3 +47,23 @@ def test_swing_for_outside_window_fails():
 def test_bad_tuning_data_fails(swing, freq):
     with pytest.raises(tuning.FitError):
         tuning.fit(swing, freq)
+
+
+def test_threshold_through_two_points_of_a_known_curve():
+    low, high = (0.45, curve(np.array([0.45]))[0]), (0.6, curve(np.array([0.6]))[0])
+    assert tuning.threshold_through(low, high, ALPHA) == pytest.approx(THRESHOLD, abs=1e-9)
+    # a steeper alpha needs a lower threshold for the same rise
+    assert tuning.threshold_through(low, high, 2 * ALPHA) < THRESHOLD - 0.05
+
+
+@pytest.mark.parametrize("low, high, alpha", [
+    ((0.6, 2e8), (0.45, 1e8), 2.0),
+    ((0.45, 1e8), (0.6, 0.7e8), 2.0),
+    ((0.45, 1e8), (0.6, 0.75e8), 2.0),
+    ((0.45, float("nan")), (0.6, 2e8), 2.0),
+    ((0.45, 1e8), (0.6, 2e8), 0.0),
+    ((0.45, -1e8), (0.6, 2e8), 2.0),
+])
+def test_threshold_through_refuses_bad_points(low, high, alpha):
+    with pytest.raises(tuning.FitError):
+        tuning.threshold_through(low, high, alpha)
