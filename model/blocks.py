@@ -472,11 +472,13 @@ def bias(at, folder):
 # Close to lock in fine steps, where the loop settles; out to the 2.5 ns of a 45 degree step
 DETECTOR_LAGS = (-2500e-12, -600e-12, -150e-12, -60e-12, -20e-12, 0.0,
                  20e-12, 60e-12, 150e-12, 600e-12, 2500e-12)
+# the detector bench's rows read lock and 20 ps either side only
+NEAR_LOCK_LAGS = (-20e-12, 0.0, 20e-12)
 # The second pair of edges comes at 30 ns; its charge is counted from 20 ns to the run's end
 CHARGE_FROM = 20e-9
 
 
-def detector_deck(at):
+def detector_deck(at, lags=DETECTOR_LAGS):
     vdd = at["vdd"]
     vs_min, vs_max = window(at["vdd"])
     edges = f"pulse(0 {{vdd}} 10n {EDGE} {EDGE} {10e-9 - EDGE:.4e} 20n)"
@@ -501,7 +503,7 @@ def detector_deck(at):
         f"xproportional up upb dn dnb vbn band0 band1 vbp vdd 0 {PROPORTIONAL}",
         *TRANSIENT_SETUP,
     ]
-    for index, lag in enumerate(DETECTOR_LAGS):
+    for index, lag in enumerate(lags):
         body += [f"alterparam lag={lag:.4e}", "reset", "tran 5p 34n 0 20p",
                  f"wrdata detector_{index}.txt v(ref) v(fb) v(up) v(dn) v(upb) v(dnb) i(vctrl_src)"]
     body.append(".endc")
@@ -509,16 +511,17 @@ def detector_deck(at):
                       "\n".join(body), top=False)
 
 
-def detector(at, folder, pump):
+def detector(at, folder, pump, lags=DETECTOR_LAGS):
     """Against fb's lag behind ref, in the second cycle: the up and dn pulse widths, and the
     integral pump's charge into vctrl (held at the middle of the window, band 0) beyond its DC
-    currents times those widths, as a time at the up current (model.fits.switching_width)."""
+    currents times those widths, as a time at the up current (model.fits.switching_width).
+    With lags near lock alone there is no switching width, and switching_s is None."""
     names = {f"detector_{index}": ["ref", "fb", "up", "dn", "upb", "dnb", "i_vctrl"]
-             for index in range(len(DETECTOR_LAGS))}
-    tables, cpu = run_table(folder, "detector", detector_deck(at), names)
+             for index in range(len(lags))}
+    tables, cpu = run_table(folder, "detector", detector_deck(at, lags), names)
     half = at["vdd"] / 2
     up, dn, charge = [], [], []
-    for index, lag in enumerate(DETECTOR_LAGS):
+    for index, lag in enumerate(lags):
         table = tables[f"detector_{index}"]
         # the source holding vctrl reads the current into the node; an up pulse draws it out
         charge.append(-fits.charge(table["time"], table["i_vctrl"], CHARGE_FROM, table["time"][-1]))
@@ -536,18 +539,21 @@ def detector(at, folder, pump):
             height = min(fits.pulse_height(table["time"], table[name], at["vdd"], start, stop,
                                            low_going=name.endswith("b"))
                          for name in ("up", "dn", "upb", "dnb"))
-    middle = DETECTOR_LAGS.index(0.0)
+    middle = lags.index(0.0)
     if up[middle] <= 0 or dn[middle] <= 0:
         raise fits.FitError("up and dn do not both pulse with ref and fb together")
     vs_min, vs_max = window(at["vdd"])
     centre = (vs_min + vs_max) / 2
     currents = [fits.evaluate(pump[name][0], centre, centre) for name in ("integral_up", "integral_dn")]
-    lags, switching = fits.switching_width(DETECTOR_LAGS, charge, up, dn, *currents)
-    gain = fits.near_lock_gain(DETECTOR_LAGS, charge, currents[0], 20e-12)
-    slope = fits.width_slope_near_lock(DETECTOR_LAGS, up, dn, 20e-12)
+    gain = fits.near_lock_gain(lags, charge, currents[0], 20e-12)
+    slope = fits.width_slope_near_lock(lags, up, dn, 20e-12)
+    switching = None
+    if lags != NEAR_LOCK_LAGS:
+        lags, switching = fits.switching_width(lags, charge, up, dn, *currents)
+        switching = [float(value) for value in switching]
     return {"up_s": up[middle], "dn_s": dn[middle], "reset_s": (up[middle] + dn[middle]) / 2,
             "lag_s": list(lags), "up_width_s": up, "dn_width_s": dn,
-            "switching_s": [float(value) for value in switching], "charge_c": charge,
+            "switching_s": switching, "charge_c": charge,
             "near_lock_gain": float(gain), "width_slope": slope, "pulse_height_pct": height}, cpu
 
 

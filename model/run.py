@@ -301,18 +301,16 @@ def devices(netlist_paths):
 
 
 def detector_bench(at, folder):
-    """The detector and pump units alone: the integral pump's charge against fb's lag, and its
-    gain near lock over the unit's DC current, as in the model bench's fit."""
+    """The detector and pump units alone, at lock and 20 ps either side: the integral pump's
+    gain near lock over the unit's DC current, as in the model bench's fit, and the pulses."""
     pump, pump_cpu = blocks.pumps(at, folder / "pumps")
-    reset, detector_cpu = blocks.detector(at, folder / "detector", pump)
+    reset, detector_cpu = blocks.detector(at, folder / "detector", pump, blocks.NEAR_LOCK_LAGS)
     print(f"integral_gain_near_lock = {reset['near_lock_gain']:.6g}")
     print(f"reset_up_ps = {reset['up_s'] * 1e12:.6g}")
     print(f"reset_dn_ps = {reset['dn_s'] * 1e12:.6g}")
     print(f"pulse_height_pct = {reset['pulse_height_pct']:.6g}")
     print(f"width_slope_near_lock = {reset['width_slope']:.6g}")
-    print(f"switching_lead_ps = {reset['switching_s'][0] * 1e12:.6g}")
-    print(f"switching_lag_ps = {reset['switching_s'][-1] * 1e12:.6g}")
-    for lag, charge in zip(blocks.DETECTOR_LAGS, reset["charge_c"]):
+    for lag, charge in zip(blocks.NEAR_LOCK_LAGS, reset["charge_c"]):
         print(f"charge_{'lead' if lag < 0 else 'lag'}{abs(lag) * 1e12:.0f}_fc = {charge * 1e15:.6g}")
     print(f"detector_cpu_s = {pump_cpu + detector_cpu:.1f}")
     return 0
