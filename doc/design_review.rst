@@ -307,6 +307,11 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - high
      - The loop bench runs the whole loop at ratio 8 beside ratio 12 at every corner, and the own rows loop_bandwidth_n8, loop_damping_n8, model_bandwidth_n8 and model_damping_n8 read it.
      - Those own rows in CI.
+   * - 58
+     - The static phase error is judged in ratio 12's band, but the whole loop's worst figure is at ratio 8.
+     - high
+     - Not mended. pfdcp keeps its two points that bound every band and swing, and its samples stay there. A deck that found each ratio's lock point gave errors inside those bounds at tt but doubled the run's CPU, and the slipping offsets of its measure read up to 12.7 ps apart at ss (Design failures, Static phase error at each ratio's lock point (open)). The whole loop's settled error at ratios 12 and 8 is printed by the loop bench. Listed in ``signoff/pending``.
+     - static_phase_error, static_phase_error_ss and static_phase_error_corners; loop.static_error_ps and loop.static_error_n8_ps.
    * - 59
      - The CI budget counted the block fits once, though they run in the loop, model and budget benches and in the pump fault's rerun of the model bench.
      - medium
