@@ -151,7 +151,7 @@ The integral pump delivers more charge per pulse pair than its DC current times 
 Loop bench
 ----------
 
-The loop bench (``model/run.py loop``) measures the blocks once at its corner and then runs the whole top level on transistors, with the extracted vco, at ratios 12 and 8 side by side. Each run starts with vctrl at the swing that the band's fit gives for the target, in the band that the search takes, and the ring nodes in a running pattern. An open run of 70 ns places ref so that the first enabled phase error is 2500 ps (45 degrees at 50 MHz), and the run fails unless it is within 10 %. The loop then runs for 1.5 us under trap with 50 steps a VCO cycle, solved with KLU. The figures of ratio 12 carry plain names and those of ratio 8 the suffix _n8.
+The loop bench (``model/run.py loop``) measures the blocks once at its corner and then runs the whole top level on transistors, with the extracted vco, at ratios 12 and 8 side by side. Each run starts with vctrl at the swing that the band's fit gives for the target, in the band that the search takes, and the ring nodes in a running pattern. An open run of 70 ns places ref so that the first enabled phase error is 2500 ps (45 degrees at 50 MHz), and the run fails unless it is within 10 %. The loop then runs for 1.5 us under trap with 50 steps a VCO cycle. The figures of ratio 12 carry plain names and those of ratio 8 the suffix _n8.
 
 From the run's ref and fb edges the bench fits the settling with a second-order response whose natural frequency, damping, initial phase and frequency and final value are free. Bandwidth is the -3 dB point of that response, and the final value is the loop's static phase error. The mean of the last 16 cycles is printed beside it (tail_mean_ps), because on a tail that still moves it sits (drift a second) times the tail's time constant away from the settled value. locked is 1 when, over the last 16 reference cycles, fb's mean period is within 100 ppm of the reference's and the phase error moves less than 50 ps. The spur is read from clk_out's edges and the power from the supply over the same cycles. The model settles from the run's own first phase error and frequency error, and its bandwidth and damping are compared with the fit.
 

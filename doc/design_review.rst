@@ -285,7 +285,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 44
      - CI takes 92 minutes: the loop, model and budget benches each repeat the block fits, and pfdcp's 60 mismatch samples take 136 run-minutes.
      - medium
-     - Partly mended. The whole loop's two ratios share one set of fits in the loop bench and its deck solves with KLU; the other steps are in finding 59.
+     - Partly mended. The whole loop's two ratios share one set of fits in the loop bench; the other steps are in finding 59.
      - CI's wall time and CPU in the README's table.
    * - 52
      - At ff the whole transistor loop does not lock within its 1.5 us run, while CI's fallback says locked.

@@ -437,7 +437,7 @@ Two-run fallback retired
 
    At ff the tail still moves 3.5 ps a cycle (175 ppm) when the run ends, so the loop is not locked by the lock rule, and at tt and ss it moves 2.4 and 2.1 ps a cycle. Run to 3 us at ff it locks (2.08 MHz, damping 1.19, 1718 s of CPU). The damping of 1.33 leaves a slow pole with a time constant near 0.5 us, which the loop's resizing must shorten. The mean of the last 16 cycles, which the bench printed as the static error, sits (drift a second) times that time constant away from the settled value, 30 ps or more on such a tail.
 
-   The loop bench now makes the block fits once and then runs the whole transistor loop at ratios 12 and 8 side by side, each from its preset swing and the 45 degree step, with the model settling from the same measured steps. The specification's loop rows read the ratio-12 run and the own rows on ratio 8 the ratio-8 run. The behavioural ring and divider, the lock check started in lock and its two own rows (lock_check_count and lock_check_correction) are gone with their tests. The measure of vbp's share of the ring's gain, which the budget uses, moved to ``model/vbpshare.py``. The settling fit's constant term, a free final value beside the free initial phase and frequency, is now the static error, and the mean of the last 16 cycles is printed beside it. The loop deck solves with KLU, which took 17 % less CPU than the default solver on 100 ns of the loop at tt with the same waveforms. Lock at ff stays open until the loop is resized for settling.
+   The loop bench now makes the block fits once and then runs the whole transistor loop at ratios 12 and 8 side by side, each from its preset swing and the 45 degree step, with the model settling from the same measured steps. The specification's loop rows read the ratio-12 run and the own rows on ratio 8 the ratio-8 run. The behavioural ring and divider, the lock check started in lock and its two own rows (lock_check_count and lock_check_correction) are gone with their tests. The measure of vbp's share of the ring's gain, which the budget uses, moved to ``model/vbpshare.py``. The settling fit's constant term, a free final value beside the free initial phase and frequency, is now the static error, and the mean of the last 16 cycles is printed beside it. KLU was tried on the loop deck and dropped: over 200 ns at tt it took 133.0 s of CPU against 130.9 s for the default solver, run side by side on a quiet machine (an earlier 100 ns comparison on a loaded machine had read 17 % in its favour). Lock at ff stays open until the loop is resized for settling.
 
 Random jitter over the limit
    The budget bench (``model/budget.py``, run by hand through ``signoff sim`` at commits e73b872 to 985b14f, which differ only in what it prints) estimates 33.69, 32.07 and 31.69 ps rms from 10 kHz to 25 MHz at tt, ss and ff at ratio 12, and 34.70 and 33.89 ps at ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, against 15 ps. The ring alone gives 6.3 to 12.5 ps and the pumps under 1 ps, close to the plan's 8 and 3 ps, but the bias generator's noise on vbp gives 30.3 to 34.1 ps, 86 to 97 % of the power, against the plan's 3 ps. vbp carries 84, 28 and 13 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at ff, and the ring turns it into frequency noise at 3.5 to 3.8 GHz/V, which the loop removes only below its bandwidth. A .noise run by hand at ff, 1.14 V, 125 C, with each device's share, puts 36 and 29 % of it at 100 kHz and 10 MHz in the main replica, 26 and 41 % in the opamp, 26 and 19 % in the vbp half-buffer's loads and 12 % in its pair and tail, flicker below 1 MHz and thermal above. Those runs shaped the noise with the linear loop of the pumps' DC currents (1.55 to 1.72 MHz), narrower than the loop that the model and the transistors settle with. The budget now builds its loop with the natural frequency and damping of the model's own settling from the 45 degree step (0.887 MHz and 0.876 at tt, 2.09 MHz), takes the vbp half-buffer's own noise at vbp's share of the ring's gain (0.886 at tt) and sums each ring stage's two outputs with their correlation. At tt (commit 7fe54d3) it gives 25.51 ps, of which the bias generator gives 24.36 ps (20.83 ps from the opamp and the main replica, 12.64 ps from the half-buffer) and the ring 7.57 ps. The correlation of the stage's outputs is weak (about -0.03 to -0.17), so it moves the ring's term by well under 1 %. The bias generator was sized for headroom and speed, and its devices run near threshold on a few microamperes, so the mend is larger devices and current in the replicas and the opamp, or more filtering at vbp above the loop's bandwidth, which the proportional path also passes through. The row stood in the open list at 25.51 ps at tt until attempt 2 below.

@@ -75,10 +75,8 @@ def loop_deck(at, band, swing, ref_delay, pump_on, stop, step, ratio=RATIO):
               "cload clk_out 0 250f",
               f".ic v(xdut.vctrl)={vdd - swing:.6f} v(xdut.clkp)={vdd:.4f} v(xdut.clkn)={vdd - swing:.6f}"]
     probes = "v(ref) v(fb) v(clk_out) v(pump_en) v(xdut.vctrl) v(xdut.vbp) i(vdd)"
-    # KLU took 17 % less CPU than the default solver on this deck, with the same waveforms
     lines += [
         *TRANSIENT_SETUP,
-        "option klu",
         f"save {probes}",
         f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
         f"wrdata loop.txt {probes}",
