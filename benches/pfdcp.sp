@@ -4,8 +4,6 @@
 .include build/netlist/chargepump.spice
 .include build/netlist/proportionalpump.spice
 .include build/netlist/vco.spice
-.include build/netlist/d2s.spice
-.include build/netlist/outbuf.spice
 .include spice/window.spice
 
 * The default reltol of 1e-3 moves the reset pulse by 40 ps and the static phase error by
@@ -20,8 +18,6 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vplace place 0 1
 bswing swing 0 v = {vs_min} + v(place)*{(vs_max-vs_min)/2}
-.csparam vs_low={vs_min}
-.csparam vs_high={vs_max}
 evctrl vctrl 0 vdd swing 1
 vcode code 0 0
 bband0 band0 0 v = {vdd}*pwl(v(code), -1,0, 0.5,0, 0.6,1, 1.5,1, 1.6,0, 2.5,0, 2.6,1, 4,1)
@@ -32,15 +28,8 @@ vpump_en pump_en 0 {vdd}
 * ring and bias generator, for vbn
 * The ring's outputs are tied together so that it does not oscillate. vbn comes from the
 * replica and does not depend on the ring, and a running ring would cost ten times the CPU.
-* The tie is lifted, and the ring kicked, only for the short runs that find the lock points.
 xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
-rring_hold clkp clkn 1
-iring_kick clkp 0 pulse(0 0 0.1n 20p 20p 100p 1)
-
-* the ring's load in the loop, as in the tuning runs of the loop model
-xring_d2s clkp clkn ring_clk vdd vss d2s
-xring_buffer ring_clk ring_out vdd vss outbuf
-cring_out ring_out vss 250f
+vring_hold clkp clkn 0
 
 * reference through 50 ohm and a kit buffer, as in the loop bench
 vref ref_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
@@ -145,249 +134,133 @@ set pulse_min = 1e9
 set path_delay = 230e-12
 set middle = -50e-12
 
-* Each ratio is judged where the loop locks: the band that the control logic's search takes
-* at the preset level (vdd - vs_max), the lowest whose ring reaches the ratio's frequency with
-* the search's margin of 5/32, and the swing at which that band runs at the ratio's frequency.
-* Both come from this corner's ring on short runs, the bands at vs_max measured upwards as
-* the ratios need them.
-set vs_low = "$&vs_low"
-set vs_high = "$&vs_high"
-set f_top_0 = -1
-set f_top_1 = -1
-set f_top_2 = -1
-set f_top_3 = -1
-set next_band = 0
-set ring_period = 3e-9
-
-foreach ratio 8 10 12
-  set lock_band = -1
-  set lock_swing = -1
-  set searching = 1
-  while $searching = 1
-    * lock band
-    let target = $ratio*50e6*(1 + 5/32)
-    let tops = vector(4)
-    let tops[0] = $f_top_0
-    let tops[1] = $f_top_1
-    let tops[2] = $f_top_2
-    let tops[3] = $f_top_3
-    let lock_band = -1
-    let k = 3
-    while k >= 0
-      if tops[k] >= target
-        let lock_band = k
-      end
-      let k = k - 1
+* Two points only, band 0 at vs_max and band 3 at vs_min. Over every band at both ends and
+* the middle of the window, at tt, ss and ff, these gave the most negative and the most positive
+* error and every other point lay between them. A point is 3 band + place.
+foreach point 2 9
+  let band = floor($point/3)
+  let place = $point % 3
+  set band_text = $&band
+  set count = 0
+  foreach name lo mid hi
+    if place = $count
+      set place_text = $name
     end
-    set lock_band = $&lock_band
-
-    * next ring run: the next band at vs_max, or the lock band near the ratio's frequency
-    set ring_band = -1
-    if $lock_band < 0
-      if $next_band < 4
-        set ring_band = $next_band
-        set ring_swing = $vs_high
-      else
-        set searching = 0
+    let next = $count + 1
+    set count = $&next
+  end
+  alter vcode dc = $&band
+  alter vplace dc = $&place
+  set found = 0
+  set pass = 0
+  while $pass < 4
+    let delay = 10e-9 + $middle - 40e-12 - $path_delay
+    let clear = delay + 8e-9
+    alter @vclk[pulse] = [ 0 $supply $&delay 100p 100p 9.92n 20.04n ]
+    alter @vclear[pulse] = [ $supply 0 $&clear 100p 100p 2n 20.04n ]
+    tran 0.5n 60n
+    let half = $supply/2
+    let charges = vector(3)
+    let offsets = vector(3)
+    let charge = integ(i(vout))
+    let at0 = 999
+    let at1 = 999
+    let at2 = 999
+    let at3 = 999
+    meas tran at0 find charge at=0.1n
+    meas tran at1 find charge at=20n
+    meas tran at2 find charge at=40n
+    meas tran at3 find charge at=60n
+    let charges[0] = at1 - at0
+    let charges[1] = at2 - at1
+    let charges[2] = at3 - at2
+    let ref1 = 999
+    let ref2 = 999
+    let ref3 = 999
+    let fb1 = 999
+    let fb2 = 999
+    let fb3 = 999
+    meas tran ref1 when v(ref)=$&half rise=1
+    meas tran ref2 when v(ref)=$&half rise=2
+    meas tran ref3 when v(ref)=$&half rise=3
+    meas tran fb1 when v(fb)=$&half rise=1
+    meas tran fb2 when v(fb)=$&half rise=2
+    meas tran fb3 when v(fb)=$&half rise=3
+    let offsets[0] = fb1 - ref1
+    let offsets[1] = fb2 - ref2
+    let offsets[2] = fb3 - ref3
+    let widths = vector(6)
+    let k = 0
+    while k < 3
+      let from = 0.1e-9 + 20e-9*k
+      let up_rise = 999
+      let up_fall = 999
+      let dn_rise = 999
+      let dn_fall = 999
+      meas tran up_rise when v(up)=$&half rise=1 from=$&from
+      meas tran up_fall when v(up)=$&half fall=1 from=$&from
+      meas tran dn_rise when v(dn)=$&half rise=1 from=$&from
+      meas tran dn_fall when v(dn)=$&half fall=1 from=$&from
+      let widths[2*k] = (up_fall - up_rise)*1e12
+      let widths[2*k+1] = (dn_fall - dn_rise)*1e12
+      let missing_width = (up_fall gt 1) + (dn_fall gt 1)
+      if missing_width > 0
+        let widths[2*k] = -1
       end
+      let k = k + 1
+    end
+    let missing = (at0 gt 1) + (at1 gt 1) + (at2 gt 1) + (at3 gt 1)
+    let missing = missing + (ref1 gt 1) + (ref2 gt 1) + (ref3 gt 1) + (fb1 gt 1) + (fb2 gt 1) + (fb3 gt 1)
+    if missing > 0
+      set pass = 9
     else
-      * first guess from the shape of the ring's fitted curves (threshold near 0.3 V, power 2.4)
-      let top = tops[$lock_band]
-      set top_freq = $&top
-      let value = 0.3 + ($vs_high - 0.3)*(($ratio*50e6)/top)^(1/2.4)
-      set ring_swing = $&value
-      set ring_band = $lock_band
-      let value = 1.1/($ratio*50e6)
-      set ring_period = $&value
-    end
-
-    * A run is sized from the period expected: 6.5 periods at 50 steps each, the rate counted
-    * over the third to fifth rising crossing. A ring slower than expected gets one run twice
-    * as long.
-    if $ring_band >= 0
-      set ring_freq = -1
-      set tries = 0
-      while $tries < 2
-        let place = ($ring_swing - $vs_low)*2/($vs_high - $vs_low)
-        alter vcode dc = $ring_band
-        alter vplace dc = $&place
-        alter rring_hold = 1e12
-        alter @iring_kick[pulse] = [ 0 200u 0.1n 20p 20p 100p 1 ]
-        alter @vref[pulse] = [ 0 $supply 1u 100p 100p 9.9n 20n ]
-        alter @vclk[pulse] = [ 0 $supply 1u 100p 100p 9.92n 20.04n ]
-        alter @vclear[pulse] = [ $supply 0 1u 100p 100p 2n 20.04n ]
-        let length = 0.3e-9 + 6.5*$ring_period
-        let step = $ring_period/50
-        tran $&step $&length 0 $&step
-        let ring_a = -1
-        let ring_b = -1
-        meas tran ring_a when v(clkp)=v(clkn) rise=3
-        meas tran ring_b when v(clkp)=v(clkn) rise=5
-        if ring_a > 0 & ring_b > ring_a
-          let value = 2/(ring_b - ring_a)
-          set ring_freq = $&value
-          set tries = 9
-        else
-          let value = 2*$ring_period
-          set ring_period = $&value
-          let next = $tries + 1
-          set tries = $&next
-        end
-      end
-      if $ring_freq < 0
-        set searching = 0
-      else
-        let value = 1/$ring_freq
-        set ring_period = $&value
-        if $lock_band < 0
-          set f_top_$ring_band = $ring_freq
-          let next = $next_band + 1
-          set next_band = $&next
-        else
-          set guess_swing = $ring_swing
-          set guess_freq = $ring_freq
-          * lock swing
-          let lock_target = $ratio*50e6
-          let lock_swing = -1
-          let spread = $top_freq - $guess_freq
-          if spread > 0 & $guess_freq > 0
-            let swing = $guess_swing + (lock_target - $guess_freq)*($vs_high - $guess_swing)/spread
-            if swing >= $vs_low & swing <= $vs_high
-              let lock_swing = swing
+      * zero charge between neighbours, or the shift that centres the next pass on it
+      let bracketed = 0
+      let crossing = 0
+      let near = 0
+      let shift = 0
+      let rising = 0
+      let rising = (offsets[1] gt offsets[0])*(offsets[2] gt offsets[1])
+      let k = 0
+      while k < 2
+        if bracketed = 0 & rising = 1
+          let upper = charges[k]
+          let lower = charges[k+1]
+          if upper >= 0
+            if lower <= 0
+              let crossing = offsets[k] + (offsets[k+1] - offsets[k])*upper/(upper - lower)
+              let near = k + (upper/(upper - lower) gt 0.5)
+              let bracketed = 1
             end
           end
-          set lock_swing = $&lock_swing
-          set searching = 0
-        end
-      end
-    end
-  end
-
-  * back to the tied ring and the running reference
-  alter rring_hold = 1
-  alter @iring_kick[pulse] = [ 0 0 0.1n 20p 20p 100p 1 ]
-  alter @vref[pulse] = [ 0 $supply 10n 100p 100p 9.9n 20n ]
-  if $lock_swing < 0
-    set failed = 1
-    echo "ratio $ratio: no lock band or no lock swing inside the window"
-    set found = 0
-  else
-    echo "band_n{$ratio} = $lock_band"
-    echo "swing_n{$ratio}_v = $lock_swing"
-    let place = ($lock_swing - $vs_low)*2/($vs_high - $vs_low)
-    alter vcode dc = $lock_band
-    alter vplace dc = $&place
-    set found = 0
-    set pass = 0
-    while $pass < 4
-      let delay = 10e-9 + $middle - 40e-12 - $path_delay
-      let clear = delay + 8e-9
-      alter @vclk[pulse] = [ 0 $supply $&delay 100p 100p 9.92n 20.04n ]
-      alter @vclear[pulse] = [ $supply 0 $&clear 100p 100p 2n 20.04n ]
-      tran 0.5n 60n
-      let half = $supply/2
-      let charges = vector(3)
-      let offsets = vector(3)
-      let charge = integ(i(vout))
-      let at0 = 999
-      let at1 = 999
-      let at2 = 999
-      let at3 = 999
-      meas tran at0 find charge at=0.1n
-      meas tran at1 find charge at=20n
-      meas tran at2 find charge at=40n
-      meas tran at3 find charge at=60n
-      let charges[0] = at1 - at0
-      let charges[1] = at2 - at1
-      let charges[2] = at3 - at2
-      let ref1 = 999
-      let ref2 = 999
-      let ref3 = 999
-      let fb1 = 999
-      let fb2 = 999
-      let fb3 = 999
-      meas tran ref1 when v(ref)=$&half rise=1
-      meas tran ref2 when v(ref)=$&half rise=2
-      meas tran ref3 when v(ref)=$&half rise=3
-      meas tran fb1 when v(fb)=$&half rise=1
-      meas tran fb2 when v(fb)=$&half rise=2
-      meas tran fb3 when v(fb)=$&half rise=3
-      let offsets[0] = fb1 - ref1
-      let offsets[1] = fb2 - ref2
-      let offsets[2] = fb3 - ref3
-      let widths = vector(6)
-      let k = 0
-      while k < 3
-        let from = 0.1e-9 + 20e-9*k
-        let up_rise = 999
-        let up_fall = 999
-        let dn_rise = 999
-        let dn_fall = 999
-        meas tran up_rise when v(up)=$&half rise=1 from=$&from
-        meas tran up_fall when v(up)=$&half fall=1 from=$&from
-        meas tran dn_rise when v(dn)=$&half rise=1 from=$&from
-        meas tran dn_fall when v(dn)=$&half fall=1 from=$&from
-        let widths[2*k] = (up_fall - up_rise)*1e12
-        let widths[2*k+1] = (dn_fall - dn_rise)*1e12
-        let missing_width = (up_fall gt 1) + (dn_fall gt 1)
-        if missing_width > 0
-          let widths[2*k] = -1
         end
         let k = k + 1
       end
-      let missing = (at0 gt 1) + (at1 gt 1) + (at2 gt 1) + (at3 gt 1)
-      let missing = missing + (ref1 gt 1) + (ref2 gt 1) + (ref3 gt 1) + (fb1 gt 1) + (fb2 gt 1) + (fb3 gt 1)
-      if missing > 0
+      let slope = (charges[2] - charges[0])/(offsets[2] - offsets[0])
+      if bracketed = 0 & rising = 1
+        if slope < 0
+          let shift = offsets[0] - charges[0]/slope - offsets[1]
+          if shift > 240e-12
+            let shift = 240e-12
+          end
+          if shift < -240e-12
+            let shift = -240e-12
+          end
+        end
+      end
+      if bracketed = 1
+        set found = 1
         set pass = 9
+        let value = $middle + crossing - offsets[1]
+        set middle = $&value
       else
-        * zero charge between neighbours, or the shift that centres the next pass on it
-        let bracketed = 0
-        let crossing = 0
-        let near = 0
-        let shift = 0
-        let rising = 0
-        let rising = (offsets[1] gt offsets[0])*(offsets[2] gt offsets[1])
-        let k = 0
-        while k < 2
-          if bracketed = 0 & rising = 1
-            let upper = charges[k]
-            let lower = charges[k+1]
-            if upper >= 0
-              if lower <= 0
-                let crossing = offsets[k] + (offsets[k+1] - offsets[k])*upper/(upper - lower)
-                let near = k + (upper/(upper - lower) gt 0.5)
-                let bracketed = 1
-              end
-            end
-          end
-          let k = k + 1
-        end
-        let slope = (charges[2] - charges[0])/(offsets[2] - offsets[0])
-        if bracketed = 0 & rising = 1
-          if slope < 0
-            let shift = offsets[0] - charges[0]/slope - offsets[1]
-            if shift > 240e-12
-              let shift = 240e-12
-            end
-            if shift < -240e-12
-              let shift = -240e-12
-            end
-          end
-        end
-        if bracketed = 1
-          set found = 1
+        if shift = 0
           set pass = 9
-          let value = $middle + crossing - offsets[1]
-          set middle = $&value
         else
-          if shift = 0
-            set pass = 9
-          else
-            let value = $middle + shift
-            set middle = $&value
-            let next = $pass + 1
-            set pass = $&next
-          end
+          let value = $middle + shift
+          set middle = $&value
+          let next = $pass + 1
+          set pass = $&next
         end
       end
     end
@@ -397,16 +270,16 @@ foreach ratio 8 10 12
   else
     let spe = crossing*1e12
     let size = abs(spe)
-    echo "spe_n{$ratio}_ps = $&spe"
+    echo "spe_b{$band_text}_{$place_text}_ps = $&spe"
     let up_width = widths[2*near]
     let dn_width = widths[2*near+1]
     if up_width < 0
       set failed = 1
     else
-      echo "pulse_up_n{$ratio}_ps = $&up_width"
-      echo "pulse_dn_n{$ratio}_ps = $&dn_width"
+      echo "pulse_up_b{$band_text}_{$place_text}_ps = $&up_width"
+      echo "pulse_dn_b{$band_text}_{$place_text}_ps = $&dn_width"
       let value = (up_width + dn_width)/2
-      echo "pulse_n{$ratio}_ps = $&value"
+      echo "pulse_b{$band_text}_{$place_text}_ps = $&value"
       if value > $pulse_max
         set pulse_max = $&value
       end
