@@ -117,22 +117,33 @@ echo "pump_error_pct = $&pump_error"
 echo "updn_error_pct = $&updn_error"
 
 * static phase error: net charge into out over one reference cycle at three offsets 40 ps
-* apart, as fb slips 40 ps a cycle, and the offset of zero charge interpolated between the two
-* neighbours that bracket it. Offsets are measured at the detector's inputs at half the supply,
-* as the loop bench measures its phase error, and are positive when fb lags, so the charge
-* falls as they grow.
+* apart, as fb slips 40 ps a cycle; the three move on by 120 ps at a time until two neighbours
+* bracket zero charge, and the offset is interpolated between them. Offsets are measured at
+* the detector's inputs at half the supply, as the loop bench measures its phase error, and
+* are positive when fb lags, so the charge falls as they grow.
 set worst = 0
 set worst_size = -1
 set failed = 0
 set pulse_max = 0
 set pulse_min = 1e9
 
-* The fb path's delay (about 230 ps at tt) is only a first guess for placing the offsets. A
-* pass that brackets no zero charge places the next one on the crossing extrapolated from its
-* own two ends, and each point starts on the crossing of the point before, so most points
-* take one pass.
-set path_delay = 230e-12
-set middle = -50e-12
+* fb path delay: where fb's first edge falls against ref's with the clock unshifted
+tran 0.05n 13n
+let half = $supply/2
+let ref_edge = 999
+let fb_edge = 999
+meas tran ref_edge when v(ref)=$&half rise=1
+meas tran fb_edge when v(fb)=$&half rise=1
+if ref_edge > 1
+  set failed = 1
+end
+if fb_edge > 1
+  set failed = 1
+end
+let value = fb_edge - ref_edge
+set path_delay = $&value
+let value = value*1e12
+echo "fb_path_ps = $&value"
 
 * Two points only, band 0 at vs_max and band 3 at vs_min. Over every band at both ends and
 * the middle of the window, at tt, ss and ff, these gave the most negative and the most positive
@@ -151,10 +162,14 @@ foreach point 2 9
   end
   alter vcode dc = $&band
   alter vplace dc = $&place
+  set first = -40e-12
   set found = 0
   set pass = 0
+  set direction = 0
+  set edge_charge = 0
+  set edge_offset = 0
   while $pass < 4
-    let delay = 10e-9 + $middle - 40e-12 - $path_delay
+    let delay = 10e-9 + $first - $path_delay
     let clear = delay + 8e-9
     alter @vclk[pulse] = [ 0 $supply $&delay 100p 100p 9.92n 20.04n ]
     alter @vclear[pulse] = [ $supply 0 $&clear 100p 100p 2n 20.04n ]
@@ -214,54 +229,71 @@ foreach point 2 9
     if missing > 0
       set pass = 9
     else
-      * zero charge between neighbours, or the shift that centres the next pass on it
-      let bracketed = 0
-      let crossing = 0
-      let near = 0
-      let shift = 0
-      let rising = 0
-      let rising = (offsets[1] gt offsets[0])*(offsets[2] gt offsets[1])
       let k = 0
       while k < 2
-        if bracketed = 0 & rising = 1
+        if $found = 0
           let upper = charges[k]
           let lower = charges[k+1]
           if upper >= 0
             if lower <= 0
               let crossing = offsets[k] + (offsets[k+1] - offsets[k])*upper/(upper - lower)
               let near = k + (upper/(upper - lower) gt 0.5)
-              let bracketed = 1
+              set found = 1
             end
           end
         end
         let k = k + 1
       end
-      let slope = (charges[2] - charges[0])/(offsets[2] - offsets[0])
-      if bracketed = 0 & rising = 1
-        if slope < 0
-          let shift = offsets[0] - charges[0]/slope - offsets[1]
-          if shift > 240e-12
-            let shift = 240e-12
+      if $found = 0
+        if $direction = 1
+          let upper = $edge_charge
+          let lower = charges[0]
+          if upper >= 0
+            if lower <= 0
+              let crossing = $edge_offset + (offsets[0] - $edge_offset)*upper/(upper - lower)
+              let near = 0
+              set found = 1
+            end
           end
-          if shift < -240e-12
-            let shift = -240e-12
+        end
+        if $direction = -1
+          let upper = charges[2]
+          let lower = $edge_charge
+          if upper >= 0
+            if lower <= 0
+              let crossing = offsets[2] + ($edge_offset - offsets[2])*upper/(upper - lower)
+              let near = 2
+              set found = 1
+            end
           end
         end
       end
-      if bracketed = 1
-        set found = 1
+      if $found = 1
         set pass = 9
-        let value = $middle + crossing - offsets[1]
-        set middle = $&value
       else
-        if shift = 0
-          set pass = 9
-        else
-          let value = $middle + shift
-          set middle = $&value
-          let next = $pass + 1
-          set pass = $&next
+        if $direction = 0
+          if charges[0] < 0
+            set direction = -1
+          else
+            set direction = 1
+          end
         end
+        if $direction = 1
+          let value = charges[2]
+          set edge_charge = $&value
+          let value = offsets[2]
+          set edge_offset = $&value
+          let value = $first + 120e-12
+        else
+          let value = charges[0]
+          set edge_charge = $&value
+          let value = offsets[0]
+          set edge_offset = $&value
+          let value = $first - 120e-12
+        end
+        set first = $&value
+        let next = $pass + 1
+        set pass = $&next
       end
     end
   end
