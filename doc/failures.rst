@@ -322,9 +322,9 @@ Static phase error with mismatch
 
 
 Static phase error at each ratio's lock point (open)
-   The whole loop settles at ratio 8 in band 0 and at ratio 12 in band 1 or 2, and at ss it settled further from lock at ratio 8 (-129.4 ps by its settling fit) than at ratio 12 (-62.8 ps; loop bench at ss at commit be9cd6f), so pfdcp should judge the static error where each ratio locks. A version of the deck found each ratio's lock point itself at its corner (the band that the search takes at vdd - vs_max with its margin of 5 in 32, from short runs of the free ring loaded by d2s, the output buffer and 250 fF, and the swing at which that band runs at the ratio's frequency, by a guess from the fitted curves' shape and a secant step) and found the zero of net charge there. At tt it gave -29.0 ps at ratio 8 (band 0, V_s 0.602 V), -36.4 ps at ratio 10 (band 0, 0.635 V) and -30.1 ps at ratio 12 (band 1, 0.625 V), all inside the deck's two bounding points (-44.0 ps in band 0 at vs_max and -65.6 ps in band 3 at vs_min), in 161 s of CPU against 74 s (pfdcp through signoff sim at tt, on a work branch, not landed). A deck cannot see the nominal run's result, so every mismatch sample would search the ring again, which would double pfdcp's share of CI, and the lock-point code was not landed. The samples stay at the two bounding points, whose nominal error at tt is larger than at any ratio's lock point.
+   The whole loop settles at ratio 8 in band 0 and at ratio 12 in band 1 or 2, and at ss it settled further from lock at ratio 8 (-129.4 ps by its settling fit) than at ratio 12 (-62.8 ps; loop bench at ss at commit be9cd6f), so pfdcp should judge the static error where each ratio locks. A version of the deck found each ratio's lock point itself at its corner (the band that the search takes at vdd - vs_max with its margin of 5 in 32, from short runs of the free ring loaded by d2s, the output buffer and 250 fF, and the swing at which that band runs at the ratio's frequency, by a guess from the fitted curves' shape and a secant step) and found the zero of net charge there. At tt it gave -29.0 ps at ratio 8 (band 0, V_s 0.602 V), -36.4 ps at ratio 10 (band 0, 0.635 V) and -30.1 ps at ratio 12 (band 1, 0.625 V), all inside the deck's two bounding points (-44.0 ps in band 0 at vs_max and -65.6 ps in band 3 at vs_min), in 161 s of CPU against 74 s (pfdcp through signoff sim at tt at commit 67796ed, not landed). A deck cannot see the nominal run's result, so every mismatch sample would search the ring again, which would double pfdcp's share of CI, and the lock-point code was not landed. The samples stay at the two bounding points, whose nominal error at tt is larger than at any ratio's lock point.
 
-   The same work showed a bias in the measure itself. The deck lets fb slip 40 ps a reference cycle and reads each cycle's net charge against that cycle's offset, so a cycle carries some of the slip of the cycle before. A search that placed its three offsets elsewhere read -54.3 ps at ss in band 0 at vs_max where the present search reads -41.6 ps, and cycles held at one offset cross zero at -42.8 ps (held-offset decks run by hand on signoff's run files). At ss the charge against the offset is flat near zero (4e-18 C per ps against 2.5e-17 at tt), so the placement shows there. At tt the three agree within 0.6 ps. A cheaper search (one pass per point from the previous pass's crossing, 47 s against 74 s at tt) was not landed for this reason. The measure is to hold each offset for a settling cycle before the cycle that is read; its cost has not been measured.
+   The same work showed a bias in the measure itself. The deck lets fb slip 40 ps a reference cycle and reads each cycle's net charge against that cycle's offset, so a cycle carries some of the slip of the cycle before. A search that placed its three offsets elsewhere read -54.3 ps at ss in band 0 at vs_max where the present search reads -41.6 ps, and cycles held at one offset cross zero at -42.8 ps (held-offset decks run by hand on signoff's run files). At ss the charge against the offset is flat near zero (4e-18 C per ps against 2.5e-17 at tt), so the placement shows there. At tt the three agree within 0.6 ps. A cheaper search (one pass per point from the previous pass's crossing, 47 s against 74 s at tt, commit 0109ac4) was not landed for this reason. The measure is to hold each offset for a settling cycle before the cycle that is read; its cost has not been measured.
 
 Loop run time on the nine-NAND detector
    With the nine-NAND detector the loop has 669 devices, and its 1.5 us settling run at tt took 34 minutes of CPU on a loaded machine, against 25.8 minutes for the NOR detector. That is past the 30 minutes a corner after which the specification's two-run fallback applies. The fallback (behavioural oscillator and dividers fitted at the corner, plus ten cycles on transistors started in lock) is not built yet, so the full transistor run still serves and its CPU stands in the open list. In the CI run of 8d4fa72 the runs took 30.4, 26.0 and 31.0 minutes at tt, ss and ff. On the drawn vco, whose extraction gives every finger its own device (988 devices in all), they took 40.1 minutes at tt and 44.4 at ff (run by hand at commit c66d1b7), and 47.3 and 44.1 minutes at tt and ss in the CI run of a38c8b4. The loop bench now makes the fallback's two runs (Loop bench in the datasheet): the settling run with a behavioural ring and divider took 10.5 minutes at tt, and the ten cycles on transistors 10.2 minutes (run by hand at commit 7dc94d0). Its first run at ss stopped because the stages' load on vbp, read at 10 MHz as the extracted vco's admittance less that of the schematic bias part, came out at -160 fF. vbp sits on about 900 ohm from its half-buffer there, so a few hundred fF is under 1 % of the admittance, and the small differences between the extracted and schematic half-buffers swamp it. At 3 GHz, where the capacitance carries the admittance, the same difference gives 238 fF at tt and 250 fF at ss, so the load is read there.
