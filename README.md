@@ -18,6 +18,25 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
+The CI run of commit 845bdca (`.ci/run` in a fresh clone with an empty HOME, 8 cores) exited 0 after 4096 s (68.3 minutes) of wall time and 417.8 CPU-minutes, over the plan's 60 minutes and 400 CPU-minutes (open list, ci_time). `signoff run signoff/vco.toml` ended SIGNOFF PASS, and `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN with 44 of 50 spec items met in 2885 s and its three planted faults caught in 386 s; every miss stands in the open list. The loop rows now come from the whole transistor loop on the extracted vco, started from the preset swing with a 45 degree step, at ratio 12 and, for the own rows, at ratio 8:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Locked, ratio 12 (whole loop) | 1 | 1 | 1 | **0** |
+| Bandwidth, damping, ratio 12 (whole loop) | 1.5 to 3.5 MHz, at least 0.7 | 1.91, 1.02 | 1.75, 0.769 | 2.03, 1.32 |
+| Spur (whole loop) | at most -35 dBc | -51.2 | -51.8 | -45.1 |
+| Power (whole loop) | at most 8 mW at tt (stretch 5) | 4.70 | | |
+| Model against whole loop, bandwidth and damping | within 20 % | 14.9, 3.0 | 14.5, 13.6 | 17.0, 16.8 |
+| Bandwidth, damping, ratio 8 (whole loop, own rows) | 1.5 to 3.5 MHz, at least 0.7 | 2.11, 1.41 | 3.04, 0.953 | 2.71, 1.02 |
+| Model against whole loop at ratio 8, bandwidth and damping (own rows) | within 20 % | **27.6**, 6.3 | **39.3**, 14.2 | 17.7, 8.6 |
+| Settled error by the settling fit, and the last 16 cycles' mean, ratio 12 / 8 (printed) | | -12.7, -53.1 / -20.5, -111.7 ps | -64.4, -59.1 / -128.6, -117.5 ps | +41.0, -69.8 / -47.3, -41.8 ps |
+| Static phase error, pfdcp nominal; 30 mismatch samples, mean less 3 sigma | within 150 ps | -65.2; -121.2 | -41.6; -79.3 | -29.9 |
+| Random jitter, estimate | at most 15 ps | 12.53 | 10.04 | 13.39 |
+| Cold start (model with logic) | at most 20 us | 12.26 | 10.34 | 12.9 |
+| CPU of the loop bench: block fits, whole loop at ratio 12 and at ratio 8 (s) | | 498, 1099, 778 | 478, 971, 721 | 588, 1081, 811 |
+
+Wall minutes of each bench's runs in that CI run, summed over its runs, from each run's command file to its closed log (cores shared, so a run's minutes include waiting): loop 102.2 (3 runs), pfdcp 80.1 (63), budget 36.9 (3), ring 35.1 (9), startup 28.7 (9), model 27.4 (3), detector 14.7 (9), search 13.8 (3), pfdfd 8.2 (3), flow 6.5, logic 1.7. The planted faults' reruns took 386 s of wall time. At ff the ratio-12 fit's final value is an extrapolation of a tail that has not settled (Design failures, Two-run fallback retired). The detector rows integral_gain_near_lock and pulse_height and their temperature rows miss as before. The drawn vco cell is 410.64 by 40.00 um (16426 um2). The tables that follow come from earlier designs and runs, which they name.
+
 The bias generator was redesigned for noise at commits 69cefca to 3d4712c: both replicas are six stage halves wide, the opamp's pair is 128/1 um at about 96 uA a side, the proportional pump is one cell of 42 units' current (`blocks/proportionalpump.sch`), C2 is six plates and C1 is 50 plates (136 pF). The culsbpll benches simulate the drawn vco from signoff's extraction with exact parallel fingers merged (`make pex`, 1153 devices in 271 lines). The `.ci/run` of commit 8926780 in a fresh clone with an empty HOME gave these figures on the extracted vco (the circuits are those of commit c9138b8, whose CI run gave the same figures, with one plate of C2 in the ring bench):
 
 | Row | Limit | tt | ss | ff |
