@@ -439,7 +439,7 @@ Two-run fallback retired
 
    The loop bench now makes the block fits once and then runs the whole transistor loop at ratios 12 and 8 side by side, each from its preset swing and the 45 degree step, with the model settling from the same measured steps. The specification's loop rows read the ratio-12 run and the own rows on ratio 8 the ratio-8 run. The behavioural ring and divider, the lock check started in lock and its two own rows (lock_check_count and lock_check_correction) are gone with their tests. The measure of vbp's share of the ring's gain, which the budget uses, moved to ``model/vbpshare.py``. The settling fit's constant term, a free final value beside the free initial phase and frequency, is now the static error, and the mean of the last 16 cycles is printed beside it. KLU was tried on the loop deck and dropped: over 200 ns at tt it took 133.0 s of CPU against 130.9 s for the default solver, run side by side on a quiet machine (an earlier 100 ns comparison on a loaded machine had read 17 % in its favour). Lock at ff stays open until the loop is resized for settling.
 
-   The fitted final value is an extrapolation where the record ends before the slow tail has settled. At ff the 1.5 us run's fit gives +46.7 ps while its last 16 cycles average -68.2 ps, and the same loop run to 3 us (loop bench with a 3 us run through signoff sim at ff at commit 40adad4, 1960 s of CPU) locks, with the fit at -14.7 ps and the last 16 cycles at -21.2 ps. At tt, where the 1.5 us run locks, the fit gives -12.0 ps against a tail mean of -53.0 ps. Both figures are printed, and neither gates a row; the static error reads true only once the loop is sized to settle inside its run.
+   The fitted final value is an extrapolation where the record ends before the slow tail has settled. At ff the 1.5 us run's fit gives +41.0 ps while its last 16 cycles average -69.8 ps (CI run of commit 845bdca), and the same loop run to 3 us (loop bench with a 3 us run through signoff sim at ff at commit 40adad4, 1960 s of CPU) locks, with the fit at -14.7 ps and the last 16 cycles at -21.2 ps. At tt, where the 1.5 us run locks, the fit gives -12.7 ps against a tail mean of -53.1 ps (same CI run). Both figures are printed, and neither gates a row; the static error reads true only once the loop is sized to settle inside its run.
 
 Random jitter over the limit
    The budget bench (``model/budget.py``, run by hand through ``signoff sim`` at commits e73b872 to 985b14f, which differ only in what it prints) estimates 33.69, 32.07 and 31.69 ps rms from 10 kHz to 25 MHz at tt, ss and ff at ratio 12, and 34.70 and 33.89 ps at ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, against 15 ps. The ring alone gives 6.3 to 12.5 ps and the pumps under 1 ps, close to the plan's 8 and 3 ps, but the bias generator's noise on vbp gives 30.3 to 34.1 ps, 86 to 97 % of the power, against the plan's 3 ps. vbp carries 84, 28 and 13 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at ff, and the ring turns it into frequency noise at 3.5 to 3.8 GHz/V, which the loop removes only below its bandwidth. A .noise run by hand at ff, 1.14 V, 125 C, with each device's share, puts 36 and 29 % of it at 100 kHz and 10 MHz in the main replica, 26 and 41 % in the opamp, 26 and 19 % in the vbp half-buffer's loads and 12 % in its pair and tail, flicker below 1 MHz and thermal above. Those runs shaped the noise with the linear loop of the pumps' DC currents (1.55 to 1.72 MHz), narrower than the loop that the model and the transistors settle with. The budget now builds its loop with the natural frequency and damping of the model's own settling from the 45 degree step (0.887 MHz and 0.876 at tt, 2.09 MHz), takes the vbp half-buffer's own noise at vbp's share of the ring's gain (0.886 at tt) and sums each ring stage's two outputs with their correlation. At tt (commit 7fe54d3) it gives 25.51 ps, of which the bias generator gives 24.36 ps (20.83 ps from the opamp and the main replica, 12.64 ps from the half-buffer) and the ring 7.57 ps. The correlation of the stage's outputs is weak (about -0.03 to -0.17), so it moves the ring's term by well under 1 %. The bias generator was sized for headroom and speed, and its devices run near threshold on a few microamperes, so the mend is larger devices and current in the replicas and the opamp, or more filtering at vbp above the loop's bandwidth, which the proportional path also passes through. The row stood in the open list at 25.51 ps at tt until attempt 2 below.
