@@ -213,12 +213,13 @@ def bands(at, folder):
 
 # Preset and start-up
 
-def preset_deck(at):
+def preset_deck(at, ring=True):
+    """With ring False, only the run with en low: the preset level and its settling."""
     vdd = at["vdd"]
     body = [
         "vdd vdd 0 {vdd}",
         "vddb vddb 0 {vdd}",
-        ".param enable_on=1",
+        f".param enable_on={int(ring)}",
         # 20 fF on the drive nodes: with 5 fF the run stopped on en_drive once the ring ran
         *clocked("en", f"pulse(0 {{enable_on*vdd}} 20n {EDGE} {EDGE} 10u 20u)", drive="20f"),
         *clocked("preset", f"pulse(0 {{vdd}} 20n {EDGE} {EDGE} 10u 20u)", drive="20f"),
@@ -243,6 +244,19 @@ def preset_deck(at):
         # ff, 1.14 V, 125 C and at tt, 125 C
         ".options method=gear",
         *CONTROL_SETUP,
+    ]
+    if ring:
+        body += ring_start_control(vdd)
+    body += [
+        "tran 1n 2.5u 0 1n",
+        "wrdata preset_off.txt v(preset) v(vctrl)",
+        ".endc",
+    ]
+    return spice.deck("power-up with vctrl at vdd, en and preset rising together", at, "\n".join(body), top=False)
+
+
+def ring_start_control(vdd):
+    return [
         # The ring needs fine steps, so this run stops 250 ns after the clock's first rise and fall
         # once en is high (d2s may idle high before that). At ss with C1 of 90 pF the ring is
         # still slow then, and 120 ns held only four edges. vctrl drives gates alone, so its
@@ -267,19 +281,26 @@ def preset_deck(at):
         "wrdata preset_on.txt v(en) v(clk) v(vctrl)",
         "alterparam enable_on=0",
         "reset",
-        "tran 1n 2.5u 0 1n",
-        "wrdata preset_off.txt v(vctrl)",
-        ".endc",
     ]
-    return spice.deck("power-up with vctrl at vdd, en and preset rising together", at, "\n".join(body), top=False)
 
 
-def preset(at, folder):
-    tables, cpu = run_table(folder, "preset", preset_deck(at),
-                            {"preset_on": ["en", "clk", "vctrl"], "preset_off": ["vctrl"]})
-    on, off = tables["preset_on"], tables["preset_off"]
+def preset(at, folder, ring=True):
+    """The preset level and its settling, and with ring the ring's start from en. Only the cold
+    start reads the start, so the benches that settle from a step leave the ring's run out."""
+    names = {"preset_off": ["preset", "vctrl"]}
+    if ring:
+        names["preset_on"] = ["en", "clk", "vctrl"]
+    tables, cpu = run_table(folder, "preset", preset_deck(at, ring), names)
+    off = tables["preset_off"]
     vdd = at["vdd"]
     half = vdd / 2
+    if not ring:
+        released = waveforms.edges(off["time"], off["preset"], half, rising=True)
+        if released.size != 1:
+            raise fits.FitError(f"preset crossed vdd/2 upward {released.size} times, once expected")
+        settled, tau, error_pct = preset_settling(off, released[0])
+        return {"swing_v": vdd - settled, "tau_s": tau, "startup_s": None, "error_pct": error_pct}, cpu
+    on = tables["preset_on"]
 
     enabled = waveforms.edges(on["time"], on["en"], half, rising=True)
     if enabled.size != 1:
@@ -296,15 +317,20 @@ def preset(at, folder):
     if overlap > 2e-3:
         raise fits.FitError(f"the runs with and without the ring differ by {overlap * 1e3:.1f} mV on vctrl")
 
+    settled, tau, error_pct = preset_settling(off, enabled[0])
+    return {"swing_v": vdd - settled, "tau_s": tau, "startup_s": clock[0] - enabled[0],
+            "error_pct": error_pct}, cpu
+
+
+def preset_settling(off, start):
     # vctrl slews before it settles, so the exponential is fitted to the whole approach from en
     tail = off["vctrl"][off["time"] >= off["time"][-1] - 100e-9]
     if np.ptp(tail) > 1e-3:
         raise fits.FitError(f"vctrl still moves by {np.ptp(tail) * 1e3:.1f} mV at the end of the run")
     settled = np.mean(tail)
-    approach = off["time"] >= enabled[0]
+    approach = off["time"] >= start
     _, tau, error_pct = fits.settling(off["time"][approach], off["vctrl"][approach], final=settled)
-    return {"swing_v": vdd - settled, "tau_s": tau, "startup_s": clock[0] - enabled[0],
-            "error_pct": error_pct}, cpu
+    return settled, tau, error_pct
 
 
 # Pump currents
@@ -616,7 +642,9 @@ def divider(at, folder):
 
 # Bench
 
-def measure_blocks(at, folder):
+def measure_blocks(at, folder, ring_start=True):
+    """Every block's fit at one corner. Without ring_start the preset fit leaves out the ring's
+    start from en, which only the cold start reads."""
     folder = Path(folder)
     vs_min, vs_max = window(at["vdd"])
     cpu = {}
@@ -627,7 +655,7 @@ def measure_blocks(at, folder):
         return pump, pump_cpu, detector(at, folder / "detector", pump)
 
     def bias_block():
-        return preset(at, folder / "preset"), bias(at, folder / "bias"), divider(at, folder / "divider")
+        return preset(at, folder / "preset", ring_start), bias(at, folder / "bias"), divider(at, folder / "divider")
 
     with ThreadPoolExecutor(max_workers=3) as pool:
         streams = [pool.submit(bands, at, folder / "bands"), pool.submit(pump_and_detector), pool.submit(bias_block)]

@@ -117,6 +117,8 @@ class Loop:
         self.preset = bool(controls.preset)
 
         if controls.en and not self.enabled:
+            if self.p.startup is None:
+                raise ValueError("the fit holds no start-up time, so en cannot rise")
             self.enabled = True
             self.bias_ready = self.time + self.p.startup
         elif not controls.en:

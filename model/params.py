@@ -75,7 +75,9 @@ class Parameters:
         preset = _field(data, "preset", "")
         self.preset_swing = _number("preset.swing_v", _field(preset, "swing_v", "preset."), positive=True)
         self.preset_tau = _number("preset.tau_s", _field(preset, "tau_s", "preset."), positive=True)
-        self.startup = _number("preset.startup_s", _field(preset, "startup_s", "preset."))
+        # a fit made for the step's settling alone measures no start-up, and cannot start cold
+        started = _field(preset, "startup_s", "preset.")
+        self.startup = None if started is None else _number("preset.startup_s", started)
 
         pumps = _field(data, "pumps", "")
         self.pumps = {name: _polynomials(pumps, name, "pumps.") for name in CURVES}
@@ -107,7 +109,7 @@ class Parameters:
                                     for index, value in enumerate(column)]
         self.divider_delay = _number("divider.delay_s",
                                      _field(_field(data, "divider", ""), "delay_s", "divider."))
-        if self.reset < 0 or self.divider_delay < 0 or self.startup < 0:
+        if self.reset < 0 or self.divider_delay < 0 or (self.startup or 0) < 0:
             raise ParameterError("reset, divider delay and start-up time cannot be negative")
 
     # curves

@@ -317,7 +317,7 @@ def detector_bench(at, folder):
 def budget_bench(at, folder):
     """Random jitter at ratio 12 in the band and swing that the loop locks at, as an estimate."""
     started = time.process_time()
-    data, extra = blocks.measure_blocks(at, folder / "blocks")
+    data, extra = blocks.measure_blocks(at, folder / "blocks", ring_start=False)
     (folder / "params.json").write_text(json.dumps(data, indent=2) + "\n")
     params = Parameters(data)
     band = search_band(params, RATIO)
@@ -389,7 +389,7 @@ LOOP_FIGURES = [("locked", ""), ("bandwidth", "_mhz"), ("damping", ""), ("natura
 def loop_bench(at, folder, ratios, run_ns):
     """The whole loop on transistors at each ratio side by side, after the block fits, with the
     model from the same step. The first ratio's figures and folder carry plain names, the others _nN."""
-    data, extra = blocks.measure_blocks(at, folder / "blocks")
+    data, extra = blocks.measure_blocks(at, folder / "blocks", ring_start=False)
     params = Parameters(data)
     print(f"fit_error_pct = {max(item['error_pct'] for item in data['bands']):.2f}")
     print(f"blocks_cpu_s = {sum(extra['cpu'].values()):.1f}")
