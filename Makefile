@@ -156,11 +156,18 @@ drift_fits: netlist venv pex
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole
+# Every configuration in signoff/, whole and side by side: the drawn vco's few runs fill the
+# cores that culsbpll's long loop runs leave idle. Each log is printed once its run ends.
 signoff: netlist venv pex
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/log; status=0; runs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/log/signoff_$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "== signoff run signoff/$${run#*:}.toml"; cat build/log/signoff_$${run#*:}.log; \
 	done; exit $$status
 
 test: unit signoff
