@@ -175,7 +175,7 @@ foreach point 2 9
   end
   alter vcode dc = $&band
   alter vplace dc = $&place
-  set first = -40e-12
+  set first = -80e-12
   set found = 0
   set pass = 0
   set direction = 0
