@@ -60,13 +60,22 @@ set span_min = 1e9
 set overlap_min = 1e9
 set band_ratio = 1.15
 
-foreach band 3 2 1 0
+* A configuration whose rows read only the top of band 3 sets ring_top_only in its start-up
+* file, and the bench then runs band 3 at vs_max alone.
+set bands = ( 3 2 1 0 )
+set chains = ( 1 2 )
+if $?ring_top_only
+  set bands = ( 3 )
+  set chains = ( 1 )
+end
+
+foreach band $bands
   let c_bit1 = floor($band/2)
   let c_bit0 = $band - 2*c_bit1
   set bit0 = "$&c_bit0"
   set bit1 = "$&c_bit1"
 
-  foreach chain 1 2
+  foreach chain $chains
    if $failed = 0
     * chain 1: top of the window at vdd, +1 % and -1 %
     * chain 2: bottom of the window at vdd, +1 % and -1 %
@@ -280,6 +289,9 @@ foreach band 3 2 1 0
       end
       if $chain = 1
         set f_hi = $f1
+        if $band = 3
+          set f_top = $f1
+        end
         echo "f_hi_b$band = $f1"
         let c_s1 = abs($f2/$f1 - 1)*100
         let c_s2 = abs($f3/$f1 - 1)*100
@@ -320,9 +332,6 @@ foreach band 3 2 1 0
           end
         end
         set f_lo_above = $f1
-        if $band = 3
-          set f_top = $f_hi
-        end
         if $band = 0
           set f_bottom = $f1
         end
@@ -350,11 +359,13 @@ echo "rbias_kohm = $&c_r"
 destroy all
 
 if $failed = 0
-  echo "cover_low_mhz = $f_bottom"
   echo "cover_high_mhz = $f_top"
-  echo "band_overlap_pct = $overlap_min"
-  echo "supply_sensitivity = $sensitivity"
-  echo "min_span = $span_min"
+  if $?ring_top_only = 0
+    echo "cover_low_mhz = $f_bottom"
+    echo "band_overlap_pct = $overlap_min"
+    echo "supply_sensitivity = $sensitivity"
+    echo "min_span = $span_min"
+  end
 else
   echo "ring: summary figures withheld, a band failed"
 end
