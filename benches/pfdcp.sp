@@ -4,6 +4,8 @@
 .include build/netlist/chargepump.spice
 .include build/netlist/proportionalpump.spice
 .include build/netlist/vco.spice
+.include build/netlist/d2s.spice
+.include build/netlist/outbuf.spice
 .include spice/window.spice
 
 * The default reltol of 1e-3 moves the reset pulse by 40 ps and the static phase error by
@@ -18,6 +20,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vplace place 0 1
 bswing swing 0 v = {vs_min} + v(place)*{(vs_max-vs_min)/2}
+.csparam vs_low={vs_min}
+.csparam vs_high={vs_max}
 evctrl vctrl 0 vdd swing 1
 vcode code 0 0
 bband0 band0 0 v = {vdd}*pwl(v(code), -1,0, 0.5,0, 0.6,1, 1.5,1, 1.6,0, 2.5,0, 2.6,1, 4,1)
@@ -28,8 +32,11 @@ vpump_en pump_en 0 {vdd}
 * ring and bias generator, for vbn
 * The ring's outputs are tied together so that it does not oscillate. vbn comes from the
 * replica and does not depend on the ring, and a running ring would cost ten times the CPU.
+* The tie is lifted, and the ring kicked, only for the short runs that find the lock points.
 xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
-vring_hold clkp clkn 0
+rring_hold clkp clkn 1
+iring_kick clkp 0 pulse(0 0 0.1n 20p 20p 100p 1)
+
 
 * reference through 50 ohm and a kit buffer, as in the loop bench
 vref ref_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
@@ -82,6 +89,12 @@ vprobe_b vdd probe_drain_b 0
 xprobe_a probe_drain_a probe_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xprobe_b probe_drain_b probe_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
+* the ring's load in the loop, as in the tuning runs of the loop model, placed last so that the
+* mismatch samples draw the same values for every device above
+xring_d2s clkp clkn ring_clk vdd vss d2s
+xring_buffer ring_clk ring_out vdd vss outbuf
+cring_out ring_out vss 250f
+
 .control
 set num_threads=1
 
@@ -103,6 +116,7 @@ set supply = $&value
 let probe_a = i(vprobe_a)[0]
 let probe_b = i(vprobe_b)[0]
 let sampled = abs(probe_a - probe_b) gt 1e-9*abs(probe_a)
+set sampled = $&sampled
 let half = $supply/2
 let ref_edge = 999
 let fb_edge = 999
@@ -120,7 +134,7 @@ let value = value*1e12
 echo "fb_path_ps = $&value"
 
 * pump currents over the window, one sweep over place and band
-if sampled = 0
+if $sampled = 0
 dc vplace 0 2 1 vcode 0 3 1
 let stage = i(vtail)
 let up_ratio = -i(vsink_out)/stage
@@ -158,21 +172,155 @@ echo "pump_error_pct = $&pump_error"
 echo "updn_error_pct = $&updn_error"
 end
 
-* Two points only, band 0 at vs_max and band 3 at vs_min. Over every band at both ends and
-* the middle of the window, at tt, ss and ff, these gave the most negative and the most positive
-* error and every other point lay between them. A point is 3 band + place.
-foreach point 2 9
-  let band = floor($point/3)
-  let place = $point % 3
-  set band_text = $&band
-  set count = 0
-  foreach name lo mid hi
-    if place = $count
-      set place_text = $name
+* Points where the static phase error is judged, as band and place (0 to 2 from vs_min to
+* vs_max). Band 0 at vs_max and band 3 at vs_min gave the most negative and the most positive
+* error over every band at both ends and the middle of the window at tt, ss and ff, so the
+* mismatch samples run there alone. The nominal run adds each ratio's lock point and prints the
+* share of the bounding points' largest error that the lock points reach.
+set point_names = ( b0_hi b3_lo )
+set point_bands = ( 0 3 )
+set point_places = ( 2 0 )
+
+* Each ratio's lock point: the band that the control logic's search takes at the preset level
+* (vdd - vs_max, where vpreset's divider lands), the lowest whose ring reaches the ratio's
+* frequency with the search's margin of 5/32, and the swing at which that band runs at the
+* ratio's frequency. Both come from this corner's ring on short runs, the bands at vs_max
+* measured upwards as the ratios need them.
+if $sampled = 0
+set vs_low = "$&vs_low"
+set vs_high = "$&vs_high"
+set f_top_0 = -1
+set f_top_1 = -1
+set f_top_2 = -1
+set f_top_3 = -1
+set next_band = 0
+set ring_period = 3e-9
+
+foreach ratio 8 10 12
+  set lock_band = -1
+  set lock_swing = -1
+  set searching = 1
+  while $searching = 1
+    let target = $ratio*50e6*(1 + 5/32)
+    let tops = vector(4)
+    let tops[0] = $f_top_0
+    let tops[1] = $f_top_1
+    let tops[2] = $f_top_2
+    let tops[3] = $f_top_3
+    let lock_band = -1
+    let k = 3
+    while k >= 0
+      if tops[k] >= target
+        let lock_band = k
+      end
+      let k = k - 1
     end
-    let next = $count + 1
-    set count = $&next
+    set lock_band = $&lock_band
+
+    * next ring run: the next band at vs_max, or the lock band near the ratio's frequency
+    set ring_band = -1
+    if $lock_band < 0
+      if $next_band < 4
+        set ring_band = $next_band
+        set ring_swing = $vs_high
+      else
+        set searching = 0
+      end
+    else
+      * first guess from the shape of the ring's fitted curves (threshold near 0.3 V, power 2.4)
+      let top = tops[$lock_band]
+      set top_freq = $&top
+      let value = 0.3 + ($vs_high - 0.3)*(($ratio*50e6)/top)^(1/2.4)
+      set ring_swing = $&value
+      set ring_band = $lock_band
+      let value = 1.1/($ratio*50e6)
+      set ring_period = $&value
+    end
+
+    * A run lasts 6.5 expected periods at 50 steps each, and the rate is counted over the third
+    * to fifth rising crossing. A ring slower than expected gets one run twice as long.
+    if $ring_band >= 0
+      set ring_freq = -1
+      set tries = 0
+      while $tries < 2
+        let place = ($ring_swing - $vs_low)*2/($vs_high - $vs_low)
+        alter vcode dc = $ring_band
+        alter vplace dc = $&place
+        alter rring_hold = 1e12
+        alter @iring_kick[pulse] = [ 0 200u 0.1n 20p 20p 100p 1 ]
+        alter @vref[pulse] = [ 0 $supply 1u 100p 100p 9.9n 20n ]
+        alter @vclk[pulse] = [ 0 $supply 1u 100p 100p 9.92n 20.04n ]
+        alter @vclear[pulse] = [ $supply 0 1u 100p 100p 2n 20.04n ]
+        let length = 0.3e-9 + 6.5*$ring_period
+        let step = $ring_period/50
+        tran $&step $&length 0 $&step
+        let ring_a = -1
+        let ring_b = -1
+        meas tran ring_a when v(clkp)=v(clkn) rise=3
+        meas tran ring_b when v(clkp)=v(clkn) rise=5
+        if ring_a > 0 & ring_b > ring_a
+          let value = 2/(ring_b - ring_a)
+          set ring_freq = $&value
+          set tries = 9
+        else
+          let value = 2*$ring_period
+          set ring_period = $&value
+          let next = $tries + 1
+          set tries = $&next
+        end
+      end
+      if $ring_freq < 0
+        set searching = 0
+      else
+        let value = 1/$ring_freq
+        set ring_period = $&value
+        if $lock_band < 0
+          set f_top_$ring_band = $ring_freq
+          let next = $next_band + 1
+          set next_band = $&next
+        else
+          * lock swing: interpolated between the guess and the band's top, -1 outside the window
+          let lock_target = $ratio*50e6
+          let lock_swing = -1
+          let spread = $top_freq - $ring_freq
+          if spread > 0 & $ring_freq > 0
+            let swing = $ring_swing + (lock_target - $ring_freq)*($vs_high - $ring_swing)/spread
+            if swing >= $vs_low & swing <= $vs_high
+              let lock_swing = swing
+            end
+          end
+          set lock_swing = $&lock_swing
+          set searching = 0
+        end
+      end
+    end
   end
+
+  * back to the tied ring and the running reference
+  alter rring_hold = 1
+  alter @iring_kick[pulse] = [ 0 0 0.1n 20p 20p 100p 1 ]
+  alter @vref[pulse] = [ 0 $supply 10n 100p 100p 9.9n 20n ]
+  if $lock_swing < 0
+    set failed = 1
+    echo "pfdcp: ratio $ratio has no lock band or no lock swing inside the window"
+  else
+    echo "band_n{$ratio} = $lock_band"
+    echo "swing_n{$ratio}_v = $lock_swing"
+    let place = ($lock_swing - $vs_low)*2/($vs_high - $vs_low)
+    set point_names = ( $point_names n$ratio )
+    set point_bands = ( $point_bands $lock_band )
+    set point_places = ( $point_places $&place )
+  end
+end
+end
+
+set sizes = ( )
+set index = 0
+foreach name $point_names
+  let next = $index + 1
+  set index = $&next
+  let band = $point_bands[$index]
+  let place = $point_places[$index]
   alter vcode dc = $&band
   alter vplace dc = $&place
   set first = -80e-12
@@ -315,16 +463,16 @@ foreach point 2 9
   else
     let spe = crossing*1e12
     let size = abs(spe)
-    echo "spe_b{$band_text}_{$place_text}_ps = $&spe"
+    echo "spe_{$name}_ps = $&spe"
     let up_width = widths[2*near]
     let dn_width = widths[2*near+1]
     if up_width < 0
       set failed = 1
     else
-      echo "pulse_up_b{$band_text}_{$place_text}_ps = $&up_width"
-      echo "pulse_dn_b{$band_text}_{$place_text}_ps = $&dn_width"
+      echo "pulse_up_{$name}_ps = $&up_width"
+      echo "pulse_dn_{$name}_ps = $&dn_width"
       let value = (up_width + dn_width)/2
-      echo "pulse_b{$band_text}_{$place_text}_ps = $&value"
+      echo "pulse_{$name}_ps = $&value"
       if value > $pulse_max
         set pulse_max = $&value
       end
@@ -336,12 +484,36 @@ foreach point 2 9
       set worst_size = $&size
       set worst = $&spe
     end
+    set sizes = ( $sizes $&size )
   end
 end
 if $failed = 0
   echo "pfd_pulse_ps = $pulse_max"
   echo "pfd_pulse_min_ps = $pulse_min"
   echo "static_phase_error_ps = $worst"
+end
+
+* lock share: the lock points' largest error over the bounding points', from all five points
+if $sampled = 0
+  let bound = 0
+  let lock = 0
+  let count = 0
+  foreach size $sizes
+    if count < 2
+      if $size > bound
+        let bound = $size
+      end
+    else
+      if $size > lock
+        let lock = $size
+      end
+    end
+    let count = count + 1
+  end
+  if count = 5 & bound > 0
+    let share = lock/bound
+    echo "lock_share = $&share"
+  end
 end
 .endc
 
