@@ -285,7 +285,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 44
      - CI takes 92 minutes: the loop, model and budget benches each repeat the block fits, and pfdcp's 60 mismatch samples take 136 run-minutes.
      - medium
-     - Partly mended. The whole loop's two ratios share one set of fits in the loop bench; the other steps are in finding 59.
+     - The whole loop's two ratios share one set of fits in the loop bench, and the other steps are in finding 59. ``make signoff`` runs the culsbpll and vco configurations side by side.
      - CI's wall time and CPU in the README's table.
    * - 52
      - At ff the whole transistor loop does not lock within its 1.5 us run, while CI's fallback says locked.
@@ -310,10 +310,10 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 58
      - The static phase error is judged in ratio 12's band, but the whole loop's worst figure is at ratio 8.
      - high
-     - Not mended. pfdcp keeps its two points that bound every band and swing, and its samples stay there. A deck that found each ratio's lock point gave errors inside those bounds at tt but doubled the run's CPU, and the slipping offsets of its measure read up to 12.7 ps apart at ss (Design failures, Static phase error at each ratio's lock point (open)). The whole loop's settled error at ratios 12 and 8 is printed by the loop bench. Listed in ``signoff/pending``.
-     - static_phase_error, static_phase_error_ss and static_phase_error_corners; loop.static_error_ps and loop.static_error_n8_ps.
+     - pfdcp's nominal run finds the lock band and swing of ratios 8, 10 and 12 on the corner's own ring and reads the static phase error there beside the two points that bound every band and swing. The mismatch samples run at the bounding points alone, and the nominal run prints the share of their largest error that the lock points reach (lock_share), which must stay at or under 1, so the samples stay where the nominal error is largest. The slipping offsets of the measure still read up to 12.7 ps apart at ss depending on where a pass places them (Design failures, Static phase error at each ratio's lock point).
+     - static_phase_error, static_phase_error_ss and static_phase_error_corners; the own row static_error_lock_share; ``tests/test_pfdcp_lock.py`` (lock swing and share on values with a known answer); loop.static_error_ps and loop.static_error_n8_ps beside pfdcp's spe_n12_ps and spe_n8_ps in the README.
    * - 59
      - The CI budget counted the block fits once, though they run in the loop, model and budget benches and in the pump fault's rerun of the model bench.
      - medium
-     - The README's CPU table counts every bench as run, fault reruns included, from one CI run.
+     - The loop and budget benches fit the preset level without the ring's start, which only the model's cold start reads. pfdcp's search starts where the nominal crossings lie, so most points take one pass. The drawn vco's configuration runs only the band-3 top chain of the ring bench, which its one row reads. The budget keeps its divider fit, because its loop model places fb by the divider's delay. The README's CPU table counts every bench as run, fault reruns included, from one CI run.
      - The README's table against the CI log.

@@ -321,10 +321,12 @@ Static phase error with mismatch
    Doubling the dummy branch's current at 0.26 um made the nominal error -98 ps, and the same 10 % on M24 still moved it by -54 ps. Four times the current at 0.26 um gave -114 ps. Neither was run with mismatch. The design that landed keeps the sink and puts the mismatch budget into the dummy branch, which does not need to follow the tail closely. M24 and its band shares carry about four times the sink's current at 1.04 um (2.2 um wide), which cuts their threshold mismatch to a third, and the dummy diode M29 and its band shares are 16, 8 and 16 um wide, which puts the dummy node about 30 mV above vctrl at vs_max. This gave a nominal error of -40 ps and a 3 sigma of -83.8 ps at tt, with the pump error unchanged. 30 samples run by hand at ss and ff gave -96.5 ps (mean -53.6 ps, sigma 14.3 ps) and -74.8 ps. At ss one sample's pulse-width measure found a runt dn pulse in a window far from its crossing, and the sign-off tool voided that run, so the ss figure was computed from the 30 printed values. The bench now lists those measures as allowed to fail.
 
 
-Static phase error at each ratio's lock point (open)
+Static phase error at each ratio's lock point
    The whole loop settles at ratio 8 in band 0 and at ratio 12 in band 1 or 2, and at ss it settled further from lock at ratio 8 (-129.4 ps by its settling fit) than at ratio 12 (-62.8 ps; loop bench at ss at commit be9cd6f), so pfdcp should judge the static error where each ratio locks. A version of the deck found each ratio's lock point itself at its corner (the band that the search takes at vdd - vs_max with its margin of 5 in 32, from short runs of the free ring loaded by d2s, the output buffer and 250 fF, and the swing at which that band runs at the ratio's frequency, by a guess from the fitted curves' shape and a secant step) and found the zero of net charge there. At tt it gave -29.0 ps at ratio 8 (band 0, V_s 0.602 V), -36.4 ps at ratio 10 (band 0, 0.635 V) and -30.1 ps at ratio 12 (band 1, 0.625 V), all inside the deck's two bounding points (-44.0 ps in band 0 at vs_max and -65.6 ps in band 3 at vs_min), in 161 s of CPU against 74 s (pfdcp through signoff sim at tt at commit 67796ed, not landed). A deck cannot see the nominal run's result, so every mismatch sample would search the ring again, which would double pfdcp's share of CI, and the lock-point code was not landed. The samples stay at the two bounding points, whose nominal error at tt is larger than at any ratio's lock point.
 
    The same work showed a bias in the measure itself. The deck lets fb slip 40 ps a reference cycle and reads each cycle's net charge against that cycle's offset, so a cycle carries some of the slip of the cycle before. A search that placed its three offsets elsewhere read -54.3 ps at ss in band 0 at vs_max where the present search reads -41.6 ps, and cycles held at one offset cross zero at -42.8 ps (held-offset decks run by hand on signoff's run files). At ss the charge against the offset is flat near zero (4e-18 C per ps against 2.5e-17 at tt), so the placement shows there. At tt the three agree within 0.6 ps. A cheaper search (one pass per point from the previous pass's crossing, 47 s against 74 s at tt, commit 0109ac4) was not landed for this reason. The measure is to hold each offset for a settling cycle before the cycle that is read; its cost has not been measured.
+
+   The lock-point search is now in the deck's nominal run only, beside the two bounding points, and the mismatch samples stay at the bounding points. The nominal run prints lock_share, the lock points' largest error over the bounding points' largest, and the own row static_error_lock_share holds it to 1, so that the samples run where the nominal error is largest. The ring's d2s and output buffer, which the search needs as the ring's load, are placed last in the deck, because in front of the detector they shifted every later device's mismatch draw, and sample 2 at tt moved from -56.9 to -97.5 ps. At tt, ss and ff the lock points sit in bands 0, 0 and 1 (tt), 0, 1 and 2 (ss) and 0, 0 and 0 (ff) at ratios 8, 10 and 12, the bands that the loop bench's whole loop took, with swings within 0.6 mV of the loop bench's at tt. Their errors are -27.8, -34.6 and -29.0 ps at tt, -36.5, -35.0 and -23.8 ps at ss and -21.0, -21.0 and -24.4 ps at ff, against the bounding points' -44.5 and -63.5, -44.9 and -38.7, and -27.4 and -30.0 ps, so lock_share is 0.55, 0.81 and 0.81 (pfdcp through ``signoff sim`` at the three corners, nominal, at commit 45843d6 and the one before it for ss and ff). The nominal run takes about 180 s against 57 s. The search's three offsets now start at -80 ps, where the nominal crossings lie, so most points take one pass: the tt samples took 42 to 47 s against 58 to 73 s, with tt figures within 2 ps and ss figures within 6.6 ps of the earlier start (the slip bias above; pfdcp at tt and ss with two and three samples at commit cb4c08c against its parent). Held offsets, which would remove the bias, are not built.
 
 Loop run time on the nine-NAND detector
    With the nine-NAND detector the loop has 669 devices, and its 1.5 us settling run at tt took 34 minutes of CPU on a loaded machine, against 25.8 minutes for the NOR detector. That is past the 30 minutes a corner after which the specification's two-run fallback applies. The fallback (behavioural oscillator and dividers fitted at the corner, plus ten cycles on transistors started in lock) is not built yet, so the full transistor run still serves and its CPU stands in the open list. In the CI run of 8d4fa72 the runs took 30.4, 26.0 and 31.0 minutes at tt, ss and ff. On the drawn vco, whose extraction gives every finger its own device (988 devices in all), they took 40.1 minutes at tt and 44.4 at ff (run by hand at commit c66d1b7), and 47.3 and 44.1 minutes at tt and ss in the CI run of a38c8b4. The loop bench now makes the fallback's two runs (Loop bench in the datasheet): the settling run with a behavioural ring and divider took 10.5 minutes at tt, and the ten cycles on transistors 10.2 minutes (run by hand at commit 7dc94d0). Its first run at ss stopped because the stages' load on vbp, read at 10 MHz as the extracted vco's admittance less that of the schematic bias part, came out at -160 fF. vbp sits on about 900 ohm from its half-buffer there, so a few hundred fF is under 1 % of the admittance, and the small differences between the extracted and schematic half-buffers swamp it. At 3 GHz, where the capacitance carries the admittance, the same difference gives 238 fF at tt and 250 fF at ss, so the load is read there.
