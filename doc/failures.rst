@@ -326,7 +326,7 @@ Static phase error at each ratio's lock point
 
    The same work showed a bias in the measure itself. The deck lets fb slip 40 ps a reference cycle and reads each cycle's net charge against that cycle's offset, so a cycle carries some of the slip of the cycle before. A search that placed its three offsets elsewhere read -54.3 ps at ss in band 0 at vs_max where the present search reads -41.6 ps, and cycles held at one offset cross zero at -42.8 ps (held-offset decks run by hand on signoff's run files). At ss the charge against the offset is flat near zero (4e-18 C per ps against 2.5e-17 at tt), so the placement shows there. At tt the three agree within 0.6 ps. A cheaper search (one pass per point from the previous pass's crossing, 47 s against 74 s at tt, commit 0109ac4) was not landed for this reason. The measure is to hold each offset for a settling cycle before the cycle that is read; its cost has not been measured.
 
-   The lock-point search is now in the deck's nominal run only, beside the two bounding points, and the mismatch samples stay at the bounding points. The nominal run prints lock_share, the lock points' largest error over the bounding points' largest, and the own row static_error_lock_share holds it to 1, so that the samples run where the nominal error is largest. The ring's d2s and output buffer, which the search needs as the ring's load, are placed last in the deck, because in front of the detector they shifted every later device's mismatch draw, and sample 2 at tt moved from -56.9 to -97.5 ps. At tt, ss and ff the lock points sit in bands 0, 0 and 1 (tt), 0, 1 and 2 (ss) and 0, 0 and 0 (ff) at ratios 8, 10 and 12, the bands that the loop bench's whole loop took, with swings within 0.6 mV of the loop bench's at tt. Their errors are -27.8, -34.6 and -29.0 ps at tt, -36.5, -35.0 and -23.8 ps at ss and -21.0, -21.0 and -24.4 ps at ff, against the bounding points' -44.5 and -63.5, -44.9 and -38.7, and -27.4 and -30.0 ps, so lock_share is 0.55, 0.81 and 0.81 (pfdcp through ``signoff sim`` at the three corners, nominal, at commit 45843d6 and the one before it for ss and ff). The nominal run takes about 180 s against 57 s. The search's three offsets now start at -80 ps, where the nominal crossings lie, so most points take one pass: the tt samples took 42 to 47 s against 58 to 73 s, with tt figures within 2 ps and ss figures within 6.6 ps of the earlier start (the slip bias above; pfdcp at tt and ss with two and three samples at commit cb4c08c against its parent). Held offsets, which would remove the bias, are not built.
+   The lock-point search is now in the deck's nominal run only, beside the two bounding points, and the mismatch samples stay at the bounding points. The nominal run prints lock_share, the lock points' largest error over the bounding points' largest, and the own row static_error_lock_share holds it to 1, so that the samples run where the nominal error is largest. The ring's d2s and output buffer, which the search needs as the ring's load, are placed last in the deck, because in front of the detector they shifted every later device's mismatch draw, and sample 2 at tt moved from -56.9 to -97.5 ps. At tt, ss and ff the lock points sit in bands 0, 0 and 1 (tt), 0, 1 and 2 (ss) and 0, 0 and 0 (ff) at ratios 8, 10 and 12, the bands that the loop bench's whole loop took, with swings within 0.6 mV of the loop bench's at tt. Their errors are -27.8, -34.6 and -29.0 ps at tt, -36.5, -35.0 and -23.8 ps at ss and -21.0, -21.0 and -24.4 ps at ff, against the bounding points' -44.5 and -63.5, -44.9 and -38.7, and -27.4 and -30.0 ps, so lock_share is 0.55, 0.81 and 0.81 (pfdcp nominal through ``signoff sim``: tt at commit 45843d6, ss and ff by hand on the same deck with the ring's load still ahead of the detector, which moves nominal figures by about 1 ps). The nominal run takes about 180 s against 57 s. The search's three offsets now start at -80 ps, where the nominal crossings lie, so most points take one pass: the tt samples took 42 to 47 s against 58 to 73 s, with tt figures within 2 ps and ss figures within 6.6 ps of the earlier start (the slip bias above; pfdcp at tt and ss with two and three samples at commit cb4c08c against its parent). Held offsets, which would remove the bias, are not built.
 
 Loop run time on the nine-NAND detector
    With the nine-NAND detector the loop has 669 devices, and its 1.5 us settling run at tt took 34 minutes of CPU on a loaded machine, against 25.8 minutes for the NOR detector. That is past the 30 minutes a corner after which the specification's two-run fallback applies. The fallback (behavioural oscillator and dividers fitted at the corner, plus ten cycles on transistors started in lock) is not built yet, so the full transistor run still serves and its CPU stands in the open list. In the CI run of 8d4fa72 the runs took 30.4, 26.0 and 31.0 minutes at tt, ss and ff. On the drawn vco, whose extraction gives every finger its own device (988 devices in all), they took 40.1 minutes at tt and 44.4 at ff (run by hand at commit c66d1b7), and 47.3 and 44.1 minutes at tt and ss in the CI run of a38c8b4. The loop bench now makes the fallback's two runs (Loop bench in the datasheet): the settling run with a behavioural ring and divider took 10.5 minutes at tt, and the ten cycles on transistors 10.2 minutes (run by hand at commit 7dc94d0). Its first run at ss stopped because the stages' load on vbp, read at 10 MHz as the extracted vco's admittance less that of the schematic bias part, came out at -160 fF. vbp sits on about 900 ohm from its half-buffer there, so a few hundred fF is under 1 % of the admittance, and the small differences between the extracted and schematic half-buffers swamp it. At 3 GHz, where the capacitance carries the admittance, the same difference gives 238 fF at tt and 250 fF at ss, so the load is read there.
