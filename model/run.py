@@ -76,6 +76,10 @@ def loop_deck(at, band, swing, ref_delay, pump_on, stop, step, ratio=RATIO):
               f".ic v(xdut.vctrl)={vdd - swing:.6f} v(xdut.clkp)={vdd:.4f} v(xdut.clkn)={vdd - swing:.6f}"]
     probes = "v(ref) v(fb) v(clk_out) v(pump_en) v(xdut.vctrl) v(xdut.vbp) i(vdd)"
     lines += [
+        # At ss, 1.14 V, -40 C at ratio 10 the operating point failed through gmin and source
+        # stepping (reported on ref_drive); a 1 Tohm shunt on every node lets it converge and
+        # leaks a picoampere, against microamperes of pump current.
+        ".options rshunt=1e12",
         *TRANSIENT_SETUP,
         f"save {probes}",
         f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
