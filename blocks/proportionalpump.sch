@@ -16,91 +16,91 @@ C {iopin.sym} -400 -280 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=vss}
 T {proportional pump: the pump unit with 42 units' current in one cell's devices (never more instances: each adds 37 devices to the loop benches), into vbp; up sinks current from out and dn sources it into out} -600 -700 0 0 0.25 0.25 {}
 T {while up is low the sink runs into the mirror diode, so the dn current is a copy of the up current itself} -600 -740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.26u w=17.85u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.26u w=21u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=sink}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {42 pump units' sink in one device (seven units for each of the six stage halves that the vbp half-buffer holds) at 0.85 of the unit's base, because vbp carries more of the ring's gain in band 0} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.26u w=13.65u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {42 pump units' sink in one device (seven units for each of the six stage halves that the vbp half-buffer holds), 0.5u fingers as the unit's} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.26u w=10.5u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l5 lab=sink_b0}
 C {lab_pin.sym} 460 0 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 500 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l8 lab=vss}
-T {band0 segment, 0.65 of the base unit, so that band 1 keeps the ring stage ratio of 1.5} 420 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M3 l=0.13u w=8.736u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band0 segment, one unit} 420 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M3 l=0.13u w=6.72u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l9 lab=sink}
 C {lab_pin.sym} 940 0 0 0 {name=l10 lab=band0}
 C {lab_pin.sym} 980 30 0 1 {name=l11 lab=sink_b0}
 C {lab_pin.sym} 980 0 0 1 {name=l12 lab=vss}
-T {the ring's band switch ratio to its segment} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=58.8u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {the ring's band switch at 1/16} 900 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=42u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l13 lab=sink_b1}
 C {lab_pin.sym} 1420 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1460 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1460 0 0 1 {name=l16 lab=vss}
-T {band1 segment, 2.8 base units, because vbp carries less of the ring's gain in band 2 (1.22 times the stage ratio there)} 1380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=37.632u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band1 segment, four units} 1380 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=26.88u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l17 lab=sink}
 C {lab_pin.sym} 1900 0 0 0 {name=l18 lab=band1}
 C {lab_pin.sym} 1940 30 0 1 {name=l19 lab=sink_b1}
 C {lab_pin.sym} 1940 0 0 1 {name=l20 lab=vss}
 T {as M3} 1860 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M6 l=4u w=128.52u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M6 l=4u w=151.2u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 2380 0 0 0 {name=l22 lab=mirror}
 C {lab_pin.sym} 2420 30 0 1 {name=l23 lab=mirror}
 C {lab_pin.sym} 2420 0 0 1 {name=l24 lab=vdd}
 T {diode, long for matching; its W/L puts mirror within 40 mV of vctrl, and its gate capacitance holds mirror through an up pulse} 2340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M7 l=4u w=98.28u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M7 l=4u w=75.6u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=diode_b0}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=mirror}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=mirror}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
-T {band0 segment, as M2} -60 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 200 0 0 {name=M8 l=0.13u w=54.6u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {band0 segment, as M6} -60 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 200 0 0 {name=M8 l=0.13u w=42u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 170 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 460 200 0 0 {name=l30 lab=band0_b}
 C {lab_pin.sym} 500 230 0 1 {name=l31 lab=diode_b0}
 C {lab_pin.sym} 500 200 0 1 {name=l32 lab=vdd}
 T {band switch, a few mV of drop} 420 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M9 l=4u w=423.36u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M9 l=4u w=302.4u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=l33 lab=diode_b1}
 C {lab_pin.sym} 940 200 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} 980 230 0 1 {name=l35 lab=mirror}
 C {lab_pin.sym} 980 200 0 1 {name=l36 lab=vdd}
-T {band1 segment, as M4} 900 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 200 0 0 {name=M10 l=0.13u w=235.2u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {band1 segment, twice M6} 900 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 200 0 0 {name=M10 l=0.13u w=168u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1420 200 0 0 {name=l38 lab=band1_b}
 C {lab_pin.sym} 1460 230 0 1 {name=l39 lab=diode_b1}
 C {lab_pin.sym} 1460 200 0 1 {name=l40 lab=vdd}
 T {as M8} 1380 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=M11 l=4u w=128.52u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=M11 l=4u w=151.2u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 170 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1900 200 0 0 {name=l42 lab=mirror}
 C {lab_pin.sym} 1940 230 0 1 {name=l43 lab=source}
 C {lab_pin.sym} 1940 200 0 1 {name=l44 lab=vdd}
 T {as M6, sources the dn current} 1860 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=M12 l=4u w=98.28u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=M12 l=4u w=75.6u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 1 {name=l45 lab=source_b0}
 C {lab_pin.sym} 2380 200 0 0 {name=l46 lab=mirror}
 C {lab_pin.sym} 2420 230 0 1 {name=l47 lab=source}
 C {lab_pin.sym} 2420 200 0 1 {name=l48 lab=vdd}
 T {as M7} 2340 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M13 l=0.13u w=54.6u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M13 l=0.13u w=42u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=band0_b}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=source_b0}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vdd}
 T {as M8} -60 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=M14 l=4u w=423.36u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=M14 l=4u w=302.4u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 370 0 1 {name=l53 lab=source_b1}
 C {lab_pin.sym} 460 400 0 0 {name=l54 lab=mirror}
 C {lab_pin.sym} 500 430 0 1 {name=l55 lab=source}
 C {lab_pin.sym} 500 400 0 1 {name=l56 lab=vdd}
 T {as M9} 420 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=M15 l=0.13u w=235.2u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=M15 l=0.13u w=168u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 370 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 940 400 0 0 {name=l58 lab=band1_b}
 C {lab_pin.sym} 980 430 0 1 {name=l59 lab=source_b1}
