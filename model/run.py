@@ -26,7 +26,10 @@ RATIO = 12
 LOW_RATIO = 8
 TARGET_HZ = REFERENCE_HZ * RATIO
 STEP_PS = 2500.0
+# The run whose figures the lock rows read lasts 2 us: at ff its tail settles after 1.7 to
+# 1.9 us, which 1.5 us missed (138 ppm). The other ratios' runs last 1.5 us.
 RUN_NS = 1500.0
+LOCK_RUN_NS = 2000.0
 BANDS = (0, 1, 2, 3)
 
 # The whole-loop runs print from their own threads, and print writes a line's
@@ -390,6 +393,20 @@ LOOP_FIGURES = [("locked", ""), ("bandwidth", "_mhz"), ("damping", ""), ("natura
                 ("place_cpu", "_s")]
 
 
+def run_lengths(ratios, run_ns=None):
+    """Each ratio's run in ns: the first ratio's LOCK_RUN_NS and the others' RUN_NS, or the
+    lengths given, one for all or one for each ratio."""
+    if not run_ns:
+        return {ratio: LOCK_RUN_NS if ratio == ratios[0] else RUN_NS for ratio in ratios}
+    if len(run_ns) == 1:
+        run_ns = run_ns * len(ratios)
+    if len(run_ns) != len(ratios):
+        raise ParameterError(f"{len(run_ns)} run lengths for {len(ratios)} ratios")
+    if min(run_ns) <= 0:
+        raise ParameterError("a run length must be positive")
+    return dict(zip(ratios, run_ns))
+
+
 def loop_bench(at, folder, ratios, run_ns):
     """The whole loop on transistors at each ratio side by side, after the block fits, with the
     model from the same step. The first ratio's figures and folder carry plain names, the others _nN."""
@@ -410,7 +427,7 @@ def loop_bench(at, folder, ratios, run_ns):
     folders = {ratio: folder / f"loop{suffixes[ratio]}" for ratio in ratios}
 
     with ThreadPoolExecutor(max_workers=len(ratios)) as pool:
-        runs = {ratio: pool.submit(run_loop, at, folders[ratio], *points[ratio], run_ns, ratio,
+        runs = {ratio: pool.submit(run_loop, at, folders[ratio], *points[ratio], run_ns[ratio], ratio,
                                    suffixes[ratio]) for ratio in ratios}
     failure = None
     for ratio in ratios:
@@ -423,6 +440,7 @@ def loop_bench(at, folder, ratios, run_ns):
         suffix = suffixes[ratio]
         print(f"settling_run{suffix} = transistors")
         print(f"ratio{suffix} = {ratio}")
+        print(f"run{suffix}_ns = {run_ns[ratio]:.0f}")
         for name, unit in LOOP_FIGURES:
             value = result[name + unit]
             print(f"{name}{suffix}{unit} = {value:.6g}" if isinstance(value, float) else f"{name}{suffix}{unit} = {value}")
@@ -437,7 +455,9 @@ def loop_bench(at, folder, ratios, run_ns):
 def main(argv):
     parser = argparse.ArgumentParser(description="loop bench on transistors at signoff's corner")
     parser.add_argument("bench", choices=["loop", "model", "detector", "budget"])
-    parser.add_argument("--run-ns", type=float, default=RUN_NS, help="length of the settling run")
+    parser.add_argument("--run-ns", type=float, nargs="+",
+                        help="length of the settling runs, one for all ratios or one for each (default: "
+                             f"{LOCK_RUN_NS:.0f} for the first ratio, {RUN_NS:.0f} for the others)")
     parser.add_argument("--ratios", type=int, nargs="+", choices=sorted(loop_model.CODES), default=[RATIO, LOW_RATIO],
                         help="ratios of the whole transistor loop, run side by side; the first gives the plain figures")
     args = parser.parse_args(argv[1:])
@@ -451,7 +471,7 @@ def main(argv):
         return budget_bench(at, folder)
     if len(set(args.ratios)) != len(args.ratios):
         raise ParameterError("a ratio is given twice")
-    return loop_bench(at, folder, args.ratios, args.run_ns)
+    return loop_bench(at, folder, args.ratios, run_lengths(args.ratios, args.run_ns))
 
 
 if __name__ == "__main__":

@@ -29,3 +29,18 @@ def test_select_lines_default_to_ratio_12(corner):
 def test_unknown_ratio_fails(corner):
     with pytest.raises(KeyError):
         run.loop_deck(corner, 1, 0.5, 1e-9, 2e-8, 5e-8, 3e-11, ratio=9)
+
+
+def test_the_first_ratio_runs_until_lock_and_the_others_the_usual_length():
+    assert run.run_lengths([12, 8]) == {12: run.LOCK_RUN_NS, 8: run.RUN_NS}
+    assert run.run_lengths([8, 12]) == {8: run.LOCK_RUN_NS, 12: run.RUN_NS}
+    assert run.LOCK_RUN_NS > run.RUN_NS
+
+
+def test_given_run_lengths_apply_to_all_or_each_ratio():
+    assert run.run_lengths([12, 8], [3000.0]) == {12: 3000.0, 8: 3000.0}
+    assert run.run_lengths([12, 8], [2000.0, 1000.0]) == {12: 2000.0, 8: 1000.0}
+    with pytest.raises(run.ParameterError):
+        run.run_lengths([12, 8], [2000.0, 1000.0, 500.0])
+    with pytest.raises(run.ParameterError):
+        run.run_lengths([12], [-5.0])
