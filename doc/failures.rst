@@ -443,6 +443,15 @@ Two-run fallback retired
 
    The fitted final value is an extrapolation where the record ends before the slow tail has settled. At ff the 1.5 us run's fit gives +41.0 ps while its last 16 cycles average -69.8 ps (CI run of commit 845bdca), and the same loop run to 3 us (loop bench with a 3 us run through signoff sim at ff at commit 40adad4, 1960 s of CPU) locks, with the fit at -14.7 ps and the last 16 cycles at -21.2 ps. At tt, where the 1.5 us run locks, the fit gives -12.7 ps against a tail mean of -53.1 ps (same CI run). Both figures are printed, and neither gates a row; the static error reads true only once the loop is sized to settle inside its run.
 
+Damping over the bands (open)
+   The whole loop settles with damping 1.02, 0.769 and 1.32 at tt, ss and ff at ratio 12, in bands 1, 2 and 0 (CI run of commit 845bdca), so the proportional path is stronger in band 0 than in band 2 against the integral path. vbp's share of the ring's gain is about 1.04 in band 0, 0.89 in band 1 and 0.73 in band 2 (``make kick``), while the proportional pump's band segments follow the ring stage's 1 : 1.5 : 3 exactly. Attempt 1 weighted the proportional pump's current by the inverse of that share: base 0.85 of the stage ratio, band0 segment 0.65 and band1 segment 2.8, so that band 0 carries 0.85, band 1 1.5 and band 2 3.66 (commit 59442df). The whole loop then gave 1.88 MHz and damping 1.01 at tt, 2.11 MHz and 0.889 at ss and 1.76 MHz and 1.16 at ff at ratio 12, and 1.73 and 1.32, 2.06 and 1.06, and 2.26 and 0.987 at ratio 8 (loop bench at tt, ss and ff at that commit, run by hand). Damping at ss rose as meant, but at the end of the 1.5 us run the tail at tt moved 102.7 ppm (99.8 before) and at ff 203.6 ppm (138 before), so lock_tt would fail, and the change was reverted (commit a8d86da). The tail's last slow approach is set by the near-lock charge, whose gain is 3.28 and 3.04 at tt and ff and 1.17 at ss (Integral gain near lock (open)), more than by the damping, so the bands' proportional weights alone do not settle it.
+
+Lock at ff within the run
+   At ff the ratio-12 tail was still moving 138 ppm at the end of its 1.5 us run (CI run of commit 845bdca). On the 3 us run at ff (commit 40adad4) the lock rule over the last 16 cycles, applied to the same record cut at each end time, gives 166.1 ppm at 1.5 us, 93.9 at 1.7 us, 63.3 at 1.8 us, 21.9 at 1.9 us and 21.5 at 2.0 us, with the last 16 cycles' mean at -69.8, -43.7, -36.0, -31.3 and -29.3 ps, and -21.3 ps at 3 us, where pfdcp's lock point for ratio 12 at ff reads -24.4 ps. The specification has the loop run until its phase error has settled, so the ratio-12 run, whose figures the lock rows read, now lasts 2 us, about 24 CPU-minutes a corner, under the 30 past which two runs may stand in its place. The ratio-8 run, which no lock row reads, stays at 1.5 us to keep CI under 400 CPU-minutes.
+
+Loop deck without an operating point at ss, 1.14 V, -40 C
+   At ratio 10 at the crossing ss, 1.14 V, -40 C the loop deck stopped at its operating point, with gmin stepping, source stepping and the transient operating point all failing and the trouble reported on ref_drive, the reference's 50 ohm drive node (finding 61 of the design review). The same placement deck in bands 1 and 2 at 0.62 V reproduced it. With a 1 Tohm shunt on every node (rshunt) the operating point converges at once, and the placement run in band 2 places the step (decks run by hand at commit 54c227e). The shunt leaks a picoampere at a volt, against the pumps' microamperes. The bench's error names the node that ngspice reports.
+
 Random jitter over the limit
    The budget bench (``model/budget.py``, run by hand through ``signoff sim`` at commits e73b872 to 985b14f, which differ only in what it prints) estimates 33.69, 32.07 and 31.69 ps rms from 10 kHz to 25 MHz at tt, ss and ff at ratio 12, and 34.70 and 33.89 ps at ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, against 15 ps. The ring alone gives 6.3 to 12.5 ps and the pumps under 1 ps, close to the plan's 8 and 3 ps, but the bias generator's noise on vbp gives 30.3 to 34.1 ps, 86 to 97 % of the power, against the plan's 3 ps. vbp carries 84, 28 and 13 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at ff, and the ring turns it into frequency noise at 3.5 to 3.8 GHz/V, which the loop removes only below its bandwidth. A .noise run by hand at ff, 1.14 V, 125 C, with each device's share, puts 36 and 29 % of it at 100 kHz and 10 MHz in the main replica, 26 and 41 % in the opamp, 26 and 19 % in the vbp half-buffer's loads and 12 % in its pair and tail, flicker below 1 MHz and thermal above. Those runs shaped the noise with the linear loop of the pumps' DC currents (1.55 to 1.72 MHz), narrower than the loop that the model and the transistors settle with. The budget now builds its loop with the natural frequency and damping of the model's own settling from the 45 degree step (0.887 MHz and 0.876 at tt, 2.09 MHz), takes the vbp half-buffer's own noise at vbp's share of the ring's gain (0.886 at tt) and sums each ring stage's two outputs with their correlation. At tt (commit 7fe54d3) it gives 25.51 ps, of which the bias generator gives 24.36 ps (20.83 ps from the opamp and the main replica, 12.64 ps from the half-buffer) and the ring 7.57 ps. The correlation of the stage's outputs is weak (about -0.03 to -0.17), so it moves the ring's term by well under 1 %. The bias generator was sized for headroom and speed, and its devices run near threshold on a few microamperes, so the mend is larger devices and current in the replicas and the opamp, or more filtering at vbp above the loop's bandwidth, which the proportional path also passes through. The row stood in the open list at 25.51 ps at tt until attempt 2 below.
 
