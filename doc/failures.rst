@@ -447,7 +447,7 @@ Damping over the bands (open)
    The whole loop settles with damping 1.02, 0.769 and 1.32 at tt, ss and ff at ratio 12, in bands 1, 2 and 0 (CI run of commit 845bdca), so the proportional path is stronger in band 0 than in band 2 against the integral path. vbp's share of the ring's gain is about 1.04 in band 0, 0.89 in band 1 and 0.73 in band 2 (``make kick``), while the proportional pump's band segments follow the ring stage's 1 : 1.5 : 3 exactly. Attempt 1 weighted the proportional pump's current by the inverse of that share: base 0.85 of the stage ratio, band0 segment 0.65 and band1 segment 2.8, so that band 0 carries 0.85, band 1 1.5 and band 2 3.66 (commit 59442df). The whole loop then gave 1.88 MHz and damping 1.01 at tt, 2.11 MHz and 0.889 at ss and 1.76 MHz and 1.16 at ff at ratio 12, and 1.73 and 1.32, 2.06 and 1.06, and 2.26 and 0.987 at ratio 8 (loop bench at tt, ss and ff at that commit, run by hand). Damping at ss rose as meant, but at the end of the 1.5 us run the tail at tt moved 102.7 ppm (99.8 before) and at ff 203.6 ppm (138 before), so lock_tt would fail, and the change was reverted (commit a8d86da). The tail's last slow approach is set by the near-lock charge, whose gain is 3.28 and 3.04 at tt and ff and 1.17 at ss (Integral gain near lock (open)), more than by the damping, so the bands' proportional weights alone do not settle it.
 
 Lock at ff within the run
-   At ff the ratio-12 tail was still moving 138 ppm at the end of its 1.5 us run (CI run of commit 845bdca). On the 3 us run at ff (commit 40adad4) the lock rule over the last 16 cycles, applied to the same record cut at each end time, gives 166.1 ppm at 1.5 us, 93.9 at 1.7 us, 63.3 at 1.8 us, 21.9 at 1.9 us and 21.5 at 2.0 us, with the last 16 cycles' mean at -69.8, -43.7, -36.0, -31.3 and -29.3 ps, and -21.3 ps at 3 us, where pfdcp's lock point for ratio 12 at ff reads -24.4 ps. The specification has the loop run until its phase error has settled, so the ratio-12 run, whose figures the lock rows read, now lasts 2 us, about 24 CPU-minutes a corner, under the 30 past which two runs may stand in its place. The ratio-8 run, which no lock row reads, stays at 1.5 us to keep CI under 400 CPU-minutes.
+   At ff the ratio-12 tail was still moving 138 ppm at the end of its 1.5 us run (CI run of commit 845bdca). On the 3 us run at ff (commit 40adad4) the lock rule over the last 16 cycles, applied to the same record cut at each end time, gives 166.1 ppm at 1.5 us, 93.9 at 1.7 us, 63.3 at 1.8 us, 21.9 at 1.9 us and 21.5 at 2.0 us, with the last 16 cycles' mean at -69.8, -43.7, -36.0, -31.3 and -29.3 ps, and -21.3 ps at 3 us, where pfdcp's lock point for ratio 12 at ff reads -24.4 ps. The specification has the loop run until its phase error has settled, so the ratio-12 run, whose figures the lock rows read, now lasts 2 us, about 24 CPU-minutes a corner, under the 30 past which two runs may stand in its place. The ratio-8 run, which no lock row reads, stays at 1.5 us to keep CI under 400 CPU-minutes. With the 2 us run the whole loop locks at tt, ss and ff, its tail moving 12.5, 28.6 and 13.5 ppm over the last 16 cycles, with 1.93, 1.71 and 2.06 MHz, damping 1.00, 0.788 and 1.25, and the last 16 cycles' mean at -34.3, -39.1 and -29.1 ps against pfdcp's -29.0, -23.8 and -24.4 ps at ratio 12's lock point; the run took 1175, 1023 and 1182 s of CPU (loop bench at tt, ss and ff, run by hand at commit f3653b4).
 
 Loop deck without an operating point at ss, 1.14 V, -40 C
    At ratio 10 at the crossing ss, 1.14 V, -40 C the loop deck stopped at its operating point, with gmin stepping, source stepping and the transient operating point all failing and the trouble reported on ref_drive, the reference's 50 ohm drive node (finding 61 of the design review). The same placement deck in bands 1 and 2 at 0.62 V reproduced it. With a 1 Tohm shunt on every node (rshunt) the operating point converges at once, and the placement run in band 2 places the step (decks run by hand at commit 54c227e). The shunt leaks a picoampere at a volt, against the pumps' microamperes. The bench's error names the node that ngspice reports.
