@@ -290,13 +290,18 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 52
      - At ff the whole transistor loop does not lock within its 1.5 us run, while CI's fallback says locked.
      - high
-     - The fallback is retired and CI judges lock on the whole loop, so the miss shows. Sizing the loop for settling (damping 0.75 to 1.0 at every corner) is not done yet.
-     - lock and lock_tt on the whole loop at tt, ss and ff; lock stands in ``signoff/pending`` while ff misses.
+     - The fallback is retired and CI judges lock on the whole loop. The ratio-12 run lasts 2 us, since the specification has the loop run until it has settled and at ff the tail settles after 1.7 to 1.9 us; the whole loop then locks at tt, ss and ff (Design failures, Lock at ff within the run). Sizing the loop to settle within 1.5 us (damping 0.75 to 1.0 at every corner) is not done: one attempt, the proportional pump weighted by band, is recorded in Design failures, Damping over the bands (open).
+     - lock and lock_tt on the whole loop at tt, ss and ff; the loop bench prints run_ns and the tail's ppm.
    * - 53
      - The whole transistor loop takes 15 to 19 CPU-minutes a corner, under the 30 past which the specification allows the fallback.
      - high
      - The loop bench runs the whole loop at ratios 12 and 8 after its block fits, with the model from the same steps; the behavioural ring and divider, the lock check and their rows and tests are removed (Design failures, Two-run fallback retired).
      - Every loop row in CI; the loop bench's log names settling_run = transistors and prints loop_cpu_s for each ratio.
+   * - 55
+     - Damping of 0.75 to 1.1 does not make the loop lock inside its 1.5 us run.
+     - medium
+     - Not mended by sizing. The ratio-12 run lasts 2 us, about 20 CPU-minutes a corner, under the specification's 30. Weighting the proportional pump by band raised the damping at ss to 0.889 but slowed the tails at tt and ff, and was reverted (Design failures, Damping over the bands (open)).
+     - lock on the whole loop at tt, ss and ff; the loop bench's CPU in the README's table.
    * - 56
      - The static error is read as the mean of the last 16 cycles, which sits (drift a second) times the tail's time constant from the settled value.
      - high
@@ -312,6 +317,16 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - high
      - pfdcp's nominal run finds the lock band and swing of ratios 8, 10 and 12 on the corner's own ring and reads the static phase error there beside the two points that bound every band and swing. The mismatch samples run at the bounding points alone, and the nominal run prints the share of their largest error that the lock points reach (lock_share), which must stay at or under 1, so the samples stay where the nominal error is largest. The slipping offsets of the measure still read up to 12.7 ps apart at ss depending on where a pass places them (Design failures, Static phase error at each ratio's lock point).
      - static_phase_error, static_phase_error_ss and static_phase_error_corners; the own row static_error_lock_share; ``tests/test_pfdcp_lock.py`` (lock swing and share on values with a known answer); loop.static_error_ps and loop.static_error_n8_ps beside pfdcp's spe_n12_ps and spe_n8_ps in the README.
+   * - 60
+     - At ratio 10 and at the crossings with slow passives the whole loop's damping reaches 1.6 and it does not lock within its run.
+     - medium
+     - Not mended, and the crossings at ratios 12, 10 and 8 have not been rerun on the present design. Listed in ``signoff/pending`` (crossings).
+     - ``make whole`` through ``signoff/crossings/culsbpll.toml`` at the four crossings, not yet run.
+   * - 61
+     - At ss, 1.14 V, -40 C at ratio 10 the loop deck fails at its operating point.
+     - medium
+     - The loop deck puts a 1 Tohm shunt on every node (rshunt), and the operating point converges; ngspice's own message, which names the node, is in the bench's error (Design failures, Loop deck without an operating point at ss, 1.14 V, -40 C).
+     - The placement run in band 2 at 0.62 V at that crossing, run by hand; ``make whole RATIO=10`` there is not yet run in full.
    * - 59
      - The CI budget counted the block fits once, though they run in the loop, model and budget benches and in the pump fault's rerun of the model bench.
      - medium
