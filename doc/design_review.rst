@@ -317,6 +317,11 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - high
      - pfdcp's nominal run finds the lock band and swing of ratios 8, 10 and 12 on the corner's own ring and reads the static phase error there beside the two points that bound every band and swing. The mismatch samples run at the bounding points alone, and the nominal run prints the share of their largest error that the lock points reach (lock_share), which must stay at or under 1, so the samples stay where the nominal error is largest. The slipping offsets of the measure still read up to 12.7 ps apart at ss depending on where a pass places them (Design failures, Static phase error at each ratio's lock point).
      - static_phase_error, static_phase_error_ss and static_phase_error_corners; the own row static_error_lock_share; ``tests/test_pfdcp_lock.py`` (lock swing and share on values with a known answer); loop.static_error_ps and loop.static_error_n8_ps beside pfdcp's spe_n12_ps and spe_n8_ps in the README.
+   * - 59
+     - The CI budget counted the block fits once, though they run in the loop, model and budget benches and in the pump fault's rerun of the model bench.
+     - medium
+     - The loop and budget benches fit the preset level without the ring's start, which only the model's cold start reads. pfdcp's search starts where the nominal crossings lie, so most points take one pass. The drawn vco's configuration runs only the band-3 top chain of the ring bench, which its one row reads. The budget keeps its divider fit, because its loop model places fb by the divider's delay. The README's CPU table counts every bench as run, fault reruns included, from one CI run.
+     - The README's table against the CI log.
    * - 60
      - At ratio 10 and at the crossings with slow passives the whole loop's damping reaches 1.6 and it does not lock within its run.
      - medium
@@ -327,8 +332,3 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - medium
      - The loop deck puts a 1 Tohm shunt on every node (rshunt), and the operating point converges; ngspice's own message, which names the node, is in the bench's error (Design failures, Loop deck without an operating point at ss, 1.14 V, -40 C).
      - The placement run in band 2 at 0.62 V at that crossing, run by hand; ``make whole RATIO=10`` there is not yet run in full.
-   * - 59
-     - The CI budget counted the block fits once, though they run in the loop, model and budget benches and in the pump fault's rerun of the model bench.
-     - medium
-     - The loop and budget benches fit the preset level without the ring's start, which only the model's cold start reads. pfdcp's search starts where the nominal crossings lie, so most points take one pass. The drawn vco's configuration runs only the band-3 top chain of the ring bench, which its one row reads. The budget keeps its divider fit, because its loop model places fb by the divider's delay. The README's CPU table counts every bench as run, fault reruns included, from one CI run.
-     - The README's table against the CI log.
