@@ -439,11 +439,11 @@ The vco figures are from its extraction and the other blocks are schematics with
 The whole transistor loop at ratio 12 locks at tt and ss and has not locked at ff when its 1.5 us run ends. It settles at 1.92, 1.72 and 2.02 MHz with damping 1.02, 0.778 and 1.33 at tt, ss and ff, with the spur at -50.9, -51.8 and -46.0 dBc and 4.70 mW at tt, and the model agrees within 16.5 % in bandwidth and 17.5 % in damping (loop bench at commit be9cd6f). At ratio 8 the model's bandwidth runs 20 to 39 % low, and that row stands in ``signoff/pending`` with lock at ff and the crossings (Crossings).
 
 .. generated results begin
-.. Written by model/datasheet.py from the CI run of commit 3853f50; make datasheet rewrites it.
+.. Written by model/datasheet.py from the CI run of commit dd1404e; make datasheet rewrites it.
 
-The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of the CI run of commit 3853f50. Every row gives signoff's limit and status. Where a corner holds more than one figure, those at the temperature ends or over the mismatch samples follow in their own group. In the source column, extracted vco means the vco simulated from its layout's extraction with the other blocks as schematics (the loop bench's settling run uses a behavioural ring fitted to it), and model means the behavioural loop fitted to that corner's block benches.
+The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of the CI run of commit dd1404e. Every row gives signoff's limit and status. Where a corner holds more than one figure, those at the temperature ends or over the mismatch samples follow in their own group. In the source column, extracted vco means the vco simulated from its layout's extraction with the other blocks as schematics (the loop bench runs the whole loop on transistors), and model means the behavioural loop fitted to that corner's block benches.
 
-.. list-table:: Results of the CI run of commit 3853f50
+.. list-table:: Results of the CI run of commit dd1404e
    :header-rows: 1
 
    * - Row
@@ -455,51 +455,51 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - Source
    * - ``range_low``
      - at most 400 MHz
-     - 90.53
-     - 114
-     - 120.2
+     - 88.7
+     - 111.6
+     - 118.2
      - met on the schematic
      - extracted vco
    * - ``range_high``
      - at least 600 MHz
-     - 1357
-     - 1009
-     - 2067
+     - 1347
+     - 999
+     - 2055
      - met on the schematic
      - extracted vco
    * - ``band_overlap``
      - at least 10 %
-     - 302.9
-     - 152.9
-     - 371.3
+     - 307
+     - 155.3
+     - 375.4
      - met on the schematic
      - extracted vco
    * - ``supply_sensitivity``
      - at most 0.25 %/%
-     - 0.1936
-     - 0.2082
-     - 0.1547
+     - 0.1986
+     - 0.1969
+     - 0.1577
      - met on the schematic
      - extracted vco
    * - ``static_phase_error``
      - at least -150, at most 150 ps
-     - -102 and -4.511 (3sigma of 30 samples)
+     - -121.8 and -8.224 (3sigma of 30 samples)
      - not run
      - not run
      - met on the schematic
      - extracted vco
    * - ``static_phase_error_corners``
      - at least -150, at most 150 ps
-     - -54.01
-     - -41.36
-     - -36.34
+     - -63.49
+     - -44.69
+     - -29.98
      - met on the schematic
      - extracted vco
    * - ``pump_window``
      - at most 20 %
-     - 10.79
-     - 11.02
-     - 4.966
+     - 10.82
+     - 11.06
+     - 4.987
      - met on the schematic
      - extracted vco
    * - ``lock_tt``
@@ -508,132 +508,132 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - not run
      - not run
      - met on the schematic
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``lock``
      - at least 1
      - 1
      - 1
      - 1
      - met on the schematic
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``bandwidth``
      - at least 1.5, at most 3.5 MHz
-     - 3.211
-     - 2.367
-     - 3.224
+     - 1.928
+     - 1.713
+     - 2.063
      - met on the schematic
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``damping``
      - at least 0.7
-     - 0.7618
-     - 0.7231
-     - 0.8037
+     - 1
+     - 0.7875
+     - 1.251
      - met on the schematic
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``spur``
      - at most -35 dBc
-     - -45.17
-     - -46.34
-     - -45.47
+     - -55.92
+     - -60.99
+     - -61.49
      - met on the schematic
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``spur_stretch``
      - at most -40 dBc
-     - -45.17
-     - -46.34
-     - -45.47
+     - -55.92
+     - -60.99
+     - -61.49
      - met on the schematic (stretch)
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``power``
      - at most 8 mW
-     - 2.104
+     - 4.699
      - not run
      - not run
      - met on the schematic
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``power_stretch``
      - at most 5 mW
-     - 2.104
+     - 4.699
      - not run
      - not run
      - met on the schematic (stretch)
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``model_bandwidth``
      - at most 20 %
-     - 36.08
-     - 10.58
-     - 37.61
-     - missed on the schematic
-     - extracted vco
+     - 13.88
+     - 15.95
+     - 16.93
+     - met on the schematic
+     - whole transistor loop, extracted vco
    * - ``model_damping``
      - at most 20 %
-     - 14.61
-     - 18.73
-     - 14.88
+     - 5.25
+     - 11.9
+     - 16.04
      - met on the schematic
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``model_bandwidth_stretch``
      - at most 10 %
-     - 36.08
-     - 10.58
-     - 37.61
+     - 13.88
+     - 15.95
+     - 16.93
      - missed on the schematic (stretch)
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``model_damping_stretch``
      - at most 10 %
-     - 14.61
-     - 18.73
-     - 14.88
+     - 5.25
+     - 11.9
+     - 16.04
      - missed on the schematic (stretch)
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``model_speedup``
      - at least 1000
-     - 5613
-     - 4404
-     - 5890
+     - 1.667e+04
+     - 1.481e+04
+     - 1.763e+04
      - met on the schematic (stretch)
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``bandwidth_n8``
      - at least 1.5, at most 3.5 MHz
-     - 2.058
-     - 2.972
-     - 2.278
+     - 1.874
+     - 2.707
+     - 2.106
      - met on the schematic
      - model
    * - ``damping_n8``
      - at least 0.7
-     - 0.9669
-     - 0.8623
-     - 1.117
+     - 0.9907
+     - 0.8641
+     - 1.189
      - met on the schematic
      - model
    * - ``bandwidth_n10``
      - at least 1.5, at most 3.5 MHz
-     - 1.974
-     - 2.567
-     - 2.109
+     - 1.799
+     - 2.328
+     - 1.927
      - met on the schematic
      - model
    * - ``damping_n10``
      - at least 0.7
-     - 0.9368
-     - 0.8587
-     - 1.023
+     - 0.9607
+     - 0.8553
+     - 1.092
      - met on the schematic
      - model
    * - ``cold_start``
      - at most 20 us
-     - 11.62
-     - 10.34
      - 12.26
+     - 10.34
+     - 12.9
      - met on the schematic
      - model
    * - ``jitter``
      - at most 15 ps
-     - 33.69
-     - 32.07
-     - 31.69
-     - missed on the schematic
+     - 12.53
+     - 10.04
+     - 13.39
+     - met on the schematic
      - extracted vco
    * - ``logic_bench``
      - at most 0
@@ -672,144 +672,172 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - routed logic
    * - ``band_span``
      - at least 1.56
-     - 5.852
-     - 3.667
-     - 6.761
+     - 5.916
+     - 3.704
+     - 6.823
      - met on the schematic
      - extracted vco
    * - ``range_low_temperature``
      - at most 400 MHz
-     - 49.24 (-40 C), 209 (125 C)
-     - 19.84 (-40 C), 114 (125 C)
-     - 120.2 (-40 C), 356.7 (125 C)
+     - 45 (-40 C), 205.1 (125 C)
+     - 13.94 (-40 C), 111.6 (125 C)
+     - 118.2 (-40 C), 350.6 (125 C)
      - met on the schematic
      - extracted vco
    * - ``search_reach``
      - at least 693.75 MHz
-     - 1357
-     - 1009
-     - 2067
+     - 1347
+     - 999
+     - 2055
      - met on the schematic
      - extracted vco
    * - ``search_reach_temperature``
      - at least 693.75 MHz
-     - 1299 (-40 C), 1540 (125 C)
-     - 727.8 (-40 C), 1009 (125 C)
-     - 2067 (-40 C), 2218 (125 C)
+     - 1288 (-40 C), 1528 (125 C)
+     - 719.7 (-40 C), 999 (125 C)
+     - 2055 (-40 C), 2204 (125 C)
      - met on the schematic
      - extracted vco
    * - ``search_overlap``
      - at least 18.75 %
-     - 302.9
-     - 152.9
-     - 371.3
+     - 307
+     - 155.3
+     - 375.4
      - met on the schematic
      - extracted vco
    * - ``search_overlap_temperature``
      - at least 18.75 %
-     - 582.4 (-40 C), 128.8 (125 C)
-     - 819.8 (-40 C), 152.9 (125 C)
-     - 371.3 (-40 C), 109.7 (125 C)
+     - 620.1 (-40 C), 130.7 (125 C)
+     - 1131 (-40 C), 155.3 (125 C)
+     - 375.4 (-40 C), 111.5 (125 C)
      - met on the schematic
      - extracted vco
+   * - ``bias_loop_pole``
+     - at least 25 MHz
+     - 39
+     - 26.18
+     - 66.86
+     - met on the schematic
+     - model
+   * - ``bias_loop_peaking``
+     - at most 20 %
+     - 2.22e-14
+     - 2.22e-14
+     - 2.22e-14
+     - met on the schematic
+     - model
    * - ``integral_gain_near_lock``
      - at least 0.5, at most 2
-     - 2.696
-     - 0.1777
-     - 3.774
+     - 3.277
+     - 1.172
+     - 3.036
      - missed on the schematic
      - extracted vco
    * - ``integral_gain_near_lock_temperature``
      - at least 0.5, at most 2
-     - 1.599 (-40 C), 2.913 (125 C)
-     - 0.003108 (-40 C), 0.1777 (125 C)
-     - 3.774 (-40 C), 5.625 (125 C)
+     - 1.728 (-40 C), 4.741 (125 C)
+     - 0.151 (-40 C), 1.172 (125 C)
+     - 3.036 (-40 C), 6.533 (125 C)
+     - missed on the schematic
+     - extracted vco
+   * - ``pulse_height``
+     - at least 90 %
+     - 89.55
+     - 71.3
+     - 96.97
+     - missed on the schematic
+     - extracted vco
+   * - ``pulse_height_temperature``
+     - at least 90 %
+     - 94.11 (-40 C), 78.41 (125 C)
+     - 81.32 (-40 C), 71.3 (125 C)
+     - 96.97 (-40 C), 82.34 (125 C)
      - missed on the schematic
      - extracted vco
    * - ``static_phase_error_ss``
      - at least -150, at most 150 ps
      - not run
-     - -78.32 and -8.502 (3sigma of 30 samples)
+     - -94.46 and -4.759 (3sigma of 30 samples)
      - not run
+     - met on the schematic
+     - extracted vco
+   * - ``static_error_lock_share``
+     - at most 1
+     - 0.5451
+     - 0.8243
+     - 0.8103
+     - met on the schematic
+     - extracted vco
+   * - ``pump_matching``
+     - at most 3 %
+     - 1.7
+     - 1.622
+     - 2.451
      - met on the schematic
      - extracted vco
    * - ``frequency_detection``
      - at least 0.25
-     - 0.4826
-     - 0.4824
-     - 0.4877
+     - 0.4834
+     - 0.4836
+     - 0.4883
      - met on the schematic
      - extracted vco
    * - ``startup_time``
      - at most 1280 ns
-     - 703
-     - 856.2
-     - 562.1
+     - 801.2
+     - 974.5
+     - 641.5
      - met on the schematic
      - extracted vco
    * - ``preset_level``
      - at least -10, at most 10 mV
      - -2.196
-     - 1.203
+     - 1.204
      - -3.37
      - met on the schematic
      - extracted vco
    * - ``preset_level_temperature``
      - at least -10, at most 10 mV
-     - -3.447 (-40 C), 0.6417 (125 C)
-     - -2.604 (-40 C), 1.203 (125 C)
-     - -3.37 (-40 C), 1.396 (125 C)
+     - -3.447 (-40 C), 0.6421 (125 C)
+     - -2.603 (-40 C), 1.204 (125 C)
+     - -3.37 (-40 C), 1.397 (125 C)
      - met on the schematic
      - extracted vco
    * - ``startup_time_temperature``
      - at most 1280 ns
-     - 741.1 (-40 C), 671.1 (125 C)
-     - 1039 (-40 C), 856.2 (125 C)
-     - 562.1 (-40 C), 533.6 (125 C)
+     - 843.8 (-40 C), 764.6 (125 C)
+     - 1182 (-40 C), 974.5 (125 C)
+     - 641.5 (-40 C), 608.3 (125 C)
      - met on the schematic
      - extracted vco
    * - ``loop_bandwidth_n8``
      - at least 1.5, at most 3.5 MHz
-     - 4.516
-     - 4.614
-     - 3.505
-     - missed on the schematic
-     - extracted vco
+     - 2.092
+     - 3.039
+     - 2.743
+     - met on the schematic
+     - whole transistor loop, extracted vco
    * - ``loop_damping_n8``
      - at least 0.7
-     - 0.8159
-     - 0.8673
-     - 0.8098
+     - 1.449
+     - 0.9529
+     - 1.006
      - met on the schematic
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``model_bandwidth_n8``
      - at most 20 %
-     - 53.83
-     - 34.45
-     - 34.5
+     - 26.99
+     - 39.3
+     - 18.6
      - missed on the schematic
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``model_damping_n8``
      - at most 20 %
-     - 17.47
-     - 0.75
-     - 37.14
-     - missed on the schematic
-     - extracted vco
-   * - ``lock_check_count``
-     - at least 12, at most 12
-     - 12
-     - 12
-     - 12
+     - 8.6
+     - 14.17
+     - 10.01
      - met on the schematic
-     - extracted vco
-   * - ``lock_check_correction``
-     - at least 1
-     - 1
-     - 1
-     - 1
-     - met on the schematic
-     - extracted vco
+     - whole transistor loop, extracted vco
    * - ``search_count``
      - at most 0
      - 0
@@ -819,15 +847,15 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - extracted vco
    * - ``power_corners``
      - at most 8 mW
-     - 2.104
-     - 1.917
-     - 2.347
+     - 4.699
+     - 4.385
+     - 5.01
      - met on the schematic (stretch)
-     - extracted vco
+     - whole transistor loop, extracted vco
 
 The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power in mW, from the rows on budget.rj_ps and loop.power_mw at each corner's own conditions. A figure that the run lacks is printed as missing.
 
-.. list-table:: Figure of merit, CI run of commit 3853f50
+.. list-table:: Figure of merit, CI run of commit dd1404e
    :header-rows: 1
 
    * - Corner
@@ -835,32 +863,32 @@ The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power
      - Power (mW)
      - FOM (dB)
    * - tt
-     - 33.69
-     - 2.104
-     - -206.22
+     - 12.53
+     - 4.699
+     - -211.32
    * - ss
-     - 32.07
-     - 1.917
-     - -207.05
+     - 10.04
+     - 4.385
+     - -213.55
    * - ff
-     - 31.69
-     - 2.347
-     - -206.28
+     - 13.39
+     - 5.01
+     - -210.47
 
 .. figure:: tuning_curves.png
 
-   Ring tuning of every band at tt, ss, ff: the model bench's points on the extracted vco and its alpha-power fits (CI run of commit 3853f50).
+   Ring tuning of every band at tt, ss, ff: the model bench's points on the extracted vco and its alpha-power fits (CI run of commit dd1404e).
 
 .. figure:: lock_transient_tt.png
 
-   The loop bench's settling run at tt, with the behavioural ring fitted to the extracted vco (CI run of commit 3853f50).
+   The whole transistor loop's settling at tt, ratio 12, on the extracted vco (CI run of commit dd1404e).
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt, from the jitter budget on the extracted vco with the six-half bias generator (``signoff sim budget`` run by hand at commit 33c92bc, redrawn by hand with ``model/plots.py``).
+   Phase noise by source at tt, from the jitter budget (CI run of commit dd1404e).
 
 .. figure:: vco_layout.png
 
-   The drawn vco with the six-half bias generator, from build/layout/vco.gds as ``make draw`` left it at commit 3eaf70d (redrawn by hand with ``layout/png.py``). The benches simulate it from its merged extraction.
+   The drawn vco, from /work/main/build/layout/vco.gds as make draw left it when the datasheet was written from the CI run of commit dd1404e. The benches simulate it from its extraction.
 
 .. generated results end

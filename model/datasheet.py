@@ -1,4 +1,5 @@
-"""Results section and plots of doc/datasheet.rst, from one signoff run's spec/table.md and spec/values.csv.
+"""Results section and plots of doc/datasheet.rst, and the results table of README.md, from one signoff
+run's spec/table.md and spec/values.csv.
 
     datasheet.py RUN_FOLDER "CI run of commit abc1234" [--allow-missing-budget]
 """
@@ -27,12 +28,15 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 BEGIN = ".. generated results begin"
 END = ".. generated results end"
+README_BEGIN = "<!-- generated results begin -->"
+README_END = "<!-- generated results end -->"
 JITTER = "budget.rj_ps"
 POWER = "loop.power_mw"
 MISSING = "missing"
 DPI = 100
 
 SOURCES = {
+    "loop": "whole transistor loop, extracted vco",
     "model": "model",
     "logic": "RTL on the model",
     "flow": "routed logic",
@@ -269,14 +273,31 @@ def section(run, label, entries, merit_rows, figures, corners=CORNERS):
     return "\n".join(lines) + "\n"
 
 
-def replace_section(document, text):
+def readme_section(label, entries, corners=CORNERS):
+    """The README's results table in Markdown, between its markers."""
+    lines = [
+        README_BEGIN,
+        f"<!-- Written by model/datasheet.py from the {label}; make datasheet rewrites it. -->",
+        "",
+        f"| Row | Limit | {' | '.join(corners)} | Status | Source |",
+        "|" + "---|" * (len(corners) + 4),
+    ]
+    for entry in entries:
+        cells = [entry["name"], entry["limit"], *(entry["cells"][corner] for corner in corners),
+                 entry["status"], entry["source"]]
+        lines.append("| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |")
+    lines += ["", README_END]
+    return "\n".join(lines) + "\n"
+
+
+def replace_section(document, text, begin=BEGIN, end=END):
     """document with the marked section replaced by text; both markers must be there once."""
-    if document.count(BEGIN) != 1 or document.count(END) != 1:
-        raise DatasheetError(f"the datasheet needs exactly one '{BEGIN}' and one '{END}'")
-    start = document.index(BEGIN)
-    stop = document.index(END) + len(END)
+    if document.count(begin) != 1 or document.count(end) != 1:
+        raise DatasheetError(f"the document needs exactly one '{begin}' and one '{end}'")
+    start = document.index(begin)
+    stop = document.index(end) + len(end)
     if stop < start:
-        raise DatasheetError(f"'{END}' comes before '{BEGIN}'")
+        raise DatasheetError(f"'{end}' comes before '{begin}'")
     if document[stop:stop + 1] == "\n":
         stop += 1
     return document[:start] + text + document[stop:]
@@ -384,6 +405,7 @@ def main(argv):
     parser.add_argument("label", help='the run as the datasheet names it, e.g. "CI run of commit abc1234"')
     parser.add_argument("--config", default=str(ROOT / "signoff" / "culsbpll.toml"))
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.rst"))
+    parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--layout", default=str(ROOT / "build" / "layout" / "vco.gds"))
     parser.add_argument("--corners", default=",".join(CORNERS),
                         help="corners of the table and the tuning plot, for a run of fewer corners")
@@ -399,6 +421,8 @@ def main(argv):
     merit_rows = merits(values, args.config, corners)
     document = Path(args.datasheet).read_text()
     replace_section(document, "")
+    readme = Path(args.readme).read_text()
+    replace_section(readme, "", README_BEGIN, README_END)
 
     figures = []
     tuning_curves(run, doc / "tuning_curves.png", label=args.label, corners=corners)
@@ -420,6 +444,8 @@ def main(argv):
 
     text = section(run, args.label, entries, merit_rows, figures, corners)
     Path(args.datasheet).write_text(replace_section(document, text))
+    Path(args.readme).write_text(replace_section(readme, readme_section(args.label, entries, corners),
+                                                 README_BEGIN, README_END))
     print(f"{args.datasheet}: {len(entries)} rows from {run}, figure of merit "
           + ", ".join(f"{corner} {MISSING if fom is None else f'{fom:.2f} dB'}" for corner, _, _, fom in merit_rows))
     if not has_budget and not args.allow_missing_budget:

@@ -167,9 +167,12 @@ def whole(run, tmp_path, monkeypatch):
     doc.mkdir()
     sheet = doc / "datasheet.rst"
     sheet.write_text(f"Results\n-------\n\nprose\n\n{datasheet.BEGIN}\n{datasheet.END}\n")
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# IP\n\n## Results\n\n{datasheet.README_BEGIN}\nold\n{datasheet.README_END}\n\n## Use\n")
     pictures = []
     monkeypatch.setattr(datasheet, "vco_layout", lambda gds, output: pictures.append(output))
-    argv = ["datasheet.py", str(run), LABEL, "--config", str(CONFIG), "--datasheet", str(sheet)]
+    argv = ["datasheet.py", str(run), LABEL, "--config", str(CONFIG), "--datasheet", str(sheet),
+            "--readme", str(readme)]
     return argv, doc, pictures
 
 
@@ -190,6 +193,36 @@ def test_command_writes_section_and_plots(whole):
     for name in ("tuning_curves.png", "lock_transient_tt.png"):
         assert 0 < (doc / name).stat().st_size < 150_000
         assert f".. figure:: {name}" in text
+
+
+def test_command_writes_the_readme_table(whole):
+    argv, doc, _ = whole
+    assert datasheet.main(argv + ["--allow-missing-budget"]) == 0
+    text = (doc.parent / "README.md").read_text()
+    assert text.startswith(f"# IP\n\n## Results\n\n{datasheet.README_BEGIN}\n")
+    assert text.endswith(f"{datasheet.README_END}\n\n## Use\n")
+    assert "\nold\n" not in text and f"from the {LABEL}" in text
+    assert "| divider_delay | at most 500 ps |" in text
+    assert "| cold_start |" in text and "| missed | model |" in text
+
+
+def test_command_fails_before_writing_without_the_readme_markers(whole):
+    argv, doc, _ = whole
+    (doc.parent / "README.md").write_text("# IP\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.main(argv + ["--allow-missing-budget"])
+    assert ".. generated results begin\n.. generated results end" in (doc / "datasheet.rst").read_text()
+
+
+def test_readme_table_has_a_column_for_each_corner_in_the_given_order(run):
+    entries, _ = datasheet.results(run, CONFIG)
+    lines = datasheet.readme_section(LABEL, entries).splitlines()
+    assert lines[3] == "| Row | Limit | tt | ss | ff | Status | Source |"
+    power = next(line for line in lines if line.startswith("| power |"))
+    assert power.split(" | ")[2:5] == ["2", "not run", "not run"]
+    swapped = datasheet.readme_section(LABEL, entries, ("ff", "tt")).splitlines()
+    assert swapped[3] == "| Row | Limit | ff | tt | Status | Source |"
+    assert next(line for line in swapped if line.startswith("| power |")).split(" | ")[2:4] == ["not run", "2"]
 
 
 def test_command_draws_the_budget_curves(whole):
