@@ -121,7 +121,7 @@ Each bench's runs in the CI run of dd1404e, as wall minutes from the time signof
 | planted faults | 3 | pump_mirror (pfdcp at tt, ss and ff), pump_switches (model at tt, ss and ff) and search_direction (logic) side by side in 442 s | | |
 | vco configuration | 3 and 1 fault | ring bench's band-3 top chain 2.7 / 2.4 / 2.9; layout_via 0.4 | 8.5 | |
 
-The loop and budget benches fit the preset level without the ring's start, which only the model's cold start reads, and the drawn vco's configuration runs only the chain of the ring bench that its one row reads; `make signoff` runs both configurations side by side. The CI run of 845bdca, before these changes and with the ratio-12 run at 1.5 us, took 68.3 minutes and 417.8 CPU-minutes.
+The loop and budget benches fit the preset level without the ring's start, which only the model's cold start reads, and the drawn vco's configuration runs only the chain of the ring bench that its one row reads; `make signoff` runs both configurations side by side. The CI run of 845bdca, before these changes and with the ratio-12 run at 1.5 us, took 68.3 minutes and 417.8 CPU-minutes. A second CI run, of commit e05d9a3 (the same circuits and benches, with this README, the datasheet and its generator changed), gave the same verdicts and figures in 57.9 minutes and 417.0 CPU-minutes: each simulation took about a fifth more CPU than in the run of dd1404e (the ratio-12 run at tt 1523 s against 1246 s, the same deck), so CI's CPU on this shared machine moves by a fifth from run to run, and the plan's 400 CPU-minutes are not held with margin (open list, ci_time).
 
 ## Use
 
