@@ -37,7 +37,6 @@ xvco vctrl band0 band1 en clkp clkn vbp vbn vdd vss vco
 rring_hold clkp clkn 1
 iring_kick clkp 0 pulse(0 0 0.1n 20p 20p 100p 1)
 
-
 * reference through 50 ohm and a kit buffer, as in the loop bench
 vref ref_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 rref ref_source ref_drive 50

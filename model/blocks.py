@@ -294,32 +294,30 @@ def preset(at, folder, ring=True):
     off = tables["preset_off"]
     vdd = at["vdd"]
     half = vdd / 2
-    if not ring:
-        released = waveforms.edges(off["time"], off["preset"], half, rising=True)
-        if released.size != 1:
-            raise fits.FitError(f"preset crossed vdd/2 upward {released.size} times, once expected")
-        settled, tau, error_pct = preset_settling(off, released[0])
-        return {"swing_v": vdd - settled, "tau_s": tau, "startup_s": None, "error_pct": error_pct}, cpu
-    on = tables["preset_on"]
 
-    enabled = waveforms.edges(on["time"], on["en"], half, rising=True)
-    if enabled.size != 1:
-        raise fits.FitError(f"en crossed vdd/2 upward {enabled.size} times, once expected")
-    clock = waveforms.edges(on["time"], on["clk"], half, rising=True)
-    clock = clock[clock > enabled[0]]
-    if clock.size < 5:
-        raise fits.FitError(f"the ring gave {clock.size} clock edges after en, 5 or more expected")
-    if fits.stalls(clock):
-        raise fits.FitError("the ring stalls after its first clock edge")
+    # the approach is timed from en with the ring's run, and from preset without it
+    table, name = (tables["preset_on"], "en") if ring else (off, "preset")
+    released = waveforms.edges(table["time"], table[name], half, rising=True)
+    if released.size != 1:
+        raise fits.FitError(f"{name} crossed vdd/2 upward {released.size} times, once expected")
 
-    end_on = on["time"][-1]
-    overlap = abs(np.interp(end_on, off["time"], off["vctrl"]) - on["vctrl"][-1])
-    if overlap > 2e-3:
-        raise fits.FitError(f"the runs with and without the ring differ by {overlap * 1e3:.1f} mV on vctrl")
+    startup = None
+    if ring:
+        on = tables["preset_on"]
+        clock = waveforms.edges(on["time"], on["clk"], half, rising=True)
+        clock = clock[clock > released[0]]
+        if clock.size < 5:
+            raise fits.FitError(f"the ring gave {clock.size} clock edges after en, 5 or more expected")
+        if fits.stalls(clock):
+            raise fits.FitError("the ring stalls after its first clock edge")
+        end_on = on["time"][-1]
+        overlap = abs(np.interp(end_on, off["time"], off["vctrl"]) - on["vctrl"][-1])
+        if overlap > 2e-3:
+            raise fits.FitError(f"the runs with and without the ring differ by {overlap * 1e3:.1f} mV on vctrl")
+        startup = clock[0] - released[0]
 
-    settled, tau, error_pct = preset_settling(off, enabled[0])
-    return {"swing_v": vdd - settled, "tau_s": tau, "startup_s": clock[0] - enabled[0],
-            "error_pct": error_pct}, cpu
+    settled, tau, error_pct = preset_settling(off, released[0])
+    return {"swing_v": vdd - settled, "tau_s": tau, "startup_s": startup, "error_pct": error_pct}, cpu
 
 
 def preset_settling(off, start):
