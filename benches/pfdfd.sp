@@ -80,6 +80,17 @@ set dn_unit = $&dn_unit_ua
 alter @vref[pulse] = [ 0 $supply 10n 100p 100p 9.9n 20n ]
 echo "up_unit_ua = $up_unit"
 echo "dn_unit_ua = $dn_unit"
+* The ratios below are toward lock only if up draws charge out of vctrl and dn brings it in;
+* a unit whose held current has the other sign (or none) steers the loop away, and no ratio
+* is printed.
+if $up_unit <= 0
+  echo "pfdfd: up held on does not draw current out of vctrl"
+  set failed = 1
+end
+if $dn_unit <= 0
+  echo "pfdfd: dn held on does not bring current into vctrl"
+  set failed = 1
+end
 
 * Mean current into out over 40 reference cycles, from 5 ns to 805 ns. Positive toward lock
 * means up (sinking) when fb is slow and dn (sourcing) when fb is fast.

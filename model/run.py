@@ -83,6 +83,10 @@ def loop_deck(at, band, swing, ref_delay, pump_on, stop, step, ratio=RATIO):
         # stepping (reported on ref_drive); a 1 Tohm shunt on every node lets it converge and
         # leaks a picoampere, against microamperes of pump current.
         ".options rshunt=1e12",
+        # KLU finds this deck's operating point in about 800 iterations where the default sparse
+        # solver took about 5600 (2.5 s of CPU against 26 s at tt, the same node voltages within
+        # 0.2 mV); the transient costs the same with either.
+        ".options klu",
         *TRANSIENT_SETUP,
         f"save {probes}",
         f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",

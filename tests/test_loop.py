@@ -321,3 +321,22 @@ def test_switching_table_garbled_fails():
         synthetic(**IDEAL_TABLE, **{"detector.switching_s": [0.0, 0.0]})
     with pytest.raises(ParameterError):
         synthetic(**IDEAL_TABLE, **{"detector.switching_s": [0.0, "x", 0.0]})
+
+
+def test_cold_start_with_swapped_pump_prints_whole_run(tmp_path):
+    """Design review, finding 19: with the pump's sign swapped the loop never locks, and the cold
+    start prints the run's whole length, not the time at which the logic gave up."""
+    from tb import harness
+    flipped = {f"pumps.{name}": [[-value]] * 4 for name, value in
+               (("integral_up", INTEGRAL), ("integral_dn", INTEGRAL),
+                ("proportional_up", PROPORTIONAL), ("proportional_dn", PROPORTIONAL))}
+    result = harness.cold_start(synthetic(**flipped), 2, run_us=40, workdir=tmp_path / "cold_start")
+    assert not result["locked"]
+    assert result["cold_start_us"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_cold_start_locks_with_the_right_pump(tmp_path):
+    from tb import harness
+    result = harness.cold_start(synthetic(), 2, run_us=40, workdir=tmp_path / "cold_start")
+    assert result["locked"]
+    assert result["cold_start_us"] < 20.0
