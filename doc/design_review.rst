@@ -131,7 +131,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - A cold start that ends in CAL_FAIL after the ACQUIRE timeout stops at 14.1 us, so a bench printing that time passes the 20 us row under the swapped-pump fault.
      - medium
      - A cold start that ends in CAL_FAIL or without lock prints the run's whole length (40 us) as its time.
-     - Model row cold_start under the planted fault tests/faults/pump_switches.patch at every corner.
+     - tests/test_loop.py runs the model's cold start with the pump's sign swapped and reads the run's whole length (40 us), not locked, beside the same start locking in 9.06 us with the right sign; tests/test_logic_bench.py reads the whole length for a trace that ends in CAL_FAIL. The planted fault tests/faults/pump_switches.patch, which this row first named, now aims at pfdfd's frequency_detection at every corner, the shorter bench that shows it (its units held on carry current of the wrong sign, and no ratio is printed).
    * - 20
      - The crossings would run before the detector and the ring are final.
      - medium

@@ -473,7 +473,7 @@ Model and logic
 ---------------
 
 Model bench stopped under the swapped-pump fault
-   Under the planted swap of the pump's up and dn switches the fitted pump currents change sign, and the model's loop runs away from the 45 degree step, so the step response found no fb edge near a ref edge and raised. The bench then exited before the cold start, so the fault read as a crash, which the fault check does not count as a catch. A ratio that does not settle now prints ``settled_n<ratio> = 0`` and leaves its rows without a figure, and the cold start runs on and prints the run's whole length (40 us) after CAL_FAIL.
+   Under the planted swap of the pump's up and dn switches the fitted pump currents change sign, and the model's loop runs away from the 45 degree step, so the step response found no fb edge near a ref edge and raised. The bench then exited before the cold start, so the fault read as a crash, which the fault check does not count as a catch. A ratio that does not settle now prints ``settled_n<ratio> = 0`` and leaves its rows without a figure, and the cold start runs on and prints the run's whole length (40 us) after CAL_FAIL. The fault now aims at pfdfd, whose units held on in up and in dn carry current of the wrong sign under the swap; the bench prints no ratio then (a pfdfd run at tt through ``signoff sim`` on a copy with the patch applied printed no freq_detect_ratio, and the same run without it 0.483), and pfdfd took 2.6 to 2.7 minutes a corner in the CI run of dd1404e, where the model bench's fits and cold start under the fault took 7 to 8 CPU-minutes a corner (CI run of e05d9a3). The cold start with the pump's sign swapped stays a unit test on the model (tests/test_loop.py: 40 us, not locked).
 
 Band of the transistor loop
    The loop bench first took its band from the fast end of the window with a 5 % margin, which put 600 MHz in band 0 at tt, while the logic's search, with its margin of 5 counts in 32 at the preset level, takes band 1. The loop and model benches now take the band as the search does, from the same block fits, so the transistor loop, the model and the cold start all run 600 MHz in the same band.
