@@ -16,12 +16,12 @@ C {iopin.sym} -400 -280 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=vss}
 T {up sinks current from out and dn sources it into out, because the ring speeds up as out falls} -600 -700 0 0 0.25 0.25 {}
 T {while up is low the sink runs into the mirror diode, so the dn current is a copy of the up current itself} -600 -740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=sink}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {two ring tail units at 1/16 width and the ring's L} -60 50 0 0 0.2 0.2 {}
+T {three ring tail units at 1/16 width and the ring's L: band 0 carries 1.5 times the stage's share, which the overdamped band-0 loop at ff needs} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.26u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l5 lab=sink_b0}
 C {lab_pin.sym} 460 0 0 0 {name=l6 lab=vbn}
@@ -34,19 +34,19 @@ C {lab_pin.sym} 940 0 0 0 {name=l10 lab=band0}
 C {lab_pin.sym} 980 30 0 1 {name=l11 lab=sink_b0}
 C {lab_pin.sym} 980 0 0 1 {name=l12 lab=vss}
 T {the ring's band switch at 1/16} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l13 lab=sink_b1}
 C {lab_pin.sym} 1420 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1460 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1460 0 0 1 {name=l16 lab=vss}
-T {band1 segment, four units} 1380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band1 segment, three units, so that bands 2 and 3 keep their current and band 1 carries 4/3 of its share} 1380 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l17 lab=sink}
 C {lab_pin.sym} 1900 0 0 0 {name=l18 lab=band1}
 C {lab_pin.sym} 1940 30 0 1 {name=l19 lab=sink_b1}
 C {lab_pin.sym} 1940 0 0 1 {name=l20 lab=vss}
 T {as M3} 1860 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M6 l=4u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M6 l=4u w=5.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 2380 0 0 0 {name=l22 lab=mirror}
 C {lab_pin.sym} 2420 30 0 1 {name=l23 lab=mirror}
@@ -57,26 +57,26 @@ C {lab_pin.sym} 20 170 0 1 {name=l25 lab=diode_b0}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=mirror}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=mirror}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
-T {band0 segment, as M6} -60 250 0 0 0.2 0.2 {}
+T {band0 segment, one of M6's three units} -60 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 200 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 170 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 460 200 0 0 {name=l30 lab=band0_b}
 C {lab_pin.sym} 500 230 0 1 {name=l31 lab=diode_b0}
 C {lab_pin.sym} 500 200 0 1 {name=l32 lab=vdd}
 T {band switch, a few mV of drop} 420 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M9 l=4u w=7.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M9 l=4u w=5.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=l33 lab=diode_b1}
 C {lab_pin.sym} 940 200 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} 980 230 0 1 {name=l35 lab=mirror}
 C {lab_pin.sym} 980 200 0 1 {name=l36 lab=vdd}
-T {band1 segment, twice M6} 900 250 0 0 0.2 0.2 {}
+T {band1 segment, as M6} 900 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 200 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1420 200 0 0 {name=l38 lab=band1_b}
 C {lab_pin.sym} 1460 230 0 1 {name=l39 lab=diode_b1}
 C {lab_pin.sym} 1460 200 0 1 {name=l40 lab=vdd}
 T {as M8} 1380 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=M11 l=4u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=M11 l=4u w=5.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 170 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1900 200 0 0 {name=l42 lab=mirror}
 C {lab_pin.sym} 1940 230 0 1 {name=l43 lab=source}
@@ -94,7 +94,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l50 lab=band0_b}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=source_b0}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vdd}
 T {as M8} -60 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=M14 l=4u w=7.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=M14 l=4u w=5.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 370 0 1 {name=l53 lab=source_b1}
 C {lab_pin.sym} 460 400 0 0 {name=l54 lab=mirror}
 C {lab_pin.sym} 500 430 0 1 {name=l55 lab=source}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 2420 570 0 1 {name=l93 lab=dummy}
 C {lab_pin.sym} 2380 600 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 2420 630 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2420 600 0 1 {name=l96 lab=vss}
-T {long, for matching: its mismatch moves dummy, and the dn side's charge with it; sinks the dn current and three times as much again} 2340 650 0 0 0.2 0.2 {}
+T {long, for matching: its mismatch moves dummy, and the dn side's charge with it; sinks about 2.7 times the base's dn current; kept when the base grew to three units, since grown with it (and M29 with it) it moved the static error at band 3's window bottom from -63 to -156 ps at tt} 2340 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M25 l=1.04u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l97 lab=hold_b0}
 C {lab_pin.sym} -20 800 0 0 {name=l98 lab=vbn}
