@@ -439,7 +439,7 @@ Two-run fallback retired
 
    At ff the tail still moves 3.5 ps a cycle (175 ppm) when the run ends, so the loop is not locked by the lock rule, and at tt and ss it moves 2.4 and 2.1 ps a cycle. Run to 3 us at ff it locks (2.08 MHz, damping 1.19, 1718 s of CPU). The damping of 1.33 leaves a slow pole with a time constant near 0.5 us, which the loop's resizing must shorten. The mean of the last 16 cycles, which the bench printed as the static error, sits (drift a second) times that time constant away from the settled value, 30 ps or more on such a tail.
 
-   The loop bench now makes the block fits once and then runs the whole transistor loop at ratios 12 and 8 side by side, each from its preset swing and the 45 degree step, with the model settling from the same measured steps. The specification's loop rows read the ratio-12 run and the own rows on ratio 8 the ratio-8 run. The behavioural ring and divider, the lock check started in lock and its two own rows (lock_check_count and lock_check_correction) are gone with their tests. The measure of vbp's share of the ring's gain, which the budget uses, moved to ``model/vbpshare.py``. The settling fit's constant term, a free final value beside the free initial phase and frequency, is now the static error, and the mean of the last 16 cycles is printed beside it. KLU was tried on the loop deck and dropped: over 200 ns at tt it took 133.0 s of CPU against 130.9 s for the default solver, run side by side on a quiet machine (an earlier 100 ns comparison on a loaded machine had read 17 % in its favour). Lock at ff stays open until the loop is resized for settling.
+   The loop bench now makes the block fits once and then runs the whole transistor loop at ratios 12 and 8 side by side, each from its preset swing and the 45 degree step, with the model settling from the same measured steps. The specification's loop rows read the ratio-12 run and the own rows on ratio 8 the ratio-8 run. The behavioural ring and divider, the lock check started in lock and its two own rows (lock_check_count and lock_check_correction) are gone with their tests. The measure of vbp's share of the ring's gain, which the budget uses, moved to ``model/vbpshare.py``. The settling fit's constant term, a free final value beside the free initial phase and frequency, is now the static error, and the mean of the last 16 cycles is printed beside it. KLU was tried on the loop deck and dropped: over 200 ns at tt it took 133.0 s of CPU against 130.9 s for the default solver, run side by side on a quiet machine (an earlier 100 ns comparison on a loaded machine had read 17 % in its favour). A later run with ngspice's own counters (rusage, 100 ns at tt on the deck of commit e05d9a3, run by hand) split the two: KLU found the operating point in 2.5 s of CPU and 761 iterations where the default solver took 26.5 s and 5610 (the node voltages within 0.2 mV), and its transient took 59.5 s against 58.0 s. So the 70 ns placement runs gain about 23 s each, the 1.5 and 2 us runs about cancel, and KLU is now set on the loop deck (commit ed9759b). Lock at ff stays open until the loop is resized for settling.
 
    The fitted final value is an extrapolation where the record ends before the slow tail has settled. At ff the 1.5 us run's fit gives +41.0 ps while its last 16 cycles average -69.8 ps (CI run of commit 845bdca), and the same loop run to 3 us (loop bench with a 3 us run through signoff sim at ff at commit 40adad4, 1960 s of CPU) locks, with the fit at -14.7 ps and the last 16 cycles at -21.2 ps. At tt, where the 1.5 us run locks, the fit gives -12.7 ps against a tail mean of -53.1 ps (same CI run). Both figures are printed, and neither gates a row; the static error reads true only once the loop is sized to settle inside its run.
 

@@ -85,7 +85,8 @@ def loop_deck(at, band, swing, ref_delay, pump_on, stop, step, ratio=RATIO):
         ".options rshunt=1e12",
         # KLU finds this deck's operating point in about 800 iterations where the default sparse
         # solver took about 5600 (2.5 s of CPU against 26 s at tt, the same node voltages within
-        # 0.2 mV); the transient costs the same with either.
+        # 0.2 mV), while its transient took 2.5 % more CPU over 100 ns; the 70 ns placement runs
+        # gain about 23 s each, and over the long runs the two about cancel.
         ".options klu",
         *TRANSIENT_SETUP,
         f"save {probes}",
