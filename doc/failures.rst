@@ -446,6 +446,8 @@ Two-run fallback retired
 Damping over the bands (open)
    The whole loop settles with damping 1.02, 0.769 and 1.32 at tt, ss and ff at ratio 12, in bands 1, 2 and 0 (CI run of commit 845bdca), so the proportional path is stronger in band 0 than in band 2 against the integral path. vbp's share of the ring's gain is about 1.04 in band 0, 0.89 in band 1 and 0.73 in band 2 (``make kick``), while the proportional pump's band segments follow the ring stage's 1 : 1.5 : 3 exactly. Attempt 1 weighted the proportional pump's current by the inverse of that share: base 0.85 of the stage ratio, band0 segment 0.65 and band1 segment 2.8, so that band 0 carries 0.85, band 1 1.5 and band 2 3.66 (commit 59442df). The whole loop then gave 1.88 MHz and damping 1.01 at tt, 2.11 MHz and 0.889 at ss and 1.76 MHz and 1.16 at ff at ratio 12, and 1.73 and 1.32, 2.06 and 1.06, and 2.26 and 0.987 at ratio 8 (loop bench at tt, ss and ff at that commit, run by hand). Damping at ss rose as meant, but at the end of the 1.5 us run the tail at tt moved 102.7 ppm (99.8 before) and at ff 203.6 ppm (138 before), so lock_tt would fail, and the change was reverted (commit a8d86da). The tail's last slow approach is set by the near-lock charge, whose gain is 3.28 and 3.04 at tt and ff and 1.17 at ss (Integral gain near lock (open)), more than by the damping, so the bands' proportional weights alone do not settle it.
 
+   Attempt 2, more integral current in the low bands (landed, commit add29e1). The model on the block fits of the CI run of e05d9a3 put ff's slow tail on the integral path: 1.5 times the integral current in band 0 moved its damping at ratio 12 from 0.99 to 0.82 and its last 16 cycles at 1.5 us from 26 ps off the fitted final value to 1 ps, where 0.8 times the proportional current in band 0 left them 22 ps off. The same 1.5 times in every band (as C1 two thirds as large) gave damping 0.75 at ss in the model, about 0.71 when scaled to the transistor loop, so the change stays in the low bands. The integral unit's base was made three tail units instead of two (M1 0.75 um; the mirror diode M6 and the dn source M11 5.4 um) and its band1 segment three units instead of four (M4 0.75 um; M9 and M14 5.4 um), so that bands 0 to 3 carry 3, 4, 6 and 7 units where the stage's share gives 2, 3, 6 and 7. In a first variant the dummy sink M24 and its diode M29 grew with the base (3.3 and 24 um): pfdcp then put the static error at band 3's window bottom at -155.7 ps at tt, against -63.5, with the dn pulse 329 ps long against 250, so that variant was dropped. In the second the dummy branch keeps its widths. pfdcp then gives -63.0 ps at that point at tt and -29.5 ps at ff as the worst of the nominal points, pump errors of 8.9 and 6.3 %, and -22.5 to -30.1 ps at tt and -7.1 to -14.0 ps at ff at the ratios' lock points (pfdcp through ``signoff sim`` at tt and ff, nominal). The whole loop at ratio 12 then settles at 2.03, 1.71 and 2.21 MHz with damping 0.874, 0.789 and 0.998 at tt, ss and ff, against 1.93, 1.71 and 2.06 MHz and 1.00, 0.788 and 1.25 before, locked with its last 16 cycles moving 4.2, 28.7 and 5.0 ppm at 2 us, and the model is off by 10.7, 17.4 and 14.9 % in bandwidth and 9.3, 10.0 and 16.4 % in damping. At ratio 8, in band 0 at every corner, it settles at 2.22, 2.70 and 2.65 MHz with damping 1.15, 1.01 and 0.96 and now locks at tt too (91 ppm at 1.5 us), with the model 25.0, 30.6 and 14.0 % off in bandwidth (loop bench through ``signoff sim`` at tt, ss and ff on a work tree of commit ed9759b with the second variant, run by hand). Cut at 1.5 us, the ratio-12 records meet the lock rule at 30.1, 80.9 and 35.1 ppm, against 94.3, 82.2 and 146.1 ppm on the CI run of e05d9a3, so the loop at ff now locks inside 1.5 us. The run stays at 2 us, because ss keeps only 19 % of the rule's margin at 1.5 us and the fit over the shorter record puts ff's damping at 1.02, 18.5 % from the model's. The detector bench at tt gives an integral gain near lock of 3.75, against 3.28, and 2.58 and 4.81 at -40 and 125 C, because the charge near lock grows faster than band 0's DC current. Band 2, which ss takes at ratio 12, is unchanged, so damping at ss stays at the bottom of the aim and the bandwidth there at 1.71 MHz; those and the ratio-8 rows are left to the near-lock path and the ratio's gain, and the row stays open until the crossings are run on this design.
+
 Lock at ff within the run
    At ff the ratio-12 tail was still moving 138 ppm at the end of its 1.5 us run (CI run of commit 845bdca). On the 3 us run at ff (commit 40adad4) the lock rule over the last 16 cycles, applied to the same record cut at each end time, gives 166.1 ppm at 1.5 us, 93.9 at 1.7 us, 63.3 at 1.8 us, 21.9 at 1.9 us and 21.5 at 2.0 us, with the last 16 cycles' mean at -69.8, -43.7, -36.0, -31.3 and -29.3 ps, and -21.3 ps at 3 us, where pfdcp's lock point for ratio 12 at ff reads -24.4 ps. The specification has the loop run until its phase error has settled, so the ratio-12 run, whose figures the lock rows read, now lasts 2 us, about 24 CPU-minutes a corner, under the 30 past which two runs may stand in its place. The ratio-8 run, which no lock row reads, stays at 1.5 us to keep CI under 400 CPU-minutes. With the 2 us run the whole loop locks at tt, ss and ff, its tail moving 12.5, 28.6 and 13.5 ppm over the last 16 cycles, with 1.93, 1.71 and 2.06 MHz, damping 1.00, 0.788 and 1.25, and the last 16 cycles' mean at -34.3, -39.1 and -29.1 ps against pfdcp's -29.0, -23.8 and -24.4 ps at ratio 12's lock point; the run took 1175, 1023 and 1182 s of CPU (loop bench at tt, ss and ff, run by hand at commit f3653b4).
 
