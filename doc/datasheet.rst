@@ -23,7 +23,7 @@ The detector is a tri-state nine-NAND phase-frequency detector. Input inverters 
 
 A delay of gates alone spreads about 1.9 times between ss and ff in this kit, and rppd into cap_cmim still 1.5 times. With the PMOS gate as the capacitor the delay spreads only as rppd does. The first inverter after each output gate has a weak PMOS, so the pulse starts a little later at ss, which offsets the slower reset there. Each output is split through an inverter and an always-on pass gate of equal delay, so up and upb (and dn and dnb) switch together.
 
-The pump unit copies the first ring's two tail units at a sixteenth of the width and the ring's length (a twenty-fourth of today's three-unit base), with the same band segments, so its current follows a stage's in every band. up connects the sink to out. While up is low the sink runs into a PMOS mirror diode, and the dn source is a copy of that diode, so dn's current is a copy of up's. While dn is low the source runs into a dummy node, held by a long NMOS that sinks about four times the sink's current and a wide PMOS diode. The dummy node's voltage sets the charge that the source node brings to out when dn turns on, so the dummy sink is long and large for matching.
+The integral pump unit copies three of the ring's tail units at a sixteenth of the width and the ring's length, with a band0 segment of one unit and a band1 segment of three, so that bands 0 to 3 carry 3, 4, 6 and 7 units where a stage's share would give 2, 3, 6 and 7. Its current follows a stage's within each band, and bands 0 and 1 carry 1.5 and 4/3 times the stage's share, because the loop in band 0 at ff was overdamped (damping 1.25 against 0.79 in band 2 at ss, Design failures, Damping over the bands (open); commit add29e1). up connects the sink to out. While up is low the sink runs into a PMOS mirror diode, and the dn source is a copy of that diode, so dn's current is a copy of up's. While dn is low the source runs into a dummy node, held by a long NMOS that sinks about 2.7 times the base's current and a wide PMOS diode. The dummy node's voltage sets the charge that the source node brings to out when dn turns on, so the dummy sink is long and large for matching.
 
 .. list-table:: Detector and pump unit (pfdcp and pfdfd of the CI run of f8408ce, drawn vco, eight proportional units)
    :header-rows: 1
@@ -436,14 +436,14 @@ Results
 
 The vco figures are from its extraction and the other blocks are schematics with estimated wire loads. They come from runs by hand of each bench at one corner at a time (loop, model and pfdcp at commit 7d1f8b2, ring, search and pfdfd at 277b31e), and the README's results table lists each row with its run; figures that name the CI run of commit f8408ce come from the design before the band1 segment doubled and the loop was resized. The ring covers 90.5 to 1357 MHz at tt and at least 120 to 1009 MHz at the other corners inside the control window, with 0.208 %/% of supply sensitivity at worst (ss), and at both temperature ends of every corner band 0 starts below 400 MHz and band 3 reaches the 693.75 MHz that the search needs at ratio 12. The detector and pump rows hold at every corner (pump error 11.0 % at worst, nominal static phase error -54.0 ps at worst, frequency detection 0.482 at worst). The search counts correctly in every case, and the model's cold start with the control logic locks within 10.3 to 12.3 us.
 
-The whole transistor loop at ratio 12 locks at tt and ss and has not locked at ff when its 1.5 us run ends. It settles at 1.92, 1.72 and 2.02 MHz with damping 1.02, 0.778 and 1.33 at tt, ss and ff, with the spur at -50.9, -51.8 and -46.0 dBc and 4.70 mW at tt, and the model agrees within 16.5 % in bandwidth and 17.5 % in damping (loop bench at commit be9cd6f). At ratio 8 the model's bandwidth runs 20 to 39 % low, and that row stands in ``signoff/pending`` with lock at ff and the crossings (Crossings).
+The whole transistor loop at ratio 12 locks at tt, ss and ff in its 2 us run, and cut at 1.5 us its records already meet the lock rule (30.1, 80.9 and 35.1 ppm). It settles at 2.03, 1.71 and 2.21 MHz with damping 0.874, 0.789 and 0.998 at tt, ss and ff, with the spur at -50.9, -60.9 and -47.5 dBc and 4.70 mW at tt, and the model agrees within 17.4 % in bandwidth and 16.4 % in damping. At ratio 8 the whole loop settles at 2.22, 2.70 and 2.65 MHz with damping 1.15, 1.01 and 0.96, and the model's bandwidth runs 25.0 and 30.6 % low at tt and ss, which stands in ``signoff/pending`` with the detector's near-lock rows and the crossings (Crossings). These figures are from the CI run of commit add29e1, as in the table below.
 
 .. generated results begin
-.. Written by model/datasheet.py from the CI run of commit dd1404e; make datasheet rewrites it.
+.. Written by model/datasheet.py from the CI run of commit add29e1; make datasheet rewrites it.
 
-The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of the CI run of commit dd1404e. Every row gives signoff's limit and status. Where a corner holds more than one figure, those at the temperature ends or over the mismatch samples follow in their own group. In the source column, extracted vco means the vco simulated from its layout's extraction with the other blocks as schematics (the loop bench runs the whole loop on transistors), and model means the behavioural loop fitted to that corner's block benches.
+The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of the CI run of commit add29e1. Every row gives signoff's limit and status. Where a corner holds more than one figure, those at the temperature ends or over the mismatch samples follow in their own group. In the source column, extracted vco means the vco simulated from its layout's extraction with the other blocks as schematics (the loop bench runs the whole loop on transistors), and model means the behavioural loop fitted to that corner's block benches.
 
-.. list-table:: Results of the CI run of commit dd1404e
+.. list-table:: Results of the CI run of commit add29e1
    :header-rows: 1
 
    * - Row
@@ -483,23 +483,23 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - extracted vco
    * - ``static_phase_error``
      - at least -150, at most 150 ps
-     - -121.8 and -8.224 (3sigma of 30 samples)
+     - -122.6 and -4.77 (3sigma of 30 samples)
      - not run
      - not run
      - met on the schematic
      - extracted vco
    * - ``static_phase_error_corners``
      - at least -150, at most 150 ps
-     - -63.49
-     - -44.69
-     - -29.98
+     - -63.03
+     - -42.1
+     - -29.51
      - met on the schematic
      - extracted vco
    * - ``pump_window``
      - at most 20 %
-     - 10.82
-     - 11.06
-     - 4.987
+     - 8.854
+     - 7.797
+     - 6.319
      - met on the schematic
      - extracted vco
    * - ``lock_tt``
@@ -518,30 +518,30 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - whole transistor loop, extracted vco
    * - ``bandwidth``
      - at least 1.5, at most 3.5 MHz
-     - 1.928
+     - 2.027
      - 1.713
-     - 2.063
+     - 2.213
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``damping``
      - at least 0.7
-     - 1
-     - 0.7875
-     - 1.251
+     - 0.8737
+     - 0.7885
+     - 0.9977
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``spur``
      - at most -35 dBc
-     - -55.92
-     - -60.99
-     - -61.49
+     - -50.85
+     - -60.85
+     - -47.52
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``spur_stretch``
      - at most -40 dBc
-     - -55.92
-     - -60.99
-     - -61.49
+     - -50.85
+     - -60.85
+     - -47.52
      - met on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``power``
@@ -560,79 +560,79 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - whole transistor loop, extracted vco
    * - ``model_bandwidth``
      - at most 20 %
-     - 13.88
-     - 15.95
-     - 16.93
+     - 10.72
+     - 17.37
+     - 14.92
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``model_damping``
      - at most 20 %
-     - 5.25
-     - 11.9
-     - 16.04
+     - 9.25
+     - 9.98
+     - 16.44
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``model_bandwidth_stretch``
      - at most 10 %
-     - 13.88
-     - 15.95
-     - 16.93
+     - 10.72
+     - 17.37
+     - 14.92
      - missed on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``model_damping_stretch``
      - at most 10 %
-     - 5.25
-     - 11.9
-     - 16.04
+     - 9.25
+     - 9.98
+     - 16.44
      - missed on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``model_speedup``
      - at least 1000
-     - 1.667e+04
-     - 1.481e+04
-     - 1.763e+04
+     - 1.642e+04
+     - 1.407e+04
+     - 1.553e+04
      - met on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``bandwidth_n8``
      - at least 1.5, at most 3.5 MHz
-     - 1.874
-     - 2.707
-     - 2.106
+     - 1.921
+     - 2.299
+     - 2.204
      - met on the schematic
      - model
    * - ``damping_n8``
      - at least 0.7
-     - 0.9907
-     - 0.8641
-     - 1.189
+     - 0.8744
+     - 0.8519
+     - 1.029
      - met on the schematic
      - model
    * - ``bandwidth_n10``
      - at least 1.5, at most 3.5 MHz
-     - 1.799
-     - 2.328
-     - 1.927
+     - 1.913
+     - 2.146
+     - 2.075
      - met on the schematic
      - model
    * - ``damping_n10``
      - at least 0.7
-     - 0.9607
-     - 0.8553
-     - 1.092
+     - 0.8151
+     - 0.8269
+     - 0.9111
      - met on the schematic
      - model
    * - ``cold_start``
      - at most 20 us
-     - 12.26
+     - 10.98
      - 10.34
-     - 12.9
+     - 11.62
      - met on the schematic
      - model
    * - ``jitter``
      - at most 15 ps
-     - 12.53
-     - 10.04
-     - 13.39
+     - 12.13
+     - 9.981
+     - 12.7
      - met on the schematic
      - extracted vco
    * - ``logic_bench``
@@ -728,58 +728,58 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - model
    * - ``integral_gain_near_lock``
      - at least 0.5, at most 2
-     - 3.277
-     - 1.172
-     - 3.036
+     - 3.752
+     - 1.393
+     - 3.046
      - missed on the schematic
      - extracted vco
    * - ``integral_gain_near_lock_temperature``
      - at least 0.5, at most 2
-     - 1.728 (-40 C), 4.741 (125 C)
-     - 0.151 (-40 C), 1.172 (125 C)
-     - 3.036 (-40 C), 6.533 (125 C)
+     - 2.581 (-40 C), 4.812 (125 C)
+     - 0.3646 (-40 C), 1.393 (125 C)
+     - 3.046 (-40 C), 6.143 (125 C)
      - missed on the schematic
      - extracted vco
    * - ``pulse_height``
      - at least 90 %
-     - 89.55
-     - 71.3
-     - 96.97
+     - 89.51
+     - 71.25
+     - 96.96
      - missed on the schematic
      - extracted vco
    * - ``pulse_height_temperature``
      - at least 90 %
-     - 94.11 (-40 C), 78.41 (125 C)
-     - 81.32 (-40 C), 71.3 (125 C)
-     - 96.97 (-40 C), 82.34 (125 C)
+     - 94.08 (-40 C), 78.34 (125 C)
+     - 81.31 (-40 C), 71.25 (125 C)
+     - 96.96 (-40 C), 82.29 (125 C)
      - missed on the schematic
      - extracted vco
    * - ``static_phase_error_ss``
      - at least -150, at most 150 ps
      - not run
-     - -94.46 and -4.759 (3sigma of 30 samples)
+     - -92.14 and -1.73 (3sigma of 30 samples)
      - not run
      - met on the schematic
      - extracted vco
    * - ``static_error_lock_share``
      - at most 1
-     - 0.5451
-     - 0.8243
-     - 0.8103
+     - 0.4777
+     - 0.8053
+     - 0.4757
      - met on the schematic
      - extracted vco
    * - ``pump_matching``
      - at most 3 %
-     - 1.7
-     - 1.622
-     - 2.451
+     - 1.949
+     - 2.261
+     - 2.494
      - met on the schematic
      - extracted vco
    * - ``frequency_detection``
      - at least 0.25
-     - 0.4834
-     - 0.4836
-     - 0.4883
+     - 0.4873
+     - 0.4886
+     - 0.49
      - met on the schematic
      - extracted vco
    * - ``startup_time``
@@ -812,30 +812,30 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - extracted vco
    * - ``loop_bandwidth_n8``
      - at least 1.5, at most 3.5 MHz
-     - 2.092
-     - 3.039
-     - 2.743
+     - 2.223
+     - 2.697
+     - 2.65
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``loop_damping_n8``
      - at least 0.7
-     - 1.449
-     - 0.9529
-     - 1.006
+     - 1.148
+     - 1.007
+     - 0.9593
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``model_bandwidth_n8``
      - at most 20 %
-     - 26.99
-     - 39.3
-     - 18.6
+     - 25.04
+     - 30.59
+     - 13.98
      - missed on the schematic
      - whole transistor loop, extracted vco
    * - ``model_damping_n8``
      - at most 20 %
-     - 8.6
-     - 14.17
-     - 10.01
+     - 13.24
+     - 3.92
+     - 4.1
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``search_count``
@@ -849,13 +849,13 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - at most 8 mW
      - 4.699
      - 4.385
-     - 5.01
+     - 5.012
      - met on the schematic (stretch)
      - whole transistor loop, extracted vco
 
 The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power in mW, from the rows on budget.rj_ps and loop.power_mw at each corner's own conditions. A figure that the run lacks is printed as missing.
 
-.. list-table:: Figure of merit, CI run of commit dd1404e
+.. list-table:: Figure of merit, CI run of commit add29e1
    :header-rows: 1
 
    * - Corner
@@ -863,32 +863,32 @@ The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power
      - Power (mW)
      - FOM (dB)
    * - tt
-     - 12.53
+     - 12.13
      - 4.699
-     - -211.32
+     - -211.60
    * - ss
-     - 10.04
+     - 9.981
      - 4.385
-     - -213.55
+     - -213.60
    * - ff
-     - 13.39
-     - 5.01
-     - -210.47
+     - 12.7
+     - 5.012
+     - -210.92
 
 .. figure:: tuning_curves.png
 
-   Ring tuning of every band at tt, ss, ff: the model bench's points on the extracted vco and its alpha-power fits (CI run of commit dd1404e).
+   Ring tuning of every band at tt, ss, ff: the model bench's points on the extracted vco and its alpha-power fits (CI run of commit add29e1).
 
 .. figure:: lock_transient_tt.png
 
-   The whole transistor loop's settling at tt, ratio 12, on the extracted vco (CI run of commit dd1404e).
+   The whole transistor loop's settling at tt, ratio 12, on the extracted vco (CI run of commit add29e1).
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt, from the jitter budget (CI run of commit dd1404e).
+   Phase noise by source at tt, from the jitter budget (CI run of commit add29e1).
 
 .. figure:: vco_layout.png
 
-   The drawn vco, from /work/main/build/layout/vco.gds as make draw left it when the datasheet was written from the CI run of commit dd1404e. The benches simulate it from its extraction.
+   The drawn vco, from build/layout/vco.gds as make draw left it when the datasheet was written from the CI run of commit add29e1. The benches simulate it from its extraction.
 
 .. generated results end

@@ -290,7 +290,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 52
      - At ff the whole transistor loop does not lock within its 1.5 us run, while CI's fallback says locked.
      - high
-     - The fallback is retired and CI judges lock on the whole loop. The ratio-12 run lasts 2 us, since the specification has the loop run until it has settled and at ff the tail settles after 1.7 to 1.9 us; the whole loop then locks at tt, ss and ff (Design failures, Lock at ff within the run). Sizing the loop to settle within 1.5 us (damping 0.75 to 1.0 at every corner) is not done: one attempt, the proportional pump weighted by band, is recorded in Design failures, Damping over the bands (open).
+     - The fallback is retired and CI judges lock on the whole loop. The ratio-12 run lasts 2 us, since the specification has the loop run until it has settled and at ff the tail settles after 1.7 to 1.9 us; the whole loop then locks at tt, ss and ff (Design failures, Lock at ff within the run). Sizing the loop to settle within 1.5 us (damping 0.75 to 1.0 at every corner) is begun: the proportional pump weighted by band was reverted, and the integral unit's larger share in bands 0 and 1 (commit add29e1) gives damping 0.874, 0.789 and 0.998 at tt, ss and ff, with the ratio-12 records meeting the lock rule at 1.5 us at 30.1, 80.9 and 35.1 ppm when cut there (Design failures, Damping over the bands (open)). The run stays at 2 us while ss keeps only 19 % of the rule's margin at 1.5 us.
      - lock and lock_tt on the whole loop at tt, ss and ff; the loop bench prints run_ns and the tail's ppm.
    * - 53
      - The whole transistor loop takes 15 to 19 CPU-minutes a corner, under the 30 past which the specification allows the fallback.
@@ -300,7 +300,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 55
      - Damping of 0.75 to 1.1 does not make the loop lock inside its 1.5 us run.
      - medium
-     - Not mended by sizing. The ratio-12 run lasts 2 us, about 20 CPU-minutes a corner, under the specification's 30. Weighting the proportional pump by band raised the damping at ss to 0.889 but slowed the tails at tt and ff, and was reverted (Design failures, Damping over the bands (open)).
+     - Partly mended. Weighting the proportional pump by band raised the damping at ss to 0.889 but slowed the tails at tt and ff, and was reverted. The integral unit's base of three units and band1 segment of three (commit add29e1) brought the damping at ratio 12 to 0.874, 0.789 and 0.998 at tt, ss and ff, inside 0.75 to 1.0, with 2.03, 1.71 and 2.21 MHz, and the loop at ff now meets the lock rule at 1.5 us on its record cut there; bandwidth at ss stays under 2.0 MHz and ss keeps only 19 % of the rule's margin at 1.5 us, so the ratio-12 run lasts 2 us, 16 to 18 CPU-minutes a corner in the CI run of add29e1 (Design failures, Damping over the bands (open)).
      - lock on the whole loop at tt, ss and ff; the loop bench's CPU in the README's table.
    * - 56
      - The static error is read as the mean of the last 16 cycles, which sits (drift a second) times the tail's time constant from the settled value.
@@ -320,7 +320,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 59
      - The CI budget counted the block fits once, though they run in the loop, model and budget benches and in the pump fault's rerun of the model bench.
      - medium
-     - The loop and budget benches fit the preset level without the ring's start, which only the model's cold start reads. pfdcp's search starts where the nominal crossings lie, so most points take one pass. The drawn vco's configuration runs only the band-3 top chain of the ring bench, which its one row reads. The budget keeps its divider fit, because its loop model places fb by the divider's delay. The README's CPU table counts every bench as run, fault reruns included, from one CI run.
+     - The loop and budget benches fit the preset level without the ring's start, which only the model's cold start reads. pfdcp's search starts where the nominal crossings lie, so most points take one pass. The drawn vco's configuration runs only the band-3 top chain of the ring bench, which its one row reads. The budget keeps its divider fit, because its loop model places fb by the divider's delay. The README's CPU table counts every bench as run, fault reruns included, from one CI run. The swapped-switch fault aims at pfdfd rather than the model bench's fits and cold start, and the loop deck finds its operating point with KLU, which halves the placement runs; the CI run of add29e1 took 320.0 CPU-minutes in 46.9 minutes.
      - The README's table against the CI log.
    * - 60
      - At ratio 10 and at the crossings with slow passives the whole loop's damping reaches 1.6 and it does not lock within its run.

@@ -455,7 +455,7 @@ Loop deck without an operating point at ss, 1.14 V, -40 C
    At ratio 10 at the crossing ss, 1.14 V, -40 C the loop deck stopped at its operating point, with gmin stepping, source stepping and the transient operating point all failing and the trouble reported on ref_drive, the reference's 50 ohm drive node (finding 61 of the design review). The same placement deck in bands 1 and 2 at 0.62 V reproduced it. With a 1 Tohm shunt on every node (rshunt) the operating point converges at once, and the placement run in band 2 places the step (decks run by hand at commit 54c227e). The shunt leaks a picoampere at a volt, against the pumps' microamperes. The bench's error names the node that ngspice reports.
 
 CI over its time
-   With the whole loop at ratios 12 and 8 in the loop bench, CI took 68.3 minutes and 417.8 CPU-minutes (CI run of commit 845bdca), against the plan's 60 and 400. Four changes brought it back. The loop and budget benches fit the preset level from the run with en low alone, since only the model's cold start reads the ring's start (preset fit 14 s of CPU against 110 s at tt, the same level). pfdcp's search starts its offsets at -80 ps, where the nominal crossings lie (Static phase error at each ratio's lock point). The drawn vco's configuration, whose one row reads the top of band 3, runs that chain of the ring bench alone (125 s against 752 s at ss, the same 999.025 MHz). ``make signoff`` runs both configurations side by side. The CI run of commit dd1404e, with the ratio-12 run lengthened to 2 us and pfdcp's lock-point search added, took 49.4 minutes and 349.7 CPU-minutes. The CI run of e05d9a3, on the same circuits and benches, took 57.9 minutes and 417.0 CPU-minutes, because each simulation took about a fifth more CPU on the shared machine (the ratio-12 loop run at tt 1523 s against 1246 s). So the 400 CPU-minutes are not held with margin, and ci_time stays in the open list.
+   With the whole loop at ratios 12 and 8 in the loop bench, CI took 68.3 minutes and 417.8 CPU-minutes (CI run of commit 845bdca), against the plan's 60 and 400. Four changes brought it back. The loop and budget benches fit the preset level from the run with en low alone, since only the model's cold start reads the ring's start (preset fit 14 s of CPU against 110 s at tt, the same level). pfdcp's search starts its offsets at -80 ps, where the nominal crossings lie (Static phase error at each ratio's lock point). The drawn vco's configuration, whose one row reads the top of band 3, runs that chain of the ring bench alone (125 s against 752 s at ss, the same 999.025 MHz). ``make signoff`` runs both configurations side by side. The CI run of commit dd1404e, with the ratio-12 run lengthened to 2 us and pfdcp's lock-point search added, took 49.4 minutes and 349.7 CPU-minutes. The CI run of e05d9a3, on the same circuits and benches, took 57.9 minutes and 417.0 CPU-minutes, because each simulation took about a fifth more CPU on the shared machine (the ratio-12 loop run at tt 1523 s against 1246 s). So the 400 CPU-minutes were not held with margin, and ci_time went back on the open list. Two more cuts followed: KLU finds the loop deck's operating point, which halves the placement runs (44, 41 and 48 s against 99, 75 and 86 s for the ratio-12 placement), and the swapped-switch fault aims at pfdfd, whose three runs took 4.4 minutes side by side against the model bench's fits and cold start. The CI run of commit add29e1, with the integral unit of Damping over the bands (open), attempt 2, took 46.9 minutes and 320.0 CPU-minutes, 20 % under the plan's 400, which is about the spread seen between runs, and ci_time left the open list.
 
 Random jitter over the limit
    The budget bench (``model/budget.py``, run by hand through ``signoff sim`` at commits e73b872 to 985b14f, which differ only in what it prints) estimates 33.69, 32.07 and 31.69 ps rms from 10 kHz to 25 MHz at tt, ss and ff at ratio 12, and 34.70 and 33.89 ps at ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, against 15 ps. The ring alone gives 6.3 to 12.5 ps and the pumps under 1 ps, close to the plan's 8 and 3 ps, but the bias generator's noise on vbp gives 30.3 to 34.1 ps, 86 to 97 % of the power, against the plan's 3 ps. vbp carries 84, 28 and 13 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at ff, and the ring turns it into frequency noise at 3.5 to 3.8 GHz/V, which the loop removes only below its bandwidth. A .noise run by hand at ff, 1.14 V, 125 C, with each device's share, puts 36 and 29 % of it at 100 kHz and 10 MHz in the main replica, 26 and 41 % in the opamp, 26 and 19 % in the vbp half-buffer's loads and 12 % in its pair and tail, flicker below 1 MHz and thermal above. Those runs shaped the noise with the linear loop of the pumps' DC currents (1.55 to 1.72 MHz), narrower than the loop that the model and the transistors settle with. The budget now builds its loop with the natural frequency and damping of the model's own settling from the 45 degree step (0.887 MHz and 0.876 at tt, 2.09 MHz), takes the vbp half-buffer's own noise at vbp's share of the ring's gain (0.886 at tt) and sums each ring stage's two outputs with their correlation. At tt (commit 7fe54d3) it gives 25.51 ps, of which the bias generator gives 24.36 ps (20.83 ps from the opamp and the main replica, 12.64 ps from the half-buffer) and the ring 7.57 ps. The correlation of the stage's outputs is weak (about -0.03 to -0.17), so it moves the ring's term by well under 1 %. The bias generator was sized for headroom and speed, and its devices run near threshold on a few microamperes, so the mend is larger devices and current in the replicas and the opamp, or more filtering at vbp above the loop's bandwidth, which the proportional path also passes through. The row stood in the open list at 25.51 ps at tt until attempt 2 below.

@@ -18,12 +18,12 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-The CI run of commit dd1404e (`.ci/run` in a fresh clone with an empty HOME, 8 cores) exited 0 after 2964 s (49.4 minutes) of wall time and 349.7 CPU-minutes, with 435 unit tests passed. `signoff run signoff/vco.toml` ended SIGNOFF PASS: the kit's DRC and LVS of the drawn vco, signoff's extraction, drawn_range_high on the ring bench at tt, ss and ff, and its planted missing via caught by LVS. `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN, with 46 of its 51 spec items met in 2469 s, the locked limits compared equal and its three planted faults caught in 442 s. The five misses stand in the open list, `signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off.
+The CI run of commit add29e1 (`.ci/run` in a fresh clone with an empty HOME, 8 cores) exited 0 after 2815 s (46.9 minutes) of wall time and 320.0 CPU-minutes, with 440 unit tests passed. `signoff run signoff/vco.toml` ended SIGNOFF PASS: the kit's DRC and LVS of the drawn vco, signoff's extraction, drawn_range_high on the ring bench at tt, ss and ff, and its planted missing via caught by LVS. `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN, with 46 of its 51 spec items met in 2388 s, the locked limits compared equal and its three planted faults caught in 364 s. The five misses stand in the open list, `signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off.
 
 Every row below is written by `make datasheet` from that run, at every corner with signoff's limit and status. Where a cell holds more than one figure, those at the temperature ends or over the 30 mismatch samples follow in their own group. In the source column, "extracted vco" means the vco simulated from its layout's extraction with the other blocks as schematics, "whole transistor loop" the whole loop on transistors with the extracted vco (signoff's status reads "on the schematic" because the other blocks have no layout), "model" the behavioural loop fitted to that corner's block benches, and "routed logic" the control logic after the stock ORFS flow. The loop bench runs the whole loop from the preset swing with a 45 degree step, for 2 us at ratio 12, whose figures the locked rows read, and for 1.5 us at ratio 8, whose figures the own rows on ratio 8 read.
 
 <!-- generated results begin -->
-<!-- Written by model/datasheet.py from the CI run of commit dd1404e; make datasheet rewrites it. -->
+<!-- Written by model/datasheet.py from the CI run of commit add29e1; make datasheet rewrites it. -->
 
 | Row | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|
@@ -31,28 +31,28 @@ Every row below is written by `make datasheet` from that run, at every corner wi
 | range_high | at least 600 MHz | 1347 | 999 | 2055 | met on the schematic | extracted vco |
 | band_overlap | at least 10 % | 307 | 155.3 | 375.4 | met on the schematic | extracted vco |
 | supply_sensitivity | at most 0.25 %/% | 0.1986 | 0.1969 | 0.1577 | met on the schematic | extracted vco |
-| static_phase_error | at least -150, at most 150 ps | -121.8 and -8.224 (3sigma of 30 samples) | not run | not run | met on the schematic | extracted vco |
-| static_phase_error_corners | at least -150, at most 150 ps | -63.49 | -44.69 | -29.98 | met on the schematic | extracted vco |
-| pump_window | at most 20 % | 10.82 | 11.06 | 4.987 | met on the schematic | extracted vco |
+| static_phase_error | at least -150, at most 150 ps | -122.6 and -4.77 (3sigma of 30 samples) | not run | not run | met on the schematic | extracted vco |
+| static_phase_error_corners | at least -150, at most 150 ps | -63.03 | -42.1 | -29.51 | met on the schematic | extracted vco |
+| pump_window | at most 20 % | 8.854 | 7.797 | 6.319 | met on the schematic | extracted vco |
 | lock_tt | at least 1 | 1 | not run | not run | met on the schematic | whole transistor loop, extracted vco |
 | lock | at least 1 | 1 | 1 | 1 | met on the schematic | whole transistor loop, extracted vco |
-| bandwidth | at least 1.5, at most 3.5 MHz | 1.928 | 1.713 | 2.063 | met on the schematic | whole transistor loop, extracted vco |
-| damping | at least 0.7 | 1 | 0.7875 | 1.251 | met on the schematic | whole transistor loop, extracted vco |
-| spur | at most -35 dBc | -55.92 | -60.99 | -61.49 | met on the schematic | whole transistor loop, extracted vco |
-| spur_stretch | at most -40 dBc | -55.92 | -60.99 | -61.49 | met on the schematic (stretch) | whole transistor loop, extracted vco |
+| bandwidth | at least 1.5, at most 3.5 MHz | 2.027 | 1.713 | 2.213 | met on the schematic | whole transistor loop, extracted vco |
+| damping | at least 0.7 | 0.8737 | 0.7885 | 0.9977 | met on the schematic | whole transistor loop, extracted vco |
+| spur | at most -35 dBc | -50.85 | -60.85 | -47.52 | met on the schematic | whole transistor loop, extracted vco |
+| spur_stretch | at most -40 dBc | -50.85 | -60.85 | -47.52 | met on the schematic (stretch) | whole transistor loop, extracted vco |
 | power | at most 8 mW | 4.699 | not run | not run | met on the schematic | whole transistor loop, extracted vco |
 | power_stretch | at most 5 mW | 4.699 | not run | not run | met on the schematic (stretch) | whole transistor loop, extracted vco |
-| model_bandwidth | at most 20 % | 13.88 | 15.95 | 16.93 | met on the schematic | whole transistor loop, extracted vco |
-| model_damping | at most 20 % | 5.25 | 11.9 | 16.04 | met on the schematic | whole transistor loop, extracted vco |
-| model_bandwidth_stretch | at most 10 % | 13.88 | 15.95 | 16.93 | missed on the schematic (stretch) | whole transistor loop, extracted vco |
-| model_damping_stretch | at most 10 % | 5.25 | 11.9 | 16.04 | missed on the schematic (stretch) | whole transistor loop, extracted vco |
-| model_speedup | at least 1000 | 1.667e+04 | 1.481e+04 | 1.763e+04 | met on the schematic (stretch) | whole transistor loop, extracted vco |
-| bandwidth_n8 | at least 1.5, at most 3.5 MHz | 1.874 | 2.707 | 2.106 | met on the schematic | model |
-| damping_n8 | at least 0.7 | 0.9907 | 0.8641 | 1.189 | met on the schematic | model |
-| bandwidth_n10 | at least 1.5, at most 3.5 MHz | 1.799 | 2.328 | 1.927 | met on the schematic | model |
-| damping_n10 | at least 0.7 | 0.9607 | 0.8553 | 1.092 | met on the schematic | model |
-| cold_start | at most 20 us | 12.26 | 10.34 | 12.9 | met on the schematic | model |
-| jitter | at most 15 ps | 12.53 | 10.04 | 13.39 | met on the schematic | extracted vco |
+| model_bandwidth | at most 20 % | 10.72 | 17.37 | 14.92 | met on the schematic | whole transistor loop, extracted vco |
+| model_damping | at most 20 % | 9.25 | 9.98 | 16.44 | met on the schematic | whole transistor loop, extracted vco |
+| model_bandwidth_stretch | at most 10 % | 10.72 | 17.37 | 14.92 | missed on the schematic (stretch) | whole transistor loop, extracted vco |
+| model_damping_stretch | at most 10 % | 9.25 | 9.98 | 16.44 | missed on the schematic (stretch) | whole transistor loop, extracted vco |
+| model_speedup | at least 1000 | 1.642e+04 | 1.407e+04 | 1.553e+04 | met on the schematic (stretch) | whole transistor loop, extracted vco |
+| bandwidth_n8 | at least 1.5, at most 3.5 MHz | 1.921 | 2.299 | 2.204 | met on the schematic | model |
+| damping_n8 | at least 0.7 | 0.8744 | 0.8519 | 1.029 | met on the schematic | model |
+| bandwidth_n10 | at least 1.5, at most 3.5 MHz | 1.913 | 2.146 | 2.075 | met on the schematic | model |
+| damping_n10 | at least 0.7 | 0.8151 | 0.8269 | 0.9111 | met on the schematic | model |
+| cold_start | at most 20 us | 10.98 | 10.34 | 11.62 | met on the schematic | model |
+| jitter | at most 15 ps | 12.13 | 9.981 | 12.7 | met on the schematic | extracted vco |
 | logic_bench | at most 0 | 0 | not run | not run | met | RTL on the model |
 | logic_reset | at most 0 | 0 | not run | not run | met | RTL on the model |
 | setup_slack | at least 0 ns | 1.13 | not run | not run | met | routed logic |
@@ -66,28 +66,28 @@ Every row below is written by `make datasheet` from that run, at every corner wi
 | search_overlap_temperature | at least 18.75 % | 620.1 (-40 C), 130.7 (125 C) | 1131 (-40 C), 155.3 (125 C) | 375.4 (-40 C), 111.5 (125 C) | met on the schematic | extracted vco |
 | bias_loop_pole | at least 25 MHz | 39 | 26.18 | 66.86 | met on the schematic | model |
 | bias_loop_peaking | at most 20 % | 2.22e-14 | 2.22e-14 | 2.22e-14 | met on the schematic | model |
-| integral_gain_near_lock | at least 0.5, at most 2 | 3.277 | 1.172 | 3.036 | missed on the schematic | extracted vco |
-| integral_gain_near_lock_temperature | at least 0.5, at most 2 | 1.728 (-40 C), 4.741 (125 C) | 0.151 (-40 C), 1.172 (125 C) | 3.036 (-40 C), 6.533 (125 C) | missed on the schematic | extracted vco |
-| pulse_height | at least 90 % | 89.55 | 71.3 | 96.97 | missed on the schematic | extracted vco |
-| pulse_height_temperature | at least 90 % | 94.11 (-40 C), 78.41 (125 C) | 81.32 (-40 C), 71.3 (125 C) | 96.97 (-40 C), 82.34 (125 C) | missed on the schematic | extracted vco |
-| static_phase_error_ss | at least -150, at most 150 ps | not run | -94.46 and -4.759 (3sigma of 30 samples) | not run | met on the schematic | extracted vco |
-| static_error_lock_share | at most 1 | 0.5451 | 0.8243 | 0.8103 | met on the schematic | extracted vco |
-| pump_matching | at most 3 % | 1.7 | 1.622 | 2.451 | met on the schematic | extracted vco |
-| frequency_detection | at least 0.25 | 0.4834 | 0.4836 | 0.4883 | met on the schematic | extracted vco |
+| integral_gain_near_lock | at least 0.5, at most 2 | 3.752 | 1.393 | 3.046 | missed on the schematic | extracted vco |
+| integral_gain_near_lock_temperature | at least 0.5, at most 2 | 2.581 (-40 C), 4.812 (125 C) | 0.3646 (-40 C), 1.393 (125 C) | 3.046 (-40 C), 6.143 (125 C) | missed on the schematic | extracted vco |
+| pulse_height | at least 90 % | 89.51 | 71.25 | 96.96 | missed on the schematic | extracted vco |
+| pulse_height_temperature | at least 90 % | 94.08 (-40 C), 78.34 (125 C) | 81.31 (-40 C), 71.25 (125 C) | 96.96 (-40 C), 82.29 (125 C) | missed on the schematic | extracted vco |
+| static_phase_error_ss | at least -150, at most 150 ps | not run | -92.14 and -1.73 (3sigma of 30 samples) | not run | met on the schematic | extracted vco |
+| static_error_lock_share | at most 1 | 0.4777 | 0.8053 | 0.4757 | met on the schematic | extracted vco |
+| pump_matching | at most 3 % | 1.949 | 2.261 | 2.494 | met on the schematic | extracted vco |
+| frequency_detection | at least 0.25 | 0.4873 | 0.4886 | 0.49 | met on the schematic | extracted vco |
 | startup_time | at most 1280 ns | 801.2 | 974.5 | 641.5 | met on the schematic | extracted vco |
 | preset_level | at least -10, at most 10 mV | -2.196 | 1.204 | -3.37 | met on the schematic | extracted vco |
 | preset_level_temperature | at least -10, at most 10 mV | -3.447 (-40 C), 0.6421 (125 C) | -2.603 (-40 C), 1.204 (125 C) | -3.37 (-40 C), 1.397 (125 C) | met on the schematic | extracted vco |
 | startup_time_temperature | at most 1280 ns | 843.8 (-40 C), 764.6 (125 C) | 1182 (-40 C), 974.5 (125 C) | 641.5 (-40 C), 608.3 (125 C) | met on the schematic | extracted vco |
-| loop_bandwidth_n8 | at least 1.5, at most 3.5 MHz | 2.092 | 3.039 | 2.743 | met on the schematic | whole transistor loop, extracted vco |
-| loop_damping_n8 | at least 0.7 | 1.449 | 0.9529 | 1.006 | met on the schematic | whole transistor loop, extracted vco |
-| model_bandwidth_n8 | at most 20 % | 26.99 | 39.3 | 18.6 | missed on the schematic | whole transistor loop, extracted vco |
-| model_damping_n8 | at most 20 % | 8.6 | 14.17 | 10.01 | met on the schematic | whole transistor loop, extracted vco |
+| loop_bandwidth_n8 | at least 1.5, at most 3.5 MHz | 2.223 | 2.697 | 2.65 | met on the schematic | whole transistor loop, extracted vco |
+| loop_damping_n8 | at least 0.7 | 1.148 | 1.007 | 0.9593 | met on the schematic | whole transistor loop, extracted vco |
+| model_bandwidth_n8 | at most 20 % | 25.04 | 30.59 | 13.98 | missed on the schematic | whole transistor loop, extracted vco |
+| model_damping_n8 | at most 20 % | 13.24 | 3.92 | 4.1 | met on the schematic | whole transistor loop, extracted vco |
 | search_count | at most 0 | 0 | 0 | 0 | met on the schematic | extracted vco |
-| power_corners | at most 8 mW | 4.699 | 4.385 | 5.01 | met on the schematic (stretch) | whole transistor loop, extracted vco |
+| power_corners | at most 8 mW | 4.699 | 4.385 | 5.012 | met on the schematic (stretch) | whole transistor loop, extracted vco |
 
 <!-- generated results end -->
 
-The misses are the detector's near-lock rows (integral_gain_near_lock and pulse_height, with their temperature rows) and model_bandwidth_n8, where the model's bandwidth at ratio 8 runs 27.0 and 39.3 % off the whole loop's at tt and ss. Each stands in the open list with its attempts, in Design failures (`doc/failures.rst`). At ratio 8 the whole loop's tail at tt still moves 177 ppm at the end of its 1.5 us run; no row reads lock at ratio 8. The stretch rows on the model's agreement (10 %) are missed and gate nothing. The datasheet (`doc/datasheet.rst`) carries the same table with the figure of merit at each corner, the tuning curves, the lock transient at tt, the phase noise by source and the layout picture, from the same run. The drawn vco cell is 410.64 by 40.00 um (16426 um2).
+The misses are the detector's near-lock rows (integral_gain_near_lock and pulse_height, with their temperature rows) and model_bandwidth_n8, where the model's bandwidth at ratio 8 runs 25.0 and 30.6 % off the whole loop's at tt and ss. Each stands in the open list with its attempts, in Design failures (`doc/failures.rst`). At ratio 8 the whole loop locks at tt, ss and ff by the end of its 1.5 us run (its last 16 cycles moving 91, 65 and 22 ppm), though no row reads lock at ratio 8. The stretch rows on the model's agreement (10 %) are missed and gate nothing. The datasheet (`doc/datasheet.rst`) carries the same table with the figure of merit at each corner, the tuning curves, the lock transient at tt, the phase noise by source and the layout picture, from the same run. The drawn vco cell is 410.64 by 40.00 um (16426 um2).
 
 ### Static phase error at each ratio's lock point
 
@@ -95,33 +95,33 @@ pfdcp's nominal run finds each ratio's lock band and swing on the corner's own r
 
 | Corner | Lock points, ratio 8 / 10 / 12: band, swing (V) | pfdcp at the lock point, ratio 8 / 10 / 12 (ps) | pfdcp at the bounding points, band 0 at vs_max / band 3 at vs_min (ps) | Whole loop, ratio 12: fit's final value, last 16 cycles' mean (ps) | Whole loop, ratio 8: fit's final value, last 16 cycles' mean (ps) |
 |---|---|---|---|---|---|
-| tt | 0, 0.602 / 0, 0.635 / 1, 0.625 | -27.8 / -34.6 / -29.0 | -44.5 / -63.5 | -26.1, -34.3 | -7.7, -111.2 (not settled, 177 ppm) |
-| ss | 0, 0.612 / 1, 0.609 / 2, 0.570 | -36.8 / -35.0 / -23.8 | -44.7 / -38.7 | -51.3, -39.1 | -128.5, -117.4 |
-| ff | 0, 0.565 / 0, 0.594 / 0, 0.619 | -21.0 / -21.1 / -24.3 | -27.4 / -30.0 | +3.9, -29.1 | -50.0, -43.2 |
+| tt | 0, 0.602 / 0, 0.635 / 1, 0.625 | -22.5 / -30.1 / -25.5 | -39.4 / -63.0 | -27.2, -26.1 | -11.4, -50.3 |
+| ss | 0, 0.611 / 1, 0.609 / 2, 0.570 | -33.9 / -32.9 / -24.2 | -42.1 / -38.6 | -51.6, -39.6 | -94.7, -90.5 |
+| ff | 0, 0.565 / 0, 0.593 / 0, 0.619 | -7.1 / -10.5 / -14.0 | -18.3 / -29.5 | -7.8, -14.7 | -22.2, -20.8 |
 
-The lock points are the bands that the whole loop took at every corner and ratio. At ratio 12 the whole loop's last 16 cycles sit 5.3, 15.3 and 4.8 ps from pfdcp's lock point at tt, ss and ff; at ratio 8, whose run is shorter and whose tail at tt has not settled, they sit 80 to 83 ps below it at tt and ss, so the whole loop at ratio 8 settles further from lock than the detector and pump alone say, which the loop's sizing must still explain (Design failures, Damping over the bands (open)). The nominal run's largest lock-point error is 0.55, 0.82 and 0.81 of the bounding points' largest (the own row static_error_lock_share), so the 30 mismatch samples at tt and ss run at the bounding points, where the nominal error is largest.
+The lock points are the bands that the whole loop took at every corner and ratio. At ratio 12 the whole loop's last 16 cycles sit 0.6, 15.4 and 0.7 ps from pfdcp's lock point at tt, ss and ff; at ratio 8, whose run is shorter, they sit 27.8, 56.6 and 13.7 ps below it, so the whole loop at ratio 8 settles further from lock than the detector and pump alone say, most at ss, which the loop's sizing must still explain (Design failures, Damping over the bands (open)). The nominal run's largest lock-point error is 0.48, 0.81 and 0.48 of the bounding points' largest (the own row static_error_lock_share), so the 30 mismatch samples at tt and ss run at the bounding points, where the nominal error is largest.
 
 ### Where CI's time goes
 
-Each bench's runs in the CI run of dd1404e, as wall minutes from the time signoff wrote a run's command file to the time its log closed, summed over the bench's runs (8 cores shared by every run, so a run's minutes include waiting), and the CPU seconds that the command benches print for their own simulations. The loop bench runs up to three simulations at once (the block fits in three streams, then ratios 12 and 8 side by side), so its CPU exceeds its wall time. CI as a whole took 349.7 CPU-minutes (user and system time of every process that `.ci/run` waited for) in 49.4 minutes.
+Each bench's runs in the CI run of add29e1, as wall minutes from the time signoff wrote a run's command file to the time its log closed, summed over the bench's runs (8 cores shared by every run, so a run's minutes include waiting), and the CPU seconds that the command benches print for their own simulations. The loop bench runs up to three simulations at once (the block fits in three streams, then ratios 12 and 8 side by side), so its CPU exceeds its wall time. CI as a whole took 320.0 CPU-minutes (user and system time of every process that `.ci/run` waited for) in 46.9 minutes.
 
 | Bench | Runs | Wall minutes (tt / ss / ff; other runs) | Sum of runs (min) | CPU printed by the bench (s, tt / ss / ff) |
 |---|---|---|---|---|
-| loop | 3 | 33.5 / 30.8 / 33.0 | 97.4 | block fits 313 / 302 / 322; ratio 12 (2 us) 1246 / 1096 / 1261; ratio 8 (1.5 us) 699 / 638 / 748; placement runs 99 / 75 / 86 |
-| pfdcp | 63 | 5.5 / 5.7 / 6.5; 60 samples 0.5 to 1.5 each | 68.4 | |
-| ring | 9 | 3.6 / 3.7 / 3.6; 6 temperature ends 3.5 to 4.5 | 35.2 | |
-| budget | 3 | 9.2 / 9.1 / 9.7 | 28.0 | block fits 318 / 306 / 325; whole bench 569 / 557 / 595 |
-| startup | 9 | 2.5 / 2.4 / 2.8; 6 temperature ends 2.4 to 7.2 | 27.7 | |
-| model | 3 | 5.2 / 4.9 / 7.7 | 17.8 | block fits 419 / 386 / 495 |
-| detector | 9 | 1.1 / 0.8 / 1.1; 6 temperature ends 0.9 to 5.4 | 14.2 | |
-| search | 3 | 3.6 / 3.6 / 3.9 | 11.1 | |
-| pfdfd | 3 | 2.6 / 2.7 / 2.7 | 8.1 | |
-| flow | 1 | 5.8 (no corner) | 5.8 | |
+| loop | 3 | 29.8 / 28.2 / 30.1 | 88.1 | block fits 337 / 322 / 335; ratio 12 (2 us) 1075 / 963 / 1106; ratio 8 (1.5 us) 605 / 556 / 665; placement runs 76 / 72 / 86 |
+| pfdcp | 63 | 6.2 / 6.5 / 6.5; 60 samples 0.6 to 1.7 each | 75.7 | |
+| ring | 9 | 4.4 / 4.1 / 4.4; 6 temperature ends 3.0 to 4.1 | 34.1 | |
+| budget | 3 | 8.4 / 8.6 / 8.3 | 25.3 | block fits 297 / 286 / 296; whole bench 529 / 520 / 529 |
+| startup | 9 | 2.1 / 2.1 / 2.5; 6 temperature ends 2.0 to 7.1 | 25.4 | |
+| model | 3 | 5.1 / 5.0 / 7.1 | 17.2 | block fits 434 / 411 / 446 |
+| search | 3 | 3.6 / 3.4 / 3.9 | 10.9 | |
+| detector | 9 | 0.9 / 1.3 / 1.0; 6 temperature ends 0.8 to 1.4 | 9.7 | |
+| pfdfd | 3 | 2.5 / 2.4 / 2.5 | 7.4 | |
+| flow | 1 | 5.3 (no corner) | 5.3 | |
 | logic | 1 | 1.6 (no corner) | 1.6 | |
-| planted faults | 3 | pump_mirror (pfdcp at tt, ss and ff), pump_switches (model at tt, ss and ff) and search_direction (logic) side by side in 442 s | | |
-| vco configuration | 3 and 1 fault | ring bench's band-3 top chain 2.7 / 2.4 / 2.9; layout_via 0.4 | 8.5 | |
+| planted faults | 3 | pump_mirror (pfdcp at tt, ss and ff, 6.0), pump_switches (pfdfd at tt, ss and ff, 4.4) and search_direction (logic, 1.3) side by side in 364 s | | |
+| vco configuration | 3 and 1 fault | ring bench's band-3 top chain 3.4 / 3.2 / 4.2; layout_via 0.3 | 11.1 | |
 
-The loop and budget benches fit the preset level without the ring's start, which only the model's cold start reads, and the drawn vco's configuration runs only the chain of the ring bench that its one row reads; `make signoff` runs both configurations side by side. The CI run of 845bdca, before these changes and with the ratio-12 run at 1.5 us, took 68.3 minutes and 417.8 CPU-minutes. A second CI run, of commit e05d9a3 (the same circuits and benches, with this README, the datasheet and its generator changed), gave the same verdicts and figures in 57.9 minutes and 417.0 CPU-minutes: each simulation took about a fifth more CPU than in the run of dd1404e (the ratio-12 run at tt 1523 s against 1246 s, the same deck), so CI's CPU on this shared machine moves by a fifth from run to run, and the plan's 400 CPU-minutes are not held with margin (open list, ci_time).
+The loop and budget benches fit the preset level without the ring's start, which only the model's cold start reads; the drawn vco's configuration runs only the chain of the ring bench that its one row reads; `make signoff` runs both configurations side by side; the loop deck finds its operating point with KLU, which halves the placement runs (99, 75 and 86 s in the CI run of dd1404e); and the swapped-switch fault aims at pfdfd instead of the model bench. The CI runs of dd1404e and e05d9a3, before the last two changes, took 49.4 minutes and 349.7 CPU-minutes and 57.9 minutes and 417.0 CPU-minutes for the same work: on this shared machine a simulation's CPU moves by about a fifth from run to run (the ratio-12 run at tt took 1246 and 1523 s there on the same deck). The run of add29e1 came in 20 % under the plan's 400 CPU-minutes, about that spread.
 
 ## Use
 
@@ -130,7 +130,7 @@ Two commands do everything on a machine with the tools below. The first runs the
     make loop CORNER=tt
     make test
 
-`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest, cocotb and klayout from PyPI), draws the vco in Magic, and runs the loop bench through `signoff sim`, which simulates the vco from its extraction. It takes about 30 minutes of wall time on an idle machine (the ratio-12 run lasts 2 us, the ratio-8 run 1.5 us). `CORNER` may be tt, ss or ff. signoff sim exits non-zero while any row of the bench misses at that corner, so make then stops with an error after printing every row. At tt and ss that is model_bandwidth_n8 today (on the open list), and at ff every row of the loop bench is met (CI run of dd1404e). `make model`, `make detector`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner, fits the behavioural loop to them, and runs its settling at ratios 8, 10 and 12 and its cold start with the control logic in Icarus. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`. `make draw` draws the vco (`layout/vco.tcl`) with Magic's DRC and netgen's LVS of the ring; `make layout` adds the kit's DRC and LVS and the extraction through `signoff run signoff/vco.toml` and writes `doc/vco_layout.png`; `make ratio` runs the drawn ring against its bare schematic; `make crossings` runs each block's shortest bench at the crossings of the ranges. `make datasheet RUN=build/signoff/culsbpll LABEL="CI run of commit abc1234"` rewrites the marked results section of `doc/datasheet.rst` and the results table of this README from that run's `spec/table.md` and `spec/values.csv` (every row at tt, ss and ff with its limit and status, and the figure of merit at each corner) and draws the datasheet's tuning curves, lock transient, phase noise by source and layout picture, each naming the run. It fails when the run holds no curves of the jitter budget, unless `DATASHEET_FLAGS=--allow-missing-budget` is given. `make budget CORNER=tt` runs the random-jitter estimate (`model/budget.py`: the ring's impulse sensitivity function from 24 charge kicks, .noise of the ring, the pumps and the bias generator at the locked bias, each shaped by a linear loop with the natural frequency and damping of the model's own settling at that corner, and the vbp half-buffer's own noise taken at vbp's share of the ring's gain) and `make phase_noise CORNER=tt` plots its phase noise by source. `make kick CORNER=tt` puts charge kicks on vctrl and vbp of the extracted vco at the loop's bands for ratios 12 and 8 and prints vbp's share of the ring's gain and the integral step against the band's fit, outside CI. `make whole CORNER=tt RATIO=10` runs the same loop bench at one corner and one ratio (8, 10 or 12), outside CI. `make drift` runs the loop model with the ring's fits at -40, 27 and 125 C (`tests/cases/ring_ends_*.json`, written by `make drift_fits CORNER=tt`) and reports how far a loop calibrated at one end of the temperature range follows to the other (datasheet, Temperature drift after calibration). `make flow` takes the control logic through the stock OpenROAD flow (ORFS) into `build/flow/` and prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, and the detailed router's violation count; with fb constrained at 3.5 ns (band 3 at the window's top at ff, 1.26 V, 125 C on the extracted ring, 2218 MHz, divided by 8) and run by hand at commit 56a0b67, it gave 1.13 ns of setup slack, 0.10 ns of hold slack and no violation, in 4.9 minutes of wall time. The Gray-code bus from the fb domain into its two-flop synchroniser is declared as an asynchronous crossing, so the flow times neither it nor the skew between its bits; that skew has not been measured on the routed netlist.
+`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest, cocotb and klayout from PyPI), draws the vco in Magic, and runs the loop bench through `signoff sim`, which simulates the vco from its extraction. It takes about 30 minutes of wall time on an idle machine (the ratio-12 run lasts 2 us, the ratio-8 run 1.5 us). `CORNER` may be tt, ss or ff. signoff sim exits non-zero while any row of the bench misses at that corner, so make then stops with an error after printing every row. At tt and ss that is model_bandwidth_n8 today (on the open list), and at ff every row of the loop bench is met (CI run of add29e1). `make model`, `make detector`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner, fits the behavioural loop to them, and runs its settling at ratios 8, 10 and 12 and its cold start with the control logic in Icarus. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`. `make draw` draws the vco (`layout/vco.tcl`) with Magic's DRC and netgen's LVS of the ring; `make layout` adds the kit's DRC and LVS and the extraction through `signoff run signoff/vco.toml` and writes `doc/vco_layout.png`; `make ratio` runs the drawn ring against its bare schematic; `make crossings` runs each block's shortest bench at the crossings of the ranges. `make datasheet RUN=build/signoff/culsbpll LABEL="CI run of commit abc1234"` rewrites the marked results section of `doc/datasheet.rst` and the results table of this README from that run's `spec/table.md` and `spec/values.csv` (every row at tt, ss and ff with its limit and status, and the figure of merit at each corner) and draws the datasheet's tuning curves, lock transient, phase noise by source and layout picture, each naming the run. It fails when the run holds no curves of the jitter budget, unless `DATASHEET_FLAGS=--allow-missing-budget` is given. `make budget CORNER=tt` runs the random-jitter estimate (`model/budget.py`: the ring's impulse sensitivity function from 24 charge kicks, .noise of the ring, the pumps and the bias generator at the locked bias, each shaped by a linear loop with the natural frequency and damping of the model's own settling at that corner, and the vbp half-buffer's own noise taken at vbp's share of the ring's gain) and `make phase_noise CORNER=tt` plots its phase noise by source. `make kick CORNER=tt` puts charge kicks on vctrl and vbp of the extracted vco at the loop's bands for ratios 12 and 8 and prints vbp's share of the ring's gain and the integral step against the band's fit, outside CI. `make whole CORNER=tt RATIO=10` runs the same loop bench at one corner and one ratio (8, 10 or 12), outside CI. `make drift` runs the loop model with the ring's fits at -40, 27 and 125 C (`tests/cases/ring_ends_*.json`, written by `make drift_fits CORNER=tt`) and reports how far a loop calibrated at one end of the temperature range follows to the other (datasheet, Temperature drift after calibration). `make flow` takes the control logic through the stock OpenROAD flow (ORFS) into `build/flow/` and prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, and the detailed router's violation count; with fb constrained at 3.5 ns (band 3 at the window's top at ff, 1.26 V, 125 C on the extracted ring, 2218 MHz, divided by 8) and run by hand at commit 56a0b67, it gave 1.13 ns of setup slack, 0.10 ns of hold slack and no violation, in 4.9 minutes of wall time. The Gray-code bus from the fb domain into its two-flop synchroniser is declared as an asynchronous crossing, so the flow times neither it nor the skew between its bits; that skew has not been measured on the routed netlist.
 
 ## Tools
 
