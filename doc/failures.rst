@@ -488,3 +488,6 @@ Model against the transistor loop
    Attempt 2, the detector's own pulse widths. The detector bench now measures up and dn against fb's lag from -600 to 600 ps, and the model ends each pulse at the measured width. At tt the dn pulse shrinks from 196 ps in phase to 154 ps once fb lags by 300 ps, and up grows 1.1 ps for each ps of lag near lock. Bandwidth then agrees within 6.9, 3.6 and 4.3 %, but damping is still 35.3, 21.8 and 23.7 % off (0.95, 0.90 and 1.00 against 0.70, 0.74 and 0.81). The shorter dn pulse explains about 0.15 fC of the 0.65 fC a cycle. The rest is likely switch charge of the pump units, which the DC pump fits do not see. The row stayed open with the figures of attempt 2.
 
    Attempt 3, the integral pump's charge per pulse pair. The transistor loop at tt was read again cycle by cycle (vctrl just before each ref edge, times C1): near lock C1 takes about 11.6 uA times the lag, 3.6 times the unit current, and at 2.5 ns about 9.9 fC against 8.0 fC from the DC current. The detector bench, with the integral unit into vctrl held at the middle of the window, gives the same charge (10.0 fC at 2.5 ns in band 1, run by hand), so it is the pulse pair's charge and not the loop around it. The detector bench now also integrates the current of the source that holds vctrl over the second pair, at lags from -2.5 to 2.5 ns, and the model adds to C1 at each pair what that charge has beyond the DC currents times the pulse widths, scaled by the unit current of the loop's band and swing. At tt this extra charge is about 140 ps of unit current with fb 2.5 ns late and -170 ps with it 2.5 ns early, which the DC fits cannot see; the circuit cause inside the unit was not isolated. The transistor runs of the CI run of 37dadd9 were compared by hand with the model on the new fits (model bench at tt, ss and ff, run by hand at commits 1a34f62 and a592179): damping agrees within 16.2, 12.4 and 14.8 % and bandwidth within 1.2, 2.3 and 7.0 %, so the row is met. The CI run of 8d4fa72 gives the same: damping within 16.2, 12.4 and 14.8 % and bandwidth within 1.2, 2.3 and 7.0 % at tt, ss and ff. Adding the same extra charge to the proportional path as well was tried and dropped: bandwidth then ran 36 % high at tt, since vbp is not held as vctrl is and the transimpedance fit already carries that path.
+
+Model's proportional path over the bands (open, analysis)
+   The model turns the proportional pump's current into vbp's excess through the bias generator's fitted transimpedance and gives that excess the ring's whole gain, as if it were swing. On the block fits and whole-loop records of the CI run of commit add29e1 it reads the bandwidth 25.0, 30.6 and 14.0 % low at ratio 8 (band 0 at tt, ss and ff), 15 % low at ratio 12 at ff (band 0) and 17 % high at ss (band 2). Scaling only the proportional pump's currents in the model, in the band that each run takes, with the step and start frequency of each whole-loop record (model runs in Python on those fits, run by hand): 1.2 times in band 0 brings the three ratio-8 runs and ratio 12 at ff to within 3 to 15 % in bandwidth, while band 2 at ss needs about 0.8. That is the pattern of vbp's share of the ring's gain, which ``make kick`` measured on an earlier design at 1.04, 1.18 and 0.95 in band 0 at tt, ss and ff and 0.89, 0.73 and 0.99 in the bands that ratio 12 took (Loop bandwidth at ratio 8 (open)). The proportional currents scaled by those shares and a common 1.2 put all six runs (ratios 8 and 12 at tt, ss and ff) within 11 % of the whole loop in bandwidth and damping, against 28 % at worst unscaled. The common factor is not measured: the proportional pump's charge per pulse beyond its DC current times the width, like the integral unit's near-lock charge, is one candidate, and the .ac transimpedance with the ring held still another. Nothing is built: the model would need vbp's share in each band from its block fits (the budget bench measures it in one band) and a measured proportional charge, and the factor 1.2 taken alone would be a fit to the loop that the model is compared with, which the model's rows must not be. model_bandwidth_n8 stays open.
