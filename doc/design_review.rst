@@ -275,13 +275,13 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 50
      - At ss, 1.14 V, -40 C the whole transistor loop settles with damping 0.68.
      - high
-     - Not mended; waits for the near-lock path and the loop's sizing.
-     - Whole transistor run at that crossing, to be recorded.
+     - Not mended; waits for the near-lock path. On commit add29e1 the whole loop there gives 1.49 MHz and damping 0.678 at ratio 12 (band 3), 1.37 MHz and 0.763 at ratio 10, and at ratio 8 1.21 MHz without lock in its 1.5 us run (Design failures, Whole loop at the crossings (open)).
+     - Whole transistor runs at that crossing at ratios 12, 10 and 8, recorded there.
    * - 51
      - At ff, 1.14 V, 125 C the whole transistor loop settles at 6.26 MHz, and at ff at ratio 8 at 3.99 MHz.
      - high
-     - Not mended; waits for the near-lock path and the loop's sizing against the ratio.
-     - Whole transistor runs at that crossing and at ff at ratio 8, to be recorded; loop_bandwidth_n8 in the open list.
+     - Not mended. On commit add29e1 the whole loop at ff, 1.14 V, 125 C settles at 3.85, 4.39 and 4.93 MHz at ratios 12, 10 and 8 (band 0), the larger integral share in band 0 having raised ratio 12 from 4.19 MHz; at ff at ratio 8 it settles at 2.65 MHz in CI (Design failures, Whole loop at the crossings (open)).
+     - Whole transistor runs at that crossing at ratios 12, 10 and 8, recorded there; loop_bandwidth_n8 at ff in CI.
    * - 44
      - CI takes 92 minutes: the loop, model and budget benches each repeat the block fits, and pfdcp's 60 mismatch samples take 136 run-minutes.
      - medium
@@ -325,10 +325,10 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 60
      - At ratio 10 and at the crossings with slow passives the whole loop's damping reaches 1.6 and it does not lock within its run.
      - medium
-     - Not mended, and the crossings at ratios 12, 10 and 8 have not been rerun on the present design. Listed in ``signoff/pending`` (crossings).
-     - ``make whole`` through ``signoff/crossings/culsbpll.toml`` at the four crossings, not yet run.
+     - Not mended. On commit add29e1 ratio 10 at ss, 1.14 V, 125 C with fast passives locks (2.01 MHz, damping 0.909), but at ff, 1.26 V, -40 C with slow passives the block fits stop in the ring's tuning run (a floating band-1 load node under trap), so no loop runs there. Listed in ``signoff/pending`` (crossings).
+     - The loop bench through copies of ``signoff/crossings/culsbpll.toml`` at the four crossings at ratios 12, 10 and 8 (Design failures, Whole loop at the crossings (open)).
    * - 61
      - At ss, 1.14 V, -40 C at ratio 10 the loop deck fails at its operating point.
      - medium
      - The loop deck puts a 1 Tohm shunt on every node (rshunt), and the operating point converges; ngspice's own message, which names the node, is in the bench's error (Design failures, Loop deck without an operating point at ss, 1.14 V, -40 C).
-     - The placement run in band 2 at 0.62 V at that crossing, run by hand; ``make whole RATIO=10`` there is not yet run in full.
+     - The placement run in band 2 at 0.62 V at that crossing, run by hand; the whole loop at ratio 10 there ran in full on commit add29e1 (1.37 MHz, damping 0.763, locked).

@@ -491,3 +491,40 @@ Model against the transistor loop
 
 Model's proportional path over the bands (open, analysis)
    The model turns the proportional pump's current into vbp's excess through the bias generator's fitted transimpedance and gives that excess the ring's whole gain, as if it were swing. On the block fits and whole-loop records of the CI run of commit add29e1 it reads the bandwidth 25.0, 30.6 and 14.0 % low at ratio 8 (band 0 at tt, ss and ff), 15 % low at ratio 12 at ff (band 0) and 17 % high at ss (band 2). Scaling only the proportional pump's currents in the model, in the band that each run takes, with the step and start frequency of each whole-loop record (model runs in Python on those fits, run by hand): 1.2 times in band 0 brings the three ratio-8 runs and ratio 12 at ff to within 3 to 15 % in bandwidth, while band 2 at ss needs about 0.8. That is the pattern of vbp's share of the ring's gain, which ``make kick`` measured on an earlier design at 1.04, 1.18 and 0.95 in band 0 at tt, ss and ff and 0.89, 0.73 and 0.99 in the bands that ratio 12 took (Loop bandwidth at ratio 8 (open)). The proportional currents scaled by those shares and a common 1.2 put all six runs (ratios 8 and 12 at tt, ss and ff) within 11 % of the whole loop in bandwidth and damping, against 28 % at worst unscaled. The common factor is not measured: the proportional pump's charge per pulse beyond its DC current times the width, like the integral unit's near-lock charge, is one candidate, and the .ac transimpedance with the ring held still another. Nothing is built: the model would need vbp's share in each band from its block fits (the budget bench measures it in one band) and a measured proportional charge, and the factor 1.2 taken alone would be a fit to the loop that the model is compared with, which the model's rows must not be. model_bandwidth_n8 stays open.
+
+Whole loop at the crossings (open)
+   The loop bench (ratios 12 and 8) and the same bench at ratio 10 alone ran at the four crossings of ``signoff/crossings/culsbpll.toml`` on commit add29e1 (``signoff sim`` through copies of that configuration, run by hand). The ratio-12 and ratio-10 runs last 2 us and the ratio-8 run 1.5 us.
+
+   .. list-table:: Whole transistor loop at the crossings, commit add29e1
+      :header-rows: 1
+
+      * - Crossing
+        - Ratio 12: band, MHz, damping, locked
+        - Ratio 10
+        - Ratio 8
+        - Model off in bandwidth, ratio 12 / 10 / 8 (%)
+      * - ss, 1.14 V, -40 C
+        - 3, 1.49, 0.678, 1
+        - 2, 1.37, 0.763, 1
+        - 2, 1.21, 0.876, 0 (1461 ppm, tail at -299 ps)
+        - 11.0 / 13.9 / 13.1
+      * - ff, 1.14 V, 125 C
+        - 0, 3.85, 0.951, 1
+        - 0, 4.39, 0.914, 1
+        - 0, 4.93, 0.905, 1
+        - 29.7 / 33.4 / 36.0
+      * - ss, 1.14 V, 125 C, fast passives
+        - 2, 1.71, 0.746, 1
+        - 1, 2.01, 0.909, 1
+        - 0, 2.46, 1.05, 1
+        - 23.2 / 2.5 / 19.7
+      * - ff, 1.26 V, -40 C, slow passives
+        - no figure
+        - no figure
+        - no figure
+        -
+
+   Against the runs of commit 7ab1bc9 (design review, findings 50, 51 and 60), the larger integral share in band 0 took the bandwidth at ff, 1.14 V, 125 C further over the row, to 3.85 MHz at ratio 12 (4.19 before) while ratio 10 fell from 4.80 to 4.39 MHz; at ss, 1.14 V, 125 C with fast passives ratio 10 now locks (it did not); at ss, 1.14 V, -40 C ratio 12 sits at 1.49 MHz and damping 0.678 (1.51 and 0.661 before), just under both rows, and ratio 8 does not lock in its 1.5 us run. Band 0 hot and bands 2 and 3 cold span 1.2 to 4.9 MHz, so the loop's gain still follows the ring's band and temperature far more than the ratio; the integral unit's charge near lock (an integral gain near lock of 0.36 at ss, -40 C against 6.14 at ff, 125 C in the CI run of add29e1) is the largest term, and the near-lock path is the mend that these rows wait for.
+
+   At ff, 1.26 V, -40 C with slow passives the block fits stopped before any loop ran: the ring's tuning run in band 0 at vs_min ended at 2.5 ns with a time step too small on xvco.lb1_3, a band-1 load node that its switch leaves floating in band 0. The same deck runs through under Gear, and under trap with a 1 Tohm shunt on every node (rshunt, as the loop deck has; both run by hand on the stopped deck). The tuning deck of the block fits is not changed yet, since a change there moves every fitted figure and needs its own CI run; at commit 7ab1bc9 the same crossing ran through.
+
