@@ -7,6 +7,7 @@ import pytest
 from model import measure
 from model.loop import Controls, Loop, step_response
 from model.params import ParameterError, Parameters
+from tb import harness
 
 # synthetic corner: flat pumps, so the linear loop gives the answer
 INTEGRAL = 7e-6
@@ -131,11 +132,15 @@ def test_step_with_frequency_error_settles():
     assert abs(errors[-1]) < 20e-12
 
 
+def swapped_pump():
+    """The synthetic corner with every pump current's sign swapped."""
+    return synthetic(**{f"pumps.{name}": [[-value]] * 4 for name, value in
+                        (("integral_up", INTEGRAL), ("integral_dn", INTEGRAL),
+                         ("proportional_up", PROPORTIONAL), ("proportional_dn", PROPORTIONAL))})
+
+
 def test_swapped_pump_runs_away():
-    flipped = {f"pumps.{name}": [[-value]] * 4 for name, value in
-               (("integral_up", INTEGRAL), ("integral_dn", INTEGRAL),
-                ("proportional_up", PROPORTIONAL), ("proportional_dn", PROPORTIONAL))}
-    params = synthetic(**flipped)
+    params = swapped_pump()
     loop = Loop(params, start="running", band=1, swing=params.swing_for(1, 600e6))
     loop.start_divider(params.ring_hz(1, loop.swing) * 1e-9)
     errors = []
@@ -326,17 +331,12 @@ def test_switching_table_garbled_fails():
 def test_cold_start_with_swapped_pump_prints_whole_run(tmp_path):
     """Design review, finding 19: with the pump's sign swapped the loop never locks, and the cold
     start prints the run's whole length, not the time at which the logic gave up."""
-    from tb import harness
-    flipped = {f"pumps.{name}": [[-value]] * 4 for name, value in
-               (("integral_up", INTEGRAL), ("integral_dn", INTEGRAL),
-                ("proportional_up", PROPORTIONAL), ("proportional_dn", PROPORTIONAL))}
-    result = harness.cold_start(synthetic(**flipped), 2, run_us=40, workdir=tmp_path / "cold_start")
+    result = harness.cold_start(swapped_pump(), 2, run_us=40, workdir=tmp_path / "cold_start")
     assert not result["locked"]
     assert result["cold_start_us"] == pytest.approx(40.0, rel=1e-3)
 
 
 def test_cold_start_locks_with_the_right_pump(tmp_path):
-    from tb import harness
     result = harness.cold_start(synthetic(), 2, run_us=40, workdir=tmp_path / "cold_start")
     assert result["locked"]
     assert result["cold_start_us"] < 20.0
