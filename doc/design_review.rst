@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read, with the specification alone, by reviewers who had no part in it. Each worked concrete cases by hand and reported faults with a failing case. Nothing was simulated in the review itself. A second reading of the plan added five cases (R1 to R5 below), a reading of the first transistor loop and the updated plan added findings 12 to 20, a reading of the drawn loop, the crossings and two whole transistor runs added findings 21 to 34, a reading of the jitter budget, the detector bench and whole transistor runs at the crossings added findings 35 to 51, and whole transistor runs on the landed design added findings 52 to 62, of which those on the loop bench are listed (43, which concerns the logic's timing, is not listed yet). The table gives each finding, the fix now in the design, and the run that covers it. Where the part is not built yet, the row says so, and the case stands in ``signoff/pending``.
+The plan was read, with the specification alone, by reviewers who had no part in it, and each fault was reported with a failing case worked by hand. Later readings added findings as the design grew: R1 to R5 on the plan, 12 to 20 on the first transistor loop, 21 to 34 on the drawn loop and the crossings, 35 to 51 on the jitter budget and the detector, 52 to 62 on whole transistor runs, and 63 to 74 on a CI run of commit cdac349, whose loop figures equal those of the CI run of add29e1. Findings 43, 54 and 62, on the logic's timing and the README, are not listed. The table gives each finding, its fix or the reason for none, and the test or run that covers it. A finding that is not mended says open, and its rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,11 +36,11 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - Swapping equal devices of a symmetric load leaves the netlist unchanged, so a planted ring fault is never caught, and after layout no schematic patch to vco reaches a bench.
      - high
      - Circuit faults go into blocks that stay schematic (pump, detector, divider, d2s).
-     - The two pump faults stay in blocks that remain schematic (tests/faults/pump_switches.patch and pump_mirror.patch) and change the netlist that their bench simulates. The layout fault is not built yet (pending).
+     - The pump faults tests/faults/pump_switches.patch and pump_mirror.patch in CI, and the vco configuration's planted missing via, caught by LVS (CI run of add29e1).
    * - 6
      - An rppd divider makes the preset ratiometric, 15 % slow at ss and 19 % fast at ff, beyond the 10 % band overlap.
      - medium
-     - vpreset refers its level to vdd.
+     - The window's top is 0.57 of the supply, and vpreset is an rppd divider at the same ratio (finding 21).
      - Startup bench, own row preset_level (within 10 mV) at every corner.
    * - 7
      - At power-up vctrl sits near vdd, the replica is told to run at zero current, and the start-up circuit releases into the off state.
@@ -50,18 +50,18 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 8
      - In lock the fb count changes next to the ref edge that samples it, so an exact-count lock rule takes about 30 windows.
      - medium
-     - Lock is judged on the fb-minus-ref count accumulated over eight windows, which must stay within one count, and lost when it drifts by two (finding 17 replaced the first rule of four windows).
+     - Lock is judged on the fb-minus-ref count accumulated over eight windows, which must stay within one count, and lost when it drifts by two (finding 17).
      - Logic bench, case straddle_100ps: fb edges placed up to 100 ps either side of ref lock within the cold-start bound.
    * - 9
      - A schematic that reaches 750 MHz at ss survives only a 20 % extraction loss, while extracted rings run at 0.45 to 0.8 of the schematic.
      - medium
-     - The layout started with one extracted stage, and the ring was made 1.5 times wider once the drawn ring's ratio (0.642 at ss) was known. The schematic no longer carries wire-load estimates, and every bench simulates the extraction.
-     - ``make ratio`` (drawn ring at 0.645 to 0.668 of the bare schematic at commit 217eafc); ring rows range_high in ``signoff/culsbpll.toml`` and drawn_range_high in ``signoff/vco.toml`` on the extracted vco at every corner.
+     - The ring was made 1.5 times wider once the drawn ring's ratio (0.642 at ss) was known, and every bench simulates the extraction.
+     - ``make ratio`` (0.645 to 0.668 of the bare schematic at commit 217eafc); range_high and drawn_range_high on the extracted vco at every corner.
    * - 10
      - Switched load segments raise C_B, so damping falls from 1.02 at tt to 0.67 in the ss top band.
      - medium
-     - The loop is sized with C_B measured per band, for damping of at least 0.8 in the top band at ss. On the drawn ring the loop has seven proportional units and C1 of 90 pF, sized from the model fitted to the extraction. The transistor loop's damping came out 0.759 at tt and 0.717 at ff, below the model's by 14 to 24 %, so the sizing is not closed (open list).
-     - Ring bench prints C_B per band; loop row damping at every corner, and the model rows damping_n8 and damping_n10, on the extracted vco.
+     - The loop is sized on the whole transistor loop with the extracted vco, in the band that each corner takes. The CI run of add29e1 gives damping 0.874, 0.789 and 0.998 at ratio 12 at tt, ss and ff, and the cold crossing's 0.678 in band 3 is finding 50.
+     - Loop row damping and own row loop_damping_n8 at every corner; damping_n8 and damping_n10 on the model.
    * - 11
      - A loop run started from .ic on vctrl alone starts with a cycle or more of phase error, not a clean 45 degree step.
      - medium
@@ -106,17 +106,17 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - pfdcp drove fb through a kit buffer, so its nominal static phase error (-39 ps) missed the loop's settled error (-75 ps) by 36 ps.
      - medium
      - pfdcp drives fb from the divider's output flop cell with the loop's fb load.
-     - pfdcp nominal at tt against the loop's static_error_ps at tt. At the loop's band and swing (band 1, 0.59 V) a pfdcp run by hand gives -22.5 ps against the loop's -23.8 ps. pfdcp's own figure (-40.3 ps) is its worst point, band 0 at vs_max.
+     - pfdcp at each ratio's lock point against the whole loop's settled error (README, Static phase error at each ratio's lock point).
    * - 15
      - The 28-minute loop bench started last in CI.
      - medium
      - The loop bench is listed first in ``signoff/culsbpll.toml``.
-     - CI's wall time and each corner's loop CPU, recorded in the README. In the CI run of 8d4fa72 signoff started the deck benches first and the commands 7 minutes later, the loop bench first among them.
+     - CI's wall time and each bench's minutes in the README.
    * - 16
      - A drawn ring at 0.66 of the schematic passes a gate set at vs_max, but the search counts at the preset level and refuses band 3 at ss.
      - high
      - The layout gate is 600 x 1.126 / 970, about 0.70, before the temperature term. The model and the loop bench take the preset level measured at the same corner and pick the band as the search does.
-     - ``make ratio`` prints the gate against the ss top band at the preset level: 710.0 MHz against 675.6 MHz at commit 217eafc (660.8 MHz before the ring was widened). Model row cold_start at every corner, on the fits of the extracted vco.
+     - ``make ratio``: 710.0 MHz against 675.6 MHz at commit 217eafc. Model row cold_start at every corner.
    * - 17
      - Four lock windows declare lock on a ring stuck 1.5 % slow when its first fb edge falls near the block's start.
      - medium
@@ -131,16 +131,16 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - A cold start that ends in CAL_FAIL after the ACQUIRE timeout stops at 14.1 us, so a bench printing that time passes the 20 us row under the swapped-pump fault.
      - medium
      - A cold start that ends in CAL_FAIL or without lock prints the run's whole length (40 us) as its time.
-     - tests/test_loop.py runs the model's cold start with the pump's sign swapped and reads the run's whole length (40 us), not locked, beside the same start locking in 9.06 us with the right sign; tests/test_logic_bench.py reads the whole length for a trace that ends in CAL_FAIL. The planted fault tests/faults/pump_switches.patch, which this row first named, now aims at pfdfd's frequency_detection at every corner, the shorter bench that shows it (its units held on carry current of the wrong sign, and no ratio is printed).
+     - tests/test_loop.py (the model's cold start with the pump's sign swapped reads 40 us, not locked) and tests/test_logic_bench.py (a trace that ends in CAL_FAIL reads the whole length). The planted switch fault now aims at pfdfd (finding 63).
    * - 20
      - The crossings would run before the detector and the ring are final.
      - medium
      - The crossings run once, last in the layout work, on the final design.
-     - ``make crossings`` (``signoff/crossings/culsbpll.toml``) ran every block's shortest bench and the model bench at the four crossings on the present design (Crossings). The range, search and preset rows hold at all four. At ss, 1.14 V, -40 C the pump error (28.95 %), the ring's supply sensitivity in band 0 at vs_min (4.74 %/%), the pfdcp case of band 3 at vs_min and the model's bandwidth and cold start miss, and at ss, 1.14 V, -40 C with fast passives the ring bench stops on vbp; these stand in ``signoff/pending`` as crossings.
+     - ``make crossings`` on the present design (Crossings). The range, search and preset rows hold at all four crossings, and the misses at ss, 1.14 V, -40 C stand in ``signoff/pending`` as crossings. The whole loop at the crossings is findings 50, 51, 60 and 73.
    * - 21
      - The preset follows the PMOS threshold over temperature, from 77 mV beyond the window's top at ss, 1.14 V, -40 C to 144 mV short of it at ff, 1.14 V, 125 C, so the search counts outside the window and the model bench stops at ff hot.
      - high
-     - The window's top is 0.57 of the supply (``spice/window.spice``), and vpreset is a divider of twelve equal rppd units with its foot switch counted in the ratio, so the level follows neither threshold nor temperature.
+     - The window's top is 0.57 of the supply (``spice/window.spice``), and vpreset is a divider of twelve equal rppd units with its foot switch counted in the ratio.
      - Startup bench, own rows preset_level at every corner and preset_level_temperature and startup_time_temperature at -40 and 125 C; the crossings (Crossings).
    * - 22
      - Band 3 at ss, 1.14 V, -40 C tops at 632.9 MHz against the 693.75 MHz that the search needs at ratio 12, and band 0 at ff, 1.14 V, 125 C bottoms at 510.9 MHz.
@@ -150,32 +150,32 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 23
      - At ratio 8 the loop settles at 4.0 MHz at ss on transistors.
      - high
-     - Not mended yet. The loop's gain does not follow the ratio. With seven proportional units and C1 of 120 pF the model settles at ratio 8 with 2.06, 2.97 and 2.28 MHz at tt, ss and ff (model bench run by hand at commit 7d1f8b2), but the model reads 36 to 38 % low against the settling run in bands 0 and 1 (finding 34).
-     - Row bandwidth_n8 on the model at every corner, and own rows loop_bandwidth_n8, loop_damping_n8, model_bandwidth_n8 and model_damping_n8 on the loop bench's settling run at ratio 8 (4.52, 4.61 and 3.51 MHz at tt, ss and ff, in ``signoff/pending``). The whole transistor loop at ratio 8 gives 2.75 MHz at tt and 4.63 MHz at ss (``make whole RATIO=8``, run by hand at commit dba3260).
+     - Mended at the sign-off corners. The whole loop at ratio 8, in band 0, settles at 2.22, 2.70 and 2.65 MHz at tt, ss and ff (CI run of add29e1). ff, 1.14 V, 125 C is finding 51.
+     - Own rows loop_bandwidth_n8 and loop_damping_n8 on the whole loop; bandwidth_n8 on the model.
    * - 24
      - The integral path's charge per unit of lag near lock is 3.83, 1.38 and 2.58 times the unit current at tt, ss and ff and 0.0018 times at ss, 1.14 V, -40 C.
      - high
-     - Not mended. The detector's pulses do not reach the supply, so the charge follows their height; stronger drivers with a longer reset met the gain at tt, ss and ff (0.30 to 0.88 at ss, 1.14 V, -40 C, with 60 to 100 squares of reset) but spread the static phase error past its row, because the pump's up and dn currents differ by 10.8 % at the window's ends. Parking the pump's sink on a symmetric load gated by the output (attempt 4) gave 1.22 at tt and -0.42 at ss, 1.14 V, -40 C, where the long-device load sat 133 mV above vctrl. The park nodes need a buffer from the output (Design failures, Integral gain near lock (open)).
-     - Rows integral_gain_near_lock and integral_gain_near_lock_temperature on the detector bench (open list).
+     - Not mended (open). The CI run of add29e1 gives 3.75, 1.39 and 3.05 at tt, ss and ff and 0.365 to 6.14 at the temperature ends. Seven attempts are recorded (Design failures, Integral gain near lock (open)), and findings 64, 65, 70 and 71 carry the mend.
+     - integral_gain_near_lock and integral_gain_near_lock_temperature on the detector bench (open list).
    * - 25
      - The model is judged against the fallback's settling run, whose damping is itself 10 to 13 % under the whole transistor loop.
      - medium
-     - Not mended yet.
-     - Rows model_damping (met, 14.6, 18.7 and 14.9 % at tt, ss and ff) and model_bandwidth (in ``signoff/pending``) against the settling run. ``make whole`` runs the whole transistor loop at one corner. On the present design it gives 2.37, 2.09 and 2.46 MHz and damping 1.00, 0.787 and 1.16 at tt, ss and ff, so the settling run reads the bandwidth 13 to 35 % high and the damping 8 to 31 % low, further off than the model (Design failures, Fallback against the whole transistor loop). ``make kick`` puts a proportional pulse's charge on vbp and a step on C1 of the extracted vco: vbp's share at the pulses' time scale agrees with the hold bench within 4 % and the integral step with the band's fit within 2 % at tt, ss and ff, so the cause is not the ring's gain in either path. Not mended.
+     - The fallback is retired (finding 53), and the model is judged against the whole transistor loop: 10.7, 17.4 and 14.9 % in bandwidth and 9.3, 10.0 and 16.4 % in damping at ratio 12 at tt, ss and ff (CI run of add29e1).
+     - model_bandwidth, model_damping, model_bandwidth_n8 and model_damping_n8 against the whole loop.
    * - 26
      - A loop calibrated hot loses its band as the die cools, since band 3 at ss runs 29 % slower at -40 C than at 125 C.
      - medium
-     - Two band bits cannot cover the drift, so the drift that the loop follows inside the window is stated from the model. At tt and ff the loop follows -40 to 125 C at every ratio from either end; at ss a loop calibrated at 125 C at ratio 8 or 10 loses lock as the die cools past 49.8 and 41.4 C (datasheet, Temperature drift after calibration).
+     - Two band bits cannot cover the drift, so the drift that the loop follows inside the window is stated from the model. At ss a loop calibrated at 125 C at ratio 8 or 10 loses lock as the die cools past 49.8 and 41.4 C (datasheet, Temperature drift after calibration).
      - ``make drift`` on the ring's fits at -40, 27 and 125 C (and 45 C at ss), run by hand; tests/test_drift.py in CI.
    * - 27
      - CI takes 83 minutes.
      - medium
-     - Not mended yet. The temperature ends on the ring and startup benches and the startup bench's second run at ss at -40 C took the CI run of commit 1f8a809 to 90 minutes.
+     - Mended. The CI run of add29e1 took 46.9 minutes and 320.0 CPU-minutes with the temperature ends and the whole loop in it (findings 44 and 59).
      - CI's wall time in the README.
    * - 28
      - pfdfd stopped with a time step too small at ff, 1.26 V, -40 C.
      - medium
-     - The bench put vctrl at 0.584 of the supply rather than mid-window, and left fb without the top level's wire load, so it rang from step to step under trap. Both are mended in the bench (Design failures, Detection bench stopped at ff, 1.26 V, -40 C).
+     - The bench set vctrl at 0.584 of the supply and left fb without its wire load, so fb rang under trap. Both are mended (Design failures, Detection bench stopped at ff, 1.26 V, -40 C).
      - Own row frequency_detection at every corner; the crossings.
    * - 29
      - A ratiometric preset against a fixed window misses the 10 mV row by 22.5 mV at 1.14 and 1.26 V.
@@ -185,8 +185,8 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 30
      - Proportional units selected by the ratio cannot bring ratio 8 into the bandwidth row.
      - medium
-     - Not mended yet.
-     - Row bandwidth_n8 stands in ``signoff/pending``.
+     - Not built. The whole loop at ratio 8 meets the bandwidth row at tt, ss and ff (finding 23), and ff, 1.14 V, 125 C is finding 51.
+     - loop_bandwidth_n8 on the whole loop; bandwidth_n8 on the model.
    * - 31
      - Bands that overlap by 10 % leave targets between band k's reach less the margin and band k+1's bottom, which lock below the window.
      - medium
@@ -200,107 +200,107 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 33
      - The whole transistor loop at ss settles at -120.2 ps, where pfdcp reads -40.8 ps.
      - high
-     - Not mended yet. On the present design the whole transistor loop settles at -63.0, -96.1 and -40.9 ps at tt, ss and ff, and pfdcp at the loop's own band and swing reads -28.9, -31.6 and -24.0 ps, 17 to 64 ps apart against 15 ps; the fallback's settling run at tt reads -33.5 ps, so the extra lag comes with the transistor ring, d2s and divider; a deck run by hand at tt with the ring running and held seemed to show the running ring adding about 0.3 fC a cycle to the integral unit's charge near lock, but the same comparison repeated with fb from the divider's flop in both runs finds no such charge, and the earlier offset fits a fast fb in the held run (finding 46; Design failures, Fallback against the whole transistor loop).
-     - ``make whole`` at tt, ss and ff, recorded; own row static_phase_error_ss (30 mismatch samples of pfdcp at ss, -78.3 to -8.5 ps run by hand).
+     - Mended at ratio 12, open at ratio 8. pfdcp reads the error at each ratio's lock point (finding 58), and at ratio 12 the whole loop's last 16 cycles sit 0.6, 15.4 and 0.7 ps from it at tt, ss and ff. At ratio 8, on its shorter run, they sit 27.8, 56.6 and 13.7 ps below it (CI run of add29e1). The running ring adds no charge (finding 46).
+     - pfdcp's lock points and the loop bench's tail mean, in the README; static_phase_error_ss.
    * - 34
      - At ratio 8 at tt the transistors settle at 3.70 MHz and the model at 2.48 MHz.
      - high
-     - Not mended in the model. With the band1 segment at six units ff takes band 0 at ratio 12 as well, where the settling run gave 3.97 MHz with eight proportional units; seven units and C1 of 120 pF bring it to 3.22 MHz, with damping 0.723 at ss (Design failures, Loop bandwidth at ff in band 0). The model still reads 36 to 38 % low in bands 0 and 1.
-     - Loop bench at ratio 12 in CI, in band 0 at ff, and its settling run at ratio 8 in band 0 at every corner; rows model_bandwidth and model_bandwidth_n8 stand in ``signoff/pending``. Against the whole transistor loop at ratio 8 the model reads 39.3 % low at tt and 58.3 % low at ss (``make whole RATIO=8``, run by hand at commit dba3260).
+     - Not mended in the model (open). Against the whole loop the model reads ratio 8 25.0, 30.6 and 14.0 % low at tt, ss and ff (CI run of add29e1). Finding 67 names the cause.
+     - model_bandwidth_n8 (open list).
    * - 35
      - The budget shaped every source with the loop of the pumps' DC currents and an ideal detector, 1.55 to 1.72 MHz, where the transistors settle at 2.1 to 2.5 MHz, which overstated the bias generator's term.
      - medium
-     - The budget's linear loop takes the natural frequency and damping of the model's own settling from the 45 degree step at ratio 12, so it carries the detector's gain near lock and the switching charge. The bench prints the noise loop's bandwidth beside the model's (2.09 and 2.03 MHz at tt, run by hand at commit 7fe54d3).
+     - The budget's linear loop takes the natural frequency and damping of the model's own settling from the 45 degree step at ratio 12, so it carries the detector's gain near lock and the switching charge.
      - Unit tests of the matched loop in ``tests/test_budget.py``; the budget bench at every corner.
    * - 36
      - The vbp half-buffer's own noise moves vbp alone, yet the budget gave it the ring's whole gain.
      - low
-     - vbp's noise is read by device from .noise, the half-buffer's part (its devices found in the extraction by their nets) is taken at vbp's share of the ring's gain as the fallback measures it, and the rest at the whole gain. The bench prints each device group's share of vbp's power at 100 kHz, 1 MHz and 10 MHz.
+     - vbp's noise is read by device from .noise, and the half-buffer's part is taken at vbp's share of the ring's gain and the rest at the whole gain.
      - Unit tests of the split and of the grouping; the budget bench.
    * - 37
      - The ring's eight nodes were summed as independent sources, although pair noise lands on clkp and clkn with opposite signs and tail noise with the same sign.
      - low
-     - Stage 4's noise is read into clkp, clkn and their difference, and each stage's two outputs are summed with their correlation. The correlation is weak on this ring (about -0.03 to -0.17), so the ring's term moved by well under 1 %.
+     - Each stage's two outputs are summed with their correlation, which is weak on this ring (about -0.03 to -0.17).
      - Unit tests on correlated pair and tail sources; the budget bench.
    * - 38
      - The bias generator's noise on vbp alone put the jitter estimate over 15 ps: vbp carried 82, 29 and 15 nV/rtHz at 100 kHz, 1 MHz and 10 MHz at tt, from an opamp near threshold at 11 uA and replicas of one stage half.
      - high
-     - Both replicas are six stage halves wide in the stage's own fingers, the opamp's pair is 128/1 um at about 96 uA a side, and the proportional pump is one cell of 42 units' current, so its gain on the sixfold half-buffer's 1/g_m stays; C2 is six plates (about 16 pF). On the drawn vco vbp carries 30.0, 10.6 and 5.8 nV/rtHz at tt in band 1, and the estimate is 12.49, 10.14 and 13.26 ps at tt, ss and ff (budget bench, run by hand at commit 33c92bc). Eight halves gave 11.93 to 12.51 ps but 5.66 mW at tt (Design failures, Random jitter over the limit).
-     - The jitter row at every corner; the budget bench prints vbp's density at the three frequencies and each device group's share; the budget at both crossings is recorded in Design failures, Random jitter over the limit.
+     - Both replicas are six stage halves wide in the stage's own fingers, the opamp's pair is 128/1 um at about 96 uA a side, the proportional pump is one cell of 42 units, and C2 is six plates. The CI run of add29e1 gives 12.13, 9.98 and 12.7 ps at tt, ss and ff and 4.70 mW at tt (Design failures, Random jitter over the limit).
+     - The jitter row at every corner; the budget bench prints vbp's density and each device group's share.
    * - 39
      - With ref and fb together the detector's up and dn reach 1.00 V at tt and 0.74 V at ss, so the integral charge per ps of lag near lock is 0.18 times the unit's DC current at ss (0.0031 at ss, -40 C) and 2.7 to 3.8 times elsewhere.
      - high
-     - Not mended. Drivers tapered for the switches' 28 fF with a 12-square reset give full swing at every corner and both temperature ends (attempt 5), but the difference of the pulse widths still grows 1.4 to 1.9 times as fast as the lag, and that detector lost lock at ff in the loop bench; a reset gate that does not depend on which edge came first (attempt 6) stretched the in-phase pulse at ss (Design failures, Integral gain near lock (open)).
-     - Own rows pulse_height and pulse_height_temperature (at least 90 %, in the open list), integral_gain_near_lock and integral_gain_near_lock_temperature (in the open list); the detector bench prints width_slope_near_lock; ``fits.pulse_height`` and ``fits.width_slope_near_lock`` with unit tests.
+     - Not mended (open). Attempt 5's tapered drivers reach full swing everywhere, but its width difference grows 1.44 to 1.91 times as fast as the lag and it lost lock at ff in the loop bench, and attempt 6's reset gate stretched the pulse at ss (Design failures, Integral gain near lock (open)). Finding 64 carries the mend.
+     - pulse_height and pulse_height_temperature (open list); the detector bench prints width_slope_near_lock.
    * - 40
      - A 100-square reset with three-times drivers met the integral-gain row but spread pfdcp's 30 mismatch samples at tt to -314.5 and +261.1 ps.
      - high
-     - Not mended. pfdcp now prints up against dn alone, which is 1.70, 1.62 and 2.45 % at tt, ss and ff on the present unit, so the spread comes from mismatch and not from a systematic difference. Series copies of the sink at the tail's length do not track the ring's tail (35.6 % pump error at tt), so a sixteenfold sink was not built; an integral unit that copies its parked sink through held park nodes (attempt 7) met the gain row at all nine points with attempt 2's detector but spread the samples to -165.6 and +229.7 ps at tt.
-     - static_phase_error and static_phase_error_ss with 30 samples; own row pump_matching (3 %, met) with its unit test on the deck's own computation.
+     - Not mended. pfdcp prints up against dn alone (pump_matching, 1.95 to 2.49 % in the CI run of add29e1), so the spread comes from mismatch. Attempt 7's held park nodes met the gain row but spread 10 samples at tt to -165.6 and +229.7 ps. Finding 66 ranks the contributions first.
+     - static_phase_error and static_phase_error_ss with 30 samples; pump_matching.
    * - 41
      - The model gives each pulse pair's switching charge to C1 alone, while the proportional path carries DC current times width.
      - medium
-     - Not mended yet.
+     - Not mended. Finding 68 takes it up.
      - model_bandwidth and model_damping against the settling run; the row pair at ratio 8 stands in the open list.
    * - 42
      - The fallback's settling run reads the whole loop's bandwidth 13 to 35 % high.
      - high
-     - Not mended yet. With attempt 5's full-swing detector the model came within 8.8 to 10.5 % of the settling run at ratio 12 (run by hand), which was not landed.
-     - ``make whole`` against the fallback and the model, recorded in Design failures, Fallback against the whole transistor loop.
+     - The fallback is retired (finding 53).
+     - The loop rows on the whole loop.
+   * - 44
+     - CI takes 92 minutes: the loop, model and budget benches each repeat the block fits, and pfdcp's 60 mismatch samples take 136 run-minutes.
+     - medium
+     - The whole loop's two ratios share one set of fits in the loop bench, the other steps are in finding 59, and ``make signoff`` runs both configurations side by side.
+     - CI's wall time and CPU in the README's table.
    * - 45
      - A larger opamp alone does not cut vbp's thermal noise at 10 MHz, which near threshold goes as n U_T / I whatever the size.
      - medium
-     - The opamp's tail mirrors twenty times the reference current (about 0.19 mA at tt) besides the sixteenfold gate area. At 10 MHz the opamp's pair and mirror now hold 27 and 14 % of vbp's power at tt, and the replica and half-buffer 29 and 30 %.
-     - vbp's densities and each group's share from the budget bench; the jitter row; power at tt from the loop bench (4.70 mW, run by hand at commit 33c92bc).
+     - The opamp's tail mirrors twenty times the reference current (about 0.19 mA at tt) besides the sixteenfold gate area.
+     - vbp's densities and each group's share from the budget bench; the jitter row; power at tt.
    * - 46
      - A longer overlap and a weaker near-lock slope push the static phase error past 150 ps; the running ring was thought to add 0.3 fC a cycle to the integral unit.
      - high
-     - The overlap was kept at the present reset's width in every attempt. The 0.3 fC was looked for again and is not there: on the six-half design and on the design that recorded it, the running ring moves the unit's charge by 0.004 fC or less through vbn, vbp or the supply, and the recorded offset fits fb's edge from the divider's flop (110 ps) against a fast bench edge (Design failures, Fallback against the whole transistor loop).
+     - The overlap was kept at the present reset's width. The 0.3 fC is not there: with fb from the divider's flop in both runs the running ring moves the unit's charge by 0.004 fC or less, and the recorded offset came from fb's slower edge (Design failures, Fallback against the whole transistor loop).
      - static_phase_error, static_phase_error_ss and pump_matching; decks run by hand, not kept.
    * - 47
      - The larger replicas and proportional cell load vbn several times over, which could pull the bias loop's pole under ten times the loop's bandwidth.
      - medium
-     - The opamp's larger current carries the load. On the drawn vco vbp's response to vctrl at the window's middle falls 3 dB at 39.0 to 148 MHz at tt, 26.2 to 95.1 MHz at ss and 66.9 to 258 MHz at ff from band 0 to band 3, with no peaking (the model bench's bias deck, run by hand at commit 33c92bc).
+     - The opamp's larger current carries the load. The bias loop's pole is 39.0, 26.2 and 66.9 MHz at worst at tt, ss and ff, with no peaking (model bench's bias deck in the CI run of add29e1, extracted vco).
      - The model bench prints the pole and peaking in every band at every corner (``fits.bias_loop``, with unit tests); own rows bias_loop_pole (at least 25 MHz) and bias_loop_peaking (at most 20 %).
    * - 48
      - Scaling the proportional path with repeated pump units would add 37 devices a unit to the detector, loop and budget benches and take CI to about 150 minutes.
      - medium
-     - The proportional pump is one cell, ``proportionalpump``, with 42 units' width in fingers, switches of seven units' width so that the detector's load stays, and a hold path of half the width, which sinks the dn current and as much again (0.61 mA standing at tt in band 1 at the window's middle, operating point run by hand). The replicas' extra fingers would have more than doubled the extracted vco, so ``make pex`` merges exact parallel fingers of signoff's extraction before the culsbpll benches simulate it (1153 devices in 271 lines).
-     - Unit tests of ``layout/merge.py``; test_proportional_pump_agrees_between_top_level_pump_bench_and_model; CI's wall time and the README's table of each bench's CPU.
+     - The proportional pump is one cell, ``proportionalpump``, with 42 units' width in fingers and switches of seven units' width. ``make pex`` merges exact parallel fingers of signoff's extraction (1153 devices in 271 lines).
+     - Unit tests of ``layout/merge.py`` and of the proportional cell against the model; the README's CPU table.
    * - 49
      - Adding the held-output proportional charge at vbp repeats a recorded failure.
      - medium
-     - Not built, so not repeated. The proportional path's near-lock charge on the real half-buffer is not measured yet.
+     - Not built, so not repeated. Finding 68 measures the proportional charge with vbp on its real half-buffer.
      - model_bandwidth and model_damping.
    * - 50
      - At ss, 1.14 V, -40 C the whole transistor loop settles with damping 0.68.
      - high
-     - Not mended; waits for the near-lock path. On commit add29e1 the whole loop there gives 1.49 MHz and damping 0.678 at ratio 12 (band 3), 1.37 MHz and 0.763 at ratio 10, and at ratio 8 1.21 MHz without lock in its 1.5 us run (Design failures, Whole loop at the crossings (open)).
+     - Not mended (open), waits for the near-lock path. On commit add29e1 the whole loop there gives 1.49 MHz and damping 0.678 at ratio 12 (band 3), 1.37 MHz and 0.763 at ratio 10, and no lock at ratio 8 in 1.5 us (Design failures, Whole loop at the crossings (open)).
      - Whole transistor runs at that crossing at ratios 12, 10 and 8, recorded there.
    * - 51
      - At ff, 1.14 V, 125 C the whole transistor loop settles at 6.26 MHz, and at ff at ratio 8 at 3.99 MHz.
      - high
-     - Not mended. On commit add29e1 the whole loop at ff, 1.14 V, 125 C settles at 3.85, 4.39 and 4.93 MHz at ratios 12, 10 and 8 (band 0), the larger integral share in band 0 having raised ratio 12 from 4.19 MHz; at ff at ratio 8 it settles at 2.65 MHz in CI (Design failures, Whole loop at the crossings (open)).
+     - Not mended (open). On commit add29e1 the whole loop at ff, 1.14 V, 125 C settles at 3.85, 4.39 and 4.93 MHz at ratios 12, 10 and 8, and at ff at ratio 8 at 2.65 MHz in CI (Design failures, Whole loop at the crossings (open)).
      - Whole transistor runs at that crossing at ratios 12, 10 and 8, recorded there; loop_bandwidth_n8 at ff in CI.
-   * - 44
-     - CI takes 92 minutes: the loop, model and budget benches each repeat the block fits, and pfdcp's 60 mismatch samples take 136 run-minutes.
-     - medium
-     - The whole loop's two ratios share one set of fits in the loop bench, and the other steps are in finding 59. ``make signoff`` runs the culsbpll and vco configurations side by side.
-     - CI's wall time and CPU in the README's table.
    * - 52
      - At ff the whole transistor loop does not lock within its 1.5 us run, while CI's fallback says locked.
      - high
-     - The fallback is retired and CI judges lock on the whole loop. The ratio-12 run lasts 2 us, since the specification has the loop run until it has settled and at ff the tail settles after 1.7 to 1.9 us; the whole loop then locks at tt, ss and ff (Design failures, Lock at ff within the run). Sizing the loop to settle within 1.5 us (damping 0.75 to 1.0 at every corner) is begun: the proportional pump weighted by band was reverted, and the integral unit's larger share in bands 0 and 1 (commit add29e1) gives damping 0.874, 0.789 and 0.998 at tt, ss and ff, with the ratio-12 records meeting the lock rule at 1.5 us at 30.1, 80.9 and 35.1 ppm when cut there (Design failures, Damping over the bands (open)). The run stays at 2 us while ss keeps only 19 % of the rule's margin at 1.5 us.
-     - lock and lock_tt on the whole loop at tt, ss and ff; the loop bench prints run_ns and the tail's ppm.
+     - Mended. The fallback is retired, the ratio-12 run lasts 2 us (Design failures, Lock at ff within the run), and the whole loop locks at tt, ss and ff (CI run of add29e1). Settling within 1.5 us is Design failures, Damping over the bands (open).
+     - lock and lock_tt on the whole loop; the bench prints run_ns and the tail's ppm.
    * - 53
      - The whole transistor loop takes 15 to 19 CPU-minutes a corner, under the 30 past which the specification allows the fallback.
      - high
-     - The loop bench runs the whole loop at ratios 12 and 8 after its block fits, with the model from the same steps; the behavioural ring and divider, the lock check and their rows and tests are removed (Design failures, Two-run fallback retired).
+     - The loop bench runs the whole loop at ratios 12 and 8 after its block fits, with the model from the same steps, and the behavioural ring, divider and lock check are removed (Design failures, Two-run fallback retired).
      - Every loop row in CI; the loop bench's log names settling_run = transistors and prints loop_cpu_s for each ratio.
    * - 55
      - Damping of 0.75 to 1.1 does not make the loop lock inside its 1.5 us run.
      - medium
-     - Partly mended. Weighting the proportional pump by band raised the damping at ss to 0.889 but slowed the tails at tt and ff, and was reverted. The integral unit's base of three units and band1 segment of three (commit add29e1) brought the damping at ratio 12 to 0.874, 0.789 and 0.998 at tt, ss and ff, inside 0.75 to 1.0, with 2.03, 1.71 and 2.21 MHz, and the loop at ff now meets the lock rule at 1.5 us on its record cut there; bandwidth at ss stays under 2.0 MHz and ss keeps only 19 % of the rule's margin at 1.5 us, so the ratio-12 run lasts 2 us, 16 to 18 CPU-minutes a corner in the CI run of add29e1 (Design failures, Damping over the bands (open)).
+     - Partly mended (open). Weighting the proportional pump by band was reverted. The integral unit of commit add29e1 (base of three units, band1 segment of three) brings the damping to 0.874, 0.789 and 0.998 at tt, ss and ff, and the ratio-12 records meet the lock rule at 1.5 us, but ss keeps little margin, so the run stays at 2 us (Design failures, Damping over the bands (open)).
      - lock on the whole loop at tt, ss and ff; the loop bench's CPU in the README's table.
    * - 56
      - The static error is read as the mean of the last 16 cycles, which sits (drift a second) times the tail's time constant from the settled value.
@@ -315,20 +315,80 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 58
      - The static phase error is judged in ratio 12's band, but the whole loop's worst figure is at ratio 8.
      - high
-     - pfdcp's nominal run finds the lock band and swing of ratios 8, 10 and 12 on the corner's own ring and reads the static phase error there beside the two points that bound every band and swing. The mismatch samples run at the bounding points alone, and the nominal run prints the share of their largest error that the lock points reach (lock_share), which must stay at or under 1, so the samples stay where the nominal error is largest. The slipping offsets of the measure still read up to 12.7 ps apart at ss depending on where a pass places them (Design failures, Static phase error at each ratio's lock point).
-     - static_phase_error, static_phase_error_ss and static_phase_error_corners; the own row static_error_lock_share; ``tests/test_pfdcp_lock.py`` (lock swing and share on values with a known answer); loop.static_error_ps and loop.static_error_n8_ps beside pfdcp's spe_n12_ps and spe_n8_ps in the README.
+     - pfdcp's nominal run finds the lock band and swing of ratios 8, 10 and 12 on the corner's own ring and reads the error there beside the two bounding points, where the mismatch samples run. lock_share must stay at or under 1. The slipping offsets read up to 12.7 ps apart at ss (Design failures, Static phase error at each ratio's lock point).
+     - static_phase_error, static_phase_error_ss and static_phase_error_corners; static_error_lock_share; ``tests/test_pfdcp_lock.py``.
    * - 59
      - The CI budget counted the block fits once, though they run in the loop, model and budget benches and in the pump fault's rerun of the model bench.
      - medium
-     - The loop and budget benches fit the preset level without the ring's start, which only the model's cold start reads. pfdcp's search starts where the nominal crossings lie, so most points take one pass. The drawn vco's configuration runs only the band-3 top chain of the ring bench, which its one row reads. The budget keeps its divider fit, because its loop model places fb by the divider's delay. The README's CPU table counts every bench as run, fault reruns included, from one CI run. The swapped-switch fault aims at pfdfd rather than the model bench's fits and cold start, and the loop deck finds its operating point with KLU, which halves the placement runs; the CI run of add29e1 took 320.0 CPU-minutes in 46.9 minutes.
+     - The preset fit without the ring's start, pfdcp's search from -80 ps, the vco configuration's single ring chain, KLU on the loop deck and the switch fault on pfdfd. The CI run of add29e1 took 320.0 CPU-minutes in 46.9 minutes, and the README counts every bench as run, fault reruns included.
      - The README's table against the CI log.
    * - 60
      - At ratio 10 and at the crossings with slow passives the whole loop's damping reaches 1.6 and it does not lock within its run.
      - medium
-     - Not mended. On commit add29e1 ratio 10 at ss, 1.14 V, 125 C with fast passives locks (2.01 MHz, damping 0.909), but at ff, 1.26 V, -40 C with slow passives the block fits stop in the ring's tuning run (a floating band-1 load node under trap), so no loop runs there. Listed in ``signoff/pending`` (crossings).
-     - The loop bench through copies of ``signoff/crossings/culsbpll.toml`` at the four crossings at ratios 12, 10 and 8 (Design failures, Whole loop at the crossings (open)).
+     - Not mended (open). On commit add29e1 ratio 10 at ss, 1.14 V, 125 C with fast passives locks (2.01 MHz, damping 0.909). At ff, 1.26 V, -40 C with slow passives no loop runs (finding 73).
+     - The loop bench through copies of ``signoff/crossings/culsbpll.toml`` at ratios 12, 10 and 8 (Design failures, Whole loop at the crossings (open)).
    * - 61
      - At ss, 1.14 V, -40 C at ratio 10 the loop deck fails at its operating point.
      - medium
      - The loop deck puts a 1 Tohm shunt on every node (rshunt), and the operating point converges; ngspice's own message, which names the node, is in the bench's error (Design failures, Loop deck without an operating point at ss, 1.14 V, -40 C).
-     - The placement run in band 2 at 0.62 V at that crossing, run by hand; the whole loop at ratio 10 there ran in full on commit add29e1 (1.37 MHz, damping 0.763, locked).
+     - The placement run in band 2 at 0.62 V at that crossing, by hand at 54c227e; the whole loop at ratio 10 there ran in full on commit add29e1.
+   * - 63
+     - No circuit fault moves a row of the model any more: the switch fault fails frequency_detection on pfdfd and the mirror fault pump_window on pfdcp.
+     - high
+     - Open. The swapped switches fail cold_start on the model bench again, or another circuit slip aims at a model row, with four faults in all. CI's 277.8 CPU-minutes on commit cdac349 leave room.
+     - CI's planted faults, one of them with fails = spec:cold_start or another model row.
+   * - 64
+     - The detector's width difference grows 1.44 to 1.91 times as fast as the lag (attempt 5, which kept the reset). The reset NAND's 2.8 um of gate on up_edge and dn_edge, pulled up by 0.3 um PMOS, answers a lone lagging edge later than two together, skewed stages stretch short pulses differently from long ones, the in-phase pulse spreads from 129 ps (ff, 125 C) to 197 ps (ss, -40 C), and the 1.2/0.6 um drivers reach 71 % of the supply at ss.
+     - high
+     - Open, for the detector and pump work. The reset is decided from buffered outputs in a NAND2 followed by the rppd delay and a balanced inverter, no stage is skewed, and the drivers taper to the switches' load. It lands with finding 70.
+     - The detector bench's width_slope_near_lock, then an own row of 0.9 to 1.2 at every corner and temperature end; pulse_height rows; the in-phase pulse at both temperature crossings.
+   * - 65
+     - At ss, 1.14 V, -40 C in band 0 the integral unit runs 0.4 uA, so 20 ps of lag is 8 aC, while each switch edge moves about 0.5 fC into a sink node of about 7 fF that slews for about 1 ns, and the mirror node's 20 to 35 ns time constant exceeds the reference cycle. The gain near lock spans 0.365 to 6.14 over the temperature ends.
+     - high
+     - Open, for the detector and pump work. A current-steering unit whose parked branches are held at vctrl by their own amplifiers (attempt 7 gave 1.16 to 1.30 at all six ends), with the amplifiers' headroom and speed checked at ss, 1.14 V, -40 C.
+     - integral_gain_near_lock and its temperature row; the whole loop at both temperature crossings.
+   * - 66
+     - The dummy node, where the dn source parks, is set open loop about 30 mV off vctrl by M24 (2.2/1.04 um) against M29 (16/4 um). One sigma of M24's threshold is about 3.9 mV, some 22 ps of static error with a long reset, and with the sink M1 this explains an estimated third to two thirds of the 96 ps sigma of the 60-square reset.
+     - medium
+     - Open. Before any resizing, each device group of the unit and the detector is moved by one sigma of threshold in turn at pfdcp's bounding points, with today's reset and a 60-square one, outside CI, and the root-sum-square is set against the 30-sample sigma. The dummy node is then buffered or its devices grow, as the ranking says.
+     - The ranking, recorded in Design failures; static_phase_error and static_phase_error_ss.
+   * - 67
+     - The model adds vbp's excess to the swing and gives it the ring's whole gain, while the ring's gain to vbp alone is 0.73 to 1.18 of its gain to the swing by band and corner (``make kick``). vbp's share is measured only in the budget bench, in ratio 12's band, and the model reads ratio 8 25.0 and 30.6 % low at tt and ss.
+     - high
+     - Open. The block fits measure vbp's share in each band that a ratio takes, at its lock swing, and the model's frequency becomes f_b(V_s) + sigma_b (f_b(V_s + x) - f_b(V_s)).
+     - model_bandwidth_n8, model_bandwidth and model_damping at tt, ss and ff.
+   * - 68
+     - The model gives the proportional path only its DC current times the pulse width, while the integral unit carries 0.365 to 6.14 times its DC charge near lock. An unmeasured common factor of 1.2 on the proportional path brings all six whole-loop runs within 11 % (Design failures, Model's proportional path over the bands (open, analysis)).
+     - medium
+     - Open. The detector deck senses the proportional cell's output current and integrates its charge per pulse pair at each lag, and the model adds the charge beyond DC current times width to vbp's excess. No factor is fitted to the whole loop.
+     - The proportional charge printed beside the integral one; the model rows.
+   * - 69
+     - The near-lock charge is measured in band 0 at the window's middle and scaled by DC current into the band that each ratio takes (ratio 12 runs in band 1 at tt, band 2 at ss and band 3 at ss, 1.14 V, -40 C), though switch charge and node slewing do not scale with it. The table is dense only within 20 ps of zero, while the loop settles at -7 to -95 ps.
+     - medium
+     - Open. The detector deck runs in each band that a ratio takes, at that ratio's lock swing, with lags dense from -100 to +20 ps, and the model uses the charge measured in that band. The open list's reason for model_bandwidth_n8, which states the reverse, is corrected.
+     - The model rows; the open list read against the code.
+   * - 70
+     - Both pumps take the same up and dn, so removing the detector's width gain of 1.44 to 1.91 also weakens the proportional path while the integral path is restored by current. From the landed runs at ratio 12 the damping would fall to 0.46 to 0.61 at tt, 0.41 to 0.55 at ss and 0.52 to 0.69 at ff, with ss at 1.37 to 1.47 MHz (estimate).
+     - high
+     - Open, for the detector and pump work. The detector bench prints both pumps' charge per ps of lag near lock, and the proportional cell grows by the measured factor (about 60 to 80 units) in the same change as the detector, with the power under 5 mW.
+     - The loop bench's damping, bandwidth and lock rows at tt, ss and ff.
+   * - 71
+     - At ratio 12 the bandwidth's spread is carried mostly by the proportional gain, and at the slow corners the weak integral gain holds the damping up. With a gain near one and three times today's integral current the damping would fall to 0.39 to 0.54 at ss and 0.24 to 0.29 at ss, 1.14 V, -40 C (estimate).
+     - high
+     - Open, for the detector and pump work. The integral current is set on whole runs at ss and the cold crossing after the detector's mend (0.8 to 1.5 times today's). The cold crossing gets its own lever (proportional units or C1 segments by band) or is listed, and its cold start is checked, since 0.4 uA slews 136 pF at 2.9 mV/us.
+     - Loop rows at ss; ``make whole`` and the model's cold start at ss, 1.14 V, -40 C.
+   * - 72
+     - A near-lock table of 13 to 25 lags at about half a CPU-minute a lag, in two or three lock bands, in the loop, model and budget benches at three corners, would add 156 to 450 CPU-minutes to CI's 278.
+     - medium
+     - Open. Each new measurement is one transient a lock band (about nine lags held a few cycles each), only in the bands that the ratios take at that corner, so that CI stays under 60 minutes and 400 CPU-minutes without dropping a row, corner, ratio or sample.
+     - The README's CPU table from the CI run.
+   * - 73
+     - At ff, 1.26 V, -40 C with slow passives the ring's tuning run in band 0 at vs_min stops at 2.5 ns on xvco.lb1_3, a band-1 load node that its switch leaves floating, so the block fits stop and the crossing has no whole-loop figure.
+     - medium
+     - Open. The tuning deck takes the loop deck's 1 Tohm shunt, or the off segment's node is held, and the whole loop runs there at ratios 12, 10 and 8. The stopped deck runs through under Gear or with the shunt (Design failures, Whole loop at the crossings (open)).
+     - ``make whole`` at ff, 1.26 V, -40 C with slow passives.
+   * - 74
+     - The failure notes, this review and the datasheet had grown into logs, and the datasheet's prose stated an earlier design (C1 of 120 pF, eight proportional units, a detector table from the CI run of f8408ce).
+     - medium
+     - Open. Each failure note says in a few lines what failed, why, what mended it and which run shows it, with the history left to git. The datasheet's prose states the present design from the netlists, and every figure names its run.
+     - Reading the documents against the netlists and the CI run that they name.
