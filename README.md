@@ -7,7 +7,7 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
  ref ------>| pfd |------->| cp integral |---+--->|  vco                      |
       +---->|     |---+    +-------------+   |    |  bias generator: opamp,   |
       |     +-----+   |    +-------------+  C1    |  replica, start-up        |
-      |               +--->| cp prop. x7 |------->|  ring: 4 symmetric-load   |
+      |               +--->| cp prop x42 |------->|  ring: 4 symmetric-load   |
       |                    +-------------+  vbp   |  stages, band<1:0>        |
       |                                           +------------+--------------+
       |    +---------+        +-----+                 clkp/clkn|
@@ -87,7 +87,7 @@ Every row below is written by `make datasheet` from that run, at every corner wi
 
 <!-- generated results end -->
 
-The misses are the detector's near-lock rows (integral_gain_near_lock and pulse_height, with their temperature rows) and model_bandwidth_n8, where the model's bandwidth at ratio 8 runs 25.0 and 30.6 % off the whole loop's at tt and ss. Each stands in the open list with its attempts, in Design failures (`doc/failures.rst`). At ratio 8 the whole loop locks at tt, ss and ff by the end of its 1.5 us run (its last 16 cycles moving 91, 65 and 22 ppm), though no row reads lock at ratio 8. The stretch rows on the model's agreement (10 %) are missed and gate nothing. The datasheet (`doc/datasheet.rst`) carries the same table with the figure of merit at each corner, the tuning curves, the lock transient at tt, the phase noise by source and the layout picture, from the same run. The drawn vco cell is 410.64 by 40.00 um (16426 um2).
+The misses are the detector's near-lock rows (integral_gain_near_lock and pulse_height, with their temperature rows) and model_bandwidth_n8, where the model's bandwidth at ratio 8 runs 25.0 and 30.6 % off the whole loop's at tt and ss. Each stands in the open list with its attempts, in Design failures. At ratio 8 the whole loop locks at tt, ss and ff by the end of its 1.5 us run (its last 16 cycles moving 91, 65 and 22 ppm), though no row reads lock at ratio 8. The stretch rows on the model's agreement (10 %) are missed and gate nothing. The datasheet carries the same table with the figure of merit at each corner, the tuning curves, the lock transient at tt, the phase noise by source and the layout picture, from the same run. The drawn vco cell is 410.64 by 40.00 um (16426 um2).
 
 ### Static phase error at each ratio's lock point
 
@@ -140,7 +140,7 @@ The project needs these tools, which it does not install: the IHP SG13G2 kit und
 
 | Folder | Contents |
 |---|---|
-| blocks/ | xschem leaves: pfd, chargepump, vco, vpreset, d2s, divider, outbuf |
+| blocks/ | xschem leaves: pfd, chargepump (the integral unit), proportionalpump (the 42-unit proportional cell), vco, vpreset, d2s, divider, outbuf |
 | layout/ | the vco's Magic script, the rppd completion of its GDS, its picture, the extraction ratio script |
 | spice/ | top level (culsbpll.spice) and the control window (window.spice) |
 | benches/ | ngspice decks: ring, pfdcp, pfdfd, startup, search |
