@@ -29,7 +29,7 @@ Damping over the bands (open)
    #. The proportional pump weighted by the inverse of that share (commit 59442df, loop bench by hand). Damping at ss rose to 0.889, but the ratio-12 tails at tt and ff still moved 102.7 and 203.6 ppm at the end of the run, so lock_tt failed. Reverted in a8d86da.
    #. The integral unit's base made three tail units and its band1 segment three, so that bands 0 to 3 carry 3, 4, 6 and 7 units against the stage's share of 2, 3, 6 and 7 (landed in add29e1). A first variant that grew the dummy branch with the base put pfdcp at -155.7 ps at tt and was dropped. The whole loop at ratio 12 now settles at 2.03, 1.71 and 2.21 MHz with damping 0.874, 0.789 and 0.998 and locks at every corner, and at ratio 8 at 2.22, 2.70 and 2.65 MHz with damping 1.15, 1.01 and 0.96 (CI run of add29e1). Cut at 1.5 us the ratio-12 records meet the lock rule (30.1, 80.9 and 35.1 ppm, loop bench by hand on a work tree of ed9759b with this unit), but ss keeps little margin, so the run stays at 2 us. The integral gain near lock at tt rose from 3.28 to 3.75.
 
-   Still open: ss sits at the bottom of the aim with 1.71 MHz, and the crossings spread from 1.2 to 4.9 MHz (Whole loop at the crossings (open)). Both wait for the near-lock path.
+   What stays open is ss at the bottom of the aim with 1.71 MHz, and the crossings' spread from 1.2 to 4.9 MHz (Whole loop at the crossings (open)). Both wait for the near-lock path.
 
 Model's proportional path over the bands (open, analysis)
    The model reads the whole loop's bandwidth 25.0, 30.6 and 14.0 % low at ratio 8 (band 0 at tt, ss and ff), 15 % low at ratio 12 at ff (band 0) and 17 % high at ss (band 2), on the block fits and whole-loop records of the CI run of add29e1. It gives vbp's excess the ring's whole gain. Rerun in Python on those fits by hand, the model with its proportional currents scaled by vbp's share in each band and a common factor of 1.2 comes within 11 % of all six whole-loop runs in bandwidth and damping, against 28 % unscaled. The factor is not measured, and fitting it to the loop that the model is judged against would defeat the rows. Nothing is built. The mend is to measure vbp's share in each band and the proportional charge per pulse in the block fits (findings 67 to 69 of the design review). model_bandwidth_n8 stays in the open list.
@@ -78,7 +78,7 @@ Window top at 0.70 V
    At ss, 1.14 V, 125 C band 3 moved 0.274 %/% with the supply, because the tails leave saturation during transitions. The top was lowered to 0.65 V, which gave 0.174 %/% (schematic, by hand, commit not recorded). It is now 0.57 of the supply (Preset level at ss and ff).
 
 Range at the temperature ends
-   The ring is slowest cold and fastest hot. On the first drawn ring (bands of 3, 4.5, 6 and 7.5 units, window 0.50 to 0.65 V) band 3 at ss, 1.14 V, -40 C topped at 632.9 MHz against the 693.75 MHz that the search needs at ratio 12, and band 0 at ff, 1.14 V, 125 C bottomed at 510.9 MHz (ring bench by hand at 6cc0495, extracted vco). vs_min went to 0.45 V (6cc0495) and the band1 segment to six units in every stage, replica and pump unit, so the bands carry 3, 4.5, 9 and 10.5 units. Five units had cleared the search by 0.6 % only. The CI run of add29e1 gives 719.7 MHz for band 3 at ss, -40 C and 350.6 MHz for band 0 at ff, 125 C (extracted vco).
+   On the first drawn ring (bands of 3, 4.5, 6 and 7.5 units, window 0.50 to 0.65 V) band 3 at ss, 1.14 V, -40 C topped at 632.9 MHz against the 693.75 MHz that the search needs at ratio 12, and band 0 at ff, 1.14 V, 125 C bottomed at 510.9 MHz (ring bench by hand at 6cc0495, extracted vco). vs_min went to 0.45 V (6cc0495) and the band1 segment to six units in every stage, replica and pump unit, so the bands carry 3, 4.5, 9 and 10.5 units. The CI run of add29e1 gives 719.7 MHz for band 3 at ss, -40 C and 350.6 MHz for band 0 at ff, 125 C (extracted vco).
 
 Supply sensitivity read during the bias recovery
    The ring bench read 0.345 %/% at ss, where runs held at each supply gave 0.184 %/%, because it waited only 1.9 ns after its 2 % supply step while the bias loop took about 4 ns to settle. It now waits at least 5 ns and read 0.208 %/% (``signoff run signoff/vco.toml`` at 9a4ec43, extracted vco).
@@ -117,7 +117,7 @@ Sizes that netgen passed
    After the ring was widened the script still drew the old sizes, and netgen printed "Circuits match uniquely" over a list of property errors. ``make draw`` now fails on property errors, and signoff's LVS compares every size.
 
 One cell name for two devices
-   Magic's generator names a cell from a hash of its parameters, and the replicas' base and band1 tails drew the same name, so one replaced the other (4061 Magic DRC errors, at the commits of the six-half replicas). Every device now gets its own cell name. Drawing the replicas in fewer, wider fingers was dropped, because a 16 um finger carries 2.2 times the current per um of a 4 um one in weak inversion (operating points by hand), and ``make pex`` merges exact parallel fingers of the extraction instead.
+   Magic's generator names a cell from a hash of its parameters, and the replicas' base and band1 tails drew the same name, so one replaced the other (4061 Magic DRC errors, at the commits of the six-half replicas). Every device now gets its own cell name. Wider fingers were dropped, since in weak inversion a 16 um finger carries 2.2 times the current per um of a 4 um one (operating points by hand).
 
 Clock path and preset
 ---------------------
@@ -153,7 +153,7 @@ NOR detector with an armed reset
    The first detector was a NOR latch with a resistor-timed reset, tuned at the corners it was run at, not the tri-state NAND detector of the specification. It was replaced by the nine-NAND detector.
 
 Nine-NAND detector, first cut
-   An rppd pull-up into cap_cmim in the reset path gave in-phase pulses of 403, 557 and 295 ps at tt, ss and ff (schematic, by hand), a spread of 1.89. The capacitor became an inverted PMOS gate sensed by an inverter with a strong NMOS, and the reset path's devices were widened so the resistor sets the ramp. The rppd is now 25 squares.
+   An rppd pull-up into cap_cmim in the reset path gave in-phase pulses of 403, 557 and 295 ps at tt, ss and ff (schematic, by hand), a spread of 1.89. The capacitor is now an inverted PMOS gate, so the delay spreads as rppd alone, and the rppd is 25 squares.
 
 fb from a kit buffer in pfdcp
    pfdcp read -39 ps at tt where the loop settled at -75 ps, because the loop's fb comes from the divider's flop with a slower edge. pfdcp now drives fb from a kit flip-flop of the divider's output type with the divider's load.
@@ -186,7 +186,7 @@ Static phase error with mismatch
    On the nine-NAND detector the 30 samples at tt would have spread near -400 ps, mostly from the dummy sink M24, whose 10 % moved the error by -55 ps (schematic, by hand). M24 and its band shares now carry about four times the sink's current at 1.04 um and the dummy diode is 16 um wide, which gave -83.8 ps at tt. The CI run of add29e1 gives -122.6 ps at tt and -92.1 ps at ss (extracted vco).
 
 Static phase error at each ratio's lock point
-   The whole loop settles at ratio 8 in band 0 but pfdcp judged two bounding points only. pfdcp's nominal run now finds each ratio's lock band and swing on the corner's own ring and reads the error there, and prints lock_share, which must stay at or under 1 so that the mismatch samples run where the nominal error is largest (0.48, 0.81 and 0.48 in the CI run of add29e1, extracted vco). Because fb slips 40 ps a cycle, the measure carries some of the slip and read up to 12.7 ps apart at ss depending on where a pass places its offsets (held-offset decks and a second search by hand, commit 0109ac4). Held offsets would remove that and are not built.
+   The whole loop settles at ratio 8 in band 0 but pfdcp judged two bounding points only. pfdcp's nominal run now finds each ratio's lock band and swing on the corner's own ring and reads the error there, and prints lock_share, which must stay at or under 1 so that the mismatch samples run where the nominal error is largest (0.48, 0.81 and 0.48 in the CI run of add29e1, extracted vco). Since fb slips 40 ps a cycle, the measure read up to 12.7 ps apart at ss with the offsets placed elsewhere (held-offset decks and a second search by hand, commit 0109ac4). Held offsets would remove that and are not built.
 
 Loop bench
 ----------
@@ -219,7 +219,7 @@ Fallback against the whole transistor loop
    The fallback's settling run (a behavioural ring and divider fitted at the corner) read the whole loop's bandwidth 13 to 35 % high and its damping 8 to 31 % low at tt, ss and ff (whole loop by hand at 9fb62a3, fallback at dba3260, extracted vco). ``make kick`` showed that vbp's share at the pulses' time scale agrees with the fallback's within 4 % and the integral step with the band's fit within 2 % (by hand at 6cae495), so the ring's gain was not the cause. A running ring was first thought to add 0.3 fC a cycle to the integral unit near lock, but decks with fb from the divider's flop in both runs find 0.004 fC or less (by hand at 952f090, decks not kept). About 29 ps of the detector's static error comes from fb's 110 ps edge against ref's 26 ps. The fallback is retired (Two-run fallback retired).
 
 Two-run fallback retired
-   Once the whole loop took 15 to 19 minutes a corner, under the 30 past which the specification lets two runs stand in for it, the fallback still read the loop as locked at ff where the whole loop was not (clean clones of 7ab1bc9, extracted vco). The loop bench now makes the block fits once and runs the whole loop at ratios 12 and 8 side by side from the preset swing and the 45 degree step, with the model from the same steps. The behavioural ring and divider and the lock check went with their rows and tests. The settling fit's free final value is the static error, and the mean of the last 16 cycles is printed beside it. The loop deck uses KLU, which finds its operating point in a tenth of the CPU (by hand at e05d9a3, set in ed9759b).
+   Once the whole loop took 15 to 19 minutes a corner, under the 30 past which the specification lets two runs stand in for it, the fallback still read the loop as locked at ff where the whole loop was not (clean clones of 7ab1bc9, extracted vco). The loop bench now makes the block fits once and runs the whole loop at ratios 12 and 8 side by side from the preset swing and the 45 degree step, with the model from the same steps. The settling fit's free final value is the static error, and the mean of the last 16 cycles is printed beside it. The loop deck uses KLU, which finds its operating point in a tenth of the CPU (by hand at e05d9a3, set in ed9759b).
 
 Lock at ff within the run
    At ff the ratio-12 tail still moved 138 ppm at the end of 1.5 us (CI run of 845bdca). Cut at each end time, the 3 us record at ff meets the lock rule from 1.7 us on (by hand at 40adad4), so the ratio-12 run lasts 2 us, and the ratio-8 run stays at 1.5 us for CI's time. The CI run of add29e1 locks at tt, ss and ff (extracted vco).
@@ -228,7 +228,7 @@ Loop deck without an operating point at ss, 1.14 V, -40 C
    At ratio 10 at that crossing the loop deck found no operating point, with the trouble reported on ref_drive. A 1 Tohm shunt on every node (rshunt) lets it converge (placement runs by hand at 54c227e), and leaks a picoampere against the pumps' microamperes. The bench's error names the node that ngspice reports.
 
 CI over its time
-   With the whole loop at two ratios CI took 68.3 minutes and 417.8 CPU-minutes (CI run of 845bdca), against 60 and 400. The preset fit without the ring's start, pfdcp's search starting at -80 ps, the vco configuration's single ring chain, both configurations side by side, KLU on the loop deck and the swapped-switch fault on pfdfd brought the CI run of add29e1 to 46.9 minutes and 320.0 CPU-minutes. A simulation's CPU moves by about a fifth from run to run on this machine.
+   With the whole loop at two ratios CI took 68.3 minutes and 417.8 CPU-minutes (CI run of 845bdca), against 60 and 400. The preset fit without the ring's start, pfdcp's search starting at -80 ps, the vco configuration's single ring chain, both configurations side by side, KLU on the loop deck and the swapped-switch fault on pfdfd brought the CI run of add29e1 to 46.9 minutes and 320.0 CPU-minutes.
 
 Band of the transistor loop
    The loop bench first took its band from the window's fast end with a 5 % margin, band 0 at tt where the search takes band 1. The loop and model benches now take the band as the search does, from the same fits.
@@ -237,10 +237,10 @@ Model and logic
 ---------------
 
 Model bench stopped under the swapped-pump fault
-   Under the planted swap of the pump's switches the model's loop ran away and the bench raised before the cold start, so the fault read as a crash. A ratio that does not settle now prints ``settled_n<ratio> = 0`` and the cold start prints the run's whole length (40 us). The fault now aims at pfdfd's frequency_detection, so no circuit fault moves a row of the model (open, finding 63 of the design review). The cold start with the pump's sign swapped is a unit test (tests/test_loop.py).
+   Under the planted swap of the pump's switches the model's loop ran away and the bench raised before the cold start, so the fault read as a crash. A ratio that does not settle now prints ``settled_n<ratio> = 0`` and the cold start prints the run's whole length (40 us). The fault now aims at pfdfd's frequency_detection, so no circuit fault moves a row of the model (open, finding 63 of the design review).
 
 Late reset pulse at ss read as no pulse
    The model settled at 3.37 MHz at ss where the transistor loop gave 2.11 MHz (CI run of a38c8b4). At ss the late side's reset pulse is a runt below half level once the lag passes about 150 ps, and the detector bench recorded it as zero width. The widths are now each pulse's area over the supply, and the model at ss gave 2.24 MHz on that run's fits (rerun by hand).
 
 Model against the transistor loop
-   With an ideal detector the model's damping ran 26 to 44 % above the transistor loop's, and with the detector's measured widths still 22 to 35 % (the first CI runs of the model, whose commits these notes did not record). The integral unit delivers more charge per pulse pair than its DC current times the widths, about 140 ps of unit current with fb 2.5 ns late at tt. The detector bench now measures that charge and the model adds it to C1 at each pulse pair (commits 1a34f62 and a592179). Against the whole loop the CI run of add29e1 gives 10.7, 17.4 and 14.9 % in bandwidth and 9.3, 10.0 and 16.4 % in damping at tt, ss and ff. Adding the same charge to the proportional path ran the bandwidth 36 % high at tt and was dropped.
+   With an ideal detector the model's damping ran 26 to 44 % above the transistor loop's, and with the detector's measured widths still 22 to 35 % (the first CI runs of the model, whose commits these notes did not record). The integral unit delivers more charge per pulse pair than its DC current times the widths, about 140 ps of unit current with fb 2.5 ns late at tt. The detector bench now measures that charge and the model adds it to C1 at each pulse pair (commits 1a34f62 and a592179). Against the whole loop the CI run of add29e1 gives 10.7, 17.4 and 14.9 % in bandwidth and 9.3, 10.0 and 16.4 % in damping at tt, ss and ff. The same charge added at vbp ran the bandwidth 36 % high at tt and was dropped.
