@@ -131,6 +131,9 @@ d2s tail at minimum length
 NMOS-only preset switch
    It could not pass vctrl near vdd at power-up, so C1 never discharged. A pass gate mended it, with a 0.5/0.5 um PMOS that leaks 0.1 nA or less at 125 C (schematic, by hand, commit not recorded).
 
+Preset level against the supply
+   A resistor-fed diode moved the preset level by 18 mV over 1.14 to 1.26 V, because its current followed vdd. A Vgs/R sink brought this to 3 mV (schematic, by hand, commit not recorded), and the rppd divider has since replaced both (Preset level at ss and ff).
+
 Preset level at ss and ff
    A preset level set by a PMOS threshold moved from -76.8 mV at ss, 1.14 V, -40 C to +143.6 mV at ff, 1.14 V, 125 C (startup bench at the crossings, commit a7ba446). The window's top is now 0.57 of the supply and vpreset a divider of twelve equal rppd units over an 8 um NMOS foot switch, with a pass gate of 288 um onto vctrl (commit 6cc0495). The CI run of add29e1 gives -3.45 to +1.40 mV over every corner and temperature end (extracted vco). With preset low the foot switch still leaks 20.5 nA at tt, 125 C (operating point of vpreset alone, by hand at e6460af), which stands in the open list.
 
@@ -196,6 +199,9 @@ Netlists built against another kit
 
 Kit driver missing from the loop deck
    signoff hands a command bench only the cells that the blocks use, so sg13g2_buf_1 was undefined. The loop bench copies any kit cell its own deck uses.
+
+Lock check started off lock at ss
+   The two-run fallback's lock check at ss began 1863 ppm off lock, because the swing from the fitted curve left the transistor ring fast, and its correction read as the wrong sign (loop bench by hand at eea7b95). It trimmed the swing once by the fitted gain from then on (3c5f72c), and went with the fallback (Two-run fallback retired).
 
 Loop run time
    The first transistor loop ran 70 ns in 150 s of CPU. Dropping a tight reltol gave a factor of 1.4, and the unmerged extraction of the drawn vco (988 devices) still took 44 to 47 minutes for 1.5 us (CI run of a38c8b4). Merging the extraction's parallel fingers (``make pex``) and one proportional cell brought the whole loop to 15 to 19 minutes a corner (Two-run fallback retired). The CI run of add29e1 took 963 to 1106 s for the 2 us run at ratio 12.
