@@ -524,31 +524,38 @@ def detector_deck(at, lags=DETECTOR_LAGS):
         *clocked("pump_en", f"pwl(0 0 2n 0 {2e-9 + EDGE:.4e} {vdd})"),
         "xpfd ref fb pump_en up upb dn dnb vdd 0 pfd",
         "xintegral up upb dn dnb vbn band0 band1 vctrl vdd 0 chargepump",
-        f"xproportional up upb dn dnb vbn band0 band1 vbp vdd 0 {PROPORTIONAL}",
+        f"xproportional up upb dn dnb vbn band0 band1 proportional_out vdd 0 {PROPORTIONAL}",
+        # reads the proportional cell's current into its output from vbp
+        "vproportional vbp proportional_out 0",
         *TRANSIENT_SETUP,
     ]
     for index, lag in enumerate(lags):
         body += [f"alterparam lag={lag:.4e}", "reset", "tran 5p 34n 0 20p",
-                 f"wrdata detector_{index}.txt v(ref) v(fb) v(up) v(dn) v(upb) v(dnb) i(vctrl_src)"]
+                 f"wrdata detector_{index}.txt v(ref) v(fb) v(up) v(dn) v(upb) v(dnb) i(vctrl_src)"
+                 " i(vproportional)"]
     body.append(".endc")
-    return spice.deck("detector pulses and integral charge against the lag of fb behind ref", at,
+    return spice.deck("detector pulses and both pumps' charge against the lag of fb behind ref", at,
                       "\n".join(body), top=False)
 
 
 def detector(at, folder, pump, lags=DETECTOR_LAGS):
     """Against fb's lag behind ref, in the second cycle: the up and dn pulse widths, and the
     integral pump's charge into vctrl (held at the middle of the window, band 0) beyond its DC
-    currents times those widths, as a time at the up current (model.fits.switching_width).
-    With lags near lock alone there is no switching width, and switching_s is None."""
-    names = {f"detector_{index}": ["ref", "fb", "up", "dn", "upb", "dnb", "i_vctrl"]
+    currents times those widths, as a time at the up current (model.fits.switching_width). The
+    proportional cell's charge into vbp gives proportional_s in the same way, at its own up
+    current. With lags near lock alone there is no switching width, and switching_s and
+    proportional_s are None."""
+    names = {f"detector_{index}": ["ref", "fb", "up", "dn", "upb", "dnb", "i_vctrl", "i_vbp"]
              for index in range(len(lags))}
     tables, cpu = run_table(folder, "detector", detector_deck(at, lags), names)
     half = at["vdd"] / 2
-    up, dn, charge = [], [], []
+    up, dn, charge, proportional_charge = [], [], [], []
     for index, lag in enumerate(lags):
         table = tables[f"detector_{index}"]
         # the source holding vctrl reads the current into the node; an up pulse draws it out
         charge.append(-fits.charge(table["time"], table["i_vctrl"], CHARGE_FROM, table["time"][-1]))
+        # the series source reads the current that the proportional cell draws from vbp
+        proportional_charge.append(fits.charge(table["time"], table["i_vbp"], CHARGE_FROM, table["time"][-1]))
         ref_edges, fb_edges = (waveforms.edges(table["time"], table[name], half, rising=True) for name in ("ref", "fb"))
         if ref_edges.size != 2 or fb_edges.size != 2 or abs(fb_edges[1] - ref_edges[1] - lag) > 3e-12:
             raise fits.FitError(f"ref and fb do not rise twice {lag * 1e12:.0f} ps apart")
@@ -569,16 +576,23 @@ def detector(at, folder, pump, lags=DETECTOR_LAGS):
     vs_min, vs_max = window(at["vdd"])
     centre = (vs_min + vs_max) / 2
     currents = [fits.evaluate(pump[name][0], centre, centre) for name in ("integral_up", "integral_dn")]
+    proportional_currents = [fits.evaluate(pump[name][0], centre, centre)
+                             for name in ("proportional_up", "proportional_dn")]
     gain = fits.near_lock_gain(lags, charge, currents[0], 20e-12)
+    proportional_gain = fits.near_lock_gain(lags, proportional_charge, proportional_currents[0], 20e-12)
     slope = fits.width_slope_near_lock(lags, up, dn, 20e-12)
-    switching = None
+    switching = proportional = None
     if lags != NEAR_LOCK_LAGS:
+        _, proportional = fits.switching_width(lags, proportional_charge, up, dn, *proportional_currents)
         lags, switching = fits.switching_width(lags, charge, up, dn, *currents)
         switching = [float(value) for value in switching]
+        proportional = [float(value) for value in proportional]
     return {"up_s": up[middle], "dn_s": dn[middle], "reset_s": (up[middle] + dn[middle]) / 2,
             "lag_s": list(lags), "up_width_s": up, "dn_width_s": dn,
             "switching_s": switching, "charge_c": charge,
-            "near_lock_gain": float(gain), "width_slope": slope, "pulse_height_pct": height}, cpu
+            "proportional_s": proportional, "proportional_charge_c": proportional_charge,
+            "near_lock_gain": float(gain), "proportional_near_lock_gain": float(proportional_gain),
+            "width_slope": slope, "pulse_height_pct": height}, cpu
 
 
 # Divider clock to output
