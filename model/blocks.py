@@ -687,7 +687,8 @@ def measure_blocks(at, folder, ring_start=True):
         "pumps": pump,
         "bias": transimpedance,
         "c1_f": c1,
-        "detector": {name: reset[name] for name in ("reset_s", "lag_s", "up_width_s", "dn_width_s", "switching_s")},
+        "detector": {name: reset[name]
+                     for name in ("reset_s", "lag_s", "up_width_s", "dn_width_s", "switching_s", "proportional_s")},
         "divider": {"delay_s": delay["delay_s"]},
     }
     extra = {"band_freq": [item["freq"] for item in band_fits], "preset_fit_error_pct": start["error_pct"],
@@ -735,6 +736,8 @@ def figures(params, extra):
               ("reset_dn_ps", extra["dn_s"] * 1e12),
               ("switching_lead_ps", detector_table["switching_s"][0] * 1e12),
               ("switching_lag_ps", detector_table["switching_s"][-1] * 1e12),
+              ("proportional_switching_lead_ps", detector_table["proportional_s"][0] * 1e12),
+              ("proportional_switching_lag_ps", detector_table["proportional_s"][-1] * 1e12),
               ("integral_gain_near_lock", extra["near_lock_gain"]),
               ("divider_delay_ps", params["divider"]["delay_s"] * 1e12),
               ("divider_delay_slow_clock_ps", extra["slow_delay_s"] * 1e12)]

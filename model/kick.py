@@ -33,7 +33,7 @@ PARKED = "0 vdd 0 vdd"
 COLUMNS = ["diff", "vctrl", "vbp"]
 
 
-def kick_deck(at, band, swing, target_hz):
+def kick_deck(at, band, swing, target_hz, cases=CASES, stop=STOP):
     bits = levels(band)
     vdd = at["vdd"]
     body = [
@@ -60,10 +60,10 @@ def kick_deck(at, band, swing, target_hz):
         *TRANSIENT_SETUP,
     ]
     charges = {"base": (0, 0), "integral": (INTEGRAL_CHARGE, 0), "proportional": (0, PROPORTIONAL_CHARGE)}
-    for name in CASES:
+    for name in cases:
         integral, proportional = charges[name]
         body += [f"alterparam charge_integral={integral:.4e}", f"alterparam charge_proportional={proportional:.4e}",
-                 "reset", f"tran 5p {STOP:g} 0 {1 / (50 * target_hz):.4e}",
+                 "reset", f"tran 5p {stop:g} 0 {1 / (50 * target_hz):.4e}",
                  f"wrdata {name}.txt v(clkp)-v(clkn) v(vctrl) v(vbp)"]
     body.append(".endc")
     return spice.deck("charge kicks on vctrl and vbp", at, "\n".join(body), top=False)

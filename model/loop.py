@@ -5,14 +5,17 @@ and the ring's phase in cycles:
 
     dV_s/dt = (i_up - i_dn) / C1  +  (V_preset - V_s) / tau_preset     (preset high only)
     tau_b dx/dt = R (i_pup - i_pdn) - x
-    dphi/dt = f_band(V_s + x)
+    dphi/dt = f_b(V_s) + sigma_b (f_b(V_s + x) - f_b(V_s))
 
-The detector is the tri-state one: ref sets up and fb sets dn. Once both edges are in, each
-pulse ends at the width that the detector bench measured for that lag (the ideal detector
-clears both a reset time after the later edge), and C1 takes the charge that the integral
-pump carries beyond its DC currents times those widths, which the same bench measured:
+where sigma_b is vbp's share of the ring's gain, measured with charge kicks on vbp at the
+band's lock point. The detector is the tri-state one: ref sets up and fb sets dn. Once both
+edges are in, each pulse ends at the width that the detector bench measured for that lag (the
+ideal detector clears both a reset time after the later edge), and each pump delivers the
+charge that it carries beyond its DC currents times those widths, measured in the band and at
+the swing where the loop locks:
 
-    dV_s = I_int_up(band, V_s) t_s(lag) / C1                                    (each pair)
+    dV_s = I_int_up(b, V_s) t_s(lag) / C1                                       (each pair)
+    dx = R I_prop_up(b, V_s) t_p(lag) / tau_b
 
 The divider's output toggles every N/2 ring cycles and reaches the detector a divider delay
 later.
@@ -164,7 +167,11 @@ class Loop:
         return swing, excess
 
     def _frequency(self, swing, excess):
-        return self.p.ring_hz(self.band, min(swing + excess, self.p.vdd))
+        p, band = self.p, self.band
+        base = p.ring_hz(band, swing)
+        if excess == 0.0:
+            return base
+        return base + p.vbp_share(band, swing) * (p.ring_hz(band, min(swing + excess, p.vdd)) - base)
 
     def _step(self, h):
         """Swing, excess and phase after h, with the detector's outputs held."""
@@ -201,12 +208,15 @@ class Loop:
 
     def _pair(self):
         # both edges are in, so the lag sets both pulse widths
+        p, band, swing = self.p, self.band, self.swing
         lag = self.fb_time - self.ref_time
-        up_width, dn_width = self.p.pulse_widths(lag)
+        up_width, dn_width = p.pulse_widths(lag, band, swing)
         self.up_end = max(self.ref_time + up_width, self.time)
         self.dn_end = max(self.fb_time + dn_width, self.time)
-        extra = self.p.pump("integral_up", self.band, self.swing) * self.p.switching(lag)
-        self.swing = min(max(self.swing + extra / self.p.c1, 0.0), self.p.vdd)
+        extra = p.pump("integral_up", band, swing) * p.switching(lag, band, swing)
+        self.swing = min(max(swing + extra / p.c1, 0.0), p.vdd)
+        extra = p.pump("proportional_up", band, swing) * p.proportional_switching(lag, band, swing)
+        self.excess += p.transimpedance(band, swing) * extra / p.pole(band, swing)
 
     def _fb_event(self, level):
         self.fb_level = level

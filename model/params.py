@@ -107,10 +107,54 @@ class Parameters:
                 raise ParameterError("detector.switching_s needs one entry for each lag")
             self.switching_table = [_number(f"detector.switching_s[{index}]", value)
                                     for index, value in enumerate(column)]
+        self.proportional_table = None
+        if "proportional_s" in detector:
+            if self.pulse_table is None:
+                raise ParameterError("detector.proportional_s needs the lags of the pulse table")
+            column = _field(detector, "proportional_s", "detector.")
+            if not isinstance(column, list) or len(column) != len(self.pulse_table[0]):
+                raise ParameterError("detector.proportional_s needs one entry for each lag")
+            self.proportional_table = [_number(f"detector.proportional_s[{index}]", value)
+                                       for index, value in enumerate(column)]
+        self.lock_points = [self._lock_point(index, entry)
+                            for index, entry in enumerate(data.get("lock_points") or [])]
         self.divider_delay = _number("divider.delay_s",
                                      _field(_field(data, "divider", ""), "delay_s", "divider."))
         if self.reset < 0 or self.divider_delay < 0 or (self.startup or 0) < 0:
             raise ParameterError("reset, divider delay and start-up time cannot be negative")
+
+    def _lock_point(self, index, entry):
+        """One lock point: its band and swing, vbp's share of the ring's gain there and vbp's
+        transimpedance with the ring running, and the detector's table near lock with both pumps'
+        charge beyond DC, as times at each pump's up current in that band and swing."""
+        where = f"lock_points[{index}]."
+        band = _field(entry, "band", where)
+        if band not in range(BANDS):
+            raise ParameterError(f"{where}band must be 0 to {BANDS - 1}")
+        point = {"band": band,
+                 "swing": _number(where + "swing_v", _field(entry, "swing_v", where), positive=True),
+                 "share": _number(where + "vbp_share", _field(entry, "vbp_share", where), positive=True),
+                 "ohm": _number(where + "vbp_ohm", _field(entry, "vbp_ohm", where), positive=True)}
+        columns = {}
+        for key in ("lag_s", "up_width_s", "dn_width_s", "switching_s", "proportional_s"):
+            column = _field(entry, key, where)
+            if not isinstance(column, list) or len(column) < 3:
+                raise ParameterError(f"{where}{key} needs three or more entries")
+            columns[key] = [_number(f"{where}{key}[{item}]", value) for item, value in enumerate(column)]
+        if len({len(column) for column in columns.values()}) != 1:
+            raise ParameterError(f"{where}tables differ in length")
+        lags = columns["lag_s"]
+        if any(later <= earlier for earlier, later in zip(lags, lags[1:])):
+            raise ParameterError(f"{where}lag_s must rise")
+        if min(columns["up_width_s"] + columns["dn_width_s"]) < 0:
+            raise ParameterError(f"{where}widths cannot be negative")
+        point.update(columns)
+        return point
+
+    def lock_point(self, band, swing):
+        """The lock point measured in this band nearest to swing, or None."""
+        points = [point for point in self.lock_points if point["band"] == band]
+        return min(points, key=lambda point: abs(point["swing"] - swing)) if points else None
 
     # curves
 
@@ -132,18 +176,43 @@ class Parameters:
         return self._poly(self.pumps[name][band], swing)
 
     def transimpedance(self, band, swing):
-        return self._poly(self.transimpedance_curve[band], swing)
+        """vbp over the current into it. The bias bench's fit holds the ring still, so in a band
+        with a lock point the curve is scaled to the transimpedance that the kick measured there
+        with the ring running."""
+        fitted = self._poly(self.transimpedance_curve[band], swing)
+        point = self.lock_point(band, swing)
+        if point is None:
+            return fitted
+        return fitted * point["ohm"] / self._poly(self.transimpedance_curve[band], point["swing"])
 
     def pole(self, band, swing):
         # a fit can bend below zero far outside the window; the pole stays a pole
         return max(self._poly(self.pole_curve[band], swing), 1e-12)
 
-    def pulse_widths(self, lag):
+    def vbp_share(self, band, swing):
+        """vbp's share of the ring's gain, as measured at the band's lock point. A band without
+        one gives vbp's excess the swing's whole gain."""
+        point = self.lock_point(band, swing)
+        return 1.0 if point is None else point["share"]
+
+    def _near(self, band, swing, lag):
+        """The band's lock point when lag lies inside its table, else None."""
+        point = self.lock_point(band, swing)
+        if point is not None and point["lag_s"][0] <= lag <= point["lag_s"][-1]:
+            return point
+        return None
+
+    def pulse_widths(self, lag, band=None, swing=None):
         """The detector's up and dn widths for fb lagging ref by lag (negative when fb leads).
 
-        Without a measured table the detector is the ideal tri-state one. Beyond the table the
-        leading side's pulse grows one for one with the lag and the other keeps its last width.
+        Near lock the band's lock point gives them, further out the wide table. Without a
+        measured table the detector is the ideal tri-state one. Beyond the table the leading
+        side's pulse grows one for one with the lag and the other keeps its last width.
         """
+        point = self._near(band, swing, lag)
+        if point is not None:
+            return (float(np.interp(lag, point["lag_s"], point["up_width_s"])),
+                    float(np.interp(lag, point["lag_s"], point["dn_width_s"])))
         if self.pulse_table is None:
             return max(lag, 0.0) + self.reset, max(-lag, 0.0) + self.reset
         lags, ups, dns = self.pulse_table
@@ -153,13 +222,25 @@ class Parameters:
             return ups[0], dns[0] + lags[0] - lag
         return float(np.interp(lag, lags, ups)), float(np.interp(lag, lags, dns))
 
-    def switching(self, lag):
+    def switching(self, lag, band=None, swing=None):
         """The integral pump's charge per pulse pair beyond its DC current times the widths, as a
-        time at the up current, for fb lagging ref by lag; held at the table's ends beyond it,
-        and zero without a measured table."""
+        time at the up current, for fb lagging ref by lag: from the band's lock point near lock,
+        else from the wide table, held at its ends beyond it, and zero without one."""
+        point = self._near(band, swing, lag)
+        if point is not None:
+            return float(np.interp(lag, point["lag_s"], point["switching_s"]))
         if self.switching_table is None:
             return 0.0
         return float(np.interp(lag, self.pulse_table[0], self.switching_table))
+
+    def proportional_switching(self, lag, band=None, swing=None):
+        """As switching, for the proportional cell's charge into vbp at its up current."""
+        point = self._near(band, swing, lag)
+        if point is not None:
+            return float(np.interp(lag, point["lag_s"], point["proportional_s"]))
+        if self.proportional_table is None:
+            return 0.0
+        return float(np.interp(lag, self.pulse_table[0], self.proportional_table))
 
     def swing_for(self, band, target_hz):
         """The swing inside the window at which a band runs at target_hz."""

@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import blocks, budget, measure, spice, vbpshare  # noqa: E402
+from model import blocks, budget, lockpoints, measure, spice, vbpshare  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model.blocks import TRANSIENT_SETUP, levels  # noqa: E402
 from model.params import ParameterError, Parameters  # noqa: E402
@@ -217,12 +217,33 @@ def search_band(params, ratio):
     return None
 
 
+LOCK_POINT_ERRORS = (spice.SimulationError, measure.MeasureError, blocks.fits.FitError, ParameterError)
+
+
+def lock_point_job(at, folder, data, ratios):
+    """Measures the lock points of ratios on the fits in data; returns their entries and figures."""
+    found = lockpoints.points(Parameters(data), ratios, search_band, REFERENCE_HZ)
+    return lockpoints.measure_points(at, folder / "lock", Parameters(data), data["pumps"], found)
+
+
+def add_lock_points(data, entries, lines):
+    """Puts the lock points into the fits, prints their figures and returns the parameters."""
+    data["lock_points"] = entries
+    for name, value in lines:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return Parameters(data)
+
+
+def with_lock_points(at, folder, data, ratios):
+    return add_lock_points(data, *lock_point_job(at, folder, data, ratios))
+
+
 def model_bench(at, folder):
     data, extra = blocks.measure_blocks(at, folder / "blocks")
     for name, value in blocks.figures(data, extra):
         print(f"{name} = {value:.6g}")
+    params = with_lock_points(at, folder, data, (8, 10, 12))
     (folder / "params.json").write_text(json.dumps(data, indent=2) + "\n")
-    params = Parameters(data)
 
     # the ring's tuning points beside their fits, for the datasheet's curves
     points = {"generator": "model/run.py model", "corner": data["corner"], "vdd": data["vdd"], "temp": data["temp"],
@@ -330,8 +351,8 @@ def budget_bench(at, folder):
     """Random jitter at ratio 12 in the band and swing that the loop locks at, as an estimate."""
     started = time.process_time()
     data, extra = blocks.measure_blocks(at, folder / "blocks", ring_start=False)
+    params = with_lock_points(at, folder, data, (RATIO,))
     (folder / "params.json").write_text(json.dumps(data, indent=2) + "\n")
-    params = Parameters(data)
     band = search_band(params, RATIO)
     if band is None:
         raise ParameterError(f"no band reaches ratio {RATIO} with the search margin at the preset level")
@@ -431,10 +452,19 @@ def loop_bench(at, folder, ratios, run_ns):
     suffixes = {ratio: "" if ratio == ratios[0] else f"_n{ratio}" for ratio in ratios}
     folders = {ratio: folder / f"loop{suffixes[ratio]}" for ratio in ratios}
 
-    with ThreadPoolExecutor(max_workers=len(ratios)) as pool:
+    # the lock points are measured beside the whole-loop runs, which do not read them
+    with ThreadPoolExecutor(max_workers=len(ratios) + 1) as pool:
         runs = {ratio: pool.submit(run_loop, at, folders[ratio], *points[ratio], run_ns[ratio], ratio,
                                    suffixes[ratio]) for ratio in ratios}
+        locks = pool.submit(lock_point_job, at, folder, data, ratios)
     failure = None
+    try:
+        params = add_lock_points(data, *locks.result())
+        (folder / "params.json").write_text(json.dumps(data, indent=2) + "\n")
+    except LOCK_POINT_ERRORS as error:
+        # the whole loop's own figures still print; the model's get none and fail
+        print(f"lock points: {error}", file=sys.stderr)
+        failure, params = error, None
     for ratio in ratios:
         try:
             result = runs[ratio].result()
@@ -451,7 +481,8 @@ def loop_bench(at, folder, ratios, run_ns):
             print(f"{name}{suffix}{unit} = {value:.6g}" if isinstance(value, float) else f"{name}{suffix}{unit} = {value}")
         np.savez(folders[ratio] / "loop.npz", time=result["time_s"], vctrl=result["vctrl"],
                  times=result["times"], errors=result["errors"])
-        compare(params, result, suffix)
+        if params is not None:
+            compare(params, result, suffix)
     if failure is not None:
         raise failure
     return 0

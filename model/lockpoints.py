@@ -1,0 +1,84 @@
+"""Lock points: vbp's share of the ring's gain and both pumps' charge near lock, where each ratio locks."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import kick, measure, nearlock, spice  # noqa: E402
+
+# vbp's excess is over within 60 ns of the kick. Read later, the phase that the kicked ring
+# gains drifts by a few ps against the unkicked run's time steps (band 1 at tt: share 0.86,
+# 0.81 and 0.72 read 60, 100 and 340 ns after the kick, with the same vbp area).
+SHARE_STOP = 160e-9
+SHARE_CASES = ("base", "proportional")
+# two ratios whose swings in one band lie closer than this share one lock point
+SAME_SWING = 5e-3
+
+
+def points(params, ratios, search_band, reference_hz):
+    """Each ratio's lock point as (band, swing, target), the band as the search takes it and
+    the swing from the band's fit. Ratios locking in one band at nearly one swing share the
+    point of the first ratio given."""
+    found = {}
+    for ratio in ratios:
+        band = search_band(params, ratio)
+        if band is None:
+            continue
+        target = ratio * reference_hz
+        swing = params.swing_for(band, target)
+        shared = [key for key, (other, other_swing, _) in found.items()
+                  if other == band and abs(other_swing - swing) < SAME_SWING]
+        found[shared[0] if shared else ratio] = (band, swing, target)
+    return found
+
+
+def share_from_runs(base, kicked, band_slope, target_hz):
+    """vbp's share of the ring's gain from an unkicked and a vbp-kicked run, each a table with
+    time, diff (clkp - clkn), vctrl and vbp."""
+    edges = {name: measure.edges(table["time"], table["diff"], 0.0, rising=True)
+             for name, table in (("base", base), ("kicked", kicked))}
+    _, cycles = kick.phase_gained(edges["base"], edges["kicked"], target_hz, kick.KICK_AT)
+    # vbp's excess over vctrl's, since vbp follows vctrl through its half-buffer
+    area = (kick.excess_area(kicked["time"], kicked["vbp"], base["time"], base["vbp"])
+            - kick.excess_area(kicked["time"], kicked["vctrl"], base["time"], base["vctrl"]))
+    return kick.share(cycles[-1], band_slope, area), area
+
+
+def vbp_share(at, folder, params, band, swing, target_hz):
+    cpu = spice.run(folder, "share", kick.kick_deck(at, band, swing, target_hz, SHARE_CASES, SHARE_STOP))
+    tables = {name: spice.read_table(Path(folder) / f"{name}.txt", kick.COLUMNS) for name in SHARE_CASES}
+    slope = (params.ring_hz(band, swing + 1e-3) - params.ring_hz(band, swing - 1e-3)) / 2e-3
+    found, area = share_from_runs(tables["base"], tables["proportional"], slope, target_hz)
+    return {"share": found, "ohm": area / kick.PROPORTIONAL_CHARGE, "cpu": cpu}
+
+
+def measure_points(at, folder, params, pump, found):
+    """The lock points' tables in the model's parameter form, with the figures for the log."""
+    folder = Path(folder)
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=2 * max(len(found), 1)) as pool:
+        for key, (band, swing, target) in found.items():
+            jobs[key] = (pool.submit(vbp_share, at, folder / f"share_n{key}", params, band, swing, target),
+                         pool.submit(nearlock.measure, at, folder / f"nearlock_n{key}", pump, band, swing))
+        results = {key: (share.result(), table.result()) for key, (share, table) in jobs.items()}
+    entries, lines = [], []
+    for key, (share, table) in results.items():
+        band, swing, _ = found[key]
+        entries.append({"band": band, "swing_v": swing, "vbp_share": share["share"], "vbp_ohm": share["ohm"],
+                        **{name: [float(value) for value in table[name]]
+                           for name in ("lag_s", "up_width_s", "dn_width_s", "switching_s", "proportional_s")}})
+        lines += [(f"lock_band_n{key}", band), (f"lock_swing_n{key}_v", swing),
+                  (f"vbp_share_n{key}", share["share"]),
+                  (f"vbp_ohm_n{key}", share["ohm"]),
+                  (f"vbp_ohm_fit_n{key}", params.transimpedance(band, swing)),
+                  (f"integral_gain_lock_n{key}", table["integral_gain"]),
+                  (f"proportional_gain_lock_n{key}", table["proportional_gain"]),
+                  (f"share_cpu_n{key}_s", share["cpu"]),
+                  (f"nearlock_cpu_n{key}_s", table["cpu_s"])]
+    if not all(np.isfinite(value) for _, value in lines):
+        raise measure.MeasureError("a lock point's figure is not finite")
+    return entries, lines
