@@ -30,9 +30,10 @@ EDGE_TOLERANCE = 3e-12
 NEAR = 20e-12
 # ngspice restarts its step small at every breakpoint, so a source of breakpoints alone, one
 # every 20 ps from 0.2 ns before each ref edge to 1.4 ns after it, holds the step fine through
-# the pulses while it grows to MAX_STEP between them. At tt in band 1 it kept within 0.013 fC
-# and 1.2 ps of a run at 10 ps steps throughout, closer than 20 ps steps throughout, and took
-# 76 CPU-seconds against their 121.
+# the pulses while it grows to MAX_STEP between them. At tt (band 1) and ss (band 2) both gains
+# came within 0.6 % and the widths within 1.2 ps of runs at 10 ps steps throughout, which took
+# 201 and 211 CPU-seconds against 80 and 76. 20 ps steps throughout took 121 at tt and were 3 %
+# off in the integral gain.
 GRID_STEP = 20e-12
 GRID_SPAN = (-0.2e-9, 1.4e-9)
 # The largest step is kept off the 10 ps grid that the edges lie on: at 20 ps, a run of full
