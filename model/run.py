@@ -337,12 +337,15 @@ def detector_bench(at, folder):
     pump, pump_cpu = blocks.pumps(at, folder / "pumps")
     reset, detector_cpu = blocks.detector(at, folder / "detector", pump, blocks.NEAR_LOCK_LAGS)
     print(f"integral_gain_near_lock = {reset['near_lock_gain']:.6g}")
+    print(f"proportional_gain_near_lock = {reset['proportional_near_lock_gain']:.6g}")
     print(f"reset_up_ps = {reset['up_s'] * 1e12:.6g}")
     print(f"reset_dn_ps = {reset['dn_s'] * 1e12:.6g}")
     print(f"pulse_height_pct = {reset['pulse_height_pct']:.6g}")
     print(f"width_slope_near_lock = {reset['width_slope']:.6g}")
-    for lag, charge in zip(blocks.NEAR_LOCK_LAGS, reset["charge_c"]):
-        print(f"charge_{'lead' if lag < 0 else 'lag'}{abs(lag) * 1e12:.0f}_fc = {charge * 1e15:.6g}")
+    for lag, charge, proportional in zip(blocks.NEAR_LOCK_LAGS, reset["charge_c"], reset["proportional_charge_c"]):
+        name = f"{'lead' if lag < 0 else 'lag'}{abs(lag) * 1e12:.0f}"
+        print(f"charge_{name}_fc = {charge * 1e15:.6g}")
+        print(f"proportional_charge_{name}_fc = {proportional * 1e15:.6g}")
     print(f"detector_cpu_s = {pump_cpu + detector_cpu:.1f}")
     return 0
 
