@@ -355,17 +355,17 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 67
      - The model adds vbp's excess to the swing and gives it the ring's whole gain, while the ring's gain to vbp alone is 0.73 to 1.18 of its gain to the swing by band and corner (``make kick``). vbp's share is measured only in the budget bench, in ratio 12's band, and the model reads ratio 8 25.0 and 30.6 % low at tt and ss.
      - high
-     - Open. The block fits measure vbp's share in each band that a ratio takes, at its lock swing, and the model's frequency becomes f_b(V_s) + sigma_b (f_b(V_s + x) - f_b(V_s)).
+     - Mended. The loop, model and budget benches measure each ratio's lock point, where a charge kick on vbp with the ring running gives vbp's share (0.72 to 1.13) and its transimpedance, and the model's frequency is f_b(V_s) + sigma_b (f_b(V_s + x) - f_b(V_s)) (Design failures, Model's loop gain over the bands).
      - model_bandwidth_n8, model_bandwidth and model_damping at tt, ss and ff.
    * - 68
-     - The model gives the proportional path only its DC current times the pulse width, while the integral unit carries 0.365 to 6.14 times its DC charge near lock. An unmeasured common factor of 1.2 on the proportional path brings all six whole-loop runs within 11 % (Design failures, Model's proportional path over the bands (open, analysis)).
+     - The model gives the proportional path only its DC current times the pulse width, while the integral unit carries 0.365 to 6.14 times its DC charge near lock. An unmeasured common factor of 1.2 on the proportional path brings all six whole-loop runs within 11 % (CI run of add29e1).
      - medium
-     - Open. The detector deck senses the proportional cell's output current and integrates its charge per pulse pair at each lag, and the model adds the charge beyond DC current times width to vbp's excess. No factor is fitted to the whole loop.
+     - Mended. The detector deck and the lock points' deck sense the proportional cell's current into vbp, and the model adds its charge beyond DC current times width to vbp's excess at each pulse pair. No factor is fitted to the whole loop.
      - The proportional charge printed beside the integral one; the model rows.
    * - 69
      - The near-lock charge is measured in band 0 at the window's middle and scaled by DC current into the band that each ratio takes (ratio 12 runs in band 1 at tt, band 2 at ss and band 3 at ss, 1.14 V, -40 C), though switch charge and node slewing do not scale with it. The table is dense only within 20 ps of zero, while the loop settles at -7 to -95 ps.
      - medium
-     - Open. The detector deck runs in each band that a ratio takes, at that ratio's lock swing, with lags dense from -100 to +20 ps, and the model uses the charge measured in that band. The open list's reason for model_bandwidth_n8, which states the reverse, is corrected.
+     - Mended. One transient at each lock point steps fb over nine lags from -100 to +20 ps, three reference cycles each, and the model takes both pumps' charge from the table of the band where it runs. The open list's reason is corrected.
      - The model rows; the open list read against the code.
    * - 70
      - Both pumps take the same up and dn, so removing the detector's width gain of 1.44 to 1.91 also weakens the proportional path while the integral path is restored by current. From the landed runs at ratio 12 the damping would fall to 0.46 to 0.61 at tt, 0.41 to 0.55 at ss and 0.52 to 0.69 at ff, with ss at 1.37 to 1.47 MHz (estimate).
@@ -380,7 +380,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 72
      - A near-lock table of 13 to 25 lags at about half a CPU-minute a lag, in two or three lock bands, in the loop, model and budget benches at three corners, would add 156 to 450 CPU-minutes to CI's 278.
      - medium
-     - Open. Each new measurement is one transient a lock band (about nine lags held a few cycles each), only in the bands that the ratios take at that corner, so that CI stays under 60 minutes and 400 CPU-minutes without dropping a row, corner, ratio or sample.
+     - Mended. Each lock point costs one near-lock transient (77 to 99 CPU-seconds) and one kick run of two 160 ns transients (53 to 84 CPU-seconds), in the points that the bench's ratios take, and the loop bench measures them beside its whole-loop runs.
      - The README's CPU table from the CI run.
    * - 73
      - At ff, 1.26 V, -40 C with slow passives the ring's tuning run in band 0 at vs_min stops at 2.5 ns on xvco.lb1_3, a band-1 load node that its switch leaves floating, so the block fits stop and the crossing has no whole-loop figure.
@@ -390,5 +390,5 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 74
      - The failure notes, this review and the datasheet had grown into logs, and the datasheet's prose stated an earlier design (C1 of 120 pF, eight proportional units, a detector table from the CI run of f8408ce).
      - medium
-     - Open. Each failure note says in a few lines what failed, why, what mended it and which run shows it, with the history left to git. The datasheet's prose states the present design from the netlists, and every figure names its run.
+     - Mended. Each failure note says in a few lines what failed, why, what mended it and which run shows it, with the history left to git (about a quarter of the former size). The datasheet's prose states the present design from the netlists, and every figure names its run.
      - Reading the documents against the netlists and the CI run that they name.

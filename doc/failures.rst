@@ -31,6 +31,13 @@ Damping over the bands (open)
 
    What stays open is ss at the bottom of the aim with 1.71 MHz, and the crossings' spread from 1.2 to 4.9 MHz (Whole loop at the crossings (open)). Both wait for the near-lock path.
 
+Model's loop gain over the bands
+   The model read the whole loop's bandwidth 25.0, 30.6 and 14.0 % low at ratio 8 (band 0 at tt, ss and ff) and 17 % high at ratio 12 at ss (band 2), on the fits and whole-loop records of the CI run of add29e1. It gave vbp's excess the ring's whole gain, gave the proportional cell only its DC current times the pulse widths, and took the integral unit's charge near lock from band 0 at the window's middle, scaled into other bands by DC current.
+
+   The fits now measure each ratio's lock point: vbp's share of the ring's gain and vbp's transimpedance from a charge kick on vbp with the ring running, and both pumps' charge at nine lags from -100 to +20 ps in that band and swing. vbp's share runs 0.72 (band 2, ss) to 1.13 (band 0, ss), the kicked transimpedance 1 to 15 % above the bias bench's fit, which holds the ring still, and the proportional cell carries 2.3 to 2.7 times its DC charge per ps of lag near lock. On those measurements (fits run by hand at commit 9711a71, extracted vco) against the whole-loop records of the loop bench at cdac349 (by hand, same circuits), the model comes within 2.2 to 11.1 % in bandwidth and 1.5 to 11.9 % in damping at ratios 12 and 8 at tt, ss and ff, against 4.0 to 30.6 % before. The stretch aim of 10 % is still missed at ratio 12 at tt (11.1 and 11.9 %) and at ratio 8 at ff (11.1 % in bandwidth).
+
+Whole loop at the crossings (open)). Both wait for the near-lock path.
+
 Model's proportional path over the bands (open, analysis)
    The model reads the whole loop's bandwidth 25.0, 30.6 and 14.0 % low at ratio 8 (band 0 at tt, ss and ff), 15 % low at ratio 12 at ff (band 0) and 17 % high at ss (band 2), on the block fits and whole-loop records of the CI run of add29e1. It gives vbp's excess the ring's whole gain. Rerun in Python on those fits by hand, the model with its proportional currents scaled by vbp's share in each band and a common factor of 1.2 comes within 11 % of all six whole-loop runs in bandwidth and damping, against 28 % unscaled. The factor is not measured, and fitting it to the loop that the model is judged against would defeat the rows. Nothing is built. The mend is to measure vbp's share in each band and the proportional charge per pulse in the block fits (findings 67 to 69 of the design review). model_bandwidth_n8 stays in the open list.
 
@@ -210,7 +217,7 @@ Loop bandwidth at tt and ff
    The first loop (C1 23 pF, eight proportional units) settled at 3.94 MHz at tt and 4.61 MHz at ff, over 3.5 MHz, because the near-threshold ring's gain and stage capacitance were not those the plan assumed (schematic, by hand, commit not recorded). Fewer proportional units and a larger C1 mended it.
 
 Loop on the drawn ring
-   The drawn ring has about two thirds of the schematic's gain, and the model's damping ran 14 to 24 % above the transistor loop's at tt and ff (by hand at c66d1b7, extracted vco), since it gives vbp's excess the ring's whole gain. The loop was resized, and the model is now judged against the whole loop, with damping within 9.3, 10.0 and 16.4 % at tt, ss and ff (CI run of add29e1). The proportional path's share is still open (Model's proportional path over the bands (open, analysis)).
+   The drawn ring has about two thirds of the schematic's gain, and the model's damping ran 14 to 24 % above the transistor loop's at tt and ff (by hand at c66d1b7, extracted vco), since it gives vbp's excess the ring's whole gain. The loop was resized, and the model is now judged against the whole loop, with damping within 9.3, 10.0 and 16.4 % at tt, ss and ff (CI run of add29e1). vbp's share and the proportional charge near lock are now measured at each lock point (Model's loop gain over the bands).
 
 Loop bandwidth at ff in band 0
    With the six-unit band1 segment ff takes band 0 at ratio 12, where vbp's share of the gain is largest, and the fallback's settling run gave 3.97 MHz (loop bench by hand at 56a0b67). Seven proportional units and C1 of 120 pF brought it to 3.22 MHz (by hand at 7d1f8b2). On the present design (42-unit cell, C1 of 136 pF) the whole loop at ff gives 2.21 MHz (CI run of add29e1, extracted vco).
