@@ -43,10 +43,12 @@ phase_noise: venv
 	$(PYTHON) model/plots.py noise build/signoff/culsbpll.sim.budget/spec/budget/$(CORNER) \
 	  doc/phase_noise_$(CORNER).png "phase noise by source at $(CORNER), ratio 12 (estimate)"
 
-# the loop bench at one corner and one ratio (8, 10 or 12), outside CI
+# the loop bench at one corner and one ratio (8, 10 or 12), outside CI; at a crossing with
+# WHOLE=signoff/crossings/whole.toml CORNER=ff_slow_passives
 RATIO ?= 12
+WHOLE ?= signoff/whole/culsbpll.toml
 whole: netlist venv pex
-	signoff sim signoff/whole/culsbpll.toml loop_whole_n$(RATIO) --corner $(CORNER)
+	signoff sim $(WHOLE) loop_whole_n$(RATIO) --corner $(CORNER)
 
 # charge kicks on vctrl and vbp of the drawn vco at the loop's bands, outside CI
 kick: netlist venv pex

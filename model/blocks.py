@@ -98,6 +98,9 @@ def tune_deck(at, runs, tag, timing=(8e-9, 25e-9, 15e-12)):
         "cload clk_out 0 250f",
         ".param tune_swing=0.5 tune_band0=0 tune_band1=0",
         ".ic v(clkp)={vdd} v(clkn)={vdd-tune_swing}",
+        # A load node that its band switch leaves floating stopped the run with a time step too
+        # small at ff, 1.26 V, -40 C with slow passives; the loop deck's 1 Tohm shunt holds it.
+        ".options rshunt=1e12",
         *TRANSIENT_SETUP,
     ]
     for band, index, swing in runs:
