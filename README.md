@@ -121,7 +121,7 @@ Each bench's runs in the CI run of add29e1, as wall minutes from the time signof
 | planted faults | 3 | pump_mirror (pfdcp at tt, ss and ff, 6.0), pump_switches (pfdfd at tt, ss and ff, 4.4) and search_direction (logic, 1.3) side by side in 364 s | | |
 | vco configuration | 3 and 1 fault | ring bench's band-3 top chain 3.4 / 3.2 / 4.2; layout_via 0.3 | 11.1 | |
 
-The loop and budget benches fit the preset level without the ring's start, which only the model's cold start reads; the drawn vco's configuration runs only the chain of the ring bench that its one row reads; `make signoff` runs both configurations side by side; the loop deck finds its operating point with KLU, which halves the placement runs (99, 75 and 86 s in the CI run of dd1404e); and the swapped-switch fault aims at pfdfd instead of the model bench. The CI runs of dd1404e and e05d9a3, before the last two changes, took 49.4 minutes and 349.7 CPU-minutes and 57.9 minutes and 417.0 CPU-minutes for the same work: on this shared machine a simulation's CPU moves by about a fifth from run to run (the ratio-12 run at tt took 1246 and 1523 s there on the same deck). The run of add29e1 came in 20 % under the plan's 400 CPU-minutes, about that spread.
+The loop and budget benches fit the preset level without the ring's start, which only the model's cold start reads; the drawn vco's configuration runs only the chain of the ring bench that its one row reads; `make signoff` runs both configurations side by side; the loop deck finds its operating point with KLU, which halves the placement runs (99, 75 and 86 s in the CI run of dd1404e); and in that run the swapped-switch fault aimed at pfdfd instead of the model bench. It has since returned to the model bench's cold_start row, which takes about 5 CPU-minutes a corner under it (4.5, 4.9 and 5.5 at tt, ss and ff, run outside CI on the schematic with the drawn vco). The CI runs of dd1404e and e05d9a3, before the last two changes, took 49.4 minutes and 349.7 CPU-minutes and 57.9 minutes and 417.0 CPU-minutes for the same work: on this shared machine a simulation's CPU moves by about a fifth from run to run (the ratio-12 run at tt took 1246 and 1523 s there on the same deck). The run of add29e1 came in 20 % under the plan's 400 CPU-minutes, about that spread.
 
 ## Use
 
