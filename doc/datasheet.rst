@@ -147,7 +147,11 @@ Behavioural model
 
 The model (``model/loop.py``) is a time-domain loop fitted to block benches that the same command runs at the same corner (``model/blocks.py``). The detector and divider are event-driven. Between events it integrates the swing on C1, the proportional pump's excess at vbp through the bias generator's fitted transimpedance and pole, and the ring's phase at the band's alpha-power frequency. The fits are the ring's tuning in every band at four swings, the preset level and its settling, both pumps' currents against swing and band, the bias generator's transimpedance and pole, C1, the detector's pulse widths against the lag of fb (each pulse's area over the supply, so that a runt counts in proportion), the integral unit's charge per pulse pair against the same lag, and the divider's delay. The model bench prints every fit error. The cocotb bench (``tb/``) closes the RTL in Icarus around the model one reference period at a time.
 
-The integral unit delivers more charge per pulse pair than its DC current times the pulse widths, so the model adds the measured excess to C1 at each pair, scaled by the unit current in the loop's band and at its swing. The detector bench measures that charge in band 0 with the unit's output held at the middle of the window. Three points are open (findings 67 to 69 of the design review). The model gives vbp's excess the ring's whole gain to the swing, while the ring's gain to vbp alone is 0.73 to 1.18 of it by band and corner (``make kick`` by hand at commit 6cae495, extracted vco). It gives the proportional path only its DC charge. And it scales the band-0 charge into other bands by their DC current, though switch charge and node slewing do not scale with it. Against the whole loop in the CI run of add29e1 it reads the bandwidth within 10.7, 17.4 and 14.9 % at ratio 12 at tt, ss and ff, but 25.0, 30.6 and 14.0 % low at ratio 8, which stands in the open list (Design failures, Model's proportional path over the bands (open, analysis)).
+Each bench that runs the model also measures the points where its ratios lock (``model/lockpoints.py``), in the band that the search takes and at the swing that the band's fit gives for the target. At each point a charge of 13.5 fC is kicked onto vbp with the ring running, and the phase that the ring gains over an unkicked run, against vbp's excess area, gives vbp's share of the ring's gain (sigma_b) and vbp's transimpedance there. One more transient steps fb over nine lags from -100 to +20 ps, three reference cycles each, and reads both pumps' charge per pulse pair (``model/nearlock.py``). The model's ring then runs at
+
+   dphi/dt = f_b(V_s) + sigma_b (f_b(V_s + x) - f_b(V_s))
+
+and at each pulse pair C1 takes the integral unit's charge beyond its DC current times the widths and vbp's excess takes the proportional cell's, from the table of the band where the loop runs. Outside that table, and in a band without a lock point, the wide detector table (band 0, window's middle) is scaled by the unit current. vbp's transimpedance in a band with a lock point is the bias bench's fit scaled to the kick's figure, since the bias bench holds the ring still. We fit no factor to the whole loop, because the model is judged against it.
 
 Loop bench
 ----------
