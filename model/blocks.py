@@ -505,33 +505,38 @@ NEAR_LOCK_LAGS = (-20e-12, 0.0, 20e-12)
 CHARGE_FROM = 20e-9
 
 
-def detector_deck(at, lags=DETECTOR_LAGS):
-    vdd = at["vdd"]
-    vs_min, vs_max = window(at["vdd"])
-    edges = f"pulse(0 {{vdd}} 10n {EDGE} {EDGE} {10e-9 - EDGE:.4e} 20n)"
-    late = f"pulse(0 {{vdd}} {{10n + lag}} {EDGE} {EDGE} {10e-9 - EDGE:.4e} 20n)"
-    body = [
-        ".param lag=0",
+def pumps_on_detector(vdd, band, swing, ref, fb):
+    """The detector driving both pump units, vctrl held at vdd - swing and the ring held still,
+    with ref and fb from the sources given; i(vctrl_src) and i(vproportional) read the charge."""
+    bits = levels(band)
+    return [
         "vdd vdd 0 {vdd}",
         "vddb vddb 0 {vdd}",
-        f"vctrl_src vctrl 0 {vdd - (vs_min + vs_max) / 2:.6f}",
-        *level("band0", 0), *level("band1", 0),
+        f"vctrl_src vctrl 0 {vdd - swing:.6f}",
+        *level("band0", bits["band0"] * vdd), *level("band1", bits["band1"] * vdd),
         "ven en 0 {vdd}",
         VCO,
         # the ring is held still: vbn comes from the replica alone
         "vring_hold clkp clkn 0",
         C2,
         *WIRES,
-        *clocked("ref", edges),
-        *clocked("fb", late),
+        *clocked("ref", ref),
+        *clocked("fb", fb),
         *clocked("pump_en", f"pwl(0 0 2n 0 {2e-9 + EDGE:.4e} {vdd})"),
         "xpfd ref fb pump_en up upb dn dnb vdd 0 pfd",
         "xintegral up upb dn dnb vbn band0 band1 vctrl vdd 0 chargepump",
         f"xproportional up upb dn dnb vbn band0 band1 proportional_out vdd 0 {PROPORTIONAL}",
         # reads the proportional cell's current into its output from vbp
         "vproportional vbp proportional_out 0",
-        *TRANSIENT_SETUP,
     ]
+
+
+def detector_deck(at, lags=DETECTOR_LAGS):
+    vdd = at["vdd"]
+    vs_min, vs_max = window(at["vdd"])
+    edges = f"pulse(0 {{vdd}} 10n {EDGE} {EDGE} {10e-9 - EDGE:.4e} 20n)"
+    late = f"pulse(0 {{vdd}} {{10n + lag}} {EDGE} {EDGE} {10e-9 - EDGE:.4e} 20n)"
+    body = [".param lag=0", *pumps_on_detector(vdd, 0, (vs_min + vs_max) / 2, edges, late), *TRANSIENT_SETUP]
     for index, lag in enumerate(lags):
         body += [f"alterparam lag={lag:.4e}", "reset", "tran 5p 34n 0 20p",
                  f"wrdata detector_{index}.txt v(ref) v(fb) v(up) v(dn) v(upb) v(dnb) i(vctrl_src)"

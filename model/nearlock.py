@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import blocks, fits, spice  # noqa: E402
 from model import measure as waveforms  # noqa: E402
-from model.blocks import C2, EDGE, PROPORTIONAL, TRANSIENT_SETUP, VCO, WIRES, clocked, level, levels  # noqa: E402
+from model.blocks import EDGE, TRANSIENT_SETUP  # noqa: E402
 
 PERIOD = 1 / blocks.REFERENCE_HZ
 FIRST_EDGE = 10e-9
@@ -108,28 +108,10 @@ def grid_source(plan):
 
 def deck(at, band, swing, plan, step=MAX_STEP):
     vdd = at["vdd"]
-    bits = levels(band)
     ref = f"pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"
     stop = windows(len(plan))[-1][1] + 0.5e-9
     body = [
-        "vdd vdd 0 {vdd}",
-        "vddb vddb 0 {vdd}",
-        f"vctrl_src vctrl 0 {vdd - swing:.6f}",
-        *level("band0", bits["band0"] * vdd), *level("band1", bits["band1"] * vdd),
-        "ven en 0 {vdd}",
-        VCO,
-        # the ring is held still: vbn comes from the replica alone
-        "vring_hold clkp clkn 0",
-        C2,
-        *WIRES,
-        *clocked("ref", ref),
-        *clocked("fb", fb_source(vdd, plan)),
-        *clocked("pump_en", f"pwl(0 0 2n 0 {2e-9 + EDGE:.4e} {vdd})"),
-        "xpfd ref fb pump_en up upb dn dnb vdd 0 pfd",
-        "xintegral up upb dn dnb vbn band0 band1 vctrl vdd 0 chargepump",
-        f"xproportional up upb dn dnb vbn band0 band1 proportional_out vdd 0 {PROPORTIONAL}",
-        # reads the proportional cell's current into its output from vbp
-        "vproportional vbp proportional_out 0",
+        *blocks.pumps_on_detector(vdd, band, swing, ref, fb_source(vdd, plan)),
         f"vgrid grid 0 {grid_source(plan)}",
         "rgrid grid 0 1meg",
         *TRANSIENT_SETUP,

@@ -98,30 +98,25 @@ class Parameters:
             if any(later <= earlier for earlier, later in zip(lags, lags[1:])) or min(ups + dns) < 0:
                 raise ParameterError("detector lags must rise and its widths cannot be negative")
             self.pulse_table = (lags, ups, dns)
-        self.switching_table = None
-        if "switching_s" in detector:
-            if self.pulse_table is None:
-                raise ParameterError("detector.switching_s needs the lags of the pulse table")
-            column = _field(detector, "switching_s", "detector.")
-            if not isinstance(column, list) or len(column) != len(self.pulse_table[0]):
-                raise ParameterError("detector.switching_s needs one entry for each lag")
-            self.switching_table = [_number(f"detector.switching_s[{index}]", value)
-                                    for index, value in enumerate(column)]
-        self.proportional_table = None
-        if "proportional_s" in detector:
-            if self.pulse_table is None:
-                raise ParameterError("detector.proportional_s needs the lags of the pulse table")
-            column = _field(detector, "proportional_s", "detector.")
-            if not isinstance(column, list) or len(column) != len(self.pulse_table[0]):
-                raise ParameterError("detector.proportional_s needs one entry for each lag")
-            self.proportional_table = [_number(f"detector.proportional_s[{index}]", value)
-                                       for index, value in enumerate(column)]
+        self.switching_table = self._lag_column(detector, "switching_s")
+        self.proportional_table = self._lag_column(detector, "proportional_s")
         self.lock_points = [self._lock_point(index, entry)
                             for index, entry in enumerate(data.get("lock_points") or [])]
         self.divider_delay = _number("divider.delay_s",
                                      _field(_field(data, "divider", ""), "delay_s", "divider."))
         if self.reset < 0 or self.divider_delay < 0 or (self.startup or 0) < 0:
             raise ParameterError("reset, divider delay and start-up time cannot be negative")
+
+    def _lag_column(self, detector, key):
+        """A column of the detector's table over the pulse table's lags, or None without one."""
+        if key not in detector:
+            return None
+        if self.pulse_table is None:
+            raise ParameterError(f"detector.{key} needs the lags of the pulse table")
+        column = _field(detector, key, "detector.")
+        if not isinstance(column, list) or len(column) != len(self.pulse_table[0]):
+            raise ParameterError(f"detector.{key} needs one entry for each lag")
+        return [_number(f"detector.{key}[{index}]", value) for index, value in enumerate(column)]
 
     def _lock_point(self, index, entry):
         """One lock point: its band and swing, vbp's share of the ring's gain there and vbp's
@@ -226,21 +221,19 @@ class Parameters:
         """The integral pump's charge per pulse pair beyond its DC current times the widths, as a
         time at the up current, for fb lagging ref by lag: from the band's lock point near lock,
         else from the wide table, held at its ends beyond it, and zero without one."""
-        point = self._near(band, swing, lag)
-        if point is not None:
-            return float(np.interp(lag, point["lag_s"], point["switching_s"]))
-        if self.switching_table is None:
-            return 0.0
-        return float(np.interp(lag, self.pulse_table[0], self.switching_table))
+        return self._beyond("switching_s", self.switching_table, lag, band, swing)
 
     def proportional_switching(self, lag, band=None, swing=None):
         """As switching, for the proportional cell's charge into vbp at its up current."""
+        return self._beyond("proportional_s", self.proportional_table, lag, band, swing)
+
+    def _beyond(self, key, wide, lag, band, swing):
         point = self._near(band, swing, lag)
         if point is not None:
-            return float(np.interp(lag, point["lag_s"], point["proportional_s"]))
-        if self.proportional_table is None:
+            return float(np.interp(lag, point["lag_s"], point[key]))
+        if wide is None:
             return 0.0
-        return float(np.interp(lag, self.pulse_table[0], self.proportional_table))
+        return float(np.interp(lag, self.pulse_table[0], wide))
 
     def swing_for(self, band, target_hz):
         """The swing inside the window at which a band runs at target_hz."""
