@@ -325,7 +325,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 60
      - At ratio 10 and at the crossings with slow passives the whole loop's damping reaches 1.6 and it does not lock within its run.
      - medium
-     - Not mended (open). On commit add29e1 ratio 10 at ss, 1.14 V, 125 C with fast passives locks (2.01 MHz, damping 0.909). At ff, 1.26 V, -40 C with slow passives no loop runs (finding 73).
+     - Not mended (open). On commit add29e1 ratio 10 at ss, 1.14 V, 125 C with fast passives locks (2.01 MHz, damping 0.909). At ff, 1.26 V, -40 C with slow passives the whole loop now locks at ratios 12, 10 and 8 with damping 1.15 to 1.20 (finding 73).
      - The loop bench through copies of ``signoff/crossings/culsbpll.toml`` at ratios 12, 10 and 8 (Design failures, Whole loop at the crossings (open)).
    * - 61
      - At ss, 1.14 V, -40 C at ratio 10 the loop deck fails at its operating point.
@@ -335,7 +335,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 63
      - No circuit fault moves a row of the model any more: the switch fault fails frequency_detection on pfdfd and the mirror fault pump_window on pfdcp.
      - high
-     - Open. The swapped switches fail cold_start on the model bench again, or another circuit slip aims at a model row, with four faults in all. CI's 277.8 CPU-minutes on commit cdac349 leave room.
+     - Mended. The swapped switches fail cold_start on the model bench again (40 us at tt, ss and ff against 20 us, ``signoff sim`` by hand on the patched copy of b8cf100 and of the lock points' code), with four faults in all.
      - CI's planted faults, one of them with fails = spec:cold_start or another model row.
    * - 64
      - The detector's width difference grows 1.44 to 1.91 times as fast as the lag (attempt 5, which kept the reset). The reset NAND's 2.8 um of gate on up_edge and dn_edge, pulled up by 0.3 um PMOS, answers a lone lagging edge later than two together, skewed stages stretch short pulses differently from long ones, the in-phase pulse spreads from 129 ps (ff, 125 C) to 197 ps (ss, -40 C), and the 1.2/0.6 um drivers reach 71 % of the supply at ss.
@@ -385,7 +385,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 73
      - At ff, 1.26 V, -40 C with slow passives the ring's tuning run in band 0 at vs_min stops at 2.5 ns on xvco.lb1_3, a band-1 load node that its switch leaves floating, so the block fits stop and the crossing has no whole-loop figure.
      - medium
-     - Open. The tuning deck takes the loop deck's 1 Tohm shunt, or the off segment's node is held, and the whole loop runs there at ratios 12, 10 and 8. The stopped deck runs through under Gear or with the shunt (Design failures, Whole loop at the crossings (open)).
+     - Mended. The tuning deck takes the loop deck's 1 Tohm shunt, and the whole loop there locks at ratios 12, 10 and 8 at 2.05 to 2.14 MHz with damping 1.15 to 1.20 (``make whole`` by hand at 349593b and b8cf100, Design failures, Whole loop at the crossings (open)).
      - ``make whole`` at ff, 1.26 V, -40 C with slow passives.
    * - 74
      - The failure notes, this review and the datasheet had grown into logs, and the datasheet's prose stated an earlier design (C1 of 120 pF, eight proportional units, a detector table from the CI run of f8408ce).

@@ -70,7 +70,37 @@ Whole loop at the crossings (open)
 
    At ss, 1.14 V, -40 C ratio 12 sits just under the bandwidth and damping rows and ratio 8 does not lock in 1.5 us (1461 ppm). At ff, 1.14 V, 125 C every ratio is over 3.5 MHz. The loop's gain follows the band and temperature far more than the ratio, mostly through the integral unit's charge near lock (0.365 at ss, -40 C against 6.14 at ff, 125 C), so these wait for the near-lock path.
 
-   At ff, 1.26 V, -40 C with slow passives the block fits stopped before any loop ran. The ring's tuning run in band 0 at vs_min ended at 2.5 ns with a time step too small on xvco.lb1_3, a band-1 load node that its switch leaves floating in band 0. The same deck runs through under Gear, or under trap with the loop deck's 1 Tohm shunt (both by hand on the stopped deck). The tuning deck is not changed yet, since that moves every fitted figure (finding 73 of the design review).
+   At ff, 1.26 V, -40 C with slow passives the block fits stopped before any loop ran. The ring's tuning run in band 0 at vs_min ended at 2.5 ns with a time step too small on xvco.lb1_3, a band-1 load node that its switch leaves floating in band 0. The tuning deck now carries the loop deck's 1 Tohm shunt (commit 349593b), and the fits run through there (fit error 0.50 %). ``make whole CORNER=ff_slow_passives WHOLE=signoff/crossings/whole.toml`` then locks at every ratio (ratio 12 at 349593b, ratios 10 and 8 at b8cf100, by hand, extracted vco):
+
+   .. list-table:: Whole loop at ff, 1.26 V, -40 C with slow passives
+      :header-rows: 1
+
+      * - Ratio
+        - Band, locked, tail (ppm)
+        - Bandwidth (MHz), damping
+        - Model off in bandwidth, damping (%)
+        - Static error, fit and last 16 cycles (ps)
+        - Spur (dBc), power (mW)
+      * - 12
+        - 0, 1, 22.1
+        - 2.05, 1.15
+        - 14.0, 15.0
+        - 6.3, -14.6
+        - -52.2, 4.98
+      * - 10
+        - 0, 1, 20.9
+        - 2.07, 1.20
+        - 10.1, 8.3
+        - 5.5, -16.8
+        - -56.5, 4.18
+      * - 8
+        - 0, 1, 15.1
+        - 2.14, 1.20
+        - 0.8, 3.4
+        - -5.2, -13.0
+        - -59.7, 3.41
+
+   The model in those runs is the one before the lock points. The damping of 1.15 to 1.20 lies above the aim of 0.75 to 1.0, as at the other corners in band 0.
 
 Crossings of the ranges (open)
    ``make crossings`` runs each block's shortest bench at four crossings of the ranges (Crossings). On the present design the range, search, preset and start-up rows hold at all four. At ss, 1.14 V, -40 C the pump error is 28.95 % against 20 %, pfdcp finds no zero of charge in band 3 at vs_min, the ring's supply sensitivity in band 0 at vs_min is 4.74 %/%, and the model's settling and cold start miss, all from the integral unit's few hundred nanoamperes in deep subthreshold (pfdcp, search and model on the benches of 277b31e, the loop of 7d1f8b2, extracted vco, by hand). At ss, 1.14 V, -40 C with fast passives the ring bench stops on vbp, and C2 added to the bench did not help (cause not found).
