@@ -1,10 +1,10 @@
-"""Charge kicks on vctrl and vbp of the drawn vco at the loop's band and swing, outside CI.
+"""Charge kicks on vctrl and vbp of the drawn vco at the loop's band and swing.
 
-The settling run's behavioural ring takes vbp's share of the ring's gain from a bench that holds
-vbp for 40 ns. Here a proportional pulse's worth of charge lands on vbp for 1 ns and decays
-through the vbp half-buffer, as in the loop, and the phase that the ring gains over the next
-340 ns against an unkicked run gives the share at the pulses' own time scale. A kick on C1 checks
-the integral path's gain against the band's fit in the same way.
+A proportional pulse's worth of charge lands on vbp for 1 ns and decays through the vbp
+half-buffer, as in the loop, and the phase that the ring gains against an unkicked run gives
+vbp's share of the ring's gain at the pulses' own time scale; the lock points take that case
+into the model's fits. Outside CI a kick on C1 checks the integral path's gain against the
+band's fit in the same way.
 """
 
 import sys
