@@ -33,7 +33,7 @@ PARKED = "0 vdd 0 vdd"
 COLUMNS = ["diff", "vctrl", "vbp"]
 
 
-def kick_deck(at, band, swing, target_hz, cases=CASES, stop=STOP):
+def kick_deck(at, band, swing, target_hz, cases=CASES, stop=STOP, proportional_charge=PROPORTIONAL_CHARGE):
     bits = levels(band)
     vdd = at["vdd"]
     body = [
@@ -59,7 +59,7 @@ def kick_deck(at, band, swing, target_hz, cases=CASES, stop=STOP):
         f".ic v(clkp)={vdd} v(clkn)={vdd - swing:.6f} v(vctrl)={vdd - swing:.6f}",
         *TRANSIENT_SETUP,
     ]
-    charges = {"base": (0, 0), "integral": (INTEGRAL_CHARGE, 0), "proportional": (0, PROPORTIONAL_CHARGE)}
+    charges = {"base": (0, 0), "integral": (INTEGRAL_CHARGE, 0), "proportional": (0, proportional_charge)}
     for name in cases:
         integral, proportional = charges[name]
         body += [f"alterparam charge_integral={integral:.4e}", f"alterparam charge_proportional={proportional:.4e}",

@@ -10,10 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import kick, measure, nearlock, spice  # noqa: E402
 
-# vbp's excess is over within 60 ns of the kick. Read later, the phase that the kicked ring
-# gains drifts by a few ps against the unkicked run's time steps (band 1 at tt: share 0.86,
-# 0.81 and 0.72 read 60, 100 and 340 ns after the kick, with the same vbp area).
+# vbp's excess is over within 60 ns of the kick. The kicked and unkicked runs take their own
+# time steps, so their phases drift apart by about 0.001 cycle in 100 ns (band 1 at tt, two
+# runs whose start differed by 1 uV read shares of 0.92 and 1.05). Four times the proportional
+# kick of kick.py, 54 fC for a vbp excess of about 20 mV, keeps that drift to a few per cent,
+# and the share is taken against the band's own curve at that excess, not its slope.
 SHARE_STOP = 160e-9
+SHARE_CHARGE = 4 * kick.PROPORTIONAL_CHARGE
 SHARE_CASES = ("base", "proportional")
 # two ratios whose swings in one band lie closer than this share one lock point
 SAME_SWING = 5e-3
@@ -36,24 +39,38 @@ def points(params, ratios, search_band, reference_hz):
     return found
 
 
-def share_from_runs(base, kicked, band_slope, target_hz):
-    """vbp's share of the ring's gain from an unkicked and a vbp-kicked run, each a table with
-    time, diff (clkp - clkn), vctrl and vbp."""
+def share_from_runs(base, kicked, frequency_step, target_hz):
+    """vbp's share of the ring's gain and vbp's excess area, from an unkicked and a vbp-kicked run
+    (tables of time, diff = clkp - clkn, vctrl and vbp): the cycles that the kicked ring gains over
+    the integral of frequency_step(x) dt, where x is vbp's excess over vctrl's and frequency_step
+    the band's frequency change for that excess on the swing."""
     edges = {name: measure.edges(table["time"], table["diff"], 0.0, rising=True)
              for name, table in (("base", base), ("kicked", kicked))}
     _, cycles = kick.phase_gained(edges["base"], edges["kicked"], target_hz, kick.KICK_AT)
     # vbp's excess over vctrl's, since vbp follows vctrl through its half-buffer
     area = (kick.excess_area(kicked["time"], kicked["vbp"], base["time"], base["vbp"])
             - kick.excess_area(kicked["time"], kicked["vctrl"], base["time"], base["vctrl"]))
-    return kick.share(cycles[-1], band_slope, area), area
+    excess = ((base["vbp"] - np.interp(base["time"], kicked["time"], kicked["vbp"]))
+              - (base["vctrl"] - np.interp(base["time"], kicked["time"], kicked["vctrl"])))
+    expected = float(np.trapezoid(frequency_step(excess), base["time"]))
+    if not expected > 0 or not area > 0:
+        raise measure.MeasureError("the kick did not raise vbp's excess swing")
+    if not cycles[-1] > 0:
+        raise measure.MeasureError("the proportional kick did not speed the ring up")
+    return float(cycles[-1] / expected), area
 
 
 def vbp_share(at, folder, params, band, swing, target_hz):
-    cpu = spice.run(folder, "share", kick.kick_deck(at, band, swing, target_hz, SHARE_CASES, SHARE_STOP))
+    deck = kick.kick_deck(at, band, swing, target_hz, SHARE_CASES, SHARE_STOP, SHARE_CHARGE)
+    cpu = spice.run(folder, "share", deck)
     tables = {name: spice.read_table(Path(folder) / f"{name}.txt", kick.COLUMNS) for name in SHARE_CASES}
-    slope = (params.ring_hz(band, swing + 1e-3) - params.ring_hz(band, swing - 1e-3)) / 2e-3
-    found, area = share_from_runs(tables["base"], tables["proportional"], slope, target_hz)
-    return {"share": found, "ohm": area / kick.PROPORTIONAL_CHARGE, "cpu": cpu}
+    base = params.ring_hz(band, swing)
+
+    def frequency_step(excess):
+        return np.array([params.ring_hz(band, swing + value) - base for value in excess])
+
+    found, area = share_from_runs(tables["base"], tables["proportional"], frequency_step, target_hz)
+    return {"share": found, "ohm": area / SHARE_CHARGE, "cpu": cpu}
 
 
 def measure_points(at, folder, params, pump, found):

@@ -144,25 +144,41 @@ def ring_table(frequency, start, stop, gained=0.0, area=0.0):
     return {"time": times, "diff": np.sin(2 * np.pi * phase), "vctrl": np.full(times.size, 0.6), "vbp": vbp}
 
 
+def linear(excess):
+    return 2e9 * excess
+
+
 def test_share_known_answer():
     base = ring_table(600e6, 0.0, 200e-9)
     # the kick lowers vbp by 1e-11 V s; a band slope of 2 GHz/V gives 0.02 cycles at share 1
     for gained, expected in ((0.016, 0.8), (0.032, 1.6)):
         kicked = ring_table(600e6, 0.0, 200e-9, gained=gained, area=1e-11)
-        found, area = lockpoints.share_from_runs(base, kicked, 2e9, 600e6)
+        found, area = lockpoints.share_from_runs(base, kicked, linear, 600e6)
         assert area == pytest.approx(1e-11, rel=0.01)
         assert found == pytest.approx(expected, rel=0.02)
+
+
+def test_share_against_the_curve_at_the_excess():
+    # a curve twice as steep at the excess halves the share for the same gain
+    base = ring_table(600e6, 0.0, 200e-9)
+    kicked = ring_table(600e6, 0.0, 200e-9, gained=0.016, area=1e-11)
+    found, _ = lockpoints.share_from_runs(base, kicked, lambda excess: 4e9 * excess, 600e6)
+    assert found == pytest.approx(0.4, rel=0.02)
 
 
 def test_share_wrong_sign_fails():
     base = ring_table(600e6, 0.0, 200e-9)
     slowed = ring_table(600e6, 0.0, 200e-9, gained=-0.016, area=1e-11)
     with pytest.raises(measure.MeasureError):
-        lockpoints.share_from_runs(base, slowed, 2e9, 600e6)
+        lockpoints.share_from_runs(base, slowed, linear, 600e6)
+    # vbp raised instead of lowered
+    raised = ring_table(600e6, 0.0, 200e-9, gained=0.016, area=-1e-11)
+    with pytest.raises(measure.MeasureError):
+        lockpoints.share_from_runs(base, raised, linear, 600e6)
 
 
 def test_share_truncated_run_fails():
     base = ring_table(600e6, 0.0, 200e-9)
     short = ring_table(600e6, 0.0, 150e-9, gained=0.016, area=1e-11)
     with pytest.raises(measure.MeasureError):
-        lockpoints.share_from_runs(base, short, 2e9, 600e6)
+        lockpoints.share_from_runs(base, short, linear, 600e6)
