@@ -18,7 +18,10 @@ PERIOD = 1 / blocks.REFERENCE_HZ
 FIRST_EDGE = 10e-9
 # dense where the loop settles (fb 7 to 95 ps ahead) and across lock
 LAGS = (-100e-12, -70e-12, -50e-12, -35e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12)
-CYCLES = 3
+# Held for three cycles, the third differed from the second by at most 0.002 fC of integral and
+# 0.07 fC of proportional charge at tt and ss (0.13 fC, 5.6 % at lag 0, at ss, 1.14 V, -40 C),
+# so each lag is read from its second cycle.
+CYCLES = 2
 # The first lag starts from the DC point with both pumps idle, a larger step for the unit's slow
 # nodes than the few ps between lags, so it is held one cycle longer.
 LEAD_CYCLES = 1
