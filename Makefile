@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop model detector budget phase_noise ring pfdcp pfdfd startup search whole kick logic flow draw pex layout ratio crossings drift drift_fits datasheet test unit signoff clean
+.PHONY: all netlist venv loop model detector budget phase_noise ring pfdcp pfdfd startup search whole kick logic flow draw pex layout ratio crossings mismatch_shares drift drift_fits datasheet test unit signoff clean
 
 all: netlist
 
@@ -120,6 +120,16 @@ crossings: pex
 	    done > build/crossings/$$bench.log 2>&1 ) & \
 	done; wait
 	cat build/crossings/*.log
+
+# The static phase error's share of each device group's one sigma of threshold at pfdcp's
+# bounding points at CORNER, for each of RESETS (today's reset or a length in squares), outside CI.
+# MISMATCH_SAMPLES may name a folder of pfdcp's recorded mismatch sample logs at that corner, for
+# their sigma beside the shares. About 25 minutes a reset at tt on two ngspice runs at a time.
+RESETS ?= today 60
+MISMATCH_SAMPLES ?=
+mismatch_shares: netlist venv pex
+	MISMATCH_RESETS="$(RESETS)" MISMATCH_SAMPLES="$(MISMATCH_SAMPLES)" \
+	  signoff sim model/mismatch.toml shares --corner $(CORNER) --samples 0
 
 # Temperature drift after calibration on the loop model, outside CI. make drift reads the ring's
 # recorded fits (tests/cases/ring_ends_CORNER.json) and the other blocks' fits at 27 C.
