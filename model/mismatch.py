@@ -48,6 +48,10 @@ DETECTOR_GROUPS = {
     "dn_input": detector_roles(23, 40, 3, 4),
 }
 
+# Control: the band0 inverter's PMOS holds a static level, so its shift measures only the
+# numerical floor of a share.
+CONTROL = ("chargepump", (("XM34", None),))
+
 GROUPS = {**{name: ("chargepump", roles) for name, roles in UNIT_GROUPS.items()},
           **{name: ("pfd", roles) for name, roles in DETECTOR_GROUPS.items()}}
 
@@ -236,6 +240,13 @@ def sample_sigma(values):
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
+def sigma_from_spread(low, high):
+    """Sigma from signoff's 3sigma statistic, which prints the mean less and plus three sigma."""
+    if not high >= low:
+        raise MismatchError(f"the spread's low end {low} lies above its high end {high}")
+    return (high - low) / 6
+
+
 def read_errors(text, points=tuple(POINTS)):
     """The static phase error at each bounding point that a pfdcp log prints."""
     found = {}
@@ -282,7 +293,7 @@ def cases(netlist, coefficients):
     """Runs as (name, shifts by cell, points): the nominal, then every role once at each point,
     or once for both where its shift is the same at both."""
     found = [("nominal", {}, tuple(POINTS))]
-    for group, (cell, roles) in GROUPS.items():
+    for group, (cell, roles) in {**GROUPS, "control": (CONTROL[0], [CONTROL[1]])}.items():
         cell_devices = devices(netlist, cell)
         for role in roles:
             by_point = {point: role_shift(role, cell_devices, point, coefficients) for point in POINTS}
@@ -312,6 +323,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description="static phase error's share of each device group's one sigma of threshold")
     parser.add_argument("--resets", default="today 60", help="'today' and reset lengths in squares")
     parser.add_argument("--samples", default="", help="folder of signoff's recorded pfdcp sample logs at this corner")
+    parser.add_argument("--figure-spread", default="",
+                        help="static_phase_error's recorded mean less and plus 3 sigma at this corner, 'LOW,HIGH' in ps")
     parser.add_argument("--record", default=str(ROOT / "build" / "mismatch"), help="folder for the summary JSON")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
@@ -323,6 +336,13 @@ def main(argv):
     sigma30, count = None, 0
     if args.samples:
         sigma30, count = recorded_sigma(args.samples)
+    figure_sigma = None
+    if args.figure_spread:
+        try:
+            low, high = (float(value) for value in args.figure_spread.split(","))
+        except ValueError:
+            raise MismatchError(f"--figure-spread {args.figure_spread!r} is not LOW,HIGH") from None
+        figure_sigma = sigma_from_spread(low, high)
 
     resets = args.resets.split()
     if not resets:
@@ -332,8 +352,18 @@ def main(argv):
         label = "today" if reset == "today" else f"{reset}sq"
         text = lengthened_reset(netlist, squares)
         folder = at["dir"] / label
+        # Every case runs before a failure is raised, so that one failed search keeps the others' logs.
+        def attempt(case):
+            try:
+                return run_case(at, folder, text, case)
+            except (MismatchError, spice.SimulationError) as error:
+                return case[0], error
+
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
-            results = list(pool.map(lambda case: run_case(at, folder, text, case), cases(text, coefficients)))
+            results = list(pool.map(attempt, cases(text, coefficients)))
+        failed = [f"{name}: {error}" for name, error in results if isinstance(error, Exception)]
+        if failed:
+            raise MismatchError(f"{len(failed)} runs failed at reset {label}: " + "; ".join(failed))
         moved = {}
         nominal = None
         for name, errors in results:
@@ -342,6 +372,7 @@ def main(argv):
             else:
                 moved.setdefault(name, {}).update(errors)
         role_values = shares(nominal, moved)
+        control = role_values.pop("control." + CONTROL[1][0][0].lower())
         groups = {group: [role for role in role_values if role.split(".")[0] == group] for group in GROUPS}
         group_values = group_shares(role_values, groups)
 
@@ -357,16 +388,23 @@ def main(argv):
             if sigma30 is not None and label == "today":
                 print(f"{label}_sigma30_{point}_ps = {sigma30[point]:.4g}")
                 print(f"{label}_sigma30_samples = {count}")
-            print(f"{label}_leading_{point} = {leading(group_values, point)}")
+            print(f"{label}_control_{point}_ps = {control[point]:.4g}")
+            print(f"{label}: {leading(group_values, point)} leads at {point}")
         if sigma30 is None:
             print(f"{label}: the 30-sample sigma at each point needs the samples' logs (--samples); RSS alone is given")
+        if figure_sigma is not None and label == "today":
+            # static_phase_error is the larger of the two points in each sample
+            worst = max(POINTS, key=lambda point: abs(nominal[point]))
+            print(f"{label}_sigma30_figure_ps = {figure_sigma:.4g}")
+            print(f"{label}: static_phase_error's sigma over its samples, of which {worst} is the larger point at the nominal")
 
         record = Path(args.record)
         record.mkdir(parents=True, exist_ok=True)
         (record / f"{at['name']}_{label}.json").write_text(json.dumps({
             "corner": at["name"], "reset_squares": squares, "nominal": nominal, "roles": role_values,
             "groups": group_values, "rss": {point: rss(v[point] for v in group_values.values()) for point in POINTS},
-            "sigma30": sigma30, "samples": count}, indent=1))
+            "control": control, "sigma30": sigma30, "samples": count,
+            "sigma30_figure": figure_sigma if label == "today" else None}, indent=1))
     return 0
 
 
