@@ -48,9 +48,13 @@ DETECTOR_GROUPS = {
     "dn_input": detector_roles(23, 40, 3, 4),
 }
 
-# Control: the band0 inverter's PMOS holds a static level, so its shift measures only the
-# numerical floor of a share.
-CONTROL = ("chargepump", (("XM34", None),))
+# Controls: the band inverters' PMOS hold static levels, so their shifts measure only the numerical
+# floor of a share.
+CONTROLS = ("chargepump", [(("XM34", None),), (("XM36", None),)])
+
+# Each role is moved by three sigma and its shift divided by three. One sigma left a numerical
+# floor near 1 ps a run at b3_lo at tt, against shares of 1 to 10 ps.
+SIGMAS = 3
 
 GROUPS = {**{name: ("chargepump", roles) for name, roles in UNIT_GROUPS.items()},
           **{name: ("pfd", roles) for name, roles in DETECTOR_GROUPS.items()}}
@@ -197,15 +201,16 @@ def rss(values):
     return math.sqrt(sum(value * value for value in values))
 
 
-def shares(nominal, moved):
-    """Each role's shift of the static error in ps at each point: moved less nominal."""
+def shares(nominal, moved, sigmas=1):
+    """Each role's shift of the static error in ps at each point for one sigma: moved less
+    nominal, over the number of sigmas that it was moved."""
     result = {}
     for role, points in moved.items():
         result[role] = {}
         for point, value in points.items():
             if point not in nominal:
                 raise MismatchError(f"no nominal error at {point}")
-            result[role][point] = value - nominal[point]
+            result[role][point] = (value - nominal[point]) / sigmas
     return result
 
 
@@ -293,10 +298,11 @@ def cases(netlist, coefficients):
     """Runs as (name, shifts by cell, points): the nominal, then every role once at each point,
     or once for both where its shift is the same at both."""
     found = [("nominal", {}, tuple(POINTS))]
-    for group, (cell, roles) in {**GROUPS, "control": (CONTROL[0], [CONTROL[1]])}.items():
+    for group, (cell, roles) in {**GROUPS, "control": CONTROLS}.items():
         cell_devices = devices(netlist, cell)
         for role in roles:
-            by_point = {point: role_shift(role, cell_devices, point, coefficients) for point in POINTS}
+            by_point = {point: {name: SIGMAS * shift for name, shift in role_shift(role, cell_devices, point, coefficients).items()}
+                        for point in POINTS}
             if by_point["b0_hi"] == by_point["b3_lo"]:
                 found.append((f"{group}.{role[0][0].lower()}", {cell: by_point["b0_hi"]}, tuple(POINTS)))
             else:
@@ -371,8 +377,8 @@ def main(argv):
                 nominal = errors
             else:
                 moved.setdefault(name, {}).update(errors)
-        role_values = shares(nominal, moved)
-        control = role_values.pop("control." + CONTROL[1][0][0].lower())
+        role_values = shares(nominal, moved, SIGMAS)
+        controls = [role_values.pop("control." + role[0][0].lower()) for role in CONTROLS[1]]
         groups = {group: [role for role in role_values if role.split(".")[0] == group] for group in GROUPS}
         group_values = group_shares(role_values, groups)
 
@@ -388,7 +394,9 @@ def main(argv):
             if sigma30 is not None and label == "today":
                 print(f"{label}_sigma30_{point}_ps = {sigma30[point]:.4g}")
                 print(f"{label}_sigma30_samples = {count}")
-            print(f"{label}_control_{point}_ps = {control[point]:.4g}")
+            floor = rss(control[point] for control in controls) / math.sqrt(len(controls))
+            print(f"{label}_floor_{point}_ps = {floor:.4g}")
+            print(f"{label}_floor_rss_{point}_ps = {floor * math.sqrt(len(role_values)):.4g}")
             print(f"{label}: {leading(group_values, point)} leads at {point}")
         if sigma30 is None:
             print(f"{label}: the 30-sample sigma at each point needs the samples' logs (--samples); RSS alone is given")
@@ -403,7 +411,7 @@ def main(argv):
         (record / f"{at['name']}_{label}.json").write_text(json.dumps({
             "corner": at["name"], "reset_squares": squares, "nominal": nominal, "roles": role_values,
             "groups": group_values, "rss": {point: rss(v[point] for v in group_values.values()) for point in POINTS},
-            "control": control, "sigma30": sigma30, "samples": count,
+            "controls": controls, "sigmas": SIGMAS, "sigma30": sigma30, "samples": count,
             "sigma30_figure": figure_sigma if label == "today" else None}, indent=1))
     return 0
 

@@ -117,6 +117,11 @@ def test_share_is_moved_less_nominal():
     assert found["sink.xm1"] == {"b0_hi": 5.0, "b3_lo": -6.0}
 
 
+def test_share_moved_by_three_sigma_is_a_third():
+    found = mismatch.shares({"b0_hi": -40.0}, {"sink.xm1": {"b0_hi": -34.0}}, sigmas=3)
+    assert found["sink.xm1"]["b0_hi"] == pytest.approx(2.0)
+
+
 def test_share_without_nominal_fails():
     with pytest.raises(MismatchError, match="b3_lo"):
         mismatch.shares({"b0_hi": -40.0}, {"sink.xm1": {"b3_lo": -66.0}})
