@@ -125,12 +125,15 @@ crossings: pex
 # bounding points at CORNER, for each of RESETS (today's reset or a length in squares), outside CI.
 # MISMATCH_SAMPLES may name a folder of pfdcp's recorded mismatch sample logs at that corner, for
 # each point's sigma beside the shares, and FIGURE_SPREAD static_phase_error's recorded mean less
-# and plus 3 sigma (LOW,HIGH in ps). About 25 minutes a reset at tt on two ngspice runs at a time.
+# and plus 3 sigma (LOW,HIGH in ps). SHARE_GROUPS may list some groups (model/mismatch.py).
+# About 25 minutes a reset at tt for every group, on two ngspice runs at a time.
 RESETS ?= today 60
 MISMATCH_SAMPLES ?=
 FIGURE_SPREAD ?=
+SHARE_GROUPS ?=
 mismatch_shares: netlist venv pex
 	MISMATCH_RESETS="$(RESETS)" MISMATCH_SAMPLES="$(MISMATCH_SAMPLES)" FIGURE_SPREAD="$(FIGURE_SPREAD)" \
+	  SHARE_GROUPS="$(SHARE_GROUPS)" \
 	  signoff sim model/mismatch.toml shares --corner $(CORNER) --samples 0
 
 # Temperature drift after calibration on the loop model, outside CI. make drift reads the ring's

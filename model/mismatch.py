@@ -294,11 +294,15 @@ def bench_body(points):
     return body
 
 
-def cases(netlist, coefficients):
+def cases(netlist, coefficients, groups=tuple(GROUPS)):
     """Runs as (name, shifts by cell, points): the nominal, then every role once at each point,
     or once for both where its shift is the same at both."""
+    unknown = sorted(set(groups) - set(GROUPS))
+    if unknown or not groups:
+        raise MismatchError("no group " + ", ".join(unknown) if unknown else "no group to run")
     found = [("nominal", {}, tuple(POINTS))]
-    for group, (cell, roles) in {**GROUPS, "control": CONTROLS}.items():
+    chosen = {group: GROUPS[group] for group in groups}
+    for group, (cell, roles) in {**chosen, "control": CONTROLS}.items():
         cell_devices = devices(netlist, cell)
         for role in roles:
             by_point = {point: {name: SIGMAS * shift for name, shift in role_shift(role, cell_devices, point, coefficients).items()}
@@ -332,6 +336,7 @@ def main(argv):
     parser.add_argument("--figure-spread", default="",
                         help="static_phase_error's recorded mean less and plus 3 sigma at this corner, 'LOW,HIGH' in ps")
     parser.add_argument("--record", default=str(ROOT / "build" / "mismatch"), help="folder for the summary JSON")
+    parser.add_argument("--groups", default="", help="groups to run, comma-separated; all when empty")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
 
@@ -350,6 +355,7 @@ def main(argv):
             raise MismatchError(f"--figure-spread {args.figure_spread!r} is not LOW,HIGH") from None
         figure_sigma = sigma_from_spread(low, high)
 
+    chosen = tuple(args.groups.split(",")) if args.groups else tuple(GROUPS)
     resets = args.resets.split()
     if not resets:
         raise MismatchError("no reset to run")
@@ -366,7 +372,7 @@ def main(argv):
                 return case[0], error
 
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
-            results = list(pool.map(attempt, cases(text, coefficients)))
+            results = list(pool.map(attempt, cases(text, coefficients, chosen)))
         failed = [f"{name}: {error}" for name, error in results if isinstance(error, Exception)]
         if failed:
             raise MismatchError(f"{len(failed)} runs failed at reset {label}: " + "; ".join(failed))
@@ -379,7 +385,7 @@ def main(argv):
                 moved.setdefault(name, {}).update(errors)
         role_values = shares(nominal, moved, SIGMAS)
         controls = [role_values.pop("control." + role[0][0].lower()) for role in CONTROLS[1]]
-        groups = {group: [role for role in role_values if role.split(".")[0] == group] for group in GROUPS}
+        groups = {group: [role for role in role_values if role.split(".")[0] == group] for group in chosen}
         group_values = group_shares(role_values, groups)
 
         print(f"reset_{label}_squares = {squares:.4g}")

@@ -158,6 +158,11 @@ def test_leading_of_no_groups_fails():
         mismatch.leading({}, "b0_hi")
 
 
+def test_cases_of_an_unknown_group_fail():
+    with pytest.raises(MismatchError, match="sinks"):
+        mismatch.cases(cells(), COEFFICIENTS, ("sinks",))
+
+
 # the samples' sigma and the logs
 
 def test_sample_sigma_known_value():
