@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -53,8 +54,12 @@ DETECTOR_GROUPS = {
 CONTROLS = ("chargepump", [(("XM34", None),), (("XM36", None),)])
 
 # Each role is moved by three sigma and its shift divided by three. One sigma left a numerical
-# floor near 1 ps a run at b3_lo at tt, against shares of 1 to 10 ps.
+# floor near 1 ps a run at b3_lo at tt, against shares of 1 to 10 ps. A role whose run at three
+# sigma finds no zero of charge is run again at one sigma.
 SIGMAS = 3
+
+# measures that pfdcp's search may miss, as in the bench's may_fail
+MAY_FAIL = ("up_rise", "up_fall", "dn_rise", "dn_fall", "ring_a", "ring_b")
 
 GROUPS = {**{name: ("chargepump", roles) for name, roles in UNIT_GROUPS.items()},
           **{name: ("pfd", roles) for name, roles in DETECTOR_GROUPS.items()}}
@@ -203,14 +208,15 @@ def rss(values):
 
 def shares(nominal, moved, sigmas=1):
     """Each role's shift of the static error in ps at each point for one sigma: moved less
-    nominal, over the number of sigmas that it was moved."""
+    nominal, over the number of sigmas that it was moved (one number, or one for each role)."""
     result = {}
     for role, points in moved.items():
+        steps = sigmas[role] if isinstance(sigmas, dict) else sigmas
         result[role] = {}
         for point, value in points.items():
             if point not in nominal:
                 raise MismatchError(f"no nominal error at {point}")
-            result[role][point] = (value - nominal[point]) / sigmas
+            result[role][point] = (value - nominal[point]) / steps
     return result
 
 
@@ -305,8 +311,7 @@ def cases(netlist, coefficients, groups=tuple(GROUPS)):
     for group, (cell, roles) in {**chosen, "control": CONTROLS}.items():
         cell_devices = devices(netlist, cell)
         for role in roles:
-            by_point = {point: {name: SIGMAS * shift for name, shift in role_shift(role, cell_devices, point, coefficients).items()}
-                        for point in POINTS}
+            by_point = {point: role_shift(role, cell_devices, point, coefficients) for point in POINTS}
             if by_point["b0_hi"] == by_point["b3_lo"]:
                 found.append((f"{group}.{role[0][0].lower()}", {cell: by_point["b0_hi"]}, tuple(POINTS)))
             else:
@@ -315,18 +320,39 @@ def cases(netlist, coefficients, groups=tuple(GROUPS)):
     return found
 
 
-def run_case(at, folder, netlist, case):
+def fatal_lines(text):
+    """ngspice's error lines in a log, less the measures that the search may miss."""
+    allowed = re.compile(r"^Error: measure\s+(" + "|".join(MAY_FAIL) + r")\s")
+    return [line for line in text.splitlines()
+            if (line.startswith(("Error", "ERROR")) and not allowed.match(line))
+            or "aborted" in line or "Timestep too small" in line]
+
+
+def run_case(at, folder, netlist, case, sigmas, reuse=None):
+    """One case's errors at its points, moved by the given number of sigmas. With reuse, a log
+    of the same cells in that folder is read instead of running again."""
     name, shifts, points = case
     text = netlist
     for cell, moves in shifts.items():
-        text = shifted(text, cell, moves)
-    tag = f"{name.replace('.', '_')}_{'_'.join(points)}"
-    folder.mkdir(parents=True, exist_ok=True)
-    cells = folder / f"{tag}.cells.spice"
-    cells.write_text(text)
-    deck = spice.deck(f"pfdcp mismatch share {tag}", {**at, "netlist": cells}, bench_body(points), top=False)
-    spice.run(folder, tag, deck, minutes=20)
-    return name, read_errors((folder / f"{tag}.log").read_text(errors="replace"), points)
+        text = shifted(text, cell, {device: sigmas * shift for device, shift in moves.items()})
+    tag = f"{name.replace('.', '_')}_{'_'.join(points)}" + ("" if sigmas == SIGMAS else f"_{sigmas}sigma")
+    earlier = Path(reuse) / f"{tag}.log" if reuse else None
+    if earlier and earlier.is_file() and (Path(reuse) / f"{tag}.cells.spice").read_text() == text:
+        log = earlier.read_text(errors="replace")
+    else:
+        folder.mkdir(parents=True, exist_ok=True)
+        cells = folder / f"{tag}.cells.spice"
+        cells.write_text(text)
+        deck = spice.deck(f"pfdcp mismatch share {tag}", {**at, "netlist": cells}, bench_body(points), top=False)
+        (folder / f"{tag}.sp").write_text(deck)
+        with open(folder / f"{tag}.log", "w") as output:
+            status = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=folder, stdout=output,
+                                    stderr=subprocess.STDOUT, timeout=20 * 60).returncode
+        log = (folder / f"{tag}.log").read_text(errors="replace")
+        fatal = fatal_lines(log)
+        if status != 0 or fatal:
+            raise MismatchError(f"{tag}: ngspice failed ({status}): " + "; ".join(fatal[:3]))
+    return name, read_errors(log, points)
 
 
 def main(argv):
@@ -337,6 +363,7 @@ def main(argv):
                         help="static_phase_error's recorded mean less and plus 3 sigma at this corner, 'LOW,HIGH' in ps")
     parser.add_argument("--record", default=str(ROOT / "build" / "mismatch"), help="folder for the summary JSON")
     parser.add_argument("--groups", default="", help="groups to run, comma-separated; all when empty")
+    parser.add_argument("--reuse", default="", help="an earlier run's folder, whose logs of the same cells are read again")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
 
@@ -364,26 +391,32 @@ def main(argv):
         label = "today" if reset == "today" else f"{reset}sq"
         text = lengthened_reset(netlist, squares)
         folder = at["dir"] / label
+        reuse = Path(args.reuse) / label if args.reuse else None
+
         # Every case runs before a failure is raised, so that one failed search keeps the others' logs.
         def attempt(case):
-            try:
-                return run_case(at, folder, text, case)
-            except (MismatchError, spice.SimulationError) as error:
-                return case[0], error
+            for sigmas in (SIGMAS, 1):
+                try:
+                    return (*run_case(at, folder, text, case, sigmas, reuse), sigmas)
+                except (MismatchError, subprocess.TimeoutExpired) as error:
+                    failure = error
+                if case[0] == "nominal":
+                    break
+            return case[0], failure, None
 
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
             results = list(pool.map(attempt, cases(text, coefficients, chosen)))
-        failed = [f"{name}: {error}" for name, error in results if isinstance(error, Exception)]
+        failed = [f"{name}: {error}" for name, error, _ in results if isinstance(error, Exception)]
         if failed:
             raise MismatchError(f"{len(failed)} runs failed at reset {label}: " + "; ".join(failed))
-        moved = {}
-        nominal = None
-        for name, errors in results:
-            if name == "nominal":
-                nominal = errors
-            else:
-                moved.setdefault(name, {}).update(errors)
-        role_values = shares(nominal, moved, SIGMAS)
+        nominal = next(errors for name, errors, _ in results if name == "nominal")
+        role_values, fallbacks = {}, []
+        for name, errors, sigmas in results:
+            if name != "nominal":
+                role_values.setdefault(name, {}).update(shares(nominal, {name: errors}, sigmas)[name])
+                if sigmas != SIGMAS:
+                    fallbacks.append(f"{name} at {', '.join(errors)}")
+                    print(f"{label}: {name} found no zero of charge at {SIGMAS} sigma at {', '.join(errors)}, so it was run at {sigmas}")
         controls = [role_values.pop("control." + role[0][0].lower()) for role in CONTROLS[1]]
         groups = {group: [role for role in role_values if role.split(".")[0] == group] for group in chosen}
         group_values = group_shares(role_values, groups)
@@ -417,7 +450,7 @@ def main(argv):
         (record / f"{at['name']}_{label}.json").write_text(json.dumps({
             "corner": at["name"], "reset_squares": squares, "nominal": nominal, "roles": role_values,
             "groups": group_values, "rss": {point: rss(v[point] for v in group_values.values()) for point in POINTS},
-            "controls": controls, "sigmas": SIGMAS, "sigma30": sigma30, "samples": count,
+            "controls": controls, "sigmas": SIGMAS, "one_sigma": fallbacks, "sigma30": sigma30, "samples": count,
             "sigma30_figure": figure_sigma if label == "today" else None}, indent=1))
     return 0
 

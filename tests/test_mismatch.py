@@ -122,6 +122,13 @@ def test_share_moved_by_three_sigma_is_a_third():
     assert found["sink.xm1"]["b0_hi"] == pytest.approx(2.0)
 
 
+def test_share_with_its_own_sigmas_for_each_role():
+    moved = {"sink.xm1": {"b0_hi": -34.0}, "up_input.xm20": {"b0_hi": -34.0}}
+    found = mismatch.shares({"b0_hi": -40.0}, moved, {"sink.xm1": 3, "up_input.xm20": 1})
+    assert found["sink.xm1"]["b0_hi"] == pytest.approx(2.0)
+    assert found["up_input.xm20"]["b0_hi"] == pytest.approx(6.0)
+
+
 def test_share_without_nominal_fails():
     with pytest.raises(MismatchError, match="b3_lo"):
         mismatch.shares({"b0_hi": -40.0}, {"sink.xm1": {"b3_lo": -66.0}})
@@ -206,6 +213,15 @@ def test_read_errors_of_one_point():
     assert mismatch.read_errors(text, ("b3_lo",)) == {"b3_lo": -63.0258}
     with pytest.raises(MismatchError, match="b0_hi"):
         mismatch.read_errors(text)
+
+
+def test_fatal_lines_pass_the_search_measures_only():
+    log = ("Error: measure  up_rise  when(WHEN) : out of interval\n"
+           "Error: measure  at2  find(AT) : out of interval\n"
+           "spe_b0_hi_ps = -30.7\n"
+           "doAnalyses: TRAN:  Timestep too small\n")
+    assert mismatch.fatal_lines(log) == ["Error: measure  at2  find(AT) : out of interval",
+                                         "doAnalyses: TRAN:  Timestep too small"]
 
 
 # the deck
