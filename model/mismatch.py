@@ -58,6 +58,11 @@ CONTROLS = ("chargepump", [(("XM34", None),), (("XM36", None),)])
 # sigma finds no zero of charge is run again at one sigma.
 SIGMAS = 3
 
+# A share above this at three sigma may come from a cliff rather than a slope (at ss a latch
+# device moved by three sigma turns the up pulse into a runt), so the role is run again at one
+# sigma and that share is kept.
+STEEP_PS = 10.0
+
 # measures that pfdcp's search may miss, as in the bench's may_fail
 MAY_FAIL = ("up_rise", "up_fall", "dn_rise", "dn_fall", "ring_a", "ring_b")
 
@@ -404,8 +409,9 @@ def main(argv):
                     break
             return case[0], failure, None
 
+        every = cases(text, coefficients, chosen)
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
-            results = list(pool.map(attempt, cases(text, coefficients, chosen)))
+            results = list(pool.map(attempt, every))
         failed = [f"{name}: {error}" for name, error, _ in results if isinstance(error, Exception)]
         if failed:
             raise MismatchError(f"{len(failed)} runs failed at reset {label}: " + "; ".join(failed))
@@ -417,6 +423,17 @@ def main(argv):
                 if sigmas != SIGMAS:
                     fallbacks.append(f"{name} at {', '.join(errors)}")
                     print(f"{label}: {name} found no zero of charge at {SIGMAS} sigma at {', '.join(errors)}, so it was run at {sigmas}")
+
+        steep = {name for name, values in role_values.items() if any(abs(value) > STEEP_PS for value in values.values())}
+        again = [case for case in every if case[0] in steep]
+        with ThreadPoolExecutor(max_workers=args.workers) as pool:
+            slopes = list(pool.map(lambda case: run_case(at, folder, text, case, 1, reuse), again))
+        for name, errors in slopes:
+            for point, share in shares(nominal, {name: errors}, 1)[name].items():
+                print(f"{label}: {name} moves the error {role_values[name][point]:.4g} ps a sigma at {SIGMAS} sigma "
+                      f"and {share:.4g} ps at one sigma at {point}; the latter is kept")
+                role_values[name][point] = share
+            fallbacks.append(f"{name} at {', '.join(errors)}")
         controls = [role_values.pop("control." + role[0][0].lower()) for role in CONTROLS[1]]
         groups = {group: [role for role in role_values if role.split(".")[0] == group] for group in chosen}
         group_values = group_shares(role_values, groups)
