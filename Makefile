@@ -123,9 +123,10 @@ crossings: pex
 
 # The static phase error's share of each device group's one sigma of threshold at pfdcp's
 # bounding points at CORNER, for each of RESETS (today's reset or a length in squares), outside CI.
-# MISMATCH_SAMPLES may name a folder of pfdcp's recorded mismatch sample logs at that corner, for
-# each point's sigma beside the shares, and FIGURE_SPREAD static_phase_error's recorded mean less
-# and plus 3 sigma (LOW,HIGH in ps). SHARE_GROUPS may list some groups (model/mismatch.py).
+# MISMATCH_SAMPLES may name pfdcp's folder of a signoff run (build/signoff/culsbpll/spec/pfdcp),
+# for each point's sigma over its mismatch samples at CORNER beside the shares, and FIGURE_SPREAD
+# static_phase_error's recorded mean less and plus 3 sigma (LOW,HIGH in ps). SHARE_GROUPS may
+# list some groups (model/mismatch.py).
 # About 25 minutes a reset at tt for every group, on two ngspice runs at a time.
 RESETS ?= today 60
 MISMATCH_SAMPLES ?=

@@ -277,11 +277,12 @@ def read_errors(text, points=tuple(POINTS)):
     return found
 
 
-def recorded_sigma(folder):
-    """Each point's sigma over the logs of signoff's recorded pfdcp mismatch samples in a folder."""
-    logs = [path for path in sorted(Path(folder).rglob("*.log")) if "spe_b0_hi_ps" in path.read_text(errors="replace")]
+def recorded_sigma(folder, corner):
+    """Each point's sigma over signoff's recorded pfdcp mismatch samples at a corner, from the
+    bench's run folder (CORNER_sample_N/run.log)."""
+    logs = sorted(Path(folder).glob(f"{corner}_sample_*/run.log"))
     if not logs:
-        raise MismatchError(f"no pfdcp sample logs under {folder}")
+        raise MismatchError(f"no pfdcp sample logs at {corner} under {folder}")
     errors = [read_errors(path.read_text(errors="replace")) for path in logs]
     return {point: sample_sigma(error[point] for error in errors) for point in POINTS}, len(logs)
 
@@ -363,7 +364,7 @@ def run_case(at, folder, netlist, case, sigmas, reuse=None):
 def main(argv):
     parser = argparse.ArgumentParser(description="static phase error's share of each device group's one sigma of threshold")
     parser.add_argument("--resets", default="today 60", help="'today' and reset lengths in squares")
-    parser.add_argument("--samples", default="", help="folder of signoff's recorded pfdcp sample logs at this corner")
+    parser.add_argument("--samples", default="", help="signoff's pfdcp run folder (spec/pfdcp of a run) with its mismatch samples")
     parser.add_argument("--figure-spread", default="",
                         help="static_phase_error's recorded mean less and plus 3 sigma at this corner, 'LOW,HIGH' in ps")
     parser.add_argument("--record", default=str(ROOT / "build" / "mismatch"), help="folder for the summary JSON")
@@ -378,7 +379,7 @@ def main(argv):
     today = reset_squares(netlist)
     sigma30, count = None, 0
     if args.samples:
-        sigma30, count = recorded_sigma(args.samples)
+        sigma30, count = recorded_sigma(args.samples, at["name"])
     figure_sigma = None
     if args.figure_spread:
         try:

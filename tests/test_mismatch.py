@@ -192,7 +192,7 @@ def test_sigma_from_spread_in_the_wrong_order_fails():
 
 
 def test_recorded_sigma_at_each_point():
-    sigma, count = mismatch.recorded_sigma(CASES / "samples")
+    sigma, count = mismatch.recorded_sigma(CASES / "samples", "tt")
     assert count == 3
     assert sigma["b0_hi"] == pytest.approx(2.0)
     assert sigma["b3_lo"] == pytest.approx(5.0)
@@ -200,12 +200,17 @@ def test_recorded_sigma_at_each_point():
 
 def test_recorded_sigma_with_a_garbled_log_fails():
     with pytest.raises(MismatchError, match="nan"):
-        mismatch.recorded_sigma(CASES / "samples_garbled")
+        mismatch.recorded_sigma(CASES / "samples_garbled", "tt")
 
 
 def test_recorded_sigma_without_logs_fails(tmp_path):
     with pytest.raises(MismatchError, match="no pfdcp sample logs"):
-        mismatch.recorded_sigma(tmp_path)
+        mismatch.recorded_sigma(tmp_path, "tt")
+
+
+def test_recorded_sigma_of_one_sample_fails():
+    with pytest.raises(MismatchError, match="1 samples"):
+        mismatch.recorded_sigma(CASES / "samples", "ss")
 
 
 def test_read_errors_of_one_point():
