@@ -350,7 +350,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 66
      - The dummy node, where the dn source parks, is set open loop about 30 mV off vctrl by M24 (2.2/1.04 um) against M29 (16/4 um). One sigma of M24's threshold is about 3.9 mV, some 22 ps of static error with a long reset, and with the sink M1 this explains an estimated third to two thirds of the 96 ps sigma of the 60-square reset.
      - medium
-     - Open. Before any resizing, each device group of the unit and the detector is moved by one sigma of threshold in turn at pfdcp's bounding points, with today's reset and a 60-square one, outside CI, and the root-sum-square is set against the 30-sample sigma. The dummy node is then buffered or its devices grow, as the ranking says.
+     - Ranked, not resized. ``make mismatch_shares`` moves each device group by one sigma of threshold at pfdcp's bounding points, with today's reset and a 60-square one, at tt and ss. With today's reset the detector's chains and inputs lead and the dummy sink comes next at b3_lo (6.8 ps at tt), and with 60 squares the unit's sink, dummy sink and dn switch lead (Design failures, Static phase error's mismatch by device group). The resize waits for the detector and pump work.
      - The ranking, recorded in Design failures; static_phase_error and static_phase_error_ss.
    * - 67
      - The model adds vbp's excess to the swing and gives it the ring's whole gain, while the ring's gain to vbp alone is 0.73 to 1.18 of its gain to the swing by band and corner (``make kick``). vbp's share is measured only in the budget bench, in ratio 12's band, and the model reads ratio 8 25.0 and 30.6 % low at tt and ss.

@@ -225,6 +225,95 @@ Search bench at ss, 1.14 V, -40 C
 Static phase error with mismatch
    On the nine-NAND detector the 30 samples at tt would have spread near -400 ps, mostly from the dummy sink M24, whose 10 % moved the error by -55 ps (schematic, by hand). M24 and its band shares now carry about four times the sink's current at 1.04 um and the dummy diode is 16 um wide, which gave -83.8 ps at tt. The CI run of add29e1 gives -122.6 ps at tt and -92.1 ps at ss (extracted vco).
 
+Static phase error's mismatch by device group
+   The 30 samples' spread was not known by device, and the review estimated that the dummy sink M24 led it. ``make mismatch_shares`` moves each device group's threshold, through a source in series with the gate, by one sigma for its area (3.9 mV um for lv NMOS and 2.2 mV um for lv PMOS, from the kit's mismatch library) at pfdcp's two bounding points, and prints each group's shift of the static error and their root-sum-square. Steep groups are run at three sigma and the shift divided by three, and two static devices give the numerical floor. Only the threshold is moved, not mobility or size.
+
+   .. list-table:: Shift of the static phase error for one sigma (ps), schematic with the extracted vco; tt at 019b8a3 and 0a5c7b4 (60 squares), ss at ebde231
+      :header-rows: 1
+
+      * - Group
+        - tt, b0_hi / b3_lo
+        - tt, 60 squares
+        - ss, b0_hi / b3_lo
+        - ss, 60 squares
+      * - Sink and band segments (M1, M2, M4)
+        - 1.9 / 2.5
+        - 8.9 / 16.5
+        - 1.6 / 0.1
+        - 11.1 / 24.5
+      * - Mirror diode (M6, M7, M9)
+        - 0.1 / 0.4
+        - 0.8 / 0.7
+        - 0.1 / 0.1
+        - 0.5 / 1.4
+      * - dn source (M11, M12, M14)
+        - 0.1 / 0.4
+        - 1.2 / 1.9
+        - 0.2 / 0.1
+        - 1.3 / 0.9
+      * - Dummy sink (M24, M25, M27)
+        - 1.2 / 6.8
+        - 8.2 / 15.5
+        - 0.8 / 1.0
+        - 7.0 / 12.9
+      * - Dummy diode (M29, M30, M32)
+        - 0.1 / 0.9
+        - 0.5 / 1.1
+        - 0.0 / 0.2
+        - 0.6 / 0.1
+      * - Switches (M16 to M23)
+        - 2.7 / 2.9
+        - 19.6 / 3.9
+        - 2.2 / 1.6
+        - 22.7 / 9.5
+      * - Detector up output chain (M64 to M75)
+        - 3.6 / 9.8
+        - 3.4 / 10.4
+        - 4.3 / 6.8
+        - not run
+      * - Detector dn output chain (M76 to M87)
+        - 3.4 / 3.2
+        - 6.9 / 5.2
+        - 5.4 / 6.1
+        - not run
+      * - Detector reset path (M41 to M63)
+        - 0.3 / 1.3
+        - 3.5 / 1.6
+        - 1.6 / 0.9
+        - not run
+      * - Detector up input and flop (M1, M2, M5 to M22)
+        - 5.9 / 5.8
+        - not run
+        - 7.8 / 7.5
+        - not run
+      * - Detector dn input and flop (M3, M4, M23 to M40)
+        - 5.5 / 5.5
+        - not run
+        - 10.1 / 7.9
+        - not run
+      * - Nominal error
+        - -39.4 / -63.0
+        - 96.0 / -9.1
+        - -42.1 / -38.6
+        - 65.3 / 33.7
+      * - Root-sum-square of the groups run
+        - 10.1 / 15.3
+        - 24.6 / 25.9
+        - 14.9 / 14.4
+        - 26.3 / 29.3
+      * - 30-sample sigma (CI run of e564336)
+        - 10.9 / 20.2
+        - not run
+        - 14.8 / 17.1
+        - not run
+      * - Numerical floor
+        - 0.01 / 0.34
+        - 0.04 / 0.02
+        - 2.83 / 1.40
+        - 0.78 / 2.91
+
+   With today's reset no group leads: the detector's chains and input stages come first (the narrow NMOS of the upb path, XM75 and XM69, give most of the 9.8 ps), then the dummy sink at b3_lo. The sum explains 86 to 100 % of the samples' variance at b0_hi and 57 and 70 % at b3_lo. With 60 squares the integral unit takes over (its sink, the dummy sink and the dn switch M20), and the up against dn current pair stays under 2 ps everywhere. At ss three sigma on some up-side latch and reset devices turns the up pulse into a runt (-151 ps), while one sigma moves it under 0.1 ps, so those are kept at one sigma. The 60-square columns miss the detector's inputs and flops, and at ss every detector group, and their sum of 25 to 29 ps does not explain the 96 ps sigma of the earlier 60-square trial (commit not recorded). So a resize of the dummy sink alone would not narrow today's spread; the detector's output chains and inputs must be matched with it.
+
 Static phase error at each ratio's lock point
    The whole loop settles at ratio 8 in band 0 but pfdcp judged two bounding points only. pfdcp's nominal run now finds each ratio's lock band and swing on the corner's own ring and reads the error there, and prints lock_share, which must stay at or under 1 so that the mismatch samples run where the nominal error is largest (0.48, 0.81 and 0.48 in the CI run of add29e1, extracted vco). Since fb slips 40 ps a cycle, the measure read up to 12.7 ps apart at ss with the offsets placed elsewhere (held-offset decks and a second search by hand, commit 0109ac4). Held offsets would remove that and are not built.
 
