@@ -34,6 +34,8 @@ Damping over the bands (open)
 Model's loop gain over the bands
    The model read the whole loop's bandwidth 25.0, 30.6 and 14.0 % low at ratio 8 (band 0 at tt, ss and ff) and 17 % high at ratio 12 at ss (band 2), on the fits and whole-loop records of the CI run of add29e1. It gave vbp's excess the ring's whole gain, gave the proportional cell only its DC current times the pulse widths, and took the integral unit's charge near lock from band 0 at the window's middle, scaled into other bands by DC current.
 
+   A first cut of the share read a 13.5 fC kick against the band's slope. Its kicked and unkicked runs take their own time steps and drift apart by about 0.001 cycle in 100 ns, so two runs whose start differed by 1 uV read 0.92 and 1.05 in band 1 at tt. The kick is now 54 fC and is read against the band's curve at the measured excess, and the same pair reads 0.920 and 0.886 (by hand at commit 2a117ad).
+
    The fits now measure each ratio's lock point: vbp's share of the ring's gain and vbp's transimpedance from a charge kick on vbp with the ring running, and both pumps' charge at nine lags from -100 to +20 ps in that band and swing. vbp's share runs 0.72 (band 2, ss) to 1.13 (band 0, ss), the kicked transimpedance 1 to 15 % above the bias bench's fit, which holds the ring still, and the proportional cell carries 2.3 to 2.7 times its DC charge per ps of lag near lock. On those measurements (fits run by hand at commit 9711a71, extracted vco) against the whole-loop records of the loop bench at cdac349 (by hand, same circuits), the model comes within 2.2 to 11.1 % in bandwidth and 1.5 to 11.9 % in damping at ratios 12 and 8 at tt, ss and ff, against 4.0 to 30.6 % before. The stretch aim of 10 % is still missed at ratio 12 at tt (11.1 and 11.9 %) and at ratio 8 at ff (11.1 % in bandwidth).
 
 Whole loop at the crossings (open)). Both wait for the near-lock path.
