@@ -151,7 +151,7 @@ Each bench that runs the model also measures the points where its ratios lock (`
 
    dphi/dt = f_b(V_s) + sigma_b (f_b(V_s + x) - f_b(V_s))
 
-and at each pulse pair C1 takes the integral unit's charge beyond its DC current times the widths and vbp's excess takes the proportional cell's, from the table of the band where the loop runs. Outside that table, and in a band without a lock point, the wide detector table (band 0, window's middle) is scaled by the unit current. vbp's transimpedance in a band with a lock point is the bias bench's fit scaled to the kick's figure, since the bias bench holds the ring still. We fit no factor to the whole loop, because the model is judged against it.
+and at each pulse pair C1 takes the integral unit's charge beyond its DC current times the widths and vbp's excess takes the proportional cell's, from the table of the band where the loop runs. Outside that table, and in a band without a lock point, the wide detector table (band 0, window's middle) is scaled by the unit current. vbp's transimpedance in a band with a lock point is the bias bench's fit scaled to the kick's figure, since the bias bench holds the ring still. We fit no factor to the whole loop, because the model is judged against it. In the CI run of commit 2a117ad (extracted vco) vbp's share reads 0.89, 0.73 and 0.97 in ratio 12's band at tt, ss and ff and 1.03, 1.15 and 0.95 in ratio 8's, and the model comes within 2.6 to 4.4 % of the whole loop's bandwidth at ratio 12 and 5.4 to 10.1 % at ratio 8, and within 1.7 to 5.4 % of its damping.
 
 Loop bench
 ----------
@@ -160,7 +160,7 @@ The loop bench (``model/run.py loop``, ``make loop``) first makes the block fits
 
 From the run's ref and fb edges the bench fits the settling with a second-order response whose natural frequency, damping, initial phase and frequency and final value are free. Bandwidth is the -3 dB point of that response, and the final value is the static phase error. The mean of the last 16 cycles is printed beside it, since on a tail that still moves it sits away from the settled value. locked is 1 when, over the last 16 reference cycles, fb's mean period is within 100 ppm of the reference's and the phase error moves less than 50 ps. The spur is read from clk_out's edges and the power from the supply over the same cycles. The model then settles from the run's own first phase error and frequency error, and its bandwidth and damping are compared with the fit.
 
-.. list-table:: Whole loop (CI run of commit add29e1, extracted vco)
+.. list-table:: Whole loop (CI run of commit 2a117ad, extracted vco)
    :header-rows: 1
 
    * - Figure
@@ -168,21 +168,25 @@ From the run's ref and fb edges the bench fits the settling with a second-order 
      - ss
      - ff
    * - Ratio 12: band, bandwidth (MHz), damping
-     - 1, 2.03, 0.874
+     - 1, 2.02, 0.874
      - 2, 1.71, 0.789
      - 0, 2.21, 0.998
    * - Ratio 8 (band 0): bandwidth (MHz), damping
      - 2.22, 1.15
      - 2.70, 1.01
      - 2.65, 0.96
+   * - Model off in bandwidth and damping, ratio 12 / ratio 8 (%)
+     - 2.6, 2.0 / 5.4, 1.7
+     - 3.6, 5.0 / 6.9, 1.8
+     - 4.4, 5.4 / 10.1, 3.0
    * - Spur (dBc) and power (mW) at ratio 12
-     - -50.9, 4.70
-     - -60.9, 4.39
+     - -51.0, 4.70
+     - -60.9, 4.38
      - -47.5, 5.01
-   * - CPU (s): block fits, ratio 12, ratio 8
-     - 337, 1075, 605
-     - 322, 963, 556
-     - 335, 1106, 665
+   * - CPU (s): block fits, lock points, ratio 12, ratio 8
+     - 284, 311, 1115, 607
+     - 289, 330, 988, 557
+     - 297, 344, 1150, 653
 
 The loop locks at ratio 12 at every corner, and at ratio 8 its last 16 cycles move 91, 65 and 22 ppm at the end of the 1.5 us run, though no row reads lock there. ``make whole CORNER=ss RATIO=10`` runs the same bench at one ratio outside CI, and the whole loop at the crossings is recorded in Design failures, Whole loop at the crossings (open).
 
@@ -347,11 +351,11 @@ Results
 The table below is written by ``make datasheet`` from the CI run of commit add29e1, with the vco simulated from its extraction and the other blocks as schematics. The ring covers 88.7 to 1347 MHz at tt inside the control window, and at both temperature ends of every corner band 0 starts below 400 MHz and band 3 reaches the 693.75 MHz that the search needs at ratio 12. The whole transistor loop locks at ratio 12 at tt, ss and ff and settles at 1.71 to 2.21 MHz with damping 0.789 or more. The misses, each in the open list, are the detector's near-lock rows (integral gain near lock and pulse height, with their temperature rows) and the model's bandwidth at ratio 8.
 
 .. generated results begin
-.. Written by model/datasheet.py from the CI run of commit add29e1; make datasheet rewrites it.
+.. Written by model/datasheet.py from the CI run of commit 2a117ad; make datasheet rewrites it.
 
-The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of the CI run of commit add29e1. Every row gives signoff's limit and status. Where a corner holds more than one figure, those at the temperature ends or over the mismatch samples follow in their own group. In the source column, extracted vco means the vco simulated from its layout's extraction with the other blocks as schematics (the loop bench runs the whole loop on transistors), and model means the behavioural loop fitted to that corner's block benches.
+The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of the CI run of commit 2a117ad. Every row gives signoff's limit and status. Where a corner holds more than one figure, those at the temperature ends or over the mismatch samples follow in their own group. In the source column, extracted vco means the vco simulated from its layout's extraction with the other blocks as schematics (the loop bench runs the whole loop on transistors), and model means the behavioural loop fitted to that corner's block benches.
 
-.. list-table:: Results of the CI run of commit add29e1
+.. list-table:: Results of the CI run of commit 2a117ad
    :header-rows: 1
 
    * - Row
@@ -426,28 +430,28 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - whole transistor loop, extracted vco
    * - ``bandwidth``
      - at least 1.5, at most 3.5 MHz
-     - 2.027
+     - 2.024
      - 1.713
      - 2.213
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``damping``
      - at least 0.7
-     - 0.8737
+     - 0.8736
      - 0.7885
      - 0.9977
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``spur``
      - at most -35 dBc
-     - -50.85
+     - -50.99
      - -60.85
      - -47.52
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``spur_stretch``
      - at most -40 dBc
-     - -50.85
+     - -50.99
      - -60.85
      - -47.52
      - met on the schematic (stretch)
@@ -468,79 +472,79 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - whole transistor loop, extracted vco
    * - ``model_bandwidth``
      - at most 20 %
-     - 10.72
-     - 17.37
-     - 14.92
+     - 2.59
+     - 3.57
+     - 4.41
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``model_damping``
      - at most 20 %
-     - 9.25
-     - 9.98
-     - 16.44
+     - 2.01
+     - 4.99
+     - 5.35
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``model_bandwidth_stretch``
      - at most 10 %
-     - 10.72
-     - 17.37
-     - 14.92
-     - missed on the schematic (stretch)
+     - 2.59
+     - 3.57
+     - 4.41
+     - met on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``model_damping_stretch``
      - at most 10 %
-     - 9.25
-     - 9.98
-     - 16.44
-     - missed on the schematic (stretch)
+     - 2.01
+     - 4.99
+     - 5.35
+     - met on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``model_speedup``
      - at least 1000
-     - 1.642e+04
-     - 1.407e+04
-     - 1.553e+04
+     - 1.292e+04
+     - 1.28e+04
+     - 9319
      - met on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``bandwidth_n8``
      - at least 1.5, at most 3.5 MHz
-     - 1.921
-     - 2.299
-     - 2.204
+     - 2.658
+     - 3.213
+     - 2.273
      - met on the schematic
      - model
    * - ``damping_n8``
      - at least 0.7
-     - 0.8744
-     - 0.8519
-     - 1.029
+     - 0.8863
+     - 0.8605
+     - 0.9672
      - met on the schematic
      - model
    * - ``bandwidth_n10``
      - at least 1.5, at most 3.5 MHz
-     - 1.913
-     - 2.146
-     - 2.075
+     - 2.613
+     - 2.286
+     - 2.302
      - met on the schematic
      - model
    * - ``damping_n10``
      - at least 0.7
-     - 0.8151
-     - 0.8269
-     - 0.9111
+     - 0.8675
+     - 0.8296
+     - 0.929
      - met on the schematic
      - model
    * - ``cold_start``
      - at most 20 us
      - 10.98
-     - 10.34
+     - 10.98
      - 11.62
      - met on the schematic
      - model
    * - ``jitter``
      - at most 15 ps
-     - 12.13
-     - 9.981
-     - 12.7
+     - 10.96
+     - 12.11
+     - 11.15
      - met on the schematic
      - extracted vco
    * - ``logic_bench``
@@ -643,7 +647,7 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - extracted vco
    * - ``integral_gain_near_lock_temperature``
      - at least 0.5, at most 2
-     - 2.581 (-40 C), 4.812 (125 C)
+     - 2.585 (-40 C), 4.812 (125 C)
      - 0.3646 (-40 C), 1.393 (125 C)
      - 3.046 (-40 C), 6.143 (125 C)
      - missed on the schematic
@@ -734,16 +738,16 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - whole transistor loop, extracted vco
    * - ``model_bandwidth_n8``
      - at most 20 %
-     - 25.04
-     - 30.59
-     - 13.98
-     - missed on the schematic
+     - 5.44
+     - 6.85
+     - 10.07
+     - met on the schematic
      - whole transistor loop, extracted vco
    * - ``model_damping_n8``
      - at most 20 %
-     - 13.24
-     - 3.92
-     - 4.1
+     - 1.69
+     - 1.75
+     - 2.96
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``search_count``
@@ -763,7 +767,7 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
 
 The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power in mW, from the rows on budget.rj_ps and loop.power_mw at each corner's own conditions. A figure that the run lacks is printed as missing.
 
-.. list-table:: Figure of merit, CI run of commit add29e1
+.. list-table:: Figure of merit, CI run of commit 2a117ad
    :header-rows: 1
 
    * - Corner
@@ -771,32 +775,32 @@ The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power
      - Power (mW)
      - FOM (dB)
    * - tt
-     - 12.13
+     - 10.96
      - 4.699
-     - -211.60
+     - -212.48
    * - ss
-     - 9.981
+     - 12.11
      - 4.385
-     - -213.60
+     - -211.92
    * - ff
-     - 12.7
+     - 11.15
      - 5.012
-     - -210.92
+     - -212.05
 
 .. figure:: tuning_curves.png
 
-   Ring tuning of every band at tt, ss, ff: the model bench's points on the extracted vco and its alpha-power fits (CI run of commit add29e1).
+   Ring tuning of every band at tt, ss, ff: the model bench's points on the extracted vco and its alpha-power fits (CI run of commit 2a117ad).
 
 .. figure:: lock_transient_tt.png
 
-   The whole transistor loop's settling at tt, ratio 12, on the extracted vco (CI run of commit add29e1).
+   The whole transistor loop's settling at tt, ratio 12, on the extracted vco (CI run of commit 2a117ad).
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt, from the jitter budget (CI run of commit add29e1).
+   Phase noise by source at tt, from the jitter budget (CI run of commit 2a117ad).
 
 .. figure:: vco_layout.png
 
-   The drawn vco, from build/layout/vco.gds as make draw left it when the datasheet was written from the CI run of commit add29e1. The benches simulate it from its extraction.
+   The drawn vco, from build/layout/vco.gds as make draw left it when the datasheet was written from the CI run of commit 2a117ad. The benches simulate it from its extraction.
 
 .. generated results end

@@ -205,8 +205,8 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 34
      - At ratio 8 at tt the transistors settle at 3.70 MHz and the model at 2.48 MHz.
      - high
-     - Not mended in the model (open). Against the whole loop the model reads ratio 8 25.0, 30.6 and 14.0 % low at tt, ss and ff (CI run of add29e1). Finding 67 names the cause.
-     - model_bandwidth_n8 (open list).
+     - Mended. With its lock points (findings 67 to 69) the model reads ratio 8 within 5.4, 6.9 and 10.1 % of the whole loop's bandwidth at tt, ss and ff (CI run of 2a117ad), where it read 25.0, 30.6 and 14.0 % low (CI run of add29e1).
+     - model_bandwidth_n8.
    * - 35
      - The budget shaped every source with the loop of the pumps' DC currents and an ideal detector, 1.55 to 1.72 MHz, where the transistors settle at 2.1 to 2.5 MHz, which overstated the bias generator's term.
      - medium
@@ -240,8 +240,8 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 41
      - The model gives each pulse pair's switching charge to C1 alone, while the proportional path carries DC current times width.
      - medium
-     - Not mended. Finding 68 takes it up.
-     - model_bandwidth and model_damping against the settling run; the row pair at ratio 8 stands in the open list.
+     - Mended with finding 68. The proportional cell's charge beyond DC now kicks vbp's excess at each pair, from the lock point's table.
+     - model_bandwidth, model_damping and the row pair at ratio 8 against the whole loop.
    * - 42
      - The fallback's settling run reads the whole loop's bandwidth 13 to 35 % high.
      - high
@@ -355,7 +355,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 67
      - The model adds vbp's excess to the swing and gives it the ring's whole gain, while the ring's gain to vbp alone is 0.73 to 1.18 of its gain to the swing by band and corner (``make kick``). vbp's share is measured only in the budget bench, in ratio 12's band, and the model reads ratio 8 25.0 and 30.6 % low at tt and ss.
      - high
-     - Mended. The loop, model and budget benches measure each ratio's lock point, where a charge kick on vbp with the ring running gives vbp's share (0.72 to 1.13) and its transimpedance, and the model's frequency is f_b(V_s) + sigma_b (f_b(V_s + x) - f_b(V_s)) (Design failures, Model's loop gain over the bands).
+     - Mended. The loop, model and budget benches measure each ratio's lock point, where a charge kick on vbp with the ring running gives vbp's share (0.73 to 1.15 in the CI run of 2a117ad) and its transimpedance, and the model's frequency is f_b(V_s) + sigma_b (f_b(V_s + x) - f_b(V_s)) (Design failures, Model's loop gain over the bands).
      - model_bandwidth_n8, model_bandwidth and model_damping at tt, ss and ff.
    * - 68
      - The model gives the proportional path only its DC current times the pulse width, while the integral unit carries 0.365 to 6.14 times its DC charge near lock. An unmeasured common factor of 1.2 on the proportional path brings all six whole-loop runs within 11 % (CI run of add29e1).
@@ -365,7 +365,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 69
      - The near-lock charge is measured in band 0 at the window's middle and scaled by DC current into the band that each ratio takes (ratio 12 runs in band 1 at tt, band 2 at ss and band 3 at ss, 1.14 V, -40 C), though switch charge and node slewing do not scale with it. The table is dense only within 20 ps of zero, while the loop settles at -7 to -95 ps.
      - medium
-     - Mended. One transient at each lock point steps fb over nine lags from -100 to +20 ps, three reference cycles each, and the model takes both pumps' charge from the table of the band where it runs. The open list's reason is corrected.
+     - Mended. One transient at each lock point steps fb over nine lags from -100 to +20 ps, two reference cycles each, and the model takes both pumps' charge from the table of the band where it runs. The open list's reason is corrected.
      - The model rows; the open list read against the code.
    * - 70
      - Both pumps take the same up and dn, so removing the detector's width gain of 1.44 to 1.91 also weakens the proportional path while the integral path is restored by current. From the landed runs at ratio 12 the damping would fall to 0.46 to 0.61 at tt, 0.41 to 0.55 at ss and 0.52 to 0.69 at ff, with ss at 1.37 to 1.47 MHz (estimate).
@@ -380,7 +380,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 72
      - A near-lock table of 13 to 25 lags at about half a CPU-minute a lag, in two or three lock bands, in the loop, model and budget benches at three corners, would add 156 to 450 CPU-minutes to CI's 278.
      - medium
-     - Mended. Each lock point costs one near-lock transient (77 to 99 CPU-seconds) and one kick run of two 160 ns transients (53 to 84 CPU-seconds), in the points that the bench's ratios take, and the loop bench measures them beside its whole-loop runs.
+     - Mended. Each lock point costs one near-lock transient (77 to 85 CPU-seconds) and one kick run of two 160 ns transients (62 to 109 CPU-seconds), in the points that the bench's ratios take, and the loop bench measures them beside its whole-loop runs. The CI run of 2a117ad took 54.6 minutes and 376.3 CPU-minutes with every row, corner, ratio and sample of the run before.
      - The README's CPU table from the CI run.
    * - 73
      - At ff, 1.26 V, -40 C with slow passives the ring's tuning run in band 0 at vs_min stops at 2.5 ns on xvco.lb1_3, a band-1 load node that its switch leaves floating, so the block fits stop and the crossing has no whole-loop figure.

@@ -31,18 +31,6 @@ Damping over the bands (open)
 
    What stays open is ss at the bottom of the aim with 1.71 MHz, and the crossings' spread from 1.2 to 4.9 MHz (Whole loop at the crossings (open)). Both wait for the near-lock path.
 
-Model's loop gain over the bands
-   The model read the whole loop's bandwidth 25.0, 30.6 and 14.0 % low at ratio 8 (band 0 at tt, ss and ff) and 17 % high at ratio 12 at ss (band 2), on the fits and whole-loop records of the CI run of add29e1. It gave vbp's excess the ring's whole gain, gave the proportional cell only its DC current times the pulse widths, and took the integral unit's charge near lock from band 0 at the window's middle, scaled into other bands by DC current.
-
-   A first cut of the share read a 13.5 fC kick against the band's slope. Its kicked and unkicked runs take their own time steps and drift apart by about 0.001 cycle in 100 ns, so two runs whose start differed by 1 uV read 0.92 and 1.05 in band 1 at tt. The kick is now 54 fC and is read against the band's curve at the measured excess, and the same pair reads 0.920 and 0.886 (by hand at commit 2a117ad).
-
-   The fits now measure each ratio's lock point: vbp's share of the ring's gain and vbp's transimpedance from a charge kick on vbp with the ring running, and both pumps' charge at nine lags from -100 to +20 ps in that band and swing. vbp's share runs 0.72 (band 2, ss) to 1.13 (band 0, ss), the kicked transimpedance 1 to 15 % above the bias bench's fit, which holds the ring still, and the proportional cell carries 2.3 to 2.7 times its DC charge per ps of lag near lock. On those measurements (fits run by hand at commit 9711a71, extracted vco) against the whole-loop records of the loop bench at cdac349 (by hand, same circuits), the model comes within 2.2 to 11.1 % in bandwidth and 1.5 to 11.9 % in damping at ratios 12 and 8 at tt, ss and ff, against 4.0 to 30.6 % before. The stretch aim of 10 % is still missed at ratio 12 at tt (11.1 and 11.9 %) and at ratio 8 at ff (11.1 % in bandwidth).
-
-Whole loop at the crossings (open)). Both wait for the near-lock path.
-
-Model's proportional path over the bands (open, analysis)
-   The model reads the whole loop's bandwidth 25.0, 30.6 and 14.0 % low at ratio 8 (band 0 at tt, ss and ff), 15 % low at ratio 12 at ff (band 0) and 17 % high at ss (band 2), on the block fits and whole-loop records of the CI run of add29e1. It gives vbp's excess the ring's whole gain. Rerun in Python on those fits by hand, the model with its proportional currents scaled by vbp's share in each band and a common factor of 1.2 comes within 11 % of all six whole-loop runs in bandwidth and damping, against 28 % unscaled. The factor is not measured, and fitting it to the loop that the model is judged against would defeat the rows. Nothing is built. The mend is to measure vbp's share in each band and the proportional charge per pulse in the block fits (findings 67 to 69 of the design review). model_bandwidth_n8 stays in the open list.
-
 Whole loop at the crossings (open)
    The loop bench at ratios 12 and 8, and again at ratio 10 alone, ran at the four crossings on commit add29e1 (``signoff sim`` by hand through copies of ``signoff/crossings/culsbpll.toml``, extracted vco). Ratios 12 and 10 run 2 us and ratio 8 1.5 us.
 
@@ -337,6 +325,13 @@ Loop run time
 Loop bandwidth at tt and ff
    The first loop (C1 23 pF, eight proportional units) settled at 3.94 MHz at tt and 4.61 MHz at ff, over 3.5 MHz, because the near-threshold ring's gain and stage capacitance were not those the plan assumed (schematic, by hand, commit not recorded). Fewer proportional units and a larger C1 mended it.
 
+Model's loop gain over the bands
+   The model read the whole loop's bandwidth 25.0, 30.6 and 14.0 % low at ratio 8 (band 0 at tt, ss and ff) and 17 % high at ratio 12 at ss (band 2), on the fits and whole-loop records of the CI run of add29e1. It gave vbp's excess the ring's whole gain, gave the proportional cell only its DC current times the pulse widths, and took the integral unit's charge near lock from band 0 at the window's middle, scaled into other bands by DC current.
+
+   The fits now measure each ratio's lock point: vbp's share of the ring's gain and vbp's transimpedance from a charge kick on vbp with the ring running, and both pumps' charge at nine lags from -100 to +20 ps in that band and swing. In the CI run of 2a117ad (extracted vco) vbp's share runs 0.73 (band 2, ss) to 1.15 (band 0, ss), the kicked transimpedance lies 1 to 15 % above the bias bench's fit, which holds the ring still, and the proportional cell carries 2.0 to 2.7 times its DC charge per ps of lag near lock. The model now comes within 2.6, 3.6 and 4.4 % of the whole loop's bandwidth at ratio 12 at tt, ss and ff and within 5.4, 6.9 and 10.1 % at ratio 8, and within 1.7 to 5.4 % of its damping, so model_bandwidth_n8 is met. The stretch aim of 10 % is met at ratio 12 and missed at ratio 8 at ff by 0.07 %.
+
+   A first cut of the share read a 13.5 fC kick against the band's slope. Its kicked and unkicked runs take their own time steps and drift apart by about 0.001 cycle in 100 ns, so two runs whose start differed by 1 uV read 0.92 and 1.05 in band 1 at tt (the CI run of e564336 took the first). The kick is now 54 fC and is read against the band's curve at the measured excess, and the same pair reads 0.920 and 0.886 (by hand at commit 2a117ad).
+
 Loop on the drawn ring
    The drawn ring has about two thirds of the schematic's gain, and the model's damping ran 14 to 24 % above the transistor loop's at tt and ff (by hand at c66d1b7, extracted vco), since it gives vbp's excess the ring's whole gain. The loop was resized, and the model is now judged against the whole loop, with damping within 9.3, 10.0 and 16.4 % at tt, ss and ff (CI run of add29e1). vbp's share and the proportional charge near lock are now measured at each lock point (Model's loop gain over the bands).
 
@@ -371,7 +366,7 @@ Model and logic
 ---------------
 
 Model bench stopped under the swapped-pump fault
-   Under the planted swap of the pump's switches the model's loop ran away and the bench raised before the cold start, so the fault read as a crash. A ratio that does not settle now prints ``settled_n<ratio> = 0`` and the cold start prints the run's whole length (40 us). The fault now aims at pfdfd's frequency_detection, so no circuit fault moves a row of the model (open, finding 63 of the design review).
+   Under the planted swap of the pump's switches the model's loop ran away and the bench raised before the cold start, so the fault read as a crash. A ratio that does not settle now prints ``settled_n<ratio> = 0`` and the cold start prints the run's whole length (40 us). The fault now aims at pfdfd's frequency_detection, so no circuit fault moves a row of the model (open, finding 63 of the design review). To save CPU the fault was then aimed at pfdfd's frequency_detection, which left no circuit fault on a row of the model. It is aimed at cold_start again (commit b8cf100), where the block fits run with the unit's current negative and the cold start prints its whole 40 us at tt, ss and ff (CI run of 2a117ad).
 
 Late reset pulse at ss read as no pulse
    The model settled at 3.37 MHz at ss where the transistor loop gave 2.11 MHz (CI run of a38c8b4). At ss the late side's reset pulse is a runt below half level once the lag passes about 150 ps, and the detector bench recorded it as zero width. The widths are now each pulse's area over the supply, and the model at ss gave 2.24 MHz on that run's fits (rerun by hand).

@@ -18,12 +18,12 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-The CI run of commit add29e1 (`.ci/run` in a fresh clone with an empty HOME, 8 cores) exited 0 after 2815 s (46.9 minutes) of wall time and 320.0 CPU-minutes, with 440 unit tests passed. `signoff run signoff/vco.toml` ended SIGNOFF PASS: the kit's DRC and LVS of the drawn vco, signoff's extraction, drawn_range_high on the ring bench at tt, ss and ff, and its planted missing via caught by LVS. `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN, with 46 of its 51 spec items met in 2388 s, the locked limits compared equal and its three planted faults caught in 364 s. The five misses stand in the open list, `signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off.
+The CI run of commit 2a117ad (`.ci/run` in a fresh clone with an empty HOME, 8 cores) exited 0 after 3274 s (54.6 minutes) of wall time and 376.3 CPU-minutes, with 495 unit tests passed. `signoff run signoff/vco.toml` ended SIGNOFF PASS: the kit's DRC and LVS of the drawn vco, signoff's extraction, drawn_range_high on the ring bench at tt, ss and ff, and its planted missing via caught by LVS. `signoff run signoff/culsbpll.toml` ended SIGNOFF OPEN, with 47 of its 51 spec items met in 2748 s, the locked limits compared equal and its three planted faults caught in 401 s, one of them (the swapped pump switches) on the model's cold_start row. The four misses stand in the open list, `signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off.
 
 Every row below is written by `make datasheet` from that run, at every corner with signoff's limit and status. Where a cell holds more than one figure, those at the temperature ends or over the 30 mismatch samples follow in their own group. In the source column, "extracted vco" means the vco simulated from its layout's extraction with the other blocks as schematics, "whole transistor loop" the whole loop on transistors with the extracted vco (signoff's status reads "on the schematic" because the other blocks have no layout), "model" the behavioural loop fitted to that corner's block benches, and "routed logic" the control logic after the stock ORFS flow. The loop bench runs the whole loop from the preset swing with a 45 degree step, for 2 us at ratio 12, whose figures the locked rows read, and for 1.5 us at ratio 8, whose figures the own rows on ratio 8 read.
 
 <!-- generated results begin -->
-<!-- Written by model/datasheet.py from the CI run of commit add29e1; make datasheet rewrites it. -->
+<!-- Written by model/datasheet.py from the CI run of commit 2a117ad; make datasheet rewrites it. -->
 
 | Row | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|
@@ -36,23 +36,23 @@ Every row below is written by `make datasheet` from that run, at every corner wi
 | pump_window | at most 20 % | 8.854 | 7.797 | 6.319 | met on the schematic | extracted vco |
 | lock_tt | at least 1 | 1 | not run | not run | met on the schematic | whole transistor loop, extracted vco |
 | lock | at least 1 | 1 | 1 | 1 | met on the schematic | whole transistor loop, extracted vco |
-| bandwidth | at least 1.5, at most 3.5 MHz | 2.027 | 1.713 | 2.213 | met on the schematic | whole transistor loop, extracted vco |
-| damping | at least 0.7 | 0.8737 | 0.7885 | 0.9977 | met on the schematic | whole transistor loop, extracted vco |
-| spur | at most -35 dBc | -50.85 | -60.85 | -47.52 | met on the schematic | whole transistor loop, extracted vco |
-| spur_stretch | at most -40 dBc | -50.85 | -60.85 | -47.52 | met on the schematic (stretch) | whole transistor loop, extracted vco |
+| bandwidth | at least 1.5, at most 3.5 MHz | 2.024 | 1.713 | 2.213 | met on the schematic | whole transistor loop, extracted vco |
+| damping | at least 0.7 | 0.8736 | 0.7885 | 0.9977 | met on the schematic | whole transistor loop, extracted vco |
+| spur | at most -35 dBc | -50.99 | -60.85 | -47.52 | met on the schematic | whole transistor loop, extracted vco |
+| spur_stretch | at most -40 dBc | -50.99 | -60.85 | -47.52 | met on the schematic (stretch) | whole transistor loop, extracted vco |
 | power | at most 8 mW | 4.699 | not run | not run | met on the schematic | whole transistor loop, extracted vco |
 | power_stretch | at most 5 mW | 4.699 | not run | not run | met on the schematic (stretch) | whole transistor loop, extracted vco |
-| model_bandwidth | at most 20 % | 10.72 | 17.37 | 14.92 | met on the schematic | whole transistor loop, extracted vco |
-| model_damping | at most 20 % | 9.25 | 9.98 | 16.44 | met on the schematic | whole transistor loop, extracted vco |
-| model_bandwidth_stretch | at most 10 % | 10.72 | 17.37 | 14.92 | missed on the schematic (stretch) | whole transistor loop, extracted vco |
-| model_damping_stretch | at most 10 % | 9.25 | 9.98 | 16.44 | missed on the schematic (stretch) | whole transistor loop, extracted vco |
-| model_speedup | at least 1000 | 1.642e+04 | 1.407e+04 | 1.553e+04 | met on the schematic (stretch) | whole transistor loop, extracted vco |
-| bandwidth_n8 | at least 1.5, at most 3.5 MHz | 1.921 | 2.299 | 2.204 | met on the schematic | model |
-| damping_n8 | at least 0.7 | 0.8744 | 0.8519 | 1.029 | met on the schematic | model |
-| bandwidth_n10 | at least 1.5, at most 3.5 MHz | 1.913 | 2.146 | 2.075 | met on the schematic | model |
-| damping_n10 | at least 0.7 | 0.8151 | 0.8269 | 0.9111 | met on the schematic | model |
-| cold_start | at most 20 us | 10.98 | 10.34 | 11.62 | met on the schematic | model |
-| jitter | at most 15 ps | 12.13 | 9.981 | 12.7 | met on the schematic | extracted vco |
+| model_bandwidth | at most 20 % | 2.59 | 3.57 | 4.41 | met on the schematic | whole transistor loop, extracted vco |
+| model_damping | at most 20 % | 2.01 | 4.99 | 5.35 | met on the schematic | whole transistor loop, extracted vco |
+| model_bandwidth_stretch | at most 10 % | 2.59 | 3.57 | 4.41 | met on the schematic (stretch) | whole transistor loop, extracted vco |
+| model_damping_stretch | at most 10 % | 2.01 | 4.99 | 5.35 | met on the schematic (stretch) | whole transistor loop, extracted vco |
+| model_speedup | at least 1000 | 1.292e+04 | 1.28e+04 | 9319 | met on the schematic (stretch) | whole transistor loop, extracted vco |
+| bandwidth_n8 | at least 1.5, at most 3.5 MHz | 2.658 | 3.213 | 2.273 | met on the schematic | model |
+| damping_n8 | at least 0.7 | 0.8863 | 0.8605 | 0.9672 | met on the schematic | model |
+| bandwidth_n10 | at least 1.5, at most 3.5 MHz | 2.613 | 2.286 | 2.302 | met on the schematic | model |
+| damping_n10 | at least 0.7 | 0.8675 | 0.8296 | 0.929 | met on the schematic | model |
+| cold_start | at most 20 us | 10.98 | 10.98 | 11.62 | met on the schematic | model |
+| jitter | at most 15 ps | 10.96 | 12.11 | 11.15 | met on the schematic | extracted vco |
 | logic_bench | at most 0 | 0 | not run | not run | met | RTL on the model |
 | logic_reset | at most 0 | 0 | not run | not run | met | RTL on the model |
 | setup_slack | at least 0 ns | 1.13 | not run | not run | met | routed logic |
@@ -67,7 +67,7 @@ Every row below is written by `make datasheet` from that run, at every corner wi
 | bias_loop_pole | at least 25 MHz | 39 | 26.18 | 66.86 | met on the schematic | model |
 | bias_loop_peaking | at most 20 % | 2.22e-14 | 2.22e-14 | 2.22e-14 | met on the schematic | model |
 | integral_gain_near_lock | at least 0.5, at most 2 | 3.752 | 1.393 | 3.046 | missed on the schematic | extracted vco |
-| integral_gain_near_lock_temperature | at least 0.5, at most 2 | 2.581 (-40 C), 4.812 (125 C) | 0.3646 (-40 C), 1.393 (125 C) | 3.046 (-40 C), 6.143 (125 C) | missed on the schematic | extracted vco |
+| integral_gain_near_lock_temperature | at least 0.5, at most 2 | 2.585 (-40 C), 4.812 (125 C) | 0.3646 (-40 C), 1.393 (125 C) | 3.046 (-40 C), 6.143 (125 C) | missed on the schematic | extracted vco |
 | pulse_height | at least 90 % | 89.51 | 71.25 | 96.96 | missed on the schematic | extracted vco |
 | pulse_height_temperature | at least 90 % | 94.08 (-40 C), 78.34 (125 C) | 81.31 (-40 C), 71.25 (125 C) | 96.96 (-40 C), 82.29 (125 C) | missed on the schematic | extracted vco |
 | static_phase_error_ss | at least -150, at most 150 ps | not run | -92.14 and -1.73 (3sigma of 30 samples) | not run | met on the schematic | extracted vco |
@@ -80,22 +80,22 @@ Every row below is written by `make datasheet` from that run, at every corner wi
 | startup_time_temperature | at most 1280 ns | 843.8 (-40 C), 764.6 (125 C) | 1182 (-40 C), 974.5 (125 C) | 641.5 (-40 C), 608.3 (125 C) | met on the schematic | extracted vco |
 | loop_bandwidth_n8 | at least 1.5, at most 3.5 MHz | 2.223 | 2.697 | 2.65 | met on the schematic | whole transistor loop, extracted vco |
 | loop_damping_n8 | at least 0.7 | 1.148 | 1.007 | 0.9593 | met on the schematic | whole transistor loop, extracted vco |
-| model_bandwidth_n8 | at most 20 % | 25.04 | 30.59 | 13.98 | missed on the schematic | whole transistor loop, extracted vco |
-| model_damping_n8 | at most 20 % | 13.24 | 3.92 | 4.1 | met on the schematic | whole transistor loop, extracted vco |
+| model_bandwidth_n8 | at most 20 % | 5.44 | 6.85 | 10.07 | met on the schematic | whole transistor loop, extracted vco |
+| model_damping_n8 | at most 20 % | 1.69 | 1.75 | 2.96 | met on the schematic | whole transistor loop, extracted vco |
 | search_count | at most 0 | 0 | 0 | 0 | met on the schematic | extracted vco |
 | power_corners | at most 8 mW | 4.699 | 4.385 | 5.012 | met on the schematic (stretch) | whole transistor loop, extracted vco |
 
 <!-- generated results end -->
 
-The misses are the detector's near-lock rows (integral_gain_near_lock and pulse_height, with their temperature rows) and model_bandwidth_n8, where the model's bandwidth at ratio 8 runs 25.0 and 30.6 % off the whole loop's at tt and ss. Each stands in the open list with its attempts, in Design failures. At ratio 8 the whole loop locks at tt, ss and ff by the end of its 1.5 us run (its last 16 cycles moving 91, 65 and 22 ppm), though no row reads lock at ratio 8. The stretch rows on the model's agreement (10 %) are missed and gate nothing. The datasheet carries the same table with the figure of merit at each corner, the tuning curves, the lock transient at tt, the phase noise by source and the layout picture, from the same run. The drawn vco cell is 410.64 by 40.00 um (16426 um2).
+The misses are the detector's near-lock rows (integral_gain_near_lock and pulse_height, with their temperature rows), which stand in the open list with their attempts (Design failures, Integral gain near lock (open)). The model now measures where each ratio locks (vbp's share of the ring's gain, vbp's transimpedance with the ring running and both pumps' charge near lock) and comes within 2.6 to 4.4 % of the whole loop's bandwidth at ratio 12 and 5.4 to 10.1 % at ratio 8, so model_bandwidth_n8 has left the open list. At ratio 8 the whole loop locks at tt, ss and ff by the end of its 1.5 us run (its last 16 cycles moving 91, 65 and 22 ppm), though no row reads lock at ratio 8. The stretch rows on the model's agreement (10 %) are met. The datasheet carries the same table with the figure of merit at each corner, the tuning curves, the lock transient at tt, the phase noise by source and the layout picture, from the same run. The drawn vco cell is 410.64 by 40.00 um (16426 um2).
 
 ### Static phase error at each ratio's lock point
 
-pfdcp's nominal run finds each ratio's lock band and swing on the corner's own ring and reads the offset of zero net charge there, beside the two points that bound every band and swing, where the mismatch samples run. The whole loop's settled error comes from the loop bench's settling fit (its free final value) and from the mean of its last 16 cycles.
+In the same run, pfdcp's nominal run finds each ratio's lock band and swing on the corner's own ring and reads the offset of zero net charge there, beside the two points that bound every band and swing, where the mismatch samples run. The whole loop's settled error comes from the loop bench's settling fit (its free final value) and from the mean of its last 16 cycles.
 
 | Corner | Lock points, ratio 8 / 10 / 12: band, swing (V) | pfdcp at the lock point, ratio 8 / 10 / 12 (ps) | pfdcp at the bounding points, band 0 at vs_max / band 3 at vs_min (ps) | Whole loop, ratio 12: fit's final value, last 16 cycles' mean (ps) | Whole loop, ratio 8: fit's final value, last 16 cycles' mean (ps) |
 |---|---|---|---|---|---|
-| tt | 0, 0.602 / 0, 0.635 / 1, 0.625 | -22.5 / -30.1 / -25.5 | -39.4 / -63.0 | -27.2, -26.1 | -11.4, -50.3 |
+| tt | 0, 0.602 / 0, 0.635 / 1, 0.625 | -22.5 / -30.1 / -25.5 | -39.4 / -63.0 | -27.1, -26.1 | -11.4, -50.3 |
 | ss | 0, 0.611 / 1, 0.609 / 2, 0.570 | -33.9 / -32.9 / -24.2 | -42.1 / -38.6 | -51.6, -39.6 | -94.7, -90.5 |
 | ff | 0, 0.565 / 0, 0.593 / 0, 0.619 | -7.1 / -10.5 / -14.0 | -18.3 / -29.5 | -7.8, -14.7 | -22.2, -20.8 |
 
@@ -103,25 +103,25 @@ The lock points are the bands that the whole loop took at every corner and ratio
 
 ### Where CI's time goes
 
-Each bench's runs in the CI run of add29e1, as wall minutes from the time signoff wrote a run's command file to the time its log closed, summed over the bench's runs (8 cores shared by every run, so a run's minutes include waiting), and the CPU seconds that the command benches print for their own simulations. The loop bench runs up to three simulations at once (the block fits in three streams, then ratios 12 and 8 side by side), so its CPU exceeds its wall time. CI as a whole took 320.0 CPU-minutes (user and system time of every process that `.ci/run` waited for) in 46.9 minutes.
+Each bench's runs in the CI run of 2a117ad, as wall minutes from the time signoff wrote a run's command file to the time its log closed, summed over the bench's runs (8 cores shared by every run, so a run's minutes include waiting), and the CPU seconds that the command benches print for their own simulations. The loop bench runs up to seven simulations at once (the block fits in three streams, then ratios 12 and 8 side by side with the lock points' four runs), so its CPU exceeds its wall time. CI as a whole took 376.3 CPU-minutes (user and system time of every process that `.ci/run` waited for) in 54.6 minutes. For its first 20 minutes a ranking run of `make mismatch_shares` (two ngspice runs) shared the machine.
 
 | Bench | Runs | Wall minutes (tt / ss / ff; other runs) | Sum of runs (min) | CPU printed by the bench (s, tt / ss / ff) |
 |---|---|---|---|---|
-| loop | 3 | 29.8 / 28.2 / 30.1 | 88.1 | block fits 337 / 322 / 335; ratio 12 (2 us) 1075 / 963 / 1106; ratio 8 (1.5 us) 605 / 556 / 665; placement runs 76 / 72 / 86 |
-| pfdcp | 63 | 6.2 / 6.5 / 6.5; 60 samples 0.6 to 1.7 each | 75.7 | |
-| ring | 9 | 4.4 / 4.1 / 4.4; 6 temperature ends 3.0 to 4.1 | 34.1 | |
-| budget | 3 | 8.4 / 8.6 / 8.3 | 25.3 | block fits 297 / 286 / 296; whole bench 529 / 520 / 529 |
-| startup | 9 | 2.1 / 2.1 / 2.5; 6 temperature ends 2.0 to 7.1 | 25.4 | |
-| model | 3 | 5.1 / 5.0 / 7.1 | 17.2 | block fits 434 / 411 / 446 |
-| search | 3 | 3.6 / 3.4 / 3.9 | 10.9 | |
-| detector | 9 | 0.9 / 1.3 / 1.0; 6 temperature ends 0.8 to 1.4 | 9.7 | |
-| pfdfd | 3 | 2.5 / 2.4 / 2.5 | 7.4 | |
-| flow | 1 | 5.3 (no corner) | 5.3 | |
-| logic | 1 | 1.6 (no corner) | 1.6 | |
-| planted faults | 3 | pump_mirror (pfdcp at tt, ss and ff, 6.0), pump_switches (pfdfd at tt, ss and ff, 4.4) and search_direction (logic, 1.3) side by side in 364 s | | |
-| vco configuration | 3 and 1 fault | ring bench's band-3 top chain 3.4 / 3.2 / 4.2; layout_via 0.3 | 11.1 | |
+| loop | 3 | 34.8 / 32.9 / 35.8 | 103.6 | block fits 284 / 289 / 297; lock points 311 / 330 / 344; ratio 12 (2 us) 1115 / 988 / 1150; ratio 8 (1.5 us) 607 / 557 / 653; placement runs 66 / 61 / 75 |
+| pfdcp | 63 | 6.1 / 6.6 / 6.9; 60 samples 0.4 to 1.8 each | 68.9 | |
+| budget | 3 | 15.4 / 15.3 / 12.3 | 42.9 | block fits 298 / 304 / 342; whole bench 527 / 522 / 521, and its lock point 210 / 199 / 202 |
+| model | 3 | 11.6 / 11.7 / 14.4 | 37.7 | block fits 367 / 348 / 467; lock points 506 / 498 / 602 |
+| ring | 9 | 4.0 / 3.7 / 3.9; 6 temperature ends 2.5 to 3.8 | 31.0 | |
+| startup | 9 | 2.3 / 2.4 / 2.7; 6 temperature ends 2.1 to 7.0 | 25.7 | |
+| search | 3 | 3.6 / 2.9 / 3.0 | 9.6 | |
+| detector | 9 | 0.9 / 1.0 / 1.2; 6 temperature ends 0.7 to 1.1 | 8.5 | |
+| pfdfd | 3 | 2.6 / 2.6 / 3.0 | 8.3 | |
+| flow | 1 | 6.8 (no corner) | 6.8 | |
+| logic | 1 | 1.5 (no corner) | 1.5 | |
+| planted faults | 3 | pump_mirror (pfdcp at tt, ss and ff, 4.9), pump_switches (the model bench at tt, ss and ff, 6.7) and search_direction (logic, 1.1) side by side in 401 s | | |
+| vco configuration | 3 and 1 fault | ring bench's band-3 top chain 3.4 / 3.4 / 3.6; layout_via 0.3 | 10.4 | |
 
-The loop and budget benches fit the preset level without the ring's start, which only the model's cold start reads; the drawn vco's configuration runs only the chain of the ring bench that its one row reads; `make signoff` runs both configurations side by side; the loop deck finds its operating point with KLU, which halves the placement runs (99, 75 and 86 s in the CI run of dd1404e); and in that run the swapped-switch fault aimed at pfdfd instead of the model bench. It has since returned to the model bench's cold_start row, which takes about 5 CPU-minutes a corner under it (4.5, 4.9 and 5.5 at tt, ss and ff, run outside CI on the schematic with the drawn vco). The CI runs of dd1404e and e05d9a3, before the last two changes, took 49.4 minutes and 349.7 CPU-minutes and 57.9 minutes and 417.0 CPU-minutes for the same work: on this shared machine a simulation's CPU moves by about a fifth from run to run (the ratio-12 run at tt took 1246 and 1523 s there on the same deck). The run of add29e1 came in 20 % under the plan's 400 CPU-minutes, about that spread.
+The lock points cost one near-lock transient (77 to 85 CPU-seconds) and one kick run (62 to 109 CPU-seconds) a point, in every bench that runs the model, and the loop bench measures them beside its whole-loop runs. The model bench measures three points a corner and runs again twice under the swapped-switch fault, whose cold_start row it judges. The CI run of e564336, with a 13.5 fC kick and three cycles a lag, took 64.8 minutes and 350.2 CPU-minutes with both ranking runs of `make mismatch_shares` beside it; on this shared machine a simulation's CPU moves by about a fifth from run to run (the ratio-12 run at tt took 875 and 1115 s in those two runs on the same deck).
 
 ## Use
 
