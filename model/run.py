@@ -222,8 +222,9 @@ LOCK_POINT_ERRORS = (spice.SimulationError, measure.MeasureError, blocks.fits.Fi
 
 def lock_point_job(at, folder, data, ratios):
     """Measures the lock points of ratios on the fits in data; returns their entries and figures."""
-    found = lockpoints.points(Parameters(data), ratios, search_band, REFERENCE_HZ)
-    return lockpoints.measure_points(at, folder / "lock", Parameters(data), data["pumps"], found)
+    params = Parameters(data)
+    found = lockpoints.points(params, ratios, search_band, REFERENCE_HZ)
+    return lockpoints.measure_points(at, folder / "lock", params, data["pumps"], found)
 
 
 def add_lock_points(data, entries, lines):
