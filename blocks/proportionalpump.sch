@@ -14,7 +14,7 @@ C {ipin.sym} -400 -360 0 0 {name=p7 lab=band1}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=out}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=vss}
-T {proportional pump: the pump unit with 42 units' current in one cell's devices (never more instances: each adds 55 devices to the loop benches), into vbp; up sinks current from out and dn sources it into out} -600 -700 0 0 0.25 0.25 {}
+T {proportional pump: the pump unit with 42 units' current in one cell's devices (never more instances: each adds 55 transistors to the loop benches), into vbp; up sinks current from out and dn sources it into out} -600 -700 0 0 0.25 0.25 {}
 T {parked, the sink and the dn source run into park_up and park_dn, which two amplifiers hold at out, so the switched nodes stay at one level parked and on; M7 shares M6's gate, so the dn current is a copy of the parked sink current} -600 -740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.26u w=21u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=sink}
@@ -231,7 +231,7 @@ C {lab_pin.sym} 2420 970 0 1 {name=l141 lab=up_s}
 C {lab_pin.sym} 2380 1000 0 0 {name=l142 lab=up_s2}
 C {lab_pin.sym} 2420 1030 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 2420 1000 0 1 {name=l144 lab=vss}
-T {as M32, twice as wide} 2340 1050 0 0 0.2 0.2 {}
+T {as M32, three times as wide} 2340 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M37 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l146 lab=up_s2}
