@@ -46,7 +46,7 @@ C {lab_pin.sym} 1900 0 0 0 {name=l18 lab=band1}
 C {lab_pin.sym} 1940 30 0 1 {name=l19 lab=sink_b1}
 C {lab_pin.sym} 1940 0 0 1 {name=l20 lab=vss}
 T {as M3} 1860 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l21 lab=sink}
 C {lab_pin.sym} 2380 0 0 0 {name=l22 lab=out}
 C {lab_pin.sym} 2420 30 0 1 {name=l23 lab=sink_tail}
@@ -94,49 +94,49 @@ C {lab_pin.sym} -20 400 0 0 {name=l50 lab=vbn}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vss}
 T {two units from vbn, for a slow loop} -60 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 370 0 1 {name=l53 lab=out}
 C {lab_pin.sym} 460 400 0 0 {name=l54 lab=up}
 C {lab_pin.sym} 500 430 0 1 {name=l55 lab=sink}
 C {lab_pin.sym} 500 400 0 1 {name=l56 lab=vss}
 T {pass gates, so that the switch conducts at both ends of the window; half a micron, for little charge} 420 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 370 0 1 {name=l57 lab=out}
 C {lab_pin.sym} 940 400 0 0 {name=l58 lab=upb}
 C {lab_pin.sym} 980 430 0 1 {name=l59 lab=sink}
 C {lab_pin.sym} 980 400 0 1 {name=l60 lab=vdd}
 T {as M14} 900 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 370 0 1 {name=l61 lab=park_up}
 C {lab_pin.sym} 1420 400 0 0 {name=l62 lab=upb}
 C {lab_pin.sym} 1460 430 0 1 {name=l63 lab=sink}
 C {lab_pin.sym} 1460 400 0 1 {name=l64 lab=vss}
 T {as M14, so that sink sees the same drop parked} 1380 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 400 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 400 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 370 0 1 {name=l65 lab=park_up}
 C {lab_pin.sym} 1900 400 0 0 {name=l66 lab=up}
 C {lab_pin.sym} 1940 430 0 1 {name=l67 lab=sink}
 C {lab_pin.sym} 1940 400 0 1 {name=l68 lab=vdd}
 T {as M14} 1860 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 1 {name=l69 lab=out}
 C {lab_pin.sym} 2380 400 0 0 {name=l70 lab=dn}
 C {lab_pin.sym} 2420 430 0 1 {name=l71 lab=source}
 C {lab_pin.sym} 2420 400 0 1 {name=l72 lab=vss}
 T {as M14} 2340 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=out}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=dnb}
 C {lab_pin.sym} 20 630 0 1 {name=l75 lab=source}
 C {lab_pin.sym} 20 600 0 1 {name=l76 lab=vdd}
 T {as M14} -60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 570 0 1 {name=l77 lab=park_dn}
 C {lab_pin.sym} 460 600 0 0 {name=l78 lab=dnb}
 C {lab_pin.sym} 500 630 0 1 {name=l79 lab=source}
 C {lab_pin.sym} 500 600 0 1 {name=l80 lab=vss}
 T {as M14} 420 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 570 0 1 {name=l81 lab=park_dn}
 C {lab_pin.sym} 940 600 0 0 {name=l82 lab=dn}
 C {lab_pin.sym} 980 630 0 1 {name=l83 lab=source}
