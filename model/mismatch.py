@@ -25,14 +25,14 @@ POINTS = {"b0_hi": {"band": 0, "place": 2, "bits": ()}, "b3_lo": {"band": 3, "pl
 # parallel band segments of one current device, each with the band bit that turns it on. Moving
 # every conducting segment by the sigma of their summed area is the same, for independent mismatch
 # of equal-length devices at one bias, as moving each by its own sigma. The band segments' series
-# switches and the band inverters carry no signal and are left out.
+# switches and the amplifiers' tails carry no signal and are left out.
 UNIT_GROUPS = {
     "sink": [(("XM1", None), ("XM2", "band0"), ("XM4", "band1"))],
-    "mirror_diode": [(("XM6", None), ("XM7", "band0"), ("XM9", "band1"))],
-    "dn_source": [(("XM11", None), ("XM12", "band0"), ("XM14", "band1"))],
-    "dummy_sink": [(("XM24", None), ("XM25", "band0"), ("XM27", "band1"))],
-    "dummy_diode": [(("XM29", None), ("XM30", "band0"), ("XM32", "band1"))],
-    "switches": [((f"XM{number}", None),) for number in range(16, 24)],
+    "dn_source": [(("XM6", None),), (("XM7", None),)],
+    "hold_amplifier": [((f"XM{number}", None),) for number in range(8, 12)],
+    "dump_amplifier": [((f"XM{number}", None),) for number in range(23, 27)],
+    "dump": [(("XM21", None),), (("XM22", None),)],
+    "switches": [((f"XM{number}", None),) for number in range(13, 21)],
 }
 
 
@@ -49,9 +49,9 @@ DETECTOR_GROUPS = {
     "dn_input": detector_roles(23, 40, 3, 4),
 }
 
-# Controls: the band inverters' PMOS hold static levels, so their shifts measure only the numerical
-# floor of a share.
-CONTROLS = ("chargepump", [(("XM34", None),), (("XM36", None),)])
+# Controls: the park nodes' gate capacitors carry no DC current, so their shifts measure only the
+# numerical floor of a share.
+CONTROLS = ("chargepump", [(("XM28", None),), (("XM29", None),)])
 
 # Each role is moved by three sigma and its shift divided by three. One sigma left a numerical
 # floor near 1 ps a run at b3_lo at tt, against shares of 1 to 10 ps. A role whose run at three
