@@ -1,6 +1,7 @@
 """The mismatch shares' arithmetic: kit sigma, gate shifts, shares, root-sum-square and sample sigma."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -48,6 +49,14 @@ def test_threshold_sigma_without_area_fails():
 
 
 # netlist copies
+
+def test_unit_groups_name_devices_of_the_schematic():
+    text = (ROOT / "blocks" / "chargepump.sch").read_text()
+    drawn = {"X" + name for name in re.findall(r"\{name=(M\d+) ", text)}
+    roles = [role for roles in mismatch.UNIT_GROUPS.values() for role in roles] + mismatch.CONTROLS[1]
+    named = {device for role in roles for device, _ in role}
+    assert named and named <= drawn, sorted(named - drawn)
+
 
 def test_devices_read_type_and_size():
     found = mismatch.devices(cells(), "chargepump")
