@@ -48,7 +48,10 @@ xref_buffer ref ref_drive vdd vss sg13g2_buf_1
 vclk clk_source 0 pulse(0 {vdd} 10n 100p 100p 9.92n 20.04n)
 rclk clk_source clk_drive 50
 xclk_buffer clk clk_drive vdd vss sg13g2_buf_1
-vclear clear_source 0 pulse({vdd} 0 18n 100p 100p 2n 20.04n)
+* The flop is also cleared for the first nanosecond of every run, because in some mismatch
+* samples its operating point holds fb high and the first edge never comes.
+vclear clear_periodic 0 pulse({vdd} 0 18n 100p 100p 2n 20.04n)
+vclear_start clear_source clear_periodic pwl(0 {-vdd} 1n {-vdd} 1.1n 0)
 xclear_buffer clear_b clear_source vdd vss sg13g2_buf_1
 xfb_flop fb fb_b clk vdd clear_b vdd vss sg13g2_dfrbp_1
 xfb_gate feedback_load vss vss fb vdd vdd vss sg13g2_a22oi_1

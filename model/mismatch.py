@@ -42,9 +42,9 @@ def detector_roles(first, last, *more):
 
 
 DETECTOR_GROUPS = {
-    "up_chain": detector_roles(64, 75),
-    "dn_chain": detector_roles(76, 87),
-    "reset_path": detector_roles(41, 63),
+    "up_chain": detector_roles(66, 77),
+    "dn_chain": detector_roles(78, 89),
+    "reset_path": detector_roles(41, 65),
     "up_input": detector_roles(5, 22, 1, 2),
     "dn_input": detector_roles(23, 40, 3, 4),
 }
