@@ -236,7 +236,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l146 lab=reset_b}
 C {lab_pin.sym} 20 1230 0 1 {name=l147 lab=dn_out_b}
 C {lab_pin.sym} 20 1200 0 1 {name=l148 lab=vdd}
-T {as the gate's first PMOS} -60 1250 0 0 0.2 0.2 {}
+T {as on the up side} -60 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 1200 0 0 {name=M38 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1170 0 1 {name=l149 lab=dn_out_b}
 C {lab_pin.sym} 460 1200 0 0 {name=l150 lab=dn_edge}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 20 1370 0 1 {name=l169 lab=up_go_b}
 C {lab_pin.sym} -20 1400 0 0 {name=l170 lab=up_edge}
 C {lab_pin.sym} 20 1430 0 1 {name=l171 lab=up_go_1}
 C {lab_pin.sym} 20 1400 0 1 {name=l172 lab=vss}
-T {small; the edge at the top, as the latch is long on} -60 1450 0 0 0.2 0.2 {}
+T {the edge at the top, as the latch is long on} -60 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 1400 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1370 0 1 {name=l173 lab=up_go_1}
 C {lab_pin.sym} 460 1400 0 0 {name=l174 lab=up_latch}
@@ -368,7 +368,7 @@ C {lab_pin.sym} 1940 1770 0 1 {name=l233 lab=vdd}
 C {lab_pin.sym} 1900 1800 0 0 {name=l234 lab=both_b}
 C {lab_pin.sym} 1940 1830 0 1 {name=l235 lab=delay_top}
 C {lab_pin.sym} 1940 1800 0 1 {name=l236 lab=vdd}
-T {wide, so the resistor sets the rise} 1860 1850 0 0 0.2 0.2 {}
+T {wide, so the delay node follows both_b quickly} 1860 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1800 0 0 {name=M60 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1770 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 2380 1800 0 0 {name=l238 lab=pump_en}
@@ -384,7 +384,7 @@ C {lab_pin.sym} 500 1970 0 1 {name=l243 lab=delay}
 C {lab_pin.sym} 460 2000 0 0 {name=l244 lab=both_b}
 C {lab_pin.sym} 500 2030 0 1 {name=l245 lab=delay_0}
 C {lab_pin.sym} 500 2000 0 1 {name=l246 lab=vss}
-T {ends the reset quickly} 420 2050 0 0 0.2 0.2 {}
+T {small, as the reset's end is not critical} 420 2050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 2000 0 0 {name=M62 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1970 0 1 {name=l247 lab=delay_0}
 C {lab_pin.sym} 940 2000 0 0 {name=l248 lab=pump_en}
