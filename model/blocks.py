@@ -23,7 +23,9 @@ C2_PLATES = 6
 C1_PLATES = 50
 EDGE = 100e-12
 CONTROL_SETUP = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-TRANSIENT_SETUP = [".options method=trap", *CONTROL_SETUP]
+# A node that a switch leaves floating can stop a transient's operating point ("trouble with
+# node band0" on the detector deck at ss, 1.14 V, -40 C); a 1 Tohm shunt on every node holds it.
+TRANSIENT_SETUP = [".options method=trap", ".options rshunt=1e12", *CONTROL_SETUP]
 
 # AC fit range: well above the loop bandwidth, below the ring's own poles
 AC_FIT_LOW, AC_FIT_HIGH = 1e6, 1e9
@@ -98,9 +100,6 @@ def tune_deck(at, runs, tag, timing=(8e-9, 25e-9, 15e-12)):
         "cload clk_out 0 250f",
         ".param tune_swing=0.5 tune_band0=0 tune_band1=0",
         ".ic v(clkp)={vdd} v(clkn)={vdd-tune_swing}",
-        # A load node that its band switch leaves floating stopped the run with a time step too
-        # small at ff, 1.26 V, -40 C with slow passives; the loop deck's 1 Tohm shunt holds it.
-        ".options rshunt=1e12",
         *TRANSIENT_SETUP,
     ]
     for band, index, swing in runs:
