@@ -16,43 +16,43 @@ C {iopin.sym} -400 -280 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=vss}
 T {up sinks current from out and dn sources it into out, because the ring speeds up as out falls} -600 -700 0 0 0.25 0.25 {}
 T {both park nodes are held at out by their own amplifiers, so no switched node moves between parked and on} -600 -740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.26u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=sink}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {three ring tail units at 1/16 width and the ring's L: band 0 carries 1.5 times the stage's share, which the overdamped band-0 loop at ff needs} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.26u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l5 lab=sink_b0}
 C {lab_pin.sym} 460 0 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 500 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l8 lab=vss}
 T {band0 segment, one unit} 420 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M3 l=0.13u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M3 l=0.13u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l9 lab=sink}
 C {lab_pin.sym} 940 0 0 0 {name=l10 lab=band0}
 C {lab_pin.sym} 980 30 0 1 {name=l11 lab=sink_b0}
 C {lab_pin.sym} 980 0 0 1 {name=l12 lab=vss}
 T {the ring's band switch at 1/16} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l13 lab=sink_b1}
 C {lab_pin.sym} 1420 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1460 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1460 0 0 1 {name=l16 lab=vss}
 T {band1 segment, three units, so that bands 2 and 3 keep their current and band 1 carries 4/3 of its share} 1380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=0.96u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l17 lab=sink}
 C {lab_pin.sym} 1900 0 0 0 {name=l18 lab=band1}
 C {lab_pin.sym} 1940 30 0 1 {name=l19 lab=sink_b1}
 C {lab_pin.sym} 1940 0 0 1 {name=l20 lab=vss}
 T {as M3} 1860 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M6 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M6 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 2380 0 0 0 {name=l22 lab=pgate}
 C {lab_pin.sym} 2420 30 0 1 {name=l23 lab=park_up}
 C {lab_pin.sym} 2420 0 0 1 {name=l24 lab=vdd}
 T {replica of the dn source: the hold loop sets pgate so that it carries the parked sink current with park_up at out} 2340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M7 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M7 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=pgate}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=source}
@@ -136,13 +136,13 @@ C {lab_pin.sym} 460 600 0 0 {name=l78 lab=dn}
 C {lab_pin.sym} 500 630 0 1 {name=l79 lab=source}
 C {lab_pin.sym} 500 600 0 1 {name=l80 lab=vdd}
 T {as M13} 420 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=M21 l=0.26u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=M21 l=0.26u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 570 0 1 {name=l81 lab=park_dn}
 C {lab_pin.sym} 940 600 0 0 {name=l82 lab=vbn}
 C {lab_pin.sym} 980 630 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 980 600 0 1 {name=l84 lab=vss}
 T {ten units, more than the top band's seven} 900 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 600 0 0 {name=M22 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 600 0 0 {name=M22 l=1u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 570 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 1420 600 0 0 {name=l86 lab=dump}
 C {lab_pin.sym} 1460 630 0 1 {name=l87 lab=park_dn}

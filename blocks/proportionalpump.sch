@@ -16,127 +16,127 @@ C {iopin.sym} -400 -280 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=vss}
 T {proportional pump: the pump unit with 42 units' current in one cell's devices (never more instances: each adds 55 transistors to the loop benches), into vbp; up sinks current from out and dn sources it into out} -600 -700 0 0 0.25 0.25 {}
 T {parked, the sink and the dn source run into park_up and park_dn, which two amplifiers hold at out, so the switched nodes stay at one level parked and on; M7 shares M6's gate, so the dn current is a copy of the parked sink current} -600 -740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.26u w=21u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.26u w=27u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=sink}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {42 pump units' sink in one device (seven units for each of the six stage halves that the vbp half-buffer holds), 0.5u fingers as the unit's} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.26u w=10.5u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.26u w=13.5u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l5 lab=sink_b0}
 C {lab_pin.sym} 460 0 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 500 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l8 lab=vss}
 T {band0 segment, one unit} 420 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M3 l=0.13u w=6.72u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M3 l=0.13u w=8.64u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l9 lab=sink}
 C {lab_pin.sym} 940 0 0 0 {name=l10 lab=band0}
 C {lab_pin.sym} 980 30 0 1 {name=l11 lab=sink_b0}
 C {lab_pin.sym} 980 0 0 1 {name=l12 lab=vss}
 T {the ring's band switch at 1/16} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=42u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=54u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l13 lab=sink_b1}
 C {lab_pin.sym} 1420 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1460 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1460 0 0 1 {name=l16 lab=vss}
 T {band1 segment, four units} 1380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=26.88u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=34.56u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l17 lab=sink}
 C {lab_pin.sym} 1900 0 0 0 {name=l18 lab=band1}
 C {lab_pin.sym} 1940 30 0 1 {name=l19 lab=sink_b1}
 C {lab_pin.sym} 1940 0 0 1 {name=l20 lab=vss}
 T {as M3} 1860 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M6 l=1u w=168u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M6 l=1u w=216u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 2380 0 0 0 {name=l22 lab=hold}
 C {lab_pin.sym} 2420 30 0 1 {name=l23 lab=park_up}
 C {lab_pin.sym} 2420 0 0 1 {name=l24 lab=vdd}
 T {takes the parked sink current with park_up held at out, so its gate sets the dn current} 2340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M7 l=1u w=168u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M7 l=1u w=216u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=hold}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=source}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
 T {dn source, as M6 and with its drain at the same level} -60 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 200 0 0 {name=M8 l=0.13u w=3.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 200 0 0 {name=M8 l=0.13u w=4.5u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 170 0 1 {name=l29 lab=out}
 C {lab_pin.sym} 460 200 0 0 {name=l30 lab=up_s}
 C {lab_pin.sym} 500 230 0 1 {name=l31 lab=sink}
 C {lab_pin.sym} 500 200 0 1 {name=l32 lab=vss}
 T {pass gates; at 7u the charge that sink and source take back after each edge grew with the pulse width at ss, 125 C} 420 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M9 l=0.13u w=3.5u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M9 l=0.13u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=l33 lab=sink}
 C {lab_pin.sym} 940 200 0 0 {name=l34 lab=upb_s}
 C {lab_pin.sym} 980 230 0 1 {name=l35 lab=out}
 C {lab_pin.sym} 980 200 0 1 {name=l36 lab=vdd}
 T {as M8} 900 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 200 0 0 {name=M10 l=0.13u w=3.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 200 0 0 {name=M10 l=0.13u w=4.5u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 170 0 1 {name=l37 lab=park_up}
 C {lab_pin.sym} 1420 200 0 0 {name=l38 lab=upb_s}
 C {lab_pin.sym} 1460 230 0 1 {name=l39 lab=sink}
 C {lab_pin.sym} 1460 200 0 1 {name=l40 lab=vss}
 T {as M8} 1380 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=M11 l=0.13u w=3.5u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=M11 l=0.13u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 170 0 1 {name=l41 lab=sink}
 C {lab_pin.sym} 1900 200 0 0 {name=l42 lab=up_s}
 C {lab_pin.sym} 1940 230 0 1 {name=l43 lab=park_up}
 C {lab_pin.sym} 1940 200 0 1 {name=l44 lab=vdd}
 T {as M8} 1860 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=M12 l=0.13u w=3.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=M12 l=0.13u w=4.5u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 1 {name=l45 lab=out}
 C {lab_pin.sym} 2380 200 0 0 {name=l46 lab=dn_s}
 C {lab_pin.sym} 2420 230 0 1 {name=l47 lab=source}
 C {lab_pin.sym} 2420 200 0 1 {name=l48 lab=vss}
 T {as M8} 2340 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M13 l=0.13u w=3.5u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M13 l=0.13u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=source}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=dnb_s}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=out}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vdd}
 T {as M8} -60 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=M14 l=0.13u w=3.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=M14 l=0.13u w=4.5u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 370 0 1 {name=l53 lab=park_dn}
 C {lab_pin.sym} 460 400 0 0 {name=l54 lab=dnb_s}
 C {lab_pin.sym} 500 430 0 1 {name=l55 lab=source}
 C {lab_pin.sym} 500 400 0 1 {name=l56 lab=vss}
 T {as M8} 420 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=M15 l=0.13u w=3.5u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=M15 l=0.13u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 370 0 1 {name=l57 lab=source}
 C {lab_pin.sym} 940 400 0 0 {name=l58 lab=dn_s}
 C {lab_pin.sym} 980 430 0 1 {name=l59 lab=park_dn}
 C {lab_pin.sym} 980 400 0 1 {name=l60 lab=vdd}
 T {as M8} 900 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=M16 l=1.04u w=46.2u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=M16 l=1.04u w=59.4u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 370 0 1 {name=l61 lab=park_dn}
 C {lab_pin.sym} 1420 400 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 1460 430 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1460 400 0 1 {name=l64 lab=vss}
 T {sinks the parked dn current and about as much again, which M21 returns} 1380 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 400 0 0 {name=M17 l=1.04u w=23.1u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 400 0 0 {name=M17 l=1.04u w=29.7u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 370 0 1 {name=l65 lab=hold_b0}
 C {lab_pin.sym} 1900 400 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 1940 430 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1940 400 0 1 {name=l68 lab=vss}
 T {band0 share} 1860 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M18 l=0.13u w=13.44u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M18 l=0.13u w=17.28u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 1 {name=l69 lab=park_dn}
 C {lab_pin.sym} 2380 400 0 0 {name=l70 lab=band0}
 C {lab_pin.sym} 2420 430 0 1 {name=l71 lab=hold_b0}
 C {lab_pin.sym} 2420 400 0 1 {name=l72 lab=vss}
 T {as M3, wider for M17's larger share} 2340 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M19 l=1.04u w=46.2u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M19 l=1.04u w=59.4u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=hold_b1}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=vbn}
 C {lab_pin.sym} 20 630 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l76 lab=vss}
 T {band1 share} -60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=M20 l=0.13u w=26.88u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=M20 l=0.13u w=34.56u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 570 0 1 {name=l77 lab=park_dn}
 C {lab_pin.sym} 460 600 0 0 {name=l78 lab=band1}
 C {lab_pin.sym} 500 630 0 1 {name=l79 lab=hold_b1}
 C {lab_pin.sym} 500 600 0 1 {name=l80 lab=vss}
 T {as M3, wider for M19's larger share} 420 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=M21 l=1u w=168u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=M21 l=1u w=216u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 570 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 940 600 0 0 {name=l82 lab=dump}
 C {lab_pin.sym} 980 630 0 1 {name=l83 lab=park_dn}
