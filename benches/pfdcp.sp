@@ -12,8 +12,9 @@
 * 20 ps in this deck, so it is tightened here. At ss, 1.14 V, -40 C the first point of the
 * sweep (band 0 at vs_min, a unit near 0.1 uA) found no operating point within the default
 * 100 iterations, so the limit is raised (fixed gmin steps instead of the dynamic stepping
-* lost the operating point at ss, 1.14 V, 125 C).
-.options reltol=1e-4 itl1=1000
+* lost the operating point at ss, 1.14 V, 125 C). A 1 Tohm shunt on every node holds the
+* nodes that a switch leaves floating, where some mismatch samples lost the operating point.
+.options reltol=1e-4 itl1=1000 rshunt=1e12
 
 * supplies, control window and band: place 0, 1, 2 is vs_min, the middle and vs_max; code is the band
 vdd vdd 0 {vdd}

@@ -88,49 +88,49 @@ C {lab_pin.sym} 2380 200 0 0 {name=l46 lab=vbn}
 C {lab_pin.sym} 2420 230 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2420 200 0 1 {name=l48 lab=vss}
 T {two units from vbn, for a slow loop} 2340 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=out}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=up}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=sink}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vss}
 T {pass gates, so that the switch conducts at both ends of the window; narrow, for little charge on the switched nodes} -60 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 370 0 1 {name=l53 lab=out}
 C {lab_pin.sym} 460 400 0 0 {name=l54 lab=upb}
 C {lab_pin.sym} 500 430 0 1 {name=l55 lab=sink}
 C {lab_pin.sym} 500 400 0 1 {name=l56 lab=vdd}
 T {as M13} 420 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 370 0 1 {name=l57 lab=park_up}
 C {lab_pin.sym} 940 400 0 0 {name=l58 lab=upb}
 C {lab_pin.sym} 980 430 0 1 {name=l59 lab=sink}
 C {lab_pin.sym} 980 400 0 1 {name=l60 lab=vss}
 T {as M13, so that sink sees the same drop parked} 900 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 400 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 400 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 370 0 1 {name=l61 lab=park_up}
 C {lab_pin.sym} 1420 400 0 0 {name=l62 lab=up}
 C {lab_pin.sym} 1460 430 0 1 {name=l63 lab=sink}
 C {lab_pin.sym} 1460 400 0 1 {name=l64 lab=vdd}
 T {as M13} 1380 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 400 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 400 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 370 0 1 {name=l65 lab=out}
 C {lab_pin.sym} 1900 400 0 0 {name=l66 lab=dn}
 C {lab_pin.sym} 1940 430 0 1 {name=l67 lab=source}
 C {lab_pin.sym} 1940 400 0 1 {name=l68 lab=vss}
 T {as M13} 1860 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 1 {name=l69 lab=out}
 C {lab_pin.sym} 2380 400 0 0 {name=l70 lab=dnb}
 C {lab_pin.sym} 2420 430 0 1 {name=l71 lab=source}
 C {lab_pin.sym} 2420 400 0 1 {name=l72 lab=vdd}
 T {as M13} 2340 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=park_dn}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=dnb}
 C {lab_pin.sym} 20 630 0 1 {name=l75 lab=source}
 C {lab_pin.sym} 20 600 0 1 {name=l76 lab=vss}
 T {as M13} -60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 600 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 600 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 570 0 1 {name=l77 lab=park_dn}
 C {lab_pin.sym} 460 600 0 0 {name=l78 lab=dn}
 C {lab_pin.sym} 500 630 0 1 {name=l79 lab=source}
