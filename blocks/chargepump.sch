@@ -21,13 +21,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=sink}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {three ring tail units at 1/16 width and the ring's L: band 0 carries 1.5 times the stage's share, which the overdamped band-0 loop at ff needs} -60 50 0 0 0.2 0.2 {}
+T {six ring tail units at 1/16 width and the ring's L: band 0 carries 1.5 times the stage's share, and the whole unit twice the current of a one-for-one near-lock path's first sizing} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l5 lab=sink_b0}
 C {lab_pin.sym} 460 0 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 500 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l8 lab=vss}
-T {band0 segment, one unit} 420 50 0 0 0.2 0.2 {}
+T {band0 segment, two units} 420 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M3 l=0.13u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l9 lab=sink}
 C {lab_pin.sym} 940 0 0 0 {name=l10 lab=band0}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 1460 -30 0 1 {name=l13 lab=sink_b1}
 C {lab_pin.sym} 1420 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1460 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1460 0 0 1 {name=l16 lab=vss}
-T {band1 segment, three units, so that bands 2 and 3 keep their current and band 1 carries 4/3 of its share} 1380 50 0 0 0.2 0.2 {}
+T {band1 segment, six units, so that band 1 carries 4/3 of its share} 1380 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=0.96u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l17 lab=sink}
 C {lab_pin.sym} 1900 0 0 0 {name=l18 lab=band1}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l49 lab=out}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=up}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=sink}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vss}
-T {pass gates, so that the switch conducts at both ends of the window; narrow, for little charge on the switched nodes} -60 450 0 0 0.2 0.2 {}
+T {pass gates, so that the switch conducts at both ends of the window; 0.6u, since at 0.3u the dn source's drop put up and dn 4.8 % apart at band 3's window end} -60 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 370 0 1 {name=l53 lab=out}
 C {lab_pin.sym} 460 400 0 0 {name=l54 lab=upb}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 980 570 0 1 {name=l81 lab=park_dn}
 C {lab_pin.sym} 940 600 0 0 {name=l82 lab=vbn}
 C {lab_pin.sym} 980 630 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 980 600 0 1 {name=l84 lab=vss}
-T {ten units, more than the top band's seven} 900 650 0 0 0.2 0.2 {}
+T {twenty units, more than the top band's fourteen} 900 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 600 0 0 {name=M22 l=1u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 570 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 1420 600 0 0 {name=l86 lab=dump}

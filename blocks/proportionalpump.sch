@@ -14,33 +14,33 @@ C {ipin.sym} -400 -360 0 0 {name=p7 lab=band1}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=out}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=vss}
-T {proportional pump: the pump unit with 42 units' current in one cell's devices (never more instances: each adds 55 transistors to the loop benches), into vbp; up sinks current from out and dn sources it into out} -600 -700 0 0 0.25 0.25 {}
+T {proportional pump: 54 pump units' current in one cell's devices (never more instances: each adds 55 transistors to the loop benches), into vbp; up sinks current from out and dn sources it into out} -600 -700 0 0 0.25 0.25 {}
 T {parked, the sink and the dn source run into park_up and park_dn, which two amplifiers hold at out, so the switched nodes stay at one level parked and on; M7 shares M6's gate, so the dn current is a copy of the parked sink current} -600 -740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.26u w=27u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.26u w=21.6u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=sink}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {42 pump units' sink in one device (seven units for each of the six stage halves that the vbp half-buffer holds), 0.5u fingers as the unit's} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.26u w=13.5u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {54 pump units' sink in one device, nine for each of the six stage halves that the vbp half-buffer holds; base 0.8 of the stage's share, so that band 0, where vbp carries more of the ring's gain, is not overdamped at ratio 8} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.26u w=18.9u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l5 lab=sink_b0}
 C {lab_pin.sym} 460 0 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 500 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l8 lab=vss}
-T {band0 segment, one unit} 420 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M3 l=0.13u w=8.64u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band0 segment, 1.4 sixteenths a unit, so that band 1 keeps the stage's share} 420 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M3 l=0.13u w=12.1u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l9 lab=sink}
 C {lab_pin.sym} 940 0 0 0 {name=l10 lab=band0}
 C {lab_pin.sym} 980 30 0 1 {name=l11 lab=sink_b0}
 C {lab_pin.sym} 980 0 0 1 {name=l12 lab=vss}
 T {the ring's band switch at 1/16} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=54u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.26u w=86.4u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l13 lab=sink_b1}
 C {lab_pin.sym} 1420 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1460 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1460 0 0 1 {name=l16 lab=vss}
-T {band1 segment, four units} 1380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=34.56u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band1 segment, 6.4 sixteenths a unit: bands 2 and 3 carry 4/3 of the stage's share, for the damping at ss and at ss, -40 C} 1380 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M5 l=0.13u w=55.3u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l17 lab=sink}
 C {lab_pin.sym} 1900 0 0 0 {name=l18 lab=band1}
 C {lab_pin.sym} 1940 30 0 1 {name=l19 lab=sink_b1}
@@ -124,13 +124,13 @@ C {lab_pin.sym} 2380 400 0 0 {name=l70 lab=band0}
 C {lab_pin.sym} 2420 430 0 1 {name=l71 lab=hold_b0}
 C {lab_pin.sym} 2420 400 0 1 {name=l72 lab=vss}
 T {as M3, wider for M17's larger share} 2340 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M19 l=1.04u w=59.4u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M19 l=1.04u w=79.2u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=hold_b1}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=vbn}
 C {lab_pin.sym} 20 630 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l76 lab=vss}
 T {band1 share} -60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=M20 l=0.13u w=34.56u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=M20 l=0.13u w=46.08u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 570 0 1 {name=l77 lab=park_dn}
 C {lab_pin.sym} 460 600 0 0 {name=l78 lab=band1}
 C {lab_pin.sym} 500 630 0 1 {name=l79 lab=hold_b1}
