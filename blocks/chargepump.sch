@@ -190,6 +190,12 @@ C {lab_pin.sym} 1900 800 0 0 {name=l114 lab=park_dn}
 C {lab_pin.sym} 1940 830 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1940 800 0 1 {name=l116 lab=vss}
 T {as M28 for park_dn} 1860 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=M30 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 1 {name=l129 lab=park_up}
+C {lab_pin.sym} 2380 800 0 0 {name=l130 lab=vdd}
+C {lab_pin.sym} 2420 830 0 1 {name=l131 lab=out}
+C {lab_pin.sym} 2420 800 0 1 {name=l132 lab=vss}
+T {keeper, about a megohm: while up is held on no current reaches park_up and the hold loop turns M6 off, so this defines park_up; parked, it carries only the hold loop's offset} 2340 850 0 0 0.2 0.2 {}
 C {capa.sym} 0 1000 0 0 {name=cw_sink m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 970 0 1 {name=l117 lab=sink}
 C {lab_pin.sym} 0 1030 0 1 {name=l118 lab=vss}
