@@ -6,24 +6,24 @@ culsbpll multiplies a 50 MHz reference by 8, 10 or 12 and clocks the network-on-
 Operation
 ---------
 
-The detector compares ref with the divided clock fb and drives both charge pumps with the same up, upb, dn and dnb. The integral pump, one unit (``chargepump``), charges C1, fifty cap_cmim plates of 30 by 60 um (136 pF) between vdd and vctrl. The bias generator's opamp sets vbn so that a half-buffer replica of a ring stage has its output at vctrl, and a second replica, with diode-connected loads, turns vctrl into vbp, the gate bias of every symmetric load. The proportional pump, one cell with the current of 42 units (``proportionalpump``), injects into vbp, where the second replica's 1/g_m takes the place of a loop-filter resistor, and C2 (six plates, about 16 pF) smooths its pulses. Both pumps are scaled copies of a ring stage's tail with the same band segments, so their currents follow the ring's in every band, and the loop's damping and bandwidth follow ratios of current and capacitance.
+The detector compares ref with the divided clock fb and drives both charge pumps with the same up, upb, dn and dnb. The integral pump, one unit (``chargepump``), charges C1, fifty cap_cmim plates of 30 by 60 um (136 pF) between vdd and vctrl. The bias generator's opamp sets vbn so that a half-buffer replica of a ring stage has its output at vctrl, and a second replica, with diode-connected loads, turns vctrl into vbp, the gate bias of every symmetric load. The proportional pump, one cell with the current of 54 units (``proportionalpump``), injects into vbp, where the second replica's 1/g_m takes the place of a loop-filter resistor, and C2 (six plates, about 16 pF) smooths its pulses. Both pumps are scaled copies of a ring stage's tail with band segments, so their currents follow the ring's in every band, and the loop's damping and bandwidth follow ratios of current and capacitance.
 
 The control voltage is referred to vdd. The swing V_s = vdd - vctrl is the ring's output swing, and the ring gets faster as vctrl falls, so up (ref leads) sinks current from the pump outputs. The control window is V_s from 0.45 V to 0.57 of the supply (0.684 V at 1.2 V and 0.650 V at 1.14 V, ``spice/window.spice``). Its top is set by the tail's headroom at 1.14 V and 125 C.
 
 The ring has four differential stages with symmetric loads. A stage's tail is a base of three units (a unit is 4 um of NMOS at 0.26 um), and the band bits band<1:0> (band0 and band1) switch in one and a half and six more units, so bands 0 to 3 carry 3, 4.5, 9 and 10.5 units, with the load segments switched alike. The pair (11.25/0.13 um) and every load stay connected in every band, so the stage capacitance is nearly the same in each band and the frequency scales with the units that conduct. d2s turns clkp and clkn into one clock for the divider (8, 10 or 12, from kit flip-flops) and for outbuf, which drives clk_out into 250 fF.
 
-The bias generator is sized for noise, since its noise on vbp reaches the ring at the ring's whole gain above the loop's bandwidth. Both replicas are six stage halves wide, in fingers of the stage's own width so that they run at the stage's current density. The opamp's PMOS pair is 128/1 um on a 24/1 um mirror, with a 40/0.5 um tail that mirrors twenty times the current of a reference set by 80 squares of rppd, because near threshold only current lowers its thermal noise. The proportional cell therefore carries seven units' current for each of the six halves, which keeps its gain on the sixfold replica's smaller 1/g_m. A start-up device lifts vbn out of the all-off state while en rises. In the CI run of commit add29e1 the bias loop's pole from vctrl to vbp is 26.2 MHz at worst (ss) with no peaking (model bench's bias deck, extracted vco), and the loop draws 4.70 mW at tt (whole loop, extracted vco).
+The bias generator is sized for noise, since its noise on vbp reaches the ring at the ring's whole gain above the loop's bandwidth. Both replicas are six stage halves wide, in fingers of the stage's own width so that they run at the stage's current density. The opamp's PMOS pair is 128/1 um on a 24/1 um mirror, with a 40/0.5 um tail that mirrors twenty times the current of a reference set by 80 squares of rppd, because near threshold only current lowers its thermal noise. The proportional cell therefore carries nine units' current for each of the six halves, which keeps its gain on the sixfold replica's smaller 1/g_m. A start-up device lifts vbn out of the all-off state while en rises. In the CI run of commit 9fee054 the bias loop's pole from vctrl to vbp is 26.1 MHz at worst (ss) with 0.1 % peaking at most (model bench's bias deck, extracted vco), and the loop draws 4.95 mW at tt (whole loop, extracted vco).
 
 At start-up the logic raises en and preset together. vpreset, a divider of twelve equal rppd units over an 8 um NMOS foot switch, pulls vctrl through a 288 um pass gate to the window's fast end, a swing of 0.57 of the supply, while the bias starts. The band search then counts fb with vctrl at that level and takes the lowest band whose count reaches the target.
 
 Detector and pump
 -----------------
 
-The detector is a tri-state nine-NAND phase-frequency detector. Input inverters make it act on rising edges, so up rises with ref and dn with fb. Each side has an edge gate, a NAND latch and an output gate, and a four-input NAND (two halves with the edge inputs in swapped places, so that neither side sees the other's stack position) notices when both sides are up. Its output goes through 25 squares of rppd into the gate of an inverted PMOS, sensed by an inverter with a strong NMOS, and then resets both latches. The delay makes both outputs pulse when ref and fb arrive together, so the detector has no dead zone. A delay of gates alone spreads far more between ss and ff in this kit than rppd does, and with the PMOS gate as the capacitor the delay spreads only as rppd does. The first inverter after each output gate has a weak PMOS, so the pulse starts a little later at ss, which offsets the slower reset there. Each output is split through an inverter and an always-on pass gate of equal delay, so up and upb (and dn and dnb) switch together. pump_en low holds the reset on, so up and dn stay low.
+The detector is a tri-state nine-NAND phase-frequency detector. Input inverters make it act on rising edges, so up rises with ref and dn with fb. Each side has an edge gate, a NAND latch and an output gate. A small NAND2 of each side's edge and latch nodes, buffered by an inverter, tells when that side is up, and a NAND2 of the two sides (two stacks with the inputs in swapped order, so that both sides load it alike) decides the reset. The edge nodes that start the pulses therefore carry no reset gate, and a lone lagging edge answers as fast as two edges together. The decision goes through 2 squares of rppd and a small MOS capacitor into an even 3/2 um inverter that trips near half the supply, and then resets both latches. The delay makes both outputs pulse when ref and fb arrive together (183, 252 and 134 ps at tt, ss and ff), so the detector has no dead zone. Each output chain tapers to its load without a skewed stage and splits through an inverter and an always-on pass gate of equal delay, so up and upb (and dn and dnb) switch together. pump_en low holds the reset on, so up and dn stay low.
 
-The integral unit copies three of the ring's tail units at a sixteenth of their width (0.75/0.26 um), with a band0 segment of one unit and a band1 segment of three, so that bands 0 to 3 carry 3, 4, 6 and 7 units where a stage's share would give 2, 3, 6 and 7. The low bands carry more because the loop in band 0 at ff was overdamped (damping 1.25 against 0.788 in band 2 at ss, loop bench by hand at commit f3653b4, extracted vco, Design failures, Damping over the bands (open)). up connects the sink to out. While up is low the sink runs into a PMOS mirror diode (5.4/4 um for the base), and the dn source is a copy of that diode, so dn's current is a copy of up's. While dn is low the source runs into a dummy node, held by a long NMOS (2.2/1.04 um for the base) and a wide PMOS diode (16/4 um). The dummy node's voltage sets the charge that the source node brings to out when dn turns on. The proportional cell has the same topology with 42 units in fingers, each unit the stage's 2, 3, 6 and 7 sixteenths of a tail unit, and switches of seven units' width so that the detector's load stays small.
+The integral unit copies six of the ring's tail units at a sixteenth of their width (1.5/0.26 um), with a band0 segment of two units and a band1 segment of six, so that bands 0 to 3 carry 6, 8, 12 and 14 units, twice a stage's share of 2, 3, 6 and 7 in the upper bands and three times in band 0, where vbp carries more of the ring's gain. up connects the sink to out through 0.6 um pass gates. While up is low the sink runs into park_up, where a PMOS replica (32/4 um) takes its current, and an NMOS-pair amplifier holds park_up at out by moving the gate that the replica shares with the dn source. So the dn current copies the parked sink at the sink's own drain voltage, and neither switched node moves between parked and on. While dn is low the source runs into park_dn, where a sink of twenty units takes it and a PMOS returns the rest, its gate set by a second amplifier that holds park_dn at out. A long NMOS keeper (0.15/10 um) defines park_up while up is held on. The proportional cell holds its park nodes at vbp in the same way. It carries 54 units in fingers, weighted by band at 0.8, 1, 4/3 and 4/3 of a stage's share, because band 0 (ratio 8 at every corner) was overdamped and bands 2 and 3 (ss and ss, -40 C) underdamped, and it drives each 4.5 um pass gate through three inverters of its own, so the detector sees a small load.
 
-.. list-table:: Detector and pumps (CI run of commit add29e1, extracted vco)
+.. list-table:: Detector and pumps (CI run of commit 9fee054, extracted vco)
    :header-rows: 1
 
    * - Figure
@@ -31,37 +31,49 @@ The integral unit copies three of the ring's tail units at a sixteenth of their 
      - ss
      - ff
    * - Static phase error, nominal, worst of the bounding points (ps)
-     - -63.0
-     - -42.1
-     - -29.5
+     - -52.4
+     - -56.3
+     - -42.7
    * - Static phase error, mean less and plus 3 sigma of 30 samples (ps)
-     - -122.6, -4.8
-     - -92.1, -1.7
+     - -103.3, -9.5
+     - -112.3, -7.6
      -
    * - Pump error over the window (%)
-     - 8.85
-     - 7.80
-     - 6.32
+     - 6.23
+     - 6.00
+     - 4.17
    * - up against dn (%)
-     - 1.95
-     - 2.26
-     - 2.49
+     - 1.33
+     - 1.48
+     - 1.52
    * - Frequency detection, current toward lock over the unit current
-     - 0.487
+     - 0.485
+     - 0.484
      - 0.489
-     - 0.490
+   * - In-phase pulse, up and dn (ps)
+     - 182.6, 182.6
+     - 252.5, 252.4
+     - 134.3, 134.3
    * - Pulse height with ref and fb together (% of the supply)
-     - 89.5
-     - 71.2
-     - 97.0
+     - 102.1
+     - 102.6
+     - 102.3
+   * - Width slope near lock
+     - 1.119
+     - 1.073
+     - 1.104
    * - Integral gain near lock
-     - 3.75
-     - 1.39
-     - 3.05
+     - 1.186
+     - 1.150
+     - 1.189
+   * - Proportional gain near lock
+     - 1.159
+     - 1.103
+     - 1.011
 
 Frequency detection is the integral unit's mean current over 40 reference cycles with fb 20 % and 50 % above and below ref, in the direction that pulls toward lock, over the unit's own current. An ideal detector gives about 0.5 at these ratios. The static phase error is read at the two points that bound every band and swing, band 0 at vs_max and band 3 at vs_min, and at each ratio's lock point (README, Static phase error at each ratio's lock point).
 
-Near lock the detector does not move one for one with the lag. The pulses stay below the supply with ref and fb together, so the integral unit's charge grows 3.75, 1.39 and 3.05 times as fast with lag at tt, ss and ff as its DC current alone would give, against the row's 0.5 to 2, and 0.365 (ss, -40 C) to 6.14 (ff, 125 C) at the temperature ends (detector bench in the CI run of add29e1, extracted vco). These rows and the pulse height rows stand in the open list (Design failures, Integral gain near lock (open)).
+Near lock the width difference follows the lag 1.04 to 1.12 times over, and the integral unit's charge per ps of lag is 1.09 to 1.20 times what its DC current gives, at tt, ss and ff and both temperature ends, with pulses of 101.7 to 103.6 % of the supply (detector bench in the CI run of commit 9fee054, extracted vco; Design failures, Near-lock path).
 
 Control logic
 -------------
@@ -147,11 +159,11 @@ Behavioural model
 
 The model (``model/loop.py``) is a time-domain loop fitted to block benches that the same command runs at the same corner (``model/blocks.py``). The detector and divider are event-driven. Between events it integrates the swing on C1, the proportional pump's excess at vbp through the bias generator's fitted transimpedance and pole, and the ring's phase at the band's alpha-power frequency. The fits are the ring's tuning in every band at four swings, the preset level and its settling, both pumps' currents against swing and band, the bias generator's transimpedance and pole, C1, the detector's pulse widths against the lag of fb (each pulse's area over the supply, so that a runt counts in proportion), the integral unit's charge per pulse pair against the same lag, and the divider's delay. The model bench prints every fit error. The cocotb bench (``tb/``) closes the RTL in Icarus around the model one reference period at a time.
 
-Each bench that runs the model also measures the points where its ratios lock (``model/lockpoints.py``), in the band that the search takes and at the swing that the band's fit gives for the target. At each point a charge of 13.5 fC is kicked onto vbp with the ring running, and the phase that the ring gains over an unkicked run, against vbp's excess area, gives vbp's share of the ring's gain (sigma_b) and vbp's transimpedance there. One more transient steps fb over nine lags from -100 to +20 ps, three reference cycles each, and reads both pumps' charge per pulse pair (``model/nearlock.py``). The model's ring then runs at
+Each bench that runs the model also measures the points where its ratios lock (``model/lockpoints.py``), in the band that the search takes and at the swing that the band's fit gives for the target. At each point a charge of 54 fC is kicked onto vbp with the ring running, and the phase that the ring gains over an unkicked run, against vbp's excess area, gives vbp's share of the ring's gain (sigma_b) and vbp's transimpedance there. One more transient steps fb over nine lags from -100 to +20 ps, two reference cycles each, and reads both pumps' charge per pulse pair (``model/nearlock.py``). The model's ring then runs at
 
    dphi/dt = f_b(V_s) + sigma_b (f_b(V_s + x) - f_b(V_s))
 
-and at each pulse pair C1 takes the integral unit's charge beyond its DC current times the widths and vbp's excess takes the proportional cell's, from the table of the band where the loop runs. Outside that table, and in a band without a lock point, the wide detector table (band 0, window's middle) is scaled by the unit current. vbp's transimpedance in a band with a lock point is the bias bench's fit scaled to the kick's figure, since the bias bench holds the ring still. We fit no factor to the whole loop, because the model is judged against it. In the CI run of commit 2a117ad (extracted vco) vbp's share reads 0.89, 0.73 and 0.97 in ratio 12's band at tt, ss and ff and 1.03, 1.15 and 0.95 in ratio 8's, and the model comes within 2.6 to 4.4 % of the whole loop's bandwidth at ratio 12 and 5.4 to 10.1 % at ratio 8, and within 1.7 to 5.4 % of its damping.
+and at each pulse pair C1 takes the integral unit's charge beyond its DC current times the widths and vbp's excess takes the proportional cell's, from the table of the band where the loop runs. Outside that table, and in a band without a lock point, the wide detector table (band 0, window's middle) is scaled by the unit current. vbp's transimpedance in a band with a lock point is the bias bench's fit scaled to the kick's figure, since the bias bench holds the ring still. We fit no factor to the whole loop, because the model is judged against it. In the CI run of commit 9fee054 (extracted vco) vbp's share reads 0.90, 0.74 and 0.97 in ratio 12's band at tt, ss and ff and 1.03, 1.15 and 0.94 in ratio 8's, and the model comes within 1.6 to 2.5 % of the whole loop's bandwidth at ratio 12 and 0 to 4.6 % at ratio 8, and within 2.0 to 8.8 % of its damping.
 
 Loop bench
 ----------
@@ -160,7 +172,7 @@ The loop bench (``model/run.py loop``, ``make loop``) first makes the block fits
 
 From the run's ref and fb edges the bench fits the settling with a second-order response whose natural frequency, damping, initial phase and frequency and final value are free. Bandwidth is the -3 dB point of that response, and the final value is the static phase error. The mean of the last 16 cycles is printed beside it, since on a tail that still moves it sits away from the settled value. locked is 1 when, over the last 16 reference cycles, fb's mean period is within 100 ppm of the reference's and the phase error moves less than 50 ps. The spur is read from clk_out's edges and the power from the supply over the same cycles. The model then settles from the run's own first phase error and frequency error, and its bandwidth and damping are compared with the fit.
 
-.. list-table:: Whole loop (CI run of commit 2a117ad, extracted vco)
+.. list-table:: Whole loop (CI run of commit 9fee054, extracted vco)
    :header-rows: 1
 
    * - Figure
@@ -168,27 +180,27 @@ From the run's ref and fb edges the bench fits the settling with a second-order 
      - ss
      - ff
    * - Ratio 12: band, bandwidth (MHz), damping
-     - 1, 2.02, 0.874
-     - 2, 1.71, 0.789
-     - 0, 2.21, 0.998
+     - 1, 2.06, 0.862
+     - 2, 1.90, 0.991
+     - 0, 2.25, 0.798
    * - Ratio 8 (band 0): bandwidth (MHz), damping
-     - 2.22, 1.15
-     - 2.70, 1.01
-     - 2.65, 0.96
+     - 1.86, 0.977
+     - 1.70, 1.21
+     - 2.14, 0.986
    * - Model off in bandwidth and damping, ratio 12 / ratio 8 (%)
-     - 2.6, 2.0 / 5.4, 1.7
-     - 3.6, 5.0 / 6.9, 1.8
-     - 4.4, 5.4 / 10.1, 3.0
+     - 1.6, 2.0 / 0.0, 2.5
+     - 2.5, 2.1 / 4.6, 7.9
+     - 1.8, 2.8 / 1.6, 8.8
    * - Spur (dBc) and power (mW) at ratio 12
-     - -51.0, 4.70
-     - -60.9, 4.38
-     - -47.5, 5.01
+     - -52.7, 4.95
+     - -52.5, 4.75
+     - -69.5, 5.27
    * - CPU (s): block fits, lock points, ratio 12, ratio 8
-     - 284, 311, 1115, 607
-     - 289, 330, 988, 557
-     - 297, 344, 1150, 653
+     - 299, 322, 1023, 605
+     - 289, 312, 934, 548
+     - 275, 320, 1081, 636
 
-The loop locks at ratio 12 at every corner, and at ratio 8 its last 16 cycles move 91, 65 and 22 ppm at the end of the 1.5 us run, though no row reads lock there. ``make whole CORNER=ss RATIO=10`` runs the same bench at one ratio outside CI, and the whole loop at the crossings is recorded in Design failures, Whole loop at the crossings (open).
+The loop locks at ratio 12 at every corner. At ratio 8 its last 16 cycles move 222, 256 and 26 ppm at tt, ss and ff at the end of the 1.5 us run, so at tt and ss it has not settled by then, though no row reads lock there (Design failures, Ratio 8 tail within its run (open)). ``make whole CORNER=ss RATIO=10`` runs the same bench at one ratio outside CI, and the whole loop at the crossings is recorded in Design failures, Whole loop at the crossings (open).
 
 Temperature drift after calibration
 -----------------------------------
@@ -338,24 +350,26 @@ Changes from the 130 nm original
      - The drawn ring runs at about two thirds of its bare schematic, and the band search at ss needs 675.6 MHz at the preset level. Wider stages make the wiring weigh less against the devices.
    * - Tail switches at about 20 mV drop
      - At ss and 1.14 V the ring's tails sit at the edge of saturation at the window's top, and the drawn ring's supply sensitivity reached the limit there with 40 mV switches.
-   * - C1 of 136 pF, a proportional cell of 42 units and six-half replicas
-     - The drawn ring has about two thirds of the schematic's gain, and the bias generator's noise on vbp put the jitter estimate over 15 ps with replicas of one stage half. Six-half replicas cut that noise and make vbp's 1/g_m a sixth, so the proportional cell carries seven units' current for each half, and C1 grew to 50 plates to hold the damping at ss (Design failures, Random jitter over the limit).
-   * - An integral unit of 3, 4, 6 and 7 tail units in bands 0 to 3, against a stage's share of 2, 3, 6 and 7
-     - vbp carries more of the ring's gain in band 0, so the loop in band 0 at ff was overdamped. More integral current in the low bands brings the damping at ratio 12 to 0.874, 0.789 and 0.998 at tt, ss and ff (CI run of commit add29e1, extracted vco).
+   * - C1 of 136 pF, a proportional cell of 54 units and six-half replicas
+     - The drawn ring has about two thirds of the schematic's gain, and the bias generator's noise on vbp put the jitter estimate over 15 ps with replicas of one stage half. Six-half replicas cut that noise and make vbp's 1/g_m a sixth, so the proportional cell carries nine units' current for each half, and C1 grew to 50 plates to hold the damping at ss (Design failures, Random jitter over the limit).
+   * - Pump cells whose parked branches are held at the output by their own amplifiers, and a detector whose reset does not load the edge nodes
+     - Near lock the original's detector and pumps gave 1.4 to 6 times the charge per ps of lag that their DC current gives, varying with corner and temperature, because switched nodes moved between parked and on and the reset loaded the lagging edge. The whole loop's bandwidth then spread from 1.2 to 4.9 MHz over the crossings. With held park nodes the spread at ratio 12 is 1.91 to 2.52 MHz over tt, ss, ff and both temperature crossings (loop bench by hand at commit ec44267, extracted vco).
+   * - Proportional cell weighted by band at 0.8, 1, 4/3 and 4/3 of a stage's share, and an integral unit at 6, 8, 12 and 14 units
+     - vbp carries more of the ring's gain in band 0, where ratio 8 runs at every corner, and less in bands 2 and 3, where ratio 12 runs at ss and ss, -40 C. The weights hold the damping at 0.79 to 1.25 over those runs.
    * - Behaviour beyond the window after calibration
      - The band is chosen once, at start-up. When the die's temperature carries the lock point past the window, the loop loses lock and the logic sees it (Temperature drift after calibration).
 
 Results
 -------
 
-The table below is written by ``make datasheet`` from the CI run of commit add29e1, with the vco simulated from its extraction and the other blocks as schematics. The ring covers 88.7 to 1347 MHz at tt inside the control window, and at both temperature ends of every corner band 0 starts below 400 MHz and band 3 reaches the 693.75 MHz that the search needs at ratio 12. The whole transistor loop locks at ratio 12 at tt, ss and ff and settles at 1.71 to 2.21 MHz with damping 0.789 or more. The misses, each in the open list, are the detector's near-lock rows (integral gain near lock and pulse height, with their temperature rows) and the model's bandwidth at ratio 8.
+The table below is written by ``make datasheet`` from the CI run of commit 9fee054, with the vco simulated from its extraction and the other blocks as schematics. The ring covers 88.7 to 1347 MHz at tt inside the control window, and at both temperature ends of every corner band 0 starts below 400 MHz and band 3 reaches the 693.75 MHz that the search needs at ratio 12. The whole transistor loop locks at ratio 12 at tt, ss and ff and settles at 1.90 to 2.25 MHz with damping 0.798 or more, and every row is met.
 
 .. generated results begin
-.. Written by model/datasheet.py from the CI run of commit 2a117ad; make datasheet rewrites it.
+.. Written by model/datasheet.py from the CI run of commit 9fee054; make datasheet rewrites it.
 
-The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of the CI run of commit 2a117ad. Every row gives signoff's limit and status. Where a corner holds more than one figure, those at the temperature ends or over the mismatch samples follow in their own group. In the source column, extracted vco means the vco simulated from its layout's extraction with the other blocks as schematics (the loop bench runs the whole loop on transistors), and model means the behavioural loop fitted to that corner's block benches.
+The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of the CI run of commit 9fee054. Every row gives signoff's limit and status. Where a corner holds more than one figure, those at the temperature ends or over the mismatch samples follow in their own group. In the source column, extracted vco means the vco simulated from its layout's extraction with the other blocks as schematics (the loop bench runs the whole loop on transistors), and model means the behavioural loop fitted to that corner's block benches.
 
-.. list-table:: Results of the CI run of commit 2a117ad
+.. list-table:: Results of the CI run of commit 9fee054
    :header-rows: 1
 
    * - Row
@@ -395,23 +409,23 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - extracted vco
    * - ``static_phase_error``
      - at least -150, at most 150 ps
-     - -122.6 and -4.77 (3sigma of 30 samples)
+     - -103.3 and -9.516 (3sigma of 30 samples)
      - not run
      - not run
      - met on the schematic
      - extracted vco
    * - ``static_phase_error_corners``
      - at least -150, at most 150 ps
-     - -63.03
-     - -42.1
-     - -29.51
+     - -52.37
+     - -56.3
+     - -42.74
      - met on the schematic
      - extracted vco
    * - ``pump_window``
      - at most 20 %
-     - 8.854
-     - 7.797
-     - 6.319
+     - 6.225
+     - 5.996
+     - 4.173
      - met on the schematic
      - extracted vco
    * - ``lock_tt``
@@ -430,121 +444,121 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - whole transistor loop, extracted vco
    * - ``bandwidth``
      - at least 1.5, at most 3.5 MHz
-     - 2.024
-     - 1.713
-     - 2.213
+     - 2.06
+     - 1.901
+     - 2.25
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``damping``
      - at least 0.7
-     - 0.8736
-     - 0.7885
-     - 0.9977
+     - 0.8621
+     - 0.9907
+     - 0.798
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``spur``
      - at most -35 dBc
-     - -50.99
-     - -60.85
-     - -47.52
+     - -52.66
+     - -52.53
+     - -69.5
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``spur_stretch``
      - at most -40 dBc
-     - -50.99
-     - -60.85
-     - -47.52
+     - -52.66
+     - -52.53
+     - -69.5
      - met on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``power``
      - at most 8 mW
-     - 4.699
+     - 4.955
      - not run
      - not run
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``power_stretch``
      - at most 5 mW
-     - 4.699
+     - 4.955
      - not run
      - not run
      - met on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``model_bandwidth``
      - at most 20 %
-     - 2.59
-     - 3.57
-     - 4.41
+     - 1.61
+     - 2.45
+     - 1.8
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``model_damping``
      - at most 20 %
-     - 2.01
-     - 4.99
-     - 5.35
+     - 2
+     - 2.08
+     - 2.78
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``model_bandwidth_stretch``
      - at most 10 %
-     - 2.59
-     - 3.57
-     - 4.41
+     - 1.61
+     - 2.45
+     - 1.8
      - met on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``model_damping_stretch``
      - at most 10 %
-     - 2.01
-     - 4.99
-     - 5.35
+     - 2
+     - 2.08
+     - 2.78
      - met on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``model_speedup``
      - at least 1000
-     - 1.292e+04
-     - 1.28e+04
-     - 9319
+     - 1.52e+04
+     - 8030
+     - 1.389e+04
      - met on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``bandwidth_n8``
      - at least 1.5, at most 3.5 MHz
-     - 2.658
-     - 3.213
-     - 2.273
+     - 1.888
+     - 1.795
+     - 2.1
      - met on the schematic
      - model
    * - ``damping_n8``
      - at least 0.7
-     - 0.8863
-     - 0.8605
-     - 0.9672
+     - 0.9464
+     - 1.11
+     - 0.8974
      - met on the schematic
      - model
    * - ``bandwidth_n10``
      - at least 1.5, at most 3.5 MHz
-     - 2.613
-     - 2.286
-     - 2.302
+     - 1.96
+     - 1.791
+     - 2.174
      - met on the schematic
      - model
    * - ``damping_n10``
      - at least 0.7
-     - 0.8675
-     - 0.8296
-     - 0.929
+     - 0.8748
+     - 1.004
+     - 0.8316
      - met on the schematic
      - model
    * - ``cold_start``
      - at most 20 us
-     - 10.98
-     - 10.98
-     - 11.62
+     - 10.34
+     - 10.34
+     - 10.34
      - met on the schematic
      - model
    * - ``jitter``
      - at most 15 ps
-     - 10.96
-     - 12.11
-     - 11.15
+     - 11.57
+     - 11.04
+     - 11.7
      - met on the schematic
      - extracted vco
    * - ``logic_bench``
@@ -626,72 +640,86 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - extracted vco
    * - ``bias_loop_pole``
      - at least 25 MHz
-     - 39
-     - 26.18
-     - 66.86
+     - 38.96
+     - 26.11
+     - 66.64
      - met on the schematic
      - model
    * - ``bias_loop_peaking``
      - at most 20 %
-     - 2.22e-14
-     - 2.22e-14
-     - 2.22e-14
+     - 0.0226
+     - 0.008764
+     - 0.09896
      - met on the schematic
      - model
    * - ``integral_gain_near_lock``
      - at least 0.5, at most 2
-     - 3.752
-     - 1.393
-     - 3.046
-     - missed on the schematic
+     - 1.186
+     - 1.15
+     - 1.189
+     - met on the schematic
      - extracted vco
    * - ``integral_gain_near_lock_temperature``
      - at least 0.5, at most 2
-     - 2.585 (-40 C), 4.812 (125 C)
-     - 0.3646 (-40 C), 1.393 (125 C)
-     - 3.046 (-40 C), 6.143 (125 C)
-     - missed on the schematic
+     - 1.164 (-40 C), 1.198 (125 C)
+     - 1.089 (-40 C), 1.15 (125 C)
+     - 1.189 (-40 C), 1.174 (125 C)
+     - met on the schematic
      - extracted vco
    * - ``pulse_height``
      - at least 90 %
-     - 89.51
-     - 71.25
-     - 96.96
-     - missed on the schematic
+     - 102.1
+     - 102.6
+     - 102.3
+     - met on the schematic
      - extracted vco
    * - ``pulse_height_temperature``
      - at least 90 %
-     - 94.08 (-40 C), 78.34 (125 C)
-     - 81.31 (-40 C), 71.25 (125 C)
-     - 96.96 (-40 C), 82.29 (125 C)
-     - missed on the schematic
+     - 102.7 (-40 C), 102.1 (125 C)
+     - 103.6 (-40 C), 102.6 (125 C)
+     - 102.3 (-40 C), 101.7 (125 C)
+     - met on the schematic
+     - extracted vco
+   * - ``width_slope_near_lock``
+     - at least 0.9, at most 1.2
+     - 1.119
+     - 1.073
+     - 1.104
+     - met on the schematic
+     - extracted vco
+   * - ``width_slope_near_lock_temperature``
+     - at least 0.9, at most 1.2
+     - 1.106 (-40 C), 1.123 (125 C)
+     - 1.038 (-40 C), 1.073 (125 C)
+     - 1.104 (-40 C), 1.111 (125 C)
+     - met on the schematic
      - extracted vco
    * - ``static_phase_error_ss``
      - at least -150, at most 150 ps
      - not run
-     - -92.14 and -1.73 (3sigma of 30 samples)
+     - -112.3 and -7.645 (3sigma of 30 samples)
      - not run
      - met on the schematic
      - extracted vco
    * - ``static_error_lock_share``
      - at most 1
-     - 0.4777
-     - 0.8053
-     - 0.4757
+     - 0.6973
+     - 0.9075
+     - 0.5859
      - met on the schematic
      - extracted vco
    * - ``pump_matching``
      - at most 3 %
-     - 1.949
-     - 2.261
-     - 2.494
+     - 1.333
+     - 1.481
+     - 1.523
      - met on the schematic
      - extracted vco
    * - ``frequency_detection``
      - at least 0.25
-     - 0.4873
-     - 0.4886
-     - 0.49
+     - 0.485
+     - 0.4839
+     - 0.4885
      - met on the schematic
      - extracted vco
    * - ``startup_time``
@@ -724,30 +752,30 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - extracted vco
    * - ``loop_bandwidth_n8``
      - at least 1.5, at most 3.5 MHz
-     - 2.223
-     - 2.697
-     - 2.65
+     - 1.86
+     - 1.701
+     - 2.136
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``loop_damping_n8``
      - at least 0.7
-     - 1.148
-     - 1.007
-     - 0.9593
+     - 0.9765
+     - 1.214
+     - 0.9857
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``model_bandwidth_n8``
      - at most 20 %
-     - 5.44
-     - 6.85
-     - 10.07
+     - 0
+     - 4.6
+     - 1.61
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``model_damping_n8``
      - at most 20 %
-     - 1.69
-     - 1.75
-     - 2.96
+     - 2.48
+     - 7.92
+     - 8.83
      - met on the schematic
      - whole transistor loop, extracted vco
    * - ``search_count``
@@ -759,15 +787,15 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - extracted vco
    * - ``power_corners``
      - at most 8 mW
-     - 4.699
-     - 4.385
-     - 5.012
+     - 4.955
+     - 4.751
+     - 5.272
      - met on the schematic (stretch)
      - whole transistor loop, extracted vco
 
 The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power in mW, from the rows on budget.rj_ps and loop.power_mw at each corner's own conditions. A figure that the run lacks is printed as missing.
 
-.. list-table:: Figure of merit, CI run of commit 2a117ad
+.. list-table:: Figure of merit, CI run of commit 9fee054
    :header-rows: 1
 
    * - Corner
@@ -775,32 +803,32 @@ The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power
      - Power (mW)
      - FOM (dB)
    * - tt
-     - 10.96
-     - 4.699
-     - -212.48
+     - 11.57
+     - 4.955
+     - -211.78
    * - ss
-     - 12.11
-     - 4.385
-     - -211.92
+     - 11.04
+     - 4.751
+     - -212.37
    * - ff
-     - 11.15
-     - 5.012
-     - -212.05
+     - 11.7
+     - 5.272
+     - -211.42
 
 .. figure:: tuning_curves.png
 
-   Ring tuning of every band at tt, ss, ff: the model bench's points on the extracted vco and its alpha-power fits (CI run of commit 2a117ad).
+   Ring tuning of every band at tt, ss, ff: the model bench's points on the extracted vco and its alpha-power fits (CI run of commit 9fee054).
 
 .. figure:: lock_transient_tt.png
 
-   The whole transistor loop's settling at tt, ratio 12, on the extracted vco (CI run of commit 2a117ad).
+   The whole transistor loop's settling at tt, ratio 12, on the extracted vco (CI run of commit 9fee054).
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt, from the jitter budget (CI run of commit 2a117ad).
+   Phase noise by source at tt, from the jitter budget (CI run of commit 9fee054).
 
 .. figure:: vco_layout.png
 
-   The drawn vco, from build/layout/vco.gds as make draw left it when the datasheet was written from the CI run of commit 2a117ad. The benches simulate it from its extraction.
+   The drawn vco, from build/layout/vco.gds as make draw left it when the datasheet was written from the CI run of commit 9fee054. The benches simulate it from its extraction.
 
 .. generated results end

@@ -230,12 +230,12 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 39
      - With ref and fb together the detector's up and dn reach 1.00 V at tt and 0.74 V at ss, so the integral charge per ps of lag near lock is 0.18 times the unit's DC current at ss (0.0031 at ss, -40 C) and 2.7 to 3.8 times elsewhere.
      - high
-     - Not mended (open). Attempt 5's tapered drivers reach full swing everywhere, but its width difference grows 1.44 to 1.91 times as fast as the lag and it lost lock at ff in the loop bench, and attempt 6's reset gate stretched the pulse at ss (Design failures, Integral gain near lock (open)). Finding 64 carries the mend.
+     - Mended. The detector's output chains taper to the switches' load without a skewed stage, and the proportional cell drives its switches through its own inverters, so the pulses reach 101.7 to 103.6 % of the supply at tt, ss and ff and at both temperature ends (detector bench by hand at e4428a9; Design failures, Near-lock path).
      - pulse_height and pulse_height_temperature (open list); the detector bench prints width_slope_near_lock.
    * - 40
      - A 100-square reset with three-times drivers met the integral-gain row but spread pfdcp's 30 mismatch samples at tt to -314.5 and +261.1 ps.
      - high
-     - Not mended. pfdcp prints up against dn alone (pump_matching, 1.95 to 2.49 % in the CI run of add29e1), so the spread comes from mismatch. Attempt 7's held park nodes met the gain row but spread 10 samples at tt to -165.6 and +229.7 ps. Finding 66 ranks the contributions first.
+     - Mended. The dn side's park node is held at out by an amplifier (finding 66), and pfdcp's 30 samples read -103.3 to -9.5 ps at tt (3 sigma, by hand at e4428a9) and -101.0 to -10.3 ps at ss (by hand at a333a74), with pump_matching at 1.33 and 1.49 %.
      - static_phase_error and static_phase_error_ss with 30 samples; pump_matching.
    * - 41
      - The model gives each pulse pair's switching charge to C1 alone, while the proportional path carries DC current times width.
@@ -280,12 +280,12 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 50
      - At ss, 1.14 V, -40 C the whole transistor loop settles with damping 0.68.
      - high
-     - Not mended (open), waits for the near-lock path. On commit add29e1 the whole loop there gives 1.49 MHz and damping 0.678 at ratio 12 (band 3), 1.37 MHz and 0.763 at ratio 10, and no lock at ratio 8 in 1.5 us (Design failures, Whole loop at the crossings (open)).
+     - Mended. With the linear near-lock path and the band-weighted proportional cell the whole loop there settles at 1.95 MHz with damping 0.787 at ratio 12 (``make whole`` by hand at ec44267; Design failures, Whole loop at the crossings (open)). Ratio 10 has not been run there on this design.
      - Whole transistor runs at that crossing at ratios 12, 10 and 8, recorded there.
    * - 51
      - At ff, 1.14 V, 125 C the whole transistor loop settles at 6.26 MHz, and at ff at ratio 8 at 3.99 MHz.
      - high
-     - Not mended (open). On commit add29e1 the whole loop at ff, 1.14 V, 125 C settles at 3.85, 4.39 and 4.93 MHz at ratios 12, 10 and 8, and at ff at ratio 8 at 2.65 MHz in CI (Design failures, Whole loop at the crossings (open)).
+     - Mended at ratio 12. The whole loop at ff, 1.14 V, 125 C settles at 2.52 MHz with damping 1.25 (``make whole`` by hand at ec44267), against 3.85 MHz before. The damping lies above the aim, since vbp's transimpedance grows with temperature in band 0, and ratio 10 has not been run there on this design.
      - Whole transistor runs at that crossing at ratios 12, 10 and 8, recorded there; loop_bandwidth_n8 at ff in CI.
    * - 52
      - At ff the whole transistor loop does not lock within its 1.5 us run, while CI's fallback says locked.
@@ -300,7 +300,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 55
      - Damping of 0.75 to 1.1 does not make the loop lock inside its 1.5 us run.
      - medium
-     - Partly mended (open). Weighting the proportional pump by band was reverted. The integral unit of commit add29e1 (base of three units, band1 segment of three) brings the damping to 0.874, 0.789 and 0.998 at tt, ss and ff, and the ratio-12 records meet the lock rule at 1.5 us, but ss keeps little margin, so the run stays at 2 us (Design failures, Damping over the bands (open)).
+     - Mended. On the linear near-lock path the proportional cell is weighted by band (0.8, 1, 4/3 and 4/3 of the stage's share), and ratio 12 settles at 2.07, 1.91 and 2.26 MHz with damping 0.857, 0.993 and 0.805 at tt, ss and ff and locks at each within 2 us (loop bench by hand at ec44267). Ratio 8 settles with damping 0.977, 1.21 and 0.986 in the CI run of 9fee054, but its tail at tt and ss still moves 222 and 256 ppm at the end of 1.5 us (Design failures, Ratio 8 tail within its run (open)).
      - lock on the whole loop at tt, ss and ff; the loop bench's CPU in the README's table.
    * - 56
      - The static error is read as the mean of the last 16 cycles, which sits (drift a second) times the tail's time constant from the settled value.
@@ -325,7 +325,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 60
      - At ratio 10 and at the crossings with slow passives the whole loop's damping reaches 1.6 and it does not lock within its run.
      - medium
-     - Not mended (open). On commit add29e1 ratio 10 at ss, 1.14 V, 125 C with fast passives locks (2.01 MHz, damping 0.909). At ff, 1.26 V, -40 C with slow passives the whole loop now locks at ratios 12, 10 and 8 with damping 1.15 to 1.20 (finding 73).
+     - Not mended (open). The crossings with fast and slow passives have not been run on the present design. On earlier designs ratio 10 at ss, 1.14 V, 125 C with fast passives locked (2.01 MHz, damping 0.909, commit add29e1), and at ff, 1.26 V, -40 C with slow passives the loop locked at ratios 12, 10 and 8 with damping 1.15 to 1.20 (finding 73).
      - The loop bench through copies of ``signoff/crossings/culsbpll.toml`` at ratios 12, 10 and 8 (Design failures, Whole loop at the crossings (open)).
    * - 61
      - At ss, 1.14 V, -40 C at ratio 10 the loop deck fails at its operating point.
@@ -340,17 +340,17 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 64
      - The detector's width difference grows 1.44 to 1.91 times as fast as the lag (attempt 5, which kept the reset). The reset NAND's 2.8 um of gate on up_edge and dn_edge, pulled up by 0.3 um PMOS, answers a lone lagging edge later than two together, skewed stages stretch short pulses differently from long ones, the in-phase pulse spreads from 129 ps (ff, 125 C) to 197 ps (ss, -40 C), and the 1.2/0.6 um drivers reach 71 % of the supply at ss.
      - high
-     - Open, for the detector and pump work. The reset is decided from buffered outputs in a NAND2 followed by the rppd delay and a balanced inverter, no stage is skewed, and the drivers taper to the switches' load. It lands with finding 70.
-     - The detector bench's width_slope_near_lock, then an own row of 0.9 to 1.2 at every corner and temperature end; pulse_height rows; the in-phase pulse at both temperature crossings.
+     - Mended. Per-side NAND2s of the edge and latch nodes feed a reset NAND2, with 2 squares of rppd, a small MOS capacitor and an even 3/2 um inverter after it, and the output chains taper without a skewed stage. The width slope is 1.04 to 1.12 at tt, ss and ff and both temperature ends, and the in-phase pulse 183, 252 and 134 ps (detector bench by hand at e4428a9).
+     - Own rows width_slope_near_lock and width_slope_near_lock_temperature (0.9 to 1.2); pulse_height rows; the in-phase pulse printed by the detector bench.
    * - 65
      - At ss, 1.14 V, -40 C in band 0 the integral unit runs 0.4 uA, so 20 ps of lag is 8 aC, while each switch edge moves about 0.5 fC into a sink node of about 7 fF that slews for about 1 ns, and the mirror node's 20 to 35 ns time constant exceeds the reference cycle. The gain near lock spans 0.365 to 6.14 over the temperature ends.
      - high
-     - Open, for the detector and pump work. A current-steering unit whose parked branches are held at vctrl by their own amplifiers (attempt 7 gave 1.16 to 1.30 at all six ends), with the amplifiers' headroom and speed checked at ss, 1.14 V, -40 C.
+     - Mended. The unit holds park_up at out with an NMOS-pair amplifier that sets the gate of the dn source and its replica, and park_dn with a second one, and a long keeper defines park_up while up is held on. The integral gain near lock is 1.15 to 1.19 at tt, ss and ff and 1.09 to 1.20 at the six temperature ends (detector bench by hand at e4428a9), and the whole loop at ss, 1.14 V, -40 C and ff, 1.14 V, 125 C settles at 1.95 and 2.52 MHz at ratio 12 (by hand at ec44267).
      - integral_gain_near_lock and its temperature row; the whole loop at both temperature crossings.
    * - 66
      - The dummy node, where the dn source parks, is set open loop about 30 mV off vctrl by M24 (2.2/1.04 um) against M29 (16/4 um). One sigma of M24's threshold is about 3.9 mV, some 22 ps of static error with a long reset, and with the sink M1 this explains an estimated third to two thirds of the 96 ps sigma of the 60-square reset.
      - medium
-     - Ranked, not resized. ``make mismatch_shares`` moves each device group by one sigma of threshold at pfdcp's bounding points, with today's reset and a 60-square one, at tt and ss. With today's reset the detector's chains and inputs lead and the dummy sink comes next at b3_lo (6.8 ps at tt), and with 60 squares the unit's sink, dummy sink and dn switch lead (Design failures, Static phase error's mismatch by device group). The resize waits for the detector and pump work.
+     - Mended by holding the node. park_dn is now held at out by an amplifier that sets the PMOS returning what the dummy sink takes beyond the dn current, so its devices' mismatch moves the node by the amplifier's offset, not their own (Design failures, Static phase error's mismatch by device group, ranked on the earlier unit). The ranking has not been rerun on the new unit.
      - The ranking, recorded in Design failures; static_phase_error and static_phase_error_ss.
    * - 67
      - The model adds vbp's excess to the swing and gives it the ring's whole gain, while the ring's gain to vbp alone is 0.73 to 1.18 of its gain to the swing by band and corner (``make kick``). vbp's share is measured only in the budget bench, in ratio 12's band, and the model reads ratio 8 25.0 and 30.6 % low at tt and ss.
@@ -370,12 +370,12 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 70
      - Both pumps take the same up and dn, so removing the detector's width gain of 1.44 to 1.91 also weakens the proportional path while the integral path is restored by current. From the landed runs at ratio 12 the damping would fall to 0.46 to 0.61 at tt, 0.41 to 0.55 at ss and 0.52 to 0.69 at ff, with ss at 1.37 to 1.47 MHz (estimate).
      - high
-     - Open, for the detector and pump work. The detector bench prints both pumps' charge per ps of lag near lock, and the proportional cell grows by the measured factor (about 60 to 80 units) in the same change as the detector, with the power under 5 mW.
+     - Mended. The proportional cell holds its park nodes at vbp, drives its pass gates through its own inverters and carries 54 units weighted by band, so its charge per ps of lag is 0.94 to 1.16 of its DC current (detector bench by hand at e4428a9). The loop draws 4.95 mW at tt (loop bench by hand at ec44267).
      - The loop bench's damping, bandwidth and lock rows at tt, ss and ff.
    * - 71
      - At ratio 12 the bandwidth's spread is carried mostly by the proportional gain, and at the slow corners the weak integral gain holds the damping up. With a gain near one and three times today's integral current the damping would fall to 0.39 to 0.54 at ss and 0.24 to 0.29 at ss, 1.14 V, -40 C (estimate).
      - high
-     - Open, for the detector and pump work. The integral current is set on whole runs at ss and the cold crossing after the detector's mend (0.8 to 1.5 times today's). The cold crossing gets its own lever (proportional units or C1 segments by band) or is listed, and its cold start is checked, since 0.4 uA slews 136 pF at 2.9 mV/us.
+     - Mended. The integral unit carries twice the current of the earlier unit, set on whole runs at tt, ss and ff and at ss, 1.14 V, -40 C (loop bench and ``make whole`` by hand at 5e44aaa and ec44267), where the loop settles at 1.91 and 1.95 MHz with damping 0.993 and 0.787 at ratio 12. The cold crossing's lever is the proportional cell's weight in bands 2 and 3. The model's cold start at ss takes 10.34 us (model bench by hand at e4428a9); at the cold crossing it has not been run on this design.
      - Loop rows at ss; ``make whole`` and the model's cold start at ss, 1.14 V, -40 C.
    * - 72
      - A near-lock table of 13 to 25 lags at about half a CPU-minute a lag, in two or three lock bands, in the loop, model and budget benches at three corners, would add 156 to 450 CPU-minutes to CI's 278.

@@ -6,91 +6,31 @@ Each note says what failed, why, what mended it or that it is still open, and wh
 Open
 ----
 
-Integral gain near lock (open)
-   The integral unit's charge per ps of lag with fb 20 ps either side of ref, over its DC current in band 0 at mid-window, must lie between 0.5 and 2 at every corner and at both temperature ends, and the detector's pulses must reach 90 % of the supply. The present detector gives 3.75, 1.39 and 3.05 at tt, ss and ff, 0.365 (ss, 1.14 V, -40 C) to 6.14 (ff, 125 C) at the ends, and pulses of 89.5, 71.2 and 97.0 % (detector bench, CI run of add29e1, extracted vco).
-
-   The last inverters (1.2/0.6 um) drive about 28 fF of switch gates and a skewed stage shortens the pulse, so near lock the pulses stay below the supply and the charge follows their height. The reset NAND loads the edge nodes, so the reset comes sooner after a lone lagging edge than after two edges together, and the width difference grows faster than the lag. At ss, 1.14 V, -40 C the unit runs 0.4 uA and its sink node slews for about 1 ns, longer than the pulse.
-
-   Attempts 1 to 4 ran on the detector's deck by hand (extracted vco, the design of commit 2219b28 with only the detector changed, and for attempt 4 that of f76079b with the pump unit changed too). Attempts 5 to 7 ran through ``signoff sim`` by hand. None is landed.
-
-   #. Last inverters three times as wide. 3.33 at tt and -0.80 at ss, 1.14 V, -40 C, because the lagging pulse is still a runt.
-   #. The same drivers with 60 squares of reset. 1.33, 1.44 and 1.21 at tt, ss and ff and 0.30 at ss, 1.14 V, -40 C (0.88 there with 100 squares). pfdcp's 30 mismatch samples at tt spread to -314.5 and +261.1 ps against 150 ps.
-   #. Resets of 36 and 44 squares. 1.66 and 1.45 at tt, but -0.07 and 0.12 at ss, 1.14 V, -40 C, and pfdcp's 30 samples at tt spread to -218.6 ps.
-   #. The sink parked on a symmetric load gated by the output, with attempt 2's drivers and 100 squares. 1.22 at tt and -0.42 at ss, 1.14 V, -40 C, where the 4 um long load sat 133 mV above vctrl, since it does not track the ring's 0.26 um load in weak inversion.
-   #. Drivers tapered to 3.6/1.8 um for the switches' load, no skewed stage and a 12-square reset (commit 5fa14a7). The pulses reach 98.2 to 102.2 % at every corner and end, the gain is 2.39, 3.58 and 1.91 at tt, ss and ff, and pfdcp's 30 samples at tt read -139.8 to -9.9 ps. The width difference grows 1.44 to 1.91 times as fast as the lag. In the loop bench (commit cdeb21b) the loop lost lock at ff and the damping at ss fell to 0.698.
-   #. An AOI reset gate on up_slow and dn_slow that does not depend on which edge came first (working tree at 8460b5f, not committed). The width slope fell to 1.33 to 1.61 and the gain at tt to 2.29, but the in-phase pulse at ss grew from 215 to 234 ps.
-   #. An integral unit whose dn current copies its parked sink through two park nodes held at the output by PMOS-pair amplifiers (commit c589604). With attempt 2's detector it gave 1.157 to 1.295 at all six ends, but pfdcp's 10 samples at tt spread to -165.6 and +229.7 ps and park_up settled 19 mV off at ss, 1.14 V, -40 C. With attempt 5's detector (commit 480074c) it gave 1.82 at tt, pfdcp's 10 samples at tt -93.9 to +25.4 ps and damping 0.756 at ss, but at ff the loop still drifted 2 to 3 ps a cycle at the end of its run.
-
-   The mend is the detector and pump rework of findings 64, 65, 70 and 71 of the design review: full-swing pulses whose width difference follows the lag one for one, a unit with held park nodes, and the proportional cell resized in the same change.
-
-Damping over the bands (open)
-   At ratio 12 the whole loop settled with damping 1.02, 0.769 and 1.32 at tt, ss and ff in bands 1, 2 and 0 (CI run of 845bdca, extracted vco), against an aim of 0.75 to 1.0. vbp's share of the ring's gain is about 1.04 in band 0, 0.89 in band 1 and 0.73 in band 2 (``make kick`` by hand at 6cae495), while the pumps' band segments follow the stage's.
-
-   #. The proportional pump weighted by the inverse of that share (commit 59442df, loop bench by hand). Damping at ss rose to 0.889, but the ratio-12 tails at tt and ff still moved 102.7 and 203.6 ppm at the end of the run, so lock_tt failed. Reverted in a8d86da.
-   #. The integral unit's base made three tail units and its band1 segment three, so that bands 0 to 3 carry 3, 4, 6 and 7 units against the stage's share of 2, 3, 6 and 7 (landed in add29e1). A first variant that grew the dummy branch with the base put pfdcp at -155.7 ps at tt and was dropped. The whole loop at ratio 12 now settles at 2.03, 1.71 and 2.21 MHz with damping 0.874, 0.789 and 0.998 and locks at every corner, and at ratio 8 at 2.22, 2.70 and 2.65 MHz with damping 1.15, 1.01 and 0.96 (CI run of add29e1). Cut at 1.5 us the ratio-12 records meet the lock rule (30.1, 80.9 and 35.1 ppm, loop bench by hand on a work tree of ed9759b with this unit), but ss keeps little margin, so the run stays at 2 us. The integral gain near lock at tt rose from 3.28 to 3.75.
-
-   What stays open is ss at the bottom of the aim with 1.71 MHz, and the crossings' spread from 1.2 to 4.9 MHz (Whole loop at the crossings (open)). Both wait for the near-lock path.
-
 Whole loop at the crossings (open)
-   The loop bench at ratios 12 and 8, and again at ratio 10 alone, ran at the four crossings on commit add29e1 (``signoff sim`` by hand through copies of ``signoff/crossings/culsbpll.toml``, extracted vco). Ratios 12 and 10 run 2 us and ratio 8 1.5 us.
+   With the linear near-lock path of commit e4428a9 (Near-lock path) the whole loop at the two temperature crossings settles inside the aim at ratio 12 (``make whole`` by hand at ec44267, which differs from e4428a9 only in the unit's keeper and the fault patches, extracted vco). Ratio 12 runs 2 us and ratio 8 1.5 us.
 
-   .. list-table:: Whole loop at the crossings, commit add29e1
+   .. list-table:: Whole loop at the crossings, ratio 12
       :header-rows: 1
 
       * - Crossing
-        - Ratio 12: band, MHz, damping, locked
-        - Ratio 10
-        - Ratio 8
-        - Model off in bandwidth, 12 / 10 / 8 (%)
+        - Before, commit add29e1: band, MHz, damping, locked
+        - Now, commit ec44267
+        - Model off in bandwidth, damping (%)
       * - ss, 1.14 V, -40 C
         - 3, 1.49, 0.678, 1
-        - 2, 1.37, 0.763, 1
-        - 2, 1.21, 0.876, 0
-        - 11.0 / 13.9 / 13.1
+        - 3, 1.95, 0.787, 1
+        - 2.98, 8.55
       * - ff, 1.14 V, 125 C
         - 0, 3.85, 0.951, 1
-        - 0, 4.39, 0.914, 1
-        - 0, 4.93, 0.905, 1
-        - 29.7 / 33.4 / 36.0
-      * - ss, 1.14 V, 125 C, fast passives
-        - 2, 1.71, 0.746, 1
-        - 1, 2.01, 0.909, 1
-        - 0, 2.46, 1.05, 1
-        - 23.2 / 2.5 / 19.7
+        - 0, 2.52, 1.25, 1
+        - 5.57, 11.52
 
-   At ss, 1.14 V, -40 C ratio 12 sits just under the bandwidth and damping rows and ratio 8 does not lock in 1.5 us (1461 ppm). At ff, 1.14 V, 125 C every ratio is over 3.5 MHz. The loop's gain follows the band and temperature far more than the ratio, mostly through the integral unit's charge near lock (0.365 at ss, -40 C against 6.14 at ff, 125 C), so these wait for the near-lock path.
+   At ratio 8 (``make whole`` by hand at e4428a9) the loop at ss, 1.14 V, -40 C takes band 2 and settles at 1.88 MHz with damping 1.02, and at ff, 1.14 V, 125 C band 0 at 2.52 MHz with damping 1.56, both locked in 1.5 us and with the model 3.3 and 1.3 % off in bandwidth and 6.6 and 19.3 % in damping. Before (commit add29e1) ratio 8 did not lock at the cold crossing and settled at 4.93 MHz at the hot one.
 
-   At ff, 1.26 V, -40 C with slow passives the block fits stopped before any loop ran. The ring's tuning run in band 0 at vs_min ended at 2.5 ns with a time step too small on xvco.lb1_3, a band-1 load node that its switch leaves floating in band 0. The tuning deck now carries the loop deck's 1 Tohm shunt (commit 349593b), and the fits run through there (fit error 0.50 %). ``make whole CORNER=ff_slow_passives WHOLE=signoff/crossings/whole.toml`` then locks at every ratio (ratio 12 at 349593b, ratios 10 and 8 at b8cf100, by hand, extracted vco):
+   The crossings with fast and slow passives and ratio 10 have not been run on this design. On the earlier design (commits 349593b and b8cf100) the loop at ff, 1.26 V, -40 C with slow passives locked at ratios 12, 10 and 8 at 2.05 to 2.14 MHz with damping 1.15 to 1.20, and at ss, 1.14 V, 125 C with fast passives at 1.71 to 2.46 MHz (commit add29e1). The damping of 1.25 at ff, 1.14 V, 125 C lies above the aim of 0.75 to 1.0: vbp's transimpedance there is 212 ohm against 85 ohm at ss, 1.14 V, -40 C, so the proportional path's share grows with temperature in band 0.
 
-   .. list-table:: Whole loop at ff, 1.26 V, -40 C with slow passives
-      :header-rows: 1
-
-      * - Ratio
-        - Band, locked, tail (ppm)
-        - Bandwidth (MHz), damping
-        - Model off in bandwidth, damping (%)
-        - Static error, fit and last 16 cycles (ps)
-        - Spur (dBc), power (mW)
-      * - 12
-        - 0, 1, 22.1
-        - 2.05, 1.15
-        - 14.0, 15.0
-        - 6.3, -14.6
-        - -52.2, 4.98
-      * - 10
-        - 0, 1, 20.9
-        - 2.07, 1.20
-        - 10.1, 8.3
-        - 5.5, -16.8
-        - -56.5, 4.18
-      * - 8
-        - 0, 1, 15.1
-        - 2.14, 1.20
-        - 0.8, 3.4
-        - -5.2, -13.0
-        - -59.7, 3.41
-
-   The model in those runs is the one before the lock points. The damping of 1.15 to 1.20 lies above the aim of 0.75 to 1.0, as at the other corners in band 0.
+Ratio 8 tail within its run (open)
+   At ratio 8 the whole loop settles at 1.86, 1.70 and 2.14 MHz with damping 0.977, 1.21 and 0.986 at tt, ss and ff (CI run of 9fee054, extracted vco), but at tt and ss its last 16 cycles still move 222 and 256 ppm at the end of the 1.5 us run, against 100 ppm for lock (175 and 236 ppm in the loop bench by hand at ec44267, the same circuits but for the unit's keeper). No row reads lock at ratio 8. Ratio 8 takes band 0 at every corner, where vbp carries more of the ring's gain (share 1.03 to 1.15, transimpedance 200 to 260 ohm against 127 to 151 ohm in ratio 12's bands), so its damping sits above ratio 12's. Gain switched by the divider's ratio select lines would bring it down and is not built.
 
 Crossings of the ranges (open)
    ``make crossings`` runs each block's shortest bench at four crossings of the ranges (Crossings). On the present design the range, search, preset and start-up rows hold at all four. At ss, 1.14 V, -40 C the pump error is 28.95 % against 20 %, pfdcp finds no zero of charge in band 3 at vs_min, the ring's supply sensitivity in band 0 at vs_min is 4.74 %/%, and the model's settling and cold start miss, all from the integral unit's few hundred nanoamperes in deep subthreshold (pfdcp, search and model on the benches of 277b31e, the loop of 7d1f8b2, extracted vco, by hand). At ss, 1.14 V, -40 C with fast passives the ring bench stops on vbp, and C2 added to the bench did not help (cause not found).
@@ -211,6 +151,37 @@ Pump bench without an operating point at ss, 1.14 V, -40 C
 
 Search bench at ss, 1.14 V, -40 C
    The search bench's 12 ns probe of band 0 held too few cycles there, and the later bands took steps too long for band 2 (crossings at 025ce04). The probe lasts 30 ns and fails plainly, and each band's step is the band below's period over 120 (by hand on the benches of 7d1f8b2).
+
+Near-lock path
+   Near lock the integral unit's charge per ps of lag grew 3.75, 1.39 and 3.05 times as fast as its DC current gives at tt, ss and ff, and 0.365 (ss, 1.14 V, -40 C) to 6.14 (ff, 125 C) at the temperature ends, and the pulses reached 89.5, 71.2 and 97.0 % of the supply (detector bench, CI run of 2a117ad, extracted vco). The whole loop's bandwidth then spread from 1.21 to 4.93 MHz over the corners, crossings and ratios. Three things caused it. The four-input reset NAND loaded the edge nodes that start the pulses and skewed stages stretched short pulses, so the width difference grew 1.44 to 1.91 times as fast as the lag. The integral unit's parked sink sat at a mirror diode's voltage and its dn side's park node was set open loop, so every switch edge moved charge that did not scale with the lag or the current. The proportional cell had the same topology and carried 2.4 to 3.1 times its DC charge per ps of lag.
+
+   Attempts 1 to 4 ran on the detector's deck by hand (extracted vco, the design of commit 2219b28 with only the detector changed, and for attempt 4 that of f76079b with the pump unit changed too), the others through ``signoff sim`` by hand.
+
+   #. Last inverters three times as wide. 3.33 at tt and -0.80 at ss, 1.14 V, -40 C, because the lagging pulse is still a runt.
+   #. The same drivers with 60 squares of reset. 1.33, 1.44 and 1.21 at tt, ss and ff, but 0.30 at ss, 1.14 V, -40 C, and pfdcp's 30 samples at tt spread to -314.5 and +261.1 ps.
+   #. Resets of 36 and 44 squares. 1.66 and 1.45 at tt, but -0.07 and 0.12 at ss, 1.14 V, -40 C.
+   #. The sink parked on a symmetric load gated by the output. 1.22 at tt and -0.42 at ss, 1.14 V, -40 C, where the load sat 133 mV above vctrl.
+   #. Drivers tapered for the switches' load, no skewed stage and a 12-square reset (commit 5fa14a7). Full swing everywhere and 2.39, 3.58 and 1.91, with the width slope still 1.44 to 1.91. The loop lost lock at ff (commit cdeb21b).
+   #. An AOI reset gate on up_slow and dn_slow (working tree at 8460b5f). Slope 1.33 to 1.61, in-phase pulse at ss 234 ps.
+   #. A unit whose dn current copies its parked sink through park nodes held by amplifiers (commits c589604 and 480074c). 1.16 to 1.30 at all six ends with attempt 2's detector, but the ff tail drifted 2 to 3 ps a cycle.
+   #. A reset NAND2 on buffered outputs with 12, 4 and 3 squares (working trees). Slope 1.04 to 1.14, but an in-phase pulse of 230 to 338 ps and pfdcp at tt -279.7 to +265.1 ps.
+   #. Pre-drivers ended directly by a buffered reset (working tree at 96bff5e). At 2 squares the pulse was a 59 % runt, at 12 and 18 squares the slope was 1.25 to 1.36 and 1.08 to 1.13.
+   #. The landed detector with the earlier unit (commit 0dd75c3). Slope 1.06 to 1.15 and full swing at every corner and end, but pfdcp's 3 sigma read -200.7 to +82.6 ps at tt and -67.5 to +172.4 ps at ss, since the unit's own charge on the switched nodes grows with the pulse.
+   #. Held park nodes on the proportional cell with the detector's signals on its 7 um pass gates (hand decks at tt). Worse, 1.66 against 1.48 of the width slope, since those gates have a dead zone of about 100 ps on each edge at mid-rail, in which the sink node falls 165 mV and does not recover within the pulse.
+
+   Three changes together mend it (commit e4428a9). The detector decides its reset in a NAND2 of per-side NAND2s of the edge and latch nodes, so the edge nodes carry no reset gate, with 2 squares of rppd, a small MOS capacitor and an even 3/2 um inverter after it, and its output chains taper without a skewed stage. The integral unit holds park_up at out with an NMOS-pair amplifier that sets the gate of the dn source and of its replica, so the dn current copies the parked sink at the sink's own drain voltage, and a second amplifier holds park_dn at out. The proportional cell holds its park nodes at vbp in the same way and drives each of its 3.5 um pass gates through three inverters of its own, which also takes the switches' gate load off the detector. On that design the integral gain near lock is 1.19, 1.15 and 1.19 at tt, ss and ff and 1.09 to 1.20 at the six temperature ends, the width slope 1.04 to 1.12, the proportional gain 0.94 to 1.16, and the pulses reach 101.7 to 103.6 % of the supply (detector bench by hand at e4428a9, extracted vco, and the same in the CI run of 9fee054). The in-phase pulse is 183, 252 and 134 ps at tt, ss and ff. pfdcp's 30 samples read -103.3 to -9.5 ps at tt (3 sigma, by hand at e4428a9) and -101.0 to -10.3 ps at ss (by hand at a333a74, without the keeper).
+
+Loop sizing on the linear near-lock path
+   With the near-lock path one for one, the loop's gain near lock fell by three to four times at tt and ff, and the model on the fits of the CI run of 2a117ad, with the detector and unit made ideal, put ss at 1.22 MHz. The unit was doubled and the proportional cell grown to 54 units (loop bench by hand at 5e44aaa, extracted vco). Ratio 12 then settled at 2.08, 1.56 and 2.58 MHz with damping 0.906, 0.755 and 1.02, but ratio 8, in band 0, at damping 1.28, 1.82 and 1.30, and the cold crossing at 0.580. So the proportional cell is weighted by band: 0.8, 1, 4/3 and 4/3 of the stage's share in bands 0 to 3 (commit ec44267). Ratio 12 now settles at 2.07, 1.91 and 2.26 MHz with damping 0.857, 0.993 and 0.805 at tt, ss and ff, and ratio 8 at 1.86, 1.71 and 2.14 MHz with damping 0.985, 1.22 and 0.986 (loop bench by hand at ec44267, extracted vco). The CI run of 9fee054 gives 2.06, 1.90 and 2.25 MHz with damping 0.862, 0.991 and 0.798 at ratio 12, meets every row, and draws 4.95 mW at tt. The band weighting was tried before on the nonlinear path (commit 59442df) and reverted, because the tails at tt and ff did not lock.
+
+Up against dn with 0.3 um switches
+   With the unit doubled, its 0.3 um switches put up and dn 4.83 % apart at band 3's window end at tt (pfdcp by hand at 5e44aaa), since the dn source's drain sits a switch drop above its replica's. The switches are 0.6 um, which gives 1.33 % at tt and 1.49 % at ss (by hand at e4428a9 and a333a74).
+
+Operating point of pfdcp's probe unit
+   pfdcp's probe unit holds up on, so no current reaches park_up and the hold loop turns the replica off. In 3 to 5 of 30 mismatch samples at tt the operating point then failed (by hand at a333a74), though 1 Tohm on every node and more gmin steps were tried. A long NMOS keeper (0.15/10 um, about a megohm) now ties park_up to out. Parked, it carries only the hold loop's offset of 1 to 2 mV. All 30 samples run (by hand at e4428a9).
+
+Detector deck at ss, 1.14 V, -40 C
+   With the new cells the detector deck's operating point stopped on band0 at ss, 1.14 V, -40 C (by hand at 71d93c1). Every transient deck of the block fits now carries the 1 Tohm shunt that the loop deck has.
 
 Static phase error with mismatch
    On the nine-NAND detector the 30 samples at tt would have spread near -400 ps, mostly from the dummy sink M24, whose 10 % moved the error by -55 ps (schematic, by hand). M24 and its band shares now carry about four times the sink's current at 1.04 um and the dummy diode is 16 um wide, which gave -83.8 ps at tt. The CI run of add29e1 gives -122.6 ps at tt and -92.1 ps at ss (extracted vco).
