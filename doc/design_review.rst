@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read, with the specification alone, by reviewers who had no part in it, and each fault was reported with a failing case worked by hand. Later readings added findings as the design grew: R1 to R5 on the plan, 12 to 20 on the first transistor loop, 21 to 34 on the drawn loop and the crossings, 35 to 51 on the jitter budget and the detector, 52 to 62 on whole transistor runs, and 63 to 74 on a CI run of commit cdac349, whose loop figures equal those of the CI run of add29e1. Findings 43, 54 and 62, on the logic's timing and the README, are not listed. The table gives each finding, its fix or the reason for none, and the test or run that covers it. A finding that is not mended says open, and its rows stand in ``signoff/pending``.
+The plan was read, with the specification alone, by reviewers who had no part in it, and each fault was reported with a failing case worked by hand. Later readings added findings as the design grew: R1 to R5 on the plan, 12 to 20 on the first transistor loop, 21 to 34 on the drawn loop and the crossings, 35 to 51 on the jitter budget and the detector, 52 to 62 on whole transistor runs, and 63 to 74 on a CI run of commit cdac349, whose loop figures equal those of the CI run of add29e1. Findings 54 and 62, on the README, are not listed. The table gives each finding, its fix or the reason for none, and the test or run that covers it. A finding that is not mended says open, and its rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +247,11 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - high
      - The fallback is retired (finding 53).
      - The loop rows on the whole loop.
+   * - 43
+     - ref and fb are declared asynchronous clock groups, which removes the Gray-code count into the two-flop synchroniser from timing, so a routed skew between its bits longer than one fb period would go unseen.
+     - medium
+     - The clock groups give way to a false path from ref to fb (the counter's reset, released while fb is stopped), no hold check from fb to ref, and a max delay of one fb period (3.5 ns) of data path, without the clocks' insertion delays, on every path from fb into ref. ``flow/gray.tcl`` reports each of the synchroniser's ten endpoints after the final report, and the flow prints the worst as ``gray_slack_ns``.
+     - Own row gray_slack in the flow bench (2.94 ns at the slow corner, ``make flow`` by hand on the commit that added it); ``tests/test_flow_reports.py`` reads the report's worst endpoint in any place and fails a short, garbled or repeated one.
    * - 44
      - CI takes 92 minutes: the loop, model and budget benches each repeat the block fits, and pfdcp's 60 mismatch samples take 136 run-minutes.
      - medium

@@ -32,5 +32,8 @@ export CTS_BUF_DISTANCE = 100
 # Routing and fill
 export FASTROUTE_TCL = $(CTRL_FLOW_DIR)/fastroute.tcl
 
+# The Gray-code crossing's own report, after the final one
+export POST_FINAL_REPORT_TCL = $(CTRL_FLOW_DIR)/gray.tcl
+
 # Decap cells break the M1.b spacing rule, so only plain fill is placed.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

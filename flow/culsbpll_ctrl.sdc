@@ -10,9 +10,16 @@ create_clock -name fb -period 3.5 [get_ports fb]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# fb reaches ref only as the Gray count into its two-flop synchroniser, and ref reaches fb only
-# through the counter's asynchronous reset, which is released while fb is stopped
-set_clock_groups -asynchronous -group [get_clocks ref] -group [get_clocks fb]
+# ref reaches fb only through the counter's asynchronous reset, which is released while fb is
+# stopped, so no path from ref to fb is timed.
+set_false_path -from [get_clocks ref] -to [get_clocks fb]
+
+# fb reaches ref only as the Gray count into its two-flop synchroniser. Each bit may settle late
+# there, but every bit must arrive within one fb period of its launch, so that no two bits of a
+# sample come from counts two steps apart: one fb period of data path, without the clocks'
+# insertion delays, on every path from fb into ref, and no hold check across the two clocks.
+set_max_delay 3.5 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref]
+set_false_path -hold -from [get_clocks fb] -to [get_clocks ref]
 
 # Derate at both corners
 set_timing_derate -early 0.95

@@ -44,6 +44,30 @@ proc worst_slack {text delay} {
   return $worst
 }
 
+# Worst slack of the Gray-code crossing, from flow/gray.tcl's report: a count of endpoints,
+# then one line an endpoint. Every line must parse, and every endpoint must have its line.
+proc gray_slack {text} {
+  set lines [split [string trim $text] \n]
+  if {![regexp {^gray endpoints = ([0-9]+)$} [lindex $lines 0] -> count] || $count == 0} {
+    fail "the Gray report has no count of endpoints"
+  }
+  set worst ""
+  set seen {}
+  foreach line [lrange $lines 1 end] {
+    if {![regexp {^endpoint (\S+) slack (\S+)$} $line -> pin slack]} {
+      fail "unparsed line in the Gray report: $line"
+    }
+    if {![string is double -strict $slack]} { fail "unreadable Gray slack $slack" }
+    if {$pin in $seen} { fail "Gray endpoint $pin twice" }
+    lappend seen $pin
+    if {$worst eq "" || $slack < $worst} { set worst $slack }
+  }
+  if {[llength $seen] != $count} {
+    fail "the Gray report times [llength $seen] of its $count endpoints"
+  }
+  return $worst
+}
+
 # The router's count after its last iteration
 proc route_violations {text} {
   set counts [regexp -all -inline {Number of violations = ([0-9]+)\.} $text]
@@ -55,9 +79,9 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build flow]
 set stage ihp-sg13g2/culsbpll_ctrl/base
 
-if {[llength $argv] == 2} {
+if {[llength $argv] == 3} {
   # reports given: read them alone
-  lassign $argv report route_log
+  lassign $argv report route_log gray_report
 } elseif {[llength $argv] == 0} {
   # Tools
   foreach tool {make openroad yosys klayout} {
@@ -87,8 +111,9 @@ if {[llength $argv] == 2} {
 
   set report $work/reports/$stage/6_finish.rpt
   set route_log $work/logs/$stage/5_2_route.log
+  set gray_report $work/reports/$stage/6_gray.rpt
 } else {
-  fail "usage: tclsh flow/flow.tcl \[FINAL_REPORT ROUTE_LOG\]"
+  fail "usage: tclsh flow/flow.tcl \[FINAL_REPORT ROUTE_LOG GRAY_REPORT\]"
 }
 
 # Figures
@@ -99,7 +124,9 @@ foreach corner {slow fast} {
   if {![regexp "\nCorner: $corner\n" $text]} { fail "the final report has no $corner corner" }
 }
 set violations [route_violations [read_text $route_log]]
+set gray [gray_slack [read_text $gray_report]]
 
 puts "setup_slack_ns = $setup"
 puts "hold_slack_ns = $hold"
 puts "route_violations = $violations"
+puts "gray_slack_ns = $gray"

@@ -9,9 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
 
 
-def read(report, route_log="route.log"):
+def read(report, route_log="route.log", gray="gray_met.rpt"):
     run = subprocess.run(
-        ["tclsh", str(ROOT / "flow" / "flow.tcl"), str(CASES / report), str(CASES / route_log)],
+        ["tclsh", str(ROOT / "flow" / "flow.tcl"), str(CASES / report), str(CASES / route_log),
+         str(CASES / gray)],
         capture_output=True, text=True, timeout=30,
     )
     figures = {}
@@ -25,7 +26,8 @@ def test_known_report():
     status, figures, _ = read("finish_met.rpt")
     assert status == 0
     # worst of three path groups in each section, not the first, and nothing from later sections
-    assert figures == {"setup_slack_ns": 1.64, "hold_slack_ns": 0.11, "route_violations": 0}
+    assert figures == {"setup_slack_ns": 1.64, "hold_slack_ns": 0.11, "route_violations": 0,
+                       "gray_slack_ns": 2.9414}
 
 
 def test_negative_setup_keeps_its_sign():
@@ -46,6 +48,34 @@ def test_worst_corner_in_either_order(report):
 def test_last_router_count_counts():
     assert read("finish_met.rpt", "route.log")[1]["route_violations"] == 0
     assert read("finish_met.rpt", "route_rerouted.log")[1]["route_violations"] == 2
+
+
+@pytest.mark.parametrize("gray", ["gray_worst_first.rpt", "gray_met.rpt", "gray_worst_last.rpt"])
+def test_gray_worst_endpoint_in_any_place(gray):
+    status, figures, _ = read("finish_met.rpt", gray=gray)
+    assert status == 0
+    assert figures["gray_slack_ns"] == 2.9414
+
+
+def test_negative_gray_slack_keeps_its_sign():
+    status, figures, _ = read("finish_met.rpt", gray="gray_violated.rpt")
+    assert status == 0
+    assert figures["gray_slack_ns"] == -0.215
+
+
+@pytest.mark.parametrize("gray, message", [
+    ("missing.rpt", "missing"),
+    ("gray_short.rpt", "times 9 of its 10 endpoints"),
+    ("gray_no_count.rpt", "no count of endpoints"),
+    ("gray_zero.rpt", "no count of endpoints"),
+    ("gray_garbled.rpt", "unparsed line"),
+    ("gray_twice.rpt", "twice"),
+])
+def test_bad_gray_report_fails(gray, message):
+    status, figures, errors = read("finish_met.rpt", gray=gray)
+    assert status != 0
+    assert message in errors
+    assert not figures
 
 
 @pytest.mark.parametrize("report, route_log, message", [

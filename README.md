@@ -132,7 +132,7 @@ Two commands do everything on a machine with the tools below. The first runs the
     make loop CORNER=tt
     make test
 
-`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest, cocotb and klayout from PyPI), draws the vco in Magic, and runs the loop bench through `signoff sim`, which simulates the vco from its extraction. It takes about 30 minutes of wall time on an idle machine (the ratio-12 run lasts 2 us, the ratio-8 run 1.5 us). `CORNER` may be tt, ss or ff. signoff sim exits non-zero while any row of the bench misses at that corner, so make then stops with an error after printing every row. In the CI run of 9fee054 every row of the loop bench is met at tt, ss and ff, so the command ends cleanly there. `make model`, `make detector`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner and the points where ratios 8, 10 and 12 lock (vbp's share of the ring's gain and vbp's transimpedance from a charge kick with the ring running, and both pumps' charge at nine lags near lock), fits the behavioural loop to them, and runs its settling at each ratio and its cold start with the control logic in Icarus. The loop bench measures the lock points of its two ratios beside its whole-loop runs. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`. `make draw` draws the vco (`layout/vco.tcl`) with Magic's DRC and netgen's LVS of the ring; `make layout` adds the kit's DRC and LVS and the extraction through `signoff run signoff/vco.toml` and writes `doc/vco_layout.png`; `make ratio` runs the drawn ring against its bare schematic; `make crossings` runs each block's shortest bench at the crossings of the ranges. `make datasheet RUN=build/signoff/culsbpll LABEL="CI run of commit abc1234"` rewrites the marked results section of `doc/datasheet.rst` and the results table of this README from that run's `spec/table.md` and `spec/values.csv` (every row at tt, ss and ff with its limit and status, and the figure of merit at each corner) and draws the datasheet's tuning curves, lock transient, phase noise by source and layout picture, each naming the run. It fails when the run holds no curves of the jitter budget, unless `DATASHEET_FLAGS=--allow-missing-budget` is given. `make budget CORNER=tt` runs the random-jitter estimate (`model/budget.py`: the ring's impulse sensitivity function from 24 charge kicks, .noise of the ring, the pumps and the bias generator at the locked bias, each shaped by a linear loop with the natural frequency and damping of the model's own settling at that corner, and the vbp half-buffer's own noise taken at vbp's share of the ring's gain) and `make phase_noise CORNER=tt` plots its phase noise by source. `make kick CORNER=tt` adds a kick on vctrl to the lock points' kick on vbp and prints the integral step against the band's fit, outside CI. `make whole CORNER=tt RATIO=10` runs the same loop bench at one corner and one ratio (8, 10 or 12), outside CI, and with `WHOLE=signoff/crossings/whole.toml` at a crossing (for example `CORNER=ff_slow_passives`). `make mismatch_shares CORNER=tt` moves each device group of the integral unit and the detector by one sigma of threshold at pfdcp's two bounding points, with today's reset and a 60-square one, and prints each group's shift of the static phase error and their root-sum-square, outside CI. `make drift` runs the loop model with the ring's fits at -40, 27 and 125 C (`tests/cases/ring_ends_*.json`, written by `make drift_fits CORNER=tt`) and reports how far a loop calibrated at one end of the temperature range follows to the other (datasheet, Temperature drift after calibration). `make flow` takes the control logic through the stock OpenROAD flow (ORFS) into `build/flow/` and prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, and the detailed router's violation count; with fb constrained at 3.5 ns (band 3 at the window's top at ff, 1.26 V, 125 C on the extracted ring, 2218 MHz, divided by 8) and run by hand at commit 56a0b67, it gave 1.13 ns of setup slack, 0.10 ns of hold slack and no violation, in 4.9 minutes of wall time. The Gray-code bus from the fb domain into its two-flop synchroniser is declared as an asynchronous crossing, so the flow times neither it nor the skew between its bits; that skew has not been measured on the routed netlist.
+`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest, cocotb and klayout from PyPI), draws the vco in Magic, and runs the loop bench through `signoff sim`, which simulates the vco from its extraction. It takes about 30 minutes of wall time on an idle machine (the ratio-12 run lasts 2 us, the ratio-8 run 1.5 us). `CORNER` may be tt, ss or ff. signoff sim exits non-zero while any row of the bench misses at that corner, so make then stops with an error after printing every row. In the CI run of 9fee054 every row of the loop bench is met at tt, ss and ff, so the command ends cleanly there. `make model`, `make detector`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner and the points where ratios 8, 10 and 12 lock (vbp's share of the ring's gain and vbp's transimpedance from a charge kick with the ring running, and both pumps' charge at nine lags near lock), fits the behavioural loop to them, and runs its settling at each ratio and its cold start with the control logic in Icarus. The loop bench measures the lock points of its two ratios beside its whole-loop runs. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`. `make draw` draws the vco (`layout/vco.tcl`) with Magic's DRC and netgen's LVS of the ring; `make layout` adds the kit's DRC and LVS and the extraction through `signoff run signoff/vco.toml` and writes `doc/vco_layout.png`; `make ratio` runs the drawn ring against its bare schematic; `make crossings` runs each block's shortest bench at the crossings of the ranges. `make datasheet RUN=build/signoff/culsbpll LABEL="CI run of commit abc1234"` rewrites the marked results section of `doc/datasheet.rst` and the results table of this README from that run's `spec/table.md` and `spec/values.csv` (every row at tt, ss and ff with its limit and status, and the figure of merit at each corner) and draws the datasheet's tuning curves, lock transient, phase noise by source and layout picture, each naming the run. It fails when the run holds no curves of the jitter budget, unless `DATASHEET_FLAGS=--allow-missing-budget` is given. `make budget CORNER=tt` runs the random-jitter estimate (`model/budget.py`: the ring's impulse sensitivity function from 24 charge kicks, .noise of the ring, the pumps and the bias generator at the locked bias, each shaped by a linear loop with the natural frequency and damping of the model's own settling at that corner, and the vbp half-buffer's own noise taken at vbp's share of the ring's gain) and `make phase_noise CORNER=tt` plots its phase noise by source. `make kick CORNER=tt` adds a kick on vctrl to the lock points' kick on vbp and prints the integral step against the band's fit, outside CI. `make whole CORNER=tt RATIO=10` runs the same loop bench at one corner and one ratio (8, 10 or 12), outside CI, and with `WHOLE=signoff/crossings/whole.toml` at a crossing (for example `CORNER=ff_slow_passives`). `make mismatch_shares CORNER=tt` moves each device group of the integral unit and the detector by one sigma of threshold at pfdcp's two bounding points, with today's reset and a 60-square one, and prints each group's shift of the static phase error and their root-sum-square, outside CI. `make drift` runs the loop model with the ring's fits at -40, 27 and 125 C (`tests/cases/ring_ends_*.json`, written by `make drift_fits CORNER=tt`) and reports how far a loop calibrated at one end of the temperature range follows to the other (datasheet, Temperature drift after calibration). `make flow` takes the control logic through the stock OpenROAD flow (ORFS) into `build/flow/` and prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, the detailed router's violation count, and the worst slack of the Gray-code count from the fb domain into its two-flop synchroniser, which carries a max delay of one fb period (3.5 ns: band 3 at the window's top at ff, 1.26 V, 125 C on the extracted ring, 2218 MHz, divided by 8) of data path on each of its ten bits. Run by hand on the commit that added the Gray-code constraint, it gave 1.14 ns of setup slack, 0.11 ns of hold slack, 2.94 ns of Gray-code slack and no violation, in 5.4 minutes of wall time.
 
 ## Tools
 
