@@ -14,7 +14,7 @@ The ring has four differential stages with symmetric loads. A stage's tail is a 
 
 The bias generator is sized for noise, since its noise on vbp reaches the ring at the ring's whole gain above the loop's bandwidth. Both replicas are six stage halves wide, in fingers of the stage's own width so that they run at the stage's current density. The opamp's PMOS pair is 128/1 um on a 24/1 um mirror, with a 40/0.5 um tail that mirrors twenty times the current of a reference set by 80 squares of rppd, because near threshold only current lowers its thermal noise. The proportional cell therefore carries nine units' current for each of the six halves, which keeps its gain on the sixfold replica's smaller 1/g_m. A start-up device lifts vbn out of the all-off state while en rises. In the CI run of commit 9fee054 the bias loop's pole from vctrl to vbp is 26.1 MHz at worst (ss) with 0.1 % peaking at most (model bench's bias deck, extracted vco), and the loop draws 4.95 mW at tt (whole loop, extracted vco).
 
-At start-up the logic raises en and preset together. vpreset, a divider of twelve equal rppd units over an 8 um NMOS foot switch, pulls vctrl through a 288 um pass gate to the window's fast end, a swing of 0.57 of the supply, while the bias starts. The band search then counts fb with vctrl at that level and takes the lowest band whose count reaches the target.
+At start-up the logic raises en and preset together. vpreset, a divider of twelve equal rppd units over a foot switch of two 16 um NMOS in series, pulls vctrl through a 288 um pass gate to the window's fast end, a swing of 0.57 of the supply, while the bias starts. The band search then counts fb with vctrl at that level and takes the lowest band whose count reaches the target.
 
 Detector and pump
 -----------------

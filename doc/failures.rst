@@ -102,13 +102,16 @@ Preset level against the supply
    A resistor-fed diode moved the preset level by 18 mV over 1.14 to 1.26 V, because its current followed vdd. A Vgs/R sink brought this to 3 mV (schematic, by hand, commit not recorded), and the rppd divider has since replaced both (Preset level at ss and ff).
 
 Preset level at ss and ff
-   A preset level set by a PMOS threshold moved from -76.8 mV at ss, 1.14 V, -40 C to +143.6 mV at ff, 1.14 V, 125 C (startup bench at the crossings, commit a7ba446). The window's top is now 0.57 of the supply and vpreset a divider of twelve equal rppd units over an 8 um NMOS foot switch, with a pass gate of 288 um onto vctrl (commit 6cc0495). The CI run of add29e1 gives -3.45 to +1.40 mV over every corner and temperature end (extracted vco). With preset low the foot switch still leaks 20.5 nA at tt, 125 C (operating point of vpreset alone, by hand at e6460af), which stands in the open list.
+   A preset level set by a PMOS threshold moved from -76.8 mV at ss, 1.14 V, -40 C to +143.6 mV at ff, 1.14 V, 125 C (startup bench at the crossings, commit a7ba446). The window's top is now 0.57 of the supply and vpreset a divider of twelve equal rppd units over an 8 um NMOS foot switch, with a pass gate of 288 um onto vctrl (commit 6cc0495). The CI run of add29e1 gives -3.45 to +1.40 mV over every corner and temperature end (extracted vco). With preset low the foot switch still leaks 20.5 nA at tt, 125 C (operating point of vpreset alone, by hand at e6460af), which stands in the open list (Preset switch leakage).
 
 Start-up at ss on the larger C1
    With C1 at 90 pF power-up took 1319.8 ns at ss against the 1280 ns bias wait (startup bench by hand at 6537cdf). A stronger preset source mended it then, and the divider replaced it. The CI run of add29e1 gives 1182 ns at worst (ss, -40 C, extracted vco).
 
 Start-up bench too short at ss, 1.14 V, -40 C
    The ring there gave its tenth edge at 528 ns into a 500 ns run, so the bench printed nothing (crossings at 025ce04). The bench now runs again for 1.3 us only when ten cycles have not come in 500 ns, so a slow start reads as a miss.
+
+Preset switch leakage (open, three attempts)
+   The plan asks vpreset for no current with preset low. The 8 um foot switch, whose 90 ohm the divider's ratio counts, leaked 20.5 nA at tt, 125 C and 82.9 nA at ff, 1.26 V, 125 C (operating point of vpreset alone with vctrl at 0.6 V, by hand at 9fee054). Attempt 1: two 16 um switches in series, the same 90 ohm, give 10.0 and 40.4 nA and move the preset level by under 0.02 mV (startup bench at tt and both temperature ends by hand: -2.21, -3.46 and +0.62 mV); this landed. Attempt 2: a longer foot of the same resistance leaks more in this kit, 186 nA at 16/0.26 um and 403 nA at 24/0.39 um at tt, 125 C (divider and foot alone, by hand). Attempt 3: a 24 um PMOS head switch above the divider, with the 8 um foot, leaves 18.7 nA, since the off head leaks as much as the foot (divider and switches alone, by hand). Any sg13_lv switch of about 90 ohm leaks some nanoamperes at 125 C; the 10 nA left at tt is 1/28000 of the 280 uA that the switch cuts, and stays in the open list with its figures.
 
 Preset bench on the larger C1
    The model's preset block bench stopped 120 ns after the ring's first edge and needed five edges, and with C1 at 90 pF the ring at ss gave four. It now runs 250 ns past the first edge.
