@@ -12,7 +12,7 @@ PYTHON3 ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/culsbpll.toml
 
-.PHONY: all netlist venv loop model detector budget phase_noise ring pfdcp pfdfd startup search whole kick logic flow draw pex layout ratio crossings mismatch_shares drift drift_fits datasheet test unit signoff clean
+.PHONY: all netlist venv loop model detector budget phase_noise ring pfdcp pfdfd startup search whole kick logic flow area draw pex layout ratio crossings mismatch_shares drift drift_fits datasheet test unit signoff clean
 
 all: netlist
 
@@ -61,6 +61,12 @@ logic: venv
 # control logic through the stock ORFS flow into build/flow, with its slack and router figures
 flow:
 	tclsh flow/flow.tcl
+
+# area of every block: the drawn vco's outline, the routed logic's die (after make flow) and an
+# estimate from the devices of each schematic block, with C1 and C2 (model/area.py)
+area: netlist venv pex
+	$(PYTHON) model/area.py build/netlist spice/culsbpll.spice build/layout/vco.gds \
+	  build/flow/results/ihp-sg13g2/culsbpll_ctrl/base/6_final.def
 
 # Drawn vco (layout/vco.tcl): Magic's DRC of the ring and the whole cell, netgen's LVS of the
 # ring against the schematic's stage devices, and the ring's capacitance-only extraction for

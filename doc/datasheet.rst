@@ -279,6 +279,56 @@ The drawn ring is slower than its bare schematic because of its wiring and real 
 The band search counts at the preset level and needs 600 MHz plus its margin of 12.6 % before the temperature term, 675.6 MHz. The first drawing of the ring, with the stage sizes of the first schematic, ran at 0.642 to 0.659 of its schematic and gave 660.8 MHz at ss in band 3 (``layout/ratio.py`` by hand on the drawing of 491910e, extracted layout), so the stages and replicas were made 1.5 times wider before the loop was sized again (Design failures, Drawn ring too slow for the band search at ss). The final stage alone runs at 0.668 to 0.692 of the schematic, so the ring cell's own wiring between stages costs about 3 % more and the rest is each stage's wiring and junctions.
 
 
+Area
+----
+
+``make area`` (``model/area.py``) gives each block's area: the drawn vco's outline, the routed die of the control logic from the stock flow, and for each schematic block a planning estimate, twice the sum of its devices' footprints (a MOS finger with its contacted diffusion and gate end caps, an rppd body with its heads, a kit cell's outline) for wells, taps and local wiring. C1 and C2 count as their cap_cmim plates with half the plate spacing around each. The figures below come from ``make area`` by hand on the commit that added it, with the flow's die from ``make flow`` on the same logic; the schematic blocks' figures are estimates, not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Source
+     - Area (um2)
+   * - vco (bias generator, replicas, four stages)
+     - drawn cell, 410.64 by 40.00 um
+     - 16426
+   * - pfd
+     - estimate from its devices
+     - 338
+   * - chargepump (integral unit)
+     - estimate from its devices
+     - 3317
+   * - proportionalpump (54 units)
+     - estimate from its devices
+     - 11360
+   * - vpreset
+     - estimate from its devices
+     - 648
+   * - d2s
+     - estimate from its devices
+     - 81
+   * - divider
+     - estimate from its devices
+     - 472
+   * - outbuf
+     - estimate from its devices
+     - 141
+   * - C1 (136 pF)
+     - 50 plates of 30 by 60 um
+     - 95472
+   * - C2 (about 16 pF)
+     - 6 plates of 30 by 60 um
+     - 11457
+   * - culsbpll_ctrl
+     - routed die of the stock flow at 35 % core utilisation
+     - 65449
+   * - Sum
+     -
+     - 205161
+
+C1 is 47 % of the sum and the logic's die 32 %. The logic's cells take 18489 um2 of its die.
+
 Ports
 -----
 

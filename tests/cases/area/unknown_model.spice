@@ -1,0 +1,3 @@
+.subckt block a b vdd vss
+XQ1 a b vss npn13g2 le=1u
+.ends
