@@ -5,6 +5,10 @@
 .include build/netlist/vco.spice
 .include spice/window.spice
 
+* A 1 Tohm shunt on every node holds the nodes that the integral unit's off switches leave
+* floating; without it the operating point was lost at ss, 1.14 V, -40 C.
+.options rshunt=1e12
+
 * supplies, band 0 at the middle of the control window
 vdd vdd 0 {vdd}
 vss vss 0 0
