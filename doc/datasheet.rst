@@ -200,7 +200,7 @@ From the run's ref and fb edges the bench fits the settling with a second-order 
      - 289, 312, 934, 548
      - 275, 320, 1081, 636
 
-The loop locks at ratio 12 at every corner. At ratio 8 its last 16 cycles move 222, 256 and 26 ppm at tt, ss and ff at the end of the 1.5 us run, so at tt and ss it has not settled by then, though no row reads lock there (Design failures, Ratio 8 tail within its run (open)). ``make whole CORNER=ss RATIO=10`` runs the same bench at one ratio outside CI, and the whole loop at the crossings is recorded in Design failures, Whole loop at the crossings (open).
+The loop locks at ratio 12 at every corner. At ratio 8 its last 16 cycles move 222, 256 and 26 ppm at tt, ss and ff at the end of the 1.5 us run, so at tt and ss it has not settled by then, though no row reads lock there (Design failures, Ratio 8 tail within its run (open)). ``make whole CORNER=ss RATIO=10`` runs the same bench at one ratio outside CI, and the whole loop at the four crossings of the ranges at ratios 8, 10 and 12 locks in every 2 us run at 1.78 to 2.52 MHz with damping 0.783 to 1.559 (``make whole`` by hand at d82bc68; Crossings, The whole loop at the crossings).
 
 Temperature drift after calibration
 -----------------------------------

@@ -285,17 +285,17 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 50
      - At ss, 1.14 V, -40 C the whole transistor loop settles with damping 0.68.
      - high
-     - Mended. With the linear near-lock path and the band-weighted proportional cell the whole loop there settles at 1.95 MHz with damping 0.787 at ratio 12 (``make whole`` by hand at ec44267; Design failures, Whole loop at the crossings (open)). Ratio 10 has not been run there on this design.
+     - Mended. With the linear near-lock path and the band-weighted proportional cell the whole loop there settles at 1.94, 1.96 and 1.88 MHz with damping 0.783, 0.951 and 1.025 at ratios 12, 10 and 8, locked in each 2 us run (``make whole`` by hand at d82bc68; Crossings, The whole loop at the crossings).
      - Whole transistor runs at that crossing at ratios 12, 10 and 8, recorded there.
    * - 51
      - At ff, 1.14 V, 125 C the whole transistor loop settles at 6.26 MHz, and at ff at ratio 8 at 3.99 MHz.
      - high
-     - Mended at ratio 12. The whole loop at ff, 1.14 V, 125 C settles at 2.52 MHz with damping 1.25 (``make whole`` by hand at ec44267), against 3.85 MHz before. The damping lies above the aim, since vbp's transimpedance grows with temperature in band 0, and ratio 10 has not been run there on this design.
+     - Mended. The whole loop at ff, 1.14 V, 125 C settles at 2.50, 2.46 and 2.52 MHz with damping 1.252, 1.399 and 1.559 at ratios 12, 10 and 8, locked in each 2 us run (``make whole`` by hand at d82bc68), against 3.85 MHz at ratio 12 before; at ff ratio 8 settles at 2.14 MHz (CI run of 9fee054). The damping lies above the aim of 0.75 to 1.0, since vbp's transimpedance grows with temperature in band 0.
      - Whole transistor runs at that crossing at ratios 12, 10 and 8, recorded there; loop_bandwidth_n8 at ff in CI.
    * - 52
      - At ff the whole transistor loop does not lock within its 1.5 us run, while CI's fallback says locked.
      - high
-     - Mended. The fallback is retired, the ratio-12 run lasts 2 us (Design failures, Lock at ff within the run), and the whole loop locks at tt, ss and ff (CI run of add29e1). Settling within 1.5 us is Design failures, Damping over the bands (open).
+     - Mended. The fallback is retired, the ratio-12 run lasts 2 us (Design failures, Lock at ff within the run), and the whole loop locks at tt, ss and ff (CI run of add29e1). Ratio 8's settling within its 1.5 us run is Design failures, Ratio 8 tail within its run (open).
      - lock and lock_tt on the whole loop; the bench prints run_ns and the tail's ppm.
    * - 53
      - The whole transistor loop takes 15 to 19 CPU-minutes a corner, under the 30 past which the specification allows the fallback.
@@ -330,13 +330,13 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 60
      - At ratio 10 and at the crossings with slow passives the whole loop's damping reaches 1.6 and it does not lock within its run.
      - medium
-     - Not mended (open). The crossings with fast and slow passives have not been run on the present design. On earlier designs ratio 10 at ss, 1.14 V, 125 C with fast passives locked (2.01 MHz, damping 0.909, commit add29e1), and at ff, 1.26 V, -40 C with slow passives the loop locked at ratios 12, 10 and 8 with damping 1.15 to 1.20 (finding 73).
-     - The loop bench through copies of ``signoff/crossings/culsbpll.toml`` at ratios 12, 10 and 8 (Design failures, Whole loop at the crossings (open)).
+     - Mended. On the present design the loop at ff, 1.26 V, -40 C with slow passives settles at 2.14, 2.13 and 2.08 MHz with damping 0.882, 0.946 and 1.048 at ratios 12, 10 and 8, and at ss, 1.14 V, 125 C with fast passives at 1.98, 1.86 and 1.78 MHz with damping 0.884, 0.908 and 1.020, each locked in its 2 us run (``make whole`` by hand at d82bc68).
+     - ``make whole`` with ``WHOLE=signoff/crossings/whole.toml`` at the four crossings and ratios 12, 10 and 8 (Crossings, The whole loop at the crossings).
    * - 61
      - At ss, 1.14 V, -40 C at ratio 10 the loop deck fails at its operating point.
      - medium
      - The loop deck puts a 1 Tohm shunt on every node (rshunt), and the operating point converges; ngspice's own message, which names the node, is in the bench's error (Design failures, Loop deck without an operating point at ss, 1.14 V, -40 C).
-     - The placement run in band 2 at 0.62 V at that crossing, by hand at 54c227e; the whole loop at ratio 10 there ran in full on commit add29e1.
+     - The placement run in band 2 at 0.62 V at that crossing, by hand at 54c227e; the whole loop at ratio 10 there ran in full on commit add29e1 and again at d82bc68 (1.96 MHz, damping 0.951, locked).
    * - 63
      - No circuit fault moves a row of the model any more: the switch fault fails frequency_detection on pfdfd and the mirror fault pump_window on pfdcp.
      - high

@@ -6,34 +6,14 @@ Each note says what failed, why, what mended it or that it is still open, and wh
 Open
 ----
 
-Whole loop at the crossings (open)
-   With the linear near-lock path of commit e4428a9 (Near-lock path) the whole loop at the two temperature crossings settles inside the aim at ratio 12 (``make whole`` by hand at ec44267, which differs from e4428a9 only in the unit's keeper and the fault patches, extracted vco). Ratio 12 runs 2 us and ratio 8 1.5 us.
-
-   .. list-table:: Whole loop at the crossings, ratio 12
-      :header-rows: 1
-
-      * - Crossing
-        - Before, commit add29e1: band, MHz, damping, locked
-        - Now, commit ec44267
-        - Model off in bandwidth, damping (%)
-      * - ss, 1.14 V, -40 C
-        - 3, 1.49, 0.678, 1
-        - 3, 1.95, 0.787, 1
-        - 2.98, 8.55
-      * - ff, 1.14 V, 125 C
-        - 0, 3.85, 0.951, 1
-        - 0, 2.52, 1.25, 1
-        - 5.57, 11.52
-
-   At ratio 8 (``make whole`` by hand at e4428a9) the loop at ss, 1.14 V, -40 C takes band 2 and settles at 1.88 MHz with damping 1.02, and at ff, 1.14 V, 125 C band 0 at 2.52 MHz with damping 1.56, both locked in 1.5 us and with the model 3.3 and 1.3 % off in bandwidth and 6.6 and 19.3 % in damping. Before (commit add29e1) ratio 8 did not lock at the cold crossing and settled at 4.93 MHz at the hot one.
-
-   The crossings with fast and slow passives and ratio 10 have not been run on this design. On the earlier design (commits 349593b and b8cf100) the loop at ff, 1.26 V, -40 C with slow passives locked at ratios 12, 10 and 8 at 2.05 to 2.14 MHz with damping 1.15 to 1.20, and at ss, 1.14 V, 125 C with fast passives at 1.71 to 2.46 MHz (commit add29e1). The damping of 1.25 at ff, 1.14 V, 125 C lies above the aim of 0.75 to 1.0: vbp's transimpedance there is 212 ohm against 85 ohm at ss, 1.14 V, -40 C, so the proportional path's share grows with temperature in band 0.
-
 Ratio 8 tail within its run (open)
-   At ratio 8 the whole loop settles at 1.86, 1.70 and 2.14 MHz with damping 0.977, 1.21 and 0.986 at tt, ss and ff (CI run of 9fee054, extracted vco), but at tt and ss its last 16 cycles still move 222 and 256 ppm at the end of the 1.5 us run, against 100 ppm for lock (175 and 236 ppm in the loop bench by hand at ec44267, the same circuits but for the unit's keeper). No row reads lock at ratio 8. Ratio 8 takes band 0 at every corner, where vbp carries more of the ring's gain (share 1.03 to 1.15, transimpedance 200 to 260 ohm against 127 to 151 ohm in ratio 12's bands), so its damping sits above ratio 12's. Gain switched by the divider's ratio select lines would bring it down and is not built.
+   At ratio 8 the whole loop settles at 1.86, 1.70 and 2.14 MHz with damping 0.977, 1.21 and 0.986 at tt, ss and ff (CI run of 9fee054, extracted vco), but at tt and ss its last 16 cycles still move 222 and 256 ppm at the end of the 1.5 us run, against 100 ppm for lock (175 and 236 ppm in the loop bench by hand at ec44267, the same circuits but for the unit's keeper). No row reads lock at ratio 8. Ratio 8 takes band 0 at every corner, where vbp carries more of the ring's gain (share 1.03 to 1.15, transimpedance 200 to 260 ohm against 127 to 151 ohm in ratio 12's bands), so its damping sits above ratio 12's. Gain switched by the divider's ratio select lines would bring it down and is not built. In the 2 us runs at the four crossings ratio 8 moves at most 34.8 ppm at the end (ff, 1.14 V, 125 C; Whole loop at the crossings), so at 1.5 us the loop is still in its slow settling term rather than unlocked.
+
+Preset switch leakage (open, three attempts)
+   The plan asks vpreset for no current with preset low. The 8 um foot switch, whose 90 ohm the divider's ratio counts, leaked 20.5 nA at tt, 125 C and 82.9 nA at ff, 1.26 V, 125 C (operating point of vpreset alone with vctrl at 0.6 V, by hand at 9fee054). Attempt 1: two 16 um switches in series, the same 90 ohm, give 10.0 and 40.4 nA and move the preset level by under 0.02 mV (startup bench at tt and both temperature ends by hand: -2.21, -3.46 and +0.62 mV); this landed. Attempt 2: a longer foot of the same resistance leaks more in this kit, 186 nA at 16/0.26 um and 403 nA at 24/0.39 um at tt, 125 C (divider and foot alone, by hand). Attempt 3: a 24 um PMOS head switch above the divider, with the 8 um foot, leaves 18.7 nA, since the off head leaks as much as the foot (divider and switches alone, by hand). Any sg13_lv switch of about 90 ohm leaks some nanoamperes at 125 C; the 10 nA left at tt is 1/28000 of the 280 uA that the switch cuts, and stays in the open list with its figures.
 
 Crossings of the ranges (open)
-   ``make crossings`` runs each block's shortest bench at four crossings of the ranges (Crossings). On the present design the range, search, preset and start-up rows hold at all four. At ss, 1.14 V, -40 C the pump error is 28.95 % against 20 %, pfdcp finds no zero of charge in band 3 at vs_min, the ring's supply sensitivity in band 0 at vs_min is 4.74 %/%, and the model's settling and cold start miss, all from the integral unit's few hundred nanoamperes in deep subthreshold (pfdcp, search and model on the benches of 277b31e, the loop of 7d1f8b2, extracted vco, by hand). At ss, 1.14 V, -40 C with fast passives the ring bench stops on vbp, and C2 added to the bench did not help (cause not found).
+   ``make crossings`` at 7388232 (Crossings) holds the range, search, preset, start-up, detector, frequency detection and matching rows at all four crossings, and the model's cold start now settles in 9.70 to 10.98 us. Three figures at ss, 1.14 V, -40 C miss their rows where the loop does not run: the ring's supply sensitivity is 2.2 to 2.7 %/% at the window's bottom (13.9 to 38.1 MHz) against 0.04 to 0.20 %/% at its top; the pump error over the window is 22.24 % in band 0, while bands 2 and 3, which the loop takes there, stay at 17.6 %; and the bias loop's pole is 20.05 MHz against 25, 10.2 times the loop's 1.88 to 1.96 MHz there. Before the integral unit's park loops the pump error was 28.95 % and the model's cold start did not settle in 40 us there (benches of 277b31e). A row of supply sensitivity over the loop's own operating points is not built.
 
 Bias generator and ring
 -----------------------
@@ -109,9 +89,6 @@ Start-up at ss on the larger C1
 
 Start-up bench too short at ss, 1.14 V, -40 C
    The ring there gave its tenth edge at 528 ns into a 500 ns run, so the bench printed nothing (crossings at 025ce04). The bench now runs again for 1.3 us only when ten cycles have not come in 500 ns, so a slow start reads as a miss.
-
-Preset switch leakage (open, three attempts)
-   The plan asks vpreset for no current with preset low. The 8 um foot switch, whose 90 ohm the divider's ratio counts, leaked 20.5 nA at tt, 125 C and 82.9 nA at ff, 1.26 V, 125 C (operating point of vpreset alone with vctrl at 0.6 V, by hand at 9fee054). Attempt 1: two 16 um switches in series, the same 90 ohm, give 10.0 and 40.4 nA and move the preset level by under 0.02 mV (startup bench at tt and both temperature ends by hand: -2.21, -3.46 and +0.62 mV); this landed. Attempt 2: a longer foot of the same resistance leaks more in this kit, 186 nA at 16/0.26 um and 403 nA at 24/0.39 um at tt, 125 C (divider and foot alone, by hand). Attempt 3: a 24 um PMOS head switch above the divider, with the 8 um foot, leaves 18.7 nA, since the off head leaks as much as the foot (divider and switches alone, by hand). Any sg13_lv switch of about 90 ohm leaks some nanoamperes at 125 C; the 10 nA left at tt is 1/28000 of the 280 uA that the switch cuts, and stays in the open list with its figures.
 
 Preset bench on the larger C1
    The model's preset block bench stopped 120 ns after the ring's first edge and needed five edges, and with C1 at 90 pF the ring at ss gave four. It now runs 250 ns past the first edge.
@@ -284,6 +261,12 @@ Static phase error at each ratio's lock point
 Loop bench
 ----------
 
+Whole loop at the crossings
+   On the design of add29e1 the whole loop at ss, 1.14 V, -40 C settled at 1.49 MHz with damping 0.678 at ratio 12 and did not lock at ratio 8, and at ff, 1.14 V, 125 C it settled at 3.85 MHz at ratio 12 and 4.93 MHz at ratio 8. With the linear near-lock path and the band-weighted proportional cell all twelve runs at the four crossings and ratios 8, 10 and 12 lock inside 1.78 to 2.52 MHz with damping 0.783 to 1.559, and the model comes within 3.9 % of the bandwidth and 19.3 % of the damping (``make whole`` by hand at d82bc68, 2 us each, extracted vco; Crossings). At ff, 1.14 V, 125 C band 0 carries every ratio and the damping, 1.25 to 1.56, lies above the aim of 0.75 to 1.0, because vbp's transimpedance there is about 212 ohm against 85 ohm at ss, 1.14 V, -40 C.
+
+Decks at the crossings
+   At ss, 1.14 V, -40 C the pfdfd deck lost its operating point, and at ss, 1.14 V, -40 C with fast passives the ring bench stopped with a time step too small on vbp (``make crossings`` at 7388232; the ring had stopped there since 025ce04, and one plate of C2 on vbp had not helped). Both decks now put a 1 Tohm shunt on every node, as the loop and pfdcp decks do, and ran through with their other figures unchanged: frequency detection 0.470 at ss, 1.14 V, -40 C and 0.485 at tt, the ring's supply sensitivity 0.2057 %/% at the fast-passives crossing (by hand at b3c9b65 and 7edc521).
+
 Netlists built against another kit
    The machine sets PDK to another kit, so xschem wrote placeholders for every device. The Makefile fixes PDK to ihp-sg13g2.
 
@@ -313,7 +296,7 @@ Loop bandwidth at ff in band 0
    With the six-unit band1 segment ff takes band 0 at ratio 12, where vbp's share of the gain is largest, and the fallback's settling run gave 3.97 MHz (loop bench by hand at 56a0b67). Seven proportional units and C1 of 120 pF brought it to 3.22 MHz (by hand at 7d1f8b2). On the present design (42-unit cell, C1 of 136 pF) the whole loop at ff gives 2.21 MHz (CI run of add29e1, extracted vco).
 
 Loop bandwidth at ratio 8
-   At ratio 8, in band 0, the fallback's settling run gave 4.52 and 4.61 MHz at tt and ss (loop bench by hand at dba3260). The whole loop on the present design gives 2.22, 2.70 and 2.65 MHz at tt, ss and ff (CI run of add29e1, extracted vco), inside the row. At ff, 1.14 V, 125 C it still reaches 4.93 MHz (Whole loop at the crossings (open)).
+   At ratio 8, in band 0, the fallback's settling run gave 4.52 and 4.61 MHz at tt and ss (loop bench by hand at dba3260). The whole loop on the present design gives 2.22, 2.70 and 2.65 MHz at tt, ss and ff (CI run of add29e1, extracted vco), inside the row. At ff, 1.14 V, 125 C it reached 4.93 MHz on that design, and 2.52 MHz on the present one (Whole loop at the crossings).
 
 Model bandwidth at ratio 8 at ss
    The model gave 4.16 MHz at ss at ratio 8 (CI run of a38c8b4), because the detector's widths were read at half level (Late reset pulse at ss read as no pulse), and then 3.69 MHz with eight proportional units (by hand at 7dc94d0). The CI run of add29e1 gives 1.92, 2.30 and 2.20 MHz at tt, ss and ff (model).
