@@ -103,6 +103,19 @@ In the same run, pfdcp's nominal run finds each ratio's lock band and swing on t
 
 The lock points are the bands that the whole loop took at every corner and ratio. At ratio 12 the whole loop's last 16 cycles sit 5.2, 10.5 and 1.2 ps from pfdcp's lock point at tt, ss and ff. At ratio 8, whose run is shorter and whose tail still moves at tt and ss, they sit 25.8, 67.2 and 1.6 ps below it, while the settling fit's final value lies 18.7 and 66.7 ps above it, so the ratio-8 records at tt and ss end before the loop has settled. The nominal run's largest lock-point error is 0.70, 0.91 and 0.59 of the bounding points' largest (the own row static_error_lock_share), so the 30 mismatch samples at tt and ss run at the bounding points, where the nominal error is largest.
 
+### Crossings of the ranges
+
+Outside CI the same rows run at four crossings of the ranges that the sign-off corners do not pair (`signoff/crossings/culsbpll.toml`, doc/crossings.rst): ss at 1.14 V and -40 C (ss_cold), ff at 1.14 V and 125 C (ff_hot_low), and each temperature crossing with the other end of the passives (ss_fast_passives, ff_slow_passives). The whole transistor loop (`make whole` by hand at d82bc68, 2 us a run, extracted vco) locks at every crossing and ratio:
+
+| Crossing | Ratio 8: band, MHz, damping | Ratio 10 | Ratio 12 |
+|---|---|---|---|
+| ss_cold | 2, 1.88, 1.025 | 2, 1.96, 0.951 | 3, 1.94, 0.783 |
+| ff_hot_low | 0, 2.52, 1.559 | 0, 2.46, 1.399 | 0, 2.50, 1.252 |
+| ss_fast_passives | 0, 1.78, 1.020 | 1, 1.86, 0.908 | 2, 1.98, 0.884 |
+| ff_slow_passives | 0, 2.08, 1.048 | 0, 2.13, 0.946 | 0, 2.14, 0.882 |
+
+The block benches (`make crossings` at 7388232, with the pfdfd and ring decks mended by hand at b3c9b65 and 7edc521, extracted vco) meet every row at every crossing but three own figures at ss_cold, each where the loop does not run: the ring's supply sensitivity of 2.73 %/% at the window's bottom in band 0 (13.9 MHz), the pump error of 22.24 % over the window in band 0, and the bias loop's pole at 20.05 MHz against 25. They stand in the open list. The jitter estimate is 10.74 ps at ss_cold and 13.46 ps at ff_hot_low (budget bench by hand at 7edc521).
+
 ### Where CI's time goes
 
 Each bench's runs in the CI run of 9fee054, as wall minutes from the time signoff wrote a run's command file to the time its log closed, summed over the bench's runs (8 cores shared by every run, so a run's minutes include waiting), and the CPU seconds that the command benches print for their own simulations. The loop bench runs up to seven simulations at once (the block fits in three streams, then ratios 12 and 8 side by side with the lock points' four runs), so its CPU exceeds its wall time. CI as a whole took 385.8 CPU-minutes (user and system time of every process that `.ci/run` waited for) in 55.2 minutes. For its first 16 minutes two whole-loop runs at the crossings (`make whole`, about 14 ngspice processes at their peak) shared the machine.
@@ -132,7 +145,7 @@ Two commands do everything on a machine with the tools below. The first runs the
     make loop CORNER=tt
     make test
 
-`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest, cocotb and klayout from PyPI), draws the vco in Magic, and runs the loop bench through `signoff sim`, which simulates the vco from its extraction. It takes about 30 minutes of wall time on an idle machine (the ratio-12 run lasts 2 us, the ratio-8 run 1.5 us). `CORNER` may be tt, ss or ff. signoff sim exits non-zero while any row of the bench misses at that corner, so make then stops with an error after printing every row. In the CI run of 9fee054 every row of the loop bench is met at tt, ss and ff, so the command ends cleanly there. `make model`, `make detector`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner and the points where ratios 8, 10 and 12 lock (vbp's share of the ring's gain and vbp's transimpedance from a charge kick with the ring running, and both pumps' charge at nine lags near lock), fits the behavioural loop to them, and runs its settling at each ratio and its cold start with the control logic in Icarus. The loop bench measures the lock points of its two ratios beside its whole-loop runs. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`. `make draw` draws the vco (`layout/vco.tcl`) with Magic's DRC and netgen's LVS of the ring; `make layout` adds the kit's DRC and LVS and the extraction through `signoff run signoff/vco.toml` and writes `doc/vco_layout.png`; `make ratio` runs the drawn ring against its bare schematic; `make crossings` runs each block's shortest bench at the crossings of the ranges. `make datasheet RUN=build/signoff/culsbpll LABEL="CI run of commit abc1234"` rewrites the marked results section of `doc/datasheet.rst` and the results table of this README from that run's `spec/table.md` and `spec/values.csv` (every row at tt, ss and ff with its limit and status, and the figure of merit at each corner) and draws the datasheet's tuning curves, lock transient, phase noise by source and layout picture, each naming the run. It fails when the run holds no curves of the jitter budget, unless `DATASHEET_FLAGS=--allow-missing-budget` is given. `make budget CORNER=tt` runs the random-jitter estimate (`model/budget.py`: the ring's impulse sensitivity function from 24 charge kicks, .noise of the ring, the pumps and the bias generator at the locked bias, each shaped by a linear loop with the natural frequency and damping of the model's own settling at that corner, and the vbp half-buffer's own noise taken at vbp's share of the ring's gain) and `make phase_noise CORNER=tt` plots its phase noise by source. `make kick CORNER=tt` adds a kick on vctrl to the lock points' kick on vbp and prints the integral step against the band's fit, outside CI. `make whole CORNER=tt RATIO=10` runs the same loop bench at one corner and one ratio (8, 10 or 12), outside CI, and with `WHOLE=signoff/crossings/whole.toml` at a crossing (for example `CORNER=ff_slow_passives`). `make mismatch_shares CORNER=tt` moves each device group of the integral unit and the detector by one sigma of threshold at pfdcp's two bounding points, with today's reset and a 60-square one, and prints each group's shift of the static phase error and their root-sum-square, outside CI. `make drift` runs the loop model with the ring's fits at -40, 27 and 125 C (`tests/cases/ring_ends_*.json`, written by `make drift_fits CORNER=tt`) and reports how far a loop calibrated at one end of the temperature range follows to the other (datasheet, Temperature drift after calibration). `make flow` takes the control logic through the stock OpenROAD flow (ORFS) into `build/flow/` and prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, the detailed router's violation count, and the worst slack of the Gray-code count from the fb domain into its two-flop synchroniser, which carries a max delay of one fb period (3.5 ns: band 3 at the window's top at ff, 1.26 V, 125 C on the extracted ring, 2218 MHz, divided by 8) of data path on each of its ten bits. Run by hand on the commit that added the Gray-code constraint, it gave 1.14 ns of setup slack, 0.11 ns of hold slack, 2.94 ns of Gray-code slack and no violation, in 5.4 minutes of wall time.
+`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest, cocotb and klayout from PyPI), draws the vco in Magic, and runs the loop bench through `signoff sim`, which simulates the vco from its extraction. It takes about 30 minutes of wall time on an idle machine (the ratio-12 run lasts 2 us, the ratio-8 run 1.5 us). `CORNER` may be tt, ss or ff. signoff sim exits non-zero while any row of the bench misses at that corner, so make then stops with an error after printing every row. In the CI run of 9fee054 every row of the loop bench is met at tt, ss and ff, so the command ends cleanly there. `make model`, `make detector`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner and the points where ratios 8, 10 and 12 lock (vbp's share of the ring's gain and vbp's transimpedance from a charge kick with the ring running, and both pumps' charge at nine lags near lock), fits the behavioural loop to them, and runs its settling at each ratio and its cold start with the control logic in Icarus. The loop bench measures the lock points of its two ratios beside its whole-loop runs. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`. `make draw` draws the vco (`layout/vco.tcl`) with Magic's DRC and netgen's LVS of the ring; `make layout` adds the kit's DRC and LVS and the extraction through `signoff run signoff/vco.toml` and writes `doc/vco_layout.png`; `make ratio` runs the drawn ring against its bare schematic; `make crossings` runs each block's shortest bench at the crossings of the ranges. `make datasheet RUN=build/signoff/culsbpll LABEL="CI run of commit abc1234"` rewrites the marked results section of `doc/datasheet.rst` and the results table of this README from that run's `spec/table.md` and `spec/values.csv` (every row at tt, ss and ff with its limit and status, and the figure of merit at each corner) and draws the datasheet's tuning curves, lock transient, phase noise by source and layout picture, each naming the run. It fails when the run holds no curves of the jitter budget, unless `DATASHEET_FLAGS=--allow-missing-budget` is given. `make budget CORNER=tt` runs the random-jitter estimate (`model/budget.py`: the ring's impulse sensitivity function from 24 charge kicks, .noise of the ring, the pumps and the bias generator at the locked bias, each shaped by a linear loop with the natural frequency and damping of the model's own settling at that corner, and the vbp half-buffer's own noise taken at vbp's share of the ring's gain) and `make phase_noise CORNER=tt` plots its phase noise by source. `make kick CORNER=tt` adds a kick on vctrl to the lock points' kick on vbp and prints the integral step against the band's fit, outside CI. `make whole CORNER=tt RATIO=10` runs the same loop bench at one corner and one ratio (8, 10 or 12), outside CI, and with `WHOLE=signoff/crossings/whole.toml` at a crossing (for example `CORNER=ff_slow_passives`). `make mismatch_shares CORNER=tt` moves each device group of the integral unit and the detector by one sigma of threshold at pfdcp's two bounding points, with today's reset and a 60-square one, and prints each group's shift of the static phase error and their root-sum-square, outside CI. `make drift` runs the loop model with the ring's fits at -40, 27 and 125 C (`tests/cases/ring_ends_*.json`, written by `make drift_fits CORNER=tt`) and reports how far a loop calibrated at one end of the temperature range follows to the other (datasheet, Temperature drift after calibration). `make flow` takes the control logic through the stock OpenROAD flow (ORFS) into `build/flow/` and prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, the detailed router's violation count, and the worst slack of the Gray-code count from the fb domain into its two-flop synchroniser, which carries a max delay of one fb period (3.5 ns: band 3 at the window's top at ff, 1.26 V, 125 C on the extracted ring, 2218 MHz, divided by 8) of data path on each of its ten bits. Run by hand on the commit that added the Gray-code constraint, it gave 1.14 ns of setup slack, 0.11 ns of hold slack, 2.94 ns of Gray-code slack and no violation, in 5.4 minutes of wall time. `make area`, after `make flow`, prints the area of every block: the drawn vco's outline, the routed logic's die, an estimate from the devices of each schematic block, and C1 and C2 as their plates (datasheet, Area).
 
 ## Tools
 
@@ -142,7 +155,7 @@ The project needs these tools, which it does not install: the IHP SG13G2 kit und
 
 | Folder | Contents |
 |---|---|
-| blocks/ | xschem leaves: pfd, chargepump (the integral unit), proportionalpump (the 42-unit proportional cell), vco, vpreset, d2s, divider, outbuf |
+| blocks/ | xschem leaves: pfd, chargepump (the integral unit), proportionalpump (the 54-unit proportional cell), vco, vpreset, d2s, divider, outbuf |
 | layout/ | the vco's Magic script, the rppd completion of its GDS, its picture, the extraction ratio script |
 | spice/ | top level (culsbpll.spice) and the control window (window.spice) |
 | benches/ | ngspice decks: ring, pfdcp, pfdfd, startup, search |
