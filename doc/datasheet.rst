@@ -128,7 +128,7 @@ culsbpll_ctrl (``rtl/culsbpll_ctrl.sv``) is clocked by ref and drives en, preset
 
 The search counts fb over one window after one settling window, with vctrl at the preset level. A band is accepted when its count reaches the window length plus the margin. The margin is 5 counts of 32 by default (15.6 %), which covers 2.5 % of supply drift, the ring's drift from 27 to 125 C, one count of window error and the preset level's error. We test band 1 first and then band 0 or 2, so two counts find the lowest band that is accepted. Band 3 is counted once more when it is the answer, and CAL_FAIL follows if it is refused.
 
-fb is counted in its own clock domain by a 10-bit counter, whose Gray code crosses into ref through two flip-flops (``fb_gray_meta_sync`` and ``fb_gray_sync``). In lock the count changes next to the ref edge that samples it, so a window reads one count high or low. For that reason lock is judged on the fb-minus-ref difference accumulated over eight consecutive windows, with the counters running on across windows. Lock is declared when the difference stays within one count over all eight, and lost when it later drifts by two. A ring stuck 1.5 % slow drifts 3.8 counts in eight windows, so it never reads as locked.
+fb is counted in its own clock domain by a 10-bit counter, whose Gray code crosses into ref through two flip-flops (``fb_gray_meta_sync`` and ``fb_gray_sync``). The flow's constraints give every bit of that crossing a max delay of one fb period (3.5 ns) of data path, so that a sample never holds bits of two counts more than one step apart, and ``make flow`` prints the worst slack over the ten bits as ``gray_slack_ns`` (own row gray_slack). In lock the count changes next to the ref edge that samples it, so a window reads one count high or low. For that reason lock is judged on the fb-minus-ref difference accumulated over eight consecutive windows, with the counters running on across windows. Lock is declared when the difference stays within one count over all eight, and lost when it later drifts by two. A ring stuck 1.5 % slow drifts 3.8 counts in eight windows, so it never reads as locked.
 
 A write that changes the ratio, manual_band or band while enabled drops locked at once and restarts from BIAS. The ratio output only moves on a cycle after rstb has been low for a whole cycle, so the divider's select lines never change while it runs.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read, with the specification alone, by reviewers who had no part in it, and each fault was reported with a failing case worked by hand. Later readings added findings as the design grew: R1 to R5 on the plan, 12 to 20 on the first transistor loop, 21 to 34 on the drawn loop and the crossings, 35 to 51 on the jitter budget and the detector, 52 to 62 on whole transistor runs, and 63 to 74 on a CI run of commit cdac349, whose loop figures equal those of the CI run of add29e1. Findings 54 and 62, on the README, are not listed. The table gives each finding, its fix or the reason for none, and the test or run that covers it. A finding that is not mended says open, and its rows stand in ``signoff/pending``.
+The plan was read, with the specification alone, by reviewers who had no part in it, and each fault was reported with a failing case worked by hand. Later readings added findings as the design grew: R1 to R5 on the plan, 12 to 20 on the first transistor loop, 21 to 34 on the drawn loop and the crossings, 35 to 51 on the jitter budget and the detector, 52 to 62 on whole transistor runs, and 63 to 74 on a CI run of commit cdac349, whose loop figures equal those of the CI run of add29e1. The table gives each finding, its fix or the reason for none, and the test or run that covers it. A finding that is not mended says open, and its rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +302,11 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - high
      - The loop bench runs the whole loop at ratios 12 and 8 after its block fits, with the model from the same steps, and the behavioural ring, divider and lock check are removed (Design failures, Two-run fallback retired).
      - Every loop row in CI; the loop bench's log names settling_run = transistors and prints loop_cpu_s for each ratio.
+   * - 54
+     - The README held two results tables, the second from earlier designs with the jitter in bold at 25.51 to 32.07 ps, and its results section opened with a paragraph of commit ranges.
+     - medium
+     - The README opens with what the IP is, its block diagram and one results table that ``make datasheet`` writes from the final CI run, every row at tt, ss and ff with its limit, status and source; the crossings follow as a table of their own runs, then the CPU table. History stays in the failure notes and the datasheet.
+     - The README's table and prose read against the CI log of the commit that it names (see the README's Results).
    * - 55
      - Damping of 0.75 to 1.1 does not make the loop lock inside its 1.5 us run.
      - medium
@@ -337,6 +342,11 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - medium
      - The loop deck puts a 1 Tohm shunt on every node (rshunt), and the operating point converges; ngspice's own message, which names the node, is in the bench's error (Design failures, Loop deck without an operating point at ss, 1.14 V, -40 C).
      - The placement run in band 2 at 0.62 V at that crossing, by hand at 54c227e; the whole loop at ratio 10 there ran in full on commit add29e1 and again at d82bc68 (1.96 MHz, damping 0.951, locked).
+   * - 62
+     - ``make loop CORNER=tt``, the README's first command, ended in a make error on a clean clone because an own row of the loop bench missed, and the README did not say so.
+     - medium
+     - Every row that the loop bench prints is met at tt, ss and ff, so the command ends cleanly; the README says that make stops with an error while any row at the corner misses. The exit status is signoff's.
+     - ``make loop CORNER=tt`` in a fresh clone of 7edc521 with an empty HOME: all 18 rows met, exit status 0, after 1312 s of wall time.
    * - 63
      - No circuit fault moves a row of the model any more: the switch fault fails frequency_detection on pfdfd and the mirror fault pump_window on pfdcp.
      - high
