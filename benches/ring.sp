@@ -3,10 +3,6 @@ Ring oscillator over the control window: band coverage, span and supply sensitiv
 .include build/netlist/vco.spice
 .include build/netlist/d2s.spice
 
-* A 1 Tohm shunt on every node: without it the run stopped with a time step too small on vbp at
-* ss, 1.14 V, -40 C with fast passives.
-.options rshunt=1e12
-
 * Each transient is one chain of three segments of about 13 periods, with the
 * supply stepped between segments.
 .param vs_a=0.6 vs_b=0.6 vs_c=0.6 scale_a=1 scale_b=1 scale_c=1

@@ -56,18 +56,12 @@ C {sg13g2_pr/rppd.sym} 1640 0 0 0 {name=R12 w=2u l=2.3u model=rppd body=vss spic
 C {lab_pin.sym} 1640 -30 0 0 {name=l23 lab=lower4}
 C {lab_pin.sym} 1640 30 0 0 {name=l24 lab=foot}
 T {same unit as R8} 1580 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l25 lab=foot}
 C {lab_pin.sym} 180 300 0 0 {name=l26 lab=preset}
-C {lab_pin.sym} 220 330 0 1 {name=l27 lab=foot_mid}
+C {lab_pin.sym} 220 330 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 220 300 0 1 {name=l28 lab=vss}
-T {foot switch, upper half: two 16 um in series give the 90 ohm that the ratio counts, and with preset low leak 0.44 times one 8 um at 125 C} 140 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 450 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 420 0 1 {name=l51 lab=foot_mid}
-C {lab_pin.sym} 180 450 0 0 {name=l52 lab=preset}
-C {lab_pin.sym} 220 480 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 220 450 0 1 {name=l54 lab=vss}
-T {foot switch, lower half: as M1; minimum length, since longer ones leak more in this kit} 140 510 0 0 0.2 0.2 {}
+T {foot switch: 90 ohm is counted in the ratio, a wider one leaks more at 125 C} 140 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 300 0 0 {name=M2 l=0.13u w=288u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 270 0 1 {name=l29 lab=vctrl}
 C {lab_pin.sym} 600 300 0 0 {name=l30 lab=preset}

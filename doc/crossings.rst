@@ -32,7 +32,7 @@ The sign-off corners pair slow devices with low supply and heat, and fast device
      - -40 C
      - wcs
 
-The benches ran on the present design. ``make crossings`` ran at commit 7388232 (the present circuits, with vpreset's stacked foot switch). Two of its runs stopped and ran again by hand with their decks mended: pfdfd at ss_cold lost its operating point, and the ring bench at ss_fast_passives stopped at -40 C with a time step too small on vbp; with a 1 Tohm shunt on every node (commits b3c9b65 and 7edc521) both ran through, the ring's other figures unchanged. pfdcp ran without its mismatch samples. The ring, startup and detector benches also run each crossing at -40 and 125 C through their ``at`` rows, so each crossing's temperature end that differs from its own temperature is a further case: ss_cold at 125 C is the ss corner and ff_hot_low at -40 C is ff at 1.14 V. The whole loop ran at every crossing and at ratios 8, 10 and 12 (``make whole`` with ``WHOLE=signoff/crossings/whole.toml``, twelve runs of 2 us at commit d82bc68, whose circuits are those of the present design but for vpreset's foot switch, which is off during the loop's run), and the jitter budget at both temperature crossings (``signoff sim signoff/crossings/culsbpll.toml budget``, by hand at 7edc521). Every figure below is on the extracted vco with the other blocks as schematics.
+``make crossings`` ran at commit 7388232, whose circuits are those of the present design but for vpreset's foot switch, two 16 um NMOS in series there, which moved the preset level by under 0.02 mV and has since gone back to one 8 um switch (Design failures, Preset switch leakage). Two of its runs stopped: pfdfd at ss_cold lost its operating point, and the ring bench at ss_fast_passives stopped at -40 C with a time step too small on vbp. pfdfd now carries a 1 Tohm shunt on every node and ran through by hand (commit b3c9b65). The same shunt let the ring bench run through at ss_fast_passives, -40 C by hand (commit 7edc521), but stopped it at ff in CI, so the ring bench runs without it, and the ring's figures at that temperature end come from the deck with the shunt. pfdcp ran without its mismatch samples. The ring, startup and detector benches also run each crossing at -40 and 125 C through their ``at`` rows, so each crossing's temperature end that differs from its own temperature is a further case: ss_cold at 125 C is the ss corner and ff_hot_low at -40 C is ff at 1.14 V. The whole loop ran at every crossing and at ratios 8, 10 and 12 (``make whole`` with ``WHOLE=signoff/crossings/whole.toml``, twelve runs of 2 us at commit d82bc68, whose circuits are those of the present design but for vpreset's foot switch, which is off during the loop's run), and the jitter budget at both temperature crossings (``signoff sim signoff/crossings/culsbpll.toml budget``, by hand at 7edc521). Every figure below is on the extracted vco with the other blocks as schematics.
 
 Results
 -------

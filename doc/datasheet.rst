@@ -14,7 +14,7 @@ The ring has four differential stages with symmetric loads. A stage's tail is a 
 
 The bias generator is sized for noise, since its noise on vbp reaches the ring at the ring's whole gain above the loop's bandwidth. Both replicas are six stage halves wide, in fingers of the stage's own width so that they run at the stage's current density. The opamp's PMOS pair is 128/1 um on a 24/1 um mirror, with a 40/0.5 um tail that mirrors twenty times the current of a reference set by 80 squares of rppd, because near threshold only current lowers its thermal noise. The proportional cell therefore carries nine units' current for each of the six halves, which keeps its gain on the sixfold replica's smaller 1/g_m. A start-up device lifts vbn out of the all-off state while en rises. In the CI run of commit 9fee054 the bias loop's pole from vctrl to vbp is 26.1 MHz at worst (ss) with 0.1 % peaking at most (model bench's bias deck, extracted vco), and the loop draws 4.95 mW at tt (whole loop, extracted vco).
 
-At start-up the logic raises en and preset together. vpreset, a divider of twelve equal rppd units over a foot switch of two 16 um NMOS in series, pulls vctrl through a 288 um pass gate to the window's fast end, a swing of 0.57 of the supply, while the bias starts. The band search then counts fb with vctrl at that level and takes the lowest band whose count reaches the target.
+At start-up the logic raises en and preset together. vpreset, a divider of twelve equal rppd units over an 8 um NMOS foot switch, pulls vctrl through a 288 um pass gate to the window's fast end, a swing of 0.57 of the supply, while the bias starts. The band search then counts fb with vctrl at that level and takes the lowest band whose count reaches the target.
 
 Detector and pump
 -----------------
@@ -282,7 +282,7 @@ The band search counts at the preset level and needs 600 MHz plus its margin of 
 Area
 ----
 
-``make area`` (``model/area.py``) gives each block's area: the drawn vco's outline, the routed die of the control logic from the stock flow, and for each schematic block a planning estimate, twice the sum of its devices' footprints (a MOS finger with its contacted diffusion and gate end caps, an rppd body with its heads, a kit cell's outline) for wells, taps and local wiring. C1 and C2 count as their cap_cmim plates with half the plate spacing around each. The figures below come from ``make area`` by hand on the commit that added it, with the flow's die from ``make flow`` on the same logic; the schematic blocks' figures are estimates, not drawn.
+``make area`` (``model/area.py``) gives each block's area: the drawn vco's outline, the routed die of the control logic from the stock flow, and for each schematic block a planning estimate, twice the sum of its devices' footprints (a MOS finger with its contacted diffusion and gate end caps, an rppd body with its heads, a kit cell's outline) for wells, taps and local wiring. C1 and C2 count as their cap_cmim plates with half the plate spacing around each. The figures below come from ``make area`` by hand on the present blocks, with the logic's die from the flow of the CI run of 43cace0 (the same die as ``make flow`` by hand); the schematic blocks' figures are estimates, not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +304,7 @@ Area
      - 11360
    * - vpreset
      - estimate from its devices
-     - 648
+     - 609
    * - d2s
      - estimate from its devices
      - 81
@@ -325,7 +325,7 @@ Area
      - 65449
    * - Sum
      -
-     - 205161
+     - 205121
 
 C1 is 47 % of the sum and the logic's die 32 %. The logic's cells take 18489 um2 of its die.
 

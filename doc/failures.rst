@@ -10,7 +10,7 @@ Ratio 8 tail within its run (open)
    At ratio 8 the whole loop settles at 1.86, 1.70 and 2.14 MHz with damping 0.977, 1.21 and 0.986 at tt, ss and ff (CI run of 9fee054, extracted vco), but at tt and ss its last 16 cycles still move 222 and 256 ppm at the end of the 1.5 us run, against 100 ppm for lock (175 and 236 ppm in the loop bench by hand at ec44267, the same circuits but for the unit's keeper). No row reads lock at ratio 8. Ratio 8 takes band 0 at every corner, where vbp carries more of the ring's gain (share 1.03 to 1.15, transimpedance 200 to 260 ohm against 127 to 151 ohm in ratio 12's bands), so its damping sits above ratio 12's. Gain switched by the divider's ratio select lines would bring it down and is not built. In the 2 us runs at the four crossings ratio 8 moves at most 34.8 ppm at the end (ff, 1.14 V, 125 C; Whole loop at the crossings), so at 1.5 us the loop is still in its slow settling term rather than unlocked.
 
 Preset switch leakage (open, three attempts)
-   The plan asks vpreset for no current with preset low. The 8 um foot switch, whose 90 ohm the divider's ratio counts, leaked 20.5 nA at tt, 125 C and 82.9 nA at ff, 1.26 V, 125 C (operating point of vpreset alone with vctrl at 0.6 V, by hand at 9fee054). Attempt 1: two 16 um switches in series, the same 90 ohm, give 10.0 and 40.4 nA and move the preset level by under 0.02 mV (startup bench at tt and both temperature ends by hand: -2.21, -3.46 and +0.62 mV); this landed. Attempt 2: a longer foot of the same resistance leaks more in this kit, 186 nA at 16/0.26 um and 403 nA at 24/0.39 um at tt, 125 C (divider and foot alone, by hand). Attempt 3: a 24 um PMOS head switch above the divider, with the 8 um foot, leaves 18.7 nA, since the off head leaks as much as the foot (divider and switches alone, by hand). Any sg13_lv switch of about 90 ohm leaks some nanoamperes at 125 C; the 10 nA left at tt is 1/28000 of the 280 uA that the switch cuts, and stays in the open list with its figures.
+   The plan asks vpreset for no current with preset low. The 8 um foot switch, whose 90 ohm the divider's ratio counts, leaks 20.5 nA at tt, 125 C and 82.9 nA at ff, 1.26 V, 125 C (operating point of vpreset alone with vctrl at 0.6 V, by hand at 9fee054). Attempt 1: two 16 um switches in series, the same 90 ohm, gave 10.0 and 40.4 nA and moved the preset level by under 0.02 mV (startup bench at tt and both temperature ends by hand), but with them the model bench's preset deck stopped at ff with a time step too small on en's drive node (CI run of 43cace0; the same deck with the 8 um foot ran through), so the foot went back to 8 um. 50 fF in place of 20 fF on the deck's en and preset drive nodes ran through at ff by hand, and has not been run at the other corners. Attempt 2: a longer foot of the same resistance leaks more in this kit, 186 nA at 16/0.26 um and 403 nA at 24/0.39 um at tt, 125 C (divider and foot alone, by hand). Attempt 3: a 24 um PMOS head switch above the divider, with the 8 um foot, leaves 18.7 nA, since the off head leaks as much as the foot (divider and switches alone, by hand). Any sg13_lv switch of about 90 ohm leaks some nanoamperes at 125 C; the 20.5 nA at tt is 1/14000 of the 280 uA that the switch cuts.
 
 Crossings of the ranges (open)
    ``make crossings`` at 7388232 (Crossings) holds the range, search, preset, start-up, detector, frequency detection and matching rows at all four crossings, and the model's cold start now settles in 9.70 to 10.98 us. Three figures at ss, 1.14 V, -40 C miss their rows where the loop does not run: the ring's supply sensitivity is 2.2 to 2.7 %/% at the window's bottom (13.9 to 38.1 MHz) against 0.04 to 0.20 %/% at its top; the pump error over the window is 22.24 % in band 0, while bands 2 and 3, which the loop takes there, stay at 17.6 %; and the bias loop's pole is 20.05 MHz against 25, 10.2 times the loop's 1.88 to 1.96 MHz there. Before the integral unit's park loops the pump error was 28.95 % and the model's cold start did not settle in 40 us there (benches of 277b31e). A row of supply sensitivity over the loop's own operating points is not built.
@@ -265,7 +265,7 @@ Whole loop at the crossings
    On the design of add29e1 the whole loop at ss, 1.14 V, -40 C settled at 1.49 MHz with damping 0.678 at ratio 12 and did not lock at ratio 8, and at ff, 1.14 V, 125 C it settled at 3.85 MHz at ratio 12 and 4.93 MHz at ratio 8. With the linear near-lock path and the band-weighted proportional cell all twelve runs at the four crossings and ratios 8, 10 and 12 lock inside 1.78 to 2.52 MHz with damping 0.783 to 1.559, and the model comes within 3.9 % of the bandwidth and 19.3 % of the damping (``make whole`` by hand at d82bc68, 2 us each, extracted vco; Crossings). At ff, 1.14 V, 125 C band 0 carries every ratio and the damping, 1.25 to 1.56, lies above the aim of 0.75 to 1.0, because vbp's transimpedance there is about 212 ohm against 85 ohm at ss, 1.14 V, -40 C.
 
 Decks at the crossings
-   At ss, 1.14 V, -40 C the pfdfd deck lost its operating point, and at ss, 1.14 V, -40 C with fast passives the ring bench stopped with a time step too small on vbp (``make crossings`` at 7388232; the ring had stopped there since 025ce04, and one plate of C2 on vbp had not helped). Both decks now put a 1 Tohm shunt on every node, as the loop and pfdcp decks do, and ran through with their other figures unchanged: frequency detection 0.470 at ss, 1.14 V, -40 C and 0.485 at tt, the ring's supply sensitivity 0.2057 %/% at the fast-passives crossing (by hand at b3c9b65 and 7edc521).
+   At ss, 1.14 V, -40 C the pfdfd deck lost its operating point (``make crossings`` at 7388232). It now puts a 1 Tohm shunt on every node, as the loop and pfdcp decks do, and gives frequency detection 0.470 there and 0.485 at tt (by hand at b3c9b65). At ss, 1.14 V, -40 C with fast passives the ring bench stops at -40 C with a time step too small on vbp (since 025ce04; one plate of C2 on vbp did not help). The same shunt let it run through there with its other figures unchanged (by hand at 7edc521), but stopped it on vbp at ff and at ff, -40 C in CI (CI run of 43cace0), so the ring bench runs without it and its temperature rows at that crossing have no figure (open, Crossings of the ranges). Gear in place of trap stopped there as well (by hand).
 
 Netlists built against another kit
    The machine sets PDK to another kit, so xschem wrote placeholders for every device. The Makefile fixes PDK to ihp-sg13g2.
