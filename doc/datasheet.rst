@@ -412,14 +412,14 @@ Changes from the 130 nm original
 Results
 -------
 
-The table below is written by ``make datasheet`` from the CI run of commit 9fee054, with the vco simulated from its extraction and the other blocks as schematics. The ring covers 88.7 to 1347 MHz at tt inside the control window, and at both temperature ends of every corner band 0 starts below 400 MHz and band 3 reaches the 693.75 MHz that the search needs at ratio 12. The whole transistor loop locks at ratio 12 at tt, ss and ff and settles at 1.90 to 2.25 MHz with damping 0.798 or more, and every row is met.
+The table below is written by ``make datasheet`` from the CI run of commit 1c6bf5b (whose circuits are those of 9fee054), with the vco simulated from its extraction and the other blocks as schematics. The ring covers 88.7 to 1347 MHz at tt inside the control window, and at both temperature ends of every corner band 0 starts below 400 MHz and band 3 reaches the 693.75 MHz that the search needs at ratio 12. The whole transistor loop locks at ratio 12 at tt, ss and ff and settles at 1.90 to 2.25 MHz with damping 0.798 or more, and every row is met.
 
 .. generated results begin
-.. Written by model/datasheet.py from the CI run of commit 9fee054; make datasheet rewrites it.
+.. Written by model/datasheet.py from the CI run of commit 1c6bf5b; make datasheet rewrites it.
 
-The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of the CI run of commit 9fee054. Every row gives signoff's limit and status. Where a corner holds more than one figure, those at the temperature ends or over the mismatch samples follow in their own group. In the source column, extracted vco means the vco simulated from its layout's extraction with the other blocks as schematics (the loop bench runs the whole loop on transistors), and model means the behavioural loop fitted to that corner's block benches.
+The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of the CI run of commit 1c6bf5b. Every row gives signoff's limit and status. Where a corner holds more than one figure, those at the temperature ends or over the mismatch samples follow in their own group. In the source column, extracted vco means the vco simulated from its layout's extraction with the other blocks as schematics (the loop bench runs the whole loop on transistors), and model means the behavioural loop fitted to that corner's block benches.
 
-.. list-table:: Results of the CI run of commit 9fee054
+.. list-table:: Results of the CI run of commit 1c6bf5b
    :header-rows: 1
 
    * - Row
@@ -564,9 +564,9 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - whole transistor loop, extracted vco
    * - ``model_speedup``
      - at least 1000
-     - 1.52e+04
-     - 8030
-     - 1.389e+04
+     - 6898
+     - 6000
+     - 7354
      - met on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``bandwidth_n8``
@@ -627,14 +627,14 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - RTL on the model
    * - ``setup_slack``
      - at least 0 ns
-     - 1.13
+     - 1.14
      - not run
      - not run
      - met
      - routed logic
    * - ``hold_slack``
      - at least 0 ns
-     - 0.1
+     - 0.11
      - not run
      - not run
      - met
@@ -653,6 +653,13 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - 6.823
      - met on the schematic
      - extracted vco
+   * - ``gray_slack``
+     - at least 0 ns
+     - 2.941
+     - not run
+     - not run
+     - met
+     - routed logic
    * - ``range_low_temperature``
      - at most 400 MHz
      - 45 (-40 C), 205.1 (125 C)
@@ -845,7 +852,7 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
 
 The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power in mW, from the rows on budget.rj_ps and loop.power_mw at each corner's own conditions. A figure that the run lacks is printed as missing.
 
-.. list-table:: Figure of merit, CI run of commit 9fee054
+.. list-table:: Figure of merit, CI run of commit 1c6bf5b
    :header-rows: 1
 
    * - Corner
@@ -867,18 +874,18 @@ The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power
 
 .. figure:: tuning_curves.png
 
-   Ring tuning of every band at tt, ss, ff: the model bench's points on the extracted vco and its alpha-power fits (CI run of commit 9fee054).
+   Ring tuning of every band at tt, ss, ff: the model bench's points on the extracted vco and its alpha-power fits (CI run of commit 1c6bf5b).
 
 .. figure:: lock_transient_tt.png
 
-   The whole transistor loop's settling at tt, ratio 12, on the extracted vco (CI run of commit 9fee054).
+   The whole transistor loop's settling at tt, ratio 12, on the extracted vco (CI run of commit 1c6bf5b).
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt, from the jitter budget (CI run of commit 9fee054).
+   Phase noise by source at tt, from the jitter budget (CI run of commit 1c6bf5b).
 
 .. figure:: vco_layout.png
 
-   The drawn vco, from build/layout/vco.gds as make draw left it when the datasheet was written from the CI run of commit 9fee054. The benches simulate it from its extraction.
+   The drawn vco, from build/layout/vco.gds as make draw left it when the datasheet was written from the CI run of commit 1c6bf5b. The benches simulate it from its extraction.
 
 .. generated results end
