@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import kick, measure, nearlock, spice  # noqa: E402
+from model import cache, kick, measure, nearlock, spice  # noqa: E402
 
 # vbp's excess is over within 60 ns of the kick. The kicked and unkicked runs take their own
 # time steps, so their phases drift apart by about 0.001 cycle in 100 ns (band 1 at tt, two
@@ -73,17 +73,35 @@ def vbp_share(at, folder, params, band, swing, target_hz):
     return {"share": found, "ohm": area / SHARE_CHARGE, "cpu": cpu}
 
 
+def measure_point(at, folder, params, pump, key, band, swing, target):
+    """One lock point's share run and near-lock table, measured side by side, or read from the
+    run of another bench at this corner that measured the same point (model/cache.py). Returns
+    the share, the table and whether they were read."""
+    digest = cache.key(at, ["lock_point", band, swing, target, list(params.bands[band]), pump],
+                       kit_cells=spice.KIT_CELLS)
+
+    def both():
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            share = pool.submit(vbp_share, at, folder / f"share_n{key}", params, band, swing, target)
+            table = pool.submit(nearlock.measure, at, folder / f"nearlock_n{key}", pump, band, swing)
+            return {"share": share.result(), "table": table.result()}
+
+    value, read = cache.cached("lock_point", digest, both)
+    if read:
+        # the CPU was spent by the run that measured the point
+        value["share"]["cpu"] = 0.0
+        value["table"]["cpu_s"] = 0.0
+    return value["share"], value["table"], read
+
+
 def measure_points(at, folder, params, pump, found):
     """The lock points' tables in the model's parameter form, with the figures for the log."""
     folder = Path(folder)
-    jobs = {}
-    with ThreadPoolExecutor(max_workers=2 * max(len(found), 1)) as pool:
-        for key, (band, swing, target) in found.items():
-            jobs[key] = (pool.submit(vbp_share, at, folder / f"share_n{key}", params, band, swing, target),
-                         pool.submit(nearlock.measure, at, folder / f"nearlock_n{key}", pump, band, swing))
-        results = {key: (share.result(), table.result()) for key, (share, table) in jobs.items()}
+    with ThreadPoolExecutor(max_workers=max(len(found), 1)) as pool:
+        jobs = {key: pool.submit(measure_point, at, folder, params, pump, key, *point) for key, point in found.items()}
+        results = {key: job.result() for key, job in jobs.items()}
     entries, lines = [], []
-    for key, (share, table) in results.items():
+    for key, (share, table, read) in results.items():
         band, swing, _ = found[key]
         entries.append({"band": band, "swing_v": swing, "vbp_share": share["share"], "vbp_ohm": share["ohm"],
                         **{name: [float(value) for value in table[name]]
@@ -95,7 +113,8 @@ def measure_points(at, folder, params, pump, found):
                   (f"integral_gain_lock_n{key}", table["integral_gain"]),
                   (f"proportional_gain_lock_n{key}", table["proportional_gain"]),
                   (f"share_cpu_n{key}_s", share["cpu"]),
-                  (f"nearlock_cpu_n{key}_s", table["cpu_s"])]
+                  (f"nearlock_cpu_n{key}_s", table["cpu_s"]),
+                  (f"lock_point_read_n{key}", int(read))]
     if not all(np.isfinite(value) for _, value in lines):
         raise measure.MeasureError("a lock point's figure is not finite")
     return entries, lines

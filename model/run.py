@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import blocks, budget, lockpoints, measure, spice, vbpshare  # noqa: E402
+from model import blocks, budget, cache, lockpoints, measure, spice, vbpshare  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model.blocks import TRANSIENT_SETUP, levels  # noqa: E402
 from model.params import ParameterError, Parameters  # noqa: E402
@@ -220,6 +220,19 @@ def search_band(params, ratio):
 LOCK_POINT_ERRORS = (spice.SimulationError, measure.MeasureError, blocks.fits.FitError, ParameterError)
 
 
+def block_fits(at, folder, ring_start=True):
+    """The block fits at this corner, measured in folder or read from the run of another bench
+    at this corner that measured them alike (model/cache.py); blocks_read says which."""
+    digest = cache.key(at, ["blocks", ring_start], kit_cells=spice.KIT_CELLS)
+    (data, extra), read = cache.cached(
+        "blocks", digest, lambda: blocks.measure_blocks(at, folder / "blocks", ring_start=ring_start))
+    if read:
+        # the CPU was spent by the run that measured them
+        extra["cpu"] = {name: 0.0 for name in extra["cpu"]}
+    print(f"blocks_read = {int(read)}")
+    return data, extra
+
+
 def lock_point_job(at, folder, data, ratios):
     """Measures the lock points of ratios on the fits in data; returns their entries and figures."""
     params = Parameters(data)
@@ -240,7 +253,7 @@ def with_lock_points(at, folder, data, ratios):
 
 
 def model_bench(at, folder):
-    data, extra = blocks.measure_blocks(at, folder / "blocks")
+    data, extra = block_fits(at, folder)
     for name, value in blocks.figures(data, extra):
         print(f"{name} = {value:.6g}")
     params = with_lock_points(at, folder, data, (8, 10, 12))
@@ -354,7 +367,7 @@ def detector_bench(at, folder):
 def budget_bench(at, folder):
     """Random jitter at ratio 12 in the band and swing that the loop locks at, as an estimate."""
     started = time.process_time()
-    data, extra = blocks.measure_blocks(at, folder / "blocks", ring_start=False)
+    data, extra = block_fits(at, folder, ring_start=False)
     params = with_lock_points(at, folder, data, (RATIO,))
     (folder / "params.json").write_text(json.dumps(data, indent=2) + "\n")
     band = search_band(params, RATIO)
@@ -440,7 +453,7 @@ def run_lengths(ratios, run_ns=None):
 def loop_bench(at, folder, ratios, run_ns):
     """The whole loop on transistors at each ratio side by side, after the block fits, with the
     model from the same step. The first ratio's figures and folder carry plain names, the others _nN."""
-    data, extra = blocks.measure_blocks(at, folder / "blocks", ring_start=False)
+    data, extra = block_fits(at, folder, ring_start=False)
     params = Parameters(data)
     print(f"fit_error_pct = {max(item['error_pct'] for item in data['bands']):.2f}")
     print(f"blocks_cpu_s = {sum(extra['cpu'].values()):.1f}")
