@@ -1,4 +1,5 @@
-Ring oscillator over the control window: band coverage, span and supply sensitivity
+Ring oscillator over the control window: band coverage, span and supply sensitivity, over the
+* window and over the loop's operating stretch
 .include spice/window.spice
 .include build/netlist/vco.spice
 .include build/netlist/d2s.spice
@@ -60,10 +61,19 @@ set span_min = 1e9
 set overlap_min = 1e9
 set band_ratio = 1.15
 
+* The loop's operating stretch runs from the lowest output, 400 MHz, to the highest count that
+* the search asks of a band, 600 MHz with its margin of five counts in 32 (693.75 MHz). In each
+* band chain 3 runs where the stretch starts and chain 4 where it ends, each found by a search on
+* swing when it lies inside the window; an end at the window's end reads chain 1 or 2.
+set f_op_lo = 400
+set f_op_hi = 693.75
+set sens_op = -1
+set op_bands = 0
+
 * A configuration whose rows read only the top of band 3 sets ring_top_only in its start-up
 * file, and the bench then runs band 3 at vs_max alone.
 set bands = ( 3 2 1 0 )
-set chains = ( 1 2 )
+set chains = ( 1 2 3 4 )
 if $?ring_top_only
   set bands = ( 3 )
   set chains = ( 1 )
@@ -77,6 +87,7 @@ foreach band $bands
 
   foreach chain $chains
    if $failed = 0
+    set skip = 0
     * chain 1: top of the window at vdd, +1 % and -1 %
     * chain 2: bottom of the window at vdd, +1 % and -1 %
     if $chain = 1
@@ -96,6 +107,177 @@ foreach band $bands
       set scc = 0.99
     end
 
+    * chain 3: the stretch's start in this band; chain 4: its end
+    if $chain ge 3
+      set skip = 1
+      if $chain = 3
+        if $f_hi lt $f_op_lo
+          echo "ring: band $band has no operating stretch, its top is $f_hi MHz"
+        else
+          if $f_band_lo ge $f_op_lo
+            if $f_band_lo le $f_op_hi
+              echo "op_start_mhz_b$band = $f_band_lo"
+              echo "op_start_swing_b$band = $vslow"
+              set op_bands = 1
+              let c_s = $sens_op
+              if $s_bottom gt c_s
+                let c_s = $s_bottom
+              end
+              set sens_op = "$&c_s"
+            else
+              echo "ring: band $band has no operating stretch, its bottom is $f_band_lo MHz"
+            end
+          else
+            set skip = 0
+            set op_target = $f_op_lo
+          end
+        end
+      end
+      if $chain = 4
+        if $f_band_lo gt $f_op_hi
+          echo "ring: band $band has no operating stretch to end, its bottom is $f_band_lo MHz"
+        else
+          if $f_hi le $f_op_hi
+            if $f_hi ge $f_op_lo
+              echo "op_end_mhz_b$band = $f_hi"
+              echo "op_end_swing_b$band = $vshigh"
+              set op_bands = 1
+              let c_s = $sens_op
+              if $s_top gt c_s
+                let c_s = $s_top
+              end
+              set sens_op = "$&c_s"
+            else
+              echo "ring: band $band has no operating stretch to end, its top is $f_hi MHz"
+            end
+          else
+            set skip = 0
+            set op_target = $f_op_hi
+          end
+        end
+      end
+    end
+
+    * The search: regula falsi on the log of frequency against swing (Illinois form), from the
+    * window's ends, whose frequencies chains 1 and 2 gave. Each try is a short probe run. Chain 3
+    * takes a swing whose probe lies within 5 % below the stretch's start, chain 4 one within 5 %
+    * above its end, so that each measures the stretch's end or just outside it.
+    if $skip = 0
+     if $chain ge 3
+      set sa = $vslow
+      set sb = $vshigh
+      let c_ga = ln($f_band_lo/$op_target)
+      let c_gb = ln($f_hi/$op_target)
+      set ga = "$&c_ga"
+      set gb = "$&c_gb"
+      set kept = 0
+      set sfound = 0
+      repeat 12
+       if $sfound = 0
+        let c_s = $sa - $ga*($sb - $sa)/($gb - $ga)
+        set s_try = "$&c_s"
+        set pfound = 0
+        let c_g = 0.7e-6/$op_target
+        set probe = "$&c_g"
+        repeat 6
+         if $pfound = 0
+          let c_tmax = $probe/20
+          let c_stop = 6*$probe
+          set tmax = "$&c_tmax"
+          set tstop = "$&c_stop"
+          alterparam vs_a = $s_try
+          alterparam scale_a = 1
+          alterparam edge_ab = 1
+          alterparam edge_bc = 2
+          alterparam band_bit0 = $bit0
+          alterparam band_bit1 = $bit1
+          alterparam probe_current = 0
+          reset
+          save clkp clkn
+          tran $tmax $tstop 0 $tmax
+          let vd = v(clkp) - v(clkn)
+          let npoint = length(time)
+          let above = vd gt 0
+          let rising = above[1,npoint-1] gt above[0,npoint-2]
+          let count = mean(rising)*(npoint - 1)
+          if count ge 3
+            meas tran t_first when vd=0 rise=2 > /dev/null
+            meas tran t_last when vd=0 rise=last > /dev/null
+            let c_p = (t_last - t_first)/(count - 2)
+            let c_f = 1e-6/c_p
+            set pprobe = "$&c_p"
+            set fprobe = "$&c_f"
+            set pfound = 1
+          else
+            let c_g = 2.5*$probe
+            set probe = "$&c_g"
+          end
+          destroy all
+         end
+        end
+        if $pfound = 0
+          set sfound = -1
+        else
+          set accept = 0
+          if $chain = 3
+            if $fprobe le $op_target
+              if $fprobe ge 0.95*$op_target
+                set accept = 1
+              end
+            end
+          end
+          if $chain = 4
+            if $fprobe ge $op_target
+              if $fprobe le 1.05*$op_target
+                set accept = 1
+              end
+            end
+          end
+          if $accept = 1
+            set sfound = 1
+          else
+            let c_g = ln($fprobe/$op_target)
+            if c_g lt 0
+              set sa = $s_try
+              set ga = "$&c_g"
+              if $kept = -1
+                let c_h = $gb/2
+                set gb = "$&c_h"
+              end
+              set kept = -1
+            else
+              set sb = $s_try
+              set gb = "$&c_g"
+              if $kept = 1
+                let c_h = $ga/2
+                set ga = "$&c_h"
+              end
+              set kept = 1
+            end
+          end
+        end
+       end
+      end
+      if $sfound = 1
+        set vsa = $s_try
+        set vsb = $s_try
+        set vsc = $s_try
+        set sca = 1
+        set scb = 1.01
+        set scc = 0.99
+        let c_g = $pprobe*0.97
+        let c_l = $pprobe*1.05
+        set guess = "$&c_g"
+        set longest = "$&c_l"
+      else
+        set skip = 1
+        set failed = 1
+        echo "ring: band $band chain $chain found no swing for $op_target MHz"
+      end
+     end
+    end
+
+   if $skip = 0
     * Period guesses. Chain 1 of every band and chain 2 of the top band start
     * from a short probe run. Chain 2 of a lower band scales that of the band
     * above by the ratio that chain 1 showed between the two. A wrong guess
@@ -107,6 +289,9 @@ foreach band $bands
     end
     if $chain = 1
       set probing = 1
+    end
+    if $chain ge 3
+      set probing = -1
     end
     if $probing = 1
       let c_g = 0.4e-9
@@ -156,7 +341,8 @@ foreach band $bands
       set longest = "$&c_g"
       let c_g = $guess*0.97
       set guess = "$&c_g"
-    else
+    end
+    if $probing = 0
       let c_g = $shortest2*$band_ratio*0.98
       let c_l = $longest2*$band_ratio*1.1
       set guess = "$&c_g"
@@ -297,6 +483,11 @@ foreach band $bands
         let c_s2 = abs($f3/$f1 - 1)*100
         echo "sensitivity_up_top_b$band = $&c_s1"
         echo "sensitivity_down_top_b$band = $&c_s2"
+        let c_t = c_s1
+        if c_s2 gt c_t
+          let c_t = c_s2
+        end
+        set s_top = "$&c_t"
         let c_s = $sensitivity
         if c_s1 gt c_s
           let c_s = c_s1
@@ -317,6 +508,12 @@ foreach band $bands
         let c_s2 = abs($f3/$f1 - 1)*100
         echo "sensitivity_up_bottom_b$band = $&c_s1"
         echo "sensitivity_down_bottom_b$band = $&c_s2"
+        let c_t = c_s1
+        if c_s2 gt c_t
+          let c_t = c_s2
+        end
+        set s_bottom = "$&c_t"
+        set f_band_lo = $f1
         let c_s = $sensitivity
         if c_s1 gt c_s
           let c_s = c_s1
@@ -336,7 +533,42 @@ foreach band $bands
           set f_bottom = $f1
         end
       end
+      if $chain ge 3
+        * an operating end inside the window: it counts toward the window's figure as well
+        let c_s1 = abs($f2/$f1 - 1)*100
+        let c_s2 = abs($f3/$f1 - 1)*100
+        if $chain = 3
+          echo "op_start_mhz_b$band = $f1"
+          echo "op_start_swing_b$band = $vsa"
+          echo "sensitivity_up_op_start_b$band = $&c_s1"
+          echo "sensitivity_down_op_start_b$band = $&c_s2"
+        end
+        if $chain = 4
+          echo "op_end_mhz_b$band = $f1"
+          echo "op_end_swing_b$band = $vsa"
+          echo "sensitivity_up_op_end_b$band = $&c_s1"
+          echo "sensitivity_down_op_end_b$band = $&c_s2"
+        end
+        set op_bands = 1
+        let c_s = $sens_op
+        if c_s1 gt c_s
+          let c_s = c_s1
+        end
+        if c_s2 gt c_s
+          let c_s = c_s2
+        end
+        set sens_op = "$&c_s"
+        let c_s = $sensitivity
+        if c_s1 gt c_s
+          let c_s = c_s1
+        end
+        if c_s2 gt c_s
+          let c_s = c_s2
+        end
+        set sensitivity = "$&c_s"
+      end
     end
+   end
    end
   end
 end
@@ -365,6 +597,11 @@ if $failed = 0
     echo "band_overlap_pct = $overlap_min"
     echo "supply_sensitivity = $sensitivity"
     echo "min_span = $span_min"
+    if $op_bands = 1
+      echo "supply_sensitivity_operating = $sens_op"
+    else
+      echo "ring: no band reaches the operating stretch, its figure withheld"
+    end
   end
 else
   echo "ring: summary figures withheld, a band failed"
