@@ -76,6 +76,12 @@ Results
      - 0.151
      - 0.206
      - 0.165
+   * - Supply sensitivity over the loop's operating stretch, 400 to 693.75 MHz (%/%; own row at both temperature ends, ring bench by hand at 4ddc85b)
+     - at most 0.25
+     - 0.198; 0.191 at 125 C
+     - 0.126; 0.140 at -40 C
+     - 0.193; the run at -40 C stops on vbp
+     - 0.131; 0.156 at 125 C
    * - Smallest band span
      - at least 1.56
      - 18.91
@@ -293,7 +299,7 @@ Every run locks inside 1.5 to 3.5 MHz with damping at least 0.7, and the model c
 Findings
 --------
 
-At ss, 1.14 V, -40 C the ring's supply sensitivity is 2.2 to 2.7 %/% at the window's bottom in every band, where the ring runs at 13.9 to 38.1 MHz with the stage near its threshold, and 0.04 to 0.20 %/% at the window's top (ring bench by hand at 7edc521). The loop there locks in band 2 at swings of 0.593 and 0.617 V (ratios 8 and 10) and in band 3 at 0.627 V (ratio 12), against a top of 0.650 V, and no ratio's target lies within a factor of 5 of a band's bottom, so the loop does not run where the row misses. The row over the loop's own operating points is not built.
+At ss, 1.14 V, -40 C the ring's supply sensitivity is 2.2 to 2.7 %/% at the window's bottom in every band, where the ring runs at 13.9 to 38.1 MHz with the stage near its threshold, and 0.04 to 0.20 %/% at the window's top (ring bench by hand at 7edc521). The loop there locks in band 2 at swings of 0.593 and 0.617 V (ratios 8 and 10) and in band 3 at 0.627 V (ratio 12), against a top of 0.650 V, and no ratio's target lies within a factor of 5 of a band's bottom, so the loop does not run where the row misses. The ring bench now also measures the sensitivity over the loop's operating stretch, from 400 MHz to 693.75 MHz (600 MHz and the search margin), at both ends of each band's stretch, which a search on swing finds inside the window, and its own row, supply_sensitivity_operating_temperature, holds it to the same 0.25 %/% at both temperature ends of every corner, with the window's figure printed beside it. There it is 0.198 %/%, at the top of band 3's stretch (706 MHz), against 2.73 over the window, and at every crossing and temperature end it lies between 0.126 and 0.198 %/% (ring bench by hand at 4ddc85b, through the crossings configuration, and at ss, -40 C, which is this crossing, through the main one). The run at ss, 1.14 V, 125 C with fast passives at -40 C still stops on vbp, as before.
 
 At the same crossing the pump error over the window is 22.24 %, in band 0 between the window's middle and its top; in bands 2 and 3, the bands that the loop takes there, it is at most 17.6 %. Up against down stays at 1.47 %, and the whole loop and the model settle inside their rows at every ratio there. Before the integral unit's park loops the error was 28.95 % and the model's cold start did not settle in 40 us; it now settles in 10.34 us.
 

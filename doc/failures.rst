@@ -13,7 +13,7 @@ Preset switch leakage (open, three attempts)
    The plan asks vpreset for no current with preset low. The 8 um foot switch, whose 90 ohm the divider's ratio counts, leaks 20.5 nA at tt, 125 C and 82.9 nA at ff, 1.26 V, 125 C (operating point of vpreset alone with vctrl at 0.6 V, by hand at 9fee054). Attempt 1: two 16 um switches in series, the same 90 ohm, gave 10.0 and 40.4 nA and moved the preset level by under 0.02 mV (startup bench at tt and both temperature ends by hand), but with them the model bench's preset deck stopped at ff with a time step too small on en's drive node (CI run of 43cace0; the same deck with the 8 um foot ran through), so the foot went back to 8 um. 50 fF in place of 20 fF on the deck's en and preset drive nodes ran through at ff by hand, and has not been run at the other corners. Attempt 2: a longer foot of the same resistance leaks more in this kit, 186 nA at 16/0.26 um and 403 nA at 24/0.39 um at tt, 125 C (divider and foot alone, by hand). Attempt 3: a 24 um PMOS head switch above the divider, with the 8 um foot, leaves 18.7 nA, since the off head leaks as much as the foot (divider and switches alone, by hand). Any sg13_lv switch of about 90 ohm leaks some nanoamperes at 125 C; the 20.5 nA at tt is 1/14000 of the 280 uA that the switch cuts.
 
 Crossings of the ranges (open)
-   ``make crossings`` at 7388232 (Crossings) holds the range, search, preset, start-up, detector, frequency detection and matching rows at all four crossings, and the model's cold start now settles in 9.70 to 10.98 us. Three figures at ss, 1.14 V, -40 C miss their rows where the loop does not run: the ring's supply sensitivity is 2.2 to 2.7 %/% at the window's bottom (13.9 to 38.1 MHz) against 0.04 to 0.20 %/% at its top; the pump error over the window is 22.24 % in band 0, while bands 2 and 3, which the loop takes there, stay at 17.6 %; and the bias loop's pole is 20.05 MHz against 25, 10.2 times the loop's 1.88 to 1.96 MHz there. Before the integral unit's park loops the pump error was 28.95 % and the model's cold start did not settle in 40 us there (benches of 277b31e). A row of supply sensitivity over the loop's own operating points is not built.
+   ``make crossings`` at 7388232 (Crossings) holds the range, search, preset, start-up, detector, frequency detection and matching rows at all four crossings, and the model's cold start now settles in 9.70 to 10.98 us. Three figures at ss, 1.14 V, -40 C miss their rows where the loop does not run: the ring's supply sensitivity is 2.2 to 2.7 %/% at the window's bottom (13.9 to 38.1 MHz) against 0.04 to 0.20 %/% at its top; the pump error over the window is 22.24 % in band 0, while bands 2 and 3, which the loop takes there, stay at 17.6 %; and the bias loop's pole is 20.05 MHz against 25, 10.2 times the loop's 1.88 to 1.96 MHz there. Before the integral unit's park loops the pump error was 28.95 % and the model's cold start did not settle in 40 us there (benches of 277b31e). The ring bench's own row over the loop's operating stretch (400 to 693.75 MHz) at both temperature ends gives 0.198 %/% there and 0.126 to 0.198 %/% at every crossing and temperature end (ring bench by hand at 4ddc85b), so the window's figure at ss, 1.14 V, -40 C misses only where the loop does not run; the run with fast passives at -40 C still stops on vbp.
 
 Bias generator and ring
 -----------------------
@@ -314,7 +314,7 @@ Loop deck without an operating point at ss, 1.14 V, -40 C
    At ratio 10 at that crossing the loop deck found no operating point, with the trouble reported on ref_drive. A 1 Tohm shunt on every node (rshunt) lets it converge (placement runs by hand at 54c227e), and leaks a picoampere against the pumps' microamperes. The bench's error names the node that ngspice reports.
 
 CI over its time
-   With the whole loop at two ratios CI took 68.3 minutes and 417.8 CPU-minutes (CI run of 845bdca), against 60 and 400. The preset fit without the ring's start, pfdcp's search starting at -80 ps, the vco configuration's single ring chain, both configurations side by side, KLU on the loop deck and the swapped-switch fault on pfdfd brought the CI run of add29e1 to 46.9 minutes and 320.0 CPU-minutes.
+   With the whole loop at two ratios CI took 68.3 minutes and 417.8 CPU-minutes (CI run of 845bdca), against 60 and 400. The preset fit without the ring's start, pfdcp's search starting at -80 ps, the vco configuration's single ring chain, both configurations side by side, KLU on the loop deck and the swapped-switch fault on pfdfd brought the CI run of add29e1 to 46.9 minutes and 320.0 CPU-minutes. With the linear near-lock path, the lock points and the ring's interior chains, the CI run of 1c6bf5b took 57.6 minutes and 406.9 CPU-minutes, 6.9 over the aim. The loop, budget and model benches at one corner measured the same block fits and lock points three times over (the budget's fits 316 to 369 CPU-seconds a corner, its ratio-12 lock point 176 to 182, the model's ratio-12 and ratio-8 points 335 to 370); they now share each through a cache keyed by the corner, the cells' netlists and the sources (commit 4bc3b94), and at tt by hand the budget read the loop bench's fits with the same figures.
 
 Band of the transistor loop
    The loop bench first took its band from the window's fast end with a 5 % margin, band 0 at tt where the search takes band 1. The loop and model benches now take the band as the search does, from the same fits.

@@ -115,7 +115,7 @@ Outside CI the same rows run at four crossings of the ranges that the sign-off c
 | ss_fast_passives | 0, 1.78, 1.020 | 1, 1.86, 0.908 | 2, 1.98, 0.884 |
 | ff_slow_passives | 0, 2.08, 1.048 | 0, 2.13, 0.946 | 0, 2.14, 0.882 |
 
-The block benches (`make crossings` at 7388232, with pfdfd at ss_cold run again on its mended deck at b3c9b65, extracted vco) meet every row at every crossing but three own figures at ss_cold, each where the loop does not run: the ring's supply sensitivity of 2.73 %/% at the window's bottom in band 0 (13.9 MHz), the pump error of 22.24 % over the window in band 0, and the bias loop's pole at 20.05 MHz against 25. They stand in the open list. The jitter estimate is 10.74 ps at ss_cold and 13.46 ps at ff_hot_low (budget bench by hand at 7edc521).
+The block benches (`make crossings` at 7388232, with pfdfd at ss_cold run again on its mended deck at b3c9b65, extracted vco) meet every row at every crossing but three own figures at ss_cold, each where the loop does not run: the ring's supply sensitivity of 2.73 %/% at the window's bottom in band 0 (13.9 MHz), where over the loop's operating stretch (400 to 693.75 MHz, own row at both temperature ends) it gives 0.198 %/% (0.126 to 0.198 at every crossing and temperature end, ring bench by hand at 4ddc85b), the pump error of 22.24 % over the window in band 0, and the bias loop's pole at 20.05 MHz against 25. They stand in the open list. The jitter estimate is 10.74 ps at ss_cold and 13.46 ps at ff_hot_low (budget bench by hand at 7edc521).
 
 ### Where CI's time goes
 
