@@ -412,14 +412,14 @@ Changes from the 130 nm original
 Results
 -------
 
-The table below is written by ``make datasheet`` from the CI run of commit 1c6bf5b (whose circuits are those of 9fee054), with the vco simulated from its extraction and the other blocks as schematics. The ring covers 88.7 to 1347 MHz at tt inside the control window, and at both temperature ends of every corner band 0 starts below 400 MHz and band 3 reaches the 693.75 MHz that the search needs at ratio 12. The whole transistor loop locks at ratio 12 at tt, ss and ff and settles at 1.90 to 2.25 MHz with damping 0.798 or more, and every row is met.
+The table below is written by ``make datasheet`` from the CI run of commit 5149294 (whose circuits are those of 9fee054), with the vco simulated from its extraction and the other blocks as schematics. The ring covers 88.7 to 1347 MHz at tt inside the control window, and at both temperature ends of every corner band 0 starts below 400 MHz and band 3 reaches the 693.75 MHz that the search needs at ratio 12. The whole transistor loop locks at ratio 12 at tt, ss and ff and settles at 1.90 to 2.25 MHz with damping 0.798 or more, and every row is met.
 
 .. generated results begin
-.. Written by model/datasheet.py from the CI run of commit 1c6bf5b; make datasheet rewrites it.
+.. Written by model/datasheet.py from the CI run of commit 5149294; make datasheet rewrites it.
 
-The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of the CI run of commit 1c6bf5b. Every row gives signoff's limit and status. Where a corner holds more than one figure, those at the temperature ends or over the mismatch samples follow in their own group. In the source column, extracted vco means the vco simulated from its layout's extraction with the other blocks as schematics (the loop bench runs the whole loop on transistors), and model means the behavioural loop fitted to that corner's block benches.
+The table and plots below are written by ``model/datasheet.py`` from spec/table.md and spec/values.csv of the CI run of commit 5149294. Every row gives signoff's limit and status. Where a corner holds more than one figure, those at the temperature ends or over the mismatch samples follow in their own group. In the source column, extracted vco means the vco simulated from its layout's extraction with the other blocks as schematics (the loop bench runs the whole loop on transistors), and model means the behavioural loop fitted to that corner's block benches.
 
-.. list-table:: Results of the CI run of commit 1c6bf5b
+.. list-table:: Results of the CI run of commit 5149294
    :header-rows: 1
 
    * - Row
@@ -564,9 +564,9 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - whole transistor loop, extracted vco
    * - ``model_speedup``
      - at least 1000
-     - 6898
-     - 6000
-     - 7354
+     - 6674
+     - 6261
+     - 7177
      - met on the schematic (stretch)
      - whole transistor loop, extracted vco
    * - ``bandwidth_n8``
@@ -694,6 +694,20 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
      - 1131 (-40 C), 155.3 (125 C)
      - 375.4 (-40 C), 111.5 (125 C)
      - met on the schematic
+     - extracted vco
+   * - ``supply_sensitivity_operating_temperature``
+     - at most 0.25 %/%
+     - 0.1507 (-40 C), 0.1898 (125 C)
+     - 0.1978 (-40 C), 0.1914 (125 C)
+     - 0.1294 (-40 C), 0.1504 (125 C)
+     - met on the schematic
+     - extracted vco
+   * - ``supply_sensitivity_window_temperature``
+     - at most 0.25 %/%
+     - 0.9493 (-40 C), 0.1898 (125 C)
+     - 2.727 (-40 C), 0.1969 (125 C)
+     - 0.1577 (-40 C), 0.1504 (125 C)
+     - missed on the schematic (stretch)
      - extracted vco
    * - ``bias_loop_pole``
      - at least 25 MHz
@@ -852,7 +866,7 @@ The table and plots below are written by ``model/datasheet.py`` from spec/table.
 
 The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power in mW, from the rows on budget.rj_ps and loop.power_mw at each corner's own conditions. A figure that the run lacks is printed as missing.
 
-.. list-table:: Figure of merit, CI run of commit 1c6bf5b
+.. list-table:: Figure of merit, CI run of commit 5149294
    :header-rows: 1
 
    * - Corner
@@ -874,18 +888,18 @@ The figure of merit is 10 log10 of the rms jitter squared in s^2 times the power
 
 .. figure:: tuning_curves.png
 
-   Ring tuning of every band at tt, ss, ff: the model bench's points on the extracted vco and its alpha-power fits (CI run of commit 1c6bf5b).
+   Ring tuning of every band at tt, ss, ff: the model bench's points on the extracted vco and its alpha-power fits (CI run of commit 5149294).
 
 .. figure:: lock_transient_tt.png
 
-   The whole transistor loop's settling at tt, ratio 12, on the extracted vco (CI run of commit 1c6bf5b).
+   The whole transistor loop's settling at tt, ratio 12, on the extracted vco (CI run of commit 5149294).
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt, from the jitter budget (CI run of commit 1c6bf5b).
+   Phase noise by source at tt, from the jitter budget (CI run of commit 5149294).
 
 .. figure:: vco_layout.png
 
-   The drawn vco, from build/layout/vco.gds as make draw left it when the datasheet was written from the CI run of commit 1c6bf5b. The benches simulate it from its extraction.
+   The drawn vco, from build/layout/vco.gds as make draw left it when the datasheet was written from the CI run of commit 5149294. The benches simulate it from its extraction.
 
 .. generated results end

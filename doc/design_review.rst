@@ -330,7 +330,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 59
      - The CI budget counted the block fits once, though they run in the loop, model and budget benches and in the pump fault's rerun of the model bench.
      - medium
-     - The preset fit without the ring's start, pfdcp's search from -80 ps, the vco configuration's single ring chain, KLU on the loop deck and the switch fault on pfdfd. The CI run of add29e1 took 320.0 CPU-minutes in 46.9 minutes, and the README counts every bench as run, fault reruns included.
+     - The preset fit without the ring's start, pfdcp's search from -80 ps, the vco configuration's single ring chain, KLU on the loop deck and the switch fault on pfdfd. The CI run of add29e1 took 320.0 CPU-minutes in 46.9 minutes, and the README counts every bench as run, fault reruns included. Since commit 4bc3b94 the loop, budget and model benches at one corner share the fits and lock points that they measure alike through a cache keyed by the corner, the netlists and the sources; the CI run of 5149294 took 383.2 CPU-minutes in 54.2 minutes, the budget bench 197 to 211 CPU-seconds a corner.
      - The README's table against the CI log.
    * - 60
      - At ratio 10 and at the crossings with slow passives the whole loop's damping reaches 1.6 and it does not lock within its run.
@@ -395,7 +395,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 72
      - A near-lock table of 13 to 25 lags at about half a CPU-minute a lag, in two or three lock bands, in the loop, model and budget benches at three corners, would add 156 to 450 CPU-minutes to CI's 278.
      - medium
-     - Mended. Each lock point costs one near-lock transient (77 to 85 CPU-seconds) and one kick run of two 160 ns transients (62 to 109 CPU-seconds), in the points that the bench's ratios take, and the loop bench measures them beside its whole-loop runs. The CI run of 2a117ad took 54.6 minutes and 376.3 CPU-minutes with every row, corner, ratio and sample of the run before.
+     - Mended. Each lock point costs one near-lock transient (77 to 85 CPU-seconds) and one kick run of two 160 ns transients (62 to 109 CPU-seconds), in the points that the bench's ratios take, and the loop bench measures them beside its whole-loop runs. The CI run of 2a117ad took 54.6 minutes and 376.3 CPU-minutes with every row, corner, ratio and sample of the run before. The CI run of 1c6bf5b took 406.9 CPU-minutes; with each lock point measured once a corner and read by the other benches (commit 4bc3b94), the CI run of 5149294 took 54.2 minutes and 383.2 CPU-minutes.
      - The README's CPU table from the CI run.
    * - 73
      - At ff, 1.26 V, -40 C with slow passives the ring's tuning run in band 0 at vs_min stops at 2.5 ns on xvco.lb1_3, a band-1 load node that its switch leaves floating, so the block fits stop and the crossing has no whole-loop figure.

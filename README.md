@@ -18,12 +18,12 @@ culsbpll is the fabric clock PLL of a network-on-chip on IHP SG13G2, built from 
 
 ## Results
 
-The CI run of commit 1c6bf5b (`.ci/run` in a fresh clone with an empty HOME, 8 cores) exited after 3456 s (57.6 minutes) of wall time and 406.9 CPU-minutes, 6.9 over the aim of 400, with 553 unit tests passed. `signoff run signoff/vco.toml` ended SIGNOFF PASS: the kit's DRC and LVS of the drawn vco, signoff's extraction, drawn_range_high on the ring bench at tt, ss and ff, and its planted missing via caught by LVS. `signoff run signoff/culsbpll.toml` ended SIGNOFF PASS, with all 54 of its spec items met in 2771 s, the locked limits compared equal and its three planted faults caught in 635 s, one of them (the swapped pump switches) on the model's cold_start row. Only SIGNOFF PASS is signed off. The open list, `signoff/pending`, which CI prints, still holds items that are not rows: the budget bench's CPU, the datasheet's drift table, the crossings, the ratio-8 tail and vpreset's idle current.
+The CI run of commit 5149294 (`.ci/run` in a fresh clone with an empty HOME, 8 cores) exited after 3251 s (54.2 minutes) of wall time and 383.2 CPU-minutes, with 564 unit tests passed. `signoff run signoff/vco.toml` ended SIGNOFF PASS: the kit's DRC and LVS of the drawn vco, signoff's extraction, drawn_range_high on the ring bench at tt, ss and ff, and its planted missing via caught by LVS. `signoff run signoff/culsbpll.toml` ended SIGNOFF PASS, with all 55 of its spec items met in 2627 s, the locked limits compared equal and its three planted faults caught in 573 s, one of them (the swapped pump switches) on the model's cold_start row. Only SIGNOFF PASS is signed off. The open list, `signoff/pending`, which CI prints, still holds items that are not rows: the datasheet's drift table, the crossings, the ratio-8 tail and vpreset's idle current.
 
 Every row below is written by `make datasheet` from that run, at every corner with signoff's limit and status. Where a cell holds more than one figure, those at the temperature ends or over the 30 mismatch samples follow in their own group. In the source column, "extracted vco" means the vco simulated from its layout's extraction with the other blocks as schematics, "whole transistor loop" the whole loop on transistors with the extracted vco (signoff's status reads "on the schematic" because the other blocks have no layout), "model" the behavioural loop fitted to that corner's block benches, and "routed logic" the control logic after the stock ORFS flow. The loop bench runs the whole loop from the preset swing with a 45 degree step, for 2 us at ratio 12, whose figures the locked rows read, and for 1.5 us at ratio 8, whose figures the own rows on ratio 8 read.
 
 <!-- generated results begin -->
-<!-- Written by model/datasheet.py from the CI run of commit 1c6bf5b; make datasheet rewrites it. -->
+<!-- Written by model/datasheet.py from the CI run of commit 5149294; make datasheet rewrites it. -->
 
 | Row | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Every row below is written by `make datasheet` from that run, at every corner wi
 | model_damping | at most 20 % | 2 | 2.08 | 2.78 | met on the schematic | whole transistor loop, extracted vco |
 | model_bandwidth_stretch | at most 10 % | 1.61 | 2.45 | 1.8 | met on the schematic (stretch) | whole transistor loop, extracted vco |
 | model_damping_stretch | at most 10 % | 2 | 2.08 | 2.78 | met on the schematic (stretch) | whole transistor loop, extracted vco |
-| model_speedup | at least 1000 | 6898 | 6000 | 7354 | met on the schematic (stretch) | whole transistor loop, extracted vco |
+| model_speedup | at least 1000 | 6674 | 6261 | 7177 | met on the schematic (stretch) | whole transistor loop, extracted vco |
 | bandwidth_n8 | at least 1.5, at most 3.5 MHz | 1.888 | 1.795 | 2.1 | met on the schematic | model |
 | damping_n8 | at least 0.7 | 0.9464 | 1.11 | 0.8974 | met on the schematic | model |
 | bandwidth_n10 | at least 1.5, at most 3.5 MHz | 1.96 | 1.791 | 2.174 | met on the schematic | model |
@@ -65,6 +65,8 @@ Every row below is written by `make datasheet` from that run, at every corner wi
 | search_reach_temperature | at least 693.75 MHz | 1288 (-40 C), 1528 (125 C) | 719.7 (-40 C), 999 (125 C) | 2055 (-40 C), 2204 (125 C) | met on the schematic | extracted vco |
 | search_overlap | at least 18.75 % | 307 | 155.3 | 375.4 | met on the schematic | extracted vco |
 | search_overlap_temperature | at least 18.75 % | 620.1 (-40 C), 130.7 (125 C) | 1131 (-40 C), 155.3 (125 C) | 375.4 (-40 C), 111.5 (125 C) | met on the schematic | extracted vco |
+| supply_sensitivity_operating_temperature | at most 0.25 %/% | 0.1507 (-40 C), 0.1898 (125 C) | 0.1978 (-40 C), 0.1914 (125 C) | 0.1294 (-40 C), 0.1504 (125 C) | met on the schematic | extracted vco |
+| supply_sensitivity_window_temperature | at most 0.25 %/% | 0.9493 (-40 C), 0.1898 (125 C) | 2.727 (-40 C), 0.1969 (125 C) | 0.1577 (-40 C), 0.1504 (125 C) | missed on the schematic (stretch) | extracted vco |
 | bias_loop_pole | at least 25 MHz | 38.96 | 26.11 | 66.64 | met on the schematic | model |
 | bias_loop_peaking | at most 20 % | 0.0226 | 0.008764 | 0.09896 | met on the schematic | model |
 | integral_gain_near_lock | at least 0.5, at most 2 | 1.186 | 1.15 | 1.189 | met on the schematic | extracted vco |
@@ -119,25 +121,25 @@ The block benches (`make crossings` at 7388232, with pfdfd at ss_cold run again 
 
 ### Where CI's time goes
 
-Each bench's runs in the CI run of 1c6bf5b, as wall minutes from the time signoff wrote a run's command file to the time its log closed, summed over the bench's runs (8 cores shared by every run, so a run's minutes include waiting), and the CPU seconds that the command benches print for their own simulations. The loop bench runs up to seven simulations at once (the block fits in three streams, then ratios 12 and 8 side by side with the lock points' four runs), so its CPU exceeds its wall time. CI as a whole took 406.9 CPU-minutes (user and system time of every process that `.ci/run` waited for) in 57.6 minutes, with nothing else on the machine.
+Each bench's runs in the CI run of 5149294, as wall minutes from the time signoff wrote a run's command file to the time its log closed, summed over the bench's runs (8 cores shared by every run, so a run's minutes include waiting), and the CPU seconds that the command benches print for their own simulations. The loop bench runs up to seven simulations at once (the block fits in three streams, then ratios 12 and 8 side by side with the lock points' four runs), so its CPU exceeds its wall time. The loop, budget and model benches at one corner share the block fits and lock points that they would measure alike (`model/cache.py`, keyed by the corner, the cells' netlists and the sources): the first bench to reach one measures it, the others wait for it and read it, and each prints `blocks_read` and `lock_point_read_nN`. In this run the loop bench measured the fits and the ratio-12 and ratio-8 lock points at every corner, the budget bench read all of its own, and the model bench made its fits with the ring's start and read the ratio-12 and ratio-8 points. CI as a whole took 383.2 CPU-minutes (user and system time of every process that `.ci/run` waited for) in 54.2 minutes, with nothing else on the machine.
 
 | Bench | Runs | Wall minutes (tt / ss / ff; other runs) | Sum of runs (min) | CPU printed by the bench (s, tt / ss / ff) |
 |---|---|---|---|---|
-| loop | 3 | 34.1 / 32.4 / 35.4 | 101.9 | block fits 314 / 298 / 290; lock points 364 / 346 / 358; ratio 12 (2 us) 1020 / 951 / 1107; ratio 8 (1.5 us) 590 / 548 / 652; placement runs 79 / 71 / 82 |
-| pfdcp | 63 | 5.1 / 7.8 / 6.9; 60 samples 0.6 to 1.9 each | 76.1 | |
-| budget | 3 | 15.4 / 14.7 / 11.3 | 41.5 | block fits 369 / 357 / 316; whole bench 560 / 546 / 513, and its lock point 182 / 176 / 176 |
-| model | 3 | 12.9 / 12.4 / 15.1 | 40.4 | block fits 394 / 369 / 491; lock points 555 / 545 / 503 |
-| ring | 9 | 2.9 / 2.8 / 3.2; 6 temperature ends 2.6 to 3.6 | 27.8 | |
-| startup | 9 | 2.1 / 2.0 / 2.4; 6 temperature ends 2.0 to 6.6 | 24.3 | |
-| search | 3 | 3.5 / 3.2 / 3.5 | 10.2 | |
-| detector | 9 | 1.3 / 1.2 / 0.9; 6 temperature ends 0.8 to 1.0 | 9.0 | |
-| pfdfd | 3 | 2.6 / 2.5 / 2.4 | 7.5 | |
-| flow | 1 | 5.7 (no corner) | 5.7 | |
-| logic | 1 | 1.3 (no corner) | 1.3 | |
-| planted faults | 3 | pump_mirror (pfdcp at tt, ss and ff, 10.4), pump_switches (the model bench at tt, ss and ff, 10.6) and search_direction (logic, 1.6) side by side in 635 s | | |
-| vco configuration | 3 and 1 fault | ring bench's band-3 top chain 2.3 / 2.3 / 2.6; layout_via under 0.1 | 7.3 | |
+| loop | 3 | 30.6 / 29.3 / 31.1 | 91.0 | block fits 331 / 320 / 319; lock points 342 / 331 / 342; ratio 12 (2 us) 1036 / 960 / 1115; ratio 8 (1.5 us) 608 / 555 / 647; placement runs 78 / 70 / 82 |
+| pfdcp | 63 | 5.4 / 7.8 / 5.9; 60 samples 0.6 to 2.0 each | 78.4 | |
+| ring | 9 | 5.5 / 4.6 / 6.1; 6 temperature ends 4.4 to 7.3 | 53.2 | |
+| model | 3 | 10.2 / 9.8 / 10.9 | 30.8 | block fits 425 / 393 / 450; ratio-10 lock point 166 / 164 / 159; ratios 12 and 8 read |
+| startup | 9 | 2.1 / 2.0 / 2.4; 6 temperature ends 2.0 to 6.6 | 24.5 | |
+| budget | 3 | 7.4 / 5.2 / 3.3, including the wait for the loop bench's fits | 16.0 | whole bench 200 / 197 / 211; fits and lock point read |
+| search | 3 | 3.3 / 3.1 / 3.5 | 9.9 | |
+| detector | 9 | 1.4 / 1.2 / 1.0; 6 temperature ends 0.8 to 1.2 | 9.5 | |
+| pfdfd | 3 | 2.6 / 2.4 / 2.5 | 7.4 | |
+| flow | 1 | 4.5 (no corner) | 4.5 | |
+| logic | 1 | 1.4 (no corner) | 1.4 | |
+| planted faults | 3 | pump_mirror (pfdcp at tt, ss and ff, 9.4), pump_switches (the model bench at tt, ss and ff, 9.5) and search_direction (logic, 1.5) side by side in 573 s | | |
+| vco configuration | 3 and 1 fault | ring bench's band-3 top chain 2.4 / 2.8 / 2.6; layout_via under 0.1 | 7.9 | |
 
-The lock points cost one near-lock transient (74 to 96 CPU-seconds) and one kick run (71 to 114 CPU-seconds) a point, in every bench that runs the model, and the loop bench measures them beside its whole-loop runs. The model bench measures three points a corner and runs again twice under the swapped-switch fault, whose cold_start row it judges. On this shared machine a simulation's CPU moves by about a fifth from run to run (the ratio-12 run at tt took 875 and 1115 s in two earlier CI runs on the same deck).
+The ring bench's runs took about twice their earlier wall time (27.8 minutes summed in the CI run of 1c6bf5b), since each band now also runs a chain at each end of the loop's operating stretch, found by a short search on swing. The lock points cost one near-lock transient (74 to 96 CPU-seconds) and one kick run (71 to 114 CPU-seconds) a point, in every bench that runs the model, and the loop bench measures them beside its whole-loop runs. The model bench measures three points a corner and runs again twice under the swapped-switch fault, whose cold_start row it judges. On this shared machine a simulation's CPU moves by about a fifth from run to run (the ratio-12 run at tt took 875 and 1115 s in two earlier CI runs on the same deck).
 
 ## Use
 
@@ -146,7 +148,7 @@ Two commands do everything on a machine with the tools below. The first runs the
     make loop CORNER=tt
     make test
 
-`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest, cocotb and klayout from PyPI), draws the vco in Magic, and runs the loop bench through `signoff sim`, which simulates the vco from its extraction. It takes about 30 minutes of wall time on an idle machine (the ratio-12 run lasts 2 us, the ratio-8 run 1.5 us). `CORNER` may be tt, ss or ff. signoff sim exits non-zero while any row of the bench misses at that corner, so make then stops with an error after printing every row. In the CI run of 1c6bf5b every row of the loop bench is met at tt, ss and ff, so the command ends cleanly there. `make model`, `make detector`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner and the points where ratios 8, 10 and 12 lock (vbp's share of the ring's gain and vbp's transimpedance from a charge kick with the ring running, and both pumps' charge at nine lags near lock), fits the behavioural loop to them, and runs its settling at each ratio and its cold start with the control logic in Icarus. The loop bench measures the lock points of its two ratios beside its whole-loop runs. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`. `make draw` draws the vco (`layout/vco.tcl`) with Magic's DRC and netgen's LVS of the ring; `make layout` adds the kit's DRC and LVS and the extraction through `signoff run signoff/vco.toml` and writes `doc/vco_layout.png`; `make ratio` runs the drawn ring against its bare schematic; `make crossings` runs each block's shortest bench at the crossings of the ranges. `make datasheet RUN=build/signoff/culsbpll LABEL="CI run of commit abc1234"` rewrites the marked results section of `doc/datasheet.rst` and the results table of this README from that run's `spec/table.md` and `spec/values.csv` (every row at tt, ss and ff with its limit and status, and the figure of merit at each corner) and draws the datasheet's tuning curves, lock transient, phase noise by source and layout picture, each naming the run. It fails when the run holds no curves of the jitter budget, unless `DATASHEET_FLAGS=--allow-missing-budget` is given. `make budget CORNER=tt` runs the random-jitter estimate (`model/budget.py`: the ring's impulse sensitivity function from 24 charge kicks, .noise of the ring, the pumps and the bias generator at the locked bias, each shaped by a linear loop with the natural frequency and damping of the model's own settling at that corner, and the vbp half-buffer's own noise taken at vbp's share of the ring's gain) and `make phase_noise CORNER=tt` plots its phase noise by source. `make kick CORNER=tt` adds a kick on vctrl to the lock points' kick on vbp and prints the integral step against the band's fit, outside CI. `make whole CORNER=tt RATIO=10` runs the same loop bench at one corner and one ratio (8, 10 or 12), outside CI, and with `WHOLE=signoff/crossings/whole.toml` at a crossing (for example `CORNER=ff_slow_passives`). `make mismatch_shares CORNER=tt` moves each device group of the integral unit and the detector by one sigma of threshold at pfdcp's two bounding points, with today's reset and a 60-square one, and prints each group's shift of the static phase error and their root-sum-square, outside CI. `make drift` runs the loop model with the ring's fits at -40, 27 and 125 C (`tests/cases/ring_ends_*.json`, written by `make drift_fits CORNER=tt`) and reports how far a loop calibrated at one end of the temperature range follows to the other (datasheet, Temperature drift after calibration). `make flow` takes the control logic through the stock OpenROAD flow (ORFS) into `build/flow/` and prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, the detailed router's violation count, and the worst slack of the Gray-code count from the fb domain into its two-flop synchroniser, which carries a max delay of one fb period (3.5 ns: band 3 at the window's top at ff, 1.26 V, 125 C on the extracted ring, 2218 MHz, divided by 8) of data path on each of its ten bits. Run by hand on the commit that added the Gray-code constraint, it gave 1.14 ns of setup slack, 0.11 ns of hold slack, 2.94 ns of Gray-code slack and no violation, in 5.4 minutes of wall time. `make area`, after `make flow`, prints the area of every block: the drawn vco's outline, the routed logic's die, an estimate from the devices of each schematic block, and C1 and C2 as their plates (datasheet, Area).
+`make loop` netlists the xschem leaves into `build/netlist/`, makes a Python environment in `build/venv/` (numpy, scipy, matplotlib, pytest, cocotb and klayout from PyPI), draws the vco in Magic, and runs the loop bench through `signoff sim`, which simulates the vco from its extraction. It takes about 30 minutes of wall time on an idle machine (the ratio-12 run lasts 2 us, the ratio-8 run 1.5 us). `CORNER` may be tt, ss or ff. signoff sim exits non-zero while any row of the bench misses at that corner, so make then stops with an error after printing every row. In the CI run of 5149294 every row of the loop bench is met at tt, ss and ff, so the command ends cleanly there. `make model`, `make detector`, `make ring`, `make pfdcp`, `make pfdfd`, `make startup` and `make search` run the other benches the same way. `make model CORNER=ss` measures the blocks at that corner and the points where ratios 8, 10 and 12 lock (vbp's share of the ring's gain and vbp's transimpedance from a charge kick with the ring running, and both pumps' charge at nine lags near lock), fits the behavioural loop to them, and runs its settling at each ratio and its cold start with the control logic in Icarus. The loop bench measures the lock points of its two ratios beside its whole-loop runs. `make logic` synthesises the control logic in Yosys (any latch fails), runs its reset test in Icarus and then its cocotb bench, which closes the RTL around the loop model on the parameter case files `tests/cases/logic_*.json`. `make draw` draws the vco (`layout/vco.tcl`) with Magic's DRC and netgen's LVS of the ring; `make layout` adds the kit's DRC and LVS and the extraction through `signoff run signoff/vco.toml` and writes `doc/vco_layout.png`; `make ratio` runs the drawn ring against its bare schematic; `make crossings` runs each block's shortest bench at the crossings of the ranges. `make datasheet RUN=build/signoff/culsbpll LABEL="CI run of commit abc1234"` rewrites the marked results section of `doc/datasheet.rst` and the results table of this README from that run's `spec/table.md` and `spec/values.csv` (every row at tt, ss and ff with its limit and status, and the figure of merit at each corner) and draws the datasheet's tuning curves, lock transient, phase noise by source and layout picture, each naming the run. It fails when the run holds no curves of the jitter budget, unless `DATASHEET_FLAGS=--allow-missing-budget` is given. Run alone, a bench makes its own block fits and lock points (or reads them from `build/cache` when an earlier run at the same corner, on the same netlists and sources, made them). `make budget CORNER=tt` runs the random-jitter estimate (`model/budget.py`: the ring's impulse sensitivity function from 24 charge kicks, .noise of the ring, the pumps and the bias generator at the locked bias, each shaped by a linear loop with the natural frequency and damping of the model's own settling at that corner, and the vbp half-buffer's own noise taken at vbp's share of the ring's gain) and `make phase_noise CORNER=tt` plots its phase noise by source. `make kick CORNER=tt` adds a kick on vctrl to the lock points' kick on vbp and prints the integral step against the band's fit, outside CI. `make whole CORNER=tt RATIO=10` runs the same loop bench at one corner and one ratio (8, 10 or 12), outside CI, and with `WHOLE=signoff/crossings/whole.toml` at a crossing (for example `CORNER=ff_slow_passives`). `make mismatch_shares CORNER=tt` moves each device group of the integral unit and the detector by one sigma of threshold at pfdcp's two bounding points, with today's reset and a 60-square one, and prints each group's shift of the static phase error and their root-sum-square, outside CI. `make drift` runs the loop model with the ring's fits at -40, 27 and 125 C (`tests/cases/ring_ends_*.json`, written by `make drift_fits CORNER=tt`) and reports how far a loop calibrated at one end of the temperature range follows to the other (datasheet, Temperature drift after calibration). `make flow` takes the control logic through the stock OpenROAD flow (ORFS) into `build/flow/` and prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, the detailed router's violation count, and the worst slack of the Gray-code count from the fb domain into its two-flop synchroniser, which carries a max delay of one fb period (3.5 ns: band 3 at the window's top at ff, 1.26 V, 125 C on the extracted ring, 2218 MHz, divided by 8) of data path on each of its ten bits. Run by hand on the commit that added the Gray-code constraint, it gave 1.14 ns of setup slack, 0.11 ns of hold slack, 2.94 ns of Gray-code slack and no violation, in 5.4 minutes of wall time. `make area`, after `make flow`, prints the area of every block: the drawn vco's outline, the routed logic's die, an estimate from the devices of each schematic block, and C1 and C2 as their plates (datasheet, Area).
 
 ## Tools
 
