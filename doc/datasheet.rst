@@ -71,7 +71,7 @@ The integral unit copies six of the ring's tail units at a sixteenth of their wi
      - 1.103
      - 1.011
 
-Frequency detection is the integral unit's mean current over 40 reference cycles with fb 20 % and 50 % above and below ref, in the direction that pulls toward lock, over the unit's own current. An ideal detector gives about 0.5 at these ratios. The static phase error is read at the two points that bound every band and swing, band 0 at vs_max and band 3 at vs_min, and at each ratio's lock point (README, Static phase error at each ratio's lock point).
+Frequency detection is the integral unit's mean current over 40 reference cycles with fb 20 % and 50 % above and below ref, in the direction that pulls toward lock, over the unit's own current. An ideal detector gives about 0.5 at these ratios. The static phase error is read at the two points that bound every band and swing, band 0 at vs_max and band 3 at vs_min, and at each ratio's lock point (README, Static phase error at each ratio's lock point). pfdcp and the loop bench load fb with the detector, the divider's feedback gate and 10 fF of wire, but not with the logic's clock root that fb drives on the chip (Ports).
 
 Near lock the width difference follows the lag 1.04 to 1.12 times over, and the integral unit's charge per ps of lag is 1.09 to 1.20 times what its DC current gives, at tt, ss and ff and both temperature ends, with pulses of 101.7 to 103.6 % of the supply (detector bench in the CI run of commit 9fee054, extracted vco; Design failures, Near-lock path).
 
@@ -231,7 +231,7 @@ We check this on the model with ``make drift`` (``model/drift.py``). The ring's 
    "ff", "125 C", "10", "0", "0.5050", "-40 C", "0.5897"
    "ff", "125 C", "12", "0", "0.5399", "-40 C", "0.6169"
 
-At tt and ff the loop follows the whole range at every ratio from either end. The closest case at tt is ratio 12 calibrated at 125 C, which needs 0.6788 V at -40 C, 5 mV below vs_max. At ss a loop calibrated hot at ratio 8 or 10 loses lock as the die cools past 49.8 and 41.4 C, where V_s meets vs_max, and locks again at 57.8 and 48.4 C on the way back. The model then holds the ring at its window-end frequency, and the logic sees the lost lock as a drifting count (ACQUIRE in the same band, or BIAS and a new search with restart_on_loss). The ring's fits are good to 0.1 to 0.7 % except cold at tt (1.2 %) and ss (7.9 %), so the ss swings hold to about 10 mV and the two edges to a few degrees.
+At tt and ff the loop follows the whole range at every ratio from either end. The closest case at tt is ratio 12 calibrated at 125 C, which needs 0.6788 V at -40 C, 5 mV below vs_max. At ss a loop calibrated hot at ratio 8 or 10 needs V_s beyond vs_max once the die cools past 49.8 and 41.4 C. The model holds its ring at the window-end frequency beyond the window, so the model's loop loses lock there and locks again at 57.8 and 48.4 C as the die warms. That loss is the model's, on ring fits of the earlier design. The transistor loop past the window's top has not been characterised on the present design, so a system should not count on the logic seeing a loss of lock there and searching again. The ring's fits are good to 0.1 to 0.7 % except cold at tt (1.2 %) and ss (7.9 %), so the ss swings hold to about 10 mV and the two edges to a few degrees.
 
 The ring fits come from the ring_fit bench of ``model/drift.toml`` (``make drift_fits``, run by hand at commit 7609626 and at later commits that left the benches unchanged), on the vco extracted by Magic (wiring capacitance only) with d2s and outbuf as schematics, and the preset level from the startup bench at each temperature. No transistor loop was run across temperature, and the pump, bias, detector and divider fits were not measured at the other temperatures.
 
@@ -346,7 +346,7 @@ Ports
      - output clock, 250 fF load
    * - fb
      - out
-     - divided clock, to the detector and the logic
+     - divided clock, to the detector and the logic's clock root (one kit buffer input, sg13g2_buf_8 in the stock flow's routing) over at most the top level's 10 fF of wire. More load on fb makes the static phase error more negative.
    * - en
      - in
      - bias generator and ring on
@@ -407,7 +407,7 @@ Changes from the 130 nm original
    * - Proportional cell weighted by band at 0.8, 1, 4/3 and 4/3 of a stage's share, and an integral unit at 6, 8, 12 and 14 units
      - vbp carries more of the ring's gain in band 0, where ratio 8 runs at every corner, and less in bands 2 and 3, where ratio 12 runs at ss and ss, -40 C. The weights hold the damping at 0.79 to 1.25 over those runs.
    * - Behaviour beyond the window after calibration
-     - The band is chosen once, at start-up. When the die's temperature carries the lock point past the window, the loop loses lock and the logic sees it (Temperature drift after calibration).
+     - The band is chosen once, at start-up. The model, on ring fits of an earlier design, loses lock at ss when the cooling die carries the lock point past the window's top. The transistor loop past the window's top has not been characterised on the present design (Temperature drift after calibration).
 
 Results
 -------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read, with the specification alone, by reviewers who had no part in it, and each fault was reported with a failing case worked by hand. Later readings added findings as the design grew: R1 to R5 on the plan, 12 to 20 on the first transistor loop, 21 to 34 on the drawn loop and the crossings, 35 to 51 on the jitter budget and the detector, 52 to 62 on whole transistor runs, and 63 to 74 on a CI run of commit cdac349, whose loop figures equal those of the CI run of add29e1. The table gives each finding, its fix or the reason for none, and the test or run that covers it. A finding that is not mended says open, and its rows stand in ``signoff/pending``.
+The plan was read, with the specification alone, by reviewers who had no part in it, and each fault was reported with a failing case worked by hand. Later readings added findings as the design grew: R1 to R5 on the plan, 12 to 20 on the first transistor loop, 21 to 34 on the drawn loop and the crossings, 35 to 51 on the jitter budget and the detector, 52 to 62 on whole transistor runs, 63 to 74 on a CI run of commit cdac349, whose loop figures equal those of the CI run of add29e1, and 75 on the documents. The table gives each finding, its fix or the reason for none, and the test or run that covers it. A finding that is not mended says open, and its rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 26
      - A loop calibrated hot loses its band as the die cools, since band 3 at ss runs 29 % slower at -40 C than at 125 C.
      - medium
-     - Two band bits cannot cover the drift, so the drift that the loop follows inside the window is stated from the model. At ss a loop calibrated at 125 C at ratio 8 or 10 loses lock as the die cools past 49.8 and 41.4 C (datasheet, Temperature drift after calibration).
+     - Two band bits cannot cover the drift, so the drift that the loop follows inside the window is stated from the model. At ss the model's loop calibrated at 125 C at ratio 8 or 10 meets vs_max as the die cools past 49.8 and 41.4 C, on ring fits of an earlier design. The transistor loop past the window's top is not characterised (datasheet, Temperature drift after calibration).
      - ``make drift`` on the ring's fits at -40, 27 and 125 C (and 45 C at ss), run by hand; tests/test_drift.py in CI.
    * - 27
      - CI takes 83 minutes.
@@ -407,3 +407,8 @@ The plan was read, with the specification alone, by reviewers who had no part in
      - medium
      - Mended. Each failure note says in a few lines what failed, why, what mended it and which run shows it, with the history left to git (about a quarter of the former size). The datasheet's prose states the present design from the netlists, and every figure names its run.
      - Reading the documents against the netlists and the CI run that they name.
+   * - 75
+     - fb's load was unstated, and the loss of lock past the window's top came from the model on an earlier design.
+     - low
+     - Mended. fb's load, pfdcp's reading conditions and the loop's uncharacterised behaviour there are stated.
+     - Reading the documents.

@@ -96,7 +96,7 @@ Every row is met. The near-lock path is now linear: the detector's width differe
 
 ### Static phase error at each ratio's lock point
 
-In the same run, pfdcp's nominal run finds each ratio's lock band and swing on the corner's own ring and reads the offset of zero net charge there, beside the two points that bound every band and swing, where the mismatch samples run. The whole loop's settled error comes from the loop bench's settling fit (its free final value) and from the mean of its last 16 cycles.
+In the same run, pfdcp's nominal run finds each ratio's lock band and swing on the corner's own ring and reads the offset of zero net charge there, beside the two points that bound every band and swing, where the mismatch samples run. It reads each point over the first three reference cycles after the operating point, before the pumps' park loops have settled, with fb loaded by the detector, the divider's feedback gate and 10 fF of wire but not by the logic's clock root. The chip's error at the lock point is therefore more negative than pfdcp's figures there (datasheet, Ports). The whole loop's settled error comes from the loop bench's settling fit (its free final value) and from the mean of its last 16 cycles.
 
 | Corner | Lock points, ratio 8 / 10 / 12: band, swing (V) | pfdcp at the lock point, ratio 8 / 10 / 12 (ps) | pfdcp at the bounding points, band 0 at vs_max / band 3 at vs_min (ps) | Whole loop, ratio 12: fit's final value, last 16 cycles' mean (ps) | Whole loop, ratio 8: fit's final value, last 16 cycles' mean (ps) |
 |---|---|---|---|---|---|
@@ -104,7 +104,7 @@ In the same run, pfdcp's nominal run finds each ratio's lock band and swing on t
 | ss | 0, 0.611 / 1, 0.609 / 2, 0.569 | -51.1 / -45.5 / -37.2 | -53.1 / -56.3 | -37.8, -47.7 | 15.6, -118.3 |
 | ff | 0, 0.565 / 0, 0.593 / 0, 0.619 | -25.0 / -23.3 / -24.2 | -29.1 / -42.7 | -22.1, -25.4 | -9.6, -26.6 |
 
-The lock points are the bands that the whole loop took at every corner and ratio. At ratio 12 the whole loop's last 16 cycles sit 5.2, 10.5 and 1.2 ps from pfdcp's lock point at tt, ss and ff. At ratio 8, whose run is shorter and whose tail still moves at tt and ss, they sit 25.8, 67.2 and 1.6 ps below it, while the settling fit's final value lies 18.7 and 66.7 ps above it, so the ratio-8 records at tt and ss end before the loop has settled. The nominal run's largest lock-point error is 0.70, 0.91 and 0.59 of the bounding points' largest (the own row static_error_lock_share), so the 30 mismatch samples at tt and ss run at the bounding points, where the nominal error is largest.
+The lock points are the bands that the whole loop took at every corner and ratio. At ratio 12 the whole loop's last 16 cycles, with the park loops settled and the same load on fb, sit 5.2, 10.5 and 1.2 ps below pfdcp's lock point at tt, ss and ff. At ratio 8, whose run is shorter and whose tail still moves at tt and ss, they sit 25.8, 67.2 and 1.6 ps below it, while the settling fit's final value lies 18.7 and 66.7 ps above it, so the ratio-8 records at tt and ss end before the loop has settled. The nominal run's largest lock-point error is 0.70, 0.91 and 0.59 of the bounding points' largest (the own row static_error_lock_share), so the 30 mismatch samples at tt and ss run at the bounding points, where the nominal error is largest.
 
 ### Crossings of the ranges
 
