@@ -407,7 +407,7 @@ Changes from the 130 nm original
    * - Proportional cell weighted by band at 0.8, 1, 4/3 and 4/3 of a stage's share, and an integral unit at 6, 8, 12 and 14 units
      - vbp carries more of the ring's gain in band 0, where ratio 8 runs at every corner, and less in bands 2 and 3, where ratio 12 runs at ss and ss, -40 C. The weights hold the damping at 0.79 to 1.25 over those runs.
    * - Behaviour beyond the window after calibration
-     - The band is chosen once, at start-up. The model, on ring fits of an earlier design, loses lock at ss when the cooling die carries the lock point past the window's top. The transistor loop past the window's top has not been characterised on the present design (Temperature drift after calibration).
+     - The band is chosen once, at start-up. What the loop does when the cooling die carries its lock point past the window's top is in Temperature drift after calibration.
 
 Results
 -------

@@ -165,7 +165,7 @@ The plan was read, with the specification alone, by reviewers who had no part in
    * - 26
      - A loop calibrated hot loses its band as the die cools, since band 3 at ss runs 29 % slower at -40 C than at 125 C.
      - medium
-     - Two band bits cannot cover the drift, so the drift that the loop follows inside the window is stated from the model. At ss the model's loop calibrated at 125 C at ratio 8 or 10 meets vs_max as the die cools past 49.8 and 41.4 C, on ring fits of an earlier design. The transistor loop past the window's top is not characterised (datasheet, Temperature drift after calibration).
+     - Two band bits cannot cover the drift, so the drift that the loop follows inside the window is stated from the model. The model's figures come from ring fits of an earlier design, and the transistor loop past the window's top is not characterised (datasheet, Temperature drift after calibration).
      - ``make drift`` on the ring's fits at -40, 27 and 125 C (and 45 C at ss), run by hand; tests/test_drift.py in CI.
    * - 27
      - CI takes 83 minutes.

@@ -96,7 +96,7 @@ Every row is met. The near-lock path is now linear: the detector's width differe
 
 ### Static phase error at each ratio's lock point
 
-In the same run, pfdcp's nominal run finds each ratio's lock band and swing on the corner's own ring and reads the offset of zero net charge there, beside the two points that bound every band and swing, where the mismatch samples run. It reads each point over the first three reference cycles after the operating point, before the pumps' park loops have settled, with fb loaded by the detector, the divider's feedback gate and 10 fF of wire but not by the logic's clock root. The chip's error at the lock point is therefore more negative than pfdcp's figures there (datasheet, Ports). The whole loop's settled error comes from the loop bench's settling fit (its free final value) and from the mean of its last 16 cycles.
+In the same run, pfdcp's nominal run finds each ratio's lock band and swing on the corner's own ring and reads the offset of zero net charge there, beside the two points that bound every band and swing, where the mismatch samples run. It reads each point over the first three reference cycles after the operating point, before the pumps' park loops have settled, and without the logic's clock root on fb (datasheet, Detector and pump), so the chip's error at the lock point is more negative than pfdcp's figures there. The whole loop's settled error comes from the loop bench's settling fit (its free final value) and from the mean of its last 16 cycles.
 
 | Corner | Lock points, ratio 8 / 10 / 12: band, swing (V) | pfdcp at the lock point, ratio 8 / 10 / 12 (ps) | pfdcp at the bounding points, band 0 at vs_max / band 3 at vs_min (ps) | Whole loop, ratio 12: fit's final value, last 16 cycles' mean (ps) | Whole loop, ratio 8: fit's final value, last 16 cycles' mean (ps) |
 |---|---|---|---|---|---|
