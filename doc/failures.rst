@@ -314,7 +314,7 @@ Loop deck without an operating point at ss, 1.14 V, -40 C
    At ratio 10 at that crossing the loop deck found no operating point, with the trouble reported on ref_drive. A 1 Tohm shunt on every node (rshunt) lets it converge (placement runs by hand at 54c227e), and leaks a picoampere against the pumps' microamperes. The bench's error names the node that ngspice reports.
 
 CI over its time
-   With the whole loop at two ratios CI took 68.3 minutes and 417.8 CPU-minutes (CI run of 845bdca), against 60 and 400. The preset fit without the ring's start, pfdcp's search starting at -80 ps, the vco configuration's single ring chain, both configurations side by side, KLU on the loop deck and the swapped-switch fault on pfdfd brought the CI run of add29e1 to 46.9 minutes and 320.0 CPU-minutes. With the linear near-lock path, the lock points and the ring's interior chains, the CI run of 1c6bf5b took 57.6 minutes and 406.9 CPU-minutes, 6.9 over the aim. The loop, budget and model benches at one corner measured the same block fits and lock points three times over (the budget's fits 316 to 369 CPU-seconds a corner, its ratio-12 lock point 176 to 182, the model's ratio-12 and ratio-8 points 335 to 370); they now share each through a cache keyed by the corner, the cells' netlists and the sources (commit 4bc3b94), and at tt by hand the budget read the loop bench's fits with the same figures. The CI run of 5149294, with the ring's chains over the operating stretch as well, took 54.2 minutes and 383.2 CPU-minutes, and the budget bench 197 to 211 CPU-seconds a corner. The CI runs of 575b64a and 51609f9 in fresh clones, with the same circuits, benches and sources and nothing else on the machine, took 61.4 and 74.7 minutes and 430.8 and 499.2 CPU-minutes, over both aims again, with the same simulations printing 6 to 12 % and then 22 to 36 % more CPU (the loop bench's block fits 358, 350 and 337, then 434, 415 and 403 CPU-seconds, against 331, 320 and 319). The margin under the aims is smaller than the spread between runs (open).
+   With the whole loop at two ratios CI took 68.3 minutes and 417.8 CPU-minutes (CI run of 845bdca), against 60 and 400. The preset fit without the ring's start, pfdcp's search starting at -80 ps, the vco configuration's single ring chain, both configurations side by side, KLU on the loop deck and the swapped-switch fault on pfdfd brought the CI run of add29e1 to 46.9 minutes and 320.0 CPU-minutes. With the linear near-lock path, the lock points and the ring's interior chains, the CI run of 1c6bf5b took 57.6 minutes and 406.9 CPU-minutes, 6.9 over the aim. The loop, budget and model benches at one corner measured the same block fits and lock points three times over (the budget's fits 316 to 369 CPU-seconds a corner, its ratio-12 lock point 176 to 182, the model's ratio-12 and ratio-8 points 335 to 370); they now share each through a cache keyed by the corner, the cells' netlists and the sources (commit 4bc3b94), and at tt by hand the budget read the loop bench's fits with the same figures. The CI run of 5149294, with the ring's chains over the operating stretch as well, took 54.2 minutes and 383.2 CPU-minutes, and the budget bench 197 to 211 CPU-seconds a corner. The CI runs of 575b64a and 51609f9 in fresh clones, with the same circuits, benches and sources and nothing else on the machine, took 61.4 and 74.7 minutes and 430.8 and 499.2 CPU-minutes, over both aims again, with the same simulations printing 6 to 12 % and then 22 to 31 % more CPU (the loop bench's block fits 358, 350 and 337, then 434, 415 and 403 CPU-seconds, against 331, 320 and 319). The margin under the aims is smaller than the spread between runs (open).
 
 Band of the transistor loop
    The loop bench first took its band from the window's fast end with a 5 % margin, band 0 at tt where the search takes band 1. The loop and model benches now take the band as the search does, from the same fits.

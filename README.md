@@ -121,7 +121,7 @@ The block benches (`make crossings` at 7388232, with pfdfd at ss_cold run again 
 
 ### Where CI's time goes
 
-Each bench's runs in the CI run of 5149294, as wall minutes from the time signoff wrote a run's command file to the time its log closed, summed over the bench's runs (8 cores shared by every run, so a run's minutes include waiting), and the CPU seconds that the command benches print for their own simulations. The loop bench runs up to seven simulations at once (the block fits in three streams, then ratios 12 and 8 side by side with the lock points' four runs), so its CPU exceeds its wall time. The loop, budget and model benches at one corner share the block fits and lock points that they would measure alike (`model/cache.py`, keyed by the corner, the cells' netlists and the sources): the first bench to reach one measures it, the others wait for it and read it, and each prints `blocks_read` and `lock_point_read_nN`. In this run the loop bench measured the fits and the ratio-12 and ratio-8 lock points at every corner, the budget bench read all of its own, and the model bench made its fits with the ring's start and read the ratio-12 and ratio-8 points. CI as a whole took 383.2 CPU-minutes (user and system time of every process that `.ci/run` waited for) in 54.2 minutes, with nothing else on the machine. The CI runs of 575b64a and 51609f9 in fresh clones, whose circuits, benches and sources are the same, took 430.8 and 499.2 CPU-minutes in 61.4 and 74.7 minutes. In the run of 51609f9 the transistor loop printed 1281 / 1168 / 1376 CPU-seconds at ratio 12 and 758 / 703 / 815 at ratio 8 (tt / ss / ff), and the block fits 434 / 415 / 403, 22 to 36 % more than the same simulations above (Design failures, CI over its time).
+Each bench's runs in the CI run of 5149294, as wall minutes from the time signoff wrote a run's command file to the time its log closed, summed over the bench's runs (8 cores shared by every run, so a run's minutes include waiting), and the CPU seconds that the command benches print for their own simulations. The loop bench runs up to seven simulations at once (the block fits in three streams, then ratios 12 and 8 side by side with the lock points' four runs), so its CPU exceeds its wall time. The loop, budget and model benches at one corner share the block fits and lock points that they would measure alike (`model/cache.py`, keyed by the corner, the cells' netlists and the sources): the first bench to reach one measures it, the others wait for it and read it, and each prints `blocks_read` and `lock_point_read_nN`. In this run the loop bench measured the fits and the ratio-12 and ratio-8 lock points at every corner, the budget bench read all of its own, and the model bench made its fits with the ring's start and read the ratio-12 and ratio-8 points. CI as a whole took 383.2 CPU-minutes (user and system time of every process that `.ci/run` waited for) in 54.2 minutes, with nothing else on the machine. The CI runs of 575b64a and 51609f9 in fresh clones, whose circuits, benches and sources are the same, took 430.8 and 499.2 CPU-minutes in 61.4 and 74.7 minutes. In the run of 51609f9 the transistor loop printed 1281 / 1168 / 1376 CPU-seconds at ratio 12 and 758 / 703 / 815 at ratio 8 (tt / ss / ff), and the block fits 434 / 415 / 403, 22 to 31 % more than the same simulations above (Design failures, CI over its time).
 
 | Bench | Runs | Wall minutes (tt / ss / ff; other runs) | Sum of runs (min) | CPU printed by the bench (s, tt / ss / ff) |
 |---|---|---|---|---|
